@@ -1,0 +1,51 @@
+"""Bench drivers: every digital control and the reference reach a block through kit inverters.
+
+A bench never ties a block's control pin to an ideal source. Each control is a source with
+real edges (20 ps) driving two INVx1 cells of the kit's LVT library in series, so the pin sees
+a cell's output impedance and edge. The kit netlist is the .sp (not the .cdl).
+"""
+import os
+from pathlib import Path
+
+EDGE = 20e-12  # source edge before the kit inverters; the pin sees the cell's own edge
+
+
+def kit_cells():
+    """.include line for the kit's LVT standard-cell netlists."""
+    p = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/netlist/asap7sc7p5t_28_L.sp"
+    if not p.is_file():
+        raise FileNotFoundError(p)
+    return ".include %s\n" % p
+
+
+def ctrl(net, wave, vdd_net="vdd", size="x1"):
+    """A control pin NET driven through two kit inverters from the source WAVE.
+
+    WAVE is either a level (0 or 1) or a list of (time_s, level) steps; levels swing 0..vdd.
+    """
+    if isinstance(wave, (int, float)):
+        src = "V%s_src %s_src 0 {%s*vdd}\n" % (net, net, int(bool(wave)))
+    else:
+        pts = []
+        last = int(bool(wave[0][1])) if wave and wave[0][0] <= 0 else 0
+        pts.append("0 {%d*vdd}" % last)
+        for t, lvl in wave:
+            lvl = int(bool(lvl))
+            if t <= 0:
+                continue
+            pts.append("%.6g {%d*vdd}" % (t, last))
+            pts.append("%.6g {%d*vdd}" % (t + EDGE, lvl))
+            last = lvl
+        src = "V%s_src %s_src 0 PWL(%s)\n" % (net, net, " ".join(pts))
+    return (src +
+            "X%s_d1 0 %s %s_src %s_b INV%s_ASAP7_75t_L\n" % (net, vdd_net, net, net, size) +
+            "X%s_d2 0 %s %s_b %s INV%s_ASAP7_75t_L\n" % (net, vdd_net, net, net, size))
+
+
+def clock(net, period, delay=0.0, vdd_net="vdd", size="x2"):
+    """A square clock NET (50 % duty, 20 ps source edges) through two kit inverters."""
+    src = ("V%s_src %s_src 0 PULSE(0 {vdd} %.6g %.3g %.3g %.6g %.6g)\n"
+           % (net, net, delay, EDGE, EDGE, period / 2 - EDGE, period))
+    return (src +
+            "X%s_d1 0 %s %s_src %s_b INV%s_ASAP7_75t_L\n" % (net, vdd_net, net, net, size) +
+            "X%s_d2 0 %s %s_b %s INV%s_ASAP7_75t_L\n" % (net, vdd_net, net, net, size))

@@ -1,0 +1,1 @@
+"""Mulvane's model and measurement code (product code, with tests in tests/)."""

@@ -1,0 +1,130 @@
+"""Run one ngspice deck in a folder of its own and read what it measured.
+
+Every bench goes through run(): it writes the .spiceinit (the kit's BSIM-CMG OSDI, one
+thread), runs ngspice in batch mode with its log kept in a file, and fails (SpiceError) when
+ngspice exits non-zero, prints an error word, never prints the deck's end marker (ngspice can
+abort with exit code 0), or leaves a requested measure unset. Nothing here passes by default.
+"""
+import os
+import re
+import subprocess
+from pathlib import Path
+
+DONE = "mulvane_run_complete"
+# Words that void a run; matched case-insensitively on ngspice's log.
+ERROR_WORDS = ("error", "timestep too small", "aborted", "singular matrix",
+               "doanalyses", "fatal", "no such vector")
+_MEAS = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)")
+
+
+class SpiceError(RuntimeError):
+    """A simulation that failed, or whose results can't be trusted."""
+
+
+def corner():
+    """The corner that signoff set for this command bench, from SIGNOFF_* variables."""
+    need = ("SIGNOFF_CORNER", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
+    missing = [k for k in need if not os.environ.get(k)]
+    if missing:
+        raise SpiceError("not run by signoff: %s unset (use 'signoff sim')" % ", ".join(missing))
+    c = {k[len("SIGNOFF_"):].lower(): v for k, v in os.environ.items() if k.startswith("SIGNOFF_")}
+    for k in ("vdd", "temp", "rfac", "cfac", "cwire"):
+        c[k] = float(c[k])
+    c["dir"] = Path(c["dir"])
+    return c
+
+
+def spiceinit(folder):
+    """The simulator set-up that every run uses: kit OSDI model, one thread."""
+    osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/models/osdi/bsimcmg.osdi"
+    if not osdi.is_file():
+        raise SpiceError("kit model library missing: %s" % osdi)
+    text = ("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
+            "osdi %s\n" % osdi)
+    (Path(folder) / ".spiceinit").write_text(text)
+
+
+def preamble(c):
+    """Lines that put a deck at signoff's corner: header (models, .temp, params) and cells."""
+    return ".include %s\n.include %s\n" % (c["header"], c["netlist"])
+
+
+def run(deck, folder, name, measures=(), timeout=None):
+    """Run DECK (text) as FOLDER/NAME.sp; return {measure: value} of its log.
+
+    The deck's .control block must end with `echo mulvane_run_complete`. Every name in
+    MEASURES must be set in the log, else SpiceError. TIMEOUT (seconds) is a guard against a
+    hung simulator only; the run's length is set by the deck's step count and stop time.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    spiceinit(folder)
+    sp = folder / (name + ".sp")
+    log = folder / (name + ".log")
+    sp.write_text(deck)
+    with open(log, "w") as f:
+        try:
+            rc = subprocess.run(["ngspice", "-b", sp.name], cwd=folder, stdout=f,
+                                stderr=subprocess.STDOUT, timeout=timeout).returncode
+        except subprocess.TimeoutExpired:
+            raise SpiceError("%s: ngspice did not finish (guard %s s)" % (name, timeout))
+    text = log.read_text(errors="replace")
+    if rc != 0:
+        raise SpiceError("%s: ngspice exited %d (log %s)" % (name, rc, log))
+    for line in text.splitlines():
+        low = line.lower()
+        if any(w in low for w in ERROR_WORDS) and "warning" not in low:
+            raise SpiceError("%s: %s (log %s)" % (name, line.strip(), log))
+    if DONE not in text:
+        raise SpiceError("%s: run stopped before its end (log %s)" % (name, log))
+    found = {}
+    for line in text.splitlines():
+        m = _MEAS.match(line)
+        if m:
+            try:
+                found[m.group(1).lower()] = float(m.group(2))
+            except ValueError:
+                pass
+    for line in text.splitlines():
+        if "failed" in line.lower() and "meas" in line.lower():
+            raise SpiceError("%s: %s (log %s)" % (name, line.strip(), log))
+    missing = [m for m in measures if m.lower() not in found]
+    if missing:
+        raise SpiceError("%s: measures not set: %s (log %s)" % (name, ", ".join(missing), log))
+    return found
+
+
+def read_wrdata(path, ncols=None):
+    """Read an ngspice wrdata file (pairs of time and value columns) as a list of columns.
+
+    Returns [t, v1, v2, ...]. A missing, empty, short or garbled file raises SpiceError.
+    """
+    import numpy as np
+    p = Path(path)
+    if not p.is_file() or p.stat().st_size == 0:
+        raise SpiceError("waveform file missing or empty: %s" % p)
+    rows = []
+    for i, line in enumerate(p.read_text(errors="replace").splitlines()):
+        if not line.strip():
+            continue
+        try:
+            rows.append([float(x) for x in line.split()])
+        except ValueError:
+            raise SpiceError("%s line %d: not numbers: %r" % (p, i + 1, line[:60]))
+    if len(rows) < 2:
+        raise SpiceError("%s: fewer than two samples" % p)
+    width = len(rows[0])
+    if any(len(r) != width for r in rows) or width % 2:
+        raise SpiceError("%s: ragged or odd columns" % p)
+    a = np.array(rows)
+    if ncols is not None and width // 2 != ncols:
+        raise SpiceError("%s: %d signals, expected %d" % (p, width // 2, ncols))
+    t = a[:, 0]
+    if np.any(np.diff(t) < 0):
+        raise SpiceError("%s: time runs backwards" % p)
+    return [t] + [a[:, 2 * k + 1] for k in range(width // 2)]
+
+
+def emit(name, value, fmt="%.6g"):
+    """Print one figure for signoff: `name = number`."""
+    print(("%s = " + fmt) % (name, value), flush=True)
