@@ -5,17 +5,45 @@ real edges (20 ps) driving two INVx1 cells of the kit's LVT library in series, s
 a cell's output impedance and edge. The kit netlist is the .sp (not the .cdl).
 """
 import os
+import re
 from pathlib import Path
 
 EDGE = 20e-12  # source edge before the kit inverters; the pin sees the cell's own edge
 
 
-def kit_cells():
-    """.include line for the kit's LVT standard-cell netlists."""
+KIT_INVS = ("INVx1", "INVx2", "INVx3", "INVx4", "INVx5", "INVx6", "INVx8")
+
+
+def kit_cells(names=KIT_INVS):
+    """Text of the kit's LVT standard cells NAMES (default: the inverters), ready for a deck.
+
+    The kit's extracted netlist writes its transistors as M instances, which ngspice does not
+    bind to the OSDI BSIM-CMG model ("model type mismatch"); here each device line is renamed
+    to an N instance without its W= (BSIM-CMG takes nfin), and each cell comes with its
+    parasitic sub-circuits (PM_<cell>%...).
+    """
     p = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/netlist/asap7sc7p5t_28_L.sp"
     if not p.is_file():
         raise FileNotFoundError(p)
-    return ".include %s\n" % p
+    want = tuple("%s_ASAP7_75t_L" % n for n in names)
+    out, keep, found = [], False, set()
+    for line in p.read_text().splitlines():
+        if line.lower().startswith(".subckt"):
+            sub = line.split()[1]
+            base = sub[3:].split("%")[0] if sub.startswith("PM_") else sub
+            keep = base in want
+            if keep and not sub.startswith("PM_"):
+                found.add(sub)
+        if keep:
+            if line[:1] in ("m", "M"):
+                line = "N" + re.sub(r"\s[wW]=\S+", "", line)
+            out.append(line)
+            if line.lower().startswith(".ends"):
+                keep = False
+    missing = [w for w in want if w not in found]
+    if missing:
+        raise FileNotFoundError("kit cells not in %s: %s" % (p, ", ".join(missing)))
+    return "\n".join(out) + "\n"
 
 
 def ctrl(net, wave, vdd_net="vdd", size="x1"):

@@ -42,7 +42,8 @@ def phase_errors(ref_edges, fb_edges):
 
     Positive when fb lags ref (fb edge after the ref edge). Each ref edge is paired with the
     fb edge nearest to it; a ref edge with no fb edge within half the reference period is an
-    error (a missing or extra count), not a large phase error.
+    error (a missing or extra count), not a large phase error, and so is a pairing that skips
+    or repeats a fb edge (fb at twice or half the reference rate).
     """
     r = np.asarray(ref_edges, float)
     f = np.asarray(fb_edges, float)
@@ -50,6 +51,7 @@ def phase_errors(ref_edges, fb_edges):
         raise MeasureError("need two or more reference edges and a feedback edge")
     period = np.median(np.diff(r))
     out = []
+    ks = []
     for tr in r:
         k = np.argmin(np.abs(f - tr))
         d = f[k] - tr
@@ -57,6 +59,14 @@ def phase_errors(ref_edges, fb_edges):
             raise MeasureError("reference edge at %.4g s has no feedback edge within half a period"
                                % tr)
         out.append(d)
+        ks.append(k)
+    # One feedback edge for each reference edge: a skipped or an extra fb edge between two
+    # reference edges is a miscount, even where every pair is closer than half a period.
+    step = np.diff(ks)
+    if np.any(step != 1):
+        i = int(np.nonzero(step != 1)[0][0])
+        raise MeasureError("%d feedback edges between reference edges at %.4g s and %.4g s"
+                           % (step[i], r[i], r[i + 1]))
     return np.array(out)
 
 

@@ -75,7 +75,7 @@ def run(deck, folder, name, measures=(), timeout=None):
         low = line.lower()
         if any(w in low for w in ERROR_WORDS) and "warning" not in low:
             raise SpiceError("%s: %s (log %s)" % (name, line.strip(), log))
-    if DONE not in text:
+    if not any(line.strip() == DONE for line in text.splitlines()):
         raise SpiceError("%s: run stopped before its end (log %s)" % (name, log))
     found = {}
     for line in text.splitlines():
@@ -117,6 +117,8 @@ def read_wrdata(path, ncols=None):
     if any(len(r) != width for r in rows) or width % 2:
         raise SpiceError("%s: ragged or odd columns" % p)
     a = np.array(rows)
+    if not np.all(np.isfinite(a)):
+        raise SpiceError("%s: nan or inf in the data" % p)
     if ncols is not None and width // 2 != ncols:
         raise SpiceError("%s: %d signals, expected %d" % (p, width // 2, ncols))
     t = a[:, 0]
