@@ -61,8 +61,8 @@ def ctrl(net, wave, vdd_net="vdd", size="x1"):
             lvl = int(bool(lvl))
             if t <= 0:
                 continue
-            pts.append("%.6g {%d*vdd}" % (t, last))
-            pts.append("%.6g {%d*vdd}" % (t + EDGE, lvl))
+            pts.append("%.12g {%d*vdd}" % (t, last))
+            pts.append("%.12g {%d*vdd}" % (t + EDGE, lvl))
             last = lvl
         src = "V%s_src %s_src 0 PWL(%s)\n" % (net, net, " ".join(pts))
     return (src +
@@ -77,3 +77,28 @@ def clock(net, period, delay=0.0, vdd_net="vdd", size="x2"):
     return (src +
             "X%s_d1 0 %s %s_src %s_b INV%s_ASAP7_75t_L\n" % (net, vdd_net, net, net, size) +
             "X%s_d2 0 %s %s_b %s INV%s_ASAP7_75t_L\n" % (net, vdd_net, net, net, size))
+
+
+def clock_steps(net, steps, delay=0.0, invert=False, vdd_net="vdd", size="x2"):
+    """A square clock NET whose period steps: STEPS is a list of (period, cycles).
+
+    Each period is a 50 % duty cycle with 20 ps source edges (shorter when the half period is
+    under 60 ps), the first rising source edge at DELAY; INVERT gives the complement (falling
+    where the other rises). Through two kit inverters, as clock(). Returns (text, rises): the
+    source's rising-edge start times of the uninverted clock, one per cycle.
+    """
+    lo, hi = ("{vdd}", "0") if invert else ("0", "{vdd}")
+    pts = ["0 %s" % lo]
+    rises = []
+    t = delay
+    for period, cycles in steps:
+        edge = min(EDGE, period / 6)
+        for _ in range(int(cycles)):
+            rises.append(t)
+            pts += ["%.9g %s" % (t, lo), "%.9g %s" % (t + edge, hi),
+                    "%.9g %s" % (t + period / 2, hi), "%.9g %s" % (t + period / 2 + edge, lo)]
+            t += period
+    src = "V%s_src %s_src 0 PWL(%s)\n" % (net, net, " ".join(pts))
+    return (src +
+            "X%s_d1 0 %s %s_src %s_b INV%s_ASAP7_75t_L\n" % (net, vdd_net, net, net, size) +
+            "X%s_d2 0 %s %s_b %s INV%s_ASAP7_75t_L\n" % (net, vdd_net, net, net, size)), rises

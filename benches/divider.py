@@ -1,0 +1,244 @@
+"""Divider bench: buffer + div2 + div678 at the corner, against the ring's reachable top.
+
+Run by signoff (`env PYTHONPATH=. python3 benches/divider.py`, cells bias reg ring buf div2
+div678). Two ngspice runs, one after the other, in $SIGNOFF_DIR:
+
+  ring_top   regulator + ring + buffers (benches/vco.py): top band (7), vctrl at the pump's
+             upper limit vdd - 0.12 V. Its frequency is the highest the ring can reach.
+  chains     three chains side by side, one for each N (12, 14, 16): the divider's buffer (the
+             top's second buf instance), div2, div678, and a detector-sized load on fb. The
+             buffers' inputs are a complementary clock pair through kit inverters that run
+             from a bench supply at the ring's supply at its top (vdd - 0.12 V), so the buffer
+             sees the ring's swing. The clock runs at 4 GHz while the buffers settle, rstb is
+             released with a real edge (two kit inverters), NOM_CYCLES count cycles of N = 16
+             follow at 4 GHz, then the clock steps upward through STEPS (multiples of the ring's
+             top), STEP_PERIODS input periods at each step.
+
+A divide is right when the k-th fb rise after the release follows the (k N)-th rising clock
+edge at div2's pin by the dividers' delay, give or take half an input period, with no fb rise
+missing or extra. At 4 GHz the delay itself must be under one period. The frequency steps are
+judged in order; the first step with a wrong divide at any N ends the climb. When every step
+divides right, f_div_max is the last step: a lower bound set by STEPS. A chains run that ngspice
+stops on "timestep too small" is run once more with the shorter step of TMAX.
+
+Figures:
+  f_ring_top_ghz             ring at the top band, vctrl = vdd - 0.12 V
+  first_fb_delay_nNN_ps      rstb's rise at the pins (vdd/2) to the first fb rise, 4 GHz
+  first_fb_excess_nNN_ps     that delay less N input periods: release phase - period + div_delay
+  release_phase_ps           rstb's rise at the pins to the first rising clock edge at div2's pin
+  div_delay_nNN_ps           N-th rising clock edge at div2's pin after the release to that fb rise
+  fb_duty_nNN_pct            fb high time over its period, 4 GHz
+  count_errors               wrong divides at 4 GHz over NOM_CYCLES count cycles, all three N
+  idiv_ua                    div2 + div678 supply current at 4 GHz, N = 16
+  f_div_max_ghz              highest step at which all three N divide right
+  headroom_pct               f_div_max / f_ring_top - 1
+"""
+import sys
+
+import numpy as np
+
+from benches import drive
+from model import measure, spice
+
+NS = (12, 14, 16)
+NSEL = {12: (0, 0), 14: (0, 1), 16: (1, 0)}   # (nsel1, nsel0)
+BAND_TOP = 7                 # fastest band (all capacitors out)
+PUMP_TOP = 0.12              # the pump holds vctrl at most this far below vdd
+F_NOM = 4e9                  # nominal input frequency for the delays, duty and current
+T_REL = 1.0e-9               # rstb's source edge: the buffers' outputs run full swing from
+                             # their first cycle (their bias settles over ~1.5 ns; the rising
+                             # edges drift by under 0.5 ps a period from the first ns on)
+NOM_CYCLES = 3               # count cycles of N = 16 at 4 GHz after the first fb rise
+STEPS = (0.9, 1.0, 1.1, 1.25, 1.5, 2.0, 2.5)
+STEP_PERIODS = 24            # input periods at each step: two count cycles of N = 12
+TMAX = (2.5e-12, 1.25e-12)   # maximum time step (trap), first try and retry: at 8 ps ngspice
+                             # stops ("timestep too small") on the first full-swing edges, and
+                             # at 2.5 ps it still can at fast (docs/notes/div-timestep.md)
+
+
+def chain_deck(c, f_top, name, tmax):
+    """The three chains; returns (deck, source rising edges, [(t_start, f) of each segment])."""
+    t_nom = 1.0 / F_NOM
+    n_nom = int(np.ceil((T_REL + 1e-10) / t_nom)) + (NOM_CYCLES + 1) * 16 + 2
+    steps = [(t_nom, n_nom)] + [(1.0 / (f_top * m), STEP_PERIODS) for m in STEPS]
+    # First rising source edge 0.43 of a period in: rstb's source edge (at T_REL, a whole
+    # number of periods later) then reaches the pins about half a period before a clock edge
+    # (at tt), the mean release phase of a ring that runs freely against the reference.
+    d0 = 0.43 * t_nom
+    ckp, rises = drive.clock_steps("ckp", steps, d0, vdd_net="vsw", size="x2")
+    ckn, _ = drive.clock_steps("ckn", steps, d0, invert=True, vdd_net="vsw", size="x2")
+    segs, k = [], 0
+    for period, cycles in steps:
+        segs.append((rises[k], 1.0 / period))
+        k += cycles
+    t_stop = rises[-1] + 2 * steps[-1][0]
+    lines = ["* divider chains: 4 GHz, then steps up to %.4g GHz" % (f_top * STEPS[-1] / 1e9),
+             spice.preamble(c), drive.kit_cells(),
+             "Vdd vdd 0 {vdd}",
+             "* the clock drive runs at the ring's supply at its top: the buffers see its swing",
+             "Vsw vsw 0 {vdd-%g}" % PUMP_TOP,
+             ckp, ckn,
+             drive.ctrl("rstb", [(0, 0), (T_REL, 1)], size="x2"),
+             drive.ctrl("lo", 0), drive.ctrl("hi", 1),
+             ]
+    for n in NS:
+        s1, s0 = ("hi" if b else "lo" for b in NSEL[n])
+        lines += [
+            "* chain N = %d: buffer, div2, div678 on their own supply, detector-sized load" % n,
+            "Vdiv%d vdiv%d 0 {vdd}" % (n, n),
+            "Xbuf%d vdd 0 ckp ckn dclk%d dclkb%d buf" % (n, n, n),
+            "Xd2_%d vdiv%d 0 dclk%d rstb q%d qb%d div2" % (n, n, n, n, n),
+            "Xd678_%d vdiv%d 0 q%d rstb %s %s fb%d div678" % (n, n, n, s1, s0, n),
+            "* the detector's fb input: 2 + 3 fins of gate (its flip-flop's clocked pair)",
+            "Nfl%d_p fbl%d fb%d vdd vdd pmos_lvt nfin=2 l=21n" % (n, n, n),
+            "Nfl%d_n fbl%d fb%d 0 0 nmos_lvt nfin=3 l=21n" % (n, n, n),
+        ]
+        for net in ("dclk", "dclkb", "q", "qb", "fb", "fbl"):
+            lines.append("Cw_%s%d %s%d 0 {cwire}" % (net, n, net, n))
+    for net in ("ckp", "ckn", "rstb", "lo", "hi"):
+        lines.append("Cw_%s %s 0 {cwire}" % (net, net))
+    t_fb1 = T_REL + 16 * t_nom + 1e-10
+    t_nom_end = t_fb1 + NOM_CYCLES * 16 * t_nom
+    vecs = " ".join("v(dclk%d) v(fb%d)" % (n, n) for n in NS)
+    lines += [
+        # 10 GOhm from every node to ground: the OSDI transistors add no gmin, and at -40 C the
+        # TSPC nodes that float while the clock is high (reset holds q high) leave the operating
+        # point singular (docs/notes/div-op-floating-nodes.md). Under 75 pA a node.
+        ".option method=trap rshunt=1e10",
+        ".tran %.4g %.6g 0 %.4g" % (tmax, t_stop, tmax),
+        ".control",
+        "run",
+        # N = 16's dividers: whole count cycles at 4 GHz, from after its first fb rise
+        "meas tran idiv16 avg i(Vdiv16) from=%.6g to=%.6g" % (t_fb1, t_nom_end),
+        "wrdata %s.dat v(rstb) %s" % (name, vecs),
+        "echo mulvane_run_complete",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n", np.array(rises), segs, t_nom_end
+
+
+def segment_of(t, segs, lat):
+    """Index of the segment that pin time T belongs to (source time T - LAT)."""
+    starts = np.array([s for s, _ in segs])
+    return int(np.searchsorted(starts, t - lat, side="right") - 1)
+
+
+def check_chain(t, clk, fb, rel, n, segs, lat, vmid, t_nom_end):
+    """Count check of one chain.
+
+    Returns (errors per segment, first-fb delay, dividers' delay, duty at 4 GHz, release
+    phase: rstb's rise to the first rising clock edge at div2's pin).
+    """
+    ce = measure.edges(t, clk, vmid, True)
+    ce = ce[ce > rel]
+    fr = measure.edges(t, fb, vmid, True)
+    fr = fr[fr > rel]
+    ff = measure.edges(t, fb, vmid, False)
+    if len(ce) < 2 * n or len(fr) < 2:
+        raise measure.MeasureError("N = %d: too few clock or fb edges after the release" % n)
+    errors = np.zeros(len(segs), int)
+    launches = ce[n - 1::n]
+    # a launch needs its fb rise inside the run: drop the last ones near the end
+    launches = launches[launches < ce[-1] - 2 * np.median(np.diff(ce[-8:]))]
+    d_ref = fr[0] - launches[0]
+    if not 0 < d_ref < 1.0 / F_NOM:
+        errors[0] += 1          # the first fb rise is not launched by the N-th edge
+    for k, tl in enumerate(launches):
+        seg = segment_of(tl, segs, lat)
+        period = 1.0 / segs[seg][1]
+        if k >= len(fr) or abs(fr[k] - tl - d_ref) > period / 2:
+            errors[seg] += 1
+    extra = fr[len(launches):]
+    extra = extra[extra < launches[-1] + 2 * d_ref + 1e-12] if len(launches) else extra
+    for te in extra:
+        errors[segment_of(te, segs, lat)] += 1
+    duty = []
+    for a, b in zip(fr[:-1], fr[1:]):
+        if b > t_nom_end:
+            break
+        fall = ff[(ff > a) & (ff < b)]
+        if len(fall) == 1:
+            duty.append((fall[0] - a) / (b - a))
+    if not duty:
+        raise measure.MeasureError("N = %d: no whole fb cycle at 4 GHz" % n)
+    return errors, fr[0] - rel, d_ref, float(np.mean(duty)), ce[0] - rel
+
+
+def run_chains(c, f_top, name="chains"):
+    """Run the chains; return ({n: check_chain(...)}, segments, dividers' current at 4 GHz)."""
+    for k, tmax in enumerate(TMAX):
+        deck, rises, segs, t_nom_end = chain_deck(c, f_top, name, tmax)
+        try:
+            res = spice.run(deck, c["dir"], name, measures=("idiv16",))
+            break
+        except spice.SpiceError as e:
+            # a numerical stop is run again at the shorter step; anything else fails the bench
+            log = (c["dir"] / (name + ".log")).read_text(errors="replace").lower()
+            if "timestep too small" not in log or k == len(TMAX) - 1:
+                raise
+            name = name + "_fine"
+    cols = spice.read_wrdata(c["dir"] / (name + ".dat"), ncols=1 + 2 * len(NS))
+    t, rstb = cols[0], cols[1]
+    if t[-1] < rises[-1]:
+        raise spice.SpiceError("%s: run stopped at %g s" % (name, t[-1]))
+    vmid = c["vdd"] / 2
+    rel = measure.edges(t, rstb, vmid, True)
+    if len(rel) != 1:
+        raise measure.MeasureError("%s: rstb rose %d times, expected once" % (name, len(rel)))
+    out = {}
+    for i, n in enumerate(NS):
+        clk = cols[2 + 2 * i]
+        # latency from the clock's source edges to div2's pin, at 4 GHz before the release
+        ce = measure.edges(t, clk, vmid, True)
+        ce = ce[(ce > T_REL - 10 / F_NOM) & (ce < T_REL)]
+        src = rises[(rises > T_REL - 12 / F_NOM) & (rises < T_REL)]
+        lat = np.median([e - src[src < e][-1] for e in ce if np.any(src < e)])
+        out[n] = check_chain(t, clk, cols[3 + 2 * i], rel[0], n, segs, lat, vmid, t_nom_end)
+    return out, segs, -res["idiv16"]
+
+
+def ring_top(c):
+    """Frequency of the ring at the top band with vctrl at the pump's upper limit."""
+    from benches import vco
+    f, _, _ = vco.freq(c, c["dir"], c["vdd"] - PUMP_TOP, BAND_TOP, name="ring_top",
+                       f_guess=4e9)
+    return f
+
+
+def main():
+    c = spice.corner()
+    c["dir"].mkdir(parents=True, exist_ok=True)
+    f_top = ring_top(c)
+    spice.emit("f_ring_top_ghz", f_top / 1e9, "%.4f")
+
+    res, segs, idiv = run_chains(c, f_top)
+    for n in NS:
+        _, delay, ddiv, duty, phase = res[n]
+        spice.emit("first_fb_delay_n%d_ps" % n, delay * 1e12, "%.2f")
+        spice.emit("first_fb_excess_n%d_ps" % n, (delay - n / F_NOM) * 1e12, "%.2f")
+        spice.emit("div_delay_n%d_ps" % n, ddiv * 1e12, "%.2f")
+        spice.emit("fb_duty_n%d_pct" % n, duty * 100, "%.2f")
+    spice.emit("release_phase_ps", res[16][4] * 1e12, "%.2f")
+    spice.emit("count_errors", sum(int(res[n][0][0]) for n in NS), "%d")
+    spice.emit("idiv_ua", idiv * 1e6, "%.2f")
+    errors = sum(res[n][0] for n in NS)
+    f_max = None
+    for k in range(1, len(segs)):
+        if errors[k]:
+            break
+        f_max = segs[k][1]
+    if f_max is None:
+        raise measure.MeasureError("the chain miscounts at the lowest step, %.3g GHz"
+                                   % (segs[1][1] / 1e9))
+    spice.emit("f_div_max_ghz", f_max / 1e9, "%.4f")
+    spice.emit("headroom_pct", (f_max / f_top - 1) * 100, "%.2f")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (spice.SpiceError, measure.MeasureError) as e:
+        print("divider bench failed: %s" % e, file=sys.stderr)
+        sys.exit(1)
