@@ -1,0 +1,47 @@
+* Mulvane buffer: restores the ring's swing (0..vring, 0.30 to 0.50 V) to full vdd swing.
+* Ports: vdd vss inp inn outp outn
+*   inp, inn   : a pair of complementary ring outputs (p0/n0 for the output, p2/n2 for the divider)
+*   outp, outn : 0..vdd, outp in phase with inp; each drives 20 fF (the link) or a divider clock pin
+*
+* Each side: the ring output is AC-coupled (Cc) into an inverter on vdd that is biased at its own
+* switching point by Rf (output to input). The inverter then sees the ring's swing centred on its
+* threshold whatever vring is, so a 0.3 V swing gives a full-swing edge with no static fight, and
+* a threshold offset of the inverter (mismatch, corner) moves its bias point with it instead of
+* moving the duty cycle. Two inverters follow (gain and drive, fan-out ~3); a weak cross-coupled
+* pair between the two middle nodes (w) holds them complementary, so the output duty cycle
+* is set by the crossing of the pair, not by one side's threshold.
+*   Cc = 6 fF against ~1.5 fF of input-inverter gate and Miller load: ~80 % of the swing
+*   reaches x; the ring output sees ~1.2 fF.
+*   Rf = 200 kOhm: Rf (Cc + Cin) ~1.5 ns, six ring periods at 4 GHz, so the bias point holds
+*   over a cycle (droop < 10 % of the swing) and settles within a few ns of wake.
+.subckt buf vdd vss inp inn outp outn
+* ---- p side: inp -> xp -> yp (inverted) -> wp (in phase) -> outn (inverted)
+Cc_p inp xp {6f*cfac}                            $ coupling, see above
+Cw_xp xp vss {cwire}
+Ni_n_p yp xp vss vss nmos_lvt nfin=2 l=21n       $ self-biased input inverter: small gate load on the ring
+Ni_p_p yp xp vdd vdd pmos_lvt nfin=3 l=21n       $ 3/2: switching point near vdd/2
+Rf_p yp xp {200k*rfac}                           $ bias at the switching point, see above
+Cw_yp yp vss {cwire}
+Nm_n_p wp yp vss vss nmos_lvt nfin=4 l=21n       $ fan-out ~2 from the input inverter
+Nm_p_p wp yp vdd vdd pmos_lvt nfin=6 l=21n       $ 3/2 as above
+Cw_wp wp vss {cwire}
+No_n_p outn wp vss vss nmos_lvt nfin=12 l=21n    $ 20 fF in ~12 ps at 0.7 V; fan-out 3
+No_p_p outn wp vdd vdd pmos_lvt nfin=18 l=21n    $ 3/2 as above
+* ---- n side: inn -> xn -> yn -> wn -> outp, mirror image of the p side
+Cc_n inn xn {6f*cfac}                            $ as Cc_p
+Cw_xn xn vss {cwire}
+Ni_n_n yn xn vss vss nmos_lvt nfin=2 l=21n       $ as Ni_n_p
+Ni_p_n yn xn vdd vdd pmos_lvt nfin=3 l=21n       $ as Ni_p_p
+Rf_n yn xn {200k*rfac}                           $ as Rf_p
+Cw_yn yn vss {cwire}
+Nm_n_n wn yn vss vss nmos_lvt nfin=4 l=21n       $ as Nm_n_p
+Nm_p_n wn yn vdd vdd pmos_lvt nfin=6 l=21n       $ as Nm_p_p
+Cw_wn wn vss {cwire}
+No_n_n outp wn vss vss nmos_lvt nfin=12 l=21n    $ as No_n_p
+No_p_n outp wn vdd vdd pmos_lvt nfin=18 l=21n    $ as No_p_p
+* ---- cross-coupled pair on the middle nodes: 1/4 of their drivers, aligns the two sides
+Nx_n_p wp wn vss vss nmos_lvt nfin=1 l=21n       $ weak: aligns, does not slow the edge
+Nx_p_p wp wn vdd vdd pmos_lvt nfin=1 l=21n       $ weak
+Nx_n_n wn wp vss vss nmos_lvt nfin=1 l=21n       $ weak
+Nx_p_n wn wp vdd vdd pmos_lvt nfin=1 l=21n       $ weak
+.ends buf

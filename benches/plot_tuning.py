@@ -1,0 +1,35 @@
+"""Tuning curves of the ring bench: f(vctrl) per band from ring_f_table.csv files, one PNG.
+
+Usage: python3 benches/plot_tuning.py OUT.png CORNER=path/ring_f_table.csv [...]
+"""
+import sys
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+
+def main(out, pairs):
+    fig, axes = plt.subplots(1, len(pairs), figsize=(3.2 * len(pairs), 3.0), sharey=True)
+    axes = np.atleast_1d(axes)
+    for ax, pair in zip(axes, pairs):
+        corner, path = pair.split("=", 1)
+        a = np.genfromtxt(path, delimiter=",", names=True)
+        for b in range(8):
+            m = a["band"] == b
+            ax.plot(a["vctrl_v"][m], a["f_ghz"][m], marker=".", lw=1, label="band %d" % b)
+        ax.axhspan(3.0, 4.0, color="0.9", zorder=0)
+        ax.set_title("ring bench, %s" % corner, fontsize=9)
+        ax.set_xlabel("vctrl (V)")
+        ax.grid(alpha=0.3)
+    axes[0].set_ylabel("f (GHz)")
+    axes[-1].legend(fontsize=6, loc="upper left")
+    fig.tight_layout()
+    fig.savefig(out, dpi=80)
+
+
+if __name__ == "__main__":
+    if len(sys.argv) < 3:
+        sys.exit(__doc__)
+    main(sys.argv[1], sys.argv[2:])
