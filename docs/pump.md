@@ -1,0 +1,53 @@
+# Detector, charge pump and loop filter (analog/pfd.sp, analog/cp.sp, analog/lpf.sp)
+
+All figures are from the schematic (transistors, ideal R and C with the corner's spread,
+{cwire} on every local net), bench benches/pump.py, run by
+`signoff sim signoff/mulvane.toml pump --corner CORNER` (slow and fast with
+`--out build/signoff/pump_slow` / `pump_fast`). Nothing analog is drawn.
+
+## Ports and blocks
+
+| block | ports | what it is |
+|---|---|---|
+| pfd | vdd vss ref fb rstb up upb dn dnb lup ldn | two precharge flip-flops (D = 1) with keepers, AND reset through NOR + one 2x-L inverter + NAND with rstb; up/upb, dn/dnb aligned by a pass gate and a weak cross-coupled pair; lup, ldn: static master-slave flip-flops (D = up / dn) clocked by ref / fb through 8-inverter delay lines (L = 105 nm) |
+| cp | vdd vss up upb dn dnb en ib vctrl | Icp = 4 ib each way, steered between vctrl and a dummy node held by a 5-transistor unity-gain buffer (NMOS pair, 10 uA tail mirrored from the same ib); a replica loop (second 5-transistor amplifier, 5 uA tail) sets the up current equal to the down current at the present vctrl; switch gates from NAND/NOR with en; standby clamps when the bias is off |
+| lpf | vdd vss vctrl preset vmid | R 1.5 kOhm, C1 100 pF, C2 2.5 pF (x rfac, x cfac), node c1 between R and C1; preset: two series transmission gates vctrl-vmid and one bypassing R; presetb made inside |
+
+Key sizes (L = 21 nm unless said): up source 32 fins / down sink 16 fins at L = 84 nm, replica
+16 / 8; up switches 12 fins, down switches 6 fins; input diode 4 fins L = 84 nm; buffer pair 8
+fins L = 42 nm; replica amplifier pair 8 fins L = 42 nm; Cc 1 pF (pg to vdd), dummy 0.5 pF.
+Detector flip-flops 2-3 fins; output drivers 3 fins. Preset gates 8 + 8 fins each side (two in
+series), R bypass 4 + 4 fins.
+
+## Figures
+
+| figure | tt | slow | fast | note |
+|---|---|---|---|---|
+| spur_dbc (row <= -35) | -90.6 | -94.1 | -94.2 | Kvco 25 GHz/V (see pump-spur note) |
+| ripple_uv, 250 MHz component of vctrl | 0.587 | 0.397 | 0.389 | |
+| spo_ps, static phase offset | 1.75 | 1.93 | 1.27 | fb lag that zeroes the net charge |
+| icp_up_ua / icp_dn_ua at 0.40 V | 40.64 / 40.65 | 32.82 / 32.84 | 51.65 / 51.65 | Icp = 4 ib, ib proportional to 1/R |
+| icp_r_mv, Icp x R at 0.40 V | 59.5 | 57.6 | 60.5 | design review R2: 57.6-60.5 mV over the corners |
+| mismatch_pct, worst over 0.30-0.50 V | 0.13 | 2.83 | 0.015 | |
+| vctrl_top_v, held up, current still half | 0.653 | 0.609 | 0.684 | vdd - 0.05 V |
+| leak_na, standby, from vctrl | 0.073 | 0.122 | 0.070 | budget 5 nA |
+| droop_mv over 10 us standby | 0.0073 | 0.0104 | 0.0086 | budget 0.5 mV |
+| tau_w_ps, ref to flag clock | 149.4 | 209.2 | 110.9 | |
+| reset_delay_ps, up/dn overlap in phase | 36.3 | 49.8 | 28.0 | |
+| flag_errors of flag_checks | 0 of 64 | 0 of 64 | 0 of 64 | |
+| wake_dv_mv, vctrl change over 4 cycles after wake | -0.032 | -0.163 | -0.011 | no stale up (R4) |
+
+The flags read "up (dn) still high tw after the ref (fb) edge". As a phase error, lup sets for
+fb lagging by more than tw less the detector's delay and the overlap: ~90 ps at tt
+(149 - 23 - 36), ~64 ps at fast (111 - 19 - 28). ldn is clocked by fb: with fb leading by a
+little more than tw it changes shortly before the ref edge at which the logic samples it, so
+the logic takes it through two flip-flops.
+
+Plots: docs/plots/pump_icp.png (Icp against vctrl, held up and dn, three corners),
+docs/plots/pump_lock.png (in lock at tt), made by
+`PYTHONPATH=. python3 benches/pump_plots.py docs/plots tt=... slow=... fast=...` from the
+run folders above.
+
+Not yet measured here: the preset settling time through vmid and the preset gates (R6), the
+on-resistance of the preset gates, and Kvco at the corner inside this bench (its netlist holds
+no ring cells).
