@@ -1,0 +1,33 @@
+* Mulvane vmid: centre-of-window reference for the filter's preset (about 0.40 V).
+* Ports: vdd vss preset vmid
+*
+* A low-impedance resistor divider of vdd, switched on by preset, reaches vmid through a wide
+* PMOS pass gate. The divider's ratio is exact (ideal resistors) and no DC current flows in
+* the pass gate, so vmid ~0.58 vdd: 0.411 / 0.382 / 0.439 V at tt / slow / fast (reg bench).
+* It follows vdd, not the ring's mid-band need (which rises at ss): the band search corrects.
+* Source impedance while preset = 1: R1 || R2 = 236 Ohm * rfac plus the switches and the pass
+* gate: 540 / 790 / 374 Ohm at tt / slow / fast (design review R6: <= 1 kOhm). Static current
+* while preset = 1: the divider's, about vdd / (1 kOhm * rfac), for a preset only. Into a plain
+* 102.5 pF * cfac from 0 V it settles within 1 mV in 0.38 / 0.62 / 0.22 us.
+* preset = 0: both divider switches and the gate are off: no static current but leakage
+* (4 nA at tt, 121 nA at slow), and the divider's middle node is grounded, so the off pass gate
+* is reverse-biased (0.24 nA out of vctrl at 0.40 V, slow; docs/notes/vmid-off-leakage.md).
+.subckt vmid vdd vss preset vmid
+* preset inverter
+Npi_n presetb preset vss vss nmos_lvt nfin=3 l=21n    $ drives the top switch and the pass gate (~300 fins of gate)
+Npi_p presetb preset vdd vdd pmos_lvt nfin=4 l=21n    $ ~equal rise and fall
+Cw_presetb presetb vss {cwire}
+* switched divider
+Nsw_p top presetb vdd vdd pmos_lvt nfin=48 l=42n    $ on: small beside R1; 2x L halves its off leakage (the block's 121 nA at slow)
+Cw_top top vss {cwire}
+R1 top mid {440*rfac}
+Cw_mid mid vss {cwire}
+R2 mid bot {510*rfac}
+Cw_bot bot vss {cwire}
+Nsw_n bot preset vss vss nmos_lvt nfin=16 l=21n     $ ~60 Ohm on at Vgs = vdd: small beside R2
+* pass gate to the output: PMOS only. Off, its gate sits at vdd and both its terminals at or
+* below 0.5 V (mid is grounded by Npd_mid), so it is reverse-biased by >= 0.16 V and leaks
+* little into vctrl. An NMOS half would sit at Vgs = 0 against mid = 0 V and leak more.
+Ntg_p vmid presetb mid vdd pmos_lvt nfin=256 l=42n  $ Vsg ~0.4 V when on; 2x L halves the off leakage into vctrl; total <= 1 kOhm
+Npd_mid mid presetb vss vss nmos_lvt nfin=1 l=21n   $ grounds mid when off: keeps the pass gate reverse-biased
+.ends vmid
