@@ -2,18 +2,18 @@
 * preset gates.
 * Ports: vdd vss vctrl preset vmid
 *
-* Values (one line each; set from the measured Kvco): R = 1.5 kOhm, C1 = 100 pF, C2 = 2.5 pF
-* (C2 = C1/40), each scaled by the corner's rfac / cfac. The node between R and C1 is c1, so a
+* Values (one line each; set from the measured Kvco, docs/loop.md): R = 2.0 kOhm, C1 = 100 pF,
+* C2 = 2.5 pF (C2 = C1/40), each scaled by the corner's rfac / cfac. The node between R and C1 is c1, so a
 * bench can start the filter charged with .ic v(x....c1).
 *
 * Preset (preset = 1): a transmission gate ties vctrl to vmid and a second one bypasses R, so
-* C1 charges from vmid's source (<= 1 kOhm) with no 1.5 kOhm in the way. The vmid gate is two
+* C1 charges from vmid's source (<= 1 kOhm) with no 2 kOhm in the way. The vmid gate is two
 * transmission gates in series: when off, the inner node mp floats between them, and the
 * device on the vctrl side sees almost no drain-source voltage and a negative gate-source
 * voltage whatever vmid does, so it leaks little out of vctrl in standby. presetb is made here
 * from preset by an inverter.
 .subckt lpf vdd vss vctrl preset vmid
-R1 vctrl c1 {1.5k*rfac}
+R1 vctrl c1 {2.0k*rfac}                          $ zeta ~1.5 at the measured Kvco with Icp = 40 uA (docs/loop.md)
 C1 c1 vss {100p*cfac}
 C2 vctrl vss {2.5p*cfac}
 *
