@@ -18,3 +18,9 @@ Fix: `.option rshunt=1e10` (100 pA/V on each node; 40 pA at vctrl against a 40 Â
 the operating point, with the filter preset by .ic; the loop runs at a 2.5 ps largest step.
 That doubles the loop's run time against the plan's 5 ps. The buffer's behaviour with the ring
 stopped is an open item (signoff/pending, key buffer_standby).
+
+At fast (-40 Â°C), the 2.5 ps run also stopped with "timestep too small" (at 1.9 ns, the ring's
+start; `signoff sim signoff/mulvane.toml loop --corner fast`). On that deck, trap with
+chgtol = 1e-17 and itl1 = 500 ran through, as did gear with chgtol = 1e-16; reltol = 1e-4 lost
+the operating point. The loop bench now uses trap with chgtol = 1e-17 and itl1 = 500 at every
+corner (the pump bench uses the same options).
