@@ -100,3 +100,106 @@ Next steps not yet run: a larger Ro share at equal speed, by trimming the output
 not carry the edge (the 8-fin forcing devices and their dummies on every output, the
 cross-coupled pair); at slow the top band has 8 % of speed to give (f_high 4.66 GHz against the
 4.3 GHz aim). That costs Kvco (docs/notes/ring-kvco-low.md), which is already under budget.
+
+## Attempt 2: a strong short cross-coupled pair (met the row, broke the tuning)
+
+What was measured first (scratch decks: ring and both buffers on a plain 0.40 V supply on
+vring, band 7, every ring transistor shifted; frequency from p0; build/ringwork/scratch/):
+
+| cell (N/P, Ro, pair fins/L, dummies) | corner | Vtn+ alone | \|Vtp\|- alone | np | pn | f (GHz) |
+|--------------------------------------|--------|-----------|---------------|--------|--------|------|
+| 18/24, 6 k, 3/42 nm, all outputs      | tt     | -7.77 %   | +4.98 %       | -2.69 % | -0.49 % | 4.64 |
+| 18/24, 6 k, 3/42 nm, all outputs      | slow   | -5.63 %   | +1.80 %       | -3.44 % | +1.18 % | 4.51 |
+| 18/24, 6 k, 3/42 nm, all outputs      | fast   | -8.90 %   | +6.98 %       | -1.97 % | -2.53 % | 4.90 |
+| 18/24, 8 k, 3/42 nm, stage 0 only     | slow   |           |               | -3.35 % | +1.32 % | 3.88 |
+| 18/24, 8 k, 3/42 nm, stage 0 only     | fast   |           |               | -2.00 % | -1.76 % | 4.21 |
+| 22/24, 5 k, 8/42 nm, stage 0 only     | slow   |           |               | -2.06 % | +0.60 % | 3.94 |
+| 22/24, 5 k, 8/42 nm, stage 0 only     | fast   |           |               | -1.11 % | -1.93 % | 4.57 |
+| 22/24, 5 k, 6/21 nm, stage 0 only     | slow   |           |               | -1.67 % | +0.38 % | 4.47 |
+| 22/24, 5 k, 6/21 nm, stage 0 only     | fast   |           |               | -0.93 % | -1.88 % | 5.26 |
+| 22/24, 5 k, 8/21 nm, stage 0 only     | slow   |           |               | -1.12 % | +0.20 % | 4.00 |
+| 22/24, 5 k, 8/21 nm, stage 0 only     | fast   |           |               | -0.95 % | -1.45 % | 4.89 |
+
+A larger Ro (6 k to 8 k) hardly moved the residue, so it is not the devices' share of the delay.
+Cause, read from these runs: np moves every inverter's switching point Vm up by 30 mV whatever
+the P/N ratio (Vtn up and |Vtp| down both raise it). Ro makes the edges RC-shaped; an RC edge
+reaches Vm at a time that depends on Vm, and the rise and the fall cancel only at Vm = vring/2
+(to first order). Vm/vring moves with the N/P current ratio, which is 1.38 at slow and 1.64 at
+fast (one fin each, 0.4 V gate, 0.2 V drain, L 21 nm; DC op in build/ringwork/scratch/dc/), so
+the residue changes sign between slow and fast. The DC sensitivities per 30 mV (ln I) are N
+-0.24 / P +0.17 at slow and N -0.33 / P +0.31 at fast, which widens the spread further.
+A short, strong cross-coupled pair makes each stage switch where pk and nk cross, which no
+threshold sets: the residue and its spread over corners both fell.
+
+Change: cross-coupled pair 3 + 3 fins at 42 nm -> 7 + 7 fins at 21 nm; main N 18 -> 22 fins
+(centres the first-order residue between slow and fast); Ro 6 k -> 5 k (pays for the pair's
+speed); the forcing devices' off dummies kept on p0/n0 only (they cost ~5 % of speed on the
+other outputs).
+
+Balance bench on the copy (`cd /work/main && signoff sim build/ringwork/ring.toml balance
+--corner C --out build/ringwork/out_bal2_C`), np / pn in %:
+
+| band | f tt (GHz) | tt | slow | fast |
+|---|---|---|---|---|
+| 0 | 2.619 | -0.52 / -0.45 | -0.03 / -0.38 | -0.37 / -1.28 |
+| 1 | 2.823 | -0.60 / -0.43 | -0.14 / -0.32 | -0.42 / -1.30 |
+| 2 | 2.975 | -0.66 / -0.43 | -0.18 / -0.31 | -0.49 / -1.29 |
+| 3 | 3.240 | -0.76 / -0.39 | -0.37 / -0.21 | -0.58 / -1.36 |
+| 4 | 3.335 | -0.81 / -0.39 | -0.34 / -0.24 | -0.61 / -1.35 |
+| 5 | 3.672 | -0.96 / -0.36 | -0.60 / -0.09 | -0.73 / -1.43 |
+| 6 | 3.935 | -1.07 / -0.34 | -0.76 / -0.01 | -0.82 / -1.53 |
+| 7 | 4.409 | -1.28 / -0.26 | -1.29 / +0.31 | -0.98 / -1.63 |
+| shift_max_pct | | 1.28 | 1.29 | 1.63 |
+
+The row is met at every corner. But the ring bench at slow (`signoff sim build/ringwork/ring.toml
+ring --corner slow --out build/ringwork/out_ring2_slow`) failed: f_high_ghz 3.833 (row >= 4.0),
+overlap_min_pct 4.998 (row >= 5), and f falls with vctrl above 0.45 V in every band
+(band 7: 3.302, 3.814, 4.041, 4.031, 3.833 GHz at 0.30 ... 0.50 V; kvco_min_ghz_v -2.08,
+kvco_max_ghz_v 7.39). Scratch decks showed the same flattening at tt and fast (band 7, 0.40 ->
+0.50 V: 4.61 -> 4.54 GHz tt, 5.07 -> 5.15 GHz fast). Cause: the pair's current grows
+faster than vring while the main inverter's is capped near vring/Ro; above ~0.45 V each edge
+first has to beat the pair through Ro. A negative Kvco would reverse the loop: not usable.
+
+## Attempt 3: the pair cut to 5 + 5 fins (tuning kept, row missed at fast)
+
+Change from attempt 2: cross-coupled pair 7 + 7 -> 5 + 5 fins at 21 nm (docs/notes/ring-pair-droop.md);
+main N 22 / P 24 fins, Ro 5 k, forcing dummies on p0/n0 only, as in attempt 2. Scratch decks
+(plain 0.40 V supply, band 7) before the benches: slow np -1.93 / pn +0.43 %, fast -0.99 /
+-2.30 %; f rising with vring at slow up to 0.50 V (3.67, 4.72, 4.84 GHz at 0.30, 0.40, 0.50 V).
+
+Balance bench on the copy (`cd /work/main && signoff sim build/ringwork/ring.toml balance
+--corner C --out build/ringwork/out_bal3_C`), np / pn in %:
+
+| band | f tt (GHz) | tt | slow | fast |
+|---|---|---|---|---|
+| 0 | 2.775 | -0.76 / -0.70 | -0.60 / -0.16 | -0.41 / -1.84 |
+| 1 | 2.999 | -0.84 / -0.68 | -0.69 / -0.12 | -0.48 / -1.86 |
+| 2 | 3.167 | -0.89 / -0.67 | -0.73 / -0.11 | -0.54 / -1.86 |
+| 3 | 3.462 | -1.00 / -0.66 | -0.89 / -0.02 | -0.65 / -1.93 |
+| 4 | 3.566 | -1.02 / -0.65 | -0.83 / -0.06 | -0.69 / -1.96 |
+| 5 | 3.945 | -1.15 / -0.60 | -1.11 / +0.08 | -0.77 / -2.11 |
+| 6 | 4.244 | -1.26 / -0.60 | -1.25 / +0.14 | -0.87 / -2.09 |
+| 7 | 4.795 | -1.50 / -0.55 | -1.83 / +0.49 | -0.99 / -2.13 |
+| shift_max_pct | | 1.49 | 1.83 | 2.13 |
+
+Met at tt and slow, missed at fast (bands 5 to 7, pn: Vtn -30 mV with |Vtp| +30 mV), against
+2.59 / 3.33 / 2.43 % for attempt 1. Ring bench at slow (`signoff sim build/ringwork/ring.toml ring
+--corner slow --out build/ringwork/out_ring3_slow`): f_low_ghz 1.893, f_high_ghz 4.600,
+overlap_min_pct 17.5, kvco_min_ghz_v 1.01, kvco_max_ghz_v 9.68, band 7 4.633 GHz at 0.45 V
+and 4.600 GHz at 0.50 V (f falls 0.7 % at the top of the window).
+Ring bench at tt (`... ring --corner tt --out build/ringwork/out_ring3_tt`): f_low_ghz 1.654,
+f_high_ghz 5.172, overlap_min_pct 58.9, kvco_min_ghz_v 3.43, kvco_max_ghz_v 18.63
+(band 0 / band 7 at 0.35, 0.40, 0.45 V: 11.2, 7.2, 3.4 / 18.6, 10.6, 3.8 GHz/V). Over bands at
+one level the Kvco spread is 1.4 to 1.7 : 1 (tt 7.2 to 10.6 GHz/V at 0.40 V; slow 3.6 to 5.0);
+over the window it is wider than attempt 1's (slow 1.0 to 9.7 GHz/V against 3.0 to 10.4).
+Ring bench at fast (`... ring --corner fast --out build/ringwork/out_ring3_fast`): f_low_ghz
+1.416, f_high_ghz 5.843, overlap_min_pct 125.1, kvco_min_ghz_v 5.65, kvco_max_ghz_v 28.51
+(Kvco at 0.40 V over bands 11.3 to 16.7 GHz/V). Wake (`... wake --corner tt --out
+build/ringwork/out_wake3_tt`): latched_cases 0 of 12, time_ns 3.79. Wake at slow/fast: not run.
+
+Where it stands: no recorded attempt meets every target. Attempt 2 meets the row (1.28 / 1.29 /
+1.63 %) and breaks the tuning at the top of the window; attempt 3 keeps range, overlap and wake
+and misses the row at fast (2.13 %), with band 7 at slow falling 0.7 % from 0.45 to 0.50 V.
+The residue left at fast is the concave (second-order) term, not the first-order one: np and
+pn are both negative there (band 7: -0.99 / -2.13 %). Both attempts are copies under
+build/ringwork/ (attempt2/ring.sp, analog/ring.sp); analog/ring.sp is still attempt 1.
