@@ -25,7 +25,56 @@ analog/; the control logic, the edge-by-edge model and the logic's layout are no
 
 ## Results
 
-The table of the last whole sign-off run is filled in below from its spec/table.md.
+From the whole sign-off run (`signoff run signoff/mulvane.toml`, called by `.ci/run` in a fresh
+clone of commit 32f02c9 on 2026-12-20, 38 minutes wall time on 8 cores), its spec/table.md as
+written. Each row says whether its figure comes from the schematic (transistors, pre-layout)
+or the model; "not measured" rows belong to parts not built yet, and every row not met is on
+signoff/pending with its reason. That run's verdict was SIGNOFF FAIL: besides the rows on the
+pending list, the pump bench stopped at slow (its held-dn ramp no longer reached the window's
+top after the filter's R went to 2.0 kΩ; the ramp has since been moved up) and the loop at fast
+stopped on "timestep too small" (lock_count at fast is now on the pending list). The whole
+transistor loop at tt meets lock_typical there: 13.8 ps worst over the last ten reference
+cycles, -74 ppm, 0.50 mW.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| regulator and ring: lowest band at the bottom of the control window (schematic) | at most 3 | 1.7118 | GHz | slow | 1.2218 | 1.7118 | met on the schematic |
+| regulator and ring: highest band at the top of the control window (schematic) | at least 4 | 4.6617 | GHz | slow | 4.6617 | 5.722 | met on the schematic |
+| regulator and ring: least overlap of adjacent bands, over all seven pairs (schematic) | at least 5 | 27.385 | % | slow | 27.385 | 148.53 | met on the schematic |
+| frequency shift at the band-centre control voltage, Vtn +30 mV with \|Vtp\| -30 mV and the reverse, worst band (schematic) | at most 2 | 3.3268 | % | slow | 2.4357 | 3.3268 | missed on the schematic |
+| random jitter 10 kHz to 100 MHz, reference excluded: an estimate from .noise and impulse-sensitivity functions (model) | at most 4 |  | ps |  |  |  | not measured |
+| whole PLL in lock, buffer and its 20 fF load included (schematic) | at most 20 | 0.5018 | mW | tt | 0.5018 | 0.5018 | met on the schematic |
+| after 10 us of standby with codes held, time until the phase error stays within 20 ps (model) | at most 300 |  | ns |  |  |  | not measured |
+| from reset release through band search to lock (model) | at most 5 |  | us |  |  |  | not measured |
+| closed-loop -3 dB bandwidth at N = 16 (model) | at least 6, at most 18 |  | MHz |  |  |  | not measured |
+| closed-loop peaking at N = 16 (model) | at most 2 |  | dB |  |  |  | not measured |
+| reference spur from the detector-and-pump bench in lock, with the oscillator's gain (schematic) | at most -35 |  | dBc |  |  |  | not measured |
+| N = 16, from a preset band and control voltage with a phase error: worst \|phase error\| over the last ten reference cycles (schematic) | at most 20 | 13.823 | ps | tt | 13.823 | 13.823 | met on the schematic |
+| as lock_typical, at every corner (schematic) | at most 20 |  | ps |  |  |  | not measured |
+| mean output frequency over the last ten reference cycles against 16 x 250 MHz (schematic) | at most 500 |  | ppm |  |  |  | not measured |
+| phase-step response of the model against the transistor loop at the same corner (model and schematic) | at most 20 |  | % |  |  |  | not measured |
+| cases of the self-checking bench around the model that failed (cocotb, Icarus) | at most 0 |  |  |  |  |  | not measured |
+| cases run: cold start at N = 12, 14 and 16, standby and relock, loss of lock with fb lagging and with fb leading, an unreachable band search, registers | at least 8 |  |  |  |  |  | not measured |
+| output bits that are X or Z after reset (Icarus) | at most 0 |  |  |  |  |  | not measured |
+| routed logic, slow library corner, 5 % derate (OpenROAD) | at least 0 |  | ns |  |  |  | not measured |
+| slack_hold_slow | at least 0 |  | ns |  |  |  | not measured |
+| slack_setup_fast | at least 0 |  | ns |  |  |  | not measured |
+| slack_hold_fast | at least 0 |  | ns |  |  |  | not measured |
+| on-chip variation derate that the flow applied, early and late | at least 5 |  | % |  |  |  | not measured |
+| violations left by the detailed router (OpenROAD) | at most 0 |  |  |  |  |  | not measured |
+| regulator, control voltage to ring supply, -3 dB, loaded by the ring: five times the widest loop bandwidth (schematic) | at least 90 | 163.77 | MHz | slow | 163.77 | 897.45 | met on the schematic |
+| phase margin of the regulator's own loop, loaded by the ring (schematic) | at least 45 | 70.771 | deg | fast | 70.771 | 83.114 | met on the schematic |
+| divider's highest correct input frequency over the highest the ring can reach: top band, control voltage at the pump's upper limit (schematic) | at least 10 | 150 | % | tt | 150 | 150 | met on the schematic |
+| output buffer swing as a share of vdd, driving 20 fF (schematic) | at least 90 | 99.355 | % | slow | 99.355 | 100.65 | met on the schematic |
+| jitter_stretch | at most 3 |  | ps |  |  |  | not measured (stretch) |
+| least output duty cycle over the fixed-seed mismatch run, 15 mV sigma threshold offset (schematic) | at least 47 | 50.198 | % | tt | 50.198 | 50.198 | met on the schematic (stretch) |
+| duty_high_stretch | at most 53 | 53.002 | % | tt | 53.002 | 53.002 | missed on the schematic (stretch) |
+| ring woken from all nodes at 0 V, every band, fixed mismatch seeds: wakes that latched instead of oscillating (schematic) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| late flags, one decision per reference cycle, over wide, narrow and stuck pulses of both signs, held reset and wake: wrong decisions (schematic) | at most 0 |  |  |  |  |  | not measured |
+| divide ratio over many cycles, N = 12, 14 and 16: miscounts (schematic) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| first fb rise after the release, less N input periods, N = 12: within one 4 GHz period (schematic) | at least -250, at most 250 | -107.15 | ps | fast | -107.15 | -85.24 | met on the schematic |
+| as divider_first_edge_12, N = 14 (schematic) | at least -250, at most 250 | -107.11 | ps | fast | -107.11 | -85.02 | met on the schematic |
+| as divider_first_edge_12, N = 16 (schematic) | at least -250, at most 250 | -107.1 | ps | fast | -107.1 | -84.91 | met on the schematic |
 
 ## Required tools
 

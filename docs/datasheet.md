@@ -32,7 +32,13 @@ R = 2.0 kΩ, C1 = 100 pF, C2 = 2.5 pF, Icp ≈ 40 µA. Plot: docs/plots/lock_tt.
 
 The error falls within 20 ps 33 ns after the first comparison (about eight reference cycles)
 and then drains slowly (-14 ps at 85 ns, -10 ps at 145 ns): the tail of the integral path
-through R·C1 = 200 ns. Slow and fast: the run's table in the README.
+through R·C1 = 200 ns.
+
+The whole sign-off run of .ci/run (fresh clone, 2026-12-20; the loop deck then also had
+chgtol = 1e-17, itl1 = 500) gave at tt 13.8 ps, -74 ppm, 0.50 mW (first error 152.5 ps); at
+slow 26.3 ps (unmet: Kvco at the slow preset is 4.2 GHz/V, so the loop is slower and still
+draining), +376 ppm, 0.44 mW; at fast the run stopped with "timestep too small" 28.8 ns in
+(docs/notes/loop-timestep.md).
 
 ## Sections by block
 

@@ -24,3 +24,8 @@ start; `signoff sim signoff/mulvane.toml loop --corner fast`). On that deck, tra
 chgtol = 1e-17 and itl1 = 500 ran through, as did gear with chgtol = 1e-16; reltol = 1e-4 lost
 the operating point. The loop bench now uses trap with chgtol = 1e-17 and itl1 = 500 at every
 corner (the pump bench uses the same options).
+
+With those options the fast loop's short runs went through, but its main run stopped again with
+"timestep too small" 28.8 ns in (the whole sign-off run of .ci/run in a fresh clone). The rows
+lock and lock_count stay pending at fast with that reason; gear with chgtol = 1e-16, which ran
+the fast short run through, or a 1.25 ps step at fast, is the next thing to try.
