@@ -168,7 +168,9 @@ def ramp(c, sign):
         v0, tstop, name = 0.19, 1.2e-6 * scale, "ramp_up"
     else:
         waves = {"ref": 0, "fb": [(1e-9, 1)]}
-        v0, tstop, name = c["vdd"] - 0.10, 0.85e-6 * scale, "ramp_dn"
+        # starts near the top: the held dn pulls vctrl down by Icp*R at once (79 mV at slow
+        # with R = 2.0 kOhm), and the ramp must still cover the window's top
+        v0, tstop, name = c["vdd"] - 0.03, 1.1e-6 * scale, "ramp_dn"
     waves.update(rstb=[(0.3e-9, 1)], cp_en=1, preset=0, bias_en=1)
     t, vc, c1, i1, i2 = run(c, name, waves, v0, tstop, 0.2e-9,
                             ("v(vctrl)", "v(xlpf.c1)") + CAPS)
