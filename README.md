@@ -34,7 +34,9 @@ pending list, the pump bench stopped at slow (its held-dn ramp no longer reached
 top after the filter's R went to 2.0 kΩ; the ramp has since been moved up) and the loop at fast
 stopped on "timestep too small" (lock_count at fast is now on the pending list). The whole
 transistor loop at tt meets lock_typical there: 13.8 ps worst over the last ten reference
-cycles, -74 ppm, 0.50 mW.
+cycles, -74 ppm, 0.50 mW. The next .ci/run, on a fresh clone of commit a37df47, ended SIGNOFF
+OPEN (every failure on the pending list; 2338 s) with the same loop figures and the pump met at
+every corner (spur -96.8 / -105.7 / -97.9 dBc at tt / slow / fast).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
