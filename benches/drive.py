@@ -46,6 +46,12 @@ def kit_cells(names=KIT_INVS):
     return "\n".join(out) + "\n"
 
 
+def _cells(net, vdd_net, size):
+    """The two kit inverters between NET's source (NET_src) and the pin NET."""
+    return ("X%s_d1 0 %s %s_src %s_b INV%s_ASAP7_75t_L\n" % (net, vdd_net, net, net, size) +
+            "X%s_d2 0 %s %s_b %s INV%s_ASAP7_75t_L\n" % (net, vdd_net, net, net, size))
+
+
 def ctrl(net, wave, vdd_net="vdd", size="x1"):
     """A control pin NET driven through two kit inverters from the source WAVE.
 
@@ -65,18 +71,14 @@ def ctrl(net, wave, vdd_net="vdd", size="x1"):
             pts.append("%.12g {%d*vdd}" % (t + EDGE, lvl))
             last = lvl
         src = "V%s_src %s_src 0 PWL(%s)\n" % (net, net, " ".join(pts))
-    return (src +
-            "X%s_d1 0 %s %s_src %s_b INV%s_ASAP7_75t_L\n" % (net, vdd_net, net, net, size) +
-            "X%s_d2 0 %s %s_b %s INV%s_ASAP7_75t_L\n" % (net, vdd_net, net, net, size))
+    return src + _cells(net, vdd_net, size)
 
 
 def clock(net, period, delay=0.0, vdd_net="vdd", size="x2"):
     """A square clock NET (50 % duty, 20 ps source edges) through two kit inverters."""
     src = ("V%s_src %s_src 0 PULSE(0 {vdd} %.6g %.3g %.3g %.6g %.6g)\n"
            % (net, net, delay, EDGE, EDGE, period / 2 - EDGE, period))
-    return (src +
-            "X%s_d1 0 %s %s_src %s_b INV%s_ASAP7_75t_L\n" % (net, vdd_net, net, net, size) +
-            "X%s_d2 0 %s %s_b %s INV%s_ASAP7_75t_L\n" % (net, vdd_net, net, net, size))
+    return src + _cells(net, vdd_net, size)
 
 
 def clock_steps(net, steps, delay=0.0, invert=False, vdd_net="vdd", size="x2"):
@@ -99,6 +101,4 @@ def clock_steps(net, steps, delay=0.0, invert=False, vdd_net="vdd", size="x2"):
                     "%.9g %s" % (t + period / 2, hi), "%.9g %s" % (t + period / 2 + edge, lo)]
             t += period
     src = "V%s_src %s_src 0 PWL(%s)\n" % (net, net, " ".join(pts))
-    return (src +
-            "X%s_d1 0 %s %s_src %s_b INV%s_ASAP7_75t_L\n" % (net, vdd_net, net, net, size) +
-            "X%s_d2 0 %s %s_b %s INV%s_ASAP7_75t_L\n" % (net, vdd_net, net, net, size)), rises
+    return src + _cells(net, vdd_net, size), rises
