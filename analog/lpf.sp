@@ -2,7 +2,7 @@
 * preset gates.
 * Ports: vdd vss vctrl preset vmid
 *
-* Values (one line each; set from the measured Kvco, docs/loop.md): R = 2.0 kOhm, C1 = 100 pF,
+* Values (one line each; set from the measured Kvco, doc/loop.md): R = 2.0 kOhm, C1 = 100 pF,
 * C2 = 2.5 pF (C2 = C1/40), each scaled by the corner's rfac / cfac. The node between R and C1 is c1, so a
 * bench can start the filter charged with .ic v(x....c1).
 *
@@ -13,7 +13,7 @@
 * voltage whatever vmid does, so it leaks little out of vctrl in standby. presetb is made here
 * from preset by an inverter.
 .subckt lpf vdd vss vctrl preset vmid
-R1 vctrl c1 {2.0k*rfac}                          $ zeta ~1.5 at the measured Kvco with Icp = 40 uA (docs/loop.md)
+R1 vctrl c1 {2.0k*rfac}                          $ zeta ~1.5 at the measured Kvco with Icp = 40 uA (doc/loop.md)
 C1 c1 vss {100p*cfac}
 C2 vctrl vss {2.5p*cfac}
 *

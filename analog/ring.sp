@@ -16,7 +16,7 @@
 * Delay cell (each output): a main inverter on vring (N 18 fins, P 24 fins, L = 21 nm) drives
 * the output through Ro = 6 kOhm; a cross-coupled inverter pair (3 + 3 fins, L = 42 nm) ties pk
 * to nk.
-* Balance (docs/notes/ring-balance.md): the fall is set by the NMOS, the rise by the PMOS; the
+* Balance (doc/notes/ring-balance.md): the fall is set by the NMOS, the rise by the PMOS; the
 * P/N fin ratio 24/18 makes the frequency's first-order sensitivity to Vtn and to |Vtp| equal and
 * opposite, so Vtn +30 mV with |Vtp| -30 mV (and the reverse) cancels to first order. What is
 * left is second order (the rise and the fall add in the period, so f ~ 1/(tr + tf) is concave

@@ -11,7 +11,7 @@
 * 102.5 pF * cfac from 0 V it settles within 1 mV in 0.38 / 0.62 / 0.22 us.
 * preset = 0: both divider switches and the gate are off: no static current but leakage
 * (4 nA at tt, 121 nA at slow), and the divider's middle node is grounded, so the off pass gate
-* is reverse-biased (0.24 nA out of vctrl at 0.40 V, slow; docs/notes/vmid-off-leakage.md).
+* is reverse-biased (0.24 nA out of vctrl at 0.40 V, slow; doc/notes/vmid-off-leakage.md).
 .subckt vmid vdd vss preset vmid
 * preset inverter
 Npi_n presetb preset vss vss nmos_lvt nfin=3 l=21n    $ drives the top switch and the pass gate (~300 fins of gate)

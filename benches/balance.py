@@ -6,7 +6,7 @@ nominal; Vtn +30 mV with |Vtp| -30 mV; Vtn -30 mV with |Vtp| +30 mV.
 
 The shift is applied from the bench with ngspice `alter` on the instance parameter delvtrand of
 every transistor of the regulator (xreg) and the ring (xring), read from the corner's netlist.
-Sign (measured, docs/notes/ring-delvtrand-sign.md): delvtrand +0.03 raises the current of both
+Sign (measured, doc/notes/ring-delvtrand-sign.md): delvtrand +0.03 raises the current of both
 device types, so Vtn +30 mV is nmos delvtrand = -0.03 and |Vtp| -30 mV is pmos delvtrand = +0.03.
 The bias block and the buffers keep nominal thresholds: the bias only sets the regulator's tail
 current (vring follows vctrl through the regulator's loop either way) and the buffers are

@@ -53,7 +53,7 @@ STEPS = (0.9, 1.0, 1.1, 1.25, 1.5, 2.0, 2.5)
 STEP_PERIODS = 24            # input periods at each step: two count cycles of N = 12
 TMAX = (2.5e-12, 1.25e-12)   # maximum time step (trap), first try and retry: at 8 ps ngspice
                              # stops ("timestep too small") on the first full-swing edges, and
-                             # at 2.5 ps it still can at fast (docs/notes/div-timestep.md)
+                             # at 2.5 ps it still can at fast (doc/notes/div-timestep.md)
 
 
 def chain_deck(c, f_top, name, tmax):
@@ -103,7 +103,7 @@ def chain_deck(c, f_top, name, tmax):
     lines += [
         # 10 GOhm from every node to ground: the OSDI transistors add no gmin, and at -40 C the
         # TSPC nodes that float while the clock is high (reset holds q high) leave the operating
-        # point singular (docs/notes/div-op-floating-nodes.md). Under 75 pA a node.
+        # point singular (doc/notes/div-op-floating-nodes.md). Under 75 pA a node.
         ".option method=trap rshunt=1e10",
         ".tran %.4g %.6g 0 %.4g" % (tmax, t_stop, tmax),
         ".control",

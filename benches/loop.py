@@ -71,7 +71,7 @@ def deck(c, band, v0, t_ring, t_rel, t_cpen, tstop, tstep=TSTEP, out="loop.data"
              "* rshunt: 100 pA/V on each node, so that the dynamic nodes of the held dividers have",
              "* an operating point (the OSDI devices add no gmin); 40 pA at vctrl, against 40 uA.",
              "* chgtol, itl1: at fast the default charge tolerance stops trap with 'timestep too",
-             "* small' at the ring's start (docs/notes/loop-timestep.md)",
+             "* small' at the ring's start (doc/notes/loop-timestep.md)",
              ".option method=trap chgtol=1e-17 itl1=500 rshunt=1e10",
              ".control",
              "tran %g %g 0 %g" % (tstep, tstop, tstep),

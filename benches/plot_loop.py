@@ -1,6 +1,6 @@
 """Lock transient of a loop-bench run: phase error at each reference edge, and vctrl if kept.
 
-Generator of docs/plots/lock_tt.png. Usage:
+Generator of doc/plots/lock_tt.png. Usage:
   python3 benches/plot_loop.py OUT.png RUN_DIR "title naming the run"
 RUN_DIR is the loop bench's run folder (phase_err.csv written by benches/loop.py).
 """

@@ -23,7 +23,7 @@ Prints, each as `name = number`:
   vmid_settle_plain_ns   the same into a plain 102.5 pF * cfac on vmid: the vmid block's share
   vmid_off_na            vmid's supply current with preset = 0
 
-Method (docs/notes/reg-method.md). The ring's supply current is a train of edge pulses, not a
+Method (doc/notes/reg-method.md). The ring's supply current is a train of edge pulses, not a
 DC load, so the regulator is measured in transient with the ring running: fourteen small tones
 (1 mV each, 40 MHz to 2.4 GHz, all whole multiples of 40 MHz) ride on vctrl; over a 25 ns
 window (whole periods of every tone) a DFT at each tone gives H(f) = vring/vctrl, and the

@@ -118,7 +118,7 @@ Cdp dclk 0 {%s*cfac}
 Cdn dclkb 0 {%s*cfac}
 * wire load of the deck's local nets, as in the top level
 %s* reltol 1e-4: at fast (-40 C) the default 1e-3 stopped trap with "timestep too small" on a
-* static kit-inverter node (docs/notes/ring-fast-timestep.md)
+* static kit-inverter node (doc/notes/ring-fast-timestep.md)
 .option method=trap reltol=1e-4
 .control
 %s%s

@@ -1,6 +1,6 @@
 """Behavioural loop: size the filter with model/loop.py, run pll.cir, measure lock.
 
-    env PYTHONPATH=. python3 benches/behavioural/run.py [--plot docs/plots/lock_behavioural.png]
+    env PYTHONPATH=. python3 benches/behavioural/run.py [--plot doc/plots/lock_behavioural.png]
 
 Two starts, one after the other (one ngspice at a time): the VCO 1 % slow with fb lagging
 150 ps (slow_lag), and 1 % fast with fb leading 150 ps (fast_lead). For each it prints, as

@@ -100,5 +100,5 @@ BENCH=ring CORNER=slow` runs one bench at one corner.
 analog/ (one block a file; mulvane_pll.sp wires them), benches/ (command benches that signoff
 runs; benches/behavioural/ holds the behavioural loop used before the transistor blocks),
 model/ (measurement code, loop arithmetic), tests/ (pytest; cases/ are inputs the project
-wrote), signoff/ (configuration, locked limits, pending list), docs/ (architecture,
+wrote), signoff/ (configuration, locked limits, pending list), doc/ (architecture,
 datasheet, loop arithmetic, review table, notes of each design failure, plots).

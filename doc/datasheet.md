@@ -17,7 +17,7 @@ loads (signoff/pending).
 The whole transistor PLL at N = 16 (every analog block as transistors, controls through kit
 inverters, outputs into 20 fF), preset band and control voltage, started with fb lagging, run
 150 ns at a 2.5 ps largest step: `signoff sim signoff/mulvane.toml loop --corner tt`, filter
-R = 2.0 kΩ, C1 = 100 pF, C2 = 2.5 pF, Icp ≈ 40 µA. Plot: docs/plots/lock_tt.png.
+R = 2.0 kΩ, C1 = 100 pF, C2 = 2.5 pF, Icp ≈ 40 µA. Plot: doc/plots/lock_tt.png.
 
 | figure (tt) | value | row |
 |---|---|---|
@@ -38,16 +38,16 @@ The whole sign-off run of .ci/run (fresh clone, 2026-12-20; the loop deck then a
 chgtol = 1e-17, itl1 = 500) gave at tt 13.8 ps, -74 ppm, 0.50 mW (first error 152.5 ps); at
 slow 26.3 ps (unmet: Kvco at the slow preset is 4.2 GHz/V, so the loop is slower and still
 draining), +376 ppm, 0.44 mW; at fast the run stopped with "timestep too small" 28.8 ns in
-(docs/notes/loop-timestep.md).
+(doc/notes/loop-timestep.md).
 
 ## Sections by block
 
-- Ring and buffer: docs/datasheet-ring.md (range, overlap, Kvco table, balance, buffer swing and
-  duty, wake). Tuning curves: docs/plots/ring_tuning.png.
-- Detector, pump and filter: docs/pump.md (spur, Icp, mismatch, leakage, flags, reset delay).
-  Plots: docs/plots/pump_icp.png, docs/plots/pump_lock.png.
-- Dividers: docs/datasheet-div.md (headroom, divide ratio, first-edge delay, supply current).
-- Loop filter values from the measured Kvco: docs/loop.md.
+- Ring and buffer: doc/datasheet-ring.md (range, overlap, Kvco table, balance, buffer swing and
+  duty, wake). Tuning curves: doc/plots/ring_tuning.png.
+- Detector, pump and filter: doc/pump.md (spur, Icp, mismatch, leakage, flags, reset delay).
+  Plots: doc/plots/pump_icp.png, doc/plots/pump_lock.png.
+- Dividers: doc/datasheet-div.md (headroom, divide ratio, first-edge delay, supply current).
+- Loop filter values from the measured Kvco: doc/loop.md.
 
 ## Bias, regulator, vmid (benches/reg.py)
 

@@ -12,7 +12,7 @@ fall); the period of the four-stage ring is the sum of four rises and four falls
 
 In the strong-inversion picture of the reference (SOS, 2.5 V), tr ~ 1/(Vsg - |Vtp|) and
 tf ~ 1/(Vgs - Vtn)^2. On vring = 0.40 V the LVT devices sit 0.11 to 0.14 V above threshold
-(vth 0.29 V N, 0.26 V P at 0.4 V, tt; docs/notes/ring-delvtrand-sign.md) and a 30 mV shift moves
+(vth 0.29 V N, 0.26 V P at 0.4 V, tt; doc/notes/ring-delvtrand-sign.md) and a 30 mV shift moves
 the current by a near-constant factor:
 
     In -> In e^(-a dn),  Ip -> Ip e^(+a dp)   (dn = dVtn/30 mV, dp = -d|Vtp|/30 mV)
@@ -99,7 +99,7 @@ zeroes slow (more N fins) pushes fast past 2 %.
 Next steps not yet run: a larger Ro share at equal speed, by trimming the output loads that do
 not carry the edge (the 8-fin forcing devices and their dummies on every output, the
 cross-coupled pair); at slow the top band has 8 % of speed to give (f_high 4.66 GHz against the
-4.3 GHz aim). That costs Kvco (docs/notes/ring-kvco-low.md), which is already under budget.
+4.3 GHz aim). That costs Kvco (doc/notes/ring-kvco-low.md), which is already under budget.
 
 ## Attempt 2: a strong short cross-coupled pair (met the row, broke the tuning)
 
@@ -162,7 +162,7 @@ first has to beat the pair through Ro. A negative Kvco would reverse the loop: n
 
 ## Attempt 3: the pair cut to 5 + 5 fins (tuning kept, row missed at fast)
 
-Change from attempt 2: cross-coupled pair 7 + 7 -> 5 + 5 fins at 21 nm (docs/notes/ring-pair-droop.md);
+Change from attempt 2: cross-coupled pair 7 + 7 -> 5 + 5 fins at 21 nm (doc/notes/ring-pair-droop.md);
 main N 22 / P 24 fins, Ro 5 k, forcing dummies on p0/n0 only, as in attempt 2. Scratch decks
 (plain 0.40 V supply, band 7) before the benches: slow np -1.93 / pn +0.43 %, fast -0.99 /
 -2.30 %; f rising with vring at slow up to 0.50 V (3.67, 4.72, 4.84 GHz at 0.30, 0.40, 0.50 V).

@@ -9,7 +9,7 @@ What failed, at tt (runs of benches/loop.py under `signoff sim ... loop --corner
 
 Cause: (1) the held dividers' dynamic nodes float at DC, and the OSDI devices add no gmin, so
 the operating point is singular (the divider's designer met the same at fast:
-docs/notes/div-op-floating-nodes.md). (2) Bisecting the top level: without the two buffers the
+doc/notes/div-op-floating-nodes.md). (2) Bisecting the top level: without the two buffers the
 5 ps run passes; with them it stops. The buffer's input inverters are self-biased at their
 switching point (analog/buf.sp), so with the ring held they sit at a high-gain balanced point
 and snap when the ring starts; at 1 ps and at 2.5 ps the run goes through.

@@ -43,9 +43,9 @@ fb lagging by more than tw less the detector's delay and the overlap: ~90 ps at 
 little more than tw it changes shortly before the ref edge at which the logic samples it, so
 the logic takes it through two flip-flops.
 
-Plots: docs/plots/pump_icp.png (Icp against vctrl, held up and dn, three corners),
-docs/plots/pump_lock.png (in lock at tt), made by
-`PYTHONPATH=. python3 benches/pump_plots.py docs/plots tt=... slow=... fast=...` from the
+Plots: doc/plots/pump_icp.png (Icp against vctrl, held up and dn, three corners),
+doc/plots/pump_lock.png (in lock at tt), made by
+`PYTHONPATH=. python3 benches/pump_plots.py doc/plots tt=... slow=... fast=...` from the
 run folders above.
 
 Not yet measured here: the preset settling time through vmid and the preset gates (R6), the

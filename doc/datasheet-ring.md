@@ -28,7 +28,7 @@ The tt Kvco and vring figures were computed from that run's table with the bench
 
 Balance, vctrl 0.40 V, every band, delvtrand on every transistor of regulator and ring
 (`signoff sim signoff/mulvane.toml balance --corner C`): shift_max_pct 2.59 (tt), 3.33 (slow),
-2.43 (fast), worst in band 7 — the row (<= 2 %) is not met; docs/notes/ring-balance.md.
+2.43 (fast), worst in band 7 — the row (<= 2 %) is not met; doc/notes/ring-balance.md.
 
 ## buf: vdd vss inp inn outp outn
 
@@ -52,4 +52,4 @@ From rest (every node 0 V), bias and regulator enabled at 1 ns, ring en released
 vctrl 0.40 V; every band nominal plus bands 0 and 7 with seeds 1 and 2 (15 mV delvtrand per
 device): at tt, latched_cases = 0 of 12, time_ns = 4.10 (ring en pin at vdd/2 to the end of
 the 10th full-swing cycle of p0). Slow and fast: not run yet. Without the en forcing the ring
-was seen latched (tt, band 7, seed 1): docs/notes/ring-latch-without-en.md.
+was seen latched (tt, band 7, seed 1): doc/notes/ring-latch-without-en.md.

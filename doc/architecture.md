@@ -3,7 +3,7 @@
 Mulvane is a 4 GHz integer-N supply-regulated ring PLL: 250 MHz reference, N = 12/14/16,
 ASAP7 LVT FinFET, 0.7 V ±5 %, -40 to 125 °C. This is the project's own copy of the block
 table of the plan; where a port or a choice moved, the change and its reason are written
-beside it. Figures are in docs/datasheet.md, each with the run that made it.
+beside it. Figures are in doc/datasheet.md, each with the run that made it.
 
 ## Block diagram
 

@@ -13,7 +13,7 @@ spans 3.0 to 26.3 GHz/V over corners, bands and levels:
 (`signoff sim signoff/mulvane.toml ring --corner tt`, `--corner slow`, `--corner fast`; the tt
 figures were recomputed from that run's ring_f_table.csv with the bench's formula.)
 
-Cause: the series resistor Ro that carries the balanced cell (docs/notes/ring-balance.md) is a
+Cause: the series resistor Ro that carries the balanced cell (doc/notes/ring-balance.md) is a
 threshold-free and also supply-free share of the stage delay: as vring rises the devices'
 share shrinks and f(vring) flattens toward 1/(Ro C). At slow Ro is 1.2x (rfac) and the devices
 are weakest, so the flattening starts lowest.

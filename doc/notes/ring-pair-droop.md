@@ -1,7 +1,7 @@
 # ring: a strong cross-coupled pair makes f fall with vring at the top of the window
 
 What failed: ring with a 7 + 7-fin cross-coupled pair at 21 nm (main N 22 / P 24, Ro 5 k; the
-balance row's attempt 2, docs/notes/ring-balance.md). The ring bench at slow
+balance row's attempt 2, doc/notes/ring-balance.md). The ring bench at slow
 (`signoff sim build/ringwork/ring.toml ring --corner slow --out build/ringwork/out_ring2_slow`,
 on a copy of the ring in build/ringwork/analog/) gave f_high_ghz 3.833 (row >= 4.0),
 overlap_min_pct 4.998 (row >= 5) and Kvco below zero above 0.45 V in every band (band 7: 3.302,
