@@ -1,5 +1,5 @@
-* Mulvane bias: three resistor-referenced currents, 10 uA each at tt, proportional to 1/R.
-* Ports: vdd vss en ib_cp ib_reg ib_ugb
+* Mulvane bias: two resistor-referenced currents, 10 uA each at tt, proportional to 1/R.
+* Ports: vdd vss en ib_cp ib_reg
 *
 * The reference is the gate-source voltage of Nref at its own current density, held across
 * Rref:  I = Vgs(Nref) / (40k * rfac).  Nref runs at ~7.5 uA per fin (L = 42 nm), above its
@@ -21,7 +21,7 @@
 * bench, bias_off_na: leakage).
 * Outputs source current from vdd into the consumer's diode-connected NMOS (pin ~0.33 V);
 * x sits at ~0.40 V, close to the pins, so the mirror's drain voltages nearly match.
-.subckt bias vdd vss en ib_cp ib_reg ib_ugb
+.subckt bias vdd vss en ib_cp ib_reg
 * enable inverter
 Nen_n enb en vss vss nmos_lvt nfin=1 l=21n      $ minimum: drives three small gates only
 Nen_p enb en vdd vdd pmos_lvt nfin=1 l=21n      $ minimum
@@ -45,5 +45,4 @@ Rref x vss {40k*rfac}                           $ 40k: Vgs(Nref) ~0.40 V / 10 uA
 Cw_x x vss {cwire}
 Npcp ib_cp g vdd vdd pmos_lvt nfin=4 l=63n      $ 1:1 output to the charge pump
 Npreg ib_reg g vdd vdd pmos_lvt nfin=4 l=63n    $ 1:1 output to the regulator's OTA tail
-Npugb ib_ugb g vdd vdd pmos_lvt nfin=4 l=63n    $ 1:1 output to the pump's unity-gain buffer
 .ends bias

@@ -1,5 +1,6 @@
 * Mulvane buffer: restores the ring's swing (0..vring, 0.30 to 0.50 V) to full vdd swing.
-* Ports: vdd vss inp inn outp outn
+* Ports: vdd vss en inp inn outp outn
+*   en         : 1 runs the buffer; 0 parks it with outp low and outn high and no static current
 *   inp, inn   : a pair of complementary ring outputs (p0/n0 for the output, p2/n2 for the divider)
 *   outp, outn : 0..vdd, outp in phase with inp; each drives 20 fF (the link) or a divider clock pin
 *
@@ -14,13 +15,26 @@
 *   reaches x; the ring output sees ~1.2 fF.
 *   Rf = 200 kOhm: Rf (Cc + Cin) ~1.5 ns, six ring periods at 4 GHz, so the bias point holds
 *   over a cycle (droop < 10 % of the swing) and settles within a few ns of wake.
-.subckt buf vdd vss inp inn outp outn
+* Enable (design review R14): with the ring stopped, self-biased inputs would sit at the
+* switching point and draw crowbar current. en = 0 opens a transmission gate in series with each
+* Rf and drives xp to vss and xn to vdd, the states of a ring held with p0 low and n0 high, so
+* every inverter sits at a rail (yp high, wp low, outn high; yn low, wn high, outp low), the
+* cross-coupled pair agrees with them and Rf carries nothing: leakage only.
+.subckt buf vdd vss en inp inn outp outn
+* ---- enable inverter
+Ne_n enb en vss vss nmos_lvt nfin=1 l=21n         $ minimum: drives four small gates
+Ne_p enb en vdd vdd pmos_lvt nfin=1 l=21n         $ minimum
+Cw_enb enb vss {cwire}
 * ---- p side: inp -> xp -> yp (inverted) -> wp (in phase) -> outn (inverted)
 Cc_p inp xp {6f*cfac}                            $ coupling, see above
 Cw_xp xp vss {cwire}
 Ni_n_p yp xp vss vss nmos_lvt nfin=2 l=21n       $ self-biased input inverter: small gate load on the ring
 Ni_p_p yp xp vdd vdd pmos_lvt nfin=3 l=21n       $ 3/2: switching point near vdd/2
-Rf_p yp xp {200k*rfac}                           $ bias at the switching point, see above
+Rf_p yp rp {200k*rfac}                           $ bias at the switching point, see above
+Nt_n_p rp en xp vss nmos_lvt nfin=1 l=21n         $ Rf switch: ~10 kOhm at mid-rail, small beside Rf
+Nt_p_p rp enb xp vdd pmos_lvt nfin=1 l=21n        $ p half of the switch
+Cw_rp rp vss {cwire}
+Npk_p xp enb vss vss nmos_lvt nfin=1 l=21n        $ park: xp to vss while en = 0
 Cw_yp yp vss {cwire}
 Nm_n_p wp yp vss vss nmos_lvt nfin=4 l=21n       $ fan-out ~2 from the input inverter
 Nm_p_p wp yp vdd vdd pmos_lvt nfin=6 l=21n       $ 3/2 as above
@@ -32,7 +46,11 @@ Cc_n inn xn {6f*cfac}                            $ as Cc_p
 Cw_xn xn vss {cwire}
 Ni_n_n yn xn vss vss nmos_lvt nfin=2 l=21n       $ as Ni_n_p
 Ni_p_n yn xn vdd vdd pmos_lvt nfin=3 l=21n       $ as Ni_p_p
-Rf_n yn xn {200k*rfac}                           $ as Rf_p
+Rf_n yn rn {200k*rfac}                           $ as Rf_p
+Nt_n_n rn en xn vss nmos_lvt nfin=1 l=21n         $ as Nt_n_p
+Nt_p_n rn enb xn vdd pmos_lvt nfin=1 l=21n        $ as Nt_p_p
+Cw_rn rn vss {cwire}
+Npk_n xn en vdd vdd pmos_lvt nfin=1 l=21n         $ park: xn to vdd while en = 0
 Cw_yn yn vss {cwire}
 Nm_n_n wn yn vss vss nmos_lvt nfin=4 l=21n       $ as Nm_n_p
 Nm_p_n wn yn vdd vdd pmos_lvt nfin=6 l=21n       $ as Nm_p_p

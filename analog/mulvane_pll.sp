@@ -1,14 +1,16 @@
 * Mulvane: 4 GHz integer-N supply-regulated ring PLL, top level (wiring only).
 * Not a listed cell: benches .include it after $SIGNOFF_NETLIST, which holds the leaf blocks.
-* Ports: vdd vss ref band2 band1 band0 nsel1 nsel0 reg_en ring_en cp_en preset div_run
+* Ports: vdd vss ref band2 band1 band0 nsel1 nsel0 reg_en ring_en buf_en cp_en preset div_run
 *        pfd_rstb outp outn fb lup ldn
 * ring_en is added to the plan's port list: the ring's enable holds p0 low and n0 high until
 * the control logic has seen vring settle after reg_en, so that the ring cannot wake latched.
+* buf_en (design review R14) parks both buffers with defined outputs and no static current; the
+* logic raises it with ring_en, four reference edges before the dividers are released (R16).
 * Every local net carries {cwire} of estimated wire load.
-.subckt mulvane_pll vdd vss ref band2 band1 band0 nsel1 nsel0 reg_en ring_en cp_en preset
+.subckt mulvane_pll vdd vss ref band2 band1 band0 nsel1 nsel0 reg_en ring_en buf_en cp_en preset
 + div_run pfd_rstb outp outn fb lup ldn
 * bias: resistor-referenced currents, off in standby with the regulator
-Xbias vdd vss reg_en ib_cp ib_reg ib_ugb bias
+Xbias vdd vss reg_en ib_cp ib_reg bias
 * centre-of-window reference for the filter's preset
 Xvmid vdd vss preset vmid vmid
 * detector, pump, filter
@@ -20,15 +22,14 @@ Xreg vdd vss reg_en ib_reg vctrl vring reg
 * ring oscillator and its band bank
 Xring vdd vring vss ring_en band2 band1 band0 p0 n0 p1 n1 p2 n2 p3 n3 ring
 * output buffer (drives the link's 20 fF, outside this cell) and the divider's buffer
-Xbout vdd vss p0 n0 outp outn buf
-Xbdiv vdd vss p2 n2 dclk dclkb buf
+Xbout vdd vss buf_en p0 n0 outp outn buf
+Xbdiv vdd vss buf_en p2 n2 dclk dclkb buf
 * dividers: /2 then /6,7,8; div_run is their asynchronous reset (low = held)
 Xd2 vdd vss dclk div_run q2 q2b div2
 Xd678 vdd vss q2 div_run nsel1 nsel0 fb div678
 * wire loads of the local nets
 Cw_ib_cp ib_cp vss {cwire}
 Cw_ib_reg ib_reg vss {cwire}
-Cw_ib_ugb ib_ugb vss {cwire}
 Cw_vmid vmid vss {cwire}
 Cw_up up vss {cwire}
 Cw_upb upb vss {cwire}

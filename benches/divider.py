@@ -86,7 +86,7 @@ def chain_deck(c, f_top, name, tmax):
         lines += [
             "* chain N = %d: buffer, div2, div678 on their own supply, detector-sized load" % n,
             "Vdiv%d vdiv%d 0 {vdd}" % (n, n),
-            "Xbuf%d vdd 0 ckp ckn dclk%d dclkb%d buf" % (n, n, n),
+            "Xbuf%d vdd 0 hi ckp ckn dclk%d dclkb%d buf" % (n, n, n),
             "Xd2_%d vdiv%d 0 dclk%d rstb q%d qb%d div2" % (n, n, n, n, n),
             "Xd678_%d vdiv%d 0 q%d rstb %s %s fb%d div678" % (n, n, n, s1, s0, n),
             "* the detector's fb input: 2 + 3 fins of gate (its flip-flop's clocked pair)",

@@ -58,11 +58,12 @@ def deck(c, band, v0, t_ring, t_rel, t_cpen, tstop, tstep=TSTEP, out="loop.data"
              drive.ctrl("nsel0", NSEL[1], "vdrv").rstrip(),
              drive.ctrl("reg_en", 1, "vdrv").rstrip(),
              drive.ctrl("ring_en", [(t_ring, 1)], "vdrv").rstrip(),
+             drive.ctrl("buf_en", [(t_ring, 1)], "vdrv").rstrip(),
              drive.ctrl("preset", 0, "vdrv").rstrip(),
              drive.ctrl("div_run", [(t_rel, 1)], "vdrv").rstrip(),
              drive.ctrl("pfd_rstb", [(t_rel, 1)], "vdrv").rstrip(),
              drive.ctrl("cp_en", [(t_cpen, 1)], "vdrv").rstrip(),
-             "Xpll vdd 0 ref band2 band1 band0 nsel1 nsel0 reg_en ring_en cp_en preset div_run"
+             "Xpll vdd 0 ref band2 band1 band0 nsel1 nsel0 reg_en ring_en buf_en cp_en preset div_run"
              " pfd_rstb outp outn fb lup ldn mulvane_pll",
              "Cl_outp outp 0 %g" % CLOAD,
              "Cl_outn outn 0 %g" % CLOAD,

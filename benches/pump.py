@@ -68,9 +68,8 @@ def deck(c, name, waves, ic, tstop, maxstep, vectors, clocks=""):
     for net in ("rstb", "cp_en", "preset", "bias_en"):
         lines.append(drive.ctrl(net, waves[net]).rstrip())
     lines += [
-        "Xbias vdd 0 bias_en ib_cp ib_reg ib_ugb bias",
+        "Xbias vdd 0 bias_en ib_cp ib_reg bias",
         "Nld_reg ib_reg ib_reg 0 0 nmos_lvt nfin=4 l=42n",
-        "Nld_ugb ib_ugb ib_ugb 0 0 nmos_lvt nfin=4 l=42n",
         "Xvmid vdd 0 preset vmid vmid",
         "Xpfd vdd 0 ref fb rstb up upb dn dnb lup ldn pfd",
         "Xcp vdd 0 up upb dn dnb cp_en ib_cp vctrl cp",
@@ -81,7 +80,7 @@ def deck(c, name, waves, ic, tstop, maxstep, vectors, clocks=""):
         "Nld_lup 0 lup 0 0 nmos_lvt nfin=2 l=20n",
         "Nld_ldn 0 ldn 0 0 nmos_lvt nfin=2 l=20n",
     ]
-    for net in ("ib_cp", "ib_reg", "ib_ugb", "vmid", "up", "upb", "dn", "dnb", "vctrl", "lup",
+    for net in ("ib_cp", "ib_reg", "vmid", "up", "upb", "dn", "dnb", "vctrl", "lup",
                 "ldn"):
         lines.append("Cw_%s %s 0 {cwire}" % (net, net))
     lines += [".ic v(xlpf.c1)=%.5f v(vctrl)=%.5f" % (ic, ic),

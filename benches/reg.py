@@ -73,37 +73,32 @@ def bias_run(c, folder):
     deck = header(c) + """
 Vdd vdd 0 {vdd}
 %s
-Xbias vdd 0 en ib_cp ib_reg ib_ugb bias
-* consumers: the regulator's own tail diode; the pump's input diode (4 fins, L = 84 nm) on ib_cp and
-* the same on ib_ugb
+Xbias vdd 0 en ib_cp ib_reg bias
+* consumers: the regulator's own tail diode; the pump's input diode (4 fins, L = 84 nm) on ib_cp
 Vm_reg ib_reg ib_reg_r 0
 Xreg vdd 0 en ib_reg_r vctrl vring reg
 Vc vctrl 0 0.40
 Rld vring 0 {400*rfac}
 Vm_cp ib_cp ib_cp_r 0
 Nd_cp ib_cp_r ib_cp_r 0 0 nmos_lvt nfin=4 l=84n
-Vm_ugb ib_ugb ib_ugb_r 0
-Nd_ugb ib_ugb_r ib_ugb_r 0 0 nmos_lvt nfin=4 l=84n
 * a second bias block, disabled, on its own supply: its static current with en = 0
 %s
 Vddo vddo 0 {vdd}
-Xbias_o vddo 0 enoff ibo_cp ibo_reg ibo_ugb bias
+Xbias_o vddo 0 enoff ibo_cp ibo_reg bias
 Ndo_cp ibo_cp ibo_cp 0 0 nmos_lvt nfin=4 l=84n
 Ndo_reg ibo_reg ibo_reg 0 0 nmos_lvt nfin=2 l=42n
-Ndo_ugb ibo_ugb ibo_ugb 0 0 nmos_lvt nfin=4 l=84n
 .control
 op
 let ib_reg = i(vm_reg)
 let ib_cp = i(vm_cp)
-let ib_ugb = i(vm_ugb)
 let ib_off = -i(vddo)
-print ib_reg ib_cp ib_ugb ib_off
+print ib_reg ib_cp ib_off
 echo mulvane_run_complete
 .endc
 .end
 """ % (drive.ctrl("en", 1), drive.ctrl("enoff", 0))
-    m = spice.run(deck, folder, "bias_op", ("ib_reg", "ib_cp", "ib_ugb", "ib_off"))
-    return m["ib_reg"], m["ib_cp"], m["ib_ugb"], m["ib_off"]
+    m = spice.run(deck, folder, "bias_op", ("ib_reg", "ib_cp", "ib_off"))
+    return m["ib_reg"], m["ib_cp"], m["ib_off"]
 
 
 def tone_sources(node_from, node_to):
@@ -132,9 +127,8 @@ def ring_deck(c, level, band, wake=False):
     return header(c) + """
 Vdd vdd 0 {vdd}
 %s%s%s%s%s
-Xbias vdd 0 en ib_cp ib_reg ib_ugb bias
+Xbias vdd 0 en ib_cp ib_reg bias
 Nd_cp ib_cp ib_cp 0 0 nmos_lvt nfin=4 l=84n
-Nd_ugb ib_ugb ib_ugb 0 0 nmos_lvt nfin=4 l=84n
 * vctrl: DC level plus tones, through the filter's low source impedance (~100 Ohm)
 Vc vc0 0 %g
 %s
@@ -144,8 +138,8 @@ Xreg vdd 0 en ib_reg vctrl vring reg
 Vam vring vring_r 0
 Xring vdd vring_r 0 ring_en band2 band1 band0 p0 n0 p1 n1 p2 n2 p3 n3 ring
 * next stages: the output buffer into 20 fF, the divider's buffer into the divider's clock pin
-Xbout vdd 0 p0 n0 outp outn buf
-Xbdiv vdd 0 p2 n2 dclk dclkb buf
+Xbout vdd 0 en p0 n0 outp outn buf
+Xbdiv vdd 0 en p2 n2 dclk dclkb buf
 Cop outp 0 {20f*cfac}
 Con outn 0 {20f*cfac}
 Cdp dclk 0 {1f*cfac}
@@ -292,9 +286,8 @@ def noise_run(c, r, folder):
     deck = header(c) + """
 Vdd vdd 0 {vdd}
 %s
-Xbias vdd 0 en ib_cp ib_reg ib_ugb bias
+Xbias vdd 0 en ib_cp ib_reg bias
 Nd_cp ib_cp ib_cp 0 0 nmos_lvt nfin=4 l=84n
-Nd_ugb ib_ugb ib_ugb 0 0 nmos_lvt nfin=4 l=84n
 * source: the filter's impedance, kept noiseless so that only the regulator's noise is counted
 Vc vcs 0 %g AC 1
 Rc vcs vctrl {100*rfac} noisy=0
@@ -412,12 +405,12 @@ echo mulvane_run_complete
 def main():
     c = spice.corner()
     folder = c["dir"]
-    i_reg, i_cp, i_ugb, i_off = bias_run(c, folder / "bias")
-    if not (i_reg > 0 and i_cp > 0 and i_ugb > 0):
-        raise BenchError("bias currents not all flowing: %g %g %g" % (i_reg, i_cp, i_ugb))
+    i_reg, i_cp, i_off = bias_run(c, folder / "bias")
+    if not (i_reg > 0 and i_cp > 0):
+        raise BenchError("bias currents not all flowing: %g %g" % (i_reg, i_cp))
     spice.emit("ib_ua", i_reg * 1e6)
     spice.emit("ib_rfac_ua", i_reg * 1e6 * c["rfac"])
-    spice.emit("ib_spread_pct", (max(i_reg, i_cp, i_ugb) / min(i_reg, i_cp, i_ugb) - 1) * 100)
+    spice.emit("ib_spread_pct", (max(i_reg, i_cp) / min(i_reg, i_cp) - 1) * 100)
     spice.emit("bias_off_na", i_off * 1e9)
     wakes = [wake_run(c, level, folder) for level in LEVELS]
     runs = [ring_run(c, level, band, folder) for level, band in RUNS]

@@ -31,7 +31,7 @@ SETTLE = 1.5e-9         # after T_RUN, before the first counted edge
 CYCLES = 20             # counted cycles
 STEP = 5e-12            # maximum time step
 RING_NODES = ("p0", "n0", "p1", "n1", "p2", "n2", "p3", "n3")
-LOCAL_NETS = ("vctrl", "vring", "ib_cp", "ib_reg", "ib_ugb", "outp", "outn", "dclk", "dclkb")
+LOCAL_NETS = ("vctrl", "vring", "ib_cp", "ib_reg", "outp", "outn", "dclk", "dclkb")
 
 
 class BenchError(RuntimeError):
@@ -99,10 +99,9 @@ def deck(c, vctrl, band, tstop, alters="", probes=("outp",), ring_en=None, en=No
     return header(c, title) + """
 Vdd vdd 0 {vdd}
 %s%s%s%s%s
-* bias: ib_reg feeds the regulator; the pump's and its buffer's diodes as 4-fin 2x-L NMOS
-Xbias vdd 0 en ib_cp ib_reg ib_ugb bias
+* bias: ib_reg feeds the regulator; the pump's diode as a 4-fin 2x-L NMOS
+Xbias vdd 0 en ib_cp ib_reg bias
 Nd_cp ib_cp ib_cp 0 0 nmos_lvt nfin=4 l=42n
-Nd_ugb ib_ugb ib_ugb 0 0 nmos_lvt nfin=4 l=42n
 * vctrl: DC source through the loop filter's resistor into its shunt capacitor
 Vc vcs 0 %.6g
 Rc vcs vctrl {%s*rfac}
@@ -110,8 +109,8 @@ Cc2 vctrl 0 {%s*cfac}
 Xreg vdd 0 en ib_reg vctrl vring reg
 Xring vdd vring 0 ring_en band2 band1 band0 p0 n0 p1 n1 p2 n2 p3 n3 ring
 * next stages: output buffer into the link's 20 fF, divider buffer into the div2 clock pin
-Xbout vdd 0 p0 n0 outp outn buf
-Xbdiv vdd 0 p2 n2 dclk dclkb buf
+Xbout vdd 0 en p0 n0 outp outn buf
+Xbdiv vdd 0 en p2 n2 dclk dclkb buf
 Cop outp 0 {%s*cfac}
 Con outn 0 {%s*cfac}
 Cdp dclk 0 {%s*cfac}

@@ -130,3 +130,16 @@ def read_wrdata(path, ncols=None):
 def emit(name, value, fmt="%.6g"):
     """Print one figure for signoff: `name = number`."""
     print(("%s = " + fmt) % (name, value), flush=True)
+
+
+def cpu_seconds():
+    """CPU time (s) of this process and every simulator it has waited for so far."""
+    import resource
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    kids = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + kids.ru_utime + kids.ru_stime
+
+
+def emit_cpu():
+    """Print the bench's CPU time so far as `cpu_s = number` (every bench ends with it)."""
+    emit("cpu_s", cpu_seconds(), "%.1f")
