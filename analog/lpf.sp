@@ -18,18 +18,18 @@ C1 c1 vss {100p*cfac}
 C2 vctrl vss {2.5p*cfac}
 *
 * presetb
-Ni_n presetb preset vss vss nmos_lvt nfin=1 l=21n    $ preset inverter: drives 3 small gates
-Ni_p presetb preset vdd vdd pmos_lvt nfin=1 l=21n    $ same
+Ni_n presetb preset vss vss nmos_lvt nfin=8 l=21n    $ preset inverter: drives ~350 fins of PMOS gate
+Ni_p presetb preset vdd vdd pmos_lvt nfin=8 l=21n    $ same
 *
 * vmid gate: two transmission gates in series, vctrl - mp - vmid
-Nva_n vctrl preset mp vss nmos_lvt nfin=8 l=21n      $ 8 fins each side: a few 100 Ohm beside vmid's 1 kOhm (estimate, not yet simulated)
-Nva_p vctrl presetb mp vdd pmos_lvt nfin=8 l=21n     $ p side of the same gate
-Nvb_n mp preset vmid vss nmos_lvt nfin=8 l=21n       $ second gate in series: the stack cuts standby leakage
-Nvb_p mp presetb vmid vdd pmos_lvt nfin=8 l=21n      $ p side
+Nva_n vctrl preset mp vss nmos_lvt nfin=256 l=21n      $ 8 fins each side: a few 100 Ohm beside vmid's 1 kOhm (estimate, not yet simulated)
+Nva_p vctrl presetb mp vdd pmos_lvt nfin=256 l=21n     $ p side of the same gate
+Nvb_n mp preset vmid vss nmos_lvt nfin=256 l=21n       $ second gate in series: the stack cuts standby leakage
+Nvb_p mp presetb vmid vdd pmos_lvt nfin=256 l=21n      $ p side
 *
 * R bypass: vctrl - c1 (both ends at ~vctrl in standby: no leakage of note)
-Nby_n vctrl preset c1 vss nmos_lvt nfin=4 l=21n      $ half the vmid gate's fins: it carries the same current without the stack
-Nby_p vctrl presetb c1 vdd pmos_lvt nfin=4 l=21n     $ p side
+Nby_n vctrl preset c1 vss nmos_lvt nfin=192 l=21n      $ half the vmid gate's fins: it carries the same current without the stack
+Nby_p vctrl presetb c1 vdd pmos_lvt nfin=192 l=21n     $ p side
 *
 * wire loads of the local nets
 Cw_c1 c1 vss {cwire}

@@ -28,6 +28,6 @@ Nsw_n bot preset vss vss nmos_lvt nfin=16 l=21n     $ ~60 Ohm on at Vgs = vdd: s
 * pass gate to the output: PMOS only. Off, its gate sits at vdd and both its terminals at or
 * below 0.5 V (mid is grounded by Npd_mid), so it is reverse-biased by >= 0.16 V and leaks
 * little into vctrl. An NMOS half would sit at Vgs = 0 against mid = 0 V and leak more.
-Ntg_p vmid presetb mid vdd pmos_lvt nfin=256 l=42n  $ Vsg ~0.4 V when on; 2x L halves the off leakage into vctrl; total <= 1 kOhm
+Ntg_p vmid presetb mid vdd pmos_lvt nfin=512 l=21n  $ Vsg ~0.4 V when on; 2x L halves the off leakage into vctrl; total <= 1 kOhm
 Npd_mid mid presetb vss vss nmos_lvt nfin=1 l=21n   $ grounds mid when off: keeps the pass gate reverse-biased
 .ends vmid

@@ -12,18 +12,32 @@ the div2 clock stand-in), one after another in $SIGNOFF_DIR.
   sigma (the specification's threshold offset; the kit has no mismatch models), applied with
   ngspice `alter`, at vctrl = 0.40 V, band 3.
 
+- Standby (.op through a short transient of a static deck): each buffer on a supply of its
+  own, its en (buf_en) low, in two states of the ring: held (bias and regulator on, ring en
+  low: p0 low, n0 high, vctrl 0.40 V) and with its supply off (bias and regulator off: vring
+  ~0 V). Per buffer: the supply current, and how far outp sits from vss and outn from vdd.
+- Recovery (design review R16): buf_en rises with the ring running, or together with ring en
+  as the logic releases them (ring_en and buf_en on the same edge, 16 ns before the dividers
+  run). From buf_en's pin through vdd/2 to the start of the first of three outp cycles that
+  each reach full swing (>= 90 % of vdd, the swing row) with a duty within 2 % (relative) of
+  the steady duty, taken over the last RECOVER_TAIL of the run. Worst over the cases.
+
 Prints, each as `name = number`:
   swing_pct         least outp swing, % of vdd (worst of the three points)
   duty_nom_pct      outp duty cycle, nominal, at 0.40 V band 3
+  standby_na        supply current of one buffer with en = 0, worst buffer and ring state
+  standby_out_mv    worst distance of outp from vss or outn from vdd with en = 0
+  recover_ns        buf_en's pin to full swing at the steady duty, worst case
   duty_min_pct, duty_max_pct   over the fixed-seed mismatch run (typical corner only)
   mc_seeds          seeds run
+  cpu_s             CPU time of the bench (last)
 """
 import sys
 
 import numpy as np
 
 from model import spice, measure
-from benches import vco
+from benches import drive, vco
 
 POINTS = ((0.30, 0), (0.40, 3), (0.50, 7))
 MC_POINT = (0.40, 3)
@@ -70,6 +84,102 @@ def mismatch(c, seed):
     return vco.alter_lines(shifts)
 
 
+RECOVER_CASES = (("with", 0.30, 0), ("with", 0.40, 3), ("with", 0.50, 7), ("after", 0.30, 0))
+T_BUF_AFTER = 5e-9            # "after": buf_en rises this long after ring en (ring running)
+RECOVER_RUN = 24e-9           # run length after buf_en's source edge
+RECOVER_TAIL = 5e-9           # steady duty: mean over the cycles of this last stretch
+FULL_SWING = 0.90             # share of vdd, as the swing row
+DUTY_TOL = 0.02               # relative to the steady duty
+GOOD_CYCLES = 3
+
+
+def own_buffers(text, buf_en):
+    """A vco deck with each buffer on its own supply (vddb1, vddb2) and enable (buf_en net),
+    the supply currents as voltages ib1, ib2 (CCVS, 1 V per A, positive into the buffer)."""
+    old = ("Xbout vdd 0 en p0 n0 outp outn buf", "Xbdiv vdd 0 en p2 n2 dclk dclkb buf")
+    new = ("Xbout vddb1 0 buf_en p0 n0 outp outn buf", "Xbdiv vddb2 0 buf_en p2 n2 dclk dclkb buf")
+    for a, b in zip(old, new):
+        if text.count(a) != 1:
+            raise vco.BenchError("the vco deck's buffer line changed: %r" % a)
+        text = text.replace(a, b)
+    extra = ("Vddb1 vddb1 0 {vdd}\nVddb2 vddb2 0 {vdd}\n"
+             "Hib1 ib1 0 Vddb1 -1\nHib2 ib2 0 Vddb2 -1\n" + drive.ctrl("buf_en", buf_en))
+    return text.replace("Xbias vdd 0 en ib_cp ib_reg bias", extra + "Xbias vdd 0 en ib_cp ib_reg bias", 1)
+
+
+def standby(c, folder):
+    """(worst supply current of one buffer in A, worst output distance from its rail in V)."""
+    worst_i, worst_v = 0.0, 0.0
+    for state, en in (("held", 1), ("off", 0)):
+        name = "standby_" + state
+        tstop = 2e-9
+        text = vco.deck(c, 0.40, 3, tstop, probes=("outp", "outn", "dclk", "dclkb", "ib1", "ib2"),
+                        ring_en=0, en=en, step=20e-12)
+        sub = folder / name
+        spice.run(own_buffers(text, 0), sub, name)
+        t, outp, outn, dclk, dclkb, ib1, ib2 = spice.read_wrdata(sub / "wave.dat", 6)
+        if t[-1] < tstop * (1 - 1e-6) - 20e-12:
+            raise vco.BenchError("%s: run stopped at %g s" % (name, t[-1]))
+        if min(ib1[-1], ib2[-1]) <= 0:
+            raise vco.BenchError("%s: a buffer's supply current is not positive (%g, %g A)"
+                                 % (name, ib1[-1], ib2[-1]))
+        worst_i = max(worst_i, ib1[-1], ib2[-1])
+        worst_v = max(worst_v, abs(outp[-1]), abs(dclk[-1]), abs(c["vdd"] - outn[-1]),
+                      abs(c["vdd"] - dclkb[-1]))
+    return worst_i, worst_v
+
+
+def recovery_time(t, out, t_en, vdd, tail, full=FULL_SWING, tol=DUTY_TOL, good=GOOD_CYCLES):
+    """From T_EN to the rising edge that starts the first of GOOD outp cycles that each swing
+    >= FULL * VDD and have a duty within TOL (relative) of the steady duty: the mean duty of
+    the cycles that start within the last TAIL of the record. Raises MeasureError when the
+    record has no steady stretch or never recovers."""
+    t = np.asarray(t, float)
+    out = np.asarray(out, float)
+    half = vdd / 2
+    r = measure.edges(t, out, half, True)
+    f_ = measure.edges(t, out, half, False)
+    r = r[r > t_en]
+    if len(r) < good + 4:
+        raise measure.MeasureError("%d rising edges after en: too few" % len(r))
+    cycles = []
+    for a, b in zip(r[:-1], r[1:]):
+        w = (t >= a) & (t < b)
+        fall = f_[(f_ > a) & (f_ < b)]
+        duty = (fall[0] - a) / (b - a) if len(fall) == 1 else float("nan")
+        cycles.append((a, float(np.max(out[w]) - np.min(out[w])), duty))
+    steady = [d for a, _, d in cycles if a >= t[-1] - tail]
+    if len(steady) < 3 or not np.all(np.isfinite(steady)):
+        raise measure.MeasureError("no steady stretch of clean cycles at the end of the record")
+    d_ss = float(np.mean(steady))
+    ok = [sw >= full * vdd and np.isfinite(d) and abs(d - d_ss) <= tol * d_ss
+          for _, sw, d in cycles]
+    for k in range(len(ok) - good + 1):
+        if all(ok[k:k + good]):
+            return cycles[k][0] - t_en, d_ss
+    raise measure.MeasureError("outp never gives %d clean cycles in a row" % good)
+
+
+def recover(c, folder, case, vctrl, band):
+    """recovery_time of outp for one case; the en pin is the buf_en net."""
+    name = "recover_%s_v%03d_b%d" % (case, round(vctrl * 1000), band)
+    t_buf = vco.T_RUN + (T_BUF_AFTER if case == "after" else 0.0)
+    tstop = t_buf + RECOVER_RUN
+    text = vco.deck(c, vctrl, band, tstop, probes=("outp", "buf_en"))
+    sub = folder / name
+    spice.run(own_buffers(text, [(0, 0), (t_buf, 1)]), sub, name)
+    t, outp, en = spice.read_wrdata(sub / "wave.dat", 2)
+    if t[-1] < tstop * (1 - 1e-6) - vco.STEP:
+        raise vco.BenchError("%s: run stopped at %g s" % (name, t[-1]))
+    t_en = measure.edges(t, en, c["vdd"] / 2, True)
+    if len(t_en) != 1:
+        raise vco.BenchError("%s: buf_en crosses vdd/2 upward %d times" % (name, len(t_en)))
+    try:
+        return recovery_time(t, outp, t_en[0], c["vdd"], RECOVER_TAIL)
+    except measure.MeasureError as e:
+        raise vco.BenchError("%s: %s" % (name, e))
+
+
 def main():
     c = spice.corner()
     folder = c["dir"] / "buffer"
@@ -82,6 +192,14 @@ def main():
             duty_nom = d
     spice.emit("swing_pct", min(swing) / c["vdd"] * 100)
     spice.emit("duty_nom_pct", duty_nom)
+    i_sb, v_sb = standby(c, folder)
+    spice.emit("standby_na", i_sb * 1e9)
+    spice.emit("standby_out_mv", v_sb * 1e3)
+    rec = [recover(c, folder, *k) for k in RECOVER_CASES]
+    (folder / "recover.txt").write_text("".join(
+        "%s %.2f V band %d: %.3f ns, steady duty %.2f %%\n" % (k + (r[0] * 1e9, r[1] * 100))
+        for k, r in zip(RECOVER_CASES, rec)))
+    spice.emit("recover_ns", max(r[0] for r in rec) * 1e9)
     if c["corner"] == "tt":
         duties = []
         for seed in range(1, SEEDS + 1):
@@ -91,6 +209,7 @@ def main():
         spice.emit("duty_min_pct", min(duties))
         spice.emit("duty_max_pct", max(duties))
         spice.emit("mc_seeds", len(duties), "%d")
+    spice.emit_cpu()
 
 
 if __name__ == "__main__":

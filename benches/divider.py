@@ -233,6 +233,7 @@ def main():
                                    % (segs[1][1] / 1e9))
     spice.emit("f_div_max_ghz", f_max / 1e9, "%.4f")
     spice.emit("headroom_pct", (f_max / f_top - 1) * 100, "%.2f")
+    spice.emit_cpu()
     return 0
 
 

@@ -372,6 +372,7 @@ def main():
             raise measure.MeasureError("%s is not finite" % name)
     for name, v in figs:
         spice.emit(name, v)
+    spice.emit_cpu()
 
 
 if __name__ == "__main__":

@@ -435,6 +435,7 @@ def main():
     if vm is not None:
         for k, v in vm.items():
             spice.emit(k, v)
+    spice.emit_cpu()
 
 
 if __name__ == "__main__":
