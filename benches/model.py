@@ -1,0 +1,493 @@
+"""Model bench: fit the edge-by-edge model (model/mulvane.py) at this corner, then run it.
+
+Run by signoff (`env PYTHONPATH=. python3 benches/model.py`, every block in cell). Block runs,
+one after another, at the corner of $SIGNOFF_HEADER, each through the block benches' own deck
+builders (no cache, no file shared with another bench):
+
+  vmid      the vmid block's DC value and its settling into C1 + C2 through the filter's
+            preset gates (benches/reg.py): vmid_v, and r_preset = t_settle / (Ct ln(vmid/1 mV))
+  search    regulator + ring + buffers (benches/vco.py freq) in the bands the logic's search
+            tries (model.mulvane.band_search_pick) at vmid and at vmid -+ 25 mV (the
+            regulator's offset under mismatch): the bands it can pick (design review R18: fit
+            only the bands the search can reach)
+  curves    the reachable bands at vmid + (-50, -25, 0, +25, +50) mV, more levels if the
+            4 GHz lock point lies outside; ring_curves in v_ring = v_ctrl + reg_offset
+  start     ring_en and buf_en released together (vco deck, the buffers on their own enable):
+            the ring's first edge after the pin (ring_start_s, from the line through the
+            settled dclk edges) and the buffers' recovery (buf_recover_s: first dclk edge on
+            that line within 2 ps)
+  pump      Icp(v_ctrl) held up and held down, standby leakage, the late flags' tau_w and the
+            detector's delay, the reset delay in lock (benches/pump.py)
+  reg       the regulator's -3 dB pole with the ring running at the lock point and its wake
+            from rest with the ring held (benches/reg.py)
+  divider   the dividers' delay (N-th clock edge to fb) and first-edge excess at 4 GHz
+            (benches/divider.py, 4 GHz step only)
+
+The parameter set goes to $SIGNOFF_DIR/plant.json. Then the model:
+
+  bw_mhz, peaking_db   a 2 ps ref phase step on the plant in lock at N = 16, its fb phase's
+                       impulse response transformed (model.mulvane.transfer_from_step), -3 dB
+                       and peak of |H|, at every reachable lock point: each band the search
+                       can pick with the offset (-25, 0, +25 mV) that picks it. peaking_db is
+                       the worst; bw_min_mhz and bw_max_mhz are printed, and bw_mhz is the one
+                       nearer its limit (6 to 18 MHz), in ratio
+  loop_bw_mhz, loop_peaking_db   model/loop.py's arithmetic at the same lock points (measured
+                       Icp, Kvco from the ring curve, regulator pole, sampling delay)
+  coldstart_us, relock_ns   the RTL driving the model (tb/run.py run_cases, cases coldstart
+                       and relock at N = 16)
+  relock_sched_ns      the model alone under the logic's fixed wake timing (a cross-check,
+                       no RTL): 10 us standby with codes held, wake, until the phase error stays
+                       within 20 ps, worst over release phases a few ps around the measured one
+  rj_ps and sources    at slow only: model/jitter.py estimate() at the main lock point
+  cpu_s                last
+"""
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+# Run as a script (benches/model.py), Python puts benches/ first on the path, where this file
+# would stand in for the model package: take it off, so `model` is the package at the root.
+if sys.path and os.path.abspath(sys.path[0]) == os.path.dirname(os.path.abspath(__file__)):
+    sys.path.pop(0)
+
+import numpy as np
+
+from model import loop, measure, spice
+from model import mulvane as mm
+from benches import divider, drive, pump, reg, vco
+
+N = 16
+FREF = 250e6
+F_TARGET = N * FREF
+OFFSETS = (-0.025, 0.0, 0.025)         # regulator offset under mismatch (architecture, R11)
+CURVE_STEPS = (-0.05, -0.025, 0.0, 0.025, 0.05)
+STEP_S = 2e-12                          # ref phase step for the transfer
+T_CQ = 50e-12                           # the logic's clock-to-Q as the benches model it
+START_SPREAD = 20e-12                   # release phases: a few ps around the measured start
+VRING_OFF_TAU = 100e-9                  # v_ring's fall with reg_en low (assumed, not measured)
+RING_VSTOP = 0.20                       # below this v_ring the model's ring stops (assumed)
+BW_LIMITS = (6.0, 18.0)
+
+
+class Fits:
+    """Block runs at one corner, memoised inside this bench run only."""
+
+    def __init__(self, c, folder):
+        self.c = c
+        self.folder = Path(folder)
+        self.f = {}                        # (mV, band) -> (f, vring)
+        self.log = []
+
+    def freq(self, vctrl, band):
+        key = (int(round(vctrl * 1e4)), band)
+        if key not in self.f:
+            f, vr, _ = vco.freq(self.c, self.folder / "ring", key[0] / 1e4, band,
+                                name="f_v%04d_b%d" % key)
+            self.f[key] = (f, vr)
+            self.log.append("ring band %d at %.4f V: %.5f GHz, vring %.4f V"
+                            % (band, key[0] / 1e4, f / 1e9, vr))
+        return self.f[key]
+
+
+def fit_vmid(c, folder):
+    vm = reg.vmid_runs(c, Path(folder) / "vmid")
+    _, c1, c2 = filter_values(c)
+    ct = c1 + c2
+    t = vm["vmid_settle_ns"] * 1e-9
+    r_p = t / (ct * math.log(vm["vmid_v"] / 1e-3))
+    return vm["vmid_v"], r_p, vm
+
+
+def fit_ring(fits, vmid):
+    """Search at vmid and vmid -+ 25 mV, curves of the reachable bands. Returns
+    (picks {offset: (band, trials)}, curves {band: [(vctrl, vring, f)]})."""
+    picks = {}
+    for off in OFFSETS:
+        v = vmid + off
+        picks[off] = mm.band_search_pick(lambda b: fits.freq(v, b)[0], N, FREF)
+    reach = sorted({b for b, _ in picks.values()})
+    for b in reach:
+        levels = [vmid + s for s in CURVE_STEPS]
+        for v in levels:
+            fits.freq(v, b)
+        # extend until the 4 GHz lock point lies inside the measured levels (at most 3 more)
+        for _ in range(3):
+            if fits.freq(levels[0], b)[0] > F_TARGET:
+                levels.insert(0, levels[0] - 0.05)
+                fits.freq(levels[0], b)
+            elif fits.freq(levels[-1], b)[0] < F_TARGET:
+                levels.append(levels[-1] + 0.05)
+                fits.freq(levels[-1], b)
+            else:
+                break
+    curves = {}
+    for (mv, b), (f, vr) in sorted(fits.f.items()):
+        curves.setdefault(b, []).append((mv / 1e4, vr, f))
+    return picks, reach, curves
+
+
+def start_deck(c, vctrl, band, tstop):
+    """vco.deck with the buffers on their own enable, released with the ring at vco.T_RUN."""
+    d = vco.deck(c, vctrl, band, tstop, probes=("dclk", "ring_en", "buf_en"))
+    for inst in ("Xbout vdd 0 en ", "Xbdiv vdd 0 en "):
+        if inst not in d:
+            raise vco.BenchError("vco deck changed: %r not found" % inst)
+        d = d.replace(inst, inst.replace(" en ", " buf_en "))
+    ctl = drive.ctrl("buf_en", [(0, 0), (vco.T_RUN, 1)])
+    return d.replace("Xbias vdd 0 en", ctl + "Xbias vdd 0 en", 1)
+
+
+def fit_start(c, folder, vctrl, band):
+    """(ring_start_s, buf_recover_s, f) from a release of the ring and buffers together."""
+    tstop = vco.T_RUN + 12e-9
+    sub = Path(folder) / "start"
+    spice.run(start_deck(c, vctrl, band, tstop), sub, "start")
+    t, dclk, ren, ben = spice.read_wrdata(sub / "wave.dat", 3)
+    if t[-1] < tstop * (1 - 1e-6) - vco.STEP:
+        raise vco.BenchError("start: run stopped at %g s" % t[-1])
+    h = c["vdd"] / 2
+    rel = measure.edges(t, ren, h, True)
+    if len(rel) != 1:
+        raise vco.BenchError("start: ring en pin rose %d times" % len(rel))
+    e = measure.edges(t, dclk, h, True)
+    return start_from_edges(rel[0], e)
+
+
+def start_from_edges(rel, e):
+    """(ring_start_s, buf_recover_s, f) from the release time REL and the dclk rising edges E.
+
+    A line through the last 20 edges gives the settled period and phase; ring_start_s is the
+    line's first edge after REL, less REL (the ring's phase as if it had run settled from its
+    start); buf_recover_s is the first edge from which every edge lies within 2 ps of the line,
+    less REL and half a period (the model's divider sees edges from there on)."""
+    e = np.asarray(e, float)
+    e = e[e > rel]
+    if len(e) < 30:
+        raise vco.BenchError("start: %d dclk edges after the release" % len(e))
+    tail = e[-20:]
+    per, t0 = np.polyfit(np.arange(len(tail)), tail, 1)
+    if not per > 0:
+        raise vco.BenchError("start: dclk edges do not advance")
+    idx = np.round((e - t0) / per)
+    if np.any(np.diff(idx) < 1):
+        raise vco.BenchError("start: two dclk edges within one period")
+    resid = e - (t0 + idx * per)
+    off_line = np.nonzero(np.abs(resid) > 2e-12)[0]
+    first_good = (off_line[-1] + 1) if len(off_line) else 0
+    if first_good >= len(e) - 20:
+        raise vco.BenchError("start: dclk edges never settle on a line")
+    m0 = math.ceil((rel - t0) / per)
+    t_first = t0 + m0 * per
+    return t_first - rel, max(e[first_good] - rel - per / 2, 0.0), 1 / per
+
+
+def fit_pump(c):
+    bu, iu, iru, _ = pump.ramp(c, +1)
+    bd, idn, ird, _ = pump.ramp(c, -1)
+    ok = ~np.isnan(iu) & ~np.isnan(idn)
+    if np.count_nonzero(ok) < 5:
+        raise measure.MeasureError("pump ramps cover fewer than 5 bins in both directions")
+    leak, droop = pump.standby(c)
+    errors, checks, tau_w, _ = pump.flag_sequence(c)
+    cols = spice.read_wrdata(c["dir"] / "pump" / "flags" / "wave.dat", 8)
+    t, vr, vu = cols[0], cols[1], cols[3]          # v(ref), v(up) (pump.flag_sequence's order)
+    hh = c["vdd"] / 2
+    er, eu = measure.edges(t, vr, hh), measure.edges(t, vu, hh)
+    d = [u - r for r in er for u in eu[(eu > r) & (eu < r + 100e-12)][:1]]
+    if len(d) < 4:
+        raise measure.MeasureError("too few up edges after ref edges for the detector's delay")
+    _, _, overlap = pump.lock_run(c, "lock0", 0.0)
+    if overlap is None:
+        raise measure.MeasureError("no overlapping up/dn pulses in lock")
+    return {"icp_v": [float(x) for x in bu[ok]], "icp_up_a": [float(x) for x in iu[ok]],
+            "icp_dn_a": [float(x) for x in idn[ok]], "i_leak_a": float(leak),
+            "droop_v": float(droop), "tau_w_s": float(tau_w), "t_pfd_s": float(np.median(d)),
+            "t_rst_s": float(overlap), "flag_errors": errors}
+
+
+def fit_reg(c, folder, vctrl, band):
+    r = reg.ring_run(c, round(vctrl, 4), band, Path(folder) / "reg")
+    w = reg.wake_run(c, round(vctrl, 4), Path(folder) / "reg")
+    return r["bw"], r["track"], w
+
+
+def fit_divider(c):
+    saved = divider.STEPS
+    divider.STEPS = (1.0,)                 # the 4 GHz count only: no climb
+    try:
+        res, _, _ = divider.run_chains(c, F_TARGET, name="div_chains")
+    finally:
+        divider.STEPS = saved
+    errors, delay, d_ref, _, _ = res[N]
+    if int(np.sum(errors)):
+        raise measure.MeasureError("divider miscounts at 4 GHz")
+    return float(d_ref), float(delay - N / F_TARGET)
+
+
+SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6,
+          "g": 1e9}
+
+
+def spice_number(text):
+    """A SPICE number with its scale suffix ('2.0k', '100p', '1e-12'); ValueError if garbled."""
+    m = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumkg])?", text.strip().lower())
+    if not m:
+        raise ValueError("not a SPICE number: %r" % text)
+    return float(m.group(1)) * SUFFIX.get(m.group(2) or "", 1.0)
+
+
+def filter_values(c):
+    """(R, C1, C2) of the loop filter as the corner's netlist has them, times rfac / cfac.
+
+    Read from the lpf subcircuit's R1, C1 and C2 lines (`R1 vctrl c1 {2.0k*rfac}`): a value
+    slip in analog/lpf.sp reaches the model."""
+    text = vco._netlist_text(c)
+    m = re.search(r"^\.subckt\s+lpf\b.*?^\.ends", text, re.M | re.S | re.I)
+    if not m:
+        raise vco.BenchError("subcircuit lpf not found in the corner's netlist")
+    out = {}
+    for line in m.group(0).splitlines():
+        w = line.split()
+        if w and w[0].upper() in ("R1", "C1", "C2") and len(w) >= 4:
+            v = re.fullmatch(r"\{\s*([^*}\s]+)\s*\*\s*(rfac|cfac)\s*\}", w[3], re.I)
+            if not v:
+                raise vco.BenchError("lpf %s: value %r is not {value*rfac|cfac}" % (w[0], w[3]))
+            out[w[0].upper()] = spice_number(v.group(1)) * c[v.group(2).lower()]
+    if sorted(out) != ["C1", "C2", "R1"]:
+        raise vco.BenchError("lpf: R1, C1 and C2 not all found (%s)" % ", ".join(sorted(out)))
+    return out["R1"], out["C1"], out["C2"]
+
+
+def fit(c, folder, log=print):
+    """Every figure the Plant needs at corner C, from block runs in FOLDER: (params, extra).
+
+    extra holds what the parameter set does not (picks, reachable bands, figures to print)."""
+    folder = Path(folder)
+    vmid, r_p, vm = fit_vmid(c, folder)
+    fits = Fits(c, folder)
+    picks, reach, curves = fit_ring(fits, vmid)
+    offs = [vr - v for b in curves for v, vr, _ in curves[b]]
+    reg_off = float(np.mean(offs))
+    rc = {}
+    for b, pts in curves.items():
+        pts = sorted(pts)
+        rc[str(b)] = {"vring": [v + reg_off for v, _, _ in pts], "f": [f for _, _, f in pts],
+                      "vctrl": [v for v, _, _ in pts], "vring_measured": [vr for _, vr, _ in pts]}
+    band0 = picks[0.0][0]
+    pl0 = mm.Plant(_params(c, vmid, r_p, reg_off, rc, None, None, None, None, None))
+    v_lock = pl0.lock_vctrl(band0, N)
+    start, recover, f_start = fit_start(c, folder, v_lock, band0)
+    pm = fit_pump(c)
+    f_reg, track, wake = fit_reg(c, folder, v_lock, band0)
+    d_div, excess = fit_divider(c)
+    params = _params(c, vmid, r_p, reg_off, rc, pm, f_reg, wake, (start, recover), d_div)
+    extra = {"picks": {str(k): v for k, v in picks.items()}, "reach": reach, "vm": vm,
+             "track_v": track, "first_fb_excess_s": excess, "f_start": f_start,
+             "ring_log": fits.log, "v_lock0": v_lock, "band0": band0}
+    return params, extra
+
+
+def _params(c, vmid, r_p, reg_off, rc, pm, f_reg, wake, start, d_div):
+    """The flat parameter set; parts not yet fitted get placeholders for a first Plant (used
+    only to find the lock point from the ring curves)."""
+    pm = pm or {"icp_v": [0.3, 0.5], "icp_up_a": [40e-6] * 2, "icp_dn_a": [40e-6] * 2,
+                "i_leak_a": 0.0, "tau_w_s": 150e-12, "t_pfd_s": 20e-12, "t_rst_s": 40e-12}
+    start = start or (0.0, 0.0)
+    r, c1, c2 = filter_values(c)
+    return {
+        "corner": c["corner"], "vdd_v": c["vdd"], "tref_s": 1 / FREF,
+        "r_ohm": r, "c1_f": c1, "c2_f": c2,
+        "vmid_v": vmid, "r_preset_ohm": r_p,
+        "icp_v": pm["icp_v"], "icp_up_a": pm["icp_up_a"], "icp_dn_a": pm["icp_dn_a"],
+        "i_leak_a": pm["i_leak_a"], "t_pfd_s": pm["t_pfd_s"], "t_rst_s": pm["t_rst_s"],
+        "tau_w_s": pm["tau_w_s"],
+        "f_reg_hz": f_reg or 400e6, "reg_offset_v": reg_off, "reg_wake_s": wake or 0.0,
+        "vring_off_tau_s": VRING_OFF_TAU, "ring_vstop_v": RING_VSTOP,
+        "ring_start_s": start[0], "ring_start_spread_s": START_SPREAD,
+        "buf_recover_s": start[1], "div_delay_s": d_div or 0.0, "t_cq_s": T_CQ,
+        "ring_curves": rc,
+    }
+
+
+def bw_nearer_limit(bw_min, bw_max, limits=BW_LIMITS):
+    """Of the lowest and highest bandwidth, the one nearer (or farther outside) its limit, as a
+    ratio: bw_min / low against high / bw_max (the row is a ratio window, 6 to 18 MHz)."""
+    if not 0 < bw_min <= bw_max:
+        raise ValueError("bandwidths must be positive, lowest first: %r, %r" % (bw_min, bw_max))
+    return bw_min if bw_min / limits[0] <= limits[1] / bw_max else bw_max
+
+
+def lock_points(params, picks):
+    """(band, offset) of every lock point the search can reach: each band with the offset that
+    picks it."""
+    return sorted({(b, off) for off, (b, _) in picks.items()}, key=lambda x: (x[0], x[1]))
+
+
+def transfer(params, band, off):
+    """(bw_hz, peaking_db, figures of model/loop.py) of the plant in lock at BAND, OFFSET."""
+    p = dict(params, reg_offset_extra_v=off)
+    pl = mm.Plant(p)
+    ctl = pl.start_locked(band, N)
+    for _ in range(256):
+        pl.cycle(ctl)
+    ref, fb = mm.step_run(pl, ctl, STEP_S, before=64, after=2048)
+    f = np.logspace(5, math.log10(100e6), 600)
+    h = mm.transfer_from_step(ref, fb, STEP_S, p["tref_s"], f)
+    bw, pk = mm.closed_loop_figures(f, np.abs(h))
+    v = pl.lock_vctrl(band, N)
+    icp = 0.5 * (pl.icp_curve_up(v) + pl.icp_curve_dn(v))
+    kv = pl.kvco(band, v)
+    fig = loop.closed_loop(icp, p["r_ohm"], p["c1_f"], p["c2_f"], kv, N, p["f_reg_hz"], FREF)
+    return bw, pk, dict(fig, vctrl=v, kvco=kv, icp=icp)
+
+
+def relock_sched(params, band, phases=5, standby_cycles=2500):
+    """Relock under the logic's fixed wake timing, no RTL: worst time (s) from the wake edge w
+    until the phase error stays within 20 ps, over seeds 1..PHASES of the release phase."""
+    worst = 0.0
+    for seed in range(1, phases + 1):
+        pl = mm.Plant(params, seed=seed)
+        ctl = pl.start_locked(band, N)
+        for _ in range(300):
+            pl.cycle(ctl)
+        seq = [dict(ctl, cp_en=0), dict(ctl, cp_en=0, div_run=0, pfd_rstb=0),
+               dict(ctl, cp_en=0, div_run=0, pfd_rstb=0, ring_en=0, buf_en=0)]
+        off = dict(seq[-1], reg_en=0)
+        for c in seq:
+            pl.cycle(c)
+        for _ in range(standby_cycles):
+            pl.cycle(off)
+        # wake at edge w: reg_en; w+8 ring_en, buf_en; w+12 div_run, pfd_rstb; w+14 cp_en
+        sched = ([dict(off, reg_en=1)] * 8 + [dict(seq[2], reg_en=1, ring_en=1, buf_en=1)] * 4
+                 + [dict(seq[0], div_run=1, pfd_rstb=1)] * 2)
+        errs = []
+        for k in range(600):
+            c = sched[k] if k < len(sched) else ctl
+            out = pl.cycle(c)
+            errs.append(out["phase_err_s"])
+        bad = [k for k, e in enumerate(errs) if e is None or abs(e) > 20e-12]
+        if bad and bad[-1] >= len(errs) - 50:
+            raise mm.ModelError("relock (seed %d): not within 20 ps at the end" % seed)
+        t = (bad[-1] + 1) * params["tref_s"] if bad else 0.0
+        worst = max(worst, t)
+    return worst
+
+
+def main():
+    c = spice.corner()
+    folder = c["dir"]
+    failures = []
+    params, extra = fit(c, folder)
+    params["source"] = ("signoff sim signoff/mulvane.toml model --corner %s (commit %s, %s)"
+                        % (c["corner"], _commit(), _date()))
+    mm.check_params(params)
+    (folder / "plant.json").write_text(json.dumps(params, indent=1) + "\n")
+    (folder / "model_fits.txt").write_text("\n".join(extra["ring_log"]) + "\n")
+    e = spice.emit
+    e("vmid_v", params["vmid_v"], "%.4f")
+    e("r_preset_ohm", params["r_preset_ohm"], "%.0f")
+    e("preset_settle_ns", extra["vm"]["vmid_settle_ns"], "%.1f")
+    for off, (b, trials) in sorted(extra["picks"].items(), key=lambda x: float(x[0])):
+        tag = {"-0.025": "m25", "0.0": "0", "0.025": "p25"}[off]
+        e("pick_%s" % tag, b, "%d")
+    e("reach_bands", int("".join(str(b) for b in extra["reach"])), "%d")
+    e("reg_offset_mv", params["reg_offset_v"] * 1e3, "%.2f")
+    e("f_reg_mhz", params["f_reg_hz"] / 1e6, "%.1f")
+    e("reg_wake_ns", params["reg_wake_s"] * 1e9, "%.2f")
+    e("icp_up_ua", float(np.interp(extra["v_lock0"], params["icp_v"], params["icp_up_a"])) * 1e6)
+    e("icp_dn_ua", float(np.interp(extra["v_lock0"], params["icp_v"], params["icp_dn_a"])) * 1e6)
+    e("leak_na", params["i_leak_a"] * 1e9, "%.4f")
+    e("tau_w_ps", params["tau_w_s"] * 1e12, "%.1f")
+    e("t_pfd_ps", params["t_pfd_s"] * 1e12, "%.1f")
+    e("reset_delay_ps", params["t_rst_s"] * 1e12, "%.1f")
+    e("div_delay_ps", params["div_delay_s"] * 1e12, "%.2f")
+    e("first_fb_excess_ps", extra["first_fb_excess_s"] * 1e12, "%.2f")
+    e("ring_start_ps", params["ring_start_s"] * 1e12, "%.1f")
+    e("buf_recover_ns", params["buf_recover_s"] * 1e9, "%.3f")
+
+    rows = []
+    for band, off in lock_points(params, {float(k): v for k, v in extra["picks"].items()}):
+        bw, pk, fig = transfer(params, band, off)
+        rows.append((band, off, bw, pk, fig))
+        tag = "b%d_%s" % (band, "m25" if off < 0 else ("p25" if off > 0 else "0"))
+        e("lock_vctrl_%s" % tag, fig["vctrl"], "%.4f")
+        e("kvco_%s_ghz_v" % tag, fig["kvco"] / 1e9, "%.3f")
+        e("bw_%s_mhz" % tag, bw / 1e6, "%.3f")
+        e("peaking_%s_db" % tag, pk, "%.3f")
+        e("loop_bw_%s_mhz" % tag, fig["bw_mhz"], "%.3f")
+        e("loop_peaking_%s_db" % tag, fig["peaking_db"], "%.3f")
+    bws = [r[2] / 1e6 for r in rows]
+    bw_min, bw_max = min(bws), max(bws)
+    e("bw_min_mhz", bw_min, "%.3f")
+    e("bw_max_mhz", bw_max, "%.3f")
+    # the one nearer its limit, in ratio (6 to 18 MHz is a 3:1 window)
+    near = bw_nearer_limit(bw_min, bw_max)
+    e("bw_mhz", near, "%.3f")
+    e("peaking_db", max(r[3] for r in rows), "%.3f")
+    lb = [r[4]["bw_mhz"] for r in rows]
+    e("loop_bw_min_mhz", min(lb), "%.3f")
+    e("loop_bw_max_mhz", max(lb), "%.3f")
+    e("loop_peaking_db", max(r[4]["peaking_db"] for r in rows), "%.3f")
+
+    band0 = extra["band0"]
+    try:
+        e("relock_sched_ns", relock_sched(params, band0) * 1e9, "%.1f")
+    except mm.ModelError as err:
+        failures.append("relock under the fixed wake timing: %s" % err)
+
+    try:
+        from tb.run import run_cases
+    except ImportError as err:
+        failures.append("tb/run.py run_cases not available (%s): no coldstart_us, relock_ns" % err)
+    else:
+        figs = run_cases(str(folder / "plant.json"), ["coldstart", "relock"], str(folder / "tb"))
+        e("coldstart_us", figs["coldstart_us"], "%.3f")
+        e("relock_ns", figs["relock_ns"], "%.1f")
+
+    if c["corner"] == "slow":
+        try:
+            from model import jitter
+        except ImportError as err:
+            failures.append("model/jitter.py not available (%s): no rj_ps" % err)
+        else:
+            r0 = [r for r in rows if r[0] == band0 and r[1] == 0.0][0]
+            fig = r0[4]
+            lp = dict(icp=fig["icp"], r=params["r_ohm"], c1=params["c1_f"], c2=params["c2_f"],
+                      kvco=fig["kvco"], n=N, f_reg=params["f_reg_hz"], fref=FREF)
+            j = jitter.estimate(c, folder / "jitter", band0, fig["vctrl"], lp)
+            for k in ("rj_ps", "ring_ps", "reg_ps", "r_ps", "pump_ps", "div_pfd_ps",
+                      "ring_l1mhz_dbc"):
+                if k in j:
+                    e(k, j[k], "%.4g")
+    spice.emit_cpu()
+    if failures:
+        for f in failures:
+            print("model bench: %s" % f, file=sys.stderr)
+        return 1
+    return 0
+
+
+def _commit():
+    try:
+        return subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
+                              text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "unknown"
+
+
+def _date():
+    import datetime
+    return datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d")
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (spice.SpiceError, measure.MeasureError, vco.BenchError, reg.BenchError,
+            mm.ModelError) as err:
+        print("model bench failed: %s" % err, file=sys.stderr)
+        sys.exit(1)

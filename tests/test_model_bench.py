@@ -1,0 +1,61 @@
+"""Measurement code of the model bench (benches/model.py): numbers, filter values, the ring's
+start from edges, the bandwidth nearer its limit."""
+import numpy as np
+import pytest
+
+from benches import model as mb
+from benches import vco
+
+
+def test_spice_numbers():
+    assert mb.spice_number("2.0k") == pytest.approx(2000.0)
+    assert mb.spice_number("100p") == pytest.approx(1e-10)
+    assert mb.spice_number("2.5P") == pytest.approx(2.5e-12)
+    assert mb.spice_number("1meg") == pytest.approx(1e6)
+    assert mb.spice_number("3e-12") == pytest.approx(3e-12)
+    for bad in ("2.0kk", "k2", "", "1,5p"):
+        with pytest.raises(ValueError):
+            mb.spice_number(bad)
+
+
+def test_filter_values_follow_the_netlist(tmp_path):
+    net = tmp_path / "cells.sp"
+    net.write_text(".subckt lpf vdd vss vctrl preset vmid\nR1 vctrl c1 {2.0k*rfac}  $ r\n"
+                   "C1 c1 vss {100p*cfac}\nC2 vctrl vss {2.5p*cfac}\n.ends lpf\n")
+    c = {"netlist": str(net), "rfac": 1.2, "cfac": 0.8}
+    r, c1, c2 = mb.filter_values(c)
+    assert (r, c1, c2) == pytest.approx((2400.0, 80e-12, 2e-12))
+    # a slip in the value reaches the model; a value without its spread factor fails
+    net.write_text(net.read_text().replace("{100p*cfac}", "{10p*cfac}"))
+    assert mb.filter_values(c)[1] == pytest.approx(8e-12)
+    net.write_text(net.read_text().replace("{10p*cfac}", "10p"))
+    with pytest.raises(vco.BenchError):
+        mb.filter_values(c)
+    net.write_text(".subckt lpf a b\nR1 a b {1k*rfac}\n.ends lpf\n")
+    with pytest.raises(vco.BenchError):
+        mb.filter_values(c)
+
+
+def test_start_from_edges():
+    rel, per = 10e-9, 250e-12
+    e = rel + 100e-12 + per * np.arange(48)
+    e[:3] += np.array([-30e-12, 15e-12, -4e-12])          # the buffers still recovering
+    start, recover, f = mb.start_from_edges(rel, np.concatenate(([rel - 1e-9], e)))
+    assert start == pytest.approx(100e-12, abs=1e-14)
+    assert recover == pytest.approx(100e-12 + 3 * per - per / 2, abs=1e-14)
+    assert f == pytest.approx(4e9, rel=1e-9)
+    with pytest.raises(vco.BenchError):
+        mb.start_from_edges(rel, e[:20])                    # too few edges
+    bad = e.copy()
+    bad[-5] += 40e-12                                       # never settles on a line
+    with pytest.raises(vco.BenchError):
+        mb.start_from_edges(rel, bad)
+
+
+def test_bw_nearer_limit_both_orders():
+    assert mb.bw_nearer_limit(7.0, 12.0) == 7.0             # 7/6 = 1.17 < 18/12 = 1.5
+    assert mb.bw_nearer_limit(10.0, 16.5) == 16.5           # 10/6 = 1.67 > 18/16.5 = 1.09
+    assert mb.bw_nearer_limit(5.0, 20.0) == 5.0             # 0.83 < 0.9: farther outside low
+    assert mb.bw_nearer_limit(8.0, 24.0) == 24.0            # 1.33 > 0.75
+    with pytest.raises(ValueError):
+        mb.bw_nearer_limit(12.0, 7.0)
