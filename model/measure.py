@@ -5,6 +5,8 @@ tests/test_measure.py holds them to signals with known answers. Each function ra
 MeasureError where it can't give a trustworthy answer (too few edges, a flat signal), never
 returns a default.
 """
+import math
+
 import numpy as np
 
 
@@ -89,3 +91,78 @@ def overlap_pct(f_lo, f_hi):
     order = np.argsort((bottom + top) / 2)
     bottom, top = bottom[order], top[order]
     return (top[:-1] - bottom[1:]) / bottom[1:] * 100.0
+
+
+def clock_jitter(edge_times, period, f_lo, f_hi, spur_freqs=None):
+    """Jitter of a clock from its edge times: rms in a band, and its largest phase-modulation line.
+
+    EDGE_TIMES: one edge a cycle (rising crossings, in s, rising in time); PERIOD: the nominal
+    period (s). The time-interval error x_n = e_n - (a + b n) (least-squares line, so a small
+    frequency offset is not counted) is sampled at the clock's rate; its one-sided PSD
+    (Hann window, scaled so a line's power is kept) S_x (s^2/Hz) is summed from F_LO to F_HI.
+    A line of peak excess time A (s) at offset fm is a phase modulation of index
+    beta = 2 pi A / PERIOD, whose sidebands each stand at 20 log10(beta / 2) dBc.
+
+    SPUR_FREQS: offsets (Hz) of expected lines; the worst (highest) of them is reported. Without
+    it, the largest line in the band is. A line's power is the sum of its five nearest bins.
+    Returns dict(rms_s, spur_dbc, spur_hz, f, s_x, l_dbc) where l_dbc is L(f) = S_phi / 2.
+    Raises MeasureError for too few or garbled edges (not finite, not rising, a cycle missed or
+    doubled), a band outside what the record resolves, or a bad period.
+    """
+    e = np.asarray(edge_times, float)
+    if e.ndim != 1 or not np.all(np.isfinite(e)):
+        raise MeasureError("edge times must be a 1-D array of finite numbers")
+    if not (np.isfinite(period) and period > 0):
+        raise MeasureError("period must be positive and finite, not %r" % (period,))
+    if len(e) < 64:
+        raise MeasureError("%d edges: too few for a spectrum (64 or more)" % len(e))
+    d = np.diff(e)
+    if np.any(d <= 0):
+        raise MeasureError("edge times do not rise")
+    if np.any(np.abs(d / period - 1) > 0.5):
+        i = int(np.argmax(np.abs(d / period - 1)))
+        raise MeasureError("edge interval %.4g s at edge %d is not one period (%.4g s): a cycle "
+                           "missed or doubled" % (d[i], i, period))
+    n = len(e)
+    fs = 1.0 / period
+    df = fs / n
+    if not (0 < f_lo < f_hi <= fs / 2):
+        raise MeasureError("band %.4g..%.4g Hz outside 0..%.4g Hz (half the clock rate)"
+                           % (f_lo, f_hi, fs / 2))
+    if f_lo < 4 * df:
+        raise MeasureError("record of %d cycles resolves %.4g Hz; band starts at %.4g Hz"
+                           % (n, df, f_lo))
+    k = np.arange(n)
+    a = np.vstack([np.ones(n), k]).T
+    coef, *_ = np.linalg.lstsq(a, e, rcond=None)
+    x = e - a @ coef
+    w = np.hanning(n)
+    xf = np.fft.rfft(x * w)
+    s_x = 2 * np.abs(xf) ** 2 / (fs * np.sum(w ** 2))
+    s_x[0] /= 2
+    f = np.arange(len(s_x)) * df
+    band = (f >= f_lo) & (f <= f_hi)
+    rms = float(np.sqrt(np.sum(s_x[band]) * df))
+
+    def line(fm):
+        if not (f_lo <= fm <= f_hi):
+            raise MeasureError("line at %.4g Hz outside the band" % fm)
+        i = int(round(fm / df))
+        p = np.sum(s_x[max(i - 2, 0):i + 3]) * df
+        amp = math.sqrt(2 * p)
+        beta = 2 * math.pi * amp / period
+        return 20 * math.log10(max(beta / 2, 1e-30))
+
+    if spur_freqs is None:
+        ib = np.nonzero(band)[0]
+        if len(ib) == 0:
+            raise MeasureError("no bin in the band")
+        cands = [f[ib[int(np.argmax(s_x[ib]))]]]
+    else:
+        cands = [float(v) for v in spur_freqs]
+        if not cands:
+            raise MeasureError("no spur frequency given")
+    levels = [line(fm) for fm in cands]
+    j = int(np.argmax(levels))
+    l_dbc = 10 * np.log10(np.maximum((2 * np.pi * fs) ** 2 * s_x / 2, 1e-300))
+    return dict(rms_s=rms, spur_dbc=levels[j], spur_hz=cands[j], f=f, s_x=s_x, l_dbc=l_dbc)
