@@ -32,7 +32,13 @@ Prints, each as `name = number`:
   mc_seeds          seeds run
   cpu_s             CPU time of the bench (last)
 """
+import os
 import sys
+
+# Run as a script, Python puts benches/ first on the path, where benches/model.py would hide
+# the model package: take it off (the project root comes from PYTHONPATH).
+if sys.path and os.path.abspath(sys.path[0]) == os.path.dirname(os.path.abspath(__file__)):
+    sys.path.pop(0)
 
 import numpy as np
 

@@ -33,7 +33,13 @@ Figures:
   f_div_max_ghz              highest step at which all three N divide right
   headroom_pct               f_div_max / f_ring_top - 1
 """
+import os
 import sys
+
+# Run as a script, Python puts benches/ first on the path, where benches/model.py would hide
+# the model package: take it off (the project root comes from PYTHONPATH).
+if sys.path and os.path.abspath(sys.path[0]) == os.path.dirname(os.path.abspath(__file__)):
+    sys.path.pop(0)
 
 import numpy as np
 

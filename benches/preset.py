@@ -28,7 +28,13 @@ leak_cp_na, leak_reg_na, droop_mv, inject_mv (vctrl's step when preset falls at 
 settle run, the gates' charge injection), r_open_ohm, r_open_pct, cpu_s.
 """
 import re
+import os
 import sys
+
+# Run as a script, Python puts benches/ first on the path, where benches/model.py would hide
+# the model package: take it off (the project root comes from PYTHONPATH).
+if sys.path and os.path.abspath(sys.path[0]) == os.path.dirname(os.path.abspath(__file__)):
+    sys.path.pop(0)
 
 import numpy as np
 

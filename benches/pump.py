@@ -38,7 +38,13 @@ vctrl_top_v, leak_na, droop_mv, tau_w_ps, reset_delay_ps, flag_errors, flag_chec
 wake_dv_mv, kvco_ghz_v, kvco_measured.
 """
 import re
+import os
 import sys
+
+# Run as a script, Python puts benches/ first on the path, where benches/model.py would hide
+# the model package: take it off (the project root comes from PYTHONPATH).
+if sys.path and os.path.abspath(sys.path[0]) == os.path.dirname(os.path.abspath(__file__)):
+    sys.path.pop(0)
 
 import numpy as np
 

@@ -33,7 +33,13 @@ phase of T where |T| = 1. The noise run replaces the ring by its measured averag
 noiseless current I0 + g (v - V0) with g = Re Y at the low tones and C from Im Y / w.
 """
 import math
+import os
 import sys
+
+# Run as a script, Python puts benches/ first on the path, where benches/model.py would hide
+# the model package: take it off (the project root comes from PYTHONPATH).
+if sys.path and os.path.abspath(sys.path[0]) == os.path.dirname(os.path.abspath(__file__)):
+    sys.path.pop(0)
 
 import numpy as np
 
@@ -137,9 +143,11 @@ Xreg vdd 0 en ib_reg vctrl vring reg
 * ring current is measured between the regulator's pin and the ring
 Vam vring vring_r 0
 Xring vdd vring_r 0 ring_en band2 band1 band0 p0 n0 p1 n1 p2 n2 p3 n3 ring
-* next stages: the output buffer into 20 fF, the divider's buffer into the divider's clock pin
-Xbout vdd 0 en p0 n0 outp outn buf
-Xbdiv vdd 0 en p2 n2 dclk dclkb buf
+* next stages: the output buffer into 20 fF, the divider's buffer into the divider's clock pin;
+* their en is ring_en, as the logic releases buf_en with ring_en (a buffer enabled beside a
+* held ring rests at its switching point: doc/notes/reg-bench-buffer-en.md)
+Xbout vdd 0 ring_en p0 n0 outp outn buf
+Xbdiv vdd 0 ring_en p2 n2 dclk dclkb buf
 Cop outp 0 {20f*cfac}
 Con outn 0 {20f*cfac}
 Cdp dclk 0 {1f*cfac}
