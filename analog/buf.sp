@@ -19,10 +19,16 @@
 * switching point and draw crowbar current. en = 0 opens a transmission gate in series with each
 * Rf and drives xp to vss and xn to vdd, the states of a ring held with p0 low and n0 high, so
 * every inverter sits at a rail (yp high, wp low, outn high; yn low, wn high, outp low), the
-* cross-coupled pair agrees with them and Rf carries nothing: leakage only.
+* cross-coupled pair agrees with them and Rf carries nothing: leakage only. Measured (buffer
+* bench, `signoff sim signoff/mulvane.toml buffer --corner C`, each buffer on its own supply,
+* ring held or its supply off, worst): 7.6 / 217 / 0.46 nA a buffer at tt / slow / fast, outp
+* and outn within 0.07 mV of their rails. After en rises (with ring en, as the logic does, or
+* 5 ns after it) the bias point returns through Rf and the switch: full swing at the steady
+* duty (within 2 %) 2.7 / 3.9 / 1.7 ns after the en pin, inside the 16 ns the logic leaves
+* before the dividers run. With en = 1 the swing is 100.7 / 99.6 / 100.8 % of vdd.
 .subckt buf vdd vss en inp inn outp outn
 * ---- enable inverter
-Ne_n enb en vss vss nmos_lvt nfin=1 l=21n         $ minimum: drives four small gates
+Ne_n enb en vss vss nmos_lvt nfin=1 l=21n         $ minimum: drives three 1-fin gates
 Ne_p enb en vdd vdd pmos_lvt nfin=1 l=21n         $ minimum
 Cw_enb enb vss {cwire}
 * ---- p side: inp -> xp -> yp (inverted) -> wp (in phase) -> outn (inverted)
@@ -31,7 +37,7 @@ Cw_xp xp vss {cwire}
 Ni_n_p yp xp vss vss nmos_lvt nfin=2 l=21n       $ self-biased input inverter: small gate load on the ring
 Ni_p_p yp xp vdd vdd pmos_lvt nfin=3 l=21n       $ 3/2: switching point near vdd/2
 Rf_p yp rp {200k*rfac}                           $ bias at the switching point, see above
-Nt_n_p rp en xp vss nmos_lvt nfin=1 l=21n         $ Rf switch: ~10 kOhm at mid-rail, small beside Rf
+Nt_n_p rp en xp vss nmos_lvt nfin=1 l=21n         $ Rf switch: ~13 kOhm near mid-rail at slow (scratch .op, 0.38 V), small beside Rf
 Nt_p_p rp enb xp vdd pmos_lvt nfin=1 l=21n        $ p half of the switch
 Cw_rp rp vss {cwire}
 Npk_p xp enb vss vss nmos_lvt nfin=1 l=21n        $ park: xp to vss while en = 0

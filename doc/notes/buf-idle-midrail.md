@@ -1,4 +1,4 @@
-# buf: the input inverters sit at their switching point while the ring is stopped (open)
+# buf: the input inverters sit at their switching point while the ring is stopped (fixed)
 
 What was seen: the buffer is AC-coupled (Cc) into inverters self-biased by Rf, so with the ring
 held (ring en low: p0 low, n0 high, static) or in standby (every enable low, vring at 0 V) the
@@ -18,10 +18,15 @@ divider buffer into 2 fF) at tt with both buffers on their own 0.7 V source
 Cause: AC coupling carries no DC state, so a stopped ring leaves the buffer with nothing but its
 own bias.
 
-Fix (not built; needs a port, so the agreed port list and the top level change): an enable pin
-on buf (ring en): a 1-fin NMOS from each input node x to vss, gated by the inverted enable,
-puts the input inverter's output high and every later stage at a rail (leakage only; Rf then
-carries vdd/Rf = 3.5 uA per side, which a series switch in Rf's path removes). Cost: one
-port and its wiring, one enable inverter and two or four minimum devices per buffer, the switch's
-junction load on x (its effect on swing not run yet), and the bias point's recovery
-after release, Rf (Cc + Cin) ~1.5 ns, during which outp is not yet a clean clock.
+Fix (design review R14): an enable pin on buf (buf_en at the top level, which the logic raises
+with ring_en and lowers in standby). en = 0 opens a 1-fin transmission gate in series with each
+Rf and parks each input node with a 1-fin device (xp to vss, xn to vdd, the states of a ring
+held with p0 low and n0 high): every inverter then sits at a rail and Rf carries nothing.
+
+Figures (buffer bench, `signoff sim signoff/mulvane.toml buffer --corner C`; each buffer on a
+supply of its own, en low, ring held or its supply off; worst of both buffers and both states):
+see the buffer's netlist header (analog/buf.sp) for the three corners. At tt 7.6 nA per
+buffer against 144 uA (half of the two buffers' 288 uA above), at slow 217 nA, with outp and
+outn within 0.1 mV of their rails.
+After en rises the bias point comes back through Rf: full swing at the steady duty 3.9 ns
+after the en pin at slow (inside the 16 ns the logic gives before the dividers run).
