@@ -1,9 +1,9 @@
 * Mulvane ring: four-stage pseudo-differential ring oscillator on the regulated supply vring,
-* balanced delay cell, 3-bit binary switched-capacitor band bank, enable.
+* balanced delay cell, 3-bit band code into a seven-segment thermometer capacitor bank, enable.
 * Ports: vdd vring vss en band2 band1 band0 p0 n0 p1 n1 p2 n2 p3 n3
 *   vring         : ring supply from the regulator, 0.30 to 0.50 V (follows vctrl)
-*   vdd           : only for the band and enable inverters (controls swing 0..vdd)
-*   band2..band0  : band code, 0 = slowest (all capacitors in), 7 = fastest (all out)
+*   vdd           : only for the band decoder and the enable inverter (controls swing 0..vdd)
+*   band2..band0  : band code, 0 = slowest (all seven segments in), 7 = fastest (all out)
 *   en            : 0 holds p0 low and n0 high (to vring); 1 runs the ring
 *   p0..n3        : stage outputs, swing 0..vring; p0/n0 feed the output buffer, p2/n2 the
 *                   divider's buffer
@@ -13,212 +13,438 @@
 * single-ended inverters form one loop of eight, where a p = n pattern could hold; the
 * cross-coupled pair of each stage and the en forcing keep the ring out of it.
 *
-* Delay cell (each output): a main inverter on vring (N 18 fins, P 24 fins, L = 21 nm) drives
-* the output through Ro = 6 kOhm; a cross-coupled inverter pair (3 + 3 fins, L = 42 nm) ties pk
-* to nk.
-* Balance (doc/notes/ring-balance.md): the fall is set by the NMOS, the rise by the PMOS; the
-* P/N fin ratio 24/18 makes the frequency's first-order sensitivity to Vtn and to |Vtp| equal and
-* opposite, so Vtn +30 mV with |Vtp| -30 mV (and the reverse) cancels to first order. What is
-* left is second order (the rise and the fall add in the period, so f ~ 1/(tr + tf) is concave
-* in the shift): Ro carries a fixed, threshold-free part of each stage delay, which lowers both
-* first-order sensitivities (about 14 % to 6 % per 30 mV at 0.40 V, tt) and the residue with them.
-* Ro also flattens f(vring) (Kvco ~30 GHz/V without it at 4 GHz).
-* Length: at 2x minimum length the same Ro share costs ~40 % of the speed and the top band misses
-* 4.3 GHz at slow, so the main devices are at minimum length; flicker noise is held down by their
-* area (42 fins an output) and by the threshold-free Ro share of the delay, which lowers the
-* devices' share of the phase noise. The cross-coupled pair, off the edge's main path, is at 2x L.
+* Width scale (design review R13): every device of the first cut x 4 in fins, Ro / 4, band
+* capacitance x 4: the same delays, 4x the current, 1/4 the noise power. The loads outside the
+* ring (buffer inputs, 0.15 fF wire on each net) did not scale, so the x4 ring ran 11 to 13 %
+* faster than the first cut at the same band (doc/notes/ring-width-scale.md); the bank's fixed
+* part Cf takes that back and sets the top band.
 *
-* Band bank: per output, three NMOS switches (gate at vdd when the capacitor is in) to ideal
-* capacitors of 1, 2, 4 x 0.25 fF; a minimum NMOS grounds each capacitor's plate while it is out,
-* so no plate floats (and the DC solution is defined).
+* Delay cell (each output): a main inverter on vring (N 72 fins, P 96 fins, L = 21 nm) drives
+* the output through Ro = 1.5 kOhm; a cross-coupled inverter pair (12 + 12 fins, L = 42 nm) ties
+* pk to nk.
+* Balance (doc/notes/ring-balance.md): the fall is set by the NMOS, the rise by the PMOS; the
+* P/N fin ratio 96/72 (= 24/18 of the first cut) makes the frequency's first-order sensitivity to
+* Vtn and to |Vtp| about equal and opposite. Ro carries a fixed, threshold-free part of each stage
+* delay, which lowers both sensitivities and the second-order residue with them, and flattens
+* f(vring). Length: the main devices at minimum length (2x L costs ~40 % of the speed); the
+* cross-coupled pair, off the edge's main path, at 2x L.
+*
+* Band bank (design review R11: every adjacent step <= 8 % at the corner's vmid). Binary
+* weights on a fixed capacitance give steps that shrink with the band (the same 1-unit increment
+* on a growing total) and jump at 3 -> 4; no choice of three weights keeps every step under 8 %
+* over the span the corners need. So the code is decoded to a thermometer of seven segments:
+* segment j is in while band < j, and going up one band takes out exactly one segment. For equal
+* frequency ratios the segments grow geometrically from the top band down: segment j is
+* (r - 1) r^(7-j) times the top band's total load, r = 1.076, fitted at slow (the corner with
+* the largest relative bank, its capacitors at 1.2x against the devices' own) to the period's
+* measured dependence on the added capacitance (scratch decks of benches/vco.py, slow, vmid;
+* doc/notes/ring-band-steps.md). Each segment's NMOS switch is sized at ~4 fins per fF (constant
+* RC, ~1.5 ps against a ~30 ps stage delay); its off junction is part of the fixed load. A
+* 1-fin NMOS grounds each plate while its segment is out, so no plate floats.
+* Per output: Cf 1.57 fF fixed, segments 1..7: 1.129, 1.036, 0.952, 0.876, 0.806, 0.743,
+* 0.685 fF (x cfac), 6.23 fF in all.
 .subckt ring vdd vring vss en band2 band1 band0 p0 n0 p1 n1 p2 n2 p3 n3
 *
-* ---- control inverters on vdd: switch gates are the inverted band bits, enb the inverted en
-Nb2i_n b2x band2 vss vss nmos_lvt nfin=1 l=21n   $ minimum: static, drives switch gates only
-Nb2i_p b2x band2 vdd vdd pmos_lvt nfin=1 l=21n   $ minimum
-Nb1i_n b1x band1 vss vss nmos_lvt nfin=1 l=21n   $ minimum
-Nb1i_p b1x band1 vdd vdd pmos_lvt nfin=1 l=21n   $ minimum
-Nb0i_n b0x band0 vss vss nmos_lvt nfin=1 l=21n   $ minimum
-Nb0i_p b0x band0 vdd vdd pmos_lvt nfin=1 l=21n   $ minimum
-Neni_n enb en vss vss nmos_lvt nfin=1 l=21n      $ minimum: drives one forcing gate
-Neni_p enb en vdd vdd pmos_lvt nfin=1 l=21n      $ minimum
-Cw_b2x b2x vss {cwire}
-Cw_b1x b1x vss {cwire}
-Cw_b0x b0x vss {cwire}
+* ---- band decoder on vdd: in_j high = segment j in (band < j), out_j = NOT in_j grounds its plate.
+*      in1 = NOR(b2, b1|b0), in2 = NOR(b2, b1), in3 = NOR(b2, b1 b0), in4 = NOT b2,
+*      in5 = NAND(b2, b1|b0), in6 = NAND(b2, b1), in7 = NAND(b2, b1 b0).
+*      Static gates, 2-fin stacks (each in_j drives 8 switch gates, 24 to 40 fins: settles in
+*      well under a ns against the search's 4-cycle settle). The inner node of every two-device
+*      stack is tied to the opposite rail by a 1-fin device on the gate of its rail-side
+*      device, so that no node floats in DC (with OSDI devices, -40 C, an untied stack node
+*      left the operating point singular; doc/notes/ring-band-steps.md); the tie agrees with
+*      the output whenever it conducts, so it draws no static current.
+Nd_nb10_nx nb10 band1 nb10_s vss nmos_lvt nfin=2 l=21n      $ nb10 = NAND(b1, b0): local, drives two gates
+Nd_nb10_ny nb10_s band0 vss vss nmos_lvt nfin=2 l=21n      $ series pull-down: 2 fins
+Nd_nb10_px nb10 band1 vdd vdd pmos_lvt nfin=1 l=21n       $ pull-up
+Nd_nb10_py nb10 band0 vdd vdd pmos_lvt nfin=1 l=21n       $ pull-up
+Nd_nb10_t nb10_s band0 vdd vdd pmos_lvt nfin=1 l=21n      $ tie: inner node high when the bottom NMOS is off
+Nd_y10_n y10 nb10 vss vss nmos_lvt nfin=1 l=21n        $ y10 = b1 b0: minimum, drives two gates
+Nd_y10_p y10 nb10 vdd vdd pmos_lvt nfin=1 l=21n        $ as above
+Nd_no10_px no10_s band1 vdd vdd pmos_lvt nfin=2 l=21n      $ no10 = NOR(b1, b0): local
+Nd_no10_py no10 band0 no10_s vdd pmos_lvt nfin=2 l=21n      $ series pull-up: 2 fins, as strong as one 1-fin
+Nd_no10_nx no10 band1 vss vss nmos_lvt nfin=1 l=21n       $ pull-down
+Nd_no10_ny no10 band0 vss vss nmos_lvt nfin=1 l=21n       $ pull-down
+Nd_no10_t no10_s band1 vss vss nmos_lvt nfin=1 l=21n      $ tie: inner node low when the top PMOS is off
+Nd_z10_n z10 no10 vss vss nmos_lvt nfin=1 l=21n        $ z10 = b1 | b0: minimum, drives two gates
+Nd_z10_p z10 no10 vdd vdd pmos_lvt nfin=1 l=21n        $ as above
+Nd_in1_px in1_s band2 vdd vdd pmos_lvt nfin=2 l=21n      $ in1: segment 1 in for band 0
+Nd_in1_py in1 z10 in1_s vdd pmos_lvt nfin=2 l=21n      $ series pull-up: 2 fins, as strong as one 1-fin
+Nd_in1_nx in1 band2 vss vss nmos_lvt nfin=1 l=21n       $ pull-down
+Nd_in1_ny in1 z10 vss vss nmos_lvt nfin=1 l=21n       $ pull-down
+Nd_in1_t in1_s band2 vss vss nmos_lvt nfin=1 l=21n      $ tie: inner node low when the top PMOS is off
+Nd_in2_px in2_s band2 vdd vdd pmos_lvt nfin=2 l=21n      $ in2: segment 2 in for bands 0, 1
+Nd_in2_py in2 band1 in2_s vdd pmos_lvt nfin=2 l=21n      $ series pull-up: 2 fins, as strong as one 1-fin
+Nd_in2_nx in2 band2 vss vss nmos_lvt nfin=1 l=21n       $ pull-down
+Nd_in2_ny in2 band1 vss vss nmos_lvt nfin=1 l=21n       $ pull-down
+Nd_in2_t in2_s band2 vss vss nmos_lvt nfin=1 l=21n      $ tie: inner node low when the top PMOS is off
+Nd_in3_px in3_s band2 vdd vdd pmos_lvt nfin=2 l=21n      $ in3: segment 3 in for bands 0..2
+Nd_in3_py in3 y10 in3_s vdd pmos_lvt nfin=2 l=21n      $ series pull-up: 2 fins, as strong as one 1-fin
+Nd_in3_nx in3 band2 vss vss nmos_lvt nfin=1 l=21n       $ pull-down
+Nd_in3_ny in3 y10 vss vss nmos_lvt nfin=1 l=21n       $ pull-down
+Nd_in3_t in3_s band2 vss vss nmos_lvt nfin=1 l=21n      $ tie: inner node low when the top PMOS is off
+Nd_in4_n in4 band2 vss vss nmos_lvt nfin=2 l=21n        $ in4: segment 4 in for bands 0..3
+Nd_in4_p in4 band2 vdd vdd pmos_lvt nfin=2 l=21n        $ as above
+Nd_in5_nx in5 band2 in5_s vss nmos_lvt nfin=2 l=21n      $ in5: segment 5 in for bands 0..4
+Nd_in5_ny in5_s z10 vss vss nmos_lvt nfin=2 l=21n      $ series pull-down: 2 fins
+Nd_in5_px in5 band2 vdd vdd pmos_lvt nfin=1 l=21n       $ pull-up
+Nd_in5_py in5 z10 vdd vdd pmos_lvt nfin=1 l=21n       $ pull-up
+Nd_in5_t in5_s z10 vdd vdd pmos_lvt nfin=1 l=21n      $ tie: inner node high when the bottom NMOS is off
+Nd_in6_nx in6 band2 in6_s vss nmos_lvt nfin=2 l=21n      $ in6: segment 6 in for bands 0..5
+Nd_in6_ny in6_s band1 vss vss nmos_lvt nfin=2 l=21n      $ series pull-down: 2 fins
+Nd_in6_px in6 band2 vdd vdd pmos_lvt nfin=1 l=21n       $ pull-up
+Nd_in6_py in6 band1 vdd vdd pmos_lvt nfin=1 l=21n       $ pull-up
+Nd_in6_t in6_s band1 vdd vdd pmos_lvt nfin=1 l=21n      $ tie: inner node high when the bottom NMOS is off
+Nd_in7_nx in7 band2 in7_s vss nmos_lvt nfin=2 l=21n      $ in7: segment 7 in for bands 0..6
+Nd_in7_ny in7_s y10 vss vss nmos_lvt nfin=2 l=21n      $ series pull-down: 2 fins
+Nd_in7_px in7 band2 vdd vdd pmos_lvt nfin=1 l=21n       $ pull-up
+Nd_in7_py in7 y10 vdd vdd pmos_lvt nfin=1 l=21n       $ pull-up
+Nd_in7_t in7_s y10 vdd vdd pmos_lvt nfin=1 l=21n      $ tie: inner node high when the bottom NMOS is off
+Nd_out1_n out1 in1 vss vss nmos_lvt nfin=1 l=21n        $ out1 = NOT in1: plate grounds of segment 1 (8 x 1 fin)
+Nd_out1_p out1 in1 vdd vdd pmos_lvt nfin=1 l=21n        $ as above
+Nd_out2_n out2 in2 vss vss nmos_lvt nfin=1 l=21n        $ out2 = NOT in2: plate grounds of segment 2 (8 x 1 fin)
+Nd_out2_p out2 in2 vdd vdd pmos_lvt nfin=1 l=21n        $ as above
+Nd_out3_n out3 in3 vss vss nmos_lvt nfin=1 l=21n        $ out3 = NOT in3: plate grounds of segment 3 (8 x 1 fin)
+Nd_out3_p out3 in3 vdd vdd pmos_lvt nfin=1 l=21n        $ as above
+Nd_out4_n out4 in4 vss vss nmos_lvt nfin=1 l=21n        $ out4 = NOT in4: plate grounds of segment 4 (8 x 1 fin)
+Nd_out4_p out4 in4 vdd vdd pmos_lvt nfin=1 l=21n        $ as above
+Nd_out5_n out5 in5 vss vss nmos_lvt nfin=1 l=21n        $ out5 = NOT in5: plate grounds of segment 5 (8 x 1 fin)
+Nd_out5_p out5 in5 vdd vdd pmos_lvt nfin=1 l=21n        $ as above
+Nd_out6_n out6 in6 vss vss nmos_lvt nfin=1 l=21n        $ out6 = NOT in6: plate grounds of segment 6 (8 x 1 fin)
+Nd_out6_p out6 in6 vdd vdd pmos_lvt nfin=1 l=21n        $ as above
+Nd_out7_n out7 in7 vss vss nmos_lvt nfin=1 l=21n        $ out7 = NOT in7: plate grounds of segment 7 (8 x 1 fin)
+Nd_out7_p out7 in7 vdd vdd pmos_lvt nfin=1 l=21n        $ as above
+Cw_nb10 nb10 vss {cwire}
+Cw_y10 y10 vss {cwire}
+Cw_no10 no10 vss {cwire}
+Cw_z10 z10 vss {cwire}
+Cw_in1 in1 vss {cwire}
+Cw_in2 in2 vss {cwire}
+Cw_in3 in3 vss {cwire}
+Cw_in4 in4 vss {cwire}
+Cw_in5 in5 vss {cwire}
+Cw_in6 in6 vss {cwire}
+Cw_in7 in7 vss {cwire}
+Cw_out1 out1 vss {cwire}
+Cw_out2 out2 vss {cwire}
+Cw_out3 out3 vss {cwire}
+Cw_out4 out4 vss {cwire}
+Cw_out5 out5 vss {cwire}
+Cw_out6 out6 vss {cwire}
+Cw_out7 out7 vss {cwire}
+*
+* ---- enable inverter on vdd: enb drives the one forcing NMOS (32 fins)
+Neni_n enb en vss vss nmos_lvt nfin=4 l=21n      $ 4x the first cut's 1 fin: the forcing gate is 4x
+Neni_p enb en vdd vdd pmos_lvt nfin=4 l=21n      $ as above
 Cw_enb enb vss {cwire}
 *
 * ---- stage 0 (crossed inputs): p0 = INV(n3), n0 = INV(p3)
-Nm_n_p0 d_p0 n3 vss vss nmos_lvt nfin=18 l=21n    $ fall: wide, so Ro (not the device) sets most of the edge
-Nm_p_p0 d_p0 n3 vring vring pmos_lvt nfin=24 l=21n $ rise: 24/18 balances Vtn against |Vtp| sensitivity
-Ro_p0 d_p0 p0 {6k*rfac}                           $ threshold-free part of the stage delay
-Nm_n_n0 d_n0 p3 vss vss nmos_lvt nfin=18 l=21n    $ as p0
-Nm_p_n0 d_n0 p3 vring vring pmos_lvt nfin=24 l=21n $ as p0
-Ro_n0 d_n0 n0 {6k*rfac}                           $ as p0
-Nx_n_p0 p0 n0 vss vss nmos_lvt nfin=3 l=42n       $ cross-coupled pair: ~1/5 of the main cell,
-Nx_p_p0 p0 n0 vring vring pmos_lvt nfin=3 l=42n   $ holds p0 opposite n0 without slowing the edge
-Nx_n_n0 n0 p0 vss vss nmos_lvt nfin=3 l=42n       $ as above
-Nx_p_n0 n0 p0 vring vring pmos_lvt nfin=3 l=42n   $ as above
+Nm_n_p0 d_p0 n3 vss vss nmos_lvt nfin=72 l=21n    $ fall: 4 x 18, wide, so Ro (not the device) sets most of the edge
+Nm_p_p0 d_p0 n3 vring vring pmos_lvt nfin=96 l=21n $ rise: 4 x 24, P/N 96/72 balances Vtn against |Vtp| sensitivity
+Ro_p0 d_p0 p0 {1.5k*rfac}                        $ threshold-free part of the stage delay: 6 k / 4
+Nx_n_p0 p0 n0 vss vss nmos_lvt nfin=12 l=42n      $ cross-coupled pair: 4 x 3, ~1/6 of the main cell,
+Nx_p_p0 p0 n0 vring vring pmos_lvt nfin=12 l=42n  $ holds p0 opposite n0 without slowing the edge
+Cf_p0 p0 vss {1.57f*cfac}                        $ fixed part of the load: sets band 7 (~3.9 GHz at slow, vmid)
+Nm_n_n0 d_n0 p3 vss vss nmos_lvt nfin=72 l=21n    $ as p0
+Nm_p_n0 d_n0 p3 vring vring pmos_lvt nfin=96 l=21n $ as p0
+Ro_n0 d_n0 n0 {1.5k*rfac}                        $ as p0
+Nx_n_n0 n0 p0 vss vss nmos_lvt nfin=12 l=42n      $ as p0
+Nx_p_n0 n0 p0 vring vring pmos_lvt nfin=12 l=42n  $ as p0
+Cf_n0 n0 vss {1.57f*cfac}                        $ as p0
 Cw_d_p0 d_p0 vss {cwire}
 Cw_d_n0 d_n0 vss {cwire}
 *
 * ---- stage 1: p1 = INV(p0), n1 = INV(n0)
-Nm_n_p1 d_p1 p0 vss vss nmos_lvt nfin=18 l=21n    $ as stage 0
-Nm_p_p1 d_p1 p0 vring vring pmos_lvt nfin=24 l=21n $ as stage 0
-Ro_p1 d_p1 p1 {6k*rfac}                           $ as stage 0
-Nm_n_n1 d_n1 n0 vss vss nmos_lvt nfin=18 l=21n    $ as stage 0
-Nm_p_n1 d_n1 n0 vring vring pmos_lvt nfin=24 l=21n $ as stage 0
-Ro_n1 d_n1 n1 {6k*rfac}                           $ as stage 0
-Nx_n_p1 p1 n1 vss vss nmos_lvt nfin=3 l=42n       $ as stage 0
-Nx_p_p1 p1 n1 vring vring pmos_lvt nfin=3 l=42n   $ as stage 0
-Nx_n_n1 n1 p1 vss vss nmos_lvt nfin=3 l=42n       $ as stage 0
-Nx_p_n1 n1 p1 vring vring pmos_lvt nfin=3 l=42n   $ as stage 0
+Nm_n_p1 d_p1 p0 vss vss nmos_lvt nfin=72 l=21n    $ as stage 0
+Nm_p_p1 d_p1 p0 vring vring pmos_lvt nfin=96 l=21n $ as stage 0
+Ro_p1 d_p1 p1 {1.5k*rfac}                        $ as stage 0
+Nx_n_p1 p1 n1 vss vss nmos_lvt nfin=12 l=42n      $ as stage 0
+Nx_p_p1 p1 n1 vring vring pmos_lvt nfin=12 l=42n  $ as stage 0
+Cf_p1 p1 vss {1.57f*cfac}                        $ as stage 0
+Nm_n_n1 d_n1 n0 vss vss nmos_lvt nfin=72 l=21n    $ as stage 0
+Nm_p_n1 d_n1 n0 vring vring pmos_lvt nfin=96 l=21n $ as stage 0
+Ro_n1 d_n1 n1 {1.5k*rfac}                        $ as stage 0
+Nx_n_n1 n1 p1 vss vss nmos_lvt nfin=12 l=42n      $ as stage 0
+Nx_p_n1 n1 p1 vring vring pmos_lvt nfin=12 l=42n  $ as stage 0
+Cf_n1 n1 vss {1.57f*cfac}                        $ as stage 0
 Cw_d_p1 d_p1 vss {cwire}
 Cw_d_n1 d_n1 vss {cwire}
 *
 * ---- stage 2: p2 = INV(p1), n2 = INV(n1)
-Nm_n_p2 d_p2 p1 vss vss nmos_lvt nfin=18 l=21n    $ as stage 0
-Nm_p_p2 d_p2 p1 vring vring pmos_lvt nfin=24 l=21n $ as stage 0
-Ro_p2 d_p2 p2 {6k*rfac}                           $ as stage 0
-Nm_n_n2 d_n2 n1 vss vss nmos_lvt nfin=18 l=21n    $ as stage 0
-Nm_p_n2 d_n2 n1 vring vring pmos_lvt nfin=24 l=21n $ as stage 0
-Ro_n2 d_n2 n2 {6k*rfac}                           $ as stage 0
-Nx_n_p2 p2 n2 vss vss nmos_lvt nfin=3 l=42n       $ as stage 0
-Nx_p_p2 p2 n2 vring vring pmos_lvt nfin=3 l=42n   $ as stage 0
-Nx_n_n2 n2 p2 vss vss nmos_lvt nfin=3 l=42n       $ as stage 0
-Nx_p_n2 n2 p2 vring vring pmos_lvt nfin=3 l=42n   $ as stage 0
+Nm_n_p2 d_p2 p1 vss vss nmos_lvt nfin=72 l=21n    $ as stage 0
+Nm_p_p2 d_p2 p1 vring vring pmos_lvt nfin=96 l=21n $ as stage 0
+Ro_p2 d_p2 p2 {1.5k*rfac}                        $ as stage 0
+Nx_n_p2 p2 n2 vss vss nmos_lvt nfin=12 l=42n      $ as stage 0
+Nx_p_p2 p2 n2 vring vring pmos_lvt nfin=12 l=42n  $ as stage 0
+Cf_p2 p2 vss {1.57f*cfac}                        $ as stage 0
+Nm_n_n2 d_n2 n1 vss vss nmos_lvt nfin=72 l=21n    $ as stage 0
+Nm_p_n2 d_n2 n1 vring vring pmos_lvt nfin=96 l=21n $ as stage 0
+Ro_n2 d_n2 n2 {1.5k*rfac}                        $ as stage 0
+Nx_n_n2 n2 p2 vss vss nmos_lvt nfin=12 l=42n      $ as stage 0
+Nx_p_n2 n2 p2 vring vring pmos_lvt nfin=12 l=42n  $ as stage 0
+Cf_n2 n2 vss {1.57f*cfac}                        $ as stage 0
 Cw_d_p2 d_p2 vss {cwire}
 Cw_d_n2 d_n2 vss {cwire}
 *
 * ---- stage 3: p3 = INV(p2), n3 = INV(n2)
-Nm_n_p3 d_p3 p2 vss vss nmos_lvt nfin=18 l=21n    $ as stage 0
-Nm_p_p3 d_p3 p2 vring vring pmos_lvt nfin=24 l=21n $ as stage 0
-Ro_p3 d_p3 p3 {6k*rfac}                           $ as stage 0
-Nm_n_n3 d_n3 n2 vss vss nmos_lvt nfin=18 l=21n    $ as stage 0
-Nm_p_n3 d_n3 n2 vring vring pmos_lvt nfin=24 l=21n $ as stage 0
-Ro_n3 d_n3 n3 {6k*rfac}                           $ as stage 0
-Nx_n_p3 p3 n3 vss vss nmos_lvt nfin=3 l=42n       $ as stage 0
-Nx_p_p3 p3 n3 vring vring pmos_lvt nfin=3 l=42n   $ as stage 0
-Nx_n_n3 n3 p3 vss vss nmos_lvt nfin=3 l=42n       $ as stage 0
-Nx_p_n3 n3 p3 vring vring pmos_lvt nfin=3 l=42n   $ as stage 0
+Nm_n_p3 d_p3 p2 vss vss nmos_lvt nfin=72 l=21n    $ as stage 0
+Nm_p_p3 d_p3 p2 vring vring pmos_lvt nfin=96 l=21n $ as stage 0
+Ro_p3 d_p3 p3 {1.5k*rfac}                        $ as stage 0
+Nx_n_p3 p3 n3 vss vss nmos_lvt nfin=12 l=42n      $ as stage 0
+Nx_p_p3 p3 n3 vring vring pmos_lvt nfin=12 l=42n  $ as stage 0
+Cf_p3 p3 vss {1.57f*cfac}                        $ as stage 0
+Nm_n_n3 d_n3 n2 vss vss nmos_lvt nfin=72 l=21n    $ as stage 0
+Nm_p_n3 d_n3 n2 vring vring pmos_lvt nfin=96 l=21n $ as stage 0
+Ro_n3 d_n3 n3 {1.5k*rfac}                        $ as stage 0
+Nx_n_n3 n3 p3 vss vss nmos_lvt nfin=12 l=42n      $ as stage 0
+Nx_p_n3 n3 p3 vring vring pmos_lvt nfin=12 l=42n  $ as stage 0
+Cf_n3 n3 vss {1.57f*cfac}                        $ as stage 0
 Cw_d_p3 d_p3 vss {cwire}
 Cw_d_n3 d_n3 vss {cwire}
 *
 * ---- enable: en = 0 pulls p0 to vss and n0 to vring. Each forcing device beats the main
-* inverter that fights it (that current is limited by Ro to vring/6k); the same pair of devices,
+* inverter that fights it (that current is limited by Ro to vring/1.5k); the same pair of devices,
 * held off, sits on every other output so that all eight outputs see the same load.
-Nf_n_p0 p0 enb vss vss nmos_lvt nfin=8 l=21n      $ force p0 low: gate at vdd, > 4x the Ro-limited current
-Nf_p_p0 p0 vdd vring vring pmos_lvt nfin=8 l=21n  $ dummy (off): load matches n0's forcing PMOS
-Nf_n_n0 n0 vss vss vss nmos_lvt nfin=8 l=21n      $ dummy (off): load matches p0's forcing NMOS
-Nf_p_n0 n0 en vring vring pmos_lvt nfin=8 l=21n   $ force n0 to vring: Vsg = vring, beats Ro-limited pull-down
-Nf_p_p1 p1 vdd vring vring pmos_lvt nfin=8 l=21n  $ dummy (off)
-Nf_n_p1 p1 vss vss vss nmos_lvt nfin=8 l=21n      $ dummy (off)
-Nf_p_n1 n1 vdd vring vring pmos_lvt nfin=8 l=21n  $ dummy (off)
-Nf_n_n1 n1 vss vss vss nmos_lvt nfin=8 l=21n      $ dummy (off)
-Nf_p_p2 p2 vdd vring vring pmos_lvt nfin=8 l=21n  $ dummy (off)
-Nf_n_p2 p2 vss vss vss nmos_lvt nfin=8 l=21n      $ dummy (off)
-Nf_p_n2 n2 vdd vring vring pmos_lvt nfin=8 l=21n  $ dummy (off)
-Nf_n_n2 n2 vss vss vss nmos_lvt nfin=8 l=21n      $ dummy (off)
-Nf_p_p3 p3 vdd vring vring pmos_lvt nfin=8 l=21n  $ dummy (off)
-Nf_n_p3 p3 vss vss vss nmos_lvt nfin=8 l=21n      $ dummy (off)
-Nf_p_n3 n3 vdd vring vring pmos_lvt nfin=8 l=21n  $ dummy (off)
-Nf_n_n3 n3 vss vss vss nmos_lvt nfin=8 l=21n      $ dummy (off)
+Nf_n_p0 p0 enb vss vss nmos_lvt nfin=32 l=21n      $ force p0 low: 4 x 8, gate at vdd, > 4x the Ro-limited current
+Nf_p_p0 p0 vdd vring vring pmos_lvt nfin=32 l=21n  $ dummy (off): load matches n0's forcing PMOS
+Nf_n_n0 n0 vss vss vss nmos_lvt nfin=32 l=21n      $ dummy (off): load matches p0's forcing NMOS
+Nf_p_n0 n0 en vring vring pmos_lvt nfin=32 l=21n   $ force n0 to vring: Vsg = vring, beats the Ro-limited pull-down
+Nf_p_p1 p1 vdd vring vring pmos_lvt nfin=32 l=21n  $ dummy (off)
+Nf_n_p1 p1 vss vss vss nmos_lvt nfin=32 l=21n      $ dummy (off)
+Nf_p_n1 n1 vdd vring vring pmos_lvt nfin=32 l=21n  $ dummy (off)
+Nf_n_n1 n1 vss vss vss nmos_lvt nfin=32 l=21n      $ dummy (off)
+Nf_p_p2 p2 vdd vring vring pmos_lvt nfin=32 l=21n  $ dummy (off)
+Nf_n_p2 p2 vss vss vss nmos_lvt nfin=32 l=21n      $ dummy (off)
+Nf_p_n2 n2 vdd vring vring pmos_lvt nfin=32 l=21n  $ dummy (off)
+Nf_n_n2 n2 vss vss vss nmos_lvt nfin=32 l=21n      $ dummy (off)
+Nf_p_p3 p3 vdd vring vring pmos_lvt nfin=32 l=21n  $ dummy (off)
+Nf_n_p3 p3 vss vss vss nmos_lvt nfin=32 l=21n      $ dummy (off)
+Nf_p_n3 n3 vdd vring vring pmos_lvt nfin=32 l=21n  $ dummy (off)
+Nf_n_n3 n3 vss vss vss nmos_lvt nfin=32 l=21n      $ dummy (off)
 *
-* ---- band bank: output -> switch -> capacitor; switch fins scale with the capacitor
-*      (constant RC), minimum grounding device on each plate while the capacitor is out
-Ns_p0_b0 p0 b0x s_p0_b0 vss nmos_lvt nfin=1 l=21n $ unit switch, ~6 kOhm on: RC ~1.5 ps, far below the stage delay
-Cb_p0_b0 s_p0_b0 vss {0.25f*cfac}                 $ unit step: bands ~6 % apart in frequency
-Ng_p0_b0 s_p0_b0 band0 vss vss nmos_lvt nfin=1 l=21n $ minimum: grounds the plate while the capacitor is out
-Cw_s_p0_b0 s_p0_b0 vss {cwire}
-Ns_p0_b1 p0 b1x s_p0_b1 vss nmos_lvt nfin=2 l=21n $ 2x unit
-Cb_p0_b1 s_p0_b1 vss {0.5f*cfac}                  $ 2x unit
-Ng_p0_b1 s_p0_b1 band1 vss vss nmos_lvt nfin=1 l=21n $ minimum: grounds the plate while the capacitor is out
-Cw_s_p0_b1 s_p0_b1 vss {cwire}
-Ns_p0_b2 p0 b2x s_p0_b2 vss nmos_lvt nfin=4 l=21n $ 4x unit
-Cb_p0_b2 s_p0_b2 vss {1f*cfac}                    $ 4x unit
-Ng_p0_b2 s_p0_b2 band2 vss vss nmos_lvt nfin=1 l=21n $ minimum: grounds the plate while the capacitor is out
-Cw_s_p0_b2 s_p0_b2 vss {cwire}
-Ns_n0_b0 n0 b0x s_n0_b0 vss nmos_lvt nfin=1 l=21n $ as p0
-Cb_n0_b0 s_n0_b0 vss {0.25f*cfac}                 $ as p0
-Ng_n0_b0 s_n0_b0 band0 vss vss nmos_lvt nfin=1 l=21n $ as p0
-Cw_s_n0_b0 s_n0_b0 vss {cwire}
-Ns_n0_b1 n0 b1x s_n0_b1 vss nmos_lvt nfin=2 l=21n $ as p0
-Cb_n0_b1 s_n0_b1 vss {0.5f*cfac}                  $ as p0
-Ng_n0_b1 s_n0_b1 band1 vss vss nmos_lvt nfin=1 l=21n $ as p0
-Cw_s_n0_b1 s_n0_b1 vss {cwire}
-Ns_n0_b2 n0 b2x s_n0_b2 vss nmos_lvt nfin=4 l=21n $ as p0
-Cb_n0_b2 s_n0_b2 vss {1f*cfac}                    $ as p0
-Ng_n0_b2 s_n0_b2 band2 vss vss nmos_lvt nfin=1 l=21n $ as p0
-Cw_s_n0_b2 s_n0_b2 vss {cwire}
-Ns_p1_b0 p1 b0x s_p1_b0 vss nmos_lvt nfin=1 l=21n $ as p0
-Cb_p1_b0 s_p1_b0 vss {0.25f*cfac}                 $ as p0
-Ng_p1_b0 s_p1_b0 band0 vss vss nmos_lvt nfin=1 l=21n $ as p0
-Cw_s_p1_b0 s_p1_b0 vss {cwire}
-Ns_p1_b1 p1 b1x s_p1_b1 vss nmos_lvt nfin=2 l=21n $ as p0
-Cb_p1_b1 s_p1_b1 vss {0.5f*cfac}                  $ as p0
-Ng_p1_b1 s_p1_b1 band1 vss vss nmos_lvt nfin=1 l=21n $ as p0
-Cw_s_p1_b1 s_p1_b1 vss {cwire}
-Ns_p1_b2 p1 b2x s_p1_b2 vss nmos_lvt nfin=4 l=21n $ as p0
-Cb_p1_b2 s_p1_b2 vss {1f*cfac}                    $ as p0
-Ng_p1_b2 s_p1_b2 band2 vss vss nmos_lvt nfin=1 l=21n $ as p0
-Cw_s_p1_b2 s_p1_b2 vss {cwire}
-Ns_n1_b0 n1 b0x s_n1_b0 vss nmos_lvt nfin=1 l=21n $ as p0
-Cb_n1_b0 s_n1_b0 vss {0.25f*cfac}                 $ as p0
-Ng_n1_b0 s_n1_b0 band0 vss vss nmos_lvt nfin=1 l=21n $ as p0
-Cw_s_n1_b0 s_n1_b0 vss {cwire}
-Ns_n1_b1 n1 b1x s_n1_b1 vss nmos_lvt nfin=2 l=21n $ as p0
-Cb_n1_b1 s_n1_b1 vss {0.5f*cfac}                  $ as p0
-Ng_n1_b1 s_n1_b1 band1 vss vss nmos_lvt nfin=1 l=21n $ as p0
-Cw_s_n1_b1 s_n1_b1 vss {cwire}
-Ns_n1_b2 n1 b2x s_n1_b2 vss nmos_lvt nfin=4 l=21n $ as p0
-Cb_n1_b2 s_n1_b2 vss {1f*cfac}                    $ as p0
-Ng_n1_b2 s_n1_b2 band2 vss vss nmos_lvt nfin=1 l=21n $ as p0
-Cw_s_n1_b2 s_n1_b2 vss {cwire}
-Ns_p2_b0 p2 b0x s_p2_b0 vss nmos_lvt nfin=1 l=21n $ as p0
-Cb_p2_b0 s_p2_b0 vss {0.25f*cfac}                 $ as p0
-Ng_p2_b0 s_p2_b0 band0 vss vss nmos_lvt nfin=1 l=21n $ as p0
-Cw_s_p2_b0 s_p2_b0 vss {cwire}
-Ns_p2_b1 p2 b1x s_p2_b1 vss nmos_lvt nfin=2 l=21n $ as p0
-Cb_p2_b1 s_p2_b1 vss {0.5f*cfac}                  $ as p0
-Ng_p2_b1 s_p2_b1 band1 vss vss nmos_lvt nfin=1 l=21n $ as p0
-Cw_s_p2_b1 s_p2_b1 vss {cwire}
-Ns_p2_b2 p2 b2x s_p2_b2 vss nmos_lvt nfin=4 l=21n $ as p0
-Cb_p2_b2 s_p2_b2 vss {1f*cfac}                    $ as p0
-Ng_p2_b2 s_p2_b2 band2 vss vss nmos_lvt nfin=1 l=21n $ as p0
-Cw_s_p2_b2 s_p2_b2 vss {cwire}
-Ns_n2_b0 n2 b0x s_n2_b0 vss nmos_lvt nfin=1 l=21n $ as p0
-Cb_n2_b0 s_n2_b0 vss {0.25f*cfac}                 $ as p0
-Ng_n2_b0 s_n2_b0 band0 vss vss nmos_lvt nfin=1 l=21n $ as p0
-Cw_s_n2_b0 s_n2_b0 vss {cwire}
-Ns_n2_b1 n2 b1x s_n2_b1 vss nmos_lvt nfin=2 l=21n $ as p0
-Cb_n2_b1 s_n2_b1 vss {0.5f*cfac}                  $ as p0
-Ng_n2_b1 s_n2_b1 band1 vss vss nmos_lvt nfin=1 l=21n $ as p0
-Cw_s_n2_b1 s_n2_b1 vss {cwire}
-Ns_n2_b2 n2 b2x s_n2_b2 vss nmos_lvt nfin=4 l=21n $ as p0
-Cb_n2_b2 s_n2_b2 vss {1f*cfac}                    $ as p0
-Ng_n2_b2 s_n2_b2 band2 vss vss nmos_lvt nfin=1 l=21n $ as p0
-Cw_s_n2_b2 s_n2_b2 vss {cwire}
-Ns_p3_b0 p3 b0x s_p3_b0 vss nmos_lvt nfin=1 l=21n $ as p0
-Cb_p3_b0 s_p3_b0 vss {0.25f*cfac}                 $ as p0
-Ng_p3_b0 s_p3_b0 band0 vss vss nmos_lvt nfin=1 l=21n $ as p0
-Cw_s_p3_b0 s_p3_b0 vss {cwire}
-Ns_p3_b1 p3 b1x s_p3_b1 vss nmos_lvt nfin=2 l=21n $ as p0
-Cb_p3_b1 s_p3_b1 vss {0.5f*cfac}                  $ as p0
-Ng_p3_b1 s_p3_b1 band1 vss vss nmos_lvt nfin=1 l=21n $ as p0
-Cw_s_p3_b1 s_p3_b1 vss {cwire}
-Ns_p3_b2 p3 b2x s_p3_b2 vss nmos_lvt nfin=4 l=21n $ as p0
-Cb_p3_b2 s_p3_b2 vss {1f*cfac}                    $ as p0
-Ng_p3_b2 s_p3_b2 band2 vss vss nmos_lvt nfin=1 l=21n $ as p0
-Cw_s_p3_b2 s_p3_b2 vss {cwire}
-Ns_n3_b0 n3 b0x s_n3_b0 vss nmos_lvt nfin=1 l=21n $ as p0
-Cb_n3_b0 s_n3_b0 vss {0.25f*cfac}                 $ as p0
-Ng_n3_b0 s_n3_b0 band0 vss vss nmos_lvt nfin=1 l=21n $ as p0
-Cw_s_n3_b0 s_n3_b0 vss {cwire}
-Ns_n3_b1 n3 b1x s_n3_b1 vss nmos_lvt nfin=2 l=21n $ as p0
-Cb_n3_b1 s_n3_b1 vss {0.5f*cfac}                  $ as p0
-Ng_n3_b1 s_n3_b1 band1 vss vss nmos_lvt nfin=1 l=21n $ as p0
-Cw_s_n3_b1 s_n3_b1 vss {cwire}
-Ns_n3_b2 n3 b2x s_n3_b2 vss nmos_lvt nfin=4 l=21n $ as p0
-Cb_n3_b2 s_n3_b2 vss {1f*cfac}                    $ as p0
-Ng_n3_b2 s_n3_b2 band2 vss vss nmos_lvt nfin=1 l=21n $ as p0
-Cw_s_n3_b2 s_n3_b2 vss {cwire}
+* ---- band bank: output -> switch (gate in_j) -> segment capacitor; plate ground (gate out_j)
+Ns_p0_1 p0 in1 s_p0_1 vss nmos_lvt nfin=5 l=21n $ switch, ~4 fins per fF: on-R x C ~1.5 ps
+Cb_p0_1 s_p0_1 vss {1.129f*cfac}               $ segment 1: (r - 1) r^6 x the top band's load, r = 1.076
+Ng_p0_1 s_p0_1 out1 vss vss nmos_lvt nfin=1 l=21n $ minimum: grounds the plate while the segment is out
+Cw_s_p0_1 s_p0_1 vss {cwire}
+Ns_p0_2 p0 in2 s_p0_2 vss nmos_lvt nfin=4 l=21n $ switch, ~4 fins per fF: on-R x C ~1.5 ps
+Cb_p0_2 s_p0_2 vss {1.036f*cfac}               $ segment 2: (r - 1) r^5 x the top band's load, r = 1.076
+Ng_p0_2 s_p0_2 out2 vss vss nmos_lvt nfin=1 l=21n $ minimum: grounds the plate while the segment is out
+Cw_s_p0_2 s_p0_2 vss {cwire}
+Ns_p0_3 p0 in3 s_p0_3 vss nmos_lvt nfin=4 l=21n $ switch, ~4 fins per fF: on-R x C ~1.5 ps
+Cb_p0_3 s_p0_3 vss {0.952f*cfac}               $ segment 3: (r - 1) r^4 x the top band's load, r = 1.076
+Ng_p0_3 s_p0_3 out3 vss vss nmos_lvt nfin=1 l=21n $ minimum: grounds the plate while the segment is out
+Cw_s_p0_3 s_p0_3 vss {cwire}
+Ns_p0_4 p0 in4 s_p0_4 vss nmos_lvt nfin=4 l=21n $ switch, ~4 fins per fF: on-R x C ~1.5 ps
+Cb_p0_4 s_p0_4 vss {0.876f*cfac}               $ segment 4: (r - 1) r^3 x the top band's load, r = 1.076
+Ng_p0_4 s_p0_4 out4 vss vss nmos_lvt nfin=1 l=21n $ minimum: grounds the plate while the segment is out
+Cw_s_p0_4 s_p0_4 vss {cwire}
+Ns_p0_5 p0 in5 s_p0_5 vss nmos_lvt nfin=3 l=21n $ switch, ~4 fins per fF: on-R x C ~1.5 ps
+Cb_p0_5 s_p0_5 vss {0.806f*cfac}               $ segment 5: (r - 1) r^2 x the top band's load, r = 1.076
+Ng_p0_5 s_p0_5 out5 vss vss nmos_lvt nfin=1 l=21n $ minimum: grounds the plate while the segment is out
+Cw_s_p0_5 s_p0_5 vss {cwire}
+Ns_p0_6 p0 in6 s_p0_6 vss nmos_lvt nfin=3 l=21n $ switch, ~4 fins per fF: on-R x C ~1.5 ps
+Cb_p0_6 s_p0_6 vss {0.743f*cfac}               $ segment 6: (r - 1) r^1 x the top band's load, r = 1.076
+Ng_p0_6 s_p0_6 out6 vss vss nmos_lvt nfin=1 l=21n $ minimum: grounds the plate while the segment is out
+Cw_s_p0_6 s_p0_6 vss {cwire}
+Ns_p0_7 p0 in7 s_p0_7 vss nmos_lvt nfin=3 l=21n $ switch, ~4 fins per fF: on-R x C ~1.5 ps
+Cb_p0_7 s_p0_7 vss {0.685f*cfac}               $ segment 7: (r - 1) r^0 x the top band's load, r = 1.076
+Ng_p0_7 s_p0_7 out7 vss vss nmos_lvt nfin=1 l=21n $ minimum: grounds the plate while the segment is out
+Cw_s_p0_7 s_p0_7 vss {cwire}
+Ns_n0_1 n0 in1 s_n0_1 vss nmos_lvt nfin=5 l=21n $ as p0
+Cb_n0_1 s_n0_1 vss {1.129f*cfac}               $ as p0
+Ng_n0_1 s_n0_1 out1 vss vss nmos_lvt nfin=1 l=21n $ as p0
+Cw_s_n0_1 s_n0_1 vss {cwire}
+Ns_n0_2 n0 in2 s_n0_2 vss nmos_lvt nfin=4 l=21n $ as p0
+Cb_n0_2 s_n0_2 vss {1.036f*cfac}               $ as p0
+Ng_n0_2 s_n0_2 out2 vss vss nmos_lvt nfin=1 l=21n $ as p0
+Cw_s_n0_2 s_n0_2 vss {cwire}
+Ns_n0_3 n0 in3 s_n0_3 vss nmos_lvt nfin=4 l=21n $ as p0
+Cb_n0_3 s_n0_3 vss {0.952f*cfac}               $ as p0
+Ng_n0_3 s_n0_3 out3 vss vss nmos_lvt nfin=1 l=21n $ as p0
+Cw_s_n0_3 s_n0_3 vss {cwire}
+Ns_n0_4 n0 in4 s_n0_4 vss nmos_lvt nfin=4 l=21n $ as p0
+Cb_n0_4 s_n0_4 vss {0.876f*cfac}               $ as p0
+Ng_n0_4 s_n0_4 out4 vss vss nmos_lvt nfin=1 l=21n $ as p0
+Cw_s_n0_4 s_n0_4 vss {cwire}
+Ns_n0_5 n0 in5 s_n0_5 vss nmos_lvt nfin=3 l=21n $ as p0
+Cb_n0_5 s_n0_5 vss {0.806f*cfac}               $ as p0
+Ng_n0_5 s_n0_5 out5 vss vss nmos_lvt nfin=1 l=21n $ as p0
+Cw_s_n0_5 s_n0_5 vss {cwire}
+Ns_n0_6 n0 in6 s_n0_6 vss nmos_lvt nfin=3 l=21n $ as p0
+Cb_n0_6 s_n0_6 vss {0.743f*cfac}               $ as p0
+Ng_n0_6 s_n0_6 out6 vss vss nmos_lvt nfin=1 l=21n $ as p0
+Cw_s_n0_6 s_n0_6 vss {cwire}
+Ns_n0_7 n0 in7 s_n0_7 vss nmos_lvt nfin=3 l=21n $ as p0
+Cb_n0_7 s_n0_7 vss {0.685f*cfac}               $ as p0
+Ng_n0_7 s_n0_7 out7 vss vss nmos_lvt nfin=1 l=21n $ as p0
+Cw_s_n0_7 s_n0_7 vss {cwire}
+Ns_p1_1 p1 in1 s_p1_1 vss nmos_lvt nfin=5 l=21n $ as p0
+Cb_p1_1 s_p1_1 vss {1.129f*cfac}               $ as p0
+Ng_p1_1 s_p1_1 out1 vss vss nmos_lvt nfin=1 l=21n $ as p0
+Cw_s_p1_1 s_p1_1 vss {cwire}
+Ns_p1_2 p1 in2 s_p1_2 vss nmos_lvt nfin=4 l=21n $ as p0
+Cb_p1_2 s_p1_2 vss {1.036f*cfac}               $ as p0
+Ng_p1_2 s_p1_2 out2 vss vss nmos_lvt nfin=1 l=21n $ as p0
+Cw_s_p1_2 s_p1_2 vss {cwire}
+Ns_p1_3 p1 in3 s_p1_3 vss nmos_lvt nfin=4 l=21n $ as p0
+Cb_p1_3 s_p1_3 vss {0.952f*cfac}               $ as p0
+Ng_p1_3 s_p1_3 out3 vss vss nmos_lvt nfin=1 l=21n $ as p0
+Cw_s_p1_3 s_p1_3 vss {cwire}
+Ns_p1_4 p1 in4 s_p1_4 vss nmos_lvt nfin=4 l=21n $ as p0
+Cb_p1_4 s_p1_4 vss {0.876f*cfac}               $ as p0
+Ng_p1_4 s_p1_4 out4 vss vss nmos_lvt nfin=1 l=21n $ as p0
+Cw_s_p1_4 s_p1_4 vss {cwire}
+Ns_p1_5 p1 in5 s_p1_5 vss nmos_lvt nfin=3 l=21n $ as p0
+Cb_p1_5 s_p1_5 vss {0.806f*cfac}               $ as p0
+Ng_p1_5 s_p1_5 out5 vss vss nmos_lvt nfin=1 l=21n $ as p0
+Cw_s_p1_5 s_p1_5 vss {cwire}
+Ns_p1_6 p1 in6 s_p1_6 vss nmos_lvt nfin=3 l=21n $ as p0
+Cb_p1_6 s_p1_6 vss {0.743f*cfac}               $ as p0
+Ng_p1_6 s_p1_6 out6 vss vss nmos_lvt nfin=1 l=21n $ as p0
+Cw_s_p1_6 s_p1_6 vss {cwire}
+Ns_p1_7 p1 in7 s_p1_7 vss nmos_lvt nfin=3 l=21n $ as p0
+Cb_p1_7 s_p1_7 vss {0.685f*cfac}               $ as p0
+Ng_p1_7 s_p1_7 out7 vss vss nmos_lvt nfin=1 l=21n $ as p0
+Cw_s_p1_7 s_p1_7 vss {cwire}
+Ns_n1_1 n1 in1 s_n1_1 vss nmos_lvt nfin=5 l=21n $ as p0
+Cb_n1_1 s_n1_1 vss {1.129f*cfac}               $ as p0
+Ng_n1_1 s_n1_1 out1 vss vss nmos_lvt nfin=1 l=21n $ as p0
+Cw_s_n1_1 s_n1_1 vss {cwire}
+Ns_n1_2 n1 in2 s_n1_2 vss nmos_lvt nfin=4 l=21n $ as p0
+Cb_n1_2 s_n1_2 vss {1.036f*cfac}               $ as p0
+Ng_n1_2 s_n1_2 out2 vss vss nmos_lvt nfin=1 l=21n $ as p0
+Cw_s_n1_2 s_n1_2 vss {cwire}
+Ns_n1_3 n1 in3 s_n1_3 vss nmos_lvt nfin=4 l=21n $ as p0
+Cb_n1_3 s_n1_3 vss {0.952f*cfac}               $ as p0
+Ng_n1_3 s_n1_3 out3 vss vss nmos_lvt nfin=1 l=21n $ as p0
+Cw_s_n1_3 s_n1_3 vss {cwire}
+Ns_n1_4 n1 in4 s_n1_4 vss nmos_lvt nfin=4 l=21n $ as p0
+Cb_n1_4 s_n1_4 vss {0.876f*cfac}               $ as p0
+Ng_n1_4 s_n1_4 out4 vss vss nmos_lvt nfin=1 l=21n $ as p0
+Cw_s_n1_4 s_n1_4 vss {cwire}
+Ns_n1_5 n1 in5 s_n1_5 vss nmos_lvt nfin=3 l=21n $ as p0
+Cb_n1_5 s_n1_5 vss {0.806f*cfac}               $ as p0
+Ng_n1_5 s_n1_5 out5 vss vss nmos_lvt nfin=1 l=21n $ as p0
+Cw_s_n1_5 s_n1_5 vss {cwire}
+Ns_n1_6 n1 in6 s_n1_6 vss nmos_lvt nfin=3 l=21n $ as p0
+Cb_n1_6 s_n1_6 vss {0.743f*cfac}               $ as p0
+Ng_n1_6 s_n1_6 out6 vss vss nmos_lvt nfin=1 l=21n $ as p0
+Cw_s_n1_6 s_n1_6 vss {cwire}
+Ns_n1_7 n1 in7 s_n1_7 vss nmos_lvt nfin=3 l=21n $ as p0
+Cb_n1_7 s_n1_7 vss {0.685f*cfac}               $ as p0
+Ng_n1_7 s_n1_7 out7 vss vss nmos_lvt nfin=1 l=21n $ as p0
+Cw_s_n1_7 s_n1_7 vss {cwire}
+Ns_p2_1 p2 in1 s_p2_1 vss nmos_lvt nfin=5 l=21n $ as p0
+Cb_p2_1 s_p2_1 vss {1.129f*cfac}               $ as p0
+Ng_p2_1 s_p2_1 out1 vss vss nmos_lvt nfin=1 l=21n $ as p0
+Cw_s_p2_1 s_p2_1 vss {cwire}
+Ns_p2_2 p2 in2 s_p2_2 vss nmos_lvt nfin=4 l=21n $ as p0
+Cb_p2_2 s_p2_2 vss {1.036f*cfac}               $ as p0
+Ng_p2_2 s_p2_2 out2 vss vss nmos_lvt nfin=1 l=21n $ as p0
+Cw_s_p2_2 s_p2_2 vss {cwire}
+Ns_p2_3 p2 in3 s_p2_3 vss nmos_lvt nfin=4 l=21n $ as p0
+Cb_p2_3 s_p2_3 vss {0.952f*cfac}               $ as p0
+Ng_p2_3 s_p2_3 out3 vss vss nmos_lvt nfin=1 l=21n $ as p0
+Cw_s_p2_3 s_p2_3 vss {cwire}
+Ns_p2_4 p2 in4 s_p2_4 vss nmos_lvt nfin=4 l=21n $ as p0
+Cb_p2_4 s_p2_4 vss {0.876f*cfac}               $ as p0
+Ng_p2_4 s_p2_4 out4 vss vss nmos_lvt nfin=1 l=21n $ as p0
+Cw_s_p2_4 s_p2_4 vss {cwire}
+Ns_p2_5 p2 in5 s_p2_5 vss nmos_lvt nfin=3 l=21n $ as p0
+Cb_p2_5 s_p2_5 vss {0.806f*cfac}               $ as p0
+Ng_p2_5 s_p2_5 out5 vss vss nmos_lvt nfin=1 l=21n $ as p0
+Cw_s_p2_5 s_p2_5 vss {cwire}
+Ns_p2_6 p2 in6 s_p2_6 vss nmos_lvt nfin=3 l=21n $ as p0
+Cb_p2_6 s_p2_6 vss {0.743f*cfac}               $ as p0
+Ng_p2_6 s_p2_6 out6 vss vss nmos_lvt nfin=1 l=21n $ as p0
+Cw_s_p2_6 s_p2_6 vss {cwire}
+Ns_p2_7 p2 in7 s_p2_7 vss nmos_lvt nfin=3 l=21n $ as p0
+Cb_p2_7 s_p2_7 vss {0.685f*cfac}               $ as p0
+Ng_p2_7 s_p2_7 out7 vss vss nmos_lvt nfin=1 l=21n $ as p0
+Cw_s_p2_7 s_p2_7 vss {cwire}
+Ns_n2_1 n2 in1 s_n2_1 vss nmos_lvt nfin=5 l=21n $ as p0
+Cb_n2_1 s_n2_1 vss {1.129f*cfac}               $ as p0
+Ng_n2_1 s_n2_1 out1 vss vss nmos_lvt nfin=1 l=21n $ as p0
+Cw_s_n2_1 s_n2_1 vss {cwire}
+Ns_n2_2 n2 in2 s_n2_2 vss nmos_lvt nfin=4 l=21n $ as p0
+Cb_n2_2 s_n2_2 vss {1.036f*cfac}               $ as p0
+Ng_n2_2 s_n2_2 out2 vss vss nmos_lvt nfin=1 l=21n $ as p0
+Cw_s_n2_2 s_n2_2 vss {cwire}
+Ns_n2_3 n2 in3 s_n2_3 vss nmos_lvt nfin=4 l=21n $ as p0
+Cb_n2_3 s_n2_3 vss {0.952f*cfac}               $ as p0
+Ng_n2_3 s_n2_3 out3 vss vss nmos_lvt nfin=1 l=21n $ as p0
+Cw_s_n2_3 s_n2_3 vss {cwire}
+Ns_n2_4 n2 in4 s_n2_4 vss nmos_lvt nfin=4 l=21n $ as p0
+Cb_n2_4 s_n2_4 vss {0.876f*cfac}               $ as p0
+Ng_n2_4 s_n2_4 out4 vss vss nmos_lvt nfin=1 l=21n $ as p0
+Cw_s_n2_4 s_n2_4 vss {cwire}
+Ns_n2_5 n2 in5 s_n2_5 vss nmos_lvt nfin=3 l=21n $ as p0
+Cb_n2_5 s_n2_5 vss {0.806f*cfac}               $ as p0
+Ng_n2_5 s_n2_5 out5 vss vss nmos_lvt nfin=1 l=21n $ as p0
+Cw_s_n2_5 s_n2_5 vss {cwire}
+Ns_n2_6 n2 in6 s_n2_6 vss nmos_lvt nfin=3 l=21n $ as p0
+Cb_n2_6 s_n2_6 vss {0.743f*cfac}               $ as p0
+Ng_n2_6 s_n2_6 out6 vss vss nmos_lvt nfin=1 l=21n $ as p0
+Cw_s_n2_6 s_n2_6 vss {cwire}
+Ns_n2_7 n2 in7 s_n2_7 vss nmos_lvt nfin=3 l=21n $ as p0
+Cb_n2_7 s_n2_7 vss {0.685f*cfac}               $ as p0
+Ng_n2_7 s_n2_7 out7 vss vss nmos_lvt nfin=1 l=21n $ as p0
+Cw_s_n2_7 s_n2_7 vss {cwire}
+Ns_p3_1 p3 in1 s_p3_1 vss nmos_lvt nfin=5 l=21n $ as p0
+Cb_p3_1 s_p3_1 vss {1.129f*cfac}               $ as p0
+Ng_p3_1 s_p3_1 out1 vss vss nmos_lvt nfin=1 l=21n $ as p0
+Cw_s_p3_1 s_p3_1 vss {cwire}
+Ns_p3_2 p3 in2 s_p3_2 vss nmos_lvt nfin=4 l=21n $ as p0
+Cb_p3_2 s_p3_2 vss {1.036f*cfac}               $ as p0
+Ng_p3_2 s_p3_2 out2 vss vss nmos_lvt nfin=1 l=21n $ as p0
+Cw_s_p3_2 s_p3_2 vss {cwire}
+Ns_p3_3 p3 in3 s_p3_3 vss nmos_lvt nfin=4 l=21n $ as p0
+Cb_p3_3 s_p3_3 vss {0.952f*cfac}               $ as p0
+Ng_p3_3 s_p3_3 out3 vss vss nmos_lvt nfin=1 l=21n $ as p0
+Cw_s_p3_3 s_p3_3 vss {cwire}
+Ns_p3_4 p3 in4 s_p3_4 vss nmos_lvt nfin=4 l=21n $ as p0
+Cb_p3_4 s_p3_4 vss {0.876f*cfac}               $ as p0
+Ng_p3_4 s_p3_4 out4 vss vss nmos_lvt nfin=1 l=21n $ as p0
+Cw_s_p3_4 s_p3_4 vss {cwire}
+Ns_p3_5 p3 in5 s_p3_5 vss nmos_lvt nfin=3 l=21n $ as p0
+Cb_p3_5 s_p3_5 vss {0.806f*cfac}               $ as p0
+Ng_p3_5 s_p3_5 out5 vss vss nmos_lvt nfin=1 l=21n $ as p0
+Cw_s_p3_5 s_p3_5 vss {cwire}
+Ns_p3_6 p3 in6 s_p3_6 vss nmos_lvt nfin=3 l=21n $ as p0
+Cb_p3_6 s_p3_6 vss {0.743f*cfac}               $ as p0
+Ng_p3_6 s_p3_6 out6 vss vss nmos_lvt nfin=1 l=21n $ as p0
+Cw_s_p3_6 s_p3_6 vss {cwire}
+Ns_p3_7 p3 in7 s_p3_7 vss nmos_lvt nfin=3 l=21n $ as p0
+Cb_p3_7 s_p3_7 vss {0.685f*cfac}               $ as p0
+Ng_p3_7 s_p3_7 out7 vss vss nmos_lvt nfin=1 l=21n $ as p0
+Cw_s_p3_7 s_p3_7 vss {cwire}
+Ns_n3_1 n3 in1 s_n3_1 vss nmos_lvt nfin=5 l=21n $ as p0
+Cb_n3_1 s_n3_1 vss {1.129f*cfac}               $ as p0
+Ng_n3_1 s_n3_1 out1 vss vss nmos_lvt nfin=1 l=21n $ as p0
+Cw_s_n3_1 s_n3_1 vss {cwire}
+Ns_n3_2 n3 in2 s_n3_2 vss nmos_lvt nfin=4 l=21n $ as p0
+Cb_n3_2 s_n3_2 vss {1.036f*cfac}               $ as p0
+Ng_n3_2 s_n3_2 out2 vss vss nmos_lvt nfin=1 l=21n $ as p0
+Cw_s_n3_2 s_n3_2 vss {cwire}
+Ns_n3_3 n3 in3 s_n3_3 vss nmos_lvt nfin=4 l=21n $ as p0
+Cb_n3_3 s_n3_3 vss {0.952f*cfac}               $ as p0
+Ng_n3_3 s_n3_3 out3 vss vss nmos_lvt nfin=1 l=21n $ as p0
+Cw_s_n3_3 s_n3_3 vss {cwire}
+Ns_n3_4 n3 in4 s_n3_4 vss nmos_lvt nfin=4 l=21n $ as p0
+Cb_n3_4 s_n3_4 vss {0.876f*cfac}               $ as p0
+Ng_n3_4 s_n3_4 out4 vss vss nmos_lvt nfin=1 l=21n $ as p0
+Cw_s_n3_4 s_n3_4 vss {cwire}
+Ns_n3_5 n3 in5 s_n3_5 vss nmos_lvt nfin=3 l=21n $ as p0
+Cb_n3_5 s_n3_5 vss {0.806f*cfac}               $ as p0
+Ng_n3_5 s_n3_5 out5 vss vss nmos_lvt nfin=1 l=21n $ as p0
+Cw_s_n3_5 s_n3_5 vss {cwire}
+Ns_n3_6 n3 in6 s_n3_6 vss nmos_lvt nfin=3 l=21n $ as p0
+Cb_n3_6 s_n3_6 vss {0.743f*cfac}               $ as p0
+Ng_n3_6 s_n3_6 out6 vss vss nmos_lvt nfin=1 l=21n $ as p0
+Cw_s_n3_6 s_n3_6 vss {cwire}
+Ns_n3_7 n3 in7 s_n3_7 vss nmos_lvt nfin=3 l=21n $ as p0
+Cb_n3_7 s_n3_7 vss {0.685f*cfac}               $ as p0
+Ng_n3_7 s_n3_7 out7 vss vss nmos_lvt nfin=1 l=21n $ as p0
+Cw_s_n3_7 s_n3_7 vss {cwire}
 .ends ring
