@@ -6,11 +6,13 @@
 * vring up -> more current in Nin_m -> the mirror lifts pg -> less pass current: negative loop.
 * Tail: ib (10 uA from the bias block, into the diode Ndio) mirrored 1:15 to 150 uA.
 *
-* Load: the ring draws little: 20 to 120 uA and 0.28 to 0.56 mS of small-signal conductance over
-* the window and corners (reg bench, transient tones). Rb (2 kOhm * rfac) is a fixed part of
-* the load: it keeps the output pole g / C above the loop's crossover whatever the band, and
-* holds vring when the ring is held (ring_en = 0) and draws only leakage. Costs 0.2 mA at
-* vring = 0.40 V.
+* Load: the ring (width-scaled x4, design review R13) draws 4x its first cut's current and
+* small-signal conductance (reg bench, transient tones; figures in the ring's datasheet). Rb
+* (1 kOhm * rfac) is a fixed part of the load: it keeps the output pole g / C above the loop's
+* crossover whatever the band, and holds vring when the ring is held (ring_en = 0) and draws
+* only leakage. It was 2 kOhm beside the unscaled ring; it is halved, not quartered: the ring's
+* own conductance now carries most of g, and 1 kOhm keeps Rb's cost at 0.4 mA at 0.40 V
+* (0.5 kOhm would add 0.4 mA more, about 0.3 mW, for no margin the loop needs).
 * Compensation: pg is the dominant pole (Cc = 3 pF * cfac to vdd); the output node carries only
 * the small decap and device capacitance, so its pole g / C stays above the crossover.
 * Crossover ~ gm(Nin) / (2 pi Cc) times gm(Npass) / g(load): it moves ~8x from slow to fast
@@ -43,7 +45,7 @@ Cw_pg pg vss {cwire}
 Noff_pg pg en vdd vdd pmos_lvt nfin=2 l=21n      $ pass gate to vdd when en = 0
 Cc pg vdd {3p*cfac}                              $ dominant pole at pg: >= 60 deg margin at fast, >= 90 MHz at slow
 * pass device and output
-Npass vring pg vdd vdd pmos_lvt nfin=224 l=21n   $ Rb's 0.2 mA + ring at slow, vctrl = 0.50 V (0.165 V drop) with pg well above the tail
-Rb vring vss {2k*rfac}                           $ fixed load: output pole and hold with the ring held
+Npass vring pg vdd vdd pmos_lvt nfin=448 l=21n   $ 2x for 2x Rb current: held, the same current a fin as the first cut (static offset); running, Rb 0.42 mA + the x4 ring at slow, 0.50 V (0.165 V drop)
+Rb vring vss {1k*rfac}                           $ fixed load: output pole and hold with the ring held (see Load)
 Cdec vring vss {50f*cfac}                        $ decap: small, so the output pole g / C stays above the crossover
 .ends reg
