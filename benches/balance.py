@@ -17,6 +17,7 @@ Prints, each as `name = number`:
   shift_b{k}_np_pct      band k, Vtn +30 mV / |Vtp| -30 mV (signed)
   shift_b{k}_pn_pct      band k, Vtn -30 mV / |Vtp| +30 mV (signed)
   f_b{k}_ghz             band k nominal at 0.40 V
+  cpu_s                  CPU time of the bench and its simulators (last)
 """
 import sys
 
@@ -74,6 +75,7 @@ def main():
         spice.emit("shift_b%d_pn_pct" % band, s2)
         worst = max(worst, abs(s1), abs(s2))
     spice.emit("shift_max_pct", worst)
+    spice.emit_cpu()
 
 
 if __name__ == "__main__":

@@ -1,0 +1,34 @@
+"""benches/ring.py measurement helpers on inputs with known answers: band steps, the parabola's
+slope at vmid."""
+import numpy as np
+import pytest
+
+from model.measure import MeasureError
+from benches.ring import band_steps_pct, parabola_slope
+
+
+def test_steps_of_an_uneven_bank():
+    f = [3.0e9, 3.3e9, 3.465e9]                    # +10 %, then +5 %
+    s = band_steps_pct(f)
+    assert s == pytest.approx([10.0, 5.0], rel=1e-9)
+    assert max(s) == pytest.approx(10.0) and min(s) == pytest.approx(5.0)
+
+
+def test_steps_fail_on_a_band_out_of_order_or_garbled_input():
+    with pytest.raises(MeasureError):
+        band_steps_pct([3.3e9, 3.0e9, 3.6e9])       # band 1 slower than band 0 (swapped)
+    with pytest.raises(MeasureError):
+        band_steps_pct([3.0e9])
+    with pytest.raises(MeasureError):
+        band_steps_pct([3.0e9, float("nan")])
+    with pytest.raises(MeasureError):
+        band_steps_pct([0.0, 3.0e9])
+
+
+def test_parabola_slope_of_a_known_curve():
+    v = (0.30, 0.411, 0.50)
+    y = [3e9 + 10e9 * (x - 0.4) - 20e9 * (x - 0.4) ** 2 for x in v]   # slope 10 - 40 (v - 0.4)
+    assert parabola_slope(v, y, 0.411) == pytest.approx(10e9 - 40e9 * 0.011, rel=1e-9)
+    assert parabola_slope(v, y, 0.30) == pytest.approx(14e9, rel=1e-9)
+    with pytest.raises(MeasureError):
+        parabola_slope((0.3, 0.3, 0.5), y, 0.4)
