@@ -1,0 +1,62 @@
+// Band search on the fb count: binary search on the sign of (count - 64), then the pick.
+//
+// Trials: band 4, then 4 +- 2, then +- 1 (three trials). A count below 64 means the ring is
+// slow, so the next trial goes up a band step; 64 or more goes down. The pick is the band,
+// among the three tried, with the least |count - 64|; ties go to the higher band. With the
+// band override, one trial is made at the override band (for its count and the stopped-ring
+// check) and that band is the pick.
+//
+// The sequencer presents each trial's band and count with `step` on the edge that ends the
+// trial; the outputs below are valid on that same edge (logic of the held registers and of
+// the inputs). `init` clears the search before the first trial.
+module mulvane_search (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       init,       // start a new search (trial 0 next)
+    input  logic       step,       // a trial ends on this edge
+    input  logic       ovr,        // band override: one trial, pick = its band
+    input  logic [2:0] band,       // band of the trial that ends
+    input  logic [7:0] count,      // fb edges in its window of 64 ref periods
+    output logic [2:0] next_band,  // band of the next trial
+    output logic       last,       // this trial is the last one
+    output logic [2:0] pick        // the chosen band (valid when last)
+);
+    localparam logic [7:0] TARGET = 8'd64;   // fb = ref: 64 fb edges in 64 ref periods
+
+    logic [1:0] idx;        // trials already made in this search (0, 1, 2)
+    logic [2:0] best;       // best band so far
+    logic [7:0] best_err;   // its |count - 64|
+
+    logic       slow;
+    logic [7:0] err;
+    logic       better;
+    logic [2:0] stride;
+
+    assign slow   = count < TARGET;
+    assign err    = slow ? (TARGET - count) : (count - TARGET);
+    // first trial always; then strictly nearer, or as near and a higher band
+    assign better = (idx == 2'd0) || (err < best_err) || (err == best_err && band > best);
+    assign last   = ovr || (idx == 2'd2);
+    assign pick   = (ovr || better) ? band : best;
+    assign stride = (idx == 2'd0) ? 3'd2 : 3'd1;
+    // from band 4 the strides reach 1..7 and never leave 0..7, whatever the band
+    assign next_band = slow ? band + stride : band - stride;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            idx      <= '0;
+            best     <= 3'd4;
+            best_err <= 8'hff;
+        end else if (init) begin
+            idx      <= '0;
+            best     <= 3'd4;
+            best_err <= 8'hff;
+        end else if (step) begin
+            idx <= (idx == 2'd2) ? idx : idx + 2'd1;
+            if (better) begin
+                best     <= band;
+                best_err <= err;
+            end
+        end
+    end
+endmodule
