@@ -55,6 +55,43 @@ def make_plant(params, seed=0):
     return Plant(params, seed=seed)
 
 
+def in_lock(rec):
+    """A period counts toward lock: loop closed (cp_en) and the plant's comparison, if one
+    ended in it, within 20 ps."""
+    return rec["cp_en"] == 1 and (rec["err"] is None or abs(rec["err"]) <= PHASE_TOL_S)
+
+
+def settled_index(log, since=0):
+    """First period index s >= since from which every period is in_lock to the end of the
+    log (the loop has settled and stays); None if the last period is not."""
+    s = None
+    for rec in log[since:]:
+        if not in_lock(rec):
+            s = None
+        elif s is None:
+            s = rec["k"]
+    return s
+
+
+def window_counts(log, first_trial):
+    """fb edges the plant gave in the three search windows (fb between edges b+4 and b+68 of
+    a trial starting at edge b; trials start at first_trial, +70, +140). Record k holds the
+    fb edges in (edge k, edge k+1]."""
+    return [sum(r["nfb"] for r in log[b + 4:b + 68]) for b in
+            (first_trial, first_trial + 70, first_trial + 140)]
+
+
+def search_rule(counts, target=64):
+    """The search of common timing on three counts: (bands tried, pick). Band 4, then +-2,
+    then +-1 (count < target: up); the pick is the least |count - target|, ties higher."""
+    bands = [4]
+    for i, c in enumerate(counts[:2]):
+        step = 2 if i == 0 else 1
+        bands.append(bands[-1] + step if c < target else bands[-1] - step)
+    pick = min(zip(bands, counts), key=lambda bc: (abs(bc[1] - target), -bc[0]))[0]
+    return bands, pick
+
+
 class Loop:
     def __init__(self, dut, plant):
         self.dut = dut
@@ -146,16 +183,7 @@ class Loop:
 
     # ---- judging ----------------------------------------------------------------------------
     def settled_from(self, since=0):
-        """First period index s >= since from which the loop is closed (cp_en) and every
-        comparison the plant reports is within 20 ps, to the end of the log; None if none."""
-        s = None
-        for rec in self.log[since:]:
-            ok = rec["cp_en"] == 1 and (rec["err"] is None or abs(rec["err"]) <= PHASE_TOL_S)
-            if not ok:
-                s = None
-            elif s is None:
-                s = rec["k"]
-        return s
+        return settled_index(self.log, since)
 
     def comparisons(self, since):
         return sum(1 for r in self.log[since:] if r["err"] is not None)
@@ -171,8 +199,7 @@ class Loop:
         s = self.settled_from(since)
         while len(self.log) < since + limit:
             rec = await self.cycle()
-            ok = rec["cp_en"] == 1 and (rec["err"] is None or abs(rec["err"]) <= PHASE_TOL_S)
-            if not ok:
+            if not in_lock(rec):
                 s = None
             elif s is None:
                 s = rec["k"]

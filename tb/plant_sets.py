@@ -5,11 +5,17 @@ the control window, runs below N x 250 MHz at N = 16 (4.0 GHz): the search that 
 """
 import copy
 
-SLOW_SCALE = 0.6     # the plan's fastest band tops out near 5.3 GHz at fast: 0.6 x is < 3.2 GHz
+SLOW_SCALE = 0.5     # nominal sets: band 7 at vctrl = vdd runs 6.6 to 7.5 GHz; half of it is < 4 GHz
 
 
 def too_slow(params):
     p = copy.deepcopy(params)
+    if "ring_curves" in p:                     # the model's table: f(vring) per band
+        for cv in p["ring_curves"].values():
+            cv["f"] = [f * SLOW_SCALE for f in cv["f"]]
+        p["source"] = "%s, ring frequencies x %g (tb/plant_sets.py: every band too slow)" % (
+            p.get("source", "?"), SLOW_SCALE)
+        return p
     if "f_band_hz" in p:                       # the stand-in's table: f at vmid per band
         p["f_band_hz"] = [f * SLOW_SCALE for f in p["f_band_hz"]]
         return p

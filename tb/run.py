@@ -21,6 +21,7 @@ ROOT = Path(__file__).resolve().parents[1]
 RTL = sorted((ROOT / "rtl").glob("*.sv"))
 TOP = "mulvane_ctrl"
 TIMESCALE = ("1ns", "1ps")
+RELOCK_SEEDS = list(range(9))
 GUARD_S = 1800      # a guard against a hung simulator only; the cases are bounded by cycles
 
 
@@ -77,12 +78,19 @@ def run_tests(workdir, testcases=None, env=None, module="tb.test_ctrl"):
 def run_reset(workdir):
     workdir = Path(workdir).resolve()
     _child(["_reset", str(workdir)], workdir, "reset_run.log")
-    out = (workdir / "reset.log").read_text()
-    for line in out.splitlines():
-        if line.startswith("reset_unknown_bits = "):
-            return int(line.split("=")[1])
-    raise BenchError("the reset test printed no reset_unknown_bits (log: %s)"
-                     % (workdir / "reset.log"))
+    return parse_reset((workdir / "reset.log").read_text())
+
+
+def parse_reset(text):
+    """reset_unknown_bits from the reset test's output; exactly one such line, with the four
+    checks before it, or BenchError."""
+    vals = [line.split("=", 1)[1].strip() for line in text.splitlines()
+            if line.startswith("reset_unknown_bits =")]
+    checks = sum(1 for line in text.splitlines() if line.startswith(("outputs ", "unknown ")))
+    if len(vals) != 1 or not vals[0].isdigit() or checks != 4:
+        raise BenchError("reset test output unreadable: %d result lines, %d checks"
+                         % (len(vals), checks))
+    return int(vals[0])
 
 
 def run_cases(params_json_path, cases, workdir):
@@ -90,10 +98,10 @@ def run_cases(params_json_path, cases, workdir):
     parameter set on model/mulvane.py. coldstart_us: reset release to the phase error within
     20 ps and staying (256 periods); relock_ns: 10 us of standby, the logic's wake, the wake
     edge to the phase error within 20 ps and staying, worst over the release phases the
-    Plant's parameters list (key "release_phases", each a value of key "release_phase";
-    one run if the list is absent)."""
+    Plant offers: its seeds RELOCK_SEEDS (seed 0 the nominal ring start delay, the others
+    drawn within the set's ring_start_spread_s). A case that never settles gives nan."""
     workdir = Path(workdir).resolve()
-    params = json.loads(Path(params_json_path).read_text())
+    json.loads(Path(params_json_path).read_text())     # a missing or garbled set fails here
     names = {"coldstart": "model_coldstart", "relock": "model_relock"}
     unknown = [c for c in cases if c not in names]
     if unknown:
@@ -104,8 +112,7 @@ def run_cases(params_json_path, cases, workdir):
     env = {"MULVANE_PARAMS": str(Path(params_json_path).resolve()),
            "MULVANE_FIGURES": str(figures), "MULVANE_PLANT": os.environ.get(
                "MULVANE_PLANT", "model")}
-    phases = params.get("release_phases")
-    env["MULVANE_PHASES"] = json.dumps(phases if phases else [None])
+    env["MULVANE_SEEDS"] = json.dumps(RELOCK_SEEDS)
     n, failed = run_tests(workdir, [names[c] for c in cases], env, module="tb.test_model")
     out = {}
     recs = [json.loads(line) for line in figures.read_text().splitlines()] \

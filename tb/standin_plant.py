@@ -15,7 +15,7 @@ the harness; the logic bench's cases run on model/mulvane.py. Equations, per ref
               the ring's phase by kvco R Q (cycles) at the end of the period
     standby:  leakage I_leak out of C1 + C2 while the pump is off and preset is low
 
-kick(dv) adds dv to the control voltage (a disturbance for the loss-of-lock cases).
+kick_vctrl(dv) adds dv to the control voltage (a disturbance for the loss-of-lock cases).
 """
 import math
 
@@ -58,7 +58,7 @@ class StandInPlant:
         self.ldn_pending = None
         self.kick_dv = 0.0
 
-    def kick(self, dv):
+    def kick_vctrl(self, dv):
         self.kick_dv += dv
 
     def f_ring(self, band):

@@ -10,7 +10,8 @@ import os
 
 import cocotb
 
-from tb.harness import STAY_CYCLES, TREF_PS, Loop, load_params, make_plant
+from tb.harness import (STAY_CYCLES, TREF_PS, Loop, load_params, make_plant, search_rule,
+                        window_counts)
 
 COLD_LIMIT = 1250          # 5 us: the cold-start row (specification, binding rows)
 RELOCK_LIMIT_NS = 300      # the relock row
@@ -31,19 +32,24 @@ def params_for(corner):
     return load_params(corner=corner, path=path or None)
 
 
-async def cold_start(dut, corner, n, params=None, judge=True):
+async def cold_start(dut, corner, n, params=None, judge=True, seed=1):
     """Reset release, N set during the preset wait, search, closed-loop trial, lock.
     judge=False (the model bench's figures): no assertion; t_us is None if it never settles."""
     params = params if params is not None else params_for(corner)
-    loop = Loop(dut, make_plant(params, seed=1))
+    loop = Loop(dut, make_plant(params, seed=seed))
     await loop.start()
     if n != 16:
+        await loop.run(2)                            # the reset synchroniser lets go
         await loop.write(0, 0x01 | NSEL[n] << 4)     # enable, nsel: taken during the preset
     s = await loop.run_until_settled(0, (COLD_LIMIT if judge else 4 * COLD_LIMIT) + STAY_CYCLES)
     if not judge:
         t_us = None if s is None else (loop.log[s]["t_ps"] - loop.t_release_ps) * 1e-6
         return loop, s, t_us
     st = loop.status()
+    nsel = loop.first("div_run", 1)
+    assert nsel is not None and loop.log[nsel]["nsel"] == NSEL[n], \
+        "N=%d: nsel %r when the dividers start (expected %d)" % (
+            n, nsel if nsel is None else loop.log[nsel]["nsel"], NSEL[n])
     assert st["ring_dead"] == 0 and st["cal_fail"] == 0, \
         "%s N=%d: ring_dead=%d cal_fail=%d after %d periods" % (
             corner, n, st["ring_dead"], st["cal_fail"], len(loop.log))
@@ -85,11 +91,20 @@ def check_cold_timing(loop):
     trials = [bands[0]] + [b for a, b in zip(bands, bands[1:]) if a != b]
     assert len(trials) == 3 and trials[0] == 4 and abs(trials[1] - 4) == 2 and \
         abs(trials[2] - trials[1]) == 1, "search trials %r are not 4, 4+-2, +-1" % trials
+    # the rule on the fb edges the plant gave in each window (fb edges between b+4 and b+68)
+    counts = window_counts(loop.log, div)
+    want, pick = search_rule(counts)
+    assert trials == want and loop.log[rstb]["band"] == pick, \
+        "counts %r: trials %r and pick %d expected, the logic made %r and %d" % (
+            counts, want, pick, trials, loop.log[rstb]["band"])
+    return counts, pick
 
 
 async def case_cold(dut, corner, n):
     loop, s, t_us = await cold_start(dut, corner, n)
-    check_cold_timing(loop)
+    counts, pick = check_cold_timing(loop)
+    dut._log.info("%s N=%d: search counts %r, pick %d, final band %d", corner, n, counts, pick,
+                  loop.log[-1]["band"])
     record("coldstart", corner=corner, n=n, coldstart_us=t_us, band=loop.log[-1]["band"])
 
 
@@ -138,10 +153,10 @@ async def coldstart_n16_fast(dut):
     await case_cold(dut, "fast", 16)
 
 
-async def standby_relock(dut, corner, standby_cycles=2500, params=None, judge=True):
+async def standby_relock(dut, corner, standby_cycles=2500, params=None, judge=True, seed=1):
     """Lock, 10 us of standby with codes held, the wake sequence, relock on phase error.
     judge=False: relock_ns is None if the loop never settles (cold start or relock)."""
-    loop, s, _ = await cold_start(dut, corner, 16, params=params, judge=judge)
+    loop, s, _ = await cold_start(dut, corner, 16, params=params, judge=judge, seed=seed)
     if s is None:
         return loop, None, None
     band = loop.log[-1]["band"]
@@ -195,8 +210,8 @@ async def loss_of_lock(dut, dv, want):
     loop, s, _ = await cold_start(dut, "tt", 16)
     await loop.run(64, until=lambda r: r["locked"] == 1)
     assert loop.status()["locked"] == 1, "not locked before the disturbance"
-    kick = getattr(loop.plant, "kick", None)
-    assert kick is not None, "the plant offers no kick(dv) (control-voltage disturbance)"
+    kick = getattr(loop.plant, "kick_vctrl", None)
+    assert kick is not None, "the plant offers no kick_vctrl(dv) (control-voltage disturbance)"
     kick(dv)
     k0 = len(loop.log)
     await loop.run(64, until=lambda r: r["lol"] == 1)

@@ -1,8 +1,9 @@
 """The cases the model bench runs through tb/run.py's run_cases: cold start and relock at
 N = 16 on the parameter set in $MULVANE_PARAMS, figures appended to $MULVANE_FIGURES. They
 measure and do not judge (the model bench's rows do); a case fails only if it cannot run.
-Relock is run once for each value in $MULVANE_PHASES (a JSON list), set as the parameter
-"release_phase" of the Plant (null: the set as it is)."""
+Relock is run once for each Plant seed in $MULVANE_SEEDS (a JSON list): the seed sets the
+ring's start delay within the parameter set's spread, which is the release phase at the wake.
+"""
 import json
 import os
 
@@ -15,18 +16,16 @@ from tb.test_ctrl import cold_start, record, standby_relock
 @cocotb.test()
 async def model_coldstart(dut):
     params = load_params(path=os.environ["MULVANE_PARAMS"])
-    loop, s, t_us = await cold_start(dut, None, 16, params=params, judge=False)
-    record("coldstart", coldstart_us=t_us, band=loop.log[-1]["band"])
+    loop, s, t_us = await cold_start(dut, None, 16, params=params, judge=False, seed=0)
+    record("coldstart", seed=0, coldstart_us=t_us, band=loop.log[-1]["band"])
     dut._log.info("cold start: %s us", t_us)
 
 
 @cocotb.test()
 async def model_relock(dut):
-    base = load_params(path=os.environ["MULVANE_PARAMS"])
-    for phase in json.loads(os.environ.get("MULVANE_PHASES", "[null]")):
-        params = dict(base)
-        if phase is not None:
-            params["release_phase"] = phase
-        loop, relock_ns, droop_mv = await standby_relock(dut, None, params=params, judge=False)
-        record("relock", release_phase=phase, relock_ns=relock_ns, droop_mv=droop_mv)
-        dut._log.info("relock at release phase %r: %s ns", phase, relock_ns)
+    params = load_params(path=os.environ["MULVANE_PARAMS"])
+    for seed in json.loads(os.environ.get("MULVANE_SEEDS", "[0]")):
+        loop, relock_ns, droop_mv = await standby_relock(dut, None, params=params,
+                                                         judge=False, seed=seed)
+        record("relock", seed=seed, relock_ns=relock_ns, droop_mv=droop_mv)
+        dut._log.info("relock, seed %d: %s ns", seed, relock_ns)

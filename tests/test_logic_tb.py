@@ -1,0 +1,95 @@
+"""Tests of the logic bench's own measurement code (tb/harness.py, tb/run.py, tb/plant_sets.py)
+on records with known answers."""
+import pytest
+
+from tb.harness import PHASE_TOL_S, search_rule, settled_index, window_counts
+from tb.plant_sets import too_slow
+from tb.run import BenchError, parse_reset, parse_results
+
+
+def recs(errs, cp_en=1):
+    return [{"k": k, "cp_en": cp_en, "err": e} for k, e in enumerate(errs)]
+
+
+def test_settled_index_known_answer():
+    errs = [300e-12, -150e-12, 40e-12, -21e-12, 19e-12, None, -5e-12, 2e-12]
+    assert settled_index(recs(errs)) == 4          # 21 ps at k = 3 is out, 19 ps is in
+    assert settled_index(recs(errs), since=5) == 5
+
+
+def test_settled_index_both_signs_and_late_excursion():
+    # a late excursion of either sign resets the settling point
+    for bad in (+25e-12, -25e-12):
+        errs = [0.0] * 10 + [bad] + [0.0] * 5
+        assert settled_index(recs(errs)) == 11
+    assert settled_index(recs([0.0] * 5 + [1e-12] * 3 + [30e-12])) is None
+
+
+def test_settled_index_needs_closed_loop():
+    log = recs([0.0] * 6)
+    for r in log[:3]:
+        r["cp_en"] = 0
+    assert settled_index(log) == 3
+    assert settled_index(recs([0.0] * 4, cp_en=0)) is None
+    assert PHASE_TOL_S == pytest.approx(20e-12)
+
+
+def test_search_rule_slow_fast_ties():
+    assert search_rule([50, 60, 70]) == ([4, 6, 7], 6)      # 4 away beats 6 away
+    assert search_rule([50, 60, 68]) == ([4, 6, 7], 7)      # 4 and 4: the tie goes higher
+    assert search_rule([70, 60, 66]) == ([4, 2, 3], 3)
+    assert search_rule([64, 70, 62]) == ([4, 2, 1], 4)      # 64 counts as not slow
+    assert search_rule([63, 66, 65]) == ([4, 6, 5], 5)      # 4 and 5 both 1 away: higher
+    assert search_rule([66, 63, 62]) == ([4, 2, 3], 2)      # 2, 1, 2 away: band 2
+    assert search_rule([63, 60, 65]) == ([4, 6, 7], 7)
+
+
+def test_window_counts_edges():
+    log = [{"nfb": 1} for _ in range(400)]
+    log[10 + 3]["nfb"] = 5          # before the first window (b + 4)
+    log[10 + 4]["nfb"] = 2          # first period of the first window
+    log[10 + 68]["nfb"] = 9         # after the first window, in the second's settle
+    assert window_counts(log, 10) == [65, 64, 64]
+
+
+def test_parse_results(tmp_path):
+    xml = tmp_path / "r.xml"
+    xml.write_text('<testsuites><testsuite name="t">'
+                   '<testcase name="a" classname="m"/>'
+                   '<testcase name="b" classname="m"><failure message="x"/></testcase>'
+                   '<testcase name="c" classname="m"><error message="y"/></testcase>'
+                   '</testsuite></testsuites>')
+    assert parse_results(xml) == (3, ["b", "c"])
+
+
+def test_parse_results_missing_empty_garbled(tmp_path):
+    with pytest.raises(BenchError):
+        parse_results(tmp_path / "none.xml")
+    empty = tmp_path / "e.xml"
+    empty.write_text("<testsuites></testsuites>")
+    with pytest.raises(BenchError):
+        parse_results(empty)
+    bad = tmp_path / "g.xml"
+    bad.write_text("<testsuites><testcase name=")
+    with pytest.raises(Exception):
+        parse_results(bad)
+
+
+def test_parse_reset():
+    good = "outputs a: 0\noutputs b: 0\nunknown output bits c: x\noutputs d: 0\n" \
+           "reset_unknown_bits = 3\n"
+    assert parse_reset(good) == 3
+    for bad in ("", good.replace("= 3", "= x"), good + "reset_unknown_bits = 0\n",
+                good.replace("outputs d: 0\n", "")):
+        with pytest.raises(BenchError):
+            parse_reset(bad)
+
+
+def test_too_slow_halves_every_band():
+    p = {"ring_curves": {"0": {"vring": [0.3, 0.5], "f": [2e9, 3e9]},
+                         "7": {"vring": [0.3, 0.5], "f": [4e9, 6e9]}}, "source": "x"}
+    q = too_slow(p)
+    assert q["ring_curves"]["7"]["f"] == [2e9, 3e9] and q["ring_curves"]["0"]["f"] == [1e9, 1.5e9]
+    assert p["ring_curves"]["7"]["f"] == [4e9, 6e9]          # the original is untouched
+    with pytest.raises(KeyError):
+        too_slow({"vmid_v": 0.4})
