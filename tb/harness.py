@@ -99,8 +99,7 @@ class Loop:
         self.log = []             # one dict a reference period
         self.writes = []          # register writes waiting for the next period
         self.addr = 0
-        self.fb_filter = None     # optional: f(list of fb times) -> list (a broken plant)
-        self.flag_filter = None   # optional: f(k, lup, ldn) -> (lup, ldn)
+        self.flag_filter = None   # optional: f(k, lup, ldn) -> (lup, ldn), a stuck flag
 
     # ---- start ----------------------------------------------------------------------------
     async def start(self):
@@ -132,8 +131,6 @@ class Loop:
         ctl["icp"] = 4
         res = self.plant.cycle(dict(ctl))
         fbs = list(res["fb"])
-        if self.fb_filter is not None:
-            fbs = self.fb_filter(fbs)
         lup, ldn = int(res["lup"]), int(res["ldn"])
         if self.flag_filter is not None:
             lup, ldn = self.flag_filter(len(self.log), lup, ldn)

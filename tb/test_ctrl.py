@@ -270,9 +270,10 @@ async def search_unreachable(dut):
 
 @cocotb.test()
 async def ring_never_starts(dut):
-    """The plant never gives fb: hold and release once, then ring_dead; no hang."""
-    loop = Loop(dut, make_plant(params_for("slow"), seed=1))
-    loop.fb_filter = lambda fbs: []
+    """The ring never starts (its stop level above the supply), so the plant never gives fb:
+    hold and release once, then ring_dead; no hang."""
+    from tb.plant_sets import dead_ring
+    loop = Loop(dut, make_plant(dead_ring(params_for("slow")), seed=1))
     await loop.start()
     await loop.run(1000, until=lambda r: r["ring_dead"] == 1)
     k = loop.first("ring_dead", 1)

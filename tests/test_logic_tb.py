@@ -3,7 +3,7 @@ on records with known answers."""
 import pytest
 
 from tb.harness import PHASE_TOL_S, search_rule, settled_index, window_counts
-from tb.plant_sets import too_slow
+from tb.plant_sets import dead_ring, too_slow
 from tb.run import BenchError, parse_reset, parse_results
 
 
@@ -93,3 +93,10 @@ def test_too_slow_halves_every_band():
     assert p["ring_curves"]["7"]["f"] == [4e9, 6e9]          # the original is untouched
     with pytest.raises(KeyError):
         too_slow({"vmid_v": 0.4})
+
+
+def test_dead_ring_stops_the_ring():
+    p = {"ring_vstop_v": 0.2, "vdd_v": 0.7}
+    assert dead_ring(p)["ring_vstop_v"] == 1.0 and p["ring_vstop_v"] == 0.2
+    with pytest.raises(KeyError):
+        dead_ring({"vdd_v": 0.7})
