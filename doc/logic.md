@@ -1,0 +1,184 @@
+# Mulvane control logic (rtl/mulvane_ctrl.sv)
+
+Synthesisable SystemVerilog, one module a file, clocked by the reference (clk = ref,
+250 MHz, 4 ns), asynchronous active-low reset. Every output comes from a flip-flop and is 0 or 1
+while the reset is held. Figures here are from runs named beside them; the logic's own numbers
+(edges, counts) are its design values, checked by the cases listed at the end.
+
+## Modules
+
+| module | what it holds |
+|---|---|
+| mulvane_ctrl | top: wiring only |
+| mulvane_rstsync | rst_n asserts every flip-flop at once and leaves through two ref flip-flops |
+| mulvane_regs | CTRL, BAND, STATUS, KVCO; write strobe, registered read port |
+| mulvane_seq | the sequencer (states below) and every output to the analog blocks |
+| mulvane_search | binary search on the sign of count - 64, and the pick |
+| mulvane_fbcnt | fb edge counter in the fb domain (Gray code) and its two-flip-flop crossing |
+| mulvane_sync | two flip-flops per bit for the late flags lup and ldn |
+| mulvane_lockdet | 64 clean periods (lock), 4 flagged in 16 (loss), flag counts for the trial |
+
+## Ports
+
+| port | dir | meaning |
+|---|---|---|
+| clk | in | ref, 250 MHz |
+| rst_n | in | asynchronous reset, active low |
+| fb | in | divider output (fb domain) |
+| lup, ldn | in | the PFD's late flags (lup moves tw after ref, ldn tw after fb: asynchronous to ref) |
+| wr, addr[1:0], wdata[7:0] | in | register write (taken on the ref edge with wr high) |
+| rdata[7:0] | out | register read, one period after addr |
+| band[2:0], nsel[1:0] | out | ring band; divider ratio (0, 1, 2 for N = 12, 14, 16) |
+| reg_en, ring_en, buf_en, cp_en, preset, div_run, pfd_rstb | out | enables of the analog blocks |
+| locked, cal_fail, ring_dead, parked, lol | out | status (also in STATUS) |
+
+## Registers (clk = ref)
+
+| addr | name | bits | after reset |
+|---|---|---|---|
+| 0 | CTRL | [0] enable, [1] standby, [2] band override, [3] open loop, [5:4] nsel (a write of 3 stores 2), [7:6] read 0 | 0x21: enabled, N = 16, so the cold start runs from the reset |
+| 1 | BAND | [2:0] override band | 0x04 |
+| 2 | STATUS | [0] locked, [1] cal_fail, [2] ring_dead, [3] parked, [4] lol (sticky loss of lock; any write to STATUS clears it), [7:5] band found; read only | 0x00 |
+| 3 | KVCO | the fb count of the last search window (64 = on target at the ring's preset frequency); read only | 0x00 |
+
+The register block is usable from the third ref edge after rst_n rises (the reset
+synchroniser holds it for two). Band override: the search makes one window at the BAND value
+(for KVCO and the stopped-ring check) and takes it. Open loop: after the search the loop stays
+open at vmid (preset held, pump off, dividers running). enable = 0 turns every output off at
+once, from any state; enable = 1 starts a cold start.
+
+## States (mulvane_seq)
+
+| state | outputs held | leaves to |
+|---|---|---|
+| OFF | all off (reset values) | PRESET when enabled (edge 0) |
+| PRESET | reg_en, preset, band 4 | RING after 256 periods |
+| RING | + ring_en, buf_en | COUNT after 4 periods (div_run) |
+| COUNT | + div_run; pfd_rstb = cp_en = 0 | next trial; RHOLD on an empty window (first time), DEAD (second); CL_ARM with the pick; OPEN (open loop) |
+| RHOLD | ring_en = buf_en = div_run = 0 | RING after 4 periods |
+| CL_ARM | preset = 0, pfd_rstb = 1 | CL two periods later (cp_en) |
+| CL | loop closed, the 256-period trial | LOCKED; CL_PRE (retry, band stepped); FAIL; TRACK |
+| CL_PRE | loop open, preset = 1 for 64 periods | CL_ARM |
+| LOCKED | loop closed, locked = 1 | CL_PRE on loss of lock (lol); STBY |
+| TRACK | loop closed, lock not yet declared | LOCKED when the detector sees lock; STBY |
+| STBY | the standby order, 4 edges | PARKED |
+| PARKED | everything off, band and vctrl held (preset 0), parked = 1 | WAKE when standby is cleared |
+| WAKE | the wake order, 14 edges | WTRACK |
+| WTRACK | loop closed, flags ignored until lock | LOCKED; CL_PRE after 1024 periods without lock (lol) |
+| FAIL | cal_fail, preset = 1, pump and detector off, ring running in the end band | held until enable is cleared |
+| DEAD | ring_dead, ring and dividers off | held until enable is cleared |
+| OPEN | preset held, dividers running, loop open | held until enable is cleared |
+
+Every state either counts to a fixed bound or waits for a register bit: there is no wait on
+the analog side without a bound, so the sequencer cannot hang.
+
+## Timing as built
+
+Edge numbers are rising ref edges at which the flip-flops change. e0 is the first edge after
+the reset synchroniser lets go: the third rising edge after rst_n rises.
+
+| event | edge |
+|---|---|
+| reg_en = 1, preset = 1, band = 4 (band override: BAND) | e0 |
+| ring_en = buf_en = 1 | e0 + 256 (PRESET_WAIT) |
+| div_run = 1; trial 1 starts (band 4) | e0 + 260 |
+| trial starting at edge b: window samples | b + 6 and b + 70: fb edges between b + 4 and b + 68 (SETTLE = 4, W = 64; the count reaches the ref domain two periods late) |
+| trial decisions | e0 + 330, + 400, + 470; the next band is set on the decision edge |
+| empty window at d | ring_en = buf_en = div_run = 0 at d; ring_en = buf_en = 1 at d + 4; div_run = 1 at d + 8; the same trial again; a second empty window sets ring_dead |
+| closed-loop trial, k = the last decision edge (e0 + 470) | band = pick, preset = 0, pfd_rstb = 1 at k; cp_en = 1 at k + 2 |
+| lock | 64 consecutive counted periods with neither flag (flags through two flip-flops); locked set two edges after the 64th |
+| trial end, at k + 2 + 256 without lock | a flag in 16 or more of the last 32 counted periods persists (if both, the more frequent; even, lup): lup steps the band up, ldn down, on that edge; preset for 64 periods; the trial again (at most 2 retries). A persistent flag at band 7 (lup) or 0 (ldn) sets cal_fail. No persistent flag, or retries used up in a middle band: TRACK |
+| loss of lock (LOCKED) | 4 or more flagged of the last 16 counted periods; lol = 1, loop opened, preset 64 periods, the closed-loop trial again |
+| standby, bit seen at edge s | cp_en = 0 at s; div_run = pfd_rstb = 0 at s + 1; ring_en = buf_en = 0 at s + 2; reg_en = 0 and parked at s + 3 |
+| wake, bit seen at edge w | reg_en = 1 at w; ring_en = buf_en = 1 at w + 8 (VRING_WAIT); div_run = pfd_rstb = 1 at w + 12 (k); cp_en = 1 at w + 14 (k + 2) |
+| after a wake | flags ignored until lock is declared; 1024 periods from cp_en without lock: lol, then the relock of "loss of lock" |
+
+A register write strobed on edge j is in the register after edge j; the sequencer acts on it
+at edge j + 1 (that is s or w above).
+
+Where this differs from the logic's timing in the common interface, and why:
+- e0 is two edges after the reset release, for the reset synchroniser (a product reset must
+  leave on a clock edge; every later edge counts from e0 as written there).
+- A trial lasts 70 periods, not 68: the window is where the timing puts it (b + 4 to b + 68),
+  and the decision waits the two periods of the fb count's crossing.
+- The closed-loop trial starts on the search's last decision edge, with the pick set on the
+  same edge (the timing gives no separate band-settle wait there). Its 256 periods are counted
+  from cp_en.
+- The timing does not say what follows a trial that ends with no persistent flag, or with
+  retries used up in a middle band: the loop stays closed (TRACK) and lock is declared when it
+  comes; cal_fail stays for an end band that still rails.
+- Standby is taken in the closed-loop states only (CL, LOCKED, TRACK, WTRACK). A request made
+  during the preset or the search waits until the loop has closed, so the band held over
+  standby is always a searched one.
+- The wake's 1024-period time-out counts from cp_en (w + 14).
+- Loss of lock while locked presets vctrl for 64 periods and reruns the closed-loop trial
+  (design review R8: preset to vmid before relocking).
+
+## The fb count across clock domains (mulvane_fbcnt)
+
+An 8-bit counter in the fb domain advances on every fb rising edge and is held as a Gray code
+in flip-flops; the ref domain samples it through two flip-flops and converts it back to
+binary. One Gray bit changes per fb edge, so a sample caught during a change resolves to the
+old or the new count, never a mixture, and the second flip-flop gives the first a whole ref
+period to settle. This holds at fb near ref (250 MHz) and up to the fastest fb (about 420 MHz,
+a 5 GHz ring at N = 12): it needs only the fb period (2.4 ns or more) to exceed the skew
+between the Gray bits plus the sampling window (tens of ps). A window is the difference of two
+samples modulo 256; 64 ref periods see at most about 107 fb edges. The flags lup and ldn are
+independent bits, each through two ref flip-flops (ldn moves tw after fb, at any phase of ref).
+
+## Synthesis
+
+`yosys -p "read_slang rtl/*.sv; synth -top mulvane_ctrl; check -assert; stat"` (Yosys 0.69,
+generic cells): 970 cells, of which 166 flip-flops with asynchronous reset (152 reset to 0,
+14 to 1), no latch; slang reports 0 errors and 0 warnings and Yosys's check finds 0 problems.
+ABC prints its usual note "the network is combinational" while it maps the logic between
+the flip-flops. `iverilog -g2012 -Wall` on rtl/ prints nothing. The OpenROAD flow is not run
+here.
+
+## Benches
+
+The logic bench (`signoff sim signoff/mulvane.toml logic`, no corners) runs the cocotb cases
+of tb/test_ctrl.py in Icarus 13 with cocotb 2.1.0, closed around model/mulvane.py's Plant, and
+the reset test tb/reset_tb.sv. Each reference period the bench reads the logic's outputs just
+after the ref edge, calls Plant.cycle, drives lup/ldn for the next edge and fb's rising edges at
+the returned times (1 ps resolution). Cold start and relock end on the Plant's phase error
+staying within 20 ps for 256 periods (1.024 us), never on the locked flag.
+
+| case | what it checks |
+|---|---|
+| coldstart_n{12,14,16}_{slow,tt,fast} (9) | within 20 ps and staying, within 5 us of the reset; nsel as asked; cold-start edges (e0, +256, +260, the search's 210 periods, cp_en two after pfd_rstb); preset held and loop open during the search; trials 4, 4 +- 2, +- 1 and the pick recomputed from the fb edges the Plant gave in each window |
+| standby_and_relock | standby edges s..s+3, parked state, band held; 10 us of standby; wake edges w, w+8, w+12, w+14; relock within 300 ns of w |
+| loss_of_lock_fb_lagging / _fb_leading | vctrl kicked -80 / +80 mV in lock (Plant.kick_vctrl): lol within 64 periods, mostly lup / ldn, loop opened and preset; relock afterwards |
+| search_unreachable | every band too slow (the slow set, ring frequencies x 0.5): cal_fail within 1500 periods, band 7, preset held, pump off, no hang |
+| ring_never_starts | the Plant's ring never starts (its stop level above the supply): ring held 4 periods, released, div_run 4 later, ring_dead on the second empty window, no hang |
+| wake_flags_ignored | lup held high from the wake: no loss before lock, lol exactly at w + 14 + 1024 |
+| registers | reset values, write and read back, nsel clamp, enable = 0, band override with open loop, STATUS, KVCO against the ring's frequency |
+
+tb/run.py's run_cases(params_json_path, cases, workdir) gives the model bench coldstart_us and
+relock_ns at N = 16 on its parameter set (relock worst over Plant seeds 0 to 8, the ring start
+delay within the set's spread); tb/test_model.py holds those two cases.
+
+Results (`signoff sim signoff/mulvane.toml logic`, on the model's first Plant with its nominal
+first-cut parameter sets, which are not from a run): 16 cases, 0 failures, reset_unknown_bits
+= 0, cpu_s = 12.7. Figures of that run (from the cocotb log):
+
+| corner | N | search counts (bands 4, then two) | pick = final band | within 20 ps from (us) |
+|---|---|---|---|---|
+| slow | 12 / 14 / 16 | 76 68 63 / 64 58 61 / 57 64 60 | 1 / 4 / 6 | 2.734 / 2.094 / 2.582 |
+| tt | 12 / 14 / 16 | 77 68 65 / 65 59 62 / 58 64 61 | 1 / 4 / 6 | 1.958 / 2.506 / 2.126 |
+| fast | 12 / 14 / 16 | 88 78 74 / 75 67 63 / 65 59 62 | 1 / 1 / 4 | 2.434 / 2.270 / 2.002 |
+
+Relock at tt 80 ns from w (droop 0.007 mV over 10 us); loss of lock 9 (lagging) and
+8 (leading) periods after the kick; cal_fail 730 periods after the reset release (2.92 us).
+These are to be taken again on the model bench's run sets when they replace the first cut.
+
+The reset test asserts rst_n from power-up (every flip-flop unknown) with no clock and checks
+every output bit (rdata included, 32 bits) 1 ns into the reset, after the first edge in reset,
+and after the first and fourth edges after the release: 0 unknown bits.
+
+## Fault
+
+tests/faults/logic_lol_one_flag.patch (fault_logic): the loss-of-lock window shifts in lup
+alone, so a run of ldn (fb leading) never declares loss of lock. On a patched copy the logic
+bench gave 16 cases, 1 failure (loss_of_lock_fb_leading: "kick +80 mV: no loss of lock in 64
+periods (lup 0, ldn 64)"); the clean copy gave 0.
