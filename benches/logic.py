@@ -16,8 +16,13 @@ import os
 import sys
 from pathlib import Path
 
-from model import spice
-from tb import run
+# Run as a script, Python puts benches/ first on the path, where benches/model.py would stand
+# in for the model package: take it off, so `model` is the package at the root.
+if sys.path and os.path.abspath(sys.path[0]) == os.path.dirname(os.path.abspath(__file__)):
+    sys.path.pop(0)
+
+from model import spice  # noqa: E402
+from tb import run  # noqa: E402
 
 
 def main():

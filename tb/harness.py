@@ -7,7 +7,6 @@ rising edges at the returned times, to the picosecond (fb high for 500 ps: the f
 420 MHz at N = 12, has a 2.4 ns period). Every period is logged with the plant's phase error.
 """
 import json
-import os
 from pathlib import Path
 
 import cocotb
@@ -26,17 +25,8 @@ ROOT = Path(__file__).resolve().parents[1]
 _clock_task = None
 
 
-def plant_kind():
-    """Which plant: the model's (default) or the stand-in (MULVANE_PLANT=standin)."""
-    return os.environ.get("MULVANE_PLANT", "model")
-
-
 def load_params(corner=None, path=None):
-    """A plant parameter set: tests/cases/plant_<corner>.json (or a given path); for the
-    stand-in, its nominal set of that corner."""
-    if plant_kind() == "standin" and path is None:
-        from tb.standin_plant import nominal
-        return nominal(corner)
+    """A plant parameter set: tests/cases/plant_<corner>.json, or the JSON file at path."""
     path = Path(path) if path else ROOT / "tests" / "cases" / ("plant_%s.json" % corner)
     with open(path) as f:
         params = json.load(f)
@@ -46,11 +36,7 @@ def load_params(corner=None, path=None):
 
 
 def make_plant(params, seed=0):
-    if plant_kind() == "standin":
-        from tb.standin_plant import StandInPlant
-        return StandInPlant(params, seed=seed)
-    if plant_kind() != "model":
-        raise ValueError("MULVANE_PLANT must be model or standin, not %r" % plant_kind())
+    """The model's Plant (model/mulvane.py), which checks the set and fails on a bad one."""
     from model.mulvane import Plant
     return Plant(params, seed=seed)
 

@@ -18,9 +18,6 @@ def too_slow(params):
         p["source"] = "%s, ring frequencies x %g (tb/plant_sets.py: every band too slow)" % (
             p.get("source", "?"), SLOW_SCALE)
         return p
-    if "f_band_hz" in p:                       # the stand-in's table: f at vmid per band
-        p["f_band_hz"] = [f * SLOW_SCALE for f in p["f_band_hz"]]
-        return p
     raise KeyError("too_slow: no ring frequency table found in the parameter set (keys: %s)"
                    % ", ".join(sorted(p)))
 

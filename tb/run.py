@@ -110,8 +110,7 @@ def run_cases(params_json_path, cases, workdir):
     if figures.exists():
         figures.unlink()
     env = {"MULVANE_PARAMS": str(Path(params_json_path).resolve()),
-           "MULVANE_FIGURES": str(figures), "MULVANE_PLANT": os.environ.get(
-               "MULVANE_PLANT", "model")}
+           "MULVANE_FIGURES": str(figures)}
     env["MULVANE_SEEDS"] = json.dumps(RELOCK_SEEDS)
     n, failed = run_tests(workdir, [names[c] for c in cases], env, module="tb.test_model")
     out = {}

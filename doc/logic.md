@@ -158,9 +158,10 @@ tb/run.py's run_cases(params_json_path, cases, workdir) gives the model bench co
 relock_ns at N = 16 on its parameter set (relock worst over Plant seeds 0 to 8, the ring start
 delay within the set's spread); tb/test_model.py holds those two cases.
 
-Results (`signoff sim signoff/mulvane.toml logic`, on the model's first Plant with its nominal
-first-cut parameter sets, which are not from a run): 16 cases, 0 failures, reset_unknown_bits
-= 0, cpu_s = 12.7. Figures of that run (from the cocotb log):
+Results (`signoff sim signoff/mulvane.toml logic`, after merging main at a4c72d4: the model's
+Plant with its nominal first-cut parameter sets, which are not from a run): 16 cases,
+0 failures, reset_unknown_bits = 0, cpu_s = 11.6 (about 15 s of wall time). Figures of that run
+(from its cocotb log):
 
 | corner | N | search counts (bands 4, then two) | pick = final band | within 20 ps from (us) |
 |---|---|---|---|---|
