@@ -5,15 +5,16 @@
 // Between two fb edges exactly one bit of gray_fb changes. The ref domain samples gray_fb
 // through two flip-flops (s1, s2) and converts it back to binary.
 //
-// Why this is safe at fb ~ ref (250 MHz, and up to about 420 MHz at N = 12 in the fastest
-// band): a ref sample can only be caught in the one bit that is changing, so the first
-// flip-flop resolves to the old or the new count, never to a mixture; the second gives it a
-// full ref period to settle. How many fb edges fall between two samples does not matter (the
-// count may move by 0, 1 or 2 a ref period): it only matters that the one-bit-at-a-time rule
-// holds at the instant of each sample, which needs an fb period longer than the skew between
-// the Gray bits plus the sampling window (tens of ps against 2.4 ns at the fastest fb).
-// 8 bits wrap after 256 fb edges; a window of 64 ref periods sees at most about 107 (a ring of
-// 5 GHz at N = 12), so the difference of two samples modulo 256 is the window's count.
+// Why this is safe at fb ~ ref (250 MHz in lock, and up to 465 MHz: the ring's top, 5.58 GHz at
+// fast by the divider bench's headroom run, at N = 12): a ref sample can only be caught in the
+// one bit that is changing, so the first flip-flop resolves to the old or the new count, never
+// to a mixture; the second gives it a full ref period to settle. How many fb edges fall between
+// two samples does not matter (the count may move by 0, 1 or 2 a ref period): it only matters
+// that the one-bit-at-a-time rule holds at the instant of each sample, which needs an fb
+// period longer than the skew between the Gray bits plus the sampling window (tens of ps
+// against 2.15 ns at the fastest fb).
+// 8 bits wrap after 256 fb edges; a window of 64 ref periods sees at most about 119 (465 MHz),
+// so the difference of two samples modulo 256 is the window's count.
 //
 // The fb domain's reset is rst_n itself: while it is asserted the logic holds div_run low, so
 // the dividers are in reset and fb does not toggle when the reset leaves.

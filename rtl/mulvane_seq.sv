@@ -26,7 +26,8 @@
 //   again, at most 2 retries. A persistent flag at band 7 (lup) or band 0 (ldn) sets cal_fail
 //   (the target is out of range) and parks the loop at vmid. No persistent flag, or retries
 //   used up in a middle band: the loop stays closed (TRACK) and lock is declared whenever the
-//   detector sees 64 clean periods.
+//   detector sees 64 clean periods. With the band override the band is never stepped and
+//   cal_fail is never set: a trial that ends without lock goes to TRACK.
 // Locked: loss of lock (4 flagged periods in 16) sets lol, opens the loop, presets for 64
 //   periods and runs the closed-loop trial again (R8: preset to vmid before relocking).
 // Standby (CTRL.standby set, taken in any closed-loop state), from edge s:
@@ -255,13 +256,13 @@ module mulvane_seq (
                         state  <= S_LOCKED;
                         locked <= 1'b1;
                     end else if (tmr == 11'(TRIAL - 1)) begin
-                        if (go_up && band == 3'd7 || go_dn && band == 3'd0) begin
+                        if (!band_ovr && (go_up && band == 3'd7 || go_dn && band == 3'd0)) begin
                             state    <= S_FAIL;  // an end band still rails
                             cal_fail <= 1'b1;
                             cp_en    <= 1'b0;
                             pfd_rstb <= 1'b0;
                             preset   <= 1'b1;
-                        end else if ((go_up || go_dn) && retries != 2'(MAX_RETRY)) begin
+                        end else if ((go_up || go_dn) && retries != 2'(MAX_RETRY) && !band_ovr) begin
                             state      <= S_CL_PRE;
                             tmr        <= '0;
                             retries    <= retries + 2'd1;

@@ -345,3 +345,28 @@ async def registers(dut):
     assert st >> 5 == 3 and st & 0x1f == 0, "STATUS %#04x (expected band 3, no flags)" % st
     assert abs(kv - expect) <= 2, "KVCO %d, expected about %.1f (ring %.3f GHz, N = 12)" % (
         kv, expect, f3 * 1e-9)
+
+
+@cocotb.test()
+async def band_override_never_stepped(dut):
+    """Band override on a plant whose every band is too slow: one window at the override band,
+    the closed-loop trial rails (lup) but never steps the band or sets cal_fail; the loop
+    stays closed (TRACK)."""
+    from tb.plant_sets import too_slow
+    loop = Loop(dut, make_plant(too_slow(params_for("slow")), seed=1))
+    await loop.start()
+    await loop.run(2)
+    await loop.write(1, 0x03)
+    await loop.write(0, 0x24)                        # enable 0, band override
+    await loop.write(0, 0x25)                        # enable: cold start on band 3
+    e0 = len(loop.log) + 1
+    await loop.run(1000)
+    tail = loop.log[e0 + 262:]
+    bands = sorted(set(r["band"] for r in tail))
+    r = loop.log[-1]
+    assert bands == [3], "bands %r after the dividers started (expected [3] only)" % bands
+    assert r["cal_fail"] == 0 and r["cp_en"] == 1 and r["preset"] == 0 and r["locked"] == 0, \
+        "override, railing: cal_fail %d cp_en %d preset %d locked %d (expected 0 1 0 0)" % (
+            r["cal_fail"], r["cp_en"], r["preset"], r["locked"])
+    n_up = sum(x["lup"] for x in loop.log[-64:])
+    assert n_up >= 32, "the loop was expected to rail slow (lup %d of the last 64)" % n_up

@@ -43,7 +43,8 @@ while the reset is held. Figures here are from runs named beside them; the logic
 
 The register block is usable from the third ref edge after rst_n rises (the reset
 synchroniser holds it for two). Band override: the search makes one window at the BAND value
-(for KVCO and the stopped-ring check) and takes it. Open loop: after the search the loop stays
+(for KVCO and the stopped-ring check) and takes it; the closed-loop trial never steps it and
+never sets cal_fail (a trial that ends without lock leaves the loop closed, in TRACK). Open loop: after the search the loop stays
 open at vmid (preset held, pump off, dividers running). enable = 0 turns every output off at
 once, from any state; enable = 1 starts a cold start.
 
@@ -120,16 +121,17 @@ An 8-bit counter in the fb domain advances on every fb rising edge and is held a
 in flip-flops; the ref domain samples it through two flip-flops and converts it back to
 binary. One Gray bit changes per fb edge, so a sample caught during a change resolves to the
 old or the new count, never a mixture, and the second flip-flop gives the first a whole ref
-period to settle. This holds at fb near ref (250 MHz) and up to the fastest fb (about 420 MHz,
-a 5 GHz ring at N = 12): it needs only the fb period (2.4 ns or more) to exceed the skew
-between the Gray bits plus the sampling window (tens of ps). A window is the difference of two
-samples modulo 256; 64 ref periods see at most about 107 fb edges. The flags lup and ldn are
+period to settle. This holds at fb near ref (250 MHz) and up to the fastest fb, 465 MHz (the
+ring's top, 5.58 GHz at fast in the divider bench's headroom run as the review table gives it
+under R8, at N = 12): it needs only the fb period (2.15 ns or more) to exceed the skew between
+the Gray bits plus the sampling window (tens of ps). A window is the difference of two samples
+modulo 256; 64 ref periods see at most about 119 fb edges. The flags lup and ldn are
 independent bits, each through two ref flip-flops (ldn moves tw after fb, at any phase of ref).
 
 ## Synthesis
 
 `yosys -p "read_slang rtl/*.sv; synth -top mulvane_ctrl; check -assert; stat"` (Yosys 0.69,
-generic cells): 970 cells, of which 166 flip-flops with asynchronous reset (152 reset to 0,
+generic cells): 966 cells, of which 166 flip-flops with asynchronous reset (152 reset to 0,
 14 to 1), no latch; slang reports 0 errors and 0 warnings and Yosys's check finds 0 problems.
 ABC prints its usual note "the network is combinational" while it maps the logic between
 the flip-flops. `iverilog -g2012 -Wall` on rtl/ prints nothing. The OpenROAD flow is not run
@@ -153,14 +155,15 @@ staying within 20 ps for 256 periods (1.024 us), never on the locked flag.
 | ring_never_starts | the Plant's ring never starts (its stop level above the supply): ring held 4 periods, released, div_run 4 later, ring_dead on the second empty window, no hang |
 | wake_flags_ignored | lup held high from the wake: no loss before lock, lol exactly at w + 14 + 1024 |
 | registers | reset values, write and read back, nsel clamp, enable = 0, band override with open loop, STATUS, KVCO against the ring's frequency |
+| band_override_never_stepped | band override 3 on the too-slow set: the trial rails (lup) but the band stays 3, no cal_fail, the loop stays closed |
 
 tb/run.py's run_cases(params_json_path, cases, workdir) gives the model bench coldstart_us and
 relock_ns at N = 16 on its parameter set (relock worst over Plant seeds 0 to 8, the ring start
 delay within the set's spread); tb/test_model.py holds those two cases.
 
 Results (`signoff sim signoff/mulvane.toml logic`, after merging main at a4c72d4: the model's
-Plant with its nominal first-cut parameter sets, which are not from a run): 16 cases,
-0 failures, reset_unknown_bits = 0, cpu_s = 11.6 (about 15 s of wall time). Figures of that run
+Plant with its nominal first-cut parameter sets, which are not from a run): 17 cases,
+0 failures, reset_unknown_bits = 0, cpu_s = 11.0 (about 15 s of wall time). Figures of that run
 (from its cocotb log):
 
 | corner | N | search counts (bands 4, then two) | pick = final band | within 20 ps from (us) |
