@@ -27,6 +27,17 @@ def record(name, **figures):
             f.write(json.dumps(dict(case=name, **figures)) + "\n")
 
 
+def trace(loop):
+    """The period log of a case, written to $MULVANE_TRACE (JSON) when it is set (plots)."""
+    path = os.environ.get("MULVANE_TRACE")
+    if path:
+        keep = ("k", "t_ps", "band", "reg_en", "ring_en", "div_run", "pfd_rstb", "cp_en",
+                "preset", "locked", "err", "vctrl")
+        with open(path, "w") as f:
+            json.dump({"t_release_ps": loop.t_release_ps,
+                       "log": [{k: r[k] for k in keep} for r in loop.log]}, f)
+
+
 def params_for(corner):
     path = os.environ.get("MULVANE_PARAMS")
     return load_params(corner=corner, path=path or None)
@@ -106,6 +117,7 @@ async def case_cold(dut, corner, n):
     dut._log.info("%s N=%d: search counts %r, pick %d, final band %d", corner, n, counts, pick,
                   loop.log[-1]["band"])
     record("coldstart", corner=corner, n=n, coldstart_us=t_us, band=loop.log[-1]["band"])
+    trace(loop)
 
 
 @cocotb.test()
