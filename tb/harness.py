@@ -195,3 +195,32 @@ class Loop:
             if rec[name] == value:
                 return rec["k"]
         return None
+
+
+class CountingPlant:
+    """A directed source for the search cases: while div_run (and ring_en) are high, fb runs
+    at counts[band] edges per 64 reference periods, so a 64-period window sees exactly that
+    many edges whatever its phase. No detector: the flags stay 0 and no phase error is given."""
+
+    def __init__(self, counts, tref=TREF_PS * 1e-12):
+        self.counts = list(counts)
+        self.tref = tref
+        self.n = 16
+        self.t = 0.0
+        self.next_fb = None
+
+    def cycle(self, ctl):
+        t0, t1 = self.t, self.t + self.tref
+        fbs = []
+        if ctl["div_run"] and ctl["ring_en"] and ctl["reg_en"]:
+            period = 64 * self.tref / self.counts[ctl["band"]]
+            if self.next_fb is None:
+                self.next_fb = t0 + period
+            while self.next_fb <= t1:
+                fbs.append(self.next_fb - t0)
+                self.next_fb += period
+        else:
+            self.next_fb = None
+        self.t = t1
+        return {"fb": fbs, "lup": 0, "ldn": 0, "phase_err_s": None, "vctrl": 0.0,
+                "f_ring": 0.0, "t": t1}

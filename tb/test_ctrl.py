@@ -382,3 +382,39 @@ async def band_override_never_stepped(dut):
             r["cal_fail"], r["cp_en"], r["preset"], r["locked"])
     n_up = sum(x["lup"] for x in loop.log[-64:])
     assert n_up >= 32, "the loop was expected to rail slow (lup %d of the last 64)" % n_up
+
+
+async def directed_search(dut, counts):
+    """The search on a source of exact counts per band: (bands tried, pick) as the logic made
+    them, and as the rule gives them."""
+    from tb.harness import CountingPlant
+    loop = Loop(dut, CountingPlant(counts))
+    await loop.start()
+    await loop.run(800, until=lambda r: r["pfd_rstb"] == 1)
+    div = loop.first("div_run", 1)
+    rstb = loop.first("pfd_rstb", 1)
+    assert div is not None and rstb is not None, "the search did not end in 800 periods"
+    bands = [r["band"] for r in loop.log[div:rstb]]
+    tried = [bands[0]] + [b for a, b in zip(bands, bands[1:]) if a != b]
+    kv = await loop.read(3)
+    return tried, loop.log[rstb]["band"], kv
+
+
+@cocotb.test()
+async def search_tie_goes_higher(dut):
+    """Counts 63 (band 4), 66 (band 6), 65 (band 5): bands 4 and 5 are both 1 away; the pick
+    is the higher, 5. The last count reads back in KVCO."""
+    counts = [40, 45, 50, 55, 63, 65, 66, 80]
+    tried, pick, kv = await directed_search(dut, counts)
+    assert tried == [4, 6, 5] and pick == 5 and kv == 65, \
+        "tried %r, pick %d, KVCO %d (expected [4, 6, 5], 5, 65)" % (tried, pick, kv)
+
+
+@cocotb.test()
+async def search_count_64_goes_lower(dut):
+    """Count 64 at band 4 is on target and goes lower (count >= 64); 60 at band 2 goes up to 3,
+    whose 62 is nearer than 60 but farther than 64: the pick is 4."""
+    counts = [40, 50, 60, 62, 64, 70, 75, 80]
+    tried, pick, kv = await directed_search(dut, counts)
+    assert tried == [4, 2, 3] and pick == 4 and kv == 62, \
+        "tried %r, pick %d, KVCO %d (expected [4, 2, 3], 4, 62)" % (tried, pick, kv)

@@ -155,6 +155,8 @@ staying within 20 ps for 256 periods (1.024 us), never on the locked flag.
 | ring_never_starts | the Plant's ring never starts (its stop level above the supply): ring held 4 periods, released, div_run 4 later, ring_dead on the second empty window, no hang |
 | wake_flags_ignored | lup held high from the wake: no loss before lock, lol exactly at w + 14 + 1024 |
 | registers | reset values, write and read back, nsel clamp, enable = 0, band override with open loop, STATUS, KVCO against the ring's frequency |
+| search_tie_goes_higher | a directed source of exact counts per band (63, 66, 65 at bands 4, 6, 5): tried 4, 6, 5, pick 5 (a tie with 4, the higher wins), KVCO 65 |
+| search_count_64_goes_lower | counts 64, 60, 62 at bands 4, 2, 3: 64 goes lower, pick 4, KVCO 62 |
 | band_override_never_stepped | band override 3 on the too-slow set: the trial rails (lup) but the band stays 3, no cal_fail, the loop stays closed |
 
 tb/run.py's run_cases(params_json_path, cases, workdir) gives the model bench coldstart_us and
@@ -162,8 +164,8 @@ relock_ns at N = 16 on its parameter set (relock worst over Plant seeds 0 to 8, 
 delay within the set's spread); tb/test_model.py holds those two cases.
 
 Results (`signoff sim signoff/mulvane.toml logic`, after merging main at a4c72d4: the model's
-Plant with its nominal first-cut parameter sets, which are not from a run): 17 cases,
-0 failures, reset_unknown_bits = 0, cpu_s = 11.0 (about 15 s of wall time). Figures of that run
+Plant with its nominal first-cut parameter sets, which are not from a run): 19 cases,
+0 failures, reset_unknown_bits = 0, cpu_s = 13.7 (about 15 s of wall time). Figures of that run
 (from its cocotb log):
 
 | corner | N | search counts (bands 4, then two) | pick = final band | within 20 ps from (us) |
@@ -195,3 +197,7 @@ alone, so a run of ldn (fb leading) never declares loss of lock. On a patched co
 (`git archive`, `patch -p1`, then the bench's command with SIGNOFF_DIR in the copy) the logic
 bench gave 17 cases, 1 failure (loss_of_lock_fb_leading: "kick +80 mV: no loss of lock in 64
 periods (lup 0, ldn 64)"); the clean copy gave 0.
+
+A second slip was tried on a scratch copy and not kept as a fault: the search's sign swapped
+(count < 64 going to a lower band). tb.run.run_tests on that copy failed 12 of 19 cases (all
+nine cold starts, search_unreachable and both directed search cases).
