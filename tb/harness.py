@@ -200,7 +200,8 @@ class Loop:
 class CountingPlant:
     """A directed source for the search cases: while div_run (and ring_en) are high, fb runs
     at counts[band] edges per 64 reference periods, so a 64-period window sees exactly that
-    many edges whatever its phase. No detector: the flags stay 0 and no phase error is given."""
+    many edges whatever its phase (the edges sit 0.37 of a period off the grid, never on a ref
+    edge, for the counts used here). No detector: the flags stay 0 and no phase error is given."""
 
     def __init__(self, counts, tref=TREF_PS * 1e-12):
         self.counts = list(counts)
@@ -214,8 +215,8 @@ class CountingPlant:
         fbs = []
         if ctl["div_run"] and ctl["ring_en"] and ctl["reg_en"]:
             period = 64 * self.tref / self.counts[ctl["band"]]
-            if self.next_fb is None:
-                self.next_fb = t0 + period
+            if self.next_fb is None:        # 0.37 of a period: no edge on a ref edge
+                self.next_fb = t0 + 0.37 * period
             while self.next_fb <= t1:
                 fbs.append(self.next_fb - t0)
                 self.next_fb += period

@@ -100,3 +100,17 @@ def test_dead_ring_stops_the_ring():
     assert dead_ring(p)["ring_vstop_v"] == 1.0 and p["ring_vstop_v"] == 0.2
     with pytest.raises(KeyError):
         dead_ring({"vdd_v": 0.7})
+
+
+def test_counting_plant_gives_exact_counts():
+    from tb.harness import CountingPlant
+    pl = CountingPlant([40, 50, 60, 63, 64, 66, 70, 80])
+    off = {"band": 3, "div_run": 0, "ring_en": 1, "reg_en": 1}
+    on = dict(off, div_run=1)
+    assert pl.cycle(off)["fb"] == []
+    for band, want in ((3, 63), (6, 70), (0, 40)):
+        on["band"] = band
+        n = [len(pl.cycle(on)["fb"]) for _ in range(200)]
+        got = [sum(n[s:s + 64]) for s in (0, 7, 33, 100)]   # any 64-period window
+        assert got == [want] * 4, (band, got)
+        pl.cycle(off)
