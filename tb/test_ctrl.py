@@ -114,8 +114,11 @@ def check_cold_timing(loop):
 async def case_cold(dut, corner, n):
     loop, s, t_us = await cold_start(dut, corner, n)
     counts, pick = check_cold_timing(loop)
-    dut._log.info("%s N=%d: search counts %r, pick %d, final band %d", corner, n, counts, pick,
-                  loop.log[-1]["band"])
+    from model.mulvane import band_search_pick
+    helper = band_search_pick(loop.plant.f_of_band, n)
+    dut._log.info("%s N=%d: search counts %r, pick %d, final band %d; the model's "
+                  "band_search_pick at vmid: %r", corner, n, counts, pick, loop.log[-1]["band"],
+                  helper)
     record("coldstart", corner=corner, n=n, coldstart_us=t_us, band=loop.log[-1]["band"])
     trace(loop)
 

@@ -174,6 +174,13 @@ Plant with its nominal first-cut parameter sets, which are not from a run): 19 c
 | tt | 12 / 14 / 16 | 77 68 65 / 65 59 62 / 58 64 61 | 1 / 4 / 6 | 1.958 / 2.506 / 2.126 |
 | fast | 12 / 14 / 16 | 88 78 74 / 75 67 63 / 65 59 62 | 1 / 1 / 4 | 2.434 / 2.270 / 2.002 |
 
+A window of 64 ref periods holds floor(64 f_fb / f_ref) or one more fb edge, as the fb phase
+falls; the model's band_search_pick takes the floor. In the same nine cases (its result is
+logged beside the logic's) the logic's count was one higher in 15 of the 26 trials made on the
+same band and equal in 11, never lower; at slow N = 16 this turned the third trial (band 6: 64
+in the logic, 63 in the helper; tried 4, 6, 5 against 4, 6, 7). The pick was the same in all
+nine.
+
 Relock at tt 80 ns from w (droop 0.007 mV over 10 us); loss of lock 9 (lagging) and
 8 (leading) periods after the kick; cal_fail 730 periods after the reset release (2.92 us).
 These are to be taken again on the model bench's run sets when they replace the first cut.
