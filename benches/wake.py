@@ -1,29 +1,67 @@
-"""Wake bench: regulator + ring started from rest, ring released after vring is up, one corner.
+"""Wake bench: the ring woken from rest, the phase-aligned wake of the whole wake path, and the
+PLL's standby current, at one corner.
 
-Run from the repo root (env PYTHONPATH=. python3 benches/wake.py) by signoff at a corner. Each
-case is a deck of benches/vco.py started with every node at 0 V (`uic`) and every enable low;
-the bias and the regulator are enabled at T_EN, the ring's en is released at T_RING, when the
-control logic would (vring within 50 mV of vctrl = 0.40 V, the regulator's offset under
-mismatch, and settled to 5 mV over the last 5 ns; checked here, else the bench fails). Cases: every band
-nominal, and bands 0 and 7 with each of SEEDS fixed mismatch seeds (delvtrand per transistor
-of ring, regulator, bias and buffers, normal with 15 mV sigma, applied with ngspice `alter`).
+Run from the repo root (env PYTHONPATH=. python3 benches/wake.py) by signoff at a corner.
 
-A cycle of p0 counts as full swing when p0 goes above 80 % and below 20 % of vring within it
-(between rising crossings of vring/2). A case is latched when fewer than 10 full-swing cycles
-follow the release within the run.
+1. Latched wakes (row wake_unlatched). Each case is a deck of benches/vco.py started with
+   every node at 0 V (`uic`) and every enable low; the bias and the regulator are enabled at
+   T_EN, the ring's en is released at T_RING, when the control logic would (vring within 50 mV
+   of vctrl = 0.40 V, the regulator's offset under mismatch, and settled to 5 mV over the last
+   5 ns; checked here, else the bench fails). Cases: every band nominal, and bands 0 and 7 with
+   each of SEEDS fixed mismatch seeds (delvtrand per transistor of ring, regulator, bias and
+   buffers, normal with 15 mV sigma, applied with ngspice `alter`). A cycle of p0 counts as
+   full swing when p0 goes above 80 % and below 20 % of vring within it (between rising
+   crossings of vring/2). A case is latched when fewer than 10 full-swing cycles follow the
+   release within the run.
+
+2. Phase-aligned wake (design review R16). The top deck (analog/mulvane_pll.sp, every block)
+   with the pump off and the filter's C1 and C2 charged to the lock point: vctrl is held by
+   the filter itself, so the regulator's wake kicks it through the filter's own impedance, as
+   it will on the chip. The deck starts in standby (operating point: bias and regulator off,
+   ring held, buffers parked, dividers and detector held, pump off, preset off, band held). A
+   250 MHz reference through kit inverters clocks the sequence; every control is a source
+   edge CTRL_LAG after the reference's source edge, through kit inverters (benches/drive.py),
+   as the logic's flip-flops drive them: reg_en = 1 at edge w; ring_en = buf_en = 1 at edge
+   k-4 = w+8; div_run = pfd_rstb = 1 at edge k = w+12; cp_en stays 0 (vctrl held). The lock
+   point: the band the logic's search picks at the corner's vmid (model/mulvane.py's
+   band_search_pick when it is there, else the band whose frequency at vmid is nearest
+   4 GHz; `band_rule` says which), and the control voltage that runs the ring at 4.0 GHz in it
+   (secant on benches/vco.py decks). Cases: nominal and WAKE_SEEDS (delvtrand per transistor
+   of bias, regulator, ring, both buffers and both dividers, 15 mV sigma). Per case:
+     - the first fb rising edge after the release, less ref edge k+1 (pin crossings, vdd/2);
+     - the least time from the release (div_run crossing vdd/2 at the dividers' reset pin) to
+       a rising edge of dclk (the edge the dividers count) and to any edge of dclk;
+     - dclk rising edges counted from the release to the first fb edge and between the next
+       NFB fb edges: each must be N = 16.
+
+3. Standby current (design review R14). The top deck parked as the logic leaves it in
+   standby (cp_en = 0, div_run = pfd_rstb = 0, ring_en = buf_en = 0, reg_en = 0, preset = 0,
+   band held) with vctrl held at the lock point by an ideal source on the filter's node:
+   operating point. The supply current is the PLL's (drivers on their own supply); the
+   source's current is the leakage out of vctrl, and the droop over 10 us is that current into
+   C1 + C2 = 102.5 pF x cfac.
 
 Prints, each as `name = number`:
-  latched_cases   cases that did not reach 10 full-swing cycles
-  time_ns         worst time from the ring en pin crossing vdd/2 to the end of the 10th
-                  full-swing cycle of p0, over the cases that did
-  cases           cases run
+  latched_cases, cases, time_ns     part 1 (time_ns: worst ring en pin to 10th full-swing cycle)
+  vmid_v, band, band_rule (1 = the logic's search, 0 = nearest 4 GHz), vctrl_v, f_vco_ghz
+  first_fb_offset_ps (nominal), first_fb_offset_min_ps, first_fb_offset_max_ps,
+  fb_offset_spread_ps (max - min over nominal and seeds)
+  release_margin_ps (least, to a rising dclk edge), release_margin_any_ps (to any dclk edge)
+  count_errors      fb intervals (first one included) not of N dclk rising edges, all cases
+  vring_release_mv  worst |vring - vctrl| at the ring_en pin crossing, over the cases
+  ctrl_lag_ps       div_run pin crossing after the ref pin crossing at edge k (nominal)
+  standby_ua        supply current in standby (operating point)
+  vctrl_leak_na     current out of vctrl in standby (positive: vctrl droops)
+  droop_10us_mv     droop of vctrl over 10 us of standby from that current
+  cpu_s
 """
 import sys
+from pathlib import Path
 
 import numpy as np
 
 from model import spice, measure
-from benches import vco, buffer
+from benches import vco, buffer, drive
 
 VCTRL = 0.40
 T_EN = 1e-9
@@ -35,6 +73,265 @@ CYCLES = 10
 VRING_TOL = 0.050        # vring is up: within 50 mV of vctrl (regulator offset under mismatch)
 VRING_SETTLE = 0.005     # and moved less than 5 mV in the last 5 ns
 
+# ---- the whole wake path on the top deck
+FREF = 250e6
+TREF = 1 / FREF
+N = 16
+NSEL = (1, 0)            # nsel1 nsel0 = 10: /8 after the /2, N = 16
+FTARGET = N * FREF
+T0 = 1e-9                # source edge of ref edge 0
+CTRL_LAG = 80e-12        # control source edge after the ref source edge: ~50 ps after the ref
+                         # pin's crossing (the pin follows its source by ~30 ps); ctrl_lag_ps
+                         # prints what the pins show
+W_EDGE = 1               # edge w (reg_en)
+VRING_WAIT = 8           # edges from w to k-4 (ring_en, buf_en)
+BUF_LEAD = 4             # edges from k-4 to k (div_run, pfd_rstb)
+NFB = 3                  # fb periods counted after the first fb edge
+TOP_STEP = 2.5e-12       # largest step of the top deck (loop bench: 5 ps stops at the buffers)
+WAKE_SEEDS = (11, 12, 13)
+CLOAD = 20e-15           # the link's load on each output
+C_FILTER = 102.5e-12     # C1 + C2 before cfac (analog/lpf.sp)
+MC_TOP = (("xpll.xbias", "bias"), ("xpll.xreg", "reg"), ("xpll.xring", "ring"),
+          ("xpll.xbout", "buf"), ("xpll.xbdiv", "buf"), ("xpll.xd2", "div2"),
+          ("xpll.xd678", "div678"))
+CONTROLS = ("band2", "band1", "band0", "nsel1", "nsel0", "reg_en", "ring_en", "buf_en",
+            "cp_en", "preset", "div_run", "pfd_rstb")
+
+
+def edge_time(k):
+    """Source time of ref rising edge K."""
+    return T0 + k * TREF
+
+
+def ctrl_at(k):
+    """Source time of a control that the logic changes at ref edge K."""
+    return edge_time(k) + CTRL_LAG
+
+
+def top_deck(c, waves, tstop, step=TOP_STEP, probes=("ref", "fb"), ics=None, alters="",
+             uic=False, tstart=0.0, ref_delay=T0, extra="", write=None, analysis=None,
+             rshunt=1e10, options=None):
+    """The top deck: mulvane_pll with its controls from kit inverters on their own supply.
+
+    WAVES: {control: level or [(t, level), ...]} for every name in CONTROLS. ICS: {node:
+    volts} for .ic. PROBES: nodes written to wave.dat. ANALYSIS replaces the transient (e.g.
+    an operating point with its own prints); WRITE adds control lines after the analysis.
+    """
+    missing = [n for n in CONTROLS if n not in waves]
+    if missing:
+        raise vco.BenchError("top deck: controls not given: %s" % ", ".join(missing))
+    root = Path.cwd()
+    lines = ["* Mulvane wake path, corner %s" % c["corner"],
+             spice.preamble(c).rstrip(),
+             ".include %s" % (root / "analog/mulvane_pll.sp"),
+             drive.kit_cells().rstrip(),
+             "Vdd vdd 0 {vdd}",
+             "* bench drivers on their own supply, so the supply current is the PLL's alone",
+             "Vdrv vdrv 0 {vdd}",
+             drive.clock("ref", TREF, delay=ref_delay, vdd_net="vdrv").rstrip()]
+    for n in CONTROLS:
+        lines.append(drive.ctrl(n, waves[n], "vdrv").rstrip())
+    lines += ["Xpll vdd 0 ref band2 band1 band0 nsel1 nsel0 reg_en ring_en buf_en cp_en preset"
+              " div_run pfd_rstb outp outn fb lup ldn mulvane_pll",
+              "Cl_outp outp 0 %g" % CLOAD,
+              "Cl_outn outn 0 %g" % CLOAD]
+    if extra:
+        lines.append(extra.rstrip())
+    if ics:
+        lines.append(".ic " + " ".join("v(%s)=%.6f" % (n, v) for n, v in sorted(ics.items())))
+    lines += ["* rshunt: 100 pA/V on each node, so that the dynamic nodes of the held dividers",
+              "* have an operating point (the OSDI devices add no gmin); chgtol, itl1: as the loop",
+              "* bench (doc/notes/loop-timestep.md)",
+              ".option %s%s" % (options or OPT_TOP, " rshunt=%g" % rshunt if rshunt else ""),
+              ".control",
+              alters.rstrip()]
+    if analysis is None:
+        lines.append("tran %g %g %g %g%s" % (step, tstop, tstart, step, " uic" if uic else ""))
+        lines.append("wrdata wave.dat %s" % " ".join("v(%s)" % p for p in probes))
+    else:
+        lines.append(analysis.rstrip())
+    if write:
+        lines.append(write.rstrip())
+    lines += ["echo mulvane_run_complete", ".endc", ".end", ""]
+    return "\n".join(l for l in lines if l != "")
+
+
+def band_waves(band):
+    b2, b1, b0 = vco.bits(band)
+    return {"band2": b2, "band1": b1, "band0": b0, "nsel1": NSEL[0], "nsel0": NSEL[1]}
+
+
+def top_mismatch(c, seed):
+    """`alter` lines: delvtrand per transistor of the wake path, normal, 15 mV sigma, SEED."""
+    rng = np.random.default_rng(seed)
+    shifts = {}
+    for inst, cell in MC_TOP:
+        for name in vco.devices(c, cell):
+            shifts["%s.%s" % (inst, name)] = float(rng.normal(0.0, buffer.SIGMA))
+    return vco.alter_lines(shifts)
+
+
+# ---- two runs: a held phase at a large step, then the edges at the top deck's step
+
+KEEP = 0.1e-9            # the first run keeps only its last 0.1 ns: the state for the second
+OPT_UIC = "method=trap reltol=1e-4 chgtol=1e-17 itl1=500"
+# reltol 1e-4 in a held run from 0 V: at the default, trap stopped with "timestep too small" on
+# a static node of the reference driver's first kit inverter; from an operating point it would
+# lose the operating point, so runs from one keep the default (doc/notes/startup-timestep.md)
+OPT_TOP = "method=trap chgtol=1e-17 itl1=500"
+
+
+def parse_raw(path):
+    """{node: volts} at the last point of an ngspice ascii raw file (node voltages only)."""
+    p = Path(path)
+    if not p.is_file():
+        raise spice.SpiceError("raw file missing: %s" % p)
+    lines = p.read_text(errors="replace").splitlines()
+    try:
+        nvar = int(next(l for l in lines if l.startswith("No. Variables:")).split(":")[1])
+        npts = int(next(l for l in lines if l.startswith("No. Points:")).split(":")[1])
+        iv = lines.index("Variables:")
+        ival = lines.index("Values:")
+    except (StopIteration, ValueError):
+        raise spice.SpiceError("%s: not an ngspice ascii raw file" % p)
+    names = []
+    for l in lines[iv + 1:iv + 1 + nvar]:
+        f = l.split()
+        if len(f) < 3:
+            raise spice.SpiceError("%s: garbled variable line %r" % (p, l))
+        names.append((f[1], f[2]))
+    vals = []
+    for l in lines[ival + 1:]:
+        f = l.split()
+        if f:
+            vals.append(f[-1])
+    if npts < 1 or len(vals) != nvar * npts:
+        raise spice.SpiceError("%s: %d values for %d variables x %d points"
+                               % (p, len(vals), nvar, npts))
+    out = {}
+    try:
+        for (name, kind), v in zip(names, vals[-nvar:]):
+            if kind != "voltage" or "#" in name:
+                continue
+            if name.lower().startswith("v(") and name.endswith(")"):
+                name = name[2:-1]
+            out[name.lower()] = float(v)
+    except ValueError:
+        raise spice.SpiceError("%s: a value that is not a number" % p)
+    if not out:
+        raise spice.SpiceError("%s: no node voltages" % p)
+    return out
+
+
+def two_runs(c, folder, name, waves_of, t_split, tstop, probes, alters="", ics=None,
+             uic=False, step1=100e-12, ref_held=False):
+    """Run the top deck to T_SPLIT at a largest step STEP1 (from the operating point with ICS,
+    or from every node at 0 V with UIC), then from every node voltage at its end, with every
+    source shifted by T_SPLIT, to TSTOP at TOP_STEP. WAVES_OF(shift) gives the controls with
+    times less SHIFT. T_SPLIT must fall in the low half of a ref cycle. Returns the columns of
+    the second run's PROBES, times in the first run's time base. REF_HELD keeps ref low through
+    the first run (it reaches only the detector: for a first run with the detector in reset)."""
+    ph = (t_split - T0) % TREF
+    if t_split <= T0 or not (TREF / 2 + 2 * drive.EDGE < ph < TREF - 0.1e-9):
+        raise vco.BenchError("%s: split at %g s is not in a low half of ref" % (name, t_split))
+    sub1 = Path(folder) / (name + "_held")
+    spice.run(top_deck(c, waves_of(0.0), t_split, ics=ics, alters=alters, rshunt=None,
+                       ref_delay=t_split + TREF if ref_held else T0,
+                       options=OPT_UIC if uic else OPT_TOP,
+                       analysis="tran 1e-12 %g %g %g%s\nset filetype=ascii\nwrite end.raw"
+                       % (t_split, t_split - KEEP, step1, " uic" if uic else "")),
+              sub1, name + "_held")
+    state = parse_raw(sub1 / "end.raw")
+    for n in ("xpll.vctrl", "xpll.vring", "xpll.p0"):
+        if n not in state:
+            raise vco.BenchError("%s: the held run's end state lacks node %s" % (name, n))
+    ics2 = {n: v for n, v in state.items()
+            if n not in ("vdd", "vdrv") and not n.endswith("_src")}
+    k_next = np.ceil((t_split - T0) / TREF)
+    sub2 = Path(folder) / name
+    spice.run(top_deck(c, waves_of(t_split), tstop - t_split, probes=probes, ics=ics2,
+                       alters=alters, rshunt=None, ref_delay=T0 + k_next * TREF - t_split),
+              sub2, name)
+    cols = spice.read_wrdata(sub2 / "wave.dat", len(probes))
+    if cols[0][-1] < (tstop - t_split) * (1 - 1e-6) - TOP_STEP:
+        raise vco.BenchError("%s: run stopped at %g s of %g s" % (name, cols[0][-1] + t_split,
+                                                                 tstop))
+    cols[0] = cols[0] + t_split
+    return cols
+
+
+def shifted(steps, shift):
+    """Controls {name: level or [(t, level)]} with every time less SHIFT, the level at SHIFT
+    first."""
+    out = {}
+    for n, s in steps.items():
+        if isinstance(s, (int, float)):
+            out[n] = s
+            continue
+        lvl, rest = 0, []
+        for t, v in s:
+            if t <= shift:
+                lvl = v
+            else:
+                rest.append((t - shift, v))
+        out[n] = [(0, lvl)] + rest
+    return out
+
+
+# ---- measurements on the wake transient (tests/test_wake.py holds them to known signals)
+
+def release_margins(t_rel, clk_rise, clk_fall):
+    """Least time (s) from the release T_REL to a rising edge of the divider clock, and to any
+    edge of it. Edges on both sides count; no edge at all is an error."""
+    r = np.asarray(clk_rise, float)
+    f = np.asarray(clk_fall, float)
+    if len(r) == 0 or len(f) == 0:
+        raise measure.MeasureError("no divider clock edge near the release")
+    if not (r.min() < t_rel < r.max()):
+        raise measure.MeasureError("release not between two rising clock edges")
+    rise = float(np.min(np.abs(r - t_rel)))
+    return rise, min(rise, float(np.min(np.abs(f - t_rel))))
+
+
+def fb_counts(t_rel, clk_rise, fb_rise, period):
+    """Divider clock rising edges from T_REL to the first fb edge and between fb edges.
+
+    Each fb edge is made by a clock edge before it; the count up to the first fb edge is the
+    count of clock edges in (T_REL, fb1], which is the divider's count only while the clock
+    to fb delay is under a clock period: checked on every fb edge against PERIOD (the ring's),
+    and an error if not. Returns the list of counts (first interval first)."""
+    r = np.asarray(clk_rise, float)
+    fb = np.asarray(fb_rise, float)
+    fb = fb[fb > t_rel]
+    if len(fb) < 2:
+        raise measure.MeasureError("fewer than two fb edges after the release")
+    for e in fb:
+        before = r[r < e]
+        if len(before) == 0 or e - before[-1] >= 0.8 * period:
+            raise measure.MeasureError("fb edge at %.4g s not within 0.8 clock period of a "
+                                       "clock edge: count can't be attributed" % e)
+    if r.max() < fb[-1]:
+        raise measure.MeasureError("clock record ends before the last fb edge")
+    bounds = np.concatenate([[t_rel], fb])
+    return [int(np.count_nonzero((r > a) & (r <= b))) for a, b in zip(bounds[:-1], bounds[1:])]
+
+
+def full_swing_end(t, v, t0, ncyc, vtop):
+    """End time of the NCYC-th full-swing cycle of V after T0 (between rising crossings of
+    VTOP/2, reaching above 80 % and below 20 % of VTOP), or None if it never comes."""
+    e = measure.edges(t, v, vtop / 2, True)
+    e = e[e > t0]
+    full = 0
+    for a, b in zip(e[:-1], e[1:]):
+        w = (t >= a) & (t <= b)
+        if np.max(v[w]) >= 0.8 * vtop and np.min(v[w]) <= 0.2 * vtop:
+            full += 1
+            if full == ncyc:
+                return b
+    return None
+
+
+# ---- part 1: latched wakes on the regulator-and-ring deck
 
 def case(c, folder, band, seed):
     name = "wake_b%d_s%d" % (band, seed)
@@ -57,16 +354,134 @@ def case(c, folder, band, seed):
         raise vco.BenchError("%s: vring %.3f V at release (%.3f V 5 ns before): not up"
                              % (name, vring[k], vring[k5]))
     vr = float(np.mean(vring[t > t0]))
-    e = measure.edges(t, p0, vr / 2, True)
-    e = e[e > t0]
-    full = 0
-    for a, b in zip(e[:-1], e[1:]):
-        w = (t >= a) & (t <= b)
-        if np.max(p0[w]) >= 0.8 * vr and np.min(p0[w]) <= 0.2 * vr:
-            full += 1
-            if full == CYCLES:
-                return b - t0
-    return None
+    end = full_swing_end(t, p0, t0, CYCLES, vr)
+    return None if end is None else end - t0
+
+
+# ---- part 2: the lock point
+
+def vmid_of(c, folder):
+    """vmid (V) of the vmid block at this corner with preset = 1 and no load: operating point."""
+    deck = (vco.header(c, "vmid") + "Vdd vdd 0 {vdd}\n" + drive.ctrl("preset", 1) +
+            "Xv vdd 0 preset vmid vmid\n.control\nop\nlet vm = v(vmid)\necho vmid_v = $&vm\n"
+            "echo mulvane_run_complete\n.endc\n.end\n")
+    return spice.run(deck, Path(folder) / "vmid", "vmid", ["vmid_v"])["vmid_v"]
+
+
+def lock_point(c, folder, vmid):
+    """(band, rule, vctrl, f): the searched band at VMID and the control voltage for 4 GHz."""
+    cache = {}
+
+    def f_of_band(b):
+        if b not in cache:
+            cache[b] = vco.freq(c, folder, vmid, b)[0]
+        return cache[b]
+
+    try:
+        from model.mulvane import band_search_pick
+    except ImportError:
+        band_search_pick = None
+    if band_search_pick is not None:
+        band, rule = band_search_pick(f_of_band, N, f_ref=FREF, w=64), 1
+    else:
+        # nearest 4 GHz: walk from band 4 toward the target until it is bracketed
+        band, rule = 4, 0
+        step = 1 if f_of_band(4) < FTARGET else -1
+        while 0 <= band + step <= 7:
+            if (f_of_band(band + step) - FTARGET) * (f_of_band(band) - FTARGET) <= 0:
+                break
+            band += step
+        band = min(cache, key=lambda b: abs(cache[b] - FTARGET))
+    v_a, f_a = vmid, f_of_band(band)
+    v_b = vmid + (0.03 if f_a < FTARGET else -0.03)
+    f_b = vco.freq(c, folder, v_b, band)[0]
+    for _ in range(4):
+        v_n = v_b + (FTARGET - f_b) * (v_b - v_a) / (f_b - f_a)
+        v_n = min(max(v_n, 0.25), 0.60)
+        f_n = vco.freq(c, folder, v_n, band)[0]
+        v_a, f_a, v_b, f_b = v_b, f_b, v_n, f_n
+        if abs(f_n / FTARGET - 1) < 1e-3:
+            break
+    if abs(f_b / FTARGET - 1) > 5e-3:
+        raise vco.BenchError("no control voltage within 0.5 %% of 4 GHz in band %d (%.4g Hz)"
+                             % (band, f_b))
+    return band, rule, v_b, f_b
+
+
+# ---- part 2: the wake transient
+
+def wake_waves(band):
+    w = W_EDGE
+    k = w + VRING_WAIT + BUF_LEAD
+    waves = band_waves(band)
+    waves.update({"reg_en": [(ctrl_at(w), 1)],
+                  "ring_en": [(ctrl_at(k - BUF_LEAD), 1)],
+                  "buf_en": [(ctrl_at(k - BUF_LEAD), 1)],
+                  "div_run": [(ctrl_at(k), 1)],
+                  "pfd_rstb": [(ctrl_at(k), 1)],
+                  "cp_en": 0, "preset": 0})
+    return waves, k
+
+
+def wake_case(c, folder, band, vctrl, seed):
+    name = "top_s%d" % seed
+    steps, k = wake_waves(band)
+    tstop = edge_time(k + 1 + NFB) + 0.6e-9
+    t_split = edge_time(k - BUF_LEAD) - 0.5e-9
+    alters = top_mismatch(c, seed) if seed else ""
+    probes = ("ref", "fb", "div_run", "xpll.dclk", "ring_en", "xpll.vring", "xpll.vctrl",
+              "xpll.p0")
+    t, ref, fb, rel, dclk, ren, vring, vc, p0 = two_runs(
+        c, folder, name, lambda sh: shifted(steps, sh), t_split, tstop, probes, alters=alters,
+        ics={"xpll.vctrl": vctrl, "xpll.xlpf.c1": vctrl})
+    half = c["vdd"] / 2
+    r_ref = measure.edges(t, ref, half, True)
+    t_rel = measure.edges(t, rel, half, True)
+    t_ren = measure.edges(t, ren, half, True)
+    if len(t_rel) != 1 or len(t_ren) != 1:
+        raise vco.BenchError("%s: div_run rose %d times, ring_en %d" % (name, len(t_rel),
+                                                                         len(t_ren)))
+    t_rel, t_ren = t_rel[0], t_ren[0]
+    before = r_ref[r_ref < t_rel]
+    after = r_ref[r_ref > t_rel]
+    if len(before) == 0 or len(after) == 0 or t_rel - before[-1] > TREF / 4:
+        raise vco.BenchError("%s: release not just after a ref edge" % name)
+    ref_k, ref_k1 = before[-1], after[0]
+    fb_e = measure.edges(t, fb, half, True)
+    if np.any(fb_e < t_rel):
+        raise vco.BenchError("%s: fb rose before the release" % name)
+    if len(fb_e) < NFB + 1:
+        raise vco.BenchError("%s: %d fb edges after the release" % (name, len(fb_e)))
+    c_rise = measure.edges(t, dclk, half, True)
+    c_fall = measure.edges(t, dclk, half, False)
+    near = (c_rise > t_rel - 1e-9) & (c_rise < t_rel + 1e-9)
+    if np.count_nonzero(near) < 4:
+        raise vco.BenchError("%s: dclk not running at the release" % name)
+    period = float(np.median(np.diff(c_rise[c_rise > t_rel])))
+    m_rise, m_any = release_margins(t_rel, c_rise[near], c_fall[(c_fall > t_rel - 1e-9) &
+                                                               (c_fall < t_rel + 1e-9)])
+    counts = fb_counts(t_rel, c_rise, fb_e, period)
+    i0 = np.searchsorted(t, t_ren)
+    return {"offset": fb_e[0] - ref_k1, "m_rise": m_rise, "m_any": m_any,
+            "errors": sum(1 for n in counts if n != N), "counts": counts,
+            "lag": t_rel - ref_k, "f": 1 / period, "vring": vring[i0], "vctrl_rel": vc[i0],
+            "t_ren": t_ren}
+
+
+# ---- part 3: standby
+
+def standby(c, folder, band, vctrl, rshunt=None):
+    """(supply current A, current out of vctrl A) with the PLL parked: operating point."""
+    waves = band_waves(band)
+    waves.update({n: 0 for n in ("reg_en", "ring_en", "buf_en", "cp_en", "preset", "div_run",
+                                 "pfd_rstb")})
+    an = ("op\nlet idd = -i(Vdd)\nlet ileak = -i(Vhold)\necho standby_idd = $&idd\n"
+          "echo vctrl_leak = $&ileak")
+    deck = top_deck(c, waves, 0, analysis=an,
+                    extra="* vctrl held at the lock point: the source's current is the leakage\n"
+                          "Vhold xpll.vctrl 0 %.6f" % vctrl, rshunt=rshunt)
+    got = spice.run(deck, Path(folder) / "standby", "standby", ["standby_idd", "vctrl_leak"])
+    return got["standby_idd"], got["vctrl_leak"]
 
 
 def main():
@@ -85,6 +500,40 @@ def main():
     if not times:
         raise vco.BenchError("no case woke: no wake time")
     spice.emit("time_ns", max(times) * 1e9)
+
+    vmid = vmid_of(c, folder)
+    band, rule, vctrl, f = lock_point(c, folder, vmid)
+    spice.emit("vmid_v", vmid)
+    spice.emit("band", band, "%d")
+    spice.emit("band_rule", rule, "%d")
+    spice.emit("vctrl_v", vctrl)
+    spice.emit("f_vco_ghz", f / 1e9)
+
+    idd, ileak = standby(c, folder, band, vctrl)
+    spice.emit("standby_ua", idd * 1e6)
+    spice.emit("vctrl_leak_na", ileak * 1e9)
+    spice.emit("droop_10us_mv", ileak * 10e-6 / (C_FILTER * c["cfac"]) * 1e3)
+
+    res = {}
+    for seed in (0,) + WAKE_SEEDS:
+        r = wake_case(c, folder, band, vctrl, seed)
+        res[seed] = r
+        print("# seed %d: offset %.1f ps, margin %.1f / %.1f ps, counts %s, f %.4f GHz, "
+              "vring %.4f V, vctrl %.4f V" % (seed, r["offset"] * 1e12, r["m_rise"] * 1e12,
+                                              r["m_any"] * 1e12, r["counts"], r["f"] / 1e9,
+                                              r["vring"], r["vctrl_rel"]), flush=True)
+    offs = [r["offset"] for r in res.values()]
+    spice.emit("first_fb_offset_ps", res[0]["offset"] * 1e12)
+    spice.emit("first_fb_offset_min_ps", min(offs) * 1e12)
+    spice.emit("first_fb_offset_max_ps", max(offs) * 1e12)
+    spice.emit("fb_offset_spread_ps", (max(offs) - min(offs)) * 1e12)
+    spice.emit("release_margin_ps", min(r["m_rise"] for r in res.values()) * 1e12)
+    spice.emit("release_margin_any_ps", min(r["m_any"] for r in res.values()) * 1e12)
+    spice.emit("count_errors", sum(r["errors"] for r in res.values()), "%d")
+    spice.emit("wake_cases", len(res), "%d")
+    spice.emit("vring_release_mv", max(abs(r["vring"] - vctrl) for r in res.values()) * 1e3)
+    spice.emit("ctrl_lag_ps", res[0]["lag"] * 1e12)
+    spice.emit_cpu()
 
 
 if __name__ == "__main__":

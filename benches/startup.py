@@ -1,0 +1,113 @@
+"""Start-up bench: the whole PLL on transistors from every node at 0 V, with the logic's
+cold-start timing, through the preset to the ring's release and the first open-loop counts.
+
+Run from the repo root (env PYTHONPATH=. python3 benches/startup.py) by signoff at a corner.
+The top deck of benches/wake.py (analog/mulvane_pll.sp, every block; controls from sources
+through kit inverters, a source edge ~50 ps after the ref pin's crossing, as the logic's
+flip-flops), N = 16. Timing (design review R17, the logic's cold start), in ref edges:
+  edge 0     reg_en = 1, preset = 1, band = 4; ring_en = buf_en = div_run = pfd_rstb =
+             cp_en = 0 (band 4 and N = 16 are held from t = 0)
+  edge 252   ring_en = buf_en = 1 (k - 4)
+  edge 256   div_run = 1 (k = PRESET_WAIT); pfd_rstb and cp_en stay 0 (the search counts
+             open-loop, vctrl held at vmid by the preset)
+Two runs, so that the microsecond of preset, in which nothing oscillates, is cheap:
+  1. from every node at 0 V (`uic`) to T_SPLIT, in the low half of the cycle before edge 252,
+     at a largest step of STEP_PRESET; only the last 0.1 ns is kept, and every node voltage
+     at its end is written out;
+  2. from those node voltages (.ic on every node, operating point with them held), with every
+     source shifted by T_SPLIT, at the loop bench's largest step, to NFB fb edges after the
+     release.
+Checks and figures:
+  vctrl_err_mv   vctrl less vmid when the ring_en pin crosses vdd/2 (the preset has settled)
+  start_ns       ring_en pin crossing to the end of the 10th full-swing cycle of p0 (between
+                 rising crossings of vring/2, above 80 % and below 20 % of vring)
+  fb_err_pct     fb's frequency over its NFB periods against the ring's over the same span / 16
+                 (outp's rising edges)
+  f_ring_ghz     the ring's frequency in band 4 at vmid, from that span
+  failed         1 when the ring did not make 10 full-swing cycles before the release of the
+                 dividers, or fb has fewer than NFB + 1 edges, or |fb_err_pct| > 1; else 0
+  cpu_s
+"""
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from model import spice, measure
+from benches import vco, wake
+
+PRESET_WAIT = 256
+RING_EDGE = PRESET_WAIT - 4
+BAND = 4
+T_SPLIT = wake.edge_time(RING_EDGE - 1) + 3e-9   # ref low, 1 ns before edge 252
+STEP_PRESET = 100e-12    # largest step while nothing oscillates (RC of 1 kOhm x 100 pF: 100 ns)
+NFB = 3                  # fb periods counted after the release
+F_LOW = 2.5e9            # a low bound of the ring in band 4 at vmid, to size run 2
+FB_TOL = 1.0             # per cent
+
+
+def controls():
+    """The cold-start controls: {name: level or [(source time, level)]}."""
+    w = wake.band_waves(BAND)
+    w.update({"reg_en": [(wake.ctrl_at(0), 1)],
+              "preset": [(wake.ctrl_at(0), 1)],
+              "ring_en": [(wake.ctrl_at(RING_EDGE), 1)],
+              "buf_en": [(wake.ctrl_at(RING_EDGE), 1)],
+              "div_run": [(wake.ctrl_at(PRESET_WAIT), 1)],
+              "pfd_rstb": 0, "cp_en": 0})
+    return w
+
+
+def main():
+    c = spice.corner()
+    folder = c["dir"] / "startup"
+    half = c["vdd"] / 2
+    steps = controls()
+    tstop = wake.ctrl_at(PRESET_WAIT) + (NFB + 1.5) * wake.N / F_LOW
+    probes = ("ring_en", "div_run", "fb", "outp", "xpll.p0", "xpll.vring", "xpll.vctrl",
+              "xpll.vmid")
+    t, ren, rel, fb, outp, p0, vring, vctrl, vmid = wake.two_runs(
+        c, folder, "startup", lambda sh: wake.shifted(steps, sh), T_SPLIT, tstop, probes,
+        uic=True, step1=STEP_PRESET, ref_held=True)
+    t_ren = measure.edges(t, ren, half, True)
+    t_rel = measure.edges(t, rel, half, True)
+    if len(t_ren) != 1 or len(t_rel) != 1:
+        raise vco.BenchError("ring_en rose %d times, div_run %d" % (len(t_ren), len(t_rel)))
+    t_ren, t_rel = t_ren[0], t_rel[0]
+    i = np.searchsorted(t, t_ren)
+    err = vctrl[i] - vmid[i]
+    vr = float(np.mean(vring[t > t_ren]))
+    end = wake.full_swing_end(t, p0, t_ren, wake.CYCLES, vr)
+    failed = 0
+    if end is None or end > t_rel:
+        failed = 1
+    fb_e = measure.edges(t, fb, half, True)
+    fb_e = fb_e[fb_e > t_rel]
+    f_ring = fb_err = None
+    if len(fb_e) >= NFB + 1:
+        fb_e = fb_e[:NFB + 1]
+        f_fb = NFB / (fb_e[-1] - fb_e[0])
+        f_ring = measure.frequency(t, outp, half, fb_e[0], fb_e[-1])
+        fb_err = (f_fb * wake.N / f_ring - 1) * 100
+        if abs(fb_err) > FB_TOL:
+            failed = 1
+    else:
+        failed = 1
+    spice.emit("vctrl_err_mv", err * 1e3)
+    spice.emit("vmid_v", vmid[i])
+    spice.emit("vring_v", vring[i])
+    if end is not None:
+        spice.emit("start_ns", (end - t_ren) * 1e9)
+    if fb_err is not None:
+        spice.emit("fb_err_pct", fb_err)
+        spice.emit("f_ring_ghz", f_ring / 1e9)
+    spice.emit("failed", failed, "%d")
+    spice.emit_cpu()
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SpiceError, measure.MeasureError, vco.BenchError) as e:
+        sys.stderr.write("start-up bench failed: %s\n" % e)
+        sys.exit(1)

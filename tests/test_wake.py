@@ -1,0 +1,139 @@
+"""benches/wake.py's measurements (release margin, fb counts, full-swing cycles), its raw-file
+reader and its control shift, on signals and files with known answers."""
+import numpy as np
+import pytest
+
+from benches.wake import (fb_counts, full_swing_end, parse_raw, release_margins, shifted)
+from model.measure import MeasureError
+from model.spice import SpiceError
+
+T = 250e-12                                   # a 4 GHz divider clock
+
+
+def clock_edges(t0, n, period=T):
+    rise = t0 + period * np.arange(n)
+    return rise, rise + period / 2
+
+
+def test_release_margin_picks_the_nearest_edge_on_either_side():
+    rise, fall = clock_edges(0.0, 20)
+    # release 40 ps after a rising edge: 40 ps to it, 85 ps to the next falling edge
+    assert release_margins(10 * T + 40e-12, rise, fall) == pytest.approx((40e-12, 40e-12))
+    # 30 ps before a rising edge: 30 ps to the rise; 95 ps back to the fall before it
+    assert release_margins(10 * T - 30e-12, rise, fall) == pytest.approx((30e-12, 30e-12))
+    # 100 ps after a rise: 100 ps to it, 25 ps to the fall that follows
+    m = release_margins(10 * T + 100e-12, rise, fall)
+    assert m == pytest.approx((100e-12, 25e-12))
+
+
+def test_release_margin_fails_without_edges_around_the_release():
+    rise, fall = clock_edges(0.0, 5)
+    with pytest.raises(MeasureError):
+        release_margins(10 * T, rise, fall)
+    with pytest.raises(MeasureError):
+        release_margins(2 * T + 1e-12, [], fall)
+
+
+def divider(rel, n_ratio, extra=0, nfb=4, delay=30e-12):
+    """A clock from before the release and the fb edges of a divider that counts N_RATIO
+    clock edges (N_RATIO + EXTRA for the first)."""
+    rise, _ = clock_edges(-2e-9 + 7e-12, 200)
+    after = rise[rise > rel]
+    idx = [n_ratio + extra - 1]
+    for _ in range(nfb - 1):
+        idx.append(idx[-1] + n_ratio)
+    return rise, after[idx] + delay
+
+
+def test_counts_right_divider():
+    rise, fb = divider(0.1e-9, 16)
+    assert fb_counts(0.1e-9, rise, fb, T) == [16, 16, 16, 16]
+
+
+def test_counts_an_edge_gained_or_lost_at_the_release():
+    rise, fb = divider(0.1e-9, 16, extra=1)
+    assert fb_counts(0.1e-9, rise, fb, T) == [17, 16, 16, 16]
+    rise, fb = divider(0.1e-9, 16, extra=-1)
+    assert fb_counts(0.1e-9, rise, fb, T) == [15, 16, 16, 16]
+    rise, fb = divider(0.1e-9, 14)
+    assert fb_counts(0.1e-9, rise, fb, T) == [14, 14, 14, 14]
+
+
+def test_counts_fail_when_fb_is_not_attributable_or_missing():
+    rise, fb = divider(0.1e-9, 16, delay=0.9 * T)
+    with pytest.raises(MeasureError):
+        fb_counts(0.1e-9, rise, fb, T)
+    rise, fb = divider(0.1e-9, 16)
+    with pytest.raises(MeasureError):
+        fb_counts(0.1e-9, rise, fb[:1], T)
+    with pytest.raises(MeasureError):
+        fb_counts(0.1e-9, rise[rise < fb[-1] - 1e-9], fb, T)
+
+
+def test_full_swing_cycles_counted_only_at_full_swing():
+    t = np.linspace(0, 20e-9, 40001)
+    f = 1e9
+    # 5 small cycles (0.1 V), then full swing (0.4 V) about 0.2 V
+    v = 0.2 + np.where(t < 5e-9, 0.05, 0.2) * np.sin(2 * np.pi * f * t)
+    end = full_swing_end(t, v, 0.0, 10, 0.4)
+    # rising crossings of 0.2 V at whole ns; the first full-swing cycle runs 5 to 6 ns
+    assert end == pytest.approx(15e-9, abs=1e-12)
+    assert full_swing_end(t, v, 0.0, 20, 0.4) is None
+    # the same cycles at half the level never count
+    assert full_swing_end(t, 0.2 + 0.05 * np.sin(2 * np.pi * f * t), 0.0, 1, 0.4) is None
+
+
+RAW = """Title: * test
+Date: today
+Plotname: Transient Analysis
+Flags: real
+No. Variables: 4
+No. Points: 2
+Variables:
+	0	time	time
+	1	v(a)	voltage
+	2	xpll.vctrl	voltage
+	3	vdd#branch	current
+Values:
+ 0	1.000e-09
+	0.25
+	0.40
+	-1e-6
+ 1	1.001e-09
+	0.30
+	0.41
+	-2e-6
+"""
+
+
+def test_raw_reader_takes_the_last_point_node_voltages_only(tmp_path):
+    p = tmp_path / "end.raw"
+    p.write_text(RAW)
+    assert parse_raw(p) == {"a": 0.30, "xpll.vctrl": 0.41}
+
+
+def test_raw_reader_fails_on_missing_short_or_garbled_files(tmp_path):
+    with pytest.raises(SpiceError):
+        parse_raw(tmp_path / "none.raw")
+    p = tmp_path / "short.raw"
+    p.write_text(RAW.rsplit("\t0.41", 1)[0])
+    with pytest.raises(SpiceError):
+        parse_raw(p)
+    p = tmp_path / "bad.raw"
+    p.write_text(RAW.replace("\t0.30", "\tnope"))
+    with pytest.raises(SpiceError):
+        parse_raw(p)
+    p = tmp_path / "text.raw"
+    p.write_text("nothing here\n")
+    with pytest.raises(SpiceError):
+        parse_raw(p)
+
+
+def test_shift_keeps_the_level_at_the_split_and_moves_later_steps():
+    steps = {"a": [(1e-9, 1)], "b": [(1e-9, 1), (5e-9, 0)], "c": 1}
+    got = shifted(steps, 3e-9)
+    assert got["a"] == [(0, 1)]
+    assert got["b"][0] == (0, 1) and got["b"][1][1] == 0
+    assert got["b"][1][0] == pytest.approx(2e-9)
+    assert got["c"] == 1
+    assert shifted(steps, 0.5e-9)["a"] == [(0, 0), (pytest.approx(0.5e-9), 1)]
