@@ -10,14 +10,16 @@ builders (no cache, no file shared with another bench):
             tries (model.mulvane.band_search_pick) at vmid and at vmid -+ 25 mV (the
             regulator's offset under mismatch): the bands it can pick (design review R18: fit
             only the bands the search can reach)
-  curves    the reachable bands at vmid + (-50, -25, 0, +25, +50) mV, more levels if the
-            4 GHz lock point lies outside; ring_curves in v_ring = v_ctrl + reg_offset
+  curves    each reachable band at four levels of a 25 mV grid from vmid, two each side of
+            its 4 GHz point; ring_curves in v_ring = v_ctrl + reg_offset (points of the
+            search's trial bands included)
   start     ring_en and buf_en released together (vco deck, the buffers on their own enable):
             the ring's first edge after the pin (ring_start_s, from the line through the
             settled dclk edges) and the buffers' recovery (buf_recover_s: first dclk edge on
             that line within 2 ps)
-  pump      Icp(v_ctrl) held up and held down, standby leakage, the late flags' tau_w and the
-            detector's delay, the reset delay in lock (benches/pump.py)
+  pump      Icp(v_ctrl) held up and held down, the reset delay in lock (benches/pump.py's
+            decks); standby leakage over 1 us after the first (its standby sequence, 2 us run);
+            tau_w and the detector's delay from five cycles of fb lagging 300 ps
   reg       the regulator's -3 dB pole with the ring running at the lock point and its wake
             from rest with the ring held (benches/reg.py)
   divider   the dividers' delay (N-th clock edge to fb) and first-edge excess at 4 GHz
@@ -31,10 +33,13 @@ The parameter set goes to $SIGNOFF_DIR/plant.json. Then the model:
                        can pick with the offset (-25, 0, +25 mV) that picks it. peaking_db is
                        the worst; bw_min_mhz and bw_max_mhz are printed, and bw_mhz is the one
                        nearer its limit (6 to 18 MHz), in ratio
-  loop_bw_mhz, loop_peaking_db   model/loop.py's arithmetic at the same lock points (measured
-                       Icp, Kvco from the ring curve, regulator pole, sampling delay)
+  loop_bw_*, loop_peaking_*   model/loop.py's arithmetic at the same lock points (measured
+                       Icp, Kvco from the ring curve, regulator pole, sampling delay), and
+                       loop_nodelay_* the same without the sampling delay
   coldstart_us, relock_ns   the RTL driving the model (tb/run.py run_cases, cases coldstart
                        and relock at N = 16)
+  coldstart_sched_us   the model alone under the logic's fixed timing and rules (a cross-check,
+                       no RTL): reset release to the phase error staying within 20 ps
   relock_sched_ns      the model alone under the logic's fixed wake timing (a cross-check,
                        no RTL): 10 us standby with codes held, wake, until the phase error stays
                        within 20 ps, worst over release phases a few ps around the measured one
@@ -64,7 +69,7 @@ N = 16
 FREF = 250e6
 F_TARGET = N * FREF
 OFFSETS = (-0.025, 0.0, 0.025)         # regulator offset under mismatch (architecture, R11)
-CURVE_STEPS = (-0.05, -0.025, 0.0, 0.025, 0.05)
+GRID = 0.025                            # control levels of the ring curves, from vmid
 STEP_S = 2e-12                          # ref phase step for the transfer
 T_CQ = 50e-12                           # the logic's clock-to-Q as the benches model it
 START_SPREAD = 20e-12                   # release phases: a few ps around the measured start
@@ -111,23 +116,42 @@ def fit_ring(fits, vmid):
         picks[off] = mm.band_search_pick(lambda b: fits.freq(v, b)[0], N, FREF)
     reach = sorted({b for b, _ in picks.values()})
     for b in reach:
-        levels = [vmid + s for s in CURVE_STEPS]
-        for v in levels:
-            fits.freq(v, b)
-        # extend until the 4 GHz lock point lies inside the measured levels (at most 3 more)
-        for _ in range(3):
-            if fits.freq(levels[0], b)[0] > F_TARGET:
-                levels.insert(0, levels[0] - 0.05)
-                fits.freq(levels[0], b)
-            elif fits.freq(levels[-1], b)[0] < F_TARGET:
-                levels.append(levels[-1] + 0.05)
-                fits.freq(levels[-1], b)
-            else:
+        # four levels on a 25 mV grid from vmid around the band's 4 GHz point (two each side):
+        # the lock point is estimated from the points so far, measured, and estimated again
+        for _ in range(4):
+            pts = sorted((mv / 1e4, f) for (mv, bb), (f, _) in fits.f.items() if bb == b)
+            v_l = lock_estimate(pts, vmid)
+            g0 = vmid + GRID * math.floor((v_l - vmid) / GRID + 1e-9)
+            want = [g0 + GRID * j for j in (-1, 0, 1, 2)]
+            missing = [v for v in want if (int(round(v * 1e4)), b) not in fits.f]
+            if not missing:
                 break
+            for v in missing:
+                fits.freq(v, b)
+        else:
+            raise vco.BenchError("band %d: the 4 GHz point moved on every refit" % b)
     curves = {}
     for (mv, b), (f, vr) in sorted(fits.f.items()):
         curves.setdefault(b, []).append((mv / 1e4, vr, f))
     return picks, reach, curves
+
+
+def lock_estimate(pts, vmid, span=0.15):
+    """v_ctrl where f = 4 GHz from (v, f) points, linear between the two that straddle it or
+    extended from the nearest two; one point: a 10 GHz/V slope. Kept within vmid -+ SPAN."""
+    if not pts:
+        raise vco.BenchError("no ring points for a lock estimate")
+    if len(pts) == 1:
+        v = pts[0][0] + (F_TARGET - pts[0][1]) / 10e9
+    else:
+        k = 0
+        while k < len(pts) - 2 and pts[k + 1][1] < F_TARGET:
+            k += 1
+        (v0, f0), (v1, f1) = pts[k], pts[k + 1]
+        if f1 <= f0:
+            raise vco.BenchError("ring frequency does not rise with v_ctrl")
+        v = v0 + (F_TARGET - f0) * (v1 - v0) / (f1 - f0)
+    return min(max(v, vmid - span), vmid + span)
 
 
 def start_deck(c, vctrl, band, tstop):
@@ -185,28 +209,57 @@ def start_from_edges(rel, e):
     return t_first - rel, max(e[first_good] - rel - per / 2, 0.0), 1 / per
 
 
+STANDBY_STOP = 2.05e-6                  # leakage averaged from 1.05 us to here
+
+
+def standby_leak(c):
+    """Leakage out of v_ctrl with the pump parked (pump bench's standby sequence: cp_en, then
+    pfd_rstb, then the bias off), averaged over 1 us after the first microsecond."""
+    waves = {"ref": 0, "fb": 0, "rstb": [(0.3e-9, 1), (10e-9, 0)],
+             "cp_en": [(0, 1), (5e-9, 0)], "preset": 0, "bias_en": [(0, 1), (20e-9, 0)]}
+    t, vc, i1, i2 = pump.run(c, "model_standby", waves, pump.V_LOCK, STANDBY_STOP, 5e-9,
+                             ("v(vctrl)",) + pump.CAPS)
+    return -pump.mean_over(t, i1 + i2, 1.05e-6, STANDBY_STOP)
+
+
+def pfd_timing(c, cycles=5, lag=300e-12):
+    """(tau_w, t_pfd): ref pin to the flag clock refd, and ref pin to up, medians over CYCLES
+    cycles of fb lagging by LAG (the pump bench's wide case)."""
+    t0, T = 2e-9, 1 / FREF
+    ref = [p for k in range(cycles) for p in ((t0 + k * T, 1), (t0 + k * T + T / 2, 0))]
+    fb = [(t + lag, v) for t, v in ref]
+    waves = {"ref": ref, "fb": fb, "rstb": [(0.3e-9, 1)], "cp_en": 1, "preset": 0,
+             "bias_en": 1}
+    t, vr, vu, vd = pump.run(c, "model_pfd", waves, pump.V_LOCK, t0 + (cycles + 0.5) * T,
+                             10e-12, ("v(ref)", "v(up)", "v(xpfd.refd)", "v(vctrl)"))[:4]
+    h = c["vdd"] / 2
+    return (delays(measure.edges(t, vr, h), measure.edges(t, vd, h), T / 2),
+            delays(measure.edges(t, vr, h), measure.edges(t, vu, h), T / 2))
+
+
+def delays(a, b, within):
+    """Median time from each edge of A to the first edge of B after it, within WITHIN."""
+    b = np.asarray(b, float)
+    d = [b[(b > x) & (b < x + within)][0] - x for x in a if np.any((b > x) & (b < x + within))]
+    if len(d) < 3:
+        raise measure.MeasureError("fewer than three edge pairs for a delay")
+    return float(np.median(d))
+
+
 def fit_pump(c):
     bu, iu, iru, _ = pump.ramp(c, +1)
     bd, idn, ird, _ = pump.ramp(c, -1)
     ok = ~np.isnan(iu) & ~np.isnan(idn)
     if np.count_nonzero(ok) < 5:
         raise measure.MeasureError("pump ramps cover fewer than 5 bins in both directions")
-    leak, droop = pump.standby(c)
-    errors, checks, tau_w, _ = pump.flag_sequence(c)
-    cols = spice.read_wrdata(c["dir"] / "pump" / "flags" / "wave.dat", 8)
-    t, vr, vu = cols[0], cols[1], cols[3]          # v(ref), v(up) (pump.flag_sequence's order)
-    hh = c["vdd"] / 2
-    er, eu = measure.edges(t, vr, hh), measure.edges(t, vu, hh)
-    d = [u - r for r in er for u in eu[(eu > r) & (eu < r + 100e-12)][:1]]
-    if len(d) < 4:
-        raise measure.MeasureError("too few up edges after ref edges for the detector's delay")
+    leak = standby_leak(c)
+    tau_w, t_pfd = pfd_timing(c)
     _, _, overlap = pump.lock_run(c, "lock0", 0.0)
     if overlap is None:
         raise measure.MeasureError("no overlapping up/dn pulses in lock")
     return {"icp_v": [float(x) for x in bu[ok]], "icp_up_a": [float(x) for x in iu[ok]],
             "icp_dn_a": [float(x) for x in idn[ok]], "i_leak_a": float(leak),
-            "droop_v": float(droop), "tau_w_s": float(tau_w), "t_pfd_s": float(np.median(d)),
-            "t_rst_s": float(overlap), "flag_errors": errors}
+            "tau_w_s": tau_w, "t_pfd_s": t_pfd, "t_rst_s": float(overlap)}
 
 
 def fit_reg(c, folder, vctrl, band):
@@ -342,7 +395,9 @@ def transfer(params, band, off):
     icp = 0.5 * (pl.icp_curve_up(v) + pl.icp_curve_dn(v))
     kv = pl.kvco(band, v)
     fig = loop.closed_loop(icp, p["r_ohm"], p["c1_f"], p["c2_f"], kv, N, p["f_reg_hz"], FREF)
-    return bw, pk, dict(fig, vctrl=v, kvco=kv, icp=icp)
+    nd = loop.closed_loop(icp, p["r_ohm"], p["c1_f"], p["c2_f"], kv, N, p["f_reg_hz"], None)
+    return bw, pk, dict(fig, vctrl=v, kvco=kv, icp=icp, nd_bw_mhz=nd["bw_mhz"],
+                        nd_peaking_db=nd["peaking_db"])
 
 
 def relock_sched(params, band, phases=5, standby_cycles=2500):
@@ -375,6 +430,64 @@ def relock_sched(params, band, phases=5, standby_cycles=2500):
         t = (bad[-1] + 1) * params["tref_s"] if bad else 0.0
         worst = max(worst, t)
     return worst
+
+
+def coldstart_sched(params, n=N, tail=400):
+    """Cold start under the logic's fixed timing and rules (common interface text), no RTL: a
+    cross-check of the RTL's figure. Returns (seconds from reset release until the phase error
+    stays within 20 ps, picked band, trials). ModelError if it does not settle."""
+    pl = mm.Plant(params)
+    nsel = mm.NSEL_N.index(n)
+    c = {"band": 4, "nsel": nsel, "reg_en": 1, "ring_en": 0, "buf_en": 0, "cp_en": 0,
+         "preset": 1, "div_run": 0, "pfd_rstb": 0}
+    errs = []
+
+    def run(cycles):
+        outs = [pl.cycle(c) for _ in range(cycles)]
+        errs.extend(o["phase_err_s"] for o in outs)
+        return outs
+
+    run(252)
+    c.update(ring_en=1, buf_en=1)
+    run(4)
+    c.update(div_run=1)
+    band, step, trials = 4, 2, []
+    for _ in range(3):
+        c["band"] = band
+        run(4)
+        count = sum(len(o["fb"]) for o in run(mm.W_SEARCH))
+        if count == 0:
+            raise mm.ModelError("cold start: a search window with no fb edge")
+        trials.append((band, count))
+        band = band + step if count < mm.W_SEARCH else band - step
+        step = 1 if step == 2 else 0
+    band = min(trials, key=lambda bc: (abs(bc[1] - mm.W_SEARCH), -bc[0]))[0]
+    for retry in range(3):
+        c.update(band=band, preset=0, pfd_rstb=1)
+        run(2)
+        c.update(cp_en=1)
+        flags, quiet, locked = [], 0, False
+        for _ in range(256):
+            o = run(1)[0]
+            flags.append((o["lup"], o["ldn"]))
+            quiet = quiet + 1 if not (o["lup"] or o["ldn"]) else 0
+            if quiet >= 64:
+                locked = True
+                break
+        if locked:
+            break
+        last = flags[-32:]
+        ups, dns = sum(f[0] for f in last), sum(f[1] for f in last)
+        if retry == 2 or max(ups, dns) < 16:
+            raise mm.ModelError("cold start: no lock after the trial (band %d)" % band)
+        band = min(max(band + (1 if ups >= 16 else -1), 0), 7)
+        c.update(preset=1, pfd_rstb=0, cp_en=0)
+        run(64)
+    run(tail)
+    bad = [k for k, e in enumerate(errs) if e is None or abs(e) > 20e-12]
+    if bad and bad[-1] >= len(errs) - 100:
+        raise mm.ModelError("cold start: phase error not within 20 ps at the end")
+    return (bad[-1] + 1) * params["tref_s"] if bad else 0.0, band, trials
 
 
 def main():
@@ -432,12 +545,23 @@ def main():
     e("loop_bw_min_mhz", min(lb), "%.3f")
     e("loop_bw_max_mhz", max(lb), "%.3f")
     e("loop_peaking_db", max(r[4]["peaking_db"] for r in rows), "%.3f")
+    # the same arithmetic without the detector's sampling delay exp(-s Tref/2)
+    e("loop_nodelay_bw_min_mhz", min(r[4]["nd_bw_mhz"] for r in rows), "%.3f")
+    e("loop_nodelay_bw_max_mhz", max(r[4]["nd_bw_mhz"] for r in rows), "%.3f")
+    e("loop_nodelay_peaking_db", max(r[4]["nd_peaking_db"] for r in rows), "%.3f")
 
     band0 = extra["band0"]
     try:
         e("relock_sched_ns", relock_sched(params, band0) * 1e9, "%.1f")
     except mm.ModelError as err:
         failures.append("relock under the fixed wake timing: %s" % err)
+
+    try:
+        t_cs, band_cs, trials_cs = coldstart_sched(params)
+        e("coldstart_sched_us", t_cs * 1e6, "%.3f")
+        e("coldstart_sched_band", band_cs, "%d")
+    except mm.ModelError as err:
+        failures.append("cold start under the fixed timing: %s" % err)
 
     try:
         from tb.run import run_cases

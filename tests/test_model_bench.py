@@ -59,3 +59,26 @@ def test_bw_nearer_limit_both_orders():
     assert mb.bw_nearer_limit(8.0, 24.0) == 24.0            # 1.33 > 0.75
     with pytest.raises(ValueError):
         mb.bw_nearer_limit(12.0, 7.0)
+
+
+def test_lock_estimate():
+    pts = [(0.35, 3.6e9), (0.40, 3.9e9), (0.45, 4.2e9)]
+    assert mb.lock_estimate(pts, 0.40) == pytest.approx(0.40 + 0.1 / 6, rel=1e-9)
+    # above every point: the top two extended; below every point: the bottom two
+    assert mb.lock_estimate([(0.35, 3.0e9), (0.40, 3.5e9)], 0.40) == pytest.approx(0.45)
+    assert mb.lock_estimate([(0.35, 4.5e9), (0.40, 5.0e9)], 0.40) == pytest.approx(0.30)
+    # kept within vmid -+ 0.15 V
+    assert mb.lock_estimate([(0.35, 1.0e9), (0.40, 1.1e9)], 0.40) == pytest.approx(0.55)
+    with pytest.raises(vco.BenchError):
+        mb.lock_estimate([(0.35, 4.0e9), (0.40, 3.9e9)], 0.40)
+    with pytest.raises(vco.BenchError):
+        mb.lock_estimate([], 0.40)
+
+
+def test_delays_pick_the_next_edge():
+    a = np.array([1.0, 5.0, 9.0, 13.0]) * 1e-9
+    b = np.concatenate((a + 150e-12, a + 2.5e-9))
+    assert mb.delays(a, np.sort(b), 2e-9) == pytest.approx(150e-12)
+    assert mb.delays(a, np.sort(b), 4e-9) == pytest.approx(150e-12)   # the first one after
+    with pytest.raises(Exception):
+        mb.delays(a, a - 1e-10, 2e-9)                                # B before A: none
