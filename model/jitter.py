@@ -198,9 +198,18 @@ def fit_steps(series, slots, settle, t_end):
             raise JitterError("edge series %d has %d edges" % (si, len(e)))
         if t_base is None:
             t_base = e[0]
-        p = np.median(np.diff(e))
+        keep = np.zeros(len(e), bool)
+        for a, b in bounds:
+            keep |= (e >= a) & (e < b)
+        e = e[keep]                                   # edges at a kick itself are not read
+        if len(e) < 3:
+            raise JitterError("edge series %d has %d edges in the reading windows" % (si, len(e)))
+        e_ref = e[e < bounds[0][1]]
+        if len(e_ref) < 2:
+            raise JitterError("edge series %d: fewer than two unkicked edges" % si)
+        p = np.median(np.diff(e_ref))
         idx = np.round((e - e[0]) / p).astype(int)
-        if np.any(np.diff(idx) != 1):
+        if np.any(np.diff(idx) < 1) or np.any(np.abs((e - e[0]) / p - idx) > 0.25):
             raise JitterError("edge series %d skips or repeats a cycle" % si)
         for j, (a, b) in enumerate(bounds):
             sel = (e >= a) & (e < b)
@@ -343,7 +352,10 @@ def isf_deck(c, band, vctrl, period):
         kicks.append("Ik%d 0 %s %s" % (j, node, kick_pwl(times, q)))
     mark = "* wire load of the deck's local nets"
     text = text.replace(mark, sub + "* charge kicks (ISF)\n" + "\n".join(kicks) + "\n" + mark)
-    text = text.replace("wrdata wave.dat", "wrdata wave.dat i(vsr)")
+    wr = "wrdata wave.dat " + " ".join("v(%s)" % n for n in PROBES)
+    if wr not in text:
+        raise JitterError("probe line not found in the regulator-and-ring deck")
+    text = text.replace(wr, wr + " i(vsr)")
     return text, plan, tstop
 
 
@@ -360,6 +372,11 @@ def isf_run(c, folder, band, vctrl, f_guess=4.0e9):
     name = "isf_b%d" % band
     sub = folder / name
     spice.run(text, sub, name)
+    return isf_read(sub, name, plan, tstop, period)
+
+
+def isf_read(sub, name, plan, tstop, period):
+    """The figures of isf_run from its waveforms (SUB/wave.dat)."""
     cols = spice.read_wrdata(sub / "wave.dat", len(PROBES) + 1)
     t = cols[0]
     if t[-1] < tstop * (1 - 1e-6) - period / STEPS:
@@ -414,6 +431,21 @@ def isf_run(c, folder, band, vctrl, f_guess=4.0e9):
                 i_ring=float(np.mean(wav["i_ring"][ref])), resid=resid)
 
 
+def read_blocks(path):
+    """Frequency and value columns of an appended wrdata file (one block a noise run, the
+    frequency restarting at each block). A missing, empty or garbled file raises."""
+    p = Path(path)
+    if not p.is_file() or p.stat().st_size == 0:
+        raise JitterError("noise file missing or empty: %s" % p)
+    try:
+        a = np.loadtxt(p, ndmin=2)
+    except ValueError as e:
+        raise JitterError("%s: not numbers (%s)" % (p, e))
+    if a.shape[1] != 2 or not np.all(np.isfinite(a)):
+        raise JitterError("%s: not two finite columns" % p)
+    return a[:, 0], a[:, 1]
+
+
 def _nf(spec):
     """Number of points of an ngspice 'dec N f1 f2' sweep."""
     _, n, f1, f2 = spec.split()
@@ -463,7 +495,7 @@ def device_noise(c, folder, bias, classes=CLASSES):
     if (sub / "noise.dat").exists():
         (sub / "noise.dat").unlink()
     spice.run("\n".join(lines + ctl) + "\n", sub, "ring_noise")
-    fr, sv = spice.read_wrdata(sub / "noise.dat", 1)
+    fr, sv = read_blocks(sub / "noise.dat")
     nf = _nf(NOISE_FREQS)
     if len(fr) != POINTS * len(fets) * nf:
         raise JitterError("ring noise: %d rows, expected %d" % (len(fr), POINTS * len(fets) * nf))
@@ -647,3 +679,19 @@ def estimate(c, folder, band, vctrl, loop):
         # (dBc/Hz, at f0), the free-running ring's L(f), ISF samples and grid
         f=F_GRID, sx=sx, l_dbc={k: dbc(f0, v) for k, v in sx.items()}, l_ring_free=l_ring,
         isf_grid=isf["grid"], isf=isf["isf"], isf_samples=isf["samples"])
+
+
+def save(result, path, run):
+    """Write ESTIMATE's figures and plot arrays to PATH (JSON), naming the RUN they came from
+    (benches/plot_noise.py reads it)."""
+    import json
+    out = {"run": run}
+    for k, v in result.items():
+        if isinstance(v, dict):
+            out[k] = {str(a): (np.asarray(b).tolist() if isinstance(b, np.ndarray) else b)
+                      for a, b in v.items()}
+        elif isinstance(v, np.ndarray):
+            out[k] = v.tolist()
+        else:
+            out[k] = v
+    Path(path).write_text(json.dumps(out))
