@@ -7,6 +7,7 @@ The PNG is generated: remake it with this command after the run it names; do not
 """
 import json
 import sys
+import textwrap
 
 import matplotlib
 matplotlib.use("Agg")
@@ -20,7 +21,7 @@ LABELS = (("ring", "ring (ISF, .noise)"), ("reg", "regulator (.noise)"), ("r", "
 def main(src, dst):
     d = json.loads(open(src).read())
     f = np.asarray(d["f"])
-    fig, ax = plt.subplots(figsize=(6.4, 4.0), dpi=90)
+    fig, ax = plt.subplots(figsize=(6.4, 4.2), dpi=80)
     ax.semilogx(f, d["l_ring_free"], "k:", lw=1, label="ring free-running")
     tot = np.zeros_like(f)
     for k, lab in LABELS:
@@ -32,8 +33,8 @@ def main(src, dst):
     ax.grid(True, which="both", lw=0.3)
     ax.set_xlabel("offset from 4 GHz (Hz)")
     ax.set_ylabel("L(f) (dBc/Hz)")
-    ax.set_title("Output phase noise by source, estimate, 10 kHz-100 MHz\n%s" % d["run"],
-                 fontsize=8)
+    ax.set_title("Output phase noise by source at slow, an estimate (10 kHz-100 MHz)\n%s"
+                 % "\n".join(textwrap.wrap(d["run"], 100)), fontsize=7)
     ax.legend(fontsize=7, loc="lower left")
     fig.tight_layout()
     fig.savefig(dst)

@@ -79,7 +79,7 @@ DIV_PFD_SIGMA_S = 0.2e-12            # budget: white timing noise a reference ed
                                      # dividers and the detector (not run)
 
 
-class JitterError(RuntimeError):
+class JitterError(spice.SpiceError):
     """An estimate that can't be trusted (a failed run, a nonlinear ISF, a missing input)."""
 
 
@@ -648,7 +648,7 @@ def estimate(c, folder, band, vctrl, loop):
         if k not in loop:
             raise JitterError("loop parameter %s missing" % k)
     cpu0 = spice.cpu_seconds()
-    folder = Path(folder) / "jitter"
+    folder = Path(folder)
     f0 = loop["n"] * loop["fref"]
     isf = isf_run(c, folder, band, vctrl, f0)
     if abs(isf["lin_ratio"] - 1) > LIN_TOL:
@@ -666,7 +666,7 @@ def estimate(c, folder, band, vctrl, loop):
     ps = {k: rms_jitter(F_GRID, v) * 1e12 for k, v in sx.items()}
     rj = math.sqrt(sum(v ** 2 for v in ps.values()))
     l_ring = dbc(f0, s_ring)
-    return dict(
+    out = dict(
         rj_ps=rj, ring_ps=ps["ring"], reg_ps=ps["reg"], r_ps=ps["r"], pump_ps=ps["pump"],
         div_pfd_ps=ps["div_pfd"],
         ring_l1mhz_dbc=float(np.interp(6.0, np.log10(F_GRID), l_ring)),
@@ -679,6 +679,10 @@ def estimate(c, folder, band, vctrl, loop):
         # (dBc/Hz, at f0), the free-running ring's L(f), ISF samples and grid
         f=F_GRID, sx=sx, l_dbc={k: dbc(f0, v) for k, v in sx.items()}, l_ring_free=l_ring,
         isf_grid=isf["grid"], isf=isf["isf"], isf_samples=isf["samples"])
+    save(out, folder / "estimate.json", "estimate at corner %s, band %d, vctrl %.4f V, "
+         "Kvco %.3g GHz/V, Icp %.3g uA, R %.4g kOhm" % (c["corner"], band, vctrl,
+         loop["kvco"] / 1e9, loop["icp"] * 1e6, loop["r"] / 1e3))
+    return out
 
 
 def save(result, path, run):
