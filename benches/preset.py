@@ -132,14 +132,15 @@ def settle_run(c, folder, v_final):
     """(settle time in s, vctrl's step when preset falls, in V)."""
     waves = {"preset": [(0, 0), (T_PRESET, 1), (T_SETTLE_END, 0)],
              "reg_en": [(0, 0), (T_PRESET, 1)], "cp_en": 0}
-    # 0.5 ns largest step: at 1 ns trap and gear both stop at fast on a static node of the
-    # preset pin's kit driver (doc/notes/preset-fast-timestep.md)
+    # 0.5 ns largest step and rshunt 1e12: without them trap and gear stop at fast on a static
+    # node of the preset pin's kit driver (doc/notes/preset-fast-timestep.md)
     control = """tran 0.1n %g 0 0.5n
 linearize v(preset) v(vctrl)
 wrdata settle.dat v(preset) v(vctrl)""" % T_SETTLE_STOP
     ic = ".ic v(vctrl)=0 v(xlpf.c1)=0 v(vmid)=0 v(vring)=0"
     name = "settle"
-    spice.run(deck(c, name, waves, "", control, ic), folder / name, name)
+    spice.run(deck(c, name, waves, "", control, ic, options="method=gear chgtol=1e-17 rshunt=1e12"),
+              folder / name, name)
     t, v_p, v_c = spice.read_wrdata(folder / name / "settle.dat", 2)
     if t[-1] < T_SETTLE_STOP * (1 - 1e-6) - 1e-9:
         raise BenchError("settle: run stopped at %g s" % t[-1])

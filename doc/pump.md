@@ -11,13 +11,14 @@ All figures are from the schematic (transistors, ideal R and C with the corner's
 |---|---|---|
 | pfd | vdd vss ref fb rstb up upb dn dnb lup ldn | two precharge flip-flops (D = 1) with keepers, AND reset through NOR + one 2x-L inverter + NAND with rstb; up/upb, dn/dnb aligned by a pass gate and a weak cross-coupled pair; lup, ldn: static master-slave flip-flops (D = up / dn) clocked by ref / fb through 8-inverter delay lines (L = 105 nm) |
 | cp | vdd vss up upb dn dnb en ib vctrl | Icp = 4 ib each way, steered between vctrl and a dummy node held by a 5-transistor unity-gain buffer (NMOS pair, 10 uA tail mirrored from the same ib); a replica loop (second 5-transistor amplifier, 5 uA tail) sets the up current equal to the down current at the present vctrl; switch gates from NAND/NOR with en; standby clamps when the bias is off |
-| lpf | vdd vss vctrl preset vmid | R 1.5 kOhm, C1 100 pF, C2 2.5 pF (x rfac, x cfac), node c1 between R and C1; preset: two series transmission gates vctrl-vmid and one bypassing R; presetb made inside |
+| lpf | vdd vss vctrl preset vmid | R 2.0 kOhm, C1 100 pF, C2 2.5 pF (x rfac, x cfac), node c1 between R and C1; preset: two series transmission gates vctrl-vmid and one bypassing R; presetb made inside |
 
 Key sizes (L = 21 nm unless said): up source 32 fins / down sink 16 fins at L = 84 nm, replica
 16 / 8; up switches 12 fins, down switches 6 fins; input diode 4 fins L = 84 nm; buffer pair 8
 fins L = 42 nm; replica amplifier pair 8 fins L = 42 nm; Cc 1 pF (pg to vdd), dummy 0.5 pF.
-Detector flip-flops 2-3 fins; output drivers 3 fins. Preset gates 8 + 8 fins each side (two in
-series), R bypass 4 + 4 fins.
+Detector flip-flops 2-3 fins; output drivers 3 fins. Preset gates 256 + 256 fins each side (two
+in series), R bypass 192 + 192 fins, presetb inverter 8 + 8 (design review R15; the preset
+bench below).
 
 ## Figures
 
@@ -48,6 +49,20 @@ doc/plots/pump_lock.png (in lock at tt), made by
 `PYTHONPATH=. python3 benches/pump_plots.py doc/plots tt=... slow=... fast=...` from the
 run folders above.
 
-Not yet measured here: the preset settling time through vmid and the preset gates (R6), the
-on-resistance of the preset gates, and Kvco at the corner inside this bench (its netlist holds
-no ring cells).
+## Preset path and standby leakage (preset bench)
+
+From `signoff sim signoff/mulvane.toml preset --corner C` (benches/preset.py: bias, vmid, pump,
+filter, regulator and the held ring, as they sit on vctrl at the top level):
+
+PRESET_TABLE
+
+path_ohm is the small-signal resistance that charges C1 (vmid's source, both vmid gates, the
+bypass in parallel with R), vmid_ohm vmid's own share; settle_ns runs from the preset pin, all
+nodes at 0 V, to vctrl within 1 mV of its preset value for good; leak_na is the current out of
+vctrl held at 0.40 V in standby (preset, reg_en, cp_en low), almost all of it the filter's
+gates; droop_mv is vctrl's fall over 10 us of standby from 0.40 V on C1 + C2; r_open_pct the
+filter's R with the gates off against its written value; inject_mv vctrl's step when preset
+falls. The first cut's gates (8 + 8 fins, bypass 4 + 4) gave 5426 Ohm and 3567 ns at slow
+(doc/notes/preset-path.md).
+
+Not yet measured here: the pump and preset figures with doubled wire loads.

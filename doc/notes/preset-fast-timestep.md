@@ -10,7 +10,10 @@ driver, static at the time, at -40 C (the same node kind as in doc/notes/ring-fa
 Gear with reltol 1e-4, a larger driver (INVx4), itl1 = 500 and rshunt 1e11 with trap all
 still stopped (scratch copies of the fast decks).
 
-Fix, numerical only: the settle run takes a 0.5 ns largest step (runs through; 0.2 ns too,
-at three times the CPU); the droop run sets rshunt = 1e12 (0.4 pA at 0.40 V, a thousandth of
-the leakage it measures). Check: the droop it gives agrees with leak x 10 us / (C1 + C2):
+Fix, numerical only: the droop run sets rshunt = 1e12 (0.4 pA at 0.40 V, a thousandth of
+the leakage it measures). The settle run first took a 0.5 ns largest step (0.2 ns also ran,
+at three times the CPU); after the width-scaled ring came in it stopped again at fast at
+0.5 ns (106 ns, same node), and with rshunt = 1e12 as well it runs through (100 s of CPU on a
+scratch copy of the fast deck). Both transients now carry rshunt = 1e12; the path, open and
+leak operating points do not need it. Check: the droop it gives agrees with leak x 10 us / (C1 + C2):
 0.084 mV against 0.68 nA x 10 us / 82 pF = 0.083 mV at fast.
