@@ -214,7 +214,10 @@ let l_cp = i(vam_cp)
 let l_lpf = i(vam_lpf)
 let l_reg = i(vam_reg)
 print l_cp l_lpf l_reg"""
-    m = spice.run(deck(c, "leak", waves, body, control), folder / "leak", "leak",
+    # rshunt 1e12 as in the transients: with the width-scaled ring the standby operating point
+    # failed at fast without it (doc/notes/preset-fast-timestep.md); it adds ~0.4 pA a node
+    m = spice.run(deck(c, "leak", waves, body, control,
+                       options="method=gear chgtol=1e-17 rshunt=1e12"), folder / "leak", "leak",
                   ("l_cp", "l_lpf", "l_reg"))
     return m["l_cp"] + m["l_lpf"] + m["l_reg"], m["l_lpf"], m["l_cp"], m["l_reg"]
 

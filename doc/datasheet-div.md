@@ -63,5 +63,14 @@ notes/div-timestep.md); `rshunt = 1e10` (notes/div-op-floating-nodes.md).
 Run time of the bench (wall, one core): tt 4.7 min, slow 6.4 min, fast 13 min (its 2.5 ps run
 stopped at 28.1 ns and the 1.25 ps run went to its end).
 
+Rerun at tt after the even band bank came in (the ring as of the buffer-enable revision,
+before the ring's width scaling; `signoff sim signoff/mulvane.toml divider --corner tt`, 304 s
+of CPU, printed as cpu_s): f_ring_top_ghz 5.038 (was 5.1766: the top band moved with the band
+bank), headroom_pct 150.00, count_errors 0, first_fb_excess_n12/14/16_ps −96.36 / −96.24 /
+−96.19, release_phase_ps 125.00, div_delay_n12/14/16_ps 26.79 / 26.83 / 26.83,
+fb_duty_n12/14/16_pct 50.20 / 43.02 / 50.15, idiv_ua 9.13. The dividers themselves did not
+change; the slow and fast columns above and every column with the width-scaled ring are still
+to be rerun.
+
 Not yet measured: the dividers' noise (their share of the jitter budget, 0.8 ps with the PFD)
 and the figures with doubled wire loads.

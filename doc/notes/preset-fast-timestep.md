@@ -14,6 +14,9 @@ Fix, numerical only: the droop run sets rshunt = 1e12 (0.4 pA at 0.40 V, a thous
 the leakage it measures). The settle run first took a 0.5 ns largest step (0.2 ns also ran,
 at three times the CPU); after the width-scaled ring came in it stopped again at fast at
 0.5 ns (106 ns, same node), and with rshunt = 1e12 as well it runs through (100 s of CPU on a
-scratch copy of the fast deck). Both transients now carry rshunt = 1e12; the path, open and
-leak operating points do not need it. Check: the droop it gives agrees with leak x 10 us / (C1 + C2):
+scratch copy of the fast deck). Both transients now carry rshunt = 1e12. With the scaled ring
+the standby leak operating point at fast failed too (gmin and source stepping, then the
+pseudo-transient, "ngspice exited 1"): it carries rshunt = 1e12 as well (about 0.4 pA a node at
+0.40 V, against 0.5 to 0.8 nA measured). The path and open operating points (preset or the
+regulator on) run without it. Check: the droop it gives agrees with leak x 10 us / (C1 + C2):
 0.084 mV against 0.68 nA x 10 us / 82 pF = 0.083 mV at fast.
