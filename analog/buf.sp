@@ -25,7 +25,9 @@
 * and outn within 0.07 mV of their rails. After en rises (with ring en, as the logic does, or
 * 5 ns after it) the bias point returns through Rf and the switch: full swing at the steady
 * duty (within 2 %) 2.7 / 3.9 / 1.7 ns after the en pin, inside the 16 ns the logic leaves
-* before the dividers run. With en = 1 the swing is 100.7 / 99.6 / 100.8 % of vdd.
+* before the dividers run. With en = 1 the swing is 100.7 / 99.6 / 100.8 % of vdd. (Ring before
+* its width scaling; with the scaled ring, slow and fast: 217 / 0.46 nA, 3.6 / 2.0 ns,
+* 99.8 / 100.7 %.)
 .subckt buf vdd vss en inp inn outp outn
 * ---- enable inverter
 Ne_n enb en vss vss nmos_lvt nfin=1 l=21n         $ minimum: drives three 1-fin gates

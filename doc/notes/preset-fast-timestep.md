@@ -20,3 +20,9 @@ pseudo-transient, "ngspice exited 1"): it carries rshunt = 1e12 as well (about 0
 0.40 V, against 0.5 to 0.8 nA measured). The path and open operating points (preset or the
 regulator on) run without it. Check: the droop it gives agrees with leak x 10 us / (C1 + C2):
 0.084 mV against 0.68 nA x 10 us / 82 pF = 0.083 mV at fast.
+
+Still open: with the width-scaled ring and rshunt = 1e12 on the leak point, the fast run then
+stopped in the droop transient ("ngspice exited 1", the run folder overwritten before it was
+read). The preset rows at fast stand on the run made before the scaling (same filter and
+vmid): 414 Ohm, 219 ns, 0.68 nA, 0.084 mV. Next: a scratch copy of the fast droop deck, with
+rshunt 1e11 or the bias and regulator nodes given a defined standby state.
