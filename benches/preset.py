@@ -229,11 +229,12 @@ def droop_run(c, folder):
 linearize v(vctrl)
 wrdata droop.dat v(vctrl)""" % T_DROOP
     ic = ".ic v(vctrl)=%g v(xlpf.c1)=%g" % (V_LEAK, V_LEAK)
-    # rshunt 1e12 (0.4 pA at 0.40 V, a thousandth of the leakage measured): without it the
+    # rshunt 1e11 (4 pA a node at 0.40 V, about 1 % of the leakage measured): without it the
     # transient's operating point fails at fast on a static node of a kit driver, the bias
-    # and regulator nodes being left floating in standby (doc/notes/preset-fast-timestep.md)
+    # and regulator nodes being left floating in standby; with the width-scaled ring 1e12 no
+    # longer sufficed (doc/notes/preset-fast-timestep.md)
     spice.run(deck(c, "droop", waves, "", control, ic,
-                   options="method=gear chgtol=1e-17 rshunt=1e12"), folder / "droop", "droop")
+                   options="method=gear chgtol=1e-17 rshunt=1e11"), folder / "droop", "droop")
     t, v = spice.read_wrdata(folder / "droop" / "droop.dat", 1)
     if t[-1] < T_DROOP * (1 - 1e-6) - 20e-9:
         raise BenchError("droop: run stopped at %g s" % t[-1])

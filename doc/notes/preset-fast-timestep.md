@@ -21,8 +21,8 @@ pseudo-transient, "ngspice exited 1"): it carries rshunt = 1e12 as well (about 0
 regulator on) run without it. Check: the droop it gives agrees with leak x 10 us / (C1 + C2):
 0.084 mV against 0.68 nA x 10 us / 82 pF = 0.083 mV at fast.
 
-Still open: with the width-scaled ring and rshunt = 1e12 on the leak point, the fast run then
-stopped in the droop transient ("ngspice exited 1", the run folder overwritten before it was
-read). The preset rows at fast stand on the run made before the scaling (same filter and
-vmid): 414 Ohm, 219 ns, 0.68 nA, 0.084 mV. Next: a scratch copy of the fast droop deck, with
-rshunt 1e11 or the bias and regulator nodes given a defined standby state.
+Then, with the width-scaled ring and rshunt = 1e12 on the leak point, the fast run stopped
+in the droop transient (its operating point: gmin and source stepping, then "Transient op
+failed, timestep too small"). A scratch copy of that fast droop deck with rshunt = 1e11 runs
+through (8.5 s of CPU) and gives 0.090 mV over 10 us (the leak point of the same run: 0.684 nA,
+so 0.083 mV without the shunts' own ~4 pA a node). The droop run now carries rshunt = 1e11.
