@@ -18,7 +18,7 @@
 * parallel with R) is 584 / 828 / 414 Ohm at tt / slow / fast, of which vmid's source is
 * 464 / 659 / 333 Ohm; vctrl settles from 0 V to 1 mV of vmid in 373 / 609 / 219 ns (preset
 * bench, `signoff sim signoff/mulvane.toml preset --corner C`). In standby the stacked vmid
-* gate and the bypass leak 0.51 / 0.79 / 0.68 nA out of vctrl at 0.40 V (same bench, the
+* gate and the bypass leak 0.52 / 0.79 / 0.68 nA out of vctrl at 0.40 V (same bench, the
 * gates' share of leak_na), under the 5 nA budget; the first cut's 8 / 4 fins gave 5.4 kOhm
 * and 3.6 us at slow (doc/notes/preset-path.md). Cost: ~4 mV of charge injected into vctrl
 * when preset falls (inject_mv), which the loop's first cycles take out.

@@ -60,16 +60,14 @@ filter, regulator and the held ring, as they sit on vctrl at the top level):
 | vmid_ohm | 463.7 | 658.9 | 333.5 | |
 | settle_ns | 372.5 | 608.8 | 218.9 | preset_settle <= 900 |
 | vctrl_preset_v | 0.41149 | 0.38183 | 0.43947 | |
-| inject_mv | 3.55 | 4.04 | 2.77 | |
+| inject_mv | 3.56 | 4.04 | 2.77 | |
 | r_open_pct | 100.00 | 99.997 | 100.00 | preset_bypass_open 99 to 101 |
-| leak_na (of it the filter's gates) | 0.513 (0.514) | 0.812 (0.790) | 0.678 (0.676) | preset_leak <= 5 |
-| droop_mv, 10 us | 0.0513 | 0.0681 | 0.0841 | preset_droop <= 0.5 |
-| cpu_s | 119.8 | 150 | 88.5 | |
+| leak_na (of it the filter's gates) | 0.518 (0.518) | 0.818 (0.794) | 0.684 (0.679) | preset_leak <= 5 |
+| droop_mv, 10 us | 0.057 | 0.073 | 0.090 | preset_droop <= 0.5 |
+| cpu_s | 158.8 | 158.4 | 164.1 | |
 
-tt and slow: the merged netlists with the width-scaled ring and regulator (the bench's leak
-operating point then without rshunt). fast: the same filter and vmid with the ring and
-regulator before the scaling; with the scaled ring the fast standby runs needed
-rshunt (doc/notes/preset-fast-timestep.md), and that rerun is still to be made.
+With the width-scaled ring and regulator in the deck; the standby runs carry rshunt
+(doc/notes/preset-fast-timestep.md), which adds a few pA to the leakage and the droop.
 
 path_ohm is the small-signal resistance that charges C1 (vmid's source, both vmid gates, the
 bypass in parallel with R), vmid_ohm vmid's own share; settle_ns runs from the preset pin, all

@@ -20,7 +20,7 @@ band search's figures were taken at these vmid values.
 
 Figures after the fix (preset bench, tt / slow / fast): path 584 / 828 / 414 Ohm, of which
 vmid 464 / 659 / 333 Ohm; settle 373 / 609 / 219 ns; leakage out of vctrl in standby at
-0.40 V about 0.5 / 0.8 / 0.7 nA (5 nA budget), almost all of it the filter's gates; the stack
+0.40 V 0.52 / 0.82 / 0.68 nA (5 nA budget; droop over 10 us 0.057 / 0.073 / 0.090 mV), almost all of it the filter's gates; the stack
 keeps it there (a single 1-fin gate with 0.4 V across leaks 1.8 nA at slow). Cost: 3 to 4 mV
 of charge injection into vctrl when preset falls (inject_mv), and the preset pin now drives
 ~1260 fins of gate in the two blocks.
