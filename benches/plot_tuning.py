@@ -1,4 +1,5 @@
-"""Tuning curves of the ring bench: f(vctrl) per band from ring_f_table.csv files, one PNG.
+"""Tuning curves of the ring bench: f(vctrl) per band from ring_f_table.csv files, one PNG
+(dashed: the corner's vmid, the middle level of the bench; shaded: 3.0 to 4.0 GHz).
 
 Usage: python3 benches/plot_tuning.py OUT.png CORNER=path/ring_f_table.csv [...]
 """
@@ -19,6 +20,9 @@ def main(out, pairs):
         for b in range(8):
             m = a["band"] == b
             ax.plot(a["vctrl_v"][m], a["f_ghz"][m], marker=".", lw=1, label="band %d" % b)
+        levels = sorted(set(a["vctrl_v"]))
+        if len(levels) == 3:                  # the ring bench's levels: 0.30 V, vmid, 0.50 V
+            ax.axvline(levels[1], color="0.5", ls="--", lw=0.8)
         ax.axhspan(3.0, 4.0, color="0.9", zorder=0)
         ax.set_title("ring bench, %s" % corner, fontsize=9)
         ax.set_xlabel("vctrl (V)")
