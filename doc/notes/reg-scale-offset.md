@@ -22,6 +22,6 @@ that difference.
 ## Fix
 
 Pass device 448 fins: with Rb at 1 kOhm the held current a fin is the first cut's again. Same
-bench and corner: vring - vctrl = +1.6 / +1.2 / +0.1 mV at 40 ns, settled within 5 mV in about
-15 to 17 ns (wake_v300 the slowest). Running, the x4 ring adds its current on the same 448
+bench and corner: vring - vctrl = +1.6 / +1.2 / +0.1 mV at 40 ns, settled within 5 mV in 16.33 /
+13.85 / 14.47 ns at vctrl 0.30 / 0.40 / 0.50 V (wake_ns 16.33; the logic waits 32 ns). Running, the x4 ring adds its current on the same 448
 fins, so the drop at slow, 0.50 V, is the row to watch (track_err_mv, pg above the tail).
