@@ -109,7 +109,7 @@ def main():
     f_mid = np.array([table[b, vmid][0] for b in BANDS])
     f_hi = np.array([table[b, HI][0] for b in BANDS])
     ov = measure.overlap_pct(f_lo, f_hi)
-    steps = measure.band_steps_pct(f_mid)
+    steps = band_steps_pct(f_mid)
     spice.emit("f_low_ghz", f_lo[0] / 1e9)
     spice.emit("f_high_ghz", f_hi[7] / 1e9)
     spice.emit("overlap_min_pct", float(np.min(ov)))
