@@ -32,3 +32,27 @@ def test_parabola_slope_of_a_known_curve():
     assert parabola_slope(v, y, 0.30) == pytest.approx(14e9, rel=1e-9)
     with pytest.raises(MeasureError):
         parabola_slope((0.3, 0.3, 0.5), y, 0.4)
+
+
+def test_bench_figures_end_to_end_on_stand_in_decks(monkeypatch, tmp_path, capsys):
+    """main() on a known table: 6 % steps at vmid, Kvco 10 GHz/V, no deck run."""
+    import benches.ring as ring
+    from benches import vco
+    from model import spice
+    c = {"dir": tmp_path, "vdd": 0.7, "corner": "tt"}
+    monkeypatch.setattr(spice, "corner", lambda: c)
+    monkeypatch.setattr(ring, "vmid_level", lambda c: 0.41)
+
+    def freq(c, folder, v, band, f_guess=None):
+        return 3.0e9 * 1.06 ** band + 10e9 * (v - 0.41), v + 0.002, 0.7
+
+    monkeypatch.setattr(vco, "freq", freq)
+    ring.main()
+    out = dict(ln.split(" = ") for ln in capsys.readouterr().out.strip().splitlines())
+    assert float(out["step_max_pct"]) < 6.0 + 1e-6 and float(out["step_min_pct"]) > 5.0
+    assert float(out["kvco_b3_vmid_ghz_v"]) == pytest.approx(10.0, rel=1e-6)
+    assert float(out["f_b0_vmid_ghz"]) == pytest.approx(3.0, rel=1e-9)
+    assert float(out["vring_err_max_mv"]) == pytest.approx(2.0, rel=1e-6)
+    assert int(out["band_n16"]) == 5            # 3 x 1.06^5 = 4.01 GHz, nearest of 4, 6, 5
+    assert (tmp_path / "ring_f_table.csv").is_file()
+    assert list(out)[-1] == "cpu_s"
