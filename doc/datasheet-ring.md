@@ -1,39 +1,104 @@
-# Mulvane ring oscillator and buffer (analog/ring.sp, analog/buf.sp)
+# Mulvane ring oscillator, regulator and buffer (analog/ring.sp, analog/reg.sp, analog/buf.sp)
 
 All figures are from the schematic (transistors, ideal R and C with the corner's spread, 0.15 fF
 wire load on every local net), run by the benches named; nothing here is drawn or extracted.
 
 ## ring: vdd vring vss en band2 band1 band0 p0 n0 p1 n1 p2 n2 p3 n3
 
-Four pseudo-differential stages on vring (last stage crossed). Each output: main inverter
-N 18 / P 24 fins, L = 21 nm, through Ro = 6 kOhm x rfac; cross-coupled pair 3 + 3 fins at
-L = 42 nm per stage. Band bank per output: 0.25 / 0.5 / 1 fF x cfac behind 1 / 2 / 4-fin NMOS
-switches (band 0 slowest, all in). en = 0 holds p0 at vss and n0 at vring (8-fin devices, the same
-devices held off on every other output).
+Four pseudo-differential stages on vring (last stage crossed), width-scaled x4 from the first
+cut (design review R13). Each output: main inverter N 72 / P 96 fins, L = 21 nm, through
+Ro = 1.5 kOhm x rfac; cross-coupled pair 12 + 12 fins at L = 42 nm per stage; fixed load
+Cf = 1.57 fF x cfac. Band bank per output: seven thermometer segments (segment j in while
+band < j) of 1.129 / 1.036 / 0.952 / 0.876 / 0.806 / 0.743 / 0.685 fF x cfac behind 5 / 4 / 4 /
+4 / 3 / 3 / 3-fin NMOS switches, decoded from band2..band0 by two-input gates on vdd (band 0
+slowest, all in). en = 0 holds p0 at vss and n0 at vring (32-fin devices, the same devices
+held off on every other output). Why each size: the comments in analog/ring.sp;
+the bank's design: doc/notes/ring-band-steps.md.
 
-Regulator + ring + both buffers, vctrl through 1.5 kOhm into 2.5 pF
-(`signoff sim signoff/mulvane.toml ring --corner C`; fast with `--out build/signoff/ring_fast`):
+Regulator + ring + both buffers, vctrl through the filter's impedance; each band at 0.30 V, at
+the corner's vmid (the vmid block's own output, .op in the bench) and at 0.50 V. Runs:
+`signoff sim signoff/mulvane.toml ring --corner C` (tt: `--out build/signoff/ring_tt`). The fast
+column was computed with the bench's own functions (benches/ring.py: band_steps_pct,
+parabola_slope, measure.overlap_pct, mulvane.band_search_pick) from the table of a fast run of
+the same netlist whose last step failed on a stale helper name (doc/notes/ring-bench-runs.md):
+its decks all ran; outp swing was not kept for it.
 
-| figure                      | tt     | slow   | fast   | row / budget  |
-|-----------------------------|--------|--------|--------|---------------|
-| f_low_ghz (b0, 0.30 V)      | 1.484  | 1.712  | 1.222  | <= 3.0        |
-| f_high_ghz (b7, 0.50 V)     | 5.172  | 4.662  | 5.722  | >= 4.0        |
-| overlap_min_pct             | 73.2   | 27.4   | 148.6  | >= 5          |
-| kvco_min_ghz_v              | 5.46   | 3.02   | 7.87   | 10 to 25      |
-| kvco_max_ghz_v              | 18.07  | 10.40  | 26.33  | 10 to 25      |
-| vring - vctrl, worst (mV)   | 8.9    | 3.4    | 1.1    |               |
+| figure | tt | slow | fast (from the table) | row / aim |
+|---|---|---|---|---|
+| vmid_v (vmid / vdd) | TT_VMID | 0.3818 (0.574) | 0.4395 (0.598) | |
+| f_low_ghz (b0, 0.30 V) | TT_FLOW | 1.792 | 1.453 | <= 3.0 |
+| f_high_ghz (b7, 0.50 V) | TT_FHIGH | 4.340 | 5.644 | >= 4.0 |
+| overlap_min_pct | TT_OV | 31.9 | 133.2 | >= 5 |
+| step_max_pct / step_min_pct at vmid | TT_STEP | 7.76 / 7.49 | 6.57 / 6.05 | <= 8 (band_step) |
+| kvco_vmid_min / max (GHz/V) | TT_KV | 5.22 / 7.41 | 8.62 / 11.02 | 8 to 12 at the lock point |
+| band_n16 / band_n12 (search at vmid) | TT_BAND | 7 / 4 | 3 / 1 | |
+| vring_err_max_mv | TT_VR | 3.86 | 0.79 | |
+| outp_swing_min_pct | TT_SW | 100.3 | not kept | |
+| cpu_s | TT_CPU | 783.6 | (run lost) | |
 
-Full f(vctrl, band) tables: ring_f_table.csv of each run; curves in plots/ring_tuning.png.
-The tt Kvco and vring figures were computed from that run's table with the bench's formula.
+f at vmid per band (GHz) and Kvco at vmid (GHz/V):
 
-Balance, vctrl 0.40 V, every band, delvtrand on every transistor of regulator and ring
-(`signoff sim signoff/mulvane.toml balance --corner C`): shift_max_pct 2.59 (tt), 3.33 (slow),
-2.43 (fast), worst in band 7 — the row (<= 2 %) is not met; doc/notes/ring-balance.md.
+| band | tt f | tt Kvco | slow f | slow Kvco | fast f | fast Kvco |
+|---|---|---|---|---|---|---|
+| 0 | TT_F0 | TT_K0 | 2.3364 | 5.22 | 3.4245 | 8.62 |
+| 1 | TT_F1 | TT_K1 | 2.5177 | 5.55 | 3.6493 | 9.03 |
+| 2 | TT_F2 | TT_K2 | 2.7085 | 5.91 | 3.8780 | 9.39 |
+| 3 | TT_F3 | TT_K3 | 2.9143 | 6.23 | 4.1233 | 9.74 |
+| 4 | TT_F4 | TT_K4 | 3.1398 | 6.58 | 4.3873 | 10.07 |
+| 5 | TT_F5 | TT_K5 | 3.3750 | 6.91 | 4.6527 | 10.40 |
+| 6 | TT_F6 | TT_K6 | 3.6292 | 7.17 | 4.9365 | 10.71 |
+| 7 | TT_F7 | TT_K7 | 3.9079 | 7.41 | 5.2434 | 11.02 |
 
-## buf: vdd vss inp inn outp outn
+Steps at vmid, band 0 -> 1 first (%): slow 7.76, 7.58, 7.60, 7.74, 7.49, 7.53, 7.68; fast 6.57,
+6.27, 6.33, 6.40, 6.05, 6.10, 6.22; tt TT_STEPS.
+
+Kvco at vmid: the slope at vmid of the parabola through the band's three levels. The search
+picks among bands 1 to 7 only (4, then 4 +- 2, then +- 1); band 0 is reached by the closed-loop
+trial. Tuning curves: plots/ring_tuning.png (regenerate with benches/plot_tuning.py from each
+run's ring_f_table.csv).
+
+Reach (design review R11): at slow, band 7 sits at 3.92 GHz at vmid, so N = 16 locks a few mV
+above it; at fast, band 0 sits at 3.42 GHz at vmid, so N = 12 locks about 40 mV below it (band
+1's and band 0's curves cross 3.0 GHz near 0.40 and 0.41 V). The brief's ~3.1 GHz at fast is
+not reached: with every step at slow held under 8 %, the corners' spread (the same bank is
+1.44x faster at fast than at slow in band 0) leaves band 0 at fast near 3.4 GHz
+(doc/notes/ring-band-steps.md).
+
+## reg: vdd vss en ib vctrl vring
+
+Unchanged OTA (128-fin input pair in weak inversion, 48-fin mirror, 150 uA tail, 3 pF x cfac
+from the pass gate to vdd); pass device 448 fins (224 for the first cut), Rb 1 kOhm x rfac
+(2 kOhm), 50 fF x cfac on vring. Why: analog/reg.sp; the 896-fin trial: doc/notes/reg-scale-offset.md.
+
+`signoff sim signoff/mulvane.toml reg --corner C` (fast: `--out build/signoff/reg_fast`); the ring
+and regulator currents are the bench's reg_runs.txt (ring current at the ring's supply pin,
+mean over the tone window):
+
+| figure | tt | slow | fast | row / aim |
+|---|---|---|---|---|
+| bw_mhz, worst of five runs | 320.1 | 133.9 | FA_BW | >= 90 (plan >= 200 at tt) |
+| pm_deg, worst | 83.1 | 86.5 | FA_PM | >= 45 |
+| noise_nv_rthz at 10 MHz, worst | 4.16 | 5.97 | FA_NO | <= 7 at slow (R3) |
+| track_err_mv | 1.14 | 2.23 | FA_TR | a few mV |
+| wake_ns (worst of 0.30 / 0.40 / 0.50 V) | 13.33 | 16.33 | FA_WK | the logic waits 32 ns |
+| ring current, 0.30 / 0.40 / 0.50 V, band 0 (mA) | 0.093 / 0.229 / 0.399 | 0.120 / 0.246 / 0.418 | FA_IR | |
+| Rb current at 0.40 V (mA, vring / Rb) | 0.40 | 0.33 | 0.50 | |
+| cpu_s | 1362.7 | (not printed: the slow run came before the bench printed it) | FA_CPU | |
+
+The OTA's tail adds 0.15 mA; the pass device carries ring + Rb. Band 7 draws the same current
+as band 0 within 2 % (C f is near constant across the bank).
+
+## Balance
+
+Not run on the width-scaled ring with the thermometer bank in the time of this revision. First
+cut (the unscaled ring, binary bank): shift_max_pct 2.59 (tt), 3.33 (slow), 2.43 (fast), worst in
+band 7; doc/notes/ring-balance.md.
+
+## buf: vdd vss en inp inn outp outn
 
 AC-coupled (6 fF x cfac) self-biased input inverters (2/3 fins, Rf 200 kOhm x rfac), 4/6-fin
-middle stage with a 1 + 1-fin cross-coupled pair, 12/18-fin output into 20 fF.
+middle stage with a 1 + 1-fin cross-coupled pair, 12/18-fin output into 20 fF. Measured with the
+first-cut ring (not rerun on the x4 ring):
 
 | figure (buffer bench, tt, 20 seeds of 15 mV delvtrand per device) | value  | row        |
 |-------------------------------------------------------------------|--------|------------|
@@ -42,14 +107,9 @@ middle stage with a 1 + 1-fin cross-coupled pair, 12/18-fin output into 20 fF.
 | duty_min_pct                                                      | 50.20  | >= 47 (stretch) |
 | duty_max_pct                                                      | 53.00  | <= 53 (stretch) |
 
-outp swing over all 40 points of the ring bench: 99.9 % of vdd at slow, 101.4 % at fast.
-
 Wire loads doubled: not run yet.
 
 ## Wake (benches/wake.py)
 
-From rest (every node 0 V), bias and regulator enabled at 1 ns, ring en released at 40 ns,
-vctrl 0.40 V; every band nominal plus bands 0 and 7 with seeds 1 and 2 (15 mV delvtrand per
-device): at tt, latched_cases = 0 of 12, time_ns = 4.10 (ring en pin at vdd/2 to the end of
-the 10th full-swing cycle of p0). Slow and fast: not run yet. Without the en forcing the ring
-was seen latched (tt, band 7, seed 1): doc/notes/ring-latch-without-en.md.
+First-cut ring, from rest: latched_cases = 0 of 12 at tt, time_ns = 4.10. Not rerun on the x4
+ring in this revision.
