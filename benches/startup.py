@@ -10,15 +10,19 @@ flip-flops), N = 16. Timing (design review R17, the logic's cold start), in ref 
   edge 252   ring_en = buf_en = 1 (k - 4)
   edge 256   div_run = 1 (k = PRESET_WAIT); pfd_rstb and cp_en stay 0 (the search counts
              open-loop, vctrl held at vmid by the preset)
-Two runs, so that the microsecond of preset, in which nothing oscillates, is cheap:
-  1. from every node at 0 V (`uic`) to T_SPLIT, in the low half of the cycle before edge 252,
-     at a largest step of STEP_PRESET; only the last 0.1 ns is kept, and every node voltage
-     at its end is written out;
+Two runs (benches/wake.py's two_runs), so that the microsecond of preset, in which nothing
+oscillates, is cheap:
+  1. from every node at 0 V (`uic`) to T_SPLIT, 1 ns before edge 252 (ref low), at a largest
+     step of STEP_PRESET, trap with reltol 1e-4 (doc/notes/startup-timestep.md); ref is held
+     low through this run: it reaches only the detector, held in reset by pfd_rstb = 0, and its
+     edges would set the step (about 4 s of CPU a cycle). Only the last 0.1 ns is kept, and
+     every node voltage at its end is written out;
   2. from those node voltages (.ic on every node, operating point with them held), with every
-     source shifted by T_SPLIT, at the loop bench's largest step, to NFB fb edges after the
-     release.
+     source shifted by T_SPLIT and ref running from edge 252, at the top deck's largest step
+     (2.5 ps), to NFB fb periods after the release.
 Checks and figures:
   vctrl_err_mv   vctrl less vmid when the ring_en pin crosses vdd/2 (the preset has settled)
+  vmid_v, vring_v  vmid and vring at that moment
   start_ns       ring_en pin crossing to the end of the 10th full-swing cycle of p0 (between
                  rising crossings of vring/2, above 80 % and below 20 % of vring)
   fb_err_pct     fb's frequency over its NFB periods against the ring's over the same span / 16
@@ -28,8 +32,14 @@ Checks and figures:
                  dividers, or fb has fewer than NFB + 1 edges, or |fb_err_pct| > 1; else 0
   cpu_s
 """
+import os
 import sys
 from pathlib import Path
+
+# Run as a script, Python puts benches/ first on the path, where benches/model.py would stand
+# in for the model package: take it off, so `model` is the package at the root.
+if sys.path and os.path.abspath(sys.path[0]) == os.path.dirname(os.path.abspath(__file__)):
+    sys.path.pop(0)
 
 import numpy as np
 

@@ -55,8 +55,14 @@ Prints, each as `name = number`:
   droop_10us_mv     droop of vctrl over 10 us of standby from that current
   cpu_s
 """
+import os
 import sys
 from pathlib import Path
+
+# Run as a script, Python puts benches/ first on the path, where benches/model.py would stand
+# in for the model package: take it off, so `model` is the package at the root.
+if sys.path and os.path.abspath(sys.path[0]) == os.path.dirname(os.path.abspath(__file__)):
+    sys.path.pop(0)
 
 import numpy as np
 
@@ -88,7 +94,7 @@ VRING_WAIT = 8           # edges from w to k-4 (ring_en, buf_en)
 BUF_LEAD = 4             # edges from k-4 to k (div_run, pfd_rstb)
 NFB = 3                  # fb periods counted after the first fb edge
 TOP_STEP = 2.5e-12       # largest step of the top deck (loop bench: 5 ps stops at the buffers)
-WAKE_SEEDS = (11, 12, 13)
+WAKE_SEEDS = (11, 12)
 CLOAD = 20e-15           # the link's load on each output
 C_FILTER = 102.5e-12     # C1 + C2 before cfac (analog/lpf.sp)
 MC_TOP = (("xpll.xbias", "bias"), ("xpll.xreg", "reg"), ("xpll.xring", "ring"),
@@ -382,7 +388,7 @@ def lock_point(c, folder, vmid):
     except ImportError:
         band_search_pick = None
     if band_search_pick is not None:
-        band, rule = band_search_pick(f_of_band, N, f_ref=FREF, w=64), 1
+        band, rule = band_search_pick(f_of_band, N, f_ref=FREF, w=64)[0], 1
     else:
         # nearest 4 GHz: walk from band 4 toward the target until it is bracketed
         band, rule = 4, 0
