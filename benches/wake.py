@@ -27,7 +27,12 @@ Run from the repo root (env PYTHONPATH=. python3 benches/wake.py) by signoff at 
    band_search_pick when it is there, else the band whose frequency at vmid is nearest
    4 GHz; `band_rule` says which), and the control voltage that runs the ring at 4.0 GHz in it
    (secant on benches/vco.py decks). Cases: nominal and WAKE_SEEDS (delvtrand per transistor
-   of bias, regulator, ring, both buffers and both dividers, 15 mV sigma). Per case:
+   of bias, regulator, ring, both buffers and both dividers, 15 mV sigma), each seed at its own
+   control voltage for 4 GHz (Newton steps on vco decks with the same shifts on the blocks they
+   hold), where the loop would have held it before standby: the regulator's offset under
+   mismatch moves the ring by several per cent at a fixed vctrl. The ring runs about 0.2 %
+   faster in the top deck than in the vco deck (its dividers load dclk): over the 16 ns from
+   ring_en to edge k that moves its phase by some 30 ps in every case alike. Per case:
      - the first fb rising edge after the release, less ref edge k+1 (pin crossings, vdd/2);
      - the least time from the release (div_run crossing vdd/2 at the dividers' reset pin) to
        a rising edge of dclk (the edge the dividers count) and to any edge of dclk;
@@ -44,6 +49,7 @@ Run from the repo root (env PYTHONPATH=. python3 benches/wake.py) by signoff at 
 Prints, each as `name = number`:
   latched_cases, cases, time_ns     part 1 (time_ns: worst ring en pin to 10th full-swing cycle)
   vmid_v, band, band_rule (1 = the logic's search, 0 = nearest 4 GHz), vctrl_v, f_vco_ghz
+                    (nominal lock point; each seed's control voltage is printed in a # line)
   first_fb_offset_ps (nominal), first_fb_offset_min_ps, first_fb_offset_max_ps,
   fb_offset_spread_ps (max - min over nominal and seeds)
   release_margin_ps (least, to a rising dclk edge), release_margin_any_ps (to any dclk edge)
@@ -92,7 +98,7 @@ CTRL_LAG = 80e-12        # control source edge after the ref source edge: ~50 ps
 W_EDGE = 1               # edge w (reg_en)
 VRING_WAIT = 8           # edges from w to k-4 (ring_en, buf_en)
 BUF_LEAD = 4             # edges from k-4 to k (div_run, pfd_rstb)
-NFB = 3                  # fb periods counted after the first fb edge
+NFB = 2                  # fb periods counted after the first fb edge
 TOP_STEP = 2.5e-12       # largest step of the top deck (loop bench: 5 ps stops at the buffers)
 WAKE_SEEDS = (11, 12)
 CLOAD = 20e-15           # the link's load on each output
@@ -168,13 +174,17 @@ def band_waves(band):
 
 
 def top_mismatch(c, seed):
-    """`alter` lines: delvtrand per transistor of the wake path, normal, 15 mV sigma, SEED."""
+    """`alter` lines for the top deck and for the regulator-and-ring deck of benches/vco.py:
+    delvtrand per transistor of the wake path, normal, 15 mV sigma, SEED; the vco deck takes
+    the same shifts on the blocks it has (bias, regulator, ring, buffers)."""
     rng = np.random.default_rng(seed)
     shifts = {}
     for inst, cell in MC_TOP:
         for name in vco.devices(c, cell):
             shifts["%s.%s" % (inst, name)] = float(rng.normal(0.0, buffer.SIGMA))
-    return vco.alter_lines(shifts)
+    in_vco = ("xpll.xbias.", "xpll.xreg.", "xpll.xring.", "xpll.xbout.", "xpll.xbdiv.")
+    own = {k[len("xpll."):]: v for k, v in shifts.items() if k.startswith(in_vco)}
+    return vco.alter_lines(shifts), vco.alter_lines(own)
 
 
 # ---- two runs: a held phase at a large step, then the edges at the top deck's step
@@ -411,7 +421,20 @@ def lock_point(c, folder, vmid):
     if abs(f_b / FTARGET - 1) > 5e-3:
         raise vco.BenchError("no control voltage within 0.5 %% of 4 GHz in band %d (%.4g Hz)"
                              % (band, f_b))
-    return band, rule, v_b, f_b
+    return band, rule, v_b, f_b, (f_b - f_a) / (v_b - v_a)
+
+
+def seed_vctrl(c, folder, band, v0, kvco, alters, seed):
+    """The control voltage for 4 GHz in BAND with a seed's mismatch (ALTERS on the vco deck):
+    Newton steps on the nominal gain KVCO from V0. The loop would lock there before standby."""
+    v = v0
+    for i in range(4):
+        f = vco.freq(c, folder, v, band, alters, name="f_s%d_%d" % (seed, i))[0]
+        if abs(f / FTARGET - 1) < 1e-3:
+            return v, f
+        v = min(max(v + (FTARGET - f) / kvco, 0.25), 0.60)
+    raise vco.BenchError("seed %d: no control voltage within 0.1 %% of 4 GHz in band %d "
+                         "(%.4g Hz at %.4f V)" % (seed, band, f, v))
 
 
 # ---- part 2: the wake transient
@@ -434,7 +457,7 @@ def wake_case(c, folder, band, vctrl, seed):
     steps, k = wake_waves(band)
     tstop = edge_time(k + 1 + NFB) + 0.6e-9
     t_split = edge_time(k - BUF_LEAD) - 0.5e-9
-    alters = top_mismatch(c, seed) if seed else ""
+    alters = top_mismatch(c, seed)[0] if seed else ""
     probes = ("ref", "fb", "div_run", "xpll.dclk", "ring_en", "xpll.vring", "xpll.vctrl",
               "xpll.p0")
     t, ref, fb, rel, dclk, ren, vring, vc, p0 = two_runs(
@@ -508,7 +531,7 @@ def main():
     spice.emit("time_ns", max(times) * 1e9)
 
     vmid = vmid_of(c, folder)
-    band, rule, vctrl, f = lock_point(c, folder, vmid)
+    band, rule, vctrl, f, kvco = lock_point(c, folder, vmid)
     spice.emit("vmid_v", vmid)
     spice.emit("band", band, "%d")
     spice.emit("band_rule", rule, "%d")
@@ -522,12 +545,16 @@ def main():
 
     res = {}
     for seed in (0,) + WAKE_SEEDS:
-        r = wake_case(c, folder, band, vctrl, seed)
+        v = vctrl
+        if seed:
+            v, _ = seed_vctrl(c, folder, band, vctrl, kvco, top_mismatch(c, seed)[1], seed)
+        r = wake_case(c, folder, band, v, seed)
+        r["vctrl_lock"] = v
         res[seed] = r
-        print("# seed %d: offset %.1f ps, margin %.1f / %.1f ps, counts %s, f %.4f GHz, "
-              "vring %.4f V, vctrl %.4f V" % (seed, r["offset"] * 1e12, r["m_rise"] * 1e12,
-                                              r["m_any"] * 1e12, r["counts"], r["f"] / 1e9,
-                                              r["vring"], r["vctrl_rel"]), flush=True)
+        print("# seed %d: vctrl %.4f V, offset %.1f ps, margin %.1f / %.1f ps, counts %s, "
+              "f %.4f GHz, vring %.4f V, vctrl at ring_en %.4f V"
+              % (seed, v, r["offset"] * 1e12, r["m_rise"] * 1e12, r["m_any"] * 1e12,
+                 r["counts"], r["f"] / 1e9, r["vring"], r["vctrl_rel"]), flush=True)
     offs = [r["offset"] for r in res.values()]
     spice.emit("first_fb_offset_ps", res[0]["offset"] * 1e12)
     spice.emit("first_fb_offset_min_ps", min(offs) * 1e12)
@@ -537,7 +564,8 @@ def main():
     spice.emit("release_margin_any_ps", min(r["m_any"] for r in res.values()) * 1e12)
     spice.emit("count_errors", sum(r["errors"] for r in res.values()), "%d")
     spice.emit("wake_cases", len(res), "%d")
-    spice.emit("vring_release_mv", max(abs(r["vring"] - vctrl) for r in res.values()) * 1e3)
+    spice.emit("vring_release_mv", max(abs(r["vring"] - r["vctrl_lock"])
+                                       for r in res.values()) * 1e3)
     spice.emit("ctrl_lag_ps", res[0]["lag"] * 1e12)
     spice.emit_cpu()
 
