@@ -55,19 +55,23 @@ F_LO, F_HI = 1e4, 1e8                 # integration band of the row (Hz)
 F_GRID = np.logspace(4, 8, 401)      # offset grid: 100 points a decade
 KICK_Q = 0.1e-15                     # charge of a kick (C): ~5 % of a ring node's swing charge
 KICK_Q2 = 0.2e-15                    # second size, for the linearity check
-KICKS = 24                           # kicks a node (ISF samples over the cycle)
-KICKS2 = 12                          # kicks of the second size, at every other phase, on LIN_NODE
+KICKS = 20                           # kicks a node (ISF samples over the cycle)
+KICKS2 = 10                          # kicks of the second size, at every other phase, on LIN_NODE
 KICK_W = 2e-12                       # half base of a kick's triangle (s)
-SLOT = 3                             # cycles a kick: kick in the first, edges read in the last
+SLOT = 4                             # cycles a kick: kick in the first, edges read from 1.2
+                                     # cycles after it (1.8 to 2.8 cycles: every edge kind
+                                     # twice, so each window holds the period too)
 SETTLE_CYC = 1.2                     # cycles after a kick before edges are read
 STEPS = 200                          # time steps a cycle (jitter: 200, as the kit note says)
-T_START = 3.0e-9                     # ring settled (ring en at 0.1 ns, vring within the
-                                     # regulator's ~1 ns settling several times over)
+T_START = 6.0e-9                     # ring settled: ring en at 0.1 ns; the x4 ring's period
+                                     # still moved 0.3 ps between 3 and 6 ns
+                                     # (doc/notes/jitter-isf-drift.md)
 REF_CYC = 4                          # unkicked cycles before the first kick (bias points)
 POINTS = 48                          # bias points of the cycle for .noise
 NOISE_FREQS = "dec 2 1e3 1e10"       # device .noise grid; white = the top point
 ISF_NODES = ("p0", "d_p0", "p1", "d_p1")
 LIN_NODE = "p1"
+NDRIFT = 3                           # degree of the phase's slow drift in the edge fit
 # Load classes of the eight outputs (and their drains behind Ro): p0, n0 drive the output
 # buffer, p2, n2 the divider's buffer (the same buf cell, so the same input load); p1, n1,
 # p3, n3 drive only the next stage. Within a class the stages are the same devices on the same
@@ -177,19 +181,20 @@ def shaped(f, loop, f0, temp_c, s_ring=None, s_vreg=None, s_pump=None, sigma_div
     return out
 
 
-def fit_steps(series, slots, settle, t_end):
+def fit_steps(series, slots, settle, t_end, guard=0.0):
     """Edge shifts after each kick, from one transient.
 
     SERIES: lists of edge times, one list per edge kind (node and direction), each of one
     period's spacing. SLOTS: [(t_kick, t_next)] in order; the first slot's edges before its
     kick are the unkicked reference. Edges between t_kick + SETTLE and t_next (t_end for the
-    last) are read. Least squares: e = o_series + n T + a n^2 + D_slot, D before the first kick
-    = 0. Returns (D for each slot (s), T, rms residual, o of series 0).
+    last) are read; the unkicked edges end GUARD before the first kick. Least squares: e = o_series + n T + a2 n^2 + a3 n^3 + D_slot (a slow drift
+    of the period; each window holds two edges of every kind, so it is told from the steps),
+    D before the first kick = 0. Returns (D for each slot (s), T, rms residual, o of series 0).
     """
     rows, rhs = [], []
     ns = len(series)
     nk = len(slots)
-    bounds = [(-np.inf, slots[0][0])] + [(tk + settle, tn) for tk, tn in slots]
+    bounds = [(-np.inf, slots[0][0] - guard)] + [(tk + settle, tn) for tk, tn in slots]
     bounds[-1] = (slots[-1][0] + settle, t_end)
     t_base = None
     for si, e in enumerate(series):
@@ -208,28 +213,33 @@ def fit_steps(series, slots, settle, t_end):
         if len(e_ref) < 2:
             raise JitterError("edge series %d: fewer than two unkicked edges" % si)
         p = np.median(np.diff(e_ref))
-        idx = np.round((e - e[0]) / p).astype(int)
-        if np.any(np.diff(idx) < 1) or np.any(np.abs((e - e[0]) / p - idx) > 0.25):
+        # cycle index edge to edge (gaps of a few cycles), so a slow drift of the period
+        # does not add up; a step more than 0.25 cycle from a whole number is an error
+        steps = np.diff(e) / p
+        whole = np.round(steps)
+        if np.any(whole < 1) or np.any(np.abs(steps - whole) > 0.25):
             raise JitterError("edge series %d skips or repeats a cycle" % si)
+        idx = np.concatenate([[0], np.cumsum(whole)]).astype(int)
         for j, (a, b) in enumerate(bounds):
             sel = (e >= a) & (e < b)
             for n, t in zip(idx[sel], e[sel]):
-                r = np.zeros(ns + 2 + nk)
+                r = np.zeros(ns + 1 + NDRIFT + nk)
                 r[si] = 1.0
                 r[ns] = n
-                r[ns + 1] = (n / 100.0) ** 2
+                for q in range(2, NDRIFT + 1):
+                    r[ns + q - 1] = (n / 100.0) ** q
                 if j > 0:
-                    r[ns + 1 + j] = 1.0
+                    r[ns + NDRIFT + j] = 1.0
                 rows.append(r)
                 rhs.append(t - t_base)
     a = np.array(rows)
     y = np.array(rhs)
-    for j in range(nk + 1):
-        if j and not np.any(a[:, ns + 1 + j]):
+    for j in range(1, nk + 1):
+        if not np.any(a[:, ns + NDRIFT + j]):
             raise JitterError("no edge read after kick %d" % (j - 1))
     sol, *_ = np.linalg.lstsq(a, y, rcond=None)
     res = y - a @ sol
-    return sol[ns + 2:], sol[ns], float(np.sqrt(np.mean(res ** 2))), sol[0] + t_base
+    return sol[ns + NDRIFT + 1:], sol[ns], float(np.sqrt(np.mean(res ** 2))), sol[0] + t_base
 
 
 # ----------------------------------------------------------------------------------------
@@ -397,7 +407,7 @@ def isf_read(sub, name, plan, tstop, period):
         raise JitterError("%s: ring period %.4g s, %.0f %% off the plan's %.4g s"
                           % (name, per, 100 * (per / period - 1), period))
     slots = [(p[2] + KICK_W, p[3]) for p in plan]
-    d, per_fit, resid, _ = fit_steps(series, slots, SETTLE_CYC * per, tstop)
+    d, per_fit, resid, _ = fit_steps(series, slots, SETTLE_CYC * per, tstop, 2 * KICK_W)
     shifts = np.diff(np.concatenate([[0.0], d]))
     # phase of each kick from the last p0 rising edge before it
     samples = {}

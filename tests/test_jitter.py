@@ -219,16 +219,17 @@ def test_fit_steps_recovers_kicks():
     n = 200
     kicks = [(20.3 * per, 3e-13), (40.7 * per, -1.2e-13), (60.1 * per, 5e-14)]
     series = []
+    k = np.arange(n)
     for off in (0.0, 0.37 * per, 0.81 * per):
-        t = 1e-9 + off + np.arange(n) * per
+        t = 1e-9 + off + k * per + 2e-18 * k ** 2      # a slow drift of the period
         for tk, dx in kicks:
             t = t + np.where(t > tk, dx, 0.0)
         series.append(t)
     slots = [(tk, (kicks[i + 1][0] if i + 1 < len(kicks) else 1e-9 + n * per))
              for i, (tk, _) in enumerate(kicks)]
     d, p, resid, _ = jitter.fit_steps(series, slots, 1.2 * per, 1e-9 + n * per)
-    assert p == pytest.approx(per, rel=1e-9)
-    assert np.allclose(np.diff(np.concatenate([[0], d])), [k[1] for k in kicks], atol=1e-18)
+    assert p == pytest.approx(per + 2e-18, rel=1e-7)
+    assert np.allclose(np.diff(np.concatenate([[0], d])), [x[1] for x in kicks], atol=1e-18)
     assert resid < 1e-18
 
 
@@ -240,3 +241,23 @@ def test_split_noise_white_and_flicker():
     assert white[0] == pytest.approx(w0, rel=0.01)
     i = np.argmin(abs(jitter.F_GRID - 1e6))
     assert fl[0, i] == pytest.approx(k / 1e6, rel=0.03)
+
+
+def test_fit_steps_short_windows_with_drift():
+    # as the kicked run reads them: 16 edge kinds, a kick every 4 cycles at spread phases,
+    # edges read from 1.2 cycles after each kick, the period drifting slowly meanwhile
+    per, n, t0 = 250e-12, 200, 6e-9
+    rng = np.random.default_rng(5)
+    kick_t = [t0 + (4 + 4 * i + (i % 7 + 0.5) / 7) * per for i in range(45)]
+    steps = rng.normal(0, 3e-13, len(kick_t))
+    k = np.arange(n)
+    series = []
+    for s in range(16):
+        t = t0 + s / 16 * per + k * per + 3e-18 * k ** 2 - 1e-21 * k ** 3
+        for tk, dx in zip(kick_t, steps):
+            t = t + np.where(t > tk, dx, 0.0)
+        series.append(t)
+    slots = [(tk, kick_t[i + 1] if i + 1 < len(kick_t) else t0 + n * per)
+             for i, tk in enumerate(kick_t)]
+    d, _, resid, _ = jitter.fit_steps(series, slots, 1.2 * per, t0 + (n - 1) * per)
+    assert np.allclose(np.diff(np.concatenate([[0], d])), steps, atol=1e-17)

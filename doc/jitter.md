@@ -12,12 +12,13 @@ At the lock point (the band the logic's search picks at slow's vmid, and the vct
 N x fref; both passed in), in the regulator-and-ring deck of benches/vco.py (bias, regulator,
 ring, both buffers into their loads, vctrl through the filter's R into C2):
 
-- Ring. One transient, trap at 200 steps a cycle: 4 unkicked cycles, then 24 kicks of 0.1 fC
-  (triangles of 4 ps base) on each of four nodes, one every 3 cycles, at phases spread over
-  the cycle, then 12 kicks of 0.2 fC on p1 at every other phase. Every edge of the eight
-  outputs (both directions) from 1.2 cycles after a kick to the next kick is read; one least-
-  squares fit (an offset per edge kind, a common period, a slow drift term, a step per kick)
-  gives the lasting shift of each kick, h(phase) q. The two kick sizes must agree within 5 %.
+- Ring. One transient, trap at 200 steps a cycle: the ring settles for 6 ns, 4 unkicked
+  cycles follow, then 20 kicks of 0.1 fC (triangles of 4 ps base) on each of four nodes, one
+  every 4 cycles, at phases spread over the cycle, then 10 kicks of 0.2 fC on p1 at every
+  other phase (97 ns in all). Every edge of the eight outputs (both directions) from 1.2 cycles
+  after a kick to the next kick is read; one least-squares fit (an offset per edge kind, a
+  common period with a cubic drift, a step per kick) gives the lasting shift of each kick,
+  h(phase) q. The two kick sizes must agree within 5 %.
   At 48 points of the unkicked cycle, each device of one stage of each load class is put in a
   fixture with its terminals at the transient's voltages, and .noise gives its drain-current
   PSD (white: the 10 GHz value; flicker: the excess at lower frequencies). The ring's
