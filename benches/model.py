@@ -20,8 +20,9 @@ builders (no cache, no file shared with another bench):
   pump      Icp(v_ctrl) held up and held down, the reset delay in lock (benches/pump.py's
             decks); standby leakage over 1 us after the first (its standby sequence, 2 us run);
             tau_w and the detector's delay from five cycles of fb lagging 300 ps
-  reg       the regulator's -3 dB pole with the ring running at the lock point and its wake
-            from rest with the ring held (benches/reg.py)
+  reg       the regulator's -3 dB pole with the ring running at the lock point, and its wake
+            from rest with the ring held at the reg bench's level (0.30, 0.40, 0.50 V) nearest
+            the lock point (benches/reg.py)
   divider   the dividers' delay (N-th clock edge to fb) and first-edge excess at 4 GHz
             (benches/divider.py, 4 GHz step only)
 
@@ -264,7 +265,11 @@ def fit_pump(c):
 
 def fit_reg(c, folder, vctrl, band):
     r = reg.ring_run(c, round(vctrl, 4), band, Path(folder) / "reg")
-    w = reg.wake_run(c, round(vctrl, 4), Path(folder) / "reg")
+    # the wake at the reg bench's own level nearest the lock point: at fast, a wake deck at
+    # 0.446 V stopped on 'timestep too small' at a bench driver's node
+    # (doc/notes/model-fast-wake-level.md)
+    level = min(reg.LEVELS, key=lambda x: abs(x - vctrl))
+    w = reg.wake_run(c, level, Path(folder) / "reg")
     return r["bw"], r["track"], w
 
 
@@ -497,6 +502,9 @@ def main():
     params, extra = fit(c, folder)
     params["source"] = ("signoff sim signoff/mulvane.toml model --corner %s (commit %s, %s)"
                         % (c["corner"], _commit(), _date()))
+    # the search's picks at vmid and vmid -+ 25 mV of regulator offset (read by plots, not by
+    # the Plant)
+    params["picks"] = {k: v[0] for k, v in extra["picks"].items()}
     mm.check_params(params)
     (folder / "plant.json").write_text(json.dumps(params, indent=1) + "\n")
     (folder / "model_fits.txt").write_text("\n".join(extra["ring_log"]) + "\n")
