@@ -44,7 +44,9 @@ The parameter set goes to $SIGNOFF_DIR/plant.json. Then the model:
   relock_sched_ns      the model alone under the logic's fixed wake timing (a cross-check,
                        no RTL): 10 us standby with codes held, wake, until the phase error stays
                        within 20 ps, worst over release phases a few ps around the measured one
-  rj_ps and sources    at slow only: model/jitter.py estimate() at the main lock point
+  rj_ps and sources    at slow only: model/jitter.py estimate() at the lock point of the band
+                       picked at vmid, with the model's measured transfer as the loop's H/N
+                       (an estimate: .noise and impulse sensitivity, see model/jitter.py)
   cpu_s                last
 """
 import json
@@ -401,8 +403,12 @@ def transfer(params, band, off):
     kv = pl.kvco(band, v)
     fig = loop.closed_loop(icp, p["r_ohm"], p["c1_f"], p["c2_f"], kv, N, p["f_reg_hz"], FREF)
     nd = loop.closed_loop(icp, p["r_ohm"], p["c1_f"], p["c2_f"], kv, N, p["f_reg_hz"], None)
+    tref = p["tref_s"]
+
+    def resp(fz):
+        return mm.transfer_from_step(ref, fb, STEP_S, tref, np.atleast_1d(fz))
     return bw, pk, dict(fig, vctrl=v, kvco=kv, icp=icp, nd_bw_mhz=nd["bw_mhz"],
-                        nd_peaking_db=nd["peaking_db"])
+                        nd_peaking_db=nd["peaking_db"], response=resp)
 
 
 def relock_sched(params, band, phases=5, standby_cycles=2500):
@@ -576,9 +582,18 @@ def main():
     except ImportError as err:
         failures.append("tb/run.py run_cases not available (%s): no coldstart_us, relock_ns" % err)
     else:
-        figs = run_cases(str(folder / "plant.json"), ["coldstart", "relock"], str(folder / "tb"))
-        e("coldstart_us", figs["coldstart_us"], "%.3f")
-        e("relock_ns", figs["relock_ns"], "%.1f")
+        try:
+            figs = run_cases(str(folder / "plant.json"), ["coldstart", "relock"],
+                             str(folder / "tb"))
+        except Exception as err:          # the logic bench's own failures, whatever their class
+            figs = {}
+            failures.append("tb/run.py run_cases failed: %s" % err)
+        for key, fmt in (("coldstart_us", "%.3f"), ("relock_ns", "%.1f")):
+            v = figs.get(key)
+            if v is not None and math.isfinite(v):
+                e(key, v, fmt)
+            elif figs:
+                failures.append("run_cases: %s did not settle (%r)" % (key, v))
 
     if c["corner"] == "slow":
         try:
@@ -588,13 +603,15 @@ def main():
         else:
             r0 = [r for r in rows if r[0] == band0 and r[1] == 0.0][0]
             fig = r0[4]
+            # the loop's transfer as the model measured it, and the pump's conduction in lock
             lp = dict(icp=fig["icp"], r=params["r_ohm"], c1=params["c1_f"], c2=params["c2_f"],
-                      kvco=fig["kvco"], n=N, f_reg=params["f_reg_hz"], fref=FREF)
+                      kvco=fig["kvco"], n=N, f_reg=params["f_reg_hz"], fref=FREF,
+                      t_on=params["t_rst_s"], response=fig["response"])
             j = jitter.estimate(c, folder / "jitter", band0, fig["vctrl"], lp)
             for k in ("rj_ps", "ring_ps", "reg_ps", "r_ps", "pump_ps", "div_pfd_ps",
                       "ring_l1mhz_dbc"):
-                if k in j:
-                    e(k, j[k], "%.4g")
+                e(k, j[k], "%.4g")
+            e("jitter_cpu_s", j["cpu_s"], "%.1f")
     spice.emit_cpu()
     if failures:
         for f in failures:
