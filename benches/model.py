@@ -4,8 +4,8 @@ Run by signoff (`env PYTHONPATH=. python3 benches/model.py`, every block in cell
 one after another, at the corner of $SIGNOFF_HEADER, each through the block benches' own deck
 builders (no cache, no file shared with another bench):
 
-  vmid      the vmid block's DC value and its settling into C1 + C2 through the filter's
-            preset gates (benches/reg.py): vmid_v, and r_preset = t_settle / (Ct ln(vmid/1 mV))
+  vmid      v_ctrl in preset and the preset path's resistance into C1's node (benches/preset.py
+            .op decks: vmid's source, both vmid gates, the R bypass)
   search    regulator + ring + buffers (benches/vco.py freq) in the bands the logic's search
             tries (model.mulvane.band_search_pick) at vmid and at vmid -+ 25 mV (the
             regulator's offset under mismatch): the bands it can pick (design review R18: fit
@@ -18,9 +18,10 @@ builders (no cache, no file shared with another bench):
             settled dclk edges) and the buffers' recovery (buf_recover_s: first dclk edge on
             that line within 2 ps)
   pump      Icp(v_ctrl) held up and held down, the reset delay in lock (benches/pump.py's
-            decks); standby leakage over 1 us after the first (its standby sequence, 2 us run);
-            tau_w and the detector's delay from five cycles of fb lagging 300 ps
-  reg       the regulator's -3 dB pole with the ring running at the lock point, and its wake
+            decks); tau_w and the detector's delay from five cycles of fb lagging 300 ps;
+            standby leakage out of v_ctrl into every block on it (benches/preset.py .op)
+  reg       the regulator's -3 dB pole with the ring running at the lock point (its tone run,
+            shortened: REG_SHORT), and its wake
             from rest with the ring held at the reg bench's level (0.30, 0.40, 0.50 V) nearest
             the lock point (benches/reg.py)
   divider   the dividers' delay (N-th clock edge to fb) and first-edge excess at 4 GHz
@@ -66,7 +67,7 @@ import numpy as np
 
 from model import loop, measure, spice
 from model import mulvane as mm
-from benches import divider, drive, pump, reg, vco
+from benches import divider, drive, preset, pump, reg, vco
 
 N = 16
 FREF = 250e6
@@ -102,12 +103,10 @@ class Fits:
 
 
 def fit_vmid(c, folder):
-    vm = reg.vmid_runs(c, Path(folder) / "vmid")
-    _, c1, c2 = filter_values(c)
-    ct = c1 + c2
-    t = vm["vmid_settle_ns"] * 1e-9
-    r_p = t / (ct * math.log(vm["vmid_v"] / 1e-3))
-    return vm["vmid_v"], r_p, vm
+    """(vmid, r_preset): vctrl in preset and the preset path's resistance into C1's node (the
+    preset bench's .op decks: vmid's source, both vmid gates, the R bypass)."""
+    r_p, vmid, _ = preset.path_run(c, Path(folder))
+    return vmid, r_p
 
 
 def fit_ring(fits, vmid):
@@ -212,17 +211,11 @@ def start_from_edges(rel, e):
     return t_first - rel, max(e[first_good] - rel - per / 2, 0.0), 1 / per
 
 
-STANDBY_STOP = 2.05e-6                  # leakage averaged from 1.05 us to here
-
-
-def standby_leak(c):
-    """Leakage out of v_ctrl with the pump parked (pump bench's standby sequence: cp_en, then
-    pfd_rstb, then the bias off), averaged over 1 us after the first microsecond."""
-    waves = {"ref": 0, "fb": 0, "rstb": [(0.3e-9, 1), (10e-9, 0)],
-             "cp_en": [(0, 1), (5e-9, 0)], "preset": 0, "bias_en": [(0, 1), (20e-9, 0)]}
-    t, vc, i1, i2 = pump.run(c, "model_standby", waves, pump.V_LOCK, STANDBY_STOP, 5e-9,
-                             ("v(vctrl)",) + pump.CAPS)
-    return -pump.mean_over(t, i1 + i2, 1.05e-6, STANDBY_STOP)
+def standby_leak(c, folder):
+    """Current out of v_ctrl in standby into every block on it (pump, filter gates,
+    regulator's input): the preset bench's standby .op, v_ctrl held at 0.40 V."""
+    total, _, _, _ = preset.leak_run(c, Path(folder))
+    return total
 
 
 def pfd_timing(c, cycles=5, lag=300e-12):
@@ -249,13 +242,13 @@ def delays(a, b, within):
     return float(np.median(d))
 
 
-def fit_pump(c):
+def fit_pump(c, folder):
     bu, iu, iru, _ = pump.ramp(c, +1)
     bd, idn, ird, _ = pump.ramp(c, -1)
     ok = ~np.isnan(iu) & ~np.isnan(idn)
     if np.count_nonzero(ok) < 5:
         raise measure.MeasureError("pump ramps cover fewer than 5 bins in both directions")
-    leak = standby_leak(c)
+    leak = standby_leak(c, folder)
     tau_w, t_pfd = pfd_timing(c)
     _, _, overlap = pump.lock_run(c, "lock0", 0.0)
     if overlap is None:
@@ -265,8 +258,23 @@ def fit_pump(c):
             "tau_w_s": tau_w, "t_pfd_s": t_pfd, "t_rst_s": float(overlap)}
 
 
+# The regulator's tone run, shortened: tones on multiples of 80 MHz (a 12.5 ns window holds
+# whole periods of each), the ring released at 5 ns. The reg bench's own run (40 MHz tones,
+# 25 ns window from 40 ns) costs about three times the CPU; the pole sits at 160 to 900 MHz,
+# far above the lowest tone either way.
+REG_SHORT = {"TONES_MHZ": (80, 160, 240, 400, 560, 800, 1040, 1200, 1600, 2000, 2400),
+             "T_RING": 5e-9, "T_TONE": 7e-9, "T_W0": 15e-9, "T_W1": 27.5e-9}
+
+
 def fit_reg(c, folder, vctrl, band):
-    r = reg.ring_run(c, round(vctrl, 4), band, Path(folder) / "reg")
+    saved = {k: getattr(reg, k) for k in REG_SHORT}
+    for k, v in REG_SHORT.items():
+        setattr(reg, k, v)
+    try:
+        r = reg.ring_run(c, round(vctrl, 4), band, Path(folder) / "reg")
+    finally:
+        for k, v in saved.items():
+            setattr(reg, k, v)
     # the wake at the reg bench's own level nearest the lock point: at fast, a wake deck at
     # 0.446 V stopped on 'timestep too small' at a bench driver's node
     # (doc/notes/model-fast-wake-level.md)
@@ -327,7 +335,7 @@ def fit(c, folder, log=print):
 
     extra holds what the parameter set does not (picks, reachable bands, figures to print)."""
     folder = Path(folder)
-    vmid, r_p, vm = fit_vmid(c, folder)
+    vmid, r_p = fit_vmid(c, folder)
     fits = Fits(c, folder)
     picks, reach, curves = fit_ring(fits, vmid)
     offs = [vr - v for b in curves for v, vr, _ in curves[b]]
@@ -341,11 +349,11 @@ def fit(c, folder, log=print):
     pl0 = mm.Plant(_params(c, vmid, r_p, reg_off, rc, None, None, None, None, None))
     v_lock = pl0.lock_vctrl(band0, N)
     start, recover, f_start = fit_start(c, folder, v_lock, band0)
-    pm = fit_pump(c)
+    pm = fit_pump(c, folder)
     f_reg, track, wake = fit_reg(c, folder, v_lock, band0)
     d_div, excess = fit_divider(c)
     params = _params(c, vmid, r_p, reg_off, rc, pm, f_reg, wake, (start, recover), d_div)
-    extra = {"picks": {str(k): v for k, v in picks.items()}, "reach": reach, "vm": vm,
+    extra = {"picks": {str(k): v for k, v in picks.items()}, "reach": reach,
              "track_v": track, "first_fb_excess_s": excess, "f_start": f_start,
              "ring_log": fits.log, "v_lock0": v_lock, "band0": band0}
     return params, extra
@@ -517,7 +525,6 @@ def main():
     e = spice.emit
     e("vmid_v", params["vmid_v"], "%.4f")
     e("r_preset_ohm", params["r_preset_ohm"], "%.0f")
-    e("preset_settle_ns", extra["vm"]["vmid_settle_ns"], "%.1f")
     for off, (b, trials) in sorted(extra["picks"].items(), key=lambda x: float(x[0])):
         tag = {"-0.025": "m25", "0.0": "0", "0.025": "p25"}[off]
         e("pick_%s" % tag, b, "%d")
