@@ -421,3 +421,22 @@ async def search_count_64_goes_lower(dut):
     tried, pick, kv = await directed_search(dut, counts)
     assert tried == [4, 2, 3] and pick == 4 and kv == 62, \
         "tried %r, pick %d, KVCO %d (expected [4, 2, 3], 4, 62)" % (tried, pick, kv)
+
+
+@cocotb.test()
+async def relock_over_ring_period(dut):
+    """Relock at tt with the ring's start delay moved over one ring period (250 ps at 4 GHz,
+    eight steps): the release phase the logic's held wake fixes, taken as unknown. Each
+    within 300 ns of the wake (second review, case 2)."""
+    base = params_for("tt")
+    t0 = base["ring_start_s"]
+    worst = []
+    for j in range(8):
+        params = dict(base, ring_start_s=t0 + j * 250e-12 / 8)
+        loop, relock_ns, droop_mv = await standby_relock(dut, "tt", params=params)
+        worst.append(relock_ns)
+        dut._log.info("ring start %+.1f ps: relock %.1f ns", j * 250 / 8, relock_ns)
+    record("relock_phases", corner="tt", relock_ns=worst)
+    assert max(worst) <= RELOCK_LIMIT_NS, \
+        "relock over a ring period of start delays: worst %.1f ns (row 300 ns); all %r" % (
+            max(worst), worst)

@@ -150,6 +150,7 @@ staying within 20 ps for 256 periods (1.024 us), never on the locked flag.
 |---|---|
 | coldstart_n{12,14,16}_{slow,tt,fast} (9) | within 20 ps and staying, within 5 us of the reset; nsel as asked; cold-start edges (e0, +256, +260, the search's 210 periods, cp_en two after pfd_rstb); preset held and loop open during the search; trials 4, 4 +- 2, +- 1 and the pick recomputed from the fb edges the Plant gave in each window |
 | standby_and_relock | standby edges s..s+3, parked state, band held; 10 us of standby; wake edges w, w+8, w+12, w+14; relock within 300 ns of w |
+| relock_over_ring_period | as standby_and_relock at tt, with the ring's start delay moved over one ring period (250 ps, eight steps): each relock within 300 ns of w |
 | loss_of_lock_fb_lagging / _fb_leading | vctrl kicked -80 / +80 mV in lock (Plant.kick_vctrl): lol within 64 periods, mostly lup / ldn, loop opened and preset; relock afterwards |
 | search_unreachable | every band too slow (the slow set, ring frequencies x 0.5): cal_fail within 1500 periods, band 7, preset held, pump off, no hang |
 | ring_never_starts | the Plant's ring never starts (its stop level above the supply): ring held 4 periods, released, div_run 4 later, ring_dead on the second empty window, no hang |
@@ -163,9 +164,9 @@ tb/run.py's run_cases(params_json_path, cases, workdir) gives the model bench co
 relock_ns at N = 16 on its parameter set (relock worst over Plant seeds 0 to 8, the ring start
 delay within the set's spread); tb/test_model.py holds those two cases.
 
-Results (`signoff sim signoff/mulvane.toml logic`, after merging main at a4c72d4: the model's
-Plant with its nominal first-cut parameter sets, which are not from a run): 19 cases,
-0 failures, reset_unknown_bits = 0, cpu_s = 13.7 (about 15 s of wall time). Figures of that run
+Results (`signoff sim signoff/mulvane.toml logic`, after merging main at f1ffb92: the model's
+Plant with its nominal first-cut parameter sets, which are not from a run): 20 cases,
+0 failures, reset_unknown_bits = 0, cpu_s = 19.8 (about 22 s of wall time). Figures of that run
 (from its cocotb log):
 
 | corner | N | search counts (bands 4, then two) | pick = final band | within 20 ps from (us) |
@@ -181,7 +182,8 @@ same band and equal in 11, never lower; at slow N = 16 this turned the third tri
 in the logic, 63 in the helper; tried 4, 6, 5 against 4, 6, 7). The pick was the same in all
 nine.
 
-Relock at tt 80 ns from w (droop 0.007 mV over 10 us); loss of lock 9 (lagging) and
+Relock at tt 80 ns from w (droop 0.007 mV over 10 us); over a ring period of start delays
+56 to 84 ns (80, 76, 56, 56, 76, 80, 84, 84 ns at +0 to +219 ps); loss of lock 9 (lagging) and
 8 (leading) periods after the kick; cal_fail 730 periods after the reset release (2.92 us).
 These are to be taken again on the model bench's run sets when they replace the first cut.
 
