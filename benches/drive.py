@@ -102,3 +102,44 @@ def clock_steps(net, steps, delay=0.0, invert=False, vdd_net="vdd", size="x2"):
             t += period
     src = "V%s_src %s_src 0 PWL(%s)\n" % (net, net, " ".join(pts))
     return src + _cells(net, vdd_net, size), rises
+
+
+# ---- The reference clock of the whole-loop deck: hand-written inverters, no parasitic sub-nodes
+#
+# The kit's INVx2 is an extracted netlist: each device terminal hangs on sub-nodes joined by
+# 0.03 to 20 Ohm wire resistors with 0.004 to 0.09 fF to ground. In the whole-PLL deck at fast
+# (-40 C) trap stopped with "timestep too small" on one of those sub-nodes of the reference
+# driver (doc/notes/loop-timestep.md). PLAIN_INV is the same cell with the same fins and gate
+# length, its extracted capacitance lumped at its pins and its sub-ohm wires left out: the same
+# source impedance and edge, with no sub-node of femto-second time constant.
+PLAIN_INV = """* INVx2 of the kit, written plainly (benches/drive.py): same fins and L, caps lumped at the pins
+.subckt mulvane_drv_invx2 vss vdd a y
+Nn y a vss vss nmos_lvt nfin=6 l=20n    $ INVx2: two fingers of 3 fins
+Np y a vdd vdd pmos_lvt nfin=6 l=20n    $ same
+Ca a vss 0.23f                          $ input net's extracted capacitance (sum of the cell's %A caps)
+Cy y vss 0.046f                         $ output net's (sum of the %Y caps)
+Cay a y 0.146f                          $ input-output coupling (sum of the cell's cc_ caps)
+.ends mulvane_drv_invx2
+"""
+
+
+def clock_edges(net, rises, high, vdd_net="vdd"):
+    """A clock NET whose rising source edges start at the times RISES (s), each HIGH s long.
+
+    Source edges are EDGE (20 ps); the pin NET follows through two PLAIN_INV cells (include
+    PLAIN_INV in the deck). A rise before the last fall has ended plus one EDGE of low time is
+    an error: the waveform must stay a clock. Used where a clock must move its phase (a step of the reference).
+    """
+    rises = [float(r) for r in rises]
+    if not rises or rises[0] <= 0:
+        raise ValueError("clock_edges: rises must be positive times")
+    if any(b - a < high + 3 * EDGE for a, b in zip(rises, rises[1:])):
+        raise ValueError("clock_edges: a rise before the clock's last fall has ended")
+    pts = ["0 0"]
+    for r in rises:
+        pts += ["%.12g 0" % r, "%.12g {vdd}" % (r + EDGE),
+                "%.12g {vdd}" % (r + EDGE + high), "%.12g 0" % (r + 2 * EDGE + high)]
+    src = "V%s_src %s_src 0 PWL(%s)\n" % (net, net, " ".join(pts))
+    return (src +
+            "X%s_d1 0 %s %s_src %s_b mulvane_drv_invx2\n" % (net, vdd_net, net, net) +
+            "X%s_d2 0 %s %s_b %s mulvane_drv_invx2\n" % (net, vdd_net, net, net))
