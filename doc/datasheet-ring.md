@@ -57,12 +57,14 @@ picks among bands 1 to 7 only (4, then 4 +- 2, then +- 1); band 0 is reached by 
 trial. Tuning curves: plots/ring_tuning.png (regenerate with benches/plot_tuning.py from each
 run's ring_f_table.csv).
 
-Reach (design review R11): at slow, band 7 sits at 3.92 GHz at vmid, so N = 16 locks a few mV
-above it; at fast, band 0 sits at 3.42 GHz at vmid, so N = 12 locks about 40 mV below it (band
-1's and band 0's curves cross 3.0 GHz near 0.40 and 0.41 V). The brief's ~3.1 GHz at fast is
-not reached: with every step at slow held under 8 %, the corners' spread (the same bank is
-1.44x faster at fast than at slow in band 0) leaves band 0 at fast near 3.4 GHz
-(doc/notes/ring-band-steps.md).
+Reach (design review R11). Lock points, from the parabola through each band's three levels
+(approximate, the fast curves bend strongly below vmid): slow, N = 16 in band 7 at 0.395 V
+(vmid + 13 mV), N = 12 in band 4 at 0.362 V (-20 mV); fast, N = 16 in band 3 at 0.428 V
+(-12 mV), N = 12 in band 1 at 0.383 V (-57 mV; band 0, which only the closed-loop trial reaches,
+at 0.398 V, -41 mV). At fast the lowest band sits at 3.42 GHz at vmid, not the ~3.1 GHz aimed
+at: with every step at slow held under 8 %, the corners' spread (the same bank is 1.44x faster
+at fast than at slow in band 0) leaves it there (doc/notes/ring-band-steps.md). Kvco at vmid at
+slow is 5.2 to 7.4 GHz/V, under the 8 to 12 GHz/V aim.
 
 ## reg: vdd vss en ib vctrl vring
 
