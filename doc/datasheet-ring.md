@@ -17,7 +17,10 @@ the bank's design: doc/notes/ring-band-steps.md.
 
 Regulator + ring + both buffers, vctrl through the filter's impedance; each band at 0.30 V, at
 the corner's vmid (the vmid block's own output, .op in the bench) and at 0.50 V. Runs:
-`signoff sim signoff/mulvane.toml ring --corner C` (tt: `--out build/signoff/ring_tt`). The fast
+`signoff sim signoff/mulvane.toml ring --corner C` (tt: `--out build/signoff/ring_tt`). The tt run had finished its
+0.30 V and vmid decks, not its 0.50 V decks, when this revision was written: its tt column is
+read from those decks' waveforms by vco.freq's own rule (outp rising edges at vdd/2, 20 cycles
+after settling), and its 0.50 V figures (f_high, overlap, Kvco) are not in. The fast
 column was computed with the bench's own functions (benches/ring.py: band_steps_pct,
 parabola_slope, measure.overlap_pct, mulvane.band_search_pick) from the table of a fast run of
 the same netlist whose last step failed on a stale helper name (doc/notes/ring-bench-runs.md):
@@ -25,32 +28,32 @@ its decks all ran; outp swing was not kept for it.
 
 | figure | tt | slow | fast (from the table) | row / aim |
 |---|---|---|---|---|
-| vmid_v (vmid / vdd) | TT_VMID | 0.3818 (0.574) | 0.4395 (0.598) | |
-| f_low_ghz (b0, 0.30 V) | TT_FLOW | 1.792 | 1.453 | <= 3.0 |
-| f_high_ghz (b7, 0.50 V) | TT_FHIGH | 4.340 | 5.644 | >= 4.0 |
-| overlap_min_pct | TT_OV | 31.9 | 133.2 | >= 5 |
-| step_max_pct / step_min_pct at vmid | TT_STEP | 7.76 / 7.49 | 6.57 / 6.05 | <= 8 (band_step) |
-| kvco_vmid_min / max (GHz/V) | TT_KV | 5.22 / 7.41 | 8.62 / 11.02 | 8 to 12 at the lock point |
-| band_n16 / band_n12 (search at vmid) | TT_BAND | 7 / 4 | 3 / 1 | |
-| vring_err_max_mv | TT_VR | 3.86 | 0.79 | |
-| outp_swing_min_pct | TT_SW | 100.3 | not kept | |
-| cpu_s | TT_CPU | 783.6 | (run lost) | |
+| vmid_v (vmid / vdd) | 0.4115 (0.588) | 0.3818 (0.574) | 0.4395 (0.598) | |
+| f_low_ghz (b0, 0.30 V) | 1.593 | 1.792 | 1.453 | <= 3.0 |
+| f_high_ghz (b7, 0.50 V) | not finished | 4.340 | 5.644 | >= 4.0 |
+| overlap_min_pct | not finished | 31.9 | 133.2 | >= 5 |
+| step_max_pct / step_min_pct at vmid | 7.18 / 6.85 | 7.76 / 7.49 | 6.57 / 6.05 | <= 8 (band_step) |
+| kvco_vmid_min / max (GHz/V) | not finished | 5.22 / 7.41 | 8.62 / 11.02 | 8 to 12 at the lock point |
+| band_n16 / band_n12 (search at vmid) | 6 / 1 | 7 / 4 | 3 / 1 | |
+| vring_err_max_mv | not finished | 3.86 | 0.79 | |
+| outp_swing_min_pct | not finished | 100.3 | not kept | |
+| cpu_s | not finished | 783.6 | (run lost) | |
 
 f at vmid per band (GHz) and Kvco at vmid (GHz/V):
 
 | band | tt f | tt Kvco | slow f | slow Kvco | fast f | fast Kvco |
 |---|---|---|---|---|---|---|
-| 0 | TT_F0 | TT_K0 | 2.3364 | 5.22 | 3.4245 | 8.62 |
-| 1 | TT_F1 | TT_K1 | 2.5177 | 5.55 | 3.6493 | 9.03 |
-| 2 | TT_F2 | TT_K2 | 2.7085 | 5.91 | 3.8780 | 9.39 |
-| 3 | TT_F3 | TT_K3 | 2.9143 | 6.23 | 4.1233 | 9.74 |
-| 4 | TT_F4 | TT_K4 | 3.1398 | 6.58 | 4.3873 | 10.07 |
-| 5 | TT_F5 | TT_K5 | 3.3750 | 6.91 | 4.6527 | 10.40 |
-| 6 | TT_F6 | TT_K6 | 3.6292 | 7.17 | 4.9365 | 10.71 |
-| 7 | TT_F7 | TT_K7 | 3.9079 | 7.41 | 5.2434 | 11.02 |
+| 0 | 2.7481 | not finished | 2.3364 | 5.22 | 3.4245 | 8.62 |
+| 1 | 2.9455 | not finished | 2.5177 | 5.55 | 3.6493 | 9.03 |
+| 2 | 3.1508 | not finished | 2.7085 | 5.91 | 3.8780 | 9.39 |
+| 3 | 3.3721 | not finished | 2.9143 | 6.23 | 4.1233 | 9.74 |
+| 4 | 3.6118 | not finished | 3.1398 | 6.58 | 4.3873 | 10.07 |
+| 5 | 3.8593 | not finished | 3.3750 | 6.91 | 4.6527 | 10.40 |
+| 6 | 4.1272 | not finished | 3.6292 | 7.17 | 4.9365 | 10.71 |
+| 7 | 4.4187 | not finished | 3.9079 | 7.41 | 5.2434 | 11.02 |
 
 Steps at vmid, band 0 -> 1 first (%): slow 7.76, 7.58, 7.60, 7.74, 7.49, 7.53, 7.68; fast 6.57,
-6.27, 6.33, 6.40, 6.05, 6.10, 6.22; tt TT_STEPS.
+6.27, 6.33, 6.40, 6.05, 6.10, 6.22; tt 7.18, 6.97, 7.02, 7.11, 6.85, 6.94, 7.06.
 
 Kvco at vmid: the slope at vmid of the parabola through the band's three levels. The search
 picks among bands 1 to 7 only (4, then 4 +- 2, then +- 1); band 0 is reached by the closed-loop
@@ -78,14 +81,19 @@ mean over the tone window):
 
 | figure | tt | slow | fast | row / aim |
 |---|---|---|---|---|
-| bw_mhz, worst of five runs | 320.1 | 133.9 | FA_BW | >= 90 (plan >= 200 at tt) |
-| pm_deg, worst | 83.1 | 86.5 | FA_PM | >= 45 |
-| noise_nv_rthz at 10 MHz, worst | 4.16 | 5.97 | FA_NO | <= 7 at slow (R3) |
-| track_err_mv | 1.14 | 2.23 | FA_TR | a few mV |
-| wake_ns (worst of 0.30 / 0.40 / 0.50 V) | 13.33 | 16.33 | FA_WK | the logic waits 32 ns |
-| ring current, 0.30 / 0.40 / 0.50 V, band 0 (mA) | 0.093 / 0.229 / 0.399 | 0.120 / 0.246 / 0.418 | FA_IR | |
+| bw_mhz, worst of five runs | 320.1 | 133.9 | stopped | >= 90 (plan >= 200 at tt) |
+| pm_deg, worst | 83.1 | 86.5 | stopped | >= 45 |
+| noise_nv_rthz at 10 MHz, worst | 4.16 | 5.97 | stopped | <= 7 at slow (R3) |
+| track_err_mv | 1.14 | 2.23 | stopped | a few mV |
+| wake_ns (worst of 0.30 / 0.40 / 0.50 V) | 13.33 | 16.33 | 9.74 / 6.64 / stopped (scratch) | the logic waits 32 ns |
+| ring current, 0.30 / 0.40 / 0.50 V, band 0 (mA) | 0.093 / 0.229 / 0.399 | 0.120 / 0.246 / 0.418 | stopped | |
 | Rb current at 0.40 V (mA, vring / Rb) | 0.40 | 0.33 | 0.50 | |
-| cpu_s | 1362.7 | (not printed: the slow run came before the bench printed it) | FA_CPU | |
+| cpu_s | 1362.7 | (not printed: the slow run came before the bench printed it) | stopped |
+
+Fast: the bench stopped in its third wake run (vctrl 0.50 V) on "timestep too small" at the en
+driver's inner node (doc/notes/reg-fast-wake-timestep.md); the first two wake times are read
+from their waveforms by the bench's rule. No fast bandwidth, margin or noise figure yet.
+The tt and slow runs came before the bench's buffers moved to ring_en (main); fast likewise. |
 
 The OTA's tail adds 0.15 mA; the pass device carries ring + Rb. Band 7 draws the same current
 as band 0 within 2 % (C f is near constant across the bank).
