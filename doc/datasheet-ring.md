@@ -17,10 +17,7 @@ the bank's design: doc/notes/ring-band-steps.md.
 
 Regulator + ring + both buffers, vctrl through the filter's impedance; each band at 0.30 V, at
 the corner's vmid (the vmid block's own output, .op in the bench) and at 0.50 V. Runs:
-`signoff sim signoff/mulvane.toml ring --corner C` (tt: `--out build/signoff/ring_tt`). The tt run had finished its
-0.30 V and vmid decks, not its 0.50 V decks, when this revision was written: its tt column is
-read from those decks' waveforms by vco.freq's own rule (outp rising edges at vdd/2, 20 cycles
-after settling), and its 0.50 V figures (f_high, overlap, Kvco) are not in. The fast
+`signoff sim signoff/mulvane.toml ring --corner C` (tt: `--out build/signoff/ring_tt`). The fast
 column was computed with the bench's own functions (benches/ring.py: band_steps_pct,
 parabola_slope, measure.overlap_pct, mulvane.band_search_pick) from the table of a fast run of
 the same netlist whose last step failed on a stale helper name (doc/notes/ring-bench-runs.md):
@@ -30,27 +27,27 @@ its decks all ran; outp swing was not kept for it.
 |---|---|---|---|---|
 | vmid_v (vmid / vdd) | 0.4115 (0.588) | 0.3818 (0.574) | 0.4395 (0.598) | |
 | f_low_ghz (b0, 0.30 V) | 1.593 | 1.792 | 1.453 | <= 3.0 |
-| f_high_ghz (b7, 0.50 V) | not finished | 4.340 | 5.644 | >= 4.0 |
-| overlap_min_pct | not finished | 31.9 | 133.2 | >= 5 |
+| f_high_ghz (b7, 0.50 V) | 4.943 | 4.340 | 5.644 | >= 4.0 |
+| overlap_min_pct | 75.8 | 31.9 | 133.2 | >= 5 |
 | step_max_pct / step_min_pct at vmid | 7.18 / 6.85 | 7.76 / 7.49 | 6.57 / 6.05 | <= 8 (band_step) |
-| kvco_vmid_min / max (GHz/V) | not finished | 5.22 / 7.41 | 8.62 / 11.02 | 8 to 12 at the lock point |
+| kvco_vmid_min / max (GHz/V) | 7.38 / 10.34 | 5.22 / 7.41 | 8.62 / 11.02 | 8 to 12 at the lock point |
 | band_n16 / band_n12 (search at vmid) | 6 / 1 | 7 / 4 | 3 / 1 | |
-| vring_err_max_mv | not finished | 3.86 | 0.79 | |
-| outp_swing_min_pct | not finished | 100.3 | not kept | |
-| cpu_s | not finished | 783.6 | (run lost) | |
+| vring_err_max_mv | 1.27 | 3.86 | 0.79 | |
+| outp_swing_min_pct | 101.2 | 100.3 | not kept | |
+| cpu_s | 1058.0 | 783.6 | (run lost) | |
 
 f at vmid per band (GHz) and Kvco at vmid (GHz/V):
 
 | band | tt f | tt Kvco | slow f | slow Kvco | fast f | fast Kvco |
 |---|---|---|---|---|---|---|
-| 0 | 2.7481 | not finished | 2.3364 | 5.22 | 3.4245 | 8.62 |
-| 1 | 2.9455 | not finished | 2.5177 | 5.55 | 3.6493 | 9.03 |
-| 2 | 3.1508 | not finished | 2.7085 | 5.91 | 3.8780 | 9.39 |
-| 3 | 3.3721 | not finished | 2.9143 | 6.23 | 4.1233 | 9.74 |
-| 4 | 3.6118 | not finished | 3.1398 | 6.58 | 4.3873 | 10.07 |
-| 5 | 3.8593 | not finished | 3.3750 | 6.91 | 4.6527 | 10.40 |
-| 6 | 4.1272 | not finished | 3.6292 | 7.17 | 4.9365 | 10.71 |
-| 7 | 4.4187 | not finished | 3.9079 | 7.41 | 5.2434 | 11.02 |
+| 0 | 2.7481 | 7.38 | 2.3364 | 5.22 | 3.4245 | 8.62 |
+| 1 | 2.9455 | 7.80 | 2.5177 | 5.55 | 3.6493 | 9.03 |
+| 2 | 3.1508 | 8.22 | 2.7085 | 5.91 | 3.8780 | 9.39 |
+| 3 | 3.3721 | 8.66 | 2.9143 | 6.23 | 4.1233 | 9.74 |
+| 4 | 3.6118 | 9.10 | 3.1398 | 6.58 | 4.3873 | 10.07 |
+| 5 | 3.8593 | 9.52 | 3.3750 | 6.91 | 4.6527 | 10.40 |
+| 6 | 4.1272 | 9.93 | 3.6292 | 7.17 | 4.9365 | 10.71 |
+| 7 | 4.4187 | 10.34 | 3.9079 | 7.41 | 5.2434 | 11.02 |
 
 Steps at vmid, band 0 -> 1 first (%): slow 7.76, 7.58, 7.60, 7.74, 7.49, 7.53, 7.68; fast 6.57,
 6.27, 6.33, 6.40, 6.05, 6.10, 6.22; tt 7.18, 6.97, 7.02, 7.11, 6.85, 6.94, 7.06.
