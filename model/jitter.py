@@ -326,15 +326,21 @@ def kick_plan(period):
     """Kick schedule: [(node, q, t_kick, slot_end)], and the stop time.
 
     Each kick has SLOT cycles; it falls in the slot's first cycle at phase (i + 0.5)/K of
-    the guessed period, so the K kicks of a node spread over the cycle."""
+    the guessed period, so the K kicks of a node spread over the cycle. On LIN_NODE every
+    other kick is followed by one of the second size at the same phase."""
     plan = []
     t = T_START + REF_CYC * period
-    runs = [(n, KICK_Q, KICKS) for n in ISF_NODES] + [(LIN_NODE, KICK_Q2, KICKS2)]
-    for node, q, k in runs:
-        for i in range(k):
-            ph = (i + 0.5) / k if k == KICKS else (2 * i + 0.5) / KICKS
-            plan.append((node, q, t + ph * period, t + SLOT * period))
-            t += SLOT * period
+    for node in ISF_NODES:
+        for i in range(KICKS):
+            ph = (i + 0.5) / KICKS
+            kinds = [KICK_Q]
+            # second size on LIN_NODE: right after the first at the same phase, so the two
+            # fall within a slot's phase slip of each other (no interpolation across the ISF)
+            if node == LIN_NODE and i % 2 == 0 and i // 2 < KICKS2:
+                kinds.append(KICK_Q2)
+            for q in kinds:
+                plan.append((node, q, t + ph * period, t + SLOT * period))
+                t += SLOT * period
     return plan, t + period
 
 

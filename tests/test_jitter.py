@@ -261,3 +261,22 @@ def test_fit_steps_short_windows_with_drift():
              for i, tk in enumerate(kick_t)]
     d, _, resid, _ = jitter.fit_steps(series, slots, 1.2 * per, t0 + (n - 1) * per)
     assert np.allclose(np.diff(np.concatenate([[0], d])), steps, atol=1e-17)
+
+
+def test_kick_plan_pairs_the_second_size():
+    per = 250e-12
+    plan, tstop = jitter.kick_plan(per)
+    ph = lambda tk: ((tk - jitter.T_START) / per) % 1.0
+    second = [p for p in plan if p[1] == jitter.KICK_Q2]
+    assert len(second) == jitter.KICKS2
+    for node, q, tk, _ in second:
+        i = plan.index((node, q, tk, _))
+        prev = plan[i - 1]
+        assert prev[0] == node and prev[1] == jitter.KICK_Q and ph(prev[2]) == pytest.approx(ph(tk))
+    for n in jitter.ISF_NODES:
+        phases = sorted(ph(p[2]) for p in plan if p[0] == n and p[1] == jitter.KICK_Q)
+        assert len(phases) == jitter.KICKS
+        assert np.allclose(np.diff(phases), 1 / jitter.KICKS)
+    gaps = np.diff([p[2] for p in plan])
+    assert np.all(gaps >= (jitter.SLOT - 1) * per)
+    assert tstop > plan[-1][3]
