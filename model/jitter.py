@@ -327,17 +327,19 @@ def kick_plan(period):
 
     Each kick has SLOT cycles; it falls in the slot's first cycle at phase (i + 0.5)/K of
     the guessed period, so the K kicks of a node spread over the cycle. On LIN_NODE every
-    other kick is followed by one of the second size at the same phase."""
+    other kick is followed by one of the second size and one more of the first, all three
+    at the same planned phase."""
     plan = []
     t = T_START + REF_CYC * period
     for node in ISF_NODES:
         for i in range(KICKS):
             ph = (i + 0.5) / KICKS
             kinds = [KICK_Q]
-            # second size on LIN_NODE: right after the first at the same phase, so the two
-            # fall within a slot's phase slip of each other (no interpolation across the ISF)
+            # second size on LIN_NODE: between two first-size kicks at the same planned phase,
+            # so the mean of the two (a slot's phase slip before and after) is the first-size
+            # ISF at the second kick's phase, without interpolating across the ISF
             if node == LIN_NODE and i % 2 == 0 and i // 2 < KICKS2:
-                kinds.append(KICK_Q2)
+                kinds += [KICK_Q2, KICK_Q]
             for q in kinds:
                 plan.append((node, q, t + ph * period, t + SLOT * period))
                 t += SLOT * period
@@ -426,11 +428,14 @@ def isf_read(sub, name, plan, tstop, period):
     for node in ISF_NODES:
         s = np.array(sorted(samples[(node, KICK_Q)]))
         isf[node] = np.interp(grid, s[:, 0], s[:, 1], period=1.0)
-    a = dict(samples[(LIN_NODE, KICK_Q)])
     pairs = []
-    for ph, h2 in samples[(LIN_NODE, KICK_Q2)]:
-        h1 = np.interp(ph, *np.array(sorted(a.items())).T, period=1.0)
-        pairs.append((h1, h2))
+    for m, (node, q, _, _) in enumerate(plan):
+        if q == KICK_Q2:
+            if not (0 < m < len(plan) - 1 and plan[m - 1][:2] == (node, KICK_Q)
+                    and plan[m + 1][:2] == (node, KICK_Q)):
+                raise JitterError("second-size kick %d not between two first-size kicks" % m)
+            h1 = (shifts[m - 1] + shifts[m + 1]) / 2 / KICK_Q
+            pairs.append((h1, shifts[m] / q))
     pairs = np.array(pairs)
     lin = float(np.sum(pairs[:, 0] * pairs[:, 1]) / np.sum(pairs[:, 0] ** 2))
     # bias points: POINTS times over one unkicked cycle, phase 0 at a p0 rising edge

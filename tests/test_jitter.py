@@ -271,10 +271,11 @@ def test_kick_plan_pairs_the_second_size():
     assert len(second) == jitter.KICKS2
     for node, q, tk, _ in second:
         i = plan.index((node, q, tk, _))
-        prev = plan[i - 1]
-        assert prev[0] == node and prev[1] == jitter.KICK_Q and ph(prev[2]) == pytest.approx(ph(tk))
+        for nb in (plan[i - 1], plan[i + 1]):
+            assert nb[0] == node and nb[1] == jitter.KICK_Q and ph(nb[2]) == pytest.approx(ph(tk))
     for n in jitter.ISF_NODES:
-        phases = sorted(ph(p[2]) for p in plan if p[0] == n and p[1] == jitter.KICK_Q)
+        phases = sorted(set(round(ph(p[2]), 9) for p in plan
+                            if p[0] == n and p[1] == jitter.KICK_Q))
         assert len(phases) == jitter.KICKS
         assert np.allclose(np.diff(phases), 1 / jitter.KICKS)
     gaps = np.diff([p[2] for p in plan])
