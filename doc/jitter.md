@@ -14,11 +14,12 @@ ring, both buffers into their loads, vctrl through the filter's R into C2):
 
 - Ring. One transient, trap at 200 steps a cycle: the ring settles for 6 ns, 4 unkicked
   cycles follow, then 20 kicks of 0.1 fC (triangles of 4 ps base) on each of four nodes, one
-  every 4 cycles, at phases spread over the cycle, then 10 kicks of 0.2 fC on p1 at every
-  other phase (97 ns in all). Every edge of the eight outputs (both directions) from 1.2 cycles
-  after a kick to the next kick is read; one least-squares fit (an offset per edge kind, a
-  common period with a cubic drift, a step per kick) gives the lasting shift of each kick,
-  h(phase) q. The two kick sizes must agree within 5 %.
+  every 4 cycles, at phases spread over the cycle; on p1, at every other phase, a 0.2 fC kick
+  and one more 0.1 fC kick follow at the same phase (107 ns in all). Every edge of the eight
+  outputs (both directions) from 1.2 cycles after a kick to the next kick is read; one
+  least-squares fit (an offset per edge kind, a common period with a cubic drift, a step per
+  kick) gives the lasting shift of each kick, h(phase) q. The two kick sizes must agree within
+  5 % (each 0.2 fC kick against the mean of the two 0.1 fC kicks around it).
   At 48 points of the unkicked cycle, each device of one stage of each load class is put in a
   fixture with its terminals at the transient's voltages, and .noise gives its drain-current
   PSD (white: the 10 GHz value; flicker: the excess at lower frequencies). The ring's
@@ -56,31 +57,44 @@ squares (sources uncorrelated).
 
 ## Figures at slow
 
-Scratch command bench `signoff sim build/dev.toml jdev --corner slow` (not committed; it calls
-estimate() with the values below), band 7, vctrl 0.3731 V (4.010 GHz in the kicked run),
-Kvco 8.14 GHz/V (quadratic through vco.freq at 0.359, 0.369, 0.400 V, same corner), Icp
-32.8 uA (pump bench at slow), R 2.4 kOhm, C1 120 pF, C2 3.0 pF, regulator pole 150 MHz,
-N 16: |H/N| bandwidth 10.2 MHz, peaking 0.68 dB, phase margin 63 deg.
+Scratch command benches (not committed; each calls estimate() with the values below):
+`signoff sim build/dev.toml jdev --corner slow` on the ring in this branch, and
+`signoff sim build/dev.toml j4 --corner slow` on a preview of the ring width-scaled by 4 (the
+ring branch's cells, not yet in main, through a scratch netlist). Loop for both: Icp 32.8 uA
+(pump bench at slow), R 2.4 kOhm, C1 120 pF, C2 3.0 pF (2.0 k, 100 p, 2.5 p times rfac, cfac),
+regulator pole 150 MHz, N 16. Lock points, band 7 both: the ring as built at vctrl 0.3731 V,
+Kvco 8.14 GHz/V (quadratic through vco.freq at 0.359, 0.369, 0.400 V); the x4 ring at
+0.3960 V, Kvco 6.06 GHz/V (through 0.37, 0.39, 0.41 V); same corner.
 
-| source (ps rms, 10 kHz-100 MHz) | ring as built (18/24 fins, Ro 6 kOhm) | ring x 4 |
-|---|---|---|
-| ring | 5.29 | not run yet |
-| regulator | 1.08 | |
-| filter R | 1.25 | |
-| pump | 0.21 | |
-| dividers and PFD (budget, not run) | 0.06 | |
-| root sum of squares | 5.54 | |
-| ring L(1 MHz), free-running (dBc/Hz) | -76.2 | |
-| ISF: 0.2 fC over 0.1 fC kicks | 1.035 | |
-| ISF fit residual (fs rms) | 22 | |
-| Ro share of the ring's white term | 41 % | |
-| regulator noise at 10 MHz (nV/rtHz) | 5.44 | |
-| CPU of the estimate (s, one thread) | 434 | |
+| figure | ring as built (18/24 fins, Ro 6 kOhm) |
+|---|---|
+| loop: |H/N| bandwidth (MHz), peaking (dB), phase margin (deg) | 10.2, 0.68, 63 |
+| ring (ps rms, 10 kHz-100 MHz) | 5.41 |
+| regulator | 1.08 |
+| filter R | 1.25 |
+| pump | 0.21 |
+| dividers and PFD (budget, not run) | 0.06 |
+| root sum of squares (rj_ps) | 5.66 |
+| ring L(1 MHz), free-running (dBc/Hz) | -76.0 |
+| ring frequency in the kicked run (GHz) | 4.0095 |
+| ISF: 0.2 fC over 0.1 fC kicks | 0.985 |
+| ISF fit residual (fs rms) | 17 |
+| Ro share of the ring's white term | 39 % |
+| ring supply current (uA) | 54.6 |
+| regulator noise at 10 MHz (nV/rtHz) | 5.44 |
+| CPU of the estimate (s, one thread) | 514 |
+
+These figures are from the kick plan before the last change of the linearity kicks (each
+0.2 fC kick then followed one 0.1 fC kick; 97 ns); the plan in model/jitter.py now puts each
+0.2 fC kick between two 0.1 fC kicks (107 ns). The x4 preview was refused by the linearity
+check at -5.6 % under that earlier plan (doc/notes/jitter-isf-linearity.md): its ISF is a
+quarter of the unscaled one, as width scaling by 4 predicts, but no x4 figure is given here.
+Both were being run again with the present plan when this was written.
 
 Most of the ring's share lies between 1 and 100 MHz, where the loop's error transfer
-1/(1 + G) peaks at 1.60 in power (detector delay and regulator pole; doc/notes/
-jitter-ring-unscaled.md). Plot: doc/plots/phase_noise_slow.png (benches/plot_noise.py from the
-estimate's JSON).
+1/(1 + G) peaks at 1.76 in power at 13.5 MHz (detector delay and regulator pole; doc/notes/
+jitter-ring-unscaled.md). Plot: doc/plots/phase_noise_slow.png, the ring as built (benches/
+plot_noise.py from the estimate's JSON).
 
 ## The call (benches/model.py, at slow only)
 

@@ -16,3 +16,12 @@ Fix: every other 0.1 fC kick on p1 is followed in the next slot by a 0.2 fC kick
 planned phase, so the pair lies within one slot's slip (about 0.01 cycle) and the comparison
 no longer spans the ISF's steep parts. Tested by the kick plan's test (tests/test_jitter.py);
 rerun end to end in doc/jitter.md.
+
+The paired kicks were not enough for the ring width-scaled by 4 (preview of the ring branch's
+cells, band 7, vctrl 0.3960 V, `signoff sim build/dev.toml j4 --corner slow`): -5.6 %. Its
+ISF is a quarter of the unscaled one (peaks 4e3 to 5e3 s/C; fit residual 5.5 fs), and one pair
+sat on the steep fall after a peak: the 0.2 fC kick at phase 0.676 read -3.55e3 s/C, its
+0.1 fC partner 0.009 cycle earlier -4.56e3, the next 0.1 fC sample 0.06 cycle later -0.72e3,
+so the interpolation still spanned the fall. Second fix: each 0.2 fC kick sits between two
+0.1 fC kicks at the same planned phase (one slot before, one after), and the mean of the two,
+a slot's slip either side, is the reference: no interpolation across the ISF at all.
