@@ -411,9 +411,11 @@ def isf_read(sub, name, plan, tstop, period):
     if len(p0r) < REF_CYC:
         raise JitterError("%s: ring not running (%d edges of p0)" % (name, len(p0r)))
     per = float(np.median(np.diff(p0r)))
-    if abs(per / period - 1) > 0.15:
-        raise JitterError("%s: ring period %.4g s, %.0f %% off the plan's %.4g s"
-                          % (name, per, 100 * (per / period - 1), period))
+    if abs(per / period - 1) * SLOT > 0.02:
+        # the linearity kicks are bracketed at one planned phase: a slip over 0.02 cycle a
+        # slot (0.5 % off N fref) puts the bracket across the ISF's features
+        raise JitterError("%s: ring period %.4g s, %.2f %% off the plan's %.4g s: not the lock "
+                          "point" % (name, per, 100 * (per / period - 1), period))
     slots = [(p[2] + KICK_W, p[3]) for p in plan]
     d, per_fit, resid, _ = fit_steps(series, slots, SETTLE_CYC * per, tstop, 2 * KICK_W)
     shifts = np.diff(np.concatenate([[0.0], d]))

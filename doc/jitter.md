@@ -84,12 +84,39 @@ Kvco 8.14 GHz/V (quadratic through vco.freq at 0.359, 0.369, 0.400 V); the x4 ri
 | regulator noise at 10 MHz (nV/rtHz) | 5.44 |
 | CPU of the estimate (s, one thread) | 514 |
 
-These figures are from the kick plan before the last change of the linearity kicks (each
-0.2 fC kick then followed one 0.1 fC kick; 97 ns); the plan in model/jitter.py now puts each
-0.2 fC kick between two 0.1 fC kicks (107 ns). The x4 preview was refused by the linearity
-check at -5.6 % under that earlier plan (doc/notes/jitter-isf-linearity.md): its ISF is a
-quarter of the unscaled one, as width scaling by 4 predicts, but no x4 figure is given here.
-Both were being run again with the present plan when this was written.
+The column for the ring as built is from the kick plan before the last change of the
+linearity kicks (each 0.2 fC kick then followed one 0.1 fC kick; 97 ns). The ring width-scaled
+by 4, preview of the ring branch's cells (the same scaling has since reached main), band 7,
+vctrl 0.3960 V, Kvco 6.06 GHz/V, with the present plan (107 ns), scratch command bench
+`signoff sim build/dev.toml j4 --corner slow`:
+
+| figure | ring x 4 (preview) |
+|---|---|
+| loop: |H/N| bandwidth (MHz), peaking (dB), phase margin (deg) | 7.1, 0.83, 67 |
+| ring (ps rms, 10 kHz-100 MHz) | 2.80 |
+| regulator | 0.88 |
+| filter R | 1.06 |
+| pump | 0.18 |
+| dividers and PFD (budget, not run) | 0.05 |
+| root sum of squares (rj_ps) | 3.12 |
+| ring L(1 MHz), free-running (dBc/Hz) | -82.6 |
+| ring frequency in the kicked run (GHz) | 4.0074 |
+| ISF: 0.2 fC over 0.1 fC kicks | 0.978 |
+| ISF fit residual (fs rms) | 5.4 |
+| Ro share of the ring's white term | 39 % |
+| ring supply current (uA) | 241 |
+| regulator noise at 10 MHz (nV/rtHz) | 5.39 |
+| CPU of the estimate (s, one thread, machine shared by other runs) | 1146 |
+
+The x4 ring's L(1 MHz) is 6.6 dB under the ring as built (1/k of the noise power is 6.0 dB).
+At the lower bandwidth the x4 Kvco gives (7.1 MHz), the ring keeps 2.80 ps: the row (4 ps)
+is met by 0.9 ps, the stretch (3 ps) is not. The CPU time is over the 15 minutes planned
+(the ISF transient of the x4 deck under a loaded machine); not yet measured on an idle one.
+
+A run of the present plan on the x4 ring at the unscaled ring's lock point (vctrl 0.3731 V,
+ring about 1.8 % slow of 4 GHz) was refused by the linearity check at -80 %: the bracketing
+kicks slipped 0.07 cycle a slot from the planned phase. The kicked run now refuses a ring more
+than 0.5 % off N fref as "not the lock point" before any ISF is read.
 
 Most of the ring's share lies between 1 and 100 MHz, where the loop's error transfer
 1/(1 + G) peaks at 1.76 in power at 13.5 MHz (detector delay and regulator pole; doc/notes/
