@@ -113,9 +113,10 @@ At the lower bandwidth the x4 Kvco gives (7.1 MHz), the ring keeps 2.80 ps: the 
 is met by 0.9 ps, the stretch (3 ps) is not. The CPU time is over the 15 minutes planned
 (the ISF transient of the x4 deck under a loaded machine); not yet measured on an idle one.
 
-A run of the present plan on the x4 ring at the unscaled ring's lock point (vctrl 0.3731 V,
-ring about 1.8 % slow of 4 GHz) was refused by the linearity check at -80 %: the bracketing
-kicks slipped 0.07 cycle a slot from the planned phase. The kicked run now refuses a ring more
+A run of the present plan on the x4 ring at the unscaled ring's lock point (vctrl 0.3731 V;
+the ring ran at 3.848 GHz, 3.8 % slow of 4 GHz) was refused by the linearity check at -80 %:
+each 4-cycle slot slipped 0.16 cycle from the planned phase, so the two bracketing kicks lay
+far either side of the 0.2 fC one. The kicked run now refuses a ring more
 than 0.5 % off N fref as "not the lock point" before any ISF is read.
 
 Most of the ring's share lies between 1 and 100 MHz, where the loop's error transfer
