@@ -121,7 +121,7 @@ than 0.5 % off N fref as "not the lock point" before any ISF is read.
 
 Most of the ring's share lies between 1 and 100 MHz, where the loop's error transfer
 1/(1 + G) peaks at 1.76 in power at 13.5 MHz (detector delay and regulator pole; doc/notes/
-jitter-ring-unscaled.md). Plot: doc/plots/phase_noise_slow.png, the ring as built (benches/
+jitter-ring-unscaled.md). Plot: doc/plots/phase_noise_slow.png, the x4 preview (benches/
 plot_noise.py from the estimate's JSON).
 
 ## The call (benches/model.py, at slow only)
