@@ -326,15 +326,23 @@ def kick_plan(period):
     """Kick schedule: [(node, q, t_kick, slot_end)], and the stop time.
 
     Each kick has SLOT cycles; it falls in the slot's first cycle at phase (i + 0.5)/K of
-    the guessed period, so the K kicks of a node spread over the cycle."""
+    the guessed period, so the K kicks of a node spread over the cycle. On LIN_NODE every
+    other kick is followed by one of the second size and one more of the first, all three
+    at the same planned phase."""
     plan = []
     t = T_START + REF_CYC * period
-    runs = [(n, KICK_Q, KICKS) for n in ISF_NODES] + [(LIN_NODE, KICK_Q2, KICKS2)]
-    for node, q, k in runs:
-        for i in range(k):
-            ph = (i + 0.5) / k if k == KICKS else (2 * i + 0.5) / KICKS
-            plan.append((node, q, t + ph * period, t + SLOT * period))
-            t += SLOT * period
+    for node in ISF_NODES:
+        for i in range(KICKS):
+            ph = (i + 0.5) / KICKS
+            kinds = [KICK_Q]
+            # second size on LIN_NODE: between two first-size kicks at the same planned phase,
+            # so the mean of the two (a slot's phase slip before and after) is the first-size
+            # ISF at the second kick's phase, without interpolating across the ISF
+            if node == LIN_NODE and i % 2 == 0 and i // 2 < KICKS2:
+                kinds += [KICK_Q2, KICK_Q]
+            for q in kinds:
+                plan.append((node, q, t + ph * period, t + SLOT * period))
+                t += SLOT * period
     return plan, t + period
 
 
@@ -403,9 +411,11 @@ def isf_read(sub, name, plan, tstop, period):
     if len(p0r) < REF_CYC:
         raise JitterError("%s: ring not running (%d edges of p0)" % (name, len(p0r)))
     per = float(np.median(np.diff(p0r)))
-    if abs(per / period - 1) > 0.15:
-        raise JitterError("%s: ring period %.4g s, %.0f %% off the plan's %.4g s"
-                          % (name, per, 100 * (per / period - 1), period))
+    if abs(per / period - 1) * SLOT > 0.02:
+        # the linearity kicks are bracketed at one planned phase: a slip over 0.02 cycle a
+        # slot (0.5 % off N fref) puts the bracket across the ISF's features
+        raise JitterError("%s: ring period %.4g s, %.2f %% off the plan's %.4g s: not the lock "
+                          "point" % (name, per, 100 * (per / period - 1), period))
     slots = [(p[2] + KICK_W, p[3]) for p in plan]
     d, per_fit, resid, _ = fit_steps(series, slots, SETTLE_CYC * per, tstop, 2 * KICK_W)
     shifts = np.diff(np.concatenate([[0.0], d]))
@@ -420,11 +430,14 @@ def isf_read(sub, name, plan, tstop, period):
     for node in ISF_NODES:
         s = np.array(sorted(samples[(node, KICK_Q)]))
         isf[node] = np.interp(grid, s[:, 0], s[:, 1], period=1.0)
-    a = dict(samples[(LIN_NODE, KICK_Q)])
     pairs = []
-    for ph, h2 in samples[(LIN_NODE, KICK_Q2)]:
-        h1 = np.interp(ph, *np.array(sorted(a.items())).T, period=1.0)
-        pairs.append((h1, h2))
+    for m, (node, q, _, _) in enumerate(plan):
+        if q == KICK_Q2:
+            if not (0 < m < len(plan) - 1 and plan[m - 1][:2] == (node, KICK_Q)
+                    and plan[m + 1][:2] == (node, KICK_Q)):
+                raise JitterError("second-size kick %d not between two first-size kicks" % m)
+            h1 = (shifts[m - 1] + shifts[m + 1]) / 2 / KICK_Q
+            pairs.append((h1, shifts[m] / q))
     pairs = np.array(pairs)
     lin = float(np.sum(pairs[:, 0] * pairs[:, 1]) / np.sum(pairs[:, 0] ** 2))
     # bias points: POINTS times over one unkicked cycle, phase 0 at a p0 rising edge
