@@ -164,9 +164,10 @@ tb/run.py's run_cases(params_json_path, cases, workdir) gives the model bench co
 relock_ns at N = 16 on its parameter set (relock worst over Plant seeds 0 to 8, the ring start
 delay within the set's spread); tb/test_model.py holds those two cases.
 
-Results (`signoff sim signoff/mulvane.toml logic`, after merging main at f1ffb92: the model's
+Results (`signoff sim signoff/mulvane.toml logic`, after merging main at 8a66fb5: the model's
 Plant with its nominal first-cut parameter sets, which are not from a run): 20 cases,
-0 failures, reset_unknown_bits = 0, cpu_s = 19.8 (about 22 s of wall time). Figures of that run
+0 failures, reset_unknown_bits = 0, cpu_s = 26.9 (19.8 on a quieter machine at dd8993c, the same
+figures). Figures of that run
 (from its cocotb log):
 
 | corner | N | search counts (bands 4, then two) | pick = final band | within 20 ps from (us) |
@@ -185,7 +186,16 @@ nine.
 Relock at tt 80 ns from w (droop 0.007 mV over 10 us); over a ring period of start delays
 56 to 84 ns (80, 76, 56, 56, 76, 80, 84, 84 ns at +0 to +219 ps); loss of lock 9 (lagging) and
 8 (leading) periods after the kick; cal_fail 730 periods after the reset release (2.92 us).
-These are to be taken again on the model bench's run sets when they replace the first cut.
+These are to be taken again on the model bench's run sets when they replace the first cut in
+tests/cases/. A scratch copy of this tree with the model bench's run sets for tt and slow
+(`signoff sim signoff/mulvane.toml model --corner tt` and `--corner slow`, commit 7d49b64; fast
+not yet written) in place of the nominal ones, through tb.run.run_tests: all 20 cases passed on
+the tt set; on the slow set the six slow cases passed, cold start within 20 ps from 2.874 /
+2.982 / 2.854 us at N = 12 / 14 / 16 (bands 3 / 5 / 7), cal_fail again at period 730. There, at
+slow N = 14, the logic's counts (58, 67, 62 at bands 4, 6, 5) picked band 5 where
+band_search_pick's floor counts (57, 66, 61) pick band 6: the helper can differ from the logic
+by a band where two bands sit near the target, so the model's band choice should allow for
+the window's extra edge.
 
 ![Cold start at slow, N = 16](plots/logic_coldstart_slow.png)
 
