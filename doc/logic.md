@@ -212,9 +212,9 @@ and after the first and fourth edges after the release: 0 unknown bits.
 ## Fault
 
 tests/faults/logic_lol_one_flag.patch (fault_logic): the loss-of-lock window shifts in lup
-alone, so a run of ldn (fb leading) never declares loss of lock. On a patched copy of be47384
+alone, so a run of ldn (fb leading) never declares loss of lock. On a patched copy of 125a022
 (`git archive`, `patch -p1`, then the bench's command with SIGNOFF_DIR in the copy) the logic
-bench gave 17 cases, 1 failure (loss_of_lock_fb_leading: "kick +80 mV: no loss of lock in 64
+bench gave 20 cases, 1 failure (loss_of_lock_fb_leading: "kick +80 mV: no loss of lock in 64
 periods (lup 0, ldn 64)"); the clean copy gave 0.
 
 A second slip was tried on a scratch copy and not kept as a fault: the search's sign swapped
