@@ -33,7 +33,13 @@ Figures:
   f_div_max_ghz              highest step at which all three N divide right
   headroom_pct               f_div_max / f_ring_top - 1
 """
+import os
 import sys
+
+# Run as a script, Python puts benches/ first on the path, where benches/model.py would hide
+# the model package: take it off (the project root comes from PYTHONPATH).
+if sys.path and os.path.abspath(sys.path[0]) == os.path.dirname(os.path.abspath(__file__)):
+    sys.path.pop(0)
 
 import numpy as np
 
@@ -233,6 +239,7 @@ def main():
                                    % (segs[1][1] / 1e9))
     spice.emit("f_div_max_ghz", f_max / 1e9, "%.4f")
     spice.emit("headroom_pct", (f_max / f_top - 1) * 100, "%.2f")
+    spice.emit_cpu()
     return 0
 
 

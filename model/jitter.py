@@ -55,19 +55,23 @@ F_LO, F_HI = 1e4, 1e8                 # integration band of the row (Hz)
 F_GRID = np.logspace(4, 8, 401)      # offset grid: 100 points a decade
 KICK_Q = 0.1e-15                     # charge of a kick (C): ~5 % of a ring node's swing charge
 KICK_Q2 = 0.2e-15                    # second size, for the linearity check
-KICKS = 24                           # kicks a node (ISF samples over the cycle)
-KICKS2 = 12                          # kicks of the second size, at every other phase, on LIN_NODE
+KICKS = 20                           # kicks a node (ISF samples over the cycle)
+KICKS2 = 10                          # kicks of the second size, at every other phase, on LIN_NODE
 KICK_W = 2e-12                       # half base of a kick's triangle (s)
-SLOT = 3                             # cycles a kick: kick in the first, edges read in the last
+SLOT = 4                             # cycles a kick: kick in the first, edges read from 1.2
+                                     # cycles after it (1.8 to 2.8 cycles: every edge kind
+                                     # twice, so each window holds the period too)
 SETTLE_CYC = 1.2                     # cycles after a kick before edges are read
 STEPS = 200                          # time steps a cycle (jitter: 200, as the kit note says)
-T_START = 3.0e-9                     # ring settled (ring en at 0.1 ns, vring within the
-                                     # regulator's ~1 ns settling several times over)
+T_START = 6.0e-9                     # ring settled: ring en at 0.1 ns; the x4 ring's period
+                                     # still moved 0.3 ps between 3 and 6 ns
+                                     # (doc/notes/jitter-isf-drift.md)
 REF_CYC = 4                          # unkicked cycles before the first kick (bias points)
 POINTS = 48                          # bias points of the cycle for .noise
 NOISE_FREQS = "dec 2 1e3 1e10"       # device .noise grid; white = the top point
 ISF_NODES = ("p0", "d_p0", "p1", "d_p1")
 LIN_NODE = "p1"
+NDRIFT = 3                           # degree of the phase's slow drift in the edge fit
 # Load classes of the eight outputs (and their drains behind Ro): p0, n0 drive the output
 # buffer, p2, n2 the divider's buffer (the same buf cell, so the same input load); p1, n1,
 # p3, n3 drive only the next stage. Within a class the stages are the same devices on the same
@@ -79,7 +83,7 @@ DIV_PFD_SIGMA_S = 0.2e-12            # budget: white timing noise a reference ed
                                      # dividers and the detector (not run)
 
 
-class JitterError(RuntimeError):
+class JitterError(spice.SpiceError):
     """An estimate that can't be trusted (a failed run, a nonlinear ISF, a missing input)."""
 
 
@@ -177,19 +181,20 @@ def shaped(f, loop, f0, temp_c, s_ring=None, s_vreg=None, s_pump=None, sigma_div
     return out
 
 
-def fit_steps(series, slots, settle, t_end):
+def fit_steps(series, slots, settle, t_end, guard=0.0):
     """Edge shifts after each kick, from one transient.
 
     SERIES: lists of edge times, one list per edge kind (node and direction), each of one
     period's spacing. SLOTS: [(t_kick, t_next)] in order; the first slot's edges before its
     kick are the unkicked reference. Edges between t_kick + SETTLE and t_next (t_end for the
-    last) are read. Least squares: e = o_series + n T + a n^2 + D_slot, D before the first kick
-    = 0. Returns (D for each slot (s), T, rms residual, o of series 0).
+    last) are read; the unkicked edges end GUARD before the first kick. Least squares: e = o_series + n T + a2 n^2 + a3 n^3 + D_slot (a slow drift
+    of the period; each window holds two edges of every kind, so it is told from the steps),
+    D before the first kick = 0. Returns (D for each slot (s), T, rms residual, o of series 0).
     """
     rows, rhs = [], []
     ns = len(series)
     nk = len(slots)
-    bounds = [(-np.inf, slots[0][0])] + [(tk + settle, tn) for tk, tn in slots]
+    bounds = [(-np.inf, slots[0][0] - guard)] + [(tk + settle, tn) for tk, tn in slots]
     bounds[-1] = (slots[-1][0] + settle, t_end)
     t_base = None
     for si, e in enumerate(series):
@@ -198,29 +203,43 @@ def fit_steps(series, slots, settle, t_end):
             raise JitterError("edge series %d has %d edges" % (si, len(e)))
         if t_base is None:
             t_base = e[0]
-        p = np.median(np.diff(e))
-        idx = np.round((e - e[0]) / p).astype(int)
-        if np.any(np.diff(idx) != 1):
+        keep = np.zeros(len(e), bool)
+        for a, b in bounds:
+            keep |= (e >= a) & (e < b)
+        e = e[keep]                                   # edges at a kick itself are not read
+        if len(e) < 3:
+            raise JitterError("edge series %d has %d edges in the reading windows" % (si, len(e)))
+        e_ref = e[e < bounds[0][1]]
+        if len(e_ref) < 2:
+            raise JitterError("edge series %d: fewer than two unkicked edges" % si)
+        p = np.median(np.diff(e_ref))
+        # cycle index edge to edge (gaps of a few cycles), so a slow drift of the period
+        # does not add up; a step more than 0.25 cycle from a whole number is an error
+        steps = np.diff(e) / p
+        whole = np.round(steps)
+        if np.any(whole < 1) or np.any(np.abs(steps - whole) > 0.25):
             raise JitterError("edge series %d skips or repeats a cycle" % si)
+        idx = np.concatenate([[0], np.cumsum(whole)]).astype(int)
         for j, (a, b) in enumerate(bounds):
             sel = (e >= a) & (e < b)
             for n, t in zip(idx[sel], e[sel]):
-                r = np.zeros(ns + 2 + nk)
+                r = np.zeros(ns + 1 + NDRIFT + nk)
                 r[si] = 1.0
                 r[ns] = n
-                r[ns + 1] = (n / 100.0) ** 2
+                for q in range(2, NDRIFT + 1):
+                    r[ns + q - 1] = (n / 100.0) ** q
                 if j > 0:
-                    r[ns + 1 + j] = 1.0
+                    r[ns + NDRIFT + j] = 1.0
                 rows.append(r)
                 rhs.append(t - t_base)
     a = np.array(rows)
     y = np.array(rhs)
-    for j in range(nk + 1):
-        if j and not np.any(a[:, ns + 1 + j]):
+    for j in range(1, nk + 1):
+        if not np.any(a[:, ns + NDRIFT + j]):
             raise JitterError("no edge read after kick %d" % (j - 1))
     sol, *_ = np.linalg.lstsq(a, y, rcond=None)
     res = y - a @ sol
-    return sol[ns + 2:], sol[ns], float(np.sqrt(np.mean(res ** 2))), sol[0] + t_base
+    return sol[ns + NDRIFT + 1:], sol[ns], float(np.sqrt(np.mean(res ** 2))), sol[0] + t_base
 
 
 # ----------------------------------------------------------------------------------------
@@ -343,7 +362,10 @@ def isf_deck(c, band, vctrl, period):
         kicks.append("Ik%d 0 %s %s" % (j, node, kick_pwl(times, q)))
     mark = "* wire load of the deck's local nets"
     text = text.replace(mark, sub + "* charge kicks (ISF)\n" + "\n".join(kicks) + "\n" + mark)
-    text = text.replace("wrdata wave.dat", "wrdata wave.dat i(vsr)")
+    wr = "wrdata wave.dat " + " ".join("v(%s)" % n for n in PROBES)
+    if wr not in text:
+        raise JitterError("probe line not found in the regulator-and-ring deck")
+    text = text.replace(wr, wr + " i(vsr)")
     return text, plan, tstop
 
 
@@ -360,6 +382,11 @@ def isf_run(c, folder, band, vctrl, f_guess=4.0e9):
     name = "isf_b%d" % band
     sub = folder / name
     spice.run(text, sub, name)
+    return isf_read(sub, name, plan, tstop, period)
+
+
+def isf_read(sub, name, plan, tstop, period):
+    """The figures of isf_run from its waveforms (SUB/wave.dat)."""
     cols = spice.read_wrdata(sub / "wave.dat", len(PROBES) + 1)
     t = cols[0]
     if t[-1] < tstop * (1 - 1e-6) - period / STEPS:
@@ -380,7 +407,7 @@ def isf_run(c, folder, band, vctrl, f_guess=4.0e9):
         raise JitterError("%s: ring period %.4g s, %.0f %% off the plan's %.4g s"
                           % (name, per, 100 * (per / period - 1), period))
     slots = [(p[2] + KICK_W, p[3]) for p in plan]
-    d, per_fit, resid, _ = fit_steps(series, slots, SETTLE_CYC * per, tstop)
+    d, per_fit, resid, _ = fit_steps(series, slots, SETTLE_CYC * per, tstop, 2 * KICK_W)
     shifts = np.diff(np.concatenate([[0.0], d]))
     # phase of each kick from the last p0 rising edge before it
     samples = {}
@@ -412,6 +439,21 @@ def isf_run(c, folder, band, vctrl, f_guess=4.0e9):
                 samples={"%s_%g" % k: np.array(sorted(v)) for k, v in samples.items()},
                 lin_ratio=lin, bias=bias, vring=vr,
                 i_ring=float(np.mean(wav["i_ring"][ref])), resid=resid)
+
+
+def read_blocks(path):
+    """Frequency and value columns of an appended wrdata file (one block a noise run, the
+    frequency restarting at each block). A missing, empty or garbled file raises."""
+    p = Path(path)
+    if not p.is_file() or p.stat().st_size == 0:
+        raise JitterError("noise file missing or empty: %s" % p)
+    try:
+        a = np.loadtxt(p, ndmin=2)
+    except ValueError as e:
+        raise JitterError("%s: not numbers (%s)" % (p, e))
+    if a.shape[1] != 2 or not np.all(np.isfinite(a)):
+        raise JitterError("%s: not two finite columns" % p)
+    return a[:, 0], a[:, 1]
 
 
 def _nf(spec):
@@ -463,7 +505,7 @@ def device_noise(c, folder, bias, classes=CLASSES):
     if (sub / "noise.dat").exists():
         (sub / "noise.dat").unlink()
     spice.run("\n".join(lines + ctl) + "\n", sub, "ring_noise")
-    fr, sv = spice.read_wrdata(sub / "noise.dat", 1)
+    fr, sv = read_blocks(sub / "noise.dat")
     nf = _nf(NOISE_FREQS)
     if len(fr) != POINTS * len(fets) * nf:
         raise JitterError("ring noise: %d rows, expected %d" % (len(fr), POINTS * len(fets) * nf))
@@ -616,7 +658,7 @@ def estimate(c, folder, band, vctrl, loop):
         if k not in loop:
             raise JitterError("loop parameter %s missing" % k)
     cpu0 = spice.cpu_seconds()
-    folder = Path(folder) / "jitter"
+    folder = Path(folder)
     f0 = loop["n"] * loop["fref"]
     isf = isf_run(c, folder, band, vctrl, f0)
     if abs(isf["lin_ratio"] - 1) > LIN_TOL:
@@ -634,7 +676,7 @@ def estimate(c, folder, band, vctrl, loop):
     ps = {k: rms_jitter(F_GRID, v) * 1e12 for k, v in sx.items()}
     rj = math.sqrt(sum(v ** 2 for v in ps.values()))
     l_ring = dbc(f0, s_ring)
-    return dict(
+    out = dict(
         rj_ps=rj, ring_ps=ps["ring"], reg_ps=ps["reg"], r_ps=ps["r"], pump_ps=ps["pump"],
         div_pfd_ps=ps["div_pfd"],
         ring_l1mhz_dbc=float(np.interp(6.0, np.log10(F_GRID), l_ring)),
@@ -647,3 +689,23 @@ def estimate(c, folder, band, vctrl, loop):
         # (dBc/Hz, at f0), the free-running ring's L(f), ISF samples and grid
         f=F_GRID, sx=sx, l_dbc={k: dbc(f0, v) for k, v in sx.items()}, l_ring_free=l_ring,
         isf_grid=isf["grid"], isf=isf["isf"], isf_samples=isf["samples"])
+    save(out, folder / "estimate.json", "estimate at corner %s, band %d, vctrl %.4f V, "
+         "Kvco %.3g GHz/V, Icp %.3g uA, R %.4g kOhm" % (c["corner"], band, vctrl,
+         loop["kvco"] / 1e9, loop["icp"] * 1e6, loop["r"] / 1e3))
+    return out
+
+
+def save(result, path, run):
+    """Write ESTIMATE's figures and plot arrays to PATH (JSON), naming the RUN they came from
+    (benches/plot_noise.py reads it)."""
+    import json
+    out = {"run": run}
+    for k, v in result.items():
+        if isinstance(v, dict):
+            out[k] = {str(a): (np.asarray(b).tolist() if isinstance(b, np.ndarray) else b)
+                      for a, b in v.items()}
+        elif isinstance(v, np.ndarray):
+            out[k] = v.tolist()
+        else:
+            out[k] = v
+    Path(path).write_text(json.dumps(out))
