@@ -516,20 +516,6 @@ def standby(c, folder, band, vctrl, rshunt=None):
 def main():
     c = spice.corner()
     folder = c["dir"] / "wake"
-    cases = [(b, 0) for b in range(8)] + [(b, s) for s in SEEDS for b in SEED_BANDS]
-    latched, times = 0, []
-    for band, seed in cases:
-        tw = case(c, folder, band, seed)
-        if tw is None:
-            latched += 1
-        else:
-            times.append(tw)
-    spice.emit("latched_cases", latched, "%d")
-    spice.emit("cases", len(cases), "%d")
-    if not times:
-        raise vco.BenchError("no case woke: no wake time")
-    spice.emit("time_ns", max(times) * 1e9)
-
     vmid = vmid_of(c, folder)
     band, rule, vctrl, f, kvco = lock_point(c, folder, vmid)
     spice.emit("vmid_v", vmid)
@@ -567,6 +553,21 @@ def main():
     spice.emit("vring_release_mv", max(abs(r["vring"] - r["vctrl_lock"])
                                        for r in res.values()) * 1e3)
     spice.emit("ctrl_lag_ps", res[0]["lag"] * 1e12)
+    # part 1 last: the latched wakes on the regulator-and-ring deck
+    cases = [(b, 0) for b in range(8)] + [(b, s) for s in SEEDS for b in SEED_BANDS]
+    latched, times = 0, []
+    for band, seed in cases:
+        tw = case(c, folder, band, seed)
+        if tw is None:
+            latched += 1
+        else:
+            times.append(tw)
+    spice.emit("latched_cases", latched, "%d")
+    spice.emit("cases", len(cases), "%d")
+    if not times:
+        raise vco.BenchError("no case woke: no wake time")
+    spice.emit("time_ns", max(times) * 1e9)
+
     spice.emit_cpu()
 
 
