@@ -1,0 +1,32 @@
+# wake bench: the dividers' release margin is set by the ring's phase, not by design
+
+What was run: the phase-aligned wake of benches/wake.py (top deck, standby operating point,
+reg_en at edge w, ring_en and buf_en at w+8, div_run and pfd_rstb at w+12, pump off, vctrl
+held on C1 and C2), nominal, on the netlists before the ring's x4 width scaling and the
+widened preset gates:
+
+| run                                                          | band | vctrl (V) | ring in top deck | first fb - ref k+1 | release to rising dclk | counts |
+|--------------------------------------------------------------|------|-----------|------------------|--------------------|------------------------|--------|
+| tt, scratch configuration (build/dev.toml), nearest-4 GHz band | 6    | 0.4181    | 4.0090 GHz       | -105.7 ps          | 44.0 ps (before)       | 16 x 4 |
+| slow, `signoff sim signoff/mulvane.toml wake --corner slow`  | 7 (the search's pick) | 0.3732 | 4.0082 GHz | -93.5 ps | 47.0 ps | 16 x 4 |
+
+(The tt case ran once as a single 72 ns run and once in the bench's two runs: -105.9 / -105.7 ps
+and 43.9 / 44.0 ps, so the split at the ring's release changes nothing of note.)
+
+What it shows: the release lands 44 to 47 ps before a rising dclk edge, which the dividers
+count. That is positive, but not by construction. The ring's phase at edge k is its start delay
+after the ring_en pin plus 64 periods; both move with corner, mismatch and vctrl, so the release
+can land anywhere in a ring period, and the margin anywhere from 0 to half a period (125 ps). A
+0.1 % frequency error alone moves the phase at k by 16 ps; the top deck runs 0.2 % faster than
+the vco deck at the same vctrl (the dividers load dclk), about 30 ps, which every case of the
+bench carries alike (the open item below).
+
+Fix (proposed, for the divider): retime div_run into the ring's clock (a flip-flop on dclk's
+falling edge in front of the dividers' reset), so that the release always lands half a ring
+period from the counting edge; the first fb offset then moves by one ring period at most and
+stays fixed for a given chip. Until then the row wake_release_margin (>= 25 ps, a tenth of the
+period) holds the measured figure at each corner and seed, and would catch a corner or seed that
+lands near an edge.
+
+Open: the bench takes the lock point from the vco deck; trimming vctrl on the top deck itself
+(as the loop bench does) would remove the 0.2 % and its ~30 ps.
