@@ -19,6 +19,9 @@ Cause: the preset path (vmid's source, the filter's two transmission gates and t
 charges C1 + C2 (102.5 pF x cfac) in 2.1 / 3.5 / 1.2 us at tt / slow / fast (design review R15),
 against the logic's PRESET_WAIT of 256 cycles (1.024 us), which was set for a path of <= 1 kOhm.
 
-Fix: the filter's preset gates are being widened to <= 1 kOhm at slow (design review R15, the
-block repairs); the bench's row on vctrl_err_mv holds the result. Until they land, the row
-startup_preset fails at tt and slow with the figures above.
+Fix: the filter's preset gates and vmid's pass gate were widened to under 1 kOhm at slow
+(design review R15, the block repairs, with the x4 ring). After merging them,
+`signoff sim signoff/mulvane.toml startup --corner slow`: vctrl - vmid = -0.002 mV at the ring's
+release (vmid 0.3818 V, vring 0.3911 V), ring started in 3.15 ns, fb at the ring's / 16 within
+0.0002 %, ring 3.141 GHz in band 4, failed 0, 877 s of CPU. The row startup_preset (|error| <=
+5 mV) holds it.

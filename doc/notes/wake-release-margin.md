@@ -10,6 +10,12 @@ widened preset gates:
 | tt, scratch configuration (build/dev.toml), nearest-4 GHz band | 6    | 0.4181    | 4.0090 GHz       | -105.7 ps          | 44.0 ps (before)       | 16 x 4 |
 | slow, `signoff sim signoff/mulvane.toml wake --corner slow`  | 7 (the search's pick) | 0.3732 | 4.0082 GHz | -93.5 ps | 47.0 ps | 16 x 4 |
 
+After merging the x4 ring and the widened preset gates, `signoff sim signoff/mulvane.toml wake
+--corner slow`, nominal: band 7 (the search's pick at vmid 0.3818 V), vctrl 0.3959 V, ring
+4.0042 GHz in the top deck, first fb -77.4 ps after ref k+1, release 59.8 ps before a rising
+dclk edge, counts 16, 16, 16, vring 0.4051 V at ring_en (plot: doc/plots/wake_slow.png). The
+margin moved by 13 ps with the ring, as the phase argument below expects.
+
 (The tt case ran once as a single 72 ns run and once in the bench's two runs: -105.9 / -105.7 ps
 and 43.9 / 44.0 ps, so the split at the ring's release changes nothing of note.)
 
