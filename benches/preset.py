@@ -132,14 +132,15 @@ def settle_run(c, folder, v_final):
     """(settle time in s, vctrl's step when preset falls, in V)."""
     waves = {"preset": [(0, 0), (T_PRESET, 1), (T_SETTLE_END, 0)],
              "reg_en": [(0, 0), (T_PRESET, 1)], "cp_en": 0}
-    # 0.5 ns largest step: at 1 ns trap and gear both stop at fast on a static node of the
-    # preset pin's kit driver (doc/notes/preset-fast-timestep.md)
+    # 0.5 ns largest step and rshunt 1e12: without them trap and gear stop at fast on a static
+    # node of the preset pin's kit driver (doc/notes/preset-fast-timestep.md)
     control = """tran 0.1n %g 0 0.5n
 linearize v(preset) v(vctrl)
 wrdata settle.dat v(preset) v(vctrl)""" % T_SETTLE_STOP
     ic = ".ic v(vctrl)=0 v(xlpf.c1)=0 v(vmid)=0 v(vring)=0"
     name = "settle"
-    spice.run(deck(c, name, waves, "", control, ic), folder / name, name)
+    spice.run(deck(c, name, waves, "", control, ic, options="method=gear chgtol=1e-17 rshunt=1e12"),
+              folder / name, name)
     t, v_p, v_c = spice.read_wrdata(folder / name / "settle.dat", 2)
     if t[-1] < T_SETTLE_STOP * (1 - 1e-6) - 1e-9:
         raise BenchError("settle: run stopped at %g s" % t[-1])
@@ -213,7 +214,10 @@ let l_cp = i(vam_cp)
 let l_lpf = i(vam_lpf)
 let l_reg = i(vam_reg)
 print l_cp l_lpf l_reg"""
-    m = spice.run(deck(c, "leak", waves, body, control), folder / "leak", "leak",
+    # rshunt 1e12 as in the transients: with the width-scaled ring the standby operating point
+    # failed at fast without it (doc/notes/preset-fast-timestep.md); it adds ~0.4 pA a node
+    m = spice.run(deck(c, "leak", waves, body, control,
+                       options="method=gear chgtol=1e-17 rshunt=1e12"), folder / "leak", "leak",
                   ("l_cp", "l_lpf", "l_reg"))
     return m["l_cp"] + m["l_lpf"] + m["l_reg"], m["l_lpf"], m["l_cp"], m["l_reg"]
 
@@ -225,11 +229,12 @@ def droop_run(c, folder):
 linearize v(vctrl)
 wrdata droop.dat v(vctrl)""" % T_DROOP
     ic = ".ic v(vctrl)=%g v(xlpf.c1)=%g" % (V_LEAK, V_LEAK)
-    # rshunt 1e12 (0.4 pA at 0.40 V, a thousandth of the leakage measured): without it the
+    # rshunt 1e11 (4 pA a node at 0.40 V, about 1 % of the leakage measured): without it the
     # transient's operating point fails at fast on a static node of a kit driver, the bias
-    # and regulator nodes being left floating in standby (doc/notes/preset-fast-timestep.md)
+    # and regulator nodes being left floating in standby; with the width-scaled ring 1e12 no
+    # longer sufficed (doc/notes/preset-fast-timestep.md)
     spice.run(deck(c, "droop", waves, "", control, ic,
-                   options="method=gear chgtol=1e-17 rshunt=1e12"), folder / "droop", "droop")
+                   options="method=gear chgtol=1e-17 rshunt=1e11"), folder / "droop", "droop")
     t, v = spice.read_wrdata(folder / "droop" / "droop.dat", 1)
     if t[-1] < T_DROOP * (1 - 1e-6) - 20e-9:
         raise BenchError("droop: run stopped at %g s" % t[-1])

@@ -10,7 +10,19 @@ driver, static at the time, at -40 C (the same node kind as in doc/notes/ring-fa
 Gear with reltol 1e-4, a larger driver (INVx4), itl1 = 500 and rshunt 1e11 with trap all
 still stopped (scratch copies of the fast decks).
 
-Fix, numerical only: the settle run takes a 0.5 ns largest step (runs through; 0.2 ns too,
-at three times the CPU); the droop run sets rshunt = 1e12 (0.4 pA at 0.40 V, a thousandth of
-the leakage it measures). Check: the droop it gives agrees with leak x 10 us / (C1 + C2):
+Fix, numerical only: the droop run sets rshunt = 1e12 (0.4 pA at 0.40 V, a thousandth of
+the leakage it measures). The settle run first took a 0.5 ns largest step (0.2 ns also ran,
+at three times the CPU); after the width-scaled ring came in it stopped again at fast at
+0.5 ns (106 ns, same node), and with rshunt = 1e12 as well it runs through (100 s of CPU on a
+scratch copy of the fast deck). Both transients now carry rshunt = 1e12. With the scaled ring
+the standby leak operating point at fast failed too (gmin and source stepping, then the
+pseudo-transient, "ngspice exited 1"): it carries rshunt = 1e12 as well (about 0.4 pA a node at
+0.40 V, against 0.5 to 0.8 nA measured). The path and open operating points (preset or the
+regulator on) run without it. Check: the droop it gives agrees with leak x 10 us / (C1 + C2):
 0.084 mV against 0.68 nA x 10 us / 82 pF = 0.083 mV at fast.
+
+Then, with the width-scaled ring and rshunt = 1e12 on the leak point, the fast run stopped
+in the droop transient (its operating point: gmin and source stepping, then "Transient op
+failed, timestep too small"). A scratch copy of that fast droop deck with rshunt = 1e11 runs
+through (8.5 s of CPU) and gives 0.090 mV over 10 us (the leak point of the same run: 0.684 nA,
+so 0.083 mV without the shunts' own ~4 pA a node). The droop run now carries rshunt = 1e11.
