@@ -1,8 +1,15 @@
-"""Bench drivers: every digital control and the reference reach a block through kit inverters.
+"""Bench drivers: every digital control and the reference reach a block through inverters of
+the kit's cells.
 
 A bench never ties a block's control pin to an ideal source. Each control is a source with
-real edges (20 ps) driving two INVx1 cells of the kit's LVT library in series, so the pin sees
-a cell's output impedance and edge. The kit netlist is the .sp (not the .cdl).
+real edges (20 ps) driving two inverters in series, so the pin sees a cell's output impedance
+and edge. The inverters are the kit's INVx1 (controls) and INVx2 (clocks) written plainly: the
+same devices (fins, L) with the cell's extracted capacitance lumped at its pins and its sub-ohm
+wire resistors left out. The extracted cells' sub-nodes (0.03 to 20 Ohm to femtofarads) stopped
+trap with "timestep too small" at the fast corner, on the reference driver of the whole loop
+(design review R12) and of the start-up bench and on an enable driver of the regulator bench
+(doc/notes/loop-timestep.md); the plain cells give the same drive with no such node. The kit's
+own extracted cells are still available (kit_cells()) for a deck that wants them.
 """
 import os
 import re
@@ -46,14 +53,28 @@ def kit_cells(names=KIT_INVS):
     return "\n".join(out) + "\n"
 
 
+# The kit's INVx1 and INVx2 (asap7sc7p5t_28_L.sp): fins of each device, and the sums of the
+# extracted capacitance on the input net (%A), the output net (%Y) and between them (cc_), fF.
+PLAIN = {"x1": (3, 0.130, 0.113, 0.080), "x2": (6, 0.230, 0.046, 0.146)}
+
+
 def _cells(net, vdd_net, size):
-    """The two kit inverters between NET's source (NET_src) and the pin NET."""
-    return ("X%s_d1 0 %s %s_src %s_b INV%s_ASAP7_75t_L\n" % (net, vdd_net, net, net, size) +
-            "X%s_d2 0 %s %s_b %s INV%s_ASAP7_75t_L\n" % (net, vdd_net, net, net, size))
+    """The two inverters between NET's source (NET_src) and the pin NET: the kit's INV<size>
+    written plainly (see the module's text), as flat devices so a deck needs no subcircuit."""
+    fins, ca, cy, cay = PLAIN[size]
+    out = []
+    for k, (a, y) in enumerate((("%s_src" % net, "%s_b" % net), ("%s_b" % net, net)), 1):
+        d = "%s_d%d" % (net, k)
+        out += ["N%s_n %s %s 0 0 nmos_lvt nfin=%d l=20n" % (d, y, a, fins),
+                "N%s_p %s %s %s %s pmos_lvt nfin=%d l=20n" % (d, y, a, vdd_net, vdd_net, fins),
+                "C%s_a %s 0 %gf" % (d, a, ca),
+                "C%s_y %s 0 %gf" % (d, y, cy),
+                "C%s_ay %s %s %gf" % (d, a, y, cay)]
+    return "\n".join(out) + "\n"
 
 
 def ctrl(net, wave, vdd_net="vdd", size="x1"):
-    """A control pin NET driven through two kit inverters from the source WAVE.
+    """A control pin NET driven through two inverters (the kit's INV cell, written plainly) from the source WAVE.
 
     WAVE is either a level (0 or 1) or a list of (time_s, level) steps; levels swing 0..vdd.
     """
@@ -75,7 +96,7 @@ def ctrl(net, wave, vdd_net="vdd", size="x1"):
 
 
 def clock(net, period, delay=0.0, vdd_net="vdd", size="x2"):
-    """A square clock NET (50 % duty, 20 ps source edges) through two kit inverters."""
+    """A square clock NET (50 % duty, 20 ps source edges) through two inverters (as ctrl())."""
     src = ("V%s_src %s_src 0 PULSE(0 {vdd} %.6g %.3g %.3g %.6g %.6g)\n"
            % (net, net, delay, EDGE, EDGE, period / 2 - EDGE, period))
     return src + _cells(net, vdd_net, size)
@@ -86,7 +107,7 @@ def clock_steps(net, steps, delay=0.0, invert=False, vdd_net="vdd", size="x2"):
 
     Each period is a 50 % duty cycle with 20 ps source edges (shorter when the half period is
     under 60 ps), the first rising source edge at DELAY; INVERT gives the complement (falling
-    where the other rises). Through two kit inverters, as clock(). Returns (text, rises): the
+    where the other rises). Through two inverters, as clock(). Returns (text, rises): the
     source's rising-edge start times of the uninverted clock, one per cycle.
     """
     lo, hi = ("{vdd}", "0") if invert else ("0", "{vdd}")

@@ -1,0 +1,211 @@
+Mulvane review table
+====================
+
+Each finding of the design review of the plan (R1 to R10), each case of the second review of
+the plan (cases 1 to 4) and each finding of the review of the first loop (R11 to R19), with its
+failing case, its severity, the fix in the design, and the test or run that shows it closed.
+Figures name their run: ``signoff sim signoff/mulvane.toml BENCH --corner C`` (schematic, or
+model where the row says so) unless stated; "CI" is the whole sign-off run of ``.ci/run``
+named in the README. A finding whose showing run has not passed is open, and its row or part is
+on signoff/pending.
+
+Severity: *high*, the loop fails a binding row or can't lock or start; *medium*, a row loses
+its margin or a figure can't be trusted; *low*, cost or budget.
+
+Design review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 22 6 26 36
+
+   * - finding
+     - failing case
+     - severity
+     - fix in the design
+     - shown by, and status
+   * - R1 bandwidth and peaking judged on the wrong quantity
+     - the first cut gave 17.6 MHz and 2.4 dB peaking at tt by arithmetic (ζ = 1, C2 = C1/12,
+       a 90 MHz regulator pole)
+     - high
+     - filter sized on the closed-loop -3 dB bandwidth and peaking: ζ ≈ 1.5, C2 = C1/40,
+       regulator pole 320 MHz at tt (doc/loop.md)
+     - the model bench's bw_mhz and peaking_db, worst over every reachable band and lock
+       point, offset included, at three corners (rows bandwidth, peaking): see the README's
+       table
+   * - R2 spreads multiply past the bandwidth window
+     - Kvco ±30 %, Icp ±20 %, R ±20 % span 4.2:1 against the row's 3:1
+     - high
+     - resistor-referenced bias, Icp ∝ 1/R (Icp·R flat); even band steps keep the lock point
+       near vmid (R11)
+     - pump bench icp_r_mv at three corners; the model bench's bandwidth at three corners over
+       the reachable bands (rows bandwidth, peaking)
+   * - R3 jitter budget too low for the resistor and the regulator
+     - 4.8 kΩ at 125 °C into 10 GHz/V alone gives 1.8 ps; the RSS reached 3.2 to 4 ps
+     - medium
+     - Icp 40 µA, R 2.0 kΩ, C1 100 pF; regulator noise ≤ 7 nV/√Hz at slow
+     - reg bench noise_nv_rthz at 10 MHz (5.97 nV/√Hz at slow on the width-scaled ring); the
+       model's jitter by source at slow (row jitter): filter R and regulator about 1 ps each
+   * - R4 the detector holds a stale up while the divider is stopped
+     - every search trial reads "too slow"; 100 fC into the filter at wake
+     - high
+     - PFD reset input pfd_rstb, released with div_run on one ref edge; cp_en after the first
+       comparison; asynchronous reset on both dividers
+     - pump bench flag_errors (row pfd_flags); the logic bench's cold-start cases recompute
+       every search decision from the fb edges the plant gave (rows logic_bench,
+       logic_cases)
+   * - R5 the lock detector sees one sign only
+     - a band 1 % fast is declared locked; fast-side slips are missed
+     - high
+     - lup and ldn flag each pulse wider than τw on both signs; cold start and relock end on
+       the measured phase error
+     - pump bench flag_errors = 0 (row pfd_flags); the logic bench's cases
+       loss_of_lock_fb_lagging and loss_of_lock_fb_leading; the logic fault fault_logic
+       (loss of lock counting lup only) is caught by the latter
+   * - R6 the preset cannot reach vmid before the search
+     - vctrl 80 mV low after the 64-cycle wait; the first decision wrong
+     - high
+     - vmid block ≤ 1 kΩ, R bypassed in preset, a counted wait (PRESET_WAIT = 256 cycles)
+     - preset bench path_ohm and settle_ns at three corners (rows preset_path,
+       preset_settle); start-up bench vctrl_err_mv at the ring's release (R17)
+   * - R7 Kvco stated two ways
+     - 16 to 40 GHz/V against "about 10 GHz/V"
+     - medium
+     - loop sized from the measured Kvco at the lock point
+     - ring bench Kvco at vmid per band at three corners (doc/datasheet-ring.md)
+   * - R8 the ring can outrun the divider above the window
+     - the top band at the pump's upper limit runs 1.2 to 1.7 × its 0.50 V frequency
+     - high
+     - divider_headroom at the top band with vctrl at the pump's upper limit; on loss of lock
+       the logic presets to vmid before relocking
+     - divider bench headroom_pct (row divider_headroom); the logic's LOCKED to CL_PRE path
+       (doc/logic.md)
+   * - R9 the search cannot tell a range end from an impossible target
+     - at slow every band reads slow at vmid; cal_fail set falsely or a hang
+     - high
+     - closed-loop trial after the search, at most 2 retries, cal_fail only at a railed end
+       band; never hang
+     - the logic bench's cold-start cases at N = 12, 14, 16 with slow, typical and fast plant
+       sets and its case search_unreachable (cal_fail, no hang)
+   * - R10 the CI budget
+     - 42 minutes with the block fits counted twice
+     - low
+     - corners side by side; loop started near lock, stopped by step count
+     - the wall time that .ci/run prints at its end, and each bench's cpu_s
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 26 6 24 30
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - shown by, and status
+   * - 1 the ring can latch instead of oscillating when it wakes
+     - without forcing, the ring stayed latched at tt (band 3 nominal, band 7 seed 1;
+       doc/notes/ring-latch-without-en.md)
+     - high
+     - ring en holds p0 low and n0 high until the logic releases it after its vring wait
+     - wake bench latched_cases (row wake_unlatched) at three corners
+   * - 2 settling after a wake can count as loss of lock
+     - flags in the first cycles after a wake would raise loss of lock and restart the search
+     - medium
+     - the logic ignores the flags after a wake until lock is first declared, with a
+       1024-cycle time-out
+     - logic bench cases wake_flags_ignored, standby_and_relock and
+       relock_over_ring_period (ring start moved over one ring period)
+   * - 3 the late flags are latched, but nothing says when they clear
+     - a flag raised once would stay
+     - medium
+     - one decision per reference cycle: a flip-flop clocked τw after ref (or fb) samples up
+       (or dn)
+     - pump bench flag_errors (row pfd_flags)
+   * - 4 the divider's reset state is not defined
+     - the first fb edge after release anywhere within the count
+     - high
+     - the counter resets to a state whose first fb rise comes on input edge N
+     - divider bench rows divider_first_edge_12/14/16; the model takes the measured first-edge
+       delay (its div_delay_s)
+
+Review of the first loop
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 24 6 26 34
+
+   * - finding
+     - failing case
+     - severity
+     - fix in the design
+     - shown by, and status
+   * - R11 the loop's gain judged in bands the search never picks; uneven bands
+     - steps at vmid 2.2 to 14.5 %; Kvco at a fixed 0.40 V preset 4.2 to 14.4 GHz/V
+     - high
+     - a seven-segment thermometer band bank sized for equal steps (about 7.6 % at slow); the
+       loop bench and the model take the band by the logic's rule at the corner's vmid; the
+       model judges every band reachable with a ±25 mV regulator offset
+     - ring bench step_max_pct (row band_step) at three corners; the model bench's bandwidth
+       and peaking over the reachable bands; lock at slow and fast in the bands the logic
+       picks
+   * - R12 the lock row at fast is not measured
+     - the whole loop stopped with "timestep too small" 28.8 ns into the fast run, on an
+       internal node of the bench's own reference driver
+     - high
+     - the reference and the controls come through plain hand-written inverters with a real
+       source impedance and real edges instead of the kit cells' extracted netlists (their
+       parasitic sub-nodes); doc/notes/loop-timestep.md
+     - loop bench at fast (rows lock, lock_count)
+   * - R13 the ring's power leaves the jitter row without margin
+     - ring share 5.41 ps at slow on the ring as built (estimate), 5.66 ps in all
+     - high
+     - ring width-scaled by 4 (fins × 4, Ro / 4, capacitors × 4) with the regulator's pass
+       device (448 fins) and Rb (1 kΩ)
+     - the model bench's rj_ps by source at slow (row jitter)
+   * - R14 the buffers burn 288 µA in standby
+     - self-biased inputs at the switching point with the ring stopped
+     - medium
+     - buffer enable: a switch in series with each bias resistor, inputs parked at the rails,
+       outputs defined (outp low, outn high)
+     - buffer bench standby_na, parked outputs and recover_ns (rows buffer_standby,
+       buffer_parked, buffer_recover); wake bench standby_ua of the whole PLL (row
+       standby_current)
+   * - R15 the preset path is three times the plan's 1 kΩ
+     - vmid settled in 2.1 / 3.5 / 1.2 µs at tt / slow / fast
+     - high
+     - filter preset gates 256 fins, R bypass 192 fins, vmid pass gate 512 fins
+     - preset bench at three corners: path 584 / 828 / 414 Ω, settle 373 / 609 / 219 ns
+       (rows preset_path, preset_settle, preset_leak, preset_droop, preset_bypass_open); the
+       circuit fault fault_circuit (the bypass's PMOS gate on preset) is caught by
+       preset_bypass_open
+   * - R16 relock starts at a random ring phase
+     - the first fb edge anywhere within a ring period, plus buffer recovery
+     - high
+     - the ring held through the vring wait; ring_en and buf_en on ref edge k-4, div_run and
+       pfd_rstb on edge k
+     - wake bench first_fb_offset, its spread over mismatch seeds and the release margin at
+       three corners (project rows); the model's relock_ns with the logic's wake sequence
+   * - R17 cold start releases the ring before its supply exists
+     - at slow the ring saw 44 mV of vring at release and never started
+     - high
+     - ring_en only after PRESET_WAIT; a window with no fb edge is a stopped ring, held and
+       released once more, then ring_dead
+     - start-up bench from every node at 0 V with the logic's timing at three corners (rows
+       startup_ring, startup_vctrl); logic bench case ring_never_starts
+   * - R18 CI: the model bench and the loop bench cannot both refit everything
+     - one ring deck 25 s of CPU; the 40-point table 17 minutes
+     - low
+     - fits of the reachable bands only; ISF and .noise only at slow; the loop bench runs no
+       noise; every bench prints cpu_s
+     - the per-bench cpu_s and the wall time of .ci/run (README)
+   * - R19 the balance residue at slow is mostly first order
+     - -3.33 % / +1.27 % at slow, band 7
+     - medium
+     - the row's fourth attempt comes after the rest of the specification (architecture,
+       order of work)
+     - open: balance bench 3.08 % at slow, band 7, on the width-scaled ring (row balance
+       pending)
