@@ -82,6 +82,11 @@ RING_VSTOP = 0.20                       # below this v_ring the model's ring sto
 BW_LIMITS = (6.0, 18.0)
 
 
+RING_CYCLES = 10        # counted cycles of each ring deck (vco.freq's CYCLES is 20): against 20,
+                        # the first 10 read 0.015 to 0.034 % low at tt (three decks of a model
+                        # bench run), the regulator still settling; 35 % less CPU a deck
+
+
 class Fits:
     """Block runs at one corner, memoised inside this bench run only."""
 
@@ -94,8 +99,12 @@ class Fits:
     def freq(self, vctrl, band):
         key = (int(round(vctrl * 1e4)), band)
         if key not in self.f:
-            f, vr, _ = vco.freq(self.c, self.folder / "ring", key[0] / 1e4, band,
-                                name="f_v%04d_b%d" % key)
+            saved, vco.CYCLES = vco.CYCLES, RING_CYCLES
+            try:
+                f, vr, _ = vco.freq(self.c, self.folder / "ring", key[0] / 1e4, band,
+                                    name="f_v%04d_b%d" % key)
+            finally:
+                vco.CYCLES = saved
             self.f[key] = (f, vr)
             self.log.append("ring band %d at %.4f V: %.5f GHz, vring %.4f V"
                             % (band, key[0] / 1e4, f / 1e9, vr))
