@@ -222,9 +222,25 @@ def start_from_edges(rel, e):
 
 def standby_leak(c, folder):
     """Current out of v_ctrl in standby into every block on it (pump, filter gates,
-    regulator's input): the preset bench's standby .op, v_ctrl held at 0.40 V."""
-    total, _, _, _ = preset.leak_run(c, Path(folder))
-    return total
+    regulator's input): the preset bench's standby .op, v_ctrl held at 0.40 V. At fast its
+    operating point can fail on nodes left floating in standby; it is then solved once more
+    with 1 TOhm from every node to ground (0.4 pA at 0.40 V, about a thousandth of the
+    leakage), as the preset bench's own droop run does (doc/notes/model-fast-leak-op.md)."""
+    try:
+        total, _, _, _ = preset.leak_run(c, Path(folder))
+        return total
+    except spice.SpiceError:
+        pass
+    control = """op
+let l_cp = i(vam_cp)
+let l_lpf = i(vam_lpf)
+let l_reg = i(vam_reg)
+print l_cp l_lpf l_reg"""
+    waves = {"preset": 0, "reg_en": 0, "cp_en": 0}
+    m = spice.run(preset.deck(c, "leak", waves, "Vhold vctrl 0 %g" % preset.V_LEAK, control,
+                              options="method=gear chgtol=1e-17 rshunt=1e12"),
+                  Path(folder) / "leak_rshunt", "leak_rshunt", ("l_cp", "l_lpf", "l_reg"))
+    return m["l_cp"] + m["l_lpf"] + m["l_reg"]
 
 
 def pfd_timing(c, cycles=5, lag=300e-12):
