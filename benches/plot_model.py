@@ -5,7 +5,12 @@ Usage: PYTHONPATH=. python3 benches/plot_model.py OUT.png CORNER=path/plant.json
 (the plant.json files a model bench run wrote, or tests/cases/plant_<corner>.json).
 """
 import json
+import os
 import sys
+
+# benches/ first on the path would make benches/model.py stand in for the model package
+if sys.path and os.path.abspath(sys.path[0]) == os.path.dirname(os.path.abspath(__file__)):
+    sys.path.pop(0)
 
 import matplotlib
 matplotlib.use("Agg")

@@ -49,14 +49,14 @@ edge reports the comparison at its own ref edge k when that fb came just before 
 | key | what | from |
 |---|---|---|
 | r_ohm, c1_f, c2_f | the filter's R, C1, C2 times rfac / cfac | the lpf lines of the corner's netlist |
-| vmid_v, r_preset_ohm | vmid, and settle / (Ct ln(vmid/1 mV)) | reg bench's vmid decks (DC, settling through the filter's gates) |
+| vmid_v, r_preset_ohm | v_ctrl in preset; the preset path's resistance into C1's node | preset bench's path .op (vmid's source, both vmid gates, the R bypass) |
 | icp_v, icp_up_a, icp_dn_a | Icp against v_ctrl, 10 mV bins | pump bench's held-up and held-down ramps |
-| i_leak_a | standby leakage out of v_ctrl | pump bench's standby sequence, 2 us run, mean over the second microsecond |
+| i_leak_a | standby leakage out of v_ctrl into every block on it | preset bench's standby .op (v_ctrl held at 0.40 V) |
 | tau_w_s, t_pfd_s | ref pin to the flag clock, ref pin to up | five periods of fb lagging 300 ps (pump bench deck) |
 | t_rst_s | up/dn overlap in lock | pump bench's lock0 deck |
 | ring_curves | f against v_ring per band | regulator + ring + buffers (benches/vco.py), v_ring = v_ctrl + reg_offset |
 | reg_offset_v | mean v_ring - v_ctrl of those decks | same |
-| f_reg_hz, reg_wake_s | regulator -3 dB with the ring running at the lock point; wake from rest | reg bench's tone and wake decks |
+| f_reg_hz, reg_wake_s | regulator -3 dB with the ring running at the lock point; wake from rest | reg bench's tone deck (shortened: 80 MHz tones, 12.5 ns window) and wake deck (its level nearest the lock point) |
 | ring_start_s, buf_recover_s | ring_en pin to the settled line's first dclk edge; first edge on the line | one release deck (ring and buffers together) |
 | div_delay_s | N-th clock edge at div2's pin to fb | divider bench's chains, 4 GHz only |
 | t_cq_s, vring_off_tau_s, ring_vstop_v, ring_start_spread_s | 50 ps, 100 ns, 0.20 V, 20 ps | assumed (stated, not measured) |
@@ -78,16 +78,109 @@ a 3:1 window). coldstart_us and relock_ns come from the logic's bench (tb/run.py
 coldstart_sched_us and relock_sched_ns are the model alone under the logic's fixed timing and
 rules, a cross-check. rj_ps comes from model/jitter.py at slow.
 
+Costs kept down (each stated in benches/model.py): each ring deck counts 10 cycles, not 20
+(against 20, the first 10 read 0.015 to 0.034 % low at tt); the regulator's tone run uses
+80 MHz tones and a 12.5 ns window; the preset path and standby leakage are .op decks (at fast
+the leakage .op is solved once more with rshunt 1e12 when it fails: doc/notes/
+model-fast-leak-op.md). Measured CPU: 1086 s at tt (budget 900 s), of which the 15 ring decks
+are the largest part (their CPU was not taken one by one; each took 37 to 65 s of wall time on
+a loaded machine after the ring's width scaling); at slow the run stopped in the jitter
+estimate before printing its CPU time.
+
 ## Results
 
-RESULTS_TABLE
+Runs: `signoff sim signoff/mulvane.toml model --corner tt` and `... --corner slow --out
+build/signoff/model_slow`, both on commit 7d49b64 (the ring width-scaled with its thermometer
+band bank, the preset path under 1 kOhm), 2026-12-21; fast: FAST_RUN. Parameter sets:
+tests/cases/plant_<corner>.json (copied from each run's plant.json, which names its run).
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| vmid (V) | 0.4115 | 0.3818 | FV |
+| preset path (Ohm) | 584 | 828 | FP |
+| search's pick at vmid -25 / 0 / +25 mV | 7 / 6 / 5 | 7 / 7 / 7 | FK |
+| regulator offset, v_ring - v_ctrl (mV) | 1.10 | 3.53 | FO |
+| regulator pole at the lock point (MHz) | 409 | 184 | FR |
+| regulator wake from rest (ns) | 10.07 | 13.85 | FW |
+| Icp up / down at the lock point (uA) | 40.63 / 40.63 | 32.79 / 32.81 | FI |
+| standby leakage out of v_ctrl (nA) | 0.513 | 0.813 | FL |
+| tau_w / detector delay / reset delay (ps) | 149.4 / 22.7 / 36.9 | 209.4 / 29.1 / 50.5 | FT |
+| divider delay / first-edge excess, N = 16 (ps) | 26.83 / -96.19 | 34.65 / -82.75 | FD |
+| ring start after ring_en / buffers' recovery | 56.2 ps / 1.93 ns | 72.4 ps / 3.21 ns | FS |
+
+Lock points (each band the search can pick, with the offset that picks it): v_ctrl at lock,
+Kvco there (slope of the ring curve), and the model's closed-loop -3 dB and peak at N = 16.
+
+| corner | band, offset | v_ctrl (V) | Kvco (GHz/V) | bw (MHz) | peaking (dB) | loop.py bw / peaking |
+|---|---|---|---|---|---|---|
+| tt | 5, +25 mV | 0.4033 | 7.77 | 8.59 | 0.84 | 9.44 / 0.89 |
+| tt | 6, 0 | 0.3989 | 10.67 | 12.29 | 0.67 | 13.93 / 0.72 |
+| tt | 7, -25 mV | 0.4005 | 13.53 | 16.15 | 0.56 | 18.45 / 0.64 |
+| slow | 7, -25 mV | 0.4204 | 6.02 | 6.54 | 0.80 | 7.05 / 0.83 |
+| slow | 7, 0 | 0.3954 | 6.02 | 6.51 | 0.80 | 7.02 / 0.83 |
+| slow | 7, +25 mV | 0.3704 | 6.02 | 6.48 | 0.80 | 6.98 / 0.83 |
+FAST_ROWS
+
+| row figure | tt | slow | fast | limit |
+|---|---|---|---|---|
+| bw_min_mhz / bw_max_mhz | 8.59 / 16.15 | 6.48 / 6.54 | FB | |
+| bw_mhz (the one nearer its limit) | 16.15 | 6.48 | FBW | 6 to 18 |
+| peaking_db (worst) | 0.84 | 0.80 | FPK | <= 2 |
+| coldstart_us (the logic's RTL around the model, run_cases) | 2.554 | 2.854 | FC | <= 5 |
+| relock_ns (RTL, worst of the Plant's seeds 0 to 8) | 84.0 | 100.0 | FRL | <= 300 |
+| coldstart_sched_us / relock_sched_ns (model alone, fixed timing) | 2.476 / 84.0 | 2.892 / 100.0 | FCS | cross-check |
+| rj_ps (slow only) | | not measured: see below | | <= 4 |
+| cpu_s | 1086 | not printed (run stopped at the jitter estimate) | FCPU | budget 900 / 1800 |
+
+The rows are met at tt and slow, but not with the plan's margin: the reachable bands leave the
+aim of 7.2 to 14.4 MHz at both ends. At slow the search always picks band 7, whose gain at its
+4 GHz point is 6.0 GHz/V (the curve flattens near the top of band 7: 7.6, 6.0, 4.6 GHz/V over
+successive 25 mV steps), so the bandwidth sits at 6.5 MHz, 8 % inside the row. At tt a
+regulator offset of -25 mV moves the pick to band 7, where the gain is 13.5 GHz/V and the
+bandwidth 16.1 MHz; +25 mV moves it to band 5 (7.8 GHz/V, 8.6 MHz). The spread over every
+reachable point, 6.48 to 16.15 MHz, is 2.5 : 1 against the aim's 2 : 1, so no single value of
+R, C1 or C2 brings every point inside 7.2 to 14.4 MHz (the geometric middle of these points,
+10.2 MHz, is already that of the row): the filter's values stay (R 2.0 kOhm, C1 100 pF,
+C2 2.5 pF; zeta about 1.5; R C1 = 200 ns). With them, relock (84 / 100 ns) and cold start
+(2.55 / 2.85 us) keep large margins, and the slow tail of R C1 does not dominate either.
+
+A gain calibration would need: the gain at the lock point, measured from two counts at preset
+taps on both sides of vmid (e.g. -+25 mV, 128 cycles each: at 6 GHz/V a 50 mV span gives
+about 10 counts, at 13.5 GHz/V about 22, so the count tells 6, 10.7 and 13.5 GHz/V apart), and
+a pump code with steps of at most sqrt(2): on the fitted sets, the model gives 10.85 MHz and
+0.72 dB for tt band 7 (-25 mV) with the pump current times 0.71, and 9.66 MHz and 0.62 dB for
+slow band 7 with it times 1.41 (scratch runs of benches/model.py's transfer() on
+tests/cases/plant_tt.json and plant_slow.json with scaled icp_up_a and icp_dn_a). It is not built.
+
+Jitter at slow: the bench calls model/jitter.py's estimate() at band 7, v_ctrl 0.3954 V, Kvco
+6.02 GHz/V, Icp 32.8 uA, with the model's measured transfer; in this run it stopped inside the
+estimate's ISF fit ("edge series 0 skips or repeats a cycle"), so rj_ps is not measured and the
+slow run as a whole failed (its other figures above were printed before). At 6.5 MHz the
+ring's share will be larger than at the plan's 10 MHz (design review R13).
 
 ## The model against the loop arithmetic
 
-COMPARISON
+At every lock point the model's closed-loop bandwidth lies 7 to 12.5 % below model/loop.py's
+arithmetic with the detector's sampling delay exp(-s Tref/2), and 0.5 to 2.6 % above the same
+arithmetic without it (tt: 8.48 to 15.74 MHz without, 9.44 to 18.45 with, 8.59 to 16.15 in the
+model; slow: 6.44 to 6.50, 6.98 to 7.05, 6.48 to 6.54); peaking agrees within 0.08 dB. The model
+charges the filter at each reference edge and lets the ring's phase respond at once; here it
+behaves like the continuous loop without the delay. The transistor loop (the loop bench's
+model_err_pct) is the judge between them; the model bench prints both (loop_bw_*,
+loop_nodelay_*). Test: tests/test_mulvane.py holds the model's step transfer to the arithmetic
+without the delay within 15 % and 0.3 dB, and fails on half the pump current.
 
 ## Fault
 
 tests/faults/model_c1_value.patch writes the filter's C1 as 10p instead of 100p (a dropped
 zero). The bench reads the filter's values from the netlist, so the slip reaches the model:
-FAULT_RESULT
+on the tt set (tests/cases/plant_tt.json) with the patched netlist's filter values, the
+bench's transfer() gives peaking 5.03 / 5.53 / 6.32 dB and bandwidth 18.15 / 15.14 / 12.05 MHz at
+bands 7 / 6 / 5 (against 0.56 / 0.67 / 0.84 dB and 16.15 / 12.29 / 8.59 MHz clean, the clean
+figures equal to the run's): the peaking row (<= 2 dB) fails at tt. The fault entry is
+fault_circuit_model, fails = "spec:peaking". FAULT_FULL
+
+Plot: doc/plots/model_loop.png (generated by `PYTHONPATH=. python3 benches/plot_model.py
+doc/plots/model_loop.png tt=tests/cases/plant_tt.json slow=tests/cases/plant_slow.json ...`):
+|H| at every reachable lock point, and the phase error of a cold start under the fixed timing
+(the search's windows wrap it; from the closed-loop trial on it is the loop's).
