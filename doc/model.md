@@ -91,22 +91,22 @@ estimate before printing its CPU time.
 
 Runs: `signoff sim signoff/mulvane.toml model --corner tt` and `... --corner slow --out
 build/signoff/model_slow`, both on commit 7d49b64 (the ring width-scaled with its thermometer
-band bank, the preset path under 1 kOhm), 2026-12-21; fast: FAST_RUN. Parameter sets:
+band bank, the preset path under 1 kOhm), 2026-12-21; fast: `... --corner fast --out build/signoff/model_fast` started on commit 12742cc (its plant.json names 75e5f39, the HEAD when it was written; only documents changed between them). Parameter sets:
 tests/cases/plant_<corner>.json (copied from each run's plant.json, which names its run).
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| vmid (V) | 0.4115 | 0.3818 | FV |
-| preset path (Ohm) | 584 | 828 | FP |
-| search's pick at vmid -25 / 0 / +25 mV | 7 / 6 / 5 | 7 / 7 / 7 | FK |
-| regulator offset, v_ring - v_ctrl (mV) | 1.10 | 3.53 | FO |
-| regulator pole at the lock point (MHz) | 409 | 184 | FR |
-| regulator wake from rest (ns) | 10.07 | 13.85 | FW |
-| Icp up / down at the lock point (uA) | 40.63 / 40.63 | 32.79 / 32.81 | FI |
-| standby leakage out of v_ctrl (nA) | 0.513 | 0.813 | FL |
-| tau_w / detector delay / reset delay (ps) | 149.4 / 22.7 / 36.9 | 209.4 / 29.1 / 50.5 | FT |
-| divider delay / first-edge excess, N = 16 (ps) | 26.83 / -96.19 | 34.65 / -82.75 | FD |
-| ring start after ring_en / buffers' recovery | 56.2 ps / 1.93 ns | 72.4 ps / 3.21 ns | FS |
+| vmid (V) | 0.4115 | 0.3818 | 0.4395 |
+| preset path (Ohm) | 584 | 828 | 414 |
+| search's pick at vmid -25 / 0 / +25 mV | 7 / 6 / 5 | 7 / 7 / 7 | 4 / 3 / 2 |
+| regulator offset, v_ring - v_ctrl (mV) | 1.10 | 3.53 | 0.60 |
+| regulator pole at the lock point (MHz) | 409 | 184 | 1222 |
+| regulator wake from rest (ns) | 10.07 | 13.85 | 6.66 |
+| Icp up / down at the lock point (uA) | 40.63 / 40.63 | 32.79 / 32.81 | 51.85 / 51.85 |
+| standby leakage out of v_ctrl (nA) | 0.513 | 0.813 | 0.684 |
+| tau_w / detector delay / reset delay (ps) | 149.4 / 22.7 / 36.9 | 209.4 / 29.1 / 50.5 | 110.8 / 18.6 / 28.4 |
+| divider delay / first-edge excess, N = 16 (ps) | 26.83 / -96.19 | 34.65 / -82.75 | 21.31 / -105.98 |
+| ring start after ring_en / buffers' recovery | 56.2 ps / 1.93 ns | 72.4 ps / 3.21 ns | 73.8 ps / 1.20 ns |
 
 Lock points (each band the search can pick, with the offset that picks it): v_ctrl at lock,
 Kvco there (slope of the ring curve), and the model's closed-loop -3 dB and peak at N = 16.
@@ -119,18 +119,20 @@ Kvco there (slope of the ring curve), and the model's closed-loop -3 dB and peak
 | slow | 7, -25 mV | 0.4204 | 6.02 | 6.54 | 0.80 | 7.05 / 0.83 |
 | slow | 7, 0 | 0.3954 | 6.02 | 6.51 | 0.80 | 7.02 / 0.83 |
 | slow | 7, +25 mV | 0.3704 | 6.02 | 6.48 | 0.80 | 6.98 / 0.83 |
-FAST_ROWS
+| fast | 2, +25 mV | 0.4290 | 7.84 | 8.76 | 1.15 | 9.48 / 1.22 |
+| fast | 3, 0 | 0.4272 | 10.68 | 12.13 | 0.91 | 13.61 / 0.98 |
+| fast | 4, -25 mV | 0.4308 | 13.45 | 15.75 | 0.77 | 18.20 / 0.84 |
 
 | row figure | tt | slow | fast | limit |
 |---|---|---|---|---|
-| bw_min_mhz / bw_max_mhz | 8.59 / 16.15 | 6.48 / 6.54 | FB | |
-| bw_mhz (the one nearer its limit) | 16.15 | 6.48 | FBW | 6 to 18 |
-| peaking_db (worst) | 0.84 | 0.80 | FPK | <= 2 |
-| coldstart_us (the logic's RTL around the model, run_cases) | 2.554 | 2.854 | FC | <= 5 |
-| relock_ns (RTL, worst of the Plant's seeds 0 to 8) | 84.0 | 100.0 | FRL | <= 300 |
-| coldstart_sched_us / relock_sched_ns (model alone, fixed timing) | 2.476 / 84.0 | 2.892 / 100.0 | FCS | cross-check |
+| bw_min_mhz / bw_max_mhz | 8.59 / 16.15 | 6.48 / 6.54 | 8.76 / 15.75 | |
+| bw_mhz (the one nearer its limit) | 16.15 | 6.48 | 15.75 | 6 to 18 |
+| peaking_db (worst) | 0.84 | 0.80 | 1.15 | <= 2 |
+| coldstart_us (the logic's RTL around the model, run_cases) | 2.554 | 2.854 | 2.078 | <= 5 |
+| relock_ns (RTL, worst of the Plant's seeds 0 to 8) | 84.0 | 100.0 | 80.0 | <= 300 |
+| coldstart_sched_us / relock_sched_ns (model alone, fixed timing) | 2.476 / 84.0 | 2.892 / 100.0 | 2.120 / 80.0 | cross-check |
 | rj_ps (slow only) | | not measured: see below | | <= 4 |
-| cpu_s | 1086 | not printed (run stopped at the jitter estimate) | FCPU | budget 900 / 1800 |
+| cpu_s | 1086 | not printed (run stopped at the jitter estimate) | 1388 | budget 900 / 1800 |
 
 The rows are met at tt and slow, but not with the plan's margin: the reachable bands leave the
 aim of 7.2 to 14.4 MHz at both ends. At slow the search always picks band 7, whose gain at its
