@@ -134,7 +134,7 @@ Kvco there (slope of the ring curve), and the model's closed-loop -3 dB and peak
 | rj_ps (slow only) | | not measured: see below | | <= 4 |
 | cpu_s | 1086 | not printed (run stopped at the jitter estimate) | 1388 | budget 900 / 1800 |
 
-The rows are met at tt and slow, but not with the plan's margin: the reachable bands leave the
+The bandwidth and peaking rows are met at all three corners, but not with the plan's margin: the reachable bands leave the
 aim of 7.2 to 14.4 MHz at both ends. At slow the search always picks band 7, whose gain at its
 4 GHz point is 6.0 GHz/V (the curve flattens near the top of band 7: 7.6, 6.0, 4.6 GHz/V over
 successive 25 mV steps), so the bandwidth sits at 6.5 MHz, 8 % inside the row. At tt a
