@@ -281,3 +281,38 @@ def test_kick_plan_pairs_the_second_size():
     gaps = np.diff([p[2] for p in plan])
     assert np.all(gaps >= (jitter.SLOT - 1) * per)
     assert tstop > plan[-1][3]
+
+
+def _kicked(dx_list, per=250e-12, n=120, t0=6e-9, kinds=4):
+    kick_t = [t0 + (4 + 4 * i + 0.3) * per for i in range(len(dx_list))]
+    k = np.arange(n)
+    series = []
+    for s in range(kinds):
+        t = t0 + s / kinds * per + k * per
+        for tk, dx in zip(kick_t, dx_list):
+            t = t + np.where(t > tk, dx, 0.0)
+        series.append(t)
+    slots = [(tk, kick_t[i + 1] if i + 1 < len(kick_t) else t0 + n * per)
+             for i, tk in enumerate(kick_t)]
+    return series, slots, t0 + (n - 1) * per
+
+
+def test_fit_steps_refuses_a_step_past_a_quarter_cycle():
+    per = 250e-12
+    series, slots, t_end = _kicked([2e-13, 0.4 * per, -1e-13])
+    with pytest.raises(jitter.JitterError, match="skips or repeats"):
+        jitter.fit_steps(series, slots, 1.2 * per, t_end)
+    # the same train with the middle step at 0.2 cycle is read, every step to 1 fs
+    series, slots, t_end = _kicked([2e-13, 0.2 * per, -1e-13])
+    d, _, _, _ = jitter.fit_steps(series, slots, 1.2 * per, t_end)
+    assert np.allclose(np.diff(np.concatenate([[0], d])), [2e-13, 0.2 * per, -1e-13], atol=1e-15)
+
+
+def test_fit_steps_refuses_a_repeated_edge():
+    per = 250e-12
+    series, slots, t_end = _kicked([2e-13, -1e-13, 1e-13])
+    e = series[2]
+    i = int(np.searchsorted(e, slots[1][0] + 2 * per))
+    series[2] = np.sort(np.concatenate([e, [e[i] + 0.1 * per]]))   # a double crossing
+    with pytest.raises(jitter.JitterError, match="series 2 skips or repeats"):
+        jitter.fit_steps(series, slots, 1.2 * per, t_end)

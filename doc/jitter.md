@@ -57,6 +57,42 @@ squares (sources uncorrelated).
 
 ## Figures at slow
 
+### On the final netlists (the ring width-scaled by 4, as merged)
+
+Scratch command bench (not committed) calling estimate() with the model bench's lock point and
+loop figures at slow: `signoff sim build/dev.toml jfin --corner slow`, on commit 0af18e1 (the
+netlists of the main line as merged, with model/jitter.py as it stands), 2026-12-21. Lock point
+band 7, vctrl 0.3954 V, Kvco 6.02 GHz/V; loop Icp 32.8 uA, R 2.4 kOhm, C1 120 pF, C2 3 pF,
+regulator pole 184 MHz, N 16, shaping by model/loop.py's response() on these figures (the model
+bench passes the model's own measured transfer instead), pump conduction 50 ps (default).
+
+| figure | final netlists |
+|---|---|
+| ring (ps rms, 10 kHz-100 MHz) | 2.80 |
+| regulator | 0.88 |
+| filter R | 1.05 |
+| pump | 0.18 |
+| dividers and PFD (budget, not run) | 0.05 |
+| root sum of squares (rj_ps) | 3.12 |
+| ring L(1 MHz), free-running (dBc/Hz) | -82.6 |
+| ring frequency in the kicked run (GHz) | 4.0036 |
+| ISF: 0.2 fC over 0.1 fC kicks | 0.967 |
+| ISF fit residual (fs rms) | 5.4 |
+| Ro share of the ring's white term | 39 % |
+| ring supply current (uA) | 240 |
+| regulator noise at 10 MHz (nV/rtHz) | 5.39 |
+| CPU of the estimate (s, one thread, machine shared by other runs) | 1055 |
+
+The model bench's run at slow on commit 7d49b64 stopped in the ISF fit ("edge series 0 skips
+or repeats a cycle"): it ran the estimate as it stood before the fit was mended for the
+width-scaled ring (doc/notes/jitter-model-bench-slow.md). The row (4 ps) is met by 0.9 ps; the
+stretch (3 ps) is not. The CPU time is over the 15 minutes planned (the 107 ns ISF transient
+of the x4 deck on a machine loaded by other runs; not measured on an idle one). The model
+bench's own run at slow (`signoff sim signoff/mulvane.toml model --corner slow`) with these
+figures has not been run. Plot: doc/plots/phase_noise_slow.png, from this run.
+
+### Earlier: the ring before its scaling, and a preview of the scaled ring
+
 Scratch command benches (not committed; each calls estimate() with the values below):
 `signoff sim build/dev.toml jdev --corner slow` on the ring in this branch, and
 `signoff sim build/dev.toml j4 --corner slow` on a preview of the ring width-scaled by 4 (the
@@ -121,8 +157,7 @@ than 0.5 % off N fref as "not the lock point" before any ISF is read.
 
 Most of the ring's share lies between 1 and 100 MHz, where the loop's error transfer
 1/(1 + G) peaks at 1.76 in power at 13.5 MHz (detector delay and regulator pole; doc/notes/
-jitter-ring-unscaled.md). Plot: doc/plots/phase_noise_slow.png, the x4 preview (benches/
-plot_noise.py from the estimate's JSON).
+jitter-ring-unscaled.md). The plot now shows the final netlists' run above.
 
 ## The call (benches/model.py, at slow only)
 
