@@ -85,11 +85,12 @@ bench passes the model's own measured transfer instead), pump conduction 50 ps (
 
 The model bench's run at slow on commit 7d49b64 stopped in the ISF fit ("edge series 0 skips
 or repeats a cycle"): it ran the estimate as it stood before the fit was mended for the
-width-scaled ring (doc/notes/jitter-model-bench-slow.md). The row (4 ps) is met by 0.9 ps; the
+width-scaled ring (design note "the model bench at slow stopped in the ISF fit on the final
+netlists"). The row (4 ps) is met by 0.9 ps; the
 stretch (3 ps) is not. The CPU time is over the 15 minutes planned (the 107 ns ISF transient
 of the x4 deck on a machine loaded by other runs; not measured on an idle one). The model
-bench's own run at slow (`signoff sim signoff/mulvane.toml model --corner slow`) with these
-figures has not been run. Plot: doc/plots/phase_noise_slow.png, from this run.
+bench's own run at slow (`signoff sim signoff/mulvane.toml model --corner slow`) has not
+been run again since the mend reached the main line. Plot: doc/plots/phase_noise_slow.png, from this run.
 
 ### Earlier: the ring before its scaling, and a preview of the scaled ring
 

@@ -10,7 +10,7 @@ Cause: that commit held the estimate as it stood before its fit was mended for t
 cycles with one or two edges of a kind in each reading window, the period from four unkicked
 cycles and a quadratic drift, and each edge's cycle number taken as round((e - e0) / p) against
 that one period over the whole 360-cycle run. The scaled ring draws 240 uA, and its period still
-moves by a few tenths of a picosecond after 3 ns (doc/notes/jitter-isf-drift.md): 0.3 ps of
+moves by a few tenths of a picosecond after 3 ns (design note "the width-scaled ring's start drift broke the ISF fit"): 0.3 ps of
 249.5 ps over 360 cycles is 0.43 cycle, and the kicks' own shifts add up on top, so the count
 slides past a quarter cycle and the check refuses the series (first series 0, p0 rising). The mend (kicked part from
 6 ns, a kick every 4 cycles so each reading window holds the period, cubic drift, cycles counted
@@ -20,7 +20,7 @@ merge after that commit; the failure is not of the final ring.
 Fix and check: on the main line as merged (commit 0af18e1), estimate() at slow with the model
 bench's lock point and loop figures (scratch command bench `signoff sim build/dev.toml jfin
 --corner slow`) reads every series: 0.2 fC kicks over 0.1 fC 0.967 (limit 5 %), fit residual
-5.4 fs rms, ring 4.0036 GHz (0.09 % off N fref, limit 0.5 %), rj_ps 3.12 (doc/jitter.md).
+5.4 fs rms, ring 4.0036 GHz (0.09 % off N fref, limit 0.5 %), rj_ps 3.12 (jitter document, "Figures at slow").
 None of the checks was changed. Two tests now hold that a real fault still fails the fit: a
 kick that moves the edges by 0.4 cycle, and a repeated edge (a double crossing) in one series
 (tests/test_jitter.py).
