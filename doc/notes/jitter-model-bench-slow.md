@@ -15,7 +15,10 @@ moves by a few tenths of a picosecond after 3 ns (design note "the width-scaled 
 slides past a quarter cycle and the check refuses the series (first series 0, p0 rising). The mend (kicked part from
 6 ns, a kick every 4 cycles so each reading window holds the period, cubic drift, cycles counted
 edge to edge, the unkicked window ending before the first kick) reached the main line in the
-merge after that commit; the failure is not of the final ring.
+merge after that commit; the failure is not of the final ring. Reproduced: the kicked run and
+fit of commit 8f7f706's estimate, on the main line's netlists (commit 0af18e1) at slow, band 7,
+vctrl 0.3954 V (scratch command bench `signoff sim build/dev.toml jold --corner slow`), stop
+with the same "edge series 0 skips or repeats a cycle".
 
 Fix and check: on the main line as merged (commit 0af18e1), estimate() at slow with the model
 bench's lock point and loop figures (scratch command bench `signoff sim build/dev.toml jfin
