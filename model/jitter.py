@@ -55,8 +55,11 @@ F_LO, F_HI = 1e4, 1e8                 # integration band of the row (Hz)
 F_GRID = np.logspace(4, 8, 401)      # offset grid: 100 points a decade
 KICK_Q = 0.1e-15                     # charge of a kick (C): ~5 % of a ring node's swing charge
 KICK_Q2 = 0.2e-15                    # second size, for the linearity check
-KICKS = 20                           # kicks a node (ISF samples over the cycle)
-KICKS2 = 10                          # kicks of the second size, at every other phase, on LIN_NODE
+KICKS = 16                           # kicks a node (ISF samples over the cycle): 16 against
+                                     # 20 moved rj_ps at slow by 0.15 % and cut the estimate's
+                                     # CPU from 1055 to 856 s (scratch command benches on the
+                                     # final netlists, doc/jitter.md)
+KICKS2 = 8                           # kicks of the second size, at every other phase, on LIN_NODE
 KICK_W = 2e-12                       # half base of a kick's triangle (s)
 SLOT = 4                             # cycles a kick: kick in the first, edges read from 1.2
                                      # cycles after it (1.8 to 2.8 cycles: every edge kind

@@ -13,9 +13,9 @@ N x fref; both passed in), in the regulator-and-ring deck of benches/vco.py (bia
 ring, both buffers into their loads, vctrl through the filter's R into C2):
 
 - Ring. One transient, trap at 200 steps a cycle: the ring settles for 6 ns, 4 unkicked
-  cycles follow, then 20 kicks of 0.1 fC (triangles of 4 ps base) on each of four nodes, one
+  cycles follow, then 16 kicks of 0.1 fC (triangles of 4 ps base) on each of four nodes, one
   every 4 cycles, at phases spread over the cycle; on p1, at every other phase, a 0.2 fC kick
-  and one more 0.1 fC kick follow at the same phase (107 ns in all). Every edge of the eight
+  and one more 0.1 fC kick follow at the same phase (87 ns in all). Every edge of the eight
   outputs (both directions) from 1.2 cycles after a kick to the next kick is read; one
   least-squares fit (an offset per edge kind, a common period with a cubic drift, a step per
   kick) gives the lasting shift of each kick, h(phase) q. The two kick sizes must agree within
@@ -59,38 +59,41 @@ squares (sources uncorrelated).
 
 ### On the final netlists (the ring width-scaled by 4, as merged)
 
-Scratch command bench (not committed) calling estimate() with the model bench's lock point and
-loop figures at slow: `signoff sim build/dev.toml jfin --corner slow`, on commit 0af18e1 (the
-netlists of the main line as merged, with model/jitter.py as it stands), 2026-12-21. Lock point
-band 7, vctrl 0.3954 V, Kvco 6.02 GHz/V; loop Icp 32.8 uA, R 2.4 kOhm, C1 120 pF, C2 3 pF,
-regulator pole 184 MHz, N 16, shaping by model/loop.py's response() on these figures (the model
-bench passes the model's own measured transfer instead), pump conduction 50 ps (default).
+Scratch command benches (not committed) calling estimate() with the model bench's lock point
+and loop figures at slow, on commit 0af18e1 (the netlists of the main line as merged, with
+model/jitter.py as it then stood), 2026-12-21: `signoff sim build/dev.toml jk16 --corner slow`
+with 16 kicks a node and 8 of the second size (the plan now), and `signoff sim build/dev.toml
+jfin --corner slow` with the earlier 20 and 10. Lock point band 7, vctrl 0.3954 V, Kvco
+6.02 GHz/V; loop Icp 32.8 uA, R 2.4 kOhm, C1 120 pF, C2 3 pF, regulator pole 184 MHz, N 16,
+shaping by model/loop.py's response() on these figures (the model bench passes the model's own
+measured transfer instead), pump conduction 50 ps (default).
 
-| figure | final netlists |
-|---|---|
-| ring (ps rms, 10 kHz-100 MHz) | 2.80 |
-| regulator | 0.88 |
-| filter R | 1.05 |
-| pump | 0.18 |
-| dividers and PFD (budget, not run) | 0.05 |
-| root sum of squares (rj_ps) | 3.12 |
-| ring L(1 MHz), free-running (dBc/Hz) | -82.6 |
-| ring frequency in the kicked run (GHz) | 4.0036 |
-| ISF: 0.2 fC over 0.1 fC kicks | 0.967 |
-| ISF fit residual (fs rms) | 5.4 |
-| Ro share of the ring's white term | 39 % |
-| ring supply current (uA) | 240 |
-| regulator noise at 10 MHz (nV/rtHz) | 5.39 |
-| CPU of the estimate (s, one thread, machine shared by other runs) | 1055 |
+| figure | 16 kicks a node (plan now) | 20 kicks a node |
+|---|---|---|
+| ring (ps rms, 10 kHz-100 MHz) | 2.79 | 2.80 |
+| regulator | 0.88 | 0.88 |
+| filter R | 1.05 | 1.05 |
+| pump | 0.18 | 0.18 |
+| dividers and PFD (budget, not run) | 0.05 | 0.05 |
+| root sum of squares (rj_ps) | 3.12 (3.1176) | 3.12 (3.1223) |
+| ring L(1 MHz), free-running (dBc/Hz) | -82.6 | -82.6 |
+| ring frequency in the kicked run (GHz) | 4.0037 | 4.0036 |
+| ISF: 0.2 fC over 0.1 fC kicks | 0.984 | 0.967 |
+| ISF fit residual (fs rms) | 5.4 | 5.4 |
+| Ro share of the ring's white term | 39 % | 39 % |
+| ring supply current (uA) | 240 | 240 |
+| regulator noise at 10 MHz (nV/rtHz) | 5.39 | 5.39 |
+| CPU of the estimate (s, one thread, machine shared by other runs) | 856 | 1055 |
 
 The model bench's run at slow on commit 7d49b64 stopped in the ISF fit ("edge series 0 skips
 or repeats a cycle"): it ran the estimate as it stood before the fit was mended for the
 width-scaled ring (design note "the model bench at slow stopped in the ISF fit on the final
 netlists"). The row (4 ps) is met by 0.9 ps; the
-stretch (3 ps) is not. The CPU time is over the 15 minutes planned (the 107 ns ISF transient
-of the x4 deck on a machine loaded by other runs; not measured on an idle one). The model
+stretch (3 ps) is not. With 20 kicks a node the CPU time was over the 15 minutes planned (the
+107 ns ISF transient of the x4 deck, on a machine loaded by other runs); 16 kicks a node move
+rj_ps by 0.15 % and bring it to 856 s. The model
 bench's own run at slow (`signoff sim signoff/mulvane.toml model --corner slow`) has not
-been run again since the mend reached the main line. Plot: doc/plots/phase_noise_slow.png, from this run.
+been run again since the mend reached the main line. Plot: doc/plots/phase_noise_slow.png, from the 16-kick run.
 
 ### Earlier: the ring before its scaling, and a preview of the scaled ring
 

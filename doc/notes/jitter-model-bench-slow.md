@@ -28,5 +28,7 @@ None of the checks was changed. Two tests now hold that a real fault still fails
 kick that moves the edges by 0.4 cycle, and a repeated edge (a double crossing) in one series
 (tests/test_jitter.py).
 
-Open: the estimate's CPU at slow was 1055 s on a loaded machine, over the 15 minutes planned;
-the model bench at slow has not been run again with it.
+CPU: with 20 kicks a node the estimate took 1055 s at slow on a loaded machine, over the 15
+minutes planned; 16 kicks a node (8 of the second size) gave rj_ps 3.1176 against 3.1223 ps and
+0.984 linearity in 856 s (scratch command bench `signoff sim build/dev.toml jk16 --corner
+slow`), and are the plan now. Open: the model bench at slow has not been run again.
