@@ -8,8 +8,8 @@ rising crossing, as a flip-flop's clock-to-Q. Steps, all at the bench's corner:
 
  1. Fits (regulator + ring + buffer decks of benches/vco.py; vmid from a .op of its block):
     the band the logic's search takes at the corner's vmid (band_search_pick over the trial
-    bands only), the control voltage giving 4.0 GHz in that band (secant), and Kvco there
-    (+-10 mV).
+    bands only), the control voltage giving 4.0 GHz in that band (secant, within 0.1 %), and
+    Kvco there (the secant's last two points, within 30 mV).
  2. The transistor deck, started as after a wake: reg_en high, preset low, vctrl and the
     filter's C1 at the 4.0 GHz voltage (.ic), the ring held, the buffers parked, the dividers
     and the detector reset, the pump off. ring_en = buf_en = 1 at reference edge K-4 (edge 0),
@@ -22,7 +22,8 @@ rising crossing, as a flip-flop's clock-to-Q. Steps, all at the bench's corner:
 
 Figures (`name = number`):
   band, vctrl_v, kvco_ghz_v      the band the search picks at vmid, the start's control voltage
-                                 (4.0 GHz in that band), Kvco there (+-10 mV secant)
+                                 (4.0 GHz in that band), Kvco there (secant of two points
+                                 within 30 mV of each other, one of them the start)
   vmid_v, start_freq_err_pct     the corner's vmid; the fits' frequency at vctrl_v vs 4.0 GHz
   first_err_ps                   the first comparison: fb edge less ref edge K+1 (fb lags +)
   phase_err_ps                   worst |fb - ref| over the last ten reference edges of the run
@@ -35,12 +36,20 @@ Figures (`name = number`):
                                  (j = 1 .. the run's last edge with its fb edge in the run)
   cpu_s                          CPU time of the bench and its simulators
 """
+import json
+import os
 import sys
 from pathlib import Path
+
+# Run as a script, Python puts benches/ first on the path, where benches/model.py would stand in
+# for the model package (doc/notes/model-bench-name-clash.md): take it off.
+if sys.path and os.path.abspath(sys.path[0]) == os.path.dirname(os.path.abspath(__file__)):
+    sys.path.pop(0)
 
 import numpy as np
 
 from model import measure, spice
+from model import mulvane as mm
 from benches import drive, vco
 
 FREF = 250e6
@@ -54,12 +63,14 @@ STEP = 150e-12                # the reference's edges K+1 on come this much earl
 CTL_LAG = 50e-12              # control source edge after the ref pin's rising crossing
 DRV_DELAY = 12e-12            # ref source edge start to the ref pin's crossing (two plain
                               # INVx2 into the PFD; measured in each run, printed as ref_drv_ps)
-TSTEP = 5e-12                 # largest step
-TSTOP = 160e-9
+TSTEP = 2e-12                 # largest step
+TSTOP = 130e-9
 OPTIONS = ".option method=trap chgtol=1e-17 itl1=500 rshunt=1e10"
 CLOAD = 20e-15                # the link's load on each output
 FIT_TOL = 1e-3                # secant: within 0.1 % of 4.0 GHz in the fits' deck
-KVCO_DV = 0.010               # Kvco from vctrl +- 10 mV
+KVCO_GUESS = 10e9             # first secant step, Hz/V (the design review's measured 9 to 11)
+KVCO_SPAN = 0.030             # Kvco from the secant's last two points when this close
+KVCO_DV = 0.010               # else from v0 and a point 10 mV from it
 
 
 class LoopError(RuntimeError):
@@ -88,54 +99,29 @@ def vmid_level(c, folder):
     return v
 
 
-def band_search_pick(f_of_band, n, f_ref=250e6, w=64):
-    """The logic's band search (interfaces fixed for the logic: 'Band search'), in Python.
-
-    Counts are floor(W f / (N fref)); trial band 4, then 4 +- 2, then +- 1 (count < W: slow, go
-    higher; count >= W: go lower); the pick is the tried band with the least |count - W|, ties
-    to the higher band. Returns (band, {band: count}).
-    """
-    counts = {}
-
-    def count(b):
-        if b not in counts:
-            counts[b] = int(np.floor(w * f_of_band(b) / (n * f_ref)))
-        return counts[b]
-
-    b = 4
-    for stride in (2, 1):
-        b = b + stride if count(b) < w else b - stride
-    count(b)
-    best = min(counts, key=lambda x: (abs(counts[x] - w), -x))
-    return best, counts
-
-
 def fits(c, folder):
     """Band, control voltage and Kvco of the start, from regulator + ring + buffer decks."""
     vmid = vmid_level(c, folder)
     f_vmid = {}
+    vring = {}
 
     def f_band(b):
         if b not in f_vmid:
-            f_vmid[b] = vco.freq(c, folder, vmid, b)[0]
+            f_vmid[b], vring[(vmid, b)], _ = vco.freq(c, folder, vmid, b)
         return f_vmid[b]
 
-    try:
-        from model.mulvane import band_search_pick as pick
-        band = pick(f_band, N)
-        band = band[0] if isinstance(band, tuple) else band
-    except ImportError:
-        band, _ = band_search_pick(f_band, N)
+    band, trials = mm.band_search_pick(f_band, N, FREF)
     curve = {vmid: f_vmid[band]}
 
     def f_at(v):
         if v not in curve:
-            curve[v] = vco.freq(c, folder, v, band)[0]
+            curve[v], vring[(v, band)], _ = vco.freq(c, folder, v, band)
         return curve[v]
 
-    # secant on vctrl toward 4.0 GHz, from vmid
+    # secant on vctrl toward 4.0 GHz, from vmid; the first step on a 10 GHz/V guess
     v_a, f_a = vmid, f_at(vmid)
-    v_b = vmid + (0.02 if f_a < FTARGET else -0.02)
+    v_b = vmid + min(max((FTARGET - f_a) / KVCO_GUESS, -0.06), 0.06)
+    v_b = round(v_b, 4)
     f_b = f_at(v_b)
     for _ in range(4):
         if abs(f_b / FTARGET - 1) < FIT_TOL:
@@ -143,16 +129,21 @@ def fits(c, folder):
         if f_b == f_a:
             raise LoopError("band %d: frequency flat in vctrl" % band)
         v_n = v_b + (FTARGET - f_b) * (v_b - v_a) / (f_b - f_a)
-        v_n = min(max(v_n, 0.25), 0.60)
+        v_n = round(min(max(v_n, 0.25), 0.60), 4)
         v_a, f_a, v_b, f_b = v_b, f_b, v_n, f_at(v_n)
     if abs(f_b / FTARGET - 1) > 0.01:
         raise LoopError("band %d: no control voltage within 1 %% of 4 GHz (best %.5g Hz at %.4f V)"
                         % (band, f_b, v_b))
     v0, f0 = v_b, f_b
-    f_lo, f_hi = f_at(round(v0 - KVCO_DV, 6)), f_at(round(v0 + KVCO_DV, 6))
-    kvco = (f_hi - f_lo) / (2 * KVCO_DV)
-    return {"vmid": vmid, "band": band, "f_vmid": dict(f_vmid), "v0": v0, "f0": f0,
-            "kvco": kvco, "curve": dict(sorted(curve.items()))}
+    # Kvco at the start: the secant's last two points where they lie within KVCO_SPAN of each
+    # other around the start, else a point KVCO_DV from v0 toward the other one
+    if abs(v_a - v0) > KVCO_SPAN:
+        v_a = round(v0 - KVCO_DV if v_a < v0 else v0 + KVCO_DV, 4)
+        f_a = f_at(v_a)
+    kvco = (f_b - f_a) / (v_b - v_a)
+    return {"vmid": vmid, "band": band, "trials": trials, "f_vmid": dict(f_vmid), "v0": v0, "f0": f0,
+            "kvco": kvco,
+            "points": [(v, vring[(v, band)], f) for v, f in sorted(curve.items())]}
 
 
 # ---------------------------------------------------------------------------------------------
@@ -210,7 +201,7 @@ def deck(c, band, v0, tstop, tstep=TSTEP, out="loop.data"):
              OPTIONS,
              ".control",
              "tran %g %g 0 %g" % (tstep, tstop, tstep),
-             "wrdata %s v(ref) v(fb) v(outp) i(Vdd) v(xpll.vctrl) v(ref_src)" % out,
+             "wrdata %s v(ref) v(fb) v(outp) i(Vdd) v(xpll.vctrl) v(ref_src) v(ring_en)" % out,
              "echo mulvane_run_complete",
              ".endc",
              ".end", ""]
@@ -219,7 +210,7 @@ def deck(c, band, v0, tstop, tstep=TSTEP, out="loop.data"):
 
 def analyse(c, folder, out="loop.data", tstop=TSTOP):
     """Per-cycle phase errors, the last ten cycles' figures, and the driver's delay."""
-    t, vref, vfb, vout, idd, vctrl, vsrc = spice.read_wrdata(Path(folder) / out, 6)
+    t, vref, vfb, vout, idd, vctrl, vsrc, ren = spice.read_wrdata(Path(folder) / out, 7)
     if t[-1] < tstop * 0.999:
         raise LoopError("loop run stopped at %.4g s of %.4g s" % (t[-1], tstop))
     half = c["vdd"] / 2
@@ -228,6 +219,10 @@ def analyse(c, folder, out="loop.data", tstop=TSTOP):
     if len(s_all) < K + 2 or len(r_all) < K + 2:
         raise LoopError("reference: %d pin edges" % len(r_all))
     drv = float(np.median(r_all[:len(s_all)] - s_all[:len(r_all)]))
+    en_e = measure.edges(t, ren, half)
+    if len(en_e) != 1:
+        raise LoopError("ring_en pin rose %d times" % len(en_e))
+    t_cq = float(en_e[0] - r_all[K - 4])             # ref pin to control pin, edge K-4
     f_e = measure.edges(t, vfb, half)
     t_rel = ctl_time(K)
     r_e = r_all[K + 1:]                                 # edges K+1 .. compared
@@ -250,21 +245,103 @@ def analyse(c, folder, out="loop.data", tstop=TSTOP):
     vc = np.interp(r_e[:len(err)], t, vctrl)
     np.savetxt(Path(folder) / "phase_err.csv", np.column_stack([r_e[:len(err)], err, vc]),
                delimiter=",", header="t_ref_s,phase_err_s (fb lags positive),vctrl_v")
-    return {"err": err, "t_ref": r_e[:len(err)], "vctrl": vc, "drv": drv,
+    return {"err": err, "t_ref": r_e[:len(err)], "vctrl": vc, "drv": drv, "t_cq": t_cq,
             "fout": fout, "power": p, "last": last}
 
 
 # ---------------------------------------------------------------------------------------------
-# 3. The model on the same sequence (filled in with model/mulvane.py)
+# 3. The model on the same sequence
 
 
-def model_errors(c, fit, n_cycles):
-    """Per-cycle phase error of the model's Plant over the same sequence, or None if absent."""
-    try:
-        from model import mulvane  # noqa: F401
-    except ImportError:
-        return None
-    raise LoopError("model comparison not wired yet")
+PRE_CYCLES = 8                # Plant cycles with reg_en high before edge 0 (its vring settles;
+                              # the deck starts with vring settled in its operating point)
+R_PRESET_UNUSED = 1e3         # preset is low through the run: r_preset_ohm is not used
+
+
+def plant_params(c, folder, fit, t_cq):
+    """The Plant's parameters at this corner, for the band in use, from this bench's own runs.
+
+    Ring curve: the fits' points in the band (vctrl, vring, f), in v_ring = v_ctrl + the mean
+    regulator offset, as the model bench writes it. Through the model bench's fit functions, at
+    this corner: the ring's start and the buffers' recovery at the start's control voltage
+    (fit_start), the pump's Icp(v_ctrl) up and down, the detector's delays and reset overlap
+    (benches/pump.py's decks, as fit_pump takes them), the regulator's pole at the start's
+    control voltage (benches/reg.py ring_run), the dividers' delay (fit_divider), the filter's
+    values from the netlist. Not fitted, because the run does not use them: the standby leakage
+    (0: the pump is never parked during the run), the regulator's wake (reg_en is high
+    throughout), the preset's source resistance (preset is low throughout). t_cq_s is the
+    deck's own ref-pin-to-control-pin delay, measured in the transistor run.
+    """
+    from benches import model as mb
+    from benches import pump, reg
+    band, v0 = fit["band"], fit["v0"]
+    pts = fit["points"]
+    reg_off = float(np.mean([vr - v for v, vr, _ in pts]))
+    rc = {str(band): {"vring": [v + reg_off for v, _, _ in pts], "f": [f for _, _, f in pts]}}
+    start, recover, _ = mb.fit_start(c, folder, v0, band)
+    bu, iu, _, _ = pump.ramp(c, +1)
+    bd, idn, _, _ = pump.ramp(c, -1)
+    ok = ~np.isnan(iu) & ~np.isnan(idn)
+    if np.count_nonzero(ok) < 5:
+        raise LoopError("pump ramps cover fewer than 5 bins in both directions")
+    tau_w, t_pfd = mb.pfd_timing(c)
+    _, _, overlap = pump.lock_run(c, "lock0", 0.0)
+    if overlap is None:
+        raise LoopError("no overlapping up/dn pulses in the pump's lock run")
+    pm = {"icp_v": [float(x) for x in bu[ok]], "icp_up_a": [float(x) for x in iu[ok]],
+          "icp_dn_a": [float(x) for x in idn[ok]], "i_leak_a": 0.0,
+          "tau_w_s": tau_w, "t_pfd_s": t_pfd, "t_rst_s": float(overlap)}
+    f_reg = reg.ring_run(c, round(v0, 4), band, Path(folder) / "reg")["bw"]
+    d_div, _ = mb.fit_divider(c)
+    p = mb._params(c, fit["vmid"], R_PRESET_UNUSED, reg_off, rc, pm, f_reg, None,
+                   (start, recover), d_div)
+    p["init_vctrl_v"] = v0
+    p["t_cq_s"] = t_cq
+    return p
+
+
+def model_run(params, band, n_edges):
+    """The Plant through the deck's sequence: (ref edge times, fb edge times), edge 0 at 0 s.
+
+    PRE_CYCLES cycles with only reg_en high, then as the deck: ring_en = buf_en = 1 from edge 0
+    (= K-4), div_run = pfd_rstb = 1 from edge K, cp_en = 1 from K+2, preset 0, band held, and
+    every ref edge from K+1 on STEP earlier (ref_shift_s).
+    """
+    pl = mm.Plant(params, seed=0)
+    ref, fb = [], []
+    base = {"band": band, "nsel": mm.NSEL_N.index(N), "reg_en": 1, "preset": 0, "icp": 4}
+    for j in range(-PRE_CYCLES, n_edges):
+        ctl = dict(base, ring_en=int(j >= K - 4), buf_en=int(j >= K - 4),
+                   div_run=int(j >= K), pfd_rstb=int(j >= K), cp_en=int(j >= K + 2))
+        t_j = pl.t
+        if j >= 0:
+            ref.append(t_j)
+        out = pl.cycle(ctl, ref_shift_s=-STEP if j + 1 >= K + 1 else 0.0)
+        fb += [t_j + x for x in out["fb"]]
+    t0 = PRE_CYCLES * pl.tref
+    return np.array(ref) - t0, np.array(fb) - t0
+
+
+def model_errors(params, band, n_cmp):
+    """e_model(j), j = K+1 .. K+n_cmp: fb minus ref at each edge, paired as the deck's are."""
+    ref, fb = model_run(params, band, K + 1 + n_cmp + 2)
+    t_rel = K * TREF
+    err = measure.phase_errors(ref[K + 1:K + 1 + n_cmp], fb[fb > t_rel])
+    return err
+
+
+def agreement_pct(e_model, e_tr, step=STEP):
+    """model_err_pct: max over the compared edges of |e_model - e_tr|, in % of STEP.
+
+    Both sequences start at ref edge K+1; they must hold the same number of edges."""
+    e_model = np.asarray(e_model, float)
+    e_tr = np.asarray(e_tr, float)
+    if len(e_model) != len(e_tr) or len(e_tr) < 1:
+        raise LoopError("model and transistors: %d and %d compared edges"
+                        % (len(e_model), len(e_tr)))
+    if not np.all(np.isfinite(e_model)) or not np.all(np.isfinite(e_tr)):
+        raise LoopError("model or transistor errors not finite")
+    return float(np.max(np.abs(e_model - e_tr)) / abs(step) * 100)
 
 
 def main():
@@ -277,24 +354,34 @@ def main():
     spice.emit("start_freq_err_pct", (fit["f0"] / FTARGET - 1) * 100)
     spice.emit("kvco_ghz_v", fit["kvco"] / 1e9)
 
+    # the model's block fits first (a failing fit shows before the long run), t_cq after it
+    params = plant_params(c, folder, fit, mm.SCALARS["t_cq_s"][0])
+    t_fits = spice.cpu_seconds()
     spice.run(deck(c, fit["band"], fit["v0"], TSTOP), folder, "loop")
+    spice.emit("deck_cpu_s", spice.cpu_seconds() - t_fits, "%.1f")
     a = analyse(c, folder)
     spice.emit("ref_drv_ps", a["drv"] * 1e12)
+    spice.emit("ctl_delay_ps", a["t_cq"] * 1e12)
     spice.emit("first_err_ps", a["err"][0] * 1e12)
     spice.emit("phase_err_ps", np.max(np.abs(a["last"])) * 1e12)
     spice.emit("phase_mean_ps", np.mean(a["last"]) * 1e12)
     spice.emit("fout_err_ppm", (a["fout"] / FTARGET - 1) * 1e6)
     spice.emit("power_mw", a["power"] * 1e3)
-    e_model = model_errors(c, fit, len(a["err"]))
-    if e_model is not None:
-        m = min(len(e_model), len(a["err"]))
-        spice.emit("model_err_pct", np.max(np.abs(e_model[:m] - a["err"][:m])) / STEP * 100)
+    params["t_cq_s"] = a["t_cq"]
+    (Path(folder) / "plant.json").write_text(json.dumps(params, indent=1, sort_keys=True))
+    e_model = model_errors(params, fit["band"], len(a["err"]))
+    np.savetxt(Path(folder) / "phase_err.csv",
+               np.column_stack([a["t_ref"], a["err"], a["vctrl"], e_model]), delimiter=",",
+               header="t_ref_s,phase_err_s (fb lags positive),vctrl_v,model_err_s")
+    spice.emit("model_first_err_ps", e_model[0] * 1e12)
+    spice.emit("model_err_pct", agreement_pct(e_model, a["err"]))
     spice.emit_cpu()
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SpiceError, measure.MeasureError, vco.BenchError, LoopError) as e:
+    except (spice.SpiceError, measure.MeasureError, vco.BenchError, LoopError,
+            mm.ModelError) as e:
         print("loop bench failed: %s" % e, file=sys.stderr)
         sys.exit(1)

@@ -29,3 +29,37 @@ With those options the fast loop's short runs went through, but its main run sto
 "timestep too small" 28.8 ns in (the whole sign-off run of .ci/run in a fresh clone). The rows
 lock and lock_count stay pending at fast with that reason; gear with chgtol = 1e-16, which ran
 the fast short run through, or a 1.25 ps step at fast, is the next thing to try.
+
+## The fast corner's stop (design review R12): the named node was not the cause
+
+What failed: the whole loop at fast stopped with "timestep too small" 28.8 ns in, naming
+xref_d1.n_m0_d, an internal drain of the first kit inverter of the reference driver.
+
+What the named node is: ngspice names the first node, in the matrix's order, whose Newton
+iterate did not settle; when every node fails together it names the first node of the deck
+that no source pins. The reference driver's lines came first. With the driver rebuilt from
+plain inverters (benches/drive.py PLAIN_INV: the kit INVx2's fins and L, its extracted
+capacitance lumped at the pins, no sub-nodes) the same deck stopped at the same time naming the
+plain driver's output ref_b; with the driver's lines moved to the end of the deck it stopped at
+the same time naming xband2_d1.n_m0_d, the next first node. (Scratch decks of the new bench,
+fast, band 4, vctrl 0.4459 V, first netlists, 5 ps largest step, 1.2 to 3 ns runs.)
+
+Where it stops: at the edges of the buffers woken from park. Each stop fell on a first edge of
+the divider's buffer after buf_en (0.69 to 1.03 ns, 0.13 to 0.47 ns after buf_en at the pin),
+or on a later edge of it (2.66 ns at 2.5 ps; 28.1 ns at tt at 5 ps): its output swings 0.4 V
+within one 2.5 ps step into the light div2 clock pin. With that buffer parked (en tied low) the
+run went through; with the output buffer parked it still stopped; with div2's clock pin tied
+off it still stopped. Trap and gear stop at the same instant, and none of chgtol (default or
+1e-17), reltol 3e-3, abstol 1e-10, vntol 1e-5 or 1e-7, gmin 1e-15, itl4 100, xmu 0.3 moved it
+past: a Newton failure that no smaller step at that instant cures, not a truncation-error
+stall. It does depend on the largest step, which sets how far the first iterate lands from the
+answer on that edge: at fast the runs stopped at 5, 4 and 3 ps (within 1.1 ns) and at 2.5 ps
+(2.66 ns); 1.25 ps ran a 2 ns deck through, and 2 ps and 1.6 ps ran for 21 minutes of a 160 ns
+deck without stopping before those runs were ended for the new netlists.
+
+Fix: the cause is numerical (the largest step against the divider buffer's few-ps edge), so the
+bench's option changes: the largest step is 2 ps at every corner. The reference driver is kept
+as the plain inverter pair (same fins and capacitance as INVx2; one fewer source of stiff
+sub-nodes) and the chgtol = 1e-17 of the first fix is dropped, since neither was the cause.
+The buffer itself is not changed here; an edge of a few ps into a 2 fF pin is what the divider
+asks of it.
