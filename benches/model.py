@@ -4,8 +4,8 @@ Run by signoff (`env PYTHONPATH=. python3 benches/model.py`, every block in cell
 one after another, at the corner of $SIGNOFF_HEADER, each through the block benches' own deck
 builders (no cache, no file shared with another bench):
 
-  vmid      the vmid block's DC value and its settling into C1 + C2 through the filter's
-            preset gates (benches/reg.py): vmid_v, and r_preset = t_settle / (Ct ln(vmid/1 mV))
+  vmid      v_ctrl in preset and the preset path's resistance into C1's node (benches/preset.py
+            .op decks: vmid's source, both vmid gates, the R bypass)
   search    regulator + ring + buffers (benches/vco.py freq) in the bands the logic's search
             tries (model.mulvane.band_search_pick) at vmid and at vmid -+ 25 mV (the
             regulator's offset under mismatch): the bands it can pick (design review R18: fit
@@ -18,10 +18,12 @@ builders (no cache, no file shared with another bench):
             settled dclk edges) and the buffers' recovery (buf_recover_s: first dclk edge on
             that line within 2 ps)
   pump      Icp(v_ctrl) held up and held down, the reset delay in lock (benches/pump.py's
-            decks); standby leakage over 1 us after the first (its standby sequence, 2 us run);
-            tau_w and the detector's delay from five cycles of fb lagging 300 ps
-  reg       the regulator's -3 dB pole with the ring running at the lock point and its wake
-            from rest with the ring held (benches/reg.py)
+            decks); tau_w and the detector's delay from five cycles of fb lagging 300 ps;
+            standby leakage out of v_ctrl into every block on it (benches/preset.py .op)
+  reg       the regulator's -3 dB pole with the ring running at the lock point (its tone run,
+            shortened: REG_SHORT), and its wake
+            from rest with the ring held at the reg bench's level (0.30, 0.40, 0.50 V) nearest
+            the lock point (benches/reg.py)
   divider   the dividers' delay (N-th clock edge to fb) and first-edge excess at 4 GHz
             (benches/divider.py, 4 GHz step only)
 
@@ -43,7 +45,9 @@ The parameter set goes to $SIGNOFF_DIR/plant.json. Then the model:
   relock_sched_ns      the model alone under the logic's fixed wake timing (a cross-check,
                        no RTL): 10 us standby with codes held, wake, until the phase error stays
                        within 20 ps, worst over release phases a few ps around the measured one
-  rj_ps and sources    at slow only: model/jitter.py estimate() at the main lock point
+  rj_ps and sources    at slow only: model/jitter.py estimate() at the lock point of the band
+                       picked at vmid, with the model's measured transfer as the loop's H/N
+                       (an estimate: .noise and impulse sensitivity, see model/jitter.py)
   cpu_s                last
 """
 import json
@@ -63,7 +67,7 @@ import numpy as np
 
 from model import loop, measure, spice
 from model import mulvane as mm
-from benches import divider, drive, pump, reg, vco
+from benches import divider, drive, preset, pump, reg, vco
 
 N = 16
 FREF = 250e6
@@ -99,12 +103,10 @@ class Fits:
 
 
 def fit_vmid(c, folder):
-    vm = reg.vmid_runs(c, Path(folder) / "vmid")
-    _, c1, c2 = filter_values(c)
-    ct = c1 + c2
-    t = vm["vmid_settle_ns"] * 1e-9
-    r_p = t / (ct * math.log(vm["vmid_v"] / 1e-3))
-    return vm["vmid_v"], r_p, vm
+    """(vmid, r_preset): vctrl in preset and the preset path's resistance into C1's node (the
+    preset bench's .op decks: vmid's source, both vmid gates, the R bypass)."""
+    r_p, vmid, _ = preset.path_run(c, Path(folder))
+    return vmid, r_p
 
 
 def fit_ring(fits, vmid):
@@ -209,17 +211,11 @@ def start_from_edges(rel, e):
     return t_first - rel, max(e[first_good] - rel - per / 2, 0.0), 1 / per
 
 
-STANDBY_STOP = 2.05e-6                  # leakage averaged from 1.05 us to here
-
-
-def standby_leak(c):
-    """Leakage out of v_ctrl with the pump parked (pump bench's standby sequence: cp_en, then
-    pfd_rstb, then the bias off), averaged over 1 us after the first microsecond."""
-    waves = {"ref": 0, "fb": 0, "rstb": [(0.3e-9, 1), (10e-9, 0)],
-             "cp_en": [(0, 1), (5e-9, 0)], "preset": 0, "bias_en": [(0, 1), (20e-9, 0)]}
-    t, vc, i1, i2 = pump.run(c, "model_standby", waves, pump.V_LOCK, STANDBY_STOP, 5e-9,
-                             ("v(vctrl)",) + pump.CAPS)
-    return -pump.mean_over(t, i1 + i2, 1.05e-6, STANDBY_STOP)
+def standby_leak(c, folder):
+    """Current out of v_ctrl in standby into every block on it (pump, filter gates,
+    regulator's input): the preset bench's standby .op, v_ctrl held at 0.40 V."""
+    total, _, _, _ = preset.leak_run(c, Path(folder))
+    return total
 
 
 def pfd_timing(c, cycles=5, lag=300e-12):
@@ -246,13 +242,13 @@ def delays(a, b, within):
     return float(np.median(d))
 
 
-def fit_pump(c):
+def fit_pump(c, folder):
     bu, iu, iru, _ = pump.ramp(c, +1)
     bd, idn, ird, _ = pump.ramp(c, -1)
     ok = ~np.isnan(iu) & ~np.isnan(idn)
     if np.count_nonzero(ok) < 5:
         raise measure.MeasureError("pump ramps cover fewer than 5 bins in both directions")
-    leak = standby_leak(c)
+    leak = standby_leak(c, folder)
     tau_w, t_pfd = pfd_timing(c)
     _, _, overlap = pump.lock_run(c, "lock0", 0.0)
     if overlap is None:
@@ -262,9 +258,28 @@ def fit_pump(c):
             "tau_w_s": tau_w, "t_pfd_s": t_pfd, "t_rst_s": float(overlap)}
 
 
+# The regulator's tone run, shortened: tones on multiples of 80 MHz (a 12.5 ns window holds
+# whole periods of each), the ring released at 5 ns. The reg bench's own run (40 MHz tones,
+# 25 ns window from 40 ns) costs about three times the CPU; the pole sits at 160 to 900 MHz,
+# far above the lowest tone either way.
+REG_SHORT = {"TONES_MHZ": (80, 160, 240, 400, 560, 800, 1040, 1200, 1600, 2000, 2400),
+             "T_RING": 5e-9, "T_TONE": 7e-9, "T_W0": 15e-9, "T_W1": 27.5e-9}
+
+
 def fit_reg(c, folder, vctrl, band):
-    r = reg.ring_run(c, round(vctrl, 4), band, Path(folder) / "reg")
-    w = reg.wake_run(c, round(vctrl, 4), Path(folder) / "reg")
+    saved = {k: getattr(reg, k) for k in REG_SHORT}
+    for k, v in REG_SHORT.items():
+        setattr(reg, k, v)
+    try:
+        r = reg.ring_run(c, round(vctrl, 4), band, Path(folder) / "reg")
+    finally:
+        for k, v in saved.items():
+            setattr(reg, k, v)
+    # the wake at the reg bench's own level nearest the lock point: at fast, a wake deck at
+    # 0.446 V stopped on 'timestep too small' at a bench driver's node
+    # (doc/notes/model-fast-wake-level.md)
+    level = min(reg.LEVELS, key=lambda x: abs(x - vctrl))
+    w = reg.wake_run(c, level, Path(folder) / "reg")
     return r["bw"], r["track"], w
 
 
@@ -320,7 +335,7 @@ def fit(c, folder, log=print):
 
     extra holds what the parameter set does not (picks, reachable bands, figures to print)."""
     folder = Path(folder)
-    vmid, r_p, vm = fit_vmid(c, folder)
+    vmid, r_p = fit_vmid(c, folder)
     fits = Fits(c, folder)
     picks, reach, curves = fit_ring(fits, vmid)
     offs = [vr - v for b in curves for v, vr, _ in curves[b]]
@@ -334,11 +349,11 @@ def fit(c, folder, log=print):
     pl0 = mm.Plant(_params(c, vmid, r_p, reg_off, rc, None, None, None, None, None))
     v_lock = pl0.lock_vctrl(band0, N)
     start, recover, f_start = fit_start(c, folder, v_lock, band0)
-    pm = fit_pump(c)
+    pm = fit_pump(c, folder)
     f_reg, track, wake = fit_reg(c, folder, v_lock, band0)
     d_div, excess = fit_divider(c)
     params = _params(c, vmid, r_p, reg_off, rc, pm, f_reg, wake, (start, recover), d_div)
-    extra = {"picks": {str(k): v for k, v in picks.items()}, "reach": reach, "vm": vm,
+    extra = {"picks": {str(k): v for k, v in picks.items()}, "reach": reach,
              "track_v": track, "first_fb_excess_s": excess, "f_start": f_start,
              "ring_log": fits.log, "v_lock0": v_lock, "band0": band0}
     return params, extra
@@ -396,8 +411,12 @@ def transfer(params, band, off):
     kv = pl.kvco(band, v)
     fig = loop.closed_loop(icp, p["r_ohm"], p["c1_f"], p["c2_f"], kv, N, p["f_reg_hz"], FREF)
     nd = loop.closed_loop(icp, p["r_ohm"], p["c1_f"], p["c2_f"], kv, N, p["f_reg_hz"], None)
+    tref = p["tref_s"]
+
+    def resp(fz):
+        return mm.transfer_from_step(ref, fb, STEP_S, tref, np.atleast_1d(fz))
     return bw, pk, dict(fig, vctrl=v, kvco=kv, icp=icp, nd_bw_mhz=nd["bw_mhz"],
-                        nd_peaking_db=nd["peaking_db"])
+                        nd_peaking_db=nd["peaking_db"], response=resp)
 
 
 def relock_sched(params, band, phases=5, standby_cycles=2500):
@@ -497,13 +516,15 @@ def main():
     params, extra = fit(c, folder)
     params["source"] = ("signoff sim signoff/mulvane.toml model --corner %s (commit %s, %s)"
                         % (c["corner"], _commit(), _date()))
+    # the search's picks at vmid and vmid -+ 25 mV of regulator offset (read by plots, not by
+    # the Plant)
+    params["picks"] = {k: v[0] for k, v in extra["picks"].items()}
     mm.check_params(params)
     (folder / "plant.json").write_text(json.dumps(params, indent=1) + "\n")
     (folder / "model_fits.txt").write_text("\n".join(extra["ring_log"]) + "\n")
     e = spice.emit
     e("vmid_v", params["vmid_v"], "%.4f")
     e("r_preset_ohm", params["r_preset_ohm"], "%.0f")
-    e("preset_settle_ns", extra["vm"]["vmid_settle_ns"], "%.1f")
     for off, (b, trials) in sorted(extra["picks"].items(), key=lambda x: float(x[0])):
         tag = {"-0.025": "m25", "0.0": "0", "0.025": "p25"}[off]
         e("pick_%s" % tag, b, "%d")
@@ -568,9 +589,18 @@ def main():
     except ImportError as err:
         failures.append("tb/run.py run_cases not available (%s): no coldstart_us, relock_ns" % err)
     else:
-        figs = run_cases(str(folder / "plant.json"), ["coldstart", "relock"], str(folder / "tb"))
-        e("coldstart_us", figs["coldstart_us"], "%.3f")
-        e("relock_ns", figs["relock_ns"], "%.1f")
+        try:
+            figs = run_cases(str(folder / "plant.json"), ["coldstart", "relock"],
+                             str(folder / "tb"))
+        except Exception as err:          # the logic bench's own failures, whatever their class
+            figs = {}
+            failures.append("tb/run.py run_cases failed: %s" % err)
+        for key, fmt in (("coldstart_us", "%.3f"), ("relock_ns", "%.1f")):
+            v = figs.get(key)
+            if v is not None and math.isfinite(v):
+                e(key, v, fmt)
+            elif figs:
+                failures.append("run_cases: %s did not settle (%r)" % (key, v))
 
     if c["corner"] == "slow":
         try:
@@ -580,13 +610,15 @@ def main():
         else:
             r0 = [r for r in rows if r[0] == band0 and r[1] == 0.0][0]
             fig = r0[4]
+            # the loop's transfer as the model measured it, and the pump's conduction in lock
             lp = dict(icp=fig["icp"], r=params["r_ohm"], c1=params["c1_f"], c2=params["c2_f"],
-                      kvco=fig["kvco"], n=N, f_reg=params["f_reg_hz"], fref=FREF)
+                      kvco=fig["kvco"], n=N, f_reg=params["f_reg_hz"], fref=FREF,
+                      t_on=params["t_rst_s"], response=fig["response"])
             j = jitter.estimate(c, folder / "jitter", band0, fig["vctrl"], lp)
             for k in ("rj_ps", "ring_ps", "reg_ps", "r_ps", "pump_ps", "div_pfd_ps",
                       "ring_l1mhz_dbc"):
-                if k in j:
-                    e(k, j[k], "%.4g")
+                e(k, j[k], "%.4g")
+            e("jitter_cpu_s", j["cpu_s"], "%.1f")
     spice.emit_cpu()
     if failures:
         for f in failures:
