@@ -266,7 +266,7 @@ def plant_params(c, folder, fit, t_cq):
     this corner: the ring's start and the buffers' recovery at the start's control voltage
     (fit_start), the pump's Icp(v_ctrl) up and down, the detector's delays and reset overlap
     (benches/pump.py's decks, as fit_pump takes them), the regulator's pole at the start's
-    control voltage (benches/reg.py ring_run), the dividers' delay (fit_divider), the filter's
+    control voltage (the model bench's shortened tone run), the dividers' delay (fit_divider), the filter's
     values from the netlist. Not fitted, because the run does not use them: the standby leakage
     (0: the pump is never parked during the run), the regulator's wake (reg_en is high
     throughout), the preset's source resistance (preset is low throughout). t_cq_s is the
@@ -291,7 +291,15 @@ def plant_params(c, folder, fit, t_cq):
     pm = {"icp_v": [float(x) for x in bu[ok]], "icp_up_a": [float(x) for x in iu[ok]],
           "icp_dn_a": [float(x) for x in idn[ok]], "i_leak_a": 0.0,
           "tau_w_s": tau_w, "t_pfd_s": t_pfd, "t_rst_s": float(overlap)}
-    f_reg = reg.ring_run(c, round(v0, 4), band, Path(folder) / "reg")["bw"]
+    # the regulator's pole: the model bench's shortened tone run (fit_reg without its wake run)
+    saved = {k: getattr(reg, k) for k in mb.REG_SHORT}
+    try:
+        for k, v in mb.REG_SHORT.items():
+            setattr(reg, k, v)
+        f_reg = reg.ring_run(c, round(v0, 4), band, Path(folder) / "reg")["bw"]
+    finally:
+        for k, v in saved.items():
+            setattr(reg, k, v)
     d_div, _ = mb.fit_divider(c)
     p = mb._params(c, fit["vmid"], R_PRESET_UNUSED, reg_off, rc, pm, f_reg, None,
                    (start, recover), d_div)
