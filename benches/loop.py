@@ -64,7 +64,7 @@ CTL_LAG = 50e-12              # control source edge after the ref pin's rising c
 DRV_DELAY = 12e-12            # ref source edge start to the ref pin's crossing (two plain
                               # INVx2 into the PFD; measured in each run, printed as ref_drv_ps)
 TSTEP = 2e-12                 # largest step
-TSTOP = 130e-9
+TSTOP = 130e-9               # release at 16.5 ns; the slow run still drained at 128 ns
 OPTIONS = ".option method=trap chgtol=1e-17 itl1=500 rshunt=1e10"
 CLOAD = 20e-15                # the link's load on each output
 FIT_TOL = 1e-3                # secant: within 0.1 % of 4.0 GHz in the fits' deck

@@ -14,31 +14,36 @@ loads (signoff/pending).
 
 ## Whole loop (benches/loop.py)
 
-The whole transistor PLL at N = 16 (every analog block as transistors, controls through kit
-inverters, outputs into 20 fF), preset band and control voltage, started with fb lagging, run
-150 ns at a 2.5 ps largest step: `signoff sim signoff/mulvane.toml loop --corner tt`, filter
-R = 2.0 kΩ, C1 = 100 pF, C2 = 2.5 pF, Icp ≈ 40 µA. Plot: doc/plots/lock_tt.png.
+The whole transistor PLL at N = 16 started as the logic starts it after a wake (doc/loop.md,
+"Loop bench"): the band the logic's search takes at the corner's vmid, vctrl held at the
+4.0 GHz voltage of that band, ring and buffers released on ref edge K-4, dividers and detector
+on K, pump on K+2, and the reference's edges from K+1 on 150 ps early. Largest step 2 ps, trap.
+Runs: the fits under `signoff sim signoff/mulvane.toml loop --corner C` (band, vctrl, Kvco);
+the decks of those runs were stopped by signoff's 60-minute limit at tt and fast, so the loop
+figures come from scratch runs of the same deck text (benches/loop.py deck(), the same
+$SIGNOFF_HEADER and netlist, 90 ns at tt, 130 ns at slow). Plots: doc/plots/lock_tt.png,
+doc/plots/lock_slow.png.
 
-| figure (tt) | value | row |
-|---|---|---|
-| preset band / control voltage (regulator + ring + buffer runs) | 6 / 0.4087 V (+0.19 % in frequency) | |
-| Kvco at the preset (secant in band 6) | 9.44 GHz/V | |
-| start: control voltage trimmed in the whole deck, frequency error | 0.4075 V, +0.004 % | |
-| first phase error (fb lags) | 152.6 ps | 100 to 200 ps, bench setting |
-| phase_err_ps, worst \|error\| over the last ten reference cycles | 12.8 ps | lock_typical ≤ 20 ps: met |
-| mean error over those cycles (fb leads) | -11.6 ps | |
-| fout_err_ppm, mean output frequency over those cycles | -71 ppm | lock_count ≤ 500 ppm |
-| power_mw, whole PLL in lock, buffer and 20 fF loads included | 0.50 mW | power ≤ 20 mW |
+| figure | tt | slow | row |
+|---|---|---|---|
+| vmid / band picked by the search | 0.4115 V / 6 | 0.3818 V / 7 | |
+| start vctrl (4.0 GHz in the fit deck) / Kvco there | 0.3989 V / 10.61 GHz/V | 0.3956 V / 6.22 GHz/V | |
+| first error at ref K+1 (fb lags +) | +7.3 ps | +56.5 ps | |
+| phase_err_ps, worst over the last ten cycles | 34.5 ps | 26.9 ps | lock ≤ 20 ps: unmet |
+| fout_err_ppm over those cycles | -27 ppm | +98 ppm | lock_count ≤ 500 ppm: met |
+| power_mw over those cycles | 0.754 mW | 0.640 mW | power ≤ 20 mW (tt): met |
+| vctrl at the end (start) | 0.3982 V (0.3989) | 0.3952 V (0.3956) | |
+| CPU of the deck | 1618 s (90 ns) | 2093 s (130 ns) | |
 
-The error falls within 20 ps 33 ns after the first comparison (about eight reference cycles)
-and then drains slowly (-14 ps at 85 ns, -10 ps at 145 ns): the tail of the integral path
-through R·C1 = 200 ns.
-
-The whole sign-off run of .ci/run (fresh clone, 2026-12-20; the loop deck then also had
-chgtol = 1e-17, itl1 = 500) gave at tt 13.8 ps, -74 ppm, 0.50 mW (first error 152.5 ps); at
-slow 26.3 ps (unmet: Kvco at the slow preset is 4.2 GHz/V, so the loop is slower and still
-draining), +376 ppm, 0.44 mW; at fast the run stopped with "timestep too small" 28.8 ns in
-(doc/notes/loop-timestep.md).
+Why the lock rows are unmet here: the ring in the whole deck runs faster than in the fits'
+regulator-and-ring deck at the same vctrl (the loop moved vctrl down by 0.6 mV at tt and 0.5 mV
+at slow, about 0.16 % and 0.08 % of frequency at the measured Kvco), and the phase error that
+the slew leaves drains through R·C1 (200 ns at tt, 288 ns at slow): at tt the error turned at
+-34.5 ps (60 ns) and was -31.3 ps at 88 ns; at slow it sat at -26.8 ps from 112 to 128 ns. The
+first error at tt is only 7 ps because the start's own offset (ring held until K-4, divider's
+first edge) is about -143 ps, which the 150 ps step nearly cancels. Fast: see
+doc/notes/loop-timestep.md. The model's agreement (model_err_pct) was not measured: the
+comparison is built into the bench, but its block fits were not run at any corner in time.
 
 ## Sections by block
 

@@ -58,8 +58,12 @@ answer on that edge: at fast the runs stopped at 5, 4 and 3 ps (within 1.1 ns) a
 deck without stopping before those runs were ended for the new netlists.
 
 Fix: the cause is numerical (the largest step against the divider buffer's few-ps edge), so the
-bench's option changes: the largest step is 2 ps at every corner. The reference driver is kept
-as the plain inverter pair (same fins and capacitance as INVx2; one fewer source of stiff
-sub-nodes) and the chgtol = 1e-17 of the first fix is dropped, since neither was the cause.
-The buffer itself is not changed here; an edge of a few ps into a 2 fF pin is what the divider
-asks of it.
+bench's option changes: the largest step is 2 ps at every corner (trap, chgtol = 1e-17,
+itl1 = 500, rshunt = 1e10 as before). The reference driver is kept as the plain inverter pair
+(same fins and capacitance as INVx2), which is not itself the fix. The buffer is not changed
+here; an edge of a few ps into a small clock pin is what the divider asks of it.
+
+Shown by (new netlists, ring width-scaled): scratch runs of the bench's deck at 2 ps with
+signoff's headers, 90 ns at tt and fast, 130 ns at slow (doc/datasheet.md, "Whole loop");
+under `signoff sim ... loop --corner tt` and `--corner fast` the same 2 ps decks ran 50 minutes
+of wall time without a stop before signoff's 60-minute limit ended them.
