@@ -21,19 +21,19 @@ on K, pump on K+2, and the reference's edges from K+1 on 150 ps early. Largest s
 Runs: the fits under `signoff sim signoff/mulvane.toml loop --corner C` (band, vctrl, Kvco);
 the decks of those runs were stopped by signoff's 60-minute limit at tt and fast, so the loop
 figures come from scratch runs of the same deck text (benches/loop.py deck(), the same
-$SIGNOFF_HEADER and netlist, 90 ns at tt, 130 ns at slow). Plots: doc/plots/lock_tt.png,
-doc/plots/lock_slow.png.
+$SIGNOFF_HEADER and netlist, 90 ns at tt and fast, 130 ns at slow). Plots:
+doc/plots/lock_tt.png, doc/plots/lock_slow.png, doc/plots/lock_fast.png.
 
-| figure | tt | slow | row |
-|---|---|---|---|
-| vmid / band picked by the search | 0.4115 V / 6 | 0.3818 V / 7 | |
-| start vctrl (4.0 GHz in the fit deck) / Kvco there | 0.3989 V / 10.61 GHz/V | 0.3956 V / 6.22 GHz/V | |
-| first error at ref K+1 (fb lags +) | +7.3 ps | +56.5 ps | |
-| phase_err_ps, worst over the last ten cycles | 34.5 ps | 26.9 ps | lock ≤ 20 ps: unmet |
-| fout_err_ppm over those cycles | -27 ppm | +98 ppm | lock_count ≤ 500 ppm: met |
-| power_mw over those cycles | 0.754 mW | 0.640 mW | power ≤ 20 mW (tt): met |
-| vctrl at the end (start) | 0.3982 V (0.3989) | 0.3952 V (0.3956) | |
-| CPU of the deck | 1618 s (90 ns) | 2093 s (130 ns) | |
+| figure | tt | slow | fast | row |
+|---|---|---|---|---|
+| vmid / band picked by the search | 0.4115 V / 6 | 0.3818 V / 7 | 0.4395 V / 3 | |
+| start vctrl (4.0 GHz in the fit deck) / Kvco there | 0.3989 V / 10.61 GHz/V | 0.3956 V / 6.22 GHz/V | 0.4271 V / 10.62 GHz/V | |
+| first error at ref K+1 (fb lags +) | +7.3 ps | +56.5 ps | +53.9 ps | |
+| phase_err_ps, worst over the last ten cycles | 34.5 ps | 26.9 ps | 8.0 ps | lock ≤ 20 ps: unmet at tt and slow, met at fast |
+| fout_err_ppm over those cycles | -27 ppm | +98 ppm | +417 ppm | lock_count ≤ 500 ppm: met |
+| power_mw over those cycles | 0.754 mW | 0.640 mW | 1.018 mW | power ≤ 20 mW (tt): met |
+| vctrl at the end (start) | 0.3982 V (0.3989) | 0.3952 V (0.3956) | 0.4271 V (0.4271) | |
+| CPU of the deck (wall) | 1618 s (1917 s), 90 ns | 2093 s (2509 s), 130 ns | 1959 s (2266 s), 90 ns | |
 
 Why the lock rows are unmet here: the ring in the whole deck runs faster than in the fits'
 regulator-and-ring deck at the same vctrl (the loop moved vctrl down by 0.6 mV at tt and 0.5 mV
@@ -41,8 +41,10 @@ at slow, about 0.16 % and 0.08 % of frequency at the measured Kvco), and the pha
 the slew leaves drains through R·C1 (200 ns at tt, 288 ns at slow): at tt the error turned at
 -34.5 ps (60 ns) and was -31.3 ps at 88 ns; at slow it sat at -26.8 ps from 112 to 128 ns. The
 first error at tt is only 7 ps because the start's own offset (ring held until K-4, divider's
-first edge) is about -143 ps, which the 150 ps step nearly cancels. Fast: see
-doc/notes/loop-timestep.md. The model's agreement (model_err_pct) was not measured: the
+first edge) is about -143 ps, which the 150 ps step nearly cancels. At fast the deck ran through
+at 2 ps (design review R12; doc/notes/loop-timestep.md) and vctrl ended where it started. The
+fast fout_err_ppm (+417 ppm) does not match the fb drift over the same cycles (about 0.25 ps a
+cycle, some 60 ppm) and is not yet explained. The model's agreement (model_err_pct) was not measured: the
 comparison is built into the bench, but its block fits were not run at any corner in time.
 
 ## Sections by block
