@@ -44,8 +44,12 @@ first error at tt is only 7 ps because the start's own offset (ring held until K
 first edge) is about -143 ps, which the 150 ps step nearly cancels. At fast the deck ran through
 at 2 ps (design review R12; doc/notes/loop-timestep.md) and vctrl ended where it started. The
 fast fout_err_ppm (+417 ppm) does not match the fb drift over the same cycles (about 0.25 ps a
-cycle, some 60 ppm) and is not yet explained. The model's agreement (model_err_pct) was not measured: the
-comparison is built into the bench, but its block fits were not run at any corner in time.
+cycle, some 60 ppm) and is not yet explained. The model's agreement: at slow, model_err_pct = 32.6 % (row <= 20 %: unmet), from a scratch
+run of the bench's plant_params and model_errors on the slow run above (the model's block fits
+run anew at signoff's slow header; t_cq 70.7 ps measured in the deck): the model's first error
+is +89.5 ps against +56.5 ps, and it settles toward +9 ps where the transistors go to -27 ps
+(the model's ring is the fit deck's, without the whole deck's frequency offset; see
+doc/notes/loop-start-frequency.md). Not measured at tt and fast.
 
 ## Sections by block
 
