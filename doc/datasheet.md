@@ -49,7 +49,9 @@ run of the bench's plant_params and model_errors on the slow run above (the mode
 run anew at signoff's slow header; t_cq 70.7 ps measured in the deck): the model's first error
 is +89.5 ps against +56.5 ps, and it settles toward +9 ps where the transistors go to -27 ps
 (the model's ring is the fit deck's, without the whole deck's frequency offset; see
-doc/notes/loop-start-frequency.md). Not measured at tt and fast.
+doc/notes/loop-start-frequency.md). At tt, by the same scratch comparison on the tt run (t_cq
+67.9 ps): 40.8 % (model first error +50.8 ps against +7.3 ps: the model's start offset differs
+from the deck's by 43 ps). Not measured at fast.
 
 ## Sections by block
 
