@@ -72,7 +72,7 @@ Design review of the plan
      - 16 to 40 GHz/V against "about 10 GHz/V"
      - medium
      - loop sized from the measured Kvco at the lock point
-     - ring bench Kvco at vmid per band at three corners (doc/datasheet-ring.md)
+     - ring bench Kvco at vmid per band at three corners (doc/datasheet.md, Ring)
    * - R8 the ring can outrun the divider above the window
      - the top band at the pump's upper limit runs 1.2 to 1.7 × its 0.50 V frequency
      - high

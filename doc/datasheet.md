@@ -1,16 +1,17 @@
 # Mulvane datasheet
 
-4 GHz integer-N supply-regulated ring PLL, 250 MHz reference, N = 16 (12 and 14 built in the
-divider, not yet judged in a loop), ASAP7 LVT, 0.7 V ±5 %, -40 to 125 °C. Pre-layout: every
-figure here is from the schematic (transistors, ideal R and C with the corner's ±20 % spread,
-an estimated 0.15 fF of wire on every local net) unless it says model; nothing analog is drawn
-or extracted. Corners: tt = tt / 0.7 V / 25 °C; slow = ss / 0.665 V / 125 °C, R and C +20 %;
-fast = ff / 0.735 V / -40 °C, R and C -20 %. Each figure names its run; the sign-off run's
-table is in the README.
+4 GHz integer-N supply-regulated ring PLL, 250 MHz reference, N = 12, 14 or 16 (judged in the
+loop at N = 16; N = 12 and 14 in the logic bench's cold starts on the model), ASAP7 LVT, 0.7 V
+±5 %, -40 to 125 °C. Pre-layout: every figure here is from the schematic (transistors, ideal R
+and C with the corner's ±20 % spread, an estimated 0.15 fF of wire on every local net) unless it
+says model; nothing analog is drawn or extracted. Corners: tt = tt / 0.7 V / 25 °C; slow = ss /
+0.665 V / 125 °C, R and C +20 %; fast = ff / 0.735 V / -40 °C, R and C -20 %. Each figure names
+its run; the whole sign-off run's table is in the README. This file gathers the block
+datasheets; the model (doc/model.md), the control logic (doc/logic.md), the jitter estimate
+(doc/jitter.md) and the loop's sizing (doc/loop.md) have documents of their own.
 
-Not built yet, so not in this datasheet: the model's figures (jitter, relock, cold start,
-bandwidth and peaking as rows), the control logic and its layout, the margins with doubled wire
-loads (signoff/pending).
+Not built yet, so not in this datasheet: the logic's layout (OpenROAD flow) and the margins
+with doubled wire loads (signoff/pending).
 
 ## Whole loop (benches/loop.py)
 
@@ -53,15 +54,6 @@ doc/notes/loop-start-frequency.md). At tt, by the same scratch comparison on the
 67.9 ps): 40.8 % (model first error +50.8 ps against +7.3 ps: the model's start offset differs
 from the deck's by 43 ps). Not measured at fast.
 
-## Sections by block
-
-- Ring and buffer: doc/datasheet-ring.md (range, overlap, Kvco table, balance, buffer swing and
-  duty, wake). Tuning curves: doc/plots/ring_tuning.png.
-- Detector, pump and filter: doc/pump.md (spur, Icp, mismatch, leakage, flags, reset delay).
-  Plots: doc/plots/pump_icp.png, doc/plots/pump_lock.png.
-- Dividers: doc/datasheet-div.md (headroom, divide ratio, first-edge delay, supply current).
-- Loop filter values from the measured Kvco: doc/loop.md.
-
 ## Bias, regulator, vmid (benches/reg.py)
 
 Regulator: NMOS-input five-transistor OTA (128-fin pair in weak inversion, 150 µA tail mirrored
@@ -84,3 +76,285 @@ corner; the tt figures were repeated under `signoff sim signoff/mulvane.toml reg
 | ib_ua / ib·rfac (µA) | 10.30 / 10.30 | 8.38 / 10.05 | 13.02 / 10.41 | I ∝ 1/R |
 | vmid_v / vmid_rout_ohm | 0.412 / 540 | 0.382 / 790 | 0.440 / 374 | ≤ 1 kΩ (R6) |
 | vmid_settle_ns into C1 + C2 through the filter's gates | 2102 | 3451 | 1177 | open: the gates add ~3 kΩ |
+
+## Ring oscillator, regulator and buffer (analog/ring.sp, analog/reg.sp, analog/buf.sp)
+
+All figures are from the schematic (transistors, ideal R and C with the corner's spread, 0.15 fF
+wire load on every local net), run by the benches named; nothing here is drawn or extracted.
+
+### ring: vdd vring vss en band2 band1 band0 p0 n0 p1 n1 p2 n2 p3 n3
+
+Four pseudo-differential stages on vring (last stage crossed), width-scaled x4 from the first
+cut (design review R13). Each output: main inverter N 72 / P 96 fins, L = 21 nm, through
+Ro = 1.5 kOhm x rfac; cross-coupled pair 12 + 12 fins at L = 42 nm per stage; fixed load
+Cf = 1.57 fF x cfac. Band bank per output: seven thermometer segments (segment j in while
+band < j) of 1.129 / 1.036 / 0.952 / 0.876 / 0.806 / 0.743 / 0.685 fF x cfac behind 5 / 4 / 4 /
+4 / 3 / 3 / 3-fin NMOS switches, decoded from band2..band0 by two-input gates on vdd (band 0
+slowest, all in). en = 0 holds p0 at vss and n0 at vring (32-fin devices, the same devices
+held off on every other output). Why each size: the comments in analog/ring.sp;
+the bank's design: doc/notes/ring-band-steps.md.
+
+Regulator + ring + both buffers, vctrl through the filter's impedance; each band at 0.30 V, at
+the corner's vmid (the vmid block's own output, .op in the bench) and at 0.50 V. Runs:
+`signoff sim signoff/mulvane.toml ring --corner C` (tt: `--out build/signoff/ring_tt`). The fast
+column was computed with the bench's own functions (benches/ring.py: band_steps_pct,
+parabola_slope, measure.overlap_pct, mulvane.band_search_pick) from the table of a fast run of
+the same netlist whose last step failed on a stale helper name (doc/notes/ring-bench-runs.md):
+its decks all ran; outp swing was not kept for it.
+
+| figure | tt | slow | fast (from the table) | row / aim |
+|---|---|---|---|---|
+| vmid_v (vmid / vdd) | 0.4115 (0.588) | 0.3818 (0.574) | 0.4395 (0.598) | |
+| f_low_ghz (b0, 0.30 V) | 1.593 | 1.792 | 1.453 | <= 3.0 |
+| f_high_ghz (b7, 0.50 V) | 4.943 | 4.340 | 5.644 | >= 4.0 |
+| overlap_min_pct | 75.8 | 31.9 | 133.2 | >= 5 |
+| step_max_pct / step_min_pct at vmid | 7.18 / 6.85 | 7.76 / 7.49 | 6.57 / 6.05 | <= 8 (band_step) |
+| kvco_vmid_min / max (GHz/V) | 7.38 / 10.34 | 5.22 / 7.41 | 8.62 / 11.02 | 8 to 12 at the lock point |
+| band_n16 / band_n12 (search at vmid) | 6 / 1 | 7 / 4 | 3 / 1 | |
+| vring_err_max_mv | 1.27 | 3.86 | 0.79 | |
+| outp_swing_min_pct | 101.2 | 100.3 | not kept | |
+| cpu_s | 1058.0 | 783.6 | (run lost) | |
+
+f at vmid per band (GHz) and Kvco at vmid (GHz/V):
+
+| band | tt f | tt Kvco | slow f | slow Kvco | fast f | fast Kvco |
+|---|---|---|---|---|---|---|
+| 0 | 2.7481 | 7.38 | 2.3364 | 5.22 | 3.4245 | 8.62 |
+| 1 | 2.9455 | 7.80 | 2.5177 | 5.55 | 3.6493 | 9.03 |
+| 2 | 3.1508 | 8.22 | 2.7085 | 5.91 | 3.8780 | 9.39 |
+| 3 | 3.3721 | 8.66 | 2.9143 | 6.23 | 4.1233 | 9.74 |
+| 4 | 3.6118 | 9.10 | 3.1398 | 6.58 | 4.3873 | 10.07 |
+| 5 | 3.8593 | 9.52 | 3.3750 | 6.91 | 4.6527 | 10.40 |
+| 6 | 4.1272 | 9.93 | 3.6292 | 7.17 | 4.9365 | 10.71 |
+| 7 | 4.4187 | 10.34 | 3.9079 | 7.41 | 5.2434 | 11.02 |
+
+Steps at vmid, band 0 -> 1 first (%): slow 7.76, 7.58, 7.60, 7.74, 7.49, 7.53, 7.68; fast 6.57,
+6.27, 6.33, 6.40, 6.05, 6.10, 6.22; tt 7.18, 6.97, 7.02, 7.11, 6.85, 6.94, 7.06.
+
+Kvco at vmid: the slope at vmid of the parabola through the band's three levels. The search
+picks among bands 1 to 7 only (4, then 4 +- 2, then +- 1); band 0 is reached by the closed-loop
+trial. Tuning curves: plots/ring_tuning.png (regenerate with benches/plot_tuning.py from each
+run's ring_f_table.csv).
+
+Reach (design review R11). Lock points, from the parabola through each band's three levels
+(approximate, the fast curves bend strongly below vmid): slow, N = 16 in band 7 at 0.395 V
+(vmid + 13 mV), N = 12 in band 4 at 0.362 V (-20 mV); fast, N = 16 in band 3 at 0.428 V
+(-12 mV), N = 12 in band 1 at 0.383 V (-57 mV; band 0, which only the closed-loop trial reaches,
+at 0.398 V, -41 mV). At fast the lowest band sits at 3.42 GHz at vmid, not the ~3.1 GHz aimed
+at: with every step at slow held under 8 %, the corners' spread (the same bank is 1.44x faster
+at fast than at slow in band 0) leaves it there (doc/notes/ring-band-steps.md). Kvco at vmid at
+slow is 5.2 to 7.4 GHz/V, under the 8 to 12 GHz/V aim.
+
+### reg: vdd vss en ib vctrl vring
+
+Unchanged OTA (128-fin input pair in weak inversion, 48-fin mirror, 150 uA tail, 3 pF x cfac
+from the pass gate to vdd); pass device 448 fins (224 for the first cut), Rb 1 kOhm x rfac
+(2 kOhm), 50 fF x cfac on vring. Why: analog/reg.sp; the 896-fin trial: doc/notes/reg-scale-offset.md.
+
+`signoff sim signoff/mulvane.toml reg --corner C` (fast: `--out build/signoff/reg_fast`); the ring
+and regulator currents are the bench's reg_runs.txt (ring current at the ring's supply pin,
+mean over the tone window):
+
+| figure | tt | slow | fast | row / aim |
+|---|---|---|---|---|
+| bw_mhz, worst of five runs | 320.1 | 133.9 | stopped | >= 90 (plan >= 200 at tt) |
+| pm_deg, worst | 83.1 | 86.5 | stopped | >= 45 |
+| noise_nv_rthz at 10 MHz, worst | 4.16 | 5.97 | stopped | <= 7 at slow (R3) |
+| track_err_mv | 1.14 | 2.23 | stopped | a few mV |
+| wake_ns (worst of 0.30 / 0.40 / 0.50 V) | 13.33 | 16.33 | 9.74 / 6.64 / stopped (scratch) | the logic waits 32 ns |
+| ring current, 0.30 / 0.40 / 0.50 V, band 0 (mA) | 0.093 / 0.229 / 0.399 | 0.120 / 0.246 / 0.418 | stopped | |
+| Rb current at 0.40 V (mA, vring / Rb) | 0.40 | 0.33 | 0.50 | |
+| cpu_s | 1362.7 | (not printed: the slow run came before the bench printed it) | stopped |
+
+Fast: the bench stopped in its third wake run (vctrl 0.50 V) on "timestep too small" at the en
+driver's inner node (doc/notes/reg-fast-wake-timestep.md); the first two wake times are read
+from their waveforms by the bench's rule. No fast bandwidth, margin or noise figure yet.
+The tt and slow runs came before the bench's buffers moved to ring_en (main); fast likewise. |
+
+The OTA's tail adds 0.15 mA; the pass device carries ring + Rb. Band 7 draws the same current
+as band 0 within 2 % (C f is near constant across the bank).
+
+### Balance
+
+Not run on the width-scaled ring with the thermometer bank in the time of this revision. First
+cut (the unscaled ring, binary bank): shift_max_pct 2.59 (tt), 3.33 (slow), 2.43 (fast), worst in
+band 7; doc/notes/ring-balance.md.
+
+### buf: vdd vss en inp inn outp outn
+
+AC-coupled (6 fF x cfac) self-biased input inverters (2/3 fins, Rf 200 kOhm x rfac), 4/6-fin
+middle stage with a 1 + 1-fin cross-coupled pair, 12/18-fin output into 20 fF. Measured with the
+first-cut ring (not rerun on the x4 ring):
+
+| figure (buffer bench, tt, 20 seeds of 15 mV delvtrand per device) | value  | row        |
+|-------------------------------------------------------------------|--------|------------|
+| swing_pct                                                         | 100.65 | >= 90      |
+| duty_nom_pct                                                      | 51.09  |            |
+| duty_min_pct                                                      | 50.20  | >= 47 (stretch) |
+| duty_max_pct                                                      | 53.00  | <= 53 (stretch) |
+
+Wire loads doubled: not run yet.
+
+### Wake (benches/wake.py)
+
+First-cut ring, from rest: latched_cases = 0 of 12 at tt, time_ns = 4.10. Not rerun on the x4
+ring in this revision.
+
+## Detector, charge pump and loop filter (analog/pfd.sp, analog/cp.sp, analog/lpf.sp)
+
+All figures are from the schematic (transistors, ideal R and C with the corner's spread,
+{cwire} on every local net), bench benches/pump.py, run by
+`signoff sim signoff/mulvane.toml pump --corner CORNER` (slow and fast with
+`--out build/signoff/pump_slow` / `pump_fast`). Nothing analog is drawn.
+
+### Ports and blocks
+
+| block | ports | what it is |
+|---|---|---|
+| pfd | vdd vss ref fb rstb up upb dn dnb lup ldn | two precharge flip-flops (D = 1) with keepers, AND reset through NOR + one 2x-L inverter + NAND with rstb; up/upb, dn/dnb aligned by a pass gate and a weak cross-coupled pair; lup, ldn: static master-slave flip-flops (D = up / dn) clocked by ref / fb through 8-inverter delay lines (L = 105 nm) |
+| cp | vdd vss up upb dn dnb en ib vctrl | Icp = 4 ib each way, steered between vctrl and a dummy node held by a 5-transistor unity-gain buffer (NMOS pair, 10 uA tail mirrored from the same ib); a replica loop (second 5-transistor amplifier, 5 uA tail) sets the up current equal to the down current at the present vctrl; switch gates from NAND/NOR with en; standby clamps when the bias is off |
+| lpf | vdd vss vctrl preset vmid | R 2.0 kOhm, C1 100 pF, C2 2.5 pF (x rfac, x cfac), node c1 between R and C1; preset: two series transmission gates vctrl-vmid and one bypassing R; presetb made inside |
+
+Key sizes (L = 21 nm unless said): up source 32 fins / down sink 16 fins at L = 84 nm, replica
+16 / 8; up switches 12 fins, down switches 6 fins; input diode 4 fins L = 84 nm; buffer pair 8
+fins L = 42 nm; replica amplifier pair 8 fins L = 42 nm; Cc 1 pF (pg to vdd), dummy 0.5 pF.
+Detector flip-flops 2-3 fins; output drivers 3 fins. Preset gates 256 + 256 fins each side (two
+in series), R bypass 192 + 192 fins, presetb inverter 8 + 8 (design review R15; the preset
+bench below).
+
+### Figures
+
+| figure | tt | slow | fast | note |
+|---|---|---|---|---|
+| spur_dbc (row <= -35) | -90.6 | -94.1 | -94.2 | Kvco 25 GHz/V (see pump-spur note) |
+| ripple_uv, 250 MHz component of vctrl | 0.587 | 0.397 | 0.389 | |
+| spo_ps, static phase offset | 1.75 | 1.93 | 1.27 | fb lag that zeroes the net charge |
+| icp_up_ua / icp_dn_ua at 0.40 V | 40.64 / 40.65 | 32.82 / 32.84 | 51.65 / 51.65 | Icp = 4 ib, ib proportional to 1/R |
+| icp_r_mv, Icp x R at 0.40 V | 59.5 | 57.6 | 60.5 | design review R2: 57.6-60.5 mV over the corners |
+| mismatch_pct, worst over 0.30-0.50 V | 0.13 | 2.83 | 0.015 | |
+| vctrl_top_v, held up, current still half | 0.653 | 0.609 | 0.684 | vdd - 0.05 V |
+| leak_na, standby, from vctrl | 0.073 | 0.122 | 0.070 | budget 5 nA |
+| droop_mv over 10 us standby | 0.0073 | 0.0104 | 0.0086 | budget 0.5 mV |
+| tau_w_ps, ref to flag clock | 149.4 | 209.2 | 110.9 | |
+| reset_delay_ps, up/dn overlap in phase | 36.3 | 49.8 | 28.0 | |
+| flag_errors of flag_checks | 0 of 64 | 0 of 64 | 0 of 64 | |
+| wake_dv_mv, vctrl change over 4 cycles after wake | -0.032 | -0.163 | -0.011 | no stale up (R4) |
+
+The flags read "up (dn) still high tw after the ref (fb) edge". As a phase error, lup sets for
+fb lagging by more than tw less the detector's delay and the overlap: ~90 ps at tt
+(149 - 23 - 36), ~64 ps at fast (111 - 19 - 28). ldn is clocked by fb: with fb leading by a
+little more than tw it changes shortly before the ref edge at which the logic samples it, so
+the logic takes it through two flip-flops.
+
+Plots: doc/plots/pump_icp.png (Icp against vctrl, held up and dn, three corners),
+doc/plots/pump_lock.png (in lock at tt), made by
+`PYTHONPATH=. python3 benches/pump_plots.py doc/plots tt=... slow=... fast=...` from the
+run folders above.
+
+### Preset path and standby leakage (preset bench)
+
+From `signoff sim signoff/mulvane.toml preset --corner C` (benches/preset.py: bias, vmid, pump,
+filter, regulator and the held ring, as they sit on vctrl at the top level):
+
+| figure (preset bench) | tt | slow | fast | row |
+|---|---|---|---|---|
+| path_ohm | 583.8 | 827.8 | 414.0 | preset_path <= 1000 |
+| vmid_ohm | 463.7 | 658.9 | 333.5 | |
+| settle_ns | 372.5 | 608.8 | 218.9 | preset_settle <= 900 |
+| vctrl_preset_v | 0.41149 | 0.38183 | 0.43947 | |
+| inject_mv | 3.56 | 4.04 | 2.77 | |
+| r_open_pct | 100.00 | 99.997 | 100.00 | preset_bypass_open 99 to 101 |
+| leak_na (of it the filter's gates) | 0.518 (0.518) | 0.818 (0.794) | 0.684 (0.679) | preset_leak <= 5 |
+| droop_mv, 10 us | 0.057 | 0.073 | 0.090 | preset_droop <= 0.5 |
+| cpu_s | 158.8 | 158.4 | 164.1 | |
+
+With the width-scaled ring and regulator in the deck; the standby runs carry rshunt
+(doc/notes/preset-fast-timestep.md), which adds a few pA to the leakage and the droop.
+
+path_ohm is the small-signal resistance that charges C1 (vmid's source, both vmid gates, the
+bypass in parallel with R), vmid_ohm vmid's own share; settle_ns runs from the preset pin, all
+nodes at 0 V, to vctrl within 1 mV of its preset value for good; leak_na is the current out of
+vctrl held at 0.40 V in standby (preset, reg_en, cp_en low), almost all of it the filter's
+gates; droop_mv is vctrl's fall over 10 us of standby from 0.40 V on C1 + C2; r_open_pct the
+filter's R with the gates off against its written value; inject_mv vctrl's step when preset
+falls. The first cut's gates (8 + 8 fins, bypass 4 + 4) gave 5426 Ohm and 3567 ns at slow
+(doc/notes/preset-path.md).
+
+Not yet measured here: the pump and preset figures with doubled wire loads.
+
+## Dividers: div2 and div678
+
+Schematic figures (transistors, ASAP7 LVT, estimated wire loads of {cwire} on every local net),
+from the divider bench: `cd /work/main && signoff sim signoff/mulvane.toml divider --corner C`
+(C = tt, slow, fast), which runs `benches/divider.py`. Nothing is drawn.
+
+### div2 (analog/div2.sp): TSPC divide-by-2, asynchronous reset
+
+Ports: `vdd vss clk rstb q qb`. clk from the divider's buffer (outp, 0..vdd); rstb = div_run
+(0 holds); q = clk/2 into div678; qb its complement (wire load only in the top).
+
+One Yuan-Svensson TSPC flip-flop (9 devices) whose inverting output s is its own D, plus the
+reset (rst inverter, Prx, Nrx, Pry, Nrs) and two output inverters: 19 devices, 34 fins, L = 21 nm.
+Clocked path 2 fins (stage-1 PMOS stack 3 fins), reset and static devices 1 fin, q driver 3P/2N.
+
+Reset state (static, holds with the clock stopped): x = 0, y = 1, s = 0, q = 1. Whatever the
+clock level at release, nothing moves until the next rising clk edge (edge 1), which lowers q;
+q's k-th rising edge comes on clk edge 2k.
+
+### div678 (analog/div678.sp): TSPC ÷6/7/8, asynchronous reset
+
+Ports: `vdd vss clk rstb nsel1 nsel0 fb`. clk = div2's q; nsel = 00/01/10 → ÷6/7/8 (11 → ÷8);
+fb to the detector.
+
+Four-stage Johnson counter of TSPC flip-flops q0 → q1 → q2 → q3 with one AOI22 as feedback,
+d0 = !(q2·a + q3·b), a = !nsel1, b = nsel1 + nsel0; fb = !s0 (= q0) from its own inverter.
+72 devices, 113 fins, L = 21 nm. Reset state q0..q3 = 1000 (the state just after fb rose), so
+with div2's reset the first fb rise comes on ring edge N = 2M (M = 6, 7, 8), and every N ring
+edges after it. fb duty: 3/6, 3/7, 4/8.
+
+The three-stage ring of ÷6 has an unused pair of states (010/101, a ÷2 loop) that only a
+disturbance can reach; every release of div_run resets the counter out of it.
+
+### Figures
+
+Release phase: the bench's rstb reaches the pins about half an input period before a clock
+edge. In the loop the ring runs freely against the reference, so the release phase φ is
+anywhere in (0, T]; the first fb rise then comes at N·T + (φ − T) + div_delay after the
+release: its excess lies between div_delay − T and div_delay.
+
+| figure (divider bench) | tt | slow | fast |
+|---|---|---|---|
+| f_ring_top_ghz (band 7, vctrl = vdd − 0.12 V) | 5.1766 | 4.6735 | 5.5809 |
+| f_div_max_ghz (highest step that divides right, all N) | 12.942 | 11.684 | 13.952 |
+| headroom_pct (row divider_headroom ≥ 10) | 150.00 | 150.00 | 150.00 |
+| count_errors (4 GHz, 3 count cycles of N = 16, all N) | 0 | 0 | 0 |
+| first_fb_delay_n12/14/16_ps | 2902.1 / 3402.3 / 3902.3 | 2914.8 / 3415.0 / 3915.1 | 2892.8 / 3392.9 / 3892.9 |
+| first_fb_excess_n12/14/16_ps | −97.86 / −97.72 / −97.66 | −85.24 / −85.02 / −84.91 | −107.15 / −107.11 / −107.10 |
+| release_phase_ps | 123.96 | 128.00 | 120.98 |
+| div_delay_n12/14/16_ps (N-th clock edge at div2's pin to fb) | 26.93 / 27.00 / 27.02 | 34.58 / 34.64 / 34.62 | 21.28 / 21.31 / 21.32 |
+| fb_duty_n12/14/16_pct | 50.20 / 43.03 / 50.15 | 50.29 / 43.10 / 50.21 | 50.14 / 42.98 / 50.10 |
+| idiv_ua (div2 + div678, 4 GHz in, N = 16) | 9.14 | 9.17 | 10.24 |
+
+The frequency steps are 0.9, 1.0, 1.1, 1.25, 1.5, 2.0 and 2.5 times the ring's top, 24 input
+periods each. At every corner all steps divided right, so f_div_max is the last step and the
+headroom figure is a lower bound set by the step list (2.5 × top), not by the dividers.
+
+Bench conditions: the buffers' inputs are a complementary clock pair through kit INVx2 cells on
+a supply at vdd − 0.12 V (the ring's swing at its top); fb drives 2 + 3 fins of gate (the
+detector's clocked pair); trap, 2.5 ps largest step (1.25 ps on a numerical stop, see
+notes/div-timestep.md); `rshunt = 1e10` (notes/div-op-floating-nodes.md).
+
+Run time of the bench (wall, one core): tt 4.7 min, slow 6.4 min, fast 13 min (its 2.5 ps run
+stopped at 28.1 ns and the 1.25 ps run went to its end).
+
+Rerun at tt after the even band bank came in (the ring as of the buffer-enable revision,
+before the ring's width scaling; `signoff sim signoff/mulvane.toml divider --corner tt`, 304 s
+of CPU, printed as cpu_s): f_ring_top_ghz 5.038 (was 5.1766: the top band moved with the band
+bank), headroom_pct 150.00, count_errors 0, first_fb_excess_n12/14/16_ps −96.36 / −96.24 /
+−96.19, release_phase_ps 125.00, div_delay_n12/14/16_ps 26.79 / 26.83 / 26.83,
+fb_duty_n12/14/16_pct 50.20 / 43.02 / 50.15, idiv_ua 9.13. The dividers themselves did not
+change; the slow and fast columns above and every column with the width-scaled ring are still
+to be rerun.
+
+Not yet measured: the dividers' noise (their share of the jitter budget, 0.8 ps with the PFD)
+and the figures with doubled wire loads.

@@ -12,8 +12,8 @@ the edge-by-edge model (signoff/pending).
 | quantity | value | run |
 |---|---|---|
 | Kvco at the lock point (band 6, vctrl 0.409 V, 4.0 GHz) | 9.44 GHz/V | loop bench preset, `signoff sim signoff/mulvane.toml loop --corner tt` (secant of two points in band 6) |
-| Kvco over bands at 0.40 V, tt | 5.46 to 18.07 GHz/V | ring bench, `signoff sim signoff/mulvane.toml ring --corner tt` (doc/datasheet-ring.md) |
-| Icp (up / down at 0.40 V) | 40.64 / 40.65 µA | pump bench, `signoff sim signoff/mulvane.toml pump --corner tt` (doc/pump.md) |
+| Kvco over bands at 0.40 V, tt | 5.46 to 18.07 GHz/V | ring bench, `signoff sim signoff/mulvane.toml ring --corner tt` (doc/datasheet.md, Ring) |
+| Icp (up / down at 0.40 V) | 40.64 / 40.65 µA | pump bench, `signoff sim signoff/mulvane.toml pump --corner tt` (doc/datasheet.md, Detector, charge pump and loop filter) |
 | regulator -3 dB bandwidth (worst over the window) | 420 MHz | reg bench, `signoff sim signoff/mulvane.toml reg --corner tt` |
 | N, fref | 16, 250 MHz | |
 

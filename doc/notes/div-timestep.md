@@ -22,4 +22,4 @@ Fix: the dividers use L = 21 nm (the kit's default); the chains deck runs trap w
 largest step and, when ngspice stops this way, once more at 1.25 ps (benches/divider.py,
 TMAX); the clock drive uses INVx2 cells. With these, `signoff sim signoff/mulvane.toml
 divider --corner tt` ran at 2.5 ps; at fast the 2.5 ps run stopped at 28.1 ns and the 1.25 ps
-run went to its end (figures in doc/datasheet-div.md).
+run went to its end (figures in doc/datasheet.md, Dividers).
