@@ -499,8 +499,13 @@ def wake_case(c, folder, band, vctrl, seed):
 
 # ---- part 3: standby
 
-def standby(c, folder, band, vctrl, rshunt=None):
-    """(supply current A, current out of vctrl A) with the PLL parked: operating point."""
+def standby(c, folder, band, vctrl, rshunt=1e12):
+    """(supply current A, current out of vctrl A) with the PLL parked: operating point.
+
+    RSHUNT 1 TOhm (1 pA/V on each node): at fast the held dividers' dynamic nodes left the
+    operating point singular without it ("timestep too small" on the op, doc/notes/
+    wake-standby-op.md); it adds under 1 nA to the supply current and 0.4 pA at vctrl.
+    """
     waves = band_waves(band)
     waves.update({n: 0 for n in ("reg_en", "ring_en", "buf_en", "cp_en", "preset", "div_run",
                                  "pfd_rstb")})

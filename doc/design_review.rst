@@ -31,21 +31,24 @@ Design review of the plan
      - filter sized on the closed-loop -3 dB bandwidth and peaking: ζ ≈ 1.5, C2 = C1/40,
        regulator pole 320 MHz at tt (doc/loop.md)
      - the model bench's bw_mhz and peaking_db, worst over every reachable band and lock
-       point, offset included, at three corners (rows bandwidth, peaking): see the README's
-       table
+       point, offset included (rows bandwidth, peaking): 8.59 to 16.07 MHz, 0.84 dB at tt;
+       6.48 MHz, 0.80 dB at slow (CI run of the README); closed
    * - R2 spreads multiply past the bandwidth window
      - Kvco ±30 %, Icp ±20 %, R ±20 % span 4.2:1 against the row's 3:1
      - high
      - resistor-referenced bias, Icp ∝ 1/R (Icp·R flat); even band steps keep the lock point
        near vmid (R11)
-     - pump bench icp_r_mv at three corners; the model bench's bandwidth at three corners over
-       the reachable bands (rows bandwidth, peaking)
+     - the model bench's bandwidth over the reachable bands: within 6 to 18 MHz at every
+       corner run, but 6.48 to 16.07 MHz, outside the plan's 7.2 to 14.4 MHz aim (slow band 7 at
+       6.0 GHz/V; tt and fast with the -25 mV offset at 13.5 GHz/V): rows met, margin open; the
+       gain calibration the plan keeps for this (doc/model.md) is not built
    * - R3 jitter budget too low for the resistor and the regulator
      - 4.8 kΩ at 125 °C into 10 GHz/V alone gives 1.8 ps; the RSS reached 3.2 to 4 ps
      - medium
      - Icp 40 µA, R 2.0 kΩ, C1 100 pF; regulator noise ≤ 7 nV/√Hz at slow
      - reg bench noise_nv_rthz at 10 MHz (5.97 nV/√Hz at slow on the width-scaled ring); the
-       model's jitter by source at slow (row jitter): filter R and regulator about 1 ps each
+       model's jitter by source at slow (row jitter, rj_ps 3.03 ps in the CI run): filter R
+       1.05 ps and regulator 0.88 ps in the scratch estimate (doc/jitter.md); closed
    * - R4 the detector holds a stale up while the divider is stopped
      - every search trial reads "too slow"; 100 fC into the filter at wake
      - high
@@ -165,7 +168,8 @@ Review of the first loop
      - high
      - ring width-scaled by 4 (fins × 4, Ro / 4, capacitors × 4) with the regulator's pass
        device (448 fins) and Rb (1 kΩ)
-     - the model bench's rj_ps by source at slow (row jitter)
+     - the model bench's rj_ps at slow: 3.03 ps (row ≤ 4 ps met; CI run of the README), ring
+       share 2.79 ps in the scratch estimate (doc/jitter.md); the 3 ps stretch is missed
    * - R14 the buffers burn 288 µA in standby
      - self-biased inputs at the switching point with the ring stopped
      - medium
