@@ -99,7 +99,8 @@ W_EDGE = 1               # edge w (reg_en)
 VRING_WAIT = 8           # edges from w to k-4 (ring_en, buf_en)
 BUF_LEAD = 4             # edges from k-4 to k (div_run, pfd_rstb)
 NFB = 2                  # fb periods counted after the first fb edge
-TOP_STEP = 2.5e-12       # largest step of the top deck (loop bench: 5 ps stops at the buffers)
+TOP_STEP = 2e-12         # largest step of the top deck: 2.5 ps stopped at fast on the divider
+                         # buffer's first edges after buf_en, as in the loop bench (doc/notes/loop-timestep.md)
 WAKE_SEEDS = (11, 12)
 CLOAD = 20e-15           # the link's load on each output
 C_FILTER = 102.5e-12     # C1 + C2 before cfac (analog/lpf.sp)
