@@ -11,6 +11,10 @@ the OSDI devices add no gmin, so at -40 °C (the least leakage) the operating po
 the same cause as the divider bench's and the preset bench's fast operating points
 (doc/notes/div-op-floating-nodes.md, preset-fast-timestep.md).
 
-Fix: the standby operating point takes rshunt = 1 TOhm (1 pA/V on each node), as the preset
-bench's standby point does. On some 500 nodes below 0.74 V it adds under 1 nA to the supply
-current against microamperes, and 0.4 pA at vctrl against a leakage of about 0.8 nA.
+Tried: the standby operating point takes rshunt = 1 TOhm (1 pA/V on each node), as the preset
+bench's standby point does (on some 500 nodes below 0.74 V it adds under 1 nA to the supply
+current, and 0.4 pA at vctrl against a leakage of about 0.8 nA). Rerun at fast on that commit:
+the operating point still fails the same way (gmin and source stepping, then the transient op
+stops). Open: the wake rows at fast are not measured (signoff/pending). Next to try: the loop
+bench's 10 GOhm shunt (100 pA/V; its deck, parked the same way, finds its operating point at
+fast), with the shunt's own current at vctrl taken out of the leakage figure.
