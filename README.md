@@ -30,7 +30,92 @@ not built yet (signoff/pending lists what is open).
      -> band[2:0] nsel[1:0] reg_en ring_en buf_en cp_en preset div_run pfd_rstb    <- lup ldn fb
 ```
 
-RESULTS_PLACEHOLDER
+## Results
+
+Figures per corner from the whole sign-off run of `.ci/run` in a fresh clone of commit 560b5ec
+(empty HOME, CI=true, started 2026-12-21 02:33 UTC), each read from that run's bench logs
+(build/signoff/mulvane/spec/BENCH/CORNER/command.log) as far as the run had reached when this
+table was written; the run had not ended then, so signoff's own spec/table.md and its verdict
+are not quoted here, and an empty cell is a figure that run had not yet printed. Where it matters
+the text below gives the same figure from the bench's own `signoff sim` run. Every figure is
+from the schematic (transistors, pre-layout) except the model's rows (relock, cold_start,
+bandwidth, peaking, jitter: the edge-by-edge model fitted at that corner; jitter is an
+estimate). Every row not met is on signoff/pending with its reason.
+
+| row | limit | tt | slow | fast | unit |
+|---|---|---|---|---|---|
+| range_low | at most 3 | 1.593 | 1.792 | 1.453 | GHz |
+| range_high | at least 4 | 4.943 | 4.34 | 5.644 | GHz |
+| band_overlap | at least 5 | 75.84 | 31.88 | 133.2 | % |
+| balance | at most 2 | 2.434 | 3.078 | 2.182 | % |
+| jitter | at most 4 | – | 3.03 | – | ps |
+| power | at most 20 | 0.7536 | – | – | mW |
+| relock | at most 300 | 84 | 100 |  | ns |
+| cold_start | at most 5 | 2.554 | 2.854 |  | us |
+| bandwidth | at least 6, at most 18 | 16.07 | 6.477 |  | MHz |
+| peaking | at most 2 | 0.841 | 0.801 |  | dB |
+| spur | at most -35 | -94.06 | -103.2 | -90.84 | dBc |
+| lock_typical | at most 20 | 28.62 | – | – | ps |
+| lock | at most 20 | 28.62 |  |  | ps |
+| lock_count | at most 500 | -154.4 |  |  | ppm |
+| model_agreement | at most 20 | 40.67 |  |  | % |
+| logic_bench | at most 0 | 0 | – | – |  |
+| logic_cases | at least 8 | 20 | – | – |  |
+| logic_reset | at most 0 | 0 | – | – |  |
+| slack_setup_slow | at least 0 |  | – | – | ns |
+| slack_hold_slow | at least 0 |  | – | – | ns |
+| slack_setup_fast | at least 0 |  | – | – | ns |
+| slack_hold_fast | at least 0 |  | – | – | ns |
+| flow_derate | at least 5 |  | – | – | % |
+| flow_route | at most 0 |  | – | – |  |
+| regulator_bandwidth | at least 90 | 320.5 | 134.1 | 645.3 | MHz |
+| regulator_margin | at least 45 | 83.05 | 86.53 | 78.01 | deg |
+| divider_headroom | at least 10 | 150 | 150 | 150 | % |
+| buffer_swing | at least 90 | 100.8 | 99.85 | 100.7 | % |
+| jitter_stretch (stretch) | at most 3 | – | 3.03 | – | ps |
+| duty_low_stretch (stretch) | at least 47 |  | – | – | % |
+| duty_high_stretch (stretch) | at most 53 |  | – | – | % |
+| wake_unlatched | at most 0 |  |  |  |  |
+| pfd_flags | at most 0 | 0 | 0 | 0 |  |
+| divider_count | at most 0 | 0 | 0 | 0 |  |
+| divider_first_edge_12 | at least -250, at most 250 | -96.34 | -83.26 | -106 | ps |
+| divider_first_edge_14 | at least -250, at most 250 | -96.25 | -82.99 | -106 | ps |
+| divider_first_edge_16 | at least -250, at most 250 | -96.22 | -82.84 | -106 | ps |
+| wake_count | at most 0 |  |  |  |  |
+| wake_release_margin | at least 25 |  |  |  | ps |
+| wake_fb_offset_spread | at most 125 |  |  |  | ps |
+| standby_current | at most 10 | 0.1183 | 3.864 |  | uA |
+| standby_vctrl_leak | at least -2, at most 2 | 0.507 | 0.7631 |  | nA |
+| startup_ring | at most 0 |  |  |  |  |
+| startup_preset | at least -5, at most 5 |  |  |  | mV |
+| preset_path | at most 1000 |  |  |  | Ohm |
+| preset_settle | at most 900 |  |  |  | ns |
+| preset_leak | at most 5 |  |  |  | nA |
+| preset_droop | at most 0.5 |  |  |  | mV |
+| preset_bypass_open | at least 99, at most 101 |  |  |  | % |
+| buffer_standby | at most 500 | 7.642 | 216.7 | 0.4557 | nA |
+| buffer_parked | at most 10 | 0.001303 | 0.06432 | 4.969e-05 | mV |
+| buffer_recover | at most 8 | 2.455 | 3.61 | 1.984 | ns |
+| band_step | at most 8 | 7.185 | 7.762 | 6.565 | % |
+
+Not yet in that table, from the benches' own runs (`signoff sim signoff/mulvane.toml BENCH
+--corner C`, 2026-12-21): the transistor loop at slow 26.9 ps and fast 8.0 ps (lock), +98 and
++417 ppm, model_err_pct 32.6 % at slow (scratch runs of the loop bench's deck and comparison);
+the model at fast: bandwidth 8.76 to 15.75 MHz, peaking 1.15 dB, cold start 2.078 µs, relock
+80 ns; the preset bench: path 584 / 828 / 414 Ω, settle 373 / 609 / 219 ns, leakage 0.52 /
+0.82 / 0.68 nA, droop 0.057 / 0.073 / 0.090 mV over 10 µs; start-up at slow: vctrl -0.002 mV
+from vmid at the ring's release, ring started 3.15 ns after ring_en; wake at slow: first fb
+edge -77.4 ps from ref k+1, release margin 59.8 ps, standby 3.86 µA, fb counts 16 in every
+case; regulator at fast 645 MHz, 77.9°.
+
+Met: range, overlap, band steps, jitter (3.03 ps at slow, estimate), power (0.75 mW), relock,
+cold start, bandwidth (6.48 to 16.07 MHz), peaking, spur, the logic's bench, cases and reset
+test, the regulator, divider and buffer rows, and the project's rows run so far. Not met: balance
+(3.08 % at slow), lock_typical and lock at tt and slow (28.6 ps at tt: the start's frequency
+offset drains through R·C1 past the run), model_agreement (40.7 % at tt), the flow's rows (not
+built); not measured: the wake rows and the start-up rows at fast (the benches stop there:
+signoff/pending).
+
 
 ## Required tools
 
