@@ -57,25 +57,24 @@ from the deck's by 43 ps). Not measured at fast.
 ## Bias, regulator, vmid (benches/reg.py)
 
 Regulator: NMOS-input five-transistor OTA (128-fin pair in weak inversion, 150 µA tail mirrored
-1:15 from the bias), 224-fin PMOS pass device, 3 pF·cfac from the pass gate to vdd (dominant
-pole), 50 fF·cfac on vring and 2 kΩ·rfac from vring to ground (a fixed load that keeps the loop
-stable on the ring's 20 to 120 µA). Bias: Vgs of a 1-fin reference device across 40 kΩ·rfac,
-outputs 1:1 PMOS (4 fins, L 63 nm). vmid: a 440 / 510 Ω·rfac divider of vdd switched in by
-preset, reaching vmid through a 256-fin PMOS gate.
-
-Figures: scratch runs of benches/reg.py with signoff's header and the cells set by hand, at each
-corner; the tt figures were repeated under `signoff sim signoff/mulvane.toml reg --corner tt`.
+1:15 from the bias), 448-fin PMOS pass device (twice the first cut's, for the width-scaled
+ring), 3 pF·cfac from the pass gate to vdd (dominant pole), 50 fF·cfac on vring and 1 kΩ·rfac
+from vring to ground (a fixed load that keeps the loop stable). Bias: Vgs of a 1-fin reference
+device across 40 kΩ·rfac, outputs 1:1 PMOS (4 fins, L 63 nm), ib_ugb removed. vmid: a 440 /
+510 Ω·rfac divider of vdd switched in by preset, reaching vmid through a 512-fin PMOS gate.
 
 | figure | tt | slow | fast | row / budget |
 |---|---|---|---|---|
-| bw_mhz, vctrl to vring loaded by the running ring, worst over 0.30-0.50 V | 420.0 | 163.8 | 897.5 | ≥ 90 (plan ≥ 200 at tt) |
-| pm_deg | 76.9 | 83.1 | 70.8 | ≥ 45 |
-| track_err_mv, static \|vring - vctrl\| | 1.39 | 3.31 | 0.96 | |
-| noise_nv_rthz at 10 MHz | 4.17 | 6.18 | 3.14 | ≤ 7 at slow (design review R3) |
-| wake_ns, en to vring within 5 mV | 12.8 | 15.1 | 9.5 | the logic's vring wait |
+| bw_mhz, vctrl to vring loaded by the running ring, worst over 0.30-0.50 V | 320.5 | 134.1 | 645.2 | ≥ 90 |
+| pm_deg | 83.05 | 86.53 | 77.89 | ≥ 45 |
+| noise_nv_rthz at 10 MHz | 4.16 | 5.97 | 3.14 | ≤ 7 at slow (design review R3) |
+| wake_ns, en to vring within 5 mV | 13.42 | 16.3 | 9.69 | the logic waits 32 ns |
 | ib_ua / ib·rfac (µA) | 10.30 / 10.30 | 8.38 / 10.05 | 13.02 / 10.41 | I ∝ 1/R |
-| vmid_v / vmid_rout_ohm | 0.412 / 540 | 0.382 / 790 | 0.440 / 374 | ≤ 1 kΩ (R6) |
-| vmid_settle_ns into C1 + C2 through the filter's gates | 2102 | 3451 | 1177 | open: the gates add ~3 kΩ |
+
+Runs: bw and pm at tt and slow from the whole run of .ci/run on 560b5ec (README); fast from
+`signoff sim signoff/mulvane.toml reg --corner fast` on 43a27e1; noise and wake from the
+blocks' own reg runs on the width-scaled ring (doc/notes/reg-scale-offset.md). The vmid path's
+figures are the preset bench's (Detector, charge pump and loop filter, below).
 
 ## Ring oscillator, regulator and buffer (analog/ring.sp, analog/reg.sp, analog/buf.sp)
 
