@@ -152,17 +152,22 @@ Review of the first loop
      - a seven-segment thermometer band bank sized for equal steps (about 7.6 % at slow); the
        loop bench and the model take the band by the logic's rule at the corner's vmid; the
        model judges every band reachable with a ±25 mV regulator offset
-     - ring bench step_max_pct (row band_step) at three corners; the model bench's bandwidth
-       and peaking over the reachable bands; lock at slow and fast in the bands the logic
-       picks
+     - ring bench step_max_pct (row band_step): 7.18 / 7.76 / 6.56 % (CI run of the README);
+       the model bench's bandwidth and peaking over the reachable bands (met at every corner);
+       lock in the bands the logic picks: met at fast (8.0 ps), unmet at tt and slow
+       (signoff/pending: the start's frequency offset drains through R C1)
    * - R12 the lock row at fast is not measured
-     - the whole loop stopped with "timestep too small" 28.8 ns into the fast run, on an
-       internal node of the bench's own reference driver
+     - the whole loop stopped with "timestep too small" 28.8 ns into the fast run; ngspice named
+       a node of the bench's reference driver
      - high
-     - the reference and the controls come through plain hand-written inverters with a real
-       source impedance and real edges instead of the kit cells' extracted netlists (their
-       parasitic sub-nodes); doc/notes/loop-timestep.md
-     - loop bench at fast (rows lock, lock_count)
+     - the named node was not the cause (ngspice names the first unpinned node of the deck):
+       the divider buffer's first edges after buf_en swing about 0.4 V within one step. The
+       fix is numerical, the largest step at 2 ps at every corner (loop, wake and start-up
+       decks); the drivers are the kit's inverters written plainly (no sub-ohm sub-nodes);
+       doc/notes/loop-timestep.md
+     - loop bench at fast: runs through, 8.0 ps, +417 ppm (scratch run of the bench's deck);
+       lock_count met at every corner; closed for the stop. The wake and start-up benches still
+       stop at fast (their standby operating point and second run): open, signoff/pending
    * - R13 the ring's power leaves the jitter row without margin
      - ring share 5.41 ps at slow on the ring as built (estimate), 5.66 ps in all
      - high
