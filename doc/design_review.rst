@@ -180,9 +180,9 @@ Review of the first loop
      - medium
      - buffer enable: a switch in series with each bias resistor, inputs parked at the rails,
        outputs defined (outp low, outn high)
-     - buffer bench standby_na, parked outputs and recover_ns (rows buffer_standby,
-       buffer_parked, buffer_recover); wake bench standby_ua of the whole PLL (row
-       standby_current)
+     - buffer bench standby_na 7.6 / 216.7 / 0.46 nA, parked outputs, recover_ns 2.45 / 3.61
+       ns (rows buffer_standby, buffer_parked, buffer_recover); wake bench standby_ua of the
+       whole PLL 3.86 µA at slow (row standby_current, ≤ 10 µA; fast open)
    * - R15 the preset path is three times the plan's 1 kΩ
      - vmid settled in 2.1 / 3.5 / 1.2 µs at tt / slow / fast
      - high
@@ -196,15 +196,20 @@ Review of the first loop
      - high
      - the ring held through the vring wait; ring_en and buf_en on ref edge k-4, div_run and
        pfd_rstb on edge k
-     - wake bench first_fb_offset, its spread over mismatch seeds and the release margin at
-       three corners (project rows); the model's relock_ns with the logic's wake sequence
+     - wake bench at slow: first fb edge -77.4 ps from ref k+1 (-90.0 ps with seed 11),
+       release margin 59.8 ps, counts right (rows wake_count, wake_release_margin,
+       wake_fb_offset_spread); the model's relock_ns with the logic's wake sequence 84 / 100 ns
+       at tt / slow (CI run); open at fast, where the bench stops at its standby operating
+       point (signoff/pending)
    * - R17 cold start releases the ring before its supply exists
      - at slow the ring saw 44 mV of vring at release and never started
      - high
      - ring_en only after PRESET_WAIT; a window with no fb edge is a stopped ring, held and
        released once more, then ring_dead
-     - start-up bench from every node at 0 V with the logic's timing at three corners (rows
-       startup_ring, startup_vctrl); logic bench case ring_never_starts
+     - start-up bench from every node at 0 V with the logic's timing: at slow vctrl within
+       0.002 mV of vmid at the ring's release, ring started 3.15 ns after ring_en (rows
+       startup_ring, startup_preset); logic bench case ring_never_starts; fast: see
+       signoff/pending
    * - R18 CI: the model bench and the loop bench cannot both refit everything
      - one ring deck 25 s of CPU; the 40-point table 17 minutes
      - low
