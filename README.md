@@ -113,8 +113,12 @@ cold start, bandwidth (6.48 to 16.07 MHz), peaking, spur, the logic's bench, cas
 test, the regulator, divider and buffer rows, and the project's rows run so far. Not met: balance
 (3.08 % at slow), lock_typical and lock at tt and slow (28.6 ps at tt: the start's frequency
 offset drains through R·C1 past the run), model_agreement (40.7 % at tt), the flow's rows (not
-built); not measured: the wake rows and the start-up rows at fast (the benches stop there:
-signoff/pending).
+built); not measured: the wake rows at fast (the bench stops at its standby operating point
+there) and the model's rows at fast (its ring-start deck's operating point fails in the whole
+run): signoff/pending. The start-up bench at fast, which the whole run above ran at a 2.5 ps step
+and which stopped there before, met its rows at the 2 ps step of the final commit (vctrl 0.0017
+mV from vmid, ring started 2.28 ns after ring_en; `signoff sim signoff/mulvane.toml startup
+--corner fast`).
 
 
 ## Required tools
