@@ -166,8 +166,9 @@ Review of the first loop
        decks); the drivers are the kit's inverters written plainly (no sub-ohm sub-nodes);
        doc/notes/loop-timestep.md
      - loop bench at fast: runs through, 8.0 ps, +417 ppm (scratch run of the bench's deck);
-       lock_count met at every corner; closed for the stop. The wake and start-up benches still
-       stop at fast (their standby operating point and second run): open, signoff/pending
+       lock_count met at every corner; the start-up bench at fast runs through at 2 ps; closed
+       for the stop. The wake bench's standby operating point still fails at fast: open,
+       signoff/pending
    * - R13 the ring's power leaves the jitter row without margin
      - ring share 5.41 ps at slow on the ring as built (estimate), 5.66 ps in all
      - high
@@ -208,8 +209,9 @@ Review of the first loop
        released once more, then ring_dead
      - start-up bench from every node at 0 V with the logic's timing: at slow vctrl within
        0.002 mV of vmid at the ring's release, ring started 3.15 ns after ring_en (rows
-       startup_ring, startup_preset); logic bench case ring_never_starts; fast: see
-       signoff/pending
+       startup_ring, startup_preset); at fast 0.0017 mV and 2.28 ns at the 2 ps step (signoff
+       sim startup --corner fast on the final commit); logic bench case ring_never_starts;
+       closed
    * - R18 CI: the model bench and the loop bench cannot both refit everything
      - one ring deck 25 s of CPU; the 40-point table 17 minutes
      - low
