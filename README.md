@@ -111,7 +111,7 @@ case; regulator at fast 645 MHz, 77.9°.
 Met: range, overlap, band steps, jitter (3.03 ps at slow, estimate), power (0.75 mW), relock,
 cold start, bandwidth (6.48 to 16.07 MHz), peaking, spur, the logic's bench, cases and reset
 test, the regulator, divider and buffer rows, and the project's rows run so far. Not met: balance
-(3.08 % at slow), lock_typical and lock at tt and slow (28.6 ps at tt: the start's frequency
+(3.08 % at slow), wake_release_margin at tt (23.3 ps against 25 ps in that run's wake bench), lock_typical and lock at tt and slow (28.6 ps at tt: the start's frequency
 offset drains through R·C1 past the run), model_agreement (40.7 % at tt), the flow's rows (not
 built); not measured: the wake rows at fast (the bench stops at its standby operating point
 there) and the model's rows at fast (its ring-start deck's operating point fails in the whole
