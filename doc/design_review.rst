@@ -200,8 +200,9 @@ Review of the first loop
      - wake bench at slow: first fb edge -77.4 ps from ref k+1 (-90.0 ps with seed 11),
        release margin 59.8 ps, counts right (rows wake_count, wake_release_margin,
        wake_fb_offset_spread); the model's relock_ns with the logic's wake sequence 84 / 100 ns
-       at tt / slow (CI run); open at fast, where the bench stops at its standby operating
-       point (signoff/pending)
+       at tt / slow (CI run); at tt the release margin is 23.3 ps, under the row's 25 ps (the
+       release lands wherever the ring's phase is at edge k): open; open at fast, where the
+       bench stops at its standby operating point (signoff/pending)
    * - R17 cold start releases the ring before its supply exists
      - at slow the ring saw 44 mV of vring at release and never started
      - high
