@@ -56,9 +56,9 @@ estimate). Every row not met is on signoff/pending with its reason.
 | peaking | at most 2 | 0.841 | 0.801 |  | dB |
 | spur | at most -35 | -94.06 | -103.2 | -90.84 | dBc |
 | lock_typical | at most 20 | 28.62 | – | – | ps |
-| lock | at most 20 | 28.62 |  |  | ps |
-| lock_count | at most 500 | -154.4 |  |  | ppm |
-| model_agreement | at most 20 | 40.67 |  |  | % |
+| lock | at most 20 | 28.62 | 26.95 |  | ps |
+| lock_count | at most 500 | -154.4 | 98.39 |  | ppm |
+| model_agreement | at most 20 | 40.67 | 32.64 |  | % |
 | logic_bench | at most 0 | 0 | – | – |  |
 | logic_cases | at least 8 | 20 | – | – |  |
 | logic_reset | at most 0 | 0 | – | – |  |
@@ -73,8 +73,8 @@ estimate). Every row not met is on signoff/pending with its reason.
 | divider_headroom | at least 10 | 150 | 150 | 150 | % |
 | buffer_swing | at least 90 | 100.8 | 99.85 | 100.7 | % |
 | jitter_stretch (stretch) | at most 3 | – | 3.03 | – | ps |
-| duty_low_stretch (stretch) | at least 47 |  | – | – | % |
-| duty_high_stretch (stretch) | at most 53 |  | – | – | % |
+| duty_low_stretch (stretch) | at least 47 | 50.04 | – | – | % |
+| duty_high_stretch (stretch) | at most 53 | 53.19 | – | – | % |
 | wake_unlatched | at most 0 |  |  |  |  |
 | pfd_flags | at most 0 | 0 | 0 | 0 |  |
 | divider_count | at most 0 | 0 | 0 | 0 |  |
@@ -86,13 +86,13 @@ estimate). Every row not met is on signoff/pending with its reason.
 | wake_fb_offset_spread | at most 125 |  |  |  | ps |
 | standby_current | at most 10 | 0.1183 | 3.864 |  | uA |
 | standby_vctrl_leak | at least -2, at most 2 | 0.507 | 0.7631 |  | nA |
-| startup_ring | at most 0 |  |  |  |  |
-| startup_preset | at least -5, at most 5 |  |  |  | mV |
-| preset_path | at most 1000 |  |  |  | Ohm |
-| preset_settle | at most 900 |  |  |  | ns |
-| preset_leak | at most 5 |  |  |  | nA |
-| preset_droop | at most 0.5 |  |  |  | mV |
-| preset_bypass_open | at least 99, at most 101 |  |  |  | % |
+| startup_ring | at most 0 | 0 | 0 |  |  |
+| startup_preset | at least -5, at most 5 | 0.001017 | -0.00213 |  | mV |
+| preset_path | at most 1000 | 583.8 | 827.8 | 414 | Ohm |
+| preset_settle | at most 900 | 372.5 | 608.8 | 218.9 | ns |
+| preset_leak | at most 5 | 0.518 | 0.8182 | 0.6834 | nA |
+| preset_droop | at most 0.5 | 0.05667 | 0.07275 | 0.09012 | mV |
+| preset_bypass_open | at least 99, at most 101 | 100 | 100 | 100 | % |
 | buffer_standby | at most 500 | 7.642 | 216.7 | 0.4557 | nA |
 | buffer_parked | at most 10 | 0.001303 | 0.06432 | 4.969e-05 | mV |
 | buffer_recover | at most 8 | 2.455 | 3.61 | 1.984 | ns |
