@@ -5,11 +5,13 @@ A bench never ties a block's control pin to an ideal source. Each control is a s
 real edges (20 ps) driving two inverters in series, so the pin sees a cell's output impedance
 and edge. The inverters are the kit's INVx1 (controls) and INVx2 (clocks) written plainly: the
 same devices (fins, L) with the cell's extracted capacitance lumped at its pins and its sub-ohm
-wire resistors left out. The extracted cells' sub-nodes (0.03 to 20 Ohm to femtofarads) stopped
-trap with "timestep too small" at the fast corner, on the reference driver of the whole loop
-(design review R12) and of the start-up bench and on an enable driver of the regulator bench
-(doc/notes/loop-timestep.md); the plain cells give the same drive with no such node. The kit's
-own extracted cells are still available (kit_cells()) for a deck that wants them.
+wire resistors left out. They were written so to rule out the extracted cells' sub-nodes when
+trap stopped with "timestep too small" at the fast corner; that stop turned out to come from
+the divider buffer's first edges after buf_en, and a 2 ps largest step is what mends it
+(doc/notes/loop-timestep.md). Not yet cleared: since this change the model bench's ring-start
+deck does not find its operating point at fast (signoff/pending). The kit's own extracted cells
+are still available (kit_cells()) for a deck that wants them; PLAIN_INV below is the same INVx2
+as a subcircuit, used by clock_edges().
 """
 import os
 import re
