@@ -87,6 +87,11 @@ RING_CYCLES = 10        # counted cycles of each ring deck (vco.freq's CYCLES is
                         # bench run), the regulator still settling; 35 % less CPU a deck
 
 
+KVCO_MAX = 25e9          # Hz/V: above every ring slope measured near 4 GHz (6 to 14 GHz/V)
+BAND_STEP_MAX = 0.15     # one band's frequency step, at most (design review R11 holds it <= 8 %)
+FLOOR_MARGIN = 0.05      # below the bound: a ring run sized from it still holds its cycles
+
+
 class Fits:
     """Block runs at one corner, memoised inside this bench run only."""
 
@@ -102,13 +107,33 @@ class Fits:
             saved, vco.CYCLES = vco.CYCLES, RING_CYCLES
             try:
                 f, vr, _ = vco.freq(self.c, self.folder / "ring", key[0] / 1e4, band,
-                                    name="f_v%04d_b%d" % key)
+                                    name="f_v%04d_b%d" % key,
+                                    f_guess=self.f_floor(key[0] / 1e4, band))
             finally:
                 vco.CYCLES = saved
             self.f[key] = (f, vr)
             self.log.append("ring band %d at %.4f V: %.5f GHz, vring %.4f V"
                             % (band, key[0] / 1e4, f / 1e9, vr))
         return self.f[key]
+
+    def f_floor(self, vctrl, band):
+        """A lower bound of the ring's frequency at VCTRL, BAND from the points measured so far,
+        which vco.freq sizes its run from (its own default, 1 + 15 (v - 0.30) GHz, runs 20 to
+        30 % longer than 10 cycles need near 4 GHz). Same band: the nearest point less a slope
+        of KVCO_MAX below it; another band at the same level: 1 - BAND_STEP_MAX a band down; both
+        less FLOOR_MARGIN. None (vco.freq's default) when nothing is measured yet. The figure
+        does not depend on it: vco.freq counts the same cycles after the same settling, and a
+        run too short for them is run again, longer."""
+        bounds = []
+        for (mv, b), (f, _) in self.f.items():
+            v = mv / 1e4
+            if b == band:
+                bounds.append(f - KVCO_MAX * max(v - vctrl, 0.0))
+            elif abs(v - vctrl) < 1e-6:
+                bounds.append(f * (1 - BAND_STEP_MAX) ** abs(b - band) if b > band else f)
+        if not bounds:
+            return None
+        return max(bounds) * (1 - FLOOR_MARGIN)
 
 
 def fit_vmid(c, folder):
@@ -173,7 +198,16 @@ def start_deck(c, vctrl, band, tstop):
             raise vco.BenchError("vco deck changed: %r not found" % inst)
         d = d.replace(inst, inst.replace(" en ", " buf_en "))
     ctl = drive.ctrl("buf_en", [(0, 0), (vco.T_RUN, 1)])
-    return d.replace("Xbias vdd 0 en", ctl + "Xbias vdd 0 en", 1)
+    d = d.replace("Xbias vdd 0 en", ctl + "Xbias vdd 0 en", 1)
+    # 1 TOhm from every node to ground (0.4 pA at 0.4 V): with the ring held and both buffers
+    # parked, Newton and all three of ngspice's homotopies ran to NaN at fast (band 3, 0.427 V)
+    # though the operating point is well defined (the same deck with the shunt, and with the
+    # kit's extracted inverters as drivers, agree within 0.4 uV on every node): a numerical
+    # stop, mended here only (doc/notes/model-fast-start-op.md)
+    opt = ".option method=trap reltol=1e-4"
+    if d.count(opt) != 1:
+        raise vco.BenchError("vco deck changed: %r not found once" % opt)
+    return d.replace(opt, opt + " rshunt=1e12")
 
 
 def fit_start(c, folder, vctrl, band):
@@ -267,6 +301,9 @@ def delays(a, b, within):
     return float(np.median(d))
 
 
+LOCK_CYCLES = 10
+
+
 def fit_pump(c, folder):
     bu, iu, iru, _ = pump.ramp(c, +1)
     bd, idn, ird, _ = pump.ramp(c, -1)
@@ -275,7 +312,8 @@ def fit_pump(c, folder):
         raise measure.MeasureError("pump ramps cover fewer than 5 bins in both directions")
     leak = standby_leak(c, folder)
     tau_w, t_pfd = pfd_timing(c)
-    _, _, overlap = pump.lock_run(c, "lock0", 0.0)
+    # ten cycles: the overlap is the median of the last eight (the pump bench's run has 16)
+    _, _, overlap = pump.lock_run(c, "lock0", 0.0, cycles=LOCK_CYCLES)
     if overlap is None:
         raise measure.MeasureError("no overlapping up/dn pulses in lock")
     return {"icp_v": [float(x) for x in bu[ok]], "icp_up_a": [float(x) for x in iu[ok]],
@@ -308,13 +346,23 @@ def fit_reg(c, folder, vctrl, band):
     return r["bw"], r["track"], w
 
 
+# The divider bench's chains, cut to what the model reads: the N = 16 chain alone (the three
+# chains have supplies of their own and share only the clock drivers), two count cycles at 4 GHz
+# (the delay is read at the first), and one 4 GHz period for the step segment (no climb).
+DIV_SHORT = {"NS": (16,), "NOM_CYCLES": 2, "STEPS": (1.0,), "STEP_PERIODS": 1}
+
+
 def fit_divider(c):
-    saved = divider.STEPS
-    divider.STEPS = (1.0,)                 # the 4 GHz count only: no climb
+    """(div_delay_s, first_fb_excess_s) of N = 16 at 4 GHz: the divider bench's chain deck, cut
+    to DIV_SHORT."""
+    saved = {k: getattr(divider, k) for k in DIV_SHORT}
+    for k, v in DIV_SHORT.items():
+        setattr(divider, k, v)
     try:
         res, _, _ = divider.run_chains(c, F_TARGET, name="div_chains")
     finally:
-        divider.STEPS = saved
+        for k, v in saved.items():
+            setattr(divider, k, v)
     errors, delay, d_ref, _, _ = res[N]
     if int(np.sum(errors)):
         raise measure.MeasureError("divider miscounts at 4 GHz")
@@ -360,9 +408,12 @@ def fit(c, folder, log=print):
 
     extra holds what the parameter set does not (picks, reachable bands, figures to print)."""
     folder = Path(folder)
+    cpu = StageCpu()
     vmid, r_p = fit_vmid(c, folder)
+    cpu.mark("vmid")
     fits = Fits(c, folder)
     picks, reach, curves = fit_ring(fits, vmid)
+    cpu.mark("ring")
     offs = [vr - v for b in curves for v, vr, _ in curves[b]]
     reg_off = float(np.mean(offs))
     rc = {}
@@ -374,14 +425,35 @@ def fit(c, folder, log=print):
     pl0 = mm.Plant(_params(c, vmid, r_p, reg_off, rc, None, None, None, None, None))
     v_lock = pl0.lock_vctrl(band0, N)
     start, recover, f_start = fit_start(c, folder, v_lock, band0)
+    cpu.mark("start")
     pm = fit_pump(c, folder)
+    cpu.mark("pump")
     f_reg, track, wake = fit_reg(c, folder, v_lock, band0)
+    cpu.mark("reg")
     d_div, excess = fit_divider(c)
+    cpu.mark("divider")
     params = _params(c, vmid, r_p, reg_off, rc, pm, f_reg, wake, (start, recover), d_div)
     extra = {"picks": {str(k): v for k, v in picks.items()}, "reach": reach,
              "track_v": track, "first_fb_excess_s": excess, "f_start": f_start,
-             "ring_log": fits.log, "v_lock0": v_lock, "band0": band0}
+             "ring_log": fits.log, "v_lock0": v_lock, "band0": band0, "cpu": cpu}
     return params, extra
+
+
+class StageCpu:
+    """CPU seconds (this process and its finished ngspice runs) of each stage of the bench."""
+
+    def __init__(self):
+        self.t = spice.cpu_seconds()
+        self.stages = []
+
+    def mark(self, name):
+        now = spice.cpu_seconds()
+        self.stages.append((name, now - self.t))
+        self.t = now
+
+    def emit(self):
+        for name, s in self.stages:
+            spice.emit("cpu_%s_s" % name, s, "%.1f")
 
 
 def _params(c, vmid, r_p, reg_off, rc, pm, f_reg, wake, start, d_div):
@@ -596,6 +668,8 @@ def main():
     e("loop_nodelay_bw_max_mhz", max(r[4]["nd_bw_mhz"] for r in rows), "%.3f")
     e("loop_nodelay_peaking_db", max(r[4]["nd_peaking_db"] for r in rows), "%.3f")
 
+    cpu = extra["cpu"]
+    cpu.mark("transfer")
     band0 = extra["band0"]
     try:
         e("relock_sched_ns", relock_sched(params, band0) * 1e9, "%.1f")
@@ -609,6 +683,7 @@ def main():
     except mm.ModelError as err:
         failures.append("cold start under the fixed timing: %s" % err)
 
+    cpu.mark("sched")
     try:
         from tb.run import run_cases
     except ImportError as err:
@@ -627,6 +702,7 @@ def main():
             elif figs:
                 failures.append("run_cases: %s did not settle (%r)" % (key, v))
 
+    cpu.mark("tb")
     if c["corner"] == "slow":
         try:
             from model import jitter
@@ -644,6 +720,8 @@ def main():
                       "ring_l1mhz_dbc"):
                 e(k, j[k], "%.4g")
             e("jitter_cpu_s", j["cpu_s"], "%.1f")
+        cpu.mark("jitter")
+    cpu.emit()
     spice.emit_cpu()
     if failures:
         for f in failures:
