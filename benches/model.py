@@ -280,16 +280,56 @@ print l_cp l_lpf l_reg"""
 def pfd_timing(c, cycles=5, lag=300e-12):
     """(tau_w, t_pfd): ref pin to the flag clock refd, and ref pin to up, medians over CYCLES
     cycles of fb lagging by LAG (the pump bench's wide case)."""
+    return pfd_lock_timing(c, cycles, lag, 0)[:2]
+
+
+def pfd_lock_timing(c, cycles=5, lag=300e-12, lock_cycles=4):
+    """(tau_w, t_pfd, t_rst): tau_w and t_pfd as pfd_timing() from CYCLES cycles of fb lagging
+    by LAG; then LOCK_CYCLES cycles of fb in phase with ref (a loop in lock), whose last
+    LOCK_CYCLES - 1 give t_rst, the up/dn overlap (the reset delay: later rise to earlier
+    fall, as the pump bench's lock run reads it). With LOCK_CYCLES = 0, t_rst is None and the
+    deck is pfd_timing()'s."""
     t0, T = 2e-9, 1 / FREF
-    ref = [p for k in range(cycles) for p in ((t0 + k * T, 1), (t0 + k * T + T / 2, 0))]
-    fb = [(t + lag, v) for t, v in ref]
+    n = cycles + lock_cycles
+    ref = [p for k in range(n) for p in ((t0 + k * T, 1), (t0 + k * T + T / 2, 0))]
+    fb = [(t + (lag if k < 2 * cycles else 0.0), v) for k, (t, v) in enumerate(ref)]
     waves = {"ref": ref, "fb": fb, "rstb": [(0.3e-9, 1)], "cp_en": 1, "preset": 0,
              "bias_en": 1}
-    t, vr, vu, vd = pump.run(c, "model_pfd", waves, pump.V_LOCK, t0 + (cycles + 0.5) * T,
-                             10e-12, ("v(ref)", "v(up)", "v(xpfd.refd)", "v(vctrl)"))[:4]
+    name = "model_pfd" if not lock_cycles else "model_pfd_lock"
+    vec = ("v(ref)", "v(up)", "v(xpfd.refd)", "v(vctrl)") + (("v(dn)",) if lock_cycles else ())
+    cols = pump.run(c, name, waves, pump.V_LOCK, t0 + (n + 0.5) * T, 10e-12, vec)
+    t, vr, vu, vd = cols[:4]
     h = c["vdd"] / 2
-    return (delays(measure.edges(t, vr, h), measure.edges(t, vd, h), T / 2),
-            delays(measure.edges(t, vr, h), measure.edges(t, vu, h), T / 2))
+    er = measure.edges(t, vr, h)
+    lag_edges = er[er < t0 + (cycles - 0.5) * T]
+    tau_w = delays(lag_edges, measure.edges(t, vd, h), T / 2)
+    t_pfd = delays(lag_edges, measure.edges(t, vu, h), T / 2)
+    if not lock_cycles:
+        return tau_w, t_pfd, None
+    vdn = cols[5]
+    lock_edges = er[er > t0 + (cycles + 0.5) * T]
+    t_rst = overlap(lock_edges, measure.edges(t, vu, h, True), measure.edges(t, vdn, h, True),
+                    measure.edges(t, vu, h, False), measure.edges(t, vdn, h, False))
+    return tau_w, t_pfd, t_rst
+
+
+def overlap(ref_edges, up_rise, dn_rise, up_fall, dn_fall, near=0.5e-9):
+    """Median up/dn overlap over REF_EDGES: at each, the later of the up and dn rises within
+    NEAR of the edge to the earlier of their next falls. MeasureError with fewer than two."""
+    up_rise, dn_rise = np.asarray(up_rise, float), np.asarray(dn_rise, float)
+    up_fall, dn_fall = np.asarray(up_fall, float), np.asarray(dn_fall, float)
+    ov = []
+    for e in ref_edges:
+        r1 = up_rise[np.abs(up_rise - e) < near]
+        r2 = dn_rise[np.abs(dn_rise - e) < near]
+        if len(r1) and len(r2):
+            rise = max(r1[0], r2[0])
+            f1, f2 = up_fall[up_fall > rise], dn_fall[dn_fall > rise]
+            if len(f1) and len(f2):
+                ov.append(min(f1[0], f2[0]) - rise)
+    if len(ov) < 2:
+        raise measure.MeasureError("fewer than two up/dn pulse pairs for the overlap")
+    return float(np.median(ov))
 
 
 def delays(a, b, within):
@@ -301,9 +341,6 @@ def delays(a, b, within):
     return float(np.median(d))
 
 
-LOCK_CYCLES = 10
-
-
 def fit_pump(c, folder):
     bu, iu, iru, _ = pump.ramp(c, +1)
     bd, idn, ird, _ = pump.ramp(c, -1)
@@ -311,14 +348,11 @@ def fit_pump(c, folder):
     if np.count_nonzero(ok) < 5:
         raise measure.MeasureError("pump ramps cover fewer than 5 bins in both directions")
     leak = standby_leak(c, folder)
-    tau_w, t_pfd = pfd_timing(c)
-    # ten cycles: the overlap is the median of the last eight (the pump bench's run has 16)
-    _, _, overlap = pump.lock_run(c, "lock0", 0.0, cycles=LOCK_CYCLES)
-    if overlap is None:
-        raise measure.MeasureError("no overlapping up/dn pulses in lock")
+    # the detector's delays and, after them in the same deck, its reset delay in lock
+    tau_w, t_pfd, t_rst = pfd_lock_timing(c)
     return {"icp_v": [float(x) for x in bu[ok]], "icp_up_a": [float(x) for x in iu[ok]],
             "icp_dn_a": [float(x) for x in idn[ok]], "i_leak_a": float(leak),
-            "tau_w_s": tau_w, "t_pfd_s": t_pfd, "t_rst_s": float(overlap)}
+            "tau_w_s": tau_w, "t_pfd_s": t_pfd, "t_rst_s": t_rst}
 
 
 # The regulator's tone run, shortened: tones on multiples of 80 MHz (a 12.5 ns window holds

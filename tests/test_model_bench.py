@@ -82,3 +82,39 @@ def test_delays_pick_the_next_edge():
     assert mb.delays(a, np.sort(b), 4e-9) == pytest.approx(150e-12)   # the first one after
     with pytest.raises(Exception):
         mb.delays(a, a - 1e-10, 2e-9)                                # B before A: none
+
+
+def test_overlap_later_rise_to_earlier_fall():
+    T = 4e-9
+    refs = np.array([1, 2, 3]) * T
+    # up rises 5 ps after ref, dn 12 ps after: overlap from the later rise (dn) to the earlier
+    # fall (up at +50 ps, dn at +52 ps) = 38 ps; then the same with up and dn swapped
+    ur, dr = refs + 5e-12, refs + 12e-12
+    uf, df = refs + 50e-12, refs + 52e-12
+    assert mb.overlap(refs, ur, dr, uf, df) == pytest.approx(38e-12)
+    assert mb.overlap(refs, dr, ur, df, uf) == pytest.approx(38e-12)
+    # unequal cycles: the median, not the mean or the first
+    df2 = df + np.array([0.0, -20e-12, 30e-12])
+    assert mb.overlap(refs, ur, dr, uf, df2) == pytest.approx(38e-12)
+    df3 = refs + np.array([30e-12, 31e-12, 60e-12])
+    assert mb.overlap(refs, ur, dr, uf, df3) == pytest.approx(19e-12)
+    # a pulse far from every ref edge is not counted; fewer than two pairs fail
+    with pytest.raises(Exception):
+        mb.overlap(refs, ur + 1e-9, dr, uf + 1e-9, df)
+    with pytest.raises(Exception):
+        mb.overlap(refs, [], dr, [], df)
+    with pytest.raises(Exception):
+        mb.overlap(refs[:1], ur, dr, uf, df)
+
+
+def test_ring_run_floor_is_below_the_points():
+    f = mb.Fits({"corner": "tt"}, "/tmp")
+    assert f.f_floor(0.40, 5) is None
+    f.f[(4000, 5)] = (4.0e9, 0.40)
+    f.f[(4250, 6)] = (4.5e9, 0.425)
+    # same band, higher level: at least the point itself; lower level: less a 25 GHz/V slope
+    assert f.f_floor(0.425, 5) == pytest.approx(4.0e9 * 0.95)
+    assert f.f_floor(0.375, 5) == pytest.approx((4.0e9 - 25e9 * 0.025) * 0.95)
+    # another band at the same level: each band down at most 15 % slower, a band up is faster
+    assert f.f_floor(0.425, 4) == pytest.approx(4.5e9 * 0.85 ** 2 * 0.95)
+    assert f.f_floor(0.425, 7) == pytest.approx(4.5e9 * 0.95)
