@@ -8,8 +8,10 @@ same devices (fins, L) with the cell's extracted capacitance lumped at its pins 
 wire resistors left out. They were written so to rule out the extracted cells' sub-nodes when
 trap stopped with "timestep too small" at the fast corner; that stop turned out to come from
 the divider buffer's first edges after buf_en, and a 2 ps largest step is what mends it
-(doc/notes/loop-timestep.md). Not yet cleared: since this change the model bench's ring-start
-deck does not find its operating point at fast (signoff/pending). The kit's own extracted cells
+(doc/notes/loop-timestep.md). Since this change the model bench's ring-start deck did not find
+its operating point at fast: a numerical stop of that deck, not the drivers' (the same operating
+point is found with a 1 TOhm shunt, which that deck now takes; doc/notes/model-fast-start-op.md).
+The kit's own extracted cells
 are still available (kit_cells()) for a deck that wants them; PLAIN_INV below is the same INVx2
 as a subcircuit, used by clock_edges().
 """

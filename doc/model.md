@@ -53,12 +53,12 @@ edge reports the comparison at its own ref edge k when that fb came just before 
 | icp_v, icp_up_a, icp_dn_a | Icp against v_ctrl, 10 mV bins | pump bench's held-up and held-down ramps |
 | i_leak_a | standby leakage out of v_ctrl into every block on it | preset bench's standby .op (v_ctrl held at 0.40 V) |
 | tau_w_s, t_pfd_s | ref pin to the flag clock, ref pin to up | five periods of fb lagging 300 ps (pump bench deck) |
-| t_rst_s | up/dn overlap in lock | pump bench's lock0 deck |
+| t_rst_s | up/dn overlap in lock | four cycles of fb in phase after those five, the same deck |
 | ring_curves | f against v_ring per band | regulator + ring + buffers (benches/vco.py), v_ring = v_ctrl + reg_offset |
 | reg_offset_v | mean v_ring - v_ctrl of those decks | same |
 | f_reg_hz, reg_wake_s | regulator -3 dB with the ring running at the lock point; wake from rest | reg bench's tone deck (shortened: 80 MHz tones, 12.5 ns window) and wake deck (its level nearest the lock point) |
 | ring_start_s, buf_recover_s | ring_en pin to the settled line's first dclk edge; first edge on the line | one release deck (ring and buffers together) |
-| div_delay_s | N-th clock edge at div2's pin to fb | divider bench's chains, 4 GHz only |
+| div_delay_s | N-th clock edge at div2's pin to fb | divider bench's chain deck, N = 16 alone, 4 GHz only |
 | t_cq_s, vring_off_tau_s, ring_vstop_v, ring_start_spread_s | 50 ps, 100 ns, 0.20 V, 20 ps | assumed (stated, not measured) |
 
 Bands the bench does not measure get a curve of the nearest measured shape, scaled (a band with
@@ -78,14 +78,16 @@ a 3:1 window). coldstart_us and relock_ns come from the logic's bench (tb/run.py
 coldstart_sched_us and relock_sched_ns are the model alone under the logic's fixed timing and
 rules, a cross-check. rj_ps comes from model/jitter.py at slow.
 
-Costs kept down (each stated in benches/model.py): each ring deck counts 10 cycles, not 20
-(against 20, the first 10 read 0.015 to 0.034 % low at tt); the regulator's tone run uses
-80 MHz tones and a 12.5 ns window; the preset path and standby leakage are .op decks (at fast
-the leakage .op is solved once more with rshunt 1e12 when it fails: doc/notes/
-model-fast-leak-op.md). Measured CPU: 1086 s at tt (budget 900 s), of which the 15 ring decks
-are the largest part (their CPU was not taken one by one; each took 37 to 65 s of wall time on
-a loaded machine after the ring's width scaling); at slow the run stopped in the jitter
-estimate before printing its CPU time.
+Costs kept down (each stated in benches/model.py; doc/notes/model-bench-time.md has the runs
+each way): each ring deck counts 10 cycles, not 20 (against 20, the first 10 read 0.015 to
+0.034 % low at tt), and is sized from a lower bound of its frequency from the points already
+measured; the regulator's tone run uses 80 MHz tones and a 12.5 ns window; the preset path and
+standby leakage are .op decks (at fast the leakage .op is solved once more with rshunt 1e12
+when it fails: doc/notes/model-fast-leak-op.md); the dividers' delay comes from the N = 16
+chain alone; the detector's reset delay from four in-phase cycles after its five lagging ones,
+in one deck. The ring-start deck takes rshunt 1e12 at every corner (its operating point ran to
+NaN at fast: doc/notes/model-fast-start-op.md). The bench prints its CPU by stage
+(cpu_<stage>_s) before cpu_s.
 
 ## Results
 
