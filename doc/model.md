@@ -91,10 +91,10 @@ NaN at fast: doc/notes/model-fast-start-op.md). The bench prints its CPU by stag
 
 ## Results
 
-Runs: `signoff sim signoff/mulvane.toml model --corner tt` and `... --corner slow --out
-build/signoff/model_slow`, both on commit 7d49b64 (the ring width-scaled with its thermometer
-band bank, the preset path under 1 kOhm), 2026-12-21; fast: `... --corner fast --out build/signoff/model_fast` started on commit 12742cc (its plant.json names 75e5f39, the HEAD when it was written; only documents changed between them). Parameter sets:
-tests/cases/plant_<corner>.json (copied from each run's plant.json, which names its run).
+Runs: `signoff sim signoff/mulvane.toml model --corner C --out build/signoff/final_C` for C =
+tt, slow and fast, side by side, on commit dce0ac9, 2026-12-21. The parameter sets in
+tests/cases/plant_<corner>.json come from earlier runs (each names its run) and were not
+refreshed from these.
 
 | figure | tt | slow | fast |
 |---|---|---|---|
@@ -102,39 +102,44 @@ tests/cases/plant_<corner>.json (copied from each run's plant.json, which names 
 | preset path (Ohm) | 584 | 828 | 414 |
 | search's pick at vmid -25 / 0 / +25 mV | 7 / 6 / 5 | 7 / 7 / 7 | 4 / 3 / 2 |
 | regulator offset, v_ring - v_ctrl (mV) | 1.10 | 3.53 | 0.60 |
-| regulator pole at the lock point (MHz) | 409 | 184 | 1222 |
-| regulator wake from rest (ns) | 10.07 | 13.85 | 6.66 |
+| regulator pole at the lock point (MHz) | 505.8 | 183.9 | 1213.6 |
+| regulator wake from rest (ns) | 10.06 | 13.85 | 6.65 |
 | Icp up / down at the lock point (uA) | 40.63 / 40.63 | 32.79 / 32.81 | 51.85 / 51.85 |
-| standby leakage out of v_ctrl (nA) | 0.513 | 0.813 | 0.684 |
-| tau_w / detector delay / reset delay (ps) | 149.4 / 22.7 / 36.9 | 209.4 / 29.1 / 50.5 | 110.8 / 18.6 / 28.4 |
-| divider delay / first-edge excess, N = 16 (ps) | 26.83 / -96.19 | 34.65 / -82.75 | 21.31 / -105.98 |
-| ring start after ring_en / buffers' recovery | 56.2 ps / 1.93 ns | 72.4 ps / 3.21 ns | 73.8 ps / 1.20 ns |
+| standby leakage out of v_ctrl (nA) | 0.518 | 0.818 | 0.683 |
+| tau_w / detector delay / reset delay (ps) | 149.5 / 22.7 / 36.9 | 209.4 / 29.1 / 50.5 | 111.0 / 18.7 / 28.4 |
+| divider delay / first-edge excess, N = 16 (ps) | 26.79 / -97.87 | 34.57 / -85.12 | 21.34 / -107.04 |
+| ring start after ring_en / buffers' recovery | 56.1 ps / 1.93 ns | 72.5 ps / 3.20 ns | 73.3 ps / 1.45 ns |
 
 Lock points (each band the search can pick, with the offset that picks it): v_ctrl at lock,
 Kvco there (slope of the ring curve), and the model's closed-loop -3 dB and peak at N = 16.
 
 | corner | band, offset | v_ctrl (V) | Kvco (GHz/V) | bw (MHz) | peaking (dB) | loop.py bw / peaking |
 |---|---|---|---|---|---|---|
-| tt | 5, +25 mV | 0.4033 | 7.77 | 8.59 | 0.84 | 9.44 / 0.89 |
-| tt | 6, 0 | 0.3989 | 10.67 | 12.29 | 0.67 | 13.93 / 0.72 |
-| tt | 7, -25 mV | 0.4005 | 13.53 | 16.15 | 0.56 | 18.45 / 0.64 |
+| tt | 5, +25 mV | 0.4034 | 7.76 | 8.56 | 0.84 | 9.39 / 0.89 |
+| tt | 6, 0 | 0.3989 | 10.64 | 12.22 | 0.67 | 13.81 / 0.72 |
+| tt | 7, -25 mV | 0.4005 | 13.52 | 16.07 | 0.56 | 18.34 / 0.64 |
 | slow | 7, -25 mV | 0.4204 | 6.02 | 6.54 | 0.80 | 7.05 / 0.83 |
 | slow | 7, 0 | 0.3954 | 6.02 | 6.51 | 0.80 | 7.02 / 0.83 |
 | slow | 7, +25 mV | 0.3704 | 6.02 | 6.48 | 0.80 | 6.98 / 0.83 |
-| fast | 2, +25 mV | 0.4290 | 7.84 | 8.76 | 1.15 | 9.48 / 1.22 |
-| fast | 3, 0 | 0.4272 | 10.68 | 12.13 | 0.91 | 13.61 / 0.98 |
-| fast | 4, -25 mV | 0.4308 | 13.45 | 15.75 | 0.77 | 18.20 / 0.84 |
+| fast | 2, +25 mV | 0.4290 | 7.85 | 8.77 | 1.15 | 9.50 / 1.22 |
+| fast | 3, 0 | 0.4272 | 10.71 | 12.16 | 0.91 | 13.65 / 0.98 |
+| fast | 4, -25 mV | 0.4308 | 13.44 | 15.74 | 0.77 | 18.19 / 0.85 |
 
 | row figure | tt | slow | fast | limit |
 |---|---|---|---|---|
-| bw_min_mhz / bw_max_mhz | 8.59 / 16.15 | 6.48 / 6.54 | 8.76 / 15.75 | |
-| bw_mhz (the one nearer its limit) | 16.15 | 6.48 | 15.75 | 6 to 18 |
-| peaking_db (worst) | 0.84 | 0.80 | 1.15 | <= 2 |
-| coldstart_us (the logic's RTL around the model, run_cases) | 2.554 | 2.854 | 2.078 | <= 5 |
-| relock_ns (RTL, worst of the Plant's seeds 0 to 8) | 84.0 | 100.0 | 80.0 | <= 300 |
+| bw_min_mhz / bw_max_mhz | 8.555 / 16.070 | 6.477 / 6.537 | 8.772 / 15.741 | |
+| bw_mhz (the one nearer its limit) | 16.070 | 6.477 | 15.741 | 6 to 18 |
+| peaking_db (worst) | 0.841 | 0.801 | 1.146 | <= 2 |
+| coldstart_us (the logic's RTL around the model, run_cases) | 2.554 | 2.854 | 2.074 | <= 5 |
+| relock_ns (RTL) | 84.0 | 100.0 | 80.0 | <= 300 |
 | coldstart_sched_us / relock_sched_ns (model alone, fixed timing) | 2.476 / 84.0 | 2.892 / 100.0 | 2.120 / 80.0 | cross-check |
-| rj_ps (slow only) | | not measured: see below | | <= 4 |
-| cpu_s | 1086 | not printed (run stopped at the jitter estimate) | 1388 | budget 900 / 1800 |
+| rj_ps (slow only) | | 3.028 | | <= 4 (stretch 3) |
+| cpu_s | 658.0 | 1104.9 (jitter 648.9) | 743.4 | budget 900 / 1800 / 900 |
+
+CPU by stage (s), same runs: ring decks 293.2 / 177.0 / 320.0, ring start 43.0 / 33.0 / 47.5,
+pump and detector 112.1 / 125.1 / 101.3, regulator 147.8 / 61.3 / 195.9, divider 29.0 / 26.9 /
+48.5, preset path 10.1 / 7.7 / 10.3, the model and the RTL cases 22.5 / 24.5 / 19.5 (tt / slow /
+fast).
 
 The bandwidth and peaking rows are met at all three corners, but not with the plan's margin: the reachable bands leave the
 aim of 7.2 to 14.4 MHz at both ends. At slow the search always picks band 7, whose gain at its
@@ -157,10 +162,10 @@ slow band 7 with it times 1.41 (scratch runs of benches/model.py's transfer() on
 tests/cases/plant_tt.json and plant_slow.json with scaled icp_up_a and icp_dn_a). It is not built.
 
 Jitter at slow: the bench calls model/jitter.py's estimate() at band 7, v_ctrl 0.3954 V, Kvco
-6.02 GHz/V, Icp 32.8 uA, with the model's measured transfer; in this run it stopped inside the
-estimate's ISF fit ("edge series 0 skips or repeats a cycle"), so rj_ps is not measured and the
-slow run as a whole failed (its other figures above were printed before). At 6.5 MHz the
-ring's share will be larger than at the plan's 10 MHz (design review R13).
+6.02 GHz/V, Icp 32.8 uA, with the model's measured transfer: rj_ps 3.028 (ring 2.715, regulator
+0.850, filter R 1.019, pump 0.174, dividers and detector 0.052 ps), met against 4 ps and 0.028 ps
+over the stretch aim of 3 ps. At 6.5 MHz the ring's share is larger than at the plan's 10 MHz
+(design review R13).
 
 ## The model against the loop arithmetic
 
@@ -182,10 +187,11 @@ on the tt set (tests/cases/plant_tt.json) with the patched netlist's filter valu
 bench's transfer() gives peaking 5.03 / 5.53 / 6.32 dB and bandwidth 18.15 / 15.14 / 12.05 MHz at
 bands 7 / 6 / 5 (against 0.56 / 0.67 / 0.84 dB and 16.15 / 12.29 / 8.59 MHz clean, the clean
 figures equal to the run's): the peaking row (<= 2 dB) fails at tt. The fault entry is
-fault_circuit_model, fails = "spec:peaking". The whole bench on a patched copy (`git archive` of commit 7d49b64, the
-patch applied, `signoff sim signoff/mulvane.toml model --corner tt`) printed peaking_db = 6.323
-and bw_mhz = 18.125 (clean run: 0.841 and 16.145), and signoff reported the rows peaking and
-bandwidth missed at tt; the other corners were not run patched.
+fault_circuit_model, fails = "spec:peaking". The whole bench on a patched copy (a clone of commit dce0ac9 under /tmp,
+the patch applied, `signoff sim signoff/mulvane.toml model --corner tt`) printed peaking_db =
+6.290 and bw_mhz = 18.094 (peaking 6.290 / 5.508 / 4.997 dB at bands 5 / 6 / 7; clean run on
+the same commit: 0.841 and 16.070), relock 136 ns and cold start 2.078 us, cpu_s 625.1; signoff
+reported the rows peaking and bandwidth missed at tt. The other corners were not run patched.
 
 Plot: doc/plots/model_loop.png (generated by `PYTHONPATH=. python3 benches/plot_model.py
 doc/plots/model_loop.png tt=tests/cases/plant_tt.json slow=tests/cases/plant_slow.json ...`):
