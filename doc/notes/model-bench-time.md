@@ -60,7 +60,9 @@ CPU by stage on 30cbba6 (the lock run at 10 cycles, before the merged detector d
 | cpu_s | 778.3 | 1283.5 | 859.9 |
 
 The merged detector deck took 45.7 s at tt and 48.2 s at fast (scratch runs above) in place of
-the detector deck and the lock run. Figures on the final commit: doc/model.md, "Results".
+the detector deck and the lock run. On dce0ac9 (the merged deck in; the same three commands
+with `--out build/signoff/final_C`): cpu_s 658.0 at tt, 743.4 at fast, 1104.9 at slow (jitter
+648.9), the stages in doc/model.md, "Results"; every row figure as on 30cbba6.
 
 Left as they were: the regulator's tone run (its pole moves bandwidth by under 1 % and peaking
 by under 2 % for -+30 % of f_reg at tt, model/loop.py's arithmetic on the whole run's tt set,
