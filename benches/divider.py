@@ -14,9 +14,13 @@ div678). Two ngspice runs, one after the other, in $SIGNOFF_DIR:
              follow at 4 GHz, then the clock steps upward through STEPS (multiples of the ring's
              top), STEP_PERIODS input periods at each step.
 
-A divide is right when the k-th fb rise after the release follows the (k N)-th rising clock
-edge at div2's pin by the dividers' delay, give or take half an input period, with no fb rise
-missing or extra. At 4 GHz the delay itself must be under one period. The frequency steps are
+div2 retimes the release (analog/div2.sp): rstb's rise is taken on the next falling clock
+edge by a synchroniser whose output frees the counting flip-flop (div2's internal reset rstc
+falls) half a clock period before the rising edge it counts first. The bench finds that edge
+from rstc itself (probed in every chain; its fall at vdd/2 is "the internal release"). A
+divide is right when the k-th fb rise after the release follows the (k N)-th rising clock edge
+at div2's pin after the internal release by the dividers' delay, give or take half an input
+period, with no fb rise missing or extra. At 4 GHz the delay itself must be under one period. The frequency steps are
 judged in order; the first step with a wrong divide at any N ends the climb. When every step
 divides right, f_div_max is the last step: a lower bound set by STEPS. A chains run that ngspice
 stops on "timestep too small" is run once more with the shorter step of TMAX.
@@ -24,8 +28,14 @@ stops on "timestep too small" is run once more with the shorter step of TMAX.
 Figures:
   f_ring_top_ghz             ring at the top band, vctrl = vdd - 0.12 V
   first_fb_delay_nNN_ps      rstb's rise at the pins (vdd/2) to the first fb rise, 4 GHz
-  first_fb_excess_nNN_ps     that delay less N input periods: release phase - period + div_delay
+  first_fb_excess_nNN_ps     that delay less N input periods: (rstb to the falling clock edge
+                             that takes it) - half a period + div_delay
   release_phase_ps           rstb's rise at the pins to the first rising clock edge at div2's pin
+  sample_margin_ps           rstb's rise at the pins to the nearest falling clock edge at div2's
+                             pin (the synchroniser samples there), N = 16
+  run_lag_ps                 that falling edge to the internal release, N = 16
+  run_margin_ps              the internal release to the nearest rising clock edge at div2's
+                             pin (the first count's race), least over the three chains
   div_delay_nNN_ps           N-th rising clock edge at div2's pin after the release to that fb rise
   fb_duty_nNN_pct            fb high time over its period, 4 GHz
   count_errors               wrong divides at 4 GHz over NOM_CYCLES count cycles, all three N
@@ -67,10 +77,13 @@ def chain_deck(c, f_top, name, tmax):
     t_nom = 1.0 / F_NOM
     n_nom = int(np.ceil((T_REL + 1e-10) / t_nom)) + (NOM_CYCLES + 1) * 16 + 2
     steps = [(t_nom, n_nom)] + [(1.0 / (f_top * m), STEP_PERIODS) for m in STEPS]
-    # First rising source edge 0.43 of a period in: rstb's source edge (at T_REL, a whole
-    # number of periods later) then reaches the pins about half a period before a clock edge
-    # (at tt), the mean release phase of a ring that runs freely against the reference.
-    d0 = 0.43 * t_nom
+    # First rising source edge 0.68 of a period in: rstb's source edge (at T_REL, a whole
+    # number of periods later) then reaches the pins about three quarters of a period before a
+    # rising clock edge at tt, in the middle of a high half: a quarter period from the falling
+    # edge at which div2's synchroniser samples it, so the bench sees the release taken on that
+    # edge and not the synchroniser's choice between two edges (the wake bench prints how near
+    # the PLL's own release comes to it).
+    d0 = 0.68 * t_nom
     ckp, rises = drive.clock_steps("ckp", steps, d0, vdd_net="vsw", size="x2")
     ckn, _ = drive.clock_steps("ckn", steps, d0, invert=True, vdd_net="vsw", size="x2")
     segs, k = [], 0
@@ -105,7 +118,7 @@ def chain_deck(c, f_top, name, tmax):
         lines.append("Cw_%s %s 0 {cwire}" % (net, net))
     t_fb1 = T_REL + 16 * t_nom + 1e-10
     t_nom_end = t_fb1 + NOM_CYCLES * 16 * t_nom
-    vecs = " ".join("v(dclk%d) v(fb%d)" % (n, n) for n in NS)
+    vecs = " ".join("v(dclk%d) v(fb%d) v(xd2_%d.rstc)" % (n, n, n) for n in NS)
     lines += [
         # 10 GOhm from every node to ground: the OSDI transistors add no gmin, and at -40 C the
         # TSPC nodes that float while the clock is high (reset holds q high) leave the operating
@@ -130,14 +143,20 @@ def segment_of(t, segs, lat):
     return int(np.searchsorted(starts, t - lat, side="right") - 1)
 
 
-def check_chain(t, clk, fb, rel, n, segs, lat, vmid, t_nom_end):
+def check_chain(t, clk, fb, rel, n, segs, lat, vmid, t_nom_end, run=None):
     """Count check of one chain.
 
-    Returns (errors per segment, first-fb delay, dividers' delay, duty at 4 GHz, release
-    phase: rstb's rise to the first rising clock edge at div2's pin).
+    REL: rstb's rise at the pins; RUN: div2's internal release (rstc's fall), from which the
+    clock's rising edges are counted (REL if None). Returns (errors per segment,
+    first-fb delay from REL, dividers' delay, duty at 4 GHz, release phase: REL to the first
+    rising clock edge at div2's pin, RUN to its first counted rising clock edge).
     """
-    ce = measure.edges(t, clk, vmid, True)
-    ce = ce[ce > rel]
+    run = rel if run is None else run
+    if run < rel:
+        raise measure.MeasureError("N = %d: div2 released before rstb rose" % n)
+    ce_all = measure.edges(t, clk, vmid, True)
+    ce = ce_all[ce_all > run]
+    phase = ce_all[ce_all > rel][0] - rel if np.any(ce_all > rel) else None
     fr = measure.edges(t, fb, vmid, True)
     fr = fr[fr > rel]
     ff = measure.edges(t, fb, vmid, False)
@@ -168,7 +187,7 @@ def check_chain(t, clk, fb, rel, n, segs, lat, vmid, t_nom_end):
             duty.append((fall[0] - a) / (b - a))
     if not duty:
         raise measure.MeasureError("N = %d: no whole fb cycle at 4 GHz" % n)
-    return errors, fr[0] - rel, d_ref, float(np.mean(duty)), ce[0] - rel
+    return errors, fr[0] - rel, d_ref, float(np.mean(duty)), phase, ce[0] - run
 
 
 def run_chains(c, f_top, name="chains"):
@@ -184,7 +203,7 @@ def run_chains(c, f_top, name="chains"):
             if "timestep too small" not in log or k == len(TMAX) - 1:
                 raise
             name = name + "_fine"
-    cols = spice.read_wrdata(c["dir"] / (name + ".dat"), ncols=1 + 2 * len(NS))
+    cols = spice.read_wrdata(c["dir"] / (name + ".dat"), ncols=1 + 3 * len(NS))
     t, rstb = cols[0], cols[1]
     if t[-1] < rises[-1]:
         raise spice.SpiceError("%s: run stopped at %g s" % (name, t[-1]))
@@ -192,16 +211,40 @@ def run_chains(c, f_top, name="chains"):
     rel = measure.edges(t, rstb, vmid, True)
     if len(rel) != 1:
         raise measure.MeasureError("%s: rstb rose %d times, expected once" % (name, len(rel)))
-    out = {}
+    out, sync = {}, {}
     for i, n in enumerate(NS):
-        clk = cols[2 + 2 * i]
+        clk = cols[2 + 3 * i]
         # latency from the clock's source edges to div2's pin, at 4 GHz before the release
         ce = measure.edges(t, clk, vmid, True)
         ce = ce[(ce > T_REL - 10 / F_NOM) & (ce < T_REL)]
         src = rises[(rises > T_REL - 12 / F_NOM) & (rises < T_REL)]
         lat = np.median([e - src[src < e][-1] for e in ce if np.any(src < e)])
-        out[n] = check_chain(t, clk, cols[3 + 2 * i], rel[0], n, segs, lat, vmid, t_nom_end)
-    return out, segs, -res["idiv16"]
+        run = measure.edges(t, cols[4 + 3 * i], vmid, False)
+        if len(run) != 1:
+            raise measure.MeasureError("N = %d: div2's rstc fell %d times, expected once"
+                                       % (n, len(run)))
+        out[n] = check_chain(t, clk, cols[3 + 3 * i], rel[0], n, segs, lat, vmid, t_nom_end,
+                             run=run[0])
+        sync[n] = release_sample(rel[0], run[0], measure.edges(t, clk, vmid, True),
+                                 measure.edges(t, clk, vmid, False))
+    return out, segs, -res["idiv16"], sync
+
+
+def release_sample(rel, run, clk_rise, clk_fall):
+    """(REL to the nearest falling clock edge, the last falling edge before RUN to RUN, RUN
+    to the nearest rising clock edge), s. REL: rstb at the pins; RUN: div2's internal release.
+    The synchroniser in div2 samples rstb on a falling edge: RUN must come before the rising
+    edge that follows it (else an error)."""
+    r = np.asarray(clk_rise, float)
+    f = np.asarray(clk_fall, float)
+    fb4 = f[f < run]
+    if len(fb4) == 0 or len(f) == 0 or len(r) == 0:
+        raise measure.MeasureError("no clock edge around the release")
+    lag = run - fb4[-1]
+    if np.any((r > fb4[-1]) & (r < run)):
+        raise measure.MeasureError("internal release %.3g s after a falling clock edge, past a "
+                                   "rising one" % lag)
+    return (float(np.min(np.abs(f - rel))), float(lag), float(np.min(np.abs(r - run))))
 
 
 def ring_top(c):
@@ -218,14 +261,17 @@ def main():
     f_top = ring_top(c)
     spice.emit("f_ring_top_ghz", f_top / 1e9, "%.4f")
 
-    res, segs, idiv = run_chains(c, f_top)
+    res, segs, idiv, sync = run_chains(c, f_top)
     for n in NS:
-        _, delay, ddiv, duty, phase = res[n]
+        _, delay, ddiv, duty, phase, _ = res[n]
         spice.emit("first_fb_delay_n%d_ps" % n, delay * 1e12, "%.2f")
         spice.emit("first_fb_excess_n%d_ps" % n, (delay - n / F_NOM) * 1e12, "%.2f")
         spice.emit("div_delay_n%d_ps" % n, ddiv * 1e12, "%.2f")
         spice.emit("fb_duty_n%d_pct" % n, duty * 100, "%.2f")
     spice.emit("release_phase_ps", res[16][4] * 1e12, "%.2f")
+    spice.emit("sample_margin_ps", sync[16][0] * 1e12, "%.2f")
+    spice.emit("run_lag_ps", sync[16][1] * 1e12, "%.2f")
+    spice.emit("run_margin_ps", min(sync[n][2] for n in NS) * 1e12, "%.2f")
     spice.emit("count_errors", sum(int(res[n][0][0]) for n in NS), "%d")
     spice.emit("idiv_ua", idiv * 1e6, "%.2f")
     errors = sum(res[n][0] for n in NS)
