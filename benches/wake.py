@@ -32,19 +32,32 @@ Run from the repo root (env PYTHONPATH=. python3 benches/wake.py) by signoff at 
    hold), where the loop would have held it before standby: the regulator's offset under
    mismatch moves the ring by several per cent at a fixed vctrl. The ring runs about 0.2 %
    faster in the top deck than in the vco deck (its dividers load dclk): over the 16 ns from
-   ring_en to edge k that moves its phase by some 30 ps in every case alike. Per case:
+   ring_en to edge k that moves its phase by some 30 ps in every case alike.
+   The release is retimed inside div2 (analog/div2.sp): div_run's rise is taken by a
+   synchroniser on a falling dclk edge, whose output frees the counting flip-flop (div2's
+   internal reset rstc falls) about half a ring period before the rising edge it counts
+   first. The race of the first count is therefore between the internal release and the
+   rising dclk edges, and that is the release margin measured here (row wake_release_margin,
+   the least time from the dividers' release to a rising dclk edge, with the release now at
+   the internal reset that actually frees the count, not at the div_run pin, which no longer
+   frees it). The pin's own race is now with the falling edge at which the synchroniser
+   samples it: a release near that edge is taken on it or one ring period later, a choice
+   between two whole counts that cannot miscount but moves the first fb edge by a ring period;
+   it is printed as sample_margin_ps (no row) and shows in the offset's spread. Per case:
      - the first fb rising edge after the release, less ref edge k+1 (pin crossings, vdd/2);
-     - the least time from the release (div_run crossing vdd/2 at the dividers' reset pin) to
-       a rising edge of dclk (the edge the dividers count) and to any edge of dclk;
-     - dclk rising edges counted from the release to the first fb edge and between the next
-       NFB fb edges: each must be N = 16.
+     - the least time from the internal release (rstc crossing vdd/2) to a rising edge of dclk
+       (the edge the dividers count) and to any edge of dclk;
+     - the least time from div_run's crossing at the dividers' pin to a falling dclk edge;
+     - dclk rising edges counted from the internal release to the first fb edge and between
+       the next NFB fb edges: each must be N = 16.
 
 3. Standby current (design review R14). The top deck parked as the logic leaves it in
    standby (cp_en = 0, div_run = pfd_rstb = 0, ring_en = buf_en = 0, reg_en = 0, preset = 0,
    band held) with vctrl held at the lock point by an ideal source on the filter's node:
    operating point. The supply current is the PLL's (drivers on their own supply); the
    source's current is the leakage out of vctrl, and the droop over 10 us is that current into
-   C1 + C2 = 102.5 pF x cfac.
+   C1 + C2 = 102.5 pF x cfac. The operating point needs a shunt on every node at fast (see
+   STANDBY_RSHUNT): each figure is taken at three shunts and extrapolated to none.
 
 Prints, each as `name = number`:
   latched_cases, cases, time_ns     part 1 (time_ns: worst ring en pin to 10th full-swing cycle)
@@ -52,12 +65,15 @@ Prints, each as `name = number`:
                     (nominal lock point; each seed's control voltage is printed in a # line)
   first_fb_offset_ps (nominal), first_fb_offset_min_ps, first_fb_offset_max_ps,
   fb_offset_spread_ps (max - min over nominal and seeds)
-  release_margin_ps (least, to a rising dclk edge), release_margin_any_ps (to any dclk edge)
+  release_margin_ps (least, internal release to a rising dclk edge), release_margin_any_ps
+                    (to any dclk edge), sample_margin_ps (least, div_run at the pin to a
+                    falling dclk edge: the synchroniser's race)
   count_errors      fb intervals (first one included) not of N dclk rising edges, all cases
   vring_release_mv  worst |vring - vctrl| at the ring_en pin crossing, over the cases
   ctrl_lag_ps       div_run pin crossing after the ref pin crossing at edge k (nominal)
-  standby_ua        supply current in standby (operating point)
-  vctrl_leak_na     current out of vctrl in standby (positive: vctrl droops)
+  standby_ua        supply current in standby (operating point, extrapolated to no shunt)
+  standby_fit_pct   worst misfit of the standby figures' lines in the shunt's conductance
+  vctrl_leak_na     current out of vctrl in standby (positive: vctrl droops; as standby_ua)
   droop_10us_mv     droop of vctrl over 10 us of standby from that current
   cpu_s
 """
@@ -102,6 +118,13 @@ NFB = 2                  # fb periods counted after the first fb edge
 TOP_STEP = 2e-12         # largest step of the top deck: 2.5 ps stopped at fast on the divider
                          # buffer's first edges after buf_en, as in the loop bench (doc/notes/loop-timestep.md)
 WAKE_SEEDS = (11, 12)
+WAKE_RSHUNT = 1e10       # the wake transients start parked, as the standby point: at fast their
+                         # operating point fails without a shunt on every node ("timestep too
+                         # small" at the initial time point, doc/notes/wake-standby-op.md); 100
+                         # pA/V: 43 pA out of vctrl, 0.03 mV on C1 + C2 over the 60 ns of a case
+WAKE_STEPS = (TOP_STEP, TOP_STEP / 2)   # the edge run once more at 1 ps if it stops at 2 ps
+                         # (a scratch deck of div2's retimed release at fast stopped at 2 ps on
+                         # its internal reset node with 15 ps clock edges and ran at 1 ps)
 CLOAD = 20e-15           # the link's load on each output
 C_FILTER = 102.5e-12     # C1 + C2 before cfac (analog/lpf.sp)
 MC_TOP = (("xpll.xbias", "bias"), ("xpll.xreg", "reg"), ("xpll.xring", "ring"),
@@ -241,18 +264,20 @@ def parse_raw(path):
 
 
 def two_runs(c, folder, name, waves_of, t_split, tstop, probes, alters="", ics=None,
-             uic=False, step1=100e-12, ref_held=False):
+             uic=False, step1=100e-12, ref_held=False, rshunt=None, steps=(TOP_STEP,)):
     """Run the top deck to T_SPLIT at a largest step STEP1 (from the operating point with ICS,
     or from every node at 0 V with UIC), then from every node voltage at its end, with every
-    source shifted by T_SPLIT, to TSTOP at TOP_STEP. WAVES_OF(shift) gives the controls with
-    times less SHIFT. T_SPLIT must fall in the low half of a ref cycle. Returns the columns of
-    the second run's PROBES, times in the first run's time base. REF_HELD keeps ref low through
-    the first run (it reaches only the detector: for a first run with the detector in reset)."""
+    source shifted by T_SPLIT, to TSTOP at the largest step STEPS[0] (and, if ngspice stops
+    there with "timestep too small", once more at each next step of STEPS). WAVES_OF(shift)
+    gives the controls with times less SHIFT. T_SPLIT must fall in the low half of a ref
+    cycle. Returns the columns of the second run's PROBES, times in the first run's time base.
+    REF_HELD keeps ref low through the first run (it reaches only the detector: for a first
+    run with the detector in reset). RSHUNT: a shunt on every node in both runs (None: none)."""
     ph = (t_split - T0) % TREF
     if t_split <= T0 or not (TREF / 2 + 2 * drive.EDGE < ph < TREF - 0.1e-9):
         raise vco.BenchError("%s: split at %g s is not in a low half of ref" % (name, t_split))
     sub1 = Path(folder) / (name + "_held")
-    spice.run(top_deck(c, waves_of(0.0), t_split, ics=ics, alters=alters, rshunt=None,
+    spice.run(top_deck(c, waves_of(0.0), t_split, ics=ics, alters=alters, rshunt=rshunt,
                        ref_delay=t_split + TREF if ref_held else T0,
                        options=OPT_UIC if uic else OPT_TOP,
                        analysis="tran 1e-12 %g %g %g%s\nset filetype=ascii\nwrite end.raw"
@@ -265,12 +290,23 @@ def two_runs(c, folder, name, waves_of, t_split, tstop, probes, alters="", ics=N
     ics2 = {n: v for n, v in state.items()
             if n not in ("vdd", "vdrv") and not n.endswith("_src")}
     k_next = np.ceil((t_split - T0) / TREF)
-    sub2 = Path(folder) / name
-    spice.run(top_deck(c, waves_of(t_split), tstop - t_split, probes=probes, ics=ics2,
-                       alters=alters, rshunt=None, ref_delay=T0 + k_next * TREF - t_split),
-              sub2, name)
+    for i, step in enumerate(steps):
+        sub2 = Path(folder) / (name if i == 0 else "%s_step%d" % (name, i))
+        try:
+            spice.run(top_deck(c, waves_of(t_split), tstop - t_split, step=step, probes=probes,
+                               ics=ics2, alters=alters, rshunt=rshunt,
+                               ref_delay=T0 + k_next * TREF - t_split),
+                      sub2, name)
+            break
+        except spice.SpiceError:
+            # a numerical stop is run again at the next step; anything else fails the bench
+            log = (sub2 / (name + ".log")).read_text(errors="replace").lower()
+            if "timestep too small" not in log or i == len(steps) - 1:
+                raise
+            print("# %s: stopped at a %.3g s largest step (timestep too small); again at %.3g s"
+                  % (name, step, steps[i + 1]), flush=True)
     cols = spice.read_wrdata(sub2 / "wave.dat", len(probes))
-    if cols[0][-1] < (tstop - t_split) * (1 - 1e-6) - TOP_STEP:
+    if cols[0][-1] < (tstop - t_split) * (1 - 1e-6) - step:
         raise vco.BenchError("%s: run stopped at %g s of %g s" % (name, cols[0][-1] + t_split,
                                                                  tstop))
     cols[0] = cols[0] + t_split
@@ -460,10 +496,11 @@ def wake_case(c, folder, band, vctrl, seed):
     t_split = edge_time(k - BUF_LEAD) - 0.5e-9
     alters = top_mismatch(c, seed)[0] if seed else ""
     probes = ("ref", "fb", "div_run", "xpll.dclk", "ring_en", "xpll.vring", "xpll.vctrl",
-              "xpll.p0")
-    t, ref, fb, rel, dclk, ren, vring, vc, p0 = two_runs(
+              "xpll.p0", "xpll.xd2.rstc")
+    t, ref, fb, rel, dclk, ren, vring, vc, p0, rstc = two_runs(
         c, folder, name, lambda sh: shifted(steps, sh), t_split, tstop, probes, alters=alters,
-        ics={"xpll.vctrl": vctrl, "xpll.xlpf.c1": vctrl})
+        ics={"xpll.vctrl": vctrl, "xpll.xlpf.c1": vctrl}, rshunt=WAKE_RSHUNT,
+        steps=WAKE_STEPS)
     half = c["vdd"] / 2
     r_ref = measure.edges(t, ref, half, True)
     t_rel = measure.edges(t, rel, half, True)
@@ -484,15 +521,23 @@ def wake_case(c, folder, band, vctrl, seed):
         raise vco.BenchError("%s: %d fb edges after the release" % (name, len(fb_e)))
     c_rise = measure.edges(t, dclk, half, True)
     c_fall = measure.edges(t, dclk, half, False)
-    near = (c_rise > t_rel - 1e-9) & (c_rise < t_rel + 1e-9)
+    # the internal release: div2's synchroniser lowers rstc after a falling dclk edge
+    t_int = measure.edges(t, rstc, half, False)
+    if len(t_int) != 1 or not (t_rel < t_int[0] < t_rel + 2e-9):
+        raise vco.BenchError("%s: div2's rstc fell %d times, not once within 2 ns of the "
+                             "release" % (name, len(t_int)))
+    t_int = t_int[0]
+    near = (c_rise > t_rel - 1e-9) & (c_rise < t_int + 1e-9)
     if np.count_nonzero(near) < 4:
         raise vco.BenchError("%s: dclk not running at the release" % name)
     period = float(np.median(np.diff(c_rise[c_rise > t_rel])))
-    m_rise, m_any = release_margins(t_rel, c_rise[near], c_fall[(c_fall > t_rel - 1e-9) &
-                                                               (c_fall < t_rel + 1e-9)])
-    counts = fb_counts(t_rel, c_rise, fb_e, period)
+    win = (c_fall > t_rel - 1e-9) & (c_fall < t_int + 1e-9)
+    m_rise, m_any = release_margins(t_int, c_rise[near], c_fall[win])
+    m_sample = release_margins(t_rel, c_fall[win], c_rise[near])[0]
+    counts = fb_counts(t_int, c_rise, fb_e, period)
     i0 = np.searchsorted(t, t_ren)
     return {"offset": fb_e[0] - ref_k1, "m_rise": m_rise, "m_any": m_any,
+            "m_sample": m_sample, "int_lag": t_int - t_rel,
             "errors": sum(1 for n in counts if n != N), "counts": counts,
             "lag": t_rel - ref_k, "f": 1 / period, "vring": vring[i0], "vctrl_rel": vc[i0],
             "t_ren": t_ren}
@@ -500,23 +545,59 @@ def wake_case(c, folder, band, vctrl, seed):
 
 # ---- part 3: standby
 
-def standby(c, folder, band, vctrl, rshunt=1e12):
-    """(supply current A, current out of vctrl A) with the PLL parked: operating point.
+# Standby operating point: shunts of 10, 5 and 3.3 GOhm on every node (100 to 300 pA/V). At
+# fast (-40 C) the parked PLL has nodes between off devices (in the pump, the detector, the
+# dividers) whose leakage conductance is far below what ngspice's operating point needs: with
+# 1 TOhm or 100 GOhm shunts gmin stepping, source stepping and the transient op all fail, from
+# 10 GOhm on they converge (doc/notes/wake-standby-op.md). The shunts' own current is of the
+# order of the leakage there, so each figure is taken at the three shunts and extrapolated on
+# a straight line to no shunt (zero conductance); the line's worst misfit must stay under
+# FIT_TOL of the figure, else the bench fails.
+STANDBY_RSHUNT = (1e10, 5e9, 1e10 / 3)
+FIT_TOL = 0.02
 
-    RSHUNT 1 TOhm (1 pA/V on each node): at fast the held dividers' dynamic nodes left the
-    operating point singular without it ("timestep too small" on the op, doc/notes/
-    wake-standby-op.md); it adds under 1 nA to the supply current and 0.4 pA at vctrl.
-    """
+
+def no_shunt(g, y):
+    """Intercept at g = 0 of the least-squares line through (G, Y), and the line's worst misfit
+    over the points as a fraction of the largest |y|. Fails on fewer than three points."""
+    g = np.asarray(g, float)
+    y = np.asarray(y, float)
+    if len(g) < 3 or len(g) != len(y) or len(set(g.tolist())) < 3:
+        raise measure.MeasureError("no-shunt fit needs three distinct shunt values")
+    a, b = np.polyfit(g, y, 1)
+    scale = float(np.max(np.abs(y)))
+    if scale == 0:
+        return 0.0, 0.0
+    return float(b), float(np.max(np.abs(a * g + b - y)) / scale)
+
+
+def standby(c, folder, band, vctrl):
+    """(supply current A, current out of vctrl A) with the PLL parked: operating point at each
+    shunt of STANDBY_RSHUNT, extrapolated to no shunt. Prints each point in a # line."""
     waves = band_waves(band)
     waves.update({n: 0 for n in ("reg_en", "ring_en", "buf_en", "cp_en", "preset", "div_run",
                                  "pfd_rstb")})
     an = ("op\nlet idd = -i(Vdd)\nlet ileak = -i(Vhold)\necho standby_idd = $&idd\n"
           "echo vctrl_leak = $&ileak")
-    deck = top_deck(c, waves, 0, analysis=an,
-                    extra="* vctrl held at the lock point: the source's current is the leakage\n"
-                          "Vhold xpll.vctrl 0 %.6f" % vctrl, rshunt=rshunt)
-    got = spice.run(deck, Path(folder) / "standby", "standby", ["standby_idd", "vctrl_leak"])
-    return got["standby_idd"], got["vctrl_leak"]
+    g, idd, leak = [], [], []
+    for k, r in enumerate(STANDBY_RSHUNT):
+        deck = top_deck(c, waves, 0, analysis=an,
+                        extra="* vctrl held at the lock point: the source's current is the "
+                              "leakage\nVhold xpll.vctrl 0 %.6f" % vctrl, rshunt=r)
+        got = spice.run(deck, Path(folder) / ("standby_%d" % k), "standby",
+                        ["standby_idd", "vctrl_leak"])
+        g.append(1.0 / r)
+        idd.append(got["standby_idd"])
+        leak.append(got["vctrl_leak"])
+        print("# standby at rshunt %.3g Ohm: supply %.4g nA, vctrl leak %.4g nA"
+              % (r, got["standby_idd"] * 1e9, got["vctrl_leak"] * 1e9), flush=True)
+    i0, e_i = no_shunt(g, idd)
+    l0, e_l = no_shunt(g, leak)
+    if max(e_i, e_l) > FIT_TOL:
+        raise vco.BenchError("standby figures not on a line in the shunt's conductance (misfit "
+                             "%.2g, %.2g of the figure): no extrapolation to no shunt"
+                             % (e_i, e_l))
+    return i0, l0, max(e_i, e_l)
 
 
 def main():
@@ -530,8 +611,9 @@ def main():
     spice.emit("vctrl_v", vctrl)
     spice.emit("f_vco_ghz", f / 1e9)
 
-    idd, ileak = standby(c, folder, band, vctrl)
+    idd, ileak, misfit = standby(c, folder, band, vctrl)
     spice.emit("standby_ua", idd * 1e6)
+    spice.emit("standby_fit_pct", misfit * 100)
     spice.emit("vctrl_leak_na", ileak * 1e9)
     spice.emit("droop_10us_mv", ileak * 10e-6 / (C_FILTER * c["cfac"]) * 1e3)
 
@@ -543,10 +625,12 @@ def main():
         r = wake_case(c, folder, band, v, seed)
         r["vctrl_lock"] = v
         res[seed] = r
-        print("# seed %d: vctrl %.4f V, offset %.1f ps, margin %.1f / %.1f ps, counts %s, "
-              "f %.4f GHz, vring %.4f V, vctrl at ring_en %.4f V"
+        print("# seed %d: vctrl %.4f V, offset %.1f ps, margin %.1f / %.1f ps, sample margin "
+              "%.1f ps, internal release %.1f ps after div_run, counts %s, f %.4f GHz, "
+              "vring %.4f V, vctrl at ring_en %.4f V"
               % (seed, v, r["offset"] * 1e12, r["m_rise"] * 1e12, r["m_any"] * 1e12,
-                 r["counts"], r["f"] / 1e9, r["vring"], r["vctrl_rel"]), flush=True)
+                 r["m_sample"] * 1e12, r["int_lag"] * 1e12, r["counts"], r["f"] / 1e9,
+                 r["vring"], r["vctrl_rel"]), flush=True)
     offs = [r["offset"] for r in res.values()]
     spice.emit("first_fb_offset_ps", res[0]["offset"] * 1e12)
     spice.emit("first_fb_offset_min_ps", min(offs) * 1e12)
@@ -554,6 +638,7 @@ def main():
     spice.emit("fb_offset_spread_ps", (max(offs) - min(offs)) * 1e12)
     spice.emit("release_margin_ps", min(r["m_rise"] for r in res.values()) * 1e12)
     spice.emit("release_margin_any_ps", min(r["m_any"] for r in res.values()) * 1e12)
+    spice.emit("sample_margin_ps", min(r["m_sample"] for r in res.values()) * 1e12)
     spice.emit("count_errors", sum(r["errors"] for r in res.values()), "%d")
     spice.emit("wake_cases", len(res), "%d")
     spice.emit("vring_release_mv", max(abs(r["vring"] - r["vctrl_lock"])

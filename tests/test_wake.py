@@ -1,9 +1,11 @@
-"""benches/wake.py's measurements (release margin, fb counts, full-swing cycles), its raw-file
-reader and its control shift, on signals and files with known answers."""
+"""benches/wake.py's measurements (release margin, fb counts, full-swing cycles, the standby
+figures' extrapolation to no shunt), its raw-file reader and its control shift, on signals and
+files with known answers."""
 import numpy as np
 import pytest
 
-from benches.wake import (fb_counts, full_swing_end, parse_raw, release_margins, shifted)
+from benches.wake import (fb_counts, full_swing_end, no_shunt, parse_raw, release_margins,
+                          shifted)
 from model.measure import MeasureError
 from model.spice import SpiceError
 
@@ -137,3 +139,42 @@ def test_shift_keeps_the_level_at_the_split_and_moves_later_steps():
     assert got["b"][1][0] == pytest.approx(2e-9)
     assert got["c"] == 1
     assert shifted(steps, 0.5e-9)["a"] == [(0, 0), (pytest.approx(0.5e-9), 1)]
+
+
+def test_release_margin_to_a_falling_edge_with_the_lists_swapped():
+    # the synchroniser's race: the release at the pin against the falling edges
+    rise, fall = clock_edges(0.0, 20)
+    m = release_margins(10 * T + 100e-12, fall, rise)
+    assert m == pytest.approx((25e-12, 25e-12))
+    m = release_margins(10 * T + 20e-12, fall, rise)
+    assert m == pytest.approx((105e-12, 20e-12))
+
+
+def test_no_shunt_intercept_of_a_line():
+    g = [1e-10, 2e-10, 3e-10]
+    y = [6e-9 + 40 * x for x in g]                # 6 nA with no shunt, 4 nA per 100 pA/V
+    b, misfit = no_shunt(g, y)
+    assert b == pytest.approx(6e-9, rel=1e-9)
+    assert misfit == pytest.approx(0.0, abs=1e-9)
+    # the points in another order give the same line
+    b2, _ = no_shunt(g[::-1], y[::-1])
+    assert b2 == pytest.approx(6e-9, rel=1e-9)
+    # negative figures (vctrl leakage of the other sign) too
+    b3, _ = no_shunt(g, [-v for v in y])
+    assert b3 == pytest.approx(-6e-9, rel=1e-9)
+
+
+def test_no_shunt_misfit_of_a_bent_set():
+    g = [1e-10, 2e-10, 3e-10]
+    y = [10e-9, 14e-9, 22e-9]                      # not a line: the misfit shows it
+    b, misfit = no_shunt(g, y)
+    # least-squares line: slope 6e-9 per 1e-10, intercept 3.333e-9; worst misfit 1.333e-9
+    assert b == pytest.approx(3.3333e-9, rel=1e-3)
+    assert misfit == pytest.approx(1.3333e-9 / 22e-9, rel=1e-3)
+
+
+def test_no_shunt_needs_three_distinct_points():
+    with pytest.raises(MeasureError):
+        no_shunt([1e-10, 2e-10], [1e-9, 2e-9])
+    with pytest.raises(MeasureError):
+        no_shunt([1e-10, 1e-10, 2e-10], [1e-9, 1e-9, 2e-9])
