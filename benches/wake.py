@@ -219,6 +219,13 @@ OPT_UIC = "method=trap reltol=1e-4 chgtol=1e-17 itl1=500"
 # a static node of the reference driver's first kit inverter; from an operating point it would
 # lose the operating point, so runs from one keep the default (doc/notes/startup-timestep.md)
 OPT_TOP = "method=trap chgtol=1e-17 itl1=500"
+# The held run once more in gear when trap stops in it: at fast (-40 C) trap stopped at 6.7 ns
+# of the parked top deck's held run ("timestep too small", trouble at the reference driver's
+# first inverter output ref_b, static with ref low), while the regulator woke, as the loop
+# bench's reference driver did (design review R12). Nothing oscillates in the held run (the ring
+# is held until after the split), so gear's damping of the ring's frequency does not enter; the
+# edges are all in the second run, in trap (doc/notes/wake-standby-op.md).
+OPT_HELD_GEAR = "method=gear chgtol=1e-17 itl1=500"
 
 
 def parse_raw(path):
@@ -276,13 +283,23 @@ def two_runs(c, folder, name, waves_of, t_split, tstop, probes, alters="", ics=N
     ph = (t_split - T0) % TREF
     if t_split <= T0 or not (TREF / 2 + 2 * drive.EDGE < ph < TREF - 0.1e-9):
         raise vco.BenchError("%s: split at %g s is not in a low half of ref" % (name, t_split))
-    sub1 = Path(folder) / (name + "_held")
-    spice.run(top_deck(c, waves_of(0.0), t_split, ics=ics, alters=alters, rshunt=rshunt,
-                       ref_delay=t_split + TREF if ref_held else T0,
-                       options=OPT_UIC if uic else OPT_TOP,
-                       analysis="tran 1e-12 %g %g %g%s\nset filetype=ascii\nwrite end.raw"
-                       % (t_split, t_split - KEEP, step1, " uic" if uic else "")),
-              sub1, name + "_held")
+    for k, opts in enumerate((OPT_UIC if uic else OPT_TOP, OPT_HELD_GEAR)):
+        sub1 = Path(folder) / (name + ("_held" if k == 0 else "_held_gear"))
+        try:
+            spice.run(top_deck(c, waves_of(0.0), t_split, ics=ics, alters=alters, rshunt=rshunt,
+                               ref_delay=t_split + TREF if ref_held else T0, options=opts,
+                               analysis="tran 1e-12 %g %g %g%s\nset filetype=ascii\n"
+                               "write end.raw" % (t_split, t_split - KEEP, step1,
+                                                  " uic" if uic else "")),
+                      sub1, name + "_held")
+            break
+        except spice.SpiceError:
+            # trap's numerical stop in the held run (nothing oscillates in it): once more in gear
+            log = (sub1 / (name + "_held.log")).read_text(errors="replace").lower()
+            if "timestep too small" not in log or k == 1:
+                raise
+            print("# %s: the held run stopped in trap (timestep too small); again in gear"
+                  % name, flush=True)
     state = parse_raw(sub1 / "end.raw")
     for n in ("xpll.vctrl", "xpll.vring", "xpll.p0"):
         if n not in state:
