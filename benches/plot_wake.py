@@ -4,7 +4,8 @@ first fb edges against ref, and the release against the divider clock.
 Generator of doc/plots/wake_tt.png. Usage:
   env PYTHONPATH=. python3 benches/plot_wake.py OUT.png CASE_DIR "title naming the run"
 CASE_DIR is one wake case's folder of the second run (e.g. .../wake/tt/wake/top_s0), whose
-wave.dat benches/wake.py wrote: ref, fb, div_run, dclk, ring_en, vring, vctrl, p0.
+wave.dat benches/wake.py wrote: ref, fb, div_run, dclk, ring_en, vring, vctrl, p0, and div2's
+internal reset rstc (the retimed release: it falls after a falling dclk edge).
 """
 import os
 import sys
@@ -22,8 +23,8 @@ from model import spice, measure
 
 
 def main(out, case_dir, title):
-    t, ref, fb, rel, dclk, ren, vring, vctrl, p0 = spice.read_wrdata(
-        Path(case_dir) / "wave.dat", 8)
+    t, ref, fb, rel, dclk, ren, vring, vctrl, p0, rstc = spice.read_wrdata(
+        Path(case_dir) / "wave.dat", 9)
     vdd = float(np.max(ref))
     t_rel = measure.edges(t, rel, vdd / 2, True)[0]
     x = (t - t_rel) * 1e9
@@ -38,9 +39,10 @@ def main(out, case_dir, title):
     a1.set_yticks([])
     a1.legend(fontsize=6, ncol=6, loc="upper center", bbox_to_anchor=(0.5, 1.18))
     a1.grid(alpha=0.3)
-    w = (x > -0.6) & (x < 0.6)
+    w = (x > -0.3) & (x < 0.9)
     a2.plot(x[w] * 1e3, dclk[w], lw=1, label="dclk (divider clock)")
     a2.plot(x[w] * 1e3, rel[w], lw=1, label="div_run at the dividers")
+    a2.plot(x[w] * 1e3, rstc[w], lw=1, label="div2's retimed reset rstc")
     a2.axvline(0, color="0.5", ls="--", lw=0.8)
     a2.set_xlabel("time from the release (ps)")
     a2.set_ylabel("V")

@@ -36,3 +36,36 @@ lands near an edge.
 
 Open: the bench takes the lock point from the vco deck; trimming vctrl on the top deck itself
 (as the loop bench does) would remove the 0.2 % and its ~30 ps.
+
+## The whole run, and the fix built
+
+Then the whole run (.ci/run on 560b5ec, 2.5 ps step) gave 23.3 ps at tt, nominal seed, under
+the row's 25 ps: the failure the paragraphs above expected, a release that landed near a
+counted edge by the ring's phase alone.
+
+Fix (analog/div2.sp): the release is retimed inside div2 by a reset synchroniser in the ring's
+clock domain. div_run's fall still resets at once (a NOR clear on the synchroniser, and div678
+takes div_run directly); its rise is taken by a static master-slave flip-flop (D = 1) on dclk's
+falling edge, and the flip-flop's output lowers the counting flip-flop's reset rstc a few gates
+after that edge: about half a ring period before the rising edge it counts first, whatever the
+ring's phase at edge k. div678 stays on div_run: div2 holds its clock (q) high until after rstc
+falls, so its release never races its clock. One stage, not two: the first fb edge then lies
+between -T/2 and +T/2 (plus the dividers' delay) of N periods after div_run, inside the
+divider_first_edge rows (+-250 ps); a second stage would add a period and pass +250 ps for half
+the phases. The master resolves for the half period while dclk is low before its slave's
+output reaches the counter.
+
+What the row measures now: the race of the first count is between the internal release (rstc)
+and the rising dclk edges, so the wake bench measures release_margin_ps from rstc's fall, not
+from the div_run pin, which no longer frees the count. The pin's race moved to the falling
+edge at which the synchroniser samples it (printed as sample_margin_ps, no row): a release near
+that edge is taken there or a ring period later, two whole counts that cannot miscount, but the
+first fb edge then moves by a ring period; the offset's spread (row wake_fb_offset_spread) shows
+it across seeds.
+
+Scratch check before the benches (a deck of ten div2 + div678 chains on one ideal 4 GHz clock of
+15 ps edges, div_run released at ten phases 25 ps apart; tt and slow at a 2 ps largest step,
+fast at 1 ps, since 2 ps stopped there on rstc): internal release 21 / 27 / 17 ps after the
+falling edge (tt / slow / fast), 99 / 91 / 104 ps before the next rising edge; with div_run on
+the falling edge itself the release came 33 / 43 / 26 ps after it and 87 / 75 / 95 ps before the
+rising edge. First fb edge less 16 periods: -99 to +126 ps at tt over the ten phases.

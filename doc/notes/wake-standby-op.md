@@ -40,3 +40,12 @@ parked state, with no shunt. Fix, numerical as above: both runs of each wake cas
 rshunt = 10 GOhm, as the loop bench's parked deck does (43 pA out of vctrl at 0.43 V, 0.03 mV on
 C1 + C2 over a case). The start-up bench, which starts from 0 V with uic and ran at fast
 without a shunt, keeps none.
+
+With the shunt the operating point converged, and trap then stopped 6.7 ns into the held run
+("Timestep too small ... trouble with node ref_b": the reference driver's first inverter output,
+static at vdd with ref low, while the regulator woke on reg_en), the stop the loop bench met on
+the same driver (design review R12). Fix, numerical: when trap stops in the held run, the held
+run is run once more in gear (benches/wake.py, OPT_HELD_GEAR). The ring is held all through the
+held run, so gear's damping, which moves a running ring's frequency (R12), has nothing to act
+on; every edge the bench measures is in the second run, in trap. At fast the gear held run went
+to its end (83 s of wall time).
