@@ -7,7 +7,7 @@ Run from the repo root (env PYTHONPATH=. python3 benches/wake.py) by signoff at 
    every node at 0 V (`uic`) and every enable low; the bias and the regulator are enabled at
    T_EN, the ring's en is released at T_RING, when the control logic would (vring within 50 mV
    of vctrl = 0.40 V, the regulator's offset under mismatch, and settled to 5 mV over the last
-   5 ns; checked here, else the bench fails). Cases: every band nominal, and bands 0 and 7 with
+   5 ns, both at the release's source edge T_RING; checked here, else the bench fails). Cases: every band nominal, and bands 0 and 7 with
    each of SEEDS fixed mismatch seeds (delvtrand per transistor of ring, regulator, bias and
    buffers, normal with 15 mV sigma, applied with ngspice `alter`). A cycle of p0 counts as
    full swing when p0 goes above 80 % and below 20 % of vring within it (between rising
@@ -418,8 +418,15 @@ def case(c, folder, band, seed):
     if len(rel) != 1:
         raise vco.BenchError("%s: ring en pin rose %d times" % (name, len(rel)))
     t0 = rel[0]
-    k = np.searchsorted(t, t0)
-    k5 = np.searchsorted(t, t0 - 5e-9)
+    # vring is judged at the release's source edge, before the edge moves anything: at the pin's
+    # crossing the en edge has already kicked vring through the ring's 32-fin hold devices (12 mV
+    # at tt, band 0), which is the release's doing, not the regulator's
+    # (doc/notes/wake-standby-op.md)
+    if not (T_RING <= t0 < T_RING + 0.2e-9):
+        raise vco.BenchError("%s: ring en pin crossed %.4g s, not just after its source edge"
+                             % (name, t0))
+    k = np.searchsorted(t, T_RING)
+    k5 = np.searchsorted(t, T_RING - 5e-9)
     if abs(vring[k] - vring[k5]) > VRING_SETTLE or abs(vring[k] - VCTRL) > VRING_TOL:
         raise vco.BenchError("%s: vring %.3f V at release (%.3f V 5 ns before): not up"
                              % (name, vring[k], vring[k5]))
