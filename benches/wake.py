@@ -408,9 +408,22 @@ def case(c, folder, band, seed):
     alters = buffer.mismatch(c, seed) if seed else ""
     tstop = T_RING + T_AFTER
     sub = folder / name
-    spice.run(vco.deck(c, VCTRL, band, tstop, alters, probes=("p0", "n0", "vring", "ring_en"),
-                       ring_en=[(0, 0), (T_RING, 1)], en=[(0, 0), (T_EN, 1)], start_ops=False),
-              sub, name)
+    text = vco.deck(c, VCTRL, band, tstop, alters, probes=("p0", "n0", "vring", "ring_en"),
+                    ring_en=[(0, 0), (T_RING, 1)], en=[(0, 0), (T_EN, 1)], start_ops=False)
+    try:
+        spice.run(text, sub, name)
+    except spice.SpiceError:
+        # At fast, trap stopped 2.35 ps into a run from 0 V (uic) on the en driver's first
+        # inverter output (band 3, nominal): a numerical stop, once more in gear. Gear damps a
+        # ring's growth, never starts a latched one, so a case it shows oscillating did
+        # oscillate (doc/notes/wake-ring-release-kick.md).
+        log = (sub / (name + ".log")).read_text(errors="replace").lower()
+        trap = ".option method=trap reltol=1e-4"
+        if "timestep too small" not in log or text.count(trap) != 1:
+            raise
+        print("# %s: trap stopped (timestep too small); again in gear" % name, flush=True)
+        sub = folder / (name + "_gear")
+        spice.run(text.replace(trap, ".option method=gear reltol=1e-4"), sub, name)
     t, p0, n0, vring, pin = spice.read_wrdata(sub / "wave.dat", 4)
     if t[-1] < tstop * (1 - 1e-6) - vco.STEP:
         raise vco.BenchError("%s: run stopped at %g s" % (name, t[-1]))
