@@ -196,8 +196,43 @@ Wire loads doubled: not run yet.
 
 ### Wake (benches/wake.py)
 
-First-cut ring, from rest: latched_cases = 0 of 12 at tt, time_ns = 4.10. Not rerun on the x4
-ring in this revision.
+Phase-aligned wake of the whole wake path on the top deck (design review R16) and the standby
+point (R14), with div2's retimed release: `signoff sim signoff/mulvane.toml wake --corner C
+--out build/signoff/wake_C`, this revision (nominal and mismatch seeds 11 and 12, each at its
+own control voltage for 4 GHz in the searched band; first fb offset = first fb rise after the
+release less ref edge k+1; release margin = div2's internal release (rstc) to the nearest
+rising dclk edge; sample margin = div_run at the dividers' pin to the nearest falling dclk edge,
+where the synchroniser takes it).
+
+| figure (wake bench) | tt | slow | fast | row |
+|---|---|---|---|---|
+| band (search at vmid), vctrl_v for 4 GHz | 6, 0.3989 | not rerun | 3, 0.4272 | |
+| first_fb_offset_ps nominal (min / max over seeds) | 121.7 (121.7 / 137.6) | not rerun | 167.7 (167.4 / 171.0) | |
+| fb_offset_spread_ps | 15.9 | not rerun | 3.6 | wake_fb_offset_spread <= 125 |
+| release_margin_ps (least over seeds) | 97.9 | not rerun | 104.6 | wake_release_margin >= 25 |
+| release_margin_any_ps (to the falling edge that released it) | 23.9 | not rerun | 18.2 | |
+| sample_margin_ps (least) | 84.7 | not rerun | 53.6 | |
+| internal release after div_run (ps, nominal) | 170.9 | not rerun | 209.5 | |
+| count_errors (3 fb intervals x 3 cases) | 0 | not rerun | 0 | wake_count = 0 |
+| vring_release_mv (worst vring - vctrl at ring_en) | 12.2 | not rerun | 11.8 | |
+| ctrl_lag_ps (div_run pin after ref pin, edge k) | 81.6 | not rerun | 81.2 | |
+| standby_ua (extrapolated to no shunt; fit misfit) | 0.1201 (0.13 %) | not rerun | 0.0068 (0.10 %) | standby_current <= 10 |
+| vctrl_leak_na (as standby_ua) | 0.520 | not rerun | 0.899 | standby_vctrl_leak +-2 |
+| droop_10us_mv | 0.051 | not rerun | 0.110 | |
+
+Before the retimed release (the whole run on 560b5ec, 2.5 ps step): release margin 23.3 ps at
+tt (under the row), 59.7 ps at slow; first fb offset -77.4 ps at slow (-90.0 ps seed 11);
+standby 3.86 µA and vctrl leakage 0.76 nA at slow (1 TOhm shunt). The offsets moved later
+with the retiming, since the first counted edge now follows the falling edge after div_run
+(doc/notes/wake-release-margin.md). The model and the loop take the first fb offset from their
+own divider fits; the figures here are the wake bench's.
+
+Latched wakes (part 1, regulator-and-ring deck from rest): the bench runs of this revision stopped in part 1 (doc/notes/wake-ring-release-kick.md); part 1 alone after the fix, in a scratch harness of the bench's case() on the same headers and cells: at the time of writing, bands 0 to 5 nominal woke at tt (3.73, 3.48, 3.25, 3.03, 2.82, 2.64 ns from the en pin to the 10th full-swing cycle) and at fast (3.28, 3.07, 2.89, 2.72 in gear after trap stopped, 2.54, 2.38 ns); bands 6, 7 and the seeded cases were still running. Not rerun at slow.
+
+Start-up on the retimed div2 (`signoff sim signoff/mulvane.toml startup --corner tt --out
+build/signoff/startup_tt`, this revision): vctrl 0.0010 mV from vmid at the ring's release
+(row startup_preset), ring started 2.74 ns after ring_en, fb at the ring's / 16 within
+0.0001 %, failed = 0 (row startup_ring), f_ring 3.618 GHz in band 4 at vmid, cpu_s 854.4.
 
 ## Detector, charge pump and loop filter (analog/pfd.sp, analog/cp.sp, analog/lpf.sp)
 
@@ -287,18 +322,27 @@ Schematic figures (transistors, ASAP7 LVT, estimated wire loads of {cwire} on ev
 from the divider bench: `cd /work/main && signoff sim signoff/mulvane.toml divider --corner C`
 (C = tt, slow, fast), which runs `benches/divider.py`. Nothing is drawn.
 
-### div2 (analog/div2.sp): TSPC divide-by-2, asynchronous reset
+### div2 (analog/div2.sp): TSPC divide-by-2, asynchronous reset, retimed release
 
 Ports: `vdd vss clk rstb q qb`. clk from the divider's buffer (outp, 0..vdd); rstb = div_run
-(0 holds); q = clk/2 into div678; qb its complement (wire load only in the top).
+(0 holds at once; its rise is retimed, below); q = clk/2 into div678; qb its complement (wire
+load only in the top).
 
-One Yuan-Svensson TSPC flip-flop (9 devices) whose inverting output s is its own D, plus the
-reset (rst inverter, Prx, Nrx, Pry, Nrs) and two output inverters: 19 devices, 34 fins, L = 21 nm.
-Clocked path 2 fins (stage-1 PMOS stack 3 fins), reset and static devices 1 fin, q driver 3P/2N.
+One Yuan-Svensson TSPC flip-flop (9 devices) whose inverting output s is its own D, its reset
+(Prx, Nrx, Pry, Nrs, driven by the internal reset rstc and its complement run) and two output
+inverters; in front of the reset, a reset synchroniser in the ring's clock: a static
+master-slave flip-flop with D = 1, clocked on clk's falling edge through its own two 1-fin
+inverters, cleared at once through NOR gates while rstb = 0, whose output run (and rstc = !run)
+releases the counting flip-flop. 46 devices, 67 fins, L = 21 nm. Clocked path 2 fins (stage-1
+PMOS stack 3 fins), reset, synchroniser and static devices 1 fin but the release path (slave
+input NMOS, the run NOR's PMOS stack, the rstc inverter: 2 fins), q driver 3P/2N.
 
-Reset state (static, holds with the clock stopped): x = 0, y = 1, s = 0, q = 1. Whatever the
-clock level at release, nothing moves until the next rising clk edge (edge 1), which lowers q;
-q's k-th rising edge comes on clk edge 2k.
+Reset state (static, holds with the clock stopped): x = 0, y = 1, s = 0, q = 1; the
+synchroniser's master and slave at 0. rstb's rise is taken on the next falling clk edge (F);
+rstc falls a few gates after F, half a clk period before the rising edge the divider counts
+first (edge 1, which lowers q); q's k-th rising edge comes on clk edge 2k. A rise of rstb near
+F is taken on F or one period later: a whole count either way. div678 takes rstb directly:
+div2 holds its clock (q) high until after rstc falls.
 
 ### div678 (analog/div678.sp): TSPC ÷6/7/8, asynchronous reset
 
@@ -316,23 +360,38 @@ disturbance can reach; every release of div_run resets the counter out of it.
 
 ### Figures
 
-Release phase: the bench's rstb reaches the pins about half an input period before a clock
-edge. In the loop the ring runs freely against the reference, so the release phase φ is
-anywhere in (0, T]; the first fb rise then comes at N·T + (φ − T) + div_delay after the
-release: its excess lies between div_delay − T and div_delay.
+Release phase: the bench's rstb reaches the pins in the middle of a high half of the clock,
+about three quarters of a period before a rising edge and a quarter before the falling edge at
+which div2's synchroniser takes it (release_phase_ps, sample_margin_ps). In the loop the ring
+runs freely against the reference, so rstb's phase is anywhere in a period; with the retimed
+release the first fb rise comes at N·T + (φF − T/2) + div_delay after rstb, φF the time from
+rstb to the falling edge that takes it, in (0, T]: its excess lies between div_delay − T/2 and
+div_delay + T/2 (−98 to +126 ps at tt in a scratch sweep of ten phases, notes/wake-release-margin).
+Whatever the phase, the counting flip-flop is freed run_lag after a falling edge and
+run_margin before the rising edge it counts first.
+
+`signoff sim signoff/mulvane.toml divider --corner C` on the retimed div2 (this revision, the
+width-scaled ring; fast with `--out build/signoff/divider_fast`; cpu_s is the bench's CPU):
 
 | figure (divider bench) | tt | slow | fast |
 |---|---|---|---|
-| f_ring_top_ghz (band 7, vctrl = vdd − 0.12 V) | 5.1766 | 4.6735 | 5.5809 |
-| f_div_max_ghz (highest step that divides right, all N) | 12.942 | 11.684 | 13.952 |
-| headroom_pct (row divider_headroom ≥ 10) | 150.00 | 150.00 | 150.00 |
+| f_ring_top_ghz (band 7, vctrl = vdd − 0.12 V) | 4.959 | 4.3556 | 5.4922 |
+| f_div_max_ghz (highest step that divides right, all N) | 12.398 | 10.889 | 13.73 |
+| headroom_pct (row divider_headroom ≥ 10) | 150 | 150 | 150 |
 | count_errors (4 GHz, 3 count cycles of N = 16, all N) | 0 | 0 | 0 |
-| first_fb_delay_n12/14/16_ps | 2902.1 / 3402.3 / 3902.3 | 2914.8 / 3415.0 / 3915.1 | 2892.8 / 3392.9 / 3892.9 |
-| first_fb_excess_n12/14/16_ps | −97.86 / −97.72 / −97.66 | −85.24 / −85.02 / −84.91 | −107.15 / −107.11 / −107.10 |
-| release_phase_ps | 123.96 | 128.00 | 120.98 |
-| div_delay_n12/14/16_ps (N-th clock edge at div2's pin to fb) | 26.93 / 27.00 / 27.02 | 34.58 / 34.64 / 34.62 | 21.28 / 21.31 / 21.32 |
-| fb_duty_n12/14/16_pct | 50.20 / 43.03 / 50.15 | 50.29 / 43.10 / 50.21 | 50.14 / 42.98 / 50.10 |
-| idiv_ua (div2 + div678, 4 GHz in, N = 16) | 9.14 | 9.17 | 10.24 |
+| first_fb_delay_n12/14/16_ps | 2966.2 / 3466.3 / 3966.4 | 2979.5 / 3479.7 / 3979.9 | 2956.6 / 3456.6 / 3956.6 |
+| first_fb_excess_n12/14/16_ps (rows divider_first_edge, ±250) | −33.76 / −33.65 / −33.61 | −20.54 / −20.27 / −20.11 | −43.4 / −43.36 / −43.36 |
+| release_phase_ps (rstb to the next rising edge) | 187.56 | 192.06 | 184.36 |
+| sample_margin_ps (rstb to the nearest falling edge) | 67.47 | 78.55 | 60.25 |
+| run_lag_ps (falling edge to rstc's fall) | 24.2 | 32.55 | 18.24 |
+| run_margin_ps (rstc's fall to the nearest rising edge, least of three chains) | 95.89 | 80.96 | 105.86 |
+| div_delay_n12/14/16_ps (N-th clock edge at div2's pin to fb) | 26.86 / 26.9 / 26.89 | 34.6 / 34.68 / 34.68 | 21.33 / 21.36 / 21.35 |
+| fb_duty_n12/14/16_pct | 50.2 / 43.02 / 50.15 | 50.29 / 43.1 / 50.21 | 50.14 / 42.98 / 50.1 |
+| idiv_ua (div2 + div678, 4 GHz in, N = 16) | 11.42 | 11.24 | 12.91 |
+| cpu_s | 423.8 | 425.3 | 676.1 |
+
+The synchroniser costs about 2.3 µA at 4 GHz (idiv 11.42 µA at tt against 9.13 µA in the rerun
+below, before it, on the earlier ring).
 
 The frequency steps are 0.9, 1.0, 1.1, 1.25, 1.5, 2.0 and 2.5 times the ring's top, 24 input
 periods each. At every corner all steps divided right, so f_div_max is the last step and the
@@ -343,17 +402,16 @@ a supply at vdd − 0.12 V (the ring's swing at its top); fb drives 2 + 3 fins o
 detector's clocked pair); trap, 2.5 ps largest step (1.25 ps on a numerical stop, see
 notes/div-timestep.md); `rshunt = 1e10` (notes/div-op-floating-nodes.md).
 
-Run time of the bench (wall, one core): tt 4.7 min, slow 6.4 min, fast 13 min (its 2.5 ps run
+Run time of the first cut's runs (wall, one core): tt 4.7 min, slow 6.4 min, fast 13 min (its 2.5 ps run
 stopped at 28.1 ns and the 1.25 ps run went to its end).
 
-Rerun at tt after the even band bank came in (the ring as of the buffer-enable revision,
+Before the retimed release (div2 of 19 devices, rstb straight to the counting flip-flop): rerun
+at tt after the even band bank came in (the ring as of the buffer-enable revision,
 before the ring's width scaling; `signoff sim signoff/mulvane.toml divider --corner tt`, 304 s
 of CPU, printed as cpu_s): f_ring_top_ghz 5.038 (was 5.1766: the top band moved with the band
 bank), headroom_pct 150.00, count_errors 0, first_fb_excess_n12/14/16_ps −96.36 / −96.24 /
 −96.19, release_phase_ps 125.00, div_delay_n12/14/16_ps 26.79 / 26.83 / 26.83,
-fb_duty_n12/14/16_pct 50.20 / 43.02 / 50.15, idiv_ua 9.13. The dividers themselves did not
-change; the slow and fast columns above and every column with the width-scaled ring are still
-to be rerun.
+fb_duty_n12/14/16_pct 50.20 / 43.02 / 50.15, idiv_ua 9.13.
 
 Not yet measured: the dividers' noise (their share of the jitter budget, 0.8 ps with the PFD)
 and the figures with doubled wire loads.
