@@ -227,7 +227,7 @@ with the retiming, since the first counted edge now follows the falling edge aft
 (doc/notes/wake-release-margin.md). The model and the loop take the first fb offset from their
 own divider fits; the figures here are the wake bench's.
 
-Latched wakes (part 1, regulator-and-ring deck from rest): the bench runs of this revision stopped in part 1 (doc/notes/wake-ring-release-kick.md); part 1 alone after the fix, in a scratch harness of the bench's case() on the same headers and cells: at the time of writing, bands 0 to 5 nominal woke at tt (3.73, 3.48, 3.25, 3.03, 2.82, 2.64 ns from the en pin to the 10th full-swing cycle) and at fast (3.28, 3.07, 2.89, 2.72 in gear after trap stopped, 2.54, 2.38 ns); bands 6, 7 and the seeded cases were still running. Not rerun at slow.
+Latched wakes (part 1, regulator-and-ring deck from rest): the bench runs of this revision stopped in part 1 (doc/notes/wake-ring-release-kick.md); part 1 alone after the fix, in a scratch harness of the bench's case() on the same headers and cells: at the time of writing, bands 0 to 5 nominal woke at tt (3.73, 3.48, 3.25, 3.03, 2.82, 2.64 ns from the en pin to the 10th full-swing cycle) and at fast (3.28, 3.07, 2.89, 2.72 in gear after trap stopped, 2.54, 2.38 ns); band 6 and 7 and seed 1 (bands 0, 7) woke too (tt: band 7 and fast: bands 3 and 7 ran in gear after trap stopped; times in the report of this revision); seed 2 was still running at the time of writing. Not rerun at slow.
 
 Start-up on the retimed div2 (`signoff sim signoff/mulvane.toml startup --corner tt --out
 build/signoff/startup_tt`, this revision): vctrl 0.0010 mV from vmid at the ring's release
