@@ -1,42 +1,74 @@
-"""Loop bench: the whole transistor PLL at N = 16, started as the logic starts it after a wake,
-with a step of the reference's phase, run until settled; then the model on the same sequence.
+"""Loop bench: the closed loop at N = 16 in the specification's two-run form, and the model on
+the same sequence.
 
-Every analog block is the transistor subcircuit of analog/ (through $SIGNOFF_NETLIST and the
-top analog/mulvane_pll.sp). The controls that the logic drives are sources through kit
-inverters (benches/drive.py), each with its source edge CTL_LAG after the reference pin's
-rising crossing, as a flip-flop's clock-to-Q. Steps, all at the bench's corner:
+A whole transistor deck that settles a phase step runs 130 ns or more at a 2 ps largest step,
+about 50 minutes of CPU a corner; the budget is 30 (design review R18). So, as the
+specification's check allows, two runs stand in for it, each at the corner of the bench:
+
+  settling run  the detector, the pump, the filter, vmid and the bias as transistors; the
+                oscillator (regulator and ring) and the dividers behavioural, fitted at this
+                corner by this bench: vctrl through the regulator's measured pole into a
+                controlled oscillator whose f(vctrl) is the band's fitted points (XSPICE d_osc,
+                straight lines between and beyond them), counted by a divide-by-16 from the
+                dividers' release with the dividers' measured delay. Started as after a wake,
+                with a 150 ps step of the reference's phase, and run SETTLE_STOP (600 ns).
+  lock run      every analog block as transistors (analog/mulvane_pll.sp), started in lock:
+                vctrl at the band's 4.0 GHz point, the ring and buffers released on edge K-4,
+                the dividers and detector on K, the pump on K+2, and the reference's edges from
+                K+1 on placed where the model puts the first fb edge, so the first comparison
+                is near zero. Ten reference cycles after the first comparison: the count, the
+                correction's sign, the power.
+
+Every analog block of the IP in either run is its transistor subcircuit; what is behavioural
+in the settling run is the oscillator and the dividers, nothing between blocks. The controls
+that the logic drives are sources through kit inverters (benches/drive.py), each with its
+source edge CTL_LAG after the reference pin's rising crossing, as a flip-flop's clock-to-Q.
+Steps, all at the bench's corner:
 
  1. Fits (regulator + ring + buffer decks of benches/vco.py; vmid from a .op of its block):
     the band the logic's search takes at the corner's vmid (band_search_pick over the trial
-    bands only), the control voltage giving 4.0 GHz in that band (secant, within 0.1 %), and
-    Kvco there (the secant's last two points, within 30 mV).
- 2. The transistor deck, started as after a wake: reg_en high, preset low, vctrl and the
-    filter's C1 at the 4.0 GHz voltage (.ic), the ring held, the buffers parked, the dividers
-    and the detector reset, the pump off. ring_en = buf_en = 1 at reference edge K-4 (edge 0),
-    div_run = pfd_rstb = 1 at edge K, cp_en = 1 at edge K+2. The ring's phase at edge K is
-    therefore fixed, and the first fb edge falls a fixed offset after ref K+1. From edge K+1
-    on, the reference's edges come STEP earlier (a step of ref's phase: fb lags by the offset
-    plus STEP at the first comparison). The run ends at TSTOP, at a fixed largest step TSTEP.
- 3. The model (model/mulvane.py, Plant) with parameters from step 1's fits, driven by the
-    same control sequence and the same step, compared cycle by cycle with the transistors.
+    bands only, at vco.freq's own step, as the model bench takes it); then two decks at the
+    lock run's largest step TSTEP, 10 mV apart, near 4.0 GHz in that band, and the control
+    voltage giving 4.0 GHz from the line through them (a third deck when it falls more than
+    15 mV outside them). The fits run at the lock run's step because the step moves the
+    ring's frequency: 0.17 % between 5 ps and 2 ps at tt (doc/notes/loop-start-frequency.md).
+ 2. The model's parameters at this corner from this bench's own block runs (plant_params).
+ 3. The settling run; the model on its sequence.
+ 4. The lock run; the model on its sequence.
 
-Figures (`name = number`):
-  band, vctrl_v, kvco_ghz_v      the band the search picks at vmid, the start's control voltage
-                                 (4.0 GHz in that band), Kvco there (secant of two points
-                                 within 30 mV of each other, one of them the start)
-  vmid_v, start_freq_err_pct     the corner's vmid; the fits' frequency at vctrl_v vs 4.0 GHz
-  first_err_ps                   the first comparison: fb edge less ref edge K+1 (fb lags +)
-  phase_err_ps                   worst |fb - ref| over the last ten reference edges of the run
-  phase_mean_ps                  mean of those ten
-  fout_err_ppm                   mean frequency of outp over those ten cycles against 4.0 GHz
-  power_mw                       mean supply power of the PLL over those cycles (the bench's
-                                 drivers are on their own supply), buffer and 20 fF loads in
-  model_err_pct                  max over the compared cycles j of |e_model(j) - e_tr(j)|, as a
-                                 % of STEP, where e(j) is fb - ref at reference edge K+j
-                                 (j = 1 .. the run's last edge with its fb edge in the run)
-  cpu_s                          CPU time of the bench and its simulators
+Figures (`name = number`), each naming its run:
+  band, vctrl_v, kvco_ghz_v      fits: the band the search picks at vmid, the control voltage
+                                 of 4.0 GHz in it, Kvco there (the line of step 1)
+  vmid_v, start_freq_err_pct     fits: the corner's vmid; the line's frequency at vctrl_v
+                                 against 4.0 GHz when a deck was run there, else 0 by
+                                 construction of the line (printed as fit_decks_at_v0 = 0)
+  first_err_ps                   settling run: first comparison, fb edge less ref edge K+1
+  phase_err_ps                   settling run: worst |fb - ref| over its last ten reference
+                                 edges (rows lock_typical, lock)
+  phase_mean_ps                  settling run: mean of those ten
+  model_err_pct                  settling run against the model: max over the compared edges j
+                                 of |e_model(j) - e_run(j)|, as a % of STEP, e(j) = fb - ref at
+                                 reference edge K+j (row model_agreement)
+  lock_first_err_ps, lock_err_ps lock run: the first comparison, and the worst |fb - ref| over
+                                 its compared edges
+  fout_err_ppm                   lock run: mean frequency of outp over its last ten reference
+                                 cycles against 4.0 GHz (row lock_count)
+  fb_count_ok                    lock run: 1 when every one of those ten cycles holds one fb
+                                 rising edge and 16 outp rising edges, else 0
+  correction_sign                lock run: +1 when the integrating capacitor's charge per
+                                 cycle moves against the phase error (fb late, charge up), -1
+                                 when with it, 0 when the errors are too small to tell (a
+                                 least-squares slope of the per-cycle change of C1's voltage on
+                                 the error, cycles with the pump on)
+  power_mw                       lock run: mean supply power of the PLL over its last ten
+                                 cycles (the bench's drivers are on their own supply), buffer
+                                 and 20 fF loads in (row power)
+  model_lock_err_ps              lock run against the model: max |e_model - e_run| (a figure,
+                                 no row)
+  cpu_s and *_cpu_s              CPU time of the bench and its simulators, and of each run
 """
 import json
+import math
 import os
 import sys
 from pathlib import Path
@@ -58,19 +90,36 @@ N = 16
 NSEL = (1, 0)                 # nsel1 nsel0 = 10: divide by 8 after the /2, N = 16
 FTARGET = N * FREF
 T0 = 0.5e-9                   # source rise of reference edge 0 (= K-4: the ring's release)
-K = 4                         # div_run and pfd_rstb rise at edge K, cp_en at K+2
-STEP = 150e-12                # the reference's edges K+1 on come this much earlier
+K = 4                         # settling run: div_run and pfd_rstb rise at edge K, cp_en at
+                              # K+2, the ring and buffers at edge 0 = K-4 (the logic's wake)
+K_LOCK = 1                    # lock run: the same with the dividers one edge after the ring
+                              # (started in lock, it needs no wake; 12 ns of a 2 ps run saved)
+STEP = 150e-12                # settling run: the reference's edges K+1 on come this much earlier
 CTL_LAG = 50e-12              # control source edge after the ref pin's rising crossing
 DRV_DELAY = 12e-12            # ref source edge start to the ref pin's crossing (two plain
                               # INVx2 into the PFD; measured in each run, printed as ref_drv_ps)
-TSTEP = 2e-12                 # largest step
-TSTOP = 130e-9               # release at 16.5 ns; the slow run still drained at 128 ns
+TSTEP = 2e-12                 # lock run and its fits: largest step (doc/notes/loop-timestep.md)
+LOCK_CYCLES = 10              # lock run: compared reference cycles after the first comparison
+SETTLE_STOP = 200e-9          # settling run: stop time (the model's step response at slow,
+                              # whole run on 560b5ec: 9 ps at 128 ns, falling 40 % in 24 ns)
+SETTLE_STEP = 10e-12          # settling run: largest step (the pulses of the pump and detector
+                              # set it; doc/notes/loop-two-run.md gives the 5 ps check)
 OPTIONS = ".option method=trap chgtol=1e-17 itl1=500 rshunt=1e10"
 CLOAD = 20e-15                # the link's load on each output
-FIT_TOL = 1e-3                # secant: within 0.1 % of 4.0 GHz in the fits' deck
-KVCO_GUESS = 10e9             # first secant step, Hz/V (the design review's measured 9 to 11)
-KVCO_SPAN = 0.030             # Kvco from the secant's last two points when this close
-KVCO_DV = 0.010               # else from v0 and a point 10 mV from it
+KVCO_GUESS = 10e9             # first step toward 4.0 GHz, Hz/V (the design review's 9 to 11)
+FIT_DV = 0.010                # the two decks of the line, V apart
+FIT_REACH = 0.015             # a third deck when the 4.0 GHz point lies further out
+FB_EDGE = 15e-12              # behavioural divider: fb's 0-100 % edge
+DIG = 1e-14                   # behavioural parts: delay of each gate (XSPICE's default is 1 ns)
+GATE_OPEN = 3e-9              # behavioural divider: fb gated off this long after the release,
+                              # inside the low half of the first count (2 to 4 ns at 4 GHz)
+T_CQ_B = 50e-12               # settling run: the modelled clock-to-Q of the behavioural parts'
+                              # releases (the model bench's T_CQ)
+CORR_MIN = 1e-12              # correction_sign: errors below this are too small to tell
+CTL_DRV = 17e-12              # lock run's shift: a control driver's delay, source to pin (15
+                              # and 20 ps at tt and slow in the whole run on 560b5ec)
+WORKERS = 3                   # simulator runs at a time (one thread each)
+FB_MARGIN = 0.6e-9            # a compared reference edge's fb edge lies this far inside the run
 
 
 class LoopError(RuntimeError):
@@ -99,158 +148,322 @@ def vmid_level(c, folder):
     return v
 
 
-def fits(c, folder):
-    """Band, control voltage and Kvco of the start, from regulator + ring + buffer decks."""
+def line_point(pts, target=FTARGET):
+    """Control voltage of TARGET on the line through the two points of PTS nearest it, and the
+    line's slope (Hz/V). PTS: [(v, f), ...] with at least two distinct v."""
+    pts = sorted(pts, key=lambda p: abs(p[1] - target))[:2]
+    (va, fa), (vb, fb) = pts
+    if va == vb or fa == fb:
+        raise LoopError("fits: two points with the same control voltage or frequency")
+    k = (fb - fa) / (vb - va)
+    if k <= 0:
+        raise LoopError("fits: frequency falls with vctrl (%.4g Hz/V)" % k)
+    return vb + (target - fb) / k, k
+
+
+def search(c, folder):
+    """vmid, and the band the logic's search picks there (vco.freq's own step, as the model
+    bench): (vmid, band, trials, {band: f at vmid})."""
     vmid = vmid_level(c, folder)
     f_vmid = {}
-    vring = {}
 
     def f_band(b):
         if b not in f_vmid:
-            f_vmid[b], vring[(vmid, b)], _ = vco.freq(c, folder, vmid, b)
+            f_vmid[b] = vco.freq(c, folder, vmid, b)[0]
         return f_vmid[b]
 
     band, trials = mm.band_search_pick(f_band, N, FREF)
-    curve = {vmid: f_vmid[band]}
+    return vmid, band, trials, f_vmid
 
-    def f_at(v):
-        if v not in curve:
-            curve[v], vring[(v, band)], _ = vco.freq(c, folder, v, band)
-        return curve[v]
 
-    # secant on vctrl toward 4.0 GHz, from vmid; the first step on a 10 GHz/V guess
-    v_a, f_a = vmid, f_at(vmid)
-    v_b = vmid + min(max((FTARGET - f_a) / KVCO_GUESS, -0.06), 0.06)
-    v_b = round(v_b, 4)
-    f_b = f_at(v_b)
-    for _ in range(4):
-        if abs(f_b / FTARGET - 1) < FIT_TOL:
-            break
-        if f_b == f_a:
-            raise LoopError("band %d: frequency flat in vctrl" % band)
-        v_n = v_b + (FTARGET - f_b) * (v_b - v_a) / (f_b - f_a)
-        v_n = round(min(max(v_n, 0.25), 0.60), 4)
-        v_a, f_a, v_b, f_b = v_b, f_b, v_n, f_at(v_n)
-    if abs(f_b / FTARGET - 1) > 0.01:
-        raise LoopError("band %d: no control voltage within 1 %% of 4 GHz (best %.5g Hz at %.4f V)"
-                        % (band, f_b, v_b))
-    v0, f0 = v_b, f_b
-    # Kvco at the start: the secant's last two points where they lie within KVCO_SPAN of each
-    # other around the start, else a point KVCO_DV from v0 toward the other one
-    if abs(v_a - v0) > KVCO_SPAN:
-        v_a = round(v0 - KVCO_DV if v_a < v0 else v0 + KVCO_DV, 4)
-        f_a = f_at(v_a)
-    kvco = (f_b - f_a) / (v_b - v_a)
-    return {"vmid": vmid, "band": band, "trials": trials, "f_vmid": dict(f_vmid), "v0": v0, "f0": f0,
-            "kvco": kvco,
-            "points": [(v, vring[(v, band)], f) for v, f in sorted(curve.items())]}
+def line_fits(c, folder, vmid, band, f_vmid, pool):
+    """The control voltage of 4.0 GHz in BAND and Kvco there, from decks at TSTEP (module
+    text, step 1); two decks at once on POOL."""
+    pts = {}
+
+    def name(v):
+        return "lock_v%04d_b%d" % (round(v * 1e4), band)
+
+    def run(vs):
+        vs = [round(v, 4) for v in vs if round(v, 4) not in pts]
+        jobs = [pool.submit(vco.freq, c, folder, v, band, name=name(v), step=TSTEP) for v in vs]
+        for v, j in zip(vs, jobs):
+            f, vr, _ = j.result()
+            pts[v] = (f, vr)
+
+    # the first deck on a 10 GHz/V guess from the search's point, the second 10 mV beside it
+    # on the side that the guess's slope puts 4.0 GHz
+    v_b = vmid + min(max((FTARGET - f_vmid[band]) / KVCO_GUESS, -0.08), 0.08)
+    run([v_b, v_b + FIT_DV])
+    v0, k = line_point([(v, f) for v, (f, _) in pts.items()])
+    if not min(pts) - FIT_REACH <= v0 <= max(pts) + FIT_REACH:
+        run([v0])
+        v0, k = line_point([(v, f) for v, (f, _) in pts.items()])
+    if not 0.2 < v0 < c["vdd"] - 0.1:
+        raise LoopError("band %d: 4.0 GHz at %.4f V, outside the window" % (band, v0))
+    v0 = round(v0, 4)
+    on = [f for v, (f, _) in pts.items() if v == v0]
+    return {"vmid": vmid, "band": band, "f_vmid": dict(f_vmid), "v0": v0,
+            "f0": on[0] if on else None, "kvco": k,
+            "points": [(v, vr, f) for v, (f, vr) in sorted(pts.items())]}
 
 
 # ---------------------------------------------------------------------------------------------
-# 2. The transistor deck
+# 2. The decks
 
 
-def ref_rises(n_edges):
-    """Source rise times of the reference's edges 0 .. n_edges-1, with the step at K+1."""
-    return [T0 + j * TREF - (STEP if j >= K + 1 else 0.0) for j in range(n_edges)]
+def ref_rises(n_edges, shift, k=K):
+    """Source rise times of the reference's edges 0 .. n_edges-1, edges k+1 on moved by SHIFT."""
+    return [T0 + j * TREF + (shift if j >= k + 1 else 0.0) for j in range(n_edges)]
 
 
-def ctl_time(edge):
-    """Source edge of a control that the logic changes on reference edge EDGE."""
-    return ref_rises(edge + 1)[edge] + DRV_DELAY + CTL_LAG
+def ctl_time(edge, shift=0.0, k=K):
+    """Source edge of a control that the logic changes on reference edge EDGE, whose source
+    rise is ref_rises(..., SHIFT, K)'s."""
+    return ref_rises(edge + 1, shift, k)[edge] + DRV_DELAY + CTL_LAG
 
 
-def deck(c, band, v0, tstop, tstep=TSTEP, out="loop.data"):
-    """The whole-PLL deck, started as after a wake (module docstring, step 2)."""
-    root = Path.cwd()
+def _drivers(c, band, shift, tstop, k, ring=True):
+    """Supplies, the reference and every control of the logic, through the bench's drivers:
+    the ring and buffers released on edge 0, the dividers and detector on edge k, the pump on
+    k+2, the reference's edges k+1 on moved by SHIFT."""
     b2, b1, b0 = (band >> 2) & 1, (band >> 1) & 1, band & 1
-    n_edges = int((tstop - T0) / TREF) + 1
-    t_ring, t_rel, t_cp = ctl_time(K - 4), ctl_time(K), ctl_time(K + 2)
-    lines = ["* Mulvane loop bench, corner %s" % c["corner"],
+    n_edges = int((tstop - T0 - min(shift, 0)) / TREF) + 1
+    t_ring, t_rel, t_cp = ctl_time(0), ctl_time(k), ctl_time(k + 2, shift, k)
+    out = ["Vdd vdd 0 {vdd}",
+           "* bench drivers on their own supply, so power_mw is the PLL's alone",
+           "Vdrv vdrv 0 {vdd}",
+           "* reference: 250 MHz, its edges from K+1 on moved by %g ps" % (shift * 1e12),
+           drive.clock_edges("ref", ref_rises(n_edges, shift, k), TREF / 2 - drive.EDGE,
+                             "vdrv").rstrip(),
+           drive.ctrl("reg_en", 1, "vdrv").rstrip(),
+           drive.ctrl("preset", 0, "vdrv").rstrip(),
+           drive.ctrl("pfd_rstb", [(t_rel, 1)], "vdrv").rstrip(),
+           drive.ctrl("cp_en", [(t_cp, 1)], "vdrv").rstrip()]
+    if ring:
+        out += [drive.ctrl("band2", b2, "vdrv").rstrip(),
+                drive.ctrl("band1", b1, "vdrv").rstrip(),
+                drive.ctrl("band0", b0, "vdrv").rstrip(),
+                drive.ctrl("nsel1", NSEL[0], "vdrv").rstrip(),
+                drive.ctrl("nsel0", NSEL[1], "vdrv").rstrip(),
+                "* ring and buffers at edge 0, dividers at edge %d" % k,
+                drive.ctrl("ring_en", [(t_ring, 1)], "vdrv").rstrip(),
+                drive.ctrl("buf_en", [(t_ring, 1)], "vdrv").rstrip(),
+                drive.ctrl("div_run", [(t_rel, 1)], "vdrv").rstrip()]
+    return out
+
+
+def lock_deck(c, band, v0, tstop, shift, k=K_LOCK, out="lock.data"):
+    """The whole-PLL deck, every block as transistors, the reference's edges k+1 on moved by
+    SHIFT (module text, the lock run)."""
+    root = Path.cwd()
+    lines = ["* Mulvane loop bench, lock run (every block as transistors), corner %s" % c["corner"],
              spice.preamble(c).rstrip(),
              ".include %s" % (root / "analog/mulvane_pll.sp"),
              drive.kit_cells().rstrip(),
-             drive.PLAIN_INV.rstrip(),
-             "Vdd vdd 0 {vdd}",
-             "* bench drivers on their own supply, so power_mw is the PLL's alone",
-             "Vdrv vdrv 0 {vdd}",
-             "* reference: 250 MHz, its edges from K+1 on %g ps earlier (the phase step)" % (STEP * 1e12),
-             drive.clock_edges("ref", ref_rises(n_edges), TREF / 2 - drive.EDGE, "vdrv").rstrip(),
-             drive.ctrl("band2", b2, "vdrv").rstrip(),
-             drive.ctrl("band1", b1, "vdrv").rstrip(),
-             drive.ctrl("band0", b0, "vdrv").rstrip(),
-             drive.ctrl("nsel1", NSEL[0], "vdrv").rstrip(),
-             drive.ctrl("nsel0", NSEL[1], "vdrv").rstrip(),
-             drive.ctrl("reg_en", 1, "vdrv").rstrip(),
-             drive.ctrl("preset", 0, "vdrv").rstrip(),
-             "* the logic's wake: ring and buffers at edge K-4, dividers and detector at K, pump at K+2",
-             drive.ctrl("ring_en", [(t_ring, 1)], "vdrv").rstrip(),
-             drive.ctrl("buf_en", [(t_ring, 1)], "vdrv").rstrip(),
-             drive.ctrl("div_run", [(t_rel, 1)], "vdrv").rstrip(),
-             drive.ctrl("pfd_rstb", [(t_rel, 1)], "vdrv").rstrip(),
-             drive.ctrl("cp_en", [(t_cp, 1)], "vdrv").rstrip(),
-             "Xpll vdd 0 ref band2 band1 band0 nsel1 nsel0 reg_en ring_en buf_en cp_en preset div_run"
-             " pfd_rstb outp outn fb lup ldn mulvane_pll",
-             "Cl_outp outp 0 %g" % CLOAD,
-             "Cl_outn outn 0 %g" % CLOAD,
-             "* control voltage held on the filter's capacitors, as in standby",
-             ".ic v(xpll.vctrl)=%.6f v(xpll.xlpf.c1)=%.6f" % (v0, v0),
-             "* rshunt: 100 pA/V on each node, so that the dynamic nodes of the held dividers have",
-             "* an operating point (the OSDI devices add no gmin); 40 pA at vctrl, against 40 uA.",
-             "* chgtol, itl1: doc/notes/loop-timestep.md",
-             OPTIONS,
-             ".control",
-             "tran %g %g 0 %g" % (tstep, tstop, tstep),
-             "wrdata %s v(ref) v(fb) v(outp) i(Vdd) v(xpll.vctrl) v(ref_src) v(ring_en)" % out,
-             "echo mulvane_run_complete",
-             ".endc",
-             ".end", ""]
+             drive.PLAIN_INV.rstrip()]
+    lines += _drivers(c, band, shift, tstop, k)
+    lines += ["Xpll vdd 0 ref band2 band1 band0 nsel1 nsel0 reg_en ring_en buf_en cp_en preset"
+              " div_run pfd_rstb outp outn fb lup ldn mulvane_pll",
+              "Cl_outp outp 0 %g" % CLOAD,
+              "Cl_outn outn 0 %g" % CLOAD,
+              "* control voltage held on the filter's capacitors, as in standby",
+              ".ic v(xpll.vctrl)=%.6f v(xpll.xlpf.c1)=%.6f" % (v0, v0),
+              "* rshunt: 100 pA/V on each node, so that the dynamic nodes of the held dividers have",
+              "* an operating point (the OSDI devices add no gmin); 40 pA at vctrl, against 40 uA.",
+              "* chgtol, itl1: doc/notes/loop-timestep.md",
+              OPTIONS,
+              ".control",
+              "tran %g %g 0 %g" % (TSTEP, tstop, TSTEP),
+              "wrdata %s v(ref) v(fb) v(outp) i(Vdd) v(xpll.xlpf.c1) v(ref_src) v(ring_en)" % out,
+              "echo mulvane_run_complete",
+              ".endc",
+              ".end", ""]
     return "\n".join(lines)
 
 
-def analyse(c, folder, out="loop.data", tstop=TSTOP):
-    """Per-cycle phase errors, the last ten cycles' figures, and the driver's delay."""
-    t, vref, vfb, vout, idd, vctrl, vsrc, ren = spice.read_wrdata(Path(folder) / out, 7)
-    if t[-1] < tstop * 0.999:
-        raise LoopError("loop run stopped at %.4g s of %.4g s" % (t[-1], tstop))
-    half = c["vdd"] / 2
-    r_all = measure.edges(t, vref, half)
-    s_all = measure.edges(t, vsrc, half)
-    if len(s_all) < K + 2 or len(r_all) < K + 2:
-        raise LoopError("reference: %d pin edges" % len(r_all))
-    drv = float(np.median(r_all[:len(s_all)] - s_all[:len(r_all)]))
-    en_e = measure.edges(t, ren, half)
-    if len(en_e) != 1:
-        raise LoopError("ring_en pin rose %d times" % len(en_e))
-    t_cq = float(en_e[0] - r_all[K - 4])             # ref pin to control pin, edge K-4
-    f_e = measure.edges(t, vfb, half)
-    t_rel = ctl_time(K)
-    r_e = r_all[K + 1:]                                 # edges K+1 .. compared
-    r_e = r_e[r_e < t[-1] - 1.5e-9]                    # each kept ref edge has its fb in the run
-    f_e = f_e[f_e > t_rel]
-    if len(f_e) < 1:
-        raise LoopError("no fb edge after the divider's release")
-    err = measure.phase_errors(r_e, f_e)
-    if len(err) < 12:
-        raise LoopError("only %d compared cycles" % len(err))
-    last = err[-10:]
-    t_from, t_to = r_e[-11], r_e[-1]
-    o_e = measure.edges(t, vout, half)
-    o_e = o_e[(o_e >= t_from) & (o_e <= t_to)]
-    if len(o_e) < 100:
-        raise LoopError("output: %d edges over the last ten reference cycles" % len(o_e))
-    fout = (len(o_e) - 1) / (o_e[-1] - o_e[0])
-    sel = (t >= t_from) & (t <= t_to)
-    p = -np.trapezoid(idd[sel], t[sel]) / (t[sel][-1] - t[sel][0]) * c["vdd"]
-    vc = np.interp(r_e[:len(err)], t, vctrl)
-    np.savetxt(Path(folder) / "phase_err.csv", np.column_stack([r_e[:len(err)], err, vc]),
-               delimiter=",", header="t_ref_s,phase_err_s (fb lags positive),vctrl_v")
-    return {"err": err, "t_ref": r_e[:len(err)], "vctrl": vc, "drv": drv, "t_cq": t_cq,
-            "fout": fout, "power": p, "last": last}
+def osc_table(points):
+    """d_osc's control and frequency arrays from the fits' points [(vctrl, vring, f), ...]."""
+    pts = sorted((v, f) for v, _, f in points)
+    if len(pts) < 2 or any(b[0] <= a[0] or b[1] <= a[1] for a, b in zip(pts, pts[1:])):
+        raise LoopError("behavioural oscillator: need two or more points rising in v and f")
+    return [v for v, _ in pts], [f for _, f in pts]
+
+
+def first_fb(params, f0, t_cq=T_CQ_B, k=K, drv=DRV_DELAY):
+    """The time of the ring edge that makes the first fb edge, as the Plant counts it
+    (model/mulvane.py), with the ring released on edge 0 and the dividers on edge k, each
+    control T_CQ after the ref pin (the ref source's edge plus DRV): the ring's edges at t_go +
+    n / f0 from its first one, the dividers counting those after their release (and after the
+    buffers' recovery), fb on the N-th (the dividers' delay comes after it)."""
+    t_go = T0 + drv + t_cq + params["ring_start_s"]
+    t_div = T0 + k * TREF + drv + t_cq
+    t_ok = T0 + drv + t_cq + params["buf_recover_s"]
+    n1 = math.floor((max(t_div, t_ok) - t_go) * f0) + 1
+    return t_go + (n1 + N - 1) / f0
+
+
+def settle_deck(c, band, v0, points, params, tstop, out="settle.data"):
+    """Detector, pump, filter, vmid and bias as transistors; the oscillator and the dividers
+    behavioural (module text, the settling run), placed by the Plant's parameters PARAMS as the
+    model places them (t_cq = T_CQ_B from the ref pin's nominal time).
+
+    The behavioural oscillator runs at f(vctrl) / N: a 4 GHz one would put a breakpoint at
+    every ring edge and hold the run's step near 2 ps. Its phase is set so that its first
+    rising edge after the gate opens is the first fb edge that the dividers make after their
+    release (first_fb), and fb follows it by the dividers' measured delay; the gate opens half
+    an fb period before that edge, while fb is low."""
+    vv, ff = osc_table(points)
+    f0 = float(np.interp(v0, vv, ff))
+    t_fbm = first_fb(params, f0)
+    phase0 = (0.5 - f0 / N * t_fbm) % 1.0                        # d_osc rises at phase n + 1/2
+    t_gate = t_fbm - N / f0 / 4
+    tau = 1 / (2 * math.pi * params["f_reg_hz"])
+    d_fb = params["div_delay_s"] - FB_EDGE / 2 - DIG
+    if d_fb <= 0:
+        raise LoopError("behavioural divider: delay %.3g s leaves no room for fb's edge"
+                        % params["div_delay_s"])
+    vdd = c["vdd"]
+    arr = lambda xs: " ".join("%.9g" % x for x in xs)
+    lines = ["* Mulvane loop bench, settling run (oscillator and dividers behavioural), corner %s"
+             % c["corner"],
+             spice.preamble(c).rstrip(),
+             drive.kit_cells().rstrip(),
+             drive.PLAIN_INV.rstrip()]
+    lines += _drivers(c, band, -STEP, tstop, K, ring=False)
+    lines += [
+        "* the IP's detector, pump, filter, vmid and bias, wired as in analog/mulvane_pll.sp",
+        "Xbias vdd 0 reg_en ib_cp ib_reg bias",
+        "Xvmid vdd 0 preset vmid vmid",
+        "Xpfd vdd 0 ref fb pfd_rstb up upb dn dnb lup ldn pfd",
+        "Xcp vdd 0 up upb dn dnb cp_en ib_cp vctrl cp",
+        "Xlpf vdd 0 vctrl preset vmid lpf",
+        "* the regulator's bias output, whose block is behavioural here: a wire's load",
+        "Cw_ib_reg ib_reg 0 {cwire}",
+    ] + ["Cw_%s %s 0 {cwire}" % (n, n) for n in ("ib_cp", "vmid", "up", "upb", "dn", "dnb", "vctrl")] + [
+        "* behavioural oscillator and dividers, band %d: vctrl through the regulator's pole"
+        % band,
+        "* (%.4g MHz) into f(vctrl) / %d of the band's fits at this corner (straight lines"
+        % (params["f_reg_hz"] / 1e6, N),
+        "* between and beyond them); fb %.4g ps after each rising edge (the dividers' delay)"
+        % (params["div_delay_s"] * 1e12),
+        "Ebo_in bo_in 0 vctrl 0 1",
+        "Rbo bo_in bo_v 1k",
+        "Cbo bo_v 0 %.6g" % (tau / 1e3),
+        "abo_osc bo_v bo_div mv_osc",
+        ".model mv_osc d_osc(cntl_array=[%s] freq_array=[%s] duty_cycle=0.5 init_phase=%.9g"
+        " rise_delay=%g fall_delay=%g)" % (arr(vv), arr([f / N for f in ff]), phase0 * 360,
+                                           DIG, DIG),
+        "* fb held low until %.6g s, half an fb period before the first fb edge" % t_gate,
+        "Vbo_open bo_open_a 0 PWL(0 0 %.12g 0 %.12g %g)" % (t_gate - 1e-13, t_gate, vdd),
+        "abo_adc [bo_open_a] [bo_open] mv_adc",
+        ".model mv_adc adc_bridge(in_low=%g in_high=%g rise_delay=%g fall_delay=%g)"
+        % (0.3 * vdd, 0.7 * vdd, DIG, DIG),
+        "* the dividers' delay in the gate (d_osc's own output delays do not move its edges)",
+        "abo_fb [bo_div bo_open] bo_fb mv_and",
+        ".model mv_and d_and(rise_delay=%.6g fall_delay=%.6g)" % (d_fb, d_fb),
+        "abo_dac [bo_fb] [fb] mv_dac",
+        ".model mv_dac dac_bridge(out_low=0 out_high=%g out_undef=%g t_rise=%g t_fall=%g)"
+        % (vdd, vdd / 2, FB_EDGE, FB_EDGE),
+        "Cw_fb fb 0 {cwire}",
+        ".ic v(vctrl)=%.6f v(xlpf.c1)=%.6f v(bo_v)=%.6f" % (v0, v0, v0),
+        OPTIONS,
+        ".control",
+        "tran %g %g 0 %g" % (SETTLE_STEP, tstop, SETTLE_STEP),
+        "wrdata %s v(ref) v(fb) v(vctrl) v(ref_src) v(pfd_rstb) v(xlpf.c1)" % out,
+        "echo mulvane_run_complete",
+        ".endc",
+        ".end", ""]
+    return "\n".join(lines)
 
 
 # ---------------------------------------------------------------------------------------------
-# 3. The model on the same sequence
+# 3. Measures
+
+
+def _ref_and_fb(c, t, vref, vsrc, vfb, tstop, k):
+    """Reference pin edges K+1 on (each with its fb edge inside the run), the driver's delay,
+    all ref pin edges, and the per-edge errors fb - ref."""
+    if t[-1] < tstop * 0.999:
+        raise LoopError("run stopped at %.4g s of %.4g s" % (t[-1], tstop))
+    half = c["vdd"] / 2
+    r_all = measure.edges(t, vref, half)
+    s_all = measure.edges(t, vsrc, half)
+    if len(s_all) < k + 2 or len(r_all) < k + 2:
+        raise LoopError("reference: %d pin edges" % len(r_all))
+    drv = float(np.median(r_all[:len(s_all)] - s_all[:len(r_all)]))
+    f_e = measure.edges(t, vfb, half)
+    f_e = f_e[f_e > ctl_time(k)]
+    r_e = r_all[k + 1:]
+    r_e = r_e[r_e < t[-1] - FB_MARGIN]
+    if len(f_e) < 1:
+        raise LoopError("no fb edge after the dividers' release")
+    err = measure.phase_errors(r_e, f_e)
+    return r_e[:len(err)], err, drv, r_all, f_e
+
+
+def analyse_settle(c, folder, tstop=SETTLE_STOP, out="settle.data"):
+    t, vref, vfb, vctrl, vsrc, vrst, vc1 = spice.read_wrdata(Path(folder) / out, 6)
+    r_e, err, drv, r_all, _ = _ref_and_fb(c, t, vref, vsrc, vfb, tstop, K)
+    if len(err) < 20:
+        raise LoopError("settling run: only %d compared cycles" % len(err))
+    rst = measure.edges(t, vrst, c["vdd"] / 2)
+    if len(rst) != 1:
+        raise LoopError("settling run: pfd_rstb pin rose %d times" % len(rst))
+    return {"t_ref": r_e, "err": err, "vctrl": np.interp(r_e, t, vctrl), "drv": drv,
+            "t_cq": float(rst[0] - r_all[K]), "last": err[-10:]}
+
+
+def correction_sign(err, dv, min_err=CORR_MIN):
+    """+1 when the per-cycle change DV of the integrating capacitor moves with the error ERR
+    (fb late, err > 0: charge up), -1 against it, 0 when every |err| < MIN_ERR or the slope is
+    zero. Least-squares slope of DV on ERR."""
+    err = np.asarray(err, float)
+    dv = np.asarray(dv, float)
+    if len(err) != len(dv) or len(err) < 2:
+        raise LoopError("correction sign: %d errors and %d changes" % (len(err), len(dv)))
+    if np.max(np.abs(err)) < min_err:
+        return 0
+    slope = float(np.dot(err, dv) / np.dot(err, err))
+    return int(np.sign(slope))
+
+
+def analyse_lock(c, folder, tstop, k=K_LOCK, out="lock.data"):
+    t, vref, vfb, vout, idd, vc1, vsrc, ren = spice.read_wrdata(Path(folder) / out, 7)
+    r_e, err, drv, r_all, f_e = _ref_and_fb(c, t, vref, vsrc, vfb, tstop, k)
+    if len(err) < LOCK_CYCLES + 1:
+        raise LoopError("lock run: only %d compared cycles" % len(err))
+    half = c["vdd"] / 2
+    en_e = measure.edges(t, ren, half)
+    if len(en_e) != 1:
+        raise LoopError("ring_en pin rose %d times" % len(en_e))
+    t_cq = float(en_e[0] - r_all[0])
+    t_from, t_to = r_e[-LOCK_CYCLES - 1], r_e[-1]
+    o_all = measure.edges(t, vout, half)
+    o_e = o_all[(o_all >= t_from) & (o_all <= t_to)]
+    if len(o_e) < 100:
+        raise LoopError("output: %d edges over the last ten reference cycles" % len(o_e))
+    fout = (len(o_e) - 1) / (o_e[-1] - o_e[0])
+    # the count: one fb edge and N outp edges in each of the ten cycles
+    ok = 1
+    for a, b in zip(r_e[-LOCK_CYCLES - 1:-1], r_e[-LOCK_CYCLES:]):
+        n_fb = np.count_nonzero((f_e >= a - TREF / 2) & (f_e < b - TREF / 2))
+        n_out = np.count_nonzero((o_all >= a) & (o_all < b))
+        ok &= int(n_fb == 1 and n_out == N)
+    sel = (t >= t_from) & (t <= t_to)
+    p = -np.trapezoid(idd[sel], t[sel]) / (t[sel][-1] - t[sel][0]) * c["vdd"]
+    # correction: C1's voltage at each reference edge; its change over the cycle that the
+    # comparison at that edge opens, for the comparisons with the pump on (edges k+2 on)
+    v1 = np.interp(r_e, t, vc1)
+    pumped = r_e >= r_all[k + 2] - TREF / 4
+    idx = np.nonzero(pumped[:-1])[0]
+    sign = correction_sign(err[idx], v1[idx + 1] - v1[idx])
+    return {"t_ref": r_e, "err": err, "drv": drv, "t_cq": t_cq, "fout": fout, "power": p,
+            "count_ok": ok, "sign": sign, "vc1": v1}
+
+
+# ---------------------------------------------------------------------------------------------
+# 4. The model on the same sequences
 
 
 PRE_CYCLES = 8                # Plant cycles with reg_en high before edge 0 (its vring settles;
@@ -258,27 +471,11 @@ PRE_CYCLES = 8                # Plant cycles with reg_en high before edge 0 (its
 R_PRESET_UNUSED = 1e3         # preset is low through the run: r_preset_ohm is not used
 
 
-def plant_params(c, folder, fit, t_cq):
-    """The Plant's parameters at this corner, for the band in use, from this bench's own runs.
-
-    Ring curve: the fits' points in the band (vctrl, vring, f), in v_ring = v_ctrl + the mean
-    regulator offset, as the model bench writes it. Through the model bench's fit functions, at
-    this corner: the ring's start and the buffers' recovery at the start's control voltage
-    (fit_start), the pump's Icp(v_ctrl) up and down, the detector's delays and reset overlap
-    (benches/pump.py's decks, as fit_pump takes them), the regulator's pole at the start's
-    control voltage (the model bench's shortened tone run), the dividers' delay (fit_divider), the filter's
-    values from the netlist. Not fitted, because the run does not use them: the standby leakage
-    (0: the pump is never parked during the run), the regulator's wake (reg_en is high
-    throughout), the preset's source resistance (preset is low throughout). t_cq_s is the
-    deck's own ref-pin-to-control-pin delay, measured in the transistor run.
-    """
+def pump_fits(c):
+    """The pump's Icp(v_ctrl) up and down, the detector's delays and reset overlap, as the
+    model bench's fit_pump takes them (benches/pump.py's decks)."""
     from benches import model as mb
-    from benches import pump, reg
-    band, v0 = fit["band"], fit["v0"]
-    pts = fit["points"]
-    reg_off = float(np.mean([vr - v for v, vr, _ in pts]))
-    rc = {str(band): {"vring": [v + reg_off for v, _, _ in pts], "f": [f for _, _, f in pts]}}
-    start, recover, _ = mb.fit_start(c, folder, v0, band)
+    from benches import pump
     bu, iu, _, _ = pump.ramp(c, +1)
     bd, idn, _, _ = pump.ramp(c, -1)
     ok = ~np.isnan(iu) & ~np.isnan(idn)
@@ -288,101 +485,163 @@ def plant_params(c, folder, fit, t_cq):
     _, _, overlap = pump.lock_run(c, "lock0", 0.0)
     if overlap is None:
         raise LoopError("no overlapping up/dn pulses in the pump's lock run")
-    pm = {"icp_v": [float(x) for x in bu[ok]], "icp_up_a": [float(x) for x in iu[ok]],
-          "icp_dn_a": [float(x) for x in idn[ok]], "i_leak_a": 0.0,
-          "tau_w_s": tau_w, "t_pfd_s": t_pfd, "t_rst_s": float(overlap)}
-    # the regulator's pole: the model bench's shortened tone run (fit_reg without its wake run)
+    return {"icp_v": [float(x) for x in bu[ok]], "icp_up_a": [float(x) for x in iu[ok]],
+            "icp_dn_a": [float(x) for x in idn[ok]], "i_leak_a": 0.0,
+            "tau_w_s": tau_w, "t_pfd_s": t_pfd, "t_rst_s": float(overlap)}
+
+
+def reg_pole(c, folder, v0, band):
+    """The regulator's -3 dB pole with the ring running at V0: the model bench's shortened tone
+    run (fit_reg without its wake run)."""
+    from benches import model as mb
+    from benches import reg
     saved = {k: getattr(reg, k) for k in mb.REG_SHORT}
     try:
         for k, v in mb.REG_SHORT.items():
             setattr(reg, k, v)
-        f_reg = reg.ring_run(c, round(v0, 4), band, Path(folder) / "reg")["bw"]
+        return reg.ring_run(c, round(v0, 4), band, Path(folder) / "reg")["bw"]
     finally:
         for k, v in saved.items():
             setattr(reg, k, v)
-    d_div, _ = mb.fit_divider(c)
-    p = mb._params(c, fit["vmid"], R_PRESET_UNUSED, reg_off, rc, pm, f_reg, None,
-                   (start, recover), d_div)
+
+
+def plant_params(c, fit, pm, f_reg, start, d_div):
+    """The Plant's parameters at this corner, for the band in use, from this bench's own runs.
+
+    Ring curve: the fits' points in the band (vctrl, vring, f) at TSTEP, in v_ring = v_ctrl +
+    the mean regulator offset, as the model bench writes it. Through the model bench's fit
+    functions, at this corner: the ring's start and the buffers' recovery at the start's
+    control voltage (fit_start at TSTEP), the pump (pump_fits), the regulator's pole at the
+    start's control voltage (reg_pole), the dividers' delay (fit_divider), the filter's values
+    from the netlist. Not fitted, because the runs do not use them: the standby leakage (0: the
+    pump is never parked during the runs), the regulator's wake (reg_en is high throughout),
+    the preset's source resistance (preset is low throughout). t_cq_s is set per run (T_CQ_B,
+    or the lock run's measured ref-pin-to-control-pin delay).
+    """
+    from benches import model as mb
+    band, v0 = fit["band"], fit["v0"]
+    pts = fit["points"]
+    reg_off = float(np.mean([vr - v for v, vr, _ in pts]))
+    rc = {str(band): {"vring": [v + reg_off for v, _, _ in pts], "f": [f for _, _, f in pts]}}
+    p = mb._params(c, fit["vmid"], R_PRESET_UNUSED, reg_off, rc, pm, f_reg, None, start, d_div)
     p["init_vctrl_v"] = v0
-    p["t_cq_s"] = t_cq
+    p["ring_start_spread_s"] = 0.0
     return p
 
 
-def model_run(params, band, n_edges):
-    """The Plant through the deck's sequence: (ref edge times, fb edge times), edge 0 at 0 s.
+def model_run(params, band, n_edges, shift, k=K):
+    """The Plant through the decks' sequence: (ref edge times, fb edge times), edge 0 at 0 s.
 
-    PRE_CYCLES cycles with only reg_en high, then as the deck: ring_en = buf_en = 1 from edge 0
-    (= K-4), div_run = pfd_rstb = 1 from edge K, cp_en = 1 from K+2, preset 0, band held, and
-    every ref edge from K+1 on STEP earlier (ref_shift_s).
+    PRE_CYCLES cycles with only reg_en high, then as the decks: ring_en = buf_en = 1 from edge
+    0, div_run = pfd_rstb = 1 from edge k, cp_en = 1 from k+2, preset 0, band held, and every
+    ref edge from k+1 on moved by SHIFT (ref_shift_s).
     """
     pl = mm.Plant(params, seed=0)
     ref, fb = [], []
     base = {"band": band, "nsel": mm.NSEL_N.index(N), "reg_en": 1, "preset": 0, "icp": 4}
     for j in range(-PRE_CYCLES, n_edges):
-        ctl = dict(base, ring_en=int(j >= K - 4), buf_en=int(j >= K - 4),
-                   div_run=int(j >= K), pfd_rstb=int(j >= K), cp_en=int(j >= K + 2))
+        ctl = dict(base, ring_en=int(j >= 0), buf_en=int(j >= 0),
+                   div_run=int(j >= k), pfd_rstb=int(j >= k), cp_en=int(j >= k + 2))
         t_j = pl.t
         if j >= 0:
             ref.append(t_j)
-        out = pl.cycle(ctl, ref_shift_s=-STEP if j + 1 >= K + 1 else 0.0)
+        out = pl.cycle(ctl, ref_shift_s=shift if j + 1 >= k + 1 else 0.0)
         fb += [t_j + x for x in out["fb"]]
     t0 = PRE_CYCLES * pl.tref
     return np.array(ref) - t0, np.array(fb) - t0
 
 
-def model_errors(params, band, n_cmp):
-    """e_model(j), j = K+1 .. K+n_cmp: fb minus ref at each edge, paired as the deck's are."""
-    ref, fb = model_run(params, band, K + 1 + n_cmp + 2)
-    t_rel = K * TREF
-    err = measure.phase_errors(ref[K + 1:K + 1 + n_cmp], fb[fb > t_rel])
-    return err
+def model_errors(params, band, n_cmp, shift, k=K):
+    """e_model(j), j = k+1 .. k+n_cmp: fb minus ref at each edge, paired as the decks' are."""
+    ref, fb = model_run(params, band, k + 1 + n_cmp + 2, shift, k)
+    return measure.phase_errors(ref[k + 1:k + 1 + n_cmp], fb[fb > k * TREF])
 
 
 def agreement_pct(e_model, e_tr, step=STEP):
-    """model_err_pct: max over the compared edges of |e_model - e_tr|, in % of STEP.
+    """model_err_pct: max over the compared edges of |e_model - e_run|, in % of STEP.
 
     Both sequences start at ref edge K+1; they must hold the same number of edges."""
     e_model = np.asarray(e_model, float)
     e_tr = np.asarray(e_tr, float)
     if len(e_model) != len(e_tr) or len(e_tr) < 1:
-        raise LoopError("model and transistors: %d and %d compared edges"
-                        % (len(e_model), len(e_tr)))
+        raise LoopError("model and run: %d and %d compared edges" % (len(e_model), len(e_tr)))
     if not np.all(np.isfinite(e_model)) or not np.all(np.isfinite(e_tr)):
-        raise LoopError("model or transistor errors not finite")
+        raise LoopError("model or run errors not finite")
     return float(np.max(np.abs(e_model - e_tr)) / abs(step) * 100)
 
 
 def main():
+    from concurrent.futures import ThreadPoolExecutor
+    from benches import model as mb
     c = spice.corner()
     folder = c["dir"]
-    fit = fits(c, folder)
-    spice.emit("vmid_v", fit["vmid"])
-    spice.emit("band", fit["band"])
-    spice.emit("vctrl_v", fit["v0"])
-    spice.emit("start_freq_err_pct", (fit["f0"] / FTARGET - 1) * 100)
-    spice.emit("kvco_ghz_v", fit["kvco"] / 1e9)
+    with ThreadPoolExecutor(WORKERS - 1) as pool:
+        # the runs that need no control voltage, beside the search
+        j_div = pool.submit(mb.fit_divider, c)
+        j_pump = pool.submit(pump_fits, c)
+        vmid, band, trials, f_vmid = search(c, folder)
+        fit = line_fits(c, folder, vmid, band, f_vmid, pool)
+        v0 = fit["v0"]
+        spice.emit("vmid_v", vmid)
+        spice.emit("band", band)
+        spice.emit("vctrl_v", v0)
+        spice.emit("kvco_ghz_v", fit["kvco"] / 1e9)
+        spice.emit("fit_decks_at_v0", int(fit["f0"] is not None))
+        spice.emit("start_freq_err_pct",
+                   0.0 if fit["f0"] is None else (fit["f0"] / FTARGET - 1) * 100)
+        j_reg = pool.submit(reg_pole, c, folder, v0, band)
+        start, recover, _ = mb.fit_start(c, folder, v0, band, step=TSTEP)
+        d_div, _ = j_div.result()
 
-    # the model's block fits first (a failing fit shows before the long run), t_cq after it
-    params = plant_params(c, folder, fit, mm.SCALARS["t_cq_s"][0])
-    t_fits = spice.cpu_seconds()
-    spice.run(deck(c, fit["band"], fit["v0"], TSTOP), folder, "loop")
-    spice.emit("deck_cpu_s", spice.cpu_seconds() - t_fits, "%.1f")
-    a = analyse(c, folder)
-    spice.emit("ref_drv_ps", a["drv"] * 1e12)
+        # the lock run, started in lock: the reference's edges k+1 on where the first fb edge
+        # falls, from the ring's start and the dividers' delay (as the Plant counts them)
+        vv, ff = osc_table(fit["points"])
+        f0 = float(np.interp(v0, vv, ff))
+        first = first_fb({"ring_start_s": start, "buf_recover_s": recover}, f0,
+                         CTL_LAG + CTL_DRV, K_LOCK) + d_div
+        shift = first - (T0 + (K_LOCK + 1) * TREF + DRV_DELAY)
+        tstop = T0 + (K_LOCK + 1 + LOCK_CYCLES) * TREF + shift + FB_MARGIN + 0.1e-9
+        lock_dir = Path(folder) / "lock"
+        j_lock = pool.submit(spice.run, lock_deck(c, band, v0, tstop, shift), lock_dir, "lock")
+
+        params = plant_params(c, fit, j_pump.result(), j_reg.result(), (start, recover), d_div)
+        spice.emit("fits_cpu_s", spice.cpu_seconds(), "%.1f")
+
+        # settling run
+        spice.run(settle_deck(c, band, v0, fit["points"], params, SETTLE_STOP),
+                  Path(folder) / "settle", "settle")
+        s = analyse_settle(c, Path(folder) / "settle")
+        spice.emit("ref_drv_ps", s["drv"] * 1e12)
+        spice.emit("first_err_ps", s["err"][0] * 1e12)
+        spice.emit("phase_err_ps", np.max(np.abs(s["last"])) * 1e12)
+        spice.emit("phase_mean_ps", np.mean(s["last"]) * 1e12)
+        # the model with the settling run's releases: T_CQ_B after the source's nominal pin time
+        ps = dict(params, t_cq_s=T_CQ_B + DRV_DELAY - s["drv"])
+        e_ms = model_errors(ps, band, len(s["err"]), -STEP)
+        np.savetxt(Path(folder) / "phase_err.csv",
+                   np.column_stack([s["t_ref"], s["err"], s["vctrl"], e_ms]), delimiter=",",
+                   header="settling run: t_ref_s,phase_err_s (fb lags positive),vctrl_v,"
+                          "model_err_s")
+        spice.emit("model_first_err_ps", e_ms[0] * 1e12)
+        spice.emit("model_err_pct", agreement_pct(e_ms, s["err"]))
+
+        j_lock.result()
+    a = analyse_lock(c, lock_dir, tstop)
+    spice.emit("lock_shift_ps", shift * 1e12)
     spice.emit("ctl_delay_ps", a["t_cq"] * 1e12)
-    spice.emit("first_err_ps", a["err"][0] * 1e12)
-    spice.emit("phase_err_ps", np.max(np.abs(a["last"])) * 1e12)
-    spice.emit("phase_mean_ps", np.mean(a["last"]) * 1e12)
+    spice.emit("lock_first_err_ps", a["err"][0] * 1e12)
+    spice.emit("lock_err_ps", np.max(np.abs(a["err"])) * 1e12)
     spice.emit("fout_err_ppm", (a["fout"] / FTARGET - 1) * 1e6)
+    spice.emit("fb_count_ok", a["count_ok"])
+    spice.emit("correction_sign", a["sign"])
     spice.emit("power_mw", a["power"] * 1e3)
-    params["t_cq_s"] = a["t_cq"]
+    pt = dict(params, t_cq_s=a["t_cq"])
+    e_ml = model_errors(pt, band, len(a["err"]), shift, K_LOCK)
+    spice.emit("model_lock_err_ps", np.max(np.abs(e_ml - a["err"])) * 1e12)
+    np.savetxt(Path(folder) / "lock_err.csv",
+               np.column_stack([a["t_ref"], a["err"], a["vc1"], e_ml]), delimiter=",",
+               header="lock run: t_ref_s,phase_err_s (fb lags positive),v_c1_v,model_err_s")
     (Path(folder) / "plant.json").write_text(json.dumps(params, indent=1, sort_keys=True))
-    e_model = model_errors(params, fit["band"], len(a["err"]))
-    np.savetxt(Path(folder) / "phase_err.csv",
-               np.column_stack([a["t_ref"], a["err"], a["vctrl"], e_model]), delimiter=",",
-               header="t_ref_s,phase_err_s (fb lags positive),vctrl_v,model_err_s")
-    spice.emit("model_first_err_ps", e_model[0] * 1e12)
-    spice.emit("model_err_pct", agreement_pct(e_model, a["err"]))
     spice.emit_cpu()
 
 

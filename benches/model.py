@@ -165,9 +165,9 @@ def lock_estimate(pts, vmid, span=0.15):
     return min(max(v, vmid - span), vmid + span)
 
 
-def start_deck(c, vctrl, band, tstop):
+def start_deck(c, vctrl, band, tstop, step=vco.STEP):
     """vco.deck with the buffers on their own enable, released with the ring at vco.T_RUN."""
-    d = vco.deck(c, vctrl, band, tstop, probes=("dclk", "ring_en", "buf_en"))
+    d = vco.deck(c, vctrl, band, tstop, probes=("dclk", "ring_en", "buf_en"), step=step)
     for inst in ("Xbout vdd 0 en ", "Xbdiv vdd 0 en "):
         if inst not in d:
             raise vco.BenchError("vco deck changed: %r not found" % inst)
@@ -176,13 +176,14 @@ def start_deck(c, vctrl, band, tstop):
     return d.replace("Xbias vdd 0 en", ctl + "Xbias vdd 0 en", 1)
 
 
-def fit_start(c, folder, vctrl, band):
-    """(ring_start_s, buf_recover_s, f) from a release of the ring and buffers together."""
+def fit_start(c, folder, vctrl, band, step=vco.STEP):
+    """(ring_start_s, buf_recover_s, f) from a release of the ring and buffers together, at a
+    largest time step STEP (the loop bench takes its transistor run's)."""
     tstop = vco.T_RUN + 12e-9
     sub = Path(folder) / "start"
-    spice.run(start_deck(c, vctrl, band, tstop), sub, "start")
+    spice.run(start_deck(c, vctrl, band, tstop, step), sub, "start")
     t, dclk, ren, ben = spice.read_wrdata(sub / "wave.dat", 3)
-    if t[-1] < tstop * (1 - 1e-6) - vco.STEP:
+    if t[-1] < tstop * (1 - 1e-6) - step:
         raise vco.BenchError("start: run stopped at %g s" % t[-1])
     h = c["vdd"] / 2
     rel = measure.edges(t, ren, h, True)

@@ -32,7 +32,7 @@ def test_agreement_refuses_unequal_or_bad_inputs():
 
 
 def test_reference_step_moves_edges_from_k_plus_1_earlier():
-    r = np.array(loop.ref_rises(loop.K + 4))
+    r = np.array(loop.ref_rises(loop.K + 4, -loop.STEP))
     d = np.diff(r)
     assert d[:loop.K] == pytest.approx([loop.TREF] * loop.K)
     # the period that ends on edge K+1 is short by the step; later periods are whole again
@@ -43,8 +43,9 @@ def test_reference_step_moves_edges_from_k_plus_1_earlier():
 
 def test_controls_follow_their_reference_edge():
     for edge in (0, loop.K, loop.K + 2):
-        t = loop.ctl_time(edge)
-        assert t - loop.ref_rises(edge + 1)[edge] == pytest.approx(loop.DRV_DELAY + loop.CTL_LAG)
+        t = loop.ctl_time(edge, -loop.STEP)
+        assert t - loop.ref_rises(edge + 1, -loop.STEP)[edge] == pytest.approx(
+            loop.DRV_DELAY + loop.CTL_LAG)
 
 
 def test_clock_edges_text_and_refusals():
@@ -73,21 +74,67 @@ def test_model_sequence_first_error_carries_the_whole_step():
     # Before cp_en the first fb edge does not depend on ref, so the step adds to the first
     # comparison exactly; with no step the same sequence gives the bare start offset.
     p, band = _params()
-    e_step = loop.model_errors(p, band, 30)
-    saved = loop.STEP
-    try:
-        loop.STEP = 0.0
-        e_none = loop.model_errors(p, band, 30)
-    finally:
-        loop.STEP = saved
-    assert e_step[0] - e_none[0] == pytest.approx(saved, abs=0.5e-12)
+    e_step = loop.model_errors(p, band, 30, -loop.STEP)
+    e_none = loop.model_errors(p, band, 30, 0.0)
+    assert e_step[0] - e_none[0] == pytest.approx(loop.STEP, abs=0.5e-12)
     # the loop corrects: the error after 30 cycles is well under the first one
     assert abs(e_step[-1]) < 0.5 * abs(e_step[0])
 
 
 def test_model_run_pairs_one_fb_edge_a_reference_edge():
     p, band = _params()
-    ref, fb = loop.model_run(p, band, loop.K + 12)
+    ref, fb = loop.model_run(p, band, loop.K + 12, -loop.STEP)
     assert len(ref) == loop.K + 12
     assert np.diff(ref)[loop.K] == pytest.approx(loop.TREF - loop.STEP)
     assert not np.any(fb < loop.K * loop.TREF)      # the divider is held until edge K
+
+
+def test_model_run_with_the_lock_runs_k_releases_dividers_one_edge_after_the_ring():
+    p, band = _params()
+    ref, fb = loop.model_run(p, band, loop.K_LOCK + 12, 0.0, loop.K_LOCK)
+    assert not np.any(fb < loop.K_LOCK * loop.TREF)
+    assert np.diff(ref) == pytest.approx([loop.TREF] * (len(ref) - 1))
+
+
+def test_line_point_takes_the_two_points_nearest_the_target():
+    pts = [(0.36, 3.60e9), (0.39, 3.90e9), (0.43, 4.34e9)]
+    v, k = loop.line_point(pts, 4.0e9)
+    # nearest to 4.0 GHz: 3.90 (0.1 GHz off) and 4.34 (0.34 off): slope 11 GHz/V
+    assert k == pytest.approx(0.44e9 / 0.04)
+    assert v == pytest.approx(0.39 + 0.1e9 / k)
+    with pytest.raises(loop.LoopError):
+        loop.line_point([(0.40, 4.1e9), (0.41, 4.0e9)])          # falls with vctrl
+    with pytest.raises(loop.LoopError):
+        loop.line_point([(0.40, 4.1e9), (0.40, 4.2e9)])
+
+
+def test_correction_sign_right_wrong_and_too_small():
+    err = np.array([10e-12, 6e-12, -3e-12, 2e-12])
+    assert loop.correction_sign(err, 2e-6 * err / 1e-12) == 1       # fb late: charge up
+    assert loop.correction_sign(err, -2e-6 * err / 1e-12) == -1
+    assert loop.correction_sign(err * 1e-3, err) == 0                 # under a picosecond
+    with pytest.raises(loop.LoopError):
+        loop.correction_sign(err, err[:3])
+
+
+def test_osc_table_sorted_and_refuses_a_falling_curve():
+    v, f = loop.osc_table([(0.41, 0.42, 4.1e9), (0.40, 0.41, 4.0e9)])
+    assert v == [0.40, 0.41] and f == [4.0e9, 4.1e9]
+    with pytest.raises(loop.LoopError):
+        loop.osc_table([(0.40, 0.41, 4.1e9), (0.41, 0.42, 4.0e9)])
+    with pytest.raises(loop.LoopError):
+        loop.osc_table([(0.40, 0.41, 4.1e9)])
+
+
+def test_first_fb_counts_n_ring_edges_after_the_release():
+    f0 = 4.0e9
+    p = {"ring_start_s": 30e-12, "buf_recover_s": 1e-9}
+    t = loop.first_fb(p, f0, t_cq=50e-12, k=4, drv=10e-12)
+    t_go = loop.T0 + 10e-12 + 50e-12 + 30e-12
+    t_div = loop.T0 + 4 * loop.TREF + 10e-12 + 50e-12
+    # the first counted edge is the first ring edge after the release; fb on the N-th
+    first = t_go + np.ceil((t_div - t_go) * f0) / f0
+    assert t == pytest.approx(first + (loop.N - 1) / f0)
+    # a buffer recovery after the release moves the first counted edge with it
+    late = dict(p, buf_recover_s=16.5e-9)
+    assert loop.first_fb(late, f0, t_cq=50e-12, k=4, drv=10e-12) > t + 0.3e-9
