@@ -13,11 +13,12 @@ specification's check allows, two runs stand in for it, each at the corner of th
                 dividers' release with the dividers' measured delay. Started as after a wake,
                 with a 150 ps step of the reference's phase, and run SETTLE_STOP (600 ns).
   lock run      every analog block as transistors (analog/mulvane_pll.sp), started in lock:
-                vctrl at the band's 4.0 GHz point, the ring and buffers released on edge K-4,
-                the dividers and detector on K, the pump on K+2, and the reference's edges from
-                K+1 on placed where the model puts the first fb edge, so the first comparison
-                is near zero. Ten reference cycles after the first comparison: the count, the
-                correction's sign, the power.
+                vctrl at the band's 4.0 GHz point, the ring and buffers released on edge 0,
+                the dividers and detector on K_LOCK = 1, the pump on K_LOCK+2, and the
+                reference's edges from K_LOCK+1 on placed where the first fb edge falls in a
+                short run of the same deck up to that edge (first_fb_run), so the first
+                comparison is near zero. Ten reference cycles after the first comparison: the
+                count, the correction's sign, the power.
 
 Every analog block of the IP in either run is its transistor subcircuit; what is behavioural
 in the settling run is the oscillator and the dividers, nothing between blocks. The controls
@@ -34,7 +35,8 @@ Steps, all at the bench's corner:
     ring's frequency: 0.17 % between 5 ps and 2 ps at tt (doc/notes/loop-start-frequency.md).
  2. The model's parameters at this corner from this bench's own block runs (plant_params).
  3. The settling run; the model on its sequence.
- 4. The lock run; the model on its sequence.
+ 4. The lock run (after its short first-edge run), beside the settling run; the model on its
+    sequence.
 
 Figures (`name = number`), each naming its run:
   band, vctrl_v, kvco_ghz_v      fits: the band the search picks at vmid, the control voltage
@@ -116,8 +118,6 @@ GATE_OPEN = 3e-9              # behavioural divider: fb gated off this long afte
 T_CQ_B = 50e-12               # settling run: the modelled clock-to-Q of the behavioural parts'
                               # releases (the model bench's T_CQ)
 CORR_MIN = 1e-12              # correction_sign: errors below this are too small to tell
-CTL_DRV = 17e-12              # lock run's shift: a control driver's delay, source to pin (15
-                              # and 20 ps at tt and slow in the whole run on 560b5ec)
 WORKERS = 3                   # simulator runs at a time (one thread each)
 FB_MARGIN = 0.6e-9            # a compared reference edge's fb edge lies this far inside the run
 
@@ -280,6 +280,26 @@ def lock_deck(c, band, v0, tstop, shift, k=K_LOCK, out="lock.data"):
               ".endc",
               ".end", ""]
     return "\n".join(lines)
+
+
+def first_fb_run(c, folder, band, v0, k=K_LOCK):
+    """The lock run's deck with the reference unmoved, up to its first fb edge: that edge less
+    the reference pin's edge k+1 (s), the shift that starts the lock run in lock."""
+    tstop = T0 + (k + 1) * TREF + 0.6e-9
+    sub = Path(folder) / "lock_first"
+    spice.run(lock_deck(c, band, v0, tstop, 0.0, k, out="first.data"), sub, "first")
+    t, vref, vfb, _, _, _, _, _ = spice.read_wrdata(sub / "first.data", 7)
+    if t[-1] < tstop * 0.999:
+        raise LoopError("first fb run stopped at %.4g s of %.4g s" % (t[-1], tstop))
+    half = c["vdd"] / 2
+    r = measure.edges(t, vref, half)
+    f = measure.edges(t, vfb, half)
+    f = f[f > ctl_time(k)]
+    if len(r) < k + 2 or len(f) < 1:
+        raise LoopError("first fb run: %d ref and %d fb edges" % (len(r), len(f)))
+    if abs(f[0] - r[k + 1]) > TREF / 2:
+        raise LoopError("first fb run: fb %.4g s from ref edge %d" % (f[0] - r[k + 1], k + 1))
+    return float(f[0] - r[k + 1])
 
 
 def osc_table(points):
@@ -589,17 +609,14 @@ def main():
         spice.emit("fit_decks_at_v0", int(fit["f0"] is not None))
         spice.emit("start_freq_err_pct",
                    0.0 if fit["f0"] is None else (fit["f0"] / FTARGET - 1) * 100)
+        # the lock run, started in lock: the same deck up to its first fb edge gives the
+        # reference's place from edge k+1 on (before that edge the reference's phase moves
+        # nothing: the pump is off and the dividers count the ring)
+        j_first = pool.submit(first_fb_run, c, folder, band, v0)
         j_reg = pool.submit(reg_pole, c, folder, v0, band)
         start, recover, _ = mb.fit_start(c, folder, v0, band, step=TSTEP)
         d_div, _ = j_div.result()
-
-        # the lock run, started in lock: the reference's edges k+1 on where the first fb edge
-        # falls, from the ring's start and the dividers' delay (as the Plant counts them)
-        vv, ff = osc_table(fit["points"])
-        f0 = float(np.interp(v0, vv, ff))
-        first = first_fb({"ring_start_s": start, "buf_recover_s": recover}, f0,
-                         CTL_LAG + CTL_DRV, K_LOCK) + d_div
-        shift = first - (T0 + (K_LOCK + 1) * TREF + DRV_DELAY)
+        shift = j_first.result()
         tstop = T0 + (K_LOCK + 1 + LOCK_CYCLES) * TREF + shift + FB_MARGIN + 0.1e-9
         lock_dir = Path(folder) / "lock"
         j_lock = pool.submit(spice.run, lock_deck(c, band, v0, tstop, shift), lock_dir, "lock")

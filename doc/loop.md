@@ -45,39 +45,52 @@ corner; until then the rows stay pending.
 The first transistor loop runs used R = 1.5 kΩ (ζ = 1.15, 8.4 MHz, 1.18 dB by the same
 arithmetic); the loop bench's figures in doc/datasheet.md name the value they ran with.
 
-## Loop bench (benches/loop.py): how it starts, and what it prints
+## Loop bench (benches/loop.py): the two-run form, and what it prints
 
-The bench starts the whole transistor deck as the logic does after a wake (interfaces of the
-logic, "Wake"; design review R16), at N = 16, in the band the logic's own search takes:
+A whole transistor deck that settles a phase step takes about 50 minutes of CPU a corner
+(doc/notes/loop-two-run.md), over the 30-minute budget, so the bench uses the specification's
+two-run form; each figure names its run. At N = 16, in the band the logic's own search takes:
 
-1. Fits at the corner (regulator + ring + buffer decks of benches/vco.py, one after another):
-   vmid from a .op of its block with preset high; the band by model.mulvane.band_search_pick
-   over the ring's frequency at vmid in the trial bands only (three decks); the control
-   voltage giving 4.0 GHz in that band by a secant from vmid (first step on a 10 GHz/V guess,
-   within 0.1 %); Kvco at the start from the secant's last two points (within 30 mV).
-2. The deck: reg_en high and preset low throughout; vctrl and the filter's C1 node at the
-   start's voltage by .ic (held, as in standby); the ring held (ring_en low), both buffers
-   parked (buf_en low), the dividers and the detector reset, the pump off. ring_en = buf_en = 1
-   on reference edge K-4 (edge 0, 0.5 ns), div_run = pfd_rstb = 1 on edge K (16.5 ns),
-   cp_en = 1 on edge K+2. Each control's source edge is 50 ps after the reference pin's rising
-   crossing (as a flip-flop's clock-to-Q), through two kit INVx1 cells. The reference comes
-   through two plain inverters of the kit INVx2's size (benches/drive.py PLAIN_INV), from a
-   source whose edges from K+1 on come 150 ps early: a step of the reference's phase, so that
-   fb lags ref K+1 by the start's own offset plus 150 ps.
-3. The model (model/mulvane.py Plant) with parameters fitted in the same bench at the same
-   corner (the band's ring points of step 1; the model bench's fit functions for the ring's
-   start, the pump and detector, the regulator's pole and the dividers; the deck's own measured
-   ref-pin-to-control-pin delay as t_cq), driven through the same sequence: 8 cycles with only
-   reg_en high (its v_ring settles, as the deck's operating point has it), then the controls
-   on the same edges, ref_shift_s = -150 ps on every edge from K+1.
+1. Fits at the corner (regulator + ring + buffer decks of benches/vco.py): vmid from a .op of
+   its block with preset high; the band by model.mulvane.band_search_pick over the ring's
+   frequency at vmid in the trial bands only (three decks at vco.freq's 5 ps step, as the
+   model bench takes them); then two decks 10 mV apart at the lock run's 2 ps step near
+   4.0 GHz in that band, and the control voltage of 4.0 GHz on the line through them (a
+   third deck when it falls more than 15 mV outside). The step matters: 5 ps puts the ring
+   0.17 % slower than 2 ps (doc/notes/loop-start-frequency.md).
+2. The model's parameters from the same bench: the band's points, the ring's start and the
+   buffers' recovery (the model bench's fit_start at 2 ps), the pump and detector, the
+   regulator's pole, the dividers' delay, the filter from the netlist.
+3. Settling run: the IP's detector, pump, filter, vmid and bias as transistors; the oscillator
+   and the dividers behavioural: vctrl through the regulator's measured pole into an XSPICE
+   d_osc at f(vctrl)/16 from the band's fitted points, its phase placed so that its rising
+   edges are the fb edges that the dividers make (the first ring edge after their release,
+   fb on the 16th), fb the dividers' measured delay later. Started as the logic starts after
+   a wake: vctrl and C1 at the 4.0 GHz point by .ic, the ring released on reference edge 0
+   (K-4), the dividers and detector on edge K = 4, the pump on K+2, every control's source
+   edge 50 ps after the reference pin's rising crossing through two kit INVx1 cells, and the
+   reference's edges from K+1 on 150 ps early (a step of its phase). 200 ns at a 10 ps
+   largest step.
+4. Lock run, beside the settling run: every block of analog/mulvane_pll.sp as transistors,
+   vctrl at the 4.0 GHz point, the ring and buffers released on edge 0, the dividers and
+   detector on edge 1, the pump on edge 3, and the reference's edges from edge 2 on where the
+   first fb edge falls in a short run of the same deck up to that edge (so it starts in lock:
+   before its first fb edge nothing in the deck depends on the reference's phase but the
+   detector, and the pump is off).
+   Ten reference cycles after the first comparison, at a 2 ps largest step.
 
-Figures: phase_err_ps = max |fb - ref| over the last ten reference edges of the run; fout_err_ppm
-from outp's rising edges over those ten cycles; power_mw = mean of vdd·I(vdd) over them (the
-bench's drivers on their own supply; buffer and its 20 fF loads in); first_err_ps = fb - ref
-at edge K+1; and
+Figures: from the settling run, phase_err_ps = max |fb - ref| over its last ten reference
+edges (rows lock_typical and lock), first_err_ps, and
 
-    model_err_pct = 100 · max over j of |e_model(j) - e_tr(j)| / 150 ps,
+    model_err_pct = 100 · max over j of |e_model(j) - e_run(j)| / 150 ps,
 
 where e(j) = t_fb - t_ref at reference edge K+j, each reference edge paired with its nearest fb
 edge (model.measure.phase_errors, for both), j = 1 up to the run's last reference edge whose fb
-edge lies in the run (every compared cycle of the transistor run, start included).
+edge lies in the run, and the model (model/mulvane.py Plant, the parameters of step 2) is
+driven through the same sequence: 8 cycles with only reg_en high, then the controls on the same
+edges, ref_shift_s = -150 ps on every edge from K+1 (row model_agreement). From the lock run:
+fout_err_ppm from outp's rising edges over its ten cycles (row lock_count); fb_count_ok (one fb
+and 16 outp edges in each of them); correction_sign (+1 when C1's charge per cycle moves with
+the error: fb late, charge up); power_mw = mean of vdd·I(vdd) over them (the bench's drivers on
+their own supply; buffer and its 20 fF loads in; row power); lock_first_err_ps, lock_err_ps,
+and model_lock_err_ps, the model against the lock run (no row).

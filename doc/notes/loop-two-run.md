@@ -1,0 +1,35 @@
+# loop bench: the two-run form, and what it took
+
+What failed: the whole transistor deck that settles a 150 ps phase step ran 130 ns at a 2 ps
+largest step, 2320 s of CPU at tt and 2088 s at slow for the deck alone, 3088 and 2776 s for
+the bench (whole run of .ci/run on 560b5ec), against a 30-minute budget a corner (design review
+R18), and `make` (the loop at tt) ran past its 20 minutes. It also missed the lock rows at tt
+and slow, because its start was off in frequency (doc/notes/loop-start-frequency.md).
+
+Fix: the specification's two-run form (benches/loop.py's text). A settling run with the
+detector, pump, filter, vmid and bias as transistors and the oscillator and dividers behavioural
+(fitted in the same bench at the same corner), started as after a wake with the 150 ps step;
+and ten reference cycles of the whole transistor deck started in lock, run beside it.
+
+Failures met while building it:
+
+1. A behavioural oscillator at 4 GHz (XSPICE d_osc counted by d_fdiv) held the settling run's
+   step near 2 ps: every ring edge is an event, and the analog solver restarts its step at
+   each. 60 ns took 117 s of CPU (scratch run at tt). Fix: the oscillator runs at f(vctrl)/16
+   and stands for the ring and the dividers together; its phase is set from the same count
+   the model uses (first_fb: the first ring edge after the dividers' release, fb on the 16th),
+   and fb is gated off until half an fb period before that edge.
+2. d_osc's rise_delay and fall_delay do not move its output edges (a scratch deck with a
+   constant control: edges where the phase alone puts them, 72.5 ps of rise_delay absent).
+   Fix: the dividers' delay sits in the d_and gate after it, whose delays do act.
+3. Without chgtol = 1e-17 the settling run stopped with "timestep too small" just after the
+   first fb edge (20.4 ns, tt; no cause recorded by ngspice). With the lock run's options it
+   runs through: 200 ns in 308 s of CPU (scratch rerun of the bench's deck at tt).
+4. The lock run was first started in lock by placing the reference's edges where the first fb
+   edge falls as the model counts it (the ring's start from fit_start at the lock run's step,
+   the dividers' delay, the controls' delay). At tt the first comparison came out at +9.0 ps
+   instead of 0, the count's error; the loop pulled it to -4.9 ps over the ten cycles, and
+   fout_err_ppm saw that pull: +344 ppm against the row's 500 (scratch analysis of the bench's
+   run at tt). Fix: a short run of the same deck up to its first fb edge (about 9 ns, beside
+   the other fits) gives the place of the reference's edges; before that edge the reference's
+   phase moves nothing in the deck but the detector, whose pump is off.
