@@ -87,6 +87,11 @@ RING_CYCLES = 10        # counted cycles of each ring deck (vco.freq's CYCLES is
                         # bench run), the regulator still settling; 35 % less CPU a deck
 
 
+KVCO_MAX = 25e9          # Hz/V: above every ring slope measured near 4 GHz (6 to 14 GHz/V)
+BAND_STEP_MAX = 0.15     # one band's frequency step, at most (design review R11 holds it <= 8 %)
+FLOOR_MARGIN = 0.05      # below the bound: a ring run sized from it still holds its cycles
+
+
 class Fits:
     """Block runs at one corner, memoised inside this bench run only."""
 
@@ -102,13 +107,33 @@ class Fits:
             saved, vco.CYCLES = vco.CYCLES, RING_CYCLES
             try:
                 f, vr, _ = vco.freq(self.c, self.folder / "ring", key[0] / 1e4, band,
-                                    name="f_v%04d_b%d" % key)
+                                    name="f_v%04d_b%d" % key,
+                                    f_guess=self.f_floor(key[0] / 1e4, band))
             finally:
                 vco.CYCLES = saved
             self.f[key] = (f, vr)
             self.log.append("ring band %d at %.4f V: %.5f GHz, vring %.4f V"
                             % (band, key[0] / 1e4, f / 1e9, vr))
         return self.f[key]
+
+    def f_floor(self, vctrl, band):
+        """A lower bound of the ring's frequency at VCTRL, BAND from the points measured so far,
+        which vco.freq sizes its run from (its own default, 1 + 15 (v - 0.30) GHz, runs 20 to
+        30 % longer than 10 cycles need near 4 GHz). Same band: the nearest point less a slope
+        of KVCO_MAX below it; another band at the same level: 1 - BAND_STEP_MAX a band down; both
+        less FLOOR_MARGIN. None (vco.freq's default) when nothing is measured yet. The figure
+        does not depend on it: vco.freq counts the same cycles after the same settling, and a
+        run too short for them is run again, longer."""
+        bounds = []
+        for (mv, b), (f, _) in self.f.items():
+            v = mv / 1e4
+            if b == band:
+                bounds.append(f - KVCO_MAX * max(v - vctrl, 0.0))
+            elif abs(v - vctrl) < 1e-6:
+                bounds.append(f * (1 - BAND_STEP_MAX) ** abs(b - band) if b > band else f)
+        if not bounds:
+            return None
+        return max(bounds) * (1 - FLOOR_MARGIN)
 
 
 def fit_vmid(c, folder):
@@ -173,7 +198,16 @@ def start_deck(c, vctrl, band, tstop, step=vco.STEP):
             raise vco.BenchError("vco deck changed: %r not found" % inst)
         d = d.replace(inst, inst.replace(" en ", " buf_en "))
     ctl = drive.ctrl("buf_en", [(0, 0), (vco.T_RUN, 1)])
-    return d.replace("Xbias vdd 0 en", ctl + "Xbias vdd 0 en", 1)
+    d = d.replace("Xbias vdd 0 en", ctl + "Xbias vdd 0 en", 1)
+    # 1 TOhm from every node to ground (0.4 pA at 0.4 V): with the ring held and both buffers
+    # parked, Newton and all three of ngspice's homotopies ran to NaN at fast (band 3, 0.427 V)
+    # though the operating point is well defined (the same deck with the shunt, and with the
+    # kit's extracted inverters as drivers, agree within 0.4 uV on every node): a numerical
+    # stop, mended here only (doc/notes/model-fast-start-op.md)
+    opt = ".option method=trap reltol=1e-4"
+    if d.count(opt) != 1:
+        raise vco.BenchError("vco deck changed: %r not found once" % opt)
+    return d.replace(opt, opt + " rshunt=1e12")
 
 
 def fit_start(c, folder, vctrl, band, step=vco.STEP):
@@ -247,16 +281,56 @@ print l_cp l_lpf l_reg"""
 def pfd_timing(c, cycles=5, lag=300e-12):
     """(tau_w, t_pfd): ref pin to the flag clock refd, and ref pin to up, medians over CYCLES
     cycles of fb lagging by LAG (the pump bench's wide case)."""
+    return pfd_lock_timing(c, cycles, lag, 0)[:2]
+
+
+def pfd_lock_timing(c, cycles=5, lag=300e-12, lock_cycles=4):
+    """(tau_w, t_pfd, t_rst): tau_w and t_pfd as pfd_timing() from CYCLES cycles of fb lagging
+    by LAG; then LOCK_CYCLES cycles of fb in phase with ref (a loop in lock), whose last
+    LOCK_CYCLES - 1 give t_rst, the up/dn overlap (the reset delay: later rise to earlier
+    fall, as the pump bench's lock run reads it). With LOCK_CYCLES = 0, t_rst is None and the
+    deck is pfd_timing()'s."""
     t0, T = 2e-9, 1 / FREF
-    ref = [p for k in range(cycles) for p in ((t0 + k * T, 1), (t0 + k * T + T / 2, 0))]
-    fb = [(t + lag, v) for t, v in ref]
+    n = cycles + lock_cycles
+    ref = [p for k in range(n) for p in ((t0 + k * T, 1), (t0 + k * T + T / 2, 0))]
+    fb = [(t + (lag if k < 2 * cycles else 0.0), v) for k, (t, v) in enumerate(ref)]
     waves = {"ref": ref, "fb": fb, "rstb": [(0.3e-9, 1)], "cp_en": 1, "preset": 0,
              "bias_en": 1}
-    t, vr, vu, vd = pump.run(c, "model_pfd", waves, pump.V_LOCK, t0 + (cycles + 0.5) * T,
-                             10e-12, ("v(ref)", "v(up)", "v(xpfd.refd)", "v(vctrl)"))[:4]
+    name = "model_pfd" if not lock_cycles else "model_pfd_lock"
+    vec = ("v(ref)", "v(up)", "v(xpfd.refd)", "v(vctrl)") + (("v(dn)",) if lock_cycles else ())
+    cols = pump.run(c, name, waves, pump.V_LOCK, t0 + (n + 0.5) * T, 10e-12, vec)
+    t, vr, vu, vd = cols[:4]
     h = c["vdd"] / 2
-    return (delays(measure.edges(t, vr, h), measure.edges(t, vd, h), T / 2),
-            delays(measure.edges(t, vr, h), measure.edges(t, vu, h), T / 2))
+    er = measure.edges(t, vr, h)
+    lag_edges = er[er < t0 + (cycles - 0.5) * T]
+    tau_w = delays(lag_edges, measure.edges(t, vd, h), T / 2)
+    t_pfd = delays(lag_edges, measure.edges(t, vu, h), T / 2)
+    if not lock_cycles:
+        return tau_w, t_pfd, None
+    vdn = cols[5]
+    lock_edges = er[er > t0 + (cycles + 0.5) * T]
+    t_rst = overlap(lock_edges, measure.edges(t, vu, h, True), measure.edges(t, vdn, h, True),
+                    measure.edges(t, vu, h, False), measure.edges(t, vdn, h, False))
+    return tau_w, t_pfd, t_rst
+
+
+def overlap(ref_edges, up_rise, dn_rise, up_fall, dn_fall, near=0.5e-9):
+    """Median up/dn overlap over REF_EDGES: at each, the later of the up and dn rises within
+    NEAR of the edge to the earlier of their next falls. MeasureError with fewer than two."""
+    up_rise, dn_rise = np.asarray(up_rise, float), np.asarray(dn_rise, float)
+    up_fall, dn_fall = np.asarray(up_fall, float), np.asarray(dn_fall, float)
+    ov = []
+    for e in ref_edges:
+        r1 = up_rise[np.abs(up_rise - e) < near]
+        r2 = dn_rise[np.abs(dn_rise - e) < near]
+        if len(r1) and len(r2):
+            rise = max(r1[0], r2[0])
+            f1, f2 = up_fall[up_fall > rise], dn_fall[dn_fall > rise]
+            if len(f1) and len(f2):
+                ov.append(min(f1[0], f2[0]) - rise)
+    if len(ov) < 2:
+        raise measure.MeasureError("fewer than two up/dn pulse pairs for the overlap")
+    return float(np.median(ov))
 
 
 def delays(a, b, within):
@@ -275,13 +349,11 @@ def fit_pump(c, folder):
     if np.count_nonzero(ok) < 5:
         raise measure.MeasureError("pump ramps cover fewer than 5 bins in both directions")
     leak = standby_leak(c, folder)
-    tau_w, t_pfd = pfd_timing(c)
-    _, _, overlap = pump.lock_run(c, "lock0", 0.0)
-    if overlap is None:
-        raise measure.MeasureError("no overlapping up/dn pulses in lock")
+    # the detector's delays and, after them in the same deck, its reset delay in lock
+    tau_w, t_pfd, t_rst = pfd_lock_timing(c)
     return {"icp_v": [float(x) for x in bu[ok]], "icp_up_a": [float(x) for x in iu[ok]],
             "icp_dn_a": [float(x) for x in idn[ok]], "i_leak_a": float(leak),
-            "tau_w_s": tau_w, "t_pfd_s": t_pfd, "t_rst_s": float(overlap)}
+            "tau_w_s": tau_w, "t_pfd_s": t_pfd, "t_rst_s": t_rst}
 
 
 # The regulator's tone run, shortened: tones on multiples of 80 MHz (a 12.5 ns window holds
@@ -309,13 +381,23 @@ def fit_reg(c, folder, vctrl, band):
     return r["bw"], r["track"], w
 
 
+# The divider bench's chains, cut to what the model reads: the N = 16 chain alone (the three
+# chains have supplies of their own and share only the clock drivers), two count cycles at 4 GHz
+# (the delay is read at the first), and one 4 GHz period for the step segment (no climb).
+DIV_SHORT = {"NS": (16,), "NOM_CYCLES": 2, "STEPS": (1.0,), "STEP_PERIODS": 1}
+
+
 def fit_divider(c):
-    saved = divider.STEPS
-    divider.STEPS = (1.0,)                 # the 4 GHz count only: no climb
+    """(div_delay_s, first_fb_excess_s) of N = 16 at 4 GHz: the divider bench's chain deck, cut
+    to DIV_SHORT."""
+    saved = {k: getattr(divider, k) for k in DIV_SHORT}
+    for k, v in DIV_SHORT.items():
+        setattr(divider, k, v)
     try:
         res, _, _ = divider.run_chains(c, F_TARGET, name="div_chains")
     finally:
-        divider.STEPS = saved
+        for k, v in saved.items():
+            setattr(divider, k, v)
     errors, delay, d_ref, _, _ = res[N]
     if int(np.sum(errors)):
         raise measure.MeasureError("divider miscounts at 4 GHz")
@@ -361,9 +443,12 @@ def fit(c, folder, log=print):
 
     extra holds what the parameter set does not (picks, reachable bands, figures to print)."""
     folder = Path(folder)
+    cpu = StageCpu()
     vmid, r_p = fit_vmid(c, folder)
+    cpu.mark("vmid")
     fits = Fits(c, folder)
     picks, reach, curves = fit_ring(fits, vmid)
+    cpu.mark("ring")
     offs = [vr - v for b in curves for v, vr, _ in curves[b]]
     reg_off = float(np.mean(offs))
     rc = {}
@@ -375,14 +460,35 @@ def fit(c, folder, log=print):
     pl0 = mm.Plant(_params(c, vmid, r_p, reg_off, rc, None, None, None, None, None))
     v_lock = pl0.lock_vctrl(band0, N)
     start, recover, f_start = fit_start(c, folder, v_lock, band0)
+    cpu.mark("start")
     pm = fit_pump(c, folder)
+    cpu.mark("pump")
     f_reg, track, wake = fit_reg(c, folder, v_lock, band0)
+    cpu.mark("reg")
     d_div, excess = fit_divider(c)
+    cpu.mark("divider")
     params = _params(c, vmid, r_p, reg_off, rc, pm, f_reg, wake, (start, recover), d_div)
     extra = {"picks": {str(k): v for k, v in picks.items()}, "reach": reach,
              "track_v": track, "first_fb_excess_s": excess, "f_start": f_start,
-             "ring_log": fits.log, "v_lock0": v_lock, "band0": band0}
+             "ring_log": fits.log, "v_lock0": v_lock, "band0": band0, "cpu": cpu}
     return params, extra
+
+
+class StageCpu:
+    """CPU seconds (this process and its finished ngspice runs) of each stage of the bench."""
+
+    def __init__(self):
+        self.t = spice.cpu_seconds()
+        self.stages = []
+
+    def mark(self, name):
+        now = spice.cpu_seconds()
+        self.stages.append((name, now - self.t))
+        self.t = now
+
+    def emit(self):
+        for name, s in self.stages:
+            spice.emit("cpu_%s_s" % name, s, "%.1f")
 
 
 def _params(c, vmid, r_p, reg_off, rc, pm, f_reg, wake, start, d_div):
@@ -597,6 +703,8 @@ def main():
     e("loop_nodelay_bw_max_mhz", max(r[4]["nd_bw_mhz"] for r in rows), "%.3f")
     e("loop_nodelay_peaking_db", max(r[4]["nd_peaking_db"] for r in rows), "%.3f")
 
+    cpu = extra["cpu"]
+    cpu.mark("transfer")
     band0 = extra["band0"]
     try:
         e("relock_sched_ns", relock_sched(params, band0) * 1e9, "%.1f")
@@ -610,6 +718,7 @@ def main():
     except mm.ModelError as err:
         failures.append("cold start under the fixed timing: %s" % err)
 
+    cpu.mark("sched")
     try:
         from tb.run import run_cases
     except ImportError as err:
@@ -628,6 +737,7 @@ def main():
             elif figs:
                 failures.append("run_cases: %s did not settle (%r)" % (key, v))
 
+    cpu.mark("tb")
     if c["corner"] == "slow":
         try:
             from model import jitter
@@ -645,6 +755,8 @@ def main():
                       "ring_l1mhz_dbc"):
                 e(k, j[k], "%.4g")
             e("jitter_cpu_s", j["cpu_s"], "%.1f")
+        cpu.mark("jitter")
+    cpu.emit()
     spice.emit_cpu()
     if failures:
         for f in failures:
