@@ -13,11 +13,14 @@ specification's check allows, two runs stand in for it, each at the corner of th
                 dividers' release with the dividers' measured delay. Started as after a wake,
                 with a 150 ps step of the reference's phase, and run SETTLE_STOP (600 ns).
   lock run      every analog block as transistors (analog/mulvane_pll.sp), started in lock:
-                vctrl at the band's 4.0 GHz point, the ring and buffers released on edge 0,
+                vctrl where the whole deck's ring runs at 4.0 GHz (the fits' point moved along
+                the line's slope by the frequency that a short run of the same deck measures:
+                its dividers, pump and bias load the ring unlike the fits' deck), the ring and
+                buffers released on edge 0,
                 the dividers and detector on K_LOCK = 1, the pump on K_LOCK+2, and the
-                reference's edges from K_LOCK+1 on placed where the first fb edge falls in a
-                short run of the same deck up to that edge (first_fb_run), so the first
-                comparison is near zero. Ten reference cycles after the first comparison: the
+                reference's edges from K_LOCK+1 on placed where the first fb edge falls in
+                that short run (first_fb_run, up to its first fb edge), moved with the period,
+                so the first comparison is near zero. Ten reference cycles after the first comparison: the
                 count, the correction's sign, the power.
 
 Every analog block of the IP in either run is its transistor subcircuit; what is behavioural
@@ -51,6 +54,8 @@ Figures (`name = number`), each naming its run:
   model_err_pct                  settling run against the model: max over the compared edges j
                                  of |e_model(j) - e_run(j)|, as a % of STEP, e(j) = fb - ref at
                                  reference edge K+j (row model_agreement)
+  whole_freq_err_ppm, lock_vctrl_v  first fb run: the whole deck's outp frequency at vctrl_v
+                                 against 4.0 GHz; the lock run's control voltage
   lock_first_err_ps, lock_err_ps lock run: the first comparison, and the worst |fb - ref| over
                                  its compared edges
   fout_err_ppm                   lock run: mean frequency of outp over its last ten reference
@@ -98,8 +103,9 @@ K_LOCK = 1                    # lock run: the same with the dividers one edge af
                               # (started in lock, it needs no wake; 12 ns of a 2 ps run saved)
 STEP = 150e-12                # settling run: the reference's edges K+1 on come this much earlier
 CTL_LAG = 50e-12              # control source edge after the ref pin's rising crossing
-DRV_DELAY = 12e-12            # ref source edge start to the ref pin's crossing (two plain
-                              # INVx2 into the PFD; measured in each run, printed as ref_drv_ps)
+DRV_DELAY = 20e-12            # ref source edge start to the ref pin's crossing (two plain
+                              # INVx2 into the PFD; measured in each run, printed as ref_drv_ps:
+                              # 19.1 / 21.3 / 17.4 ps at tt / slow / fast)
 TSTEP = 2e-12                 # lock run and its fits: largest step (doc/notes/loop-timestep.md)
 LOCK_CYCLES = 10              # lock run: compared reference cycles after the first comparison
 SETTLE_STOP = 200e-9          # settling run: stop time (the model's step response at slow,
@@ -119,6 +125,8 @@ T_CQ_B = 50e-12               # settling run: the modelled clock-to-Q of the beh
                               # releases (the model bench's T_CQ)
 CORR_MIN = 1e-12              # correction_sign: errors below this are too small to tell
 WORKERS = 3                   # simulator runs at a time (one thread each)
+F_SETTLE = 3e-9               # first fb run: outp's frequency counted from this long after the
+                              # ring's release (the regulator's pole is 0.9 ns at slow)
 FB_MARGIN = 0.6e-9            # a compared reference edge's fb edge lies this far inside the run
 
 
@@ -283,23 +291,33 @@ def lock_deck(c, band, v0, tstop, shift, k=K_LOCK, out="lock.data"):
 
 
 def first_fb_run(c, folder, band, v0, k=K_LOCK):
-    """The lock run's deck with the reference unmoved, up to its first fb edge: that edge less
-    the reference pin's edge k+1 (s), the shift that starts the lock run in lock."""
+    """The lock run's deck with the reference unmoved, up to its first fb edge.
+
+    Returns (first, f_whole, t_run): the first fb edge less the reference pin's edge k+1 (s),
+    the whole deck's outp frequency at V0 (Hz, over the edges from F_SETTLE after ring_en's pin
+    to the end: the regulator settled after the ring's start), and the time from ring_en's pin
+    to that first fb edge (s)."""
     tstop = T0 + (k + 1) * TREF + 0.6e-9
     sub = Path(folder) / "lock_first"
     spice.run(lock_deck(c, band, v0, tstop, 0.0, k, out="first.data"), sub, "first")
-    t, vref, vfb, _, _, _, _, _ = spice.read_wrdata(sub / "first.data", 7)
+    t, vref, vfb, vout, _, _, _, ren = spice.read_wrdata(sub / "first.data", 7)
     if t[-1] < tstop * 0.999:
         raise LoopError("first fb run stopped at %.4g s of %.4g s" % (t[-1], tstop))
     half = c["vdd"] / 2
     r = measure.edges(t, vref, half)
     f = measure.edges(t, vfb, half)
     f = f[f > ctl_time(k)]
-    if len(r) < k + 2 or len(f) < 1:
-        raise LoopError("first fb run: %d ref and %d fb edges" % (len(r), len(f)))
+    en = measure.edges(t, ren, half)
+    if len(r) < k + 2 or len(f) < 1 or len(en) != 1:
+        raise LoopError("first fb run: %d ref, %d fb and %d ring_en edges"
+                        % (len(r), len(f), len(en)))
     if abs(f[0] - r[k + 1]) > TREF / 2:
         raise LoopError("first fb run: fb %.4g s from ref edge %d" % (f[0] - r[k + 1], k + 1))
-    return float(f[0] - r[k + 1])
+    o = measure.edges(t, vout, half)
+    o = o[o > en[0] + F_SETTLE]
+    if len(o) < 12:
+        raise LoopError("first fb run: %d outp edges after the ring's start" % len(o))
+    return float(f[0] - r[k + 1]), (len(o) - 1) / (o[-1] - o[0]), float(f[0] - en[0])
 
 
 def osc_table(points):
@@ -411,7 +429,8 @@ def _ref_and_fb(c, t, vref, vsrc, vfb, tstop, k):
     s_all = measure.edges(t, vsrc, half)
     if len(s_all) < k + 2 or len(r_all) < k + 2:
         raise LoopError("reference: %d pin edges" % len(r_all))
-    drv = float(np.median(r_all[:len(s_all)] - s_all[:len(r_all)]))
+    # the source's edge starts EDGE/2 before its own mid-rail crossing
+    drv = float(np.median(r_all[:len(s_all)] - s_all[:len(r_all)])) + drive.EDGE / 2
     f_e = measure.edges(t, vfb, half)
     f_e = f_e[f_e > ctl_time(k)]
     r_e = r_all[k + 1:]
@@ -492,8 +511,8 @@ R_PRESET_UNUSED = 1e3         # preset is low through the run: r_preset_ohm is n
 
 
 def pump_fits(c):
-    """The pump's Icp(v_ctrl) up and down, the detector's delays and reset overlap, as the
-    model bench's fit_pump takes them (benches/pump.py's decks)."""
+    """The pump's Icp(v_ctrl) up and down (benches/pump.py's ramps), the detector's delays and
+    reset overlap (the model bench's pfd_lock_timing), as the model bench takes them."""
     from benches import model as mb
     from benches import pump
     bu, iu, _, _ = pump.ramp(c, +1)
@@ -501,10 +520,9 @@ def pump_fits(c):
     ok = ~np.isnan(iu) & ~np.isnan(idn)
     if np.count_nonzero(ok) < 5:
         raise LoopError("pump ramps cover fewer than 5 bins in both directions")
-    tau_w, t_pfd = mb.pfd_timing(c)
-    _, _, overlap = pump.lock_run(c, "lock0", 0.0)
+    tau_w, t_pfd, overlap = mb.pfd_lock_timing(c)
     if overlap is None:
-        raise LoopError("no overlapping up/dn pulses in the pump's lock run")
+        raise LoopError("no overlapping up/dn pulses in the detector's cycles in phase")
     return {"icp_v": [float(x) for x in bu[ok]], "icp_up_a": [float(x) for x in iu[ok]],
             "icp_dn_a": [float(x) for x in idn[ok]], "i_leak_a": 0.0,
             "tau_w_s": tau_w, "t_pfd_s": t_pfd, "t_rst_s": float(overlap)}
@@ -616,10 +634,16 @@ def main():
         j_reg = pool.submit(reg_pole, c, folder, v0, band)
         start, recover, _ = mb.fit_start(c, folder, v0, band, step=TSTEP)
         d_div, _ = j_div.result()
-        shift = j_first.result()
+        # the whole deck's ring need not run at the fits' frequency (its dividers, pump and
+        # bias load it otherwise): the lock run takes vctrl from the line's slope and the whole
+        # deck's own frequency, and its first fb edge moves with the period
+        first, f_whole, t_run = j_first.result()
+        v_lock = round(v0 + (FTARGET - f_whole) / fit["kvco"], 5)
+        shift = first + t_run * (f_whole / FTARGET - 1)
         tstop = T0 + (K_LOCK + 1 + LOCK_CYCLES) * TREF + shift + FB_MARGIN + 0.1e-9
         lock_dir = Path(folder) / "lock"
-        j_lock = pool.submit(spice.run, lock_deck(c, band, v0, tstop, shift), lock_dir, "lock")
+        j_lock = pool.submit(spice.run, lock_deck(c, band, v_lock, tstop, shift), lock_dir,
+                             "lock")
 
         params = plant_params(c, fit, j_pump.result(), j_reg.result(), (start, recover), d_div)
         spice.emit("fits_cpu_s", spice.cpu_seconds(), "%.1f")
@@ -644,6 +668,8 @@ def main():
 
         j_lock.result()
     a = analyse_lock(c, lock_dir, tstop)
+    spice.emit("whole_freq_err_ppm", (f_whole / FTARGET - 1) * 1e6)
+    spice.emit("lock_vctrl_v", v_lock)
     spice.emit("lock_shift_ps", shift * 1e12)
     spice.emit("ctl_delay_ps", a["t_cq"] * 1e12)
     spice.emit("lock_first_err_ps", a["err"][0] * 1e12)
@@ -652,7 +678,8 @@ def main():
     spice.emit("fb_count_ok", a["count_ok"])
     spice.emit("correction_sign", a["sign"])
     spice.emit("power_mw", a["power"] * 1e3)
-    pt = dict(params, t_cq_s=a["t_cq"])
+    # the model at the lock run's control voltage
+    pt = dict(params, t_cq_s=a["t_cq"], init_vctrl_v=v_lock)
     e_ml = model_errors(pt, band, len(a["err"]), shift, K_LOCK)
     spice.emit("model_lock_err_ps", np.max(np.abs(e_ml - a["err"])) * 1e12)
     np.savetxt(Path(folder) / "lock_err.csv",

@@ -80,8 +80,11 @@ def alter_lines(shifts):
     return "".join("alter @n.%s[delvtrand]=%.6g\n" % (p, v) for p, v in sorted(shifts.items()))
 
 
+OPTIONS = ".option method=trap reltol=1e-4"
+
+
 def deck(c, vctrl, band, tstop, alters="", probes=("outp",), ring_en=None, en=None,
-         start_ops=True, step=STEP, title="regulator and ring"):
+         start_ops=True, step=STEP, title="regulator and ring", options=OPTIONS):
     """Bias + regulator + ring + two buffers; vctrl from a DC source through the filter's R, C2.
 
     ALTERS: ngspice control lines run before the transient (delvtrand shifts). RING_EN / EN:
@@ -117,8 +120,8 @@ Cdp dclk 0 {%s*cfac}
 Cdn dclkb 0 {%s*cfac}
 * wire load of the deck's local nets, as in the top level
 %s* reltol 1e-4: at fast (-40 C) the default 1e-3 stopped trap with "timestep too small" on a
-* static kit-inverter node (doc/notes/ring-fast-timestep.md)
-.option method=trap reltol=1e-4
+* static kit-inverter node (doc/notes/ring-fast-timestep.md); a deck may take other options
+%s
 .control
 %s%s
 wrdata wave.dat %s
@@ -127,10 +130,10 @@ echo mulvane_run_complete
 .end
 """ % (drive.ctrl("en", en), drive.ctrl("ring_en", ring_en), drive.ctrl("band2", b2),
        drive.ctrl("band1", b1), drive.ctrl("band0", b0), vctrl, R_SRC, C_SRC,
-       C_OUT, C_OUT, C_DIV, C_DIV, cw, alters, tran, wr)
+       C_OUT, C_OUT, C_DIV, C_DIV, cw, options, alters, tran, wr)
 
 
-def freq(c, folder, vctrl, band, alters="", name=None, f_guess=None, step=STEP):
+def freq(c, folder, vctrl, band, alters="", name=None, f_guess=None, step=STEP, options=OPTIONS):
     """Frequency (Hz) of the running ring at VCTRL and BAND: CYCLES cycles of outp after SETTLE.
 
     Returns (f, mean vring over the counted window, outp swing). The run is sized from F_GUESS
@@ -141,8 +144,8 @@ def freq(c, folder, vctrl, band, alters="", name=None, f_guess=None, step=STEP):
     for attempt in range(3):
         tstop = T_RUN + SETTLE + (CYCLES + 2.5) / guess
         sub = Path(folder) / name
-        spice.run(deck(c, vctrl, band, tstop, alters, probes=("outp", "vring", "p0"), step=step),
-                  sub, name)
+        spice.run(deck(c, vctrl, band, tstop, alters, probes=("outp", "vring", "p0"), step=step,
+                       options=options), sub, name)
         t, outp, vring, p0 = spice.read_wrdata(sub / "wave.dat", 3)
         if t[-1] < tstop * (1 - 1e-6) - step:
             raise BenchError("%s: run stopped at %g s of %g s" % (name, t[-1], tstop))

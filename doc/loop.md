@@ -72,7 +72,9 @@ two-run form; each figure names its run. At N = 16, in the band the logic's own 
    reference's edges from K+1 on 150 ps early (a step of its phase). 200 ns at a 10 ps
    largest step.
 4. Lock run, beside the settling run: every block of analog/mulvane_pll.sp as transistors,
-   vctrl at the 4.0 GHz point, the ring and buffers released on edge 0, the dividers and
+   vctrl where the whole deck runs at 4.0 GHz (the fits' point moved along the line's slope by
+   the whole deck's own frequency, measured in the short run below: its dividers, pump and
+   bias load the ring unlike the fits' deck), the ring and buffers released on edge 0, the dividers and
    detector on edge 1, the pump on edge 3, and the reference's edges from edge 2 on where the
    first fb edge falls in a short run of the same deck up to that edge (so it starts in lock:
    before its first fb edge nothing in the deck depends on the reference's phase but the
