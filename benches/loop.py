@@ -125,8 +125,11 @@ T_CQ_B = 50e-12               # settling run: the modelled clock-to-Q of the beh
                               # releases (the model bench's T_CQ)
 CORR_MIN = 1e-12              # correction_sign: errors below this are too small to tell
 WORKERS = 3                   # simulator runs at a time (one thread each)
-F_SETTLE = 3e-9               # first fb run: outp's frequency counted from this long after the
-                              # ring's release (the regulator's pole is 0.9 ns at slow)
+F_SETTLE = 8e-9               # first fb run: outp's frequency counted from this long after the
+                              # ring's release, over F_WINDOW: at slow the ring's frequency
+                              # overshoots for about 7 ns after its start (+2000, -500, -800,
+                              # -600 ppm in 2 ns windows from 3 ns: the bench's run on d605868)
+F_WINDOW = 8e-9
 FB_MARGIN = 0.6e-9            # a compared reference edge's fb edge lies this far inside the run
 
 
@@ -291,13 +294,13 @@ def lock_deck(c, band, v0, tstop, shift, k=K_LOCK, out="lock.data"):
 
 
 def first_fb_run(c, folder, band, v0, k=K_LOCK):
-    """The lock run's deck with the reference unmoved, up to its first fb edge.
+    """The lock run's deck with the reference unmoved, past its first fb edge.
 
     Returns (first, f_whole, t_run): the first fb edge less the reference pin's edge k+1 (s),
-    the whole deck's outp frequency at V0 (Hz, over the edges from F_SETTLE after ring_en's pin
-    to the end: the regulator settled after the ring's start), and the time from ring_en's pin
-    to that first fb edge (s)."""
-    tstop = T0 + (k + 1) * TREF + 0.6e-9
+    the whole deck's outp frequency at V0 (Hz, over F_WINDOW from F_SETTLE after ring_en's pin:
+    the ring settled after its start), and the time from ring_en's pin to that first fb edge
+    (s)."""
+    tstop = max(T0 + (k + 1) * TREF + 0.6e-9, ctl_time(0) + F_SETTLE + F_WINDOW + 0.1e-9)
     sub = Path(folder) / "lock_first"
     spice.run(lock_deck(c, band, v0, tstop, 0.0, k, out="first.data"), sub, "first")
     t, vref, vfb, vout, _, _, _, ren = spice.read_wrdata(sub / "first.data", 7)
@@ -314,7 +317,7 @@ def first_fb_run(c, folder, band, v0, k=K_LOCK):
     if abs(f[0] - r[k + 1]) > TREF / 2:
         raise LoopError("first fb run: fb %.4g s from ref edge %d" % (f[0] - r[k + 1], k + 1))
     o = measure.edges(t, vout, half)
-    o = o[o > en[0] + F_SETTLE]
+    o = o[(o > en[0] + F_SETTLE) & (o < en[0] + F_SETTLE + F_WINDOW)]
     if len(o) < 12:
         raise LoopError("first fb run: %d outp edges after the ring's start" % len(o))
     return float(f[0] - r[k + 1]), (len(o) - 1) / (o[-1] - o[0]), float(f[0] - en[0])
@@ -630,7 +633,7 @@ def main():
         # the lock run, started in lock: the same deck up to its first fb edge gives the
         # reference's place from edge k+1 on (before that edge the reference's phase moves
         # nothing: the pump is off and the dividers count the ring)
-        j_first = pool.submit(first_fb_run, c, folder, band, v0)
+        j_first = pool.submit(first_fb_run, c, folder, band, v0)   # the lock run waits on it
         j_reg = pool.submit(reg_pole, c, folder, v0, band)
         start, recover, _ = mb.fit_start(c, folder, v0, band, step=TSTEP)
         d_div, _ = j_div.result()

@@ -30,6 +30,6 @@ Failures met while building it:
    the dividers' delay, the controls' delay). At tt the first comparison came out at +9.0 ps
    instead of 0, the count's error; the loop pulled it to -4.9 ps over the ten cycles, and
    fout_err_ppm saw that pull: +344 ppm against the row's 500 (scratch analysis of the bench's
-   run at tt). Fix: a short run of the same deck up to its first fb edge (about 9 ns, beside
+   run at tt). Fix: a short run of the same deck past its first fb edge (about 17 ns, beside
    the other fits) gives the place of the reference's edges; before that edge the reference's
    phase moves nothing in the deck but the detector, whose pump is off.
