@@ -336,11 +336,16 @@ def first_fb(params, f0, t_cq=T_CQ_B, k=K, drv=DRV_DELAY):
     (model/mulvane.py), with the ring released on edge 0 and the dividers on edge k, each
     control T_CQ after the ref pin (the ref source's edge plus DRV): the ring's edges at t_go +
     n / f0 from its first one, the dividers counting those after their release (and after the
-    buffers' recovery), fb on the N-th (the dividers' delay comes after it)."""
+    buffers' recovery; a release in dclk's low half, phase fraction 1/2 to 1, counts from one
+    edge later: the retimed release of analog/div2.sp), fb on the N-th (the dividers' delay
+    comes after it)."""
     t_go = T0 + drv + t_cq + params["ring_start_s"]
     t_div = T0 + k * TREF + drv + t_cq
     t_ok = T0 + drv + t_cq + params["buf_recover_s"]
-    n1 = math.floor((max(t_div, t_ok) - t_go) * f0) + 1
+    phase = (max(t_div, t_ok) - t_go) * f0
+    n1 = math.floor(phase) + 1
+    if t_div >= t_ok and phase % 1.0 >= 0.5:
+        n1 += 1                    # released in dclk's low half: retimed a period later
     return t_go + (n1 + N - 1) / f0
 
 

@@ -26,8 +26,10 @@ the measured points), linearised at the start of each sub-step of at most H_STEP
 
     phi(t) = phi + f0 t + K (integral of v_ring - v_ring(0))        (closed form)
 
-Ring edges (phi crossing a whole number) clock the divider, which counts them from its release
-(div_run, asynchronous reset) and raises fb on every N-th one, div_delay later. The detector:
+Ring edges (phi crossing a whole number: dclk's rising edges) clock the divider, which counts
+them from its release (div_run: asynchronous reset, release retimed on dclk's falling edge, so a
+release in dclk's low half counts from one edge later) and raises fb on every N-th one,
+div_delay later. The detector:
 a ref (fb) edge raises up (dn) t_pfd later; with both high, both fall t_rst later (the reset
 delay); pfd_rstb = 0 holds both low. The pump moves Icp_up(v_ctrl) up and Icp_dn(v_ctrl) down
 while cp_en (and reg_en, the bias enable) are high, else the standby leakage i_leak out of
@@ -565,6 +567,13 @@ class Plant:
         if new["div_run"] and not old["div_run"]:
             self.count = 0
             self.t_div = t
+            # the dividers' release is retimed on dclk's falling edge (analog/div2.sp): one that
+            # comes while dclk is low (phi's fraction in [1/2, 1)) waits for the next falling
+            # edge, so the count starts one rising edge later than for a release while dclk is
+            # high; before the ring runs and the buffers recover, the count starts as they do
+            if (self.running and t >= self.t_ring_go and t >= self.t_buf_ok
+                    and self.phi % 1.0 >= 0.5):
+                self.count = -1
         if not new["div_run"]:
             self.count = 0
             self._drop(("fb",))

@@ -133,8 +133,39 @@ def test_first_fb_counts_n_ring_edges_after_the_release():
     t_go = loop.T0 + 10e-12 + 50e-12 + 30e-12
     t_div = loop.T0 + 4 * loop.TREF + 10e-12 + 50e-12
     # the first counted edge is the first ring edge after the release; fb on the N-th
-    first = t_go + np.ceil((t_div - t_go) * f0) / f0
+    phase = (t_div - t_go) * f0
+    first = t_go + (np.floor(phase) + 1 + (phase % 1.0 >= 0.5)) / f0
     assert t == pytest.approx(first + (loop.N - 1) / f0)
+    # the ring started later by a part of a period: fb stays on the ring's own edges, and the
+    # first counted edge moves by a whole period where the release crosses into dclk's low half
+    ms = []
+    for x in (0.1, 0.3, 0.45, 0.6, 0.9):
+        t_x = loop.first_fb(dict(p, ring_start_s=30e-12 + x / f0), f0, t_cq=50e-12, k=4,
+                            drv=10e-12)
+        m = (t_x - t) * f0 - x
+        assert m == pytest.approx(round(m), abs=1e-6)
+        ms.append(round(m))
+    assert set(ms) <= {-1, 0, 1} and len(set(ms)) > 1
     # a buffer recovery after the release moves the first counted edge with it
     late = dict(p, buf_recover_s=16.5e-9)
-    assert loop.first_fb(late, f0, t_cq=50e-12, k=4, drv=10e-12) > t + 0.3e-9
+    assert loop.first_fb(late, f0, t_cq=50e-12, k=4, drv=10e-12) > t + 0.2e-9
+
+
+def test_plant_and_first_fb_count_the_retimed_release_alike():
+    # the Plant (model/mulvane.py) and the settling run's first_fb place the first fb edge on
+    # the same ring edge, for releases in dclk's high half and in its low half
+    p, band = _params()
+    p["ring_start_spread_s"] = 0.0
+    pl = mm.Plant(dict(p), seed=0)
+    f0 = pl.curves[band](p["init_vctrl_v"] + p["reg_offset_v"])
+    seen = set()
+    for x in (0.05, 0.3, 0.55, 0.8):
+        q = dict(p, ring_start_s=p["ring_start_s"] + x / f0)
+        ref, fb = loop.model_run(q, band, loop.K + 3, 0.0)
+        t_model = fb[fb > loop.K * loop.TREF][0]
+        # first_fb works in the deck's time: the Plant's edge 0 is the ref pin at T0 + DRV
+        t_deck = loop.first_fb(q, f0, t_cq=q["t_cq_s"]) + q["div_delay_s"]
+        assert t_model == pytest.approx(t_deck - loop.T0 - loop.DRV_DELAY, abs=0.2e-12)
+        phase = ((loop.K * loop.TREF - x / f0 - q["ring_start_s"]) * f0) % 1.0
+        seen.add(phase >= 0.5)
+    assert seen == {True, False}
