@@ -19,8 +19,8 @@ specification's check allows, two runs stand in for it, each at the corner of th
                 buffers released on edge 0,
                 the dividers and detector on K_LOCK = 1, the pump on K_LOCK+2, and the
                 reference's edges from K_LOCK+1 on placed where the first fb edge falls in
-                that short run (first_fb_run, up to its first fb edge), moved with the period,
-                so the first comparison is near zero. Ten reference cycles after the first comparison: the
+                that short run (first_fb_run, up to its first fb edge), moved with the period
+                and LOCK_OFFSET (4 ps) earlier, so the first comparison shows fb 4 ps late. Ten reference cycles after the first comparison: the
                 count, the correction's sign, the power.
 
 Every analog block of the IP in either run is its transistor subcircuit; what is behavioural
@@ -108,6 +108,9 @@ DRV_DELAY = 20e-12            # ref source edge start to the ref pin's crossing 
                               # 19.1 / 21.3 / 17.4 ps at tt / slow / fast)
 TSTEP = 2e-12                 # lock run and its fits: largest step (doc/notes/loop-timestep.md)
 LOCK_CYCLES = 10              # lock run: compared reference cycles after the first comparison
+LOCK_OFFSET = 4e-12           # lock run: fb starts this much late, so the correction shows its
+                              # sign (a fifth of the lock rows' 20 ps; started exactly in lock,
+                              # the errors stay under 0.4 ps at slow: bench's run on d105164)
 SETTLE_STOP = 200e-9          # settling run: stop time (the model's step response at slow,
                               # whole run on 560b5ec: 9 ps at 128 ns, falling 40 % in 24 ns)
 SETTLE_STEP = 10e-12          # settling run: largest step (the pulses of the pump and detector
@@ -647,7 +650,7 @@ def main():
         # deck's own frequency, and its first fb edge moves with the period
         first, f_whole, t_run = j_first.result()
         v_lock = round(v0 + (FTARGET - f_whole) / fit["kvco"], 5)
-        shift = first + t_run * (f_whole / FTARGET - 1)
+        shift = first + t_run * (f_whole / FTARGET - 1) - LOCK_OFFSET
         tstop = T0 + (K_LOCK + 1 + LOCK_CYCLES) * TREF + shift + FB_MARGIN + 0.1e-9
         lock_dir = Path(folder) / "lock"
         j_lock = pool.submit(spice.run, lock_deck(c, band, v_lock, tstop, shift), lock_dir,

@@ -76,7 +76,8 @@ two-run form; each figure names its run. At N = 16, in the band the logic's own 
    the whole deck's own frequency, measured in the short run below: its dividers, pump and
    bias load the ring unlike the fits' deck), the ring and buffers released on edge 0, the dividers and
    detector on edge 1, the pump on edge 3, and the reference's edges from edge 2 on where the
-   first fb edge falls in a short run of the same deck up to that edge (so it starts in lock:
+   first fb edge falls in a short run of the same deck, less 4 ps, so that fb starts 4 ps late
+   and the correction shows its sign (so it starts in lock:
    before its first fb edge nothing in the deck depends on the reference's phase but the
    detector, and the pump is off).
    Ten reference cycles after the first comparison, at a 2 ps largest step.
