@@ -131,7 +131,7 @@ WORKERS = 3                   # simulator runs at a time (one thread each)
 F_SETTLE = 8e-9               # first fb run: outp's frequency counted from this long after the
                               # ring's release, over F_WINDOW: at slow the ring's frequency
                               # overshoots for about 7 ns after its start (+2000, -500, -800,
-                              # -600 ppm in 2 ns windows from 3 ns: the bench's run on d605868)
+                              # -600 ppm in 2 ns windows from 3 ns: the bench's run on b5d841c)
 F_WINDOW = 8e-9
 FB_MARGIN = 0.6e-9            # a compared reference edge's fb edge lies this far inside the run
 

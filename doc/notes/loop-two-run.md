@@ -36,7 +36,7 @@ Failures met while building it:
 5. Started at the fits' 4.0 GHz point, the whole deck's ring does not run at 4.0 GHz: its
    dividers, pump and bias load it otherwise than the fits' deck (whose divider buffer drives
    a 2 fF stand-in). The short run measured +473 / -208 / +265 ppm at tt / slow / fast (runs of
-   the bench on d605868), and the lock run at slow, started at the point corrected by -208
+   the bench on b5d841c), and the lock run at slow, started at the point corrected by -208
    ppm, still drifted to 16.6 ps and -413 ppm: the ring's frequency overshoots for about 7 ns
    after its start at slow (2 ns windows of outp from 3 ns after release: +2000, -500, -800,
    then -600 ppm steady), and the short run had counted it from 3 ns. Fix: the short run goes
