@@ -286,14 +286,19 @@ def lock_deck(c, band, v0, tstop, shift, k=K_LOCK, out="lock.data"):
               "* rshunt: 100 pA/V on each node, so that the dynamic nodes of the held dividers have",
               "* an operating point (the OSDI devices add no gmin); 40 pA at vctrl, against 40 uA.",
               "* chgtol, itl1: doc/notes/loop-timestep.md",
-              OPTIONS,
-              ".control",
-              "tran %g %g 0 %g" % (TSTEP, tstop, TSTEP),
-              "wrdata %s v(ref) v(fb) v(outp) i(Vdd) v(xpll.xlpf.c1) v(ref_src) v(ring_en)" % out,
-              "echo mulvane_run_complete",
-              ".endc",
-              ".end", ""]
+              OPTIONS]
+    lines += _run(TSTEP, tstop, out, "v(ref) v(fb) v(outp) i(Vdd) v(xpll.xlpf.c1) v(ref_src) v(ring_en)")
     return "\n".join(lines)
+
+
+def _run(step, tstop, out, vectors):
+    """The deck's control block: a transient at the largest step STEP to TSTOP, VECTORS to OUT."""
+    return [".control",
+            "tran %g %g 0 %g" % (step, tstop, step),
+            "wrdata %s %s" % (out, vectors),
+            "echo mulvane_run_complete",
+            ".endc",
+            ".end", ""]
 
 
 def first_fb_run(c, folder, band, v0, k=K_LOCK):
@@ -416,13 +421,8 @@ def settle_deck(c, band, v0, points, params, tstop, out="settle.data"):
         % (vdd, vdd / 2, FB_EDGE, FB_EDGE),
         "Cw_fb fb 0 {cwire}",
         ".ic v(vctrl)=%.6f v(xlpf.c1)=%.6f v(bo_v)=%.6f" % (v0, v0, v0),
-        OPTIONS,
-        ".control",
-        "tran %g %g 0 %g" % (SETTLE_STEP, tstop, SETTLE_STEP),
-        "wrdata %s v(ref) v(fb) v(vctrl) v(ref_src) v(pfd_rstb) v(xlpf.c1)" % out,
-        "echo mulvane_run_complete",
-        ".endc",
-        ".end", ""]
+        OPTIONS]
+    lines += _run(SETTLE_STEP, tstop, out, "v(ref) v(fb) v(vctrl) v(ref_src) v(pfd_rstb) v(xlpf.c1)")
     return "\n".join(lines)
 
 
