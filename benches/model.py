@@ -394,11 +394,11 @@ def fit_divider(c):
     for k, v in DIV_SHORT.items():
         setattr(divider, k, v)
     try:
-        res, _, _ = divider.run_chains(c, F_TARGET, name="div_chains")
+        res, _, _, _ = divider.run_chains(c, F_TARGET, name="div_chains")
     finally:
         for k, v in saved.items():
             setattr(divider, k, v)
-    errors, delay, d_ref, _, _ = res[N]
+    errors, delay, d_ref = res[N][:3]
     if int(np.sum(errors)):
         raise measure.MeasureError("divider miscounts at 4 GHz")
     return float(d_ref), float(delay - N / F_TARGET)
