@@ -11,7 +11,7 @@ specification's check allows, two runs stand in for it, each at the corner of th
                 controlled oscillator whose f(vctrl) is the band's fitted points (XSPICE d_osc,
                 straight lines between and beyond them), counted by a divide-by-16 from the
                 dividers' release with the dividers' measured delay. Started as after a wake,
-                with a 150 ps step of the reference's phase, and run SETTLE_STOP (600 ns).
+                with a 150 ps step of the reference's phase, and run SETTLE_STOP (320 ns).
   lock run      every analog block as transistors (analog/mulvane_pll.sp), started in lock:
                 vctrl where the whole deck's ring runs at 4.0 GHz (the fits' point moved along
                 the line's slope by the frequency that a short run of the same deck measures:
@@ -111,8 +111,10 @@ LOCK_CYCLES = 10              # lock run: compared reference cycles after the fi
 LOCK_OFFSET = 4e-12           # lock run: fb starts this much late, so the correction shows its
                               # sign (a fifth of the lock rows' 20 ps; started exactly in lock,
                               # the errors stay under 0.4 ps at slow: bench's run on d105164)
-SETTLE_STOP = 200e-9          # settling run: stop time (the model's step response at slow,
-                              # whole run on 560b5ec: 9 ps at 128 ns, falling 40 % in 24 ns)
+SETTLE_STOP = 320e-9          # settling run: stop time (the model's step response at slow,
+                              # whole run on 560b5ec: 9 ps at 128 ns, falling 40 % in 24 ns; with
+                              # the retimed release the first error at tt is 283 ps, and 200 ns
+                              # left 18.5 ps: whole run on de63a9d)
 SETTLE_STEP = 10e-12          # settling run: largest step (the pulses of the pump and detector
                               # set it; doc/notes/loop-two-run.md gives the 5 ps check)
 OPTIONS = ".option method=trap chgtol=1e-17 itl1=500 rshunt=1e10"
@@ -237,7 +239,7 @@ def ctl_time(edge, shift=0.0, k=K):
     return ref_rises(edge + 1, shift, k)[edge] + DRV_DELAY + CTL_LAG
 
 
-def _drivers(c, band, shift, tstop, k, ring=True):
+def _drivers(c, band, shift, tstop, k, ring=True, pump=True):
     """Supplies, the reference and every control of the logic, through the bench's drivers:
     the ring and buffers released on edge 0, the dividers and detector on edge k, the pump on
     k+2, the reference's edges k+1 on moved by SHIFT."""
@@ -253,7 +255,7 @@ def _drivers(c, band, shift, tstop, k, ring=True):
            drive.ctrl("reg_en", 1, "vdrv").rstrip(),
            drive.ctrl("preset", 0, "vdrv").rstrip(),
            drive.ctrl("pfd_rstb", [(t_rel, 1)], "vdrv").rstrip(),
-           drive.ctrl("cp_en", [(t_cp, 1)], "vdrv").rstrip()]
+           drive.ctrl("cp_en", [(t_cp, 1)] if pump else 0, "vdrv").rstrip()]
     if ring:
         out += [drive.ctrl("band2", b2, "vdrv").rstrip(),
                 drive.ctrl("band1", b1, "vdrv").rstrip(),
@@ -267,7 +269,7 @@ def _drivers(c, band, shift, tstop, k, ring=True):
     return out
 
 
-def lock_deck(c, band, v0, tstop, shift, k=K_LOCK, out="lock.data"):
+def lock_deck(c, band, v0, tstop, shift, k=K_LOCK, out="lock.data", pump=True):
     """The whole-PLL deck, every block as transistors, the reference's edges k+1 on moved by
     SHIFT (module text, the lock run)."""
     root = Path.cwd()
@@ -276,7 +278,7 @@ def lock_deck(c, band, v0, tstop, shift, k=K_LOCK, out="lock.data"):
              ".include %s" % (root / "analog/mulvane_pll.sp"),
              drive.kit_cells().rstrip(),
              drive.PLAIN_INV.rstrip()]
-    lines += _drivers(c, band, shift, tstop, k)
+    lines += _drivers(c, band, shift, tstop, k, pump=pump)
     lines += ["Xpll vdd 0 ref band2 band1 band0 nsel1 nsel0 reg_en ring_en buf_en cp_en preset"
               " div_run pfd_rstb outp outn fb lup ldn mulvane_pll",
               "Cl_outp outp 0 %g" % CLOAD,
@@ -302,7 +304,7 @@ def _run(step, tstop, out, vectors):
 
 
 def first_fb_run(c, folder, band, v0, k=K_LOCK):
-    """The lock run's deck with the reference unmoved, past its first fb edge.
+    """The lock run's deck with the reference unmoved and the pump off, past its first fb edge.
 
     Returns (first, f_whole, t_run): the first fb edge less the reference pin's edge k+1 (s),
     the whole deck's outp frequency at V0 (Hz, over F_WINDOW from F_SETTLE after ring_en's pin:
@@ -310,7 +312,8 @@ def first_fb_run(c, folder, band, v0, k=K_LOCK):
     (s)."""
     tstop = max(T0 + (k + 1) * TREF + 0.6e-9, ctl_time(0) + F_SETTLE + F_WINDOW + 0.1e-9)
     sub = Path(folder) / "lock_first"
-    spice.run(lock_deck(c, band, v0, tstop, 0.0, k, out="first.data"), sub, "first")
+    # the pump stays off: its first correction would move the ring inside the counted window
+    spice.run(lock_deck(c, band, v0, tstop, 0.0, k, out="first.data", pump=False), sub, "first")
     t, vref, vfb, vout, _, _, _, ren = spice.read_wrdata(sub / "first.data", 7)
     if t[-1] < tstop * 0.999:
         raise LoopError("first fb run stopped at %.4g s of %.4g s" % (t[-1], tstop))

@@ -1,11 +1,12 @@
-"""Lock transient of a loop-bench run: phase error at each reference edge (transistors, and the
-model where the run compared it), and the control voltage.
+"""Lock transient of a loop-bench run: phase error at each reference edge of the settling run
+(the IP's detector, pump and filter as transistors, the oscillator and dividers behavioural;
+benches/loop.py), the model on the same sequence, and the control voltage.
 
 Generator of doc/plots/lock_<corner>.png (generated files: rerun this script to remake them).
 Usage:
   python3 benches/plot_loop.py OUT.png RUN_DIR "title naming the run"
 RUN_DIR is the loop bench's run folder: phase_err.csv written by benches/loop.py (columns
-t_ref_s, phase_err_s, vctrl_v and, where the model was compared, model_err_s).
+t_ref_s, phase_err_s, vctrl_v and model_err_s, of the settling run).
 """
 import sys
 from pathlib import Path
@@ -23,7 +24,7 @@ def main(out, run_dir, title):
         raise SystemExit("%s: too few cycles or columns" % p)
     t, err, vc = a[:, 0] * 1e9, a[:, 1] * 1e12, a[:, 2]
     fig, ax = plt.subplots(figsize=(5.6, 3.2))
-    ax.plot(t, err, marker=".", lw=1, label="transistors")
+    ax.plot(t, err, marker=".", lw=1, label="settling run")
     if a.shape[1] > 3:
         ax.plot(t, a[:, 3] * 1e12, marker="x", ms=3, lw=0.8, label="model (Plant)")
     ax.axhspan(-20, 20, color="0.9", zorder=0, label="row: |error| <= 20 ps")

@@ -69,7 +69,7 @@ two-run form; each figure names its run. At N = 16, in the band the logic's own 
    a wake: vctrl and C1 at the 4.0 GHz point by .ic, the ring released on reference edge 0
    (K-4), the dividers and detector on edge K = 4, the pump on K+2, every control's source
    edge 50 ps after the reference pin's rising crossing through two kit INVx1 cells, and the
-   reference's edges from K+1 on 150 ps early (a step of its phase). 200 ns at a 10 ps
+   reference's edges from K+1 on 150 ps early (a step of its phase). 320 ns at a 10 ps
    largest step.
 4. Lock run, beside the settling run: every block of analog/mulvane_pll.sp as transistors,
    vctrl where the whole deck runs at 4.0 GHz (the fits' point moved along the line's slope by

@@ -41,3 +41,11 @@ Failures met while building it:
    after its start at slow (2 ns windows of outp from 3 ns after release: +2000, -500, -800,
    then -600 ppm steady), and the short run had counted it from 3 ns. Fix: the short run goes
    on to 16 ns and counts from 8 ns after the release.
+6. In the whole run on de63a9d (after the dividers' release was retimed) the short run read
+   +1830 ppm at tt where the lock run then drifted from +4.3 to -28.1 ps (fout_err_ppm -584,
+   over the row's 500): the short run had the pump on from edge 3, as the lock run does, and
+   its first correction (fb 165 ps late) moved the ring inside the counted window. Fix: the
+   short run keeps the pump off. In the same run the settling run's first error at tt was
+   283 ps (the retimed release counts from one ring period later at that phase) and 200 ns
+   left 18.5 ps against the lock rows' 20: the settling run now runs 320 ns, still inside the
+   lock run's time beside it.
