@@ -152,10 +152,11 @@ Review of the first loop
      - a seven-segment thermometer band bank sized for equal steps (about 7.6 % at slow); the
        loop bench and the model take the band by the logic's rule at the corner's vmid; the
        model judges every band reachable with a ±25 mV regulator offset
-     - ring bench step_max_pct (row band_step): 7.18 / 7.76 / 6.56 % (CI run of the README);
-       the model bench's bandwidth and peaking over the reachable bands (met at every corner);
-       lock in the bands the logic picks: met at fast (8.0 ps), unmet at tt and slow
-       (signoff/pending: the start's frequency offset drains through R C1)
+     - ring bench step_max_pct (row band_step, CI run of the README); the model bench's
+       bandwidth and peaking over the reachable bands: 8.56 to 16.07 / 6.48 to 6.54 / 8.77 to
+       15.74 MHz, 0.84 / 0.80 / 1.15 dB at tt / slow / fast; lock in the bands the logic picks
+       (6 / 7 / 3): the loop bench's settling run 9.10 / 17.06 / 7.71 ps (rows lock_typical,
+       lock), all in the whole run of .ci/run on 6bd750b; closed
    * - R12 the lock row at fast is not measured
      - the whole loop stopped with "timestep too small" 28.8 ns into the fast run; ngspice named
        a node of the bench's reference driver
@@ -165,10 +166,12 @@ Review of the first loop
        fix is numerical, the largest step at 2 ps at every corner (loop, wake and start-up
        decks); the drivers are the kit's inverters written plainly (no sub-ohm sub-nodes);
        doc/notes/loop-timestep.md
-     - loop bench at fast: runs through, 8.0 ps, +417 ppm (scratch run of the bench's deck);
-       lock_count met at every corner; the start-up bench at fast runs through at 2 ps; closed
-       for the stop. The wake bench's standby operating point still fails at fast: open,
-       signoff/pending
+     - the loop bench's lock run (every block as transistors) runs through at 2 ps at every
+       corner, and its settling run at fast gives 7.71 ps (whole run of .ci/run on 6bd750b);
+       the start-up bench at fast runs through at 2 ps. The wake bench's parked operating point
+       at fast is solved at three shunts and taken at none (doc/notes/wake-standby-op.md), and
+       a wake case that trap stops at fast on a driver node is run again in gear: the driver
+       nodes themselves are not mended (a workaround, said so in the notes)
    * - R13 the ring's power leaves the jitter row without margin
      - ring share 5.41 ps at slow on the ring as built (estimate), 5.66 ps in all
      - high
@@ -218,7 +221,12 @@ Review of the first loop
      - low
      - fits of the reachable bands only; ISF and .noise only at slow; the loop bench runs no
        noise; every bench prints cpu_s
-     - the per-bench cpu_s and the wall time of .ci/run (README)
+     - the loop bench in the specification's two-run form (a settling run with a behavioural
+       oscillator and dividers fitted in the bench, ten cycles of the whole transistor deck
+       started in lock; doc/notes/loop-two-run.md): 1908 s of CPU at tt, up to three
+       simulators at once; the model bench 530 / 1018 / 621 s at tt / slow / fast; the wall
+       time of the whole run in the README; over the 60-minute aim (signoff/pending
+       ci_budget)
    * - R19 the balance residue at slow is mostly first order
      - -3.33 % / +1.27 % at slow, band 7
      - medium

@@ -15,44 +15,43 @@ with doubled wire loads (signoff/pending).
 
 ## Whole loop (benches/loop.py)
 
-The whole transistor PLL at N = 16 started as the logic starts it after a wake (doc/loop.md,
-"Loop bench"): the band the logic's search takes at the corner's vmid, vctrl held at the
-4.0 GHz voltage of that band, ring and buffers released on ref edge K-4, dividers and detector
-on K, pump on K+2, and the reference's edges from K+1 on 150 ps early. Largest step 2 ps, trap.
-Runs: the fits under `signoff sim signoff/mulvane.toml loop --corner C` (band, vctrl, Kvco);
-the decks of those runs were stopped by signoff's 60-minute limit at tt and fast, so the loop
-figures come from scratch runs of the same deck text (benches/loop.py deck(), the same
-$SIGNOFF_HEADER and netlist, 90 ns at tt and fast, 130 ns at slow). Plots:
-doc/plots/lock_tt.png, doc/plots/lock_slow.png, doc/plots/lock_fast.png.
+The loop at N = 16 in the specification's two-run form (doc/loop.md, "Loop bench"; design review
+R18), in the band the logic's search takes at the corner's vmid. Settling run: the IP's
+detector, pump, filter, vmid and bias as transistors, the oscillator (regulator and ring) and the
+dividers behavioural, fitted in the same bench at the same corner; started as the logic starts
+after a wake (ring and buffers on ref edge K-4, dividers and detector on K, pump on K+2) with
+the reference's edges from K+1 on 150 ps early; 320 ns at a 10 ps largest step. Lock run: every
+block as transistors, started in lock (vctrl at the whole deck's own 4.0 GHz point, the
+reference placed 4 ps ahead of the first fb edge of a short run of the same deck), ten
+reference cycles at a 2 ps largest step. Runs: the whole run of .ci/run on 6bd750b (each
+figure from build/signoff/mulvane/spec/loop/CORNER/command.log). Plots: doc/plots/lock_tt.png,
+lock_slow.png, lock_fast.png (settling run and model).
 
-| figure | tt | slow | fast | row |
+| figure | tt | slow | fast | run, row |
 |---|---|---|---|---|
-| vmid / band picked by the search | 0.4115 V / 6 | 0.3818 V / 7 | 0.4395 V / 3 | |
-| start vctrl (4.0 GHz in the fit deck) / Kvco there | 0.3989 V / 10.61 GHz/V | 0.3956 V / 6.22 GHz/V | 0.4271 V / 10.62 GHz/V | |
-| first error at ref K+1 (fb lags +) | +7.3 ps | +56.5 ps | +53.9 ps | |
-| phase_err_ps, worst over the last ten cycles | 34.5 ps | 26.9 ps | 8.0 ps | lock ≤ 20 ps: unmet at tt and slow, met at fast |
-| fout_err_ppm over those cycles | -27 ppm | +98 ppm | +417 ppm | lock_count ≤ 500 ppm: met |
-| power_mw over those cycles | 0.754 mW | 0.640 mW | 1.018 mW | power ≤ 20 mW (tt): met |
-| vctrl at the end (start) | 0.3982 V (0.3989) | 0.3952 V (0.3956) | 0.4271 V (0.4271) | |
-| CPU of the deck (wall) | 1618 s (1917 s), 90 ns | 2093 s (2509 s), 130 ns | 1959 s (2266 s), 90 ns | |
+| vmid / band picked by the search | 0.4115 V / 6 | 0.3818 V / 7 | 0.4395 V / 3 | fits |
+| vctrl of 4.0 GHz in the fits (2 ps) / Kvco there | 0.3982 V / 10.35 GHz/V | 0.3945 V / 6.11 GHz/V | 0.4271 V / 10.21 GHz/V | fits |
+| settling run: first error at ref K+1 (fb lags +) | +283.3 ps | +305.4 ps | +294.0 ps | settling run |
+| settling run: phase_err_ps, worst of the last ten cycles | 9.10 ps | 17.06 ps | 7.71 ps | lock_typical (tt), lock: <= 20 ps |
+| settling run against the model: model_err_pct | 5.98 % | 1.99 % | 13.03 % | model_agreement: <= 20 % |
+| whole deck's frequency at the fits' vctrl (short run) | +362 ppm | -828 ppm | +277 ppm | first fb run |
+| lock run: vctrl / first error / worst error | 0.39806 V / +3.84 ps / 3.99 ps | 0.39504 V / +4.27 ps / 4.27 ps | 0.42699 V / +3.98 ps / 4.02 ps | lock run |
+| lock run: fout_err_ppm over its ten cycles | +65.8 ppm | +65.5 ppm | +73.9 ppm | lock_count: <= 500 ppm |
+| lock run: fb_count_ok / correction_sign | 1 / +1 | 1 / +1 | 1 / +1 | lock run |
+| lock run: power_mw | 0.756 mW | 0.642 mW | 1.020 mW | power <= 20 mW (tt) |
+| lock run against the model: model_lock_err_ps | 6.99 ps | 21.97 ps | 3.47 ps | no row |
+| CPU of the bench (fits and their share) | 1908 s (784 s) | 1855 s (636 s) | 2568 s (902 s) |  |
 
-Why the lock rows are unmet here: the ring in the whole deck runs faster than in the fits'
-regulator-and-ring deck at the same vctrl (the loop moved vctrl down by 0.6 mV at tt and 0.5 mV
-at slow, about 0.16 % and 0.08 % of frequency at the measured Kvco), and the phase error that
-the slew leaves drains through R·C1 (200 ns at tt, 288 ns at slow): at tt the error turned at
--34.5 ps (60 ns) and was -31.3 ps at 88 ns; at slow it sat at -26.8 ps from 112 to 128 ns. The
-first error at tt is only 7 ps because the start's own offset (ring held until K-4, divider's
-first edge) is about -143 ps, which the 150 ps step nearly cancels. At fast the deck ran through
-at 2 ps (design review R12; doc/notes/loop-timestep.md) and vctrl ended where it started. The
-fast fout_err_ppm (+417 ppm) does not match the fb drift over the same cycles (about 0.25 ps a
-cycle, some 60 ppm) and is not yet explained. The model's agreement: at slow, model_err_pct = 32.6 % (row <= 20 %: unmet), from a scratch
-run of the bench's plant_params and model_errors on the slow run above (the model's block fits
-run anew at signoff's slow header; t_cq 70.7 ps measured in the deck): the model's first error
-is +89.5 ps against +56.5 ps, and it settles toward +9 ps where the transistors go to -27 ps
-(the model's ring is the fit deck's, without the whole deck's frequency offset; see
-doc/notes/loop-start-frequency.md). At tt, by the same scratch comparison on the tt run (t_cq
-67.9 ps): 40.8 % (model first error +50.8 ps against +7.3 ps: the model's start offset differs
-from the deck's by 43 ps). Not measured at fast.
+The settling runs' first errors (283 to 305 ps) are the wake's own start offset plus the 150 ps
+step: with the dividers' release retimed on dclk's falling edge, the first count at these
+phases comes one ring period later than before (doc/notes/wake-release-margin.md), and the
+model counts it the same way (before the retiming, on b5d841c: +33 / +55 / +44 ps). At slow
+the settling run ends at 17.1 ps of the rows' 20 ps: what is left at 320 ns is the tail of a
+305 ps start through R·C1 = 288 ns, so the margin there is thin. The lock runs start
+4 ps late on purpose and hold the count and the frequency; at slow the model against the lock
+run differs by 22 ps, which is the whole deck's -828 ppm against the fits (the model takes the
+fits' ring; the settling run and its comparison use the same fits, so model_err_pct does not
+see it; doc/notes/loop-two-run.md).
 
 ## Bias, regulator, vmid (benches/reg.py)
 

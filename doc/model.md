@@ -136,6 +136,12 @@ Kvco there (slope of the ring curve), and the model's closed-loop -3 dB and peak
 | rj_ps (slow only) | | 3.028 | | <= 4 (stretch 3) |
 | cpu_s | 658.0 | 1104.9 (jitter 648.9) | 743.4 | budget 900 / 1800 / 900 |
 
+After these runs the dividers' release was retimed on dclk's falling edge (analog/div2.sp) and
+the Plant counts a release in dclk's low half from one ring edge later. In the whole run of
+.ci/run on 6bd750b the same bench printed: bandwidth and peaking as above to the digit;
+coldstart_us 2.410 / 2.854 / 2.114, relock_ns 88 / 112 / 88, coldstart_sched_us 2.488 / 2.892 /
+2.136, relock_sched_ns 88 / 112 / 88, rj_ps 3.028 at slow, cpu_s 530.5 / 1018.1 / 620.8.
+
 CPU by stage (s), same runs: ring decks 293.2 / 177.0 / 320.0, ring start 43.0 / 33.0 / 47.5,
 pump and detector 112.1 / 125.1 / 101.3, regulator 147.8 / 61.3 / 195.9, divider 29.0 / 26.9 /
 48.5, preset path 10.1 / 7.7 / 10.3, the model and the RTL cases 22.5 / 24.5 / 19.5 (tt / slow /
