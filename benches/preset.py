@@ -134,13 +134,21 @@ def settle_run(c, folder, v_final):
              "reg_en": [(0, 0), (T_PRESET, 1)], "cp_en": 0}
     # 0.5 ns largest step and rshunt 1e12: without them trap and gear stop at fast on a static
     # node of the preset pin's kit driver (doc/notes/preset-fast-timestep.md)
-    control = """tran 0.1n %g 0 0.5n
-linearize v(preset) v(vctrl)
-wrdata settle.dat v(preset) v(vctrl)""" % T_SETTLE_STOP
     ic = ".ic v(vctrl)=0 v(xlpf.c1)=0 v(vmid)=0 v(vring)=0"
-    name = "settle"
-    spice.run(deck(c, name, waves, "", control, ic, options="method=gear chgtol=1e-17 rshunt=1e12"),
-              folder / name, name)
+    # a stop on that driver node at 0.5 ns is run once more at a 0.1 ns largest step (the
+    # patched copy of fault_circuit stopped so at fast, 105 ns in: whole run on 6bd750b)
+    for name, tmax in (("settle", "0.5n"), ("settle_fine", "0.1n")):
+        control = """tran 0.1n %g 0 %s
+linearize v(preset) v(vctrl)
+wrdata settle.dat v(preset) v(vctrl)""" % (T_SETTLE_STOP, tmax)
+        try:
+            spice.run(deck(c, name, waves, "", control, ic,
+                           options="method=gear chgtol=1e-17 rshunt=1e12"), folder / name, name)
+            break
+        except spice.SpiceError:
+            log = (folder / name / (name + ".log")).read_text(errors="replace").lower()
+            if "timestep too small" not in log or name == "settle_fine":
+                raise
     t, v_p, v_c = spice.read_wrdata(folder / name / "settle.dat", 2)
     if t[-1] < T_SETTLE_STOP * (1 - 1e-6) - 1e-9:
         raise BenchError("settle: run stopped at %g s" % t[-1])

@@ -199,13 +199,18 @@ Review of the first loop
      - the first fb edge anywhere within a ring period, plus buffer recovery
      - high
      - the ring held through the vring wait; ring_en and buf_en on ref edge k-4, div_run and
-       pfd_rstb on edge k
-     - wake bench at slow: first fb edge -77.4 ps from ref k+1 (-90.0 ps with seed 11),
-       release margin 59.8 ps, counts right (rows wake_count, wake_release_margin,
-       wake_fb_offset_spread); the model's relock_ns with the logic's wake sequence 84 / 100 ns
-       at tt / slow (CI run); at tt the release margin is 23.3 ps, under the row's 25 ps (the
-       release lands wherever the ring's phase is at edge k): open; open at fast, where the
-       bench stops at its standby operating point (signoff/pending)
+       pfd_rstb on edge k; and, since the release still landed wherever the ring's phase was at
+       edge k (23.3 ps from a counted edge at tt), div2's release retimed on dclk's falling
+       edge by a reset synchroniser (asynchronous assertion, release about half a ring period
+       before the first counted edge; doc/notes/wake-release-margin.md); the model counts a
+       release in dclk's low half from one edge later
+     - wake bench, whole run of .ci/run on 6bd750b, tt / slow / fast: first fb edge 121.7 /
+       166.6 / 167.7 ps after ref k+1 (nominal seed), spread over the seeds 15.9 / 29.7 / 3.6
+       ps, least margin from div2's internal release to a counted edge 97.9 / 87.8 / 104.6 ps,
+       the synchroniser's sample margin 84.7 / 69.1 / 53.6 ps, no count error (rows
+       wake_count, wake_release_margin, wake_fb_offset_spread);
+       the model's relock_ns with the logic's wake sequence 88 / 112 / 88 ns at tt / slow /
+       fast; no latched wake in 12 cases at any corner (row wake_unlatched); closed
    * - R17 cold start releases the ring before its supply exists
      - at slow the ring saw 44 mV of vring at release and never started
      - high

@@ -24,7 +24,8 @@ not built yet (signoff/pending lists what is open).
       |  fb  +---------+  f/2  +-----------+   +-------+     |   |  en   |
       +------| DIV678  |<------|  DIV2     |<--|  BUF  |<----+   +-------+
              | TSPC /6,7,8     | TSPC /2   |   |  en   |
-             +---------+       +-----------+   +-------+  async reset (div_run) on both dividers
+             +---------+       +-----------+   +-------+  async reset (div_run) on both dividers;
+                                                          div2's release retimed on dclk's fall
    mulvane_ctrl (rtl/, clk = ref; fb counter in the fb domain): sequencer, band search,
    closed-loop trial, lock and loss-of-lock detector, standby and phase-aligned wake, registers
      -> band[2:0] nsel[1:0] reg_en ring_en buf_en cp_en preset div_run pfd_rstb    <- lup ldn fb
@@ -32,94 +33,83 @@ not built yet (signoff/pending lists what is open).
 
 ## Results
 
-Figures per corner from the whole sign-off run of `.ci/run` in a fresh clone of commit 560b5ec
-(empty HOME, CI=true, started 2026-12-21 02:33 UTC), each read from that run's bench logs
-(build/signoff/mulvane/spec/BENCH/CORNER/command.log) as far as the run had reached when this
-table was written; the run had not ended then, so signoff's own spec/table.md and its verdict
-are not quoted here, and an empty cell is a figure that run had not yet printed. Where it matters
-the text below gives the same figure from the bench's own `signoff sim` run. Every figure is
-from the schematic (transistors, pre-layout) except the model's rows (relock, cold_start,
-bandwidth, peaking, jitter: the edge-by-edge model fitted at that corner; jitter is an
-estimate). Every row not met is on signoff/pending with its reason.
+Figures per corner from the whole sign-off run of `.ci/run` in a fresh clone of commit 6bd750b
+(empty HOME, CI=true, started 2026-12-21 08:37 UTC), which ended SIGNOFF FAIL after 6345 s: every row failed is on signoff/pending (spec: OPEN), but the faults check failed, because the patched copy of fault_circuit stopped at fast in the preset bench's settle deck ("timestep too small" on the preset pin's driver node), so signoff saw an error there rather than the row moving (at tt and slow the row went to 3.9 and 4.5 %). The preset bench now reruns that deck at a finer step; that fix was not yet through a whole run. The table is signoff's own
+(build/signoff/mulvane/spec/table.md of that run); its Worst, Least and Greatest columns are over the corners at which a row is judged. Every figure is from the schematic
+(transistors, pre-layout) except the model's rows (relock, cold_start, bandwidth, peaking,
+jitter: the edge-by-edge model fitted at that corner; jitter is an estimate) and the loop rows,
+which come from the specification's two-run form: lock_typical, lock and model_agreement from
+the settling run (the IP's detector, pump and filter as transistors, the oscillator and
+dividers behavioural, fitted in the bench), lock_count and power from ten cycles of the whole
+transistor deck started in lock (doc/loop.md). Every row not met is on signoff/pending with its
+reason.
 
-| row | limit | tt | slow | fast | unit |
-|---|---|---|---|---|---|
-| range_low | at most 3 | 1.593 | 1.792 | 1.453 | GHz |
-| range_high | at least 4 | 4.943 | 4.34 | 5.644 | GHz |
-| band_overlap | at least 5 | 75.84 | 31.88 | 133.2 | % |
-| balance | at most 2 | 2.434 | 3.078 | 2.182 | % |
-| jitter | at most 4 | – | 3.03 | – | ps |
-| power | at most 20 | 0.7536 | – | – | mW |
-| relock | at most 300 | 84 | 100 |  | ns |
-| cold_start | at most 5 | 2.554 | 2.854 |  | us |
-| bandwidth | at least 6, at most 18 | 16.07 | 6.477 |  | MHz |
-| peaking | at most 2 | 0.841 | 0.801 |  | dB |
-| spur | at most -35 | -94.06 | -103.2 | -90.84 | dBc |
-| lock_typical | at most 20 | 28.62 | – | – | ps |
-| lock | at most 20 | 28.62 | 26.95 |  | ps |
-| lock_count | at most 500 | -154.4 | 98.39 |  | ppm |
-| model_agreement | at most 20 | 40.67 | 32.64 |  | % |
-| logic_bench | at most 0 | 0 | – | – |  |
-| logic_cases | at least 8 | 20 | – | – |  |
-| logic_reset | at most 0 | 0 | – | – |  |
-| slack_setup_slow | at least 0 |  | – | – | ns |
-| slack_hold_slow | at least 0 |  | – | – | ns |
-| slack_setup_fast | at least 0 |  | – | – | ns |
-| slack_hold_fast | at least 0 |  | – | – | ns |
-| flow_derate | at least 5 |  | – | – | % |
-| flow_route | at most 0 |  | – | – |  |
-| regulator_bandwidth | at least 90 | 320.5 | 134.1 | 645.3 | MHz |
-| regulator_margin | at least 45 | 83.05 | 86.53 | 78.01 | deg |
-| divider_headroom | at least 10 | 150 | 150 | 150 | % |
-| buffer_swing | at least 90 | 100.8 | 99.85 | 100.7 | % |
-| jitter_stretch (stretch) | at most 3 | – | 3.03 | – | ps |
-| duty_low_stretch (stretch) | at least 47 | 50.04 | – | – | % |
-| duty_high_stretch (stretch) | at most 53 | 53.19 | – | – | % |
-| wake_unlatched | at most 0 |  |  |  |  |
-| pfd_flags | at most 0 | 0 | 0 | 0 |  |
-| divider_count | at most 0 | 0 | 0 | 0 |  |
-| divider_first_edge_12 | at least -250, at most 250 | -96.34 | -83.26 | -106 | ps |
-| divider_first_edge_14 | at least -250, at most 250 | -96.25 | -82.99 | -106 | ps |
-| divider_first_edge_16 | at least -250, at most 250 | -96.22 | -82.84 | -106 | ps |
-| wake_count | at most 0 |  |  |  |  |
-| wake_release_margin | at least 25 |  |  |  | ps |
-| wake_fb_offset_spread | at most 125 |  |  |  | ps |
-| standby_current | at most 10 | 0.1183 | 3.864 |  | uA |
-| standby_vctrl_leak | at least -2, at most 2 | 0.507 | 0.7631 |  | nA |
-| startup_ring | at most 0 | 0 | 0 |  |  |
-| startup_preset | at least -5, at most 5 | 0.001017 | -0.00213 |  | mV |
-| preset_path | at most 1000 | 583.8 | 827.8 | 414 | Ohm |
-| preset_settle | at most 900 | 372.5 | 608.8 | 218.9 | ns |
-| preset_leak | at most 5 | 0.518 | 0.8182 | 0.6834 | nA |
-| preset_droop | at most 0.5 | 0.05667 | 0.07275 | 0.09012 | mV |
-| preset_bypass_open | at least 99, at most 101 | 100 | 100 | 100 | % |
-| buffer_standby | at most 500 | 7.642 | 216.7 | 0.4557 | nA |
-| buffer_parked | at most 10 | 0.001303 | 0.06432 | 4.969e-05 | mV |
-| buffer_recover | at most 8 | 2.455 | 3.61 | 1.984 | ns |
-| band_step | at most 8 | 7.185 | 7.762 | 6.565 | % |
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| regulator and ring: lowest band at the bottom of the control window (schematic) | at most 3 | 1.7916 | GHz | slow | 1.4527 | 1.7916 | met on the schematic |
+| regulator and ring: highest band at the top of the control window (schematic) | at least 4 | 4.3399 | GHz | slow | 4.3399 | 5.6439 | met on the schematic |
+| regulator and ring: least overlap of adjacent bands, over all seven pairs (schematic) | at least 5 | 31.88 | % | slow | 31.88 | 133.18 | met on the schematic |
+| frequency shift at the band-centre control voltage, Vtn +30 mV with \|Vtp\| -30 mV and the reverse, worst band (schematic) | at most 2 | 3.0781 | % | slow | 2.1819 | 3.0781 | missed on the schematic |
+| random jitter 10 kHz to 100 MHz, reference excluded: an estimate from .noise and impulse-sensitivity functions (model) | at most 4 | 3.028 | ps | slow | 3.028 | 3.028 | met on the schematic |
+| whole PLL in lock, buffer and its 20 fF load included (schematic) | at most 20 | 0.75572 | mW | tt | 0.75572 | 0.75572 | met on the schematic |
+| after 10 us of standby with codes held, time until the phase error stays within 20 ps (model) | at most 300 | 112 | ns | slow | 88 | 112 | met on the schematic |
+| from reset release through band search to lock (model) | at most 5 | 2.854 | us | slow | 2.114 | 2.854 | met on the schematic |
+| closed-loop -3 dB bandwidth at N = 16 (model) | at least 6, at most 18 | 6.477 | MHz | slow | 6.477 | 16.07 | met on the schematic |
+| closed-loop peaking at N = 16 (model) | at most 2 | 1.146 | dB | fast | 0.801 | 1.146 | met on the schematic |
+| reference spur from the detector-and-pump bench in lock, with the oscillator's gain (schematic) | at most -35 | -90.841 | dBc | fast | -103.15 | -90.841 | met on the schematic |
+| N = 16, from a preset band and control voltage with a phase error: worst \|phase error\| over the last ten reference cycles (schematic) | at most 20 | 9.1003 | ps | tt | 9.1003 | 9.1003 | met on the schematic |
+| as lock_typical, at every corner (schematic) | at most 20 | 17.064 | ps | slow | 7.7144 | 17.064 | met on the schematic |
+| mean output frequency over the last ten reference cycles against 16 x 250 MHz (schematic) | at most 500 | 73.87 | ppm | fast | 65.541 | 73.87 | met on the schematic |
+| phase-step response of the model against the transistor loop at the same corner (model and schematic) | at most 20 | 13.03 | % | fast | 1.9866 | 13.03 | met on the schematic |
+| cases of the self-checking bench around the model that failed (cocotb, Icarus) | at most 0 | 0 |  | tt | 0 | 0 | met |
+| cases run: cold start at N = 12, 14 and 16, standby and relock, loss of lock with fb lagging and with fb leading, an unreachable band search, registers | at least 8 | 20 |  | tt | 20 | 20 | met |
+| output bits that are X or Z after reset (Icarus) | at most 0 | 0 |  | tt | 0 | 0 | met |
+| routed logic, slow library corner, 5 % derate (OpenROAD) | at least 0 |  | ns |  |  |  | not measured |
+| slack_hold_slow | at least 0 |  | ns |  |  |  | not measured |
+| slack_setup_fast | at least 0 |  | ns |  |  |  | not measured |
+| slack_hold_fast | at least 0 |  | ns |  |  |  | not measured |
+| on-chip variation derate that the flow applied, early and late | at least 5 |  | % |  |  |  | not measured |
+| violations left by the detailed router (OpenROAD) | at most 0 |  |  |  |  |  | not measured |
+| regulator, control voltage to ring supply, -3 dB, loaded by the ring: five times the widest loop bandwidth (schematic) | at least 90 | 134.05 | MHz | slow | 134.05 | 645.27 | met on the schematic |
+| phase margin of the regulator's own loop, loaded by the ring (schematic) | at least 45 | 78.007 | deg | fast | 78.007 | 86.532 | met on the schematic |
+| divider's highest correct input frequency over the highest the ring can reach: top band, control voltage at the pump's upper limit (schematic) | at least 10 | 150 | % | tt | 150 | 150 | met on the schematic |
+| output buffer swing as a share of vdd, driving 20 fF (schematic) | at least 90 | 99.846 | % | slow | 99.846 | 100.81 | met on the schematic |
+| jitter_stretch | at most 3 | 3.028 | ps | slow | 3.028 | 3.028 | missed on the schematic (stretch) |
+| least output duty cycle over the fixed-seed mismatch run, 15 mV sigma threshold offset (schematic) | at least 47 | 50.037 | % | tt | 50.037 | 50.037 | met on the schematic (stretch) |
+| duty_high_stretch | at most 53 | 53.189 | % | tt | 53.189 | 53.189 | missed on the schematic (stretch) |
+| ring woken from all nodes at 0 V, every band, fixed mismatch seeds: wakes that latched instead of oscillating (schematic) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| late flags, one decision per reference cycle, over wide, narrow and stuck pulses of both signs, held reset and wake: wrong decisions (schematic) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| divide ratio over many cycles, N = 12, 14 and 16: miscounts (schematic) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| first fb rise after the release, less N input periods, N = 12: within one 4 GHz period (schematic) | at least -250, at most 250 | -43.4 | ps | fast | -43.4 | -20.54 | met on the schematic |
+| as divider_first_edge_12, N = 14 (schematic) | at least -250, at most 250 | -43.36 | ps | fast | -43.36 | -20.27 | met on the schematic |
+| as divider_first_edge_12, N = 16 (schematic) | at least -250, at most 250 | -43.36 | ps | fast | -43.36 | -20.11 | met on the schematic |
+| phase-aligned wake of the whole wake path (ring held through the regulator's wait, ring and buffers released 4 edges before the dividers), nominal and fixed mismatch seeds: fb intervals from the release that are not 16 ring periods (schematic) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| least time from the dividers' release (div2's internal reset, which its synchroniser lets go after a falling dclk edge) to a rising dclk edge, nominal and fixed mismatch seeds: a tenth of the 4 GHz ring period, so that the first count cannot race (schematic) | at least 25 | 87.776 | ps | slow | 87.776 | 104.62 | met on the schematic |
+| div2's retimed release: its internal reset's fall to the nearest rising clock edge at div2's pin, least of the three chains: 95.9 / 81.0 / 105.9 ps measured at tt / slow / fast; 50 ps, a fifth of the 4 GHz period, holds the synchroniser's half period by design (schematic) | at least 50 | 80.96 | ps | slow | 80.96 | 105.86 | met on the schematic |
+| first fb edge after ref k+1 at wake, max - min over nominal and fixed mismatch seeds: the model takes one offset a corner, and half a 4 GHz ring period keeps every seed's first edge nearer that offset than to the next ring edge (schematic) | at most 125 | 29.742 | ps | slow | 3.6035 | 29.742 | met on the schematic |
+| supply current of the whole PLL parked as the logic leaves it in standby, operating point: 3.86 uA measured at slow with the x4 ring and its 448-fin pass device; 10 uA, half the plan's 20 uA budget, leaves 2.6x for what the extraction adds (schematic) | at most 10 | 3.8921 | uA | slow | 0.0068 | 3.8921 | met on the schematic |
+| current out of vctrl in standby, either sign, operating point: 0.76 nA measured at slow with the widened preset gates; 2 nA (0.2 mV of droop in 10 us) keeps 2.6x margin inside the plan's 5 nA, 0.5 mV (schematic) | at least -2, at most 2 | 0.89908 | nA | fast | 0.52046 | 0.89908 | met on the schematic |
+| cold start from every node at 0 V with the logic's timing (preset 256 cycles, ring released at edge 252, dividers at 256): ring not making 10 full-swing cycles before the dividers' release, or fb not at the ring's / 16 within 1 % (schematic) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| cold start: vctrl less vmid when the ring is released (edge 252), the voltage at which the band search counts: 5 mV moves the ring by about 50 MHz (1.3 %) at the 9.5 to 10.4 GHz/V of the lock points (design review R11), a fraction of a band step (schematic) | at least -5, at most 5 | -0.0021071 | mV | slow | -0.0021071 | 0.0017119 | met on the schematic |
+| preset path that charges C1 (vmid's source, the filter's vmid gates, the R bypass), small-signal at vmid (schematic) | at most 1000 | 827.83 | Ohm | slow | 413.97 | 827.83 | met on the schematic |
+| vctrl from 0 V to within 1 mV of its preset value, from the preset pin; inside the logic's 1.024 us wait (schematic) | at most 900 | 608.76 | ns | slow | 218.91 | 608.76 | met on the schematic |
+| leakage out of vctrl at 0.40 V in standby: filter gates, pump and regulator input (schematic) | at most 5 | 0.81824 | nA | slow | 0.51796 | 0.81824 | met on the schematic |
+| vctrl's droop over 10 us of standby from 0.40 V, on the filter's C1 + C2 (schematic) | at most 0.5 | 0.090116 | mV | fast | 0.05667 | 0.090116 | met on the schematic |
+| the filter's R in operation (preset gates off) against its written value times rfac (schematic) | at least 99, at most 101 | 99.997 | % | slow | 99.997 | 100 | met on the schematic |
+| supply current of one buffer with en = 0, ring held or its supply off: leakage only (schematic) | at most 500 | 216.68 | nA | slow | 0.45567 | 216.68 | met on the schematic |
+| with en = 0, outp's distance from vss and outn's from vdd, worst buffer and ring state (schematic) | at most 10 | 0.06432 | mV | slow | 4.969e-05 | 0.06432 | met on the schematic |
+| buffer en pin to the first of three full-swing cycles within 2 % of the steady duty, en with or after ring en; the logic gives 16 ns (schematic) | at most 8 | 3.6101 | ns | slow | 1.9839 | 3.6101 | met on the schematic |
+| largest step between adjacent bands at the corner's vmid (design review R11) (schematic) | at most 8 | 7.7625 | % | slow | 6.5645 | 7.7625 | met on the schematic |
 
-Not yet in that table, from the benches' own runs (`signoff sim signoff/mulvane.toml BENCH
---corner C`, 2026-12-21): the transistor loop at slow 26.9 ps and fast 8.0 ps (lock), +98 and
-+417 ppm, model_err_pct 32.6 % at slow (scratch runs of the loop bench's deck and comparison);
-the model at fast: bandwidth 8.76 to 15.75 MHz, peaking 1.15 dB, cold start 2.078 µs, relock
-80 ns; the preset bench: path 584 / 828 / 414 Ω, settle 373 / 609 / 219 ns, leakage 0.52 /
-0.82 / 0.68 nA, droop 0.057 / 0.073 / 0.090 mV over 10 µs; start-up at slow: vctrl -0.002 mV
-from vmid at the ring's release, ring started 3.15 ns after ring_en; wake at slow: first fb
-edge -77.4 ps from ref k+1, release margin 59.8 ps, standby 3.86 µA, fb counts 16 in every
-case; regulator at fast 645 MHz, 77.9°.
-
-Met: range, overlap, band steps, jitter (3.03 ps at slow, estimate), power (0.75 mW), relock,
-cold start, bandwidth (6.48 to 16.07 MHz), peaking, spur, the logic's bench, cases and reset
-test, the regulator, divider and buffer rows, and the project's rows run so far. Not met: balance
-(3.08 % at slow), wake_release_margin at tt (23.3 ps against 25 ps in that run's wake bench), lock_typical and lock at tt and slow (28.6 ps at tt: the start's frequency
-offset drains through R·C1 past the run), model_agreement (40.7 % at tt), the flow's rows (not
-built); not measured: the wake rows at fast (the bench stops at its standby operating point
-there) and the model's rows at fast (its ring-start deck's operating point fails in the whole
-run): signoff/pending. The start-up bench at fast, which the whole run above ran at a 2.5 ps step
-and which stopped there before, met its rows at the 2 ps step of the final commit (vctrl 0.0017
-mV from vmid, ring started 2.28 ns after ring_en; `signoff sim signoff/mulvane.toml startup
---corner fast`).
-
+Met: range, overlap, band steps, jitter (3.03 ps at slow, estimate), power (0.76 mW), relock,
+cold start, bandwidth (6.48 to 16.07 MHz), peaking, spur, lock at every corner (the settling
+run: 9.10 / 17.06 / 7.71 ps at tt / slow / fast), lock_count (+66 to +74 ppm in the ten cycles
+of the whole transistor deck), the model's agreement (6.0 / 2.0 / 13.0 %), the logic's bench,
+cases and reset test, the regulator, divider, buffer, wake, start-up and preset rows. Not met:
+balance (3.08 % at slow, after three recorded attempts) and the flow's rows (not built):
+signoff/pending, which also lists what is not built (the logic's layout and its fault, the
+doubled wire loads, N = 12 and 14 rows, quadrature outputs) and the open items (the model's
+circuit fault planted only at a release, CI's time).
 
 ## Required tools
 
@@ -134,15 +124,15 @@ mV from vmid, ring started 2.28 ns after ring_en; `signoff sim signoff/mulvane.t
 
 ## Two commands
 
-    make          # the whole transistor loop at tt: fits, the loop deck, the model's agreement
+    make          # the loop at tt: fits, the settling run, the lock run, the model's agreement
     make test     # the measurement, model, bench and logic tests (pytest); .ci/run calls it
 
 Each installs requirements.txt first. `make` runs `signoff sim signoff/mulvane.toml loop
---corner tt` and exits non-zero when a row of that bench misses or gets no value; today it takes
-about an hour (the loop deck needs a 2 ps largest step; doc/notes/loop-timestep.md) and exits
-non-zero, since lock_typical and model_agreement are unmet at tt (signoff/pending). `make
-signoff` runs every bench at every corner (what CI runs after the tests); `make sim BENCH=ring
-CORNER=slow` runs one bench at one corner; `make logic` runs the logic bench.
+--corner tt` and exits non-zero when a row of that bench misses or gets no value. The loop bench
+runs the specification's two-run form with up to three simulators at once (doc/loop.md);
+in a fresh clone of 6bd750b with an empty HOME it ran 1062 s (17.7 minutes, beside the end of a whole sign-off run) and exited 0 with every row of the loop at tt met. `make signoff` runs every bench at every corner (what CI runs after the tests);
+`make sim BENCH=ring CORNER=slow` runs one bench at one corner; `make logic` runs the logic
+bench.
 
 ## Where things are
 
