@@ -26,3 +26,11 @@ in the droop transient (its operating point: gmin and source stepping, then "Tra
 failed, timestep too small"). A scratch copy of that fast droop deck with rshunt = 1e11 runs
 through (8.5 s of CPU) and gives 0.090 mV over 10 us (the leak point of the same run: 0.684 nA,
 so 0.083 mV without the shunts' own ~4 pA a node). The droop run now carries rshunt = 1e11.
+
+Again, in the whole run of .ci/run on 6bd750b: the patched copy of fault_circuit (the bypass's
+PMOS gate on preset) stopped at fast in the settle deck, 105 ns in, "timestep too small" on
+preset_b, the preset pin's driver node. The settle deck now reruns once at a 0.1 ns largest
+step on that stop; on a patched copy at fast (signoff sim preset --corner fast) the rerun ran
+through and the bench then stopped in its leak deck. Cause not found: this reruns round a
+driver-node stop rather than mending the driver, so it is a fix at the wrong depth, and open
+(signoff/pending fault_circuit_check).
