@@ -222,10 +222,12 @@ let l_cp = i(vam_cp)
 let l_lpf = i(vam_lpf)
 let l_reg = i(vam_reg)
 print l_cp l_lpf l_reg"""
-    # rshunt 1e12 as in the transients: with the width-scaled ring the standby operating point
-    # failed at fast without it (doc/notes/preset-fast-timestep.md); it adds ~0.4 pA a node
+    # rshunt 1e11, as in the droop run: in standby the disabled pump's amplifier and gate
+    # stack nodes and vmid float, set only by femtoampere leakage at fast (-40 C); the
+    # operating point is then ill-conditioned and failed at fast with 1e12 on the patched copy
+    # of fault_circuit (doc/notes/preset-fast-timestep.md). It adds ~4 pA a node at 0.40 V.
     m = spice.run(deck(c, "leak", waves, body, control,
-                       options="method=gear chgtol=1e-17 rshunt=1e12"), folder / "leak", "leak",
+                       options="method=gear chgtol=1e-17 rshunt=1e11"), folder / "leak", "leak",
                   ("l_cp", "l_lpf", "l_reg"))
     return m["l_cp"] + m["l_lpf"] + m["l_reg"], m["l_lpf"], m["l_cp"], m["l_reg"]
 

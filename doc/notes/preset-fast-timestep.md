@@ -31,6 +31,21 @@ Again, in the whole run of .ci/run on 6bd750b: the patched copy of fault_circuit
 PMOS gate on preset) stopped at fast in the settle deck, 105 ns in, "timestep too small" on
 preset_b, the preset pin's driver node. The settle deck now reruns once at a 0.1 ns largest
 step on that stop; on a patched copy at fast (signoff sim preset --corner fast) the rerun ran
-through and the bench then stopped in its leak deck. Cause not found: this reruns round a
-driver-node stop rather than mending the driver, so it is a fix at the wrong depth, and open
-(signoff/pending fault_circuit_check).
+through and the bench then stopped in its leak deck (gmin and source stepping, then the
+pseudo-transient, "trouble with node preset_b").
+
+Cause of the leak deck's stop, found by running that fast deck with the shunt at 1e11 and
+3e11 (both run through, in 1.4 and 2.7 s of CPU; 1e12, no shunt, gmin 1e-11, abstol 1e-15,
+itl1 2000 and trap all failed after 85 to 130 s) and printing every node of the two: in
+standby the pump is disabled, its bias is off and vmid's gate is open, so its amplifiers'
+nodes (pg, rx, dm, ba, aa, at, bt), its gate-stack nodes (nv_m 0.30 V at 1e11 against 0.58 V
+at 3e11) and vmid are set only by leakage, femtoamperes at -40 C. Such an operating point is
+ill-conditioned, and whether Newton finds it depends on small changes elsewhere (here the
+patched bypass). The preset_b named in the log is only where the last attempt gave up. Fix,
+numerical: the leak deck takes rshunt = 1e11 as the droop run does (4 pA a node at 0.40 V).
+The leak it reads moved: 0.569 / 0.871 / 0.729 nA at tt / slow / fast (signoff sim preset,
+one corner each, 2026-12-21), against 0.52 / 0.73 / 0.90 nA with 1e12 in the whole run on
+6bd750b; the fast figure now agrees with the droop run of the same bench (0.729 nA x 10 us
+/ 82 pF = 0.089 mV against 0.090 mV read). A design that parks these nodes in standby
+(pull-ups on the pump's amplifier outputs) would make the point well-posed without a shunt;
+it changes the pump, and is not done here.
