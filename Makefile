@@ -5,6 +5,11 @@
 #   make signoff   every bench at every corner through signoff (what CI runs after the tests)
 #   make sim BENCH=ring CORNER=slow   one bench at one corner, while designing
 #   make logic     the logic bench (cocotb and Icarus around the model), no corner
+#   make wire2     every corner bench at tt, slow and fast with the wire load doubled (cwire
+#                  0.30 fF, through signoff's --at; no netlist edited) on WIRE2_JOBS cores, its
+#                  spec table in build/wire2/spec/table.md; a long sweep outside CI
+#   make rows NORMAL=.../spec/values.csv NORMAL_RUN="..." WIRE2_RUN="..."
+#                  the datasheet's table of rows (doc/rows.py) from a whole run and the sweep
 # Both main commands install the Python packages they import (requirements.txt) first.
 CONFIG = signoff/mulvane.toml
 BENCH ?= loop
@@ -12,7 +17,11 @@ CORNER ?= tt
 PYTHON ?= python3
 SETUP = build/.setup-done
 
-.PHONY: all loop test signoff sim logic setup clean
+.PHONY: all loop test signoff sim logic setup clean wire2 rows
+# the corner benches; the logic bench has no corner and no wire load
+WIRE2_BENCHES = wake loop reg startup pump buffer ring balance model divider preset
+WIRE2_CWIRE = 0.3e-15
+WIRE2_JOBS ?= 8
 all: loop
 
 $(SETUP): requirements.txt
@@ -36,6 +45,13 @@ sim: $(SETUP)
 
 logic: $(SETUP)
 	signoff sim $(CONFIG) logic
+
+wire2: $(SETUP)
+	signoff sim $(CONFIG) $(WIRE2_BENCHES) --corner tt,slow,fast --at cwire=$(WIRE2_CWIRE) \
+	  -j $(WIRE2_JOBS) --out build/wire2 2>&1 | tee build/wire2.log
+
+rows:
+	$(PYTHON) doc/rows.py $(NORMAL) build/wire2/spec/values.csv --normal-run "$(NORMAL_RUN)" --wire2-run "$(WIRE2_RUN)"
 
 clean:
 	rm -rf build

@@ -1,17 +1,139 @@
 # Mulvane datasheet
 
-4 GHz integer-N supply-regulated ring PLL, 250 MHz reference, N = 12, 14 or 16 (judged in the
-loop at N = 16; N = 12 and 14 in the logic bench's cold starts on the model), ASAP7 LVT, 0.7 V
-±5 %, -40 to 125 °C. Pre-layout: every figure here is from the schematic (transistors, ideal R
-and C with the corner's ±20 % spread, an estimated 0.15 fF of wire on every local net) unless it
-says model; nothing analog is drawn or extracted. Corners: tt = tt / 0.7 V / 25 °C; slow = ss /
-0.665 V / 125 °C, R and C +20 %; fast = ff / 0.735 V / -40 °C, R and C -20 %. Each figure names
-its run; the whole sign-off run's table is in the README. This file gathers the block
-datasheets; the model (doc/model.md), the control logic (doc/logic.md), the jitter estimate
-(doc/jitter.md) and the loop's sizing (doc/loop.md) have documents of their own.
+## The IP
 
-Not built yet, so not in this datasheet: the logic's layout (OpenROAD flow) and the margins
-with doubled wire loads (signoff/pending).
+Mulvane is the transmit clock of a forwarded-clock die-to-die link: a supply-regulated ring PLL
+that multiplies a 250 MHz reference by N = 12, 14 or 16 to 3.0, 3.5 or 4.0 GHz, with
+differential outputs for the link's 20 fF, on ASAP7 LVT FinFET models at 0.7 V ±5 % and -40 to
+125 °C. A charge-pump loop (PFD, steering pump, series-RC filter) drives a regulator whose
+output supplies a four-stage pseudo-differential ring with a seven-segment band bank; the
+control logic picks the band by counting, closes the loop, declares lock, parks the PLL in a
+standby that holds band and control voltage, and wakes it phase-aligned to the reference so
+that it relocks in about a hundred nanoseconds. Pre-layout: every figure here is from the
+schematic (transistors, ideal R and C with the corner's ±20 % spread, an estimated 0.15 fF of
+wire on every local net) unless it says model or RTL; nothing analog is drawn or extracted.
+Corners: tt = tt / 0.7 V / 25 °C; slow = ss / 0.665 V / 125 °C, R and C +20 %; fast = ff /
+0.735 V / -40 °C, R and C -20 %. Each figure names its run. The model (doc/model.md), the
+control logic (doc/logic.md), the jitter estimate (doc/jitter.md) and the loop's sizing
+(doc/loop.md) have documents of their own.
+
+Not built yet, so not in this datasheet: the logic's layout (OpenROAD flow); rows at N = 12
+and 14 other than the logic bench's cold starts (signoff/pending).
+
+## Pins
+
+Analog top (analog/mulvane_pll.sp, wiring only; every control comes from the logic):
+
+| pin | dir | meaning |
+|---|---|---|
+| vdd, vss | supply | 0.7 V ±5 % |
+| ref | in | 250 MHz reference, CMOS levels |
+| band2, band1, band0 | in | ring band, 0 to 7 (thermometer inside the ring) |
+| nsel1, nsel0 | in | divide ratio: 0, 1, 2 for N = 12, 14, 16 |
+| reg_en | in | bias and regulator on |
+| ring_en | in | ring released (low: p0 held low, n0 high, so it cannot wake latched) |
+| buf_en | in | output and divider buffers on (low: outputs parked, leakage only) |
+| cp_en | in | pump steering into vctrl (low: pump current into its dummy node) |
+| preset | in | filter preset to vmid, R bypassed |
+| div_run | in | dividers' asynchronous reset, low = held; div2's release is retimed on dclk's fall |
+| pfd_rstb | in | detector out of reset |
+| outp, outn | out | the 4 GHz clock to the link (20 fF each) |
+| fb | out | divided clock, 250 MHz in lock, to the logic's counter |
+| lup, ldn | out | the detector's late flags, to the lock detector |
+
+Control logic (rtl/mulvane_ctrl.sv, clocked by ref): clk, rst_n, fb, lup, ldn in; the enables
+above out; a register port (wr, addr[1:0], wdata[7:0] in; rdata[7:0] out one period after
+addr); status out: locked, cal_fail, ring_dead, parked, lol (doc/logic.md, "Ports").
+
+## Modes
+
+| mode | how it is entered | what runs | figures (run) |
+|---|---|---|---|
+| off | rst_n low or CTRL.enable = 0 | nothing: every enable low | - |
+| cold start | CTRL.enable = 1 (so from reset) | preset 256 periods, ring released, band search by count, closed-loop trial, lock | 2.410 / 2.854 / 2.114 us to lock within 20 ps at tt / slow / fast (model with the RTL, whole run on 6bd750b) |
+| locked | the detector sees 64 clean periods | loop closed; STATUS.locked | 0.756 / 0.642 / 1.020 mW (lock run, whole run on 6bd750b) |
+| standby | CTRL.standby = 1 | everything off, band and vctrl held; STATUS.parked | 0.120 / 3.89 / 0.0068 uA supply, vctrl droop 0.051 / 0.059 / 0.110 mV in 10 us (wake bench, whole run on 6bd750b) |
+| wake and relock | CTRL.standby = 0 | ring and buffers on ref edge k-4, dividers and detector on k, loop closed; flags ignored until lock | 88 / 112 / 88 ns to lock (model with the RTL, whole run on 6bd750b) |
+| open loop | CTRL.open_loop = 1 before enable | search, then preset held at vmid with the dividers running | - |
+| band override | CTRL.band_override = 1 | one count window at BAND, no trial | - |
+| cal_fail | the trial fails in every band tried | preset held, pump and detector off; STATUS.cal_fail | logic bench case (doc/logic.md) |
+| ring_dead | two empty count windows | ring and dividers off; STATUS.ring_dead | logic bench case (doc/logic.md) |
+
+## Register map (clk = ref)
+
+| addr | name | bits | after reset |
+|---|---|---|---|
+| 0 | CTRL | [0] enable, [1] standby, [2] band override, [3] open loop, [5:4] nsel (a write of 3 stores 2), [7:6] read 0 | 0x21: enabled, N = 16, so the cold start runs from the reset |
+| 1 | BAND | [2:0] override band | 0x04 |
+| 2 | STATUS | [0] locked, [1] cal_fail, [2] ring_dead, [3] parked, [4] lol (sticky loss of lock; any write to STATUS clears it), [7:5] band found; read only | 0x00 |
+| 3 | KVCO | the fb count of the last search window (64 = on target at the ring's preset frequency); read only | 0x00 |
+
+## Every row
+
+<!-- rows: generated by doc/rows.py; edit that script or rerun it, not this table -->
+
+Generated by doc/rows.py from signoff's values of the whole run of .ci/run on 6bd750b (figures and margins) and of make wire2 (not run yet) (wire load doubled). Margin: distance to the nearer bound over that bound (over half the window for a row with two), negative when missed; '-' where the bound is 0. The figure at a corner is the worst of its samples or swept points.
+
+| Row | Limit | Unit | tt | slow | fast | Least margin % | With wire x2: figure, least margin % | Source |
+|---|---|---|---|---|---|---|---|---|
+| range_low | <= 3 | GHz | 1.593 | 1.792 | 1.453 | 40 | not run | schematic |
+| range_high | >= 4 | GHz | 4.943 | 4.34 | 5.644 | 8.5 | not run | schematic |
+| band_overlap | >= 5 | % | 75.84 | 31.88 | 133.2 | 538 | not run | schematic |
+| balance | <= 2 | % | 2.434 | 3.078 | 2.182 | -54 | not run | schematic |
+| jitter | <= 4 | ps | n/a | 3.028 | n/a | 24 | not run | model |
+| power | <= 20 | mW | 0.7557 | n/a | n/a | 96 | not run | schematic |
+| relock | <= 300 | ns | 88 | 112 | 88 | 63 | not run | model |
+| cold_start | <= 5 | us | 2.41 | 2.854 | 2.114 | 43 | not run | model |
+| bandwidth | 6 to 18 | MHz | 16.07 | 6.477 | 15.74 | 8.0 | not run | model |
+| peaking | <= 2 | dB | 0.841 | 0.801 | 1.146 | 43 | not run | model |
+| spur | <= -35 | dBc | -94.06 | -103.2 | -90.84 | 160 | not run | schematic |
+| lock_typical | <= 20 | ps | 9.1 | n/a | n/a | 54 | not run | schematic |
+| lock | <= 20 | ps | 9.1 | 17.06 | 7.714 | 15 | not run | schematic |
+| lock_count | <= 500 | ppm | 65.79 | 65.54 | 73.87 | 85 | not run | schematic |
+| model_agreement | <= 20 | % | 5.984 | 1.987 | 13.03 | 35 | not run | schematic |
+| logic_bench | <= 0 |  | 0 | n/a | n/a | - | not run | RTL |
+| logic_cases | >= 8 |  | 20 | n/a | n/a | 150 | not run | RTL |
+| logic_reset | <= 0 |  | 0 | n/a | n/a | - | not run | RTL |
+| slack_setup_slow | >= 0 | ns | not run | n/a | n/a | - | not run | flow |
+| slack_hold_slow | >= 0 | ns | not run | n/a | n/a | - | not run | flow |
+| slack_setup_fast | >= 0 | ns | not run | n/a | n/a | - | not run | flow |
+| slack_hold_fast | >= 0 | ns | not run | n/a | n/a | - | not run | flow |
+| flow_derate | >= 5 | % | not run | n/a | n/a | - | not run | flow |
+| flow_route | <= 0 |  | not run | n/a | n/a | - | not run | flow |
+| regulator_bandwidth | >= 90 | MHz | 320.5 | 134.1 | 645.3 | 49 | not run | schematic |
+| regulator_margin | >= 45 | deg | 83.05 | 86.53 | 78.01 | 73 | not run | schematic |
+| divider_headroom | >= 10 | % | 150 | 150 | 150 | 1400 | not run | schematic |
+| buffer_swing | >= 90 | % | 100.8 | 99.85 | 100.7 | 11 | not run | schematic |
+| jitter_stretch (stretch) | <= 3 | ps | n/a | 3.028 | n/a | -0.9 | not run | model |
+| duty_low_stretch (stretch) | >= 47 | % | 50.04 | n/a | n/a | 6.5 | not run | schematic |
+| duty_high_stretch (stretch) | <= 53 | % | 53.19 | n/a | n/a | -0.4 | not run | schematic |
+| wake_unlatched | <= 0 |  | 0 | 0 | 0 | - | not run | schematic |
+| pfd_flags | <= 0 |  | 0 | 0 | 0 | - | not run | schematic |
+| divider_count | <= 0 |  | 0 | 0 | 0 | - | not run | schematic |
+| divider_first_edge_12 | -250 to 250 | ps | -33.76 | -20.54 | -43.4 | 83 | not run | schematic |
+| divider_first_edge_14 | -250 to 250 | ps | -33.65 | -20.27 | -43.36 | 83 | not run | schematic |
+| divider_first_edge_16 | -250 to 250 | ps | -33.61 | -20.11 | -43.36 | 83 | not run | schematic |
+| wake_count | <= 0 |  | 0 | 0 | 0 | - | not run | schematic |
+| wake_release_margin | >= 25 | ps | 97.93 | 87.78 | 104.6 | 251 | not run | schematic |
+| divider_release_margin | >= 50 | ps | 95.89 | 80.96 | 105.9 | 62 | not run | schematic |
+| wake_fb_offset_spread | <= 125 | ps | 15.88 | 29.74 | 3.603 | 76 | not run | schematic |
+| standby_current | <= 10 | uA | 0.1201 | 3.892 | 0.0068 | 61 | not run | schematic |
+| standby_vctrl_leak | -2 to 2 | nA | 0.5205 | 0.7259 | 0.8991 | 55 | not run | schematic |
+| startup_ring | <= 0 |  | 0 | 0 | 0 | - | not run | schematic |
+| startup_preset | -5 to 5 | mV | 0.001017 | -0.002107 | 0.001712 | 100 | not run | schematic |
+| preset_path | <= 1000 | Ohm | 583.8 | 827.8 | 414 | 17 | not run | schematic |
+| preset_settle | <= 900 | ns | 372.5 | 608.8 | 218.9 | 32 | not run | schematic |
+| preset_leak | <= 5 | nA | 0.518 | 0.8182 | 0.6834 | 84 | not run | schematic |
+| preset_droop | <= 0.5 | mV | 0.05667 | 0.07275 | 0.09012 | 82 | not run | schematic |
+| preset_bypass_open | 99 to 101 | % | 100 | 100 | 100 | 100 | not run | schematic |
+| buffer_standby | <= 500 | nA | 7.642 | 216.7 | 0.4557 | 57 | not run | schematic |
+| buffer_parked | <= 10 | mV | 0.001303 | 0.06432 | 4.97e-05 | 99 | not run | schematic |
+| buffer_recover | <= 8 | ns | 2.455 | 3.61 | 1.984 | 55 | not run | schematic |
+| band_step | <= 8 | % | 7.185 | 7.762 | 6.565 | 3.0 | not run | schematic |
+
+Not in the normal run's values: slack_setup_slow at tt, slack_hold_slow at tt, slack_setup_fast at tt, slack_hold_fast at tt, flow_derate at tt, flow_route at tt.
+
+<!-- end of rows -->
 
 ## Whole loop (benches/loop.py)
 

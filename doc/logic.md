@@ -34,12 +34,8 @@ while the reset is held. Figures here are from runs named beside them; the logic
 
 ## Registers (clk = ref)
 
-| addr | name | bits | after reset |
-|---|---|---|---|
-| 0 | CTRL | [0] enable, [1] standby, [2] band override, [3] open loop, [5:4] nsel (a write of 3 stores 2), [7:6] read 0 | 0x21: enabled, N = 16, so the cold start runs from the reset |
-| 1 | BAND | [2:0] override band | 0x04 |
-| 2 | STATUS | [0] locked, [1] cal_fail, [2] ring_dead, [3] parked, [4] lol (sticky loss of lock; any write to STATUS clears it), [7:5] band found; read only | 0x00 |
-| 3 | KVCO | the fb count of the last search window (64 = on target at the ring's preset frequency); read only | 0x00 |
+The register map (CTRL, BAND, STATUS, KVCO, with their bits and reset values) is in the
+datasheet, section "Register map".
 
 The register block is usable from the third ref edge after rst_n rises (the reset
 synchroniser holds it for two). Band override: the search makes one window at the BAND value
