@@ -86,6 +86,8 @@ from pathlib import Path
 if sys.path and os.path.abspath(sys.path[0]) == os.path.dirname(os.path.abspath(__file__)):
     sys.path.pop(0)
 
+from concurrent.futures import ThreadPoolExecutor
+
 import numpy as np
 
 from model import spice, measure
@@ -118,6 +120,9 @@ NFB = 2                  # fb periods counted after the first fb edge
 TOP_STEP = 2e-12         # largest step of the top deck: 2.5 ps stopped at fast on the divider
                          # buffer's first edges after buf_en, as in the loop bench (doc/notes/loop-timestep.md)
 WAKE_SEEDS = (11, 12)
+WORKERS = 3              # simulators at once (one thread each): the three wake cases, then the
+                         # latched wakes; the bench's wall time was 44 to 57 minutes run one deck
+                         # at a time (whole run on 6bd750b)
 WAKE_RSHUNT = 1e10       # the wake transients start parked, as the standby point: at fast their
                          # operating point fails without a shunt on every node ("timestep too
                          # small" at the initial time point, doc/notes/wake-standby-op.md); 100
@@ -654,20 +659,29 @@ def main():
     spice.emit("vctrl_leak_na", ileak * 1e9)
     spice.emit("droop_10us_mv", ileak * 10e-6 / (C_FILTER * c["cfac"]) * 1e3)
 
-    res = {}
-    for seed in (0,) + WAKE_SEEDS:
+    # the three wake cases (each a seed's control voltage, then its top deck) and the latched
+    # wakes are independent decks: WORKERS simulators at once, the long wake cases first
+    cases = [(b, 0) for b in range(8)] + [(b, s) for s in SEEDS for b in SEED_BANDS]
+
+    def wake_of(seed):
         v = vctrl
         if seed:
             v, _ = seed_vctrl(c, folder, band, vctrl, kvco, top_mismatch(c, seed)[1], seed)
         r = wake_case(c, folder, band, v, seed)
         r["vctrl_lock"] = v
-        res[seed] = r
         print("# seed %d: vctrl %.4f V, offset %.1f ps, margin %.1f / %.1f ps, sample margin "
               "%.1f ps, internal release %.1f ps after div_run, counts %s, f %.4f GHz, "
               "vring %.4f V, vctrl at ring_en %.4f V"
               % (seed, v, r["offset"] * 1e12, r["m_rise"] * 1e12, r["m_any"] * 1e12,
                  r["m_sample"] * 1e12, r["int_lag"] * 1e12, r["counts"], r["f"] / 1e9,
                  r["vring"], r["vctrl_rel"]), flush=True)
+        return r
+
+    with ThreadPoolExecutor(WORKERS) as pool:
+        wakes = {seed: pool.submit(wake_of, seed) for seed in (0,) + WAKE_SEEDS}
+        latch = [pool.submit(case, c, folder, b, s) for b, s in cases]
+        res = {seed: f.result() for seed, f in wakes.items()}
+        tws = [f.result() for f in latch]
     offs = [r["offset"] for r in res.values()]
     spice.emit("first_fb_offset_ps", res[0]["offset"] * 1e12)
     spice.emit("first_fb_offset_min_ps", min(offs) * 1e12)
@@ -681,15 +695,9 @@ def main():
     spice.emit("vring_release_mv", max(abs(r["vring"] - r["vctrl_lock"])
                                        for r in res.values()) * 1e3)
     spice.emit("ctrl_lag_ps", res[0]["lag"] * 1e12)
-    # part 1 last: the latched wakes on the regulator-and-ring deck
-    cases = [(b, 0) for b in range(8)] + [(b, s) for s in SEEDS for b in SEED_BANDS]
-    latched, times = 0, []
-    for band, seed in cases:
-        tw = case(c, folder, band, seed)
-        if tw is None:
-            latched += 1
-        else:
-            times.append(tw)
+    # part 1: the latched wakes on the regulator-and-ring deck
+    latched = sum(1 for tw in tws if tw is None)
+    times = [tw for tw in tws if tw is not None]
     spice.emit("latched_cases", latched, "%d")
     spice.emit("cases", len(cases), "%d")
     if not times:
