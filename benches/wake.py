@@ -1,7 +1,9 @@
 """Wake bench: the ring woken from rest, the phase-aligned wake of the whole wake path, and the
 PLL's standby current, at one corner.
 
-Run from the repo root (env PYTHONPATH=. python3 benches/wake.py) by signoff at a corner.
+Run from the repo root (env PYTHONPATH=. python3 benches/wake.py) by signoff at a corner. The
+lock point and the standby point come first, one deck at a time; then the three cases of part 2
+and the cases of part 1 run WORKERS simulators at once (one thread each).
 
 1. Latched wakes (row wake_unlatched). Each case is a deck of benches/vco.py started with
    every node at 0 V (`uic`) and every enable low; the bias and the regulator are enabled at
