@@ -8,6 +8,9 @@
 #   make wire2     every corner bench at tt, slow and fast with the wire load doubled (cwire
 #                  0.30 fF, through signoff's --at; no netlist edited) on WIRE2_JOBS cores, its
 #                  spec table in build/wire2/spec/table.md; a long sweep outside CI
+#   make crossings the crossings, once, outside CI: each block's shortest bench at slow process
+#                  cold, fast process hot at the low supply, and the passives against the devices
+#                  (R and C +20 % with fast, -20 % with slow), each in build/cross/NAME
 #   make rows NORMAL=.../spec/values.csv NORMAL_RUN="..." WIRE2_RUN="..."
 #                  the datasheet's table of rows (doc/rows.py) from a whole run and the sweep
 # Both main commands install the Python packages they import (requirements.txt) first.
@@ -17,7 +20,16 @@ CORNER ?= tt
 PYTHON ?= python3
 SETUP = build/.setup-done
 
-.PHONY: all loop test signoff sim logic setup clean wire2 rows
+.PHONY: all loop test signoff sim logic setup clean wire2 rows crossings
+# each block's shortest bench: ring (and regulator) -> ring, regulator and bias -> reg, detector,
+# pump and filter -> pump, buffer -> buffer, dividers -> divider, vmid and the preset -> preset
+CROSS_BENCHES = ring reg pump buffer divider preset
+CROSS_JOBS ?= 2
+CROSSINGS = cold_slow hot_fast_low rc_fast rc_slow
+cold_slow_AT = --corner slow --at temp=-40
+hot_fast_low_AT = --corner fast --at temp=125 --at vdd=0.665
+rc_fast_AT = --corner fast --at rfac=1.2 --at cfac=1.2
+rc_slow_AT = --corner slow --at rfac=0.8 --at cfac=0.8
 # the corner benches; the logic bench has no corner and no wire load
 WIRE2_BENCHES = wake loop reg startup pump buffer ring balance model divider preset
 WIRE2_CWIRE = 0.3e-15
@@ -49,6 +61,13 @@ logic: $(SETUP)
 wire2: $(SETUP)
 	signoff sim $(CONFIG) $(WIRE2_BENCHES) --corner tt,slow,fast --at cwire=$(WIRE2_CWIRE) \
 	  -j $(WIRE2_JOBS) --out build/wire2 2>&1 | tee build/wire2.log
+
+crossings: $(addprefix cross_,$(CROSSINGS))
+
+cross_%: $(SETUP)
+	mkdir -p build/cross
+	signoff sim $(CONFIG) $(CROSS_BENCHES) $($*_AT) -j $(CROSS_JOBS) --out build/cross/$* \
+	  > build/cross/$*.log 2>&1; echo "crossing $*: exit $$?"
 
 rows:
 	$(PYTHON) doc/rows.py $(NORMAL) build/wire2/spec/values.csv --normal-run "$(NORMAL_RUN)" --wire2-run "$(WIRE2_RUN)"
