@@ -229,9 +229,10 @@ Review of the first loop
      - the loop bench in the specification's two-run form (a settling run with a behavioural
        oscillator and dividers fitted in the bench, ten cycles of the whole transistor deck
        started in lock; doc/notes/loop-two-run.md): 1908 s of CPU at tt, up to three
-       simulators at once; the model bench 530 / 1018 / 621 s at tt / slow / fast; the wall
-       time of the whole run in the README; over the 60-minute aim (signoff/pending
-       ci_budget)
+       simulators at once; the model bench 530 / 1018 / 621 s at tt / slow / fast; the wake
+       bench's wake and latched cases three simulators at once (wall 24 to 28 minutes, from
+       44 to 57); whole run of .ci/run on 9048ba7: 5615 s with the three faults, no bench past
+       28 minutes; over the 60-minute aim (signoff/pending ci_budget)
    * - R19 the balance residue at slow is mostly first order
      - -3.33 % / +1.27 % at slow, band 7
      - medium

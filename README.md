@@ -33,16 +33,20 @@ not built yet (signoff/pending lists what is open).
 
 ## Results
 
-Figures per corner from the whole sign-off run of `.ci/run` in a fresh clone of commit 6bd750b
-(empty HOME, CI=true, started 2026-12-21 08:37 UTC), which ended SIGNOFF FAIL after 6345 s: every row failed is on signoff/pending (spec: OPEN), but the faults check failed, because the patched copy of fault_circuit stopped at fast in the preset bench's settle deck ("timestep too small" on the preset pin's driver node), so signoff saw an error there rather than the row moving (at tt and slow the row went to 3.9 and 4.5 %). The preset bench now reruns that deck at a finer step; that fix was not yet through a whole run. The table is signoff's own
-(build/signoff/mulvane/spec/table.md of that run); its Worst, Least and Greatest columns are over the corners at which a row is judged. Every figure is from the schematic
-(transistors, pre-layout) except the model's rows (relock, cold_start, bandwidth, peaking,
-jitter: the edge-by-edge model fitted at that corner; jitter is an estimate) and the loop rows,
-which come from the specification's two-run form: lock_typical, lock and model_agreement from
-the settling run (the IP's detector, pump and filter as transistors, the oscillator and
-dividers behavioural, fitted in the bench), lock_count and power from ten cycles of the whole
-transistor deck started in lock (doc/loop.md). Every row not met is on signoff/pending with its
-reason.
+Figures per corner from the whole sign-off run of `.ci/run` in a fresh clone of commit 9048ba7
+(empty HOME, CI=true, started 2026-12-21 13:04 UTC), which ended SIGNOFF OPEN (exit 0) after
+5615 s: every row failed is on signoff/pending, and the three planted faults (a circuit slip
+caught by the preset bench, a circuit slip caught by the model's peaking row, a logic slip caught
+by the logic bench) were caught at every corner (faults: 3 of 3, 1138 s). The table is signoff's
+own (build/signoff/mulvane/spec/table.md of that run); its Worst, Least and Greatest columns are
+over the corners at which a row is judged. Every figure is from the schematic (transistors,
+pre-layout) except the model's rows (relock, cold_start, bandwidth, peaking, jitter: the
+edge-by-edge model fitted at that corner; jitter is an estimate) and the loop rows, which come
+from the specification's two-run form: lock_typical, lock and model_agreement from the settling
+run (the IP's detector, pump and filter as transistors, the oscillator and dividers behavioural,
+fitted in the bench), lock_count and power from ten cycles of the whole transistor deck started
+in lock (doc/loop.md). Every row not met is on signoff/pending with its reason. The datasheet
+(doc/datasheet.md, section "Every row") gives each row at tt, slow and fast with its margin.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -93,7 +97,7 @@ reason.
 | cold start: vctrl less vmid when the ring is released (edge 252), the voltage at which the band search counts: 5 mV moves the ring by about 50 MHz (1.3 %) at the 9.5 to 10.4 GHz/V of the lock points (design review R11), a fraction of a band step (schematic) | at least -5, at most 5 | -0.0021071 | mV | slow | -0.0021071 | 0.0017119 | met on the schematic |
 | preset path that charges C1 (vmid's source, the filter's vmid gates, the R bypass), small-signal at vmid (schematic) | at most 1000 | 827.83 | Ohm | slow | 413.97 | 827.83 | met on the schematic |
 | vctrl from 0 V to within 1 mV of its preset value, from the preset pin; inside the logic's 1.024 us wait (schematic) | at most 900 | 608.76 | ns | slow | 218.91 | 608.76 | met on the schematic |
-| leakage out of vctrl at 0.40 V in standby: filter gates, pump and regulator input (schematic) | at most 5 | 0.81824 | nA | slow | 0.51796 | 0.81824 | met on the schematic |
+| leakage out of vctrl at 0.40 V in standby: filter gates, pump and regulator input (schematic) | at most 5 | 0.87096 | nA | slow | 0.56881 | 0.87096 | met on the schematic |
 | vctrl's droop over 10 us of standby from 0.40 V, on the filter's C1 + C2 (schematic) | at most 0.5 | 0.090116 | mV | fast | 0.05667 | 0.090116 | met on the schematic |
 | the filter's R in operation (preset gates off) against its written value times rfac (schematic) | at least 99, at most 101 | 99.997 | % | slow | 99.997 | 100 | met on the schematic |
 | supply current of one buffer with en = 0, ring held or its supply off: leakage only (schematic) | at most 500 | 216.68 | nA | slow | 0.45567 | 216.68 | met on the schematic |
@@ -108,8 +112,8 @@ of the whole transistor deck), the model's agreement (6.0 / 2.0 / 13.0 %), the l
 cases and reset test, the regulator, divider, buffer, wake, start-up and preset rows. Not met:
 balance (3.08 % at slow, after three recorded attempts) and the flow's rows (not built):
 signoff/pending, which also lists what is not built (the logic's layout and its fault, the
-doubled wire loads, N = 12 and 14 rows, quadrature outputs) and the open items (the model's
-circuit fault planted only at a release, CI's time).
+doubled wire loads, N = 12 and 14 rows, quadrature outputs) and CI's time (5615 s against the
+60-minute aim).
 
 ## Required tools
 
@@ -132,7 +136,12 @@ Each installs requirements.txt first. `make` runs `signoff sim signoff/mulvane.t
 runs the specification's two-run form with up to three simulators at once (doc/loop.md);
 in a fresh clone of 6bd750b with an empty HOME it ran 1062 s (17.7 minutes, beside the end of a whole sign-off run) and exited 0 with every row of the loop at tt met. `make signoff` runs every bench at every corner (what CI runs after the tests);
 `make sim BENCH=ring CORNER=slow` runs one bench at one corner; `make logic` runs the logic
-bench.
+bench. Since 6bd750b neither the loop bench, its blocks, the model nor the `make` target has
+changed (git diff 6bd750b -- benches/loop.py analog/ model/ shows nothing), so that timing
+stands for the present commit. Two longer sweeps stay outside CI: `make wire2` runs every
+corner bench at tt, slow and fast with the wire load doubled, and `make crossings` runs each
+block's shortest bench at the crossed corners; `make rows NORMAL=... NORMAL_RUN=...
+WIRE2_RUN=...` writes the datasheet's table of rows from a whole run and the wire-load sweep.
 
 ## Where things are
 
