@@ -27,14 +27,16 @@ def record(name, **figures):
             f.write(json.dumps(dict(case=name, **figures)) + "\n")
 
 
-def trace(loop):
-    """The period log of a case, written to $MULVANE_TRACE (JSON) when it is set (plots)."""
+def trace(loop, marks=None):
+    """The period log of a case, written to $MULVANE_TRACE (JSON) when it is set (plots);
+    MARKS: {name: edge index} of the case's events (standby write, wake), as times in ps."""
     path = os.environ.get("MULVANE_TRACE")
     if path:
         keep = ("k", "t_ps", "band", "reg_en", "ring_en", "div_run", "pfd_rstb", "cp_en",
-                "preset", "locked", "err", "vctrl")
+                "preset", "locked", "parked", "buf_en", "err", "vctrl")
         with open(path, "w") as f:
             json.dump({"t_release_ps": loop.t_release_ps,
+                       "marks_ps": {n: loop.log[k]["t_ps"] for n, k in (marks or {}).items()},
                        "log": [{k: r[k] for k in keep} for r in loop.log]}, f)
 
 
@@ -209,6 +211,7 @@ async def standby_relock(dut, corner, standby_cycles=2500, params=None, judge=Tr
     assert s2 is not None, "no relock to 20 ps after the wake (worst of the last 64: %.1f ps)" \
         % loop.worst_err_ps(len(loop.log) - 64)
     relock_ns = (loop.log[s2]["t_ps"] - loop.log[w]["t_ps"]) * 1e-3
+    trace(loop, {"standby": sb, "wake": w, "relocked": s2})
     dut._log.info("%s: droop %.3f mV over %d periods, relock %.1f ns", corner, droop_mv,
                   standby_cycles, relock_ns)
     return loop, relock_ns, droop_mv

@@ -59,6 +59,15 @@ addr); status out: locked, cal_fail, ring_dead, parked, lol (doc/logic.md, "Port
 | cal_fail | the trial fails in every band tried | preset held, pump and detector off; STATUS.cal_fail | logic bench case (doc/logic.md) |
 | ring_dead | two empty count windows | ring and dividers off; STATUS.ring_dead | logic bench case (doc/logic.md) |
 
+Plots (model with the RTL in Icarus, `python3 -m tb.plot_coldstart slow` and
+`python3 -m tb.plot_relock`, on the parameter sets of tests/cases/): the cold start at slow,
+doc/plots/logic_coldstart_slow.png, and the standby and relock at tt,
+doc/plots/logic_relock_tt.png (88 ns from the wake edge to within 20 ps for good, the relock
+row's figure at tt), each with the logic's enables marked.
+
+![Cold start at slow, N = 16](plots/logic_coldstart_slow.png)
+![Standby and relock at tt, N = 16](plots/logic_relock_tt.png)
+
 ## Register map (clk = ref)
 
 | addr | name | bits | after reset |
