@@ -9,7 +9,7 @@ still locks (phase_err_ps 9.89 and 9.84, fout_err_ppm +50 and +56; bandwidth 6.7
 9.44 to 13.12 MHz).
 
 Cause: the slower ring needs a higher control voltage for 4 GHz in band 7, the top band at slow
-(0.4124 V against 0.4004 V at the centre lock point), where the tuning curve flattens: Kvco
+(0.4124 V against 0.3954 V at the centre lock point), where the tuning curve flattens: Kvco
 there falls from 6.02 to 4.94 GHz/V in the model's fit (the loop bench's line: 6.11 to 5.50
 GHz/V). The loop's bandwidth scales with Icp x Kvco, so it drops by the same fifth, and the
 settling run's tail through R C1 is slower by as much. The band step miss at slow with the
