@@ -4,7 +4,7 @@ tt, slow and fast, its margin, its margin with the wire load doubled, and where 
     python3 doc/rows.py NORMAL_VALUES WIRE2_VALUES --normal-run TEXT --wire2-run TEXT
 
 NORMAL_VALUES is signoff's spec/values.csv of a whole run (`signoff run`), WIRE2_VALUES that of
-`make wire2` (where a corner reads CORNER_cwire_3e-16), or '-' before the sweep has been run
+`make wire2` (where a corner reads 'CORNER cwire=3e-16'), or '-' before the sweep has been run
 (the column then reads 'not run'). The table replaces the part of doc/datasheet.md between the
 two marker lines below; the text says it is generated, by what and from which runs.
 
@@ -41,15 +41,15 @@ def rows(config=CONFIG):
 
 
 def read_values(path):
-    """{(row, corner): value} of a values.csv; the corner is the text before any '_' suffix
-    that --at adds (tt_cwire_3e-16 -> tt)."""
+    """{(row, corner): [values]} of a values.csv; the corner is the first word of 'where',
+    before what --at adds ('tt cwire=3e-16' -> tt)."""
     out = {}
     with open(path, newline="") as f:
         rd = csv.DictReader(f)
         if rd.fieldnames is None or not {"row", "where", "value"} <= set(rd.fieldnames):
             raise ValueError("%s: not a values.csv (row, where, value)" % path)
         for r in rd:
-            corner = r["where"].split("_")[0]
+            corner = r["where"].split()[0] if r["where"].strip() else ""
             try:
                 v = float(r["value"])
             except ValueError:

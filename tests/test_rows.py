@@ -36,8 +36,8 @@ def test_worst_in_both_orders():
 
 def test_values_corner_from_at(tmp_path):
     p = tmp_path / "values.csv"
-    p.write_text("row,where,value,unit,netlist\nlock,tt_cwire_3e-16,9.5,ps,schematic\n"
-                 "lock,tt_cwire_3e-16,7.5,ps,schematic\n")
+    p.write_text("row,where,value,unit,netlist\nlock,tt cwire=3e-16,9.5,ps,schematic\n"
+                 "lock,tt cwire=3e-16,7.5,ps,schematic\n")
     assert rows.read_values(p) == {("lock", "tt"): [9.5, 7.5]}
 
 

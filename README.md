@@ -113,7 +113,10 @@ cases and reset test, the regulator, divider, buffer, wake, start-up and preset 
 balance (3.08 % at slow, after three recorded attempts) and the flow's rows (not built):
 signoff/pending, which also lists what is not built (the logic's layout and its fault, the
 doubled wire loads, N = 12 and 14 rows, quadrature outputs) and CI's time (5615 s against the
-60-minute aim).
+60-minute aim). With the wire load doubled (`make wire2`, outside CI) the transistor loop still
+locks at tt and fast, but band_step, bandwidth and lock miss at slow, and two of the four
+crossings (`make crossings`) miss range_high or band_step: both are in the datasheet (section
+"With the wire load doubled, and the crossings") and on signoff/pending, not yet mended.
 
 ## Required tools
 
