@@ -1,7 +1,7 @@
 # Band steps with the wire load doubled
 
 What failed: with every local net's wire load doubled (cwire 0.30 fF, `make wire2`, the ring
-bench at each corner, 2026-12-21 on 1e933db), the largest step between adjacent bands at the
+bench at each corner, 2026-12-21, on 9048ba7's benches and netlists), the largest step between adjacent bands at the
 corner's vmid rose above the row band_step (at most 8 %) at slow:
 
 | corner | steps band 0->1 ... 6->7 at vmid, %, normal wire (whole run on 9048ba7) / doubled |

@@ -1,6 +1,6 @@
 # The loop at slow with the wire load doubled: Kvco falls, bandwidth and lock miss
 
-What failed: with every local net's wire load doubled (`make wire2`, 2026-12-21 on 1e933db),
+What failed: with every local net's wire load doubled (`make wire2`, 2026-12-21, on 9048ba7's benches and netlists),
 at slow the model's bandwidth is 5.24 to 5.27 MHz over the reachable lock points (row
 bandwidth, at least 6 MHz; 6.48 to 6.54 MHz with the normal wire load, whole run on 9048ba7),
 and the loop bench's settling run ends at 21.17 ps (row lock, at most 20 ps; 17.06 ps
