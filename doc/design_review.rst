@@ -2,7 +2,8 @@ Mulvane review table
 ====================
 
 Each finding of the design review of the plan (R1 to R10), each case of the second review of
-the plan (cases 1 to 4) and each finding of the review of the first loop (R11 to R19), with its
+the plan (cases 1 to 4), each finding of the review of the first loop (R11 to R19) and of the
+wire-load sweep and the crossings (R20 to R22), with its
 failing case, its severity, the fix in the design, and the test or run that shows it closed.
 Figures name their run: ``signoff sim signoff/mulvane.toml BENCH --corner C`` (schematic, or
 model where the row says so) unless stated; "CI" is the whole sign-off run of ``.ci/run``
@@ -48,7 +49,7 @@ Design review of the plan
      - Icp 40 µA, R 2.0 kΩ, C1 100 pF; regulator noise ≤ 7 nV/√Hz at slow
      - reg bench noise_nv_rthz at 10 MHz (5.97 nV/√Hz at slow on the width-scaled ring); the
        model's jitter by source at slow (row jitter, rj_ps 3.03 ps in the CI run): filter R
-       1.05 ps and regulator 0.88 ps in the scratch estimate (doc/jitter.md); closed
+       1.02 ps and regulator 0.85 ps in the same run (ring 2.72 ps; doc/jitter.md); closed
    * - R4 the detector holds a stale up while the divider is stopped
      - every search trial reads "too slow"; 100 fC into the filter at wake
      - high
@@ -240,3 +241,43 @@ Review of the first loop
        order of work)
      - open: balance bench 3.08 % at slow, band 7, on the width-scaled ring (row balance
        pending)
+
+Findings of the wire-load sweep and the crossings
+-------------------------------------------------
+
+Runs: ``make wire2`` (every corner bench at tt, slow and fast with 0.30 fF of wire on every
+local net) and ``make crossings`` (each block's shortest bench at four crossed cases), both on
+9048ba7's benches and netlists, 2026-12-21, outside CI; the datasheet carries every row with its
+doubled-wire figure and margin.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 22 6 26 36
+
+   * - finding
+     - failing case
+     - severity
+     - fix in the design
+     - shown by, and status
+   * - R20 the band steps were fitted without the wire on each segment
+     - band_step 8.47 % at slow with the wire doubled, 8.89 % at ss and -40 C, 8.03 % at ff
+       with C +20 % (limit 8 %)
+     - medium
+     - not yet: refit the segment series with each segment's wire counted, and a smaller ratio
+       for 10 % of margin (doc/notes/wire2-band-step.md)
+     - open: ring bench in the sweep and the crossings (signoff/pending wire_loads, crossings)
+   * - R21 the loop gain at slow has no margin for a slower ring
+     - with the wire doubled, Kvco 4.94 GHz/V at slow: bandwidth 5.24 MHz (limit 6), lock 21.2
+       ps (limit 20)
+     - high
+     - not yet: the gain calibration of the plan (R2), or more range at slow so that band 7
+       locks lower on its curve (doc/notes/wire2-loop-gain.md)
+     - open: model and loop benches in the sweep (signoff/pending wire_loads)
+   * - R22 the top of the range at cold with large capacitors, and cold standby points
+     - ff at -40 C with R and C +20 %: the top band reaches 3.79 GHz (range_high, at least 4);
+       at ss and -40 C the pump and preset benches stop in their standby decks (floating nodes
+       of the disabled pump and vmid)
+     - high
+     - not yet: more range at the top (with R20's refit), and the pump's standby nodes held
+       rather than floating (doc/notes/crossings.md)
+     - open: the crossings (signoff/pending crossings)
