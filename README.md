@@ -37,7 +37,8 @@ Figures per corner from the whole sign-off run of `.ci/run` in a fresh clone of 
 (empty HOME, CI=true, started 2026-12-21 13:04 UTC), which ended SIGNOFF OPEN (exit 0) after
 5615 s: every row failed is on signoff/pending, and the three planted faults (a circuit slip
 caught by the preset bench, a circuit slip caught by the model's peaking row, a logic slip caught
-by the logic bench) were caught at every corner (faults: 3 of 3, 1138 s). The table is signoff's
+by the logic bench) were caught, the two circuit slips at all three corners (faults: 3 of 3,
+1138 s). The table is signoff's
 own (build/signoff/mulvane/spec/table.md of that run); its Worst, Least and Greatest columns are
 over the corners at which a row is judged. Every figure is from the schematic (transistors,
 pre-layout) except the model's rows (relock, cold_start, bandwidth, peaking, jitter: the
