@@ -137,12 +137,14 @@ crossings (`make crossings`) miss range_high or band_step: both are in the datas
 
 Each installs requirements.txt first. `make` runs `signoff sim signoff/mulvane.toml loop
 --corner tt` and exits non-zero when a row of that bench misses or gets no value. The loop bench
-runs the specification's two-run form with up to three simulators at once (doc/loop.md);
-in a fresh clone of 6bd750b with an empty HOME it ran 1062 s (17.7 minutes, beside the end of a whole sign-off run) and exited 0 with every row of the loop at tt met. `make signoff` runs every bench at every corner (what CI runs after the tests);
+runs the specification's two-run form with up to three simulators at once (doc/loop.md). In a
+fresh clone of a866b62 with an empty HOME, on an otherwise idle machine (2026-12-21 16:27 UTC),
+it ran 1402 s (23.4 minutes) and exited 0 with every row of the loop at tt met: over the
+20-minute aim (signoff/pending, make_time). The same decks ran 1062 s in a fresh clone of
+6bd750b; the bench's CPU was 2352 s against 1908 s there, so the machine ran slower, and the
+aim has no margin either way. `make signoff` runs every bench at every corner (what CI runs after the tests);
 `make sim BENCH=ring CORNER=slow` runs one bench at one corner; `make logic` runs the logic
-bench. Since 6bd750b neither the loop bench, its blocks, the model nor the `make` target has
-changed (git diff 6bd750b -- benches/loop.py analog/ model/ shows nothing), so that timing
-stands for the present commit. Two longer sweeps stay outside CI: `make wire2` runs every
+bench. Two longer sweeps stay outside CI: `make wire2` runs every
 corner bench at tt, slow and fast with the wire load doubled, and `make crossings` runs each
 block's shortest bench at the crossed corners; `make rows NORMAL=... NORMAL_RUN=...
 WIRE2_RUN=...` writes the datasheet's table of rows from a whole run and the wire-load sweep.
