@@ -5,7 +5,7 @@ tt, slow and fast, its margin, its margin with the wire load doubled, and where 
 
 NORMAL_VALUES is signoff's spec/values.csv of a whole run (`signoff run`), WIRE2_VALUES that of
 `make wire2` (where a corner reads 'CORNER cwire=3e-16'), or '-' before the sweep has been run
-(the column then reads 'not run'). The table replaces the part of doc/datasheet.md between the
+(the column then reads 'no value in the sweep'). The table replaces the part of doc/datasheet.md between the
 two marker lines below; the text says it is generated, by what and from which runs.
 
 Margin, in %, of a figure V against its row's bounds:
@@ -150,7 +150,7 @@ def table(spec, normal, wire2):
                                                  is not None else math.inf))
             wtext = "%s at %s, %s" % (fmt(v2), c2, fmt_margin(w_least))
         else:
-            wtext = "not run"
+            wtext = "no value in the sweep"
         kind = " (stretch)" if row.get("stretch") else ""
         out.append("| %s%s | %s | %s | %s | %s | %s | %s |" % (
             name, kind, limit_text(row), row.get("unit", ""), " | ".join(figs),
