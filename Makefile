@@ -59,8 +59,10 @@ logic: $(SETUP)
 	signoff sim $(CONFIG) logic
 
 wire2: $(SETUP)
+	mkdir -p build
 	signoff sim $(CONFIG) $(WIRE2_BENCHES) --corner tt,slow,fast --at cwire=$(WIRE2_CWIRE) \
-	  -j $(WIRE2_JOBS) --out build/wire2 2>&1 | tee build/wire2.log
+	  -j $(WIRE2_JOBS) --out build/wire2 > build/wire2.log 2>&1; rc=$$?; \
+	  grep '^row' build/wire2.log; echo "wire2: signoff exit $$rc (1 when a row misses)"
 
 crossings: $(addprefix cross_,$(CROSSINGS))
 

@@ -4,9 +4,10 @@ tt, slow and fast, its margin, its margin with the wire load doubled, and where 
     python3 doc/rows.py NORMAL_VALUES WIRE2_VALUES --normal-run TEXT --wire2-run TEXT
 
 NORMAL_VALUES is signoff's spec/values.csv of a whole run (`signoff run`), WIRE2_VALUES that of
-`make wire2` (where a corner reads 'CORNER cwire=3e-16'), or '-' before the sweep has been run
-(the column then reads 'no value in the sweep'). The table replaces the part of doc/datasheet.md between the
-two marker lines below; the text says it is generated, by what and from which runs.
+`make wire2` (where a corner reads 'CORNER cwire=3e-16'), or '-' before the sweep has been
+run (the column then reads 'no value in the sweep'). The table replaces the part of
+doc/datasheet.md between the two marker lines below; the text says it is generated, by what
+and from which runs.
 
 Margin, in %, of a figure V against its row's bounds:
   one bound L (min or max, L not 0): the distance from V to L on the passing side over |L|,

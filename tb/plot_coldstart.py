@@ -19,17 +19,21 @@ import matplotlib.pyplot as plt  # noqa: E402
 from tb import run  # noqa: E402
 
 
-def main(corner="slow"):
-    work = (run.ROOT / "build" / "logic_plot").resolve()
+def traced(case, folder):
+    """Run the cocotb case CASE with its trace on, in build/FOLDER; return the trace (dict)."""
+    work = (run.ROOT / "build" / folder).resolve()
     work.mkdir(parents=True, exist_ok=True)
     trace = work / "trace.json"
     if trace.exists():
         trace.unlink()
-    cases, failed = run.run_tests(work, ["coldstart_n16_%s" % corner],
-                                  env={"MULVANE_TRACE": str(trace)})
+    cases, failed = run.run_tests(work, [case], env={"MULVANE_TRACE": str(trace)})
     if failed or not trace.exists():
-        raise SystemExit("coldstart_n16_%s did not run to its end (failed: %r)" % (corner, failed))
-    d = json.loads(trace.read_text())
+        raise SystemExit("%s did not run to its end (failed: %r)" % (case, failed))
+    return json.loads(trace.read_text())
+
+
+def main(corner="slow"):
+    d = traced("coldstart_n16_%s" % corner, "logic_plot")
     log = d["log"]
     t = [(r["t_ps"] - d["t_release_ps"]) * 1e-6 for r in log]
     fig, ax = plt.subplots(3, 1, figsize=(7, 6), sharex=True,

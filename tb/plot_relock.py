@@ -8,7 +8,6 @@ marked.
 
     python3 -m tb.plot_relock      (work files under build/logic_plot_relock)
 """
-import json
 import sys
 
 import matplotlib
@@ -17,19 +16,11 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 from tb import run  # noqa: E402
+from tb.plot_coldstart import traced  # noqa: E402
 
 
 def main():
-    work = (run.ROOT / "build" / "logic_plot_relock").resolve()
-    work.mkdir(parents=True, exist_ok=True)
-    trace = work / "trace.json"
-    if trace.exists():
-        trace.unlink()
-    cases, failed = run.run_tests(work, ["standby_and_relock"],
-                                  env={"MULVANE_TRACE": str(trace)})
-    if failed or not trace.exists():
-        raise SystemExit("standby_and_relock did not run to its end (failed: %r)" % (failed,))
-    d = json.loads(trace.read_text())
+    d = traced("standby_and_relock", "logic_plot_relock")
     marks = d["marks_ps"]
     t_w = marks["wake"]
     lo, hi = t_w - 60e3, marks["relocked"] + 200e3
