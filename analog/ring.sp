@@ -144,13 +144,13 @@ Nm_p_p0 d_p0 n3 vring vring pmos_lvt nfin=96 l=21n $ rise: 4 x 24, P/N 96/72 bal
 Ro_p0 d_p0 p0 {1.5k*rfac}                        $ threshold-free part of the stage delay: 6 k / 4
 Nx_n_p0 p0 n0 vss vss nmos_lvt nfin=12 l=42n      $ cross-coupled pair: 4 x 3, ~1/6 of the main cell,
 Nx_p_p0 p0 n0 vring vring pmos_lvt nfin=12 l=42n  $ holds p0 opposite n0 without slowing the edge
-Cf_p0 p0 vss {1.57f*cfac}                        $ fixed part of the load: sets band 7 (~3.9 GHz at slow, vmid)
+Cf_p0 p0 vss {0.944f*cfac}                        $ fixed part of the load: sets band 7 (~3.9 GHz at slow, vmid)
 Nm_n_n0 d_n0 p3 vss vss nmos_lvt nfin=72 l=21n    $ as p0
 Nm_p_n0 d_n0 p3 vring vring pmos_lvt nfin=96 l=21n $ as p0
 Ro_n0 d_n0 n0 {1.5k*rfac}                        $ as p0
 Nx_n_n0 n0 p0 vss vss nmos_lvt nfin=12 l=42n      $ as p0
 Nx_p_n0 n0 p0 vring vring pmos_lvt nfin=12 l=42n  $ as p0
-Cf_n0 n0 vss {1.57f*cfac}                        $ as p0
+Cf_n0 n0 vss {0.944f*cfac}                        $ as p0
 Cw_d_p0 d_p0 vss {cwire}
 Cw_d_n0 d_n0 vss {cwire}
 *
@@ -160,13 +160,13 @@ Nm_p_p1 d_p1 p0 vring vring pmos_lvt nfin=96 l=21n $ as stage 0
 Ro_p1 d_p1 p1 {1.5k*rfac}                        $ as stage 0
 Nx_n_p1 p1 n1 vss vss nmos_lvt nfin=12 l=42n      $ as stage 0
 Nx_p_p1 p1 n1 vring vring pmos_lvt nfin=12 l=42n  $ as stage 0
-Cf_p1 p1 vss {1.57f*cfac}                        $ as stage 0
+Cf_p1 p1 vss {0.944f*cfac}                        $ as stage 0
 Nm_n_n1 d_n1 n0 vss vss nmos_lvt nfin=72 l=21n    $ as stage 0
 Nm_p_n1 d_n1 n0 vring vring pmos_lvt nfin=96 l=21n $ as stage 0
 Ro_n1 d_n1 n1 {1.5k*rfac}                        $ as stage 0
 Nx_n_n1 n1 p1 vss vss nmos_lvt nfin=12 l=42n      $ as stage 0
 Nx_p_n1 n1 p1 vring vring pmos_lvt nfin=12 l=42n  $ as stage 0
-Cf_n1 n1 vss {1.57f*cfac}                        $ as stage 0
+Cf_n1 n1 vss {0.944f*cfac}                        $ as stage 0
 Cw_d_p1 d_p1 vss {cwire}
 Cw_d_n1 d_n1 vss {cwire}
 *
@@ -176,13 +176,13 @@ Nm_p_p2 d_p2 p1 vring vring pmos_lvt nfin=96 l=21n $ as stage 0
 Ro_p2 d_p2 p2 {1.5k*rfac}                        $ as stage 0
 Nx_n_p2 p2 n2 vss vss nmos_lvt nfin=12 l=42n      $ as stage 0
 Nx_p_p2 p2 n2 vring vring pmos_lvt nfin=12 l=42n  $ as stage 0
-Cf_p2 p2 vss {1.57f*cfac}                        $ as stage 0
+Cf_p2 p2 vss {0.944f*cfac}                        $ as stage 0
 Nm_n_n2 d_n2 n1 vss vss nmos_lvt nfin=72 l=21n    $ as stage 0
 Nm_p_n2 d_n2 n1 vring vring pmos_lvt nfin=96 l=21n $ as stage 0
 Ro_n2 d_n2 n2 {1.5k*rfac}                        $ as stage 0
 Nx_n_n2 n2 p2 vss vss nmos_lvt nfin=12 l=42n      $ as stage 0
 Nx_p_n2 n2 p2 vring vring pmos_lvt nfin=12 l=42n  $ as stage 0
-Cf_n2 n2 vss {1.57f*cfac}                        $ as stage 0
+Cf_n2 n2 vss {0.944f*cfac}                        $ as stage 0
 Cw_d_p2 d_p2 vss {cwire}
 Cw_d_n2 d_n2 vss {cwire}
 *
@@ -192,13 +192,13 @@ Nm_p_p3 d_p3 p2 vring vring pmos_lvt nfin=96 l=21n $ as stage 0
 Ro_p3 d_p3 p3 {1.5k*rfac}                        $ as stage 0
 Nx_n_p3 p3 n3 vss vss nmos_lvt nfin=12 l=42n      $ as stage 0
 Nx_p_p3 p3 n3 vring vring pmos_lvt nfin=12 l=42n  $ as stage 0
-Cf_p3 p3 vss {1.57f*cfac}                        $ as stage 0
+Cf_p3 p3 vss {0.944f*cfac}                        $ as stage 0
 Nm_n_n3 d_n3 n2 vss vss nmos_lvt nfin=72 l=21n    $ as stage 0
 Nm_p_n3 d_n3 n2 vring vring pmos_lvt nfin=96 l=21n $ as stage 0
 Ro_n3 d_n3 n3 {1.5k*rfac}                        $ as stage 0
 Nx_n_n3 n3 p3 vss vss nmos_lvt nfin=12 l=42n      $ as stage 0
 Nx_p_n3 n3 p3 vring vring pmos_lvt nfin=12 l=42n  $ as stage 0
-Cf_n3 n3 vss {1.57f*cfac}                        $ as stage 0
+Cf_n3 n3 vss {0.944f*cfac}                        $ as stage 0
 Cw_d_p3 d_p3 vss {cwire}
 Cw_d_n3 d_n3 vss {cwire}
 *
@@ -223,228 +223,228 @@ Nf_p_n3 n3 vdd vring vring pmos_lvt nfin=32 l=21n  $ dummy (off)
 Nf_n_n3 n3 vss vss vss nmos_lvt nfin=32 l=21n      $ dummy (off)
 *
 * ---- band bank: output -> switch (gate in_j) -> segment capacitor; plate ground (gate out_j)
-Ns_p0_1 p0 in1 s_p0_1 vss nmos_lvt nfin=5 l=21n $ switch, ~4 fins per fF: on-R x C ~1.5 ps
-Cb_p0_1 s_p0_1 vss {1.129f*cfac}               $ segment 1: (r - 1) r^6 x the top band's load, r = 1.076
+Ns_p0_1 p0 in1 s_p0_1 vss nmos_lvt nfin=3 l=21n $ switch, ~4 fins per fF: on-R x C ~1.5 ps
+Cb_p0_1 s_p0_1 vss {0.794f*cfac}               $ segment 1: (r - 1) r^6 x the top band's load, r = 1.076
 Ng_p0_1 s_p0_1 out1 vss vss nmos_lvt nfin=1 l=21n $ minimum: grounds the plate while the segment is out
 Cw_s_p0_1 s_p0_1 vss {cwire}
-Ns_p0_2 p0 in2 s_p0_2 vss nmos_lvt nfin=4 l=21n $ switch, ~4 fins per fF: on-R x C ~1.5 ps
-Cb_p0_2 s_p0_2 vss {1.036f*cfac}               $ segment 2: (r - 1) r^5 x the top band's load, r = 1.076
+Ns_p0_2 p0 in2 s_p0_2 vss nmos_lvt nfin=3 l=21n $ switch, ~4 fins per fF: on-R x C ~1.5 ps
+Cb_p0_2 s_p0_2 vss {0.724f*cfac}               $ segment 2: (r - 1) r^5 x the top band's load, r = 1.076
 Ng_p0_2 s_p0_2 out2 vss vss nmos_lvt nfin=1 l=21n $ minimum: grounds the plate while the segment is out
 Cw_s_p0_2 s_p0_2 vss {cwire}
-Ns_p0_3 p0 in3 s_p0_3 vss nmos_lvt nfin=4 l=21n $ switch, ~4 fins per fF: on-R x C ~1.5 ps
-Cb_p0_3 s_p0_3 vss {0.952f*cfac}               $ segment 3: (r - 1) r^4 x the top band's load, r = 1.076
+Ns_p0_3 p0 in3 s_p0_3 vss nmos_lvt nfin=3 l=21n $ switch, ~4 fins per fF: on-R x C ~1.5 ps
+Cb_p0_3 s_p0_3 vss {0.658f*cfac}               $ segment 3: (r - 1) r^4 x the top band's load, r = 1.076
 Ng_p0_3 s_p0_3 out3 vss vss nmos_lvt nfin=1 l=21n $ minimum: grounds the plate while the segment is out
 Cw_s_p0_3 s_p0_3 vss {cwire}
-Ns_p0_4 p0 in4 s_p0_4 vss nmos_lvt nfin=4 l=21n $ switch, ~4 fins per fF: on-R x C ~1.5 ps
-Cb_p0_4 s_p0_4 vss {0.876f*cfac}               $ segment 4: (r - 1) r^3 x the top band's load, r = 1.076
+Ns_p0_4 p0 in4 s_p0_4 vss nmos_lvt nfin=3 l=21n $ switch, ~4 fins per fF: on-R x C ~1.5 ps
+Cb_p0_4 s_p0_4 vss {0.596f*cfac}               $ segment 4: (r - 1) r^3 x the top band's load, r = 1.076
 Ng_p0_4 s_p0_4 out4 vss vss nmos_lvt nfin=1 l=21n $ minimum: grounds the plate while the segment is out
 Cw_s_p0_4 s_p0_4 vss {cwire}
-Ns_p0_5 p0 in5 s_p0_5 vss nmos_lvt nfin=3 l=21n $ switch, ~4 fins per fF: on-R x C ~1.5 ps
-Cb_p0_5 s_p0_5 vss {0.806f*cfac}               $ segment 5: (r - 1) r^2 x the top band's load, r = 1.076
+Ns_p0_5 p0 in5 s_p0_5 vss nmos_lvt nfin=2 l=21n $ switch, ~4 fins per fF: on-R x C ~1.5 ps
+Cb_p0_5 s_p0_5 vss {0.574f*cfac}               $ segment 5: (r - 1) r^2 x the top band's load, r = 1.076
 Ng_p0_5 s_p0_5 out5 vss vss nmos_lvt nfin=1 l=21n $ minimum: grounds the plate while the segment is out
 Cw_s_p0_5 s_p0_5 vss {cwire}
-Ns_p0_6 p0 in6 s_p0_6 vss nmos_lvt nfin=3 l=21n $ switch, ~4 fins per fF: on-R x C ~1.5 ps
-Cb_p0_6 s_p0_6 vss {0.743f*cfac}               $ segment 6: (r - 1) r^1 x the top band's load, r = 1.076
+Ns_p0_6 p0 in6 s_p0_6 vss nmos_lvt nfin=2 l=21n $ switch, ~4 fins per fF: on-R x C ~1.5 ps
+Cb_p0_6 s_p0_6 vss {0.519f*cfac}               $ segment 6: (r - 1) r^1 x the top band's load, r = 1.076
 Ng_p0_6 s_p0_6 out6 vss vss nmos_lvt nfin=1 l=21n $ minimum: grounds the plate while the segment is out
 Cw_s_p0_6 s_p0_6 vss {cwire}
-Ns_p0_7 p0 in7 s_p0_7 vss nmos_lvt nfin=3 l=21n $ switch, ~4 fins per fF: on-R x C ~1.5 ps
-Cb_p0_7 s_p0_7 vss {0.685f*cfac}               $ segment 7: (r - 1) r^0 x the top band's load, r = 1.076
+Ns_p0_7 p0 in7 s_p0_7 vss nmos_lvt nfin=2 l=21n $ switch, ~4 fins per fF: on-R x C ~1.5 ps
+Cb_p0_7 s_p0_7 vss {0.469f*cfac}               $ segment 7: (r - 1) r^0 x the top band's load, r = 1.076
 Ng_p0_7 s_p0_7 out7 vss vss nmos_lvt nfin=1 l=21n $ minimum: grounds the plate while the segment is out
 Cw_s_p0_7 s_p0_7 vss {cwire}
-Ns_n0_1 n0 in1 s_n0_1 vss nmos_lvt nfin=5 l=21n $ as p0
-Cb_n0_1 s_n0_1 vss {1.129f*cfac}               $ as p0
+Ns_n0_1 n0 in1 s_n0_1 vss nmos_lvt nfin=3 l=21n $ as p0
+Cb_n0_1 s_n0_1 vss {0.794f*cfac}               $ as p0
 Ng_n0_1 s_n0_1 out1 vss vss nmos_lvt nfin=1 l=21n $ as p0
 Cw_s_n0_1 s_n0_1 vss {cwire}
-Ns_n0_2 n0 in2 s_n0_2 vss nmos_lvt nfin=4 l=21n $ as p0
-Cb_n0_2 s_n0_2 vss {1.036f*cfac}               $ as p0
+Ns_n0_2 n0 in2 s_n0_2 vss nmos_lvt nfin=3 l=21n $ as p0
+Cb_n0_2 s_n0_2 vss {0.724f*cfac}               $ as p0
 Ng_n0_2 s_n0_2 out2 vss vss nmos_lvt nfin=1 l=21n $ as p0
 Cw_s_n0_2 s_n0_2 vss {cwire}
-Ns_n0_3 n0 in3 s_n0_3 vss nmos_lvt nfin=4 l=21n $ as p0
-Cb_n0_3 s_n0_3 vss {0.952f*cfac}               $ as p0
+Ns_n0_3 n0 in3 s_n0_3 vss nmos_lvt nfin=3 l=21n $ as p0
+Cb_n0_3 s_n0_3 vss {0.658f*cfac}               $ as p0
 Ng_n0_3 s_n0_3 out3 vss vss nmos_lvt nfin=1 l=21n $ as p0
 Cw_s_n0_3 s_n0_3 vss {cwire}
-Ns_n0_4 n0 in4 s_n0_4 vss nmos_lvt nfin=4 l=21n $ as p0
-Cb_n0_4 s_n0_4 vss {0.876f*cfac}               $ as p0
+Ns_n0_4 n0 in4 s_n0_4 vss nmos_lvt nfin=3 l=21n $ as p0
+Cb_n0_4 s_n0_4 vss {0.596f*cfac}               $ as p0
 Ng_n0_4 s_n0_4 out4 vss vss nmos_lvt nfin=1 l=21n $ as p0
 Cw_s_n0_4 s_n0_4 vss {cwire}
-Ns_n0_5 n0 in5 s_n0_5 vss nmos_lvt nfin=3 l=21n $ as p0
-Cb_n0_5 s_n0_5 vss {0.806f*cfac}               $ as p0
+Ns_n0_5 n0 in5 s_n0_5 vss nmos_lvt nfin=2 l=21n $ as p0
+Cb_n0_5 s_n0_5 vss {0.574f*cfac}               $ as p0
 Ng_n0_5 s_n0_5 out5 vss vss nmos_lvt nfin=1 l=21n $ as p0
 Cw_s_n0_5 s_n0_5 vss {cwire}
-Ns_n0_6 n0 in6 s_n0_6 vss nmos_lvt nfin=3 l=21n $ as p0
-Cb_n0_6 s_n0_6 vss {0.743f*cfac}               $ as p0
+Ns_n0_6 n0 in6 s_n0_6 vss nmos_lvt nfin=2 l=21n $ as p0
+Cb_n0_6 s_n0_6 vss {0.519f*cfac}               $ as p0
 Ng_n0_6 s_n0_6 out6 vss vss nmos_lvt nfin=1 l=21n $ as p0
 Cw_s_n0_6 s_n0_6 vss {cwire}
-Ns_n0_7 n0 in7 s_n0_7 vss nmos_lvt nfin=3 l=21n $ as p0
-Cb_n0_7 s_n0_7 vss {0.685f*cfac}               $ as p0
+Ns_n0_7 n0 in7 s_n0_7 vss nmos_lvt nfin=2 l=21n $ as p0
+Cb_n0_7 s_n0_7 vss {0.469f*cfac}               $ as p0
 Ng_n0_7 s_n0_7 out7 vss vss nmos_lvt nfin=1 l=21n $ as p0
 Cw_s_n0_7 s_n0_7 vss {cwire}
-Ns_p1_1 p1 in1 s_p1_1 vss nmos_lvt nfin=5 l=21n $ as p0
-Cb_p1_1 s_p1_1 vss {1.129f*cfac}               $ as p0
+Ns_p1_1 p1 in1 s_p1_1 vss nmos_lvt nfin=3 l=21n $ as p0
+Cb_p1_1 s_p1_1 vss {0.794f*cfac}               $ as p0
 Ng_p1_1 s_p1_1 out1 vss vss nmos_lvt nfin=1 l=21n $ as p0
 Cw_s_p1_1 s_p1_1 vss {cwire}
-Ns_p1_2 p1 in2 s_p1_2 vss nmos_lvt nfin=4 l=21n $ as p0
-Cb_p1_2 s_p1_2 vss {1.036f*cfac}               $ as p0
+Ns_p1_2 p1 in2 s_p1_2 vss nmos_lvt nfin=3 l=21n $ as p0
+Cb_p1_2 s_p1_2 vss {0.724f*cfac}               $ as p0
 Ng_p1_2 s_p1_2 out2 vss vss nmos_lvt nfin=1 l=21n $ as p0
 Cw_s_p1_2 s_p1_2 vss {cwire}
-Ns_p1_3 p1 in3 s_p1_3 vss nmos_lvt nfin=4 l=21n $ as p0
-Cb_p1_3 s_p1_3 vss {0.952f*cfac}               $ as p0
+Ns_p1_3 p1 in3 s_p1_3 vss nmos_lvt nfin=3 l=21n $ as p0
+Cb_p1_3 s_p1_3 vss {0.658f*cfac}               $ as p0
 Ng_p1_3 s_p1_3 out3 vss vss nmos_lvt nfin=1 l=21n $ as p0
 Cw_s_p1_3 s_p1_3 vss {cwire}
-Ns_p1_4 p1 in4 s_p1_4 vss nmos_lvt nfin=4 l=21n $ as p0
-Cb_p1_4 s_p1_4 vss {0.876f*cfac}               $ as p0
+Ns_p1_4 p1 in4 s_p1_4 vss nmos_lvt nfin=3 l=21n $ as p0
+Cb_p1_4 s_p1_4 vss {0.596f*cfac}               $ as p0
 Ng_p1_4 s_p1_4 out4 vss vss nmos_lvt nfin=1 l=21n $ as p0
 Cw_s_p1_4 s_p1_4 vss {cwire}
-Ns_p1_5 p1 in5 s_p1_5 vss nmos_lvt nfin=3 l=21n $ as p0
-Cb_p1_5 s_p1_5 vss {0.806f*cfac}               $ as p0
+Ns_p1_5 p1 in5 s_p1_5 vss nmos_lvt nfin=2 l=21n $ as p0
+Cb_p1_5 s_p1_5 vss {0.574f*cfac}               $ as p0
 Ng_p1_5 s_p1_5 out5 vss vss nmos_lvt nfin=1 l=21n $ as p0
 Cw_s_p1_5 s_p1_5 vss {cwire}
-Ns_p1_6 p1 in6 s_p1_6 vss nmos_lvt nfin=3 l=21n $ as p0
-Cb_p1_6 s_p1_6 vss {0.743f*cfac}               $ as p0
+Ns_p1_6 p1 in6 s_p1_6 vss nmos_lvt nfin=2 l=21n $ as p0
+Cb_p1_6 s_p1_6 vss {0.519f*cfac}               $ as p0
 Ng_p1_6 s_p1_6 out6 vss vss nmos_lvt nfin=1 l=21n $ as p0
 Cw_s_p1_6 s_p1_6 vss {cwire}
-Ns_p1_7 p1 in7 s_p1_7 vss nmos_lvt nfin=3 l=21n $ as p0
-Cb_p1_7 s_p1_7 vss {0.685f*cfac}               $ as p0
+Ns_p1_7 p1 in7 s_p1_7 vss nmos_lvt nfin=2 l=21n $ as p0
+Cb_p1_7 s_p1_7 vss {0.469f*cfac}               $ as p0
 Ng_p1_7 s_p1_7 out7 vss vss nmos_lvt nfin=1 l=21n $ as p0
 Cw_s_p1_7 s_p1_7 vss {cwire}
-Ns_n1_1 n1 in1 s_n1_1 vss nmos_lvt nfin=5 l=21n $ as p0
-Cb_n1_1 s_n1_1 vss {1.129f*cfac}               $ as p0
+Ns_n1_1 n1 in1 s_n1_1 vss nmos_lvt nfin=3 l=21n $ as p0
+Cb_n1_1 s_n1_1 vss {0.794f*cfac}               $ as p0
 Ng_n1_1 s_n1_1 out1 vss vss nmos_lvt nfin=1 l=21n $ as p0
 Cw_s_n1_1 s_n1_1 vss {cwire}
-Ns_n1_2 n1 in2 s_n1_2 vss nmos_lvt nfin=4 l=21n $ as p0
-Cb_n1_2 s_n1_2 vss {1.036f*cfac}               $ as p0
+Ns_n1_2 n1 in2 s_n1_2 vss nmos_lvt nfin=3 l=21n $ as p0
+Cb_n1_2 s_n1_2 vss {0.724f*cfac}               $ as p0
 Ng_n1_2 s_n1_2 out2 vss vss nmos_lvt nfin=1 l=21n $ as p0
 Cw_s_n1_2 s_n1_2 vss {cwire}
-Ns_n1_3 n1 in3 s_n1_3 vss nmos_lvt nfin=4 l=21n $ as p0
-Cb_n1_3 s_n1_3 vss {0.952f*cfac}               $ as p0
+Ns_n1_3 n1 in3 s_n1_3 vss nmos_lvt nfin=3 l=21n $ as p0
+Cb_n1_3 s_n1_3 vss {0.658f*cfac}               $ as p0
 Ng_n1_3 s_n1_3 out3 vss vss nmos_lvt nfin=1 l=21n $ as p0
 Cw_s_n1_3 s_n1_3 vss {cwire}
-Ns_n1_4 n1 in4 s_n1_4 vss nmos_lvt nfin=4 l=21n $ as p0
-Cb_n1_4 s_n1_4 vss {0.876f*cfac}               $ as p0
+Ns_n1_4 n1 in4 s_n1_4 vss nmos_lvt nfin=3 l=21n $ as p0
+Cb_n1_4 s_n1_4 vss {0.596f*cfac}               $ as p0
 Ng_n1_4 s_n1_4 out4 vss vss nmos_lvt nfin=1 l=21n $ as p0
 Cw_s_n1_4 s_n1_4 vss {cwire}
-Ns_n1_5 n1 in5 s_n1_5 vss nmos_lvt nfin=3 l=21n $ as p0
-Cb_n1_5 s_n1_5 vss {0.806f*cfac}               $ as p0
+Ns_n1_5 n1 in5 s_n1_5 vss nmos_lvt nfin=2 l=21n $ as p0
+Cb_n1_5 s_n1_5 vss {0.574f*cfac}               $ as p0
 Ng_n1_5 s_n1_5 out5 vss vss nmos_lvt nfin=1 l=21n $ as p0
 Cw_s_n1_5 s_n1_5 vss {cwire}
-Ns_n1_6 n1 in6 s_n1_6 vss nmos_lvt nfin=3 l=21n $ as p0
-Cb_n1_6 s_n1_6 vss {0.743f*cfac}               $ as p0
+Ns_n1_6 n1 in6 s_n1_6 vss nmos_lvt nfin=2 l=21n $ as p0
+Cb_n1_6 s_n1_6 vss {0.519f*cfac}               $ as p0
 Ng_n1_6 s_n1_6 out6 vss vss nmos_lvt nfin=1 l=21n $ as p0
 Cw_s_n1_6 s_n1_6 vss {cwire}
-Ns_n1_7 n1 in7 s_n1_7 vss nmos_lvt nfin=3 l=21n $ as p0
-Cb_n1_7 s_n1_7 vss {0.685f*cfac}               $ as p0
+Ns_n1_7 n1 in7 s_n1_7 vss nmos_lvt nfin=2 l=21n $ as p0
+Cb_n1_7 s_n1_7 vss {0.469f*cfac}               $ as p0
 Ng_n1_7 s_n1_7 out7 vss vss nmos_lvt nfin=1 l=21n $ as p0
 Cw_s_n1_7 s_n1_7 vss {cwire}
-Ns_p2_1 p2 in1 s_p2_1 vss nmos_lvt nfin=5 l=21n $ as p0
-Cb_p2_1 s_p2_1 vss {1.129f*cfac}               $ as p0
+Ns_p2_1 p2 in1 s_p2_1 vss nmos_lvt nfin=3 l=21n $ as p0
+Cb_p2_1 s_p2_1 vss {0.794f*cfac}               $ as p0
 Ng_p2_1 s_p2_1 out1 vss vss nmos_lvt nfin=1 l=21n $ as p0
 Cw_s_p2_1 s_p2_1 vss {cwire}
-Ns_p2_2 p2 in2 s_p2_2 vss nmos_lvt nfin=4 l=21n $ as p0
-Cb_p2_2 s_p2_2 vss {1.036f*cfac}               $ as p0
+Ns_p2_2 p2 in2 s_p2_2 vss nmos_lvt nfin=3 l=21n $ as p0
+Cb_p2_2 s_p2_2 vss {0.724f*cfac}               $ as p0
 Ng_p2_2 s_p2_2 out2 vss vss nmos_lvt nfin=1 l=21n $ as p0
 Cw_s_p2_2 s_p2_2 vss {cwire}
-Ns_p2_3 p2 in3 s_p2_3 vss nmos_lvt nfin=4 l=21n $ as p0
-Cb_p2_3 s_p2_3 vss {0.952f*cfac}               $ as p0
+Ns_p2_3 p2 in3 s_p2_3 vss nmos_lvt nfin=3 l=21n $ as p0
+Cb_p2_3 s_p2_3 vss {0.658f*cfac}               $ as p0
 Ng_p2_3 s_p2_3 out3 vss vss nmos_lvt nfin=1 l=21n $ as p0
 Cw_s_p2_3 s_p2_3 vss {cwire}
-Ns_p2_4 p2 in4 s_p2_4 vss nmos_lvt nfin=4 l=21n $ as p0
-Cb_p2_4 s_p2_4 vss {0.876f*cfac}               $ as p0
+Ns_p2_4 p2 in4 s_p2_4 vss nmos_lvt nfin=3 l=21n $ as p0
+Cb_p2_4 s_p2_4 vss {0.596f*cfac}               $ as p0
 Ng_p2_4 s_p2_4 out4 vss vss nmos_lvt nfin=1 l=21n $ as p0
 Cw_s_p2_4 s_p2_4 vss {cwire}
-Ns_p2_5 p2 in5 s_p2_5 vss nmos_lvt nfin=3 l=21n $ as p0
-Cb_p2_5 s_p2_5 vss {0.806f*cfac}               $ as p0
+Ns_p2_5 p2 in5 s_p2_5 vss nmos_lvt nfin=2 l=21n $ as p0
+Cb_p2_5 s_p2_5 vss {0.574f*cfac}               $ as p0
 Ng_p2_5 s_p2_5 out5 vss vss nmos_lvt nfin=1 l=21n $ as p0
 Cw_s_p2_5 s_p2_5 vss {cwire}
-Ns_p2_6 p2 in6 s_p2_6 vss nmos_lvt nfin=3 l=21n $ as p0
-Cb_p2_6 s_p2_6 vss {0.743f*cfac}               $ as p0
+Ns_p2_6 p2 in6 s_p2_6 vss nmos_lvt nfin=2 l=21n $ as p0
+Cb_p2_6 s_p2_6 vss {0.519f*cfac}               $ as p0
 Ng_p2_6 s_p2_6 out6 vss vss nmos_lvt nfin=1 l=21n $ as p0
 Cw_s_p2_6 s_p2_6 vss {cwire}
-Ns_p2_7 p2 in7 s_p2_7 vss nmos_lvt nfin=3 l=21n $ as p0
-Cb_p2_7 s_p2_7 vss {0.685f*cfac}               $ as p0
+Ns_p2_7 p2 in7 s_p2_7 vss nmos_lvt nfin=2 l=21n $ as p0
+Cb_p2_7 s_p2_7 vss {0.469f*cfac}               $ as p0
 Ng_p2_7 s_p2_7 out7 vss vss nmos_lvt nfin=1 l=21n $ as p0
 Cw_s_p2_7 s_p2_7 vss {cwire}
-Ns_n2_1 n2 in1 s_n2_1 vss nmos_lvt nfin=5 l=21n $ as p0
-Cb_n2_1 s_n2_1 vss {1.129f*cfac}               $ as p0
+Ns_n2_1 n2 in1 s_n2_1 vss nmos_lvt nfin=3 l=21n $ as p0
+Cb_n2_1 s_n2_1 vss {0.794f*cfac}               $ as p0
 Ng_n2_1 s_n2_1 out1 vss vss nmos_lvt nfin=1 l=21n $ as p0
 Cw_s_n2_1 s_n2_1 vss {cwire}
-Ns_n2_2 n2 in2 s_n2_2 vss nmos_lvt nfin=4 l=21n $ as p0
-Cb_n2_2 s_n2_2 vss {1.036f*cfac}               $ as p0
+Ns_n2_2 n2 in2 s_n2_2 vss nmos_lvt nfin=3 l=21n $ as p0
+Cb_n2_2 s_n2_2 vss {0.724f*cfac}               $ as p0
 Ng_n2_2 s_n2_2 out2 vss vss nmos_lvt nfin=1 l=21n $ as p0
 Cw_s_n2_2 s_n2_2 vss {cwire}
-Ns_n2_3 n2 in3 s_n2_3 vss nmos_lvt nfin=4 l=21n $ as p0
-Cb_n2_3 s_n2_3 vss {0.952f*cfac}               $ as p0
+Ns_n2_3 n2 in3 s_n2_3 vss nmos_lvt nfin=3 l=21n $ as p0
+Cb_n2_3 s_n2_3 vss {0.658f*cfac}               $ as p0
 Ng_n2_3 s_n2_3 out3 vss vss nmos_lvt nfin=1 l=21n $ as p0
 Cw_s_n2_3 s_n2_3 vss {cwire}
-Ns_n2_4 n2 in4 s_n2_4 vss nmos_lvt nfin=4 l=21n $ as p0
-Cb_n2_4 s_n2_4 vss {0.876f*cfac}               $ as p0
+Ns_n2_4 n2 in4 s_n2_4 vss nmos_lvt nfin=3 l=21n $ as p0
+Cb_n2_4 s_n2_4 vss {0.596f*cfac}               $ as p0
 Ng_n2_4 s_n2_4 out4 vss vss nmos_lvt nfin=1 l=21n $ as p0
 Cw_s_n2_4 s_n2_4 vss {cwire}
-Ns_n2_5 n2 in5 s_n2_5 vss nmos_lvt nfin=3 l=21n $ as p0
-Cb_n2_5 s_n2_5 vss {0.806f*cfac}               $ as p0
+Ns_n2_5 n2 in5 s_n2_5 vss nmos_lvt nfin=2 l=21n $ as p0
+Cb_n2_5 s_n2_5 vss {0.574f*cfac}               $ as p0
 Ng_n2_5 s_n2_5 out5 vss vss nmos_lvt nfin=1 l=21n $ as p0
 Cw_s_n2_5 s_n2_5 vss {cwire}
-Ns_n2_6 n2 in6 s_n2_6 vss nmos_lvt nfin=3 l=21n $ as p0
-Cb_n2_6 s_n2_6 vss {0.743f*cfac}               $ as p0
+Ns_n2_6 n2 in6 s_n2_6 vss nmos_lvt nfin=2 l=21n $ as p0
+Cb_n2_6 s_n2_6 vss {0.519f*cfac}               $ as p0
 Ng_n2_6 s_n2_6 out6 vss vss nmos_lvt nfin=1 l=21n $ as p0
 Cw_s_n2_6 s_n2_6 vss {cwire}
-Ns_n2_7 n2 in7 s_n2_7 vss nmos_lvt nfin=3 l=21n $ as p0
-Cb_n2_7 s_n2_7 vss {0.685f*cfac}               $ as p0
+Ns_n2_7 n2 in7 s_n2_7 vss nmos_lvt nfin=2 l=21n $ as p0
+Cb_n2_7 s_n2_7 vss {0.469f*cfac}               $ as p0
 Ng_n2_7 s_n2_7 out7 vss vss nmos_lvt nfin=1 l=21n $ as p0
 Cw_s_n2_7 s_n2_7 vss {cwire}
-Ns_p3_1 p3 in1 s_p3_1 vss nmos_lvt nfin=5 l=21n $ as p0
-Cb_p3_1 s_p3_1 vss {1.129f*cfac}               $ as p0
+Ns_p3_1 p3 in1 s_p3_1 vss nmos_lvt nfin=3 l=21n $ as p0
+Cb_p3_1 s_p3_1 vss {0.794f*cfac}               $ as p0
 Ng_p3_1 s_p3_1 out1 vss vss nmos_lvt nfin=1 l=21n $ as p0
 Cw_s_p3_1 s_p3_1 vss {cwire}
-Ns_p3_2 p3 in2 s_p3_2 vss nmos_lvt nfin=4 l=21n $ as p0
-Cb_p3_2 s_p3_2 vss {1.036f*cfac}               $ as p0
+Ns_p3_2 p3 in2 s_p3_2 vss nmos_lvt nfin=3 l=21n $ as p0
+Cb_p3_2 s_p3_2 vss {0.724f*cfac}               $ as p0
 Ng_p3_2 s_p3_2 out2 vss vss nmos_lvt nfin=1 l=21n $ as p0
 Cw_s_p3_2 s_p3_2 vss {cwire}
-Ns_p3_3 p3 in3 s_p3_3 vss nmos_lvt nfin=4 l=21n $ as p0
-Cb_p3_3 s_p3_3 vss {0.952f*cfac}               $ as p0
+Ns_p3_3 p3 in3 s_p3_3 vss nmos_lvt nfin=3 l=21n $ as p0
+Cb_p3_3 s_p3_3 vss {0.658f*cfac}               $ as p0
 Ng_p3_3 s_p3_3 out3 vss vss nmos_lvt nfin=1 l=21n $ as p0
 Cw_s_p3_3 s_p3_3 vss {cwire}
-Ns_p3_4 p3 in4 s_p3_4 vss nmos_lvt nfin=4 l=21n $ as p0
-Cb_p3_4 s_p3_4 vss {0.876f*cfac}               $ as p0
+Ns_p3_4 p3 in4 s_p3_4 vss nmos_lvt nfin=3 l=21n $ as p0
+Cb_p3_4 s_p3_4 vss {0.596f*cfac}               $ as p0
 Ng_p3_4 s_p3_4 out4 vss vss nmos_lvt nfin=1 l=21n $ as p0
 Cw_s_p3_4 s_p3_4 vss {cwire}
-Ns_p3_5 p3 in5 s_p3_5 vss nmos_lvt nfin=3 l=21n $ as p0
-Cb_p3_5 s_p3_5 vss {0.806f*cfac}               $ as p0
+Ns_p3_5 p3 in5 s_p3_5 vss nmos_lvt nfin=2 l=21n $ as p0
+Cb_p3_5 s_p3_5 vss {0.574f*cfac}               $ as p0
 Ng_p3_5 s_p3_5 out5 vss vss nmos_lvt nfin=1 l=21n $ as p0
 Cw_s_p3_5 s_p3_5 vss {cwire}
-Ns_p3_6 p3 in6 s_p3_6 vss nmos_lvt nfin=3 l=21n $ as p0
-Cb_p3_6 s_p3_6 vss {0.743f*cfac}               $ as p0
+Ns_p3_6 p3 in6 s_p3_6 vss nmos_lvt nfin=2 l=21n $ as p0
+Cb_p3_6 s_p3_6 vss {0.519f*cfac}               $ as p0
 Ng_p3_6 s_p3_6 out6 vss vss nmos_lvt nfin=1 l=21n $ as p0
 Cw_s_p3_6 s_p3_6 vss {cwire}
-Ns_p3_7 p3 in7 s_p3_7 vss nmos_lvt nfin=3 l=21n $ as p0
-Cb_p3_7 s_p3_7 vss {0.685f*cfac}               $ as p0
+Ns_p3_7 p3 in7 s_p3_7 vss nmos_lvt nfin=2 l=21n $ as p0
+Cb_p3_7 s_p3_7 vss {0.469f*cfac}               $ as p0
 Ng_p3_7 s_p3_7 out7 vss vss nmos_lvt nfin=1 l=21n $ as p0
 Cw_s_p3_7 s_p3_7 vss {cwire}
-Ns_n3_1 n3 in1 s_n3_1 vss nmos_lvt nfin=5 l=21n $ as p0
-Cb_n3_1 s_n3_1 vss {1.129f*cfac}               $ as p0
+Ns_n3_1 n3 in1 s_n3_1 vss nmos_lvt nfin=3 l=21n $ as p0
+Cb_n3_1 s_n3_1 vss {0.794f*cfac}               $ as p0
 Ng_n3_1 s_n3_1 out1 vss vss nmos_lvt nfin=1 l=21n $ as p0
 Cw_s_n3_1 s_n3_1 vss {cwire}
-Ns_n3_2 n3 in2 s_n3_2 vss nmos_lvt nfin=4 l=21n $ as p0
-Cb_n3_2 s_n3_2 vss {1.036f*cfac}               $ as p0
+Ns_n3_2 n3 in2 s_n3_2 vss nmos_lvt nfin=3 l=21n $ as p0
+Cb_n3_2 s_n3_2 vss {0.724f*cfac}               $ as p0
 Ng_n3_2 s_n3_2 out2 vss vss nmos_lvt nfin=1 l=21n $ as p0
 Cw_s_n3_2 s_n3_2 vss {cwire}
-Ns_n3_3 n3 in3 s_n3_3 vss nmos_lvt nfin=4 l=21n $ as p0
-Cb_n3_3 s_n3_3 vss {0.952f*cfac}               $ as p0
+Ns_n3_3 n3 in3 s_n3_3 vss nmos_lvt nfin=3 l=21n $ as p0
+Cb_n3_3 s_n3_3 vss {0.658f*cfac}               $ as p0
 Ng_n3_3 s_n3_3 out3 vss vss nmos_lvt nfin=1 l=21n $ as p0
 Cw_s_n3_3 s_n3_3 vss {cwire}
-Ns_n3_4 n3 in4 s_n3_4 vss nmos_lvt nfin=4 l=21n $ as p0
-Cb_n3_4 s_n3_4 vss {0.876f*cfac}               $ as p0
+Ns_n3_4 n3 in4 s_n3_4 vss nmos_lvt nfin=3 l=21n $ as p0
+Cb_n3_4 s_n3_4 vss {0.596f*cfac}               $ as p0
 Ng_n3_4 s_n3_4 out4 vss vss nmos_lvt nfin=1 l=21n $ as p0
 Cw_s_n3_4 s_n3_4 vss {cwire}
-Ns_n3_5 n3 in5 s_n3_5 vss nmos_lvt nfin=3 l=21n $ as p0
-Cb_n3_5 s_n3_5 vss {0.806f*cfac}               $ as p0
+Ns_n3_5 n3 in5 s_n3_5 vss nmos_lvt nfin=2 l=21n $ as p0
+Cb_n3_5 s_n3_5 vss {0.574f*cfac}               $ as p0
 Ng_n3_5 s_n3_5 out5 vss vss nmos_lvt nfin=1 l=21n $ as p0
 Cw_s_n3_5 s_n3_5 vss {cwire}
-Ns_n3_6 n3 in6 s_n3_6 vss nmos_lvt nfin=3 l=21n $ as p0
-Cb_n3_6 s_n3_6 vss {0.743f*cfac}               $ as p0
+Ns_n3_6 n3 in6 s_n3_6 vss nmos_lvt nfin=2 l=21n $ as p0
+Cb_n3_6 s_n3_6 vss {0.519f*cfac}               $ as p0
 Ng_n3_6 s_n3_6 out6 vss vss nmos_lvt nfin=1 l=21n $ as p0
 Cw_s_n3_6 s_n3_6 vss {cwire}
-Ns_n3_7 n3 in7 s_n3_7 vss nmos_lvt nfin=3 l=21n $ as p0
-Cb_n3_7 s_n3_7 vss {0.685f*cfac}               $ as p0
+Ns_n3_7 n3 in7 s_n3_7 vss nmos_lvt nfin=2 l=21n $ as p0
+Cb_n3_7 s_n3_7 vss {0.469f*cfac}               $ as p0
 Ng_n3_7 s_n3_7 out7 vss vss nmos_lvt nfin=1 l=21n $ as p0
 Cw_s_n3_7 s_n3_7 vss {cwire}
 .ends ring
