@@ -34,21 +34,32 @@
 * on a growing total) and jump at 3 -> 4; no choice of three weights keeps every step under 8 %
 * over the span the corners need. So the code is decoded to a thermometer of seven segments:
 * segment j is in while band < j, and going up one band takes out exactly one segment. For equal
-* frequency ratios the segments grow geometrically from the top band down: segment j is
-* (r - 1) r^(7-j) times the top band's total load, r = 1.076, fitted at slow (the corner with
-* the largest relative bank, its capacitors at 1.2x against the devices' own) to the period's
-* measured dependence on the added capacitance (scratch decks of benches/vco.py, slow, vmid;
-* doc/notes/ring-band-steps.md). Each segment's NMOS switch is sized at ~4 fins per fF (constant
-* RC, ~1.5 ps against a ~30 ps stage delay); its off junction is part of the fixed load. A
-* 1-fin NMOS grounds each plate while its segment is out, so no plate floats.
-* Per output: Cf 1.57 fF fixed, segments 1..7: 1.129, 1.036, 0.952, 0.876, 0.806, 0.743,
-* 0.685 fF (x cfac), 6.23 fF in all.
+* frequency ratios the segments grow geometrically from the top band down: segment j, with
+* what switching it in adds besides its capacitor (its switch's junctions and its own node's
+* wire, ~0.25 fF with the normal wire, ~0.40 fF with the wire doubled), is (r - 1) r^(7-j)
+* times the top band's total load. The period is linear in the added load at slow (18.3 ps per
+* fF of each output's load, the same for Cf and for a segment's capacitor), so the fit is
+* that line: r = 1.067 with the wire doubled (0.30 fF a net), where the steps are largest,
+* which leaves the normal wire's steps near 6.0 to 6.4 % (doc/notes/ring-band-steps.md, part
+* 4). Slow is the corner with the largest relative bank (its capacitors at 1.2x against the
+* devices' own). The wire on a segment's node is the same for every segment, so it weighs
+* most on the smallest (top) segments: with it counted and the series fitted where it is
+* doubled, the steps there are even (6.7 to 6.9 % at slow) and the top ones fall, not rise,
+* when the wire is less (doc/notes/wire2-band-step.md). Each segment's NMOS switch has ~4 fins
+* per fF (3 fins for segments 1 to 4, 2 fins for 5 to 7; on-R x C ~1.5 ps against a ~30 ps
+* stage delay); a fin's junctions add ~0.04 fF, which the segment's capacitor gives back
+* (segment 5 is sized for its 2-fin switch, hence the uneven 4 -> 5 ratio of the capacitors
+* alone). The off switch's junction on the output is part of the fixed load. A 1-fin NMOS
+* grounds each plate while its segment is out, so no plate floats.
+* Per output: Cf 0.944 fF fixed (band 7 at ~4.16 GHz at slow's vmid, ~4.06 GHz with the wire
+* doubled, so that N = 16 locks at or below vmid), segments 1..7: 0.794, 0.724, 0.658, 0.596,
+* 0.574, 0.519, 0.469 fF (x cfac), 4.33 fF in all.
 .subckt ring vdd vring vss en band2 band1 band0 p0 n0 p1 n1 p2 n2 p3 n3
 *
 * ---- band decoder on vdd: in_j high = segment j in (band < j), out_j = NOT in_j grounds its plate.
 *      in1 = NOR(b2, b1|b0), in2 = NOR(b2, b1), in3 = NOR(b2, b1 b0), in4 = NOT b2,
 *      in5 = NAND(b2, b1|b0), in6 = NAND(b2, b1), in7 = NAND(b2, b1 b0).
-*      Static gates, 2-fin stacks (each in_j drives 8 switch gates, 24 to 40 fins: settles in
+*      Static gates, 2-fin stacks (each in_j drives 8 switch gates, 16 to 24 fins: settles in
 *      well under a ns against the search's 4-cycle settle). The inner node of every two-device
 *      stack is tied to the opposite rail by a 1-fin device on the gate of its rail-side
 *      device, so that no node floats in DC (with OSDI devices, -40 C, an untied stack node
@@ -144,7 +155,7 @@ Nm_p_p0 d_p0 n3 vring vring pmos_lvt nfin=96 l=21n $ rise: 4 x 24, P/N 96/72 bal
 Ro_p0 d_p0 p0 {1.5k*rfac}                        $ threshold-free part of the stage delay: 6 k / 4
 Nx_n_p0 p0 n0 vss vss nmos_lvt nfin=12 l=42n      $ cross-coupled pair: 4 x 3, ~1/6 of the main cell,
 Nx_p_p0 p0 n0 vring vring pmos_lvt nfin=12 l=42n  $ holds p0 opposite n0 without slowing the edge
-Cf_p0 p0 vss {0.944f*cfac}                        $ fixed part of the load: sets band 7 (~3.9 GHz at slow, vmid)
+Cf_p0 p0 vss {0.944f*cfac}                        $ fixed part of the load: sets band 7 (~4.16 GHz at slow, vmid)
 Nm_n_n0 d_n0 p3 vss vss nmos_lvt nfin=72 l=21n    $ as p0
 Nm_p_n0 d_n0 p3 vring vring pmos_lvt nfin=96 l=21n $ as p0
 Ro_n0 d_n0 n0 {1.5k*rfac}                        $ as p0
@@ -223,32 +234,32 @@ Nf_p_n3 n3 vdd vring vring pmos_lvt nfin=32 l=21n  $ dummy (off)
 Nf_n_n3 n3 vss vss vss nmos_lvt nfin=32 l=21n      $ dummy (off)
 *
 * ---- band bank: output -> switch (gate in_j) -> segment capacitor; plate ground (gate out_j)
-Ns_p0_1 p0 in1 s_p0_1 vss nmos_lvt nfin=3 l=21n $ switch, ~4 fins per fF: on-R x C ~1.5 ps
-Cb_p0_1 s_p0_1 vss {0.794f*cfac}               $ segment 1: (r - 1) r^6 x the top band's load, r = 1.076
+Ns_p0_1 p0 in1 s_p0_1 vss nmos_lvt nfin=3 l=21n $ switch, ~4 fins per fF: on-R x C ~1.5 ps; junctions counted in the segment
+Cb_p0_1 s_p0_1 vss {0.794f*cfac}               $ segment 1: with its switch's junctions and its wire, (r - 1) r^6 x the top band's load, r = 1.067
 Ng_p0_1 s_p0_1 out1 vss vss nmos_lvt nfin=1 l=21n $ minimum: grounds the plate while the segment is out
 Cw_s_p0_1 s_p0_1 vss {cwire}
-Ns_p0_2 p0 in2 s_p0_2 vss nmos_lvt nfin=3 l=21n $ switch, ~4 fins per fF: on-R x C ~1.5 ps
-Cb_p0_2 s_p0_2 vss {0.724f*cfac}               $ segment 2: (r - 1) r^5 x the top band's load, r = 1.076
+Ns_p0_2 p0 in2 s_p0_2 vss nmos_lvt nfin=3 l=21n $ switch, ~4 fins per fF: on-R x C ~1.5 ps; junctions counted in the segment
+Cb_p0_2 s_p0_2 vss {0.724f*cfac}               $ segment 2: with its switch's junctions and its wire, (r - 1) r^5 x the top band's load, r = 1.067
 Ng_p0_2 s_p0_2 out2 vss vss nmos_lvt nfin=1 l=21n $ minimum: grounds the plate while the segment is out
 Cw_s_p0_2 s_p0_2 vss {cwire}
-Ns_p0_3 p0 in3 s_p0_3 vss nmos_lvt nfin=3 l=21n $ switch, ~4 fins per fF: on-R x C ~1.5 ps
-Cb_p0_3 s_p0_3 vss {0.658f*cfac}               $ segment 3: (r - 1) r^4 x the top band's load, r = 1.076
+Ns_p0_3 p0 in3 s_p0_3 vss nmos_lvt nfin=3 l=21n $ switch, ~4 fins per fF: on-R x C ~1.5 ps; junctions counted in the segment
+Cb_p0_3 s_p0_3 vss {0.658f*cfac}               $ segment 3: with its switch's junctions and its wire, (r - 1) r^4 x the top band's load, r = 1.067
 Ng_p0_3 s_p0_3 out3 vss vss nmos_lvt nfin=1 l=21n $ minimum: grounds the plate while the segment is out
 Cw_s_p0_3 s_p0_3 vss {cwire}
-Ns_p0_4 p0 in4 s_p0_4 vss nmos_lvt nfin=3 l=21n $ switch, ~4 fins per fF: on-R x C ~1.5 ps
-Cb_p0_4 s_p0_4 vss {0.596f*cfac}               $ segment 4: (r - 1) r^3 x the top band's load, r = 1.076
+Ns_p0_4 p0 in4 s_p0_4 vss nmos_lvt nfin=3 l=21n $ switch, ~4 fins per fF: on-R x C ~1.5 ps; junctions counted in the segment
+Cb_p0_4 s_p0_4 vss {0.596f*cfac}               $ segment 4: with its switch's junctions and its wire, (r - 1) r^3 x the top band's load, r = 1.067
 Ng_p0_4 s_p0_4 out4 vss vss nmos_lvt nfin=1 l=21n $ minimum: grounds the plate while the segment is out
 Cw_s_p0_4 s_p0_4 vss {cwire}
-Ns_p0_5 p0 in5 s_p0_5 vss nmos_lvt nfin=2 l=21n $ switch, ~4 fins per fF: on-R x C ~1.5 ps
-Cb_p0_5 s_p0_5 vss {0.574f*cfac}               $ segment 5: (r - 1) r^2 x the top band's load, r = 1.076
+Ns_p0_5 p0 in5 s_p0_5 vss nmos_lvt nfin=2 l=21n $ switch, ~4 fins per fF: on-R x C ~1.5 ps; junctions counted in the segment
+Cb_p0_5 s_p0_5 vss {0.574f*cfac}               $ segment 5: with its switch's junctions and its wire, (r - 1) r^2 x the top band's load, r = 1.067
 Ng_p0_5 s_p0_5 out5 vss vss nmos_lvt nfin=1 l=21n $ minimum: grounds the plate while the segment is out
 Cw_s_p0_5 s_p0_5 vss {cwire}
-Ns_p0_6 p0 in6 s_p0_6 vss nmos_lvt nfin=2 l=21n $ switch, ~4 fins per fF: on-R x C ~1.5 ps
-Cb_p0_6 s_p0_6 vss {0.519f*cfac}               $ segment 6: (r - 1) r^1 x the top band's load, r = 1.076
+Ns_p0_6 p0 in6 s_p0_6 vss nmos_lvt nfin=2 l=21n $ switch, ~4 fins per fF: on-R x C ~1.5 ps; junctions counted in the segment
+Cb_p0_6 s_p0_6 vss {0.519f*cfac}               $ segment 6: with its switch's junctions and its wire, (r - 1) r^1 x the top band's load, r = 1.067
 Ng_p0_6 s_p0_6 out6 vss vss nmos_lvt nfin=1 l=21n $ minimum: grounds the plate while the segment is out
 Cw_s_p0_6 s_p0_6 vss {cwire}
-Ns_p0_7 p0 in7 s_p0_7 vss nmos_lvt nfin=2 l=21n $ switch, ~4 fins per fF: on-R x C ~1.5 ps
-Cb_p0_7 s_p0_7 vss {0.469f*cfac}               $ segment 7: (r - 1) r^0 x the top band's load, r = 1.076
+Ns_p0_7 p0 in7 s_p0_7 vss nmos_lvt nfin=2 l=21n $ switch, ~4 fins per fF: on-R x C ~1.5 ps; junctions counted in the segment
+Cb_p0_7 s_p0_7 vss {0.469f*cfac}               $ segment 7: with its switch's junctions and its wire, (r - 1) r^0 x the top band's load, r = 1.067
 Ng_p0_7 s_p0_7 out7 vss vss nmos_lvt nfin=1 l=21n $ minimum: grounds the plate while the segment is out
 Cw_s_p0_7 s_p0_7 vss {cwire}
 Ns_n0_1 n0 in1 s_n0_1 vss nmos_lvt nfin=3 l=21n $ as p0

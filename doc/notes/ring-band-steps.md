@@ -65,3 +65,47 @@ every step at slow held near 7.6 %, band 0 at fast's vmid sits near 3.4 GHz, so 
 locks below vmid (the ring bench's figures give the offset). Closing that gap needs a bank
 that spreads less across corners than the ideal cfac capacitors (device capacitance, which
 does not follow cfac), or more bands: not done.
+
+## 4. Refit with each segment's wire and junctions counted (r 1.076 -> 1.067)
+
+The bank of part 3 missed with the wire load doubled (8.47 % at slow, the top steps most;
+doc/notes/wire2-band-step.md) and left band 7 at 3.91 GHz at slow's vmid, so N = 16 locked
+above vmid on the flat top of band 7's curve. Scratch decks of benches/vco.py at slow, vmid
+0.3818 V (the ring bench's own decks, run with a trial ring netlist, 2026-12-21):
+
+| deck, slow, vmid | cwire 0.15 fF | cwire 0.30 fF |
+|---|---|---|
+| part 3's bank, bands 7 ... 0, period (ps) | 255.89 275.55 296.30 318.49 343.14 369.21 397.18 428.02 | 261.98 284.16 307.49 332.27 359.58 388.33 418.96 452.49 |
+| band 7, Cf 1.57 / 1.00 / 0.60 fF (ps) | 255.89 / 243.31 / 234.56 | 261.98 / 249.38 / 240.53 |
+
+What the table says:
+- The period is linear in each output's load at slow: 18.3 ps per fF of Cf x cfac over
+  0.6 to 1.57 fF, and the seven steps of part 3's bank (172.1 ps over 7.48 fF of segment
+  capacitors x cfac) give the same 18.3 ps/fF once each segment is counted with ~0.25 fF more
+  than its capacitor. Part 3's quadratic fit had put that extra into the curve's shape.
+- The extra of a segment is its own node's wire (0.15 fF) and its switch's junctions:
+  0.24 to 0.25 fF behind a 3-fin switch, 0.28 to 0.30 behind 4 fins, 0.33 behind 5 (~0.04 fF
+  a fin). Doubling the wire adds 2.5 to 2.7 ps to every step, the same for every segment,
+  and 6.1 ps to band 7: on the smallest (top) segment that is +13 % of its step, on the
+  largest +9 %, hence the top steps' growth.
+
+Fit: the steps are largest at slow with the wire doubled, so the series is set there. With
+the period T = T7 + 18.3 ps/fF x (the segments in), equal ratios r need segment j's whole
+load (capacitor x cfac + its wire + 0.12 fF + 0.042 fF a fin at the normal wire, + 0.142 fF
+more with the wire doubled) to be (r - 1) r^(7 - j) x T7 / 18.3 ps/fF. r = 1.067 (steps
+near 6.7 %, under the 7.27 % aim with room for the fin rounding), band 7 at 4.03 GHz with the
+wire doubled (Cf from the Cf line: 0.944 fF), switches at ~4 fins per fF rounded (3 fins for
+segments 1 to 4, 2 fins for 5 to 7). Result: Cf 0.944 fF, segments 0.794, 0.724, 0.658, 0.596,
+0.574, 0.519, 0.469 fF. First trial, scratch decks at slow, vmid, bands 0 ... 7:
+
+| cwire | f (GHz) | steps (%) |
+|---|---|---|
+| 0.15 fF | 2.7325 2.9062 3.0912 3.2867 3.4914 3.7035 3.9255 4.1577 | 6.36 6.37 6.32 6.23 6.08 5.99 5.92 |
+| 0.30 fF | 2.5631 2.7363 2.9210 3.1207 3.3356 3.5587 3.7986 4.0553 | 6.76 6.75 6.84 6.89 6.69 6.74 6.76 |
+
+It met the aim at the first trial, so no fitting attempt failed this time; the failures that
+led here are part 3's (a fit that folded the wire and junctions into the curve, at the normal
+wire only) and the doubled-wire miss. With the wire doubled the steps are even to +-0.1 %;
+with the normal wire they fall from 6.4 % at the bottom to 5.9 % at the top, since there the
+segments carry less than the series that was fitted. The ring bench at the three corners,
+normal and doubled wire, is in doc/notes/wire2-band-step.md.
