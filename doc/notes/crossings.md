@@ -41,3 +41,17 @@ reaches 4 GHz with C +20 % at cold, which the band-step refit of doc/notes/wire2
 must keep in view), and standby nodes in the pump that are held rather than floating, so that
 the cold standby operating points are well posed. Each miss stays listed on signoff/pending
 (key crossings) with its figure.
+
+Ring, after the band bank's refit (doc/notes/wire2-band-step.md; Cf 0.944 fF, r = 1.067), the
+ring bench alone at the two crossings that missed, 2026-12-21:
+
+- cold_slow, `signoff sim signoff/mulvane.toml ring --corner slow --at temp=-40 --out
+  /work/runs/ring/cold_slow`: band_step 6.98 % (8.89 before), range_high 4.499 GHz (4.22),
+  range_low 0.972 GHz, band_overlap 175.9 %; steps 6.88 to 6.98 %; vmid 0.3913 V, band 7 at
+  vmid 3.406 GHz, so N = 16 here still locks above vmid (band 7 at 0.50 V: 4.50 GHz); every
+  ring row met.
+- rc_fast, `signoff sim signoff/mulvane.toml ring --corner fast --at rfac=1.2 --at cfac=1.2
+  --out /work/runs/ring/rc_fast`: range_high 4.001 GHz (3.79 before; met, with no margin),
+  band_step 6.42 % (8.03), range_low 1.239 GHz, band_overlap 95.1 %; every ring row met.
+
+The pump and preset benches at cold_slow were not run again: their misses are unchanged.
