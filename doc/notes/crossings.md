@@ -54,4 +54,10 @@ ring bench alone at the two crossings that missed, 2026-12-21:
   --out /work/runs/ring/rc_fast`: range_high 4.001 GHz (3.79 before; met, with no margin),
   band_step 6.42 % (8.03), range_low 1.239 GHz, band_overlap 95.1 %; every ring row met.
 
+rc_fast's top has no margin left. What more would take (scratch decks of benches/vco.py at
+rc_fast, band 7 at 0.50 V, the refit's segments, 2026-12-21): Cf 0.944 / 0.70 / 0.50 fF gives
+4.001 / 4.079 / 4.144 GHz. A lower Cf with the segments solved again for the same r would lift
+every band by as much, band 0 at fast too (3.87 GHz at fast's vmid already, against the 3.0 GHz
+of N = 12): not done.
+
 The pump and preset benches at cold_slow were not run again: their misses are unchanged.
