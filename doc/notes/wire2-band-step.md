@@ -38,6 +38,7 @@ Ring bench before (whole run and `make wire2` on 9048ba7, as above) and after (t
 | band 7 at vmid, GHz | 4.4187 / - | 4.6546 / 4.5459 | 3.9079 / 3.8171 | 4.1577 / 4.0553 | 5.2434 / - | 5.4609 / 5.3456 |
 | Kvco of band 7 at vmid, GHz/V | 10.34 / - | 10.75 / 10.60 | 7.41 / - | 7.77 / 7.62 | 11.02 / - | 11.32 / 11.22 |
 | band_n16 / band_n12 | 6 / 1 | 4 / 1 , 5 / 1 | 7 / 4 | 7 / 2 , 7 / 3 | 3 / 1 | 1 / 1 , 2 / 1 |
+| cpu_s of the ring bench | 1058.0 / - | 744.9 / 708.6 | 783.6 / - | 686.2 / 624.5 | - | 833.3 / 785.4 |
 
 ("-": not kept from the before runs; the datasheet kept the doubled-wire figure only at its
 worst corner. Band 7 at slow with the doubled wire before: the scratch deck of
@@ -57,4 +58,7 @@ Kvco is 7.8 GHz/V (7.6 with the wire doubled) at vmid and higher below it.
 What it costs: the span of the bands shrinks (band 7 / band 0 at slow's vmid 1.673 -> 1.522),
 so band 0 sits higher: at fast's vmid 3.87 GHz (3.42 before), and N = 12 at fast (3.0 GHz)
 locks in band 0 well below vmid (band 0 at fast: 1.656 GHz at 0.30 V, 3.875 at 0.4395 V).
-The loop was not run on the refit (loop, model, wake and startup benches not run).
+The balance row is where it was: `signoff sim signoff/mulvane.toml balance --corner slow --out
+/work/runs/ring/balance_slow` (2026-12-21) gives 3.08 % in band 7 (limit 2 %; 3.08 % before,
+on signoff/pending). The loop, model and wake benches were not run on the refit; the band
+search's and the loop's Kvco at slow come from the model bench, which must take the ring again.
