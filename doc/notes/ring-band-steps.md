@@ -109,3 +109,9 @@ wire only) and the doubled-wire miss. With the wire doubled the steps are even t
 with the normal wire they fall from 6.4 % at the bottom to 5.9 % at the top, since there the
 segments carry less than the series that was fitted. The ring bench at the three corners,
 normal and doubled wire, is in doc/notes/wire2-band-step.md.
+
+Reach after the refit (ring bench, 2026-12-21): the span band 7 / band 0 at slow's vmid falls
+from 1.673 to 1.522, and band 0 at fast's vmid rises from 3.42 to 3.87 GHz, so N = 12 at fast
+locks in band 0 further below vmid than the "Reach" section above says (band 0 at fast: 1.656
+GHz at 0.30 V). Every band at 0.30 V stays under 2.7 GHz at every corner (largest: band 0 at
+slow, 2.104 GHz).

@@ -37,7 +37,7 @@ Ring bench before (whole run and `make wire2` on 9048ba7, as above) and after (t
 | overlap_min_pct (band_overlap, >= 5) | 75.8 / - | 77.2 / 76.7 | 31.9 / 31.7 | 33.2 / 32.8 | 133.2 / - | 135.2 / 134.0 |
 | band 7 at vmid, GHz | 4.4187 / - | 4.6546 / 4.5459 | 3.9079 / 3.8171 | 4.1577 / 4.0553 | 5.2434 / - | 5.4609 / 5.3456 |
 | Kvco of band 7 at vmid, GHz/V | 10.34 / - | 10.75 / 10.60 | 7.41 / - | 7.77 / 7.62 | 11.02 / - | 11.32 / 11.22 |
-| band_n16 / band_n12 | 6 / 1 | 4 / 1 , 5 / 1 | 7 / 4 | 7 / 2 , 7 / 3 | 3 / 1 | 1 / 1 , 2 / 1 |
+| band_n16, band_n12 (normal; doubled) | 6, 1 | 4, 1; 5, 1 | 7, 4 | 7, 2; 7, 3 | 3, 1 | 1, 1; 2, 1 |
 | cpu_s of the ring bench | 1058.0 / - | 744.9 / 708.6 | 783.6 / - | 686.2 / 624.5 | - | 833.3 / 785.4 |
 
 ("-": not kept from the before runs; the datasheet kept the doubled-wire figure only at its
