@@ -113,5 +113,5 @@ normal and doubled wire, is in doc/notes/wire2-band-step.md.
 Reach after the refit (ring bench, 2026-12-21): the span band 7 / band 0 at slow's vmid falls
 from 1.673 to 1.522, and band 0 at fast's vmid rises from 3.42 to 3.87 GHz, so N = 12 at fast
 locks in band 0 further below vmid than the "Reach" section above says (band 0 at fast: 1.656
-GHz at 0.30 V). Every band at 0.30 V stays under 2.7 GHz at every corner (largest: band 0 at
-slow, 2.104 GHz).
+GHz at 0.30 V). Band 0 at 0.30 V (range_low) stays under 2.7 GHz at every corner with either
+wire load (largest: 2.104 GHz at slow with the normal wire).
