@@ -39,13 +39,13 @@
 * wire, ~0.25 fF with the normal wire, ~0.40 fF with the wire doubled), is (r - 1) r^(7-j)
 * times the top band's total load. The period is linear in the added load at slow (18.3 ps per
 * fF of each output's load, the same for Cf and for a segment's capacitor), so the fit is
-* that line: r = 1.067 with the wire doubled (0.30 fF a net), where the steps are largest,
-* which leaves the normal wire's steps near 6.0 to 6.4 % (doc/notes/ring-band-steps.md, part
-* 4). Slow is the corner with the largest relative bank (its capacitors at 1.2x against the
-* devices' own). The wire on a segment's node is the same for every segment, so it weighs
-* most on the smallest (top) segments: with it counted and the series fitted where it is
-* doubled, the steps there are even (6.7 to 6.9 % at slow) and the top ones fall, not rise,
-* when the wire is less (doc/notes/wire2-band-step.md). Each segment's NMOS switch has ~4 fins
+* that line: r = 1.067 at slow with the wire doubled (0.30 fF a net), where the steps are
+* largest (doc/notes/ring-band-steps.md, part 4). Slow is the corner with the largest
+* relative bank (its capacitors at 1.2x against the devices' own). The wire on a segment's
+* node is the same for every segment, so it weighs most on the smallest (top) segments: with
+* it counted and the series fitted where it is doubled, the steps there are even (6.7 to
+* 6.9 % at slow), and with the normal wire each is smaller, the top ones most (5.9 to 6.4 %;
+* doc/notes/wire2-band-step.md). Each segment's NMOS switch has ~4 fins
 * per fF (3 fins for segments 1 to 4, 2 fins for 5 to 7; on-R x C ~1.5 ps against a ~30 ps
 * stage delay); a fin's junctions add ~0.04 fF, which the segment's capacitor gives back
 * (segment 5 is sized for its 2-fin switch, hence the uneven 4 -> 5 ratio of the capacitors
