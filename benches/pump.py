@@ -60,8 +60,9 @@ WIDE, NARROW = 300e-12, 60e-12   # phase errors of the flag cases: > tw and < tw
 CASE_CYCLES = 4
 
 
-def deck(c, name, waves, ic, tstop, maxstep, vectors, clocks=""):
-    """One deck: bias, vmid, pfd, cp, lpf; WAVES maps each control to a level or steps."""
+def deck(c, name, waves, ic, tstop, maxstep, vectors, clocks="", alters=""):
+    """One deck: bias, vmid, pfd, cp, lpf; WAVES maps each control to a level or steps;
+    ALTERS: ngspice control lines run before the transient (threshold shifts, benches/match.py)."""
     lines = ["* Mulvane pump bench: %s, corner %s" % (name, c["corner"]),
              spice.preamble(c).rstrip(),
              drive.kit_cells().rstrip(),
@@ -92,7 +93,7 @@ def deck(c, name, waves, ic, tstop, maxstep, vectors, clocks=""):
     lines += [".ic v(xlpf.c1)=%.5f v(vctrl)=%.5f" % (ic, ic),
               ".option method=trap chgtol=1e-17 itl1=500 rshunt=1e11",
               ".control",
-              "save %s" % " ".join(vectors),
+              "save %s" % " ".join(vectors)] + ([alters.rstrip()] if alters else []) + [
               "tran 1p %.6g 0 %.4g" % (tstop, maxstep),
               "wrdata wave.dat %s" % " ".join(vectors),
               "echo mulvane_run_complete",
@@ -100,10 +101,10 @@ def deck(c, name, waves, ic, tstop, maxstep, vectors, clocks=""):
     return "\n".join(lines)
 
 
-def run(c, name, waves, ic, tstop, maxstep, vectors, clocks=""):
+def run(c, name, waves, ic, tstop, maxstep, vectors, clocks="", alters=""):
     """Run one deck in its own folder; return the columns [t, *vectors] checked for length."""
     folder = c["dir"] / "pump" / name
-    spice.run(deck(c, name, waves, ic, tstop, maxstep, vectors, clocks), folder, name)
+    spice.run(deck(c, name, waves, ic, tstop, maxstep, vectors, clocks, alters), folder, name)
     cols = spice.read_wrdata(folder / "wave.dat", len(vectors))
     if cols[0][-1] < tstop * (1 - 1e-6) - maxstep:
         raise spice.SpiceError("%s: run stopped at %g s of %g s" % (name, cols[0][-1], tstop))
@@ -225,7 +226,7 @@ def standby(c):
     return leak, droop
 
 
-def flag_sequence(c):
+def flag_sequence(c, alters=""):
     """The flag cases: returns (errors, checks, tau_w, wake_dv)."""
     t0 = 2e-9
     # After a stuck dn the detector holds dn high, so ref's return must come with fb leading
@@ -262,7 +263,8 @@ def flag_sequence(c):
              "cp_en": 1, "preset": 0, "bias_en": 1}
     vec = ("v(ref)", "v(fb)", "v(up)", "v(dn)", "v(lup)", "v(ldn)", "v(xpfd.refd)",
            "v(vctrl)")
-    t, vr, vf, vu, vd, vlu, vld, vrd, vc = run(c, "flags", waves, V_LOCK, tstop, 10e-12, vec)
+    t, vr, vf, vu, vd, vlu, vld, vrd, vc = run(c, "flags", waves, V_LOCK, tstop, 10e-12, vec,
+                                                   alters=alters)
     h = c["vdd"] / 2
     errors = checks = 0
     for name, first, last, want in spans:
@@ -296,13 +298,13 @@ def flag_sequence(c):
     return errors, checks, float(np.median(taus)), (v_after - v_before)
 
 
-def lock_run(c, name, offset, cycles=16):
+def lock_run(c, name, offset, cycles=16, alters=""):
     t0 = 1e-9
     clocks = drive.clock("ref", TREF, t0) + drive.clock("fb", TREF, t0 + offset)
     waves = {"rstb": [(0.3e-9, 1)], "cp_en": 1, "preset": 0, "bias_en": 1}
     tstop = t0 + cycles * TREF + 0.2e-9
     vec = ("v(ref)", "v(up)", "v(dn)", "v(vctrl)") + CAPS
-    t, vr, vu, vd, vc, i1, i2 = run(c, name, waves, V_LOCK, tstop, 5e-12, vec, clocks)
+    t, vr, vu, vd, vc, i1, i2 = run(c, name, waves, V_LOCK, tstop, 5e-12, vec, clocks, alters)
     h = c["vdd"] / 2
     # the last 8 whole cycles, from a point between pulses (half a period after a ref edge)
     er = measure.edges(t, vr, h, True)

@@ -1,0 +1,127 @@
+"""Match bench: the detector and the charge pump under fixed-seed threshold mismatch, at tt.
+
+Run by signoff at tt, from the repo root. The kit has no mismatch models, so signoff's own
+samples cannot run here (signoff/pending, mismatch_samples); the bench draws its own fixed
+seeds, SEEDS, as the buffer's and the wake bench's mismatch runs do: each seed gives a
+threshold offset to every transistor of the detector (pfd) and the pump (cp), normal with
+15 mV sigma (buffer.SIGMA), applied with ngspice `alter` of the model's delvtrand before each
+transient. The decks are the pump bench's (benches/pump.py): bias, vmid, detector, pump and
+filter as transistors, every control through kit inverters. Per seed:
+
+ lock0 / lockd  ref and fb at 250 MHz, vctrl at 0.40 V, fb in phase and fb DELTA late: the net
+                charge into the filter a cycle at each. Its slope in the offset is the pump
+                current that the loop sees; the static phase offset is where the charge is 0.
+ lock           fb at that offset (again from the secant of the last two points while the net
+                charge is above Q_TOL, up to SECANT_RUNS runs): the residual charge, and the 250 MHz
+                ripple on vctrl, whose spur is taken with KVCO_GHZ_V = 25 GHz/V, the top of the
+                ring's budgeted gain (the pump bench's measured gain needs ring decks that this
+                bench does not run; 6 to 10.4 GHz/V were measured at the lock points), so the
+                spur here is an upper bound.
+ flags          the pump bench's flag cases: wrong decisions of the late flags.
+
+The seeds run WORKERS simulators at once (one thread each). Prints, each as `name = number`:
+spo_worst_ps (the offset of largest magnitude over the seeds, fb late is +), spo_min_ps,
+spo_max_ps, spur_worst_dbc, ripple_max_uv, residual_max_fc, flag_errors (all seeds),
+flag_checks, seeds, cpu_s; and a # line a seed.
+"""
+import os
+import sys
+
+# Run as a script, Python puts benches/ first on the path, where benches/model.py would hide
+# the model package: take it off (the project root comes from PYTHONPATH).
+if sys.path and os.path.abspath(sys.path[0]) == os.path.dirname(os.path.abspath(__file__)):
+    sys.path.pop(0)
+
+import numpy as np
+
+from model import measure, spice
+from benches import buffer, pump, vco
+
+MC_BLOCKS = (("xpfd", "pfd"), ("xcp", "cp"))
+SEEDS = (1, 2, 3, 4)
+WORKERS = 3
+DELTA = 20e-12               # fb offset of the second lock run
+SECANT_RUNS = 3              # lock runs at the secant's offset, at most
+Q_TOL = 0.02e-15             # net charge a cycle taken as balanced: 0.5 ps of a 40 uA pump
+KVCO_GHZ_V = pump.KVCO_GHZ_V
+
+
+def mismatch(c, seed):
+    """`alter` lines: delvtrand for every transistor of the detector and the pump, N(0, SIGMA)
+    from SEED (the same draw for the same seed and netlist)."""
+    rng = np.random.default_rng(seed)
+    shifts = {}
+    for inst, cell in MC_BLOCKS:
+        for name in vco.devices(c, cell):
+            shifts["%s.%s" % (inst, name)] = float(rng.normal(0.0, buffer.SIGMA))
+    return vco.alter_lines(shifts)
+
+
+def offset_zero(q0, qd, delta=DELTA):
+    """(offset, slope): the fb offset at which the net charge a cycle is 0, from Q0 (fb in
+    phase) and QD (fb DELTA late), and the slope dQ/d(offset) in A. fb late widens the up
+    pulse, so the slope is +Icp for a pump of the right sign."""
+    slope = (qd - q0) / delta
+    if slope == 0 or not np.isfinite(slope):
+        raise measure.MeasureError("no change of the net charge with the fb offset")
+    return -q0 / slope, slope
+
+
+def one_seed(c, seed):
+    """The decks of SEED, in a folder of their own: a dict of its figures."""
+    alters = mismatch(c, seed)
+    cs = dict(c, dir=c["dir"] / ("seed%d" % seed))
+    q0, _, _ = pump.lock_run(cs, "lock0", 0.0, alters=alters)
+    qd, _, _ = pump.lock_run(cs, "lockd", DELTA, alters=alters)
+    spo, slope = offset_zero(q0, qd)
+    pts = [(0.0, q0), (DELTA, qd)]
+    for k in range(SECANT_RUNS):
+        q1, amp, _ = pump.lock_run(cs, "lock%s" % (k + 1 if k else ""), spo, alters=alters)
+        if abs(q1) <= Q_TOL:
+            break
+        # the charge is not linear in the offset (up and dn sources differ under mismatch):
+        # one more secant step from this point and the nearer of the previous two
+        near = min(pts, key=lambda p: abs(p[0] - spo))
+        pts = [near, (spo, q1)]
+        (ta, qa), (tb, qb) = pts
+        spo, slope = ta + offset_zero(qa, qb, tb - ta)[0], (qb - qa) / (tb - ta)
+    else:
+        raise measure.MeasureError("seed %d: net charge %.3f fC a cycle after %d secant steps"
+                                   % (seed, q1 * 1e15, SECANT_RUNS))
+    errors, checks, _, _ = pump.flag_sequence(cs, alters=alters)
+    r = {"spo": spo, "icp": slope, "q1": q1, "amp": amp, "errors": errors, "checks": checks,
+         "spur": pump.spur_dbc(KVCO_GHZ_V * 1e9, amp, pump.FREF)}
+    for k, v in r.items():
+        if not np.isfinite(v):
+            raise measure.MeasureError("seed %d: %s is not finite" % (seed, k))
+    print("# seed %d: spo %.2f ps, loop Icp %.2f uA, residual %.3f fC, ripple %.1f uV, spur "
+          "%.1f dBc, flag errors %d of %d" % (seed, spo * 1e12, slope * 1e6, q1 * 1e15,
+                                              amp * 1e6, r["spur"], errors, checks), flush=True)
+    return r
+
+
+def main():
+    from concurrent.futures import ThreadPoolExecutor
+    c = spice.corner()
+    with ThreadPoolExecutor(WORKERS) as pool:
+        res = list(pool.map(lambda s: one_seed(c, s), SEEDS))
+    spos = [r["spo"] for r in res]
+    e = spice.emit
+    e("spo_worst_ps", max(spos, key=abs) * 1e12)
+    e("spo_min_ps", min(spos) * 1e12)
+    e("spo_max_ps", max(spos) * 1e12)
+    e("spur_worst_dbc", max(r["spur"] for r in res))
+    e("ripple_max_uv", max(r["amp"] for r in res) * 1e6)
+    e("residual_max_fc", max(abs(r["q1"]) for r in res) * 1e15)
+    e("flag_errors", sum(r["errors"] for r in res), "%d")
+    e("flag_checks", sum(r["checks"] for r in res), "%d")
+    e("seeds", len(res), "%d")
+    spice.emit_cpu()
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SpiceError, measure.MeasureError, vco.BenchError, ValueError, OSError) as e:
+        print("match bench failed: %s" % e, file=sys.stderr)
+        sys.exit(1)
