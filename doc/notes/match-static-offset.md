@@ -15,14 +15,24 @@ and 35.7 ps wide and rise 22.2 and 23.9 ps after ref (read from the run's waves)
 detector's timing is matched to about a picosecond. The 1.5 fC a cycle that pushes the
 balance out is charge, not pulse width.
 
-Suspected cause, not yet checked by a run: the dummy node's unity-gain buffer. Under mismatch
-its offset (input pair and mirror, four devices of 15 mV each) holds dm tens of millivolts from
-vctrl; the steering switches move su and sd between dm and vctrl twice a cycle, so each edge
-shares C(su) x offset and C(sd) x offset with vctrl, both of the same sign. With some 30 fF on
-su (the 32-fin up source's drain) and 30 mV that is about 1 fC a cycle, the size seen. A run
-that prints v(dm) - v(vctrl) per seed, and the same seed with the buffer's four devices left
-unshifted, would decide it.
+Cause, found with three scratch copies of seed 3's in-phase deck (lock0, 16 cycles at tt)
+that also wrote v(dm), v(su) and v(sd): with the whole draw, dm sits 213 mV above vctrl
+between pulses and vctrl drifts 0.46 mV over 8 cycles; with the dummy buffer's four devices
+unshifted, the same (213 mV, 0.46 mV); with the five current-setting devices unshifted (the up
+and down sources, their replicas and the input diode), dm is 0.4 mV from vctrl and the drift
+is gone. So it is not the buffer's offset: it is the pump's up-down current mismatch (seed 3
+shifts the down sink by -37 mV and its replica by +10 mV; those devices sit near weak
+inversion at Vgs ~0.37 V, where a few tens of mV move the current by tens of per cent), which
+the steering sends into dm while the switches are off. The dummy buffer, a five-transistor
+amplifier on a 10 uA tail, cannot carry that difference, so dm runs away from vctrl, and each
+switching then shares C(su) and C(sd) times 213 mV with vctrl: about 1.5 fC a cycle, which
+the loop cancels with a static offset of -74 ps.
 
-Fix, not done yet: make the charge shared at switching small against the offset (less
-capacitance on su and sd, or an offset-free way to hold them), then run the match bench
-again. The row stays missed, on signoff/pending with this figure.
+Note on the draw: the bench gives every transistor the same 15 mV sigma whatever its size; the
+pump's sources (16 and 32 fins at L = 84 nm) would by area have a few millivolts. The finding
+stands as a sensitivity: the pump needs either a dummy buffer that can carry the worst
+up-down difference (a class-AB output, or a larger tail), or current sources biased further
+into strong inversion so that a threshold shift moves them less.
+
+Fix, not done yet: one of the two above, then the match bench again. The row stays missed, on
+signoff/pending with this figure.
