@@ -1,40 +1,67 @@
 * Mulvane charge pump: current steering, Icp = 4 x ib each way, with a dummy node held at
-* vctrl by a unity-gain buffer, and a replica loop that matches the up current to the down
-* current at the present vctrl.
+* vctrl by a unity-gain buffer, a replica loop that sets the up current to the replica's down
+* current at the present vctrl, and a servo on the dummy node that trims the down current to
+* the up current between pulses.
 * Ports: vdd vss up upb dn dnb en ib vctrl
 *
-* ib (10 uA at tt, from the bias block's PMOS mirror) enters the diode Nb_d; every NMOS
-* current of the pump mirrors it: the down sink (4x, 40 uA), the replica sink (2x), the
-* buffer's tail (1x) and the replica amplifier's tail (1/2x). Both amplifiers are biased from
-* this same ib; the pump has no separate ib input for them.
+* ib (10 uA at tt, from the bias block's PMOS mirror) enters the diode Nb_d; the NMOS currents
+* of the pump mirror it: the down sink's fixed half (2x, 20 uA), the replica sink (2x), the
+* buffer's tail (1x), the replica amplifier's tail (1/2x) and the servo's tail (1/4x). The
+* amplifiers are biased from this same ib; the pump has no separate ib input for them.
 *
 * Steering. The up source Nup_cs (drain su) feeds vctrl through Nup_sv while up = 1 and the
-* dummy node dm through Nup_sd while up = 0; the down sink Ndn_cs (drain sd) likewise through
-* Ndn_sv / Ndn_sd. Neither current ever stops, and su, sd never move by more than the buffer's
-* offset, so no charge is shared with vctrl at switching. The switch gates come from two NANDs
-* (up side) and two NORs (down side) with en: both switches of a pair see the same gate
-* delay, and en = 0 opens both vctrl switches, while Nup_se / Ndn_se then carry the currents to
-* dm. Off vctrl switches have gate-source -0.3 V or less (their sources sit at ~vctrl):
-* deep off. In standby the bias block is off (ib ~0 V): a detector on ib then opens the en
-* paths and clamps su to vss and sd to vdd, so the vctrl switches stay reverse-biased with no
-* current anywhere; the leakage into vctrl is then set by those switches and the amplifiers'
-* gates.
+* dummy node dm through Nup_sd while up = 0; the down sink (Ndn_cs and its trim Ndt, drain sd)
+* likewise through Ndn_sv / Ndn_sd. Neither current ever stops, and su, sd move only by dm's
+* distance from vctrl, so little charge is shared with vctrl at switching. The switch gates
+* come from two NANDs (up side) and two NORs (down side) with en: both switches of a pair see
+* the same gate delay, and en = 0 opens both vctrl switches, while Nup_se / Ndn_se then carry
+* the currents to dm. Off vctrl switches have gate-source -0.3 V or less (their sources sit at
+* ~vctrl): deep off.
 *
 * Buffer (five transistors, NMOS pair, 10 uA tail): in+ = vctrl (Nb1, diode side), output dm
 * tied to in- (Nb2). An NMOS pair because the window (0.30-0.50 V) sits low in a 0.665-0.735 V
-* supply: the tail keeps ~50 mV at 0.30 V in weak inversion.
+* supply: the tail keeps ~50 mV at 0.30 V in weak inversion. It holds dm through one-sided
+* pulses; between pulses the servo below sets the currents so that it carries almost nothing.
 *
 * Replica loop (five-transistor amplifier, 5 uA tail): a half-size copy of the up source and
 * its switch (Nrp_cs, Nrp_sw) into a half-size copy of the down sink and its switch (Nrn_sw,
 * Nrn_cs) meets at rx. The amplifier drives the PMOS gate pg so that rx = vctrl: then the
-* PMOS current equals the NMOS current at this vctrl, with the same drain voltages as the
-* main pair, so up matches down over the window. Cc (pg to vdd) sets its dominant pole; the
-* rx pole is at ~GHz. Cc to vdd keeps Vsg of the sources still when vdd moves.
+* PMOS current equals the replica's NMOS current at this vctrl, with the same drain voltages
+* as the main pair, so the up current follows the window. Cc (pg to vdd) sets its dominant
+* pole; the rx pole is at ~GHz. Cc to vdd keeps Vsg of the sources still when vdd moves.
+*
+* Down-current servo. Under threshold mismatch (15 mV sigma, match bench) the replica and the
+* main sources differ: the sources sit near weak inversion (gm/I ~14 /V at tt), and the
+* window leaves them no headroom for strong inversion, so a few tens of mV part the up and
+* down currents by tens of per cent (seed 3: 52.8 against 21.3 uA). The dummy branch carries
+* the real up and down currents, so dm integrates their difference between pulses: a
+* five-transistor amplifier (2.5 uA tail) compares dm with vctrl and charges Ct, whose
+* voltage tg drives Ndt, the down sink's trimmed half (0 to ~70 uA), until the difference is
+* zero (DC scratch runs at tt, 0.40 V: 1 to 8 % left at seeds 1-4, from the buffer's own
+* offset against the servo's). Only one sink is trimmed and the replica loop still shapes
+* the up current over the window, so the trim only has to cover the mismatch. The servo's
+* tail runs only while up and dn are both off (Ntq1 on gpv, Ntq2 on dno = NOT gnv): in a
+* held or one-sided pulse its output stops and Ct holds tg, so a long pulse (acquisition, the
+* held ramps) does not wind the trim. Loop: dm's pole gm(buffer)/Cdm ~45 MHz, the servo's
+* integrator gm(servo) x gm(Ndt) / (Ct x gm(buffer)) ~10 MHz crossover: one integrator below
+* one pole (scratch transient at seed 3: a 1 ns held up pulse pulls dm 85 mV, back within
+* 50 ns with no ringing).
+*
+* Standby (en = 0 and the bias off, ib ~0 V): a detector on ib opens the en paths and clamps
+* su to vss and sd to vdd, so the vctrl switches stay reverse-biased with no current anywhere;
+* the leakage into vctrl is then set by those switches and the amplifiers' gates. Every node
+* that only off devices would touch is parked at a rail by a 1-fin device that is on only
+* then (bo / bon from the detector, or en for the gate stacks), so the standby operating
+* point is well posed at -40 C: the amplifiers' loads, tails and outputs (pg, aa, at, ba,
+* bt, ta) at vdd with their inputs off, the replica branch (rx, rp) and the dummy cluster (dm,
+* ue) at vss, tg at vss (trim off), and the gates' series nodes at vdd. Each park is chosen so
+* that no on device joins it to the other rail: no static current in either state, only the
+* off devices' leakage (standby leak deck at slow: +50 nA of supply).
 .subckt cp vdd vss up upb dn dnb en ib vctrl
 *
 * ---- NMOS bias and current sinks (all L = 84 nm, 4x min: output resistance, matching) ---
 Nb_d   ib ib vss vss nmos_lvt nfin=4 l=84n        $ input diode, 2.5 uA a fin at 10 uA (Vgs ~0.37 V at tt)
-Ndn_cs sd ib vss vss nmos_lvt nfin=16 l=84n       $ down current: 4x the diode, 40 uA
+Ndn_cs sd ib vss vss nmos_lvt nfin=8 l=84n        $ down current's fixed half: 2x the diode, 20 uA (was 16 fins, the whole 40 uA: the servo's Ndt now sets the rest)
 Nrn_cs rn ib vss vss nmos_lvt nfin=8 l=84n        $ replica sink: half of Ndn_cs, 20 uA
 Nb_t   bt ib vss vss nmos_lvt nfin=4 l=84n        $ buffer tail: 1x, 10 uA
 Nr_t   at ib vss vss nmos_lvt nfin=2 l=84n        $ replica amplifier tail: 1/2x, 5 uA
@@ -94,7 +121,7 @@ Nb1 ba vctrl bt vss nmos_lvt nfin=8 l=42n         $ in+: 8 fins, 2x L: weak inve
 Nb2 dm dm bt vss nmos_lvt nfin=8 l=42n            $ in-, tied to the output
 Nb3 ba ba vdd vdd pmos_lvt nfin=4 l=84n           $ mirror load diode, 4x L: matching
 Nb4 dm ba vdd vdd pmos_lvt nfin=4 l=84n           $ mirror load output
-Cdm dm vss {0.5p*cfac}                            $ holds dm through the 40 uA steps of a pulse (~4 mV per 50 ps)
+Cdm dm vss {0.5p*cfac}                            $ holds dm through the 40 uA steps of a pulse (~4 mV per 50 ps); the servo's integrating node
 *
 * ---- replica amplifier: rx forced to vctrl through pg ------------------------------------
 Na1 aa rx at vss nmos_lvt nfin=8 l=42n            $ in+ = rx (diode side): rx up -> pg up -> less PMOS current; 8 fins: low Vgs, so pg can go low
@@ -127,4 +154,44 @@ Cw_gv_m gv_m vss {cwire}
 Cw_gd_m gd_m vss {cwire}
 Cw_nv_m nv_m vss {cwire}
 Cw_nd_m nd_m vss {cwire}
+*
+* ---- down-current servo: dm's integral of (up - down) between pulses trims the down sink ----
+* (placed after the devices above so that the match bench's fixed seeds draw the same
+* offsets for the devices that were there before)
+Ndt sd tg vss vss nmos_lvt nfin=8 l=84n           $ trimmed half of the down sink: 20 uA at tg ~0.36 V (tt), ~70 uA at 0.55 V: covers seed 3's 2.5x
+Ct tg vss {1p*cfac}                               $ the servo's integrator: ~10 MHz crossover with Ndt's gm and the buffer's
+Nt_t tt ib vss vss nmos_lvt nfin=1 l=84n          $ servo tail: 1/4x, 2.5 uA (gm ~35 uS: a small Ct, 2.5 mV/ns of slew)
+Ntq2 tq2 dno tt vss nmos_lvt nfin=2 l=21n         $ tail gate: on while dn is off (dno = NOT gnv); 2 fins: few mV at 2.5 uA
+Ntq1 tq gpv tq2 vss nmos_lvt nfin=2 l=21n         $ tail gate: on while up is off (gpv = NAND(up, en))
+Nt1 ta dm tq vss nmos_lvt nfin=8 l=42n            $ in+ = dm (diode side): dm up -> tg up -> more down current; 8 fins at 1.25 uA: low Vgs, the tail keeps headroom at 0.30 V
+Nt2 tg vctrl tq vss nmos_lvt nfin=8 l=42n         $ in- = vctrl
+Nt3 ta ta vdd vdd pmos_lvt nfin=1 l=84n           $ mirror load diode
+Nt4 tg ta vdd vdd pmos_lvt nfin=1 l=84n           $ mirror load output: drives tg
+Nd_n dno gnv vss vss nmos_lvt nfin=1 l=21n        $ dno = NOT gnv, for the servo's tail gate
+Nd_p dno gnv vdd vdd pmos_lvt nfin=1 l=21n        $ same
+*
+* ---- standby parks: 1 fin each, on only in standby (bon = 0, bo = 1) or while disabled
+*      (en = 0, gate stacks); each node goes to the rail at which every device on it is off
+Npk_tg tg bo vss vss nmos_lvt nfin=1 l=21n        $ tg to vss: trim off (and the servo restarts from 0 at wake, 2.5 uA into Ct, ~150 ns)
+Npk_pg pg bon vdd vdd pmos_lvt nfin=1 l=21n       $ pg to vdd: up source and replica off
+Npk_aa aa bon vdd vdd pmos_lvt nfin=1 l=21n       $ replica amplifier's mirror to vdd
+Npk_at at bon vdd vdd pmos_lvt nfin=1 l=21n       $ replica amplifier's tail node to vdd: its pair off (gates at rx = 0 and vctrl)
+Npk_ba ba bon vdd vdd pmos_lvt nfin=1 l=21n       $ buffer's mirror to vdd
+Npk_bt bt bon vdd vdd pmos_lvt nfin=1 l=21n       $ buffer's tail node to vdd: its pair off whatever vctrl is
+Npk_ta ta bon vdd vdd pmos_lvt nfin=1 l=21n       $ servo's mirror to vdd: Nt4 off, so tg's park sees no pull-up
+Npk_rx rx bo vss vss nmos_lvt nfin=1 l=21n        $ replica branch to vss (rn follows through Nrn_sw)
+Npk_rp rp bo vss vss nmos_lvt nfin=1 l=21n        $ replica source's drain to vss
+Npk_dm dm bo vss vss nmos_lvt nfin=1 l=21n        $ dummy node to vss (de follows through Ndn_se)
+Npk_ue ue bo vss vss nmos_lvt nfin=1 l=21n        $ up enable path's middle node to vss
+Npk_nv nv_m en vdd vdd pmos_lvt nfin=1 l=21n      $ NOR series node to vdd while disabled
+Npk_nd nd_m en vdd vdd pmos_lvt nfin=1 l=21n      $ same
+Npk_gv gv_m en vdd vdd pmos_lvt nfin=1 l=21n      $ NAND series node to vdd while disabled (gpv is at vdd then)
+Npk_gd gd_m en vdd vdd pmos_lvt nfin=1 l=21n      $ same
+*
+Cw_tg tg vss {cwire}
+Cw_tt tt vss {cwire}
+Cw_tq tq vss {cwire}
+Cw_tq2 tq2 vss {cwire}
+Cw_ta ta vss {cwire}
+Cw_dno dno vss {cwire}
 .ends cp
