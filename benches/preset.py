@@ -132,23 +132,16 @@ def settle_run(c, folder, v_final):
     """(settle time in s, vctrl's step when preset falls, in V)."""
     waves = {"preset": [(0, 0), (T_PRESET, 1), (T_SETTLE_END, 0)],
              "reg_en": [(0, 0), (T_PRESET, 1)], "cp_en": 0}
-    # 0.5 ns largest step and rshunt 1e12: without them trap and gear stop at fast on a static
-    # node of the preset pin's kit driver (doc/notes/preset-fast-timestep.md)
+    # 0.5 ns largest step: gear with a 1 ns step stopped at fast on a static node of the preset
+    # pin's kit driver (doc/notes/preset-fast-timestep.md). The rshunt of 1e12 and the rerun at
+    # 0.1 ns that this run once carried are gone since the disabled pump's floating nodes are
+    # parked in standby (analog/cp.sp; doc/notes/cp-standby-parks.md)
     ic = ".ic v(vctrl)=0 v(xlpf.c1)=0 v(vmid)=0 v(vring)=0"
-    # a stop on that driver node at 0.5 ns is run once more at a 0.1 ns largest step (the
-    # patched copy of fault_circuit stopped so at fast, 105 ns in: whole run on 6bd750b)
-    for name, tmax in (("settle", "0.5n"), ("settle_fine", "0.1n")):
-        control = """tran 0.1n %g 0 %s
+    name = "settle"
+    control = """tran 0.1n %g 0 0.5n
 linearize v(preset) v(vctrl)
-wrdata settle.dat v(preset) v(vctrl)""" % (T_SETTLE_STOP, tmax)
-        try:
-            spice.run(deck(c, name, waves, "", control, ic,
-                           options="method=gear chgtol=1e-17 rshunt=1e12"), folder / name, name)
-            break
-        except spice.SpiceError:
-            log = (folder / name / (name + ".log")).read_text(errors="replace").lower()
-            if "timestep too small" not in log or name == "settle_fine":
-                raise
+wrdata settle.dat v(preset) v(vctrl)""" % T_SETTLE_STOP
+    spice.run(deck(c, name, waves, "", control, ic), folder / name, name)
     t, v_p, v_c = spice.read_wrdata(folder / name / "settle.dat", 2)
     if t[-1] < T_SETTLE_STOP * (1 - 1e-6) - 1e-9:
         raise BenchError("settle: run stopped at %g s" % t[-1])
@@ -222,12 +215,10 @@ let l_cp = i(vam_cp)
 let l_lpf = i(vam_lpf)
 let l_reg = i(vam_reg)
 print l_cp l_lpf l_reg"""
-    # rshunt 1e11, as in the droop run: in standby the disabled pump's amplifier and gate
-    # stack nodes and vmid float, set only by femtoampere leakage at fast (-40 C); the
-    # operating point is then ill-conditioned and failed at fast with 1e12 on the patched copy
-    # of fault_circuit (doc/notes/preset-fast-timestep.md). It adds ~4 pA a node at 0.40 V.
-    m = spice.run(deck(c, "leak", waves, body, control,
-                       options="method=gear chgtol=1e-17 rshunt=1e11"), folder / "leak", "leak",
+    # no rshunt: the disabled pump's amplifier and gate-stack nodes, which once floated on
+    # femtoamperes at -40 C and stopped this point (doc/notes/preset-fast-timestep.md), are
+    # parked at rails in standby (doc/notes/cp-standby-parks.md)
+    m = spice.run(deck(c, "leak", waves, body, control), folder / "leak", "leak",
                   ("l_cp", "l_lpf", "l_reg"))
     return m["l_cp"] + m["l_lpf"] + m["l_reg"], m["l_lpf"], m["l_cp"], m["l_reg"]
 
@@ -239,12 +230,8 @@ def droop_run(c, folder):
 linearize v(vctrl)
 wrdata droop.dat v(vctrl)""" % T_DROOP
     ic = ".ic v(vctrl)=%g v(xlpf.c1)=%g" % (V_LEAK, V_LEAK)
-    # rshunt 1e11 (4 pA a node at 0.40 V, about 1 % of the leakage measured): without it the
-    # transient's operating point fails at fast on a static node of a kit driver, the bias
-    # and regulator nodes being left floating in standby; with the width-scaled ring 1e12 no
-    # longer sufficed (doc/notes/preset-fast-timestep.md)
-    spice.run(deck(c, "droop", waves, "", control, ic,
-                   options="method=gear chgtol=1e-17 rshunt=1e11"), folder / "droop", "droop")
+    # no rshunt, as the leak point (doc/notes/cp-standby-parks.md)
+    spice.run(deck(c, "droop", waves, "", control, ic), folder / "droop", "droop")
     t, v = spice.read_wrdata(folder / "droop" / "droop.dat", 1)
     if t[-1] < T_DROOP * (1 - 1e-6) - 20e-9:
         raise BenchError("droop: run stopped at %g s" % t[-1])
