@@ -23,7 +23,7 @@
 * and the inner gate leaked 10.8 nA out of vctrl at tt, 195 nA at slow (at vdd: -9.0 and
 * -272 nA), against 0.5 to 0.8 nA floating (scratch .op of the preset bench's leak deck);
 * floating, it settles at 0.18-0.31 V and its point runs without a shunt
-* (doc/notes/cp-standby-parks.md).
+* (the note "cp: floating nodes of the disabled pump at -40 C").
 .subckt vmid vdd vss preset vmid
 * preset inverter
 Npi_n presetb preset vss vss nmos_lvt nfin=3 l=21n    $ drives the top switch and the pass gate (560 fins of gate: a slow edge, harmless in a 1 us preset)

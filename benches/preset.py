@@ -135,7 +135,8 @@ def settle_run(c, folder, v_final):
     # 0.5 ns largest step: gear with a 1 ns step stopped at fast on a static node of the preset
     # pin's kit driver (doc/notes/preset-fast-timestep.md). The rshunt of 1e12 and the rerun at
     # 0.1 ns that this run once carried are gone since the disabled pump's floating nodes are
-    # parked in standby (analog/cp.sp; doc/notes/cp-standby-parks.md)
+    # parked in standby (analog/cp.sp, standby parks; the note "cp: floating nodes of the
+    # disabled pump at -40 C")
     ic = ".ic v(vctrl)=0 v(xlpf.c1)=0 v(vmid)=0 v(vring)=0"
     name = "settle"
     control = """tran 0.1n %g 0 0.5n
@@ -217,7 +218,7 @@ let l_reg = i(vam_reg)
 print l_cp l_lpf l_reg"""
     # no rshunt: the disabled pump's amplifier and gate-stack nodes, which once floated on
     # femtoamperes at -40 C and stopped this point (doc/notes/preset-fast-timestep.md), are
-    # parked at rails in standby (doc/notes/cp-standby-parks.md)
+    # parked at rails in standby (the note "cp: floating nodes of the disabled pump at -40 C")
     m = spice.run(deck(c, "leak", waves, body, control), folder / "leak", "leak",
                   ("l_cp", "l_lpf", "l_reg"))
     return m["l_cp"] + m["l_lpf"] + m["l_reg"], m["l_lpf"], m["l_cp"], m["l_reg"]
@@ -230,7 +231,7 @@ def droop_run(c, folder):
 linearize v(vctrl)
 wrdata droop.dat v(vctrl)""" % T_DROOP
     ic = ".ic v(vctrl)=%g v(xlpf.c1)=%g" % (V_LEAK, V_LEAK)
-    # no rshunt, as the leak point (doc/notes/cp-standby-parks.md)
+    # no rshunt, as the leak point (the note "cp: floating nodes of the disabled pump at -40 C")
     spice.run(deck(c, "droop", waves, "", control, ic), folder / "droop", "droop")
     t, v = spice.read_wrdata(folder / "droop" / "droop.dat", 1)
     if t[-1] < T_DROOP * (1 - 1e-6) - 20e-9:

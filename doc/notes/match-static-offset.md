@@ -34,5 +34,35 @@ stands as a sensitivity: the pump needs either a dummy buffer that can carry the
 up-down difference (a class-AB output, or a larger tail), or current sources biased further
 into strong inversion so that a threshold shift moves them less.
 
-Fix, not done yet: one of the two above, then the match bench again. The row stays missed, on
-signoff/pending with this figure.
+Fix (analog/cp.sp, "down-current servo"): strong inversion was not open to the sources, since
+the window leaves them about 0.2 V, and a larger dummy buffer alone would only move the
+mismatch from the shared charge to the pulses: with a buffer tail eight times larger (scratch
+copy, DC at 0.40 V, tt) dm came within 33 mV of vctrl at seed 3, but the up current there was
+52.8 uA against 21.3 uA down, and with both pulses at least the detector's 36 ps overlap wide
+that alone would give about -53 ps (36 ps x (52.8 / 21.3 - 1), an estimate; not run as a
+bench). So the pump now compares its real currents: between pulses both
+flow through the dummy node, and dm integrates their difference; a small amplifier (2.5 uA
+tail) compares dm with vctrl and charges Ct, whose voltage tg drives Ndt, a trimmed half of the
+down sink (Ndn_cs 16 -> 8 fins, plus Ndt, 8 fins at L = 84 nm), until the two are equal. Its
+tail runs only while up and dn are both off, so held and one-sided pulses leave the trim where
+it was. The 10 uA buffer stays: it holds dm through one-sided pulses, and between pulses the
+servo leaves it almost nothing to carry. In the same DC scratch runs the up and down currents
+then met within 5, 7, 2 and 8 % at seeds 1 to 4 (seed 3: 53.5 against 52.5 uA, dm 8.7 mV from
+vctrl).
+
+Figures after the fix (signoff sim signoff/mulvane.toml match --corner tt, 2026-12-21, on
+08706dd; the servo's eleven devices sit after the others in the netlist, so seeds 1 to 4 draw
+the same offsets as before for the devices that were there, and new ones for the servo):
+
+| seed | static phase offset | Icp the loop sees | residual a cycle | ripple | spur (25 GHz/V) | flag errors |
+|---|---|---|---|---|---|---|
+| 1 | +1.53 ps | 34.13 uA | 0.004 fC | 0.8 uV | -88.1 dBc | 0 of 64 |
+| 2 | -4.86 ps | 22.51 uA | -0.000 fC | 0.7 uV | -89.0 dBc | 0 of 64 |
+| 3 | -0.85 ps | 54.66 uA | -0.003 fC | 0.2 uV | -100.0 dBc | 0 of 64 |
+| 4 | +3.70 ps | 47.36 uA | 0.006 fC | 1.1 uV | -85.0 dBc | 0 of 64 |
+
+Rows: match_spo -4.86 ps (+-50 ps), match_spur -85.0 dBc (at most -35), match_flags 0; the
+bench took 1977 s of CPU on three simulators, about 18 minutes. The loop's Icp still moves with
+the seed (22.5 to 54.7 uA): that is the bias diode's and the replica's offset on the pump's
+size, which the servo does not touch (it only equalises up and down); the loop's gain spread
+under mismatch is not a row here.
