@@ -133,16 +133,25 @@ def settle_run(c, folder, v_final):
     waves = {"preset": [(0, 0), (T_PRESET, 1), (T_SETTLE_END, 0)],
              "reg_en": [(0, 0), (T_PRESET, 1)], "cp_en": 0}
     # 0.5 ns largest step: gear with a 1 ns step stopped at fast on a static node of the preset
-    # pin's kit driver (doc/notes/preset-fast-timestep.md). The rshunt of 1e12 and the rerun at
-    # 0.1 ns that this run once carried are gone since the disabled pump's floating nodes are
-    # parked in standby (analog/cp.sp, standby parks; the note "cp: floating nodes of the
-    # disabled pump at -40 C")
+    # pin's kit driver (doc/notes/preset-fast-timestep.md). The rshunt of 1e12 this run once
+    # carried is gone since the disabled pump's floating nodes are parked in standby
+    # (analog/cp.sp, standby parks; the note "cp: floating nodes of the disabled pump at
+    # -40 C"); the clean decks run through at every corner and the cold crossing without it.
     ic = ".ic v(vctrl)=0 v(xlpf.c1)=0 v(vmid)=0 v(vring)=0"
-    name = "settle"
-    control = """tran 0.1n %g 0 0.5n
+    # a stop on the preset pin's driver node at 0.5 ns is run once more at a 0.1 ns largest
+    # step: the patched copy of fault_circuit (its bypass PMOS gate on preset, one more
+    # 192-fin load on that pin) still stops so at fast, 114 ns in, with the parks
+    for name, tmax in (("settle", "0.5n"), ("settle_fine", "0.1n")):
+        control = """tran 0.1n %g 0 %s
 linearize v(preset) v(vctrl)
-wrdata settle.dat v(preset) v(vctrl)""" % T_SETTLE_STOP
-    spice.run(deck(c, name, waves, "", control, ic), folder / name, name)
+wrdata settle.dat v(preset) v(vctrl)""" % (T_SETTLE_STOP, tmax)
+        try:
+            spice.run(deck(c, name, waves, "", control, ic), folder / name, name)
+            break
+        except spice.SpiceError:
+            log = (folder / name / (name + ".log")).read_text(errors="replace").lower()
+            if "timestep too small" not in log or name == "settle_fine":
+                raise
     t, v_p, v_c = spice.read_wrdata(folder / name / "settle.dat", 2)
     if t[-1] < T_SETTLE_STOP * (1 - 1e-6) - 1e-9:
         raise BenchError("settle: run stopped at %g s" % t[-1])

@@ -49,3 +49,26 @@ one corner each, 2026-12-21), against 0.52 / 0.73 / 0.90 nA with 1e12 in the who
 / 82 pF = 0.089 mV against 0.090 mV read). A design that parks these nodes in standby
 (pull-ups on the pump's amplifier outputs) would make the point well-posed without a shunt;
 it changes the pump, and is not done here.
+
+Mended in the design: the pump's floating standby nodes are now parked at rails (analog/cp.sp,
+standby parks; the note "cp: floating nodes of the disabled pump at -40 C"), and the shunts
+came out: the leak, droop and settle runs carry none. With f9ae33a's decks (no shunt, and no
+0.1 ns rerun either; signoff sim signoff/mulvane.toml preset --corner C, 2026-12-21) every
+row met:
+
+| corner | path | settle | leak (lpf / cp) | droop | R open |
+|---|---|---|---|---|---|
+| tt | 583.8 Ohm | 372.5 ns | 0.513 nA (0.514 / 0.005) | 0.0507 mV | 99.9997 % |
+| slow | 827.8 Ohm | 608.8 ns | 0.814 nA (0.790 / 0.033) | 0.0677 mV | 99.997 % |
+| fast | 414.0 Ohm | 218.9 ns | 0.678 nA (0.676 / 0.006) | 0.0834 mV | 99.9997 % |
+| cold_slow (`--corner slow --at temp=-40`) | 754.0 Ohm | 592.8 ns | 0.341 nA (0.339 / 0.003) | 0.0282 mV | 99.9997 % |
+
+The droop agrees with the leak at each corner (fast: 0.678 nA x 10 us / 82 pF = 0.083 mV
+against 0.083 mV read); without the shunts' own ~4 pA a node the leak reads lower than with
+them: at tt 0.513 nA against 0.569 nA from the same bench on 142721d, before the parks.
+
+The 0.1 ns rerun stays: the patched copy of fault_circuit (git apply of the planted slip on a
+scratch copy of f9ae33a) stopped at fast in the settle deck, 114 ns in, "timestep too small"
+on preset_b, as before the parks; the slip puts one more 192-fin PMOS gate on the preset pin,
+whose kit driver is the node named. The clean decks never reach the rerun (it runs only on
+that stop), so the figures above stand.
