@@ -40,9 +40,13 @@
 * zero (DC scratch runs at tt, 0.40 V: 1 to 8 % left at seeds 1-4, from the buffer's own
 * offset against the servo's). Only one sink is trimmed and the replica loop still shapes
 * the up current over the window, so the trim only has to cover the mismatch. The servo's
-* tail runs only while up and dn are both off (Ntq1 on gpv, Ntq2 on dno = NOT gnv): in a
-* held or one-sided pulse its output stops and Ct holds tg, so a long pulse (acquisition, the
-* held ramps) does not wind the trim. Loop: dm's pole gm(buffer)/Cdm ~45 MHz, the servo's
+* output reaches tg through two series switches closed only while up and dn are both off
+* (Ns_u on gpv, Ns_d on dno = NOT gnv): in a held or one-sided pulse tg holds on Ct, so a long
+* pulse (acquisition, the held ramps) does not wind the trim. (A first cut gated the
+* servo's tail instead: in a held dn pulse dm rose to vdd, Nt1 charged the tail node, and Nt2
+* passed that into tg, +58 mV in 300 ns, so the held-dn ramp read 53 uA against 41 uA up at
+* 0.40 V, pump bench at tt. With the output switches tg moved under 0.1 mV in the same
+* scratch deck.) Loop: dm's pole gm(buffer)/Cdm ~45 MHz, the servo's
 * integrator gm(servo) x gm(Ndt) / (Ct x gm(buffer)) ~10 MHz crossover: one integrator below
 * one pole (scratch transient at seed 3: a 1 ns held up pulse pulls dm 85 mV, back within
 * 50 ns with no ringing).
@@ -53,8 +57,8 @@
 * that only off devices would touch is parked at a rail by a 1-fin device that is on only
 * then (bo / bon from the detector, or en for the gate stacks), so the standby operating
 * point is well posed at -40 C: the amplifiers' loads, tails and outputs (pg, aa, at, ba,
-* bt, ta) at vdd with their inputs off, the replica branch (rx, rp) and the dummy cluster (dm,
-* ue) at vss, tg at vss (trim off), and the gates' series nodes at vdd. Each park is chosen so
+* bt, ta) and the replica branch (rx, rp) at vdd with their inputs off, the dummy cluster
+* (dm, ue) at vss, tg at vss (trim off), and the gates' series nodes at vdd. Each park is chosen so
 * that no on device joins it to the other rail: no static current in either state, only the
 * off devices' leakage (standby leak deck at slow: +50 nA of supply).
 .subckt cp vdd vss up upb dn dnb en ib vctrl
@@ -160,15 +164,15 @@ Cw_nd_m nd_m vss {cwire}
 * offsets for the devices that were there before)
 Ndt sd tg vss vss nmos_lvt nfin=8 l=84n           $ trimmed half of the down sink: 20 uA at tg ~0.36 V (tt), ~70 uA at 0.55 V: covers seed 3's 2.5x
 Ct tg vss {1p*cfac}                               $ the servo's integrator: ~10 MHz crossover with Ndt's gm and the buffer's
-Nt_t tt ib vss vss nmos_lvt nfin=1 l=84n          $ servo tail: 1/4x, 2.5 uA (gm ~35 uS: a small Ct, 2.5 mV/ns of slew)
-Ntq2 tq2 dno tt vss nmos_lvt nfin=2 l=21n         $ tail gate: on while dn is off (dno = NOT gnv); 2 fins: few mV at 2.5 uA
-Ntq1 tq gpv tq2 vss nmos_lvt nfin=2 l=21n         $ tail gate: on while up is off (gpv = NAND(up, en))
+Nt_t tq ib vss vss nmos_lvt nfin=1 l=84n          $ servo tail: 1/4x, 2.5 uA (gm ~35 uS: a small Ct, 2.5 mV/ns of slew); always on
 Nt1 ta dm tq vss nmos_lvt nfin=8 l=42n            $ in+ = dm (diode side): dm up -> tg up -> more down current; 8 fins at 1.25 uA: low Vgs, the tail keeps headroom at 0.30 V
-Nt2 tg vctrl tq vss nmos_lvt nfin=8 l=42n         $ in- = vctrl
+Nt2 to vctrl tq vss nmos_lvt nfin=8 l=42n         $ in- = vctrl; output to
 Nt3 ta ta vdd vdd pmos_lvt nfin=1 l=84n           $ mirror load diode
-Nt4 tg ta vdd vdd pmos_lvt nfin=1 l=84n           $ mirror load output: drives tg
+Nt4 to ta vdd vdd pmos_lvt nfin=1 l=84n           $ mirror load output
 Nd_n dno gnv vss vss nmos_lvt nfin=1 l=21n        $ dno = NOT gnv, for the servo's tail gate
 Nd_p dno gnv vdd vdd pmos_lvt nfin=1 l=21n        $ same
+Ns_u to gpv ts vss nmos_lvt nfin=2 l=21n          $ output switch: closed while up is off (gpv = NAND(up, en) high); passes tg's 0.25-0.45 V with >= 0.2 V of drive
+Ns_d ts dno tg vss nmos_lvt nfin=2 l=21n          $ in series: closed while dn is off (dno = NOT gnv); open, tg holds on Ct
 *
 * ---- standby parks: 1 fin each, on only in standby (bon = 0, bo = 1) or while disabled
 *      (en = 0, gate stacks); each node goes to the rail at which every device on it is off
@@ -179,8 +183,8 @@ Npk_at at bon vdd vdd pmos_lvt nfin=1 l=21n       $ replica amplifier's tail nod
 Npk_ba ba bon vdd vdd pmos_lvt nfin=1 l=21n       $ buffer's mirror to vdd
 Npk_bt bt bon vdd vdd pmos_lvt nfin=1 l=21n       $ buffer's tail node to vdd: its pair off whatever vctrl is
 Npk_ta ta bon vdd vdd pmos_lvt nfin=1 l=21n       $ servo's mirror to vdd: Nt4 off, so tg's park sees no pull-up
-Npk_rx rx bo vss vss nmos_lvt nfin=1 l=21n        $ replica branch to vss (rn follows through Nrn_sw)
-Npk_rp rp bo vss vss nmos_lvt nfin=1 l=21n        $ replica source's drain to vss
+Npk_rx rx bon vdd vdd pmos_lvt nfin=1 l=21n       $ replica branch to vdd (Na1 then off, its drain and source parked high too; rn follows through Nrn_sw); to vss it stopped the pump bench's standby entry at fast
+Npk_rp rp bon vdd vdd pmos_lvt nfin=1 l=21n       $ replica source's drain to vdd (Nrp_cs off: pg parked high)
 Npk_dm dm bo vss vss nmos_lvt nfin=1 l=21n        $ dummy node to vss (de follows through Ndn_se)
 Npk_ue ue bo vss vss nmos_lvt nfin=1 l=21n        $ up enable path's middle node to vss
 Npk_nv nv_m en vdd vdd pmos_lvt nfin=1 l=21n      $ NOR series node to vdd while disabled
@@ -189,9 +193,9 @@ Npk_gv gv_m en vdd vdd pmos_lvt nfin=1 l=21n      $ NAND series node to vdd whil
 Npk_gd gd_m en vdd vdd pmos_lvt nfin=1 l=21n      $ same
 *
 Cw_tg tg vss {cwire}
-Cw_tt tt vss {cwire}
+Cw_to to vss {cwire}
 Cw_tq tq vss {cwire}
-Cw_tq2 tq2 vss {cwire}
+Cw_ts ts vss {cwire}
 Cw_ta ta vss {cwire}
 Cw_dno dno vss {cwire}
 .ends cp

@@ -60,9 +60,11 @@ WIDE, NARROW = 300e-12, 60e-12   # phase errors of the flag cases: > tw and < tw
 CASE_CYCLES = 4
 
 
-def deck(c, name, waves, ic, tstop, maxstep, vectors, clocks="", alters=""):
+def deck(c, name, waves, ic, tstop, maxstep, vectors, clocks="", alters="", more_ic="",
+         method="trap"):
     """One deck: bias, vmid, pfd, cp, lpf; WAVES maps each control to a level or steps;
-    ALTERS: ngspice control lines run before the transient (threshold shifts, benches/match.py)."""
+    ALTERS: ngspice control lines run before the transient (threshold shifts, benches/match.py);
+    MORE_IC: further `v(node)=value` terms of the .ic line; METHOD: the integration method."""
     lines = ["* Mulvane pump bench: %s, corner %s" % (name, c["corner"]),
              spice.preamble(c).rstrip(),
              drive.kit_cells().rstrip(),
@@ -90,8 +92,8 @@ def deck(c, name, waves, ic, tstop, maxstep, vectors, clocks="", alters=""):
     for net in ("ib_cp", "ib_reg", "vmid", "up", "upb", "dn", "dnb", "vctrl", "lup",
                 "ldn"):
         lines.append("Cw_%s %s 0 {cwire}" % (net, net))
-    lines += [".ic v(xlpf.c1)=%.5f v(vctrl)=%.5f" % (ic, ic),
-              ".option method=trap chgtol=1e-17 itl1=500 rshunt=1e11",
+    lines += [(".ic v(xlpf.c1)=%.5f v(vctrl)=%.5f " % (ic, ic) + more_ic).rstrip(),
+              ".option method=%s chgtol=1e-17 itl1=500 rshunt=1e11" % method,
               ".control",
               "save %s" % " ".join(vectors)] + ([alters.rstrip()] if alters else []) + [
               "tran 1p %.6g 0 %.4g" % (tstop, maxstep),
@@ -101,10 +103,12 @@ def deck(c, name, waves, ic, tstop, maxstep, vectors, clocks="", alters=""):
     return "\n".join(lines)
 
 
-def run(c, name, waves, ic, tstop, maxstep, vectors, clocks="", alters=""):
+def run(c, name, waves, ic, tstop, maxstep, vectors, clocks="", alters="", more_ic="",
+        method="trap"):
     """Run one deck in its own folder; return the columns [t, *vectors] checked for length."""
     folder = c["dir"] / "pump" / name
-    spice.run(deck(c, name, waves, ic, tstop, maxstep, vectors, clocks, alters), folder, name)
+    spice.run(deck(c, name, waves, ic, tstop, maxstep, vectors, clocks, alters, more_ic, method),
+              folder, name)
     cols = spice.read_wrdata(folder / "wave.dat", len(vectors))
     if cols[0][-1] < tstop * (1 - 1e-6) - maxstep:
         raise spice.SpiceError("%s: run stopped at %g s of %g s" % (name, cols[0][-1], tstop))
@@ -166,6 +170,16 @@ def spur_dbc(kvco_hz_v, amp_v, fref):
     return 20 * np.log10(kvco_hz_v * amp_v / (2 * fref))
 
 
+def trim_at(c, v):
+    """The down-current servo's trim voltage (v(xcp.tg)) with vctrl at V, the pump enabled and
+    the detector in reset (up and dn low): the operating point of a 0.2 ns deck."""
+    waves = {"ref": 0, "fb": 0, "rstb": 0, "cp_en": 1, "preset": 0, "bias_en": 1}
+    t, vc, tg = run(c, "trim", waves, v, 0.2e-9, 0.05e-9, ("v(vctrl)", "v(xcp.tg)"))
+    if not 0.0 < tg[0] < c["vdd"]:
+        raise measure.MeasureError("trim: tg %.4f V out of the supply" % tg[0])
+    return float(tg[0])
+
+
 def ramp(c, sign):
     """Held up (sign +1) or dn (-1) through the window: (vctrl bins, I in A, I*R in V, top)."""
     scale = c["rfac"] * c["cfac"]
@@ -178,8 +192,13 @@ def ramp(c, sign):
         # with R = 2.0 kOhm), and the ramp must still cover the window's top
         v0, tstop, name = c["vdd"] - 0.03, 1.1e-6 * scale, "ramp_dn"
     waves.update(rstb=[(0.3e-9, 1)], cp_en=1, preset=0, bias_en=1)
+    # the pump's down-current servo holds its trim (tg) through a held pulse; started at the
+    # ramp's own .ic it would be set where the up source has no headroom (vdd - 30 mV), not
+    # where the loop leaves it. It starts at its value at the lock point (trim_at), as the
+    # preset leaves it (the servo runs through the preset with the currents into dm).
+    more = "v(xcp.tg)=%.5f" % trim_at(c, V_LOCK) if sign < 0 else ""
     t, vc, c1, i1, i2 = run(c, name, waves, v0, tstop, 0.2e-9,
-                            ("v(vctrl)", "v(xlpf.c1)") + CAPS)
+                            ("v(vctrl)", "v(xlpf.c1)") + CAPS, more_ic=more)
     cur = sign * (i1 + i2)                  # current into the filter, positive for up
     keep = t > 20e-9                        # after the pump's first edge has settled
     t, vc, c1, cur = t[keep], vc[keep], c1[keep], cur[keep]
@@ -219,8 +238,12 @@ def standby(c):
     waves = {"ref": 0, "fb": 0, "rstb": [(0.3e-9, 1), (10e-9, 0)],
              "cp_en": [(0, 1), (5e-9, 0)], "preset": 0, "bias_en": [(0, 1), (20e-9, 0)]}
     tstop = 10.05e-6
-    # nothing switches after 20 ns: a 5 ns largest step
-    t, vc, i1, i2 = run(c, "standby", waves, V_LOCK, tstop, 5e-9, ("v(vctrl)",) + CAPS)
+    # nothing switches after 20 ns: a 5 ns largest step. Gear: with trap the bias's turn-off
+    # at 20 ns stopped the run ("timestep too small" on the reference driver's node) at
+    # cold_slow, and at fast with the pump's standby parks; gear ran through at both (scratch
+    # copies; the note "pump: the standby entry at -40 C")
+    t, vc, i1, i2 = run(c, "standby", waves, V_LOCK, tstop, 5e-9, ("v(vctrl)",) + CAPS,
+                        method="gear")
     leak = -mean_over(t, i1 + i2, 1.05e-6, tstop)      # out of vctrl: positive
     droop = np.interp(50e-9, t, vc) - np.interp(tstop, t, vc)
     return leak, droop
