@@ -46,10 +46,10 @@
 * servo's tail instead: in a held dn pulse dm rose to vdd, Nt1 charged the tail node, and Nt2
 * passed that into tg, +58 mV in 300 ns, so the held-dn ramp read 53 uA against 41 uA up at
 * 0.40 V, pump bench at tt. With the output switches tg moved under 0.1 mV in the same
-* scratch deck.) Loop: dm's pole gm(buffer)/Cdm ~45 MHz, the servo's
+* scratch deck.) Loop, by estimate: dm's pole gm(buffer)/Cdm ~45 MHz, the servo's
 * integrator gm(servo) x gm(Ndt) / (Ct x gm(buffer)) ~10 MHz crossover: one integrator below
-* one pole (scratch transient at seed 3: a 1 ns held up pulse pulls dm 85 mV, back within
-* 50 ns with no ringing).
+* one pole (a scratch transient of the first cut at seed 3: a 1 ns held up pulse pulled dm
+* 85 mV, back within 50 ns with no ringing).
 *
 * Standby (en = 0 and the bias off, ib ~0 V): a detector on ib opens the en paths and clamps
 * su to vss and sd to vdd, so the vctrl switches stay reverse-biased with no current anywhere;
@@ -58,15 +58,16 @@
 * then (bo / bon from the detector, or en for the gate stacks), so the standby operating
 * point is well posed at -40 C: the amplifiers' loads, tails and outputs (pg, aa, at, ba,
 * bt, ta) and the replica branch (rx, rp) at vdd with their inputs off, the dummy cluster
-* (dm, ue) at vss, tg at vss (trim off), and the gates' series nodes at vdd. Each park is chosen so
-* that no on device joins it to the other rail: no static current in either state, only the
-* off devices' leakage (standby leak deck at slow: +50 nA of supply).
+* (dm, ue) at vss, tg at vss (trim off), and the gates' series nodes at vdd. Each park is
+* chosen so that no on device joins it to the other rail: no static current in either state,
+* only the off devices' leakage (a scratch copy of the preset bench's standby leak deck at
+* slow: 3.38 against 3.33 uA of supply).
 .subckt cp vdd vss up upb dn dnb en ib vctrl
 *
 * ---- NMOS bias and current sinks (all L = 84 nm, 4x min: output resistance, matching) ---
 Nb_d   ib ib vss vss nmos_lvt nfin=4 l=84n        $ input diode, 2.5 uA a fin at 10 uA (Vgs ~0.37 V at tt)
 Ndn_cs sd ib vss vss nmos_lvt nfin=8 l=84n        $ down current's fixed half: 2x the diode, 20 uA (was 16 fins, the whole 40 uA: the servo's Ndt now sets the rest)
-Nrn_cs rn ib vss vss nmos_lvt nfin=8 l=84n        $ replica sink: half of Ndn_cs, 20 uA
+Nrn_cs rn ib vss vss nmos_lvt nfin=8 l=84n        $ replica sink: half of the down current (Ndn_cs plus Ndt), 20 uA
 Nb_t   bt ib vss vss nmos_lvt nfin=4 l=84n        $ buffer tail: 1x, 10 uA
 Nr_t   at ib vss vss nmos_lvt nfin=2 l=84n        $ replica amplifier tail: 1/2x, 5 uA
 *

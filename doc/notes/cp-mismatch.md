@@ -22,3 +22,10 @@ could not take pg below ~0.22 V (its tail sits at vctrl less one Vgs), and the 1
 then ran out of Vsg with 0.10 V across it. Fix: up source 32 fins (replica 16), up switches 12
 fins (replica 6), amplifier pair 8 fins: the same ramp then held 32.3-32.7 uA from 0.33 to
 0.49 V (down side 33 uA).
+
+Third failure, under threshold mismatch: the replica loop matches the up current to the
+replica's down current, not to the main one, so the offsets of those four devices (near weak
+inversion, with no headroom in the window for more) parted up and down by up to 2.5x at the
+match bench's seed 3, and the static phase offset reached -73.5 ps. Fix: a servo on the dummy
+node trims half of the down sink to the up current between pulses (Match bench: a static
+phase offset of -74 ps under mismatch, its fix).
