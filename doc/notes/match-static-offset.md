@@ -50,19 +50,24 @@ servo leaves it almost nothing to carry. In the same DC scratch runs the up and 
 then met within 5, 7, 2 and 8 % at seeds 1 to 4 (seed 3: 53.5 against 52.5 uA, dm 8.7 mV from
 vctrl).
 
-Figures after the fix (signoff sim signoff/mulvane.toml match --corner tt, 2026-12-21, on
-08706dd; the servo's eleven devices sit after the others in the netlist, so seeds 1 to 4 draw
-the same offsets as before for the devices that were there, and new ones for the servo):
+Figures after the fix (signoff sim signoff/mulvane.toml match --corner tt, 2026-12-21; the
+servo's devices sit after the others in the netlist, so seeds 1 to 4 draw the same offsets as
+before for the devices that were there, and new ones for the servo's). Two runs: on 08706dd,
+with the servo's tail gated off during pulses, and on 09def9e, the pump as it stands, with
+the servo's output switched instead (the tail-gated cut wound its trim in long held pulses,
+analog/cp.sp "down-current servo"):
 
-| seed | static phase offset | Icp the loop sees | residual a cycle | ripple | spur (25 GHz/V) | flag errors |
-|---|---|---|---|---|---|---|
-| 1 | +1.53 ps | 34.13 uA | 0.004 fC | 0.8 uV | -88.1 dBc | 0 of 64 |
-| 2 | -4.86 ps | 22.51 uA | -0.000 fC | 0.7 uV | -89.0 dBc | 0 of 64 |
-| 3 | -0.85 ps | 54.66 uA | -0.003 fC | 0.2 uV | -100.0 dBc | 0 of 64 |
-| 4 | +3.70 ps | 47.36 uA | 0.006 fC | 1.1 uV | -85.0 dBc | 0 of 64 |
+| seed | offset, 08706dd | offset, 09def9e | Icp the loop sees | residual a cycle | ripple | spur (25 GHz/V) | flag errors |
+|---|---|---|---|---|---|---|---|
+| 1 | +1.53 ps | -8.45 ps | 33.37 uA | 0.016 fC | 2.6 uV | -77.8 dBc | 0 of 64 |
+| 2 | -4.86 ps | -4.31 ps | 22.52 uA | -0.001 fC | 0.7 uV | -88.6 dBc | 0 of 64 |
+| 3 | -0.85 ps | -0.10 ps | 54.81 uA | -0.000 fC | 0.3 uV | -97.5 dBc | 0 of 64 |
+| 4 | +3.70 ps | +3.87 ps | 47.40 uA | 0.006 fC | 1.1 uV | -84.9 dBc | 0 of 64 |
 
-Rows: match_spo -4.86 ps (+-50 ps), match_spur -85.0 dBc (at most -35), match_flags 0; the
-bench took 1977 s of CPU on three simulators, about 18 minutes. The loop's Icp still moves with
-the seed (22.5 to 54.7 uA): that is the bias diode's and the replica's offset on the pump's
+(The columns after the offsets are 09def9e's.) Rows on 09def9e: match_spo -8.45 ps (+-50 ps),
+match_spur -77.8 dBc (at most -35), match_flags 0 of 256; the bench took 1956 s of CPU on
+three simulators, about 19 minutes (08706dd: -4.86 ps, -85.0 dBc, 0; 1977 s).
+
+The loop's Icp still moves with the seed (22.5 to 54.8 uA): that is the bias diode's and the replica's offset on the pump's
 size, which the servo does not touch (it only equalises up and down); the loop's gain spread
 under mismatch is not a row here.
