@@ -17,13 +17,16 @@ small changes elsewhere.
 Fix (analog/cp.sp, "standby parks"): a 1-fin device on each such node, on only in standby
 (gate bo or bon, from the pump's bias detector) or while disabled (gate en, for the gate
 stacks), taking the node to the rail at which every device on it is off: the amplifiers'
-loads, tails and outputs to vdd (their inputs are then off whatever vctrl is), the replica
-branch and the dummy cluster to vss, the servo's tg to vss (the trim off), the series nodes to
-vdd. No park joins an on device to the other rail, so neither state draws static current: the
-preset bench's standby leak deck, copied with the parks in and no shunt (scratch .op,
-2026-12-21), drew 103.8 nA from vdd at tt and 3.38 uA at slow (102.9 nA and 3.33 uA before,
-both with the 1e11 shunt the bench then carried), and its operating point ran without any shunt at tt, slow, fast
-and cold_slow; the current out of vctrl into the pump was 4.7 / 32.5 / 5.8 / 3.3 pA there.
+loads, tails and outputs and the replica branch to vdd (their inputs are then off whatever
+vctrl is), the dummy cluster to vss, the servo's tg to vss (the trim off), the series nodes
+to vdd. (The replica branch first went to vss: the standby point was as good, but the pump
+bench's standby deck then stopped at fast on the bias's turn-off edge; see the note "pump: the
+standby entry at -40 C".) No park joins an on device to the other rail, so neither state draws static current: the
+preset bench's standby leak deck, copied with the parks in (the pump of 09def9e) and no
+shunt (scratch .op, 2026-12-21), drew 103.9 nA from vdd at tt and 3.38 uA at slow (102.9 nA
+and 3.33 uA with the pump before the parks, both with the 1e11 shunt the bench then carried),
+and its operating point ran without any shunt at tt, slow, fast and cold_slow; the current out
+of vctrl into the pump was 4.7 / 32.5 / 6.0 / 3.3 pA there.
 
 What was tried and dropped: parking vmid as well. vmid is the outer end of the filter's
 stacked vmid gate, whose middle node floats by design near vctrl's side; held at a rail it
