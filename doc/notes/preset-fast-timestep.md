@@ -52,23 +52,25 @@ it changes the pump, and is not done here.
 
 Mended in the design: the pump's floating standby nodes are now parked at rails (analog/cp.sp,
 standby parks; the note "cp: floating nodes of the disabled pump at -40 C"), and the shunts
-came out: the leak, droop and settle runs carry none. With f9ae33a's decks (no shunt, and no
-0.1 ns rerun either; signoff sim signoff/mulvane.toml preset --corner C, 2026-12-21) every
-row met:
+came out: the leak, droop and settle runs carry none. The preset bench (signoff sim
+signoff/mulvane.toml preset --corner C, 2026-12-21) with the pump as it stands (the netlist of
+09def9e) met every row:
 
 | corner | path | settle | leak (lpf / cp) | droop | R open |
 |---|---|---|---|---|---|
 | tt | 583.8 Ohm | 372.5 ns | 0.513 nA (0.514 / 0.005) | 0.0507 mV | 99.9997 % |
-| slow | 827.8 Ohm | 608.8 ns | 0.814 nA (0.790 / 0.033) | 0.0677 mV | 99.997 % |
-| fast | 414.0 Ohm | 218.9 ns | 0.678 nA (0.676 / 0.006) | 0.0834 mV | 99.9997 % |
-| cold_slow (`--corner slow --at temp=-40`) | 754.0 Ohm | 592.8 ns | 0.341 nA (0.339 / 0.003) | 0.0282 mV | 99.9997 % |
+| slow | 827.8 Ohm | 608.7 ns | 0.814 nA (0.790 / 0.033) | 0.0681 mV | 99.997 % |
+| fast | 414.0 Ohm | 218.9 ns | 0.679 nA (0.676 / 0.006) | 0.0834 mV | 100 % |
+| cold_slow (`--corner slow --at temp=-40`) | 754.0 Ohm | 592.8 ns | 0.341 nA (0.339 / 0.003) | 0.0282 mV | 100 % |
 
-The droop agrees with the leak at each corner (fast: 0.678 nA x 10 us / 82 pF = 0.083 mV
+The droop agrees with the leak at each corner (fast: 0.679 nA x 10 us / 82 pF = 0.083 mV
 against 0.083 mV read); without the shunts' own ~4 pA a node the leak reads lower than with
 them: at tt 0.513 nA against 0.569 nA from the same bench on 142721d, before the parks.
 
-The 0.1 ns rerun stays: the patched copy of fault_circuit (git apply of the planted slip on a
-scratch copy of f9ae33a) stopped at fast in the settle deck, 114 ns in, "timestep too small"
-on preset_b, as before the parks; the slip puts one more 192-fin PMOS gate on the preset pin,
-whose kit driver is the node named. The clean decks never reach the rerun (it runs only on
-that stop), so the figures above stand.
+The 0.1 ns rerun of the settle run stays. With an earlier cut of the parks (f9ae33a) the clean
+decks ran through at every corner without it (figures within 0.1 ns, 0.3 pA and 0.5 uV of these), but the patched copy of fault_circuit (the planted slip applied to a
+scratch copy) stopped at fast in the settle deck, 114 ns in, "timestep too small" on preset_b;
+with the pump as it stands the clean fast deck stops there too (113.9 ns) and the rerun at
+0.1 ns carries it (the fast figures above come from it: 372 s of CPU against 118 s). The node
+is the preset pin's kit driver, static by then, as before the parks: the parks made the
+standby points well posed, not that step.
