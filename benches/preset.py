@@ -139,8 +139,8 @@ def settle_run(c, folder, v_final):
     # -40 C"); the clean decks run through at every corner and the cold crossing without it.
     ic = ".ic v(vctrl)=0 v(xlpf.c1)=0 v(vmid)=0 v(vring)=0"
     # a stop on the preset pin's driver node at 0.5 ns is run once more at a 0.1 ns largest
-    # step: the patched copy of fault_circuit (its bypass PMOS gate on preset, one more
-    # 192-fin load on that pin) still stops so at fast, 114 ns in, with the parks
+    # step: at fast, 114 ns in, the clean deck stops so with the pump's parks in, and so
+    # does the patched copy of fault_circuit (its bypass PMOS gate on preset)
     for name, tmax in (("settle", "0.5n"), ("settle_fine", "0.1n")):
         control = """tran 0.1n %g 0 %s
 linearize v(preset) v(vctrl)

@@ -68,8 +68,8 @@ against 0.083 mV read); without the shunts' own ~4 pA a node the leak reads lowe
 them: at tt 0.513 nA against 0.569 nA from the same bench on 142721d, before the parks.
 
 The 0.1 ns rerun of the settle run stays. With an earlier cut of the parks (f9ae33a) the clean
-decks ran through at every corner without it (figures within 0.1 ns, 0.3 pA and 0.5 uV of these), but the patched copy of fault_circuit (the planted slip applied to a
-scratch copy) stopped at fast in the settle deck, 114 ns in, "timestep too small" on preset_b;
+decks ran through at every corner without it (figures within 0.1 ns, 0.3 pA and 0.5 uV of
+these), but the patched copy of fault_circuit (the planted slip applied to a scratch copy) stopped at fast in the settle deck, 114 ns in, "timestep too small" on preset_b;
 with the pump as it stands the clean fast deck stops there too (113.9 ns) and the rerun at
 0.1 ns carries it (the fast figures above come from it: 372 s of CPU against 118 s). The node
 is the preset pin's kit driver, static by then, as before the parks: the parks made the
