@@ -21,8 +21,8 @@ through, and so did the original pump's at cold_slow.
 
 Fix: the standby deck runs under gear (benches/pump.py, standby); the others stay on trap.
 The replica branch's parks went to vdd (analog/cp.sp), the standby clamps stay at 21 nm.
-A deck that measures a leakage over 10 us at a 5 ns largest step loses nothing to gear's
-damping. The pump bench's standby figures with it (signoff sim signoff/mulvane.toml pump
+The deck measures a leakage over 10 us at a 5 ns largest step, where gear's damping is of no
+weight. The pump bench's standby figures with it (signoff sim signoff/mulvane.toml pump
 --corner C, 2026-12-21, on 09def9e): leak_na 0.576 / 0.894 / 0.729 / 0.390 and droop_mv
 0.0547 / 0.0685 / 0.0888 / 0.0281 at tt / slow / fast / cold_slow (`--corner slow --at
 temp=-40`), every run through to 10.05 us; spur and flags met at all four (note "cp: the
