@@ -170,17 +170,17 @@ Nt1 ta dm tq vss nmos_lvt nfin=8 l=42n            $ in+ = dm (diode side): dm up
 Nt2 to vctrl tq vss nmos_lvt nfin=8 l=42n         $ in- = vctrl; output to
 Nt3 ta ta vdd vdd pmos_lvt nfin=1 l=84n           $ mirror load diode
 Nt4 to ta vdd vdd pmos_lvt nfin=1 l=84n           $ mirror load output
-Nd_n dno gnv vss vss nmos_lvt nfin=1 l=21n        $ dno = NOT gnv, for the servo's tail gate
+Nd_n dno gnv vss vss nmos_lvt nfin=1 l=21n        $ dno = NOT gnv, for the servo's output switch
 Nd_p dno gnv vdd vdd pmos_lvt nfin=1 l=21n        $ same
 Ns_u to gpv ts vss nmos_lvt nfin=2 l=21n          $ output switch: closed while up is off (gpv = NAND(up, en) high); passes tg's 0.25-0.45 V with >= 0.2 V of drive
 Ns_d ts dno tg vss nmos_lvt nfin=2 l=21n          $ in series: closed while dn is off (dno = NOT gnv); open, tg holds on Ct
 *
 * ---- standby parks: 1 fin each, on only in standby (bon = 0, bo = 1) or while disabled
 *      (en = 0, gate stacks); each node goes to the rail at which every device on it is off
-Npk_tg tg bo vss vss nmos_lvt nfin=1 l=21n        $ tg to vss: trim off (and the servo restarts from 0 at wake, 2.5 uA into Ct, ~150 ns)
+Npk_tg tg bo vss vss nmos_lvt nfin=1 l=21n        $ tg to vss: trim off (the servo restarts from 0 when the bias returns: 2.5 uA into Ct, ~150 ns by estimate, inside the preset)
 Npk_pg pg bon vdd vdd pmos_lvt nfin=1 l=21n       $ pg to vdd: up source and replica off
 Npk_aa aa bon vdd vdd pmos_lvt nfin=1 l=21n       $ replica amplifier's mirror to vdd
-Npk_at at bon vdd vdd pmos_lvt nfin=1 l=21n       $ replica amplifier's tail node to vdd: its pair off (gates at rx = 0 and vctrl)
+Npk_at at bon vdd vdd pmos_lvt nfin=1 l=21n       $ replica amplifier's tail node to vdd: its pair off (Na1's three terminals at vdd, Na2's gate at vctrl)
 Npk_ba ba bon vdd vdd pmos_lvt nfin=1 l=21n       $ buffer's mirror to vdd
 Npk_bt bt bon vdd vdd pmos_lvt nfin=1 l=21n       $ buffer's tail node to vdd: its pair off whatever vctrl is
 Npk_ta ta bon vdd vdd pmos_lvt nfin=1 l=21n       $ servo's mirror to vdd: Nt4 off, so tg's park sees no pull-up
