@@ -8,9 +8,16 @@
 * switching point by Rf (output to input). The inverter then sees the ring's swing centred on its
 * threshold whatever vring is, so a 0.3 V swing gives a full-swing edge with no static fight, and
 * a threshold offset of the inverter (mismatch, corner) moves its bias point with it instead of
-* moving the duty cycle. Two inverters follow (gain and drive, fan-out ~3); a weak cross-coupled
+* moving the duty cycle. Two inverters follow (gain and drive, fan-out ~3); a cross-coupled
 * pair between the two middle nodes (w) holds them complementary, so the output duty cycle
 * is set by the crossing of the pair, not by one side's threshold.
+* Duty (outp at vdd/2, tt, vctrl 0.40 V, band 3; scratch runs of the buffer bench's own point
+* and seeds, 2026-12-21): the w nodes cross at 50.0 to 50.3 %; the output driver sets the rest.
+* At 12/18 fins its fall into 20 fF came ~3 ps after its rise: 51.0 %. 14/16 gave 49.7 %,
+* 14/17 50.0 % (20 seeds: 49.1 to 52.4 %). Of the seeds' spread, the buffer's own devices and
+* the ring's give about equal parts (seed 13: +1.6 and +1.1 %); a pair of 3 fins a device
+* (was 1) narrows it by ~15 % (seeds 11 and 13: 49.2 / 52.0 % against 49.1 / 52.4 %) and
+* moves the nominal duty by +0.1 %; 2 fins by half that; a 6/9-fin middle stage by nothing.
 *   Cc = 6 fF against ~1.5 fF of input-inverter gate and Miller load: ~80 % of the swing
 *   reaches x; the ring output sees ~1.2 fF.
 *   Rf = 200 kOhm: Rf (Cc + Cin) ~1.5 ns, six ring periods at 4 GHz, so the bias point holds
@@ -44,11 +51,11 @@ Nt_p_p rp enb xp vdd pmos_lvt nfin=1 l=21n        $ p half of the switch
 Cw_rp rp vss {cwire}
 Npk_p xp enb vss vss nmos_lvt nfin=1 l=21n        $ park: xp to vss while en = 0
 Cw_yp yp vss {cwire}
-Nm_n_p wp yp vss vss nmos_lvt nfin=4 l=21n       $ fan-out ~2 from the input inverter
-Nm_p_p wp yp vdd vdd pmos_lvt nfin=6 l=21n       $ 3/2 as above
+Nm_n_p wp yp vss vss nmos_lvt nfin=4 l=21n       $ fan-out ~2 from the input inverter; 6/9 fins moved no duty (scratch, seeds 11, 13)
+Nm_p_p wp yp vdd vdd pmos_lvt nfin=6 l=21n       $ 3/2: wp, wn cross vdd/2 at 50.0 to 50.3 % duty (tt)
 Cw_wp wp vss {cwire}
-No_n_p outn wp vss vss nmos_lvt nfin=12 l=21n    $ 20 fF in ~12 ps at 0.7 V; fan-out 3
-No_p_p outn wp vdd vdd pmos_lvt nfin=18 l=21n    $ 3/2 as above
+No_n_p outn wp vss vss nmos_lvt nfin=14 l=21n    $ 31 fins: 20 fF in ~12 ps at 0.7 V, fan-out 3 from w; see the header
+No_p_p outn wp vdd vdd pmos_lvt nfin=17 l=21n    $ 17/14: even rise and fall into 20 fF (12/18 gave a 3 ps late fall)
 * ---- n side: inn -> xn -> yn -> wn -> outp, mirror image of the p side
 Cc_n inn xn {6f*cfac}                            $ as Cc_p
 Cw_xn xn vss {cwire}
@@ -63,11 +70,11 @@ Cw_yn yn vss {cwire}
 Nm_n_n wn yn vss vss nmos_lvt nfin=4 l=21n       $ as Nm_n_p
 Nm_p_n wn yn vdd vdd pmos_lvt nfin=6 l=21n       $ as Nm_p_p
 Cw_wn wn vss {cwire}
-No_n_n outp wn vss vss nmos_lvt nfin=12 l=21n    $ as No_n_p
-No_p_n outp wn vdd vdd pmos_lvt nfin=18 l=21n    $ as No_p_p
-* ---- cross-coupled pair on the middle nodes: 1/4 of their drivers, aligns the two sides
-Nx_n_p wp wn vss vss nmos_lvt nfin=1 l=21n       $ weak: aligns, does not slow the edge
-Nx_p_p wp wn vdd vdd pmos_lvt nfin=1 l=21n       $ weak
-Nx_n_n wn wp vss vss nmos_lvt nfin=1 l=21n       $ weak
-Nx_p_n wn wp vdd vdd pmos_lvt nfin=1 l=21n       $ weak
+No_n_n outp wn vss vss nmos_lvt nfin=14 l=21n    $ as No_n_p
+No_p_n outp wn vdd vdd pmos_lvt nfin=17 l=21n    $ as No_p_p
+* ---- cross-coupled pair on the middle nodes: aligns the two sides (see the header)
+Nx_n_p wp wn vss vss nmos_lvt nfin=3 l=21n       $ 3/4 of Nm_n: holds wp, wn complementary; see the header
+Nx_p_p wp wn vdd vdd pmos_lvt nfin=3 l=21n       $ 1/2 of Nm_p: Nm still flips the pair
+Nx_n_n wn wp vss vss nmos_lvt nfin=3 l=21n       $ as Nx_n_p
+Nx_p_n wn wp vdd vdd pmos_lvt nfin=3 l=21n       $ as Nx_p_p
 .ends buf
