@@ -15,9 +15,11 @@
 * and seeds, 2026-12-21): the w nodes cross at 50.0 to 50.3 %; the output driver sets the rest.
 * At 12/18 fins its fall into 20 fF came ~3 ps after its rise: 51.0 %. 14/16 gave 49.7 %,
 * 14/17 50.0 % (20 seeds: 49.1 to 52.4 %). Of the seeds' spread, the buffer's own devices and
-* the ring's give about equal parts (seed 13: +1.6 and +1.1 %); a pair of 3 fins a device
-* (was 1) narrows it by ~15 % (seeds 11 and 13: 49.2 / 52.0 % against 49.1 / 52.4 %) and
-* moves the nominal duty by +0.1 %; 2 fins by half that; a 6/9-fin middle stage by nothing.
+* the ring's give about equal parts (seed 13: +1.6 and +1.1 %). A pair of 3 fins a device
+* narrowed it by ~15 % (seeds 11 and 13: 49.2 / 52.0 % against 49.1 / 52.4 %), but with 2 or 3
+* fins the ring-top deck (band 7, vctrl = vdd - 0.12 V) stops at fast ("timestep too small" on
+* the en driver's static node, doc/notes/buf-duty-centre.md): the pair stays at 1 fin. A
+* 6/9-fin middle stage moved nothing.
 *   Cc = 6 fF against ~1.5 fF of input-inverter gate and Miller load: ~80 % of the swing
 *   reaches x; the ring output sees ~1.2 fF.
 *   Rf = 200 kOhm: Rf (Cc + Cin) ~1.5 ns, six ring periods at 4 GHz, so the bias point holds
@@ -73,8 +75,8 @@ Cw_wn wn vss {cwire}
 No_n_n outp wn vss vss nmos_lvt nfin=14 l=21n    $ as No_n_p
 No_p_n outp wn vdd vdd pmos_lvt nfin=17 l=21n    $ as No_p_p
 * ---- cross-coupled pair on the middle nodes: aligns the two sides (see the header)
-Nx_n_p wp wn vss vss nmos_lvt nfin=3 l=21n       $ 3/4 of Nm_n: holds wp, wn complementary; see the header
-Nx_p_p wp wn vdd vdd pmos_lvt nfin=3 l=21n       $ 1/2 of Nm_p: Nm still flips the pair
-Nx_n_n wn wp vss vss nmos_lvt nfin=3 l=21n       $ as Nx_n_p
-Nx_p_n wn wp vdd vdd pmos_lvt nfin=3 l=21n       $ as Nx_p_p
+Nx_n_p wp wn vss vss nmos_lvt nfin=1 l=21n       $ weak: aligns; 2 or 3 fins stop the fast ring-top deck (see the header)
+Nx_p_p wp wn vdd vdd pmos_lvt nfin=1 l=21n       $ weak, as Nx_n_p
+Nx_n_n wn wp vss vss nmos_lvt nfin=1 l=21n       $ as Nx_n_p
+Nx_p_n wn wp vdd vdd pmos_lvt nfin=1 l=21n       $ as Nx_p_p
 .ends buf
