@@ -8,13 +8,13 @@
 * switching point by Rf (output to input). The inverter then sees the ring's swing centred on its
 * threshold whatever vring is, so a 0.3 V swing gives a full-swing edge with no static fight, and
 * a threshold offset of the inverter (mismatch, corner) moves its bias point with it instead of
-* moving the duty cycle. Two inverters follow (gain and drive, fan-out ~3); a cross-coupled
+* moving the duty cycle. Two inverters follow (gain and drive, fan-out ~3); a weak cross-coupled
 * pair between the two middle nodes (w) holds them complementary, so the output duty cycle
 * is set by the crossing of the pair, not by one side's threshold.
 * Duty (outp at vdd/2, tt, vctrl 0.40 V, band 3; scratch runs of the buffer bench's own point
 * and seeds, 2026-12-21): the w nodes cross at 50.0 to 50.3 %; the output driver sets the rest.
 * At 12/18 fins its fall into 20 fF came ~3 ps after its rise: 51.0 %. 14/16 gave 49.7 %,
-* 14/17 50.0 % (20 seeds: 49.1 to 52.4 %). Of the seeds' spread, the buffer's own devices and
+* 14/17 50.0 % (buffer bench at tt: duty_nom 50.02, 20 seeds 49.08 to 52.39 %). Of the seeds' spread, the buffer's own devices and
 * the ring's give about equal parts (seed 13: +1.6 and +1.1 %). A pair of 3 fins a device
 * narrowed it by ~15 % (seeds 11 and 13: 49.2 / 52.0 % against 49.1 / 52.4 %), but with 2 or 3
 * fins the ring-top deck (band 7, vctrl = vdd - 0.12 V) stops at fast ("timestep too small" on
@@ -29,14 +29,13 @@
 * Rf and drives xp to vss and xn to vdd, the states of a ring held with p0 low and n0 high, so
 * every inverter sits at a rail (yp high, wp low, outn high; yn low, wn high, outp low), the
 * cross-coupled pair agrees with them and Rf carries nothing: leakage only. Measured (buffer
-* bench, `signoff sim signoff/mulvane.toml buffer --corner C`, each buffer on its own supply,
-* ring held or its supply off, worst): 7.6 / 217 / 0.46 nA a buffer at tt / slow / fast, outp
-* and outn within 0.07 mV of their rails. After en rises (with ring en, as the logic does, or
-* 5 ns after it) the bias point returns through Rf and the switch: full swing at the steady
-* duty (within 2 %) 2.7 / 3.9 / 1.7 ns after the en pin, inside the 16 ns the logic leaves
-* before the dividers run. With en = 1 the swing is 100.7 / 99.6 / 100.8 % of vdd. (Ring before
-* its width scaling; with the scaled ring, slow and fast: 217 / 0.46 nA, 3.6 / 2.0 ns,
-* 99.8 / 100.7 %.)
+* bench, `signoff sim signoff/mulvane.toml buffer --corner C`, 2026-12-21, these sizes, each
+* buffer on its own supply, ring held or its supply off, worst): 7.7 / 215 / 0.48 nA a buffer
+* at tt / slow / fast, outp and outn within 0.06 mV of their rails. After en rises (with ring
+* en, as the logic does, or 5 ns after it) the bias point returns through Rf and the switch:
+* full swing at the steady duty (within 2 %) 2.9 / 3.6 / 2.0 ns after the en pin, inside the
+* 16 ns the logic leaves before the dividers run. With en = 1 the swing is 100.8 / 100.1 /
+* 100.9 % of vdd and the duty 50.0 / 49.9 / 50.0 % (vctrl 0.40 V, band 3).
 .subckt buf vdd vss en inp inn outp outn
 * ---- enable inverter
 Ne_n enb en vss vss nmos_lvt nfin=1 l=21n         $ minimum: drives three 1-fin gates

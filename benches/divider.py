@@ -1,11 +1,11 @@
-"""Divider chains: buffer + div2 + div678 at the corner, against the ring's reachable top.
+"""Divider bench: buffer + div2 + div678 at the corner, against the ring's reachable top.
 
-The divider bench itself is the plain deck benches/divider.sp (with benches/divider_post.py for
-the count check); it prints the same figures as main() below (doc/notes/div-deck.md). This module
-stays for the model bench, which runs the N = 16 chain cut short (run_chains, check_chain), and
-the post script, which takes check_chain from here. main() still runs as a command bench
-(`env PYTHONPATH=. python3 benches/divider.py`, cells bias reg ring buf div2 div678): two
-ngspice runs, one after the other, in $SIGNOFF_DIR:
+Run by signoff (`env PYTHONPATH=. python3 benches/divider.py`, cells bias reg ring buf div2
+div678). benches/divider.sp is the same bench as a plain deck (same figures at tt); it is not
+the signed-off bench because its chains stop at fast at the 2.5 ps step and the retry below
+can't live in a deck (doc/notes/div-deck.md). The model bench runs the N = 16 chain of this
+module cut short (run_chains, check_chain). Two ngspice runs, one after the other, in
+$SIGNOFF_DIR:
 
   ring_top   regulator + ring + buffers (benches/vco.py): top band (7), vctrl at the pump's
              upper limit vdd - 0.12 V. Its frequency is the highest the ring can reach.

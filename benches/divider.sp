@@ -1,9 +1,13 @@
 * Mulvane divider bench: divider buffer + div2 + div678 against the ring's reachable top
 *
-* Run by signoff as a deck (signoff/mulvane.toml, bench divider; cells bias reg ring buf div2
-* div678), which supplies {vdd}, {rfac}, {cfac}, {cwire}, the models, .temp and the cells.
-* benches/divider_post.py reads the chains' waveforms after the run for the figures of whole
-* edge lists (count_errors, f_div_max_ghz, headroom_pct) and the bench's cpu_s.
+* The divider bench of benches/divider.py as a plain deck, for signoff as a deck bench (deck =
+* "benches/divider.sp", post = "env PYTHONPATH=. python3 benches/divider_post.py", cells bias
+* reg ring buf div2 div678); signoff supplies {vdd}, {rfac}, {cfac}, {cwire}, the models, .temp
+* and the cells. The post script reads the chains' waveforms for the figures of whole edge lists
+* (count_errors, f_div_max_ghz, headroom_pct) and prints cpu_s. Same figures as the script at tt
+* (doc/notes/div-deck.md). Not the signed-off bench yet: at fast the chains stop at the 2.5 ps
+* step ("timestep too small" on the clock driver at 0.70 ns); the script then runs them again at
+* 1.25 ps, and a deck can't, since signoff voids a run whose log holds an ngspice stop.
 *
 * Two circuits in one deck, run one after the other (.if on the parameter part):
 *  1 ring_top: bias + regulator + ring + both buffers (the regulator-and-ring deck of the ring
