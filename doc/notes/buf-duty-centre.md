@@ -59,3 +59,12 @@ Figures after the fix (`signoff sim signoff/mulvane.toml buffer --corner C --out
 The seeds' duties at tt: mean 50.30 %, standard deviation 0.85 %, seed 13 the maximum (52.39 %,
 0.61 % inside the row). The seeds sit 0.3 % above the nominal point; a nominal duty of about
 49.7 % (output driver 15/17, not run) would centre them.
+
+The divider's clock comes from the same buffer (p2/n2). Divider bench at tt after the change
+(`signoff sim signoff/mulvane.toml divider --corner tt`, 2026-12-21), before -> after:
+f_ring_top_ghz 4.9590 -> 4.9596; first_fb_excess_n12/14/16_ps -33.76 / -33.65 / -33.61 ->
+-33.39 / -33.26 / -33.20; div_delay_n12/14/16_ps 26.86 / 26.90 / 26.89 -> 26.90 / 26.95 / 26.96;
+release_phase_ps 187.56 -> 187.93; sample_margin_ps 67.47 -> 67.26; run_lag_ps 24.20 -> 24.08;
+run_margin_ps 95.89 -> 96.59; fb_duty_n12/14/16_pct 50.20 / 43.02 / 50.15 -> 50.20 / 43.02 /
+50.14; count_errors 0 -> 0; idiv_ua 11.42 -> 11.42; f_div_max_ghz 12.398 -> 12.399;
+headroom_pct 150 -> 150. (With the 3-fin pair the ring top had moved to 4.9615 GHz.)

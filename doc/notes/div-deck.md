@@ -19,8 +19,9 @@ benches/divider_post.py.
   cpu_s (ngspice's analysis time of both runs plus its own CPU).
 - First tries that failed: both circuits in one netlist with the idle part held found no
   operating point at reltol 1e-4 (gmin and source stepping failed); with the idle part's
-  supplies at 0 V it ran, but the idle part's sources put their breakpoints into the other run
-  and moved f_ring_top by 0.05 %, and the idle devices cost CPU. `.if` on `part` leaves each run
+  supplies at 0 V it ran, but f_ring_top came out 4.96135 GHz against the script's 4.9590 on
+  the same cells (the idle chains' clock sources, at 0 V, still put their edges into the ring
+  run as breakpoints: the likely cause, not separated), and the idle devices cost CPU. `.if` on `part` leaves each run
   with its own circuit only.
 
 Figures, tt (`signoff sim signoff/mulvane.toml divider --corner tt`, 2026-12-21; the script with
