@@ -46,8 +46,12 @@ Figures, tt (`signoff sim signoff/mulvane.toml divider --corner tt`, 2026-12-21;
 | cpu_s | 342.9 | 402.2 |
 
 Every figure agrees to the script's printed digits (differences 0.005 ps or less); the chains
-ran 20501 time points against the script's 20498. The deck's CPU is 17 % higher; not
-separated (the machine was shared with other runs).
+ran 20501 time points against the script's 20498. The CPU difference of this pair is the shared
+machine's: on the final buffer (1-fin pair, the same two commands at tt, 2026-12-21) the deck
+took 311.5 s and the script 310.9 s, and again every figure agreed within 0.005 (f_ring_top_ghz
+4.9596 both, first_fb_excess_n12/14/16 -33.390 / -33.262 / -33.200 against -33.39 / -33.26 /
+-33.20 ps, run_margin 96.588 against 96.59 ps, div_delay 26.897 / 26.947 / 26.957 against
+26.90 / 26.95 / 26.96 ps, count_errors 0, f_div_max_ghz 12.3990, headroom_pct 150.00 both).
 
 Slow (`... divider --corner slow`, same buffer, deck): f_ring_top_ghz 4.35533, first_fb_excess
 -18.344 / -18.062 / -17.895 ps, div_delay 34.606 / 34.689 / 34.701 ps, run_margin_ps 80.416,
@@ -58,8 +62,11 @@ Fast (`... divider --corner fast`, deck, the final 1-fin-pair buffer): part 1 ra
 (f_ring_top_ghz 5.49092); the chains stopped at 0.699 ns, "Timestep too small ... trouble with
 node ckp_b" (the clock driver's first inverter), at the 2.5 ps step. The script's chain deck at
 fast with the same cells stops at the same time point (a scratch run of its chains.sp); the
-script then runs the chains again at 1.25 ps (doc/notes/div-timestep.md). The deck can't: its
-log would hold the stop, and signoff voids such a run.
+script then runs the chains again at 1.25 ps (doc/notes/div-timestep.md); so it did in
+`signoff sim signoff/mulvane.toml divider --corner fast` on the final buffer (its 2.5 ps chains
+stopped at 0.699 ns too): f_ring_top_ghz 5.4905, first_fb_excess -43.08 / -43.03 / -43.02 ps,
+run_margin_ps 106.41, count_errors 0, f_div_max_ghz 13.726, headroom_pct 150, cpu_s 538.1. The
+deck can't: its log would hold the stop, and signoff voids such a run.
 
 The deck with the chains at 1.25 ps at every corner (scratch run of the tt deck above, step
 changed only): the delays move by -0.43 to -0.56 ps (div_delay_n12 26.578 against 27.066 ps,
