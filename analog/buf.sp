@@ -14,8 +14,9 @@
 * Duty (outp at vdd/2, tt, vctrl 0.40 V, band 3; scratch runs of the buffer bench's own point
 * and seeds, 2026-12-21): the w nodes cross at 50.0 to 50.3 %; the output driver sets the rest.
 * At 12/18 fins its fall into 20 fF came ~3 ps after its rise: 51.0 %. 14/16 gave 49.7 %,
-* 14/17 50.0 % (buffer bench at tt: duty_nom 50.02, 20 seeds 49.08 to 52.39 %). Of the seeds' spread, the buffer's own devices and
-* the ring's give about equal parts (seed 13: +1.6 and +1.1 %). A pair of 3 fins a device
+* 14/17 50.0 % (buffer bench at tt: duty_nom 50.02, 20 seeds 49.08 to 52.39 %). Of the seeds'
+* spread, the buffer's own devices and the ring's give about equal parts (seed 13: +1.6 and
+* +1.1 %). A pair of 3 fins a device
 * narrowed it by ~15 % (seeds 11 and 13: 49.2 / 52.0 % against 49.1 / 52.4 %), but with 2 or 3
 * fins the ring-top deck (band 7, vctrl = vdd - 0.12 V) stops at fast ("timestep too small" on
 * the en driver's static node, doc/notes/buf-duty-centre.md): the pair stays at 1 fin. A
@@ -52,11 +53,11 @@ Nt_p_p rp enb xp vdd pmos_lvt nfin=1 l=21n        $ p half of the switch
 Cw_rp rp vss {cwire}
 Npk_p xp enb vss vss nmos_lvt nfin=1 l=21n        $ park: xp to vss while en = 0
 Cw_yp yp vss {cwire}
-Nm_n_p wp yp vss vss nmos_lvt nfin=4 l=21n       $ fan-out ~2 from the input inverter; 6/9 fins moved no duty (scratch, seeds 11, 13)
-Nm_p_p wp yp vdd vdd pmos_lvt nfin=6 l=21n       $ 3/2: wp, wn cross vdd/2 at 50.0 to 50.3 % duty (tt)
+Nm_n_p wp yp vss vss nmos_lvt nfin=4 l=21n       $ fan-out ~2 from the input inverter; 6/9 moved no duty
+Nm_p_p wp yp vdd vdd pmos_lvt nfin=6 l=21n       $ 3/2: w crosses vdd/2 at 50.0 to 50.3 % duty (tt)
 Cw_wp wp vss {cwire}
-No_n_p outn wp vss vss nmos_lvt nfin=14 l=21n    $ 31 fins: 20 fF in ~12 ps at 0.7 V, fan-out 3 from w; see the header
-No_p_p outn wp vdd vdd pmos_lvt nfin=17 l=21n    $ 17/14: even rise and fall into 20 fF (12/18 gave a 3 ps late fall)
+No_n_p outn wp vss vss nmos_lvt nfin=14 l=21n    $ 31 fins: 20 fF in ~12 ps, fan-out 3 from w
+No_p_p outn wp vdd vdd pmos_lvt nfin=17 l=21n    $ 17/14: even rise and fall into 20 fF (12/18: fall 3 ps late)
 * ---- n side: inn -> xn -> yn -> wn -> outp, mirror image of the p side
 Cc_n inn xn {6f*cfac}                            $ as Cc_p
 Cw_xn xn vss {cwire}
@@ -74,7 +75,7 @@ Cw_wn wn vss {cwire}
 No_n_n outp wn vss vss nmos_lvt nfin=14 l=21n    $ as No_n_p
 No_p_n outp wn vdd vdd pmos_lvt nfin=17 l=21n    $ as No_p_p
 * ---- cross-coupled pair on the middle nodes: aligns the two sides (see the header)
-Nx_n_p wp wn vss vss nmos_lvt nfin=1 l=21n       $ weak: aligns; 2 or 3 fins stop the fast ring-top deck (see the header)
+Nx_n_p wp wn vss vss nmos_lvt nfin=1 l=21n       $ weak: aligns; 2 or 3 fins stop a deck at fast (header)
 Nx_p_p wp wn vdd vdd pmos_lvt nfin=1 l=21n       $ weak, as Nx_n_p
 Nx_n_n wn wp vss vss nmos_lvt nfin=1 l=21n       $ as Nx_n_p
 Nx_p_n wn wp vdd vdd pmos_lvt nfin=1 l=21n       $ as Nx_p_p
