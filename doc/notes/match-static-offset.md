@@ -68,6 +68,10 @@ analog/cp.sp "down-current servo"):
 match_spur -77.8 dBc (at most -35), match_flags 0 of 256; the bench took 1956 s of CPU on
 three simulators, about 19 minutes (08706dd: -4.86 ps, -85.0 dBc, 0; 1977 s).
 
+With doubled wire loads (signoff sim signoff/mulvane.toml match --corner tt --at
+cwire=0.3e-15, 2026-12-21, on 9cc0b6e, the same pump): -10.02, -4.67, +0.15 and +5.05 ps at
+seeds 1 to 4, spur at worst -77.0 dBc, no flag error in 256 checks (1239 s of CPU).
+
 The loop's Icp still moves with the seed (22.5 to 54.8 uA): that is the bias diode's and the replica's offset on the pump's
 size, which the servo does not touch (it only equalises up and down); the loop's gain spread
 under mismatch is not a row here.
