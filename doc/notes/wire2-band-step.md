@@ -58,9 +58,11 @@ Kvco is 7.8 GHz/V (7.6 with the wire doubled) at vmid and higher below it.
 What it costs: the span of the bands shrinks (band 7 / band 0 at slow's vmid 1.673 -> 1.522),
 so band 0 sits higher: at fast's vmid 3.87 GHz (3.42 before), and N = 12 at fast (3.0 GHz)
 locks in band 0 well below vmid (band 0 at fast: 1.656 GHz at 0.30 V, 3.875 at 0.4395 V).
-The balance row is where it was: `signoff sim signoff/mulvane.toml balance --corner slow --out
-/work/runs/ring/balance_slow` (2026-12-21) gives 3.08 % in band 7 (limit 2 %; 3.08 % before,
-on signoff/pending). The start-up bench, `signoff sim signoff/mulvane.toml startup --corner C
+The balance row moves little: `signoff sim signoff/mulvane.toml balance --corner slow --out
+/work/runs/ring/balance_slow_refit` (2026-12-21) gives 3.10 % in band 7 (limit 2 %), against
+3.08 % for the bank before (the same command on a8f75cb's netlist, /work/runs/ring/balance_slow;
+the row stays on signoff/pending): the smaller Cf leaves the devices a larger share of band 7's
+load. The start-up bench, `signoff sim signoff/mulvane.toml startup --corner C
 --out /work/runs/ring/startup_C` (2026-12-21), meets startup_ring (0 failures) and
 startup_preset (-0.002 mV at slow, +0.002 mV at fast); the ring starts in band 4 in 2.83 ns at
 slow and 2.10 ns at fast (10 full-swing cycles), at 3.494 and 4.750 GHz. The loop and wake
