@@ -67,3 +67,17 @@ load. The start-up bench, `signoff sim signoff/mulvane.toml startup --corner C
 startup_preset (-0.002 mV at slow, +0.002 mV at fast); the ring starts in band 4 in 2.83 ns at
 slow and 2.10 ns at fast (10 full-swing cycles), at 3.494 and 4.750 GHz. The loop and wake
 benches were not run on the refit.
+
+What it leaves open, the loop at slow with the wire doubled: `signoff sim signoff/mulvane.toml
+model --corner slow --at cwire=0.3e-15 --out /work/runs/ring/model_slow_w2` (2026-12-21, on the
+refit). At the search's own level (offset 0) and at -25 mV the search picks band 7, which now
+locks below vmid (0.3736 V) with Kvco 7.66 GHz/V and a bandwidth of 8.52 to 8.57 MHz (5.24
+before). At +25 mV of regulator offset the faster band 7 (4.216 GHz at that level) is further
+from 4 GHz than band 6 (3.958 GHz), so the search picks band 6, which locks at 0.3899 V on the
+flat top of its curve: Kvco 5.03 GHz/V, bandwidth 5.35 MHz (row bandwidth, at least 6 MHz:
+still missed, now in that one lock point). Jitter 3.10 ps, cold start 2.72 us, relock 100 ns,
+peaking 0.91 dB. A band bank cannot mend this alone: for band 7 to win at +25 mV, it would
+have to run below 4.0 GHz at slow's vmid with the wire doubled, which is the lock above vmid
+that the refit removed. Half a step either side of the search's level is where any band can
+lock, and at slow the curves flatten above ~0.41 V; the loop's gain calibration (the fix that
+doc/notes/wire2-loop-gain.md names) is what holds the bandwidth there.
