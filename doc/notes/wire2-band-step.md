@@ -81,3 +81,11 @@ have to run below 4.0 GHz at slow's vmid with the wire doubled, which is the loc
 that the refit removed. Half a step either side of the search's level is where any band can
 lock, and at slow the curves flatten above ~0.41 V; the loop's gain calibration (the fix that
 doc/notes/wire2-loop-gain.md names) is what holds the bandwidth there.
+
+With the normal wire the same bench on the refit (`signoff sim signoff/mulvane.toml model
+--corner slow --out /work/runs/ring/model_slow_w1_refit`, 2026-12-21) picks band 7 at -25 and
+0 mV (locks at 0.3861 and 0.3611 V, Kvco 8.68 GHz/V, 9.79 to 9.86 MHz) and band 6 at +25 mV
+(0.3673 V, Kvco 6.37 GHz/V, 6.89 MHz): bandwidth 6.89 to 9.86 MHz, against 6.48 to 6.54 MHz for
+the bank before (the same command on a8f75cb's netlist, /work/runs/ring/model_slow_w1). Jitter
+3.15 ps (3.03 before), cold start 2.91 us, relock 96 ns, peaking 0.77 dB. The loop bench was
+not run on the refit.
