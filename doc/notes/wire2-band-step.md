@@ -58,10 +58,34 @@ Kvco is 7.8 GHz/V (7.6 with the wire doubled) at vmid and higher below it.
 What it costs: the span of the bands shrinks (band 7 / band 0 at slow's vmid 1.673 -> 1.522),
 so band 0 sits higher: at fast's vmid 3.87 GHz (3.42 before), and N = 12 at fast (3.0 GHz)
 locks in band 0 well below vmid (band 0 at fast: 1.656 GHz at 0.30 V, 3.875 at 0.4395 V).
-The balance row is where it was: `signoff sim signoff/mulvane.toml balance --corner slow --out
-/work/runs/ring/balance_slow` (2026-12-21) gives 3.08 % in band 7 (limit 2 %; 3.08 % before,
-on signoff/pending). The start-up bench, `signoff sim signoff/mulvane.toml startup --corner C
+The balance row moves little: `signoff sim signoff/mulvane.toml balance --corner slow --out
+/work/runs/ring/balance_slow_refit` (2026-12-21) gives 3.10 % in band 7 (limit 2 %), against
+3.08 % for the bank before (the same command on a8f75cb's netlist, /work/runs/ring/balance_slow;
+the row stays on signoff/pending): the smaller Cf leaves the devices a larger share of band 7's
+load. The start-up bench, `signoff sim signoff/mulvane.toml startup --corner C
 --out /work/runs/ring/startup_C` (2026-12-21), meets startup_ring (0 failures) and
 startup_preset (-0.002 mV at slow, +0.002 mV at fast); the ring starts in band 4 in 2.83 ns at
 slow and 2.10 ns at fast (10 full-swing cycles), at 3.494 and 4.750 GHz. The loop and wake
 benches were not run on the refit.
+
+What it leaves open, the loop at slow with the wire doubled: `signoff sim signoff/mulvane.toml
+model --corner slow --at cwire=0.3e-15 --out /work/runs/ring/model_slow_w2` (2026-12-21, on the
+refit). At the search's own level (offset 0) and at -25 mV the search picks band 7, which now
+locks below vmid (0.3736 V) with Kvco 7.66 GHz/V and a bandwidth of 8.52 to 8.57 MHz (5.24
+before). At +25 mV of regulator offset the faster band 7 (4.216 GHz at that level) is further
+from 4 GHz than band 6 (3.958 GHz), so the search picks band 6, which locks at 0.3899 V on the
+flat top of its curve: Kvco 5.03 GHz/V, bandwidth 5.35 MHz (row bandwidth, at least 6 MHz:
+still missed, now in that one lock point). Jitter 3.10 ps, cold start 2.72 us, relock 100 ns,
+peaking 0.91 dB. A band bank cannot mend this alone: for band 7 to win at +25 mV, it would
+have to run below 4.0 GHz at slow's vmid with the wire doubled, which is the lock above vmid
+that the refit removed. Half a step either side of the search's level is where any band can
+lock, and at slow the curves flatten above ~0.41 V; the loop's gain calibration (the fix that
+doc/notes/wire2-loop-gain.md names) is what holds the bandwidth there.
+
+With the normal wire the same bench on the refit (`signoff sim signoff/mulvane.toml model
+--corner slow --out /work/runs/ring/model_slow_w1_refit`, 2026-12-21) picks band 7 at -25 and
+0 mV (locks at 0.3861 and 0.3611 V, Kvco 8.68 GHz/V, 9.79 to 9.86 MHz) and band 6 at +25 mV
+(0.3673 V, Kvco 6.37 GHz/V, 6.89 MHz): bandwidth 6.89 to 9.86 MHz, against 6.48 to 6.54 MHz for
+the bank before (the same command on a8f75cb's netlist, /work/runs/ring/model_slow_w1). Jitter
+3.15 ps (3.03 before), cold start 2.91 us, relock 96 ns, peaking 0.77 dB. The loop bench was
+not run on the refit.
