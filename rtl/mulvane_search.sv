@@ -1,8 +1,10 @@
 // Band search on the fb count: binary search on the sign of (count - 64), then the pick.
 //
 // Trials: band 4, then 4 +- 2, then +- 1 (three trials). A count below 64 means the ring is
-// slow, so the next trial goes up a band step; 64 or more goes down. The pick is the band,
-// among the three tried, with the least |count - 64|; ties go to the higher band. With the
+// slow, so the next trial goes up a band step; 64 or more goes down. The pick is the slowest
+// tried band whose count is 64 or more (at or above the target at the search's level, so the
+// loop locks at or below that level, below the flat top of the band's tuning curve); if every
+// tried band counted below 64, the fastest tried band. With the
 // band override, one trial is made at the override band (for its count and the stopped-ring
 // check) and that band is the pick.
 //
@@ -25,17 +27,17 @@ module mulvane_search (
 
     logic [1:0] idx;        // trials already made in this search (0, 1, 2)
     logic [2:0] best;       // best band so far
-    logic [7:0] best_err;   // its |count - 64|
+    logic       best_fast;  // its count was 64 or more
 
     logic       slow;
-    logic [7:0] err;
     logic       better;
     logic [2:0] stride;
 
     assign slow   = count < TARGET;
-    assign err    = slow ? (TARGET - count) : (count - TARGET);
-    // first trial always; then strictly nearer, or as near and a higher band
-    assign better = (idx == 2'd0) || (err < best_err) || (err == best_err && band > best);
+    // first trial always; then a fast band over a slow one, the slower of two fast ones, the
+    // faster of two slow ones
+    assign better = (idx == 2'd0) || (!slow && (best_fast ? band < best : 1'b1))
+                    || (slow && !best_fast && band > best);
     assign last   = ovr || (idx == 2'd2);
     assign pick   = (ovr || better) ? band : best;
     assign stride = (idx == 2'd0) ? 3'd2 : 3'd1;
@@ -45,17 +47,17 @@ module mulvane_search (
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             idx      <= '0;
-            best     <= 3'd4;
-            best_err <= 8'hff;
+            best      <= 3'd4;
+            best_fast <= 1'b0;
         end else if (init) begin
             idx      <= '0;
-            best     <= 3'd4;
-            best_err <= 8'hff;
+            best      <= 3'd4;
+            best_fast <= 1'b0;
         end else if (step) begin
             idx <= (idx == 2'd2) ? idx : idx + 2'd1;
             if (better) begin
-                best     <= band;
-                best_err <= err;
+                best      <= band;
+                best_fast <= !slow;
             end
         end
     end

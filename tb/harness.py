@@ -69,12 +69,14 @@ def window_counts(log, first_trial):
 
 def search_rule(counts, target=64):
     """The search of common timing on three counts: (bands tried, pick). Band 4, then +-2,
-    then +-1 (count < target: up); the pick is the least |count - target|, ties higher."""
+    then +-1 (count < target: up); the pick is the slowest tried band with count >= target,
+    else the fastest tried band."""
     bands = [4]
     for i, c in enumerate(counts[:2]):
         step = 2 if i == 0 else 1
         bands.append(bands[-1] + step if c < target else bands[-1] - step)
-    pick = min(zip(bands, counts), key=lambda bc: (abs(bc[1] - target), -bc[0]))[0]
+    fast = [b for b, c in zip(bands, counts) if c >= target]
+    pick = min(fast) if fast else max(bands)
     return bands, pick
 
 

@@ -407,19 +407,20 @@ async def directed_search(dut, counts):
 
 
 @cocotb.test()
-async def search_tie_goes_higher(dut):
-    """Counts 63 (band 4), 66 (band 6), 65 (band 5): bands 4 and 5 are both 1 away; the pick
-    is the higher, 5. The last count reads back in KVCO."""
-    counts = [40, 45, 50, 55, 63, 65, 66, 80]
+async def search_picks_slowest_at_target(dut):
+    """Counts 63 (band 4), 70 (band 6), 62 (band 5): band 6 is the only tried band at or above
+    64, so it is the pick, though band 4's count is nearer (it would lock above the search's
+    level, on the flat top of its curve). The last count reads back in KVCO."""
+    counts = [40, 45, 50, 55, 63, 62, 70, 80]
     tried, pick, kv = await directed_search(dut, counts)
-    assert tried == [4, 6, 5] and pick == 5 and kv == 65, \
-        "tried %r, pick %d, KVCO %d (expected [4, 6, 5], 5, 65)" % (tried, pick, kv)
+    assert tried == [4, 6, 5] and pick == 6 and kv == 62, \
+        "tried %r, pick %d, KVCO %d (expected [4, 6, 5], 6, 62)" % (tried, pick, kv)
 
 
 @cocotb.test()
 async def search_count_64_goes_lower(dut):
     """Count 64 at band 4 is on target and goes lower (count >= 64); 60 at band 2 goes up to 3,
-    whose 62 is nearer than 60 but farther than 64: the pick is 4."""
+    whose 62 is still below: band 4 is the only tried band at or above 64, and the pick."""
     counts = [40, 50, 60, 62, 64, 70, 75, 80]
     tried, pick, kv = await directed_search(dut, counts)
     assert tried == [4, 2, 3] and pick == 4 and kv == 62, \

@@ -35,12 +35,13 @@ def test_settled_index_needs_closed_loop():
 
 
 def test_search_rule_slow_fast_ties():
-    assert search_rule([50, 60, 70]) == ([4, 6, 7], 6)      # 4 away beats 6 away
-    assert search_rule([50, 60, 68]) == ([4, 6, 7], 7)      # 4 and 4: the tie goes higher
-    assert search_rule([70, 60, 66]) == ([4, 2, 3], 3)
-    assert search_rule([64, 70, 62]) == ([4, 2, 1], 4)      # 64 counts as not slow
-    assert search_rule([63, 66, 65]) == ([4, 6, 5], 5)      # 4 and 5 both 1 away: higher
-    assert search_rule([66, 63, 62]) == ([4, 2, 3], 2)      # 2, 1, 2 away: band 2
+    # the pick: the slowest tried band counting 64 or more, else the fastest tried band
+    assert search_rule([50, 60, 70]) == ([4, 6, 7], 7)      # only 7 is fast
+    assert search_rule([50, 60, 63]) == ([4, 6, 7], 7)      # none fast: the fastest tried
+    assert search_rule([70, 60, 66]) == ([4, 2, 3], 3)      # 4 and 3 fast: the slower, 3
+    assert search_rule([64, 70, 62]) == ([4, 2, 1], 2)      # 64 counts as fast; 4 and 2: 2
+    assert search_rule([63, 66, 65]) == ([4, 6, 5], 5)      # 6 and 5 fast: 5
+    assert search_rule([66, 63, 62]) == ([4, 2, 3], 4)      # only 4 is fast
     assert search_rule([63, 60, 65]) == ([4, 6, 7], 7)
 
 

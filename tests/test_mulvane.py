@@ -93,30 +93,30 @@ def test_search_rule_by_hand():
     f = [3.0, 3.2, 3.4, 3.6, 3.8, 3.97, 4.2, 4.4]
     band, trials = m.band_search_pick(bank(f), 16)
     assert trials == [(4, 60), (6, 67), (5, 63)]
-    assert band == 5                              # |63-64| = 1 beats |67-64| = 3
-    # the same with the higher band nearer: 5 at 3.88 GHz (count 62), 6 at 4.05 (64)
+    assert band == 6                              # the one tried band at or above the target
+    # 5 at 3.88 GHz (count 62), 6 at 4.05 (64): 64 counts as at the target
     f2 = list(f)
     f2[5], f2[6] = 3.88, 4.05
     band, trials = m.band_search_pick(bank(f2), 16)
     assert [b for b, _ in trials] == [4, 6, 5] and band == 6
-    # a tie goes to the higher band: counts 62 and 66 around 64
-    f3 = [3.0, 3.2, 3.4, 3.6, 3.8, 3.90, 4.13, 4.4]
+    # 4 (slow) -> 2 ... : a falling walk, 3 fast and 4 fast: the slower of the two, 3
+    f3 = [3.0, 3.2, 3.9, 4.05, 4.2, 4.4, 4.6, 4.8]
     band, trials = m.band_search_pick(bank(f3), 16)
-    assert trials == [(4, 60), (6, 66), (5, 62)] and band == 6
+    assert trials == [(4, 67), (2, 62), (3, 64)] and band == 3
 
 
 def test_search_rule_ends_and_other_n():
     slow = [1.0 + 0.1 * b for b in range(8)]
     band, trials = m.band_search_pick(bank(slow), 16)
-    assert [b for b, _ in trials] == [4, 6, 7] and band == 7
+    assert [b for b, _ in trials] == [4, 6, 7] and band == 7      # none fast: the fastest tried
     fast = [6.0 + 0.1 * b for b in range(8)]
     band, trials = m.band_search_pick(bank(fast), 16)
-    assert [b for b, _ in trials] == [4, 2, 1] and band == 1
+    assert [b for b, _ in trials] == [4, 2, 1] and band == 1      # all fast: the slowest tried
     # N = 12: target 3 GHz; a bank falling with band number (reverse order) still follows the
-    # rule's direction (slow -> higher band), so it walks away from the target
+    # rule's direction (fast -> lower band), and the pick is the lowest band number counted fast
     rev = [4.4 - 0.2 * b for b in range(8)]
     band, trials = m.band_search_pick(bank(rev), 12)
-    assert [b for b, _ in trials] == [4, 2, 1] and band == 4
+    assert [b for b, _ in trials] == [4, 2, 1] and band == 1
     with pytest.raises(m.ModelError):
         m.band_search_pick(bank(slow), 15)
 

@@ -152,8 +152,8 @@ staying within 20 ps for 256 periods (1.024 us), never on the locked flag.
 | ring_never_starts | the Plant's ring never starts (its stop level above the supply): ring held 4 periods, released, div_run 4 later, ring_dead on the second empty window, no hang |
 | wake_flags_ignored | lup held high from the wake: no loss before lock, lol exactly at w + 14 + 1024 |
 | registers | reset values, write and read back, nsel clamp, enable = 0, band override with open loop, STATUS, KVCO against the ring's frequency |
-| search_tie_goes_higher | a directed source of exact counts per band (63, 66, 65 at bands 4, 6, 5): tried 4, 6, 5, pick 5 (a tie with 4, the higher wins), KVCO 65 |
-| search_count_64_goes_lower | counts 64, 60, 62 at bands 4, 2, 3: 64 goes lower, pick 4, KVCO 62 |
+| search_picks_slowest_at_target | a directed source of exact counts per band (63, 70, 62 at bands 4, 6, 5): tried 4, 6, 5, pick 6 (the only tried band at or above 64, though band 4's 63 is nearer), KVCO 62 |
+| search_count_64_goes_lower | counts 64, 60, 62 at bands 4, 2, 3: 64 goes lower, pick 4 (the only tried band at or above 64), KVCO 62 |
 | band_override_never_stepped | band override 3 on the too-slow set: the trial rails (lup) but the band stays 3, no cal_fail, the loop stays closed |
 
 tb/run.py's run_cases(params_json_path, cases, workdir) gives the model bench coldstart_us and

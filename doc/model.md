@@ -38,7 +38,8 @@ cases:
   ring_start_spread_s (20 ps): the release phases the Plant offers for relock;
 - `start_locked(band, n)`: every control on, v_ctrl at the lock point, fb on ref edge k;
 - `band_search_pick(f_of_band, n)`: the logic's search rule (band 4, then -+2, then -+1; the
-  pick is the tried band with the least |count - 64|, ties to the higher). Band 0 is never tried
+  pick is the slowest tried band counting 64 or more, so that the loop locks at or below the
+  search's level; if none does, the fastest tried band). Band 0 is never tried
   by the search; only the closed-loop trial's step reaches it.
 
 phase_err_s is fb minus the nearest ref edge of the period's last fb edge; a period with no fb
