@@ -3,7 +3,7 @@ Mulvane review table
 
 Each finding of the design review of the plan (R1 to R10), each case of the second review of
 the plan (cases 1 to 4), each finding of the review of the first loop (R11 to R19) and of the
-wire-load sweep and the crossings (R20 to R22), with its
+wire-load sweep, the crossings and the reruns after their mends (R20 to R25), with its
 failing case, its severity, the fix in the design, and the test or run that shows it closed.
 Figures name their run: ``signoff sim signoff/mulvane.toml BENCH --corner C`` (schematic, or
 model where the row says so) unless stated; "CI" is the whole sign-off run of ``.ci/run``
@@ -263,21 +263,69 @@ doubled-wire figure and margin.
      - band_step 8.47 % at slow with the wire doubled, 8.89 % at ss and -40 C, 8.03 % at ff
        with C +20 % (limit 8 %)
      - medium
-     - not yet: refit the segment series with each segment's wire counted, and a smaller ratio
-       for 10 % of margin (doc/notes/wire2-band-step.md)
-     - open: ring bench in the sweep and the crossings (signoff/pending wire_loads, crossings)
+     - the bank refitted with each segment's own wire and switch junctions counted in it, at
+       slow with the wire doubled: r 1.076 -> 1.067, Cf 1.57 -> 0.944 fF, segments 0.794 to
+       0.469 fF, switches 3 / 2 fins (analog/ring.sp; doc/notes/wire2-band-step.md)
+     - ring bench on the refit (dfbd7c8, the same devices as the head), normal / doubled wire:
+       step_max 5.85 / 6.41 % at tt, 6.37 / 6.89 % at slow, 5.24 / 5.76 % at fast; the
+       crossings cold_slow 6.98 % and rc_fast 6.42 %; the whole run's ring bench (README) for
+       the normal wire. Closed by those runs
    * - R21 the loop gain at slow has no margin for a slower ring
      - with the wire doubled, Kvco 4.94 GHz/V at slow: bandwidth 5.24 MHz (limit 6), lock 21.2
        ps (limit 20)
      - high
-     - not yet: the gain calibration of the plan (R2), or more range at slow so that band 7
-       locks lower on its curve (doc/notes/wire2-loop-gain.md)
-     - open: model and loop benches in the sweep (signoff/pending wire_loads)
+     - two parts: the refit puts band 7 at slow's vmid at 4.158 GHz (4.055 with the wire
+       doubled), so N = 16 at slow locks below vmid (0.3736 V) where the curve is steeper; and
+       the search's pick is now the slowest tried band counting 64 or more (else the fastest
+       tried), so every lock sits at or below the search's level, never on the flat top of a
+       band: with the nearest-count rule the +25 mV offset picked band 6 at slow, locking at
+       0.3899 V with 5.03 GHz/V (5.35 MHz, model bench at slow with the wire doubled on the
+       refit). rtl/mulvane_search.sv, model band_search_pick, the logic bench's cases
+     - loop bench at slow with the wire doubled on the refit and the servo pump: phase_err
+       12.49 ps (lock met; before the buffer's driver change; the pick at the search's own level
+       is band 7 under either rule); model bench at tt and fast with the new pick: bandwidth
+       9.98 to 15.93 MHz at tt, 14.22 MHz nearest its limit at fast; the model bench at slow
+       with the new pick, normal and doubled wire: see signoff/pending wire_loads
    * - R22 the top of the range at cold with large capacitors, and cold standby points
      - ff at -40 C with R and C +20 %: the top band reaches 3.79 GHz (range_high, at least 4);
        at ss and -40 C the pump and preset benches stop in their standby decks (floating nodes
        of the disabled pump and vmid)
      - high
-     - not yet: more range at the top (with R20's refit), and the pump's standby nodes held
-       rather than floating (doc/notes/crossings.md)
-     - open: the crossings (signoff/pending crossings)
+     - the refit's smaller Cf raises the top band; every node of the disabled pump that only
+       off devices touch is parked at a rail by a 1-fin device on only in standby (15 parks,
+       no static current in either state); the pump bench's standby deck runs on gear (trap
+       stopped at the bias's turn-off edge at -40 C: doc/notes/pump-standby-entry.md); the
+       preset bench's numerical shunts removed (doc/notes/cp-standby-parks.md)
+     - rc_fast: range_high 4.001 GHz, met with no margin (ring bench on the refit); cold_slow:
+       pump bench spur -98.7 dBc, no flag error, preset bench every row met (leak 0.341 nA);
+       the preset bench at fast still needs its 0.1 ns settle rerun. Open for rc_fast's
+       margin (signoff/pending crossings)
+   * - R23 the pump's down-current servo restarts from zero at each wake
+     - the servo's trim (tg on Ct) is parked at vss in standby, so at a wake the trimmed half
+       of the down sink is off until the servo settles again (about 150 ns by estimate, 2.5 uA
+       into 1 pF): half the down current for the first part of a relock; the model's relock
+       (row relock) does not carry the servo
+     - medium
+     - not yet: hold the trim through standby with a well-posed node. Tried: the park removed
+       (tg held on Ct behind its open switch); the preset bench's settle deck then stopped at
+       fast in its 0.1 ns rerun too (signoff sim preset --corner fast, 2026-12-21), so the
+       park stayed
+     - open (signoff/pending pump_servo_wake)
+   * - R24 the pump current moves with mismatch
+     - match bench at tt, seeds 1 to 4 (15 mV sigma on every transistor of the detector and
+       pump): the Icp the loop sees is 33.4 / 22.5 / 54.8 / 47.4 uA against 40.6 uA
+       nominal; the loop's bandwidth scales with it (at tt's least 9.98 MHz, seed 2 would
+       give about 5.5 MHz by that ratio, an estimate)
+     - high
+     - not yet: the bias diode and the replica at a larger overdrive (with a fixed 15 mV
+       offset per device, the current's error is about 2 x 15 mV / Vov), or resistor
+       degeneration, within the pump's headroom at 0.30 V
+     - open (signoff/pending icp_mismatch); no row judges the loop under mismatch
+   * - R25 N = 12 at fast locks far below vmid after the refit
+     - the refit's smaller span (1.673 -> 1.522 at slow) puts band 0 at fast's vmid at
+       3.87 GHz (3.42 before), so N = 12 (3.0 GHz) at fast locks in band 0 well below vmid,
+       reached only by the closed-loop trial
+     - medium
+     - not yet: judged with the rows at N = 12 and 14 (later_modes); a bank whose spread
+       over corners is smaller, or a fourth band bit
+     - open (signoff/pending later_modes)

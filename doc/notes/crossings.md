@@ -36,7 +36,7 @@ measured" here, as the bench was written):
   than the slow corner (4.34 GHz). Divider, pump, regulator, buffer and preset met (preset path
 491 Ohm, settle 395 ns).
 
-What is mended: nothing yet. What it asks for: more range at the top (a top band that still
+What the first run asked for: more range at the top (a top band that still
 reaches 4 GHz with C +20 % at cold, which the band-step refit of doc/notes/wire2-band-step.md
 must keep in view), and standby nodes in the pump that are held rather than floating, so that
 the cold standby operating points are well posed. Each miss stays listed on signoff/pending
@@ -60,4 +60,18 @@ rc_fast, band 7 at 0.50 V, the refit's segments, 2026-12-21): Cf 0.944 / 0.70 / 
 every band by as much, band 0 at fast too (3.87 GHz at fast's vmid already, against the 3.0 GHz
 of N = 12): not done.
 
-The pump and preset benches at cold_slow were not run again: their misses are unchanged.
+Pump and preset at cold_slow, after the pump's standby parks (analog/cp.sp: every node of the
+disabled pump that only off devices touch held at a rail by a 1-fin device on only in standby;
+doc/notes/cp-standby-parks.md) and with the pump bench's standby deck on gear (trap stopped
+at the bias's turn-off edge at -40 C also on the pump before the parks;
+doc/notes/pump-standby-entry.md), `signoff sim signoff/mulvane.toml pump --corner slow --at
+temp=-40` and the same for preset, 2026-12-21, on the pump of 09def9e (the head's devices):
+
+- pump: spur -98.7 dBc, no flag error, Icp 32.94 / 32.25 uA up / down at 0.40 V (2.13 %),
+  leak 0.390 nA, droop 0.0281 mV;
+- preset: path 754.0 Ohm, settle 592.8 ns, leak 0.341 nA, droop 0.0282 mV, R open 100 %; every
+  row met.
+
+What is left of the crossings: rc_fast's top band meets range_high with no margin (4.001 GHz),
+and at cold_slow N = 16 still locks above vmid (band 7 at vmid 3.406 GHz), where the loop's
+gain is low; the loop and model benches were not run at any crossing.
