@@ -285,7 +285,10 @@ doubled-wire figure and margin.
        12.49 ps (lock met; before the buffer's driver change; the pick at the search's own level
        is band 7 under either rule); model bench at tt and fast with the new pick: bandwidth
        9.98 to 15.93 MHz at tt, 14.22 MHz nearest its limit at fast; the model bench at slow
-       with the new pick, normal and doubled wire: see signoff/pending wire_loads
+       on b356596 (the new pick): 6.76 to 9.68 MHz with the normal wire (band 6 at +25 mV
+       counts 64 there, so either rule takes it), 8.30 MHz least with the wire doubled (band 7
+       at every offset; 5.24 MHz before). Closed by those runs; the whole run (README) for the
+       normal wire
    * - R22 the top of the range at cold with large capacitors, and cold standby points
      - ff at -40 C with R and C +20 %: the top band reaches 3.79 GHz (range_high, at least 4);
        at ss and -40 C the pump and preset benches stop in their standby decks (floating nodes
