@@ -34,7 +34,7 @@ Steps, all at the bench's corner:
     bands only, at vco.freq's own step, as the model bench takes it); then two decks at the
     lock run's largest step TSTEP, 10 mV apart, near 4.0 GHz in that band, and the control
     voltage giving 4.0 GHz from the line through them (a third deck when it falls more than
-    15 mV outside them). The fits run at the lock run's step because the step moves the
+    5 mV outside them). The fits run at the lock run's step because the step moves the
     ring's frequency: 0.17 % between 5 ps and 2 ps at tt (doc/notes/loop-start-frequency.md).
  2. The model's parameters at this corner from this bench's own block runs (plant_params).
  3. The settling run; the model on its sequence.
@@ -121,7 +121,9 @@ OPTIONS = ".option method=trap chgtol=1e-17 itl1=500 rshunt=1e10"
 CLOAD = 20e-15                # the link's load on each output
 KVCO_GUESS = 10e9             # first step toward 4.0 GHz, Hz/V (the design review's 9 to 11)
 FIT_DV = 0.010                # the two decks of the line, V apart
-FIT_REACH = 0.015             # a third deck when the 4.0 GHz point lies further out
+FIT_REACH = 0.005             # a third deck when the 4.0 GHz point lies further out: the
+                              # behavioural oscillator's table must reach the lock point
+OSC_SPAN = 0.020              # the table runs at least this far either side of the start
 FB_EDGE = 15e-12              # behavioural divider: fb's 0-100 % edge
 DIG = 1e-14                   # behavioural parts: delay of each gate (XSPICE's default is 1 ns)
 GATE_OPEN = 3e-9              # behavioural divider: fb gated off this long after the release,
@@ -334,11 +336,28 @@ def first_fb_run(c, folder, band, v0, k=K_LOCK):
     return float(f[0] - r[k + 1]), (len(o) - 1) / (o[-1] - o[0]), float(f[0] - en[0])
 
 
-def osc_table(points):
-    """d_osc's control and frequency arrays from the fits' points [(vctrl, vring, f), ...]."""
+def osc_table(points, v0=None, span=OSC_SPAN):
+    """d_osc's control and frequency arrays from the fits' points [(vctrl, vring, f), ...].
+
+    With V0, the table is carried on along its end segments (their measured slopes) to reach
+    V0 +- SPAN, so that the deck's oscillator and the bench's own interpolation (first_fb's f0)
+    read the same line at the start and while vctrl settles, instead of each doing its own
+    thing past the last point."""
     pts = sorted((v, f) for v, _, f in points)
     if len(pts) < 2 or any(b[0] <= a[0] or b[1] <= a[1] for a, b in zip(pts, pts[1:])):
         raise LoopError("behavioural oscillator: need two or more points rising in v and f")
+    if v0 is not None:
+        (va, fa), (vb, fb) = pts[0], pts[1]
+        if v0 - span < va:
+            v = v0 - span
+            pts.insert(0, (v, fa + (v - va) * (fb - fa) / (vb - va)))
+        (va, fa), (vb, fb) = pts[-2], pts[-1]
+        if v0 + span > vb:
+            v = v0 + span
+            pts.append((v, fb + (v - vb) * (fb - fa) / (vb - va)))
+        if pts[0][1] <= 0:
+            raise LoopError("behavioural oscillator: the table's line falls to %.4g Hz"
+                            % pts[0][1])
     return [v for v, _ in pts], [f for _, f in pts]
 
 
@@ -370,7 +389,7 @@ def settle_deck(c, band, v0, points, params, tstop, out="settle.data"):
     rising edge after the gate opens is the first fb edge that the dividers make after their
     release (first_fb), and fb follows it by the dividers' measured delay; the gate opens half
     an fb period before that edge, while fb is low."""
-    vv, ff = osc_table(points)
+    vv, ff = osc_table(points, v0)
     f0 = float(np.interp(v0, vv, ff))
     t_fbm = first_fb(params, f0)
     phase0 = (0.5 - f0 / N * t_fbm) % 1.0                        # d_osc rises at phase n + 1/2

@@ -126,6 +126,21 @@ def test_osc_table_sorted_and_refuses_a_falling_curve():
         loop.osc_table([(0.40, 0.41, 4.1e9)])
 
 
+def test_osc_table_reaches_the_start_along_its_end_segments():
+    pts = [(0.366, 0.36, 4.043e9), (0.376, 0.37, 4.124e9)]
+    v, f = loop.osc_table(pts, 0.3607, span=0.02)
+    assert v[0] == pytest.approx(0.3407) and v[-1] == pytest.approx(0.3807)
+    slope = (4.124e9 - 4.043e9) / 0.010
+    assert f[0] == pytest.approx(4.043e9 - 0.0253 * slope)
+    assert f[-1] == pytest.approx(4.124e9 + 0.0047 * slope)
+    # the start inside the points: they stand as they are, ends carried SPAN out
+    v, f = loop.osc_table(pts, 0.371, span=0.002)
+    assert v == [0.366, 0.376] and f == [4.043e9, 4.124e9]
+    # and the start read from it is the line's, not the end point's
+    v, f = loop.osc_table(pts, 0.3607)
+    assert float(np.interp(0.3607, v, f)) == pytest.approx(4.043e9 - 0.0053 * slope)
+
+
 def test_first_fb_counts_n_ring_edges_after_the_release():
     f0 = 4.0e9
     p = {"ring_start_s": 30e-12, "buf_recover_s": 1e-9}
