@@ -1,7 +1,9 @@
 """Generates doc/plots/phase_noise_slow.png: L(f) of the locked output by source at slow, an
 estimate (model/jitter.py), from the JSON that jitter.save() writes in a run folder.
 
-    PYTHONPATH=. python3 benches/plot_noise.py RUN_FOLDER/jitter_slow.json doc/plots/phase_noise_slow.png
+    PYTHONPATH=. python3 benches/plot_noise.py RUN_FOLDER/jitter/estimate.json doc/plots/phase_noise_slow.png ["RUN"]
+
+RUN, when given, names the run that wrote the JSON (printed before the JSON's own line).
 
 The PNG is generated: remake it with this command after the run it names; do not edit it.
 """
@@ -18,7 +20,7 @@ LABELS = (("ring", "ring (ISF, .noise)"), ("reg", "regulator (.noise)"), ("r", "
           ("pump", "pump (.noise, duty)"), ("div_pfd", "dividers + PFD (budget, not run)"))
 
 
-def main(src, dst):
+def main(src, dst, run=None):
     d = json.loads(open(src).read())
     f = np.asarray(d["f"])
     fig, ax = plt.subplots(figsize=(6.4, 4.2), dpi=80)
@@ -33,14 +35,15 @@ def main(src, dst):
     ax.grid(True, which="both", lw=0.3)
     ax.set_xlabel("offset from 4 GHz (Hz)")
     ax.set_ylabel("L(f) (dBc/Hz)")
+    label = (run + ": " if run else "") + d["run"]
     ax.set_title("Output phase noise by source at slow, an estimate (10 kHz-100 MHz)\n%s"
-                 % "\n".join(textwrap.wrap(d["run"], 100)), fontsize=7)
+                 % "\n".join(textwrap.wrap(label, 100)), fontsize=7)
     ax.legend(fontsize=7, loc="lower left")
     fig.tight_layout()
     fig.savefig(dst)
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        sys.exit("usage: plot_noise.py ESTIMATE.json OUT.png")
-    main(sys.argv[1], sys.argv[2])
+    if len(sys.argv) not in (3, 4):
+        sys.exit("usage: plot_noise.py ESTIMATE.json OUT.png [RUN]")
+    main(*sys.argv[1:])

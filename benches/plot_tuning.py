@@ -1,7 +1,8 @@
 """Tuning curves of the ring bench: f(vctrl) per band from ring_f_table.csv files, one PNG
 (dashed: the corner's vmid, the middle level of the bench; shaded: 3.0 to 4.0 GHz).
 
-Usage: python3 benches/plot_tuning.py OUT.png CORNER=path/ring_f_table.csv [...]
+Usage: python3 benches/plot_tuning.py OUT.png CORNER=path/ring_f_table.csv [...] [--run TEXT]
+(--run: the run that made the tables, printed under the plots).
 """
 import sys
 
@@ -11,7 +12,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 
-def main(out, pairs):
+def main(out, pairs, run=None):
     fig, axes = plt.subplots(1, len(pairs), figsize=(3.2 * len(pairs), 3.0), sharey=True)
     axes = np.atleast_1d(axes)
     for ax, pair in zip(axes, pairs):
@@ -29,11 +30,21 @@ def main(out, pairs):
         ax.grid(alpha=0.3)
     axes[0].set_ylabel("f (GHz)")
     axes[-1].legend(fontsize=6, loc="upper left")
-    fig.tight_layout()
+    if run:
+        fig.suptitle(run, fontsize=8, y=0.02, va="bottom")
+    fig.tight_layout(rect=(0, 0.05 if run else 0, 1, 1))
     fig.savefig(out, dpi=80)
 
 
 if __name__ == "__main__":
-    if len(sys.argv) < 3:
+    args = sys.argv[1:]
+    run = None
+    if "--run" in args:
+        i = args.index("--run")
+        if i + 1 >= len(args):
+            sys.exit(__doc__)
+        run = args[i + 1]
+        del args[i:i + 2]
+    if len(args) < 2:
         sys.exit(__doc__)
-    main(sys.argv[1], sys.argv[2:])
+    main(args[0], args[1:], run)

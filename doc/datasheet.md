@@ -148,31 +148,53 @@ Not in the normal run's values: slack_setup_slow at tt, slack_hold_slow at tt, s
 
 Nothing analog is drawn, so every local net carries an estimated wire load (0.15 fF). `make
 wire2` runs every corner bench at tt, slow and fast with it doubled (0.30 fF, signoff's `--at
-cwire=0.3e-15`; no netlist edited); its figure and margin for each row are the table above's
-last column but one. The logic bench has no wire load. Misses with the wire doubled, each with
-its cause (doc/notes/wire2-band-step.md, doc/notes/wire2-loop-gain.md), not mended yet:
+cwire=0.3e-15`; no netlist edited). Its one whole sweep so far ran on 9048ba7's benches and
+netlists (2026-12-21), before the mends below; its values file was not kept, so the table above
+has no doubled-wire column for the design as it stands, and the sweep on it is still to run
+(signoff/pending, wire_loads). What that sweep found, with each margin before and after
+doubling (least over the corners):
 
-- band_step 8.47 % at slow (limit 8 %; 7.76 % with the normal wire load): the band bank's
-  geometric series, fitted with 0.15 fF of wire, weighs the smallest (top) segments' own wire
-  most.
-- bandwidth 5.24 MHz at slow (limit 6 to 18 MHz; 6.48 MHz normally) and lock 21.17 ps at slow
-  (limit 20 ps; 17.06 ps normally): the slower ring locks higher on band 7's flattening curve,
-  Kvco 4.94 GHz/V in the model's fit against 6.02.
-- balance stays missed as with the normal wire (3.06 % at slow).
-- Under 10 % of margin with the wire doubled though met: range_high (4.25 GHz at slow, 6 %).
-  Met with the wire doubled at tt and fast: the transistor loop locks (9.89 and 9.84 ps,
-  +50 and +56 ppm).
-- Not in the generated table, read from the benches' own prints of the same sweep: jitter
-  (rj_ps 3.002 ps at slow, the model's estimate; signoff kept no value because the sweep ran
-  the row at tt and fast too, where the bench makes no estimate) and the buffer's duty over its
-  mismatch seeds at tt (49.98 to 53.12 %, the stretch's 53 % still missed). The logic bench
-  has no wire load and was not part of the sweep.
+| row | before / after doubling, % of margin (9048ba7) | row | before / after |
+|---|---|---|---|
+| range_low | 40 / 44 | range_high | 8.5 / 6.2 |
+| band_overlap | 538 / 535 | band_step | 3.0 / -5.8 (8.47 % at slow) |
+| power | 96 / 96 | relock | 63 / 57 |
+| cold_start | 43 / 39 | bandwidth | 8.0 / -12.7 (5.24 MHz at slow) |
+| peaking | 43 / 46 | spur | 160 / 165 |
+| lock_typical | 54 / 51 | lock | 15 / -5.9 (21.17 ps at slow) |
+| lock_count | 85 / 89 | model_agreement | 35 / 34 |
+| regulator_bandwidth | 49 / 49 | regulator_margin | 73 / 73 |
+| buffer_swing | 11 / 11 | divider_first_edge | 83 / 84 |
+| wake_release_margin | 251 / 207 | divider_release_margin | 62 / 32 |
+| wake_fb_offset_spread | 76 / 80 | standby_current | 61 / 61 |
+| standby_vctrl_leak | 55 / 46 | preset rows | path 17, settle 32, leak 83, droop 82, unchanged |
+| buffer_standby | 57 / 57 | buffer_recover | 55 / 56 |
+
+Counts (latched wakes, flags, miscounts, wake counts, start-up failures) were 0 before and
+after; balance missed either way (3.08 / 3.06 %); jitter 3.028 / 3.002 ps at slow.
+
+Mended since (design review R20, R21; doc/notes/wire2-band-step.md, doc/notes/wire2-loop-gain.md),
+and each mended row taken again with the wire doubled, 2026-12-21:
+
+| row | with the wire doubled, after the mend | run |
+|---|---|---|
+| band_step | 6.41 / 6.89 / 5.76 % at tt / slow / fast (margin 14 %) | ring bench on dfbd7c8, the refit ring |
+| range_high | 5.081 / 4.497 / 5.753 GHz (margin 12 %) | the same |
+| range_low, band_overlap | 1.965 GHz at slow; 32.8 % at slow | the same |
+| bandwidth, peaking | 8.297 MHz, 0.683 dB at slow (margin 38 %) | model bench at slow on b356596 |
+| jitter, cold_start, relock | 3.124 ps, 2.738 us, 100 ns at slow | the same |
+| lock, lock_count, model_agreement | 12.49 ps, 265 ppm, 2.63 % at slow | loop bench at slow on the refit and the servo pump, before the buffer's driver change and the loop bench's fit mend |
+| match_spo, match_spur, match_flags | -10.02 ps worst, -77.0 dBc, 0 errors at tt | match bench on 9cc0b6e's pump |
+
+The other rows were not taken again with the wire doubled on the mended design.
 
 The crossings (`make crossings`: ss at -40 C, ff at 125 C and 0.665 V, ff with R and C +20 %,
-ss with R and C -20 %; doc/notes/crossings.md): two met every row; ss at -40 C misses band_step
-(8.89 %) and its pump and preset benches stop in their cold standby decks; ff with R and C +20 %
-misses range_high (3.79 GHz) and band_step (8.03 %). Not mended yet (signoff/pending,
-crossings).
+ss with R and C -20 %; doc/notes/crossings.md), first run on 9048ba7's benches: rc_slow and
+hot_fast_low met every row. After the mends: cold_slow band_step 6.98 % (8.89 before), its
+pump and preset benches now run there and meet every row (the pump's standby parks); rc_fast
+range_high 4.001 GHz (3.79 before: met, with no margin) and band_step 6.42 % (8.03). Open:
+rc_fast's margin, and at cold_slow N = 16 still locks above vmid (band 7 at vmid 3.406 GHz);
+the loop and model benches were not run at any crossing (signoff/pending, crossings).
 
 ## Whole loop (benches/loop.py)
 
@@ -246,63 +268,59 @@ wire load on every local net), run by the benches named; nothing here is drawn o
 Four pseudo-differential stages on vring (last stage crossed), width-scaled x4 from the first
 cut (design review R13). Each output: main inverter N 72 / P 96 fins, L = 21 nm, through
 Ro = 1.5 kOhm x rfac; cross-coupled pair 12 + 12 fins at L = 42 nm per stage; fixed load
-Cf = 1.57 fF x cfac. Band bank per output: seven thermometer segments (segment j in while
-band < j) of 1.129 / 1.036 / 0.952 / 0.876 / 0.806 / 0.743 / 0.685 fF x cfac behind 5 / 4 / 4 /
-4 / 3 / 3 / 3-fin NMOS switches, decoded from band2..band0 by two-input gates on vdd (band 0
-slowest, all in). en = 0 holds p0 at vss and n0 at vring (32-fin devices, the same devices
-held off on every other output). Why each size: the comments in analog/ring.sp;
-the bank's design: doc/notes/ring-band-steps.md.
+Cf = 0.944 fF x cfac. Band bank per output: seven thermometer segments (segment j in while
+band < j) of 0.794 / 0.724 / 0.658 / 0.596 / 0.574 / 0.519 / 0.469 fF x cfac behind 3 / 3 / 3 /
+3 / 2 / 2 / 2-fin NMOS switches, decoded from band2..band0 by two-input gates on vdd (band 0
+slowest, all in). The series is fitted at slow with the wire doubled, each segment counted with
+its own node's wire and its switch's junctions, for equal ratios r = 1.067 (design review R20;
+doc/notes/wire2-band-step.md). en = 0 holds p0 at vss and n0 at vring (32-fin devices, the same
+devices held off on every other output). Why each size: the comments in analog/ring.sp; the
+bank's design: doc/notes/ring-band-steps.md.
 
 Regulator + ring + both buffers, vctrl through the filter's impedance; each band at 0.30 V, at
-the corner's vmid (the vmid block's own output, .op in the bench) and at 0.50 V. Runs:
-`signoff sim signoff/mulvane.toml ring --corner C` (tt: `--out build/signoff/ring_tt`). The fast
-column was computed with the bench's own functions (benches/ring.py: band_steps_pct,
-parabola_slope, measure.overlap_pct, mulvane.band_search_pick) from the table of a fast run of
-the same netlist whose last step failed on a stale helper name (doc/notes/ring-bench-runs.md):
-its decks all ran; outp swing was not kept for it.
+the corner's vmid (the vmid block's own output, .op in the bench) and at 0.50 V. Runs: the ring
+bench of RUNREF (`signoff sim signoff/mulvane.toml ring --corner C` gives the same decks); the
+doubled-wire column from `signoff sim signoff/mulvane.toml ring --corner C --at cwire=0.3e-15`
+on dfbd7c8 (the same ring), 2026-12-21.
 
-| figure | tt | slow | fast (from the table) | row / aim |
+| figure | tt | slow | fast | row / aim |
 |---|---|---|---|---|
 | vmid_v (vmid / vdd) | 0.4115 (0.588) | 0.3818 (0.574) | 0.4395 (0.598) | |
-| f_low_ghz (b0, 0.30 V) | 1.593 | 1.792 | 1.453 | <= 3.0 |
-| f_high_ghz (b7, 0.50 V) | 4.943 | 4.340 | 5.644 | >= 4.0 |
-| overlap_min_pct | 75.8 | 31.9 | 133.2 | >= 5 |
-| step_max_pct / step_min_pct at vmid | 7.18 / 6.85 | 7.76 / 7.49 | 6.57 / 6.05 | <= 8 (band_step) |
-| kvco_vmid_min / max (GHz/V) | 7.38 / 10.34 | 5.22 / 7.41 | 8.62 / 11.02 | 8 to 12 at the lock point |
-| band_n16 / band_n12 (search at vmid) | 6 / 1 | 7 / 4 | 3 / 1 | |
-| vring_err_max_mv | 1.27 | 3.86 | 0.79 | |
-| outp_swing_min_pct | 101.2 | 100.3 | not kept | |
-| cpu_s | 1058.0 | 783.6 | (run lost) | |
+| f_low_ghz (b0, 0.30 V); wire x2 | 1.847; 1.721 | 2.104; 1.965 | 1.656; 1.545 | <= 3.0 (range_low) |
+| f_high_ghz (b7, 0.50 V); wire x2 | 5.190; 5.081 | 4.598; 4.497 | 5.866; 5.753 | >= 4.0 (range_high) |
+| overlap_min_pct; wire x2 | 77.3; 76.7 | 33.2; 32.8 | 135.2; 134.0 | >= 5 (band_overlap) |
+| step_max_pct / step_min_pct at vmid; wire x2 | 5.86 / 5.46; 6.41 / 6.24 | 6.37 / 5.92; 6.89 / 6.69 | 5.25 / 4.72; 5.76 / 5.60 | <= 8 (band_step) |
+| kvco_vmid_min / max (GHz/V) | 8.30 / 10.75 | 6.00 / 7.77 | 9.43 / 11.33 | 8 to 12 at the lock point |
+| band_n16 / band_n12 (the search's pick at vmid) | 5 / 1 | 7 / 2 | 1 / 1 | |
+| vring_err_max_mv | 1.28 | 3.86 | 0.80 | |
+| outp_swing_min_pct | 101.3 | 100.3 | 101.2 | |
+| cpu_s | 547.2 | 466.6 | 619.3 | |
 
-f at vmid per band (GHz) and Kvco at vmid (GHz/V):
+f at vmid per band (GHz) and Kvco at vmid (GHz/V), normal wire:
 
 | band | tt f | tt Kvco | slow f | slow Kvco | fast f | fast Kvco |
 |---|---|---|---|---|---|---|
-| 0 | 2.7481 | 7.38 | 2.3364 | 5.22 | 3.4245 | 8.62 |
-| 1 | 2.9455 | 7.80 | 2.5177 | 5.55 | 3.6493 | 9.03 |
-| 2 | 3.1508 | 8.22 | 2.7085 | 5.91 | 3.8780 | 9.39 |
-| 3 | 3.3721 | 8.66 | 2.9143 | 6.23 | 4.1233 | 9.74 |
-| 4 | 3.6118 | 9.10 | 3.1398 | 6.58 | 4.3873 | 10.07 |
-| 5 | 3.8593 | 9.52 | 3.3750 | 6.91 | 4.6527 | 10.40 |
-| 6 | 4.1272 | 9.93 | 3.6292 | 7.17 | 4.9365 | 10.71 |
-| 7 | 4.4187 | 10.34 | 3.9079 | 7.41 | 5.2434 | 11.02 |
-
-Steps at vmid, band 0 -> 1 first (%): slow 7.76, 7.58, 7.60, 7.74, 7.49, 7.53, 7.68; fast 6.57,
-6.27, 6.33, 6.40, 6.05, 6.10, 6.22; tt 7.18, 6.97, 7.02, 7.11, 6.85, 6.94, 7.06.
+| 0 | 3.1626 | 8.30 | 2.7325 | 6.00 | 3.8746 | 9.43 |
+| 1 | 3.3481 | 8.66 | 2.9063 | 6.28 | 4.0779 | 9.72 |
+| 2 | 3.5428 | 9.04 | 3.0913 | 6.57 | 4.2909 | 10.02 |
+| 3 | 3.7470 | 9.42 | 3.2867 | 6.86 | 4.5116 | 10.29 |
+| 4 | 3.9620 | 9.80 | 3.4914 | 7.18 | 4.7425 | 10.66 |
+| 5 | 4.1829 | 10.13 | 3.7035 | 7.39 | 4.9729 | 10.85 |
+| 6 | 4.4135 | 10.46 | 3.9256 | 7.57 | 5.2140 | 11.10 |
+| 7 | 4.6544 | 10.75 | 4.1578 | 7.77 | 5.4599 | 11.33 |
 
 Kvco at vmid: the slope at vmid of the parabola through the band's three levels. The search
-picks among bands 1 to 7 only (4, then 4 +- 2, then +- 1); band 0 is reached by the closed-loop
-trial. Tuning curves: plots/ring_tuning.png (regenerate with benches/plot_tuning.py from each
-run's ring_f_table.csv).
+tries bands 4, then 4 +- 2, then +- 1 and picks the slowest tried band whose count reaches the
+target (else the fastest tried), so the loop locks at or below the search's level, never on the
+part of a curve that flattens above it (design review R21); band 0 is reached only by the
+closed-loop trial. Tuning curves: plots/ring_tuning.png (benches/plot_tuning.py from each run's
+ring_f_table.csv).
 
-Reach (design review R11). Lock points, from the parabola through each band's three levels
-(approximate, the fast curves bend strongly below vmid): slow, N = 16 in band 7 at 0.395 V
-(vmid + 13 mV), N = 12 in band 4 at 0.362 V (-20 mV); fast, N = 16 in band 3 at 0.428 V
-(-12 mV), N = 12 in band 1 at 0.383 V (-57 mV; band 0, which only the closed-loop trial reaches,
-at 0.398 V, -41 mV). At fast the lowest band sits at 3.42 GHz at vmid, not the ~3.1 GHz aimed
-at: with every step at slow held under 8 %, the corners' spread (the same bank is 1.44x faster
-at fast than at slow in band 0) leaves it there (doc/notes/ring-band-steps.md). Kvco at vmid at
-slow is 5.2 to 7.4 GHz/V, under the 8 to 12 GHz/V aim.
+Reach (design review R11, R25). N = 16: band 7 at slow's vmid is 4.158 GHz, so N = 16 at slow
+locks below vmid (0.361 V in the loop bench's fit). N = 12: band 0 at fast's vmid is 3.87 GHz, so
+N = 12 at fast locks in band 0 well below vmid; the refit's smaller span (1.522 at slow against
+1.673 before) trades that reach for the steps' margin. With R and C +20 % at ff and -40 C the top
+band reaches 4.001 GHz at 0.50 V (crossing rc_fast; doc/notes/crossings.md).
 
 ### reg: vdd vss en ib vctrl vring
 
@@ -342,17 +360,21 @@ band 7; doc/notes/ring-balance.md.
 ### buf: vdd vss en inp inn outp outn
 
 AC-coupled (6 fF x cfac) self-biased input inverters (2/3 fins, Rf 200 kOhm x rfac), 4/6-fin
-middle stage with a 1 + 1-fin cross-coupled pair, 12/18-fin output into 20 fF. Measured with the
-first-cut ring (not rerun on the x4 ring):
+middle stage with a 1 + 1-fin cross-coupled pair, 14/17-fin output into 20 fF (12/18 before: its
+strong pull-up made outp fall about 3 ps late, 51.09 % nominal duty at tt;
+doc/notes/buf-duty-centre.md). A 2- or 3-fin cross-coupled pair narrowed the seeds' spread by
+about 15 % but stopped the ring-top deck of the divider bench at fast, so it stays at 1 fin.
 
-| figure (buffer bench, tt, 20 seeds of 15 mV delvtrand per device) | value  | row        |
-|-------------------------------------------------------------------|--------|------------|
-| swing_pct                                                         | 100.65 | >= 90      |
-| duty_nom_pct                                                      | 51.09  |            |
-| duty_min_pct                                                      | 50.20  | >= 47 (stretch) |
-| duty_max_pct                                                      | 53.00  | <= 53 (stretch) |
+| figure (buffer bench) | tt | slow | fast | row |
+|---|---|---|---|---|
+| swing_pct | BUFSW | 99.83 | 100.92 | buffer_swing >= 90 |
+| duty_nom_pct | BUFDN | 49.95 | 50.00 | |
+| duty_min_pct / duty_max_pct, 20 seeds of 15 mV delvtrand per device (tt only) | BUFDUTY | | | 47 to 53 (stretch rows) |
+| standby_na | BUFSB | 215.1 | 0.48 | buffer_standby |
+| recover_ns | BUFRC | 3.58 | 1.74 | buffer_recover <= 8 |
 
-Wire loads doubled: not run yet.
+From the buffer bench of RUNREF. Before the driver change (the whole run on 9048ba7) the duty
+over the seeds was 50.04 to 53.19 %, the stretch's 53 % missed.
 
 ### Wake (benches/wake.py)
 
@@ -406,33 +428,48 @@ All figures are from the schematic (transistors, ideal R and C with the corner's
 | block | ports | what it is |
 |---|---|---|
 | pfd | vdd vss ref fb rstb up upb dn dnb lup ldn | two precharge flip-flops (D = 1) with keepers, AND reset through NOR + one 2x-L inverter + NAND with rstb; up/upb, dn/dnb aligned by a pass gate and a weak cross-coupled pair; lup, ldn: static master-slave flip-flops (D = up / dn) clocked by ref / fb through 8-inverter delay lines (L = 105 nm) |
-| cp | vdd vss up upb dn dnb en ib vctrl | Icp = 4 ib each way, steered between vctrl and a dummy node held by a 5-transistor unity-gain buffer (NMOS pair, 10 uA tail mirrored from the same ib); a replica loop (second 5-transistor amplifier, 5 uA tail) sets the up current equal to the down current at the present vctrl; switch gates from NAND/NOR with en; standby clamps when the bias is off |
+| cp | vdd vss up upb dn dnb en ib vctrl | Icp = 4 ib each way, steered between vctrl and a dummy node held by a 5-transistor unity-gain buffer (NMOS pair, 10 uA tail mirrored from the same ib); a replica loop (second 5-transistor amplifier, 5 uA tail) sets the up current equal to the down current at the present vctrl; a servo (third 5-transistor amplifier, 2.5 uA tail, its output switched onto Ct = 1 pF only while up and dn are both off) trims the down sink's second half to the up current between pulses (the mismatch run's static offset: doc/notes/match-static-offset.md); switch gates from NAND/NOR with en; standby clamps when the bias is off, and 15 one-fin parks hold every node that only off devices touch at a rail in standby (doc/notes/cp-standby-parks.md) |
 | lpf | vdd vss vctrl preset vmid | R 2.0 kOhm, C1 100 pF, C2 2.5 pF (x rfac, x cfac), node c1 between R and C1; preset: two series transmission gates vctrl-vmid and one bypassing R; presetb made inside |
 
-Key sizes (L = 21 nm unless said): up source 32 fins / down sink 16 fins at L = 84 nm, replica
-16 / 8; up switches 12 fins, down switches 6 fins; input diode 4 fins L = 84 nm; buffer pair 8
-fins L = 42 nm; replica amplifier pair 8 fins L = 42 nm; Cc 1 pF (pg to vdd), dummy 0.5 pF.
-Detector flip-flops 2-3 fins; output drivers 3 fins. Preset gates 256 + 256 fins each side (two
-in series), R bypass 192 + 192 fins, presetb inverter 8 + 8 (design review R15; the preset
-bench below).
+Key sizes (L = 21 nm unless said): up source 32 fins / down sink 8 + 8 fins at L = 84 nm (the
+fixed half Ndn_cs and the servo's trimmed half Ndt), replica 16 / 8; up switches 12 fins, down
+switches 6 fins; input diode 4 fins L = 84 nm; buffer pair 8 fins L = 42 nm; replica amplifier
+pair 8 fins L = 42 nm; servo pair 8 fins L = 42 nm, output switches 2 + 2 fins; Cc 1 pF (pg to
+vdd), dummy 0.5 pF, Ct 1 pF. Detector flip-flops 2-3 fins; output drivers 3 fins. Preset gates
+256 + 256 fins each side (two in series), R bypass 192 + 192 fins, presetb inverter 8 + 8 (design
+review R15; the preset bench below).
 
 ### Figures
 
 | figure | tt | slow | fast | note |
 |---|---|---|---|---|
-| spur_dbc (row <= -35) | -90.6 | -94.1 | -94.2 | Kvco 25 GHz/V (see pump-spur note) |
-| ripple_uv, 250 MHz component of vctrl | 0.587 | 0.397 | 0.389 | |
-| spo_ps, static phase offset | 1.75 | 1.93 | 1.27 | fb lag that zeroes the net charge |
-| icp_up_ua / icp_dn_ua at 0.40 V | 40.64 / 40.65 | 32.82 / 32.84 | 51.65 / 51.65 | Icp = 4 ib, ib proportional to 1/R |
-| icp_r_mv, Icp x R at 0.40 V | 59.5 | 57.6 | 60.5 | design review R2: 57.6-60.5 mV over the corners |
-| mismatch_pct, worst over 0.30-0.50 V | 0.13 | 2.83 | 0.015 | |
-| vctrl_top_v, held up, current still half | 0.653 | 0.609 | 0.684 | vdd - 0.05 V |
-| leak_na, standby, from vctrl | 0.073 | 0.122 | 0.070 | budget 5 nA |
-| droop_mv over 10 us standby | 0.0073 | 0.0104 | 0.0086 | budget 0.5 mV |
-| tau_w_ps, ref to flag clock | 149.4 | 209.2 | 110.9 | |
-| reset_delay_ps, up/dn overlap in phase | 36.3 | 49.8 | 28.0 | |
+| spur_dbc (row <= -35) | -93.9 | -102.8 | -87.3 | with the ring's Kvco measured in the bench: 11.2 / 6.1 / 15.1 GHz/V |
+| ripple_uv, 250 MHz component of vctrl | 0.903 | 0.589 | 1.430 | |
+| spo_ps, static phase offset | 1.79 | 1.63 | 1.51 | fb lag that zeroes the net charge |
+| icp_up_ua / icp_dn_ua at 0.40 V | 40.63 / 40.31 | 32.79 / 32.32 | 51.63 / 51.54 | Icp = 4 ib, ib proportional to 1/R |
+| icp_r_mv, Icp x R at 0.40 V | 79.0 | 76.2 | 80.5 | design review R2: flat within 5 % over the corners |
+| mismatch_pct, worst over 0.30-0.50 V | 0.82 | 1.81 | 0.19 | |
+| vctrl_top_v, held up, current still half | 0.653 | 0.609 | 0.688 | vdd - 0.05 V |
+| leak_na, standby, from vctrl | 0.576 | 0.894 | 0.729 | budget 5 nA |
+| droop_mv over 10 us standby | 0.055 | 0.068 | 0.089 | budget 0.5 mV |
+| tau_w_ps, ref to flag clock | 149.3 | 209.1 | 110.9 | |
+| reset_delay_ps, up/dn overlap in phase | 36.3 | 49.8 | 27.9 | |
 | flag_errors of flag_checks | 0 of 64 | 0 of 64 | 0 of 64 | |
-| wake_dv_mv, vctrl change over 4 cycles after wake | -0.032 | -0.163 | -0.011 | no stale up (R4) |
+| wake_dv_mv, vctrl change over 4 cycles after wake | -0.152 | -0.707 | -0.024 | no stale up (R4) |
+| cpu_s | 639.8 | 586.7 | 743.4 | |
+
+From the pump bench of RUNREF. The standby deck (leak, droop) runs on gear: trap stopped at the
+bias's turn-off edge at -40 C (doc/notes/pump-standby-entry.md).
+
+Mismatch (match bench, benches/match.py; `signoff sim signoff/mulvane.toml match --corner tt`,
+2026-12-21, on 09def9e's pump, the head's devices): the detector and pump with the bench's own
+fixed seeds 1 to 4, a 15 mV sigma threshold offset (delvtrand) on every transistor of both
+(signoff's samples refuse this kit: signoff/pending mismatch_samples). Static phase offset
+-8.45 / -4.31 / -0.10 / +3.87 ps (row match_spo, +-50 ps), spur -77.8 dBc worst with 25 GHz/V
+(row match_spur), no flag error in 256 checks (row match_flags). Before the servo seed 3 gave
+-73.5 ps (the up/down mismatch overran the dummy buffer). With the wire doubled: -10.02 /
+-4.67 / +0.15 / +5.05 ps, -77.0 dBc. The Icp the loop sees still moves with the seed (33.4 /
+22.5 / 54.8 / 47.4 uA; design review R24, open).
 
 The flags read "up (dn) still high tw after the ref (fb) edge". As a phase error, lup sets for
 fb lagging by more than tw less the detector's delay and the overlap: ~90 ps at tt
