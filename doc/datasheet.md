@@ -206,35 +206,37 @@ after a wake (ring and buffers on ref edge K-4, dividers and detector on K, pump
 the reference's edges from K+1 on 150 ps early; 320 ns at a 10 ps largest step. Lock run: every
 block as transistors, started in lock (vctrl at the whole deck's own 4.0 GHz point, the
 reference placed 4 ps ahead of the first fb edge of a short run of the same deck), ten
-reference cycles at a 2 ps largest step. Runs: the whole run of .ci/run on 6bd750b (each
-figure from build/signoff/mulvane/spec/loop/CORNER/command.log). Plots: doc/plots/lock_tt.png,
+reference cycles at a 2 ps largest step. Runs: RUNREF (each figure from
+build/signoff/mulvane/spec/loop/CORNER/command.log). Plots: doc/plots/lock_tt.png,
 lock_slow.png, lock_fast.png (settling run and model).
 
 | figure | tt | slow | fast | run, row |
 |---|---|---|---|---|
-| vmid / band picked by the search | 0.4115 V / 6 | 0.3818 V / 7 | 0.4395 V / 3 | fits |
-| vctrl of 4.0 GHz in the fits (2 ps) / Kvco there | 0.3982 V / 10.35 GHz/V | 0.3945 V / 6.11 GHz/V | 0.4271 V / 10.21 GHz/V | fits |
-| settling run: first error at ref K+1 (fb lags +) | +283.3 ps | +305.4 ps | +294.0 ps | settling run |
-| settling run: phase_err_ps, worst of the last ten cycles | 9.10 ps | 17.06 ps | 7.71 ps | lock_typical (tt), lock: <= 20 ps |
-| settling run against the model: model_err_pct | 5.98 % | 1.99 % | 13.03 % | model_agreement: <= 20 % |
-| whole deck's frequency at the fits' vctrl (short run) | +362 ppm | -828 ppm | +277 ppm | first fb run |
-| lock run: vctrl / first error / worst error | 0.39806 V / +3.84 ps / 3.99 ps | 0.39504 V / +4.27 ps / 4.27 ps | 0.42699 V / +3.98 ps / 4.02 ps | lock run |
-| lock run: fout_err_ppm over its ten cycles | +65.8 ppm | +65.5 ppm | +73.9 ppm | lock_count: <= 500 ppm |
+| vmid / band picked by the search | 0.4115 V / 5 | 0.3818 V / 7 | 0.4395 V / 1 | fits |
+| vctrl of 4.0 GHz in the fits (2 ps) / Kvco there | 0.3935 V / 11.05 GHz/V | 0.3611 V / 8.72 GHz/V | 0.4314 V / 9.75 GHz/V | fits |
+| settling run: first error at ref K+1 (fb lags +) | +276.6 ps | +272.5 ps | +297.6 ps | settling run |
+| settling run: phase_err_ps, worst of the last ten cycles | 8.69 ps | 10.34 ps | 7.92 ps | lock_typical (tt), lock: <= 20 ps |
+| settling run against the model: model_err_pct | 5.01 % | 1.83 % | 12.53 % | model_agreement: <= 20 % |
+| whole deck's frequency at the fits' vctrl (short run) | +549 ppm | -2357 ppm | +177 ppm | first fb run |
+| lock run: vctrl / first error / worst error | 0.3933 V / +4.20 ps / 4.25 ps | 0.36218 V / +4.71 ps / 4.71 ps | 0.43133 V / +3.83 ps / 3.90 ps | lock run |
+| lock run: fout_err_ppm over its ten cycles | +76.6 ppm | +178.9 ppm | +79.8 ppm | lock_count: <= 500 ppm |
 | lock run: fb_count_ok / correction_sign | 1 / +1 | 1 / +1 | 1 / +1 | lock run |
-| lock run: power_mw | 0.756 mW | 0.642 mW | 1.020 mW | power <= 20 mW (tt) |
-| lock run against the model: model_lock_err_ps | 6.99 ps | 21.97 ps | 3.47 ps | no row |
-| CPU of the bench (fits and their share) | 1908 s (784 s) | 1855 s (636 s) | 2568 s (902 s) |  |
+| lock run: power_mw | 0.749 mW | 0.592 mW | 1.033 mW | power <= 20 mW (tt) |
+| lock run against the model: model_lock_err_ps | 8.55 ps | 55.56 ps | 3.46 ps | no row |
+| CPU of the bench (fits and their share) | 1524 s (574 s) | 1516 s (667 s) | 1871 s (724 s) |  |
 
-The settling runs' first errors (283 to 305 ps) are the wake's own start offset plus the 150 ps
+The settling runs' first errors (273 to 298 ps) are the wake's own start offset plus the 150 ps
 step: with the dividers' release retimed on dclk's falling edge, the first count at these
 phases comes one ring period later than before (doc/notes/wake-release-margin.md), and the
-model counts it the same way (before the retiming, on b5d841c: +33 / +55 / +44 ps). At slow
-the settling run ends at 17.1 ps of the rows' 20 ps: what is left at 320 ns is the tail of a
-305 ps start through R·C1 = 288 ns, so the margin there is thin. The lock runs start
-4 ps late on purpose and hold the count and the frequency; at slow the model against the lock
-run differs by 22 ps, which is the whole deck's -828 ppm against the fits (the model takes the
-fits' ring; the settling run and its comparison use the same fits, so model_err_pct does not
-see it; doc/notes/loop-two-run.md).
+model counts it the same way. The loop now locks in the band the new pick takes (design review
+R21): band 5 at tt, 7 at slow (below vmid, 8.7 GHz/V, against 0.3945 V and 6.1 GHz/V before
+the refit), 1 at fast. At slow the settling run ends at 10.3 ps (17.1 ps before). A first run
+of this bench on b356596 ended at 21.45 ps at slow with the model 171 % off: the fits'
+oscillator table did not reach the lock point (doc/notes/loop-osc-table-reach.md; mended in the
+bench). The lock runs start 4 ps late on purpose and hold the count and the frequency; at slow
+the model against the lock run differs by 56 ps, which is the whole deck's -2357 ppm against
+the fits (the model takes the fits' ring; the settling run and its comparison use the same
+fits, so model_err_pct does not see it; doc/notes/loop-two-run.md).
 
 ## Bias, regulator, vmid (benches/reg.py)
 
@@ -367,11 +369,11 @@ about 15 % but stopped the ring-top deck of the divider bench at fast, so it sta
 
 | figure (buffer bench) | tt | slow | fast | row |
 |---|---|---|---|---|
-| swing_pct | BUFSW | 99.83 | 100.92 | buffer_swing >= 90 |
-| duty_nom_pct | BUFDN | 49.95 | 50.00 | |
-| duty_min_pct / duty_max_pct, 20 seeds of 15 mV delvtrand per device (tt only) | BUFDUTY | | | 47 to 53 (stretch rows) |
-| standby_na | BUFSB | 215.1 | 0.48 | buffer_standby |
-| recover_ns | BUFRC | 3.58 | 1.74 | buffer_recover <= 8 |
+| swing_pct | 100.66 | 99.83 | 100.92 | buffer_swing >= 90 |
+| duty_nom_pct | 50.00 | 49.95 | 50.00 | |
+| duty_min_pct / duty_max_pct, 20 seeds of 15 mV delvtrand per device (tt only) | 49.00 / 52.46 | | | 47 to 53 (stretch rows) |
+| standby_na | 7.73 | 215.1 | 0.48 | buffer_standby |
+| recover_ns | 2.58 | 3.58 | 1.74 | buffer_recover <= 8 |
 
 From the buffer bench of RUNREF. Before the driver change (the whole run on 9048ba7) the duty
 over the seeds was 50.04 to 53.19 %, the stretch's 53 % missed.
@@ -456,7 +458,7 @@ review R15; the preset bench below).
 | reset_delay_ps, up/dn overlap in phase | 36.3 | 49.8 | 27.9 | |
 | flag_errors of flag_checks | 0 of 64 | 0 of 64 | 0 of 64 | |
 | wake_dv_mv, vctrl change over 4 cycles after wake | -0.152 | -0.707 | -0.024 | no stale up (R4) |
-| cpu_s | 639.8 | 586.7 | 743.4 | |
+| cpu_s | 671.7 | 626.9 | 744.0 | |
 
 From the pump bench of RUNREF. The standby deck (leak, droop) runs on gear: trap stopped at the
 bias's turn-off edge at -40 C (doc/notes/pump-standby-entry.md).

@@ -92,6 +92,51 @@ NaN at fast: doc/notes/model-fast-start-op.md). The bench prints its CPU by stag
 
 ## Results
 
+Runs: the model bench of the whole run of .ci/run on 5c78248 (2026-12-21: the band bank's
+refit, the search's new pick, the servo pump; each figure from
+build/signoff/mulvane/spec/model/CORNER/command.log). Lock points (each band the search can
+pick, with the offset that picks it): v_ctrl at lock, Kvco there, and the model's closed-loop
+-3 dB and peak at N = 16.
+
+| corner | band, offset | v_ctrl (V) | Kvco (GHz/V) | bw (MHz) | peaking (dB) | loop.py bw / peaking |
+|---|---|---|---|---|---|---|
+| tt | 4, +25 mV | 0.3908 | 9.00 | 9.98 | 0.76 | 11.16 / 0.80 |
+| tt | 5, 0 | 0.3941 | 11.28 | 12.92 | 0.64 | 14.73 / 0.70 |
+| tt | 6, -25 mV | 0.4011 | 13.52 | 15.93 | 0.57 | 18.27 / 0.64 |
+| slow | 6, +25 mV | 0.3672 | 6.36 | 6.76 | 0.78 | 7.38 / 0.81 |
+| slow | 7, 0 | 0.3611 | 8.67 | 9.61 | 0.62 | 10.71 / 0.66 |
+| slow | 7, -25 mV | 0.3861 | 8.67 | 9.68 | 0.62 | 10.79 / 0.66 |
+| fast | 1, +25 mV | 0.4065 | 10.20 | 11.47 | 0.95 | 12.80 / 1.02 |
+| fast | 1, 0 | 0.4315 | 10.20 | 11.51 | 0.95 | 12.85 / 1.02 |
+| fast | 2, -25 mV | 0.4381 | 12.32 | 14.22 | 0.82 | 16.28 / 0.89 |
+
+| row figure | tt | slow | fast | limit |
+|---|---|---|---|---|
+| bw_min_mhz / bw_max_mhz | 9.978 / 15.931 | 6.759 / 9.675 | 11.467 / 14.221 | |
+| bw_mhz (the one nearer its limit) | 15.931 | 6.759 | 14.221 | 6 to 18 |
+| peaking_db (worst) | 0.759 | 0.779 | 0.947 | <= 2 |
+| coldstart_us (the logic's RTL around the model) | 2.370 | 2.922 | 2.118 | <= 5 |
+| relock_ns (RTL) | 92.0 | 96.0 | 88.0 | <= 300 |
+| coldstart_sched_us / relock_sched_ns (model alone, fixed timing) | 2.416 / 84.0 | 2.872 / 96.0 | 2.100 / 88.0 | cross-check |
+| rj_ps (slow only) | | 3.19 | | <= 4 (stretch 3) |
+| cpu_s | 419.2 | 791.3 | 474.9 | budget 900 / 1800 / 900 |
+
+The bandwidth now spans 6.76 to 15.93 MHz over the corners (6.48 to 16.07 before the refit and
+the new pick), still wider than the plan's 7.2 to 14.4 MHz aim: the least is slow's band 6 at
++25 mV, which counts 64 at the search's level and so locks just below it on its flattening
+top (6.36 GHz/V); the most is tt's band 6 at -25 mV. The gain calibration that would narrow it
+is not built (design review R2). With the wire doubled at slow every offset picks band 7:
+8.30 MHz least (doc/notes/wire2-loop-gain.md). rj_ps rose from 3.03 to 3.19 ps at slow: band
+7 now locks at 0.361 V with Kvco 8.67 GHz/V (6.02 before), so the sources referred to v_ctrl
+weigh more: regulator 1.07 ps (0.85 before), filter R 1.25 (1.02); ring 2.73 (2.72), pump 0.16
+(doc/plots/phase_noise_slow.png).
+
+The tables below are the earlier runs (on dce0ac9, before the refit), kept for the parameters'
+and CPU's history.
+
+### Earlier runs
+
+
 Runs: `signoff sim signoff/mulvane.toml model --corner C --out build/signoff/final_C` for C =
 tt, slow and fast, side by side, on commit dce0ac9, 2026-12-21. The parameter sets in
 tests/cases/plant_<corner>.json come from earlier runs (each names its run) and were not
