@@ -19,7 +19,8 @@ oscillates, is cheap:
      every node voltage at its end is written out;
   2. from those node voltages (.ic on every node, operating point with them held), with every
      source shifted by T_SPLIT and ref running from edge 252, at the top deck's largest step
-     (2.5 ps), to NFB fb periods after the release.
+     (2 ps; once more at 1 ps if ngspice stops with "timestep too small", as the wake bench
+     does: doc/notes/startup-fast-timestep.md), to NFB fb periods after the release.
 Checks and figures:
   vctrl_err_mv   vctrl less vmid when the ring_en pin crosses vdd/2 (the preset has settled)
   vmid_v, vring_v  vmid and vring at that moment
@@ -78,7 +79,7 @@ def main():
               "xpll.vmid")
     t, ren, rel, fb, outp, p0, vring, vctrl, vmid = wake.two_runs(
         c, folder, "startup", lambda sh: wake.shifted(steps, sh), T_SPLIT, tstop, probes,
-        uic=True, step1=STEP_PRESET, ref_held=True)
+        uic=True, step1=STEP_PRESET, ref_held=True, steps=wake.WAKE_STEPS)
     t_ren = measure.edges(t, ren, half, True)
     t_rel = measure.edges(t, rel, half, True)
     if len(t_ren) != 1 or len(t_rel) != 1:

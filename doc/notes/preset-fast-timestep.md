@@ -74,3 +74,13 @@ with the pump as it stands the clean fast deck stops there too (113.9 ns) and th
 0.1 ns carries it (the fast figures above come from it: 372 s of CPU against 118 s). The node
 is the preset pin's kit driver, static by then, as before the parks: the parks made the
 standby points well posed, not that step.
+
+Whole run of .ci/run on 5c78248 (2026-12-21): the preset bench at fast did not finish within
+its 10 minutes of wall time (signoff's time-out; every preset row at fast read no value, so the
+run ended in FAIL). Alone, the same bench at fast ran through in 332.5 s of CPU (`signoff sim
+signoff/mulvane.toml preset --corner fast` on 5c78248, figures as before: path 414.0 Ohm,
+settle 218.9 ns, leak 0.678 nA, droop 0.083 mV, R open 99.999 %); in the whole run it shared the
+machine with the wake, start-up and mismatch benches. The stop's cost (the 0.1 ns rerun) is
+what grew: the settle deck with rshunt = 1e12 put back stops there too (scratch run at fast,
+stopped by hand in its rerun). The bench's time-out is now 20 minutes; the stop itself (the
+preset pin's driver node at the bias's turn-on, with the pump's parks) is not mended.

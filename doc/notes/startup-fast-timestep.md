@@ -12,3 +12,12 @@ reference driver, of femto-second time constant, at -40 C; not the PLL.
 Fix (not yet run): drive ref through benches/drive.py's PLAIN_INV cells (the loop bench's
 reference driver: the same fins, L and lumped capacitance, no sub-nodes) in the top deck of
 benches/wake.py, then rerun startup and wake at fast. Open.
+
+Again, 2026-12-21, with the pump's standby parks and servo (the whole run of .ci/run on
+5c78248): the held run went through; the second run stopped 22.86 ns in at the 2 ps step
+("timestep too small", node ref_b, the reference driver's node), after the ring's and
+buffers' release. On the refit ring before the pump's change the bench had run through at fast
+(doc/notes/wire2-band-step.md). The same family as the wake bench's edge run, which runs once
+more at 1 ps when the 2 ps run stops (WAKE_STEPS in benches/wake.py). Fix, numerical: the
+start-up bench's second run takes the same two steps (steps=wake.WAKE_STEPS). The driver mend
+above is still not made.
