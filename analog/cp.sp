@@ -177,7 +177,7 @@ Ns_d ts dno tg vss nmos_lvt nfin=2 l=21n          $ in series: closed while dn i
 *
 * ---- standby parks: 1 fin each, on only in standby (bon = 0, bo = 1) or while disabled
 *      (en = 0, gate stacks); each node goes to the rail at which every device on it is off
-Npk_tg tg bo vss vss nmos_lvt nfin=1 l=21n        $ tg to vss: trim off (the servo restarts from 0 when the bias returns: 2.5 uA into Ct, ~150 ns by estimate, inside the preset)
+Npk_tg tg bo vss vss nmos_lvt nfin=1 l=21n        $ tg to vss: trim off (the servo restarts from 0 when the bias returns: 2.5 uA into Ct, ~150 ns by estimate: inside the preset at a cold start, not at a wake's relock: design review R23, open)
 Npk_pg pg bon vdd vdd pmos_lvt nfin=1 l=21n       $ pg to vdd: up source and replica off
 Npk_aa aa bon vdd vdd pmos_lvt nfin=1 l=21n       $ replica amplifier's mirror to vdd
 Npk_at at bon vdd vdd pmos_lvt nfin=1 l=21n       $ replica amplifier's tail node to vdd: its pair off (Na1's three terminals at vdd, Na2's gate at vctrl)

@@ -136,7 +136,8 @@ def settle_run(c, folder, v_final):
     # pin's kit driver (doc/notes/preset-fast-timestep.md). The rshunt of 1e12 this run once
     # carried is gone since the disabled pump's floating nodes are parked in standby
     # (analog/cp.sp, standby parks; the note "cp: floating nodes of the disabled pump at
-    # -40 C"); the clean decks run through at every corner and the cold crossing without it.
+    # -40 C"); the decks run through at tt, slow and the cold crossing without it, and at fast
+    # with the rerun below (putting the shunt back does not stop that: scratch run, 5c78248).
     ic = ".ic v(vctrl)=0 v(xlpf.c1)=0 v(vmid)=0 v(vring)=0"
     # a stop on the preset pin's driver node at 0.5 ns is run once more at a 0.1 ns largest
     # step: at fast, 114 ns in, the clean deck stops so with the pump's parks in, and so

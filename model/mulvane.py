@@ -286,7 +286,8 @@ def band_search_pick(f_of_band, n, f_ref=FREF, w=W_SEARCH):
     Counts are floor(W f / (N f_ref)) (fb edges in W reference cycles); the target is W.
     Band 4 first, then 4 -+ 2, then -+ 1: count < W (slow) goes to a higher band, count >= W
     to a lower one. The pick is the slowest tried band with count >= W (at or above the target at
-    the search's level, so the loop locks at or below it), else the fastest tried band. Band 0 is never tried by the search (4 - 2 - 1 = 1); the closed-loop trial reaches it.
+    the search's level, so the loop locks at or below it), else the fastest tried band. Band 0
+    is never tried by the search (4 - 2 - 1 = 1); the closed-loop trial reaches it.
     """
     if n not in NSEL_N:
         raise ModelError("N = %r: the divider gives 12, 14 or 16" % (n,))
