@@ -259,6 +259,21 @@ def ring_top(c):
     return f
 
 
+def emit_headroom(errors, segs, f_top):
+    """f_div_max_ghz and headroom_pct: the highest clock step below the first that any chain
+    miscounts (ERRORS[k]: miscounts in segment k of SEGS), against the ring's top F_TOP."""
+    f_max = None
+    for k in range(1, len(segs)):
+        if errors[k]:
+            break
+        f_max = segs[k][1]
+    if f_max is None:
+        raise measure.MeasureError("the chains miscount at the lowest step, %.3g GHz"
+                                   % (segs[1][1] / 1e9))
+    spice.emit("f_div_max_ghz", f_max / 1e9, "%.4f")
+    spice.emit("headroom_pct", (f_max / f_top - 1) * 100, "%.2f")
+
+
 def main():
     c = spice.corner()
     c["dir"].mkdir(parents=True, exist_ok=True)
@@ -278,17 +293,7 @@ def main():
     spice.emit("run_margin_ps", min(sync[n][2] for n in NS) * 1e12, "%.2f")
     spice.emit("count_errors", sum(int(res[n][0][0]) for n in NS), "%d")
     spice.emit("idiv_ua", idiv * 1e6, "%.2f")
-    errors = sum(res[n][0] for n in NS)
-    f_max = None
-    for k in range(1, len(segs)):
-        if errors[k]:
-            break
-        f_max = segs[k][1]
-    if f_max is None:
-        raise measure.MeasureError("the chain miscounts at the lowest step, %.3g GHz"
-                                   % (segs[1][1] / 1e9))
-    spice.emit("f_div_max_ghz", f_max / 1e9, "%.4f")
-    spice.emit("headroom_pct", (f_max / f_top - 1) * 100, "%.2f")
+    emit_headroom(sum(res[n][0] for n in NS), segs, f_top)
     spice.emit_cpu()
     return 0
 

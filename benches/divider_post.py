@@ -84,16 +84,7 @@ def main():
         errors += divider.check_chain(t, clk, fb, rel[0], n, segs, lat, vmid, T_NOM_END,
                                       run=run[0])[0]
     spice.emit("count_errors", int(errors[0]), "%d")
-    f_max = None
-    for k in range(1, len(segs)):
-        if errors[k]:
-            break
-        f_max = segs[k][1]
-    if f_max is None:
-        raise measure.MeasureError("the chains miscount at the lowest step, %.3g GHz"
-                                   % (segs[1][1] / 1e9))
-    spice.emit("f_div_max_ghz", f_max / 1e9, "%.4f")
-    spice.emit("headroom_pct", (f_max / f_top - 1) * 100, "%.2f")
+    divider.emit_headroom(errors, segs, f_top)
     spice.emit("cpu_s", sum(cpu) + spice.cpu_seconds(), "%.1f")
 
 

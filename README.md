@@ -41,7 +41,8 @@ and the preset bench passed its 10-minute time-out under the run's load, so the 
 preset rows read no value at fast; the circuit fault that the preset bench catches
 (fault_circuit) could then not be judged (faults: 2 of 3, the model's circuit fault and the
 logic fault caught). Mended after the run, each bench alone at fast: the start-up bench's second
-run once more at 1 ps on a stop (as the wake bench's), the preset bench's time-out 20 minutes
+run once more at 1 ps on a stop (as the wake bench's; alone at fast it then met its rows: failed
+0, vctrl_err_mv 0.0017, 1368 s of CPU), the preset bench's time-out 20 minutes
 (alone at fast it ran through in 332 s of CPU, every row met: path 414.0 Ohm, settle 218.9 ns,
 leak 0.678 nA, droop 0.083 mV); no whole run has been made since, so CI is not green on the
 current head. The last whole run that passed (SIGNOFF OPEN, 5615 s) was on 9048ba7, before the

@@ -21,3 +21,7 @@ buffers' release. On the refit ring before the pump's change the bench had run t
 more at 1 ps when the 2 ps run stops (WAKE_STEPS in benches/wake.py). Fix, numerical: the
 start-up bench's second run takes the same two steps (steps=wake.WAKE_STEPS). The driver mend
 above is still not made.
+Run after the fix (`signoff sim signoff/mulvane.toml startup --corner fast` on 5c78248's
+netlists with the fix, 2026-12-21): the 2 ps run stopped again and the 1 ps run went through;
+failed 0, vctrl_err_mv 0.0017, start_ns 2.103, fb_err_pct 0.0001, f_ring 4.751 GHz in band 4;
+1367.8 s of CPU (977 s in the whole run on 9048ba7).
