@@ -152,9 +152,9 @@ Not in the normal run's values: slack_setup_slow at tt, slack_hold_slow at tt, s
 Nothing analog is drawn, so every local net carries an estimated wire load (0.15 fF). `make
 wire2` runs every corner bench at tt, slow and fast with it doubled (0.30 fF, signoff's `--at
 cwire=0.3e-15`; no netlist edited). Its one whole sweep so far ran on 9048ba7's benches and
-netlists (2026-12-21), before the mends below; its values file was not kept, so the table above
-has no doubled-wire column for the design as it stands, and the sweep on it is still to run
-(signoff/pending, wire_loads). What that first sweep found, with each margin before and after
+netlists (2026-12-21), before the mends below; its values file was not kept. The table above
+takes its doubled-wire column from a partial sweep on the mended design (below); the rest of
+the sweep on it is still to run (signoff/pending, wire_loads). What that first sweep found, with each margin before and after
 doubling (least over the corners):
 
 | row | before / after doubling, % of margin (9048ba7) | row | before / after |
