@@ -20,7 +20,12 @@ oscillates, is cheap:
   2. from those node voltages (.ic on every node, operating point with them held), with every
      source shifted by T_SPLIT and ref running from edge 252, at the top deck's largest step
      (2 ps; once more at 1 ps if ngspice stops with "timestep too small", as the wake bench
-     does: doc/notes/startup-fast-timestep.md), to NFB fb periods after the release.
+     does), to NFB fb periods after the release.
+  Both runs carry the wake bench's shunt on every node (WAKE_RSHUNT, 100 pA/V): without it
+  the second run at fast stopped at the 2 ps step on a pivot of the matrix, not on a node of
+  the PLL (the same deck with the PLL first in node order ran through;
+  doc/notes/startup-fast-timestep.md). vctrl is held by the preset, so the shunt moves it by
+  far less than the row's 1 mV.
 Checks and figures:
   vctrl_err_mv   vctrl less vmid when the ring_en pin crosses vdd/2 (the preset has settled)
   vmid_v, vring_v  vmid and vring at that moment
@@ -79,7 +84,8 @@ def main():
               "xpll.vmid")
     t, ren, rel, fb, outp, p0, vring, vctrl, vmid = wake.two_runs(
         c, folder, "startup", lambda sh: wake.shifted(steps, sh), T_SPLIT, tstop, probes,
-        uic=True, step1=STEP_PRESET, ref_held=True, steps=wake.WAKE_STEPS)
+        uic=True, step1=STEP_PRESET, ref_held=True, rshunt=wake.WAKE_RSHUNT,
+        steps=wake.WAKE_STEPS)
     t_ren = measure.edges(t, ren, half, True)
     t_rel = measure.edges(t, rel, half, True)
     if len(t_ren) != 1 or len(t_rel) != 1:
