@@ -25,3 +25,39 @@ Run after the fix (`signoff sim signoff/mulvane.toml startup --corner fast` on 5
 netlists with the fix, 2026-12-21): the 2 ps run stopped again and the 1 ps run went through;
 failed 0, vctrl_err_mv 0.0017, start_ns 2.103, fb_err_pct 0.0001, f_ring 4.751 GHz in band 4;
 1367.8 s of CPU (977 s in the whole run on 9048ba7).
+
+Again in the whole run of .ci/run on b235c94 (2026-12-21): the 2 ps run stopped, and the 1 ps
+run had not finished after signoff's 30 minutes of wall time under the run's load, so the
+start-up rows at fast read no value and the run ended in FAIL.
+
+What the stop is, from scratch copies of that fast second-run deck (2026-12-22, one ngspice
+each, CPU in brackets):
+
+| copy | result |
+|---|---|
+| as written (no shunt) | stopped at 22.855 ns, node ref_b (187 s) |
+| itl4 = 100 | stopped at 22.855 ns, node ref_b |
+| the PLL's instance line ahead of the bench drivers | ran through (371 s) |
+| the same with itl4 = 100 | ran through (371 s) |
+| a 1e10 Ohm shunt on every node | ran through (368 s) |
+
+and, on the deck of the bench with the shunt in both runs (its held run ends a little
+differently), stopped at 44.749 ns, node ref_b; with the PLL's line first, stopped at 14.643 ns,
+node xpll.xbias.enb (a static node at 0 V); with 1 fF added on ref_b, ran through (429 s); in
+gear, ran through (629 s). Every stop ends at the same step, 2.5e-24 s: one eighth of ngspice's
+smallest step (1e-11 of the largest, 2e-23 s), so the step was cut down to the smallest and
+failed there too; the node named is each time the first free node of the deck in its node order (the reference driver's first
+output, or, with the PLL first, the bias block's first node). Such a stop, whose time and
+presence move with the order of the same equations, a shunt or a femtofarad on a static node,
+is numerical; which device's evaluation fails Newton at the smallest step is not found.
+
+Fix, numerical: both runs of the start-up bench carry the wake bench's shunt (WAKE_RSHUNT,
+100 pA/V on every node), as the wake bench's own runs of the same top deck do (vctrl is held by
+the preset through the bench, and the shunt moves none of its figures by more than a small
+fraction of its row), and the 1 ps rerun stays. Runs (`signoff sim signoff/mulvane.toml
+startup --corner tt,slow,fast -j 3` on 77c05af, 2026-12-22): tt and slow ran through at 2 ps
+(341.5 and 301 s of CPU); at fast the 2 ps run stopped at 44.749 ns and the 1 ps run went
+through (925.5 s of CPU against 1367.8 s without the shunt); failed 0 at every corner,
+vctrl_err_mv 0.0009 / -0.0021 / 0.0017, start_ns 2.495 / 2.827 / 2.103, f_ring 3.972 / 3.494 /
+4.751 GHz. With the wire load doubled (make wire2 on 77c05af) the fast run went through at
+2 ps (480 s). Open: the device behind the stop.
