@@ -49,7 +49,12 @@ smallest step (1e-11 of the largest, 2e-23 s), so the step was cut down to the s
 failed there too; the node named is each time the first free node of the deck in its node order (the reference driver's first
 output, or, with the PLL first, the bias block's first node). Such a stop, whose time and
 presence move with the order of the same equations, a shunt or a femtofarad on a static node,
-is numerical; which device's evaluation fails Newton at the smallest step is not found.
+is numerical. Every node voltage over the last 50 ps before the 44.749 ns stop (the same deck
+again, written from 44.70 ns): the divider buffer (xbdiv) was switching, dclk rising through
+0.13 V from -0.013 V, as at the loop bench's stops at fast (doc/notes/loop-timestep.md); static
+dynamic nodes of div678 sat beyond the rails (m2 at 0.826 V, fn1 at -0.066 V, charge kept at
+-40 C), and no node was outside -0.07 to 0.83 V. Which device's evaluation fails at the
+smallest step is not found.
 
 Fix, numerical: both runs of the start-up bench carry the wake bench's shunt (WAKE_RSHUNT,
 100 pA/V on every node), as the wake bench's own runs of the same top deck do (vctrl is held by
