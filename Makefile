@@ -7,7 +7,9 @@
 #   make logic     the logic bench (cocotb and Icarus around the model), no corner
 #   make wire2     every corner bench at tt, slow and fast with the wire load doubled (cwire
 #                  0.30 fF, through signoff's --at; no netlist edited) on WIRE2_JOBS cores, its
-#                  spec table in build/wire2/spec/table.md; a long sweep outside CI
+#                  spec table in build/wire2/spec/table.md; then the rows of one corner, which a
+#                  sweep over three leaves unmeasured (the mismatch and duty rows at tt, jitter
+#                  at slow), in build/wire2_tt and build/wire2_slow; a long sweep outside CI
 #   make crossings the crossings, once, outside CI: each block's shortest bench at slow process
 #                  cold, fast process hot at the low supply, and the passives against the devices
 #                  (R and C +20 % with fast, -20 % with slow), each in build/cross/NAME
@@ -34,6 +36,12 @@ rc_slow_AT = --corner slow --at rfac=0.8 --at cfac=0.8
 WIRE2_BENCHES = wake loop reg startup pump buffer ring balance model divider preset
 WIRE2_CWIRE = 0.3e-15
 WIRE2_JOBS ?= 8
+# rows of one corner (the mismatch bench and the buffer's duty over its seeds at tt, jitter at
+# slow): a sweep over three corners gives them no value, so they run again at their corner
+WIRE2_TT_BENCHES = match buffer
+WIRE2_SLOW_BENCHES = model
+WIRE2_VALUES = build/wire2/spec/values.csv build/wire2_tt/spec/values.csv \
+  build/wire2_slow/spec/values.csv
 all: loop
 
 $(SETUP): requirements.txt
@@ -63,6 +71,12 @@ wire2: $(SETUP)
 	signoff sim $(CONFIG) $(WIRE2_BENCHES) --corner tt,slow,fast --at cwire=$(WIRE2_CWIRE) \
 	  -j $(WIRE2_JOBS) --out build/wire2 > build/wire2.log 2>&1; rc=$$?; \
 	  grep '^row' build/wire2.log; echo "wire2: signoff exit $$rc (1 when a row misses)"
+	signoff sim $(CONFIG) $(WIRE2_TT_BENCHES) --corner tt --at cwire=$(WIRE2_CWIRE) \
+	  -j $(WIRE2_JOBS) --out build/wire2_tt > build/wire2_tt.log 2>&1; rc=$$?; \
+	  grep '^row' build/wire2_tt.log; echo "wire2 at tt: signoff exit $$rc"
+	signoff sim $(CONFIG) $(WIRE2_SLOW_BENCHES) --corner slow --at cwire=$(WIRE2_CWIRE) \
+	  --out build/wire2_slow > build/wire2_slow.log 2>&1; rc=$$?; \
+	  grep '^row' build/wire2_slow.log; echo "wire2 at slow: signoff exit $$rc"
 
 crossings: $(addprefix cross_,$(CROSSINGS))
 
@@ -72,7 +86,7 @@ cross_%: $(SETUP)
 	  > build/cross/$*.log 2>&1; echo "crossing $*: exit $$?"
 
 rows:
-	$(PYTHON) doc/rows.py $(NORMAL) build/wire2/spec/values.csv --normal-run "$(NORMAL_RUN)" --wire2-run "$(WIRE2_RUN)"
+	$(PYTHON) doc/rows.py $(NORMAL) $(WIRE2_VALUES) --normal-run "$(NORMAL_RUN)" --wire2-run "$(WIRE2_RUN)"
 
 clean:
 	rm -rf build

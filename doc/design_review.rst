@@ -42,7 +42,9 @@ Design review of the plan
      - the model bench's bandwidth over the reachable bands: within 6 to 18 MHz at every
        corner run, but 6.48 to 16.07 MHz, outside the plan's 7.2 to 14.4 MHz aim (slow band 7 at
        6.0 GHz/V; tt and fast with the -25 mV offset at 13.5 GHz/V): rows met, margin open; the
-       gain calibration the plan keeps for this (doc/model.md) is not built
+       gain calibration the plan keeps for this (doc/model.md) is not built. With the wire
+       doubled (make wire2 on 77c05af) the -25 mV offset at tt takes band 7, locking at
+       0.392 V with 14.77 GHz/V: 17.57 MHz, 7.2 % of margin (signoff/pending wire_loads)
    * - R3 jitter budget too low for the resistor and the regulator
      - 4.8 kΩ at 125 °C into 10 GHz/V alone gives 1.8 ps; the RSS reached 3.2 to 4 ps
      - medium
@@ -168,8 +170,13 @@ Review of the first loop
        decks); the drivers are the kit's inverters written plainly (no sub-ohm sub-nodes);
        doc/notes/loop-timestep.md
      - the loop bench's lock run (every block as transistors) runs through at 2 ps at every
-       corner, and its settling run at fast gives 7.71 ps (whole run of .ci/run on 6bd750b);
-       the start-up bench at fast runs through at 2 ps. The wake bench's parked operating point
+       corner, and its settling run at fast gives 7.71 ps (whole run of .ci/run on 6bd750b).
+       The start-up bench's second run at fast still stops at 2 ps at times: the stop comes
+       and goes with the node order of the same deck, a shunt or a femtofarad on a static
+       node, and the divider buffer was switching at it (doc/notes/startup-fast-timestep.md);
+       it carries the wake bench's shunt and runs once more at 1 ps (signoff sim startup at
+       three corners on 77c05af: the fast 2 ps run stopped at 44.7 ns, the 1 ps run met the
+       rows). The wake bench's parked operating point
        at fast is solved at three shunts and taken at none (doc/notes/wake-standby-op.md), and
        a wake case that trap stops at fast on a driver node is run again in gear: the driver
        nodes themselves are not mended (a workaround, said so in the notes)

@@ -41,6 +41,17 @@ def test_values_corner_from_at(tmp_path):
     assert rows.read_values(p) == {("lock", "tt"): [9.5, 7.5]}
 
 
+def test_values_of_several_runs_merge(tmp_path):
+    a = tmp_path / "a.csv"
+    b = tmp_path / "b.csv"
+    a.write_text("row,where,value,unit,netlist\nlock,tt cwire=3e-16,9.5,ps,schematic\n"
+                 "jitter,tt cwire=3e-16,3.0,ps,model\n")
+    b.write_text("row,where,value,unit,netlist\nlock,tt cwire=3e-16,7.5,ps,schematic\n"
+                 "jitter,slow cwire=3e-16,3.1,ps,model\n")
+    assert rows.read_all([a, b]) == {("lock", "tt"): [9.5, 7.5], ("jitter", "tt"): [3.0],
+                                     ("jitter", "slow"): [3.1]}
+
+
 def test_garbled_values_fail(tmp_path):
     p = tmp_path / "values.csv"
     p.write_text("row,where,value\nlock,tt,nine\n")

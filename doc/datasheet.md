@@ -151,11 +151,45 @@ Not in the normal run's values: slack_setup_slow at tt, slack_hold_slow at tt, s
 
 Nothing analog is drawn, so every local net carries an estimated wire load (0.15 fF). `make
 wire2` runs every corner bench at tt, slow and fast with it doubled (0.30 fF, signoff's `--at
-cwire=0.3e-15`; no netlist edited). Its one whole sweep so far ran on 9048ba7's benches and
-netlists (2026-12-21), before the mends below; its values file was not kept. The table above
-takes its doubled-wire column from a partial sweep on the mended design (below); the rest of
-the sweep on it is still to run (signoff/pending, wire_loads). What that first sweep found, with each margin before and after
-doubling (least over the corners):
+cwire=0.3e-15`; no netlist edited), then the rows of one corner, which a sweep over three
+corners leaves without a value, at their corner: the mismatch bench and the buffer's duty over
+its seeds at tt, the jitter at slow. The column "With wire x2" of the table above comes from
+that sweep on 77c05af (2026-12-22): `signoff sim signoff/mulvane.toml wake loop reg startup pump
+buffer ring balance model divider preset --corner tt,slow,fast --at cwire=0.3e-15 -j 8`, then
+`... match --corner tt`, `... buffer --corner tt` and `... model --corner slow`, each with the
+same `--at` (the design and benches of the normal run's column; the runs of one corner went as
+three commands, which the target now makes two). Every row of every analog bench has its
+doubled-wire figure at each corner it is judged at; the logic's rows do not depend on the
+wire load, and the flow's are not built.
+
+With the wire doubled every row is met except balance (3.10 % at slow, missed in the normal
+run as well: signoff/pending) and the stretch row jitter_stretch (3.124 ps at slow). Least
+margins after doubling (%, over the corners; before doubling in the table above): range_low 34,
+range_high 12 (4.497 GHz at slow), band_overlap 556, band_step 14 (6.89 % at slow), bandwidth
+7.2, peaking 40, spur 158, jitter 22, relock 67, cold_start 45, lock and lock_typical 38
+(12.39 ps at slow), lock_count 47, model_agreement 37, power 96, regulator_bandwidth 48,
+regulator_margin 75, buffer_swing 11, buffer_recover 52, buffer_standby 57, buffer_parked 99,
+divider_headroom 1400, divider_first_edge 84, divider_release_margin 34, wake_release_margin
+211, wake_fb_offset_spread 80, standby_current 61, standby_vctrl_leak 52, startup_preset 100,
+preset path 17, settle 32, leak 84, droop 83, bypass 100, match_spo 80 (-10.02 ps), match_spur
+120; every count (latched wakes, flags, miscounts, start-up failures) 0; duty over the seeds
+49.03 to 52.41 % (stretch margins 4.3 and 1.1).
+
+One row falls under the 10 % of margin that the wire-load check asks for: the bandwidth at tt,
+17.57 MHz (limit 18). At tt the regulator's -25 mV offset moves the search's pick from band 5
+to band 7 (with the offset, band 6's count at vmid stays under 64 and band 7's reaches it), and band 7 locks at 0.392 V,
+where the ring runs so near its threshold that Kvco is 14.77 GHz/V (band 5 at 0.410 V: 9.53
+GHz/V, 10.68 MHz). The spread of Kvco over the reachable lock points is what the plan's gain
+calibration (a pump code from the gain measured around the lock point; design review R2) takes
+out; it is not built, and the row stays open on signoff/pending (wire_loads). A lower pump current alone would move both ends together: by
+arithmetic on these figures (bandwidth taken as proportional to Icp, not run), 1.4 % less would
+leave about 11 % at each end (6.67 MHz at slow in the normal run, 17.33 MHz at tt with the wire
+doubled); it is not made.
+
+The first whole sweep ran on 9048ba7's benches and netlists (2026-12-21), before the band
+bank's refit and the search's new pick (design review R20, R21; doc/notes/wire2-band-step.md,
+doc/notes/wire2-loop-gain.md); its values file was not kept. What it found, with each margin
+before and after doubling (least over the corners):
 
 | row | before / after doubling, % of margin (9048ba7) | row | before / after |
 |---|---|---|---|
@@ -173,30 +207,9 @@ doubling (least over the corners):
 | standby_vctrl_leak | 55 / 46 | preset rows | path 17, settle 32, leak 83, droop 82, unchanged |
 | buffer_standby | 57 / 57 | buffer_recover | 55 / 56 |
 
-Counts (latched wakes, flags, miscounts, wake counts, start-up failures) were 0 before and
-after; balance missed either way (3.08 / 3.06 %); jitter 3.028 / 3.002 ps at slow.
-
-Mended since (design review R20, R21; doc/notes/wire2-band-step.md, doc/notes/wire2-loop-gain.md),
-and each mended row taken again with the wire doubled, 2026-12-21:
-
-| row | with the wire doubled, after the mend | run |
-|---|---|---|
-| band_step | 6.41 / 6.89 / 5.76 % at tt / slow / fast (margin 14 %) | ring bench on dfbd7c8, the refit ring |
-| range_high | 5.081 / 4.497 / 5.753 GHz (margin 12 %) | the same |
-| range_low, band_overlap | 1.965 GHz at slow; 32.8 % at slow | the same |
-| bandwidth, peaking | 8.297 MHz, 0.683 dB at slow (margin 38 %) | model bench at slow on b356596 |
-| jitter, cold_start, relock | 3.124 ps, 2.738 us, 100 ns at slow | the same |
-| lock, lock_count, model_agreement | 12.49 ps, 265 ppm, 2.63 % at slow | loop bench at slow on the refit and the servo pump, before the buffer's driver change and the loop bench's fit mend |
-| match_spo, match_spur, match_flags | -10.02 ps worst, -77.0 dBc, 0 errors at tt | match bench on 9cc0b6e's pump |
-
-A partial sweep on the mended design, `make wire2 WIRE2_BENCHES='reg model pump buffer ring divider
-preset'` on ae7ac0b (2026-12-21), fills the table of every row's doubled-wire column: every row it
-ran is met, but the bandwidth at tt rises to 17.57 MHz (band 6 at -25 mV of offset; margin 7.2 %,
-under the 10 % the wire-load check asks for): the spread of Kvco over the reachable lock points
-is what the gain calibration of the plan would take out (design review R2, not built). Jitter
-at slow 3.124 ps and the buffer's duty over its seeds at tt 49.03 to 52.41 % (printed by the
-benches; signoff kept no value for rows of one corner in a sweep over three). Not in that sweep:
-the loop, wake, start-up, balance and mismatch benches.
+Counts were 0 before and after; balance missed either way (3.08 / 3.06 %); jitter 3.028 /
+3.002 ps at slow. The three misses (band_step, bandwidth and lock at slow) are met on the
+mended design above.
 
 The crossings (`make crossings`: ss at -40 C, ff at 125 C and 0.665 V, ff with R and C +20 %,
 ss with R and C -20 %; doc/notes/crossings.md), first run on 9048ba7's benches: rc_slow and
