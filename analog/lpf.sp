@@ -2,7 +2,7 @@
 * preset gates.
 * Ports: vdd vss vctrl preset vmid
 *
-* Values (one line each; set from the measured Kvco, doc/loop.md): R = 2.0 kOhm, C1 = 100 pF,
+* Values (one line each; set from the measured Kvco, doc/loop.md): R = 1.975 kOhm, C1 = 100 pF,
 * C2 = 2.5 pF (C2 = C1/40), each scaled by the corner's rfac / cfac. The node between R and C1 is c1, so a
 * bench can start the filter charged with .ic v(x....c1).
 *
@@ -23,7 +23,7 @@
 * and 3.6 us at slow (doc/notes/preset-path.md). Cost: ~4 mV of charge injected into vctrl
 * when preset falls (inject_mv), which the loop's first cycles take out.
 .subckt lpf vdd vss vctrl preset vmid
-R1 vctrl c1 {2.0k*rfac}                          $ zeta ~1.5 at the measured Kvco with Icp = 40 uA (doc/loop.md)
+R1 vctrl c1 {1.975k*rfac}                        $ zeta ~1.5 at the measured Kvco with Icp = 40 uA (doc/loop.md); 2.0k less 1.25 %: centres the bandwidth's spread over corners and doubled wire (6.76 MHz at slow, 17.57 MHz at tt, wire x2) in 6 to 18 MHz
 C1 c1 vss {100p*cfac}
 C2 vctrl vss {2.5p*cfac}
 *

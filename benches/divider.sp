@@ -82,7 +82,7 @@ Xbias vdd 0 en ib_cp ib_reg bias
 Nd_cp ib_cp ib_cp 0 0 nmos_lvt nfin=4 l=42n
 * vctrl at the pump's upper limit through the loop filter's resistor into its shunt capacitor
 Vc vcs 0 {vdd-0.12}
-Rc vcs vctrl {2.0k*rfac}
+Rc vcs vctrl {1.975k*rfac}
 Cc2 vctrl 0 {2.5p*cfac}
 Xreg vdd 0 en ib_reg vctrl vring reg
 Xring vdd vring 0 ring_en band2 band1 band0 p0 n0 p1 n1 p2 n2 p3 n3 ring
