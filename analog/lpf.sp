@@ -7,7 +7,7 @@
 * bench can start the filter charged with .ic v(x....c1).
 *
 * Preset (preset = 1): a transmission gate ties vctrl to vmid and a second one bypasses R, so
-* C1 charges from vmid's source with no 2 kOhm in the way. The vmid gate is two transmission
+* C1 charges from vmid's source with no R in the way. The vmid gate is two transmission
 * gates in series: when off, the inner node mp floats between them, and the device on the
 * vctrl side sees almost no drain-source voltage and a negative gate-source voltage whatever
 * vmid does, so it leaks little out of vctrl in standby. presetb is made here from preset by

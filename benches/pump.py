@@ -189,7 +189,7 @@ def ramp(c, sign):
     else:
         waves = {"ref": 0, "fb": [(1e-9, 1)]}
         # starts near the top: the held dn pulls vctrl down by Icp*R at once (79 mV at slow
-        # with R = 2.0 kOhm), and the ramp must still cover the window's top
+        # with R = 2.0 kOhm, before its 1.975 kOhm trim), and the ramp must still cover the window's top
         v0, tstop, name = c["vdd"] - 0.03, 1.1e-6 * scale, "ramp_dn"
     waves.update(rstb=[(0.3e-9, 1)], cp_en=1, preset=0, bias_en=1)
     # the pump's down-current servo holds its trim (tg) through a held pulse; started at the

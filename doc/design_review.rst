@@ -48,7 +48,7 @@ Design review of the plan
    * - R3 jitter budget too low for the resistor and the regulator
      - 4.8 kΩ at 125 °C into 10 GHz/V alone gives 1.8 ps; the RSS reached 3.2 to 4 ps
      - medium
-     - Icp 40 µA, R 2.0 kΩ, C1 100 pF; regulator noise ≤ 7 nV/√Hz at slow
+     - Icp 40 µA, R 2.0 kΩ (now 1.975 kΩ, R26), C1 100 pF; regulator noise ≤ 7 nV/√Hz at slow
      - reg bench noise_nv_rthz at 10 MHz (5.97 nV/√Hz at slow on the width-scaled ring); the
        model's jitter by source at slow (row jitter, rj_ps 3.03 ps in the CI run): filter R
        1.02 ps and regulator 0.85 ps in the same run (ring 2.72 ps; doc/jitter.md); closed
@@ -339,3 +339,14 @@ doubled-wire figure and margin.
      - not yet: judged with the rows at N = 12 and 14 (later_modes); a bank whose spread
        over corners is smaller, or a fourth band bit
      - open (signoff/pending later_modes)
+   * - R26 the bandwidth at tt with the wire doubled keeps too little margin
+     - with the wire load doubled the -25 mV regulator offset at tt takes band 7, which
+       locks at 0.392 V with Kvco 14.77 GHz/V: 17.57 MHz against 18 (7.2 % of margin, under
+       the wire-load check's 10 %); the normal run's slow corner at 6.76 MHz (12.7 %)
+     - medium
+     - the spread (2.6 : 1) fits the row's 3 : 1, so the loop's gain is centred in it: the
+       filter's R 2.0 -> 1.975 kOhm, chosen with the model bench's transfer on the measured
+       plants of both ends (doc/notes/wire2-bandwidth-margin.md). The gain calibration
+       (R2) stays the mend that would narrow the spread itself
+     - model bench at slow on c625e6f (signoff sim model --corner slow): 6.657 MHz (10.95 %),
+       jitter 3.199 ps; RUNS_PENDING

@@ -49,13 +49,71 @@ def preamble(c):
     return ".include %s\n.include %s\n" % (c["header"], c["netlist"])
 
 
+def reordered(deck):
+    """DECK with its top-level element lines in reverse order: the same circuit, the same
+    analysis, other node and equation numbers.
+
+    An element line keeps its continuation lines ('+'); the title (the first line), comments,
+    dot lines, the insides of .subckt ... .ends and of .control ... .endc stay where they are,
+    and the element lines fill the places of the element lines, last first.
+    """
+    lines = deck.split("\n")
+    groups, starts, depth, control = [], [], 0, False
+    i = 1                                   # the first line is the title, whatever it holds
+    while i < len(lines):
+        low = lines[i].strip().lower()
+        if low.startswith(".subckt"):
+            depth += 1
+        elif low.startswith(".ends"):
+            depth -= 1
+        elif low.startswith(".control"):
+            control = True
+        elif low.startswith(".endc"):
+            control = False
+        elif depth == 0 and not control and low[:1].isalpha():
+            j = i + 1
+            while j < len(lines) and lines[j].lstrip().startswith("+"):
+                j += 1
+            starts.append((i, j))
+            groups.append(lines[i:j])
+            i = j
+            continue
+        i += 1
+    out, k, i = [], 0, 0
+    rev = groups[::-1]
+    for a, b in starts:
+        out += lines[i:a] + rev[k]
+        k, i = k + 1, b
+    return "\n".join(out + lines[i:])
+
+
 def run(deck, folder, name, measures=(), timeout=None):
     """Run DECK (text) as FOLDER/NAME.sp; return {measure: value} of its log.
 
     The deck's .control block must end with `echo mulvane_run_complete`. Every name in
     MEASURES must be set in the log, else SpiceError. TIMEOUT (seconds) is a guard against a
     hung simulator only; the run's length is set by the deck's step count and stop time.
+
+    A run that ngspice stops with "timestep too small" runs once more with its element lines
+    in reverse order (reordered()): at fast (-40 C) such stops come and go with the order of
+    the same equations, not with the circuit (doc/notes/fast-timestep-order.md). The first
+    run's deck and log are kept as NAME.first.sp and NAME.first.log; a second stop fails.
     """
+    try:
+        return _run(deck, folder, name, measures, timeout)
+    except SpiceError:
+        folder = Path(folder)
+        log = folder / (name + ".log")
+        if "timestep too small" not in log.read_text(errors="replace").lower():
+            raise
+        for ext in (".sp", ".log"):
+            (folder / (name + ext)).replace(folder / (name + ".first" + ext))
+        print("# %s: timestep too small; once more with its element lines reordered" % name,
+              flush=True)
+        return _run(reordered(deck), folder, name, measures, timeout)
+
+
+def _run(deck, folder, name, measures, timeout):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     spiceinit(folder)

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model.spice import DONE, SpiceError, read_wrdata, run
+from model.spice import DONE, SpiceError, read_wrdata, reordered, run
 
 CASES = Path(__file__).parent / "cases"
 
@@ -140,3 +140,32 @@ def test_read_wrdata_blank_lines_only_fails(tmp_path):
 def test_read_wrdata_missing_file_fails(tmp_path):
     with pytest.raises(SpiceError, match="missing"):
         read_wrdata(tmp_path / "no_such.data")
+
+
+def test_reordered_is_the_same_circuit():
+    body = ("* title line stays first\n.subckt half a b\nr1 a b 1k\n.ends half\n"
+            "v1 a 0 dc 1\nx1 a b half\n+ \nr2 b 0\n+ 1k\n")
+    d = deck("op\necho %s" % DONE, body)
+    r = reordered(d).split("\n")
+    assert r[0] == "* title line stays first"
+    assert r[1:4] == [".subckt half a b", "r1 a b 1k", ".ends half"]
+    assert r[4:9] == ["r2 b 0", "+ 1k", "x1 a b half", "+ ", "v1 a 0 dc 1"]
+    assert r[9:] == d.split("\n")[9:]
+
+
+def test_reordered_run_gives_the_same_figure(tmp_path):
+    body = DIVIDER.replace("pulse(0 1 1n 10p 10p 2n 4n)", "dc 0.7")
+    d = deck("op\nlet vb = v(b)\necho vb = $&vb\necho %s" % DONE, body)
+    a = run(d, tmp_path, "a", ["vb"])
+    b = run(reordered(d), tmp_path, "b", ["vb"])
+    assert a["vb"] == pytest.approx(b["vb"], rel=1e-12)
+
+
+def test_a_second_timestep_stop_fails_and_keeps_the_first(tmp_path):
+    # a log that says "timestep too small" is run once more reordered; when that one says it
+    # too, run() fails, with the first run's deck and log kept beside
+    d = deck("op\necho timestep too small\necho %s" % DONE)
+    with pytest.raises(SpiceError):
+        run(d, tmp_path, "stop")
+    assert (tmp_path / "stop.first.log").is_file() and (tmp_path / "stop.first.sp").is_file()
+    assert (tmp_path / "stop.log").is_file()

@@ -454,7 +454,7 @@ All figures are from the schematic (transistors, ideal R and C with the corner's
 |---|---|---|
 | pfd | vdd vss ref fb rstb up upb dn dnb lup ldn | two precharge flip-flops (D = 1) with keepers, AND reset through NOR + one 2x-L inverter + NAND with rstb; up/upb, dn/dnb aligned by a pass gate and a weak cross-coupled pair; lup, ldn: static master-slave flip-flops (D = up / dn) clocked by ref / fb through 8-inverter delay lines (L = 105 nm) |
 | cp | vdd vss up upb dn dnb en ib vctrl | Icp = 4 ib each way, steered between vctrl and a dummy node held by a 5-transistor unity-gain buffer (NMOS pair, 10 uA tail mirrored from the same ib); a replica loop (second 5-transistor amplifier, 5 uA tail) sets the up current equal to the down current at the present vctrl; a servo (third 5-transistor amplifier, 2.5 uA tail, its output switched onto Ct = 1 pF only while up and dn are both off) trims the down sink's second half to the up current between pulses (the mismatch run's static offset: doc/notes/match-static-offset.md); switch gates from NAND/NOR with en; standby clamps when the bias is off, and 15 one-fin parks hold every node that only off devices touch at a rail in standby (doc/notes/cp-standby-parks.md) |
-| lpf | vdd vss vctrl preset vmid | R 2.0 kOhm, C1 100 pF, C2 2.5 pF (x rfac, x cfac), node c1 between R and C1; preset: two series transmission gates vctrl-vmid and one bypassing R; presetb made inside |
+| lpf | vdd vss vctrl preset vmid | R 1.975 kOhm, C1 100 pF, C2 2.5 pF (x rfac, x cfac), node c1 between R and C1; preset: two series transmission gates vctrl-vmid and one bypassing R; presetb made inside |
 
 Key sizes (L = 21 nm unless said): up source 32 fins / down sink 8 + 8 fins at L = 84 nm (the
 fixed half Ndn_cs and the servo's trimmed half Ndt), replica 16 / 8; up switches 12 fins, down

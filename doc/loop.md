@@ -36,7 +36,10 @@ with the first-cut R = 1.5 kΩ (Icp 40.6 / 32.8 / 51.7 µA).
 | + detector sampling delay | 11.96 MHz | 0.78 dB | 64.9° |
 
 At the lock point the loop sits in the middle of the 6 to 18 MHz row with 1.2 dB of peaking to
-spare. Over the bands at tt the measured Kvco runs 5.46 to 18.07 GHz/V, which with one pump
+spare. R is now 1.975 kOhm (2.0 less 1.25 %): with the wire load doubled the -25 mV regulator
+offset at tt takes band 7 and 17.57 MHz, 7.2 % of margin, while the normal slow corner sits at
+6.76 MHz; the trim centres that spread in the row (doc/notes/wire2-bandwidth-margin.md). The
+arithmetic above is the first sizing's. Over the bands at tt the measured Kvco runs 5.46 to 18.07 GHz/V, which with one pump
 current spans 6.3 to 24.9 MHz (same arithmetic): the top bands would exceed 18 MHz, so the pump
 current needs a per-band trim (design review R2: the measured Kvco moves more than ±30 %). That
 trim comes with the model bench, which judges bandwidth and peaking for every band at every

@@ -202,7 +202,8 @@ bandwidth 16.1 MHz; +25 mV moves it to band 5 (7.8 GHz/V, 8.6 MHz). The spread o
 reachable point, 6.48 to 16.15 MHz, is 2.5 : 1 against the aim's 2 : 1, so no single value of
 R, C1 or C2 brings every point inside 7.2 to 14.4 MHz (the geometric middle of these points,
 10.2 MHz, is already that of the row): the filter's values stay (R 2.0 kOhm, C1 100 pF,
-C2 2.5 pF; zeta about 1.5; R C1 = 200 ns). With them, relock (84 / 100 ns) and cold start
+C2 2.5 pF; zeta about 1.5; R C1 = 200 ns; R later 1.975 kOhm, to centre the spread with
+the wire load doubled: doc/notes/wire2-bandwidth-margin.md). With them, relock (84 / 100 ns) and cold start
 (2.55 / 2.85 us) keep large margins, and the slow tail of R C1 does not dominate either.
 
 A gain calibration would need: the gain at the lock point, measured from two counts at preset
