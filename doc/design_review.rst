@@ -3,7 +3,7 @@ Mulvane review table
 
 Each finding of the design review of the plan (R1 to R10), each case of the second review of
 the plan (cases 1 to 4), each finding of the review of the first loop (R11 to R19) and of the
-wire-load sweep, the crossings and the reruns after their mends (R20 to R25), with its
+wire-load sweep, the crossings and the reruns after their mends (R20 to R26), with its
 failing case, its severity, the fix in the design, and the test or run that shows it closed.
 Figures name their run: ``signoff sim signoff/mulvane.toml BENCH --corner C`` (schematic, or
 model where the row says so) unless stated; "CI" is the whole sign-off run of ``.ci/run``
@@ -44,7 +44,8 @@ Design review of the plan
        6.0 GHz/V; tt and fast with the -25 mV offset at 13.5 GHz/V): rows met, margin open; the
        gain calibration the plan keeps for this (doc/model.md) is not built. With the wire
        doubled (make wire2 on 77c05af) the -25 mV offset at tt takes band 7, locking at
-       0.392 V with 14.77 GHz/V: 17.57 MHz, 7.2 % of margin (signoff/pending wire_loads)
+       0.392 V with 14.77 GHz/V: 17.57 MHz, 7.2 % of margin; centred by the filter's trim
+       (R26): 6.66 to 17.31 MHz over corners and wire loads, about 11 % at each end
    * - R3 jitter budget too low for the resistor and the regulator
      - 4.8 kΩ at 125 °C into 10 GHz/V alone gives 1.8 ps; the RSS reached 3.2 to 4 ps
      - medium
@@ -349,4 +350,7 @@ doubled-wire figure and margin.
        plants of both ends (doc/notes/wire2-bandwidth-margin.md). The gain calibration
        (R2) stays the mend that would narrow the spread itself
      - model bench at slow on c625e6f (signoff sim model --corner slow): 6.657 MHz (10.95 %),
-       jitter 3.199 ps; RUNS_PENDING
+       jitter 3.199 ps; make wire2 on c625e6f: 17.313 MHz at tt (11.5 %), every other row
+       with the wire doubled at 10 % of margin or more (datasheet, "With the wire load
+       doubled"); the whole run of .ci/run on d339e65 for the normal wire (README). Closed
+       by those runs

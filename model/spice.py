@@ -104,7 +104,8 @@ def run(deck, folder, name, measures=(), timeout=None):
     except SpiceError:
         folder = Path(folder)
         log = folder / (name + ".log")
-        if "timestep too small" not in log.read_text(errors="replace").lower():
+        if not log.is_file() or "timestep too small" not in log.read_text(
+                errors="replace").lower():
             raise
         for ext in (".sp", ".log"):
             (folder / (name + ext)).replace(folder / (name + ".first" + ext))

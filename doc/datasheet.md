@@ -154,37 +154,42 @@ wire2` runs every corner bench at tt, slow and fast with it doubled (0.30 fF, si
 cwire=0.3e-15`; no netlist edited), then the rows of one corner, which a sweep over three
 corners leaves without a value, at their corner: the mismatch bench and the buffer's duty over
 its seeds at tt, the jitter at slow. The column "With wire x2" of the table above comes from
-that sweep on 77c05af (2026-12-22): `signoff sim signoff/mulvane.toml wake loop reg startup pump
-buffer ring balance model divider preset --corner tt,slow,fast --at cwire=0.3e-15 -j 8`, then
-`... match --corner tt`, `... buffer --corner tt` and `... model --corner slow`, each with the
-same `--at` (the design and benches of the normal run's column; the runs of one corner went as
-three commands, which the target now makes two). Every row of every analog bench has its
-doubled-wire figure at each corner it is judged at; the logic's rows do not depend on the
+`make wire2` on c625e6f (2026-12-22: the filter's R at 1.975 kOhm), whose ring bench at fast
+stopped on a numerical stop in one deck (doc/notes/fast-timestep-order.md), so that signoff
+kept no value of the ring's rows at any corner; the ring bench then ran again at the three
+corners with the wire doubled on d339e65, which runs such a deck once more reordered (`signoff
+sim signoff/mulvane.toml ring --corner fast` and `--corner tt,slow`, each with the same `--at`;
+every other bench's decks are the same on both commits). Every row of every analog bench has
+its doubled-wire figure at each corner it is judged at; the logic's rows do not depend on the
 wire load, and the flow's are not built.
 
 With the wire doubled every row is met except balance (3.10 % at slow, missed in the normal
-run as well: signoff/pending) and the stretch row jitter_stretch (3.124 ps at slow). Least
-margins after doubling (%, over the corners; before doubling in the table above): range_low 34,
-range_high 12 (4.497 GHz at slow), band_overlap 556, band_step 14 (6.89 % at slow), bandwidth
-7.2, peaking 40, spur 158, jitter 22, relock 67, cold_start 45, lock and lock_typical 38
-(12.39 ps at slow), lock_count 47, model_agreement 37, power 96, regulator_bandwidth 48,
-regulator_margin 75, buffer_swing 11, buffer_recover 52, buffer_standby 57, buffer_parked 99,
-divider_headroom 1400, divider_first_edge 84, divider_release_margin 34, wake_release_margin
-211, wake_fb_offset_spread 80, standby_current 61, standby_vctrl_leak 52, startup_preset 100,
-preset path 17, settle 32, leak 84, droop 83, bypass 100, match_spo 80 (-10.02 ps), match_spur
-120; every count (latched wakes, flags, miscounts, start-up failures) 0; duty over the seeds
-49.03 to 52.41 % (stretch margins 4.3 and 1.1).
+run as well: signoff/pending) and the stretch row jitter_stretch (3.132 ps at slow), and every
+row met keeps 10 % of margin or more. Least margins after doubling (%, over the corners;
+before doubling in the table above): range_low 34, range_high 12 (4.497 GHz at slow),
+band_overlap 556, band_step 14 (6.89 % at slow), bandwidth 11.5 (17.31 MHz at tt), peaking 39,
+spur 158, jitter 22, relock 67, cold_start 45, lock 37 (12.67 ps at slow), lock_typical 47,
+lock_count 47, model_agreement 37, power 96, regulator_bandwidth 48, regulator_margin 75,
+buffer_swing 11, buffer_recover 52, buffer_standby 57, buffer_parked 99, divider_headroom 1400,
+divider_first_edge 84, divider_release_margin 34, wake_release_margin 211,
+wake_fb_offset_spread 80, standby_current 61, standby_vctrl_leak 52, startup_preset 100,
+preset path 17, settle 32, leak 84, droop 83, bypass 100, match_spo 80 (-10.00 ps),
+match_spur 119; every count (latched wakes, flags, miscounts, start-up failures) 0; duty over
+the seeds 49.03 to 52.41 % (stretch margins 4.3 and 1.1).
 
-One row falls under the 10 % of margin that the wire-load check asks for: the bandwidth at tt,
-17.57 MHz (limit 18). At tt the regulator's -25 mV offset moves the search's pick from band 5
-to band 7 (with the offset, band 6's count at vmid stays under 64 and band 7's reaches it), and band 7 locks at 0.392 V,
+The bandwidth was the row that moved most. Before the filter's trim, the same sweep on 77c05af
+(R 2.0 kOhm, 2026-12-22) gave 17.57 MHz at tt, 7.2 % of margin: with the wire doubled the
+-25 mV regulator offset at tt moves the search's pick from band 5 to band 7 (with the offset,
+band 6's count at vmid stays under 64 and band 7's reaches it), and band 7 locks at 0.392 V,
 where the ring runs so near its threshold that Kvco is 14.77 GHz/V (band 5 at 0.410 V: 9.53
-GHz/V, 10.68 MHz). The spread of Kvco over the reachable lock points is what the plan's gain
-calibration (a pump code from the gain measured around the lock point; design review R2) takes
-out; it is not built, and the row stays open on signoff/pending (wire_loads). A lower pump current alone would move both ends together: by
-arithmetic on these figures (bandwidth taken as proportional to Icp, not run), 1.4 % less would
-leave about 11 % at each end (6.67 MHz at slow in the normal run, 17.33 MHz at tt with the wire
-doubled); it is not made.
+GHz/V, 10.68 MHz), while the normal wire's slow corner sat at 6.76 MHz. That spread, 2.6 : 1,
+fits the row's 3 : 1, so the filter's R went from 2.0 to 1.975 kOhm to centre it (design
+review R26; doc/notes/wire2-bandwidth-margin.md): 6.657 MHz at slow with the normal wire
+(`signoff sim signoff/mulvane.toml model --corner slow` on c625e6f) and 17.31 MHz at tt with it
+doubled, about 11 % at each end. The gain calibration of the plan (design review R2), which
+would narrow the spread itself, is not built. The other rows of the 77c05af sweep moved by
+less than their printed digits or a few tenths of a per cent with the trim (lock at slow
+12.39 -> 12.67 ps, jitter 3.124 -> 3.132 ps, peaking at fast 1.206 -> 1.227 dB).
 
 The first whole sweep ran on 9048ba7's benches and netlists (2026-12-21), before the band
 bank's refit and the search's new pick (design review R20, R21; doc/notes/wire2-band-step.md,

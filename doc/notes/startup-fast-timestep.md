@@ -66,3 +66,8 @@ through (925.5 s of CPU against 1367.8 s without the shunt); failed 0 at every c
 vctrl_err_mv 0.0009 / -0.0021 / 0.0017, start_ns 2.495 / 2.827 / 2.103, f_ring 3.972 / 3.494 /
 4.751 GHz. With the wire load doubled (make wire2 on 77c05af) the fast run went through at
 2 ps (480 s). Open: the device behind the stop.
+
+Since then every run that ngspice stops with "timestep too small" runs once more with its
+element lines in reverse order, before any bench's own fallback (model/spice.py;
+doc/notes/fast-timestep-order.md): for this bench the 2 ps run is tried twice before the 1 ps
+run. The shunt stays, as in the wake bench's runs of the same deck.

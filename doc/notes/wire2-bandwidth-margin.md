@@ -31,3 +31,14 @@ stopped by hand after that bench, to take this change; the sweep's at tt on 77c0
 The bandwidth moves by a little more than R (0.9875 gives 0.985 of it); zeta falls by 1.25 %
 and peaking rises by about 0.01 dB. The search's picks, the lock points and Kvco do not move
 with R. Runs on the trimmed filter: see the end of this note.
+
+Runs on the trimmed filter (R 1.975 kOhm, 2026-12-22):
+- `signoff sim signoff/mulvane.toml model --corner slow` on c625e6f: bandwidth 6.657 MHz
+  (band 6 at +25 mV; 10.95 % of margin), peaking 0.794 dB, jitter 3.199 ps (3.19 before), relock
+  96 ns, cold start 2.91 us.
+- `make wire2` on c625e6f, with the ring bench again on d339e65 (its fast run had stopped on a
+  numerical stop: doc/notes/fast-timestep-order.md): bandwidth 17.313 MHz at tt (11.5 %),
+  8.168 MHz at slow, 13.84 MHz at fast; every other row met with 10 % of margin or more, but
+  balance (missed either way); lock 12.67 ps at slow (12.39 ps before the trim), peaking 1.227 dB
+  at fast, jitter 3.132 ps at slow.
+- The normal wire at every corner: the whole run of .ci/run on d339e65 (README).
