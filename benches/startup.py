@@ -19,8 +19,9 @@ oscillates, is cheap:
      every node voltage at its end is written out;
   2. from those node voltages (.ic on every node, operating point with them held), with every
      source shifted by T_SPLIT and ref running from edge 252, at the top deck's largest step
-     (2 ps; once more at 1 ps if ngspice stops with "timestep too small", as the wake bench
-     does), to NFB fb periods after the release.
+     (2 ps, once more at 1 ps if ngspice stops with "timestep too small", as the wake bench
+     does; with fast devices 1 ps from the start, the step that holds there), to NFB fb
+     periods after the release.
   Both runs carry the wake bench's shunt on every node (WAKE_RSHUNT, 100 pA/V): without it
   the second run at fast stopped at the 2 ps step on a pivot of the matrix, not on a node of
   the PLL (the same deck with the PLL first in node order ran through;
@@ -57,6 +58,9 @@ RING_EDGE = PRESET_WAIT - 4
 BAND = 4
 T_SPLIT = wake.edge_time(RING_EDGE - 1) + 3e-9   # ref low, 1 ns before edge 252
 STEP_PRESET = 100e-12    # largest step while nothing oscillates (RC of 1 kOhm x 100 pF: 100 ns)
+STEPS_FF = (1e-12,)      # the second run's largest step with fast devices: at 2 ps it stopped
+                         # ("timestep too small") in 4 of the 5 fast runs seen, reordered or not,
+                         # and 1 ps ran through in each of the 3 tried (doc/notes/startup-fast-timestep.md)
 NFB = 3                  # fb periods counted after the release
 F_LOW = 2.5e9            # a low bound of the ring in band 4 at vmid, to size run 2
 FB_TOL = 1.0             # per cent
@@ -85,7 +89,7 @@ def main():
     t, ren, rel, fb, outp, p0, vring, vctrl, vmid = wake.two_runs(
         c, folder, "startup", lambda sh: wake.shifted(steps, sh), T_SPLIT, tstop, probes,
         uic=True, step1=STEP_PRESET, ref_held=True, rshunt=wake.WAKE_RSHUNT,
-        steps=wake.WAKE_STEPS)
+        steps=STEPS_FF if c.get("process") == "ff" else wake.WAKE_STEPS)
     t_ren = measure.edges(t, ren, half, True)
     t_rel = measure.edges(t, rel, half, True)
     if len(t_ren) != 1 or len(t_rel) != 1:
