@@ -59,8 +59,9 @@ BAND = 4
 T_SPLIT = wake.edge_time(RING_EDGE - 1) + 3e-9   # ref low, 1 ns before edge 252
 STEP_PRESET = 100e-12    # largest step while nothing oscillates (RC of 1 kOhm x 100 pF: 100 ns)
 STEPS_FF = (1e-12,)      # the second run's largest step with fast devices: at 2 ps it stopped
-                         # ("timestep too small") in 4 of the 5 fast runs seen, reordered or not,
-                         # and 1 ps ran through in each of the 3 tried (doc/notes/startup-fast-timestep.md)
+                         # ("timestep too small") in 5 of the 7 fast runs seen (the two with the
+                         # wire doubled ran through), once in both orders, and 1 ps ran through in
+                         # both runs of it that went to their end (doc/notes/startup-fast-timestep.md)
 NFB = 3                  # fb periods counted after the release
 F_LOW = 2.5e9            # a low bound of the ring in band 4 at vmid, to size run 2
 FB_TOL = 1.0             # per cent

@@ -71,3 +71,14 @@ Since then every run that ngspice stops with "timestep too small" runs once more
 element lines in reverse order, before any bench's own fallback (model/spice.py;
 doc/notes/fast-timestep-order.md): for this bench the 2 ps run is tried twice before the 1 ps
 run. The shunt stays, as in the wake bench's runs of the same deck.
+
+And again, in the whole run of .ci/run on d339e65 (2026-12-22): at fast the 2 ps run stopped,
+the reordered 2 ps run stopped too, and the 1 ps run had not finished when the run was stopped
+by hand, 30 minutes into the bench (its time-out; the held run alone took 4 minutes of wall
+time under the run's load). Count of the second run at fast at 2 ps: stopped in 5 of 7 runs
+(the whole runs on 5c78248, b235c94 and d339e65, the scratch run on b235c94's bench and the
+bench with the shunt on 77c05af); ran through in the two doubled-wire sweeps (77c05af,
+c625e6f). At 1 ps it ran through in both runs that went to their end. So with fast devices the
+second run takes 1 ps from the start (benches/startup.py, STEPS_FF), the step that holds there,
+at about 1000 s of CPU in place of up to 1500 with the tries before it, and the bench's
+time-out is 45 minutes, as for the other benches of the top deck.
