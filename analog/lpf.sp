@@ -23,7 +23,7 @@
 * and 3.6 us at slow (doc/notes/preset-path.md). Cost: ~4 mV of charge injected into vctrl
 * when preset falls (inject_mv), which the loop's first cycles take out.
 .subckt lpf vdd vss vctrl preset vmid
-R1 vctrl c1 {1.975k*rfac}                        $ zeta ~1.5 at the measured Kvco with Icp = 40 uA (doc/loop.md); 2.0k less 1.25 %: centres the bandwidth's spread over corners and doubled wire (6.76 MHz at slow, 17.57 MHz at tt, wire x2) in 6 to 18 MHz
+R1 vctrl c1 {1.975k*rfac}                        $ zeta ~1.5 at the measured Kvco with Icp = 40 uA (doc/loop.md); 2.0k less 1.25 %: centres the bandwidth's spread over corners and doubled wire in 6 to 18 MHz (6.76 MHz at slow, 17.57 at tt with the wire doubled before; 6.66 and 17.31 after: doc/notes/wire2-bandwidth-margin.md)
 C1 c1 vss {100p*cfac}
 C2 vctrl vss {2.5p*cfac}
 *

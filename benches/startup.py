@@ -22,11 +22,10 @@ oscillates, is cheap:
      (2 ps, once more at 1 ps if ngspice stops with "timestep too small", as the wake bench
      does; with fast devices 1 ps from the start, the step that holds there), to NFB fb
      periods after the release.
-  Both runs carry the wake bench's shunt on every node (WAKE_RSHUNT, 100 pA/V): without it
-  the second run at fast stopped at the 2 ps step on a pivot of the matrix, not on a node of
-  the PLL (the same deck with the PLL first in node order ran through;
-  doc/notes/startup-fast-timestep.md). vctrl is held by the preset, so the shunt moves it by
-  far less than the row's 1 mV.
+  Both runs carry the wake bench's shunt on every node (WAKE_RSHUNT, 100 pA/V), as the wake
+  bench's runs of the same deck do; vctrl is held by the preset, so the shunt moves it by far
+  less than the row. The stops at fast are numerical: they come and go with the order of the
+  deck's lines, a shunt or a femtofarad on a static node (doc/notes/startup-fast-timestep.md).
 Checks and figures:
   vctrl_err_mv   vctrl less vmid when the ring_en pin crosses vdd/2 (the preset has settled)
   vmid_v, vring_v  vmid and vring at that moment

@@ -22,7 +22,7 @@ import numpy as np
 from model import spice, measure
 from benches import drive
 
-R_SRC = "1.975k"          # loop-filter resistor seen by vctrl (times rfac), as in lpf.sp
+R_SRC = "1.975k"        # loop-filter resistor seen by vctrl (times rfac), as in lpf.sp
 C_SRC = "2.5p"          # loop-filter shunt capacitor on vctrl (times cfac)
 C_OUT = "20f"           # the link's load on each output of the output buffer
 C_DIV = "2f"            # div2 clock pin stand-in on the divider buffer's outputs
