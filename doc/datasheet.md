@@ -50,10 +50,10 @@ addr); status out: locked, cal_fail, ring_dead, parked, lol (doc/logic.md, "Port
 | mode | how it is entered | what runs | figures (run) |
 |---|---|---|---|
 | off | rst_n low or CTRL.enable = 0 | nothing: every enable low | - |
-| cold start | CTRL.enable = 1 (so from reset) | preset 256 periods, ring released, band search by count, closed-loop trial, lock | 2.370 / 2.922 / 2.118 us to lock within 20 ps at tt / slow / fast (model with the RTL, whole run on 5c78248) |
-| locked | the detector sees 64 clean periods | loop closed; STATUS.locked | 0.749 / 0.592 / 1.033 mW (lock run, whole run on 5c78248) |
+| cold start | CTRL.enable = 1 (so from reset) | preset 256 periods, ring released, band search by count, closed-loop trial, lock | 2.370 / 2.910 / 2.110 us to lock within 20 ps at tt / slow / fast (model with the RTL, whole run on cfc0595) |
+| locked | the detector sees 64 clean periods | loop closed; STATUS.locked | 0.749 / 0.592 / 1.033 mW (lock run, whole run on cfc0595) |
 | standby | CTRL.standby = 1 | everything off, band and vctrl held; STATUS.parked | 0.123 / 3.94 / 0.0073 uA supply, vctrl droop 0.048 / 0.037 / 0.114 mV in 10 us (wake bench, whole run on 5c78248) |
-| wake and relock | CTRL.standby = 0 | ring and buffers on ref edge k-4, dividers and detector on k, loop closed; flags ignored until lock | 92 / 96 / 88 ns to lock (model with the RTL, whole run on 5c78248) |
+| wake and relock | CTRL.standby = 0 | ring and buffers on ref edge k-4, dividers and detector on k, loop closed; flags ignored until lock | 92 / 96 / 88 ns to lock (model with the RTL, whole run on cfc0595) |
 | open loop | CTRL.open_loop = 1 before enable | search, then preset held at vmid with the dividers running | - |
 | band override | CTRL.band_override = 1 | one count window at BAND, no trial | - |
 | cal_fail | the trial fails in every band tried | preset held, pump and detector off; STATUS.cal_fail | logic bench case (doc/logic.md) |
@@ -234,24 +234,28 @@ after a wake (ring and buffers on ref edge K-4, dividers and detector on K, pump
 the reference's edges from K+1 on 150 ps early; 320 ns at a 10 ps largest step. Lock run: every
 block as transistors, started in lock (vctrl at the whole deck's own 4.0 GHz point, the
 reference placed 4 ps ahead of the first fb edge of a short run of the same deck), ten
-reference cycles at a 2 ps largest step. Runs: the whole run of .ci/run on 5c78248 (each figure from
-build/signoff/mulvane/spec/loop/CORNER/command.log). Plots: doc/plots/lock_tt.png,
-lock_slow.png, lock_fast.png (settling run and model).
+reference cycles at a 2 ps largest step. Runs: the whole run of .ci/run on cfc0595 (R at
+1.975 kOhm; each figure from build/signoff/mulvane/spec/loop/CORNER/command.log). Plots:
+doc/plots/lock_tt.png, lock_slow.png, lock_fast.png (settling run and model, made on 5c78248's
+run, R at 2.0 kOhm).
 
 | figure | tt | slow | fast | run, row |
 |---|---|---|---|---|
 | vmid / band picked by the search | 0.4115 V / 5 | 0.3818 V / 7 | 0.4395 V / 1 | fits |
 | vctrl of 4.0 GHz in the fits (2 ps) / Kvco there | 0.3935 V / 11.05 GHz/V | 0.3611 V / 8.72 GHz/V | 0.4314 V / 9.75 GHz/V | fits |
 | settling run: first error at ref K+1 (fb lags +) | +276.6 ps | +272.5 ps | +297.6 ps | settling run |
-| settling run: phase_err_ps, worst of the last ten cycles | 8.69 ps | 10.34 ps | 7.92 ps | lock_typical (tt), lock: <= 20 ps |
-| settling run against the model: model_err_pct | 5.01 % | 1.83 % | 12.53 % | model_agreement: <= 20 % |
-| whole deck's frequency at the fits' vctrl (short run) | +549 ppm | -2357 ppm | +177 ppm | first fb run |
-| lock run: vctrl / first error / worst error | 0.3933 V / +4.20 ps / 4.25 ps | 0.36218 V / +4.71 ps / 4.71 ps | 0.43133 V / +3.83 ps / 3.90 ps | lock run |
-| lock run: fout_err_ppm over its ten cycles | +76.6 ppm | +178.9 ppm | +79.8 ppm | lock_count: <= 500 ppm |
+| settling run: phase_err_ps, worst of the last ten cycles | 8.79 ps | 10.53 ps | 7.89 ps | lock_typical (tt), lock: <= 20 ps |
+| settling run against the model: model_err_pct | 5.05 % | 1.85 % | 12.61 % | model_agreement: <= 20 % |
+| whole deck's frequency at the fits' vctrl (short run) | +548 ppm | -2357 ppm | +174 ppm | first fb run |
+| lock run: vctrl / first error / worst error | 0.3933 V / +3.93 ps / 4.12 ps | 0.36218 V / +4.73 ps / 4.73 ps | 0.43133 V / +4.00 ps / 4.00 ps | lock run |
+| lock run: fout_err_ppm over its ten cycles | +73.5 ppm | +178.8 ppm | +81.1 ppm | lock_count: <= 500 ppm |
 | lock run: fb_count_ok / correction_sign | 1 / +1 | 1 / +1 | 1 / +1 | lock run |
 | lock run: power_mw | 0.749 mW | 0.592 mW | 1.033 mW | power <= 20 mW (tt) |
-| lock run against the model: model_lock_err_ps | 8.55 ps | 55.56 ps | 3.46 ps | no row |
-| CPU of the bench (fits and their share) | 1524 s (574 s) | 1516 s (667 s) | 1871 s (724 s) |  |
+| lock run against the model: model_lock_err_ps | 8.52 ps | 55.91 ps | 3.52 ps | no row |
+| CPU of the bench (fits and their share) | 1106 s (407 s) | 1065 s (457 s) | 1241 s (433 s) |  |
+
+With R at 2.0 kOhm (the whole run on 5c78248) the settling runs ended at 8.69 / 10.34 / 7.92 ps
+and the model agreed within 5.0 / 1.8 / 12.5 %: the trim moved them by 0.1 to 0.2 ps.
 
 The settling runs' first errors (273 to 298 ps) are the wake's own start offset plus the 150 ps
 step: with the dividers' release retimed on dclk's falling edge, the first count at these
@@ -309,7 +313,7 @@ bank's design: doc/notes/ring-band-steps.md.
 
 Regulator + ring + both buffers, vctrl through the filter's impedance; each band at 0.30 V, at
 the corner's vmid (the vmid block's own output, .op in the bench) and at 0.50 V. Runs: the ring
-bench of the whole run of .ci/run on 5c78248 (`signoff sim signoff/mulvane.toml ring --corner C` gives the same decks); the
+bench of the whole run of .ci/run on 5c78248 (`signoff sim signoff/mulvane.toml ring --corner C` gives the same decks; the whole run on cfc0595, with the filter's 1.975 kOhm in the deck's vctrl source, gave the same range, overlap and steps to their printed digits); the
 doubled-wire column from `signoff sim signoff/mulvane.toml ring --corner C --at cwire=0.3e-15`
 on dfbd7c8 (the same ring), 2026-12-21.
 
@@ -397,13 +401,13 @@ about 15 % but stopped the ring-top deck of the divider bench at fast, so it sta
 
 | figure (buffer bench) | tt | slow | fast | row |
 |---|---|---|---|---|
-| swing_pct | 100.66 | 99.83 | 100.92 | buffer_swing >= 90 |
+| swing_pct | 100.66 | 99.83 | 100.79 | buffer_swing >= 90 |
 | duty_nom_pct | 50.00 | 49.95 | 50.00 | |
 | duty_min_pct / duty_max_pct, 20 seeds of 15 mV delvtrand per device (tt only) | 49.00 / 52.46 | | | 47 to 53 (stretch rows) |
 | standby_na | 7.73 | 215.1 | 0.48 | buffer_standby |
 | recover_ns | 2.58 | 3.58 | 1.74 | buffer_recover <= 8 |
 
-From the buffer bench of the whole run of .ci/run on 5c78248. Before the driver change (the whole run on 9048ba7) the duty
+From the buffer bench of the whole run of .ci/run on cfc0595 (with 5c78248's the same to the printed digits but fast's swing, 100.92 %). Before the driver change (the whole run on 9048ba7) the duty
 over the seeds was 50.04 to 53.19 %, the stretch's 53 % missed.
 
 ### Wake (benches/wake.py)
@@ -473,22 +477,22 @@ review R15; the preset bench below).
 
 | figure | tt | slow | fast | note |
 |---|---|---|---|---|
-| spur_dbc (row <= -35) | -93.9 | -102.8 | -87.3 | with the ring's Kvco measured in the bench: 11.2 / 6.1 / 15.1 GHz/V |
-| ripple_uv, 250 MHz component of vctrl | 0.903 | 0.589 | 1.430 | |
-| spo_ps, static phase offset | 1.79 | 1.63 | 1.51 | fb lag that zeroes the net charge |
+| spur_dbc (row <= -35) | -93.9 | -102.8 | -87.9 | with the ring's Kvco measured in the bench: 11.2 / 6.1 / 15.1 GHz/V |
+| ripple_uv, 250 MHz component of vctrl | 0.903 | 0.589 | 1.341 | |
+| spo_ps, static phase offset | 1.79 | 1.63 | 1.50 | fb lag that zeroes the net charge |
 | icp_up_ua / icp_dn_ua at 0.40 V | 40.63 / 40.31 | 32.79 / 32.32 | 51.63 / 51.54 | Icp = 4 ib, ib proportional to 1/R |
-| icp_r_mv, Icp x R at 0.40 V | 79.0 | 76.2 | 80.5 | design review R2: flat within 5 % over the corners |
+| icp_r_mv, Icp x R at 0.40 V | 78.0 | 75.3 | 79.5 | design review R2: flat within 6 % over the corners |
 | mismatch_pct, worst over 0.30-0.50 V | 0.82 | 1.81 | 0.19 | |
 | vctrl_top_v, held up, current still half | 0.653 | 0.609 | 0.688 | vdd - 0.05 V |
 | leak_na, standby, from vctrl | 0.576 | 0.894 | 0.729 | budget 5 nA |
-| droop_mv over 10 us standby | 0.055 | 0.068 | 0.089 | budget 0.5 mV |
+| droop_mv over 10 us standby | 0.055 | 0.069 | 0.089 | budget 0.5 mV |
 | tau_w_ps, ref to flag clock | 149.3 | 209.1 | 110.9 | |
 | reset_delay_ps, up/dn overlap in phase | 36.3 | 49.8 | 27.9 | |
 | flag_errors of flag_checks | 0 of 64 | 0 of 64 | 0 of 64 | |
-| wake_dv_mv, vctrl change over 4 cycles after wake | -0.152 | -0.707 | -0.024 | no stale up (R4) |
-| cpu_s | 671.7 | 626.9 | 744.0 | |
+| wake_dv_mv, vctrl change over 4 cycles after wake | -0.141 | -0.665 | -0.023 | no stale up (R4) |
+| cpu_s | 478.2 | 453.3 | 528.6 | |
 
-From the pump bench of the whole run of .ci/run on 5c78248. The standby deck (leak, droop) runs on gear: trap stopped at the
+From the pump bench of the whole run of .ci/run on cfc0595 (R at 1.975 kOhm). The standby deck (leak, droop) runs on gear: trap stopped at the
 bias's turn-off edge at -40 C (doc/notes/pump-standby-entry.md).
 
 Mismatch (match bench, benches/match.py; `signoff sim signoff/mulvane.toml match --corner tt`,
@@ -515,10 +519,9 @@ run folders above.
 ### Preset path and standby leakage (preset bench)
 
 From `signoff sim signoff/mulvane.toml preset --corner C` (benches/preset.py: bias, vmid, pump,
-filter, regulator and the held ring, as they sit on vctrl at the top level): tt and slow from
-the whole run of .ci/run on 5c78248, fast from the bench alone on 5c78248 (2026-12-21; in the
-whole run it passed its 10-minute time-out, doc/notes/preset-fast-timestep.md). No shunt on
-any node since the pump's standby parks:
+filter, regulator and the held ring, as they sit on vctrl at the top level): the whole run of
+.ci/run on cfc0595 (R at 1.975 kOhm; time-out 20 minutes). No shunt on any node since the
+pump's standby parks:
 
 | figure (preset bench) | tt | slow | fast | row |
 |---|---|---|---|---|
@@ -526,14 +529,15 @@ any node since the pump's standby parks:
 | vmid_ohm | 463.7 | 658.9 | 333.5 | |
 | settle_ns | 372.5 | 608.7 | 218.9 | preset_settle <= 900 |
 | vctrl_preset_v | 0.41149 | 0.38183 | 0.43947 | |
-| inject_mv | 3.54 | 4.03 | 2.78 | |
-| r_open_pct | 99.9997 | 99.997 | 99.999 | preset_bypass_open 99 to 101 |
-| leak_na (of it the filter's gates) | 0.513 (0.514) | 0.814 (0.790) | 0.678 (0.676) | preset_leak <= 5 |
+| inject_mv | 3.50 | 3.99 | 2.73 | |
+| r_open_ohm / r_open_pct | 1975.0 / 99.9997 | 2369.9 / 99.997 | 1580.0 / 99.9997 | preset_bypass_open 99 to 101 |
+| leak_na (of it the filter's gates) | 0.513 (0.513) | 0.814 (0.790) | 0.678 (0.676) | preset_leak <= 5 |
 | droop_mv, 10 us | 0.051 | 0.068 | 0.083 | preset_droop <= 0.5 |
-| cpu_s | 81.4 | 93.8 | 332.5 | |
+| cpu_s | 56.6 | 70.6 | 244.5 | |
 
-At fast the settle deck stops on the preset pin's driver node 114 ns in and runs once more at a
-0.1 ns step (the 332 s of CPU).
+At fast the settle deck stops 114 ns in, in both orders of its lines (model/spice.py runs a
+stopped deck once more reordered: doc/notes/fast-timestep-order.md), and runs once more at a
+0.1 ns step (most of the 244.5 s of CPU).
 
 path_ohm is the small-signal resistance that charges C1 (vmid's source, both vmid gates, the
 bypass in parallel with R), vmid_ohm vmid's own share; settle_ns runs from the preset pin, all

@@ -92,44 +92,45 @@ NaN at fast: doc/notes/model-fast-start-op.md). The bench prints its CPU by stag
 
 ## Results
 
-Runs: the model bench of the whole run of .ci/run on 5c78248 (2026-12-21: the band bank's
-refit, the search's new pick, the servo pump; each figure from
+Runs: the model bench of the whole run of .ci/run on cfc0595 (2026-12-22: the filter's R at
+1.975 kOhm, design review R26; each figure from
 build/signoff/mulvane/spec/model/CORNER/command.log). Lock points (each band the search can
 pick, with the offset that picks it): v_ctrl at lock, Kvco there, and the model's closed-loop
 -3 dB and peak at N = 16.
 
 | corner | band, offset | v_ctrl (V) | Kvco (GHz/V) | bw (MHz) | peaking (dB) | loop.py bw / peaking |
 |---|---|---|---|---|---|---|
-| tt | 4, +25 mV | 0.3908 | 9.00 | 9.98 | 0.76 | 11.16 / 0.80 |
-| tt | 5, 0 | 0.3941 | 11.28 | 12.92 | 0.64 | 14.73 / 0.70 |
-| tt | 6, -25 mV | 0.4011 | 13.52 | 15.93 | 0.57 | 18.27 / 0.64 |
-| slow | 6, +25 mV | 0.3672 | 6.36 | 6.76 | 0.78 | 7.38 / 0.81 |
-| slow | 7, 0 | 0.3611 | 8.67 | 9.61 | 0.62 | 10.71 / 0.66 |
-| slow | 7, -25 mV | 0.3861 | 8.67 | 9.68 | 0.62 | 10.79 / 0.66 |
-| fast | 1, +25 mV | 0.4065 | 10.20 | 11.47 | 0.95 | 12.80 / 1.02 |
-| fast | 1, 0 | 0.4315 | 10.20 | 11.51 | 0.95 | 12.85 / 1.02 |
-| fast | 2, -25 mV | 0.4381 | 12.32 | 14.22 | 0.82 | 16.28 / 0.89 |
+| tt | 4, +25 mV | 0.3908 | 9.00 | 9.83 | 0.77 | 10.98 / 0.82 |
+| tt | 5, 0 | 0.3941 | 11.28 | 12.72 | 0.66 | 14.50 / 0.71 |
+| tt | 6, -25 mV | 0.4011 | 13.52 | 15.69 | 0.57 | 18.01 / 0.64 |
+| slow | 6, +25 mV | 0.3672 | 6.36 | 6.66 | 0.79 | 7.26 / 0.82 |
+| slow | 7, 0 | 0.3611 | 8.67 | 9.46 | 0.63 | 10.55 / 0.67 |
+| slow | 7, -25 mV | 0.3861 | 8.67 | 9.53 | 0.63 | 10.62 / 0.67 |
+| fast | 1, +25 mV | 0.4065 | 10.18 | 11.29 | 0.97 | 12.58 / 1.04 |
+| fast | 1, 0 | 0.4315 | 10.18 | 11.34 | 0.96 | 12.63 / 1.03 |
+| fast | 2, -25 mV | 0.4381 | 12.33 | 14.03 | 0.84 | 16.02 / 0.91 |
 
 | row figure | tt | slow | fast | limit |
 |---|---|---|---|---|
-| bw_min_mhz / bw_max_mhz | 9.978 / 15.931 | 6.759 / 9.675 | 11.467 / 14.221 | |
-| bw_mhz (the one nearer its limit) | 15.931 | 6.759 | 14.221 | 6 to 18 |
-| peaking_db (worst) | 0.759 | 0.779 | 0.947 | <= 2 |
-| coldstart_us (the logic's RTL around the model) | 2.370 | 2.922 | 2.118 | <= 5 |
+| bw_min_mhz / bw_max_mhz | 9.828 / 15.693 | 6.657 / 9.526 | 11.295 / 14.026 | |
+| bw_mhz (the one nearer its limit) | 15.693 | 6.657 | 14.026 | 6 to 18 |
+| peaking_db (worst) | 0.773 | 0.794 | 0.966 | <= 2 |
+| coldstart_us (the logic's RTL around the model) | 2.370 | 2.910 | 2.110 | <= 5 |
 | relock_ns (RTL) | 92.0 | 96.0 | 88.0 | <= 300 |
-| coldstart_sched_us / relock_sched_ns (model alone, fixed timing) | 2.416 / 84.0 | 2.872 / 96.0 | 2.100 / 88.0 | cross-check |
-| rj_ps (slow only) | | 3.19 | | <= 4 (stretch 3) |
-| cpu_s | 419.2 | 791.3 | 474.9 | budget 900 / 1800 / 900 |
+| coldstart_sched_us / relock_sched_ns (model alone, fixed timing) | 2.412 / 84.0 | 2.864 / 96.0 | 2.104 / 88.0 | cross-check |
+| rj_ps (slow only) | | 3.199 | | <= 4 (stretch 3) |
+| cpu_s | 306.4 | 565.4 | 337.8 | budget 900 / 1800 / 900 |
 
-The bandwidth now spans 6.76 to 15.93 MHz over the corners (6.48 to 16.07 before the refit and
-the new pick), still wider than the plan's 7.2 to 14.4 MHz aim: the least is slow's band 6 at
-+25 mV, which counts 64 at the search's level and so locks just below it on its flattening
-top (6.36 GHz/V); the most is tt's band 6 at -25 mV. The gain calibration that would narrow it
-is not built (design review R2). With the wire doubled at slow every offset picks band 7:
-8.30 MHz least (doc/notes/wire2-loop-gain.md). rj_ps rose from 3.03 to 3.19 ps at slow: band
-7 now locks at 0.361 V with Kvco 8.67 GHz/V (6.02 before), so the sources referred to v_ctrl
-weigh more: regulator 1.07 ps (0.85 before), filter R 1.25 (1.02); ring 2.73 (2.72), pump 0.16
-(doc/plots/phase_noise_slow.png).
+The bandwidth spans 6.66 to 15.69 MHz over the corners (6.76 to 15.93 with R at 2.0 kOhm in
+the whole run on 5c78248; 6.48 to 16.07 before the band bank's refit and the new pick), still
+wider than the plan's 7.2 to 14.4 MHz aim: the least is slow's band 6 at +25 mV, which counts
+64 at the search's level and so locks just below it on its flattening top (6.36 GHz/V); the
+most is tt's band 6 at -25 mV. R went from 2.0 to 1.975 kOhm so that the doubled wire load's
+17.31 MHz at tt (band 7 at -25 mV, 14.77 GHz/V) keeps 11 % of margin as this run's 6.66 MHz at
+slow does (doc/notes/wire2-bandwidth-margin.md). The gain calibration that would narrow the
+spread itself is not built (design review R2). rj_ps is 3.199 ps at slow (3.19 with 2.0 kOhm,
+3.03 before the refit, when band 7 locked at a flatter 6.02 GHz/V; sources referred to v_ctrl:
+doc/plots/phase_noise_slow.png, made on 5c78248's run).
 
 The tables below are the earlier runs (on dce0ac9, before the refit), kept for the parameters'
 and CPU's history.

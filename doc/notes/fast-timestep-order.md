@@ -42,4 +42,6 @@ chains' deck at fast (the divider bench's, and the copies in the model and loop 
 stopped at the 2.5 ps step in both orders at nearly the same time (0.69875 ns in both orders
 in the divider bench; 1.94875 and 1.95035 ns in the model's and loop's), naming the clock
 driver's node first and then another; that deck's own rerun at 1.25 ps carries it, as before
-the reordering (doc/notes/div-deck.md). The reordered try costs that deck one run more.
+the reordering (doc/notes/div-deck.md). So did the preset bench's settle deck at fast, at
+113.858 ns in both orders of the whole run on cfc0595, which its 0.1 ns rerun carries
+(doc/notes/preset-fast-timestep.md). The reordered try costs such a deck one run more.
