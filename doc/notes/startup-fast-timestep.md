@@ -80,5 +80,6 @@ time under the run's load). Count of the second run at fast at 2 ps: stopped in 
 bench with the shunt on 77c05af); ran through in the two doubled-wire sweeps (77c05af,
 c625e6f). At 1 ps it ran through in both runs that went to their end. So with fast devices the
 second run takes 1 ps from the start (benches/startup.py, STEPS_FF), the step that holds there,
-at about 1000 s of CPU in place of up to 1500 with the tries before it, and the bench's
-time-out is 45 minutes, as for the other benches of the top deck.
+and the bench's time-out is 45 minutes, as for the other benches of the top deck. In the whole
+run of .ci/run on cfc0595 it then ran through at fast at 1 ps in 691.8 s of CPU (505.9 / 448.0 s
+at tt / slow at 2 ps), failed 0 at every corner.
