@@ -175,9 +175,11 @@ Review of the first loop
        The start-up bench's second run at fast still stops at 2 ps at times: the stop comes
        and goes with the node order of the same deck, a shunt or a femtofarad on a static
        node, and the divider buffer was switching at it (doc/notes/startup-fast-timestep.md);
-       it carries the wake bench's shunt and runs once more at 1 ps (signoff sim startup at
-       three corners on 77c05af: the fast 2 ps run stopped at 44.7 ns, the 1 ps run met the
-       rows). The wake bench's parked operating point
+       it carries the wake bench's shunt, and with fast devices its second run takes 1 ps from
+       the start (at 2 ps it stopped in 5 of 7 fast runs, once in both orders of the deck's
+       lines); in the whole run of .ci/run on cfc0595 it ran through at fast in 692 s of CPU.
+       Every bench's stopped deck now runs once more with its lines reordered
+       (doc/notes/fast-timestep-order.md). The wake bench's parked operating point
        at fast is solved at three shunts and taken at none (doc/notes/wake-standby-op.md), and
        a wake case that trap stops at fast on a driver node is run again in gear: the driver
        nodes themselves are not mended (a workaround, said so in the notes)
@@ -352,5 +354,5 @@ doubled-wire figure and margin.
      - model bench at slow on c625e6f (signoff sim model --corner slow): 6.657 MHz (10.95 %),
        jitter 3.199 ps; make wire2 on c625e6f: 17.313 MHz at tt (11.5 %), every other row
        with the wire doubled at 10 % of margin or more (datasheet, "With the wire load
-       doubled"); the whole run of .ci/run on d339e65 for the normal wire (README). Closed
-       by those runs
+       doubled"); the whole run of .ci/run on cfc0595 for the normal wire: 6.66 to 15.69
+       MHz (README). Closed by those runs

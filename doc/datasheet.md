@@ -52,7 +52,7 @@ addr); status out: locked, cal_fail, ring_dead, parked, lol (doc/logic.md, "Port
 | off | rst_n low or CTRL.enable = 0 | nothing: every enable low | - |
 | cold start | CTRL.enable = 1 (so from reset) | preset 256 periods, ring released, band search by count, closed-loop trial, lock | 2.370 / 2.910 / 2.110 us to lock within 20 ps at tt / slow / fast (model with the RTL, whole run on cfc0595) |
 | locked | the detector sees 64 clean periods | loop closed; STATUS.locked | 0.749 / 0.592 / 1.033 mW (lock run, whole run on cfc0595) |
-| standby | CTRL.standby = 1 | everything off, band and vctrl held; STATUS.parked | 0.123 / 3.94 / 0.0073 uA supply, vctrl droop 0.048 / 0.037 / 0.114 mV in 10 us (wake bench, whole run on 5c78248) |
+| standby | CTRL.standby = 1 | everything off, band and vctrl held; STATUS.parked | 0.123 / 3.94 / 0.0073 uA supply, vctrl droop 0.048 / 0.037 / 0.114 mV in 10 us (wake bench, whole run on cfc0595) |
 | wake and relock | CTRL.standby = 0 | ring and buffers on ref edge k-4, dividers and detector on k, loop closed; flags ignored until lock | 92 / 96 / 88 ns to lock (model with the RTL, whole run on cfc0595) |
 | open loop | CTRL.open_loop = 1 before enable | search, then preset held at vmid with the dividers running | - |
 | band override | CTRL.band_override = 1 | one count window at BAND, no trial | - |
@@ -413,28 +413,28 @@ over the seeds was 50.04 to 53.19 %, the stretch's 53 % missed.
 ### Wake (benches/wake.py)
 
 Phase-aligned wake of the whole wake path on the top deck (design review R16) and the standby
-point (R14), with div2's retimed release: `signoff sim signoff/mulvane.toml wake --corner C
---out build/signoff/wake_C`, this revision (nominal and mismatch seeds 11 and 12, each at its
-own control voltage for 4 GHz in the searched band; first fb offset = first fb rise after the
-release less ref edge k+1; release margin = div2's internal release (rstc) to the nearest
-rising dclk edge; sample margin = div_run at the dividers' pin to the nearest falling dclk edge,
-where the synchroniser takes it).
+point (R14), with div2's retimed release: the wake bench of the whole run of .ci/run on
+cfc0595 (each figure from build/signoff/mulvane/spec/wake/CORNER/command.log; nominal and
+mismatch seeds 11 and 12, each at its own control voltage for 4 GHz in the searched band; first
+fb offset = first fb rise after the release less ref edge k+1; release margin = div2's internal
+release (rstc) to the nearest rising dclk edge; sample margin = div_run at the dividers' pin to
+the nearest falling dclk edge, where the synchroniser takes it).
 
 | figure (wake bench) | tt | slow | fast | row |
 |---|---|---|---|---|
-| band (search at vmid), vctrl_v for 4 GHz | 6, 0.3989 | not rerun | 3, 0.4272 | |
-| first_fb_offset_ps nominal (min / max over seeds) | 121.7 (121.7 / 137.6) | not rerun | 167.7 (167.4 / 171.0) | |
-| fb_offset_spread_ps | 15.9 | not rerun | 3.6 | wake_fb_offset_spread <= 125 |
-| release_margin_ps (least over seeds) | 97.9 | not rerun | 104.6 | wake_release_margin >= 25 |
-| release_margin_any_ps (to the falling edge that released it) | 23.9 | not rerun | 18.2 | |
-| sample_margin_ps (least) | 84.7 | not rerun | 53.6 | |
-| internal release after div_run (ps, nominal) | 170.9 | not rerun | 209.5 | |
-| count_errors (3 fb intervals x 3 cases) | 0 | not rerun | 0 | wake_count = 0 |
-| vring_release_mv (worst vring - vctrl at ring_en) | 12.2 | not rerun | 11.8 | |
-| ctrl_lag_ps (div_run pin after ref pin, edge k) | 81.6 | not rerun | 81.2 | |
-| standby_ua (extrapolated to no shunt; fit misfit) | 0.1201 (0.13 %) | not rerun | 0.0068 (0.10 %) | standby_current <= 10 |
-| vctrl_leak_na (as standby_ua) | 0.520 | not rerun | 0.899 | standby_vctrl_leak +-2 |
-| droop_10us_mv | 0.051 | not rerun | 0.110 | |
+| band (search at vmid), vctrl_v for 4 GHz | 5, 0.3940 | 7, 0.3621 | 1, 0.4316 | |
+| first_fb_offset_ps nominal (min / max over seeds) | 122.7 (121.3 / 136.6) | 164.0 (151.3 / 164.0) | 167.9 (167.6 / 186.7) | |
+| fb_offset_spread_ps | 15.3 | 12.7 | 19.1 | wake_fb_offset_spread <= 125 |
+| release_margin_ps (least over seeds) | 98.4 | 89.0 | 105.2 | wake_release_margin >= 25 |
+| release_margin_any_ps (to the falling edge that released it) | 23.8 | 32.4 | 18.2 | |
+| sample_margin_ps (least) | 86.6 | 78.5 | 41.3 | |
+| internal release after div_run (ps, nominal) | 170.3 | 204.0 | 209.7 | |
+| count_errors (3 fb intervals x 3 cases) | 0 | 0 | 0 | wake_count = 0 |
+| vring_release_mv (worst vring - vctrl at ring_en) | 12.5 | 13.9 | 11.6 | |
+| ctrl_lag_ps (div_run pin after ref pin, edge k) | 81.6 | 82.1 | 81.2 | |
+| standby_ua (extrapolated to no shunt; fit misfit) | 0.1233 (0.14 %) | 3.941 (0.03 %) | 0.0073 (0.08 %) | standby_current <= 10 |
+| vctrl_leak_na (as standby_ua) | 0.497 | 0.460 | 0.935 | standby_vctrl_leak +-2 |
+| droop_10us_mv | 0.048 | 0.037 | 0.114 | |
 
 Before the retimed release (the whole run on 560b5ec, 2.5 ps step): release margin 23.3 ps at
 tt (under the row), 59.7 ps at slow; first fb offset -77.4 ps at slow (-90.0 ps seed 11);

@@ -37,7 +37,8 @@ benches' 1 ps rerun, the preset bench's 0.1 ns rerun, the divider bench's 1.25 p
 after it. Tests: tests/test_spice.py (the reordered deck is the same circuit and gives the
 same figure; a second stop fails and keeps the first run's files).
 
-Not every stop at fast is of this kind. In the whole run of .ci/run on d339e65 the divider
+Not every stop at fast is of this kind. In the whole run of .ci/run on d339e65 (stopped by
+hand in its start-up bench, doc/notes/startup-fast-timestep.md) the divider
 chains' deck at fast (the divider bench's, and the copies in the model and loop benches)
 stopped at the 2.5 ps step in both orders at nearly the same time (0.69875 ns in both orders
 in the divider bench; 1.94875 and 1.95035 ns in the model's and loop's), naming the clock

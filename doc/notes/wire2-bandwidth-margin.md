@@ -41,4 +41,6 @@ Runs on the trimmed filter (R 1.975 kOhm, 2026-12-22):
   8.168 MHz at slow, 13.84 MHz at fast; every other row met with 10 % of margin or more, but
   balance (missed either way); lock 12.67 ps at slow (12.39 ps before the trim), peaking 1.227 dB
   at fast, jitter 3.132 ps at slow.
-- The normal wire at every corner: the whole run of .ci/run on d339e65 (README).
+- The normal wire at every corner: the whole run of .ci/run on cfc0595 (SIGNOFF OPEN,
+  2026-12-22): bandwidth 9.83 to 15.69 / 6.66 to 9.53 / 11.30 to 14.03 MHz at tt / slow / fast,
+  peaking 0.97 dB worst, lock 8.79 / 10.53 / 7.89 ps.
