@@ -146,11 +146,11 @@ wire load doubled, and the crossings").
 Each installs requirements.txt first. `make` runs `signoff sim signoff/mulvane.toml loop
 --corner tt` and exits non-zero when a row of that bench misses or gets no value. The loop bench
 runs the specification's two-run form with up to three simulators at once (doc/loop.md). In a
-fresh clone of a866b62 with an empty HOME, on an otherwise idle machine (2026-12-21 16:27 UTC),
-it ran 1402 s (23.4 minutes) and exited 0 with every row of the loop at tt met: over the
-20-minute aim (signoff/pending, make_time). The same decks ran 1062 s in a fresh clone of
-6bd750b; the bench's CPU was 2352 s against 1908 s there, so the machine ran slower, and the
-aim has no margin either way. `make signoff` runs every bench at every corner (what CI runs after the tests);
+fresh clone of 1b650e7 with an empty HOME, on an otherwise idle machine (2026-12-22 04:19 UTC),
+it ran 590 s (9.8 minutes; the bench's CPU 1021 s) and exited 0 with every row of the loop at tt
+met, inside the 20-minute aim. Earlier runs on a866b62 and 6bd750b took 1062 to 1402 s (the
+bench's CPU 1908 to 2352 s); the bench and its fits have changed since, and so has the
+machine's load, so this run is the one the aim is judged on. `make signoff` runs every bench at every corner (what CI runs after the tests);
 `make sim BENCH=ring CORNER=slow` runs one bench at one corner; `make logic` runs the logic
 bench. Two longer sweeps stay outside CI: `make wire2` runs every
 corner bench at tt, slow and fast with the wire load doubled, and `make crossings` runs each
