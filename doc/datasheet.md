@@ -187,9 +187,11 @@ fits the row's 3 : 1, so the filter's R went from 2.0 to 1.975 kOhm to centre it
 review R26; doc/notes/wire2-bandwidth-margin.md): 6.657 MHz at slow with the normal wire
 (`signoff sim signoff/mulvane.toml model --corner slow` on c625e6f) and 17.31 MHz at tt with it
 doubled, about 11 % at each end. The gain calibration of the plan (design review R2), which
-would narrow the spread itself, is not built. The other rows of the 77c05af sweep moved by
-less than their printed digits or a few tenths of a per cent with the trim (lock at slow
-12.39 -> 12.67 ps, jitter 3.124 -> 3.132 ps, peaking at fast 1.206 -> 1.227 dB).
+would narrow the spread itself, is not built. Other rows of the two sweeps moved little with
+the trim, for example lock at slow 12.39 -> 12.67 ps, jitter 3.124 -> 3.132 ps, peaking at
+fast 1.206 -> 1.227 dB, model_agreement at fast 12.51 -> 12.62 %. The start-up bench of the
+c625e6f sweep ran its second run at fast at 2 ps (it ran through there); the bench now takes
+1 ps with fast devices (doc/notes/startup-fast-timestep.md).
 
 The first whole sweep ran on 9048ba7's benches and netlists (2026-12-21), before the band
 bank's refit and the search's new pick (design review R20, R21; doc/notes/wire2-band-step.md,
