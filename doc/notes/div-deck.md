@@ -74,6 +74,8 @@ first_fb_excess_n12 -32.592 against -32.032 ps), release_phase -0.11 ps, run_lag
 run_margin +0.01 ps, duties by 0.005 %; the chains' analysis time 491 s against 375 s.
 
 Status: the signed-off divider bench stays the script (signoff/mulvane.toml keeps its
-`command`; the deck's entry is a comment there); signoff/pending, divider_deck, says why
-('tool:'). Open: take the deck at 1.25 ps for every corner (figures move by up to 0.56 ps, about
-+30 % CPU at tt), or mend the fast stop at 2.5 ps, and then swap the entry.
+`command`; the deck's entry is a comment there). The deck is kept beside it as the bench's
+plain reading, run at tt and slow only; it is not a row or part of the specification, so it has
+no entry on the pending list. What would let it replace the script: the chains at 1.25 ps at
+every corner (figures move by up to 0.56 ps, about +30 % CPU at tt), or the fast stop at 2.5 ps
+mended.
