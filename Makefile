@@ -5,6 +5,8 @@
 #   make signoff   every bench at every corner through signoff (what CI runs after the tests)
 #   make sim BENCH=ring CORNER=slow   one bench at one corner, while designing
 #   make logic     the logic bench (cocotb and Icarus around the model), no corner
+#   make flow      the logic's layout: the flow bench (flow/run.py: the stock OpenROAD flow on
+#                  asap7, then the routed layout timed at slow and fast), no corner
 #   make wire2     every corner bench at tt, slow and fast with the wire load doubled (cwire
 #                  0.30 fF, through signoff's --at; no netlist edited) on WIRE2_JOBS cores, its
 #                  spec table in build/wire2/spec/table.md; then the rows of one corner, which a
@@ -22,7 +24,7 @@ CORNER ?= tt
 PYTHON ?= python3
 SETUP = build/.setup-done
 
-.PHONY: all loop test signoff sim logic setup clean wire2 rows crossings
+.PHONY: all loop test signoff sim logic flow setup clean wire2 rows crossings
 # each block's shortest bench: ring (and regulator) -> ring, regulator and bias -> reg, detector,
 # pump and filter -> pump, buffer -> buffer, dividers -> divider, vmid and the preset -> preset
 CROSS_BENCHES = ring reg pump buffer divider preset
@@ -65,6 +67,9 @@ sim: $(SETUP)
 
 logic: $(SETUP)
 	signoff sim $(CONFIG) logic
+
+flow: $(SETUP)
+	signoff sim $(CONFIG) flow
 
 wire2: $(SETUP)
 	mkdir -p build
