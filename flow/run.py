@@ -4,10 +4,10 @@ at a time, with the SDC's 5 % derate and the router's extracted parasitics.
 
 Run from the repository root (the flow bench's command). Works in $SIGNOFF_DIR/flow, or in
 build/flow outside signoff: copies flow/ and rtl/ there, runs ORFS's make with FLOW_HOME and
-keeps every tool log in that folder. Prints only `name = number` lines:
-  flow.setup_slack_slow_ns, flow.hold_slack_slow_ns, flow.setup_slack_fast_ns,
-  flow.hold_slack_fast_ns, flow.derate_pct, flow.route_violations, the floorplan's
-  flow.cells, flow.core_um2 and flow.util_pct, and cpu_s (this script and every tool it ran).
+keeps every tool log in that folder. Prints only `name = number` lines (signoff reads them as
+flow.NAME): setup_slack_slow_ns, hold_slack_slow_ns, setup_slack_fast_ns, hold_slack_fast_ns,
+derate_pct, route_violations, the floorplan's cells, core_um2 and util_pct, and cpu_s (this
+script and every tool it ran).
 Exits non-zero when the flow fails, a report is missing or a line can't be parsed.
 """
 import json
@@ -153,18 +153,18 @@ def measure(work, design, env, flow_home):
             ps = read_figure(text, f"{kind}_slack_ps", txt)
             if abs(ps) > 1e6:      # no path timed: OpenSTA's infinite slack
                 raise FlowError(f"{kind} at {corner}: no path timed ({ps})")
-            figures[f"flow.{kind}_slack_{corner}_ns"] = ps / 1000.0
+            figures[f"{kind}_slack_{corner}_ns"] = ps / 1000.0
         sdc = Path(f"{out}.sdc")
         if not sdc.exists():
             raise FlowError(f"no constraints written back {sdc}")
         derates.append(derate_pct(sdc.read_text(), sdc))
-    figures["flow.derate_pct"] = min(derates)
-    figures["flow.route_violations"] = route_violations(logs / "5_2_route.log",
+    figures["derate_pct"] = min(derates)
+    figures["route_violations"] = route_violations(logs / "5_2_route.log",
                                                         reports / "5_route_drc.rpt")
     cells, core, util = floorplan(logs / "6_report.json")
-    figures["flow.cells"] = cells
-    figures["flow.core_um2"] = core
-    figures["flow.util_pct"] = util
+    figures["cells"] = cells
+    figures["core_um2"] = core
+    figures["util_pct"] = util
 
     figures["cpu_s"] = sum(r.ru_utime + r.ru_stime for r in
                            (resource.getrusage(resource.RUSAGE_SELF),
