@@ -46,15 +46,18 @@ def main(gds, run):
     layout = view.cellview(0).layout()
     top = view.cellview(0).cell
     box = top.dbbox()
-    ant = lay.Annotation()
-    ant.p1 = db.DPoint(box.left, box.top + 0.04 * box.height())
-    ant.p2 = ant.p1
-    ant.fmt = f"mulvane_ctrl routed (M1 grey, M2 blue, M3 green, M4 orange, M5 red, M6 violet): {run}"
-    ant.style = lay.Annotation.StyleLine
-    ant.outline = lay.Annotation.OutlineDiag
-    view.insert_annotation(ant)
+    lines = [f"mulvane_ctrl routed, {box.width():.1f} x {box.height():.1f} um: {run}",
+             "M1 grey, M2 blue, M3 green, M4 orange, M5 red, M6 violet"]
+    for i, text in enumerate(lines):
+        ant = lay.Annotation()
+        ant.p1 = db.DPoint(box.left, box.top + (0.09 - 0.04 * i) * box.height())
+        ant.p2 = ant.p1
+        ant.fmt = text
+        ant.style = lay.Annotation.StyleLine
+        ant.outline = lay.Annotation.OutlineDiag
+        view.insert_annotation(ant)
     view.zoom_box(db.DBox(box.left - 0.05 * box.width(), box.bottom - 0.05 * box.height(),
-                          box.right + 0.05 * box.width(), box.top + 0.12 * box.height()))
+                          box.right + 0.05 * box.width(), box.top + 0.14 * box.height()))
     OUT.parent.mkdir(parents=True, exist_ok=True)
     view.save_image(str(OUT), WIDTH, HEIGHT)
     print(f"wrote {OUT} ({OUT.stat().st_size} bytes), {layout.dbu} um a unit")
