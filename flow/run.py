@@ -8,7 +8,9 @@ keeps every tool log in that folder. Prints only `name = number` lines (signoff 
 flow.NAME): setup_slack_slow_ns, hold_slack_slow_ns, setup_slack_fast_ns, hold_slack_fast_ns,
 derate_pct, route_violations, the floorplan's cells, core_um2 and util_pct, and cpu_s (this
 script and every tool it ran).
-Exits non-zero when the flow fails, a report is missing or a line can't be parsed.
+Exits non-zero when the flow fails, a report is missing, a line can't be parsed or the timing
+session's check_setup finds a gap in the constraints (an input or output without its delay,
+an unconstrained endpoint, a loop).
 """
 import json
 import math
@@ -69,6 +71,16 @@ def derate_pct(sdc_text, where):
     if not early or not late:
         raise FlowError(f"no early and late derate in {where}")
     return min(min(100 * (1 - e) for e in early), min(100 * (l - 1) for l in late))
+
+
+def check_setup_clean(report):
+    """OpenSTA's check_setup report of a timing session: empty when every input and output has
+    its delay, every endpoint is constrained and no loop or clock is amiss."""
+    if not report.exists():
+        raise FlowError(f"no check_setup report {report}")
+    text = report.read_text().strip()
+    if text:
+        raise FlowError(f"the constraints leave gaps ({report}): {text.splitlines()[0]}")
 
 
 def route_violations(drt_log, drc_rpt):
@@ -154,6 +166,7 @@ def measure(work, design, env, flow_home):
             if abs(ps) > 1e6:      # no path timed: OpenSTA's infinite slack
                 raise FlowError(f"{kind} at {corner}: no path timed ({ps})")
             figures[f"{kind}_slack_{corner}_ns"] = ps / 1000.0
+        check_setup_clean(Path(f"{out}.check.rpt"))
         sdc = Path(f"{out}.sdc")
         if not sdc.exists():
             raise FlowError(f"no constraints written back {sdc}")

@@ -3,7 +3,8 @@ from pathlib import Path
 
 import pytest
 
-from flow.run import FlowError, derate_pct, floorplan, read_figure, route_violations
+from flow.run import (FlowError, check_setup_clean, derate_pct, floorplan, read_figure,
+                      route_violations)
 
 CASES = Path(__file__).parent / "cases" / "flow"
 
@@ -65,3 +66,11 @@ def test_floorplan_from_metrics(tmp_path):
         floorplan(tmp_path / "m.json")
     with pytest.raises(FlowError):
         floorplan(tmp_path / "none.json")
+
+
+def test_check_setup_gap_or_missing_report_fails(tmp_path):
+    check_setup_clean(CASES / "check_clean.rpt")            # empty: no gap
+    with pytest.raises(FlowError, match="missing set_input_delay"):
+        check_setup_clean(CASES / "check_gaps.rpt")
+    with pytest.raises(FlowError):
+        check_setup_clean(tmp_path / "none.rpt")
