@@ -19,4 +19,4 @@ signoff exited 1 on the copy. The worst path at slow is bin_fb[7] (the Gray coun
 to s1[7]: 84 ps of arrival against a required time of -19 ps (the 1 ps bound less the
 flip-flop's setup). The flow's repair after the clock tree found the 8 crossing endpoints
 violated and could not mend them ("Unable to repair all setup violations"), as no cell meets
-1 ps; it added one buffer, so the copy has 1344 cells against 1340.
+1 ps. The patched layout has 1344 cells against the clean 1340.
