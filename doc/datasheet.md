@@ -658,7 +658,7 @@ and the figures with doubled wire loads.
 The control logic through the kit's stock OpenROAD flow (asap7, LVT cells), timed routed at
 the slow and fast library corners, one corner loaded, 5 % derate early and late, extracted
 parasitics (doc/flow.md). Run: `signoff sim signoff/mulvane.toml flow` on commit 0a609d2,
-2026-12-22, no corner; 350.9 s of CPU.
+2026-12-22, no corner; 350.9 s of CPU (the same figures on 331fce3, 353.4 s).
 
 | figure | value | row |
 |---|---|---|

@@ -61,8 +61,10 @@ it keeps a bound of one fb period and no removal check.
 
 ## Results
 
-Run: `signoff sim signoff/mulvane.toml flow --out .../sim1` on commit 0a609d2, 2026-12-22 (no
-corner: the flow times slow and fast itself).
+Run: `signoff sim signoff/mulvane.toml flow` on commit 0a609d2, 2026-12-22 (no corner: the
+flow times slow and fast itself). The same bench on commit 331fce3 (with the check_setup gate),
+2026-12-22, printed the same figures to the last digit, check_setup clean at both corners, in
+353.4 s of CPU and about 4.3 minutes of wall time.
 
 | figure | value | row |
 |---|---|---|
@@ -75,7 +77,7 @@ corner: the flow times slow and fast itself).
 | standard cells (fill aside) | 1340 | |
 | core area | 342.05 um² (die 22.7 um × 22.7 um) | |
 | utilisation | 45.4 % | |
-| CPU time | 350.9 s (the flow's make 221 s of wall time on two threads) | |
+| CPU time | 350.9 s (the flow's stages 221 s of wall time, on two threads) | |
 
 The cells, from the flow's final metrics of that run: 159 flip-flops (each with a tie cell on
 its unused asynchronous set or reset pin: 160 ties), 611 multi-input gates, 187 inverters,
