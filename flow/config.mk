@@ -25,8 +25,9 @@ export CORE_ASPECT_RATIO      = 1
 export CORE_MARGIN            = 2
 export PLACE_DENSITY          = 0.60
 
-# hold repaired with 20 ps in hand, which covers the 5 % derate on the short paths (s1 -> s2)
-export HOLD_SLACK_MARGIN      = 20
+# hold repaired with 50 ps in hand: with 20 ps the routed layout kept 21 ps at fast (bin_fb ->
+# gray_fb, run on 0a609d2), little room for a timer that reads the layout differently
+export HOLD_SLACK_MARGIN      = 50
 export SETUP_SLACK_MARGIN     = 0
 
 # the stock CTS repair sees the constraints before the tree: repair after it instead, with
