@@ -657,16 +657,16 @@ and the figures with doubled wire loads.
 
 The control logic through the kit's stock OpenROAD flow (asap7, LVT cells), timed routed at
 the slow and fast library corners, one corner loaded, 5 % derate early and late, extracted
-parasitics (doc/flow.md). Run: `signoff sim signoff/mulvane.toml flow` on commit 0a609d2,
-2026-12-22, no corner; 350.9 s of CPU (the same figures on 331fce3, 353.4 s).
+parasitics (doc/flow.md). Run: `signoff sim signoff/mulvane.toml flow` on commit 2be5610,
+2026-12-22, no corner; 391.5 s of CPU.
 
 | figure | value | row |
 |---|---|---|
-| setup slack, slow / fast | 0.882 / 0.941 ns | slack_setup_slow, slack_setup_fast (>= 0): met |
-| hold slack, slow / fast | 0.041 / 0.021 ns | slack_hold_slow, slack_hold_fast (>= 0): met |
+| setup slack, slow / fast | 0.897 / 0.949 ns | slack_setup_slow, slack_setup_fast (>= 0): met |
+| hold slack, slow / fast | 0.094 / 0.050 ns | slack_hold_slow, slack_hold_fast (>= 0): met |
 | derate | 5 % | flow_derate (>= 5): met |
 | route violations | 0 | flow_route (<= 0): met |
-| cells, core, utilisation | 1340 standard cells (159 flip-flops), 342.05 um² core, die 22.7 × 22.7 um, 45.4 % | |
+| cells, core, utilisation | 1534 standard cells (159 flip-flops), 342.05 um² core, die 22.7 × 22.7 um, 49.5 % | |
 
 Clocks: ref 4000 ps on clk, fb 2000 ps on fb; the fb count's Gray crossing bounded at 1000 ps
 (data path, no hold check), the reset into the fb domain at 2000 ps.

@@ -61,35 +61,40 @@ it keeps a bound of one fb period and no removal check.
 
 ## Results
 
-Run: `signoff sim signoff/mulvane.toml flow` on commit 0a609d2, 2026-12-22 (no corner: the
-flow times slow and fast itself). The same bench on commit 331fce3 (with the check_setup gate),
-2026-12-22, printed the same figures to the last digit, check_setup clean at both corners, in
-353.4 s of CPU and about 4.3 minutes of wall time.
+Run: `signoff sim signoff/mulvane.toml flow` on commit 2be5610, 2026-12-22 (no corner: the
+flow times slow and fast itself); about 4.5 minutes of wall time.
 
 | figure | value | row |
 |---|---|---|
-| setup slack, slow | 0.882 ns | slack_setup_slow (>= 0): met |
-| hold slack, slow | 0.041 ns | slack_hold_slow (>= 0): met |
-| setup slack, fast | 0.941 ns | slack_setup_fast (>= 0): met |
-| hold slack, fast | 0.021 ns | slack_hold_fast (>= 0): met |
+| setup slack, slow | 0.897 ns | slack_setup_slow (>= 0): met |
+| hold slack, slow | 0.094 ns | slack_hold_slow (>= 0): met |
+| setup slack, fast | 0.949 ns | slack_setup_fast (>= 0): met |
+| hold slack, fast | 0.050 ns | slack_hold_fast (>= 0): met |
 | derate applied | 5 % early and late | flow_derate (>= 5): met |
 | route violations | 0 | flow_route (<= 0): met |
-| standard cells (fill aside) | 1340 | |
+| standard cells (fill aside) | 1534 | |
 | core area | 342.05 um² (die 22.7 um × 22.7 um) | |
-| utilisation | 45.4 % | |
-| CPU time | 350.9 s (the flow's stages 221 s of wall time, on two threads) | |
+| utilisation | 49.5 % | |
+| CPU time | 391.5 s (the flow's stages 237 s of wall time, on two threads) | |
 
-The cells, from the flow's final metrics of that run: 159 flip-flops (each with a tie cell on
-its unused asynchronous set or reset pin: 160 ties), 611 multi-input gates, 187 inverters,
-22 clock buffers and 14 clock inverters, 51 buffers from timing repair, 136 tap cells. Routed
-wire 2638 um, on M2 to M5. The worst setup path at slow is the crossing's bound itself
-(bin_fb[7] to s1[7]: 98 ps against 1000 ps); the worst hold path at fast is inside the fb
-counter (bin_fb[1] to gray_fb[0], 20.9 ps: the repair's 20 ps margin). Reports of that run:
-sta_slow.setup.rpt, sta_fast.hold.rpt and the others in the bench's run folder (not committed).
+check_setup found no gap at either corner. The cells, from the flow's final metrics of that
+run: 159 flip-flops (each with a tie cell on its unused asynchronous set or reset pin: 160
+ties), 611 multi-input gates, 187 inverters, 22 clock buffers and 14 clock inverters, 245
+buffers from timing repair (51 with the hold repaired to 20 ps, below), 136 tap cells. Routed wire 2804 um, on M2 to M5.
+The worst setup path at slow is the crossing's bound itself (bin_fb[7] to s1[7], 897 ps inside
+the 1000 ps bound); the worst hold paths are inside the fb counter at fast (bin_fb[3] to
+bin_fb[4], 49.7 ps: the repair's 50 ps margin) and a sequencer register's own feedback at
+slow (start[2], 93.8 ps). Reports of that run (sta_slow.setup.rpt, sta_fast.hold.rpt and the
+others) stay in the bench's run folder.
+
+Before it, with the hold repaired to 20 ps in hand (commit 0a609d2, and the same figures on
+331fce3): setup 0.882 / 0.941 ns and hold 0.041 / 0.021 ns at slow / fast, 1340 cells, 45.4 %,
+350.9 s of CPU. The 21 ps at fast left little room for a timer that reads the layout
+differently, so the margin went to 50 ps (194 more cells).
 
 ![routed logic](plots/flow_routed.png)
 
-doc/plots/flow_routed.png: the routed layout of that run, metals M1 to M6, drawn by
+doc/plots/flow_routed.png: the routed layout of the run on 2be5610, metals M1 to M6, drawn by
 flow/plot_layout.py from its 6_final.gds.
 
 ## Layout fault
