@@ -24,7 +24,7 @@ the routed layout is timed at the slow and fast library corners. One command ben
 - The stock repair after the clock tree is skipped (`SKIP_CTS_REPAIR_TIMING = 1`); flow/post_cts.tcl
   sets `::clock_tree_built 1`, sources the SDC again (its path passed as `MULVANE_SDC`, since the
   flow's `SDC_FILE` is unset by then), runs the flow's own `repair_timing_helper` and a detailed
-  placement. Hold is repaired with 20 ps in hand (`HOLD_SLACK_MARGIN = 20`).
+  placement. Hold is repaired with 50 ps in hand (`HOLD_SLACK_MARGIN = 50`).
 - Floorplan: `CORE_UTILIZATION = 40`, aspect 1, 2 um margin, `PLACE_DENSITY = 0.60`.
 - Sign-off timing (flow/sta.tcl), once for each corner with only that corner's Liberty loaded:
   openroad reads 6_final.odb, the SDC (with its `set_timing_derate -early 0.95` and
@@ -34,8 +34,9 @@ the routed layout is timed at the slow and fast library corners. One command ben
   the session's own `write_sdc`, the smaller of the early and late margins.
 - Route violations: the detailed router's last count and the entries of its DRC report, the
   larger of the two.
-- A missing report or figure, an unparsed line, an infinite slack (no path timed) or a tool's
-  non-zero exit stops the bench with a non-zero exit. Every tool log stays in the run folder;
+- A missing report or figure, an unparsed line, an infinite slack (no path timed), a gap that
+  OpenSTA's check_setup finds in the constraints (a port without its delay, an unconstrained
+  endpoint, a loop) or a tool's non-zero exit stops the bench with a non-zero exit. Every tool log stays in the run folder;
   the bench prints only `name = number` lines.
 
 ## Clocks and the crossings, as constrained
