@@ -1,5 +1,6 @@
 """Loop bench: the closed loop at N = 16 in the specification's two-run form, and the model on
-the same sequence.
+the same sequence. N comes from $MULVANE_N (12, 14 or 16; 16 when unset): every "4.0 GHz" and
+"16" below is then N x 250 MHz and N (bench loop14 runs it at N = 14).
 
 A whole transistor deck that settles a phase step runs 130 ns or more at a 2 ps largest step,
 about 50 minutes of CPU a corner; the budget is 30 (design review R18). So, as the
@@ -93,8 +94,18 @@ from benches import drive, vco
 
 FREF = 250e6
 TREF = 1 / FREF
-N = 16
-NSEL = (1, 0)                 # nsel1 nsel0 = 10: divide by 8 after the /2, N = 16
+
+
+def divide_ratio(env=os.environ):
+    """N from $MULVANE_N (16 when unset); ValueError for any other than 12, 14 or 16."""
+    text = env.get("MULVANE_N", "16").strip()
+    if text not in ("12", "14", "16"):
+        raise ValueError("MULVANE_N = %r: the divider gives 12, 14 or 16" % text)
+    return int(text)
+
+
+N = divide_ratio()
+NSEL = {12: (0, 0), 14: (0, 1), 16: (1, 0)}[N]   # nsel1 nsel0: divide by 6, 7, 8 after the /2
 FTARGET = N * FREF
 T0 = 0.5e-9                   # source rise of reference edge 0 (= K-4: the ring's release)
 K = 4                         # settling run: div_run and pfd_rstb rise at edge K, cp_en at
@@ -131,7 +142,8 @@ GATE_OPEN = 3e-9              # behavioural divider: fb gated off this long afte
 T_CQ_B = 50e-12               # settling run: the modelled clock-to-Q of the behavioural parts'
                               # releases (the model bench's T_CQ)
 CORR_MIN = 1e-12              # correction_sign: errors below this are too small to tell
-WORKERS = 3                   # simulator runs at a time (one thread each)
+WORKERS = int(os.environ.get("MULVANE_LOOP_WORKERS", "3"))   # simulator runs at a time (one
+                              # thread each); fewer on a machine with fewer cores
 F_SETTLE = 8e-9               # first fb run: outp's frequency counted from this long after the
                               # ring's release, over F_WINDOW: at slow the ring's frequency
                               # overshoots for about 7 ns after its start (+2000, -500, -800,
@@ -648,7 +660,7 @@ def main():
     folder = c["dir"]
     with ThreadPoolExecutor(WORKERS - 1) as pool:
         # the runs that need no control voltage, beside the search
-        j_div = pool.submit(mb.fit_divider, c)
+        j_div = pool.submit(mb.fit_divider, c, N)
         j_pump = pool.submit(pump_fits, c)
         vmid, band, trials, f_vmid = search(c, folder)
         fit = line_fits(c, folder, vmid, band, f_vmid, pool)

@@ -70,6 +70,8 @@ from model import mulvane as mm
 from benches import divider, drive, preset, pump, reg, vco
 
 N = 16
+NS = (16, 14, 12)                       # the divide ratios whose rows the bench prints: N = 16
+                                        # first (the specification's rows), then the later modes
 FREF = 250e6
 F_TARGET = N * FREF
 OFFSETS = (-0.025, 0.0, 0.025)         # regulator offset under mismatch (architecture, R11)
@@ -143,50 +145,61 @@ def fit_vmid(c, folder):
     return vmid, r_p
 
 
-def fit_ring(fits, vmid):
-    """Search at vmid and vmid -+ 25 mV, curves of the reachable bands. Returns
-    (picks {offset: (band, trials)}, curves {band: [(vctrl, vring, f)]})."""
-    picks = {}
-    for off in OFFSETS:
-        v = vmid + off
-        picks[off] = mm.band_search_pick(lambda b: fits.freq(v, b)[0], N, FREF)
-    reach = sorted({b for b, _ in picks.values()})
-    for b in reach:
-        # four levels on a 25 mV grid from vmid around the band's 4 GHz point (two each side):
-        # the lock point is estimated from the points so far, measured, and estimated again
-        for _ in range(4):
-            pts = sorted((mv / 1e4, f) for (mv, bb), (f, _) in fits.f.items() if bb == b)
-            v_l = lock_estimate(pts, vmid)
-            g0 = vmid + GRID * math.floor((v_l - vmid) / GRID + 1e-9)
-            want = [g0 + GRID * j for j in (-1, 0, 1, 2)]
-            missing = [v for v in want if (int(round(v * 1e4)), b) not in fits.f]
-            if not missing:
-                break
-            for v in missing:
-                fits.freq(v, b)
-        else:
-            raise vco.BenchError("band %d: the 4 GHz point moved on every refit" % b)
+def fit_ring(fits, vmid, ns=NS):
+    """For each N of NS: the search at vmid and vmid -+ 25 mV; then the curves of the bands
+    reachable at any N. The ring's points are the same physics at every N (a band at a level
+    runs at one frequency whatever the divider does), so a point measured for one N serves
+    every N that needs it (Fits memoises them). Returns (picks {N: {offset: (band, trials)}},
+    reach {N: [bands]}, curves {band: [(vctrl, vring, f)]})."""
+    picks, reach = {}, {}
+    for n in ns:
+        picks[n] = {}
+        for off in OFFSETS:
+            v = vmid + off
+            picks[n][off] = mm.band_search_pick(lambda b: fits.freq(v, b)[0], n, FREF)
+        reach[n] = sorted({b for b, _ in picks[n].values()})
+    for n in ns:
+        for b in reach[n]:
+            fit_curve(fits, vmid, b, n * FREF)
     curves = {}
     for (mv, b), (f, vr) in sorted(fits.f.items()):
         curves.setdefault(b, []).append((mv / 1e4, vr, f))
     return picks, reach, curves
 
 
-def lock_estimate(pts, vmid, span=0.15):
-    """v_ctrl where f = 4 GHz from (v, f) points, linear between the two that straddle it or
-    extended from the nearest two; one point: a 10 GHz/V slope. Kept within vmid -+ SPAN."""
+def fit_curve(fits, vmid, b, target):
+    """Band B at four levels on a 25 mV grid from vmid around its TARGET point (two each
+    side): the lock point is estimated from the points so far, measured, and estimated again."""
+    for _ in range(4):
+        pts = sorted((mv / 1e4, f) for (mv, bb), (f, _) in fits.f.items() if bb == b)
+        v_l = lock_estimate(pts, vmid, target=target)
+        g0 = vmid + GRID * math.floor((v_l - vmid) / GRID + 1e-9)
+        want = [g0 + GRID * j for j in (-1, 0, 1, 2)]
+        missing = [v for v in want if (int(round(v * 1e4)), b) not in fits.f]
+        if not missing:
+            return
+        for v in missing:
+            fits.freq(v, b)
+    raise vco.BenchError("band %d: the %.2f GHz point moved on every refit"
+                         % (b, target / 1e9))
+
+
+def lock_estimate(pts, vmid, span=0.15, target=F_TARGET):
+    """v_ctrl where f = TARGET (4 GHz) from (v, f) points, linear between the two that
+    straddle it or extended from the nearest two; one point: a 10 GHz/V slope. Kept within
+    vmid -+ SPAN."""
     if not pts:
         raise vco.BenchError("no ring points for a lock estimate")
     if len(pts) == 1:
-        v = pts[0][0] + (F_TARGET - pts[0][1]) / 10e9
+        v = pts[0][0] + (target - pts[0][1]) / 10e9
     else:
         k = 0
-        while k < len(pts) - 2 and pts[k + 1][1] < F_TARGET:
+        while k < len(pts) - 2 and pts[k + 1][1] < target:
             k += 1
         (v0, f0), (v1, f1) = pts[k], pts[k + 1]
         if f1 <= f0:
             raise vco.BenchError("ring frequency does not rise with v_ctrl")
-        v = v0 + (F_TARGET - f0) * (v1 - v0) / (f1 - f0)
+        v = v0 + (target - f0) * (v1 - v0) / (f1 - f0)
     return min(max(v, vmid - span), vmid + span)
 
 
@@ -387,21 +400,25 @@ def fit_reg(c, folder, vctrl, band):
 DIV_SHORT = {"NS": (16,), "NOM_CYCLES": 2, "STEPS": (1.0,), "STEP_PERIODS": 1}
 
 
-def fit_divider(c):
-    """(div_delay_s, first_fb_excess_s) of N = 16 at 4 GHz: the divider bench's chain deck, cut
-    to DIV_SHORT."""
-    saved = {k: getattr(divider, k) for k in DIV_SHORT}
-    for k, v in DIV_SHORT.items():
+def fit_divider(c, n=N):
+    """(div_delay_s, first_fb_excess_s) of N at N x 250 MHz (4 GHz at N = 16): the divider
+    bench's chain deck, cut to DIV_SHORT, with the chain of N alone, clocked at the ring's
+    frequency in lock at that N (the deck's nominal segment and its one step)."""
+    f = n * FREF
+    cut = dict(DIV_SHORT, NS=(n,), F_NOM=f)
+    saved = {k: getattr(divider, k) for k in cut}
+    for k, v in cut.items():
         setattr(divider, k, v)
     try:
-        res, _, _, _ = divider.run_chains(c, F_TARGET, name="div_chains")
+        res, _, _, _ = divider.run_chains(c, f, name="div_chains" if n == N else
+                                          "div_chains_n%d" % n)
     finally:
         for k, v in saved.items():
             setattr(divider, k, v)
-    errors, delay, d_ref = res[N][:3]
+    errors, delay, d_ref = res[n][:3]
     if int(np.sum(errors)):
-        raise measure.MeasureError("divider miscounts at 4 GHz")
-    return float(d_ref), float(delay - N / F_TARGET)
+        raise measure.MeasureError("divider miscounts at %.1f GHz, N = %d" % (f / 1e9, n))
+    return float(d_ref), float(delay - n / f)
 
 
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6,
@@ -447,7 +464,8 @@ def fit(c, folder, log=print):
     vmid, r_p = fit_vmid(c, folder)
     cpu.mark("vmid")
     fits = Fits(c, folder)
-    picks, reach, curves = fit_ring(fits, vmid)
+    picks_n, reach_n, curves = fit_ring(fits, vmid)
+    picks, reach = picks_n[N], reach_n[N]
     cpu.mark("ring")
     offs = [vr - v for b in curves for v, vr, _ in curves[b]]
     reg_off = float(np.mean(offs))
@@ -471,7 +489,36 @@ def fit(c, folder, log=print):
     extra = {"picks": {str(k): v for k, v in picks.items()}, "reach": reach,
              "track_v": track, "first_fb_excess_s": excess, "f_start": f_start,
              "ring_log": fits.log, "v_lock0": v_lock, "band0": band0, "cpu": cpu}
+    extra["modes"] = {n: fit_mode(c, folder, params, pl0, picks_n[n], reach_n[n], n, v_lock,
+                                  wake, cpu) for n in NS if n != N}
     return params, extra
+
+
+def fit_mode(c, folder, params, pl0, picks, reach, n, v_lock16, wake16, cpu):
+    """The parameter set at divide ratio N (14 or 12): N = 16's, with what differs at N
+    measured at its own lock point. The ring's curves, the pump, the detector, the filter,
+    vmid and the leakage are the same circuits at the same levels and are taken as fitted.
+    Measured again at N: the ring's start and the buffers' recovery at the lock point of the
+    band the search picks at vmid (the ring's phase at a wake depends on its level and band),
+    the dividers' delay (the chain of N at N x 250 MHz), and the regulator's wake when the reg
+    bench's level nearest the lock point is another than N = 16's. The regulator's pole with
+    the ring running is taken from N = 16's lock point: it sits at 160 to 900 MHz, and -+30 %
+    of it moves the bandwidth by under 1 % (doc/notes/model-bench-time.md)."""
+    band = picks[0.0][0]
+    v_lock = pl0.lock_vctrl(band, n)
+    sub = Path(folder) / ("n%d" % n)
+    start, recover, f_start = fit_start(c, sub, v_lock, band)
+    cpu.mark("start_n%d" % n)
+    d_div, excess = fit_divider(c, n)
+    cpu.mark("divider_n%d" % n)
+    lv, lv16 = (min(reg.LEVELS, key=lambda x: abs(x - v)) for v in (v_lock, v_lock16))
+    wake = wake16 if lv == lv16 else reg.wake_run(c, lv, sub / "reg")
+    cpu.mark("reg_n%d" % n)
+    p = dict(params, ring_start_s=start, buf_recover_s=recover, div_delay_s=d_div,
+             reg_wake_s=wake)
+    return {"params": p, "picks": {str(k): v for k, v in picks.items()}, "reach": reach,
+            "v_lock0": v_lock, "band0": band, "first_fb_excess_s": excess,
+            "f_start": f_start, "wake_level_v": lv}
 
 
 class StageCpu:
@@ -527,22 +574,22 @@ def lock_points(params, picks):
     return sorted({(b, off) for off, (b, _) in picks.items()}, key=lambda x: (x[0], x[1]))
 
 
-def transfer(params, band, off):
-    """(bw_hz, peaking_db, figures of model/loop.py) of the plant in lock at BAND, OFFSET."""
+def transfer(params, band, off, n=N):
+    """(bw_hz, peaking_db, figures of model/loop.py) of the plant in lock at BAND, OFFSET, N."""
     p = dict(params, reg_offset_extra_v=off)
     pl = mm.Plant(p)
-    ctl = pl.start_locked(band, N)
+    ctl = pl.start_locked(band, n)
     for _ in range(256):
         pl.cycle(ctl)
     ref, fb = mm.step_run(pl, ctl, STEP_S, before=64, after=2048)
     f = np.logspace(5, math.log10(100e6), 600)
     h = mm.transfer_from_step(ref, fb, STEP_S, p["tref_s"], f)
     bw, pk = mm.closed_loop_figures(f, np.abs(h))
-    v = pl.lock_vctrl(band, N)
+    v = pl.lock_vctrl(band, n)
     icp = 0.5 * (pl.icp_curve_up(v) + pl.icp_curve_dn(v))
     kv = pl.kvco(band, v)
-    fig = loop.closed_loop(icp, p["r_ohm"], p["c1_f"], p["c2_f"], kv, N, p["f_reg_hz"], FREF)
-    nd = loop.closed_loop(icp, p["r_ohm"], p["c1_f"], p["c2_f"], kv, N, p["f_reg_hz"], None)
+    fig = loop.closed_loop(icp, p["r_ohm"], p["c1_f"], p["c2_f"], kv, n, p["f_reg_hz"], FREF)
+    nd = loop.closed_loop(icp, p["r_ohm"], p["c1_f"], p["c2_f"], kv, n, p["f_reg_hz"], None)
     tref = p["tref_s"]
 
     def resp(fz):
@@ -551,13 +598,13 @@ def transfer(params, band, off):
                         nd_peaking_db=nd["peaking_db"], response=resp)
 
 
-def relock_sched(params, band, phases=5, standby_cycles=2500):
+def relock_sched(params, band, phases=5, standby_cycles=2500, n=N):
     """Relock under the logic's fixed wake timing, no RTL: worst time (s) from the wake edge w
     until the phase error stays within 20 ps, over seeds 1..PHASES of the release phase."""
     worst = 0.0
     for seed in range(1, phases + 1):
         pl = mm.Plant(params, seed=seed)
-        ctl = pl.start_locked(band, N)
+        ctl = pl.start_locked(band, n)
         for _ in range(300):
             pl.cycle(ctl)
         seq = [dict(ctl, cp_en=0), dict(ctl, cp_en=0, div_run=0, pfd_rstb=0),
@@ -738,6 +785,9 @@ def main():
                 failures.append("run_cases: %s did not settle (%r)" % (key, v))
 
     cpu.mark("tb")
+    for n, mode in sorted(extra["modes"].items(), reverse=True):
+        mode_rows(mode, n, folder, failures)
+        cpu.mark("modes_n%d" % n)
     if c["corner"] == "slow":
         try:
             from model import jitter
@@ -763,6 +813,70 @@ def main():
             print("model bench: %s" % f, file=sys.stderr)
         return 1
     return 0
+
+
+def mode_rows(mode, n, folder, failures):
+    """The rows at divide ratio N (14 or 12) on its parameter set, with the N = 16 rows'
+    definitions: bandwidth and peaking at every lock point the search can reach (each band with
+    the offset that picks it), bw_n<N>_mhz the one nearer its limit in ratio, peaking the worst;
+    cold start and relock from the logic's RTL around the model (run_cases at N), and the
+    model-alone cross-checks. Every figure takes the suffix _n<N>."""
+    e = spice.emit
+    params = mode["params"]
+    sfx = "_n%d" % n
+    (folder / ("plant%s.json" % sfx)).write_text(json.dumps(params, indent=1) + "\n")
+    for off, (b, trials) in sorted(mode["picks"].items(), key=lambda x: float(x[0])):
+        tag = {"-0.025": "m25", "0.0": "0", "0.025": "p25"}[off]
+        e("pick%s_%s" % (sfx, tag), b, "%d")
+    e("reach_bands%s" % sfx, int("".join(str(b) for b in mode["reach"])), "%d")
+    e("lock_vctrl%s_v" % sfx, mode["v_lock0"], "%.4f")
+    e("div_delay%s_ps" % sfx, params["div_delay_s"] * 1e12, "%.2f")
+    e("first_fb_excess%s_ps" % sfx, mode["first_fb_excess_s"] * 1e12, "%.2f")
+    e("ring_start%s_ps" % sfx, params["ring_start_s"] * 1e12, "%.1f")
+    e("buf_recover%s_ns" % sfx, params["buf_recover_s"] * 1e9, "%.3f")
+    e("reg_wake%s_ns" % sfx, params["reg_wake_s"] * 1e9, "%.2f")
+    rows = []
+    for band, off in lock_points(params, {float(k): v for k, v in mode["picks"].items()}):
+        bw, pk, fig = transfer(params, band, off, n)
+        rows.append((band, off, bw, pk, fig))
+        tag = "b%d_%s%s" % (band, "m25" if off < 0 else ("p25" if off > 0 else "0"), sfx)
+        e("lock_vctrl_%s" % tag, fig["vctrl"], "%.4f")
+        e("kvco_%s_ghz_v" % tag, fig["kvco"] / 1e9, "%.3f")
+        e("icp_%s_ua" % tag, fig["icp"] * 1e6, "%.2f")
+        e("bw_%s_mhz" % tag, bw / 1e6, "%.3f")
+        e("peaking_%s_db" % tag, pk, "%.3f")
+        e("loop_bw_%s_mhz" % tag, fig["bw_mhz"], "%.3f")
+    bws = [r[2] / 1e6 for r in rows]
+    e("bw_min%s_mhz" % sfx, min(bws), "%.3f")
+    e("bw_max%s_mhz" % sfx, max(bws), "%.3f")
+    e("bw%s_mhz" % sfx, bw_nearer_limit(min(bws), max(bws)), "%.3f")
+    e("peaking%s_db" % sfx, max(r[3] for r in rows), "%.3f")
+    try:
+        e("relock_sched%s_ns" % sfx, relock_sched(params, mode["band0"], n=n) * 1e9, "%.1f")
+    except mm.ModelError as err:
+        failures.append("N = %d, relock under the fixed wake timing: %s" % (n, err))
+    try:
+        t_cs, band_cs, _ = coldstart_sched(params, n)
+        e("coldstart_sched%s_us" % sfx, t_cs * 1e6, "%.3f")
+        e("coldstart_sched_band%s" % sfx, band_cs, "%d")
+    except mm.ModelError as err:
+        failures.append("N = %d, cold start under the fixed timing: %s" % (n, err))
+    from tb.run import run_cases
+    try:
+        figs = run_cases(str(folder / ("plant%s.json" % sfx)), ["coldstart", "relock"],
+                         str(folder / ("tb" + sfx)), n=n)
+    except Exception as err:              # the logic bench's own failures, whatever their class
+        figs = {}
+        failures.append("N = %d: tb/run.py run_cases failed: %s" % (n, err))
+    for key, fmt in (("coldstart_us", "%.3f"), ("relock_ns", "%.1f")):
+        v = figs.get(key)
+        name = key.replace("_", sfx + "_", 1)
+        if v is not None and math.isfinite(v):
+            e(name, v, fmt)
+        elif figs:
+            failures.append("N = %d, run_cases: %s did not settle (%r)" % (n, key, v))
+    if figs.get("coldstart_band") is not None:
+        e("coldstart_band%s" % sfx, figs["coldstart_band"], "%d")
 
 
 def _commit():

@@ -5,7 +5,7 @@ Every simulator and cocotb log goes to a file under the work folder; nothing her
 
     run_tests(workdir, testcases=None, env=None) -> (cases, failed_names)   # tb/test_ctrl.py
     run_reset(workdir) -> unknown output bits                              # tb/reset_tb.sv
-    run_cases(params_json_path, cases, workdir) -> {"coldstart_us": ..., "relock_ns": ...}
+    run_cases(params_json_path, cases, workdir, n=16) -> {"coldstart_us": ..., "relock_ns": ...}
 
 Each runs its simulator in a child process (python3 -m tb.run ...), so the caller's output
 stays clean and its CPU time counts the child's.
@@ -93,13 +93,16 @@ def parse_reset(text):
     return int(vals[0])
 
 
-def run_cases(params_json_path, cases, workdir):
-    """For the model bench: run the named cases ("coldstart", "relock") at N = 16 with that
-    parameter set on model/mulvane.py. coldstart_us: reset release to the phase error within
+def run_cases(params_json_path, cases, workdir, n=16):
+    """For the model bench: run the named cases ("coldstart", "relock") at N (12, 14 or 16)
+    with that parameter set on model/mulvane.py. coldstart_us: reset release to the phase error within
     20 ps and staying (256 periods); relock_ns: 10 us of standby, the logic's wake, the wake
     edge to the phase error within 20 ps and staying, worst over the release phases the
     Plant offers: its seeds RELOCK_SEEDS (seed 0 the nominal ring start delay, the others
-    drawn within the set's ring_start_spread_s). A case that never settles gives nan."""
+    drawn within the set's ring_start_spread_s). A case that never settles gives nan.
+    coldstart_band: the band the cold start ended in (its record), when it ran."""
+    if n not in (12, 14, 16):
+        raise ValueError("run_cases: N = %r, the divider gives 12, 14 or 16" % (n,))
     workdir = Path(workdir).resolve()
     json.loads(Path(params_json_path).read_text())     # a missing or garbled set fails here
     names = {"coldstart": "model_coldstart", "relock": "model_relock"}
@@ -112,6 +115,7 @@ def run_cases(params_json_path, cases, workdir):
     env = {"MULVANE_PARAMS": str(Path(params_json_path).resolve()),
            "MULVANE_FIGURES": str(figures)}
     env["MULVANE_SEEDS"] = json.dumps(RELOCK_SEEDS)
+    env["MULVANE_N"] = str(n)
     n, failed = run_tests(workdir, [names[c] for c in cases], env, module="tb.test_model")
     out = {}
     recs = [json.loads(line) for line in figures.read_text().splitlines()] \
@@ -123,6 +127,9 @@ def run_cases(params_json_path, cases, workdir):
             out[key] = float("nan")     # did not settle: the caller's row fails
         else:
             out[key] = max(vals)
+    bands = [r["band"] for r in recs if r.get("case") == "coldstart" and "band" in r]
+    if bands:
+        out["coldstart_band"] = bands[-1]
     return out
 
 

@@ -170,14 +170,15 @@ async def coldstart_n16_fast(dut):
     await case_cold(dut, "fast", 16)
 
 
-async def standby_relock(dut, corner, standby_cycles=2500, params=None, judge=True, seed=1):
-    """Lock, 10 us of standby with codes held, the wake sequence, relock on phase error.
+async def standby_relock(dut, corner, standby_cycles=2500, params=None, judge=True, seed=1,
+                         n=16):
+    """Lock at N, 10 us of standby with codes held, the wake sequence, relock on phase error.
     judge=False: relock_ns is None if the loop never settles (cold start or relock)."""
-    loop, s, _ = await cold_start(dut, corner, 16, params=params, judge=judge, seed=seed)
+    loop, s, _ = await cold_start(dut, corner, n, params=params, judge=judge, seed=seed)
     if s is None:
         return loop, None, None
     band = loop.log[-1]["band"]
-    await loop.write(0, 0x23)                        # enable, standby, nsel = 2
+    await loop.write(0, 0x03 | NSEL[n] << 4)         # enable, standby, nsel held
     sb = len(loop.log)                               # the edge the write is taken
     await loop.run(8)
     cp = loop.first("cp_en", 0, sb)
@@ -194,7 +195,7 @@ async def standby_relock(dut, corner, standby_cycles=2500, params=None, judge=Tr
     v0 = r["vctrl"]
     await loop.run(standby_cycles)
     droop_mv = (v0 - loop.log[-1]["vctrl"]) * 1e3
-    await loop.write(0, 0x21)                        # standby cleared
+    await loop.write(0, 0x01 | NSEL[n] << 4)         # standby cleared, nsel held
     w = len(loop.log) + 1                            # the sequencer sees it: edge w
     await loop.run(20)
     e = {name: loop.first(name, 1, w) for name in ("reg_en", "ring_en", "buf_en", "div_run",
