@@ -131,8 +131,10 @@ def chain_deck(c, f_top, name, tmax):
         ".tran %.4g %.6g 0 %.4g" % (tmax, t_stop, tmax),
         ".control",
         "run",
-        # N = 16's dividers: whole count cycles at 4 GHz, from after its first fb rise
-        "meas tran idiv16 avg i(Vdiv16) from=%.6g to=%.6g" % (t_fb1, t_nom_end),
+        # N = 16's dividers: whole count cycles at 4 GHz, from after its first fb rise (a deck
+        # without the N = 16 chain, as the model bench cuts it for N = 14 or 12, has none)
+        ("meas tran idiv16 avg i(Vdiv16) from=%.6g to=%.6g" % (t_fb1, t_nom_end)
+         if 16 in NS else "* no N = 16 chain: no dividers' current"),
         "wrdata %s.dat v(rstb) %s" % (name, vecs),
         "echo mulvane_run_complete",
         ".endc",
@@ -195,11 +197,12 @@ def check_chain(t, clk, fb, rel, n, segs, lat, vmid, t_nom_end, run=None):
 
 
 def run_chains(c, f_top, name="chains"):
-    """Run the chains; return ({n: check_chain(...)}, segments, dividers' current at 4 GHz)."""
+    """Run the chains; return ({n: check_chain(...)}, segments, dividers' current at 4 GHz: None
+    when NS lacks the N = 16 chain)."""
     for k, tmax in enumerate(TMAX):
         deck, rises, segs, t_nom_end = chain_deck(c, f_top, name, tmax)
         try:
-            res = spice.run(deck, c["dir"], name, measures=("idiv16",))
+            res = spice.run(deck, c["dir"], name, measures=("idiv16",) if 16 in NS else ())
             break
         except spice.SpiceError as e:
             # a numerical stop is run again at the shorter step; anything else fails the bench
@@ -231,7 +234,7 @@ def run_chains(c, f_top, name="chains"):
                              run=run[0])
         sync[n] = release_sample(rel[0], run[0], measure.edges(t, clk, vmid, True),
                                  measure.edges(t, clk, vmid, False))
-    return out, segs, -res["idiv16"], sync
+    return out, segs, (-res["idiv16"] if 16 in NS else None), sync
 
 
 def release_sample(rel, run, clk_rise, clk_fall):

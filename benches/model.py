@@ -405,7 +405,9 @@ def fit_divider(c, n=N):
     bench's chain deck, cut to DIV_SHORT, with the chain of N alone, clocked at the ring's
     frequency in lock at that N (the deck's nominal segment and its one step)."""
     f = n * FREF
-    cut = dict(DIV_SHORT, NS=(n,), F_NOM=f)
+    # the release on a whole number of periods, as the bench's 1 ns is at 4 GHz: the same
+    # release phase at every N (the first-edge excess depends on it; the delay does not)
+    cut = dict(DIV_SHORT, NS=(n,), F_NOM=f, T_REL=math.ceil(divider.T_REL * f - 1e-6) / f)
     saved = {k: getattr(divider, k) for k in cut}
     for k, v in cut.items():
         setattr(divider, k, v)

@@ -115,3 +115,12 @@ def test_counting_plant_gives_exact_counts():
         got = [sum(n[s:s + 64]) for s in (0, 7, 33, 100)]   # any 64-period window
         assert got == [want] * 4, (band, got)
         pl.cycle(off)
+
+
+def test_run_cases_refuses_a_ratio_the_divider_lacks(tmp_path):
+    from tb.run import run_cases
+    params = tmp_path / "plant.json"
+    params.write_text("{}")
+    for n in (13, 8, 17):
+        with pytest.raises(ValueError):
+            run_cases(str(params), ["coldstart"], str(tmp_path / "w"), n=n)

@@ -184,3 +184,12 @@ def test_plant_and_first_fb_count_the_retimed_release_alike():
         phase = ((loop.K * loop.TREF - x / f0 - q["ring_start_s"]) * f0) % 1.0
         seen.add(phase >= 0.5)
     assert seen == {True, False}
+
+
+def test_divide_ratio_from_the_environment():
+    assert loop.divide_ratio({}) == 16
+    assert loop.divide_ratio({"MULVANE_N": "14"}) == 14
+    assert loop.divide_ratio({"MULVANE_N": " 12 "}) == 12
+    for bad in ("13", "8", "", "sixteen", "16.0"):
+        with pytest.raises(ValueError):
+            loop.divide_ratio({"MULVANE_N": bad})

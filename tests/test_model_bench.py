@@ -118,3 +118,35 @@ def test_ring_run_floor_is_below_the_points():
     # another band at the same level: each band down at most 15 % slower, a band up is faster
     assert f.f_floor(0.425, 4) == pytest.approx(4.5e9 * 0.85 ** 2 * 0.95)
     assert f.f_floor(0.425, 7) == pytest.approx(4.5e9 * 0.95)
+
+
+def test_lock_estimate_at_the_later_modes_targets():
+    # a straight band, 3.0 GHz at 0.30 V rising 10 GHz/V: 3.5 GHz (N = 14) at 0.35 V and
+    # 3.0 GHz (N = 12) at 0.30 V, between the points or beyond them
+    pts = [(0.30, 3.0e9), (0.325, 3.25e9), (0.35, 3.5e9), (0.375, 3.75e9)]
+    assert mb.lock_estimate(pts, 0.40, target=3.5e9) == pytest.approx(0.35, abs=1e-12)
+    assert mb.lock_estimate(pts, 0.40, target=3.0e9) == pytest.approx(0.30, abs=1e-12)
+    far = [(0.40, 4.0e9), (0.425, 4.25e9)]
+    assert mb.lock_estimate(far, 0.40, target=3.5e9) == pytest.approx(0.35, abs=1e-12)
+    # the same points give another answer for N = 16's target: the target is used, not 4 GHz
+    assert mb.lock_estimate(pts, 0.40) == pytest.approx(0.40, abs=1e-12)
+
+
+def test_fit_curve_measures_four_grid_levels_around_the_target():
+    class Straight:
+        """A fake Fits: f = 3 GHz + 10 GHz/V (v - 0.30) in band 1, points memoised by 0.1 mV."""
+
+        def __init__(self):
+            self.f = {}
+
+        def freq(self, v, band):
+            key = (int(round(v * 1e4)), band)
+            self.f[key] = (3.0e9 + 10e9 * (v - 0.30), v)
+            return self.f[key]
+
+    fits = Straight()
+    fits.freq(0.40, 1)
+    mb.fit_curve(fits, 0.40, 1, 3.3e9)          # 3.3 GHz at 0.33 V: grid 0.30 .. 0.375
+    assert sorted(k[0] for k in fits.f) == [3000, 3250, 3500, 3750, 4000]
+    assert all(k[1] == 1 for k in fits.f)
+
