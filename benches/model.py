@@ -632,6 +632,15 @@ def relock_sched(params, band, phases=5, standby_cycles=2500, n=N):
     return worst
 
 
+def search_pick(trials, w=mm.W_SEARCH):
+    """The search's pick from its trials [(band, count), ...] (rtl/mulvane_search.sv, design
+    review R21): the slowest tried band counting W or more, else the fastest tried band."""
+    if not trials:
+        raise mm.ModelError("no search trial")
+    fast = [b for b, n_fb in trials if n_fb >= w]
+    return min(fast) if fast else max(b for b, _ in trials)
+
+
 def coldstart_sched(params, n=N, tail=400):
     """Cold start under the logic's fixed timing and rules (common interface text), no RTL: a
     cross-check of the RTL's figure. Returns (seconds from reset release until the phase error
@@ -661,7 +670,7 @@ def coldstart_sched(params, n=N, tail=400):
         trials.append((band, count))
         band = band + step if count < mm.W_SEARCH else band - step
         step = 1 if step == 2 else 0
-    band = min(trials, key=lambda bc: (abs(bc[1] - mm.W_SEARCH), -bc[0]))[0]
+    band = search_pick(trials)
     for retry in range(3):
         c.update(band=band, preset=0, pfd_rstb=1)
         run(2)
@@ -676,11 +685,19 @@ def coldstart_sched(params, n=N, tail=400):
                 break
         if locked:
             break
+        # the sequencer's rule at the trial's end (rtl/mulvane_seq.sv): a flag in 16 of the
+        # last 32 periods is persistent; one at an end band that rails is cal_fail; else one
+        # steps the band (at most 2 retries); no persistent flag, or the retries used up, and
+        # the loop stays closed (TRACK) until the detector sees lock
         last = flags[-32:]
         ups, dns = sum(f[0] for f in last), sum(f[1] for f in last)
-        if retry == 2 or max(ups, dns) < 16:
-            raise mm.ModelError("cold start: no lock after the trial (band %d)" % band)
-        band = min(max(band + (1 if ups >= 16 else -1), 0), 7)
+        go_up = ups >= 16 and (dns < 16 or ups >= dns)
+        go_dn = dns >= 16 and not go_up
+        if go_up and band == 7 or go_dn and band == 0:
+            raise mm.ModelError("cold start: cal_fail, band %d still rails" % band)
+        if not (go_up or go_dn) or retry == 2:
+            break
+        band = band + (1 if go_up else -1)
         c.update(preset=1, pfd_rstb=0, cp_en=0)
         run(64)
     run(tail)

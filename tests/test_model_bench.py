@@ -150,3 +150,30 @@ def test_fit_curve_measures_four_grid_levels_around_the_target():
     assert sorted(k[0] for k in fits.f) == [3000, 3250, 3500, 3750, 4000]
     assert all(k[1] == 1 for k in fits.f)
 
+
+
+
+def test_search_pick_slowest_at_target_in_both_orders():
+    # counts 70 / 58 / 63: the nearest to 64 is band 3 (63), but it is slow; the pick is the
+    # slowest band counting 64 or more, band 4, whatever order the trials came in
+    assert mb.search_pick([(4, 70), (2, 58), (3, 63)]) == 4
+    assert mb.search_pick([(3, 63), (2, 58), (4, 70)]) == 4
+    assert mb.search_pick([(4, 58), (6, 66), (5, 64)]) == 5
+    assert mb.search_pick([(5, 64), (6, 66), (4, 58)]) == 5
+    # every band slow: the fastest tried
+    assert mb.search_pick([(4, 45), (6, 51), (7, 55)]) == 7
+    assert mb.search_pick([(7, 55), (4, 45), (6, 51)]) == 7
+    with pytest.raises(mb.mm.ModelError):
+        mb.search_pick([])
+
+
+def test_coldstart_sched_agrees_with_the_logics_rule():
+    import json
+    from pathlib import Path
+    from tb.harness import search_rule
+    for corner in ("tt", "slow", "fast"):
+        p = json.loads((Path(__file__).parent / "cases" / ("plant_%s.json" % corner)).read_text())
+        t, band, trials = mb.coldstart_sched(p, 16)
+        bands, pick = search_rule([c for _, c in trials])
+        assert [b for b, _ in trials] == bands and band == pick, corner
+        assert 0 < t < 5e-6
