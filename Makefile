@@ -10,9 +10,10 @@
 #                  spec table in build/wire2/spec/table.md; then the rows of one corner, which a
 #                  sweep over three leaves unmeasured (the mismatch and duty rows at tt, jitter
 #                  at slow), in build/wire2_tt and build/wire2_slow; a long sweep outside CI
-#   make crossings the crossings, once, outside CI: each block's shortest bench at slow process
-#                  cold, fast process hot at the low supply, and the passives against the devices
-#                  (R and C +20 % with fast, -20 % with slow), each in build/cross/NAME
+#   make crossings the crossings, once, outside CI: each block's shortest bench and the model
+#                  bench at slow process cold, fast process hot at the low supply, and the
+#                  passives against the devices (R and C +20 % with fast, -20 % with slow), each
+#                  in build/cross/NAME
 #   make rows NORMAL=.../spec/values.csv NORMAL_RUN="..." WIRE2_RUN="..."
 #                  the datasheet's table of rows (doc/rows.py) from a whole run and the sweep
 # Both main commands install the Python packages they import (requirements.txt) first.
@@ -24,8 +25,10 @@ SETUP = build/.setup-done
 
 .PHONY: all loop test signoff sim logic setup clean wire2 rows crossings
 # each block's shortest bench: ring (and regulator) -> ring, regulator and bias -> reg, detector,
-# pump and filter -> pump, buffer -> buffer, dividers -> divider, vmid and the preset -> preset
-CROSS_BENCHES = ring reg pump buffer divider preset
+# pump and filter -> pump, buffer -> buffer, dividers -> divider, vmid and the preset -> preset;
+# and the model bench, for the loop's rows where the crossings move the lock against vmid (at
+# cold_slow N = 16 locks above it) and the gain with it, at N = 16, 14 and 12
+CROSS_BENCHES = ring reg pump buffer divider preset model
 CROSS_JOBS ?= 2
 CROSSINGS = cold_slow hot_fast_low rc_fast rc_slow
 cold_slow_AT = --corner slow --at temp=-40
