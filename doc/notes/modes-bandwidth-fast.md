@@ -1,4 +1,4 @@
-# Bandwidth at N = 14 and 12 at fast: over 18 MHz (open)
+# Bandwidth at N = 14 and 12 at fast and at cold_slow: over 18 MHz (open)
 
 Seen: the model bench with the later modes' rows (`signoff sim signoff/mulvane.toml model
 --corner tt,fast -j 2` on f566554, 2026-12-22) gives at fast bw_n14_mhz 19.236 (limit 18,
@@ -36,16 +36,27 @@ all else as fitted):
 
 (offset 0; peaking 0.54 to 1.87 dB over the table.) A rule on the count alone, Icp x 1 for 64
 to 70, x 0.75 for 71 to 79 and x 0.5 for 80 and above, puts these six at 8.4 to 13.7 MHz, inside
-the plan's 7.2 to 14.4 MHz aim, whatever N is; slow's counts decide whether it holds there too
-(doc/model.md, "Modes at N = 12 and 14"). A per-N code alone cannot: tt and fast at N = 12 need
-0.75 and 0.5.
+the plan's 7.2 to 14.4 MHz aim, whatever N is. A per-N code alone cannot: tt and fast at N = 12
+need 0.75 and 0.5.
+
+The crossing cold_slow (ss at -40 C; the model bench with `--corner slow --at temp=-40` on
+7b6347d, 2026-12-22) shows that the count alone is not enough either: there the ring's g'/g is
+steep at the lock levels although the counts are near 64. N = 14 takes band 7 (count 62, every
+band slow: it locks above vmid at 0.3978 V, 14.47 GHz/V) at 18.50 MHz, and N = 12 band 6
+(count 68, 0.3790 V, 15.56 GHz/V) at 22.58 MHz; with the -25 mV offset band 7 at 25.20 MHz
+(bw_n12_mhz). The same arithmetic there: N = 14 at s = 0.75 13.89 MHz, N = 12 at s = 0.75
+17.43 and at s = 0.5 11.42 MHz. So the code must come from the gain measured around the lock
+point, as the architecture plans it (preset taps on both sides of vmid, two counts, the pump
+code from their difference), not from the search's count; at slow N = 14 and 12 stay inside with one
+current (7.27 to 13.12 MHz over their reachable lock points).
 
 Why it is not built here: the pump has no current code in its circuit (analog/cp.sp and
 analog/bias.sp take none; the model's icp_code_gain and its `icp` control are there but nothing
 sets them). The code needs the pump's or the bias's mirror segmented with switches, its pins
 through analog/mulvane_pll.sp to every deck that places the bias or the top, the pump bench
 measuring Icp at each code at every corner (the model's icp_code_gain from that, not assumed),
-and the sequencer setting the code from the count (its register field and a logic case). Until
+the vmid block's taps on both sides of vmid, and the sequencer counting at both taps and setting
+the code (its register field and a logic case). Until
 then the two rows stand missed on signoff/pending. The other way, a bank that reaches lower at
 fast (a fourth band bit, or a bank whose spread over corners is smaller: design review R25),
 would move the lock point itself, and every ring row with it.
