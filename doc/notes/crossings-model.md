@@ -23,8 +23,8 @@ with v_ctrl", so no row has a figure there. Band 7's decks (10 counted cycles, 5
 flattens and turns down just under N = 16's 4.0 GHz, so the loop at N = 16 has no lock point
 there; the curve's fit for 4.0 GHz then finds two points that fall, and the bench fails, as a
 check that can't run must. The ring bench's range_high at rc_fast was 4.001 GHz (met, with no
-margin; doc/notes/crossings.md); these shorter decks read 3.9975 GHz at 0.50 V. At N = 16 the
-logic would then rail in band 7 and set cal_fail. N = 14 and 12 (3.5 and 3.0 GHz) are inside
+margin; doc/notes/crossings.md); these shorter decks read 3.9975 GHz at 0.50 V. The RTL was not run there;
+by the sequencer's rule (rtl/mulvane_seq.sv) a persistent lup in band 7 sets cal_fail. N = 14 and 12 (3.5 and 3.0 GHz) are inside
 the bank there but were not reached, since the bench fits N = 16 first.
 
 What it asks for: the top band's reach at rc_fast is now a loop failure, not a margin (the
