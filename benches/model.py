@@ -45,6 +45,12 @@ The parameter set goes to $SIGNOFF_DIR/plant.json. Then the model:
   relock_sched_ns      the model alone under the logic's fixed wake timing (a cross-check,
                        no RTL): 10 us standby with codes held, wake, until the phase error stays
                        within 20 ps, worst over release phases a few ps around the measured one
+  *_n14, *_n12         the later modes, N = 14 and 12 (fit_mode, mode_rows): the same search
+                       at vmid and vmid -+ 25 mV for that N, curves of its reachable bands (the
+                       ring's points shared with every N), the ring's start and the dividers'
+                       delay measured again at N's lock point, and the same figures with the
+                       suffix: bw_n14_mhz, peaking_n14_db, coldstart_n14_us, relock_n14_ns, ...;
+                       plant_n14.json and plant_n12.json beside plant.json
   rj_ps and sources    at slow only: model/jitter.py estimate() at the lock point of the band
                        picked at vmid, with the model's measured transfer as the loop's H/N
                        (an estimate: .noise and impulse sensitivity, see model/jitter.py)

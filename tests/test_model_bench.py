@@ -177,3 +177,18 @@ def test_coldstart_sched_agrees_with_the_logics_rule():
         bands, pick = search_rule([c for _, c in trials])
         assert [b for b, _ in trials] == bands and band == pick, corner
         assert 0 < t < 5e-6
+
+
+def test_plot_modes_reads_the_spans_and_fails_on_a_missing_one(tmp_path):
+    from benches import plot_modes
+    log = tmp_path / "command.log"
+    log.write_text("bw_min_mhz = 9.8\nbw_max_mhz = 15.7\n# a comment\nbw_min_n14_mhz = 8.7\n"
+                   "bw_max_n14_mhz = 17.6\nbw_min_n12_mhz = 29.4\nbw_max_n12_mhz = 29.8\n")
+    assert plot_modes.spans(plot_modes.figures(log)) == [(16, 9.8, 15.7), (14, 8.7, 17.6),
+                                                        (12, 29.4, 29.8)]
+    log.write_text("bw_min_mhz = 9.8\nbw_max_mhz = 15.7\n")
+    with pytest.raises(KeyError):
+        plot_modes.spans(plot_modes.figures(log))
+    log.write_text("garbled\n")
+    with pytest.raises(ValueError):
+        plot_modes.figures(log)

@@ -226,6 +226,111 @@ range_high 4.001 GHz (3.79 before: met, with no margin) and band_step 6.42 % (8.
 rc_fast's margin, and at cold_slow N = 16 still locks above vmid (band 7 at vmid 3.406 GHz);
 the loop and model benches were not run at any crossing (signoff/pending, crossings).
 
+## Modes at N = 12 and 14
+
+The later modes (the specification's "later work"; design review R25): the model's rows at N = 14
+(3.5 GHz) and N = 12 (3.0 GHz) at every corner, and the transistor loop at N = 14 at tt. Every
+figure is the model's (the edge-by-edge Plant fitted at that corner by the model bench, with
+the logic's RTL in Icarus for cold start and relock) unless it says schematic.
+
+Definitions, as N = 16's rows (benches/model.py): bandwidth and peaking from a 2 ps reference
+phase step on the Plant in lock, at every lock point the search can reach at that N (each band
+the logic's search picks at vmid and at vmid -+ 25 mV of regulator offset, with the offset that
+picks it); bw_n14_mhz and bw_n12_mhz are the least or most, whichever is nearer its limit in
+ratio, and peaking the worst. Cold start: reset release, the search and the closed-loop trial at
+that N, until the phase error stays within 20 ps; relock: 10 us of standby, the logic's wake,
+until the same, worst over the release phases. The ring's curves are the same decks for every N
+(a band at a level runs at one frequency whatever the divider does); measured again at N: the
+ring's start and the buffers' recovery at N's lock point, the dividers' delay (the chain of N at
+N x 250 MHz), and the regulator's wake where the lock sits nearer another of its levels.
+
+Limits: the specification sets bandwidth (6 to 18 MHz) and peaking (2 dB) at N = 16 only; the
+rows hold N = 14 and 12 to the same 6 to 18 MHz and 2 dB, since the link's receiver tracks the
+forwarded clock the same way at every ratio and the filter, pump and jitter budget are N = 16's;
+cold start (5 us) and relock (300 ns) are the specification's own.
+
+Runs: `signoff sim signoff/mulvane.toml model --corner C` for C = tt, slow and fast, one corner
+a core, on f7010b1 (2026-12-22), figures from each run's spec/model/C/command.log. Plot:
+plots/modes_bandwidth.png (benches/plot_modes.py on those runs and cold_slow's).
+
+| row | limit | tt | slow | fast |
+|---|---|---|---|---|
+| bandwidth_n14 (MHz) | 6 to 18 | 17.555 (met, 0.45 under 18) | 7.985 (met, 1.99 over 6) | 19.236 (missed) |
+| peaking_n14 (dB) | <= 2 | 0.837 | 0.706 | 0.691 |
+| cold_start_n14 (us) | <= 5 | 2.374 | 2.598 | 2.454 |
+| relock_n14 (ns) | <= 300 | 88 | 100 | 76 |
+| bandwidth_n12 (MHz) | 6 to 18 | 17.200 (met, 0.80 under 18) | 7.273 (met, 1.27 over 6) | 29.789 (missed) |
+| peaking_n12 (dB) | <= 2 | 0.548 | 0.749 | 0.539 |
+| cold_start_n12 (us) | <= 5 | 2.738 | 2.814 | 2.542 |
+| relock_n12 (ns) | <= 300 | 80 | 96 | 72 |
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| N = 14: search's pick at vmid -25 / 0 / +25 mV | 4 / 2 / 1 | 5 / 5 / 4 | 1 / 1 / 1 |
+| N = 14: lock point of the pick at vmid (V; vmid) | 0.4067 (0.4115) | 0.3550 (0.3818) | 0.3905 (0.4395) |
+| N = 14: bandwidth least / most over the lock points (MHz) | 8.729 / 17.555 | 7.985 / 10.727 | 19.016 / 19.236 |
+| N = 14: Kvco at the lock points (GHz/V) | 7.06 / 9.06 / 13.08 (bands 1, 2, 4) | 6.56 / 8.44 (bands 4, 5) | 14.18 (band 1) |
+| N = 14: band the RTL's cold start ends in | 2 | 4 | 1 |
+| N = 12: search's pick at vmid -25 / 0 / +25 mV | 1 / 1 / 1 | 3 / 2 / 1 | 1 / 1 / 1 |
+| N = 12: lock point of the pick at vmid (V) | 0.3756 | 0.3674 | 0.3590 |
+| N = 12: bandwidth least / most over the lock points (MHz) | 17.006 / 17.200 | 7.273 / 13.121 | 29.355 / 29.789 |
+| N = 12: Kvco at the lock points (GHz/V) | 11.00 (band 1) | 5.15 / 6.94 / 8.70 (bands 1, 2, 3) | 17.58 (band 1) |
+| N = 12: band the RTL's cold start ends in | 1 | 2 | 1 |
+| dividers' delay N = 16 / 14 / 12 (ps) | 26.74 / 26.74 / 26.72 | 34.65 / 34.65 / 34.58 | 21.48 / 21.47 / 21.39 |
+| cpu_s of the bench (all three N; budget 900 / 1800 / 900 s) | 447.2 | 717.3 (jitter 275.3) | 465.8 |
+
+![Bandwidth at N = 16, 14 and 12](plots/modes_bandwidth.png)
+
+Met at every corner: peaking, cold start and relock at both N (2.37 to 2.81 us, 72 to 100 ns).
+Bandwidth is met at tt and slow and missed at fast, at both N: the search's pick at fast, band
+1, counts 74 at N = 14 and 86 at N = 12, so the loop locks 49 and 80 mV below vmid, where the
+ring's gain over its frequency is steep; the loop's gain (Kvco / N x Icp, which depends only on
+the level of the lock point, not on N or the band) rises 1.4 and 2.3 times over N = 16's
+(doc/notes/modes-bandwidth-fast.md). R25 asked whether N = 12 at fast, far below vmid, breaks a
+row: the search takes band 1 (it never tries band 0) and the loop locks there at 0.359 V with
+cold start, relock and peaking met; the bandwidth is the row it breaks. The mend is the gain
+calibration of design review R2 (a pump current code set from the gain measured around the lock
+point); the pump has no code in its circuit yet, so the two rows stand missed
+(signoff/pending). At N = 16 the bench printed the whole run's figures on cfc0595
+(bandwidth 15.693 / 6.657 / 14.026 MHz, peaking, relock, jitter 3.199 ps) but the cold start at
+tt, 2.462 us against 2.370: the Plant's curves of the bands that the search tries now hold the
+points measured for N = 14 and 12. It stays inside its CPU budget with the two other N (306 /
+565 / 338 s before).
+
+### The loop at N = 14 (bench loop14, tt)
+
+benches/loop.py with MULVANE_N = 14 (the bench's two-run form, doc/loop.md, "Loop bench"), in
+the band the search picks for N = 14 at tt's vmid: `signoff sim signoff/mulvane.toml loop14
+--corner tt` on 2cd21ec (2026-12-22), two simulators at a time (MULVANE_LOOP_WORKERS = 2), cpu_s
+1046.5, about 13 minutes of wall time. Plot: plots/lock14_tt.png (benches/plot_loop.py on that
+run).
+
+| figure | tt | row |
+|---|---|---|
+| vmid / band picked by the search (N = 14) | 0.4115 V / 2 | fits |
+| vctrl of 3.5 GHz in the fits (2 ps) / Kvco there | 0.4062 V / 8.78 GHz/V | fits |
+| settling run: first error at ref K+1 (fb lags +) | +295.8 ps | settling run |
+| settling run: worst of the last ten cycles / their mean | 9.76 ps / -8.81 ps | lock_n14: <= 20 ps (schematic) |
+| settling run against the model | 5.41 % | model_agreement_n14: <= 20 % |
+| whole deck's frequency at the fits' vctrl (short run) | +220.6 ppm | first fb run |
+| lock run: vctrl / first error / worst error | 0.40611 V / +4.04 ps / 4.19 ps | lock run (schematic) |
+| lock run: mean output frequency against 14 x 250 MHz | +78.9 ppm | lock_count_n14: <= 500 ppm |
+| lock run: fb_count_ok / correction_sign | 1 / +1 | fb_count_n14, correction_sign_n14 |
+| lock run: power | 0.757 mW | (no row at N = 14) |
+| lock run against the model | 5.49 ps | no row |
+
+![Loop at N = 14, tt: settling run and model](plots/lock14_tt.png)
+
+### At the crossings
+
+The model bench once at cold_slow and rc_fast (doc/notes/crossings-model.md; on 7b6347d,
+2026-12-22; cpu_s 749.8 at cold_slow). cold_slow (ss, -40 C): N = 16 locks above vmid (band 7,
+0.4378 V) and meets every row (bandwidth 11.746 MHz, peaking 0.542 dB, cold start 3.202 us,
+relock 88 ns, jitter 2.164 ps); N = 14 and 12 meet peaking (0.515, 1.232 dB), cold start (2.722, 2.834 us) and relock
+(76, 72 ns) and miss bandwidth (18.520 and 25.201 MHz), the same cause as at fast. rc_fast (ff,
+-40 C, R and C +20 %): no figure; band 7 tops out at 3.9975 GHz (0.50 V), under N = 16's
+4.0 GHz, and the bench stops in its fit of the lock point.
+
 ## Whole loop (benches/loop.py)
 
 The loop at N = 16 in the specification's two-run form (doc/loop.md, "Loop bench"; design review

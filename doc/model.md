@@ -79,6 +79,15 @@ a 3:1 window). coldstart_us and relock_ns come from the logic's bench (tb/run.py
 coldstart_sched_us and relock_sched_ns are the model alone under the logic's fixed timing and
 rules, a cross-check. rj_ps comes from model/jitter.py at slow.
 
+The later modes: the bench does the same at N = 14 and 12 after N = 16 (fit_mode and mode_rows
+in benches/model.py): the search for that N at the same three levels, curves of the bands it can
+reach around their 3.5 or 3.0 GHz points (the ring's decks are the same at every N, so a point
+measured for one N serves the others), the ring's start and the dividers' delay (the chain of N
+at N x 250 MHz) at N's own lock point, the regulator's wake again where the lock sits nearer
+another of its levels; the pump, detector, filter, vmid, leakage and the regulator's pole as
+fitted for N = 16. Figures carry the suffix _n14 or _n12 (rows bandwidth_n14, peaking_n14,
+cold_start_n14, relock_n14 and the same at 12; the datasheet, "Modes at N = 12 and 14").
+
 Costs kept down (each stated in benches/model.py; doc/notes/model-bench-time.md has the runs
 each way): each ring deck counts 10 cycles, not 20 (against 20, the first 10 read 0.015 to
 0.034 % low at tt), and is sized from a lower bound of its frequency from the points already

@@ -20,5 +20,5 @@ that rails: cal_fail, a ModelError; persistent flag elsewhere: step the band, at
 retries; else stay closed and go on), and the pick is search_pick(), the logic's rule, with a
 test in both orders (tests/test_model_bench.py). On the parameter sets of that run and of the
 tt, slow and fast runs the cross-check now gives the RTL's band at every N; at cold_slow N = 16
-3.136 us in band 7 (RTL 3.202 us). The rerun of the bench at cold_slow is in doc/model.md,
+3.136 us in band 7 (RTL 3.202 us). The rerun of the bench at cold_slow is in the datasheet,
 "Modes at N = 12 and 14".

@@ -16,5 +16,5 @@ number of periods (4 at 3.5 GHz, 3 at 3.0 GHz), as the bench's 1 ns is at 4 GHz.
 Shown by a scratch run of fit_divider at tt on f566554's files: N = 14's delay 26.74 ps (N = 16:
 26.79 ps in the whole run on 560b5ec); the first-edge excess, which depends on the release's
 phase and which the model does not read, read +96.3 ps with the 1 ns release (3.5 periods at
-3.5 GHz) and -46.5 ps with 4 whole periods. Then the model bench ran at every corner (doc/model.md,
+3.5 GHz) and -46.5 ps with 4 whole periods. Then the model bench ran at every corner (the datasheet,
 "Modes at N = 12 and 14").
