@@ -297,6 +297,15 @@ tt, 2.462 us against 2.370: the Plant's curves of the bands that the search trie
 points measured for N = 14 and 12. It stays inside its CPU budget with the two other N (306 /
 565 / 338 s before).
 
+With the wire load doubled (`signoff sim signoff/mulvane.toml model --corner tt,slow --at
+cwire=0.3e-15 -j 2` on 3a77723, 2026-12-22; fast was not run, its rows already miss): at tt
+bandwidth_n14 14.876 MHz (8.718 to 14.876), bandwidth_n12 17.069 MHz (13.836 to 17.069), peaking
+0.838 / 0.621 dB, cold start 2.250 / 2.558 us, relock 88 / 84 ns; at slow bandwidth_n14
+8.805 MHz, bandwidth_n12 7.644 MHz, peaking 0.664 / 0.726 dB, cold start 2.746 / 2.958 us,
+relock 100 / 92 ns (N = 14 / N = 12): every row met there, the least margin bandwidth_n12 at tt,
+0.93 MHz under 18. N = 16 in the same runs: 17.313 MHz at tt (as make wire2 on c625e6f), 8.168
+at slow. cpu_s 443.9 / 642.9.
+
 ### The loop at N = 14 (bench loop14, tt)
 
 benches/loop.py with MULVANE_N = 14 (the bench's two-run form, doc/loop.md, "Loop bench"), in
