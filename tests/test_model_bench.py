@@ -118,3 +118,77 @@ def test_ring_run_floor_is_below_the_points():
     # another band at the same level: each band down at most 15 % slower, a band up is faster
     assert f.f_floor(0.425, 4) == pytest.approx(4.5e9 * 0.85 ** 2 * 0.95)
     assert f.f_floor(0.425, 7) == pytest.approx(4.5e9 * 0.95)
+
+
+def test_lock_estimate_at_the_later_modes_targets():
+    # a straight band, 3.0 GHz at 0.30 V rising 10 GHz/V: 3.5 GHz (N = 14) at 0.35 V and
+    # 3.0 GHz (N = 12) at 0.30 V, between the points or beyond them
+    pts = [(0.30, 3.0e9), (0.325, 3.25e9), (0.35, 3.5e9), (0.375, 3.75e9)]
+    assert mb.lock_estimate(pts, 0.40, target=3.5e9) == pytest.approx(0.35, abs=1e-12)
+    assert mb.lock_estimate(pts, 0.40, target=3.0e9) == pytest.approx(0.30, abs=1e-12)
+    far = [(0.40, 4.0e9), (0.425, 4.25e9)]
+    assert mb.lock_estimate(far, 0.40, target=3.5e9) == pytest.approx(0.35, abs=1e-12)
+    # the same points give another answer for N = 16's target: the target is used, not 4 GHz
+    assert mb.lock_estimate(pts, 0.40) == pytest.approx(0.40, abs=1e-12)
+
+
+def test_fit_curve_measures_four_grid_levels_around_the_target():
+    class Straight:
+        """A fake Fits: f = 3 GHz + 10 GHz/V (v - 0.30) in band 1, points memoised by 0.1 mV."""
+
+        def __init__(self):
+            self.f = {}
+
+        def freq(self, v, band):
+            key = (int(round(v * 1e4)), band)
+            self.f[key] = (3.0e9 + 10e9 * (v - 0.30), v)
+            return self.f[key]
+
+    fits = Straight()
+    fits.freq(0.40, 1)
+    mb.fit_curve(fits, 0.40, 1, 3.3e9)          # 3.3 GHz at 0.33 V: grid 0.30 .. 0.375
+    assert sorted(k[0] for k in fits.f) == [3000, 3250, 3500, 3750, 4000]
+    assert all(k[1] == 1 for k in fits.f)
+
+
+
+
+def test_search_pick_slowest_at_target_in_both_orders():
+    # counts 70 / 58 / 63: the nearest to 64 is band 3 (63), but it is slow; the pick is the
+    # slowest band counting 64 or more, band 4, whatever order the trials came in
+    assert mb.search_pick([(4, 70), (2, 58), (3, 63)]) == 4
+    assert mb.search_pick([(3, 63), (2, 58), (4, 70)]) == 4
+    assert mb.search_pick([(4, 58), (6, 66), (5, 64)]) == 5
+    assert mb.search_pick([(5, 64), (6, 66), (4, 58)]) == 5
+    # every band slow: the fastest tried
+    assert mb.search_pick([(4, 45), (6, 51), (7, 55)]) == 7
+    assert mb.search_pick([(7, 55), (4, 45), (6, 51)]) == 7
+    with pytest.raises(mb.mm.ModelError):
+        mb.search_pick([])
+
+
+def test_coldstart_sched_agrees_with_the_logics_rule():
+    import json
+    from pathlib import Path
+    from tb.harness import search_rule
+    for corner in ("tt", "slow", "fast"):
+        p = json.loads((Path(__file__).parent / "cases" / ("plant_%s.json" % corner)).read_text())
+        t, band, trials = mb.coldstart_sched(p, 16)
+        bands, pick = search_rule([c for _, c in trials])
+        assert [b for b, _ in trials] == bands and band == pick, corner
+        assert 0 < t < 5e-6
+
+
+def test_plot_modes_reads_the_spans_and_fails_on_a_missing_one(tmp_path):
+    from benches import plot_modes
+    log = tmp_path / "command.log"
+    log.write_text("bw_min_mhz = 9.8\nbw_max_mhz = 15.7\n# a comment\nbw_min_n14_mhz = 8.7\n"
+                   "bw_max_n14_mhz = 17.6\nbw_min_n12_mhz = 29.4\nbw_max_n12_mhz = 29.8\n")
+    assert plot_modes.spans(plot_modes.figures(log)) == [(16, 9.8, 15.7), (14, 8.7, 17.6),
+                                                        (12, 29.4, 29.8)]
+    log.write_text("bw_min_mhz = 9.8\nbw_max_mhz = 15.7\n")
+    with pytest.raises(KeyError):
+        plot_modes.spans(plot_modes.figures(log))
+    log.write_text("garbled\n")
+    with pytest.raises(ValueError):
+        plot_modes.figures(log)
