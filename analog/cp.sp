@@ -1,55 +1,62 @@
 * Mulvane charge pump: current steering, Icp = 4 x ib each way, with a dummy node held at
-* vctrl by a unity-gain buffer, a replica loop that sets the up current to the replica's down
-* current at the present vctrl, and a servo on the dummy node that trims the down current to
-* the up current between pulses.
+* vctrl by a unity-gain buffer, a degenerated down sink that sets Icp, a replica loop that
+* sets the up source's coarse half at the present vctrl, and a servo on the dummy node that
+* trims the up source's other half to the down current between pulses.
 * Ports: vdd vss up upb dn dnb en ib vctrl
 *
-* ib (10 uA at tt, from the bias block's PMOS mirror) enters the diode Nb_d; the NMOS currents
-* of the pump mirror it: the down sink's fixed half (2x, 20 uA), the replica sink (2x), the
-* buffer's tail (1x), the replica amplifier's tail (1/2x) and the servo's tail (1/4x). The
-* amplifiers are biased from this same ib; the pump has no separate ib input for them.
+* ib (10 uA at tt, from the bias block's PMOS mirror) flows through Rb into the diode Nb_d.
+* The amplifiers' tails mirror the diode (gate ibq): the buffer's (1x), the replica
+* amplifier's (1/2x) and the servo's (1/4x). The two current sinks take their gate at ib,
+* ib x Rb (~0.155 V) above the diode, and carry source resistors: the down sink Ndn_cs (40 uA
+* through Rdn) and the replica sink Nrn_cs (20 uA through Rrn = 2 Rdn).
 *
-* Steering. The up source Nup_cs (drain su) feeds vctrl through Nup_sv while up = 1 and the
-* dummy node dm through Nup_sd while up = 0; the down sink (Ndn_cs and its trim Ndt, drain sd)
-* likewise through Ndn_sv / Ndn_sd. Neither current ever stops, and su, sd move only by dm's
-* distance from vctrl, so little charge is shared with vctrl at switching. The switch gates
-* come from two NANDs (up side) and two NORs (down side) with en: both switches of a pair see
-* the same gate delay, and en = 0 opens both vctrl switches, while Nup_se / Ndn_se then carry
-* the currents to dm. Off vctrl switches have gate-source -0.3 V or less (their sources sit at
-* ~vctrl): deep off.
+* Why degenerated (design review R24): under threshold mismatch the loop's Icp follows the
+* offsets of the devices that set it, (dVt(diode) - dVt(sink)) / Veff with Veff = I/gm + I R
+* of the sink. Undegenerated (gm/I ~14 /V near weak inversion) that was 33.4 / 22.5 / 54.8 /
+* 47.4 uA at the match bench's seeds 1 to 4 against 40.6 uA. The sink's drain sits at
+* vctrl less the down switch's drop (0.27 V at 0.30 V), so Veff is held to ~0.2 V: ~0.15 V of
+* I R plus ~0.1 V of Vds left for the sink. The up source cannot be degenerated (the window's
+* top leaves it ~0.13 V at slow), so the reference is the down side and the servo trims the
+* up side to it: the PMOS pair's offsets only move the trim. ib x Rb puts the pump's ib pin
+* at ~0.5 V, where the bias block's output loses 7 % (tt) to 11 % (slow) of its current to
+* its lower drain voltage; Rdn is Rb / 4.6 instead of / 4 to restore Icp at tt.
+*
+* Steering. The up source (Nup_cs and its trim Nut, drain su) feeds vctrl through Nup_sv
+* while up = 1 and the dummy node dm through Nup_sd while up = 0; the down sink (Ndn_cs,
+* drain sd) likewise through Ndn_sv / Ndn_sd. Neither current ever stops, and su, sd move
+* only by dm's distance from vctrl, so little charge is shared with vctrl at switching. The
+* switch gates come from two NANDs (up side) and two NORs (down side) with en: both switches
+* of a pair see the same gate delay, and en = 0 opens both vctrl switches, while Nup_se /
+* Ndn_se then carry the currents to dm. Off vctrl switches have gate-source -0.3 V or less
+* (their sources sit at ~vctrl): deep off.
 *
 * Buffer (five transistors, NMOS pair, 10 uA tail): in+ = vctrl (Nb1, diode side), output dm
 * tied to in- (Nb2). An NMOS pair because the window (0.30-0.50 V) sits low in a 0.665-0.735 V
 * supply: the tail keeps ~50 mV at 0.30 V in weak inversion. It holds dm through one-sided
 * pulses; between pulses the servo below sets the currents so that it carries almost nothing.
 *
-* Replica loop (five-transistor amplifier, 5 uA tail): a half-size copy of the up source and
-* its switch (Nrp_cs, Nrp_sw) into a half-size copy of the down sink and its switch (Nrn_sw,
-* Nrn_cs) meets at rx. The amplifier drives the PMOS gate pg so that rx = vctrl: then the
-* PMOS current equals the replica's NMOS current at this vctrl, with the same drain voltages
-* as the main pair, so the up current follows the window. Cc (pg to vdd) sets its dominant
-* pole; the rx pole is at ~GHz. Cc to vdd keeps Vsg of the sources still when vdd moves.
+* Replica loop (five-transistor amplifier, 5 uA tail): a copy of the up source's coarse half
+* and its switch (Nrp_cs, Nrp_sw) into a half-size copy of the down sink and its switch
+* (Nrn_sw, Nrn_cs) meets at rx. The amplifier drives the PMOS gate pg so that rx = vctrl: then
+* the coarse half equals the replica's NMOS current at this vctrl, with the same drain
+* voltages as the main pair, so the up current follows the window. Cc (pg to vdd) sets its
+* dominant pole; the rx pole is at ~GHz. Cc to vdd keeps Vsg of the sources still when vdd
+* moves.
 *
-* Down-current servo. Under threshold mismatch (15 mV sigma, match bench) the replica and the
-* main sources differ: the sources sit near weak inversion (gm/I ~14 /V at tt), and the
-* window leaves them no headroom for strong inversion, so a few tens of mV part the up and
-* down currents by tens of per cent (seed 3: 52.8 against 21.3 uA). The dummy branch carries
-* the real up and down currents, so dm integrates their difference between pulses: a
-* five-transistor amplifier (2.5 uA tail) compares dm with vctrl and charges Ct, whose
-* voltage tg drives Ndt, the down sink's trimmed half (0 to ~70 uA), until the difference is
-* zero (DC scratch runs at tt, 0.40 V: 1 to 8 % left at seeds 1-4, from the buffer's own
-* offset against the servo's). Only one sink is trimmed and the replica loop still shapes
-* the up current over the window, so the trim only has to cover the mismatch. The servo's
-* output reaches tg through two series switches closed only while up and dn are both off
-* (Ns_u on gpv, Ns_d on dno = NOT gnv): in a held or one-sided pulse tg holds on Ct, so a long
-* pulse (acquisition, the held ramps) does not wind the trim. (A first cut gated the
-* servo's tail instead: in a held dn pulse dm rose to vdd, Nt1 charged the tail node, and Nt2
-* passed that into tg, +58 mV in 300 ns, so the held-dn ramp read 53 uA against 41 uA up at
-* 0.40 V, pump bench at tt. With the output switches tg moved under 0.1 mV in the same
-* scratch deck.) Loop, by estimate: dm's pole gm(buffer)/Cdm ~45 MHz, the servo's
-* integrator gm(servo) x gm(Ndt) / (Ct x gm(buffer)) ~10 MHz crossover: one integrator below
-* one pole (a scratch transient of the first cut at seed 3: a 1 ns held up pulse pulled dm
-* 85 mV, back within 50 ns with no ringing).
+* Servo. The dummy branch carries the real up and down currents, so dm integrates their
+* difference between pulses: a five-transistor amplifier (2.5 uA tail) compares dm with vctrl
+* and drives Ct, whose voltage tg is the gate of Nut, the up source's trimmed half (20 uA at
+* tt, 0 to ~80 uA over tg), until the difference is zero (DC scratch runs at tt, 0.40 V: what
+* is left comes from the buffer's own offset against the servo's, a few per cent). The
+* replica loop still shapes the coarse half over the window, so the trim only has to cover
+* the mismatch. The servo's output reaches tg through two series transmission gates closed
+* only while up and dn are both off (Ns_u / Nsp_u on gpv, Ns_d / Nsp_d on gnv): in a held or
+* one-sided pulse tg holds on Ct, so a long pulse (acquisition, the held ramps) does not wind
+* the trim. (A first cut gated the servo's tail instead: in a held dn pulse dm rose to vdd,
+* Nt1 charged the tail node, and Nt2 passed that into tg, +58 mV in 300 ns, pump bench at tt;
+* with the output switches tg moved under 0.1 mV in the same scratch deck.) Loop, by
+* estimate: dm's pole gm(buffer)/Cdm ~45 MHz, the servo's integrator gm(servo) x gm(Nut) /
+* (Ct x gm(buffer)) ~10 MHz crossover: one integrator below one pole.
 *
 * Standby (en = 0 and the bias off, ib ~0 V): a detector on ib opens the en paths and clamps
 * su to vss and sd to vdd, so the vctrl switches stay reverse-biased with no current anywhere;
@@ -58,22 +65,25 @@
 * then (bo / bon from the detector, or en for the gate stacks), so the standby operating
 * point is well posed at -40 C: the amplifiers' loads, tails and outputs (pg, aa, at, ba,
 * bt, ta) and the replica branch (rx, rp) at vdd with their inputs off, the dummy cluster
-* (dm, ue) at vss, tg at vss (trim off), and the gates' series nodes at vdd. Each park is
+* (dm, ue) at vss, tg at vdd (trim off), and the gates' series nodes at vdd. Each park is
 * chosen so that no on device joins it to the other rail: no static current in either state,
 * only the off devices' leakage (a scratch copy of the preset bench's standby leak deck at
 * slow: 3.38 against 3.33 uA of supply).
 .subckt cp vdd vss up upb dn dnb en ib vctrl
 *
 * ---- NMOS bias and current sinks (all L = 84 nm, 4x min: output resistance, matching) ---
-Nb_d   ib ib vss vss nmos_lvt nfin=4 l=84n        $ input diode, 2.5 uA a fin at 10 uA (Vgs ~0.37 V at tt)
-Ndn_cs sd ib vss vss nmos_lvt nfin=8 l=84n        $ down current's fixed half: 2x the diode, 20 uA (was 16 fins, the whole 40 uA: the servo's Ndt now sets the rest)
-Nrn_cs rn ib vss vss nmos_lvt nfin=8 l=84n        $ replica sink: half of the down current (Ndn_cs plus Ndt), 20 uA
-Nb_t   bt ib vss vss nmos_lvt nfin=4 l=84n        $ buffer tail: 1x, 10 uA
-Nr_t   at ib vss vss nmos_lvt nfin=2 l=84n        $ replica amplifier tail: 1/2x, 5 uA
+Nb_d   ibq ibq vss vss nmos_lvt nfin=4 l=84n      $ input diode, 2.5 uA a fin at 10 uA (Vgs ~0.37 V at tt); its gate ibq biases the amplifiers' tails
+Ndn_cs sd ib sn vss nmos_lvt nfin=16 l=84n        $ the down current, 4x the diode: 40 uA, the pump's reference (the servo trims the up side to it)
+Nrn_cs rn ib srn vss nmos_lvt nfin=8 l=84n        $ replica sink: half of the down current, 20 uA, degenerated as Ndn_cs
+Nb_t   bt ibq vss vss nmos_lvt nfin=4 l=84n        $ buffer tail: 1x, 10 uA
+Nr_t   at ibq vss vss nmos_lvt nfin=2 l=84n        $ replica amplifier tail: 1/2x, 5 uA
+Rb   ib ibq {15k*rfac}                             $ ib x Rb above the diode: the gate of the degenerated sinks (ib ~ 1/rfac, so ib x Rb holds over corners)
+Rdn  sn vss {3.26k*rfac}                           $ the down sink's degeneration, Rb / 4.6: 47 mV of ~155 at 40 uA is lost to the bias output's lower drain voltage (ib pin ~0.5 V), restored here
+Rrn  srn vss {6.52k*rfac}                          $ the replica sink's, twice Rdn: 20 uA
 *
 * ---- PMOS up source and its replica (L = 84 nm, same density as the sinks) -------------
-Nup_cs su pg vdd vdd pmos_lvt nfin=32 l=84n       $ up current, 40 uA; gate set by the replica loop; 32 fins: ~1.2 uA a fin, low Vdsat for 0.50 V at slow
-Nrp_cs rp pg vdd vdd pmos_lvt nfin=16 l=84n       $ replica source: half of Nup_cs
+Nup_cs su pg vdd vdd pmos_lvt nfin=16 l=84n       $ up current's coarse half, 20 uA; gate set by the replica loop; ~1.2 uA a fin, low Vdsat for 0.50 V at slow
+Nrp_cs rp pg vdd vdd pmos_lvt nfin=16 l=84n       $ replica source: as Nup_cs
 Cc pg vdd {1p*cfac}                               $ dominant pole of the replica loop (~25 MHz unity gain)
 *
 * ---- replica switches (always on, half of the steering switches) -----------------------
@@ -85,8 +95,8 @@ Nup_sv vctrl gpv su vdd pmos_lvt nfin=12 l=21n    $ up current into vctrl while 
 Nup_sd dm gpd su vdd pmos_lvt nfin=12 l=21n       $ up current into the dummy while up = 0
 Nup_se dm en ue vdd pmos_lvt nfin=8 l=21n         $ en = 0: up current into the dummy whatever up is; 8 fins: small drop in series with Nup_sf
 Nup_sf ue bo su vdd pmos_lvt nfin=8 l=21n         $ in series: opens when the bias is off (standby), so su can be clamped
-Ndn_sv vctrl gnv sd vss nmos_lvt nfin=6 l=21n     $ down current from vctrl while dn = 1
-Ndn_sd dm gnx sd vss nmos_lvt nfin=6 l=21n        $ down current from the dummy while dn = 0
+Ndn_sv vctrl gnv sd vss nmos_lvt nfin=12 l=21n    $ down current from vctrl while dn = 1; 12 fins (was 6): ~40 mV at 40 uA, headroom for the degenerated sink at 0.30 V
+Ndn_sd dm gnx sd vss nmos_lvt nfin=12 l=21n       $ down current from the dummy while dn = 0
 Ndn_se dm enb de vss nmos_lvt nfin=8 l=21n        $ en = 0: down current from the dummy; 8 fins, as Nup_se
 Ndn_sf de bon sd vss nmos_lvt nfin=8 l=21n        $ in series: opens when the bias is off
 *
@@ -160,24 +170,25 @@ Cw_gd_m gd_m vss {cwire}
 Cw_nv_m nv_m vss {cwire}
 Cw_nd_m nd_m vss {cwire}
 *
-* ---- down-current servo: dm's integral of (up - down) between pulses trims the down sink ----
+* ---- servo: dm's integral of (up - down) between pulses trims the up source to the down sink ----
 * (placed after the devices above so that the match bench's fixed seeds draw the same
-* offsets for the devices that were there before)
-Ndt sd tg vss vss nmos_lvt nfin=8 l=84n           $ trimmed half of the down sink: 20 uA at tg ~0.36 V (tt), ~70 uA at 0.55 V: covers seed 3's 2.5x
-Ct tg vss {1p*cfac}                               $ the servo's integrator: ~10 MHz crossover with Ndt's gm and the buffer's
-Nt_t tq ib vss vss nmos_lvt nfin=1 l=84n          $ servo tail: 1/4x, 2.5 uA (gm ~35 uS: a small Ct, 2.5 mV/ns of slew); always on
-Nt1 ta dm tq vss nmos_lvt nfin=8 l=42n            $ in+ = dm (diode side): dm up -> tg up -> more down current; 8 fins at 1.25 uA: low Vgs, the tail keeps headroom at 0.30 V
+* offsets for the devices that were there before; Nut takes the place of the down-side trim
+* that was here)
+Nut su tg vdd vdd pmos_lvt nfin=16 l=84n          $ trimmed half of the up source: 20 uA at tg ~vdd - 0.33 V, as Nup_cs; tg lower -> more up current
+Ct tg vdd {1p*cfac}                               $ the servo's integrator, to vdd as Nut's source: ~10 MHz crossover with Nut's gm and the buffer's
+Nt_t tq ibq vss vss nmos_lvt nfin=1 l=84n          $ servo tail: 1/4x, 2.5 uA (gm ~35 uS: a small Ct, 2.5 mV/ns of slew); always on
+Nt1 ta dm tq vss nmos_lvt nfin=8 l=42n            $ in+ = dm (diode side): dm up -> tg up -> less up current (Nut); 8 fins at 1.25 uA: low Vgs, the tail keeps headroom at 0.30 V
 Nt2 to vctrl tq vss nmos_lvt nfin=8 l=42n         $ in- = vctrl; output to
 Nt3 ta ta vdd vdd pmos_lvt nfin=1 l=84n           $ mirror load diode
 Nt4 to ta vdd vdd pmos_lvt nfin=1 l=84n           $ mirror load output
 Nd_n dno gnv vss vss nmos_lvt nfin=1 l=21n        $ dno = NOT gnv, for the servo's output switch
 Nd_p dno gnv vdd vdd pmos_lvt nfin=1 l=21n        $ same
-Ns_u to gpv ts vss nmos_lvt nfin=2 l=21n          $ output switch: closed while up is off (gpv = NAND(up, en) high); passes tg's 0.25-0.45 V with >= 0.2 V of drive
-Ns_d ts dno tg vss nmos_lvt nfin=2 l=21n          $ in series: closed while dn is off (dno = NOT gnv); open, tg holds on Ct
+Ns_u to gpv ts vss nmos_lvt nfin=2 l=21n          $ output switch, NMOS half: closed while up is off (gpv = NAND(up, en) high)
+Ns_d ts dno tg vss nmos_lvt nfin=2 l=21n          $ in series, NMOS half: closed while dn is off (dno = NOT gnv); open, tg holds on Ct
 *
 * ---- standby parks: 1 fin each, on only in standby (bon = 0, bo = 1) or while disabled
 *      (en = 0, gate stacks); each node goes to the rail at which every device on it is off
-Npk_tg tg bo vss vss nmos_lvt nfin=1 l=21n        $ tg to vss: trim off (the servo restarts from 0 when the bias returns: 2.5 uA into Ct, ~150 ns by estimate: inside the preset at a cold start, not at a wake's relock: design review R23, open)
+Npk_tg tg bon vdd vdd pmos_lvt nfin=1 l=21n       $ tg to vdd: trim off (the servo restarts from there when the bias returns: design review R23, open)
 Npk_pg pg bon vdd vdd pmos_lvt nfin=1 l=21n       $ pg to vdd: up source and replica off
 Npk_aa aa bon vdd vdd pmos_lvt nfin=1 l=21n       $ replica amplifier's mirror to vdd
 Npk_at at bon vdd vdd pmos_lvt nfin=1 l=21n       $ replica amplifier's tail node to vdd: its pair off (Na1's three terminals at vdd, Na2's gate at vctrl)
@@ -199,4 +210,12 @@ Cw_tq tq vss {cwire}
 Cw_ts ts vss {cwire}
 Cw_ta ta vss {cwire}
 Cw_dno dno vss {cwire}
+*
+* ---- the servo's output switches made transmission gates: tg now sits high (vdd less the trim's
+*      Vsg, up to ~0.5 V at fast), where the NMOS switches alone lose their drive
+Ni_n gpn gpv vss vss nmos_lvt nfin=1 l=21n         $ gpn = NOT gpv, for the PMOS half of the up-side switch
+Ni_p gpn gpv vdd vdd pmos_lvt nfin=1 l=21n         $ same
+Nsp_u to gpn ts vdd pmos_lvt nfin=2 l=21n          $ PMOS half of Ns_u: on while up is off
+Nsp_d ts gnv tg vdd pmos_lvt nfin=2 l=21n          $ PMOS half of Ns_d: on while dn is off (gnv low)
+Cw_gpn gpn vss {cwire}
 .ends cp

@@ -19,10 +19,16 @@ filter as transistors, every control through kit inverters. Per seed:
                 spur here is an upper bound.
  flags          the pump bench's flag cases: wrong decisions of the late flags.
 
-The seeds run WORKERS simulators at once (one thread each). Prints, each as `name = number`:
+The same lock0 / lockd pair without offsets gives the nominal Icp that the loop sees; the
+spread is the largest |Icp_seed / Icp_nominal - 1| over the seeds, in per cent (the loop's
+bandwidth scales with Icp).
+
+The seeds and the nominal pair run WORKERS simulators at once (one thread each; the variable
+MULVANE_WORKERS sets fewer on a machine with fewer cores). Prints, each as `name = number`:
 spo_worst_ps (the offset of largest magnitude over the seeds, fb late is +), spo_min_ps,
 spo_max_ps, spur_worst_dbc, ripple_max_uv, residual_max_fc, flag_errors (all seeds),
-flag_checks, seeds, cpu_s; and a # line a seed.
+flag_checks, icp_nominal_ua, icp_min_ua, icp_max_ua, icp_spread_pct, seeds, cpu_s; and a #
+line a seed.
 """
 import os
 import sys
@@ -39,7 +45,7 @@ from benches import buffer, pump, vco
 
 MC_BLOCKS = (("xpfd", "pfd"), ("xcp", "cp"))
 SEEDS = (1, 2, 3, 4)
-WORKERS = 3
+WORKERS = int(os.environ.get("MULVANE_WORKERS", "3"))
 DELTA = 20e-12               # fb offset of the second lock run
 SECANT_RUNS = 3              # lock runs at the secant's offset, at most
 Q_TOL = 0.02e-15             # net charge a cycle taken as balanced: 0.5 ps of a 40 uA pump
@@ -100,11 +106,35 @@ def one_seed(c, seed):
     return r
 
 
+def nominal(c):
+    """The Icp that the loop sees with no offsets: the slope of lock0 / lockd, in A."""
+    cs = dict(c, dir=c["dir"] / "nominal")
+    q0, _, _ = pump.lock_run(cs, "lock0", 0.0)
+    qd, _, _ = pump.lock_run(cs, "lockd", DELTA)
+    icp = offset_zero(q0, qd)[1]
+    if not (np.isfinite(icp) and icp > 0):
+        raise measure.MeasureError("nominal Icp %r is not a positive number" % icp)
+    print("# nominal: loop Icp %.2f uA" % (icp * 1e6), flush=True)
+    return icp
+
+
+def spread_pct(icps, icp0):
+    """Largest |Icp / ICP0 - 1| over ICPS, in per cent."""
+    if not icps or not icp0 > 0:
+        raise measure.MeasureError("no Icp to compare, or a nominal Icp that is not positive")
+    return max(abs(i / icp0 - 1) for i in icps) * 100
+
+
 def main():
     from concurrent.futures import ThreadPoolExecutor
+    if WORKERS < 1:
+        raise ValueError("MULVANE_WORKERS must be at least 1")
     c = spice.corner()
     with ThreadPoolExecutor(WORKERS) as pool:
-        res = list(pool.map(lambda s: one_seed(c, s), SEEDS))
+        jobs = [pool.submit(one_seed, c, s) for s in SEEDS]
+        job0 = pool.submit(nominal, c)
+        res = [j.result() for j in jobs]
+        icp0 = job0.result()
     spos = [r["spo"] for r in res]
     e = spice.emit
     e("spo_worst_ps", max(spos, key=abs) * 1e12)
@@ -115,6 +145,10 @@ def main():
     e("residual_max_fc", max(abs(r["q1"]) for r in res) * 1e15)
     e("flag_errors", sum(r["errors"] for r in res), "%d")
     e("flag_checks", sum(r["checks"] for r in res), "%d")
+    e("icp_nominal_ua", icp0 * 1e6)
+    e("icp_min_ua", min(r["icp"] for r in res) * 1e6)
+    e("icp_max_ua", max(r["icp"] for r in res) * 1e6)
+    e("icp_spread_pct", spread_pct([r["icp"] for r in res], icp0))
     e("seeds", len(res), "%d")
     spice.emit_cpu()
 

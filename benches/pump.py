@@ -171,7 +171,7 @@ def spur_dbc(kvco_hz_v, amp_v, fref):
 
 
 def trim_at(c, v):
-    """The down-current servo's trim voltage (v(xcp.tg)) with vctrl at V, the pump enabled and
+    """The pump servo's trim voltage (v(xcp.tg), gate of the up source's trimmed half) with vctrl at V, the pump enabled and
     the detector in reset (up and dn low): the operating point of a 0.2 ns deck."""
     waves = {"ref": 0, "fb": 0, "rstb": 0, "cp_en": 1, "preset": 0, "bias_en": 1}
     t, vc, tg = run(c, "trim", waves, v, 0.2e-9, 0.05e-9, ("v(vctrl)", "v(xcp.tg)"))
@@ -192,11 +192,12 @@ def ramp(c, sign):
         # with R = 2.0 kOhm, before its 1.975 kOhm trim), and the ramp must still cover the window's top
         v0, tstop, name = c["vdd"] - 0.03, 1.1e-6 * scale, "ramp_dn"
     waves.update(rstb=[(0.3e-9, 1)], cp_en=1, preset=0, bias_en=1)
-    # the pump's down-current servo holds its trim (tg) through a held pulse; started at the
-    # ramp's own .ic it would be set where the up source has no headroom (vdd - 30 mV), not
-    # where the loop leaves it. It starts at its value at the lock point (trim_at), as the
-    # preset leaves it (the servo runs through the preset with the currents into dm).
-    more = "v(xcp.tg)=%.5f" % trim_at(c, V_LOCK) if sign < 0 else ""
+    # the pump's servo holds its trim (tg, the up source's trimmed half) through a held pulse;
+    # started at the ramp's own .ic it would be set where one side has no headroom (0.19 V, or
+    # vdd - 30 mV), not where the loop leaves it. Both ramps start it at its value at the lock
+    # point (trim_at), as the preset leaves it (the servo runs through the preset with the
+    # currents into dm).
+    more = "v(xcp.tg)=%.5f" % trim_at(c, V_LOCK)
     t, vc, c1, i1, i2 = run(c, name, waves, v0, tstop, 0.2e-9,
                             ("v(vctrl)", "v(xlpf.c1)") + CAPS, more_ic=more)
     cur = sign * (i1 + i2)                  # current into the filter, positive for up

@@ -22,3 +22,18 @@ def test_offset_of_a_linear_charge():
 def test_no_slope_fails():
     with pytest.raises(MeasureError):
         offset_zero(1e-15, 1e-15, 20 * PS)
+
+
+def test_spread_of_known_currents():
+    from benches.match import spread_pct
+    # nominal 40 uA; seeds at 36, 44.8 and 40 uA: -10 %, +12 %, 0 -> 12 %
+    assert spread_pct([36e-6, 44.8e-6, 40e-6], 40e-6) == pytest.approx(12.0)
+    assert spread_pct([40e-6], 40e-6) == pytest.approx(0.0)
+
+
+def test_spread_without_currents_fails():
+    from benches.match import spread_pct
+    with pytest.raises(MeasureError):
+        spread_pct([], 40e-6)
+    with pytest.raises(MeasureError):
+        spread_pct([40e-6], 0.0)
