@@ -15,6 +15,12 @@ input device (128 fins, gate only). Runs, one after another, at the corner of $S
                     10 us (5 ns largest step: nothing switches after 20 ns). Leakage = mean
                     capacitor current over the last 9 us; droop = vctrl at 50 ns less at the
                     end.
+ wake_trim          detector in reset (up = dn = 0): cp_en = 0, the bias off for 10 us, the
+                    bias on and cp_en 56 ns later (the logic's wake order); the up source
+                    (Nup_cs + the servo's trim Nut) and the down sink read as device currents,
+                    averaged over a reference period. wake_up_settle_ns / wake_dn_settle_ns:
+                    from the bias's enable until each stays within 5 % of its value before
+                    standby (design review R23).
  flags              ref and fb with set edges, four reference cycles a case: fb lagging and
                     leading by 300 ps (wide, > tw) and 60 ps (narrow, < tw), dn stuck (ref
                     dead), up stuck (fb dead), rstb low, and a wake (rstb released just after a
@@ -35,7 +41,7 @@ ring (architecture, R7), and kvco_measured = 0.
 
 Prints: spur_dbc, ripple_uv, spo_ps, icp_up_ua, icp_dn_ua, icp_r_mv, mismatch_pct,
 vctrl_top_v, leak_na, droop_mv, tau_w_ps, reset_delay_ps, flag_errors, flag_checks,
-wake_dv_mv, kvco_ghz_v, kvco_measured.
+wake_dv_mv, wake_up_settle_ns, wake_dn_settle_ns, kvco_ghz_v, kvco_measured.
 """
 import re
 import os
@@ -250,6 +256,64 @@ def standby(c):
     return leak, droop
 
 
+WAKE_STANDBY = 10e-6         # standby before the wake, as the relock row's
+WAKE_CP_EN = 56e-9           # the logic's wake: cp_en 14 reference edges after the bias's enable
+WAKE_AFTER = 600e-9          # run on after the bias's enable
+WAKE_TOL = 0.05              # "returned": within 5 % of the value before standby, for good
+WAKE_AVG = TREF              # currents averaged over one reference period before judging
+
+
+def moving_mean(t, x, span, dt=0.1e-9):
+    """X resampled every DT and averaged over the SPAN before each point: (times, means),
+    the first point SPAN after the first sample."""
+    tu = np.arange(t[0], t[-1] + dt / 2, dt)
+    xu = np.interp(tu, t, x)
+    n = int(round(span / dt))
+    if n < 1 or len(xu) <= n:
+        raise measure.MeasureError("moving mean of %g s over %g s of samples" % (span, t[-1] - t[0]))
+    c = np.concatenate(([0.0], np.cumsum(xu)))
+    return tu[n:], (c[n + 1:] - c[1:-n]) / n
+
+
+def settle_time(t, x, x0, t0, tol=WAKE_TOL):
+    """Time from T0 after which X stays within TOL of X0 (relative), to the end of the samples.
+
+    Raises MeasureError when X is still outside at the last sample, or X0 is not positive.
+    """
+    if not x0 > 0:
+        raise measure.MeasureError("reference value %r is not positive" % x0)
+    w = t >= t0
+    if np.count_nonzero(w) < 3:
+        raise measure.MeasureError("fewer than three samples after %g s" % t0)
+    tw, xw = t[w], x[w]
+    out = np.nonzero(np.abs(xw / x0 - 1) > tol)[0]
+    if len(out) and out[-1] == len(xw) - 1:
+        raise measure.MeasureError("not back within %.0f %% by the run's end" % (tol * 100))
+    return 0.0 if not len(out) else float(tw[out[-1] + 1] - t0)
+
+
+def wake_trim(c):
+    """The pump's currents through a standby and wake, detector in reset (up = dn = 0):
+    (up settle, dn settle) in s from the bias's enable, each the time after which the up
+    source (Nup_cs + its trim Nut) or the down sink stays within WAKE_TOL of its value before
+    standby. cp_en follows the logic's wake order (WAKE_CP_EN after the bias)."""
+    t_w = 20e-9 + WAKE_STANDBY
+    waves = {"ref": 0, "fb": 0, "rstb": 0, "preset": 0,
+             "cp_en": [(0, 1), (5e-9, 0), (t_w + WAKE_CP_EN, 1)],
+             "bias_en": [(0, 1), (20e-9, 0), (t_w, 1)]}
+    tstop = t_w + WAKE_AFTER
+    vec = ("v(vctrl)", "@n.xcp.nup_cs[ids]", "@n.xcp.nut[ids]", "@n.xcp.ndn_cs[ids]")
+    # gear, as the standby deck (the bias's turn-off at -40 C); 1 ns largest step
+    t, vc, iu1, iu2, idn = run(c, "wake_trim", waves, V_LOCK, tstop, 1e-9, vec, method="gear")
+    iup, idn = -(iu1 + iu2), idn              # PMOS ids is negative: current out of vdd
+    up0, dn0 = mean_over(t, iup, 1e-9, 4e-9), mean_over(t, idn, 1e-9, 4e-9)
+    # averaged over a reference period: the steps of en's switching last picoseconds and are
+    # not what the loop integrates
+    tu, mu = moving_mean(t, iup, WAKE_AVG)
+    td, md = moving_mean(t, idn, WAKE_AVG)
+    return settle_time(tu, mu, up0, t_w), settle_time(td, md, dn0, t_w)
+
+
 def flag_sequence(c, alters=""):
     """The flag cases: returns (errors, checks, tau_w, wake_dv)."""
     t0 = 2e-9
@@ -383,6 +447,7 @@ def main():
     p = pump_figures(c)
     icp = (p["icp_up"] + p["icp_dn"]) / 2
     leak, droop = standby(c)
+    wake_up, wake_dn = wake_trim(c)
     errors, checks, tau_w, wake_dv = flag_sequence(c)
     q0, _, _ = lock_run(c, "lock0", 0.0)
     spo = -q0 / icp
@@ -398,6 +463,7 @@ def main():
             ("vctrl_top_v", p["top"]), ("leak_na", leak * 1e9), ("droop_mv", droop * 1e3),
             ("tau_w_ps", tau_w * 1e12), ("reset_delay_ps", overlap * 1e12),
             ("flag_errors", errors), ("flag_checks", checks), ("wake_dv_mv", wake_dv * 1e3),
+            ("wake_up_settle_ns", wake_up * 1e9), ("wake_dn_settle_ns", wake_dn * 1e9),
             ("kvco_ghz_v", kv / 1e9), ("kvco_measured", kv_measured)]
     for name, v in figs:
         if not np.isfinite(v):

@@ -49,3 +49,37 @@ def test_bad_windows_fail():
         pump.tone(t, x, F, 0, 9 / F)            # past the samples
     with pytest.raises(MeasureError):
         pump.spur_dbc(25e9, 0.0, F)             # no ripple: no figure, never -inf
+
+
+def test_settle_time_known_answers():
+    import numpy as np
+    from benches.pump import settle_time
+    from model.measure import MeasureError
+    t = np.linspace(0, 100e-9, 101)
+    # half the value until 30 ns, then back: settles at 30 ns after t0 = 0
+    x = np.where(t < 30e-9, 0.5, 1.0)
+    assert settle_time(t, x, 1.0, 0.0) == pytest.approx(30e-9)
+    # within 5 % from the start: 0
+    assert settle_time(t, np.full_like(t, 1.02), 1.0, 0.0) == 0.0
+    # a late excursion past 5 % counts: last outside sample at 70 ns -> 71 ns
+    y = np.ones_like(t)
+    y[70] = 1.06
+    assert settle_time(t, y, 1.0, 0.0) == pytest.approx(71e-9)
+    # still outside at the end: fails
+    with pytest.raises(MeasureError):
+        settle_time(t, np.where(t < 100e-9, 1.0, 0.5), 1.0, 0.0)
+    with pytest.raises(MeasureError):
+        settle_time(t, x, 0.0, 0.0)
+
+
+def test_moving_mean_known_answers():
+    import numpy as np
+    from benches.pump import moving_mean
+    t = np.linspace(0, 20e-9, 201)
+    # a constant stays itself; a 1 ps spike of 1000 averages to ~0.25 over 4 ns
+    tm, m = moving_mean(t, np.full_like(t, 2.0), 4e-9)
+    assert np.allclose(m, 2.0) and tm[0] == pytest.approx(4e-9)
+    x = np.zeros_like(t)
+    x[100] = 1.0
+    tm, m = moving_mean(t, x, 4e-9)
+    assert m.max() == pytest.approx(0.1e-9 / 4e-9, rel=0.05)
