@@ -60,15 +60,19 @@
 *
 * Standby (en = 0 and the bias off, ib ~0 V): a detector on ib opens the en paths and clamps
 * su to vss and sd to vdd, so the vctrl switches stay reverse-biased with no current anywhere;
-* the leakage into vctrl is then set by those switches and the amplifiers' gates. Every node
-* that only off devices would touch is parked at a rail by a 1-fin device that is on only
-* then (bo / bon from the detector, or en for the gate stacks), so the standby operating
-* point is well posed at -40 C: the amplifiers' loads, tails and outputs (pg, aa, at, ba,
-* bt, ta) and the replica branch (rx, rp) at vdd with their inputs off, the dummy cluster
-* (dm, ue) at vss, tg at vdd (trim off), and the gates' series nodes at vdd. Each park is
-* chosen so that no on device joins it to the other rail: no static current in either state,
-* only the off devices' leakage (a scratch copy of the preset bench's standby leak deck at
-* slow: 3.38 against 3.33 uA of supply).
+* the leakage into vctrl is then set by those switches and the amplifiers' gates. The up
+* sources reach su through Nus, which opens in standby, so the replica loop's pg (on Cc) and
+* the servo's tg (on Ct, behind the NMOS switch Nsb, gate -0.35 V when off) hold their values
+* through a standby: at the wake both halves of the up current are there at once, instead of
+* slewing back from vdd (pg about 70 ns, tg about 150 ns at tt: design review R23). Every other
+* node that only off devices would touch is parked at a rail by a 1-fin device that is on
+* only then (bo / bon from the detector, or en for the gate stacks), so the standby operating
+* point is well posed at -40 C: the amplifiers' loads, tails and the servo's output (aa, at,
+* ba, bt, ta, to and the switch node ts2) and the replica branch (rx, rp) at vdd with their
+* inputs off, the dummy cluster (dm, ue) at vss, and the gates' series nodes at vdd; sx (the
+* up sources' drains) sits at vdd through the on sources. Each park is chosen so that no on
+* device joins it to the other rail: no static current in either state, only the off
+* devices' leakage.
 .subckt cp vdd vss up upb dn dnb en ib vctrl
 *
 * ---- NMOS bias and current sinks (all L = 84 nm, 4x min: output resistance, matching) ---
@@ -82,7 +86,7 @@ Rdn  sn vss {3.26k*rfac}                           $ the down sink's degeneratio
 Rrn  srn vss {6.52k*rfac}                          $ the replica sink's, twice Rdn: 20 uA
 *
 * ---- PMOS up source and its replica (L = 84 nm, same density as the sinks) -------------
-Nup_cs su pg vdd vdd pmos_lvt nfin=16 l=84n       $ up current's coarse half, 20 uA; gate set by the replica loop; ~1.2 uA a fin, low Vdsat for 0.50 V at slow
+Nup_cs sx pg vdd vdd pmos_lvt nfin=16 l=84n       $ up current's coarse half, 20 uA; gate set by the replica loop; ~1.2 uA a fin, low Vdsat for 0.50 V at slow
 Nrp_cs rp pg vdd vdd pmos_lvt nfin=16 l=84n       $ replica source: as Nup_cs
 Cc pg vdd {1p*cfac}                               $ dominant pole of the replica loop (~25 MHz unity gain)
 *
@@ -174,7 +178,7 @@ Cw_nd_m nd_m vss {cwire}
 * (placed after the devices above so that the match bench's fixed seeds draw the same
 * offsets for the devices that were there before; Nut takes the place of the down-side trim
 * that was here)
-Nut su tg vdd vdd pmos_lvt nfin=16 l=84n          $ trimmed half of the up source: 20 uA at tg ~vdd - 0.33 V, as Nup_cs; tg lower -> more up current
+Nut sx tg vdd vdd pmos_lvt nfin=16 l=84n          $ trimmed half of the up source: 20 uA at tg ~vdd - 0.33 V, as Nup_cs; tg lower -> more up current
 Ct tg vdd {1p*cfac}                               $ the servo's integrator, to vdd as Nut's source: ~10 MHz crossover with Nut's gm and the buffer's
 Nt_t tq ibq vss vss nmos_lvt nfin=1 l=84n          $ servo tail: 1/4x, 2.5 uA (gm ~35 uS: a small Ct, 2.5 mV/ns of slew); always on
 Nt1 ta dm tq vss nmos_lvt nfin=8 l=42n            $ in+ = dm (diode side): dm up -> tg up -> less up current (Nut); 8 fins at 1.25 uA: low Vgs, the tail keeps headroom at 0.30 V
@@ -184,12 +188,12 @@ Nt4 to ta vdd vdd pmos_lvt nfin=1 l=84n           $ mirror load output
 Nd_n dno gnv vss vss nmos_lvt nfin=1 l=21n        $ dno = NOT gnv, for the servo's output switch
 Nd_p dno gnv vdd vdd pmos_lvt nfin=1 l=21n        $ same
 Ns_u to gpv ts vss nmos_lvt nfin=2 l=21n          $ output switch, NMOS half: closed while up is off (gpv = NAND(up, en) high)
-Ns_d ts dno tg vss nmos_lvt nfin=2 l=21n          $ in series, NMOS half: closed while dn is off (dno = NOT gnv); open, tg holds on Ct
+Ns_d ts dno ts2 vss nmos_lvt nfin=2 l=21n         $ in series, NMOS half: closed while dn is off (dno = NOT gnv); open, tg holds on Ct
 *
 * ---- standby parks: 1 fin each, on only in standby (bon = 0, bo = 1) or while disabled
 *      (en = 0, gate stacks); each node goes to the rail at which every device on it is off
-Npk_tg tg bon vdd vdd pmos_lvt nfin=1 l=21n       $ tg to vdd: trim off (the servo restarts from there when the bias returns: design review R23, open)
-Npk_pg pg bon vdd vdd pmos_lvt nfin=1 l=21n       $ pg to vdd: up source and replica off
+Npk_tg to bon vdd vdd pmos_lvt nfin=1 l=21n       $ servo's output to vdd in standby (tg itself holds behind Nsb; was tg's park to vdd)
+Npk_pg ts2 bon vdd vdd pmos_lvt nfin=1 l=21n      $ Nsb's outer node to vdd in standby (was pg's park: pg now holds on Cc)
 Npk_aa aa bon vdd vdd pmos_lvt nfin=1 l=21n       $ replica amplifier's mirror to vdd
 Npk_at at bon vdd vdd pmos_lvt nfin=1 l=21n       $ replica amplifier's tail node to vdd: its pair off (Na1's three terminals at vdd, Na2's gate at vctrl)
 Npk_ba ba bon vdd vdd pmos_lvt nfin=1 l=21n       $ buffer's mirror to vdd
@@ -216,6 +220,10 @@ Cw_dno dno vss {cwire}
 Ni_n gpn gpv vss vss nmos_lvt nfin=1 l=21n         $ gpn = NOT gpv, for the PMOS half of the up-side switch
 Ni_p gpn gpv vdd vdd pmos_lvt nfin=1 l=21n         $ same
 Nsp_u to gpn ts vdd pmos_lvt nfin=2 l=21n          $ PMOS half of Ns_u: on while up is off
-Nsp_d ts gnv tg vdd pmos_lvt nfin=2 l=21n          $ PMOS half of Ns_d: on while dn is off (gnv low)
+Nsp_d ts gnv ts2 vdd pmos_lvt nfin=2 l=21n         $ PMOS half of Ns_d: on while dn is off (gnv low)
 Cw_gpn gpn vss {cwire}
+Nus su bo sx vdd pmos_lvt nfin=32 l=21n          $ the up sources to su, open in standby so that pg and tg can hold; 32 fins at Vsg ~0.65 V: a few mV at 40 uA
+Nsb ts2 bon tg vss nmos_lvt nfin=2 l=21n          $ the servo's output to tg, open in standby: NMOS, so that off it sees -tg of gate drive (a PMOS would leak at Vgs = 0)
+Cw_sx sx vss {cwire}
+Cw_ts2 ts2 vss {cwire}
 .ends cp
