@@ -200,7 +200,7 @@ Npk_ba ba bon vdd vdd pmos_lvt nfin=1 l=21n       $ buffer's mirror to vdd
 Npk_bt bt bon vdd vdd pmos_lvt nfin=1 l=21n       $ buffer's tail node to vdd: its pair off whatever vctrl is
 Npk_ta ta bon vdd vdd pmos_lvt nfin=1 l=21n       $ servo's mirror to vdd: Nt4 off, so tg's park sees no pull-up
 Npk_rx rx bon vdd vdd pmos_lvt nfin=1 l=21n       $ replica branch to vdd (Na1 then off, its drain and source parked high too; rn follows through Nrn_sw); to vss it stopped the pump bench's standby entry at fast
-Npk_rp rp bon vdd vdd pmos_lvt nfin=1 l=21n       $ replica source's drain to vdd (Nrp_cs off: pg parked high)
+Npk_rp rp bon vdd vdd pmos_lvt nfin=1 l=21n       $ replica source's drain to vdd (Nrp_cs, on with pg held, pulls it there too: no current)
 Npk_dm dm bo vss vss nmos_lvt nfin=1 l=21n        $ dummy node to vss (de follows through Ndn_se)
 Npk_ue ue bo vss vss nmos_lvt nfin=1 l=21n        $ up enable path's middle node to vss
 Npk_nv nv_m en vdd vdd pmos_lvt nfin=1 l=21n      $ NOR series node to vdd while disabled

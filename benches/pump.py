@@ -261,6 +261,9 @@ WAKE_CP_EN = 56e-9           # the logic's wake: cp_en 14 reference edges after 
 WAKE_AFTER = 600e-9          # run on after the bias's enable
 WAKE_TOL = 0.05              # "returned": within 5 % of the value before standby, for good
 WAKE_AVG = TREF              # currents averaged over one reference period before judging
+WAKE_STEP = 0.2e-9           # largest time step of the wake deck: at fast, 1 ns stopped at the bias's
+                             # turn-on ("timestep too small" on vctrl, both orders; gear)
+WAKE_METHOD = "gear"
 
 
 def moving_mean(t, x, span, dt=0.1e-9):
@@ -303,8 +306,9 @@ def wake_trim(c):
              "bias_en": [(0, 1), (20e-9, 0), (t_w, 1)]}
     tstop = t_w + WAKE_AFTER
     vec = ("v(vctrl)", "@n.xcp.nup_cs[ids]", "@n.xcp.nut[ids]", "@n.xcp.ndn_cs[ids]")
-    # gear, as the standby deck (the bias's turn-off at -40 C); 1 ns largest step
-    t, vc, iu1, iu2, idn = run(c, "wake_trim", waves, V_LOCK, tstop, 1e-9, vec, method="gear")
+    # gear, as the standby deck (the bias's turn-off at -40 C)
+    t, vc, iu1, iu2, idn = run(c, "wake_trim", waves, V_LOCK, tstop, WAKE_STEP, vec,
+                               method=WAKE_METHOD)
     iup, idn = -(iu1 + iu2), idn              # PMOS ids is negative: current out of vdd
     up0, dn0 = mean_over(t, iup, 1e-9, 4e-9), mean_over(t, idn, 1e-9, 4e-9)
     # averaged over a reference period: the steps of en's switching last picoseconds and are
