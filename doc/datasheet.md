@@ -464,14 +464,16 @@ All figures are from the schematic (transistors, ideal R and C with the corner's
 | block | ports | what it is |
 |---|---|---|
 | pfd | vdd vss ref fb rstb up upb dn dnb lup ldn | two precharge flip-flops (D = 1) with keepers, AND reset through NOR + one 2x-L inverter + NAND with rstb; up/upb, dn/dnb aligned by a pass gate and a weak cross-coupled pair; lup, ldn: static master-slave flip-flops (D = up / dn) clocked by ref / fb through 8-inverter delay lines (L = 105 nm) |
-| cp | vdd vss up upb dn dnb en ib vctrl | Icp = 4 ib each way, steered between vctrl and a dummy node held by a 5-transistor unity-gain buffer (NMOS pair, 10 uA tail mirrored from the same ib); a replica loop (second 5-transistor amplifier, 5 uA tail) sets the up current equal to the down current at the present vctrl; a servo (third 5-transistor amplifier, 2.5 uA tail, its output switched onto Ct = 1 pF only while up and dn are both off) trims the down sink's second half to the up current between pulses (the mismatch run's static offset: doc/notes/match-static-offset.md); switch gates from NAND/NOR with en; standby clamps when the bias is off, and 15 one-fin parks hold every node that only off devices touch at a rail in standby (doc/notes/cp-standby-parks.md) |
+| cp | vdd vss up upb dn dnb en ib vctrl | Icp = 4 ib each way, steered between vctrl and a dummy node held by a 5-transistor unity-gain buffer (NMOS pair, 10 uA tail mirrored from the same ib); the down sink, degenerated (ib through Rb = 15 kOhm into the input diode, Rdn = Rb / 4.6 under the sink), sets Icp (design review R24; doc/notes/cp-icp-mismatch.md); a replica loop (second 5-transistor amplifier, 5 uA tail) sets the up source's coarse half to the replica's down current at the present vctrl; a servo (third 5-transistor amplifier, 2.5 uA tail, its output switched onto Ct = 1 pF through transmission gates only while up and dn are both off) trims the up source's other half to the down current between pulses (the mismatch run's static offset: doc/notes/match-static-offset.md); switch gates from NAND/NOR with en; standby clamps when the bias is off; the up sources reach su through a switch that opens in standby, so the replica loop's gate and the servo's trim hold through a standby (design review R23; doc/notes/cp-wake-hold.md); 15 one-fin parks hold every other node that only off devices touch at a rail in standby (doc/notes/cp-standby-parks.md) |
 | lpf | vdd vss vctrl preset vmid | R 1.975 kOhm, C1 100 pF, C2 2.5 pF (x rfac, x cfac), node c1 between R and C1; preset: two series transmission gates vctrl-vmid and one bypassing R; presetb made inside |
 
-Key sizes (L = 21 nm unless said): up source 32 fins / down sink 8 + 8 fins at L = 84 nm (the
-fixed half Ndn_cs and the servo's trimmed half Ndt), replica 16 / 8; up switches 12 fins, down
-switches 6 fins; input diode 4 fins L = 84 nm; buffer pair 8 fins L = 42 nm; replica amplifier
-pair 8 fins L = 42 nm; servo pair 8 fins L = 42 nm, output switches 2 + 2 fins; Cc 1 pF (pg to
-vdd), dummy 0.5 pF, Ct 1 pF. Detector flip-flops 2-3 fins; output drivers 3 fins. Preset gates
+Key sizes (L = 21 nm unless said): up source 16 + 16 fins at L = 84 nm (the replica-set half
+Nup_cs and the servo's trimmed half Nut, Ct to vdd), down sink 16 fins at L = 84 nm over Rdn =
+3.26 kOhm x rfac, replica 16 / 8 (its sink over 6.52 kOhm x rfac); input diode 4 fins L = 84 nm
+below Rb = 15 kOhm x rfac; up switches 12 fins, down switches 12 fins; standby switch of the up
+sources 32 fins; buffer pair 8 fins L = 42 nm; replica amplifier pair 8 fins L = 42 nm; servo
+pair 8 fins L = 42 nm, output transmission gates 2 + 2 fins, standby switch of tg 2 fins; Cc
+1 pF (pg to vdd), dummy 0.5 pF, Ct 1 pF. Detector flip-flops 2-3 fins; output drivers 3 fins. Preset gates
 256 + 256 fins each side (two in series), R bypass 192 + 192 fins, presetb inverter 8 + 8 (design
 review R15; the preset bench below).
 
@@ -479,23 +481,26 @@ review R15; the preset bench below).
 
 | figure | tt | slow | fast | note |
 |---|---|---|---|---|
-| spur_dbc (row <= -35) | -93.9 | -102.8 | -87.9 | with the ring's Kvco measured in the bench: 11.2 / 6.1 / 15.1 GHz/V |
-| ripple_uv, 250 MHz component of vctrl | 0.903 | 0.589 | 1.341 | |
-| spo_ps, static phase offset | 1.79 | 1.63 | 1.50 | fb lag that zeroes the net charge |
-| icp_up_ua / icp_dn_ua at 0.40 V | 40.63 / 40.31 | 32.79 / 32.32 | 51.63 / 51.54 | Icp = 4 ib, ib proportional to 1/R |
-| icp_r_mv, Icp x R at 0.40 V | 78.0 | 75.3 | 79.5 | design review R2: flat within 6 % over the corners |
-| mismatch_pct, worst over 0.30-0.50 V | 0.82 | 1.81 | 0.19 | |
-| vctrl_top_v, held up, current still half | 0.653 | 0.609 | 0.688 | vdd - 0.05 V |
-| leak_na, standby, from vctrl | 0.576 | 0.894 | 0.729 | budget 5 nA |
-| droop_mv over 10 us standby | 0.055 | 0.069 | 0.089 | budget 0.5 mV |
-| tau_w_ps, ref to flag clock | 149.3 | 209.1 | 110.9 | |
-| reset_delay_ps, up/dn overlap in phase | 36.3 | 49.8 | 27.9 | |
+| spur_dbc (row <= -35) | -95.4 | -103.0 | -88.7 | with the ring's Kvco measured in the bench: 11.2 / 6.1 / 15.1 GHz/V |
+| ripple_uv, 250 MHz component of vctrl | 0.758 | 0.579 | 1.221 | |
+| spo_ps, static phase offset | 1.27 | 1.62 | 1.19 | fb lag that zeroes the net charge |
+| icp_up_ua / icp_dn_ua at 0.40 V | 40.99 / 41.07 | 31.41 / 31.61 | 53.68 / 53.83 | Icp = 4 ib, ib proportional to 1/R; before the degenerated sink 40.63 / 32.79 / 51.63 up (cfc0595) |
+| icp_r_mv, Icp x R at 0.40 V | 79.1 | 72.9 | 82.9 | design review R2: 14 % from end to end (6 % before: the bias output loses more at slow, doc/notes/cp-icp-mismatch.md) |
+| mismatch_pct, worst over 0.30-0.50 V | 4.41 | 12.33 | 2.44 | held ramps, the servo's trim frozen at its lock-point value: the trimmed half does not follow the window's top as the replica half does; in the loop the servo retrims between pulses |
+| vctrl_top_v, held up, current still half | 0.644 | 0.598 | 0.683 | vdd - 0.06 V |
+| leak_na, standby, from vctrl | 0.580 | 0.895 | 0.735 | budget 5 nA |
+| droop_mv over 10 us standby | 0.057 | 0.074 | 0.090 | budget 0.5 mV |
+| tau_w_ps, ref to flag clock | 149.4 | 209.1 | 110.9 | |
+| reset_delay_ps, up/dn overlap in phase | 36.4 | 49.8 | 28.0 | |
 | flag_errors of flag_checks | 0 of 64 | 0 of 64 | 0 of 64 | |
-| wake_dv_mv, vctrl change over 4 cycles after wake | -0.141 | -0.665 | -0.023 | no stale up (R4) |
-| cpu_s | 478.2 | 453.3 | 528.6 | |
+| wake_dv_mv, vctrl change over 4 cycles after wake | -0.122 | -0.576 | -0.021 | no stale up (R4) |
+| wake_up_settle_ns / wake_dn_settle_ns | 20.1 / 12.7 | 87.6 / 33.1 | 16.2 / 8.2 | after 10 us of standby, from the bias's enable to within 5 % (R23); with the parks 164.7 / 152.9 at tt and 108.4 / 103.9 at fast |
+| cpu_s | 596.6 | 572.1 | 647.4 | the wake deck (0.2 ns step) adds about 110 s |
 
-From the pump bench of the whole run of .ci/run on cfc0595 (R at 1.975 kOhm). The standby deck (leak, droop) runs on gear: trap stopped at the
-bias's turn-off edge at -40 C (doc/notes/pump-standby-entry.md).
+From `signoff sim signoff/mulvane.toml pump --corner tt,slow,fast -j 2` on b76fce4 (2026-12-22;
+R at 1.975 kOhm). The standby deck (leak, droop) runs on gear: trap stopped at the bias's
+turn-off edge at -40 C (doc/notes/pump-standby-entry.md); so does the wake deck, at a 0.2 ns
+largest step (1 ns stopped at fast at the bias's turn-on).
 
 Mismatch (match bench, benches/match.py; `signoff sim signoff/mulvane.toml match --corner tt`,
 2026-12-21, on 09def9e's pump, the head's devices): the detector and pump with the bench's own
@@ -521,25 +526,27 @@ run folders above.
 ### Preset path and standby leakage (preset bench)
 
 From `signoff sim signoff/mulvane.toml preset --corner C` (benches/preset.py: bias, vmid, pump,
-filter, regulator and the held ring, as they sit on vctrl at the top level): the whole run of
-.ci/run on cfc0595 (R at 1.975 kOhm; time-out 20 minutes). No shunt on any node since the
+filter, regulator and the held ring, as they sit on vctrl at the top level): tt and slow
+(`--corner tt,slow`) and fast on 3e5e399 (2026-12-22; R at 1.975 kOhm; time-out 20 minutes),
+the pump with its degenerated sink and its held pg and trim. No shunt on any node since the
 pump's standby parks:
 
 | figure (preset bench) | tt | slow | fast | row |
 |---|---|---|---|---|
 | path_ohm | 583.8 | 827.8 | 414.0 | preset_path <= 1000 |
 | vmid_ohm | 463.7 | 658.9 | 333.5 | |
-| settle_ns | 372.5 | 608.7 | 218.9 | preset_settle <= 900 |
+| settle_ns | 372.5 | 608.8 | 218.9 | preset_settle <= 900 |
 | vctrl_preset_v | 0.41149 | 0.38183 | 0.43947 | |
-| inject_mv | 3.50 | 3.99 | 2.73 | |
+| inject_mv | 3.50 | 3.99 | 2.71 | |
 | r_open_ohm / r_open_pct | 1975.0 / 99.9997 | 2369.9 / 99.997 | 1580.0 / 99.9997 | preset_bypass_open 99 to 101 |
-| leak_na (of it the filter's gates) | 0.513 (0.513) | 0.814 (0.790) | 0.678 (0.676) | preset_leak <= 5 |
-| droop_mv, 10 us | 0.051 | 0.068 | 0.083 | preset_droop <= 0.5 |
-| cpu_s | 56.6 | 70.6 | 244.5 | |
+| leak_na (of it the filter's gates) | 0.516 (0.513) | 0.815 (0.789) | 0.684 (0.676) | preset_leak <= 5 |
+| droop_mv, 10 us | 0.051 | 0.068 | 0.084 | preset_droop <= 0.5 |
+| cpu_s | 61.6 | 69.0 | 51.1 | |
 
-At fast the settle deck stops 114 ns in, in both orders of its lines (model/spice.py runs a
-stopped deck once more reordered: doc/notes/fast-timestep-order.md), and runs once more at a
-0.1 ns step (most of the 244.5 s of CPU).
+At fast the settle deck ran through in its first order of lines on 3e5e399; with the pump of
+26ac04a (pg and the trim parked in standby) it stopped and ran once more reordered (198.1 s of
+CPU; model/spice.py, doc/notes/fast-timestep-order.md), and on cfc0595 it also needed the
+0.1 ns rerun (244.5 s).
 
 path_ohm is the small-signal resistance that charges C1 (vmid's source, both vmid gates, the
 bypass in parallel with R), vmid_ohm vmid's own share; settle_ns runs from the preset pin, all
