@@ -502,15 +502,29 @@ R at 1.975 kOhm). The standby deck (leak, droop) runs on gear: trap stopped at t
 turn-off edge at -40 C (doc/notes/pump-standby-entry.md); so does the wake deck, at a 0.2 ns
 largest step (1 ns stopped at fast at the bias's turn-on).
 
-Mismatch (match bench, benches/match.py; `signoff sim signoff/mulvane.toml match --corner tt`,
-2026-12-21, on 09def9e's pump, the head's devices): the detector and pump with the bench's own
-fixed seeds 1 to 4, a 15 mV sigma threshold offset (delvtrand) on every transistor of both
-(signoff's samples refuse this kit: signoff/pending mismatch_samples). Static phase offset
--8.45 / -4.31 / -0.10 / +3.87 ps (row match_spo, +-50 ps), spur -77.8 dBc worst with 25 GHz/V
-(row match_spur), no flag error in 256 checks (row match_flags). Before the servo seed 3 gave
--73.5 ps (the up/down mismatch overran the dummy buffer). With the wire doubled: -10.02 /
--4.67 / +0.15 / +5.05 ps, -77.0 dBc. The Icp the loop sees still moves with the seed (33.4 /
-22.5 / 54.8 / 47.4 uA; design review R24, open).
+Mismatch (match bench, benches/match.py; `signoff sim signoff/mulvane.toml match --corner tt`
+with MULVANE_WORKERS=2, on b76fce4 with the row of d03e5f0, 2026-12-22; 900.1 s of CPU): the detector and pump with
+the bench's own fixed seeds 1 to 4, a 15 mV sigma threshold offset (delvtrand) on every
+transistor of both (signoff's samples refuse this kit: signoff/pending mismatch_samples); the
+devices that were there before keep their draws, the pump's new ones (Nus, Nsb, the
+transmission gates' PMOS halves and their inverter) draw after them.
+
+| seed | static phase offset | Icp the loop sees | from nominal | spur (25 GHz/V) | flag errors |
+|---|---|---|---|---|---|
+| none | - | 42.66 uA | - | - | - |
+| 1 | -8.75 ps | 45.01 uA | +5.5 % | -77.3 dBc | 0 of 64 |
+| 2 | -3.98 ps | 39.87 uA | -6.5 % | -91.3 dBc | 0 of 64 |
+| 3 | -0.16 ps | 34.85 uA | -18.3 % | -97.0 dBc | 0 of 64 |
+| 4 | +3.55 ps | 45.90 uA | +7.6 % | -84.2 dBc | 0 of 64 |
+
+Rows: match_spo -8.75 ps (+-50 ps), match_spur -77.3 dBc (at most -35), match_flags 0 of 256,
+met; match_icp_spread 18.3 % (at most 10 %), missed: seed 3's down sink draws -37 mV, and
+the sink keeps ~0.2 V of degeneration at vctrl = 0.30 V (doc/notes/cp-icp-mismatch.md).
+Before the degenerated sink (09def9e, 2026-12-21) the loop's Icp was 33.4 / 22.5 / 54.8 /
+47.4 uA against 40.6 uA from the held ramps (the nominal lock-run pair was not run then); the
+offsets were -8.45 / -4.31 / -0.10 / +3.87 ps and the spur -77.8 dBc. Before the servo seed 3
+gave -73.5 ps (the up/down mismatch overran the dummy buffer). The doubled-wire figures of
+the section "With the wire load doubled" are from the pump before these changes.
 
 The flags read "up (dn) still high tw after the ref (fb) edge". As a phase error, lup sets for
 fb lagging by more than tw less the detector's delay and the overlap: ~90 ps at tt

@@ -57,4 +57,15 @@ with Veff ~0.2 V that is ~-18 %, and no sink on this supply has more room at vct
 The rest of the spread is the servo's residual (the buffer's offset against the servo's): in
 the DC decks at 15 kOhm up and dn part by +12 % at seed 1 and -9 % at seed 4, which the loop
 sees since its Icp is the up current.
-The row match_icp_spread judges the spread; its figures are in the datasheet's pump section.
+The row match_icp_spread judges the spread (at most 10 %: the bandwidth row's 3 : 1 less the
+corners' nominal 2.36 : 1, about a centred loop). The match bench at tt (signoff sim
+signoff/mulvane.toml match --corner tt with MULVANE_WORKERS=2, on b76fce4, 2026-12-22, 900.1 s
+of CPU): the loop's Icp 42.66 uA with no offsets, 45.01 / 39.87 / 34.85 / 45.90 uA at seeds 1
+to 4, so +5.5 / -6.5 / -18.3 / +7.6 %: icp_spread_pct 18.3, the row missed by seed 3 alone.
+The other rows held: static phase offset -8.75 / -3.98 / -0.16 / +3.55 ps, spur -77.3 dBc at
+worst, no flag error in 256 checks.
+
+Open: seed 3's -18 % takes a sink with more degeneration than vctrl = 0.30 V leaves, or fewer
+devices in the chain that sets Icp (the input diode and the sink are two; the bias block's
+output mirror, outside the bench's draw, is a third in silicon). The gain calibration of the
+plan (design review R2), which would measure the loop's gain, would also take this spread.
