@@ -55,6 +55,16 @@ signoff/mulvane.toml preset, on 3e5e399, 2026-12-22): every row met at tt, slow 
 fast the settle deck ran through in its first order (51.1 s of CPU for the bench), where the
 pump with the parks (26ac04a) had needed its reordered rerun (198.1 s).
 
+Cost in standby: the supply current of the bias and pump in standby (scratch operating
+points, vctrl held at 0.40 V, 2026-12-22) is 390 / 14.7 / 1.5 nA at slow / tt / fast with the
+held pump, against 286 / 10.3 / 1.4 nA with the parks (26ac04a) and 260 / 9.3 / 1.2 nA before
+the degenerated sink (590417a): the 32-fin Nus off at Vgs = 0 with 0.665 V across it at
+125 C. The row standby_current (whole PLL, wake bench, at most 10 uA) read 3.86 uA at slow
+before; the wake bench was not run on this pump. The current out of vctrl did not move (0.034
+nA into vctrl at slow in all three). In those standby operating points pg and tg take values
+set by leakage alone (pg 0.665 / 0.691 / 0.548 V, tg 0.535 / 0.490 / 0.455 V at slow / tt /
+fast), and each point converged.
+
 Also met while measuring: the wake deck at a 1 ns largest step stopped at fast at the bias's
 turn-on ("timestep too small" on vctrl, in both orders of its lines), with the parked pump as
 well as with the held one (scratch runs); at 0.2 ns it runs through.
