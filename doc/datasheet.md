@@ -499,7 +499,7 @@ review R15; the preset bench below).
 
 From `signoff sim signoff/mulvane.toml pump --corner tt,slow,fast -j 2` on b76fce4 (2026-12-22;
 R at 1.975 kOhm). With the loop's Icp so moved, the model bench (`signoff sim
-signoff/mulvane.toml model --corner slow,tt -j 2` on c214ff5, 2026-12-22) gave bandwidth
+signoff/mulvane.toml model --corner slow,tt -j 2` on d03e5f0, 2026-12-22) gave bandwidth
 6.492 / 16.019 MHz (6.657 / 15.69 on cfc0595), peaking 0.807 / 0.762 dB, relock 96 / 92 ns,
 cold start 2.91 / 2.374 us at slow / tt, and jitter 3.227 ps at slow (469.4 and 247.9 s of
 CPU); the doubled-wire sweep and the loop bench were not run on this pump. The standby deck (leak, droop) runs on gear: trap stopped at the bias's
