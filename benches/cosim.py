@@ -186,7 +186,8 @@ NCOLS = 6 + len(CTLS) + len(STATUS)
 def read_run(path):
     """The run's waveforms by name: t, ref, fb, outp, lup, ldn, c1, each control and status."""
     cols = spice.read_wrdata(path, NCOLS)
-    names = ["t", "ref", "fb", "outp", "lup", "ldn", "c1"] + list(CTLS) + ["st_" + s for s in STATUS]
+    names = (["t", "ref", "fb", "outp", "lup", "ldn", "c1"] + list(CTLS)
+             + ["st_" + s for s in STATUS])
     return dict(zip(names, cols))
 
 
@@ -194,16 +195,16 @@ def control_checks(t, pins, r, half, wake=WAKE, held_low=HELD_LOW, codes=None):
     """Each control pin against the wake of doc/logic.md.
 
     PINS: {name: waveform}; R: the reference pin's rising edges (edge 0 first); CODES:
-    {name: level 0/1} of the held codes. An enable of WAKE rises once, in the cycle after its
-    edge (between R[e] and R[e+1]), and never falls; a pin of HELD_LOW and each code never
-    crosses mid-rail from R[0] on, and sits at its level there. Returns [(check, ok, what)].
+    {name: level 0/1} of the held codes. An enable of WAKE rises once in the whole run, in the
+    cycle after its edge (between R[e] and R[e+1]), and never falls; a pin of HELD_LOW and each
+    code sits at its level from an eighth of a period before R[0] on (d_cosim starts its outputs at
+    0 and sets the codes in the run's first 0.1 ns). Returns [(check, ok, what)].
     """
     out = []
-    t0 = r[0]
+    t0 = r[0] - loop.TREF / 8
     for name, e in wake.items():
         up = measure.edges(t, pins[name], half)
         dn = measure.edges(t, pins[name], half, rising=False)
-        up, dn = up[up > t0 - loop.TREF / 2], dn[dn > t0 - loop.TREF / 2]
         if e + 1 >= len(r):
             out.append((name, False, "edge %d past the run" % e))
             continue
@@ -211,7 +212,7 @@ def control_checks(t, pins, r, half, wake=WAKE, held_low=HELD_LOW, codes=None):
         out.append((name, ok, "rises %s, falls %d, expected in (%.4g, %.4g)"
                     % (["%.4g" % x for x in up], len(dn), r[e], r[e + 1])))
     for name, lvl in list({n: 0 for n in held_low}.items()) + list((codes or {}).items()):
-        v = pins[name][t >= t0 - loop.TREF / 2]
+        v = pins[name][t >= t0]
         ok = bool(np.all(v > half) if lvl else np.all(v < half))
         out.append((name, ok, "held %d from edge 0: %s" % (lvl, ok)))
     return out
