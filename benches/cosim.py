@@ -38,6 +38,8 @@ Figures (`name = number`; the bench is named cosim, so signoff reads cosim.NAME)
   first_err_ps                fb less ref at the first comparison (ref edge W + 13)
   lock_err_ps, lock_mean_ps   worst |fb - ref| and mean fb - ref over the run's last ten
                               reference edges (row cosim_lock)
+  last_err_ps, err_slope_ps   fb - ref at the last compared edge, and its mean change a cycle
+                              over those ten edges (how far the relock still has to go)
   fout_err_ppm                outp's mean frequency over those ten cycles against 4.0 GHz
   fb_count_ok                 1 when each of those ten cycles holds one fb edge and 16 outp edges
   locked                      the logic's locked output at the stop time
@@ -79,11 +81,12 @@ CTLS = CODES + ("reg_en", "ring_en", "buf_en", "cp_en", "preset", "div_run", "pf
 STATUS = ("locked", "parked", "lol", "cal_fail", "ring_dead", "ready", "rlup", "rldn")
 NSEL = 2                      # N = 16
 K = W + 12                    # dividers' release; the first comparison is at ref edge K + 1
-STOP_EDGE = 34                # the run stops after ref edge 34 (= W + 33: 19 cycles after
-                              # cp_en). The run costs about 14 ms of CPU a step at tt, with
-                              # steps of 2 ps (largest) while the ring is held and about 1.3 ps
-                              # once it runs: 567 s to edge 14 (scratch run on 590417a). 34
-                              # edges and the fits keep the bench inside its 30 minutes
+STOP_EDGE = 28                # the run stops after ref edge 28 (= W + 27: 13 cycles after
+                              # cp_en), set by the CPU budget: the run costs about 15 ms of CPU
+                              # a step at tt, with steps of 2 ps (the largest) while the ring is
+                              # held and about 0.93 ps on average once it runs; to edge 34 it
+                              # took 127031 steps and 1948 s (doc/notes/cosim-step-cost.md), to
+                              # edge 28 about 101000 steps, 1550 s, and the fits 105 s
 LAST = 10                     # compared cycles at the end
 DIG = 1e-14                   # adc_bridge delays
 ST_EDGE = 10e-12              # status outputs' dac edges (probes only)
@@ -324,6 +327,8 @@ def main():
     last = a["err"][-LAST:]
     spice.emit("lock_err_ps", np.max(np.abs(last)) * 1e12)
     spice.emit("lock_mean_ps", np.mean(last) * 1e12)
+    spice.emit("last_err_ps", last[-1] * 1e12)
+    spice.emit("err_slope_ps", (last[-1] - last[0]) / (len(last) - 1) * 1e12)
     spice.emit("fout_err_ppm", (a["fout"] / loop.FTARGET - 1) * 1e6)
     spice.emit("fb_count_ok", a["count_ok"])
     spice.emit("locked", a["locked"])
