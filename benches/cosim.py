@@ -174,12 +174,13 @@ def deck(c, band, v0, tstop, vvp="cosim.vvp", out="cosim.data"):
               ".ic v(xpll.vctrl)=%.6f v(xpll.xlpf.c1)=%.6f" % (v0, v0),
               loop.OPTIONS]
     vec = (["v(ref)", "v(fb)", "v(outp)", "v(lup)", "v(ldn)", "v(xpll.xlpf.c1)"]
-           + ["v(%s)" % n for n in CTLS] + ["v(st_%s)" % n for n in STATUS])
+           + ["v(%s)" % n for n in CTLS] + ["v(st_%s)" % n for n in STATUS]
+           + ["v(xpll.vctrl)", "v(xpll.vring)"])
     lines += loop._run(loop.TSTEP, tstop, out, " ".join(vec))
     return "\n".join(lines)
 
 
-NCOLS = 6 + len(CTLS) + len(STATUS)
+NCOLS = 6 + len(CTLS) + len(STATUS) + 2
 
 
 # ---------------------------------------------------------------------------------------------
@@ -187,10 +188,11 @@ NCOLS = 6 + len(CTLS) + len(STATUS)
 
 
 def read_run(path):
-    """The run's waveforms by name: t, ref, fb, outp, lup, ldn, c1, each control and status."""
+    """The run's waveforms by name: t, ref, fb, outp, lup, ldn, c1, each control and status,
+    vctrl and vring."""
     cols = spice.read_wrdata(path, NCOLS)
     names = (["t", "ref", "fb", "outp", "lup", "ldn", "c1"] + list(CTLS)
-             + ["st_" + s for s in STATUS])
+             + ["st_" + s for s in STATUS] + ["vctrl", "vring"])
     return dict(zip(names, cols))
 
 
@@ -292,7 +294,8 @@ def analyse(c, path, tstop, band):
     return {"r": r, "err": err, "r_cmp": r_cmp, "fout": fout,
             "count_ok": count_ok(r_last, f_e, o_all), "checks": checks,
             "locked": int(st["locked"][-1] > half), "flag": flag.astype(int),
-            "c1": np.interp(r_cmp, t, d["c1"])}
+            "c1": np.interp(r_cmp, t, d["c1"]), "vctrl": np.interp(r_cmp, t, d["vctrl"]),
+            "vring": np.interp(r_cmp, t, d["vring"])}
 
 
 # ---------------------------------------------------------------------------------------------
@@ -337,8 +340,10 @@ def main():
     spice.emit("ctl_checks", len(a["checks"]))
     spice.emit("ctl_errors", len(errs))
     np.savetxt(Path(folder) / "cosim_err.csv",
-               np.column_stack([a["r_cmp"][:len(a["err"])], a["err"], a["c1"][:len(a["err"])]]),
-               delimiter=",", header="cosim run: t_ref_s,phase_err_s (fb lags positive),v_c1_v")
+               np.column_stack([a["r_cmp"][:len(a["err"])], a["err"]]
+                               + [a[k][:len(a["err"])] for k in ("c1", "vctrl", "vring")]),
+               delimiter=",", header="cosim run: t_ref_s,phase_err_s (fb lags positive),v_c1_v,"
+                                     "vctrl_v (at the ref edge),vring_v")
     spice.emit_cpu()
 
 

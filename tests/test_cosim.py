@@ -159,13 +159,13 @@ def _run_wrapper_in_dcosim(folder, band=5, n_edges=18):
         ".model mv_adc adc_bridge(in_low=%g in_high=%g rise_delay=1e-14 fall_delay=1e-14)"
         % (HALF, HALF),
         "acos [d_ref d_fb d_lup d_ldn] [%s] mv_cosim"
-        % " ".join("d_%d" % k for k in range(cosim.NCOLS - 6)),
+        % " ".join("d_%d" % k for k in range(cosim.NCOLS - 8)),
         ".model mv_cosim d_cosim simulation=\"ivlng\" sim_args=[\"%s\"] delay=50p" % vvp.name,
-        "adac [%s] [%s] mv_dac" % (" ".join("d_%d" % k for k in range(cosim.NCOLS - 6)),
+        "adac [%s] [%s] mv_dac" % (" ".join("d_%d" % k for k in range(cosim.NCOLS - 8)),
                                    " ".join(list(cosim.CTLS) + ["st_" + s for s in cosim.STATUS])),
         ".model mv_dac dac_bridge(out_low=0 out_high=%g t_rise=20p t_fall=20p)" % VDD,
         ".control", "tran 10p %g" % (t0 + n_edges * TREF),
-        "wrdata run.data v(ref) v(fb) v(fb) v(lup) v(ldn) v(ref) %s"
+        "wrdata run.data v(ref) v(fb) v(fb) v(lup) v(ldn) v(ref) %s v(ref) v(ref)"
         % " ".join(["v(%s)" % n for n in cosim.CTLS] + ["v(st_%s)" % s for s in cosim.STATUS]),
         "echo mulvane_run_complete", ".endc", ".end", ""])
     spice.run(deck, folder, "wrap")
