@@ -100,3 +100,75 @@ and 16 outp edges in each of them); correction_sign (+1 when C1's charge per cyc
 the error: fb late, charge up); power_mw = mean of vdd·I(vdd) over them (the bench's drivers on
 their own supply; buffer and its 20 fF loads in; row power); lock_first_err_ps, lock_err_ps,
 and model_lock_err_ps, the model against the lock run (no row).
+
+## The loop with the RTL in the run (benches/cosim.py)
+
+The loop bench's lock run drives the logic's controls from sources placed where doc/logic.md
+puts their edges. The cosim bench puts the logic itself in the run: rtl/mulvane_ctrl.sv,
+unchanged, in ngspice's d_cosim through Icarus (simulation="ivlng"), inside a wrapper of the
+bench (benches/cosim_top.sv), with every analog block of analog/mulvane_pll.sp as transistors,
+at tt, N = 16, at the loop bench's 2 ps largest step and options.
+
+- In: the deck's reference pin (after its two plain INVx2), fb, lup and ldn, each through an
+  adc_bridge at vdd/2 with 10 fs delays (XSPICE's default is 1 ns). The logic's clock is the
+  deck's reference as the adc_bridge sees it: up to one time step (2 ps) after the pin's
+  crossing.
+- Out: the 12 controls through dac_bridges (20 ps edges) whose outputs are the source nodes of
+  drive.py's two kit INVx1 a control, so every pin sees the edge and source impedance that the
+  loop bench's sources give it (the drivers stay as benches/drive.py makes them; only the source
+  is the logic). d_cosim's output delay is 50 ps, the loop bench's CTL_LAG: the pins cross 72.0
+  to 76.2 ps after the reference pin (the bench's run on 337e9a6, tt, 2026-12-22), the same
+  source edge and drivers as the loop bench's. The status outputs and the logic's synchronised
+  flags come out as probes.
+- One input vector and one output vector, declared ascending in the wrapper ([0:3], [0:19]): the
+  Icarus shim counts a vector's bits from its most significant end, so d_cosim's node k is bit
+  [k]; tests/test_cosim.py checks the order on a run with ideal sources.
+- The start, the wake from standby with codes held: the wrapper runs the logic's own cold start
+  before the deck's first reference edge (1 ns), on a clock of its own (0.8 ps a period) and a
+  stand-in fb, with the band override at the band that the loop bench's search picks at the
+  corner and standby requested from the start; the logic closes the loop, takes the standby and
+  parks (parked at 0.332 ns in the run on 337e9a6). The deck sees the parked values meanwhile
+  (every enable 0, band and nsel held), and the wrapper's ready bit says the logic's own outputs
+  matched them when it let go. vctrl and C1 start at the fits' 4.0 GHz point (.ic), as standby
+  holds them. Standby is cleared by a register write on the deck's reference edge 0; from then
+  on every control edge is the logic's: reg_en at W = 1, ring and buffers at W + 8, dividers and
+  detector at W + 12, pump at W + 14, and the relock with the detector's late flags in the lock
+  detector.
+- The run stops after reference edge 28 (W + 27), set by the CPU budget: about 15 ms of CPU a
+  step, held ring or running (doc/notes/cosim-step-cost.md).
+
+Figures (`signoff sim signoff/mulvane.toml cosim --corner tt`): band, vctrl_v, kvco_ghz_v
+(fits), ready, first_err_ps (ref edge W + 13), lock_err_ps and lock_mean_ps (the last ten
+compared edges; row cosim_lock), last_err_ps and err_slope_ps, fout_err_ppm, fb_count_ok, locked
+(the logic's output at the stop), rtl_flagged_last10 and rtl_clean_cycles (the logic's
+synchronised flags, cycles with the pump on), ctl_checks and ctl_errors (each enable rises once,
+in the cycle that doc/logic.md gives, and never falls; codes and preset held from edge 0; ready,
+parked cleared on W, no lol, cal_fail or ring_dead; row cosim_sequence), cpu_s.
+
+Runs (each `signoff sim signoff/mulvane.toml cosim --corner tt`, 2026-12-22):
+
+| figure | 79214e9 (stop after edge 28) | 337e9a6 (stop after edge 34) | row |
+|---|---|---|---|
+| band / vctrl held / Kvco (fits) | 5 / 0.3935 V / 11.05 GHz/V | 5 / 0.3935 V / 11.05 GHz/V | |
+| ready / locked at the stop | 1 / 0 | 1 / 0 | |
+| first_err_ps (edge W + 13) | +143.65 | +143.65 | |
+| lock_err_ps / lock_mean_ps | 130.42 / +47.34 | 61.65 / -33.91 | cosim_lock: <= 20 ps, missed |
+| last_err_ps / err_slope_ps | -27.14 / -17.51 | -61.65 / -8.08 | |
+| fout_err_ppm / fb_count_ok | +4131 / 0 | +2300 / 1 | |
+| rtl_flagged_last10 / rtl_clean_cycles | 6 / 4 | 0 / 10 | |
+| ctl_checks / ctl_errors | 17 / 0 | 17 / 3 (0 with 3cf12b3's checks) | cosim_sequence: 0, met |
+| CPU: fits / run / bench | 118.2 / 1520.7 / 1640.7 s | 105.0 / 1948.1 / 2056.7 s (over budget) | |
+
+The sequence is the logic's own and as doc/logic.md gives it: every enable on its edge, the pins
+72.0 to 76.2 ps after the reference pin (the run on 337e9a6), the codes held, no loss of lock,
+and the logic's synchronised lup set in the first eight cycles with the pump on, while fb was
+78 ps or more late (the run on 337e9a6). The relock is not within 20 ps by the stop: the error crosses zero
+about 99 ns after W and undershoots to -61.7 ps by edge 34, still moving 8 ps a cycle, where the
+model with the RTL relocks in 92 ns (doc/notes/cosim-relock-slow.md, open). The logic's locked
+output stays 0: the lock detector needs 64 clean cycles from cp_en, past any run inside the
+budget.
+
+![The cosim run at tt](plots/cosim_tt.png)
+
+doc/plots/cosim_tt.png is generated by `python3 benches/plot_cosim.py OUT.png RUN_DIR TITLE`
+from the run on 79214e9.
