@@ -272,6 +272,23 @@ the model against the lock run differs by 56 ps, which is the whole deck's -2357
 the fits (the model takes the fits' ring; the settling run and its comparison use the same
 fits, so model_err_pct does not see it; doc/notes/loop-two-run.md).
 
+## Loop with the RTL in the run (benches/cosim.py)
+
+The whole PLL as transistors at tt, N = 16, with the control logic's RTL (rtl/mulvane_ctrl.sv,
+unchanged) in ngspice's d_cosim through Icarus making every control from the deck's own
+reference, fb and late flags: the wake from standby with band 5 and vctrl held, then the
+relock, to reference edge 28 (doc/loop.md, "The loop with the RTL in the run"). Run:
+`signoff sim signoff/mulvane.toml cosim --corner tt` on 79214e9, 2026-12-22.
+
+| figure | tt | row |
+|---|---|---|
+| control edges against the logic's wake (17 checks) | 0 errors | cosim_sequence: 0, met |
+| first comparison (edge W + 13), fb lags + | +143.65 ps | |
+| lock_err_ps, worst of the last ten cycles | 130.42 ps | cosim_lock: <= 20 ps, missed (doc/notes/cosim-relock-slow.md) |
+| fb - ref at the stop / its change a cycle | -27.14 ps / -17.51 ps | |
+| the logic's locked output at the stop | 0 (64 clean cycles needed) | |
+| CPU of the bench | 1640.7 s | |
+
 ## Bias, regulator, vmid (benches/reg.py)
 
 Regulator: NMOS-input five-transistor OTA (128-fin pair in weak inversion, 150 µA tail mirrored
