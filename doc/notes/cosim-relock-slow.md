@@ -9,23 +9,23 @@ fout_err_ppm +2300, fb_count_ok 1. The sequence was met: 0 errors of 17 checks o
 run on 337e9a6 printed 3, the codes' check that doc/notes/cosim-initial-outputs.md mends, and
 its waveforms read again with the checks of 3cf12b3 give 0 of 17.
 
-What the run shows (the compared edges of the run on 79214e9; vctrl, vring, C1 and outp from
-its waveforms): before cp_en the ring runs +460 to +520 ppm fast at the held vctrl (the whole
-deck against the fits' deck; the loop bench's first fb run read +548 ppm on cfc0595). The first
+What the run shows (the compared edges of the run on 79214e9; vctrl, vring, C1 and outp from its
+waveforms): before cp_en the ring runs +460 to +520 ppm fast at the held vctrl (the whole deck
+against the fits' deck; the loop bench's first fb run read +548 ppm on cfc0595). The first
 comparison (edge W + 13) finds fb 143.6 ps late, the wake's own offset. On cp_en (W + 14) vctrl
 steps 0.19 mV down (0.39349 to 0.39330 V) and the ring to -8 ppm; for four cycles the error
 moves 143.6, 141.5, 141.6, 140.8, 137.5 ps. The pump then lifts vctrl by 2.2 mV (outp +6172 ppm
 at W + 21) while C1 moves 0.2 mV: the correction rides on the proportional path. The error
-crosses zero between edges 25 and 26 (near 104 ns, 99 ns after W) with outp still about +3000 ppm fast, and
-goes on to -61.7 ps at edge 34, 8 ps a cycle further at the end. The model with the RTL gives
-the wake's relock within 20 ps in 92 ns at tt (doc/datasheet.md, "Modes"), and the loop bench's
-settling run (behavioural ring, the same filter and pump) took a 276 ps first error to a
--25 ps undershoot.
+crosses zero between edges 25 and 26 (near 104 ns, 99 ns after W) with outp still about +3000
+ppm fast, and goes on to -61.7 ps at edge 34, 8 ps a cycle further at the end. The model with
+the RTL gives the wake's relock within 20 ps in 92 ns at tt (doc/datasheet.md, "Modes"), and the
+loop bench's settling run (behavioural ring, the same filter and pump) took a 276 ps first error
+to a -25 ps undershoot.
 
 Cause: not found in the time of this run. What differs from the settling run is in this run
 alone: the transistor ring and regulator woken by the logic (the regulator's wake at W, the
-ring's at W + 8) and the pump's enable step into vctrl. Which of these drives the undershoot
-was not isolated.
+ring's at W + 8) and the pump's enable step into vctrl. Which of these drives the undershoot was
+not isolated.
 
 Fix: none yet. The row stays as it is (the specification's lock limit over the run's last ten
 cycles) and is missed; the run's length is set by the CPU budget (doc/notes/cosim-step-cost.md),
