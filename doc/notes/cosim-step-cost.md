@@ -15,6 +15,7 @@ ring runs, steps are 1.0 to 1.3 ps on average (15572 steps from 36 to 52 ns, 597
 ns with the dividers running).
 
 Fix: the stop edge is set from that run's step count (STOP_EDGE in benches/cosim.py): 28
-reference edges, 101162 of its steps, about 1550 s with 105 to 120 s of fits. The step stays at
+reference edges, 101162 of its steps, about 1550 s with 105 to 120 s of fits. The bench's run on
+79214e9 (2026-12-22, tt) took 1520.7 s for the run and 1640.7 s in all. The step stays at
 2 ps, the fits' step (doc/notes/loop-timestep.md and loop-start-frequency.md: the step moves the
 ring's frequency), so that the held vctrl is the fits' 4.0 GHz point at the same step.
