@@ -22,13 +22,22 @@ the RTL gives the wake's relock within 20 ps in 92 ns at tt (doc/datasheet.md, "
 loop bench's settling run (behavioural ring, the same filter and pump) took a 276 ps first error
 to a -25 ps undershoot.
 
-Cause: not found in the time of this run. What differs from the settling run is in this run
-alone: the transistor ring and regulator woken by the logic (the regulator's wake at W, the
-ring's at W + 8) and the pump's enable step into vctrl. Which of these drives the undershoot was
-not isolated.
+Cause, in part: the pump delivers little of its charge in its first cycles after the wake. A
+scratch run of the bench's deck (1d2c0d9, signoff's tt header, 2026-12-22, stopped after edge
+21, 1038 s of CPU) wrote the detector's up and dn, the pump's trim node tg, ib_cp, vctrl and C1.
+The charge into the filter a cycle, C2 dvctrl + C1 dV(C1), against 40 uA times the up-less-dn
+pulse width: edge W + 14 (cp_en) -0.73 fC against +5.69, then -0.07 / +5.71, +0.61 / +5.65,
++1.48 / +5.54, +2.50 / +5.27, +3.58 / +4.77 fC at W + 15 to W + 19, with up pulses of 177 to 154
+ps and dn pulses of 35 ps throughout; ib_cp held 0.3615 V, and tg, parked at vss in standby
+(analog/cp.sp), rose only from 0.0001 to 0.048 V by W + 19 (0.342 V held in the pump bench's deck, doc/notes/cp-servo-held-pulse.md). So for about
+five cycles the pump gives a small share of its charge while fb stays 140 ps late, which is the
+stall seen above; the loop then integrates that error into C1 and undershoots. Which of the
+pump's parked nodes holds the up current back, and whether the settling run's pump (never parked
+there) hides it, were not isolated.
 
 Fix: none yet. The row stays as it is (the specification's lock limit over the run's last ten
 cycles) and is missed; the run's length is set by the CPU budget (doc/notes/cosim-step-cost.md),
-which leaves 13 cycles with the pump on, against the relock row's 300 ns. Open: a settling run
-of the wake with the regulator's wake and the pump's enable in it, and the model on the same
-sequence, to find which part the model and the settling run leave out.
+which leaves 13 cycles with the pump on, against the relock row's 300 ns. Open: the pump's start
+after standby (its parked nodes against its first pulses), a settling run of the wake with the
+regulator's wake and the pump's enable in it, and the model on the same sequence, to find which
+part the model and the settling run leave out.
