@@ -29,11 +29,12 @@ The charge into the filter a cycle, C2 dvctrl + C1 dV(C1), against 40 uA times t
 pulse width: edge W + 14 (cp_en) -0.73 fC against +5.69, then -0.07 / +5.71, +0.61 / +5.65,
 +1.48 / +5.54, +2.50 / +5.27, +3.58 / +4.77 fC at W + 15 to W + 19, with up pulses of 177 to 154
 ps and dn pulses of 35 ps throughout; ib_cp held 0.3615 V, and tg, parked at vss in standby
-(analog/cp.sp), rose only from 0.0001 to 0.048 V by W + 19 (0.342 V held in the pump bench's deck, doc/notes/cp-servo-held-pulse.md). So for about
-five cycles the pump gives a small share of its charge while fb stays 140 ps late, which is the
-stall seen above; the loop then integrates that error into C1 and undershoots. Which of the
-pump's parked nodes holds the up current back, and whether the settling run's pump (never parked
-there) hides it, were not isolated.
+(analog/cp.sp), rose only from 0.0001 to 0.048 V by W + 19 (0.342 V held in the pump bench's
+deck, doc/notes/cp-servo-held-pulse.md). So for about five cycles the pump gives a small share
+of its charge while fb stays 140 ps late, which is the stall seen above; the loop then
+integrates that error into C1 and undershoots. Which of the pump's parked nodes holds the up
+current back, and whether the settling run's pump (never parked there) hides it, were not
+isolated.
 
 Fix: none yet. The row stays as it is (the specification's lock limit over the run's last ten
 cycles) and is missed; the run's length is set by the CPU budget (doc/notes/cosim-step-cost.md),
