@@ -164,7 +164,9 @@ The sequence is the logic's own and as doc/logic.md gives it: every enable on it
 and the logic's synchronised lup set in the first eight cycles with the pump on, while fb was
 78 ps or more late (the run on 337e9a6). The relock is not within 20 ps by the stop: the error crosses zero
 about 99 ns after W and undershoots to -61.7 ps by edge 34, still moving 8 ps a cycle, where the
-model with the RTL relocks in 92 ns (doc/notes/cosim-relock-slow.md, open). The logic's locked
+model with the RTL relocks in 92 ns. In part the pump's first cycles after the wake: it gives
+under an eighth of its charge in the first three (doc/notes/cosim-relock-slow.md; the rest
+open). The logic's locked
 output stays 0: the lock detector needs 64 clean cycles from cp_en, past any run inside the
 budget.
 
