@@ -3,7 +3,7 @@ Mulvane review table
 
 Each finding of the design review of the plan (R1 to R10), each case of the second review of
 the plan (cases 1 to 4), each finding of the review of the first loop (R11 to R19) and of the
-wire-load sweep, the crossings and the reruns after their mends (R20 to R26), with its
+wire-load sweep, the crossings, the reruns after their mends and the later modes (R20 to R30), with its
 failing case, its severity, the fix in the design, and the test or run that shows it closed.
 Figures name their run: ``signoff sim signoff/mulvane.toml BENCH --corner C`` (schematic, or
 model where the row says so) unless stated; "CI" is the whole sign-off run of ``.ci/run``
@@ -319,29 +319,43 @@ doubled-wire figure and margin.
        into 1 pF): half the down current for the first part of a relock; the model's relock
        (row relock) does not carry the servo
      - medium
-     - not yet: hold the trim through standby with a well-posed node. Tried: the park removed
-       (tg held on Ct behind its open switch); the preset bench's settle deck then stopped at
-       fast in its 0.1 ns rerun too (signoff sim preset --corner fast, 2026-12-21), so the
-       park stayed
-     - open (signoff/pending pump_servo_wake)
+     - the up sources reach their node through a switch that opens with the bias, so the
+       replica loop's gate holds on Cc and the trim on Ct behind an NMOS switch through
+       standby; every node only off devices touch is still parked (analog/cp.sp;
+       doc/notes/cp-wake-hold.md). Before: the park removed alone stopped the preset bench's
+       settle deck at fast (2026-12-21)
+     - pump bench's wake case, signoff sim pump --corner tt,slow,fast on b76fce4
+       (2026-12-22): up source back within 5 % in 20.1 / 87.6 / 16.2 ns, down sink 12.7 /
+       33.1 / 8.2 ns at tt / slow / fast (164.7 / 152.9 ns at tt before); preset bench every
+       row met at three corners on 3e5e399. Closed. Its cost: the bias and pump in standby
+       draw 390 nA at slow (260 nA before; scratch operating points, not a bench row)
    * - R24 the pump current moves with mismatch
      - match bench at tt, seeds 1 to 4 (15 mV sigma on every transistor of the detector and
        pump): the Icp the loop sees is 33.4 / 22.5 / 54.8 / 47.4 uA against 40.6 uA
        nominal; the loop's bandwidth scales with it (at tt's least 9.98 MHz, seed 2 would
        give about 5.5 MHz by that ratio, an estimate)
      - high
-     - not yet: the bias diode and the replica at a larger overdrive (with a fixed 15 mV
-       offset per device, the current's error is about 2 x 15 mV / Vov), or resistor
-       degeneration, within the pump's headroom at 0.30 V
-     - open (signoff/pending icp_mismatch); no row judges the loop under mismatch
+     - one current-setting pair, degenerated: the down sink takes its gate from the bias
+       through Rb (15 kOhm x rfac) with Rdn in its source, and the servo trims the up side to
+       it (analog/cp.sp; doc/notes/cp-icp-mismatch.md); row match_icp_spread (at most 10 %,
+       the bandwidth row's share left after the corners' spread)
+     - match bench at tt on b76fce4 (2026-12-22): 45.01 / 39.87 / 34.85 / 45.90 uA against
+       42.66 uA, 18.3 % at seed 3 (45 % before): missed, one attempt recorded; open
+       (signoff/pending match_icp_spread). The cost: Icp x R over corners moved from 6 % to
+       14 % of flatness (R29)
    * - R25 N = 12 at fast locks far below vmid after the refit
      - the refit's smaller span (1.673 -> 1.522 at slow) puts band 0 at fast's vmid at
        3.87 GHz (3.42 before), so N = 12 (3.0 GHz) at fast locks in band 0 well below vmid,
        reached only by the closed-loop trial
-     - medium
-     - not yet: judged with the rows at N = 12 and 14 (later_modes); a bank whose spread
-       over corners is smaller, or a fourth band bit
-     - open (signoff/pending later_modes)
+     - high
+     - not yet: the gain calibration (R2: a pump current code from the gain measured around
+       the lock point); a current code chosen per N or from the search's count was tried in
+       the model's arithmetic and fits no set of corners (doc/notes/modes-bandwidth-fast.md)
+     - the model bench's rows at N = 12 and 14 (on f7010b1, 2026-12-22): at fast the search
+       picks band 1, which locks 49 mV (N = 14) and 80 mV (N = 12) below vmid, where Kvco / N
+       is 1.4 and 2.3 times N = 16's: bandwidth_n14 19.236 MHz and bandwidth_n12 29.789 MHz
+       against 18; tt and slow met, and peaking, cold start and relock met at every corner.
+       Open (signoff/pending bandwidth_n14, bandwidth_n12)
    * - R26 the bandwidth at tt with the wire doubled keeps too little margin
      - with the wire load doubled the -25 mV regulator offset at tt takes band 7, which
        locks at 0.392 V with Kvco 14.77 GHz/V: 17.57 MHz against 18 (7.2 % of margin, under
@@ -356,3 +370,42 @@ doubled-wire figure and margin.
        with the wire doubled at 10 % of margin or more (datasheet, "With the wire load
        doubled"); the whole run of .ci/run on cfc0595 for the normal wire: 6.66 to 15.69
        MHz (README). Closed by those runs
+   * - R27 the top band at rc_fast stops just under 4.0 GHz
+     - the crossing rc_fast (ff, 0.735 V, -40 C, R and C +20 %): band 7's decks in the model
+       bench read 3.9908 / 3.9975 / 3.9517 / 3.8603 GHz at 0.4744 / 0.4994 / 0.5244 / 0.5494 V;
+       the curve turns down just under N = 16's 4.0 GHz, so the loop has no lock point there
+       and the model bench stops (doc/notes/crossings-model.md); the ring bench's range_high
+       there read 4.001 GHz, met with no margin
+     - high
+     - not yet: a lower fixed band capacitance with the segments solved again (4.079 GHz at
+       Cf 0.70 fF in scratch decks, doc/notes/crossings.md), which lifts band 0 at fast too and
+       moves N = 12's lock at fast further below vmid (R25): the two want the gain
+       calibration or a fourth band bit together
+     - open (signoff/pending crossings); the crossings are make targets, not CI corners
+   * - R28 the model-alone cold start used an earlier logic's rules
+     - the model bench at cold_slow exited with no lock after the trial where the RTL around
+       the same model locked in 3.202 us: its cross-check stopped at a trial's end and picked
+       the band nearest 64 (doc/notes/model-coldstart-sched-rule.md)
+     - medium
+     - the cross-check follows the sequencer (stay closed after a clean trial; cal_fail only at
+       a railed end band) and the logic's pick (benches/model.py, 3952eee)
+     - tests/test_model_bench.py (both orders); model bench at cold_slow on 7b6347d: N = 16
+       3.136 us in band 7 against the RTL's 3.202 us. Closed
+   * - R29 Icp x R is less flat over corners with the degenerated sink
+     - Icp 40.99 / 31.41 / 53.68 uA at tt / slow / fast (pump bench on b76fce4, 2026-12-22):
+       Icp x R spreads 14 % over the corners where the mirror pump spread 6 %; the bandwidth
+       at slow sits 8 % above the row's 6 MHz (model bench at slow on d03e5f0: 6.492 MHz)
+     - medium
+     - not yet: the sink's resistors and the filter's R of one kind, or the gain calibration
+       (R2) that would take the spread out altogether
+     - open: the bandwidth row is met at every corner with its 8 % at slow (the README's
+       whole run); the margin is under the wire-load check's 10 %
+   * - R30 the relock on transistors with the RTL in the run is slower than the model's
+     - cosim bench at tt (the whole PLL as transistors, the RTL in d_cosim): the wake's
+       +143.6 ps first error is not inside 20 ps by the run's last ten edges: 130.42 ps on
+       79214e9 (pump with parked nodes), 38.32 ps in the whole run on the held pump (the
+       project's CI on c59550d); the model relocks in 92 ns
+     - high
+     - in part the pump's first cycles after standby (R23, closed); the rest is under way
+       (doc/notes/cosim-relock-slow.md)
+     - open (signoff/pending cosim_lock) unless the README's whole run says met

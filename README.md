@@ -9,8 +9,9 @@ radiation-hard SOS work; the ring is width-scaled four times for its phase noise
 bank is a seven-segment thermometer with even steps (fitted with the doubled wire load counted). Every analog block is a hand-written
 transistor subcircuit in analog/; the control logic is synthesisable SystemVerilog in rtl/; an
 edge-by-edge Python model (model/mulvane.py) takes its parameters from the block benches at each
-corner, and a cocotb bench closes the logic's loops around it. The logic's layout (OpenROAD) is
-not built yet (signoff/pending lists what is open).
+corner, and a cocotb bench closes the logic's loops around it. The logic goes through the kit's
+stock OpenROAD flow (flow/), and the whole PLL as transistors runs with the logic's RTL in the
+simulation (ngspice's d_cosim with Icarus, benches/cosim.py). signoff/pending lists what is open.
 
 ```
             +--------+ up/dn +--------+ vctrl  +------+ vring  +-----------------+ p0..p3,n0..n3
@@ -135,7 +136,8 @@ wire load doubled, and the crossings").
   only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means every failure is on signoff/pending,
   and `SIGNOFF FAIL` that something failed that is not.
 - ngspice 45 with the ASAP7 kit under $PDK_ROOT (BSIM-CMG through OSDI), Icarus Verilog 13 (the
-  logic bench), Yosys (synthesis check of rtl/), Python 3.11 with the packages of
+  logic bench and the cosim bench's d_cosim), OpenROAD, Yosys and OpenROAD-flow-scripts in
+  $FLOW_HOME (default /opt/orfs/flow; the flow bench, flow/), Python 3.11 with the packages of
   requirements.txt (NumPy, pytest, cocotb, matplotlib), which both commands below install.
 
 ## Two commands
@@ -152,14 +154,15 @@ met, inside the 20-minute aim. Earlier runs on a866b62 and 6bd750b took 1062 to 
 bench's CPU 1908 to 2352 s); the bench and its fits have changed since, and so has the
 machine's load, so this run is the one the aim is judged on. `make signoff` runs every bench at every corner (what CI runs after the tests);
 `make sim BENCH=ring CORNER=slow` runs one bench at one corner; `make logic` runs the logic
-bench. Two longer sweeps stay outside CI: `make wire2` runs every
+bench; `make flow` runs the logic through OpenROAD (doc/flow.md). Two longer sweeps stay outside CI: `make wire2` runs every
 corner bench at tt, slow and fast with the wire load doubled, and `make crossings` runs each
 block's shortest bench at the crossed corners; `make rows NORMAL=... NORMAL_RUN=...
 WIRE2_RUN=...` writes the datasheet's table of rows from a whole run and the wire-load sweep.
 
 ## Where things are
 
-analog/ (one block a file; mulvane_pll.sp wires them), rtl/ (the control logic, one module a
+analog/ (one block a file; mulvane_pll.sp wires them), flow/ (the logic's OpenROAD flow: config.mk,
+SDC, run script), rtl/ (the control logic, one module a
 file), tb/ (its cocotb bench around the model and its reset test), benches/ (command benches
 that signoff runs, and the plot generators; benches/behavioural/ holds the behavioural loop used
 before the transistor blocks), model/ (the edge-by-edge model, the jitter estimate, measurement

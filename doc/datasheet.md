@@ -17,8 +17,8 @@ Corners: tt = tt / 0.7 V / 25 °C; slow = ss / 0.665 V / 125 °C, R and C +20 %;
 control logic (doc/logic.md), the jitter estimate (doc/jitter.md) and the loop's sizing
 (doc/loop.md) have documents of their own.
 
-Not built yet, so not in this datasheet: the logic's layout (OpenROAD flow); rows at N = 12
-and 14 other than the logic bench's cold starts (signoff/pending).
+Open items, each with its best figure, are on signoff/pending; the sections below say where a
+row is missed.
 
 ## Pins
 
@@ -161,7 +161,7 @@ corners with the wire doubled on d339e65, which runs such a deck once more reord
 sim signoff/mulvane.toml ring --corner fast` and `--corner tt,slow`, each with the same `--at`;
 every other bench's decks are the same on both commits). Every row of every analog bench has
 its doubled-wire figure at each corner it is judged at; the logic's rows do not depend on the
-wire load, and the flow's are not built.
+wire load, and the flow's come from the routed logic (section "Logic layout (flow/)").
 
 With the wire doubled every row is met except balance (3.10 % at slow, missed in the normal
 run as well: signoff/pending) and the stretch row jitter_stretch (3.132 ps at slow), and every
@@ -485,7 +485,9 @@ ring_f_table.csv).
 
 Reach (design review R11, R25). N = 16: band 7 at slow's vmid is 4.158 GHz, so N = 16 at slow
 locks below vmid (0.361 V in the loop bench's fit). N = 12: band 0 at fast's vmid is 3.87 GHz, so
-N = 12 at fast locks in band 0 well below vmid; the refit's smaller span (1.522 at slow against
+at fast the search (which never tries band 0) takes band 1 for N = 12, which locks 80 mV below
+vmid, and for N = 14, 49 mV below (the model bench at fast on f7010b1; section "Modes at N = 12
+and 14"); the refit's smaller span (1.522 at slow against
 1.673 before) trades that reach for the steps' margin. With R and C +20 % at ff and -40 C the top
 band reaches 4.001 GHz at 0.50 V (crossing rc_fast; doc/notes/crossings.md).
 
