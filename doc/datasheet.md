@@ -403,6 +403,53 @@ relock, to reference edge 28 (doc/loop.md, "The loop with the RTL in the run"). 
 | the logic's locked output at the stop | 0 (64 clean cycles needed) | |
 | CPU of the bench | 1640.7 s | |
 
+## Supply ripple (benches/ripple.py)
+
+The specification's later work: supply-induced jitter under a stated ripple. Stated here: a
+10 mV peak-to-peak sinusoid on vdd, on top of the corner's supply, at any frequency from 1 to
+250 MHz. Row ripple_jitter (the project's own): the output's peak-to-peak time interval error
+that it causes in the closed loop, worst over the ripple frequencies, at most 2 ps at every
+corner. **Missed at every corner**: 6.66 ps at tt, 4.34 at slow, 10.20 at fast
+(doc/notes/ripple-jitter.md: what dominates and the mend).
+
+Method (the bench's module text): at the lock point of the loop bench's fits, the
+regulator-and-ring deck of benches/vco.py (bias, regulator, ring, both buffers under load) with
+the ripple on its one supply; a transient at 10, 30, 100 and 250 MHz (5 ps step), the ripple's
+frequency modulation of outp, dclk and the ring (p0 crossing n0) from their period sequences;
+1 MHz quasi-static (two decks at vdd -+ 5 mV). The loop: model/loop.py's H/N with Icp, Kvco,
+the regulator's pole, R, C1 and C2 measured by the bench at the corner; the output's error
+X_out - H X_div, plus the fb path (the dividers' delay and the pump's offset against vdd,
+sampled at 250 MHz, through H at the alias) added in magnitude. Schematic (the open-loop
+paths) and model (the loop's transfer). Runs: `signoff sim signoff/mulvane.toml ripple
+--corner C` on c9eb2bd, 2026-12-22 (tt, slow, fast); each figure from its command.log. Plot:
+doc/plots/ripple_tie.png (benches/plot_ripple.py, the same runs).
+
+| figure | tt | slow | fast | source |
+|---|---|---|---|---|
+| band / vctrl of 4.0 GHz | 5 / 0.3940 V | 7 / 0.3618 V | 1 / 0.4315 V | fits |
+| Kvco / Kvring (GHz/V) | 10.87 / 10.90 | 8.06 / 8.14 | 9.60 / 9.65 | fits |
+| Icp / regulator pole | 41.0 µA / 500 MHz | 31.6 µA / 184 MHz | 53.8 µA / 1227 MHz | pump ramps / tone run |
+| loop bandwidth / peaking | 14.11 MHz / 0.72 dB | 9.39 MHz / 0.71 dB | 12.30 MHz / 1.05 dB | model/loop.py |
+| ring frequency against vdd, static | -127.7 MHz/V | -60.3 MHz/V | -180.1 MHz/V | DC pair |
+| dividers' delay / pump offset against vdd | -51.3 / +0.64 ps/V | -66.4 / -2.77 ps/V | -32.8 / +2.40 ps/V | divider chain / pump lock decks |
+| vring / vdd at 1, 10, 30, 100, 250 MHz (%) | 0.08, 0.35, 0.99, 3.1, 7.1 | 0.22, 0.75, 2.1, 6.1, 10.3 | 0.07, 0.19, 0.53, 1.7, 4.2 | DC pair (1 MHz), transients |
+| outp's FM at 10, 30, 100, 250 MHz (MHz/V) | 147, 207, 596, 1426 | 98, 277, 829, 1609 | 238, 233, 392, 875 | transients |
+| the same through vring alone (AC run x Kvring) | 38, 109, 345, 781 | 60, 168, 475, 754 | 20, 54, 168, 406 | AC run (cross-check) |
+| output TIE pp, loop open, at 1 / 10 / 30 / 100 / 250 MHz (ps) | 50.8 / 5.85 / 2.74 / 2.37 / 2.27 | 24.1 / 3.93 / 3.69 / 3.31 / 2.57 | 71.6 / 9.46 / 3.09 / 1.56 / 1.39 | transients, DC pair |
+| of which the output buffer (outp less the ring, ps) | 0.07 / 0.75 / 0.73 / 0.86 / 1.08 | 0.31 / 0.69 / 0.70 / 1.36 / 1.48 | 0.19 / 0.82 / 0.58 / 0.61 / 0.73 | transients |
+| \|1 - H\| at 1 / 10 / 30 / 100 / 250 MHz | 0.10 / 1.08 / 1.24 / 1.01 / 1.00 | 0.16 / 1.25 / 1.13 / 1.00 / 1.00 | 0.08 / 1.04 / 1.22 / 1.02 / 0.99 | model/loop.py |
+| **output TIE pp, closed loop, at 1 / 10 / 30 / 100 / 250 MHz (ps)** | 5.41 / **6.66** / 3.41 / 2.41 / 2.78 | **4.34** / 4.30 / 4.01 / 3.32 / 3.26 | 6.49 / **10.20** / 3.67 / 1.60 / 1.74 | ripple_tie_pp_ps |
+| ripple_jitter_ps (row: at most 2) | 6.66, missed | 4.34, missed | 10.20, missed | |
+| CPU of the bench | 674.7 s | 607.3 s | 812.2 s | |
+
+What sets it: from 1 to 30 MHz the ring's frequency moves with vdd without passing through
+vring (static -60 to -180 MHz/V against 8 to 19 MHz/V through vring): the band bank's switches,
+whose gates the decoder drives from the ring's vdd pin, and the buffers' input load on the
+ring nodes (scratch decks at tt in the note); the loop's bandwidth (9 to 14 MHz) lies inside
+the ripple's band, so |1 - H| is about 1 at 10 MHz. From 100 to 250 MHz the regulator's
+rejection (vring/vdd 1.7 to 10 %) and the output buffer's own delay (0.6 to 1.5 ps pp) set it.
+Not run: the wire load doubled; the mends of the note.
+
 ## Bias, regulator, vmid (benches/reg.py)
 
 Regulator: NMOS-input five-transistor OTA (128-fin pair in weak inversion, 150 µA tail mirrored
