@@ -448,7 +448,8 @@ whose gates the decoder drives from the ring's vdd pin, and the buffers' input l
 ring nodes (scratch decks at tt in the note); the loop's bandwidth (9 to 14 MHz) lies inside
 the ripple's band, so |1 - H| is about 1 at 10 MHz. From 100 to 250 MHz the regulator's
 rejection (vring/vdd 1.7 to 10 %) and the output buffer's own delay (0.6 to 1.5 ps pp) set it.
-Not run: the wire load doubled; the mends of the note.
+Time step: scratch runs at 2.5 ps moved the open-loop figures by +7 % at 30 MHz and -2 to
+-5 % at 250 MHz at tt (the note). Not run: the mends of the note.
 
 ## Bias, regulator, vmid (benches/reg.py)
 

@@ -10,7 +10,12 @@ at most 2 ps), `signoff sim signoff/mulvane.toml ripple --corner C` on c9eb2bd, 
 | slow | 4.337 | 1 MHz (10 MHz: 4.302) | band 7, 0.3618 V | 9.39 MHz, 0.71 dB |
 | fast | 10.196 | 10 MHz | band 1, 0.4315 V | 12.30 MHz, 1.05 dB |
 
-The bandwidth that the stated ripple covers (1 to 250 MHz) holds the loop's bandwidth: at
+Time step: the bench's transients run at 5 ps (50 steps a cycle). Scratch runs of the same
+decks at 2.5 ps (tt, 2026-12-22, on c9eb2bd) moved the open-loop figures by +7 % at 30 MHz
+(outp 2.74 to 2.94 ps pp, the ring 2.17 to 2.32) and by -2 to -5 % at 250 MHz (outp 2.27 to
+2.23, the ring 1.28 to 1.22): a few per cent of figures that miss by 2 to 5 times.
+
+The band that the stated ripple covers (1 to 250 MHz) holds the loop's bandwidth: at
 10 MHz |1 - H| is 1.08 / 1.25 / 1.04 (tt / slow / fast), so the loop takes out nothing there,
 and at 1 MHz it leaves 0.10 / 0.16 / 0.08 of an open-loop error of 51 / 24 / 72 ps peak to
 peak. What the output sees is the open-loop error, and that is set by three paths, in this
