@@ -36,13 +36,19 @@ decks with one supply moved to an ideal source at the corner's vdd; lock point b
 | all but the ring's own vdd pin (band decoder, enable inverter, forcing devices' gates) | -63.0 | 3.13 ps |
 | all but the ring's vdd pin and both buffers | -11.4 | 2.25 ps |
 
+The same last split at fast (band 1, 0.4315 V): +5.1 MHz/V static against -180.1, and the
+ring's error at 10 MHz 1.43 ps pp against 8.99 (outp 1.38, dclk 1.78).
+
 Two mechanisms, about equal at tt:
 
 - The band bank's switches. Each segment that is in has its NMOS switch's gate at vdd (the
   decoder runs on the ring's vdd pin), so the switch's on-resistance, and the capacitance that
   the ring node sees through it, move with vdd: more vdd, more capacitance, a slower ring.
-  The static figure grows with the segments in: none at slow (band 7, -60 MHz/V), two at tt
-  (band 5, -128), six at fast (band 1, -180).
+  The static figure is least where no segment is in (slow, band 7: -60 MHz/V, about what the
+  buffers and vring give at tt) and larger with two in (tt, band 5: -128) and six (fast,
+  band 1: -180); with the wire doubled fast locks in band 2 (five in) at -94 MHz/V, so the
+  figure is not a fixed amount a segment (the lock point and the switches' overdrive move
+  too). The scratch split at tt is the measurement; the corners only agree with it.
 - The buffers' load on the ring. Each buffer's input is a self-biased inverter on vdd behind
   a 6 fF coupling capacitor; its input capacitance (Miller) moves with its supply, and the
   ring nodes p0/n0 and p2/n2 carry it. Moving both buffers to a quiet supply took the static
@@ -74,6 +80,11 @@ The fb path is small beside these: the dividers' delay moves -51 / -66 / -33 ps/
 detector-and-pump's offset +0.6 / -2.8 / +2.4 ps/V, at most 0.56 / 0.75 / 0.40 ps pp at the
 output (at the loop's peak, through aliasing near 250 MHz or directly near 10 MHz).
 
+Not in the bench's decks: the pump's output capacitance to its vdd-side nodes, which couples
+the ripple onto vctrl. An estimate, not a run: about 1 fF into the filter's 102.5 pF at low
+frequency and its 2.5 pF above the zero moves vctrl by at most 2 uV under 5 mV, 20 kHz at
+10 GHz/V, under a femtosecond of error at 10 MHz.
+
 ## Mend (not made here: each changes a block that every bench fits)
 
 To meet 2 ps the open-loop error near 10 MHz must fall about 4x at fast, and by 1.5x at
@@ -82,7 +93,9 @@ To meet 2 ps the open-loop error near 10 MHz must fall about 4x at fast, and by 
 1. The ring's vdd pin through an RC. It feeds only static gates (the decoder, the enable
    inverter, the forcing devices' gates), so, for example, 200 kOhm x rfac into 5 pF x cfac
    (160 kHz) cuts its ripple 6.4x at 1 MHz and 63x at 10 MHz. The scratch deck with that pin
-   quiet is its bound: -128 to -63 MHz/V at tt, 5.78 to 3.13 ps pp at 10 MHz. Check the
+   quiet is its bound: -128 to -63 MHz/V at tt, 5.78 to 3.13 ps pp at 10 MHz. With the
+   buffers' supply quiet as well (mend 2) fast's 10 MHz error falls from 9.46 to 1.38 ps pp
+   at outp, about 1.9 ps closed loop with the fb path: met by a hair, not by margin. Check the
    wake (the forcing devices' 32-fin gates switch from the 5 pF) and the band search's
    settling.
 2. The buffers' input off vdd. A small inverter on vring between each ring output and the
@@ -97,6 +110,10 @@ To meet 2 ps the open-loop error near 10 MHz must fall about 4x at fast, and by 
 4. The output buffer's delay: with 1 to 3 done, its 0.7 to 1.5 ps pp remains; its input
    inverter on a supply filtered like the ring's pin, or a threshold that follows vdd through a
    faster bias network.
+
+With the wire load doubled (`--at cwire=0.3e-15`, the same commit and date) the row is
+missed by as much: 5.89 / 4.50 / 8.25 ps at tt / slow / fast, each at 10 MHz (fast then locks
+in band 2).
 
 Re-run the ripple bench at the three corners after each, with the ring, regulator, buffer,
 wake and loop benches.
