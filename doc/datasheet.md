@@ -450,7 +450,7 @@ the ripple's band, so |1 - H| is about 1 at 10 MHz. From 100 to 250 MHz the regu
 rejection (vring/vdd 1.7 to 10 %) and the output buffer's own delay (0.6 to 1.5 ps pp) set it.
 With the wire load doubled (`--at cwire=0.3e-15`, c9eb2bd, 2026-12-22): ripple_jitter_ps 5.89 /
 4.50 / 8.25 at tt / slow / fast, each at 10 MHz (lock points band 5 at 0.4098 V, band 7 at
-0.3743 V, band 2 at 0.4340 V; loop bandwidth 11.43 / 8.21 / 11.86 MHz); least margin -195 %
+0.3743 V, band 2 at 0.4340 V; loop bandwidth 11.43 / 8.21 / 11.86 MHz); least margin -313 % at fast
 (normal wire: -410 % at fast).
 Time step: scratch runs at 2.5 ps moved the open-loop figures by +7 % at 30 MHz and -2 to
 -5 % at 250 MHz at tt (the note). Not run: the mends of the note.
