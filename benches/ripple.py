@@ -149,21 +149,13 @@ def run_ripple(c, folder, vctrl, band, fm):
         out["X_" + key] = mr.tie_from_fm(big_f, fm, f0)
     # the supply as simulated, and vring, at fm over the same window (whole periods)
     w = (t >= T_FIT) & (t <= t_end)
-    pv_sim = dft(t[w], vdd[w], fm)
+    pv_sim = mr.dft(t[w], vdd[w], fm)
     if abs(abs(pv_sim) / RIPPLE_PK - 1) > 0.02:
         raise RippleBenchError("%s: vdd's ripple reads %.4g V peak, not %.4g"
                                % (name, abs(pv_sim), RIPPLE_PK))
-    out["vring_ratio"] = abs(dft(t[w], vring[w], fm)) / abs(pv_sim)
+    out["vring_ratio"] = abs(mr.dft(t[w], vring[w], fm)) / abs(pv_sim)
     out["pv"] = pv
     return out
-
-
-def dft(t, x, f):
-    """Phasor of X at F (Re(P exp(j 2 pi f t))) over T, trapezoid, less X's mean: a window of
-    whole periods of F."""
-    t = np.asarray(t, float)
-    x = np.asarray(x, float) - np.trapezoid(x, t) / (t[-1] - t[0])
-    return 2 * np.trapezoid(x * np.exp(-2j * math.pi * f * t), t) / (t[-1] - t[0])
 
 
 def run_static(c, folder, vctrl, band, dv):
@@ -296,12 +288,6 @@ def divider_delay_slope(c):
     return (d[1] - d[0]) / (2 * DC_DV)
 
 
-def alias(fm, fref=FREF):
-    """The frequency at which a tone at FM, sampled once a reference period, lands."""
-    r = math.fmod(fm, fref)
-    return min(r, fref - r)
-
-
 def main():
     from benches import loop as lb
     from benches import model as mb
@@ -378,7 +364,7 @@ def main():
         r_ = table[fm]
         h = h_of(fm)
         y = mr.closed_loop_tie(r_["X_div"], r_["X_out"], h)
-        z = abs(h_of(max(alias(fm), 1e3))) * d_fb
+        z = abs(h_of(max(mr.alias(fm, FREF), 1e3))) * d_fb
         hac = complex(np.interp(math.log(fm), np.log(f_ac), h_ac.real)
                       + 1j * np.interp(math.log(fm), np.log(f_ac), h_ac.imag))
         t = tag(fm)

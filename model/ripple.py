@@ -99,6 +99,27 @@ def tie_pp(phasor):
     return 2.0 * abs(phasor)
 
 
+def dft(t, x, f):
+    """Phasor P of X's component at F (X ~ Re(P exp(j 2 pi f t))) over the samples T, by the
+    trapezoid rule, X's mean taken out first: exact for a window of whole periods of F."""
+    t = np.asarray(t, float)
+    x = np.asarray(x, float)
+    if t.shape != x.shape or t.ndim != 1 or len(t) < 3 or not t[-1] > t[0]:
+        raise RippleError("time and value must be equal 1-D arrays over a rising window")
+    span = t[-1] - t[0]
+    x = x - np.trapezoid(x, t) / span
+    return complex(2 * np.trapezoid(x * np.exp(-2j * math.pi * f * t), t) / span)
+
+
+def alias(fm, fref):
+    """The frequency at which a tone at FM lands when sampled once a period of FREF:
+    |fm - k fref| for the nearest k, between 0 and fref / 2."""
+    if not (fm >= 0 and fref > 0):
+        raise RippleError("fm must be zero or positive and fref positive")
+    r = math.fmod(fm, fref)
+    return min(r, fref - r)
+
+
 def worst(values):
     """(index, value) of the largest of VALUES; RippleError for an empty or non-finite list."""
     v = np.asarray(values, float)

@@ -112,3 +112,26 @@ def test_bad_records_fail():
     g[50] = np.nan                                # garbled
     with pytest.raises(mr.RippleError):
         mr.fm_from_periods(g, fm, 7e-9, 7e-9 + 2 / fm)
+
+
+def test_dft_reads_a_known_tone():
+    """3 mV at 30 MHz with a phase of 40 degrees and an offset, over two whole periods."""
+    fm = 30e6
+    t = np.linspace(5e-9, 5e-9 + 2 / fm, 4001)
+    p = 3e-3 * np.exp(1j * math.radians(40))
+    x = 0.4 + (p * np.exp(2j * math.pi * fm * t)).real + 1e-3 * np.cos(2 * math.pi * 3 * fm * t)
+    got = mr.dft(t, x, fm)
+    assert abs(got - p) < 1e-3 * abs(p)
+    assert abs(mr.dft(t, x, 2 * fm)) < 1e-6
+    with pytest.raises(mr.RippleError):
+        mr.dft(t[:2], x[:2], fm)
+
+
+def test_alias_of_a_tone_sampled_at_the_reference():
+    assert mr.alias(10e6, 250e6) == pytest.approx(10e6)
+    assert mr.alias(240e6, 250e6) == pytest.approx(10e6)
+    assert mr.alias(260e6, 250e6) == pytest.approx(10e6)
+    assert mr.alias(125e6, 250e6) == pytest.approx(125e6)
+    assert mr.alias(250e6, 250e6) == pytest.approx(0.0, abs=1e-3)
+    with pytest.raises(mr.RippleError):
+        mr.alias(10e6, 0.0)

@@ -10,6 +10,10 @@ at most 2 ps), `signoff sim signoff/mulvane.toml ripple --corner C` on c9eb2bd, 
 | slow | 4.337 | 1 MHz (10 MHz: 4.302) | band 7, 0.3618 V | 9.39 MHz, 0.71 dB |
 | fast | 10.196 | 10 MHz | band 1, 0.4315 V | 12.30 MHz, 1.05 dB |
 
+Grid: the row is judged at 1, 10, 30, 100 and 250 MHz. Between them, near the loop's
+bandwidth (8 to 14 MHz) where |1 - H| peaks, the error can be larger: each figure here is a
+lower bound of the worst over the band.
+
 Time step: the bench's transients run at 5 ps (50 steps a cycle). Scratch runs of the same
 decks at 2.5 ps (tt, 2026-12-22, on c9eb2bd) moved the open-loop figures by +7 % at 30 MHz
 (outp 2.74 to 2.94 ps pp, the ring 2.17 to 2.32) and by -2 to -5 % at 250 MHz (outp 2.27 to
