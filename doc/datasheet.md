@@ -422,7 +422,8 @@ X_out - H X_div, plus the fb path (the dividers' delay and the pump's offset aga
 sampled at 250 MHz, through H at the alias) added in magnitude. Schematic (the open-loop
 paths) and model (the loop's transfer). Runs: `signoff sim signoff/mulvane.toml ripple
 --corner C` on c9eb2bd, 2026-12-22 (tt, slow, fast); each figure from its command.log. Plot:
-doc/plots/ripple_tie.png (benches/plot_ripple.py, the same runs).
+doc/plots/ripple_tie.png (benches/plot_ripple.py, the same runs). tt again on 977f1f7 (the
+tone's DFT and the alias moved into model/ripple.py): every figure the same, 665.4 s of CPU.
 
 | figure | tt | slow | fast | source |
 |---|---|---|---|---|
