@@ -66,18 +66,18 @@ regulator's rejection also has to improve from 10 MHz up (section 2).
 
 vring/vdd rises 20 dB a decade from 10 MHz: 0.35 / 0.99 / 3.1 / 7.1 % at 10 / 30 / 100 /
 250 MHz at tt, 0.75 / 2.1 / 6.1 / 10.3 % at slow, 0.19 / 0.53 / 1.7 / 4.2 % at fast (the
-transients). Its loop gain falls from the compensation's dominant pole up, and the 50 fF on
-vring does not hold the output above it. At 250 MHz the ring's modulation is vring's: 805
+transients): the rise of a regulator whose loop gain falls above its dominant pole (the pass
+gate's 3 pF), with only 50 fF on vring to hold the output beyond it (a reading of the slope,
+not split further). At 250 MHz the ring's modulation is vring's: 805
 MHz/V measured on the ring at tt against 781 MHz/V from the AC run times Kvring. It gives the
 ring 1.3 to 1.5 ps peak to peak at tt and slow at 100 to 250 MHz, where |1 - H| is 1.
 
 ## 3. The buffers' own delay (all frequencies, largest at 250 MHz)
 
 outp's error less the ring's (p0 crossing n0), loop open: 0.75 / 0.73 / 0.86 / 1.08 ps pp at
-10 / 30 / 100 / 250 MHz at tt, up to 1.48 ps at slow. The input inverter switches at a
-point set by its supply, vdd, while the ring's swing that it takes in (through the coupling
-capacitor) does not follow vdd. The divider's buffer has
-its own share (dclk's error less the ring's), which the loop takes out in band; the output
+10 / 30 / 100 / 250 MHz at tt, up to 1.48 ps at slow. Not split further: the input inverter's
+switching point is set by vdd, the ring's swing that it takes in through the coupling
+capacitor is not. The divider's buffer has its own share (dclk's error less the ring's), which the loop takes out in band; the output
 buffer's share passes.
 
 The fb path is small beside these: the dividers' delay moves -51 / -66 / -33 ps/V and the
@@ -99,7 +99,8 @@ To meet 2 ps the open-loop error near 10 MHz must fall about 4x at fast, and by 
    (160 kHz) cuts its ripple 6.4x at 1 MHz and 63x at 10 MHz. The scratch deck with that pin
    quiet is its bound: -128 to -63 MHz/V at tt, 5.78 to 3.13 ps pp at 10 MHz. With the
    buffers' supply quiet as well (mend 2) fast's 10 MHz error falls from 9.46 to 1.38 ps pp
-   at outp, about 1.9 ps closed loop with the fb path: met by a hair, not by margin. Check the
+   at outp, 2.08 ps closed loop (Y with the bench's H at fast) and 2.37 with the fb path:
+   still over 2 ps without mend 3. Check the
    wake (the forcing devices' 32-fin gates switch from the 5 pF) and the band search's
    settling.
 2. The buffers' input off vdd. A small inverter on vring between each ring output and the
