@@ -97,7 +97,10 @@ To meet 2 ps the open-loop error near 10 MHz must fall about 4x at fast, and by 
 1. The ring's vdd pin through an RC. It feeds only static gates (the decoder, the enable
    inverter, the forcing devices' gates), so, for example, 200 kOhm x rfac into 5 pF x cfac
    (160 kHz) cuts its ripple 6.4x at 1 MHz and 63x at 10 MHz. The scratch deck with that pin
-   quiet is its bound: -128 to -63 MHz/V at tt, 5.78 to 3.13 ps pp at 10 MHz. With the
+   quiet is its bound: -128 to -63 MHz/V at tt, 5.78 to 3.13 ps pp at 10 MHz. The RC itself
+   in the same deck (200 kOhm into 5 pF between vdd and the pin, tt, scratch on c9eb2bd):
+   3.12 ps pp at 10 MHz, the bound; its static figure stays -128.3 MHz/V, as it must (the
+   RC passes DC), so at 1 MHz the pin's share falls by the RC's 6.4x only. With the
    buffers' supply quiet as well (mend 2) fast's 10 MHz error falls from 9.46 to 1.38 ps pp
    at outp, 2.08 ps closed loop (Y with the bench's H at fast) and 2.37 with the fb path:
    still over 2 ps without mend 3. Check the
