@@ -3,7 +3,7 @@ Mulvane review table
 
 Each finding of the design review of the plan (R1 to R10), each case of the second review of
 the plan (cases 1 to 4), each finding of the review of the first loop (R11 to R19) and of the
-wire-load sweep, the crossings, the reruns after their mends and the later modes (R20 to R30), with its
+wire-load sweep, the crossings, the reruns after their mends and the later modes (R20 to R31), with its
 failing case, its severity, the fix in the design, and the test or run that shows it closed.
 Figures name their run: ``signoff sim signoff/mulvane.toml BENCH --corner C`` (schematic, or
 model where the row says so) unless stated; "CI" is the whole sign-off run of ``.ci/run``
@@ -409,3 +409,13 @@ doubled-wire figure and margin.
      - in part the pump's first cycles after standby (R23, closed); the rest is under way
        (doc/notes/cosim-relock-slow.md)
      - open (signoff/pending cosim_lock) unless the README's whole run says met
+   * - R31 the output takes vdd's ripple past the regulator
+     - ripple bench (10 mV peak to peak on vdd, 1 to 250 MHz, closed loop; row ripple_jitter,
+       at most 2 ps) on c9eb2bd, 2026-12-22: 6.66 / 4.34 / 10.20 ps peak to peak at tt / slow /
+       fast, worst at 10 MHz, inside the loop's bandwidth where the loop takes out nothing
+     - medium
+     - not yet: an RC on the ring's vdd pin (the band switches' gates and the enable
+       inverter), the buffers' inputs off vdd, the regulator's rejection from 10 MHz up; with
+       the first two as quiet supplies in scratch decks at fast 2.37 ps is left, so the third is
+       needed too (doc/notes/ripple-jitter.md)
+     - open (signoff/pending ripple_jitter)
