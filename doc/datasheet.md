@@ -657,11 +657,12 @@ transmission gates' PMOS halves and their inverter) draw after them.
 Rows: match_spo -8.75 ps (+-50 ps), match_spur -77.3 dBc (at most -35), match_flags 0 of 256,
 met; match_icp_spread 18.3 % (at most 10 %), missed: seed 3's down sink draws -37 mV, and
 the sink keeps ~0.2 V of degeneration at vctrl = 0.30 V (doc/notes/cp-icp-mismatch.md).
-Three more attempts are in that note; the best, a pump without the dm buffer (the servo a PI)
-and with 0.22 V of degeneration (6a1d8a1, not adopted), gave 12.6 % on the match bench at tt
-(41.69 uA nominal; -1.4 / -7.6 / -12.6 / +12.0 % at seeds 1 to 4) with every pump row met at
-tt, slow and fast; the row needs ~0.40 V of Veff on the sink where ~0.28 V is left at vctrl =
-0.30 V. Before the degenerated sink (09def9e, 2026-12-21) the loop's Icp was 33.4 / 22.5 / 54.8 /
+Four more attempts are in that note; the best with every pump row run, a pump without the
+dm buffer (the servo a PI) and with 0.22 V of degeneration (6a1d8a1, not adopted), gave
+12.6 % on the match bench at tt (41.69 uA nominal; -1.4 / -7.6 / -12.6 / +12.0 % at seeds 1 to
+4) with every pump row met at tt, slow and fast; more degeneration (attempt 5, the match
+bench's decks on a scratch copy) gave 11.0 % for 5 to 6 % less Icp at vctrl = 0.30 V. The row
+needs ~0.40 V of Veff on the sink where ~0.28 V is left at vctrl = 0.30 V. Before the degenerated sink (09def9e, 2026-12-21) the loop's Icp was 33.4 / 22.5 / 54.8 /
 47.4 uA against 40.6 uA from the held ramps (the nominal lock-run pair was not run then); the
 offsets were -8.45 / -4.31 / -0.10 / +3.87 ps and the spur -77.8 dBc. Before the servo seed 3
 gave -73.5 ps (the up/down mismatch overran the dummy buffer). The doubled-wire figures of

@@ -69,9 +69,9 @@ Open after the first attempt: seed 3's -18 % takes a sink with more degeneration
 0.30 V leaves, or fewer devices in the chain that sets Icp (the input diode and the sink are
 two; the bias block's output mirror, outside the bench's draw, is a third in silicon). The
 gain calibration of the plan (design review R2), which would measure the loop's gain, would
-also take this spread. Attempts 2 to 4 below took both mends as far as they go.
+also take this spread. Attempts 2 to 5 below took both mends as far as they go.
 
-## Attempts 2 to 4 (2026-12-22)
+## Attempts 2 to 5 (2026-12-22)
 
 Scratch decks as above: the bias block and the pump at one corner, vctrl held, up = dn = 0,
 en = 1, operating point with the servo at its balance (its integrator open at DC), the match
@@ -177,6 +177,25 @@ of 82412c2, restored in d2a0c42). 6a1d8a1 is the record of the candidate: it tak
 sigma from ~11 to ~7 % and the worst of the four seeds from 18.3 to 12.6 %, with every row it
 touches met on the runs above.
 
+Attempt 5: attempt 4 with more degeneration still, paid for at the window's bottom: Rb 30
+kOhm, Rdn 6.2 kOhm (Rrn 12.4 kOhm), down switches 48 fins (Nrn_sw 12), the rest as attempt 4
+(a scratch copy of the pump; not committed). Scratch decks: nominal at 0.30 / 0.40 V 39.21 /
+41.36 uA (tt), 30.56 / 32.28 (slow), 51.54 / 54.66 (fast): Icp at 0.30 V is 5.2 / 5.3 / 5.7 %
+under its value at 0.40 V (3.4 / 4.3 / 2.4 % on the adopted pump), the sink keeping 49 mV of
+Vds there at tt; sink +4.73 %, diode -2.96 % a 15 mV, linear sigma 5.6 %; seeds 1 to 4 at tt
+-2.6 / -6.0 / -12.5 / +9.7 %; 40 seeds: sigma 6.1 %, 4 over 10 %. The match bench's own decks
+(benches/match.py's nominal() and one_seed() on the scratch copy at tt, outside signoff, two
+simulators at once; the same functions reproduce the adopted pump's seed 3 to 34.85 uA;
+2026-12-22): the loop's Icp 42.45 uA with no offsets, 42.03 / 39.97 / 37.77 / 46.64 uA at
+seeds 1 to 4, -1.0 / -5.8 / -11.0 / +9.9 %: 11.0 %, still missed; static phase offset -6.79 /
+-1.64 / -3.85 / -1.53 ps, spur -75.8 dBc at worst, no flag error in 256 checks. The pump bench
+was not run on it. Dropped: the row is still missed, and each further step of Rb / Rdn takes
+about half a point off seed 3 for about a point of Icp at 0.30 V (scratch decks at 32 / 6.5
+kOhm: seed 3 -12.0 %, Icp at 0.30 V 6.4 / 6.2 / 7.5 % under 0.40 V; at 35 / 7.2 kOhm: -11.3 %,
+8.2 / 7.5 / 10.1 % under, and slow's Icp at 0.40 V 4 % down). A pump whose Icp falls by the
+spread it removes, where the loop locks low in the window, has not narrowed the loop's
+bandwidth.
+
 ## Why the row is out of this pump's reach
 
 With the buffer gone what is left is two devices, the sink and the diode, each drawn at
@@ -186,10 +205,11 @@ Seed 3 draws -37.4 mV on the sink and +3.4 mV on the diode: under 10 % it needs 
 0.40 V; seed 4 draws +20.6 mV on the sink and -19.7 mV on the diode (both raise Icp): above
 0.35 V. The sink's drain has 0.284 V at vctrl = 0.30 V with 24-fin switches (0.269 V before),
 and Veff = I R + I / gm cannot pass what is left after its Vds (65 mV there) by more than
-I / gm (~0.06 V): ~0.28 V is what a sink at the bottom of the window holds, and the 30 / 6.6
-kOhm row above shows the cost of taking more. A sink regulated by an amplifier (Icp = V /
-Rdn) trades the sink's and the diode's Vt for the amplifier's offset, two or more devices over
-the same ~0.22 V: no better (an estimate; not built). Two ways that would pass the bench
+I / gm (~0.06 V): ~0.28 V is what a sink at the bottom of the window holds with its Icp there
+within ~4 % of mid-window; attempt 5 took 0.32 V (+4.73 % a 15 mV) and 5 to 6 % of Icp at
+0.30 V for 11.0 %. A sink regulated by an amplifier (Icp = V / Rdn) trades the sink's and
+the diode's Vt for the amplifier's offset, two or more devices over the same ~0.22 V: no
+better (an estimate; not built). Two ways that would pass the bench
 without helping in silicon were not taken: splitting the sink and the diode into parallel
 instances (each instance draws its own 15 mV, so the bench's spread falls by sqrt(n) while in
 silicon the area, and so the mismatch, is the same), and taking the sink's gate from the bias
