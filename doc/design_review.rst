@@ -340,8 +340,12 @@ doubled-wire figure and margin.
        it (analog/cp.sp; doc/notes/cp-icp-mismatch.md); row match_icp_spread (at most 10 %,
        the bandwidth row's share left after the corners' spread)
      - match bench at tt on b76fce4 (2026-12-22): 45.01 / 39.87 / 34.85 / 45.90 uA against
-       42.66 uA, 18.3 % at seed 3 (45 % before): missed, one attempt recorded; open
-       (signoff/pending match_icp_spread). The cost: Icp x R over corners moved from 6 % to
+       42.66 uA, 18.3 % at seed 3 (45 % before): missed. Attempts 2 to 5
+       (doc/notes/cp-icp-mismatch.md): best 12.64 % on 6a1d8a1 (no buffer on the dummy node,
+       more degeneration; every pump row met at three corners; not adopted), 11.0 % with more
+       degeneration at the cost of Icp at 0.30 V; the row needs about 0.40 V of the sink's
+       effective overdrive where about 0.28 V is left: out of reach for this pump, open for
+       the gain calibration (R2; signoff/pending match_icp_spread). The cost: Icp x R over corners moved from 6 % to
        14 % of flatness (R29)
    * - R25 N = 12 at fast locks far below vmid after the refit
      - the refit's smaller span (1.673 -> 1.522 at slow) puts band 0 at fast's vmid at
