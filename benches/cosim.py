@@ -88,6 +88,8 @@ STOP_EDGE = 28                # the run stops after ref edge 28 (= W + 27: 13 cy
                               # took 127031 steps and 1948 s (doc/notes/cosim-step-cost.md), to
                               # edge 28 about 101000 steps, 1550 s, and the fits 105 s
 LAST = 10                     # compared cycles at the end
+XTRTOL = 7                    # trtol with the bridges in the deck: ngspice's default, as in the
+                              # loop bench's transistor decks (doc/notes/cosim-step-cost.md)
 DIG = 1e-14                   # adc_bridge delays
 ST_EDGE = 10e-12              # status outputs' dac edges (probes only)
 
@@ -176,7 +178,11 @@ def deck(c, band, v0, tstop, vvp="cosim.vvp", out="cosim.data"):
     vec = (["v(ref)", "v(fb)", "v(outp)", "v(lup)", "v(ldn)", "v(xpll.xlpf.c1)"]
            + ["v(%s)" % n for n in CTLS] + ["v(st_%s)" % n for n in STATUS]
            + ["v(xpll.vctrl)", "v(xpll.vring)"])
-    lines += loop._run(loop.TSTEP, tstop, out, " ".join(vec))
+    run = loop._run(loop.TSTEP, tstop, out, " ".join(vec))
+    # ngspice cuts the truncation tolerance (trtol) when XSPICE event instances are in a deck;
+    # xtrtol puts back the value of the loop bench's decks (doc/notes/cosim-step-cost.md)
+    run.insert(1, "set xtrtol=%g" % XTRTOL)
+    lines += run
     return "\n".join(lines)
 
 

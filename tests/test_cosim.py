@@ -144,6 +144,33 @@ def test_deck_wires_one_input_and_one_output_vector():
         assert "%s_src" % n in text and "N%s_d2_n %s %s_b" % (n, n, n) in text
         assert "V%s_src" % n not in text                         # no source of its own
     assert ".ic v(xpll.vctrl)=0.390000" in text
+    # the truncation tolerance set back before the transient (the bridges' trtol cut)
+    lines = text.splitlines()
+    i = [k for k, ln in enumerate(lines) if ln.startswith("tran ")]
+    assert len(i) == 1 and lines[i[0] - 1] == "set xtrtol=%g" % cosim.XTRTOL
+
+
+def _points(folder, name, bridge, xtrtol):
+    """Time points of a 1 GHz sine into an RC (20 ns at a 1 ns largest step), with an
+    adc_bridge on the capacitor's node (BRIDGE) and xtrtol set (XTRTOL, or None)."""
+    deck = "\n".join(
+        ["* trtol with and without an XSPICE bridge",
+         "V1 a 0 SIN(0.5 0.5 1e9)", "R1 a b 1k", "C1 b 0 0.2p"]
+        + (["aadc [b] [d_b] mv_adc",
+            ".model mv_adc adc_bridge(in_low=0.5 in_high=0.5 rise_delay=1e-14 fall_delay=1e-14)"]
+           if bridge else [])
+        + [".control"] + (["set xtrtol=%g" % xtrtol] if xtrtol is not None else [])
+        + ["tran 1p 20n 0 1n", "let npts = length(time)", "print npts",
+           "echo mulvane_run_complete", ".endc", ".end", ""])
+    return spice.run(deck, Path(folder) / name, name, measures=("npts",))["npts"]
+
+
+def test_xtrtol_gives_the_bridged_deck_the_steps_of_the_plain_one(tmp_path):
+    plain = _points(tmp_path, "plain", False, None)
+    cut = _points(tmp_path, "cut", True, None)
+    back = _points(tmp_path, "back", True, cosim.XTRTOL)
+    assert cut > 1.5 * plain                 # ngspice's cut trtol with a bridge in the deck
+    assert back == plain
 
 
 def _run_wrapper_in_dcosim(folder, band=5, n_edges=18):
