@@ -81,12 +81,12 @@ CTLS = CODES + ("reg_en", "ring_en", "buf_en", "cp_en", "preset", "div_run", "pf
 STATUS = ("locked", "parked", "lol", "cal_fail", "ring_dead", "ready", "rlup", "rldn")
 NSEL = 2                      # N = 16
 K = W + 12                    # dividers' release; the first comparison is at ref edge K + 1
-STOP_EDGE = 28                # the run stops after ref edge 28 (= W + 27: 13 cycles after
-                              # cp_en), set by the CPU budget: the run costs about 15 ms of CPU
-                              # a step at tt, with steps of 2 ps (the largest) while the ring is
-                              # held and about 0.93 ps on average once it runs; to edge 34 it
-                              # took 127031 steps and 1948 s (doc/notes/cosim-step-cost.md), to
-                              # edge 28 about 101000 steps, 1550 s, and the fits 105 s
+STOP_EDGE = 45                # the run stops after ref edge 45 (= W + 44: 30 cycles after
+                              # cp_en), set by the CPU budget: with XTRTOL the run costs about
+                              # 14 ms of CPU a step at tt, 2018 steps every 4 ns while the ring
+                              # is held (the 2 ps largest step) and about 2230 once it runs; to
+                              # edge 42 it took 92344 steps, 1321.9 s, to edge 50 1544.4 s, and
+                              # the fits about 105 s (doc/notes/cosim-step-cost.md)
 LAST = 10                     # compared cycles at the end
 XTRTOL = 7                    # trtol with the bridges in the deck: ngspice's default, as in the
                               # loop bench's transistor decks (doc/notes/cosim-step-cost.md)
