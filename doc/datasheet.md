@@ -391,17 +391,24 @@ fits, so model_err_pct does not see it; doc/notes/loop-two-run.md).
 The whole PLL as transistors at tt, N = 16, with the control logic's RTL (rtl/mulvane_ctrl.sv,
 unchanged) in ngspice's d_cosim through Icarus making every control from the deck's own
 reference, fb and late flags: the wake from standby with band 5 and vctrl held, then the
-relock, to reference edge 28 (doc/loop.md, "The loop with the RTL in the run"). Run:
-`signoff sim signoff/mulvane.toml cosim --corner tt` on 79214e9, 2026-12-22.
+relock, to reference edge 45, 30 cycles after cp_en (doc/loop.md, "The loop with the RTL in the
+run"). Run: `signoff sim signoff/mulvane.toml cosim --corner tt` on b79eec9, 2026-12-22.
 
 | figure | tt | row |
 |---|---|---|
 | control edges against the logic's wake (17 checks) | 0 errors | cosim_sequence: 0, met |
-| first comparison (edge W + 13), fb lags + | +143.65 ps | |
-| lock_err_ps, worst of the last ten cycles | 130.42 ps | cosim_lock: <= 20 ps, missed (doc/notes/cosim-relock-slow.md) |
-| fb - ref at the stop / its change a cycle | -27.14 ps / -17.51 ps | |
-| the logic's locked output at the stop | 0 (64 clean cycles needed) | |
-| CPU of the bench | 1640.7 s | |
+| first comparison (edge W + 13), fb lags + | +143.32 ps | |
+| deepest undershoot (edge W + 23) | -37.94 ps | |
+| lock_err_ps, worst of the last ten cycles (edges 36 to 45) | 15.57 ps | cosim_lock: <= 20 ps, met (22 % margin) |
+| fb - ref at the stop / its change a cycle | -11.82 ps / +0.42 ps | |
+| outp's frequency over the last ten cycles | -111 ppm | |
+| the logic's locked output at the stop | 0 (26 of 64 clean cycles) | |
+| CPU of the bench (fits / run) | 1425.2 s (120.7 / 1302.7) | loop bench budget 30 min |
+
+Before (the same bench to edge 28, 2026-12-22): 38.32 ps on c59550d (cpu_s 1537.7) and
+130.42 ps on 79214e9 with the pump before R23 (cpu_s 1640.7), both missed: the runs ended in
+the relock, because the bridges' cut trtol doubled the running ring's steps
+(doc/notes/cosim-step-cost.md, doc/notes/cosim-relock-slow.md).
 
 ## Bias, regulator, vmid (benches/reg.py)
 

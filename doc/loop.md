@@ -107,7 +107,9 @@ The loop bench's lock run drives the logic's controls from sources placed where 
 puts their edges. The cosim bench puts the logic itself in the run: rtl/mulvane_ctrl.sv,
 unchanged, in ngspice's d_cosim through Icarus (simulation="ivlng"), inside a wrapper of the
 bench (benches/cosim_top.sv), with every analog block of analog/mulvane_pll.sp as transistors,
-at tt, N = 16, at the loop bench's 2 ps largest step and options.
+at tt, N = 16, at the loop bench's 2 ps largest step and options, with ngspice's default
+truncation tolerance set back (xtrtol = 7: ngspice cuts trtol to 1 when XSPICE bridges are
+in a deck, which doubled the running steps; doc/notes/cosim-step-cost.md).
 
 - In: the deck's reference pin (after its two plain INVx2), fb, lup and ldn, each through an
   adc_bridge at vdd/2 with 10 fs delays (XSPICE's default is 1 ns). The logic's clock is the
@@ -134,8 +136,10 @@ at tt, N = 16, at the loop bench's 2 ps largest step and options.
   on every control edge is the logic's: reg_en at W = 1, ring and buffers at W + 8, dividers and
   detector at W + 12, pump at W + 14, and the relock with the detector's late flags in the lock
   detector.
-- The run stops after reference edge 28 (W + 27), set by the CPU budget: about 15 ms of CPU a
-  step, held ring or running (doc/notes/cosim-step-cost.md).
+- The run stops after reference edge 45 (W + 44, 30 cycles after cp_en), set by the CPU
+  budget: about 14 ms of CPU a step, 2018 steps every 4 ns with the ring held (the 2 ps
+  largest step) and about 2230 once it runs (doc/notes/cosim-step-cost.md). The row's ten
+  edges are edges 36 to 45.
 
 Figures (`signoff sim signoff/mulvane.toml cosim --corner tt`): band, vctrl_v, kvco_ghz_v
 (fits), ready, first_err_ps (ref edge W + 13), lock_err_ps and lock_mean_ps (the last ten
@@ -147,30 +151,37 @@ parked cleared on W, no lol, cal_fail or ring_dead; row cosim_sequence), cpu_s.
 
 Runs (each `signoff sim signoff/mulvane.toml cosim --corner tt`, 2026-12-22):
 
-| figure | 79214e9 (stop after edge 28) | 337e9a6 (stop after edge 34) | row |
-|---|---|---|---|
-| band / vctrl held / Kvco (fits) | 5 / 0.3935 V / 11.05 GHz/V | 5 / 0.3935 V / 11.05 GHz/V | |
-| ready / locked at the stop | 1 / 0 | 1 / 0 | |
-| first_err_ps (edge W + 13) | +143.65 | +143.65 | |
-| lock_err_ps / lock_mean_ps | 130.42 / +47.34 | 61.65 / -33.91 | cosim_lock: <= 20 ps, missed |
-| last_err_ps / err_slope_ps | -27.14 / -17.51 | -61.65 / -8.08 | |
-| fout_err_ppm / fb_count_ok | +4131 / 0 | +2300 / 1 | |
-| rtl_flagged_last10 / rtl_clean_cycles | 6 / 4 | 0 / 10 | |
-| ctl_checks / ctl_errors | 17 / 0 | 17 / 3 (0 with 3cf12b3's checks) | cosim_sequence: 0, met |
-| CPU: fits / run / bench | 118.2 / 1520.7 / 1640.7 s | 105.0 / 1948.1 / 2056.7 s (over budget) | |
+| figure | b79eec9 (xtrtol, stop after edge 45) | c59550d (stop after edge 28) | 79214e9 (edge 28, pump before R23) | 337e9a6 (edge 34) | row |
+|---|---|---|---|---|---|
+| band / vctrl held / Kvco (fits) | 5 / 0.3935 V / 11.05 GHz/V | the same | the same | the same | |
+| ready / locked at the stop | 1 / 0 | 1 / 0 | 1 / 0 | 1 / 0 | |
+| first_err_ps (edge W + 13) | +143.32 | +143.58 | +143.65 | +143.65 | |
+| lock_err_ps / lock_mean_ps | 15.57 / -13.35 | 38.32 / -28.03 | 130.42 / +47.34 | 61.65 / -33.91 | cosim_lock: <= 20 ps; met on b79eec9 |
+| last_err_ps / err_slope_ps | -11.82 / +0.42 | -29.06 / +3.90 | -27.14 / -17.51 | -61.65 / -8.08 | |
+| fout_err_ppm / fb_count_ok | -111 / 1 | +1628 / 1 | +4131 / 0 | +2300 / 1 | |
+| rtl_flagged_last10 / rtl_clean_cycles | 0 / 26 | 1 / 9 | 6 / 4 | 0 / 10 | |
+| ctl_checks / ctl_errors | 17 / 0 | 17 / 0 | 17 / 0 | 17 / 3 (0 with 3cf12b3's checks) | cosim_sequence: 0, met |
+| CPU: fits / run / bench | 120.7 / 1302.7 / 1425.2 s | 113.7 / 1421.6 / 1537.7 s | 118.2 / 1520.7 / 1640.7 s | 105.0 / 1948.1 / 2056.7 s (over budget) | |
+
+Two scratch runs of the same bench with xtrtol (d5481e3 with the stop moved): after edge 42,
+lock_err_ps 18.38 (edge 33), cpu_s 1429.4; after edge 50, 13.00 ps (edge 41), cpu_s 1648.4.
+The errors at the edges that the runs share agree within 0.5 ps with the run on c59550d, so
+xtrtol changed the cost, not the relock.
 
 The sequence is the logic's own and as doc/logic.md gives it: every enable on its edge, the pins
 72.0 to 76.2 ps after the reference pin (the run on 337e9a6), the codes held, no loss of lock,
-and the logic's synchronised lup set in the first eight cycles with the pump on, while fb was
-78 ps or more late (the run on 337e9a6). The relock is not within 20 ps by the stop: the error crosses zero
-about 99 ns after W and undershoots to -61.7 ps by edge 34, still moving 8 ps a cycle, where the
-model with the RTL relocks in 92 ns. In part the pump's first cycles after the wake: it gives
-under an eighth of its charge in the first three (doc/notes/cosim-relock-slow.md; the rest
-open). The logic's locked
-output stays 0: the lock detector needs 64 clean cycles from cp_en, past any run inside the
-budget.
+and the logic's synchronised lup set in the first cycles with the pump on while fb was late.
+With the held pump (since c59550d) the relock is fast and undershoots (the run on b79eec9):
+143.3 ps at the first comparison, 141.3 at cp_en (W + 14), then 117.0, 76.6, 37.3, 6.3 and
+-14.6 ps, the deepest -37.9 ps at edge 24 (W + 23), and back through R C1 to -19.9 ps at edge
+32, -15.6 at 36 and -11.8 at 45, 0.4 ps a cycle at the end. The row's ten edges (36 to 45)
+hold -15.6 to -11.8 ps: met, 22 % of margin. The tail is C1's excess draining through R C1
+(197.5 ns); part of it may come from the held vctrl, which runs the ring about 500 ppm fast
+before cp_en (the fits' deck's point, not the whole deck's; doc/notes/cosim-relock-slow.md).
+The logic's locked output stays 0: its detector had counted 26 clean cycles at the stop, of
+the 64 it needs.
 
 ![The cosim run at tt](plots/cosim_tt.png)
 
 doc/plots/cosim_tt.png is generated by `python3 benches/plot_cosim.py OUT.png RUN_DIR TITLE`
-from the run on 79214e9.
+from the run on b79eec9.

@@ -1,4 +1,4 @@
-# cosim bench: the relock on transistors with the RTL misses the lock row in the run
+# cosim bench: the relock on transistors with the RTL missed the lock row in the run
 
 What failed: row cosim_lock. `signoff sim signoff/mulvane.toml cosim --corner tt` on 79214e9
 (2026-12-22, stop after reference edge 28): lock_err_ps 130.42 ps against 20 ps, last_err_ps
@@ -36,9 +36,45 @@ integrates that error into C1 and undershoots. Which of the pump's parked nodes 
 current back, and whether the settling run's pump (never parked there) hides it, were not
 isolated.
 
-Fix: none yet. The row stays as it is (the specification's lock limit over the run's last ten
+Fix (then): none. The row stays as it is (the specification's lock limit over the run's last ten
 cycles) and is missed; the run's length is set by the CPU budget (doc/notes/cosim-step-cost.md),
 which leaves 13 cycles with the pump on, against the relock row's 300 ns. Open: the pump's start
 after standby (its parked nodes against its first pulses), a settling run of the wake with the
 regulator's wake and the pump's enable in it, and the model on the same sequence, to find which
 part the model and the settling run leave out.
+
+## With the held pump (c59550d): the run ended in the relock's undershoot
+
+What failed: row cosim_lock again, by less. `signoff sim signoff/mulvane.toml cosim --corner tt`
+on c59550d (2026-12-22, stop after edge 28): lock_err_ps 38.32, lock_mean_ps -28.03,
+last_err_ps -29.06, err_slope_ps +3.90, fout_err_ppm +1628, fb_count_ok 1, ctl_errors 0 of 17,
+cpu_s 1537.7 (fits 113.7, run 1421.6).
+
+What the run shows (its compared edges and waveforms): the pump no longer stalls. From the
+first comparison the error goes 143.6, 141.5 (edge W + 14, cp_en), then 116.9, 76.4, 37.0, 6.0,
+-14.9, -27.7, -34.8, -37.9, -38.3 ps (edge 24), and back at about 3 ps a cycle to -29.1 ps at
+edge 28. C1 rises 0.26 mV (0.39349 to 0.39375 V by edge 22) while the first error is taken out,
+while the ring ran +460 to +525 ppm fast at the held vctrl before cp_en (the fits' deck against
+the whole deck); from edge 24 to 28 vctrl sits 0.34 to 0.41 mV below C1 at the reference edges.
+The undershoot then drains through R C1 (197.5 ns). The row's ten edges (19 to 28) began four cycles after cp_en, inside the
+correction, and ended at the undershoot's deepest part: a loop relocking this way cannot show
+20 ps over those edges, and the run could not go further within the CPU budget.
+
+Cause: the run's length, not the relock. Each step of the run cost as much as the loop bench's
+but took twice as many steps once the ring ran, because ngspice cuts trtol with XSPICE bridges
+in the deck (doc/notes/cosim-step-cost.md).
+
+Fix: the deck sets xtrtol = 7 (the loop bench's integration), which halves the running steps,
+and the run stops after edge 45, 30 cycles after cp_en, for less CPU than edge 28 took. The
+relock itself is unchanged (errors within 0.5 ps of the run on c59550d to edge 28). Runs
+(2026-12-22, tt), worst |fb - ref| over the last ten compared edges: stop after edge 42 (scratch,
+d5481e3 with STOP_EDGE 42) 18.38 ps, edges -18.38 at 33 to -12.78 at 42, cpu_s 1429.4; after
+edge 50 (scratch) 13.00 ps, -13.00 at 41 to -10.51 at 50, cpu_s 1648.4; the bench as committed,
+after edge 45 (b79eec9): 15.57 ps over edges 36 to 45, cpu_s 1425.2, met (doc/loop.md, "The loop
+with the RTL in the run").
+
+Open: the tail. The error stays between -13 and -10 ps from edge 41 to 50 and drains at 0.3
+ps a cycle (R C1). Part of it may come from the held vctrl, which runs the ring 460 to 525 ppm
+fast before cp_en because it is the fits' deck's 4.0 GHz point, not the whole deck's lock point
+that standby would hold; a held vctrl from a whole-deck run would remove that, at the price of
+that run's CPU. Not tried, and how much of the tail it makes was not isolated.
