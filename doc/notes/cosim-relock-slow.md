@@ -53,12 +53,13 @@ cpu_s 1537.7 (fits 113.7, run 1421.6).
 What the run shows (its compared edges and waveforms): the pump no longer stalls. From the
 first comparison the error goes 143.6, 141.5 (edge W + 14, cp_en), then 116.9, 76.4, 37.0, 6.0,
 -14.9, -27.7, -34.8, -37.9, -38.3 ps (edge 24), and back at about 3 ps a cycle to -29.1 ps at
-edge 28. C1 rises 0.26 mV (0.39349 to 0.39375 V by edge 22) while the first error is taken out,
-while the ring ran +460 to +525 ppm fast at the held vctrl before cp_en (the fits' deck against
-the whole deck); from edge 24 to 28 vctrl sits 0.34 to 0.41 mV below C1 at the reference edges.
-The undershoot then drains through R C1 (197.5 ns). The row's ten edges (19 to 28) began four cycles after cp_en, inside the
-correction, and ended at the undershoot's deepest part: a loop relocking this way cannot show
-20 ps over those edges, and the run could not go further within the CPU budget.
+edge 28. C1 rises 0.26 mV (0.39349 to 0.39375 V by edge 22) while the first error is taken out;
+before cp_en the ring ran +460 to +525 ppm fast at the held vctrl (the fits' deck against the
+whole deck); from edge 24 to 28 vctrl sits 0.34 to 0.41 mV below C1 at the reference edges. The
+undershoot then drains through R C1 (197.5 ns). The row's ten edges (19 to 28) began four
+cycles after cp_en, inside the correction, and ended at the undershoot's deepest part: a loop
+relocking this way cannot show 20 ps over those edges, and the run could not go further within
+the CPU budget.
 
 Cause: the run's length, not the relock. Each step of the run cost as much as the loop bench's
 but took twice as many steps once the ring ran, because ngspice cuts trtol with XSPICE bridges
