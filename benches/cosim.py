@@ -6,8 +6,9 @@ the edges that doc/logic.md gives. Here the logic makes them: its clock is the d
 reference pin, it reads the deck's fb, lup and ldn, and its outputs drive the deck's controls.
 
   deck    every analog block as transistors (analog/mulvane_pll.sp), as the loop bench's lock
-          run, at its largest step (loop.TSTEP) and options; the reference through two plain
-          INVx2 (drive.clock_edges), edges from T0 every 4 ns.
+          run, at its largest step (loop.TSTEP) and options, and its truncation tolerance
+          (XTRTOL: ngspice cuts trtol when XSPICE bridges are in a deck); the reference through
+          two plain INVx2 (drive.clock_edges), edges from T0 every 4 ns.
   logic   benches/cosim_top.sv around rtl/mulvane_ctrl.sv, compiled here by iverilog into the
           run's folder. The deck's ref, fb, lup and ldn pins reach it through adc_bridges
           (threshold vdd/2, 10 fs); its 12 controls leave through dac_bridges whose outputs
