@@ -6,8 +6,9 @@ the edges that doc/logic.md gives. Here the logic makes them: its clock is the d
 reference pin, it reads the deck's fb, lup and ldn, and its outputs drive the deck's controls.
 
   deck    every analog block as transistors (analog/mulvane_pll.sp), as the loop bench's lock
-          run, at its largest step (loop.TSTEP) and options; the reference through two plain
-          INVx2 (drive.clock_edges), edges from T0 every 4 ns.
+          run, at its largest step (loop.TSTEP) and options, and its truncation tolerance
+          (XTRTOL: ngspice cuts trtol when XSPICE bridges are in a deck); the reference through
+          two plain INVx2 (drive.clock_edges), edges from T0 every 4 ns.
   logic   benches/cosim_top.sv around rtl/mulvane_ctrl.sv, compiled here by iverilog into the
           run's folder. The deck's ref, fb, lup and ldn pins reach it through adc_bridges
           (threshold vdd/2, 10 fs); its 12 controls leave through dac_bridges whose outputs
@@ -81,13 +82,15 @@ CTLS = CODES + ("reg_en", "ring_en", "buf_en", "cp_en", "preset", "div_run", "pf
 STATUS = ("locked", "parked", "lol", "cal_fail", "ring_dead", "ready", "rlup", "rldn")
 NSEL = 2                      # N = 16
 K = W + 12                    # dividers' release; the first comparison is at ref edge K + 1
-STOP_EDGE = 28                # the run stops after ref edge 28 (= W + 27: 13 cycles after
-                              # cp_en), set by the CPU budget: the run costs about 15 ms of CPU
-                              # a step at tt, with steps of 2 ps (the largest) while the ring is
-                              # held and about 0.93 ps on average once it runs; to edge 34 it
-                              # took 127031 steps and 1948 s (doc/notes/cosim-step-cost.md), to
-                              # edge 28 about 101000 steps, 1550 s, and the fits 105 s
+STOP_EDGE = 45                # the run stops after ref edge 45 (= W + 44: 30 cycles after
+                              # cp_en), set by the CPU budget: with XTRTOL the run costs about
+                              # 14 ms of CPU a step at tt, 2018 steps every 4 ns while the ring
+                              # is held (the 2 ps largest step) and about 2230 once it runs; to
+                              # edge 42 it took 92344 steps, 1321.9 s, to edge 50 1544.4 s, and
+                              # the fits about 105 s (doc/notes/cosim-step-cost.md)
 LAST = 10                     # compared cycles at the end
+XTRTOL = 7                    # trtol with the bridges in the deck: ngspice's default, as in the
+                              # loop bench's transistor decks (doc/notes/cosim-step-cost.md)
 DIG = 1e-14                   # adc_bridge delays
 ST_EDGE = 10e-12              # status outputs' dac edges (probes only)
 
@@ -176,7 +179,11 @@ def deck(c, band, v0, tstop, vvp="cosim.vvp", out="cosim.data"):
     vec = (["v(ref)", "v(fb)", "v(outp)", "v(lup)", "v(ldn)", "v(xpll.xlpf.c1)"]
            + ["v(%s)" % n for n in CTLS] + ["v(st_%s)" % n for n in STATUS]
            + ["v(xpll.vctrl)", "v(xpll.vring)"])
-    lines += loop._run(loop.TSTEP, tstop, out, " ".join(vec))
+    run = loop._run(loop.TSTEP, tstop, out, " ".join(vec))
+    # ngspice cuts the truncation tolerance (trtol) when XSPICE event instances are in a deck;
+    # xtrtol puts back the value of the loop bench's decks (doc/notes/cosim-step-cost.md)
+    run.insert(1, "set xtrtol=%g" % XTRTOL)
+    lines += run
     return "\n".join(lines)
 
 
