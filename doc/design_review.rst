@@ -404,15 +404,21 @@ doubled-wire figure and margin.
        (R2) that would take the spread out altogether
      - open: the bandwidth row is met at every corner with its 8 % at slow (the README's
        whole run); the margin is under the wire-load check's 10 %
-   * - R30 the relock on transistors with the RTL in the run is slower than the model's
+   * - R30 the relock on transistors with the RTL in the run looked slower than the model's
      - cosim bench at tt (the whole PLL as transistors, the RTL in d_cosim): the wake's
-       +143.6 ps first error is not inside 20 ps by the run's last ten edges: 130.42 ps on
-       79214e9 (pump with parked nodes), 38.32 ps in the whole run on the held pump (the
-       project's CI on c59550d); the model relocks in 92 ns
+       +143.6 ps first error was not inside 20 ps over the run's last ten edges: 130.42 ps on
+       79214e9 (pump with parked nodes), 38.32 ps on c59550d (held pump), where the model
+       relocks in 92 ns
      - high
-     - in part the pump's first cycles after standby (R23, closed); the rest is under way
-       (doc/notes/cosim-relock-slow.md)
-     - open (signoff/pending cosim_lock) unless the README's whole run says met
+     - the pump's first cycles after standby (R23, closed); then the run's length: ngspice cuts
+       its truncation tolerance from 7 to 1 when a deck holds XSPICE bridges, which doubled the
+       running steps, so the run had to stop at edge 28, inside the relock's undershoot. The
+       deck sets xtrtol = 7 (the loop bench's decks' tolerance; the error at every edge to 28
+       moved under 0.5 ps) and runs to edge 45, 30 cycles with the pump on
+       (doc/notes/cosim-step-cost.md, doc/notes/cosim-relock-slow.md)
+     - tests/test_cosim.py (the tolerance with a bridge, known answer); cosim bench at tt on
+       b79eec9 (2026-12-22): lock_err_ps 15.57 (20), cosim_sequence 0 errors, cpu_s 1425.2
+       (1537.7 to edge 28 before). Closed if the README's whole run agrees
    * - R31 the output takes vdd's ripple past the regulator
      - ripple bench (10 mV peak to peak on vdd, 1 to 250 MHz, closed loop; row ripple_jitter,
        at most 2 ps) on c9eb2bd, 2026-12-22: 6.66 / 4.34 / 10.20 ps peak to peak at tt / slow /
