@@ -1,14 +1,19 @@
 * Mulvane: 4 GHz integer-N supply-regulated ring PLL, top level (wiring only).
 * Not a listed cell: benches .include it after $SIGNOFF_NETLIST, which holds the leaf blocks.
 * Ports: vdd vss ref band2 band1 band0 nsel1 nsel0 reg_en ring_en buf_en cp_en preset div_run
-*        pfd_rstb outp outn fb lup ldn
+*        pfd_rstb outp outn fb lup ldn outq outqn
 * ring_en is added to the plan's port list: the ring's enable holds p0 low and n0 high until
 * the control logic has seen vring settle after reg_en, so that the ring cannot wake latched.
 * buf_en (design review R14) parks both buffers with defined outputs and no static current; the
 * logic raises it with ring_en, four reference edges before the dividers are released (R16).
+* outq/outqn (the specification, "Later work"): the Q output, a third buffer on p2/n2, 90 degrees
+* behind outp/outn; added at the end of the port list. A dummy buffer on p0/n0, its outputs
+* loaded as the Q buffer's (20 fF each side), gives stage 0 the same two buffer inputs as stage 2,
+* so that I to Q (stages 1 and 2) spans one loaded and one bare stage, as Q to I-bar (stages 3
+* and 0) does. The ring's fixed load Cf gives the added input's capacitance back (analog/ring.sp).
 * Every local net carries {cwire} of estimated wire load.
 .subckt mulvane_pll vdd vss ref band2 band1 band0 nsel1 nsel0 reg_en ring_en buf_en cp_en preset
-+ div_run pfd_rstb outp outn fb lup ldn
++ div_run pfd_rstb outp outn fb lup ldn outq outqn
 * bias: resistor-referenced currents, off in standby with the regulator
 Xbias vdd vss reg_en ib_cp ib_reg bias
 * centre-of-window reference for the filter's preset
@@ -24,6 +29,11 @@ Xring vdd vring vss ring_en band2 band1 band0 p0 n0 p1 n1 p2 n2 p3 n3 ring
 * output buffer (drives the link's 20 fF, outside this cell) and the divider's buffer
 Xbout vdd vss buf_en p0 n0 outp outn buf
 Xbdiv vdd vss buf_en p2 n2 dclk dclkb buf
+* Q buffer (the link's 20 fF, outside this cell) and the dummy on p0/n0 with the same load inside
+Xbq vdd vss buf_en p2 n2 outq outqn buf
+Xbdum vdd vss buf_en p0 n0 dmp dmn buf
+Cdm_p dmp vss {20f*cfac}                  $ as the link's load on outq
+Cdm_n dmn vss {20f*cfac}                  $ as the link's load on outqn
 * dividers: /2 then /6,7,8; div_run is their asynchronous reset (low = held)
 Xd2 vdd vss dclk div_run q2 q2b div2
 Xd678 vdd vss q2 div_run nsel1 nsel0 fb div678
@@ -47,6 +57,8 @@ Cw_p3 p3 vss {cwire}
 Cw_n3 n3 vss {cwire}
 Cw_dclk dclk vss {cwire}
 Cw_dclkb dclkb vss {cwire}
+Cw_dmp dmp vss {cwire}
+Cw_dmn dmn vss {cwire}
 Cw_q2 q2 vss {cwire}
 Cw_q2b q2b vss {cwire}
 .ends mulvane_pll

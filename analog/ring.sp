@@ -5,8 +5,9 @@
 *   vdd           : only for the band decoder and the enable inverter (controls swing 0..vdd)
 *   band2..band0  : band code, 0 = slowest (all seven segments in), 7 = fastest (all out)
 *   en            : 0 holds p0 low and n0 high (to vring); 1 runs the ring
-*   p0..n3        : stage outputs, swing 0..vring; p0/n0 feed the output buffer, p2/n2 the
-*                   divider's buffer
+*   p0..n3        : stage outputs, swing 0..vring; p0/n0 feed the output buffer and a dummy
+*                   buffer, p2/n2 the divider's buffer and the Q buffer (outq/outqn, 90 degrees
+*                   behind outp); p1/n1 and p3/n3 feed nothing outside the ring
 *
 * Loop: pk = INV(p(k-1)), nk = INV(n(k-1)) for k = 1..3; the last stage is crossed:
 * p0 = INV(n3), n0 = INV(p3). Differentially four inversions and the cross: it oscillates. The
@@ -54,6 +55,23 @@
 * Per output: Cf 0.944 fF fixed (band 7 at ~4.16 GHz at slow's vmid, ~4.06 GHz with the wire
 * doubled, so that N = 16 locks at or below vmid), segments 1..7: 0.794, 0.724, 0.658, 0.596,
 * 0.574, 0.519, 0.469 fF (x cfac), 4.33 fF in all.
+* Quadrature outputs: p0/n0 and p2/n2 each carry two buffer inputs (output + dummy, divider + Q),
+* p1/n1 and p3/n3 none, so I to Q (stages 1 and 2) and Q to I-bar (stages 3 and 0) each span
+* one loaded and one bare stage. The second input's load is taken off Cf on those four outputs:
+* Cf 0.44 fF there, 0.944 fF on the others (doc/notes/quad-cf-corners.md). Arithmetic:
+*   buffer input, charge per swing over the swing (the buffer bench's cin deck, a 4 GHz sine
+*   0..0.40 V on inp and inn, p / n side): tt 0.609 / 0.611 fF, slow 0.561 / 0.564 fF, fast
+*   0.695 / 0.695 fF; over cfac: 0.610, 0.469, 0.869 fF.
+*   0.944 - 0.610 = 0.334 fF: the ring bench read +0.30 / +0.96 / -0.28 % at vmid (band 3, tt /
+*   slow / fast): the input loads the edge less than its whole-swing charge says.
+*   Scratch decks (band 3 at vmid): Cf 0.38 fF +0.17 %, 0.44 fF -0.01 % at tt, so the input
+*   acts as 0.944 - 0.44 = 0.50 fF at tt (0.83 of its charge); Cf = 0.44 fF x cfac.
+*   The input is device capacitance behind Cc (6 fF x cfac), growing at fast (cold, higher gain:
+*   more Miller) and shrinking at slow, while Cf scales with cfac: at slow 1.2 x 0.504 = 0.605 fF
+*   was taken off against ~0.47 fF added (+0.57 % at vmid), at fast 0.8 x 0.504 = 0.403 fF
+*   against ~0.58 fF (-0.51 %). No single Cf x cfac holds all three within 0.3 %: the slow to
+*   fast spread is ~1.1 % for any value; 0.44 centres tt, and the top band at rc_fast (ff,
+*   -40 C, R and C +20 %) reads 4.005 GHz at 0.50 V, above the 4.001 GHz it read before.
 .subckt ring vdd vring vss en band2 band1 band0 p0 n0 p1 n1 p2 n2 p3 n3
 *
 * ---- band decoder on vdd: in_j high = segment j in (band < j), out_j = NOT in_j grounds its plate.
@@ -155,13 +173,13 @@ Nm_p_p0 d_p0 n3 vring vring pmos_lvt nfin=96 l=21n $ rise: 4 x 24, P/N 96/72 bal
 Ro_p0 d_p0 p0 {1.5k*rfac}                        $ threshold-free part of the stage delay: 6 k / 4
 Nx_n_p0 p0 n0 vss vss nmos_lvt nfin=12 l=42n      $ cross-coupled pair: 4 x 3, ~1/6 of the main cell,
 Nx_p_p0 p0 n0 vring vring pmos_lvt nfin=12 l=42n  $ holds p0 opposite n0 without slowing the edge
-Cf_p0 p0 vss {0.944f*cfac}                        $ fixed part of the load: sets band 7 (~4.16 GHz at slow, vmid)
+Cf_p0 p0 vss {0.44f*cfac}                         $ 0.944 less a buffer input's ~0.50 fF (two buffers here, header)
 Nm_n_n0 d_n0 p3 vss vss nmos_lvt nfin=72 l=21n    $ as p0
 Nm_p_n0 d_n0 p3 vring vring pmos_lvt nfin=96 l=21n $ as p0
 Ro_n0 d_n0 n0 {1.5k*rfac}                        $ as p0
 Nx_n_n0 n0 p0 vss vss nmos_lvt nfin=12 l=42n      $ as p0
 Nx_p_n0 n0 p0 vring vring pmos_lvt nfin=12 l=42n  $ as p0
-Cf_n0 n0 vss {0.944f*cfac}                        $ as p0
+Cf_n0 n0 vss {0.44f*cfac}                         $ as p0
 Cw_d_p0 d_p0 vss {cwire}
 Cw_d_n0 d_n0 vss {cwire}
 *
@@ -171,13 +189,13 @@ Nm_p_p1 d_p1 p0 vring vring pmos_lvt nfin=96 l=21n $ as stage 0
 Ro_p1 d_p1 p1 {1.5k*rfac}                        $ as stage 0
 Nx_n_p1 p1 n1 vss vss nmos_lvt nfin=12 l=42n      $ as stage 0
 Nx_p_p1 p1 n1 vring vring pmos_lvt nfin=12 l=42n  $ as stage 0
-Cf_p1 p1 vss {0.944f*cfac}                        $ as stage 0
+Cf_p1 p1 vss {0.944f*cfac}                        $ fixed part of the load: sets band 7 (~4.16 GHz at slow, vmid)
 Nm_n_n1 d_n1 n0 vss vss nmos_lvt nfin=72 l=21n    $ as stage 0
 Nm_p_n1 d_n1 n0 vring vring pmos_lvt nfin=96 l=21n $ as stage 0
 Ro_n1 d_n1 n1 {1.5k*rfac}                        $ as stage 0
 Nx_n_n1 n1 p1 vss vss nmos_lvt nfin=12 l=42n      $ as stage 0
 Nx_p_n1 n1 p1 vring vring pmos_lvt nfin=12 l=42n  $ as stage 0
-Cf_n1 n1 vss {0.944f*cfac}                        $ as stage 0
+Cf_n1 n1 vss {0.944f*cfac}                        $ as p1
 Cw_d_p1 d_p1 vss {cwire}
 Cw_d_n1 d_n1 vss {cwire}
 *
@@ -187,13 +205,13 @@ Nm_p_p2 d_p2 p1 vring vring pmos_lvt nfin=96 l=21n $ as stage 0
 Ro_p2 d_p2 p2 {1.5k*rfac}                        $ as stage 0
 Nx_n_p2 p2 n2 vss vss nmos_lvt nfin=12 l=42n      $ as stage 0
 Nx_p_p2 p2 n2 vring vring pmos_lvt nfin=12 l=42n  $ as stage 0
-Cf_p2 p2 vss {0.944f*cfac}                        $ as stage 0
+Cf_p2 p2 vss {0.44f*cfac}                         $ as p0: divider and Q buffers here
 Nm_n_n2 d_n2 n1 vss vss nmos_lvt nfin=72 l=21n    $ as stage 0
 Nm_p_n2 d_n2 n1 vring vring pmos_lvt nfin=96 l=21n $ as stage 0
 Ro_n2 d_n2 n2 {1.5k*rfac}                        $ as stage 0
 Nx_n_n2 n2 p2 vss vss nmos_lvt nfin=12 l=42n      $ as stage 0
 Nx_p_n2 n2 p2 vring vring pmos_lvt nfin=12 l=42n  $ as stage 0
-Cf_n2 n2 vss {0.944f*cfac}                        $ as stage 0
+Cf_n2 n2 vss {0.44f*cfac}                         $ as p0
 Cw_d_p2 d_p2 vss {cwire}
 Cw_d_n2 d_n2 vss {cwire}
 *
@@ -203,13 +221,13 @@ Nm_p_p3 d_p3 p2 vring vring pmos_lvt nfin=96 l=21n $ as stage 0
 Ro_p3 d_p3 p3 {1.5k*rfac}                        $ as stage 0
 Nx_n_p3 p3 n3 vss vss nmos_lvt nfin=12 l=42n      $ as stage 0
 Nx_p_p3 p3 n3 vring vring pmos_lvt nfin=12 l=42n  $ as stage 0
-Cf_p3 p3 vss {0.944f*cfac}                        $ as stage 0
+Cf_p3 p3 vss {0.944f*cfac}                        $ as p1
 Nm_n_n3 d_n3 n2 vss vss nmos_lvt nfin=72 l=21n    $ as stage 0
 Nm_p_n3 d_n3 n2 vring vring pmos_lvt nfin=96 l=21n $ as stage 0
 Ro_n3 d_n3 n3 {1.5k*rfac}                        $ as stage 0
 Nx_n_n3 n3 p3 vss vss nmos_lvt nfin=12 l=42n      $ as stage 0
 Nx_p_n3 n3 p3 vring vring pmos_lvt nfin=12 l=42n  $ as stage 0
-Cf_n3 n3 vss {0.944f*cfac}                        $ as stage 0
+Cf_n3 n3 vss {0.944f*cfac}                        $ as p1
 Cw_d_p3 d_p3 vss {cwire}
 Cw_d_n3 d_n3 vss {cwire}
 *

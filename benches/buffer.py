@@ -49,18 +49,38 @@ POINTS = ((0.30, 0), (0.40, 3), (0.50, 7))
 MC_POINT = (0.40, 3)
 SEEDS = 20
 SIGMA = 0.015
+# the Q buffer and the dummy are drawn last, so each seed keeps its draws for the other blocks
 MC_BLOCKS = (("xring", "ring"), ("xreg", "reg"), ("xbias", "bias"), ("xbout", "buf"),
-             ("xbdiv", "buf"))
+             ("xbdiv", "buf"), ("xbq", "buf"), ("xbdum", "buf"))
+
+
+def quadrature_deg(t, i, q, level, t_from):
+    """Phase of Q behind I in degrees: per cycle of I (rising crossings of LEVEL after
+    T_FROM), the delay from I's rising crossing to Q's next rising crossing over that cycle's
+    period, times 360; the mean over the cycles. Raises MeasureError with fewer than five
+    cycles, or when a cycle of I holds no rising edge of Q or more than one."""
+    ri = measure.edges(t, i, level, True)
+    rq = measure.edges(t, q, level, True)
+    ri = ri[ri >= t_from]
+    if len(ri) < 6:
+        raise measure.MeasureError("%d rising edges of I after settling: too few" % len(ri))
+    ph = []
+    for a, b in zip(ri[:-1], ri[1:]):
+        e = rq[(rq > a) & (rq <= b)]
+        if len(e) != 1:
+            raise measure.MeasureError("%d rising edges of Q in one cycle of I" % len(e))
+        ph.append((e[0] - a) / (b - a) * 360.0)
+    return float(np.mean(ph))
 
 
 def run_point(c, folder, vctrl, band, alters="", name=None):
-    """(swing V, duty %, f Hz) of outp at one point."""
+    """(swing V, duty %, f Hz, phase of outq behind outp in degrees) of outp at one point."""
     name = name or "buf_v%03d_b%d" % (round(vctrl * 1000), band)
     guess = max(0.8e9, 1.0e9 + 15e9 * (vctrl - 0.30))
     tstop = vco.T_RUN + vco.SETTLE + (vco.CYCLES + 2.5) / guess
     sub = folder / name
-    spice.run(vco.deck(c, vctrl, band, tstop, alters, probes=("outp", "outn")), sub, name)
-    t, outp, outn = spice.read_wrdata(sub / "wave.dat", 2)
+    spice.run(vco.deck(c, vctrl, band, tstop, alters, probes=("outp", "outn", "outq")), sub, name)
+    t, outp, outn, outq = spice.read_wrdata(sub / "wave.dat", 3)
     if t[-1] < tstop * (1 - 1e-6) - vco.STEP:
         raise vco.BenchError("%s: run stopped at %g s" % (name, t[-1]))
     half = c["vdd"] / 2
@@ -78,7 +98,93 @@ def run_point(c, folder, vctrl, band, alters="", name=None):
             raise vco.BenchError("%s: %d falling edges in one cycle" % (name, len(fall)))
         duties.append((fall[0] - a) / (b - a))
     f = (len(r) - 1) / (r[-1] - r[0])
-    return float(min(swings)), float(np.mean(duties)) * 100, f
+    try:
+        quad = quadrature_deg(t, outp, outq, half, vco.T_RUN + vco.SETTLE)
+    except measure.MeasureError as e:
+        raise vco.BenchError("%s: quadrature: %s" % (name, e))
+    return float(min(swings)), float(np.mean(duties)) * 100, f, quad
+
+
+# ---- input capacitance of one buffer as the ring sees it (sets the ring's Cf, analog/ring.sp)
+CIN_VRING = 0.40       # ring swing 0..0.40 V, the mismatch point's vctrl
+CIN_F = 4e9            # the output frequency
+CIN_CYCLES = 12        # cycles run; the rises within the last three are measured
+CIN_STEPS = 200        # time steps a cycle
+CIN_CAL = "1f"         # a plain capacitor on the same drive: the method must read it back
+
+
+def cin_deck(c):
+    """One buffer (en high, outputs into 20 fF) with its inputs driven by complementary sines
+    0..CIN_VRING at CIN_F through 0 V sources, and a calibration capacitor on a third drive."""
+    a = CIN_VRING / 2
+    per = 1.0 / CIN_F
+    step = per / CIN_STEPS
+    tstop = CIN_CYCLES * per
+    return vco.header(c, "buffer input capacitance") + """
+Vdd vdd 0 {vdd}
+%s
+Vp inp 0 SIN(%g %g %g 0 0 0)
+Vn inn 0 SIN(%g %g %g 0 0 180)
+Vk ink 0 SIN(%g %g %g 0 0 0)
+Xb vdd 0 en inp inn outp outn buf
+Cop outp 0 {20f*cfac}
+Con outn 0 {20f*cfac}
+Ck ink 0 %s
+Cw_outp outp 0 {cwire}
+Cw_outn outn 0 {cwire}
+%s
+.control
+tran %g %g 0 %g
+wrdata wave.dat v(inp) v(inn) i(vp) i(vn) i(vk) v(outp)
+echo mulvane_run_complete
+.endc
+.end
+""" % (drive.ctrl("en", 1), a, a, CIN_F, a, a, CIN_F, a, a, CIN_F, CIN_CAL, vco.OPTIONS,
+       step, tstop, step)
+
+
+def charge_cap(t, v, i, t_from):
+    """Charge drawn per swing over swing: from each minimum of V after T_FROM to the next
+    maximum, the integral of the current into the load (-I, I being the source's own current)
+    over the rise of V; the mean of the rises, in F."""
+    t = np.asarray(t, float)
+    v = np.asarray(v, float)
+    q = np.concatenate(([0.0], np.cumsum(-0.5 * (i[1:] + i[:-1]) * np.diff(t))))
+    w = t >= t_from
+    tw, vw, qw = t[w], v[w], q[w]
+    mid = 0.5 * (np.max(vw) + np.min(vw))
+    up = measure.edges(tw, vw, mid, True)
+    if len(up) < 2:
+        raise measure.MeasureError("fewer than two rises of the drive in the window")
+    caps = []
+    for e in up:
+        if e - 0.5 / CIN_F < tw[0] or e + 0.5 / CIN_F > tw[-1]:
+            continue                    # a rise cut by the window's ends
+        lo = (tw > e - 0.5 / CIN_F) & (tw <= e)
+        hi = (tw >= e) & (tw < e + 0.5 / CIN_F)
+        if not lo.any() or not hi.any():
+            continue
+        k0 = np.nonzero(lo)[0][np.argmin(vw[lo])]
+        k1 = np.nonzero(hi)[0][np.argmax(vw[hi])]
+        caps.append((qw[k1] - qw[k0]) / (vw[k1] - vw[k0]))
+    if not caps:
+        raise measure.MeasureError("no whole rise of the drive in the window")
+    return float(np.mean(caps))
+
+
+def input_cap(c, folder):
+    """(input capacitance of inp, of inn, calibration capacitor read back), F, from cin_deck."""
+    name = "cin"
+    sub = folder / name
+    spice.run(cin_deck(c), sub, name)
+    t, vp, vn, ip, in_, ik, outp = spice.read_wrdata(sub / "wave.dat", 6)
+    tstop = CIN_CYCLES / CIN_F
+    if t[-1] < tstop * (1 - 1e-6) - 1.0 / CIN_F / CIN_STEPS:
+        raise vco.BenchError("%s: run stopped at %g s" % (name, t[-1]))
+    if np.max(outp[t >= tstop - 2 / CIN_F]) - np.min(outp[t >= tstop - 2 / CIN_F]) < 0.9 * c["vdd"]:
+        raise vco.BenchError("%s: the buffer does not switch at full swing" % name)
+    t0 = tstop - 3.0 / CIN_F           # two or three whole rises of each drive
+    return charge_cap(t, vp, ip, t0), charge_cap(t, vn, in_, t0), charge_cap(t, vp, ik, t0)
 
 
 def mismatch(c, seed):
@@ -99,39 +205,49 @@ DUTY_TOL = 0.02               # relative to the steady duty
 GOOD_CYCLES = 3
 
 
+BUF_LINES = ("Xbout vdd 0 en p0 n0 outp outn buf", "Xbdiv vdd 0 en p2 n2 dclk dclkb buf",
+             "Xbq vdd 0 en p2 n2 outq outqn buf", "Xbdum vdd 0 en p0 n0 dmp dmn buf")
+
+
 def own_buffers(text, buf_en):
-    """A vco deck with each buffer on its own supply (vddb1, vddb2) and enable (buf_en net),
-    the supply currents as voltages ib1, ib2 (CCVS, 1 V per A, positive into the buffer)."""
-    old = ("Xbout vdd 0 en p0 n0 outp outn buf", "Xbdiv vdd 0 en p2 n2 dclk dclkb buf")
-    new = ("Xbout vddb1 0 buf_en p0 n0 outp outn buf", "Xbdiv vddb2 0 buf_en p2 n2 dclk dclkb buf")
-    for a, b in zip(old, new):
+    """A vco deck with each of its four buffers on its own supply (vddb1..vddb4) and enable
+    (buf_en net), the supply currents as voltages ib1..ib4 (CCVS, 1 V per A, positive into the
+    buffer)."""
+    for k, a in enumerate(BUF_LINES, 1):
         if text.count(a) != 1:
             raise vco.BenchError("the vco deck's buffer line changed: %r" % a)
-        text = text.replace(a, b)
-    extra = ("Vddb1 vddb1 0 {vdd}\nVddb2 vddb2 0 {vdd}\n"
-             "Hib1 ib1 0 Vddb1 -1\nHib2 ib2 0 Vddb2 -1\n" + drive.ctrl("buf_en", buf_en))
+        b = a.split()
+        b[1], b[3] = "vddb%d" % k, "buf_en"
+        text = text.replace(a, " ".join(b))
+    extra = "".join("Vddb%d vddb%d 0 {vdd}\nHib%d ib%d 0 Vddb%d -1\n" % ((k,) * 5)
+                    for k in range(1, len(BUF_LINES) + 1)) + drive.ctrl("buf_en", buf_en)
     return text.replace("Xbias vdd 0 en ib_cp ib_reg bias", extra + "Xbias vdd 0 en ib_cp ib_reg bias", 1)
 
 
 def standby(c, folder):
     """(worst supply current of one buffer in A, worst output distance from its rail in V)."""
     worst_i, worst_v = 0.0, 0.0
+    outs = ("outp", "outn", "dclk", "dclkb", "outq", "outqn", "dmp", "dmn")
+    currents = tuple("ib%d" % k for k in range(1, len(BUF_LINES) + 1))
     for state, en in (("held", 1), ("off", 0)):
         name = "standby_" + state
         tstop = 2e-9
-        text = vco.deck(c, 0.40, 3, tstop, probes=("outp", "outn", "dclk", "dclkb", "ib1", "ib2"),
-                        ring_en=0, en=en, step=20e-12)
+        text = vco.deck(c, 0.40, 3, tstop, probes=outs + currents, ring_en=0, en=en, step=20e-12)
         sub = folder / name
         spice.run(own_buffers(text, 0), sub, name)
-        t, outp, outn, dclk, dclkb, ib1, ib2 = spice.read_wrdata(sub / "wave.dat", 6)
+        cols = spice.read_wrdata(sub / "wave.dat", len(outs) + len(currents))
+        t = cols[0]
+        v = dict(zip(outs, cols[1:1 + len(outs)]))
+        ib = [x[-1] for x in cols[1 + len(outs):]]
         if t[-1] < tstop * (1 - 1e-6) - 20e-12:
             raise vco.BenchError("%s: run stopped at %g s" % (name, t[-1]))
-        if min(ib1[-1], ib2[-1]) <= 0:
-            raise vco.BenchError("%s: a buffer's supply current is not positive (%g, %g A)"
-                                 % (name, ib1[-1], ib2[-1]))
-        worst_i = max(worst_i, ib1[-1], ib2[-1])
-        worst_v = max(worst_v, abs(outp[-1]), abs(dclk[-1]), abs(c["vdd"] - outn[-1]),
-                      abs(c["vdd"] - dclkb[-1]))
+        if min(ib) <= 0:
+            raise vco.BenchError("%s: a buffer's supply current is not positive (%s A)"
+                                 % (name, ", ".join("%g" % x for x in ib)))
+        worst_i = max([worst_i] + ib)
+        # parked: each buffer's first output (in phase with inp) low, the second high
+        for lo, hi in zip(outs[0::2], outs[1::2]):
+            worst_v = max(worst_v, abs(v[lo][-1]), abs(c["vdd"] - v[hi][-1]))
     return worst_i, worst_v
 
 
@@ -189,15 +305,22 @@ def recover(c, folder, case, vctrl, band):
 def main():
     c = spice.corner()
     folder = c["dir"] / "buffer"
-    swing = []
+    swing, quad = [], []
     duty_nom = None
     for v, band in POINTS:
-        s, d, f = run_point(c, folder, v, band)
+        s, d, f, q = run_point(c, folder, v, band)
         swing.append(s)
+        quad.append(q)
+        spice.emit("quad_b%d_deg" % band, q)
         if (v, band) == MC_POINT:
             duty_nom = d
     spice.emit("swing_pct", min(swing) / c["vdd"] * 100)
     spice.emit("duty_nom_pct", duty_nom)
+    spice.emit("quad_err_deg", max(abs(q - 90.0) for q in quad))
+    cp, cn, ck = input_cap(c, folder)
+    spice.emit("cin_p_ff", cp * 1e15)
+    spice.emit("cin_n_ff", cn * 1e15)
+    spice.emit("cin_cal_ff", ck * 1e15)
     i_sb, v_sb = standby(c, folder)
     spice.emit("standby_na", i_sb * 1e9)
     spice.emit("standby_out_mv", v_sb * 1e3)
@@ -207,13 +330,20 @@ def main():
         for k, r in zip(RECOVER_CASES, rec)))
     spice.emit("recover_ns", max(r[0] for r in rec) * 1e9)
     if c["corner"] == "tt":
-        duties = []
+        duties, quads = [], []
         for seed in range(1, SEEDS + 1):
-            _, d, _ = run_point(c, folder, *MC_POINT, alters=mismatch(c, seed),
-                                name="mc_seed%02d" % seed)
+            _, d, _, q = run_point(c, folder, *MC_POINT, alters=mismatch(c, seed),
+                                   name="mc_seed%02d" % seed)
             duties.append(d)
+            quads.append(q)
+        (folder / "mc.txt").write_text("".join(
+            "seed %d: duty %.3f %%, I to Q %.3f deg\n" % (k, d, q)
+            for k, (d, q) in enumerate(zip(duties, quads), 1)))
         spice.emit("duty_min_pct", min(duties))
         spice.emit("duty_max_pct", max(duties))
+        spice.emit("quad_mc_min_deg", min(quads))
+        spice.emit("quad_mc_max_deg", max(quads))
+        spice.emit("quad_mc_err_deg", max(abs(q - 90.0) for q in quads))
         spice.emit("mc_seeds", len(duties), "%d")
     spice.emit_cpu()
 

@@ -167,9 +167,11 @@ def deck(c, band, v0, tstop, vvp="cosim.vvp", out="cosim.data"):
     # drive._cells: the two kit INVx1 of drive.ctrl(), fed here by the dac_bridge
     lines += [drive._cells(n, "vdrv", "x1").rstrip() for n in CTLS]
     lines += ["Xpll vdd 0 ref band2 band1 band0 nsel1 nsel0 reg_en ring_en buf_en cp_en preset"
-              " div_run pfd_rstb outp outn fb lup ldn mulvane_pll",
+              " div_run pfd_rstb outp outn fb lup ldn outq outqn mulvane_pll",
               "Cl_outp outp 0 %g" % loop.CLOAD,
               "Cl_outn outn 0 %g" % loop.CLOAD,
+              "Cl_outq outq 0 %g" % loop.CLOAD,
+              "Cl_outqn outqn 0 %g" % loop.CLOAD,
               "* control voltage held on the filter's capacitors, as in standby",
               ".ic v(xpll.vctrl)=%.6f v(xpll.xlpf.c1)=%.6f" % (v0, v0),
               loop.OPTIONS]

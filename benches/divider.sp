@@ -93,6 +93,13 @@ Cop outp 0 {20f*cfac}
 Con outn 0 {20f*cfac}
 Cdp dclk 0 {2f*cfac}
 Cdn dclkb 0 {2f*cfac}
+* the Q buffer on p2/n2 and the dummy on p0/n0, each into 20 fF, as in the top level
+Xbq vdd 0 en p2 n2 outq outqn buf
+Xbdum vdd 0 en p0 n0 dmp dmn buf
+Coq outq 0 {20f*cfac}
+Coqn outqn 0 {20f*cfac}
+Cdmp dmp 0 {20f*cfac}
+Cdmn dmn 0 {20f*cfac}
 Cw_vctrl vctrl 0 {cwire}
 Cw_vring vring 0 {cwire}
 Cw_ib_cp ib_cp 0 {cwire}
@@ -101,6 +108,10 @@ Cw_outp outp 0 {cwire}
 Cw_outn outn 0 {cwire}
 Cw_dclk dclk 0 {cwire}
 Cw_dclkb dclkb 0 {cwire}
+Cw_outq outq 0 {cwire}
+Cw_outqn outqn 0 {cwire}
+Cw_dmp dmp 0 {cwire}
+Cw_dmn dmn 0 {cwire}
 Cw_p0 p0 0 {cwire}
 Cw_n0 n0 0 {cwire}
 Cw_p1 p1 0 {cwire}

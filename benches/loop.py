@@ -294,9 +294,11 @@ def lock_deck(c, band, v0, tstop, shift, k=K_LOCK, out="lock.data", pump=True):
              drive.PLAIN_INV.rstrip()]
     lines += _drivers(c, band, shift, tstop, k, pump=pump)
     lines += ["Xpll vdd 0 ref band2 band1 band0 nsel1 nsel0 reg_en ring_en buf_en cp_en preset"
-              " div_run pfd_rstb outp outn fb lup ldn mulvane_pll",
+              " div_run pfd_rstb outp outn fb lup ldn outq outqn mulvane_pll",
               "Cl_outp outp 0 %g" % CLOAD,
               "Cl_outn outn 0 %g" % CLOAD,
+              "Cl_outq outq 0 %g" % CLOAD,
+              "Cl_outqn outqn 0 %g" % CLOAD,
               "* control voltage held on the filter's capacitors, as in standby",
               ".ic v(xpll.vctrl)=%.6f v(xpll.xlpf.c1)=%.6f" % (v0, v0),
               "* rshunt: 100 pA/V on each node, so that the dynamic nodes of the held dividers have",

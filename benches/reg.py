@@ -152,6 +152,13 @@ Cop outp 0 {20f*cfac}
 Con outn 0 {20f*cfac}
 Cdp dclk 0 {1f*cfac}
 Cdn dclkb 0 {1f*cfac}
+* the Q buffer on p2/n2 and the dummy on p0/n0, each into 20 fF, as in the top level
+Xbq vdd 0 ring_en p2 n2 outq outqn buf
+Xbdum vdd 0 ring_en p0 n0 dmp dmn buf
+Coq outq 0 {20f*cfac}
+Coqn outqn 0 {20f*cfac}
+Cdmp dmp 0 {20f*cfac}
+Cdmn dmn 0 {20f*cfac}
 .option method=gear chgtol=1e-16
 .control
 tran %g %g 0 %g

@@ -1,11 +1,13 @@
 """Regulator-and-ring decks: the oscillator as the loop sees it, for the ring, balance, buffer
 and wake benches (and any bench that needs f(vctrl, band) at a corner).
 
-One deck = bias (resistor-referenced currents) + regulator + ring + both buffers, at the corner
-of $SIGNOFF_HEADER, with every control (bias/regulator en, ring en, band bits) through kit
+One deck = bias (resistor-referenced currents) + regulator + ring + its four buffers, at the
+corner of $SIGNOFF_HEADER, with every control (bias/regulator en, ring en, band bits) through kit
 inverters (benches/drive.py) and vctrl from a DC source through the loop filter's impedance:
-R = 1.5 kOhm (x rfac) into the filter's shunt capacitor C2 = 2.5 pF (x cfac). The output buffer
-drives 20 fF each side, the divider's buffer a 2 fF stand-in for the div2 clock pin. Each local
+R = 1.5 kOhm (x rfac) into the filter's shunt capacitor C2 = 2.5 pF (x cfac). The buffers are
+those of the top level: on p0/n0 the output buffer (outp/outn) and a dummy, on p2/n2 the
+divider's buffer (dclk/dclkb) and the Q buffer (outq/outqn). The output, Q and dummy buffers
+drive 20 fF each side, the divider's buffer a 2 fF stand-in for the div2 clock pin. Each local
 net of the deck carries {cwire}, as in the top level.
 
 The deck solves its operating point with the bias and the regulator enabled and the ring held
@@ -31,7 +33,8 @@ SETTLE = 1.5e-9         # after T_RUN, before the first counted edge
 CYCLES = 20             # counted cycles
 STEP = 5e-12            # maximum time step
 RING_NODES = ("p0", "n0", "p1", "n1", "p2", "n2", "p3", "n3")
-LOCAL_NETS = ("vctrl", "vring", "ib_cp", "ib_reg", "outp", "outn", "dclk", "dclkb")
+LOCAL_NETS = ("vctrl", "vring", "ib_cp", "ib_reg", "outp", "outn", "dclk", "dclkb", "outq",
+              "outqn", "dmp", "dmn")
 
 
 class BenchError(RuntimeError):
@@ -85,7 +88,7 @@ OPTIONS = ".option method=trap reltol=1e-4"
 
 def deck(c, vctrl, band, tstop, alters="", probes=("outp",), ring_en=None, en=None,
          start_ops=True, step=STEP, title="regulator and ring", options=OPTIONS):
-    """Bias + regulator + ring + two buffers; vctrl from a DC source through the filter's R, C2.
+    """Bias + regulator + ring + four buffers; vctrl from a DC source through the filter's R, C2.
 
     ALTERS: ngspice control lines run before the transient (delvtrand shifts). RING_EN / EN:
     level or list of (time, level) for drive.ctrl; default: en high, ring en rising at T_RUN.
@@ -111,13 +114,20 @@ Rc vcs vctrl {%s*rfac}
 Cc2 vctrl 0 {%s*cfac}
 Xreg vdd 0 en ib_reg vctrl vring reg
 Xring vdd vring 0 ring_en band2 band1 band0 p0 n0 p1 n1 p2 n2 p3 n3 ring
-* next stages: output buffer into the link's 20 fF, divider buffer into the div2 clock pin
+* next stages: output and Q buffers into the link's 20 fF, divider buffer into the div2 clock
+* pin, the dummy on p0/n0 loaded as the Q buffer
 Xbout vdd 0 en p0 n0 outp outn buf
 Xbdiv vdd 0 en p2 n2 dclk dclkb buf
+Xbq vdd 0 en p2 n2 outq outqn buf
+Xbdum vdd 0 en p0 n0 dmp dmn buf
 Cop outp 0 {%s*cfac}
 Con outn 0 {%s*cfac}
 Cdp dclk 0 {%s*cfac}
 Cdn dclkb 0 {%s*cfac}
+Coq outq 0 {%s*cfac}
+Coqn outqn 0 {%s*cfac}
+Cdmp dmp 0 {%s*cfac}
+Cdmn dmn 0 {%s*cfac}
 * wire load of the deck's local nets, as in the top level
 %s* reltol 1e-4: at fast (-40 C) the default 1e-3 stopped trap with "timestep too small" on a
 * static kit-inverter node (doc/notes/ring-fast-timestep.md); a deck may take other options
@@ -130,7 +140,7 @@ echo mulvane_run_complete
 .end
 """ % (drive.ctrl("en", en), drive.ctrl("ring_en", ring_en), drive.ctrl("band2", b2),
        drive.ctrl("band1", b1), drive.ctrl("band0", b0), vctrl, R_SRC, C_SRC,
-       C_OUT, C_OUT, C_DIV, C_DIV, cw, options, alters, tran, wr)
+       C_OUT, C_OUT, C_DIV, C_DIV, C_OUT, C_OUT, C_OUT, C_OUT, cw, options, alters, tran, wr)
 
 
 def freq(c, folder, vctrl, band, alters="", name=None, f_guess=None, step=STEP, options=OPTIONS):

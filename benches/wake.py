@@ -136,7 +136,8 @@ CLOAD = 20e-15           # the link's load on each output
 C_FILTER = 102.5e-12     # C1 + C2 before cfac (analog/lpf.sp)
 MC_TOP = (("xpll.xbias", "bias"), ("xpll.xreg", "reg"), ("xpll.xring", "ring"),
           ("xpll.xbout", "buf"), ("xpll.xbdiv", "buf"), ("xpll.xd2", "div2"),
-          ("xpll.xd678", "div678"))
+          ("xpll.xd678", "div678"), ("xpll.xbq", "buf"), ("xpll.xbdum", "buf"))
+# (the Q buffer and the dummy are drawn last, so each seed keeps its draws for the others)
 CONTROLS = ("band2", "band1", "band0", "nsel1", "nsel0", "reg_en", "ring_en", "buf_en",
             "cp_en", "preset", "div_run", "pfd_rstb")
 
@@ -175,9 +176,11 @@ def top_deck(c, waves, tstop, step=TOP_STEP, probes=("ref", "fb"), ics=None, alt
     for n in CONTROLS:
         lines.append(drive.ctrl(n, waves[n], "vdrv").rstrip())
     lines += ["Xpll vdd 0 ref band2 band1 band0 nsel1 nsel0 reg_en ring_en buf_en cp_en preset"
-              " div_run pfd_rstb outp outn fb lup ldn mulvane_pll",
+              " div_run pfd_rstb outp outn fb lup ldn outq outqn mulvane_pll",
               "Cl_outp outp 0 %g" % CLOAD,
-              "Cl_outn outn 0 %g" % CLOAD]
+              "Cl_outn outn 0 %g" % CLOAD,
+              "Cl_outq outq 0 %g" % CLOAD,
+              "Cl_outqn outqn 0 %g" % CLOAD]
     if extra:
         lines.append(extra.rstrip())
     if ics:
@@ -213,7 +216,8 @@ def top_mismatch(c, seed):
     for inst, cell in MC_TOP:
         for name in vco.devices(c, cell):
             shifts["%s.%s" % (inst, name)] = float(rng.normal(0.0, buffer.SIGMA))
-    in_vco = ("xpll.xbias.", "xpll.xreg.", "xpll.xring.", "xpll.xbout.", "xpll.xbdiv.")
+    in_vco = ("xpll.xbias.", "xpll.xreg.", "xpll.xring.", "xpll.xbout.", "xpll.xbdiv.",
+              "xpll.xbq.", "xpll.xbdum.")
     own = {k[len("xpll."):]: v for k, v in shifts.items() if k.startswith(in_vco)}
     return vco.alter_lines(shifts), vco.alter_lines(own)
 
