@@ -73,19 +73,33 @@ def quadrature_deg(t, i, q, level, t_from):
     return float(np.mean(ph))
 
 
+# The I/Q phase is taken once the buffers' self-bias has settled: the ring starts from its held
+# state (p0, p2 low; n0, n2 high), which leaves each buffer's AC-coupled inputs offset by about
+# half the ring's swing, recovering through Rf (Rf (Cc + Cin) ~1.3 ns at tt, ~1.9 ns at slow).
+# Within the swing and duty window (1.5 to ~7 ns after the ring's en) the offsets skew outp and
+# outq by up to 1.5 degrees at slow; from 6 ns on the phase holds within 0.05 degrees
+# (doc/notes/quad-bias-settle.md).
+Q_SETTLE = 6e-9        # after T_RUN, before the first I/Q cycle
+Q_CYCLES = 12          # I/Q cycles
+
+
 def run_point(c, folder, vctrl, band, alters="", name=None):
-    """(swing V, duty %, f Hz, phase of outq behind outp in degrees) of outp at one point."""
+    """(swing V, duty %, f Hz, phase of outq behind outp in degrees) of outp at one point.
+    Swing and duty over the cycles from SETTLE to the run's old end (CYCLES + 2.5 cycles of
+    the guess), the phase over Q_CYCLES cycles from Q_SETTLE; the run lasts for both."""
     name = name or "buf_v%03d_b%d" % (round(vctrl * 1000), band)
     guess = max(0.8e9, 1.0e9 + 15e9 * (vctrl - 0.30))
-    tstop = vco.T_RUN + vco.SETTLE + (vco.CYCLES + 2.5) / guess
+    t_duty = vco.T_RUN + vco.SETTLE + (vco.CYCLES + 2.5) / guess
+    tstop = max(t_duty, vco.T_RUN + Q_SETTLE + (Q_CYCLES + 1.5) / guess)
     sub = folder / name
     spice.run(vco.deck(c, vctrl, band, tstop, alters, probes=("outp", "outn", "outq")), sub, name)
     t, outp, outn, outq = spice.read_wrdata(sub / "wave.dat", 3)
     if t[-1] < tstop * (1 - 1e-6) - vco.STEP:
         raise vco.BenchError("%s: run stopped at %g s" % (name, t[-1]))
     half = c["vdd"] / 2
-    r = measure.edges(t, outp, half, True)
-    f_ = measure.edges(t, outp, half, False)
+    w = t <= t_duty
+    r = measure.edges(t[w], outp[w], half, True)
+    f_ = measure.edges(t[w], outp[w], half, False)
     r = r[r >= vco.T_RUN + vco.SETTLE]
     if len(r) < 6:
         raise vco.BenchError("%s: %d rising edges of outp after settling" % (name, len(r)))
@@ -99,7 +113,13 @@ def run_point(c, folder, vctrl, band, alters="", name=None):
         duties.append((fall[0] - a) / (b - a))
     f = (len(r) - 1) / (r[-1] - r[0])
     try:
-        quad = quadrature_deg(t, outp, outq, half, vco.T_RUN + vco.SETTLE)
+        t_q = vco.T_RUN + Q_SETTLE
+        ri = measure.edges(t, outp, half, True)
+        ri = ri[ri >= t_q]
+        if len(ri) < Q_CYCLES + 1:
+            raise measure.MeasureError("%d rising edges of outp after %g s" % (len(ri), t_q))
+        wq = t <= ri[Q_CYCLES] + 1e-12
+        quad = quadrature_deg(t[wq], outp[wq], outq[wq], half, t_q)
     except measure.MeasureError as e:
         raise vco.BenchError("%s: quadrature: %s" % (name, e))
     return float(min(swings)), float(np.mean(duties)) * 100, f, quad
