@@ -32,7 +32,7 @@ Analog top (analog/mulvane_pll.sp, wiring only; every control comes from the log
 | nsel1, nsel0 | in | divide ratio: 0, 1, 2 for N = 12, 14, 16 |
 | reg_en | in | bias and regulator on |
 | ring_en | in | ring released (low: p0 held low, n0 high, so it cannot wake latched) |
-| buf_en | in | output and divider buffers on (low: outputs parked, leakage only) |
+| buf_en | in | output, Q, divider and dummy buffers on (low: outputs parked, leakage only) |
 | cp_en | in | pump steering into vctrl (low: pump current into its dummy node) |
 | preset | in | filter preset to vmid, R bypassed |
 | div_run | in | dividers' asynchronous reset, low = held; div2's release is retimed on dclk's fall |
@@ -40,6 +40,7 @@ Analog top (analog/mulvane_pll.sp, wiring only; every control comes from the log
 | outp, outn | out | the 4 GHz clock to the link (20 fF each) |
 | fb | out | divided clock, 250 MHz in lock, to the logic's counter |
 | lup, ldn | out | the detector's late flags, to the lock detector |
+| outq, outqn | out | the quadrature clock, 90 degrees behind outp, outn (20 fF each); the last two ports |
 
 Control logic (rtl/mulvane_ctrl.sv, clocked by ref): clk, rst_n, fb, lup, ldn in; the enables
 above out; a register port (wr, addr[1:0], wdata[7:0] in; rdata[7:0] out one period after
@@ -435,7 +436,8 @@ wire load on every local net), run by the benches named; nothing here is drawn o
 Four pseudo-differential stages on vring (last stage crossed), width-scaled x4 from the first
 cut (design review R13). Each output: main inverter N 72 / P 96 fins, L = 21 nm, through
 Ro = 1.5 kOhm x rfac; cross-coupled pair 12 + 12 fins at L = 42 nm per stage; fixed load
-Cf = 0.944 fF x cfac. Band bank per output: seven thermometer segments (segment j in while
+Cf = 0.944 fF x cfac, 0.44 fF x cfac on p0/n0/p2/n2, which carry two buffer inputs each
+("Quadrature outputs"). Band bank per output: seven thermometer segments (segment j in while
 band < j) of 0.794 / 0.724 / 0.658 / 0.596 / 0.574 / 0.519 / 0.469 fF x cfac behind 3 / 3 / 3 /
 3 / 2 / 2 / 2-fin NMOS switches, decoded from band2..band0 by two-input gates on vdd (band 0
 slowest, all in). The series is fitted at slow with the wire doubled, each segment counted with
@@ -582,6 +584,76 @@ Start-up on the retimed div2 (`signoff sim signoff/mulvane.toml startup --corner
 build/signoff/startup_tt`, this revision): vctrl 0.0010 mV from vmid at the ring's release
 (row startup_preset), ring started 2.74 ns after ring_en, fb at the ring's / 16 within
 0.0001 %, failed = 0 (row startup_ring), f_ring 3.618 GHz in band 4 at vmid, cpu_s 854.4.
+
+## Quadrature outputs
+
+outq and outqn (the specification, "Later work"): a third buf on p2/n2, which in the four-stage
+differential ring lag p0/n0 by 90 degrees, into the link's 20 fF each side; added at the end of
+mulvane_pll's ports. A dummy buf on p0/n0, its outputs loaded with 20 fF x cfac inside the top,
+gives stage 0 the same two buffer inputs as stage 2 (output + dummy, divider + Q), so that I to Q
+(stages 1 and 2) spans one loaded and one bare stage, as Q to I-bar (stages 3 and 0) does. The
+added input's load is taken off the ring's fixed load: Cf 0.44 fF x cfac on p0/n0/p2/n2, 0.944 fF
+x cfac on the others (the arithmetic beside the devices in analog/ring.sp). buf_en parks all four
+buffers. Every deck that builds the ring with its buffers (benches/vco.py's regulator-and-ring
+deck, which the ring, balance, buffer, divider, pump, model, loop, wake and jitter benches use;
+benches/reg.py; benches/divider.sp) carries the four buffers, and the top decks (wake, startup,
+loop, cosim) load outq/outqn with 20 fF. The preset bench's deck holds the ring without
+buffers, as before.
+
+Buffer bench on d1fe4db, 2026-12-22, `signoff sim signoff/mulvane.toml buffer --corner C`
+(phase: outq's rising crossing of vdd/2 behind outp's over the cycle's period, 12 cycles from
+6 ns after the ring's en; the 20 fixed seeds of the duty rows at tt; cin: the deck of
+benches/buffer.py, charge over swing of one buffer's input on a 4 GHz sine 0..0.40 V):
+
+| figure | tt | slow | fast | row |
+|---|---|---|---|---|
+| quad_b0_deg (0.30 V, band 0) | 90.010 | 89.982 | 89.982 | |
+| quad_b3_deg (0.40 V, band 3) | 90.025 | 89.936 | 89.877 | |
+| quad_b7_deg (0.50 V, band 7) | 90.049 | 89.995 | 89.808 | |
+| quad_err_deg (worst \|error\| from 90) | 0.049 | 0.064 | 0.193 | quadrature <= 2 (met) |
+| quad_mc_min_deg / quad_mc_max_deg, 20 seeds | 86.07 / 98.34 | | | |
+| quad_mc_err_deg (worst seed; seeds 1 to 4: 3.93) | 8.34 | | | quadrature_mismatch <= 3 (missed) |
+| cin_p_ff / cin_n_ff (calibration 1 fF reads 1.000) | 0.609 / 0.611 | 0.561 / 0.564 | 0.695 / 0.695 | |
+| swing_pct | 100.74 | 99.73 | 100.81 | buffer_swing >= 90 |
+| duty_nom_pct | 50.00 | 49.94 | 50.01 | |
+| duty_min_pct / duty_max_pct, 20 seeds | 48.98 / 52.47 | | | 47 to 53 (stretch) |
+| standby_na (worst of the four buffers) | 7.73 | 215.1 | 0.48 | buffer_standby <= 500 |
+| standby_out_mv | 0.0011 | 0.052 | 0.00006 | buffer_parked <= 10 |
+| recover_ns | 2.59 | 3.63 | 1.77 | buffer_recover <= 8 |
+| cpu_s | 721.1 | 221.6 | 292.4 | |
+
+Under mismatch the I/Q phase misses its row: 8.34 degrees at seed 16, most of it (4.7 degrees in
+that seed) from the ring's main inverters, 1 to 2 degrees from the output and Q buffers
+(doc/notes/quad-mismatch.md). In the first nanoseconds after the buffers are released the
+phase is skewed by their self-bias recovering from the held ring (up to 1.5 degrees at slow in
+the first 5 ns; doc/notes/quad-bias-settle.md); the rows take it once settled.
+
+The ring before (c59550d) and after (41747da; ring and decks as in d1fe4db), ring bench,
+`signoff sim signoff/mulvane.toml ring --corner C`, 2026-12-22; rc_fast with `--corner fast
+--at rfac=1.2 --at cfac=1.2`:
+
+| figure | tt | slow | fast | rc_fast |
+|---|---|---|---|---|
+| f at vmid, bands 0..7, change | -0.006 to -0.070 % | +0.540 to +0.604 % | -0.503 to -0.633 % | -0.196 to -0.263 % |
+| f_b0_vmid_ghz, before -> after | 3.1626 -> 3.1625 | 2.7325 -> 2.7472 | 3.8746 -> 3.8552 | 2.4699 -> 2.4650 |
+| f_b7_vmid_ghz | 4.6544 -> 4.6511 | 4.1578 -> 4.1817 | 5.4599 -> 5.4263 | 3.7934 -> 3.7836 |
+| f_low_ghz (range_low <= 3) | 1.8466 -> 1.8276 | 2.1042 -> 2.1116 | 1.6561 -> 1.6073 | 1.2390 -> 1.2161 |
+| f_high_ghz (range_high >= 4) | 5.1897 -> 5.1948 | 4.5982 -> 4.6265 | 5.8658 -> 5.8395 | 4.0010 -> 4.0049 |
+| overlap_min_pct (band_overlap >= 5) | 77.26 -> 79.50 | 33.16 -> 33.36 | 135.24 -> 141.89 | 95.15 -> 99.69 |
+| step_max_pct / step_min_pct (band_step <= 8) | 5.863 / 5.459 -> 5.857 / 5.446 | 6.366 / 5.915 -> 6.377 / 5.886 | 5.242 / 4.706 -> 5.219 / 4.725 | 6.421 / 6.185 -> 6.409 / 6.188 |
+| kvco_vmid_min / max (GHz/V) | 8.30 / 10.75 -> 8.41 / 10.92 | 6.00 / 7.77 -> 6.06 / 7.85 | 9.43 / 11.34 -> 9.60 / 11.51 | 5.65 / 7.32 -> 5.78 / 7.53 |
+| band_n16 / band_n12 | 5 / 1, same | 7 / 2, same | 1 / 1, same | 7 / 4, same |
+| cpu_s after | 399.4 | 372.9 | 524.5 | 537.4 |
+
+tt holds within 0.07 % and the top band at rc_fast does not fall (4.0049 GHz, was 4.0010), but
+slow runs about 0.55 % faster and fast about 0.55 % slower at vmid, over the ~0.3 % the change
+aimed at: the buffer's input is device capacitance and Cf follows cfac, so no single Cf holds
+all three corners (doc/notes/quad-cf-corners.md). Every ring row keeps its margin. The ring
+section's table above is from before this change.
+
+Not run on this change: the loop, model, balance, jitter, pump, preset, startup and cosim
+benches, and the doubled-wire sweep; the power row (two more buffers switching at 4 GHz into
+20 fF each side) not measured again.
 
 ## Detector, charge pump and loop filter (analog/pfd.sp, analog/cp.sp, analog/lpf.sp)
 
