@@ -1,21 +1,29 @@
-"""Buffer bench: output swing and duty cycle of the level-restoring buffer driven by the ring.
+"""Buffer bench: output swing, duty cycle and I/Q phase of the level-restoring buffers driven by
+the ring.
 
 Run by signoff from the repo root (env PYTHONPATH=. python3 benches/buffer.py). Decks of
-benches/vco.py (bias, regulator, ring, output buffer into 20 fF each side, divider buffer into
-the div2 clock stand-in), one after another in $SIGNOFF_DIR.
+benches/vco.py (bias, regulator, ring, output and Q buffers into 20 fF each side, the dummy on
+p0/n0 likewise, divider buffer into the div2 clock stand-in), one after another in $SIGNOFF_DIR.
 
 - Swing: outp of the output buffer at (vctrl, band) = (0.30 V, 0), (0.40 V, 3), (0.50 V, 7),
   the smallest ring swing and the highest frequency. Per cycle, max - min of outp; the least.
 - Duty: outp's high time over its period at vdd/2, mean over the counted cycles.
+- I/Q phase: at the same three points, outq's rising crossing of vdd/2 behind outp's, over
+  each cycle's period, in degrees; the mean over Q_CYCLES cycles from Q_SETTLE after the ring's
+  en, once the buffers' self-bias has settled from the held start.
+- Input capacitance (cin_deck): one buffer's inputs on complementary 4 GHz sines 0..0.40 V; the
+  charge drawn over each rise over the rise; a 1 fF capacitor on the same drive reads it back.
+  It sets the ring's Cf on the outputs that carry two buffers (analog/ring.sp).
 - Mismatch (typical corner only): SEEDS fixed seeds; each draws delvtrand for every transistor
-  of the ring, the regulator, the bias and both buffers from a normal distribution of 15 mV
+  of the ring, the regulator, the bias and the four buffers from a normal distribution of 15 mV
   sigma (the specification's threshold offset; the kit has no mismatch models), applied with
   ngspice `alter`, at vctrl = 0.40 V, band 3.
 
-- Standby (.op through a short transient of a static deck): each buffer on a supply of its
-  own, its en (buf_en) low, in two states of the ring: held (bias and regulator on, ring en
-  low: p0 low, n0 high, vctrl 0.40 V) and with its supply off (bias and regulator off: vring
-  ~0 V). Per buffer: the supply current, and how far outp sits from vss and outn from vdd.
+- Standby (.op through a short transient of a static deck): each of the four buffers on a
+  supply of its own, its en (buf_en) low, in two states of the ring: held (bias and regulator
+  on, ring en low: p0 low, n0 high, vctrl 0.40 V) and with its supply off (bias and regulator
+  off: vring ~0 V). Per buffer: the supply current, and how far its first output sits from vss and its
+  second from vdd.
 - Recovery (design review R16): buf_en rises with the ring running, or together with ring en
   as the logic releases them (ring_en and buf_en on the same edge, 16 ns before the dividers
   run). From buf_en's pin through vdd/2 to the start of the first of three outp cycles that
@@ -25,10 +33,15 @@ the div2 clock stand-in), one after another in $SIGNOFF_DIR.
 Prints, each as `name = number`:
   swing_pct         least outp swing, % of vdd (worst of the three points)
   duty_nom_pct      outp duty cycle, nominal, at 0.40 V band 3
+  quad_b0_deg, quad_b3_deg, quad_b7_deg   I/Q phase at the three points
+  quad_err_deg      worst |phase - 90| of the three points
+  cin_p_ff, cin_n_ff, cin_cal_ff   buffer input capacitance (inp, inn) and the 1 fF read back
   standby_na        supply current of one buffer with en = 0, worst buffer and ring state
   standby_out_mv    worst distance of outp from vss or outn from vdd with en = 0
   recover_ns        buf_en's pin to full swing at the steady duty, worst case
   duty_min_pct, duty_max_pct   over the fixed-seed mismatch run (typical corner only)
+  quad_mc_min_deg, quad_mc_max_deg, quad_mc_err_deg   I/Q phase over the same seeds, and the
+                    worst |phase - 90| (typical corner only; each seed in mc.txt)
   mc_seeds          seeds run
   cpu_s             CPU time of the bench (last)
 """
