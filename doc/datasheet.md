@@ -622,6 +622,11 @@ benches/buffer.py, charge over swing of one buffer's input on a 4 GHz sine 0..0.
 | recover_ns | 2.59 | 3.63 | 1.77 | buffer_recover <= 8 |
 | cpu_s | 721.1 | 221.6 | 292.4 | |
 
+![I and Q at tt, and the I/Q phase of the fixed seeds](plots/quad_tt.png)
+
+(plots/quad_tt.png: `PYTHONPATH=. python3 benches/plot_quad.py doc/plots/quad_tt.png
+RUN/spec/buffer/tt/buffer` on the tt run above.)
+
 Under mismatch the I/Q phase misses its row: 8.34 degrees at seed 16, most of it (4.7 degrees in
 that seed) from the ring's main inverters, 1 to 2 degrees from the output and Q buffers
 (doc/notes/quad-mismatch.md). In the first nanoseconds after the buffers are released the
