@@ -66,11 +66,11 @@
 *   slow / fast): the input loads the edge less than its whole-swing charge says.
 *   Scratch decks (band 3 at vmid): Cf 0.38 fF +0.17 %, 0.44 fF -0.01 % at tt, so the input
 *   acts as 0.944 - 0.44 = 0.50 fF at tt (0.83 of its charge); Cf = 0.44 fF x cfac.
-*   The input is device capacitance behind Cc (6 fF x cfac), growing at fast (cold, higher gain:
-*   more Miller) and shrinking at slow, while Cf scales with cfac: at slow 1.2 x 0.504 = 0.605 fF
-*   was taken off against ~0.47 fF added (+0.57 % at vmid), at fast 0.8 x 0.504 = 0.403 fF
-*   against ~0.58 fF (-0.51 %). No single Cf x cfac holds all three within 0.3 %: the slow to
-*   fast spread is ~1.1 % for any value; 0.44 centres tt, and the top band at rc_fast (ff,
+*   The input is device capacitance behind Cc (6 fF x cfac): over cfac it is 0.77x tt's at
+*   slow and 1.42x at fast (the charges above), while Cf follows cfac, so slow loses load and
+*   fast gains it: ring bench +0.58 % at slow, -0.52 % at fast (band 3 at vmid). No single
+*   Cf x cfac holds all three within 0.3 %: the scratch decks at 0.38 and 0.44 fF gave a slow
+*   to fast spread of ~1.1 % at either; 0.44 centres tt, and the top band at rc_fast (ff,
 *   -40 C, R and C +20 %) reads 4.005 GHz at 0.50 V, above the 4.001 GHz it read before.
 .subckt ring vdd vring vss en band2 band1 band0 p0 n0 p1 n1 p2 n2 p3 n3
 *
