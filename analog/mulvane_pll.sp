@@ -4,7 +4,7 @@
 *        pfd_rstb outp outn fb lup ldn outq outqn
 * ring_en is added to the plan's port list: the ring's enable holds p0 low and n0 high until
 * the control logic has seen vring settle after reg_en, so that the ring cannot wake latched.
-* buf_en (design review R14) parks both buffers with defined outputs and no static current; the
+* buf_en (design review R14) parks every buffer with defined outputs and no static current; the
 * logic raises it with ring_en, four reference edges before the dividers are released (R16).
 * outq/outqn (the specification, "Later work"): the Q output, a third buffer on p2/n2, 90 degrees
 * behind outp/outn; added at the end of the port list. A dummy buffer on p0/n0, its outputs
