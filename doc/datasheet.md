@@ -657,12 +657,13 @@ all three corners (doc/notes/quad-cf-corners.md). Every ring row keeps its margi
 section's table above is from before this change.
 
 The other benches whose decks carry the new buffers, at tt on d1fe4db's circuits and benches
-(2026-12-22, `signoff sim signoff/mulvane.toml BENCH --corner tt`; divider also at fast), every
-row of each met:
+(2026-12-22, `signoff sim signoff/mulvane.toml BENCH --corner C`, tt unless named), every row
+of each met:
 
 | bench | figures on this change (before, from the sections above) |
 |---|---|
-| wake (top deck, every block) | standby_ua 0.1439 (0.1233), vctrl_leak_na 0.503 (0.497), release_margin_ps 98.56 (98.37), fb_offset_spread_ps 15.60 (15.31), count_errors 0, latched_cases 0 of 12, f_vco_ghz 4.0007 at band 5, vctrl 0.3945 V; cpu_s 1691 |
+| wake (top deck, every block), tt | standby_ua 0.1439 (0.1233), vctrl_leak_na 0.503 (0.497), release_margin_ps 98.56 (98.37), fb_offset_spread_ps 15.60 (15.31), count_errors 0, latched_cases 0 of 12, f_vco_ghz 4.0007 at band 5, vctrl 0.3945 V; cpu_s 1691 |
+| wake, slow | standby_ua 4.544 (3.941: the two added buffers' leakage at 125 C), vctrl_leak_na 0.447 (0.460), release_margin_ps 88.93 (88.98), fb_offset_spread_ps 14.88 (12.71), count_errors 0, latched_cases 0 of 12, f_vco_ghz 4.0003 at band 7, vctrl 0.3594 V; cpu_s 1348.9 |
 | reg | bw_mhz 316.5 (320.5), pm_deg 83.40 (83.05), noise_nv_rthz 4.161 (4.16), wake_ns 13.80 (13.42), track_err_mv 1.133; cpu_s 756.8 |
 | loop (whole PLL at N = 16, lock run) | power_mw 0.949 (0.749: the Q buffer and the dummy switching into 20 fF each side), phase_err_ps 8.443 (8.788), fout_err_ppm 86.2 (73.5), fb_count_ok 1, correction_sign 1, model_err_pct 1.48 (5.05), band 5, lock_vctrl_v 0.3938; cpu_s 1242.6 |
 | divider, tt | f_ring_top_ghz 5.2034, count_errors 0, first_fb_excess_n12/14/16_ps -33.39 / -33.26 / -33.20, run_margin_ps 96.59, sample_margin_ps 67.26, headroom_pct 150; cpu_s 180.6 |
