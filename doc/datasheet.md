@@ -664,13 +664,15 @@ of each met:
 |---|---|
 | wake (top deck, every block), tt | standby_ua 0.1439 (0.1233), vctrl_leak_na 0.503 (0.497), release_margin_ps 98.56 (98.37), fb_offset_spread_ps 15.60 (15.31), count_errors 0, latched_cases 0 of 12, f_vco_ghz 4.0007 at band 5, vctrl 0.3945 V; cpu_s 1691 |
 | wake, slow | standby_ua 4.544 (3.941: the two added buffers' leakage at 125 C), vctrl_leak_na 0.447 (0.460), release_margin_ps 88.93 (88.98), fb_offset_spread_ps 14.88 (12.71), count_errors 0, latched_cases 0 of 12, f_vco_ghz 4.0003 at band 7, vctrl 0.3594 V; cpu_s 1348.9 |
+| wake, fast | standby_ua 0.0087 (0.0073), vctrl_leak_na 0.962 (0.935), release_margin_ps 105.23 (105.2), fb_offset_spread_ps 12.85 (19.11), sample_margin_ps 42.82 (41.3), count_errors 0, latched_cases 0 of 12, f_vco_ghz 4.0003 at band 1, vctrl 0.4338 V; cpu_s 1686.6 |
 | reg | bw_mhz 316.5 (320.5), pm_deg 83.40 (83.05), noise_nv_rthz 4.161 (4.16), wake_ns 13.80 (13.42), track_err_mv 1.133; cpu_s 756.8 |
 | loop (whole PLL at N = 16, lock run) | power_mw 0.949 (0.749: the Q buffer and the dummy switching into 20 fF each side), phase_err_ps 8.443 (8.788), fout_err_ppm 86.2 (73.5), fb_count_ok 1, correction_sign 1, model_err_pct 1.48 (5.05), band 5, lock_vctrl_v 0.3938; cpu_s 1242.6 |
 | divider, tt | f_ring_top_ghz 5.2034, count_errors 0, first_fb_excess_n12/14/16_ps -33.39 / -33.26 / -33.20, run_margin_ps 96.59, sample_margin_ps 67.26, headroom_pct 150; cpu_s 180.6 |
 | divider, fast | f_ring_top_ghz 5.6696, count_errors 0, first_fb_excess_n12/14/16_ps -43.08 / -43.03 / -43.02, run_margin_ps 106.41, sample_margin_ps 60.11, headroom_pct 150; cpu_s 305.8 |
 
 Not run on this change: the model, balance, jitter, pump, preset, startup, match and cosim
-benches, the loop bench at slow and fast, the wake bench at fast, and the doubled-wire sweep.
+benches, the loop bench at slow and fast, the reg bench at slow and fast, the divider bench
+at slow, and the doubled-wire sweep.
 
 ## Detector, charge pump and loop filter (analog/pfd.sp, analog/cp.sp, analog/lpf.sp)
 
