@@ -3,7 +3,7 @@ Mulvane review table
 
 Each finding of the design review of the plan (R1 to R10), each case of the second review of
 the plan (cases 1 to 4), each finding of the review of the first loop (R11 to R19) and of the
-wire-load sweep, the crossings, the reruns after their mends and the later modes (R20 to R31), with its
+wire-load sweep, the crossings, the reruns after their mends and the later modes (R20 to R32), with its
 failing case, its severity, the fix in the design, and the test or run that shows it closed.
 Figures name their run: ``signoff sim signoff/mulvane.toml BENCH --corner C`` (schematic, or
 model where the row says so) unless stated; "CI" is the whole sign-off run of ``.ci/run``
@@ -429,3 +429,18 @@ doubled-wire figure and margin.
        the first two as quiet supplies in scratch decks at fast 2.37 ps is left, so the third is
        needed too (doc/notes/ripple-jitter.md)
      - open (signoff/pending ripple_jitter)
+   * - R32 the quadrature outputs' phase under mismatch
+     - Q taken from p2/n2 with its own buffer: the added buffer loads stages 0 and 2, and under
+       15 mV of threshold mismatch the I to Q phase moves: buffer bench at tt on d1fe4db
+       (2026-12-22), 20 fixed seeds, 86.07 to 98.34 deg, 8.34 deg from 90 at seed 16 (row
+       quadrature_mismatch, at most 3 deg); the ring's main inverters give 4.7 deg of it
+     - medium
+     - Q buffer on p2/n2 and a dummy on p0/n0 loaded as it, Cf 0.44 fF x cfac on the four
+       loaded outputs (analog/ring.sp, analog/mulvane_pll.sp); the bench reads the phase once
+       the buffers' bias has settled (doc/notes/quad-bias-settle.md). For the mismatch: not yet
+       (a lower threshold sensitivity of the stage delay, an I/Q skew trim set at test, or a
+       quadrature-correcting stage; doc/notes/quad-mismatch.md)
+     - buffer bench on d1fe4db: quadrature 0.049 / 0.064 / 0.193 deg at tt / slow / fast
+       (met); quadrature_mismatch 8.34 deg (missed); ring bench on 41747da: the frequency at
+       vmid -0.07 / +0.60 / -0.63 %, every ring row met, rc_fast's top band 4.0049 GHz. Open
+       (signoff/pending quadrature_mismatch)
