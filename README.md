@@ -140,6 +140,16 @@ wire load doubled, and the crossings").
   $FLOW_HOME (default /opt/orfs/flow; the flow bench, flow/), Python 3.11 with the packages of
   requirements.txt (NumPy, pytest, cocotb, matplotlib), which both commands below install.
 
+## A release
+
+`signoff run signoff/mulvane.toml --release` applies the release bars, under which an open item
+fails (signoff's own help: "apply the release bars; an open item fails"), and it refuses
+`--only` ("a release runs every check: drop --only"). It was tried in a fresh clone of 5c15470
+(2026-12-22, empty HOME): it printed the N/A lines of the Liberty checks and "PASS lock 2 of 2
+items passed", and was stopped after 150 s inside its spec check, before a verdict, so as not
+to run a second whole run beside the CI run. It was not run to its end. While signoff/pending
+holds rows, a release cannot end in SIGNOFF PASS; only SIGNOFF PASS is signed off.
+
 ## Two commands
 
     make          # the loop at tt: fits, the settling run, the lock run, the model's agreement
