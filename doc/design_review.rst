@@ -98,7 +98,11 @@ Design review of the plan
      - 42 minutes with the block fits counted twice
      - low
      - corners side by side; loop started near lock, stopped by step count
-     - the wall time that .ci/run prints at its end, and each bench's cpu_s
+     - the wall time that .ci/run prints at its end, and each bench's cpu_s: 3122 s on
+       cfc0595, 4469 s in the project's CI on c59550d after the flow, loop14, cosim and the
+       model's rows at N = 12 and 14 came in (over the 60-minute budget); the rows of the
+       longest single runs now come first, so signoff starts them early. Open
+       (signoff/pending ci_budget); the README gives the last whole run's time
 
 Second review of the plan
 -------------------------

@@ -4,7 +4,7 @@
 
 Mulvane is the transmit clock of a forwarded-clock die-to-die link: a supply-regulated ring PLL
 that multiplies a 250 MHz reference by N = 12, 14 or 16 to 3.0, 3.5 or 4.0 GHz, with
-differential outputs for the link's 20 fF, on ASAP7 LVT FinFET models at 0.7 V ±5 % and -40 to
+differential outputs and a quadrature pair (90 degrees behind) for the link's 20 fF, on ASAP7 LVT FinFET models at 0.7 V ±5 % and -40 to
 125 °C. A charge-pump loop (PFD, steering pump, series-RC filter) drives a regulator whose
 output supplies a four-stage pseudo-differential ring with a seven-segment band bank; the
 control logic picks the band by counting, closes the loop, declares lock, parks the PLL in a
