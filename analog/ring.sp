@@ -58,20 +58,21 @@
 * Quadrature outputs: p0/n0 and p2/n2 each carry two buffer inputs (output + dummy, divider + Q),
 * p1/n1 and p3/n3 none, so I to Q (stages 1 and 2) and Q to I-bar (stages 3 and 0) each span
 * one loaded and one bare stage. The second input's load is taken off Cf on those four outputs:
-* Cf 0.44 fF there, 0.944 fF on the others (doc/notes/quad-cf-corners.md). Arithmetic:
+* Cf 0.23 fF there, 0.944 fF on the others (doc/notes/quad-cf-corners.md,
+* doc/notes/quad-cf-fast-pick.md). Arithmetic:
 *   buffer input, charge per swing over the swing (the buffer bench's cin deck, a 4 GHz sine
 *   0..0.40 V on inp and inn, p / n side): tt 0.609 / 0.611 fF, slow 0.561 / 0.564 fF, fast
 *   0.695 / 0.695 fF; over cfac: 0.610, 0.469, 0.869 fF.
-*   0.944 - 0.610 = 0.334 fF: the ring bench read +0.30 / +0.96 / -0.28 % at vmid (band 3, tt /
-*   slow / fast): the input loads the edge less than its whole-swing charge says.
-*   Scratch decks (band 3 at vmid): Cf 0.38 fF +0.17 %, 0.44 fF -0.01 % at tt, so the input
-*   acts as 0.944 - 0.44 = 0.50 fF at tt (0.83 of its charge); Cf = 0.44 fF x cfac.
 *   The input is device capacitance behind Cc (6 fF x cfac): over cfac it is 0.77x tt's at
-*   slow and 1.42x at fast (the charges above), while Cf follows cfac, so slow loses load and
-*   fast gains it: ring bench +0.58 % at slow, -0.52 % at fast (band 3 at vmid). No single
-*   Cf x cfac holds all three within 0.3 %: the scratch decks at 0.38 and 0.44 fF gave a slow
-*   to fast spread of ~1.1 % at either; 0.44 centres tt, and the top band at rc_fast (ff,
-*   -40 C, R and C +20 %) reads 4.005 GHz at 0.50 V, above the 4.001 GHz it read before.
+*   slow and 1.42x at fast, while Cf follows cfac, so no single Cf x cfac holds all three
+*   corners: the ring bench at vmid (band 3) read +0.30 / +0.96 / -0.28 % (tt / slow / fast) at
+*   Cf 0.334 fF and -0.07 / +0.57 / -0.57 % at 0.44 fF, a slow-to-fast spread of ~1.1 %.
+*   Cf is set where fast holds: at 0.44 fF fast ran 0.57 % slow, and with the regulator's
+*   -25 mV offset the search there took band 3 (14.8 GHz/V) and the bandwidth read 18.08 MHz
+*   against 18 (model bench at fast). At 0.23 fF (the slope at fast, -2.7 % a fF, from the two
+*   points above) the ring bench reads -0.09 to -0.03 % at fast, +0.52 to +0.72 % at tt and
+*   +1.17 to +1.54 % at slow (bands 0 to 7, against the ring without the quadrature buffers),
+*   which moves the lock points at tt and slow a little down their curves.
 .subckt ring vdd vring vss en band2 band1 band0 p0 n0 p1 n1 p2 n2 p3 n3
 *
 * ---- band decoder on vdd: in_j high = segment j in (band < j), out_j = NOT in_j grounds its plate.
@@ -173,13 +174,13 @@ Nm_p_p0 d_p0 n3 vring vring pmos_lvt nfin=96 l=21n $ rise: 4 x 24, P/N 96/72 bal
 Ro_p0 d_p0 p0 {1.5k*rfac}                        $ threshold-free part of the stage delay: 6 k / 4
 Nx_n_p0 p0 n0 vss vss nmos_lvt nfin=12 l=42n      $ cross-coupled pair: 4 x 3, ~1/6 of the main cell,
 Nx_p_p0 p0 n0 vring vring pmos_lvt nfin=12 l=42n  $ holds p0 opposite n0 without slowing the edge
-Cf_p0 p0 vss {0.44f*cfac}                         $ 0.944 less a buffer input's ~0.50 fF (two buffers here, header)
+Cf_p0 p0 vss {0.23f*cfac}                         $ 0.944 less a buffer input, set where fast holds (two buffers here, header)
 Nm_n_n0 d_n0 p3 vss vss nmos_lvt nfin=72 l=21n    $ as p0
 Nm_p_n0 d_n0 p3 vring vring pmos_lvt nfin=96 l=21n $ as p0
 Ro_n0 d_n0 n0 {1.5k*rfac}                        $ as p0
 Nx_n_n0 n0 p0 vss vss nmos_lvt nfin=12 l=42n      $ as p0
 Nx_p_n0 n0 p0 vring vring pmos_lvt nfin=12 l=42n  $ as p0
-Cf_n0 n0 vss {0.44f*cfac}                         $ as p0
+Cf_n0 n0 vss {0.23f*cfac}                         $ as p0
 Cw_d_p0 d_p0 vss {cwire}
 Cw_d_n0 d_n0 vss {cwire}
 *
@@ -205,13 +206,13 @@ Nm_p_p2 d_p2 p1 vring vring pmos_lvt nfin=96 l=21n $ as stage 0
 Ro_p2 d_p2 p2 {1.5k*rfac}                        $ as stage 0
 Nx_n_p2 p2 n2 vss vss nmos_lvt nfin=12 l=42n      $ as stage 0
 Nx_p_p2 p2 n2 vring vring pmos_lvt nfin=12 l=42n  $ as stage 0
-Cf_p2 p2 vss {0.44f*cfac}                         $ as p0: divider and Q buffers here
+Cf_p2 p2 vss {0.23f*cfac}                         $ as p0: divider and Q buffers here
 Nm_n_n2 d_n2 n1 vss vss nmos_lvt nfin=72 l=21n    $ as stage 0
 Nm_p_n2 d_n2 n1 vring vring pmos_lvt nfin=96 l=21n $ as stage 0
 Ro_n2 d_n2 n2 {1.5k*rfac}                        $ as stage 0
 Nx_n_n2 n2 p2 vss vss nmos_lvt nfin=12 l=42n      $ as stage 0
 Nx_p_n2 n2 p2 vring vring pmos_lvt nfin=12 l=42n  $ as stage 0
-Cf_n2 n2 vss {0.44f*cfac}                         $ as p0
+Cf_n2 n2 vss {0.23f*cfac}                         $ as p0
 Cw_d_p2 d_p2 vss {cwire}
 Cw_d_n2 d_n2 vss {cwire}
 *
