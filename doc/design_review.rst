@@ -439,12 +439,14 @@ doubled-wire figure and margin.
        (2026-12-22), 20 fixed seeds, 86.07 to 98.34 deg, 8.34 deg from 90 at seed 16 (row
        quadrature_mismatch, at most 3 deg); the ring's main inverters give 4.7 deg of it
      - medium
-     - Q buffer on p2/n2 and a dummy on p0/n0 loaded as it, Cf 0.44 fF x cfac on the four
-       loaded outputs (analog/ring.sp, analog/mulvane_pll.sp); the bench reads the phase once
+     - Q buffer on p2/n2 and a dummy on p0/n0 loaded as it, Cf 0.23 fF x cfac on the four
+       loaded outputs, where fast holds (0.44 fF took the bandwidth at fast to 18.08 MHz:
+       doc/notes/quad-cf-fast-pick.md; analog/ring.sp, analog/mulvane_pll.sp); the bench reads the phase once
        the buffers' bias has settled (doc/notes/quad-bias-settle.md). For the mismatch: not yet
        (a lower threshold sensitivity of the stage delay, an I/Q skew trim set at test, or a
        quadrature-correcting stage; doc/notes/quad-mismatch.md)
      - buffer bench on d1fe4db: quadrature 0.049 / 0.064 / 0.193 deg at tt / slow / fast
-       (met); quadrature_mismatch 8.34 deg (missed); ring bench on 41747da: the frequency at
-       vmid -0.07 / +0.60 / -0.63 %, every ring row met, rc_fast's top band 4.0049 GHz. Open
+       (met); quadrature_mismatch 8.34 deg (missed); ring and model benches at Cf 0.23 fF
+       (2026-12-22): the frequency at vmid +0.52 to +0.72 / +1.17 to +1.54 / -0.09 to -0.03 %,
+       every ring and N = 16 model row met (bandwidth 16.69 / 7.18 / 14.86 MHz). Open
        (signoff/pending quadrature_mismatch)

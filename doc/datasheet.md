@@ -654,8 +654,10 @@ differential ring lag p0/n0 by 90 degrees, into the link's 20 fF each side; adde
 mulvane_pll's ports. A dummy buf on p0/n0, its outputs loaded with 20 fF x cfac inside the top,
 gives stage 0 the same two buffer inputs as stage 2 (output + dummy, divider + Q), so that I to Q
 (stages 1 and 2) spans one loaded and one bare stage, as Q to I-bar (stages 3 and 0) does. The
-added input's load is taken off the ring's fixed load: Cf 0.44 fF x cfac on p0/n0/p2/n2, 0.944 fF
-x cfac on the others (the arithmetic beside the devices in analog/ring.sp). buf_en parks all four
+added input's load is taken off the ring's fixed load: Cf 0.23 fF x cfac on p0/n0/p2/n2, 0.944 fF
+x cfac on the others (the arithmetic beside the devices in analog/ring.sp). The tables below were
+run at Cf 0.44 fF, which centred tt; it moved the bandwidth at fast over its row (section
+"Cf where fast holds" below), and Cf is now 0.23 fF. buf_en parks all four
 buffers. Every deck that builds the ring with its buffers (benches/vco.py's regulator-and-ring
 deck, which the ring, balance, buffer, divider, pump, model, loop, wake and jitter benches use;
 benches/reg.py; benches/divider.sp) carries the four buffers, and the top decks (wake, startup,
@@ -717,6 +719,33 @@ slow runs about 0.55 % faster and fast about 0.55 % slower at vmid, over the ~0.
 aimed at: the buffer's input is device capacitance and Cf follows cfac, so no single Cf holds
 all three corners (doc/notes/quad-cf-corners.md). Every ring row keeps its margin. The ring
 section's table above is from before this change.
+
+### Cf where fast holds
+
+At Cf 0.44 fF the model bench at fast (scratch merge of 1aabc7d with the quadrature change,
+2026-12-22) read bandwidth 18.081 MHz against 18: the ring 0.57 % slow at fast lost band 2's
+count at vmid - 25 mV, and the search took band 3 (14.77 GHz/V). Cf is now 0.23 fF x cfac, where
+fast holds (doc/notes/quad-cf-fast-pick.md). On that merge with Cf 0.23 fF (2026-12-22;
+`signoff sim signoff/mulvane.toml ring` and `model --corner tt,slow,fast`), against the ring
+without the quadrature buffers (c59550d):
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| f at vmid, bands 0..7, change | +0.52 to +0.72 % | +1.17 to +1.54 % | -0.09 to -0.03 % |
+| f_low_ghz / f_high_ghz | 1.8374 / 5.2329 | 2.1252 / 4.6680 | 1.6141 / 5.8713 |
+| step_max_pct | 5.886 | 6.423 | 5.244 |
+| search's pick at vmid -25 / 0 / +25 mV (N = 16) | 6 / 5 / 4 | 7 / 7 / 6 | 2 / 1 / 1 |
+| bandwidth (MHz; 6 to 18) | 16.687 | 7.183 | 14.861 |
+| peaking (dB) / relock (ns) / cold start (us) | 0.741 / 92 / 2.170 | 0.755 / 104 / 2.670 | 0.931 / 88 / 2.146 |
+| jitter (ps, slow) | | 3.059 | |
+| bandwidth_n14 / bandwidth_n12 (MHz) | 15.253 / 18.102 | 8.394 / 7.682 | 20.454 / 31.593 |
+| cpu_s (model) | 525.6 | 807.2 | 513.3 |
+
+Every N = 16 row is met. N = 12 at tt now reads 18.102 MHz, over 18 (17.200 before), with the
+misses at fast: the gain calibration's (signoff/pending). The buffer bench's I/Q rows do not
+depend on Cf (the four loaded outputs carry the same Cf); the other benches below were run at
+Cf 0.44 fF, and the README's whole run is the one on Cf 0.23 fF. rc_fast was not rerun at 0.23 fF
+(4.0049 GHz at 0.44 fF; the ring is faster there now, as at tt and slow).
 
 The other benches whose decks carry the new buffers, at tt on d1fe4db's circuits and benches
 (2026-12-22, `signoff sim signoff/mulvane.toml BENCH --corner C`, tt unless named), every row
