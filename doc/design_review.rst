@@ -406,8 +406,9 @@ doubled-wire figure and margin.
      - medium
      - not yet: the sink's resistors and the filter's R of one kind, or the gain calibration
        (R2) that would take the spread out altogether
-     - open: the bandwidth row is met at every corner with its 8 % at slow (the README's
-       whole run); the margin is under the wire-load check's 10 %
+     - open: the bandwidth row is met at every corner, 7.183 MHz at slow (19.7 % of margin) and
+       16.687 MHz at tt (7.3 %) in the whole run of .ci/run on c55438d, with the quadrature
+       buffers' faster ring; the doubled wire was not rerun on it
    * - R30 the relock on transistors with the RTL in the run looked slower than the model's
      - cosim bench at tt (the whole PLL as transistors, the RTL in d_cosim): the wake's
        +143.6 ps first error was not inside 20 ps over the run's last ten edges: 130.42 ps on
@@ -422,7 +423,8 @@ doubled-wire figure and margin.
        (doc/notes/cosim-step-cost.md, doc/notes/cosim-relock-slow.md)
      - tests/test_cosim.py (the tolerance with a bridge, known answer); cosim bench at tt on
        b79eec9 (2026-12-22): lock_err_ps 15.57 (20), cosim_sequence 0 errors, cpu_s 1425.2
-       (1537.7 to edge 28 before). Closed if the README's whole run agrees
+       (1537.7 to edge 28 before); whole run of .ci/run on c55438d: 13.13 ps, cpu_s 1450.3.
+       Closed
    * - R31 the output takes vdd's ripple past the regulator
      - ripple bench (10 mV peak to peak on vdd, 1 to 250 MHz, closed loop; row ripple_jitter,
        at most 2 ps) on c9eb2bd, 2026-12-22: 6.66 / 4.34 / 10.20 ps peak to peak at tt / slow /
@@ -432,7 +434,8 @@ doubled-wire figure and margin.
        inverter), the buffers' inputs off vdd, the regulator's rejection from 10 MHz up; with
        the first two as quiet supplies in scratch decks at fast 2.37 ps is left, so the third is
        needed too (doc/notes/ripple-jitter.md)
-     - open (signoff/pending ripple_jitter)
+     - open (signoff/pending ripple_jitter): with the quadrature buffers on vdd the whole run
+       of .ci/run on c55438d read 9.19 / 7.76 / 16.26 ps
    * - R32 the quadrature outputs' phase under mismatch
      - Q taken from p2/n2 with its own buffer: the added buffer loads stages 0 and 2, and under
        15 mV of threshold mismatch the I to Q phase moves: buffer bench at tt on d1fe4db
