@@ -29,10 +29,34 @@ Prints, each as `name = number`:
                        tries band 0, which only the closed-loop trial reaches)
   vring_err_max_mv     worst |mean vring - vctrl| while running (regulator tracking)
   outp_swing_min_pct   least outp swing over the table, % of vdd
+  band_n14             the search's pick for N = 14
+  window_margin_mv     least distance of the lock voltage to the window's edges (0.30, 0.50 V)
+                       over N = 12, 14, 16 with the band picked at this corner's temperature and
+                       vmid and held to the other end of -40 to 125 C (below)
+  window_margin_n{N}_mv, lock_n{N}_v_t{T} (T = m40 for -40), dvdt_n{N}_mv_c   per N: its least
+                       margin, the lock voltage at each temperature, and the lock's dv/dT
   cpu_s                CPU time of the bench and its simulators (last)
 Writes ring_f_table.csv (band, vctrl, vring, f) in $SIGNOFF_DIR.
+
+Window margin (design review R34, R40): the band is the search's pick at this corner's
+temperature and vmid; the die then goes to the other end of -40 to 125 C (slow: 125 to -40,
+fast: -40 to 125, tt: 25 to both ends) with the band held. In lock f = N x 250 MHz, so the lock
+voltage at each temperature is the root of the picked band's f(v) there
+(model/measure.lock_level). At the corner's temperature the curve starts from the table's three
+levels; at the other temperature from no sample: the first deck is put where the lock's drift of
+about -0.55 mV/C would take it, the next by Newton with the slope of the corner's curve, then by
+the secant and the parabola through the samples nearest the root (the parabola through 0.30 V /
+vmid / 0.50 V alone can sit 5 mV off on the flattened hot curves). A lock is taken when a deck
+lies within 4 mV of the root read through it (the parabola's remaining error is then well under
+1 mV); a lock outside the window is extrapolated along the slope at the window's edge, from a
+deck at the edge and one 20 mV inside it, and counts as a negative margin. Decks at the other
+temperature carry `.temp` after the corner's header (the last .temp is the one ngspice takes),
+and every window deck's log must say "Doing analysis at TEMP" = its temperature. The samples of
+a band at a temperature are shared between the N that pick it.
 """
+import re
 import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -41,6 +65,13 @@ from benches import vco
 
 LO, HI = 0.30, 0.50          # the control window
 BANDS = range(8)
+NS = (12, 14, 16)
+T_ENDS = (-40.0, 125.0)      # the die's range
+DVDT_GUESS = -0.55e-3        # V/C: where the first deck at the other temperature goes (only a
+                             # starting point; the figure is the root of the measured curve)
+TOL_V = 0.004                # a lock is taken when a deck lies this near the root read through it
+EDGE_DV = 0.02               # second deck inside the edge, for the slope at an edge
+MAX_DECKS = 5                # decks for one lock at one temperature, beyond the samples it shares
 
 
 def vmid_level(c):
@@ -82,6 +113,130 @@ def parabola_slope(x, y, x0):
     if len(x) != 3 or len(set(x)) != 3:
         raise measure.MeasureError("need three distinct levels")
     return float(np.polyval(np.polyder(np.polyfit(x, y, 2)), x0))
+
+
+def tname(t):
+    """Temperature in a figure's name: 125 -> t125, -40 -> tm40."""
+    return ("tm%d" if t < 0 else "t%d") % abs(round(t))
+
+
+def temp_checked(folder, name, temp):
+    """Every log of the deck NAME (and its reruns) says it ran at TEMP (C)."""
+    logs = sorted(Path(folder).glob(name + "*/*.log"))
+    if not logs:
+        raise vco.BenchError("%s: no log to read the temperature from" % name)
+    for log in logs:
+        got = [float(m) for m in re.findall(r"Doing analysis at TEMP = ([-+0-9.eE]+)",
+                                             log.read_text(errors="replace"))]
+        if not got or any(abs(g - temp) > 1e-6 for g in got):
+            raise vco.BenchError("%s: ran at %s C, not %g C" % (log, got, temp))
+
+
+class Curve:
+    """Samples {v: f} of one band at one temperature, run as they are asked for."""
+
+    def __init__(self, c, folder, band, temp, own, samples=None):
+        self.c, self.folder, self.band, self.temp, self.own = c, folder, band, temp, own
+        self.pts = dict(samples or {})
+        self.decks = 0
+
+    def has(self, v):
+        return any(abs(x - v) < 5e-5 for x in self.pts)
+
+    def f(self, v, f_guess):
+        v = round(v, 4)
+        if not self.has(v):
+            name = "b%d_%s_v%04d" % (self.band, tname(self.temp), round(v * 1e4))
+            opts = vco.OPTIONS if self.own else vco.OPTIONS + "\n.temp %g" % self.temp
+            self.pts[v] = vco.freq(self.c, self.folder, v, self.band, name=name,
+                                   f_guess=f_guess, options=opts)[0]
+            temp_checked(self.folder, name, self.temp)
+            self.decks += 1
+
+    def arrays(self):
+        v = np.array(sorted(self.pts))
+        return v, np.array([self.pts[x] for x in v])
+
+
+def lock_on(curve, target, v_guess, slope_guess):
+    """Lock voltage on CURVE at frequency TARGET, running decks until it is taken (see above)."""
+    for run in range(MAX_DECKS + 1):
+        v, f = curve.arrays()
+        est = None
+        if len(v) >= 2:
+            try:
+                est = measure.lock_level(v, f, target, LO, HI)
+            except measure.MeasureError:
+                if np.any(np.diff(f) <= 0):
+                    raise
+                # root outside samples that stop short of an edge: the end pair's secant
+                j = (0, 1) if target < f[0] else (-2, -1)
+                est = float(v[j[0]] + (target - f[j[0]]) * (v[j[1]] - v[j[0]])
+                            / (f[j[1]] - f[j[0]]))
+                end = v[0] if target < f[0] else v[-1]
+                if LO <= est <= HI and abs(est - end) <= TOL_V / 4:
+                    return est                  # within 1 mV of the end sample: taken
+            else:
+                if LO <= est <= HI and np.min(np.abs(v - est)) <= TOL_V:
+                    return est
+                if est < LO and v[0] <= LO and v[1] <= LO + EDGE_DV + 1e-9:
+                    return est
+                if est > HI and v[-1] >= HI and v[-2] >= HI - EDGE_DV - 1e-9:
+                    return est
+        elif len(v) == 1:
+            est = float(v[0] - (f[0] - target) / slope_guess)
+        else:
+            est = v_guess
+        if run == MAX_DECKS:
+            break
+        nv = min(max(est, LO), HI)
+        if curve.has(nv):                   # a level already run: one EDGE_DV inwards of it
+            nv = nv + EDGE_DV if nv < (LO + HI) / 2 else nv - EDGE_DV
+        curve.f(nv, target)
+    raise vco.BenchError("band %d at %g C: lock at %.4g GHz not taken in %d decks"
+                         % (curve.band, curve.temp, target / 1e9, MAX_DECKS))
+
+
+def window(c, folder, vmid, table, f_mid):
+    """The window margin with the band held over the temperature ramp (module text)."""
+    t0 = c["temp"]
+    if t0 <= T_ENDS[0]:
+        others = (T_ENDS[1],)
+    elif t0 >= T_ENDS[1]:
+        others = (T_ENDS[0],)
+    else:
+        others = T_ENDS
+    curves = {}
+
+    def curve(band, t):
+        if (band, t) not in curves:
+            own = t == t0
+            samples = {x: table[band, x][0] for x in (LO, vmid, HI)} if own else None
+            curves[band, t] = Curve(c, folder, band, t, own, samples)
+        return curves[band, t]
+
+    worst = []
+    for n in NS:
+        target = n * mulvane.FREF
+        band = mulvane.band_search_pick(lambda b: float(f_mid[b]), n)[0]
+        if n == 14:
+            spice.emit("band_n14", band)
+        own = curve(band, t0)
+        lv = {t0: lock_on(own, target, vmid, None)}
+        v3, f3 = np.array([LO, vmid, HI]), np.array([table[band, x][0] for x in (LO, vmid, HI)])
+        for t in others:
+            slope = parabola_slope(tuple(v3), f3, lv[t0])
+            lv[t] = lock_on(curve(band, t), target, lv[t0] + DVDT_GUESS * (t - t0), slope)
+        temps = sorted(lv)
+        m, _ = measure.window_margin([lv[t] for t in temps], LO, HI)
+        worst.append(m)
+        for t in temps:
+            spice.emit("lock_n%d_v_%s" % (n, tname(t)), lv[t])
+        spice.emit("dvdt_n%d_mv_c" % n, (lv[temps[-1]] - lv[temps[0]]) / (temps[-1] - temps[0])
+                   * 1e3)
+        spice.emit("window_margin_n%d_mv" % n, m * 1e3)
+    spice.emit("window_decks", sum(cv.decks for cv in curves.values()), "%d")
+    spice.emit("window_margin_mv", min(worst) * 1e3)
 
 
 def main():
@@ -130,6 +285,7 @@ def main():
         spice.emit("band_n%d" % n, mulvane.band_search_pick(lambda b: float(f_mid[b]), n)[0])
     spice.emit("vring_err_max_mv", max(abs(vr - v) for (b, v), (f, vr, s) in table.items()) * 1e3)
     spice.emit("outp_swing_min_pct", min(s for (f, vr, s) in table.values()) / c["vdd"] * 100)
+    window(c, folder / "window", vmid, table, f_mid)
     spice.emit_cpu()
 
 

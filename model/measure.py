@@ -166,3 +166,84 @@ def clock_jitter(edge_times, period, f_lo, f_hi, spur_freqs=None):
     j = int(np.argmax(levels))
     l_dbc = 10 * np.log10(np.maximum((2 * np.pi * fs) ** 2 * s_x / 2, 1e-300))
     return dict(rms_s=rms, spur_dbc=levels[j], spur_hz=cands[j], f=f, s_x=s_x, l_dbc=l_dbc)
+
+
+def lock_level(v, f, target, lo, hi):
+    """Control voltage (V) at which a tuning curve f(v) reaches TARGET (the lock level).
+
+    V, F: the curve's samples (any order), f rising with v. Inside the samples the root is that
+    of the parabola through the two samples that bracket it and the nearer third (linear where
+    only two samples are given or the parabola has no single root between them). Outside the
+    samples the root is extrapolated along the slope at the end sample, which must then lie at
+    or beyond the window's edge LO or HI (a lock outside the window reads as such, never clamped
+    to it); that slope is the parabola's through the three end samples, or the secant of two.
+    Raises MeasureError for unequal or short arrays, values not finite, repeated levels, a
+    curve that does not rise, or a root outside samples that stop short of the window's edge.
+    """
+    v = np.asarray(v, float)
+    f = np.asarray(f, float)
+    if v.shape != f.shape or v.ndim != 1 or len(v) < 2:
+        raise MeasureError("need two or more samples, levels and frequencies of equal length")
+    if not (np.all(np.isfinite(v)) and np.all(np.isfinite(f)) and math.isfinite(target)
+            and math.isfinite(lo) and math.isfinite(hi) and lo < hi):
+        raise MeasureError("levels, frequencies, target and window must be finite, lo < hi")
+    order = np.argsort(v)
+    v, f = v[order], f[order]
+    if np.any(np.diff(v) <= 0):
+        raise MeasureError("a level is sampled twice")
+    if np.any(np.diff(f) <= 0):
+        raise MeasureError("the curve does not rise with the level: f %s" % np.round(f, 6))
+    n = len(v)
+
+    def slope_at(i):
+        idx = [0, 1, 2] if i == 0 else [n - 3, n - 2, n - 1]
+        if n >= 3:
+            p = np.polyder(np.polyfit(v[idx], f[idx], 2))
+            s = float(np.polyval(p, v[i]))
+        else:
+            s = float((f[1] - f[0]) / (v[1] - v[0]))
+        if not s > 0:
+            raise MeasureError("slope %.4g at the end sample %.4f V is not a rise" % (s, v[i]))
+        return s
+
+    if target < f[0]:
+        if v[0] > lo:
+            raise MeasureError("lock below the lowest sample %.4f V, which is inside the window"
+                               % v[0])
+        return float(v[0] - (f[0] - target) / slope_at(0))
+    if target > f[-1]:
+        if v[-1] < hi:
+            raise MeasureError("lock above the highest sample %.4f V, which is inside the window"
+                               % v[-1])
+        return float(v[-1] + (target - f[-1]) / slope_at(n - 1))
+    i = int(min(np.searchsorted(f, target, side="left"), n - 1))
+    i = max(i, 1)                                   # bracket v[i-1] .. v[i]
+    a, b = i - 1, i
+    lin = float(v[a] + (target - f[a]) * (v[b] - v[a]) / (f[b] - f[a]))
+    if n < 3:
+        return lin
+    if a == 0:
+        k = 2
+    elif b == n - 1:
+        k = n - 3
+    else:
+        k = a - 1 if (v[a] - v[a - 1]) < (v[b + 1] - v[b]) else b + 1
+    idx = sorted([a, b, k])
+    roots = np.roots(np.polyfit(v[idx], f[idx] - target, 2))
+    roots = [float(r.real) for r in roots if abs(r.imag) < 1e-12 and v[a] <= r.real <= v[b]]
+    return roots[0] if len(roots) == 1 else lin
+
+
+def window_margin(levels, lo, hi):
+    """Least distance of LEVELS (V) to the window's edges LO and HI: (margin, index of the worst).
+
+    A level outside the window gives a negative distance (its overshoot), never zero.
+    """
+    x = np.asarray(levels, float)
+    if x.ndim != 1 or len(x) < 1 or not np.all(np.isfinite(x)):
+        raise MeasureError("need one or more finite levels")
+    if not (math.isfinite(lo) and math.isfinite(hi) and lo < hi):
+        raise MeasureError("window %r..%r: need finite lo < hi" % (lo, hi))
+    d = np.minimum(x - lo, hi - x)
+    i = int(np.argmin(d))
+    return float(d[i]), i

@@ -39,14 +39,15 @@ def test_bench_figures_end_to_end_on_stand_in_decks(monkeypatch, tmp_path, capsy
     import benches.ring as ring
     from benches import vco
     from model import spice
-    c = {"dir": tmp_path, "vdd": 0.7, "corner": "tt"}
+    c = {"dir": tmp_path, "vdd": 0.7, "corner": "tt", "temp": 25.0}
     monkeypatch.setattr(spice, "corner", lambda: c)
     monkeypatch.setattr(ring, "vmid_level", lambda c: 0.41)
 
-    def freq(c, folder, v, band, f_guess=None):
+    def freq(c, folder, v, band, f_guess=None, **kw):
         return 3.0e9 * 1.06 ** band + 10e9 * (v - 0.41), v + 0.002, 0.7
 
     monkeypatch.setattr(vco, "freq", freq)
+    monkeypatch.setattr(ring, "temp_checked", lambda *a: None)
     ring.main()
     out = dict(ln.split(" = ") for ln in capsys.readouterr().out.strip().splitlines())
     assert float(out["step_max_pct"]) < 6.0 + 1e-6 and float(out["step_min_pct"]) > 5.0
