@@ -15,11 +15,12 @@
 * Sizes (design review R15): the gates pass ~0.4 V with only 0.27 to 0.40 V of gate drive on
 * either half, ~13 kOhm a fin for one transmission gate at slow (scratch .op, one 1-fin gate at
 * 0.38 V, slow). The whole path that charges C1 (vmid's source, both vmid gates, the bypass in
-* parallel with R) is 584 / 828 / 414 Ohm at tt / slow / fast, of which vmid's source is
-* 464 / 659 / 333 Ohm; vctrl settles from 0 V to 1 mV of vmid in 373 / 609 / 219 ns (preset
-* bench, `signoff sim signoff/mulvane.toml preset --corner C`). In standby the stacked vmid
-* gate and the bypass leak 0.52 / 0.79 / 0.68 nA out of vctrl at 0.40 V (same bench, the
-* gates' share of leak_na), under the 5 nA budget; the first cut's 8 / 4 fins gave 5.4 kOhm
+* parallel with R) is 603 / 850 / 429 Ohm at tt / slow / fast, of which vmid's source is
+* 464 / 659 / 333 Ohm; vctrl settles from 0 V to 1 mV of vmid in 381 / 620 / 224 ns (preset
+* bench, `signoff sim signoff/mulvane.toml preset --corner C`, on 706563f with this filter;
+* 584 / 828 / 414 Ohm and 373 / 609 / 219 ns before the bypass's 2 x 10 Ohm, R39). In standby
+* the stacked vmid gate and the bypass leak 0.52 / 0.79 / 0.68 nA out of vctrl at 0.40 V (same
+* bench, the gates' share of leak_na), under the 5 nA budget; the first cut's 8 / 4 fins gave 5.4 kOhm
 * and 3.6 us at slow (doc/notes/preset-path.md). Cost: ~4 mV of charge injected into vctrl
 * when preset falls (inject_mv), which the loop's first cycles take out.
 .subckt lpf vdd vss vctrl preset vmid
@@ -37,12 +38,25 @@ Nva_p vctrl presetb mp vdd pmos_lvt nfin=256 l=21n     $ p side of the same gate
 Nvb_n mp preset vmid vss nmos_lvt nfin=256 l=21n       $ second gate in series: the stack cuts standby leakage (single gate ~1.8 nA a fin at slow)
 Nvb_p mp presetb vmid vdd pmos_lvt nfin=256 l=21n      $ p side
 *
-* R bypass: vctrl - c1 (both ends at ~vctrl in standby: no leakage of note)
-Nby_n vctrl preset c1 vss nmos_lvt nfin=192 l=21n      $ 192 fins: ~70 Ohm at slow, beside R's 2.4 kOhm; one gate, no stack needed
-Nby_p vctrl presetb c1 vdd pmos_lvt nfin=192 l=21n     $ p side
+* R bypass: vctrl - bv - gate - by - c1 (both ends at ~vctrl in standby: no leakage of note)
+* The gate sits between nodes of its own, bv and by, 10 Ohm from vctrl and from c1 (design review
+* R39). Every whole deck starts the filter charged with .ic on vctrl and c1, which holds both in
+* the operating point; the gate was the one device wired across them, off at exactly 0 V drain to
+* source, its internal drain and source nodes (ngspice's #t and #di) 1 mOhm from its terminals
+* (1.0 uV at 1 mA, tt: the kit's rshd/rshs are 0). The loop and wake decks' operating points
+* logged 'singular matrix: check node n.xpll.xlpf.nby_p#di' (or #t, or nby_n) in 27 of 36 decks
+* (tt/slow/fast, six element orders each), 3 of 36 with bv and by, 0 of 24 with no bypass
+* (doc/notes/lpf-bypass-op.md). In lock the gate is off and Rbv, Rby carry nothing: no load on
+* vctrl; in preset they add 20 Ohm x rfac to the gate's ~70 Ohm (slow).
+Nby_n bv preset by vss nmos_lvt nfin=192 l=21n         $ 192 fins: ~70 Ohm at slow, beside R's 2.4 kOhm; one gate, no stack needed
+Nby_p bv presetb by vdd pmos_lvt nfin=192 l=21n        $ p side
+Rbv vctrl bv {10*rfac}                                  $ the gate's vctrl end on a node that the .ic on vctrl does not hold (R39)
+Rby by c1 {10*rfac}                                     $ the same at the c1 end; both: the path 828 -> 850 Ohm at slow, settling 609 -> 620 ns
 *
 * wire loads of the local nets
 Cw_c1 c1 vss {cwire}
+Cw_bv bv vss {cwire}
+Cw_by by vss {cwire}
 Cw_mp mp vss {cwire}
 Cw_presetb presetb vss {cwire}
 .ends lpf
