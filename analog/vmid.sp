@@ -1,24 +1,49 @@
-* Mulvane vmid: centre-of-window reference for the filter's preset (about 0.40 V).
+* Mulvane vmid: the level at which the band search counts and to which the filter is preset.
 * Ports: vdd vss preset vmid
 *
-* A low-impedance resistor divider of vdd, switched on by preset, reaches vmid through a wide
-* PMOS pass gate. The divider's ratio is exact (ideal resistors) and no DC current flows in
-* the pass gate, so vmid ~0.58 vdd: 0.411 / 0.382 / 0.439 V at tt / slow / fast (reg bench).
-* It follows vdd, not the ring's mid-band need (which rises at ss): the band search corrects.
-* Source impedance while preset = 1: R1 || R2 = 236 Ohm * rfac plus the switches and the pass
-* gate: 464 / 659 / 333 Ohm at tt / slow / fast (preset bench, vmid_ohm); with the filter's
-* gates the whole preset path is 584 / 828 / 414 Ohm (design review R15: <= 1 kOhm at slow).
-* Most of it is the divider and its switches (at slow 380 Ohm in the top switch and 612 Ohm in
-* the bottom one, large-signal, scratch .op): they set vmid's ratio, which the band search's
-* figures were taken at, so they stay; only the pass gate (no DC current: vmid unchanged) was
-* widened, from 256 fins at 2x L to 512 fins at L = 21 nm: vmid's source went from 790 to
-* 659 Ohm at slow (reg bench's vmid_rout_ohm before, preset bench's vmid_ohm now).
-* Static current while preset = 1: the divider's, about vdd / (1 kOhm * rfac), for a preset
-* only.
-* preset = 0: both divider switches and the gate are off: no static current but leakage
-* (4 nA at tt, 121 nA at slow), and the divider's middle node is grounded, so the off pass gate
-* is reverse-biased (doc/notes/vmid-off-leakage.md). Its leakage reaches vctrl only through
-* the filter's stacked vmid gate, which sets the leakage out of vctrl (preset bench).
+* vmid follows the lock's own temperature slope (design review R34, R40). In lock f = N x 250 MHz,
+* so the lock voltage moves as dv/dT = -(df/dT)/(df/dv) of the held band: -0.47 to -0.61 mV/C
+* over -40 to 125 C (slow -0.47 to -0.49, tt -0.51 to -0.55, fast -0.53 to -0.61; the ring
+* bench's dvdt_n*_mv_c on the former vmid, `signoff sim signoff/mulvane.toml ring --corner C`,
+* bench of 706563f, cell of f08a3a4). The search picks the slowest band that reaches the
+* target at vmid, so the lock starts at most one band step (about 35 mV) below vmid; with vmid
+* on the lock's slope, the lock's place then depends on the present temperature only, whatever
+* the temperature of the search. A level flat in temperature (the former 0.58 vdd divider,
+* 0.411 / 0.382 / 0.439 V at tt / slow / fast) needs twice the drift.
+*
+* Circuit: vmid is the drop of two diode-connected NMOS in series (Nd1 over Nd2), fed from vdd
+* through R1 while preset = 1, with R4 across them. Each runs 64 to 70 uA in 256 fins (about
+* 0.25 uA a fin, below the device's zero-temperature-coefficient gate drive, where Vgs falls as
+* the die heats): 2 Vgs = 0.430 V at tt, 25 C, with a slope of -0.46 mV/C from -40 to 25 C
+* and -0.53 mV/C from 25 to 125 C, which bends the way the lock's slope bends (-0.47 to -0.49
+* cold, -0.55 to -0.59 hot at tt). R1 sets the pair's current and, through the pair's
+* small-signal resistance (~1 kOhm at tt, from the 472 Ohm source below), a share of vdd:
+* dvmid/dvdd = 0.37 at tt, 25 C. R4 takes 143 uA, so
+* the pair's current density (and its slope) is set apart from R1's share. In the form
+* vmid = k1 vdd + k2 Vgs(T): k1 = 0.37, k2 Vgs = 0.43 - 0.37 x 0.70 = 0.17 V at tt, 25 C.
+* Scratch .op of this subcircuit at each process's corner vdd and rfac, vmid at -40 / 25 / 125 C:
+*   tt, 0.700 V: 0.4600 / 0.4298 / 0.3771 V   source 472 Ohm at 25 C
+*   ss, 0.665 V: 0.4480 / 0.4226 / 0.3737 V   source 597 Ohm at 125 C (659 before)
+*   ff, 0.735 V: 0.4688 / 0.4365 / 0.3833 V   source 353 Ohm at -40 C
+* Process tracking at 25 C and 0.665 V: ss 0.4226, tt 0.4161, ff 0.4116 V (higher where the
+* ring is slow, as the threshold of the pair).
+* The levels at the corners (search temperatures): the lock starts up to ~35 mV below vmid and
+* moves by the slopes above over the ramp, with 20 mV kept from 0.30 and 0.50 V:
+*   slow (ss, 125 C, to -40 C): vmid + 82 <= 480 mV and vmid - 35 >= 320 mV: 355 to 398 mV;
+*     0.374 V
+*   tt (25 C, to both ends): vmid + 31 <= 480 mV and vmid - 35 - 59 >= 320 mV: 414 to 449 mV;
+*     0.430 V
+*   fast (ff, -40 C, to 125 C): the ~90 mV fall asks for vmid near the top, <= 480 mV; 0.469 V
+*     (with the cell of f08a3a4 every N at fast takes band 1, the lowest the search tries,
+*     whatever vmid is: the fast margin is the bank's, design review R43).
+* Source impedance while preset = 1: R1 || R4 || the pair plus the top switch and the pass
+* gate, 472 / 597 / 353 Ohm at tt / slow / fast (the values above); with the filter's gates the
+* whole preset path stays under design review R15's 1 kOhm at slow (preset bench, path_ohm).
+* Static current while preset = 1: 208 / 174 / 265 uA at tt / slow / fast, for a preset only.
+* preset = 0: the top switch and the pass gate are off and mid is grounded by Npd_mid, so the
+* pair carries nothing, R4 and the pair need no switch of their own, and the off pass gate is
+* reverse-biased (doc/notes/vmid-off-leakage.md). Its leakage reaches vctrl only through the
+* filter's stacked vmid gate (preset bench, leak_na).
 * vmid itself is not parked in standby: held at vss it dragged the filter's stack node down
 * and the inner gate leaked 10.8 nA out of vctrl at tt, 195 nA at slow (at vdd: -9.0 and
 * -272 nA), against 0.5 to 0.8 nA floating (scratch .op of the preset bench's leak deck);
@@ -29,17 +54,19 @@
 Npi_n presetb preset vss vss nmos_lvt nfin=3 l=21n    $ drives the top switch and the pass gate (560 fins of gate: a slow edge, harmless in a 1 us preset)
 Npi_p presetb preset vdd vdd pmos_lvt nfin=4 l=21n    $ ~equal rise and fall
 Cw_presetb presetb vss {cwire}
-* switched divider
-Nsw_p top presetb vdd vdd pmos_lvt nfin=48 l=42n    $ 380 Ohm large-signal at slow: part of vmid's ratio, kept; 2x L halves its off leakage (the block's 121 nA at slow)
+* top switch and feed
+Nsw_p top presetb vdd vdd pmos_lvt nfin=48 l=42n    $ ~200 Ohm at 208 uA (42 mV at tt): small beside R1; 2x L halves its off leakage, the block's standby current
 Cw_top top vss {cwire}
-R1 top mid {440*rfac}
+R1 top mid {1100*rfac}                              $ the pair's feed: sets vmid's share of vdd (0.37) and, with R4, the level 0.430 V at tt, 25 C
 Cw_mid mid vss {cwire}
-R2 mid bot {510*rfac}
-Cw_bot bot vss {cwire}
-Nsw_n bot preset vss vss nmos_lvt nfin=16 l=21n     $ 612 Ohm large-signal at slow (scratch .op): part of vmid's ratio, kept
+R4 mid vss {3000*rfac}                              $ takes 143 uA at tt: holds the pair at ~0.25 uA a fin, where its slope is the lock's (-0.5 mV/C)
+* diode pair: vmid = Vgs(Nd1) + Vgs(Nd2)
+Nd1 mid mid dd dd nmos_lvt nfin=256 l=21n           $ 256 fins at 64 uA: 0.215 V, below the zero-TC drive; body on its source (tied to vss the .op from 0 V went astray at ss, 125 C)
+Cw_dd dd vss {cwire}
+Nd2 dd dd vss vss nmos_lvt nfin=256 l=21n           $ the pair's second half: twice the slope of one device at the same density
 * pass gate to the output: PMOS only. Off, its gate sits at vdd and both its terminals at or
-* below 0.5 V (mid is grounded by Npd_mid), so it is reverse-biased by >= 0.16 V and leaks
+* below 0.47 V (mid is grounded by Npd_mid), so it is reverse-biased by >= 0.2 V and leaks
 * little into vctrl. An NMOS half would sit at Vgs = 0 against mid = 0 V and leak more.
-Ntg_p vmid presetb mid vdd pmos_lvt nfin=512 l=21n  $ Vsg ~0.4 V when on: ~46 Ohm at slow; its off leakage is behind the filter's stacked gate
-Npd_mid mid presetb vss vss nmos_lvt nfin=1 l=21n   $ grounds mid when off: keeps the pass gate reverse-biased
+Ntg_p vmid presetb mid vdd pmos_lvt nfin=512 l=21n  $ Vsg 0.37 to 0.47 V when on: tens of Ohm; its off leakage is behind the filter's stacked gate
+Npd_mid mid presetb vss vss nmos_lvt nfin=1 l=21n   $ grounds mid when off: keeps the pass gate reverse-biased and the pair off
 .ends vmid
