@@ -203,3 +203,87 @@ and misses the row at fast (2.13 %), with band 7 at slow falling 0.7 % from 0.45
 The residue left at fast is the concave (second-order) term, not the first-order one: np and
 pn are both negative there (band 7: -0.99 / -2.13 %). Both attempts are copies under
 build/ringwork/ (attempt2/ring.sp, analog/ring.sp); analog/ring.sp is still attempt 1.
+
+## Attempt 4: keep the pair's switching, restore the tuning (row met with an ideal bias; not adopted)
+
+Scratch decks for every line below: the ring and its four buffers (20 / 2 fF loads) on a plain
+vring source at 0.40 V, band 7, every ring transistor shifted by `alter @n.xring.NAME[delvtrand]`
+(nmos -0.03 / pmos +0.03 for np), trap, 5 ps step, f from p0 over 20 cycles; x4 sizes, forcing
+dummies on p0/n0 only; run by build/cellwork/screen.py on the working tree at ccf418c. Start
+point (4a): attempt 2 at x4, main N 88 / P 96 fins at 21 nm, Ro 1.25 k, pair 28 + 28 at 21 nm.
+f at slow, band 7, in GHz at 0.40 / 0.45 / 0.50 V: the tuning at its weakest place.
+
+| id | change from 4a | slow np / pn | fast np / pn | fast odd / even | slow f 0.40 / 0.45 / 0.50 |
+|---|---|---|---|---|---|
+| 4a | none | -1.23 / +0.25 | -0.91 / -1.55 | +0.32 / -1.23 | 4.055 / 4.041 / 3.837 |
+| 4b | pair through its own series R, 1.25 k | -2.27 / +0.25 | -1.01 / -3.75 | +1.37 / -2.38 | 4.302 / 4.529 / 4.636 |
+| 4b | the same, 2.5 k | -2.68 / +0.24 | -0.99 / -4.31 | +1.66 / -2.65 | 4.399 / 4.702 / 4.893 |
+| 4b | pair 48, series R 0.6 k | -0.88 / -0.16 | -0.86 / -2.86 | +1.00 / -1.86 | 3.435 / 3.438 / 3.321 |
+| 4c | Ro 0.75 k | -2.11 / +0.04 | -1.00 / -4.59 | +1.80 / -2.80 | 5.761 / 6.125 / 6.269 |
+| 4c | Ro 0.75 k, pair 48 | -1.44 / -0.27 | -0.78 / -3.70 | +1.46 / -2.24 | 4.690 / 4.748 / 4.538 |
+| 4d | pair 40 | -0.30 / -0.17 | -0.85 / -0.97 | +0.06 / -0.91 | 3.414 / 3.163 / 2.641 |
+| 4e | pair 40, its rails through 200 Ohm (200 fF on each) | -1.12 / +0.10 | -0.74 / -1.91 | +0.59 / -1.33 | 3.792 / 3.830 / 3.707 |
+| 4e | pair 56, rails through 800 Ohm | -1.25 / -0.00 | -0.54 / -2.69 | +1.08 / -1.61 | 3.623 / 3.760 / 3.764 |
+| 4f | pair 28 drives d_pk (before Ro) | -2.39 / -0.19 | -0.71 / -5.27 | +2.28 / -2.99 | 3.924 / 4.195 / 4.388 |
+| 4f | the same, pair 64 | -2.32 / +1.42 | -1.43 / -1.22 | -0.11 / -1.33 | 2.523 / 2.639 / 2.711 |
+| 4g | pair 20 on pk + 44 on d_pk | -2.31 / +0.26 | -1.49 / -1.62 | +0.07 / -1.56 | 2.708 / 2.748 / 2.696 |
+| 4h | pair 24 | -1.51 / +0.34 | -0.91 / -1.81 | +0.45 / -1.36 | 4.282 / 4.341 / 4.223 |
+| 4h | pair N 28 / P 16 | -2.33 / +1.02 | -1.92 / -1.10 | -0.41 / -1.51 | 4.353 / 4.446 / 4.375 |
+| 4h | pair N 16 / P 28 | -1.01 / -0.28 | +0.12 / -2.93 | +1.52 / -1.41 | 4.426 / 4.525 / 4.453 |
+| 4i | pair 40 + a 16-fin inverter straight onto pk (no Ro) | -1.85 / +0.17 | -0.91 / -4.20 | +1.64 / -2.56 | 5.155 / 5.604 / - |
+| 4j | pair 40, each device over a series device at fixed drive 0.42 V (N gate 0.42 V, P gate vring - 0.42 V), 40 fins | -1.37 / +0.30 | -1.01 / -1.77 | +0.38 / -1.39 | 3.673 / 3.740 / 3.701 |
+| 4k | as 4j, drive 0.36 V | -1.27 / +0.30 | -0.93 / -1.62 | +0.35 / -1.27 | 3.713 / 3.820 / 3.832 |
+| 4k | as 4j, drive 0.40 V, 20-fin series devices, N side only | +0.44 / -1.28 | +1.37 / -3.92 | +2.65 / -1.28 | 3.668 / 3.678 / 3.573 |
+| 4m | as 4j, drive 0.75 vring (R dividers), pair 48 | -0.41 / +0.07 | -0.37 / -0.68 | +0.16 / -0.53 | 3.480 / 3.499 / 3.364 |
+| 4n | as 4k, N side only, 0.514 vdd (R divider), pair P 20 | -0.84 / -0.27 | -0.78 / -2.16 | +0.69 / -1.47 | 4.098 / 4.228 / 4.232 |
+
+("-": no frequency from that run: the measures of p0's edges came back empty.) What the runs show: one quantity sets both rows, the
+pair's strength against the main path at pk's crossing. A stronger pair shrinks the even part and
+the spread of the odd part over corners together (4d: both near zero), and above ~0.45 V it
+holds each edge until the main inverter, capped near vring/Ro, beats it: f falls. Anything
+that caps the pair by a resistor (4b, 4e) or drives it before Ro (4f) restores the tuning and
+loses the coupling at the same rate, so those points lie on the same trade as a weaker pair
+(4h). The pair's own N/P ratio moves the odd part by the same amount at slow and fast (4h:
+-0.8 % for 28/16 against 24/24), so it does not narrow the spread. A device in series with each
+pair transistor at a fixed gate drive (4j, 4k) caps the pair only above that drive, and is the
+one change that moved the trade: the pair keeps its strength at 0.40 V and stops growing above.
+Its gate drive has to be fixed in volts on both sides (4m, drive proportional to vring, falls;
+4k/4n, N side only, tilt the odd part).
+
+Balance bench on 4k (`cd build/cellwork/wt && signoff sim signoff/mulvane.toml balance --corner C
+[--at temp=-40] [--at temp=125 --at vdd=0.665] --out ../out_bal_k1_C`; worktree at ccf418c with
+analog/ring.sp replaced by 4k, the 0.36 V and vring - 0.36 V gate levels from an ideal source
+and an ideal controlled source inside the ring), np / pn in %:
+
+| band | f tt (GHz) | tt | slow | fast | ss -40 C | ff 125 C 0.665 V |
+|---|---|---|---|---|---|---|
+| 0 | 2.973 | -0.75 / -0.53 | -0.30 / -0.20 | -0.53 / -1.66 | -0.53 / -1.60 | -0.20 / -0.20 |
+| 1 | 3.122 | -0.83 / -0.51 | -0.39 / -0.15 | -0.60 / -1.69 | -0.67 / -1.60 | -0.28 / -0.17 |
+| 2 | 3.275 | -0.90 / -0.47 | -0.50 / -0.09 | -0.64 / -1.69 | -0.80 / -1.59 | -0.37 / -0.11 |
+| 3 | 3.433 | -0.99 / -0.45 | -0.60 / -0.03 | -0.70 / -1.72 | -0.95 / -1.57 | -0.46 / -0.05 |
+| 4 | 3.596 | -1.06 / -0.41 | -0.70 / +0.02 | -0.78 / -1.73 | -1.08 / -1.56 | -0.57 / -0.00 |
+| 5 | 3.758 | -1.14 / -0.38 | -0.87 / +0.12 | -0.82 / -1.75 | -1.24 / -1.56 | -0.64 / +0.07 |
+| 6 | 3.924 | -1.22 / -0.35 | -1.06 / +0.23 | -0.89 / -1.77 | -1.42 / -1.55 | -0.75 / +0.12 |
+| 7 | 4.092 | -1.30 / -0.31 | -1.24 / +0.34 | -0.97 / -1.78 | -1.61 / -1.55 | -0.86 / +0.22 |
+| odd | | -0.50 to -0.11 | -0.79 to -0.05 | +0.41 to +0.57 | -0.03 to +0.53 | -0.54 to -0.00 |
+| even | | -0.81 to -0.64 | -0.45 to -0.25 | -1.37 to -1.09 | -1.58 to -1.07 | -0.32 to -0.20 |
+| shift_max_pct | | 1.30 | 1.24 | 1.78 | 1.61 | 0.86 |
+
+Ring bench on the same copy (`... ring --corner C --out ../out_ring_k1_C`; the bench of ccf418c,
+three levels a band): f_low 1.883 / 2.076 / 1.664 GHz, f_high 4.382 / **3.834** / 5.063 GHz,
+overlap_min 58.4 / 22.2 / 116.1 %, step_max 4.94 / 5.46 / 4.33 % (tt / slow / fast); Kvco at
+vmid 6.14 to 7.30 / 4.41 to 5.19 / 6.86 to 7.45 GHz/V; picks N = 16 / N = 12: 7 / 1, 7 / 3,
+2 / 1; cpu_s 395 / 325 / 453 (balance: 386 / 339 / 453, 460 at ss -40 C, 428 at ff 125 C).
+f rises from 0.30 V to vmid to 0.50 V in every band at every corner, but the top is nearly
+flat: slow band 7 3.652 -> 3.834 GHz from vmid (0.382 V) to 0.50 V, and in the scratch deck
++0.3 % from 0.45 to 0.50 V; the parabola through the bench's three levels has a negative slope at
+0.50 V (-0.03 to -2.54 GHz/V over bands and corners), so Kvco > 0 over the whole window is not
+shown.
+
+Why not adopted: the row is met at tt, slow, fast and both crossings (1.30 / 1.24 / 1.78 / 1.61 /
+0.86 %), but fast misses the 1.6 % aim on the even part (-1.37 % at band 7), range_high is missed
+at slow (3.834 GHz; no refit of Cf yet: at attempt 1's 18.3 ps per fF, not measured on 4k, it
+needs ~0.6 fF less per output, more than the 0.23 fF on p0/n0/p2/n2), the top of the window is
+flat, and the two gate levels are ideal sources. Next: the levels from circuits (0.36 V from a
+divider of vdd for the N side; for the P side a level that tracks vring less 0.36 V), then the Cf
+refit and the ring bench with a level at 0.45 V.
