@@ -37,9 +37,16 @@
 *     (with the cell of f08a3a4 every N at fast takes band 1, the lowest the search tries,
 *     whatever vmid is: the fast margin is the bank's, design review R43).
 * Source impedance while preset = 1: R1 || R4 || the pair plus the top switch and the pass
-* gate, 472 / 597 / 353 Ohm at tt / slow / fast (the values above); with the filter's gates the
-* whole preset path stays under design review R15's 1 kOhm at slow (preset bench, path_ohm).
-* Static current while preset = 1: 208 / 174 / 265 uA at tt / slow / fast, for a preset only.
+* gate, 472 / 597 / 353 Ohm at tt / slow / fast (scratch .op above); the preset bench
+* (`signoff sim signoff/mulvane.toml preset --corner C`, lpf of fe8b252 with this block) reads
+* vmid_ohm 480 / 608 / 359 Ohm, path_ohm 624 / 796 / 460 Ohm (R15: <= 1 kOhm at slow),
+* settle_ns 447 / 636 / 282 ns, leak_na 0.52 / 0.82 / 0.68 nA, droop_mv 0.05 / 0.07 / 0.08 mV;
+* the startup bench's vctrl_err_mv +0.001 / -0.003 / +0.002 mV (vctrl at vmid when the ring is
+* released). A search at the other end gives the same bands: at slow with the die at -40 C
+* (`--at temp=-40`, vmid 0.448 V) N = 12 / 14 / 16 take bands 2 / 5 / 7, as at 125 C, and the
+* window margin is 50.2 mV either way.
+* Static current while preset = 1: 208 / 174 / 265 uA at tt / slow / fast (scratch .op), for a
+* preset only; with preset = 0 the top switch leaks 2.8 nA at tt, 118 nA at slow (scratch .op).
 * preset = 0: the top switch and the pass gate are off and mid is grounded by Npd_mid, so the
 * pair carries nothing, R4 and the pair need no switch of their own, and the off pass gate is
 * reverse-biased (doc/notes/vmid-off-leakage.md). Its leakage reaches vctrl only through the

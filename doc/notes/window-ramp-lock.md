@@ -19,5 +19,8 @@ to 50.2 mV, N = 14 and 16 at tt to 40.8 and 56.8 mV. (2) is not vmid's: tt stays
 fast -39.7 mV (the same band-1 locks) until the bank's centre moves down at tt and fast or the
 search reaches band 0 (design review R43).
 
+A search at the other end takes the same bands: slow at -40 C (`--at temp=-40`, vmid 0.448 V):
+bands 2 / 5 / 7 for N = 12 / 14 / 16, as from 125 C, margin 50.2 mV.
+
 Run: `signoff sim signoff/mulvane.toml ring --corner C --out build/window/ring_C` (before) and
-`.../ring2_C` (after), on the working tree at 706563f with the new analog/vmid.sp.
+`.../ring2_C` (after), on the working tree at 706563f with the analog/vmid.sp of c12e336.
