@@ -13,7 +13,8 @@
 #                  sweep over three leaves unmeasured (the mismatch and duty rows at tt, jitter
 #                  at slow), in build/wire2_tt and build/wire2_slow; a long sweep outside CI
 #   make crossings the crossings, once, outside CI: each block's shortest bench and the model
-#                  bench at slow process cold, fast process hot at the low supply, and the
+#                  bench (and the balance bench at the first two) at slow process cold, fast
+#                  process hot at the low supply, and the
 #                  passives against the devices (R and C +20 % with fast, -20 % with slow), each
 #                  in build/cross/NAME
 #   make rows NORMAL=.../spec/values.csv NORMAL_RUN="..." WIRE2_RUN="..."
@@ -29,8 +30,12 @@ SETUP = build/.setup-done
 # each block's shortest bench: ring (and regulator) -> ring, regulator and bias -> reg, detector,
 # pump and filter -> pump, buffer -> buffer, dividers -> divider, vmid and the preset -> preset;
 # and the model bench, for the loop's rows where the crossings move the lock against vmid (at
-# cold_slow N = 16 locks above it) and the gain with it, at N = 16, 14 and 12
+# cold_slow N = 16 locks above it) and the gain with it, at N = 16, 14 and 12; the balance
+# bench at the two crossings where the cell's switching points move most (ss cold, ff hot at the
+# low supply: design review R33)
 CROSS_BENCHES = ring reg pump buffer divider preset model
+cold_slow_EXTRA = balance
+hot_fast_low_EXTRA = balance
 CROSS_JOBS ?= 2
 CROSSINGS = cold_slow hot_fast_low rc_fast rc_slow
 cold_slow_AT = --corner slow --at temp=-40
@@ -90,7 +95,7 @@ crossings: $(addprefix cross_,$(CROSSINGS))
 
 cross_%: $(SETUP)
 	mkdir -p build/cross
-	signoff sim $(CONFIG) $(CROSS_BENCHES) $($*_AT) -j $(CROSS_JOBS) --out build/cross/$* \
+	signoff sim $(CONFIG) $(CROSS_BENCHES) $($*_EXTRA) $($*_AT) -j $(CROSS_JOBS) --out build/cross/$* \
 	  > build/cross/$*.log 2>&1; echo "crossing $*: exit $$?"
 
 rows:
