@@ -66,8 +66,10 @@ def main():
     worst = 0.0
     for band in range(8):
         f0, _, _ = vco.freq(c, folder, VCTRL, band, name="b%d_nom" % band)
-        f1, _, _ = vco.freq(c, folder, VCTRL, band, np_up, name="b%d_np" % band, f_guess=0.8 * f0)
-        f2, _, _ = vco.freq(c, folder, VCTRL, band, pn_up, name="b%d_pn" % band, f_guess=0.8 * f0)
+        # the shifted decks run within a few per cent of f0: a guess 5 % low sizes their run
+        # (a run that holds too few cycles is run again, longer)
+        f1, _, _ = vco.freq(c, folder, VCTRL, band, np_up, name="b%d_np" % band, f_guess=0.95 * f0)
+        f2, _, _ = vco.freq(c, folder, VCTRL, band, pn_up, name="b%d_pn" % band, f_guess=0.95 * f0)
         s1 = (f1 / f0 - 1) * 100
         s2 = (f2 / f0 - 1) * 100
         spice.emit("f_b%d_ghz" % band, f0 / 1e9)

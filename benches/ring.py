@@ -72,6 +72,9 @@ DVDT_GUESS = -0.55e-3        # V/C: where the first deck at the other temperatur
 TOL_V = 0.004                # a lock is taken when a deck lies this near the root read through it
 EDGE_DV = 0.02               # second deck inside the edge, for the slope at an edge
 MAX_DECKS = 5                # decks for one lock at one temperature, beyond the samples it shares
+WINDOW_CYCLES = 10           # counted cycles of a window deck (the table's decks count 20): half
+                             # the run after the same settling, for a lock level that moves
+                             # about 0.4 mV per 0.1 % of frequency
 
 
 def vmid_level(c):
@@ -149,7 +152,7 @@ class Curve:
             name = "b%d_%s_v%04d" % (self.band, tname(self.temp), round(v * 1e4))
             opts = vco.OPTIONS if self.own else vco.OPTIONS + "\n.temp %g" % self.temp
             self.pts[v] = vco.freq(self.c, self.folder, v, self.band, name=name,
-                                   f_guess=f_guess, options=opts)[0]
+                                   f_guess=f_guess, options=opts, cycles=WINDOW_CYCLES)[0]
             temp_checked(self.folder, name, self.temp)
             self.decks += 1
 

@@ -143,7 +143,8 @@ echo mulvane_run_complete
        C_OUT, C_OUT, C_DIV, C_DIV, C_OUT, C_OUT, C_OUT, C_OUT, cw, options, alters, tran, wr)
 
 
-def freq(c, folder, vctrl, band, alters="", name=None, f_guess=None, step=STEP, options=OPTIONS):
+def freq(c, folder, vctrl, band, alters="", name=None, f_guess=None, step=STEP, options=OPTIONS,
+         cycles=CYCLES):
     """Frequency (Hz) of the running ring at VCTRL and BAND: CYCLES cycles of outp after SETTLE.
 
     Returns (f, mean vring over the counted window, outp swing). The run is sized from F_GUESS
@@ -152,7 +153,7 @@ def freq(c, folder, vctrl, band, alters="", name=None, f_guess=None, step=STEP, 
     name = name or "f_v%03d_b%d" % (round(vctrl * 1000), band)
     guess = f_guess or max(0.8e9, 1.0e9 + 15e9 * (vctrl - 0.30))
     for attempt in range(3):
-        tstop = T_RUN + SETTLE + (CYCLES + 2.5) / guess
+        tstop = T_RUN + SETTLE + (cycles + 2.5) / guess
         sub = Path(folder) / name
         spice.run(deck(c, vctrl, band, tstop, alters, probes=("outp", "vring", "p0"), step=step,
                        options=options), sub, name)
@@ -161,9 +162,9 @@ def freq(c, folder, vctrl, band, alters="", name=None, f_guess=None, step=STEP, 
             raise BenchError("%s: run stopped at %g s of %g s" % (name, t[-1], tstop))
         e = measure.edges(t, outp, c["vdd"] / 2, True)
         e = e[e >= T_RUN + SETTLE]
-        if len(e) >= CYCLES + 1:
-            e = e[:CYCLES + 1]
-            f = CYCLES / (e[-1] - e[0])
+        if len(e) >= cycles + 1:
+            e = e[:cycles + 1]
+            f = cycles / (e[-1] - e[0])
             w = (t >= e[0]) & (t <= e[-1])
             swing = float(np.max(outp[w]) - np.min(outp[w]))
             return f, float(np.mean(vring[w])), swing
