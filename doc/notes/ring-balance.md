@@ -287,3 +287,84 @@ needs ~0.6 fF less per output, more than the 0.23 fF on p0/n0/p2/n2), the top of
 flat, and the two gate levels are ideal sources. Next: the levels from circuits (0.36 V from a
 divider of vdd for the N side; for the P side a level that tracks vring less 0.36 V), then the Cf
 refit and the ring bench with a level at 0.45 V.
+
+### Attempt 4, continued: the gate levels from circuits, and the speed (rows 4o to 4v)
+
+Same scratch set-up as the table above (band 7, every ring transistor shifted, the bias devices
+included), on the working tree at d814354 (analog/ring.sp as attempt 1, edited by the harness);
+the harness is build/cellwork/cell.py copied with the bias circuits added:
+`cd build/cellwork2 && NPOOL=3 python3 s2.py ID 'JSON'` (np / pn at 0.40 V at tt / slow / fast,
+f at 0.40 / 0.45 / 0.50 V at each corner), and `python3 final.py ID 'JSON'` for the full tables.
+Circuits tried (inside the ring, no new port, all off with en low):
+- diode (4o): 2-fin PMOS switch (gate enb) from vdd, 26 k x rfac into a 2-fin diode NMOS (vbn,
+  N series gates); an NMOS mirror (DM fins) pulls a diode PMOS (DP fins) hung from vring (vbp).
+- div (4p to 4v): the same switch, then 140 k x rfac from vdd to vss, tapped at kn; 20 fF x cfac
+  on vbn; the P series gates on vss (Vsg = vring) with fewer fins (cpn) in place of a level.
+Kvco top: (f(0.50) - f(0.45)) / 0.05 V, band 7, slow / tt / fast. Row <= 2 %, aim 1.6 %; speed
+aim slow band 7 at 0.50 V >= 4.2 GHz; Kvco top > 3 GHz/V at every corner.
+
+| id | change from 4k (x4: main N 88 / P 96, Ro 1.25 k, pair 40 + 40 over 40-fin series devices) | tt np / pn | slow np / pn | fast np / pn | max | f tt 0.40 / 0.45 / 0.50 | f slow | f fast | Kvco top |
+|---|---|---|---|---|---|---|---|---|---|
+| 4k | ideal 0.36 V / vring - 0.36 V (rerun) | -1.25 / -0.29 | -1.27 / +0.30 | -0.93 / -1.62 | 1.62 | 4.073 / 4.317 / 4.369 | 3.713 / 3.820 / 3.832 | 4.531 / 4.936 / 5.033 | 0.2 / 1.0 / 1.9 |
+| 4o | diode, DM 2, DP 3 | -2.22 / -0.30 | -2.48 / +0.69 | -1.79 / -1.93 | 2.48 | 4.079 / 4.348 / 4.425 | 3.743 / 3.887 / 3.942 | 4.531 / 4.942 / 5.029 | 1.1 / 1.5 / 1.7 |
+| 4o | diode, DM 3, DP 3 | -1.92 / -0.44 | -2.13 / +0.50 | -1.49 / -2.07 | 2.13 | 4.077 / 4.328 / 4.375 | 3.738 / 3.867 / 3.902 | 4.531 / 4.923 / 4.976 | 0.7 / 0.9 / 1.1 |
+| 4o | diode, DM 2, DP 2 | -1.93 / -0.42 | -2.17 / +0.52 | -1.48 / -2.07 | 2.17 | 4.077 / 4.329 / 4.379 | 3.739 / 3.870 / 3.908 | 4.530 / 4.924 / 4.976 | 0.8 / 1.0 / 1.0 |
+| 4p | div, kn 0.514, cpn 40 | -0.60 / -0.86 | -0.32 / -0.52 | -0.57 / -2.03 | 2.03 | 4.076 / 4.302 / 4.306 | 3.755 / 3.871 / 3.875 | 4.527 / 4.879 / 4.854 | 0.1 / 0.1 / -0.5 |
+| 4p | div, kn 0.514, cpn 28 | -1.02 / -0.58 | -0.74 / -0.22 | -1.03 / -1.77 | 1.77 | 4.083 / 4.337 / 4.374 | 3.769 / 3.909 / 3.939 | 4.529 / 4.913 / 4.931 | 0.6 / 0.7 / 0.4 |
+| 4p | div, kn 0.514, cpn 20 | -1.48 / -0.28 | -1.21 / +0.12 | -1.53 / -1.48 | 1.53 | 4.087 / 4.369 / 4.440 | 3.778 / 3.941 / 3.997 | 4.529 / 4.942 / 5.006 | 1.1 / 1.4 / 1.3 |
+| 4p | div, kn 0.514, P gates at 0.05 vdd (divider tap), cpn 40 | -0.78 / -0.65 | -0.45 / -0.39 | -0.85 / -1.73 | 1.73 | 4.080 / 4.316 / 4.328 | 3.761 / 3.883 / 3.892 | 4.529 / 4.896 / 4.882 | 0.2 / 0.2 / -0.3 |
+| 4q | 4p cpn 20, Cf 0 on all eight outputs | -1.50 / -0.31 | -1.24 / +0.12 | -1.54 / -1.52 | 1.54 | 4.236 / 4.524 / 4.595 | 3.949 / 4.115 / 4.171 | 4.656 / 5.073 / 5.134 | 1.1 / 1.4 / 1.2 |
+| 4r | 4q, Ro 1.0 k | -1.73 / -0.89 | -1.72 / +0.02 | -1.53 / -2.76 | 2.76 | 4.906 / 5.377 / 5.610 | 4.603 / 4.903 / 5.069 | 5.380 / 6.019 / 6.264 | 3.3 / 4.7 / 4.9 |
+| 4r | 4q, Ro 1.0 k, pair 48, cpn 24 | -1.59 / -0.75 | -1.38 / -0.06 | -1.56 / -2.49 | 2.49 | 4.586 / 4.967 / 5.114 | 4.265 / 4.507 / 4.620 | 5.065 / 5.586 / 5.724 | 2.3 / 2.9 / 2.8 |
+| 4s | 4q, kn 0.47 | -0.92 / -0.67 | -0.75 / -0.29 | -1.01 / -1.80 | 1.80 | 4.246 / 4.561 / 4.675 | 3.981 / 4.167 / 4.244 | 4.649 / 5.095 / 5.208 | 1.5 / 2.3 / 2.3 |
+| 4t | 4q at x5 (N 110 / P 120, Ro 1.0 k, pair 50, cpn 25, segments x1.25; switches, forcing devices not scaled) | -1.44 / -0.37 | -1.17 / +0.04 | -1.49 / -1.58 | 1.58 | 4.297 / 4.589 / 4.666 | 4.006 / 4.176 / 4.235 | 4.726 / 5.145 / 5.208 | 1.2 / 1.5 / 1.3 |
+| 4t | 4t, kn 0.47 | -0.86 / -0.75 | -0.71 / -0.36 | -0.94 / -1.87 | 1.87 | 4.307 / 4.626 / 4.744 | 4.037 / 4.227 / 4.306 | 4.718 / 5.164 / 5.281 | 1.6 / 2.4 / 2.3 |
+| 4t | 4t, kn 0.47, Ro 0.9 k, pair 60, cpn 30 | -0.75 / -0.91 | -0.52 / -0.54 | -0.88 / -2.13 | 2.13 | 4.308 / 4.625 / 4.737 | 4.017 / 4.212 / 4.291 | 4.746 / 5.187 / 5.286 | 1.6 / 2.2 / 2.0 |
+| 4u | 4s, Ro 1.1 k | -1.10 / -0.97 | -1.09 / -0.31 | -1.06 / -2.49 | 2.49 | 4.622 / 5.036 / 5.237 | 4.350 / 4.609 / 4.744 | 5.057 / 5.617 / 5.830 | 2.7 / 4.0 / 4.3 |
+| 4u | 4s, Ro 1.0 k, pair 48, cpn 24 | -1.01 / -1.11 | -0.92 / -0.46 | -1.02 / -2.76 | 2.76 | 4.590 / 4.997 / 5.186 | 4.295 / 4.555 / 4.688 | 5.051 / 5.598 / 5.791 | 2.7 / 3.8 / 3.9 |
+| 4v | 4q, kn 0.43, cpn 16 | -0.60 / -0.93 | -0.65 / -0.51 | -0.63 / -1.95 | 1.95 | 4.257 / 4.619 / 4.795 | 4.019 / 4.239 / 4.348 | 4.634 / 5.132 / 5.332 | 2.2 / 3.5 / 4.0 |
+Tags in build/cellwork2/screen.log, in row order: k1, o1 to o3, p1 to p4, q1, q2, q3, q4, q5, r3, r4,
+r1, r2, r5.
+
+The diode levels (4o) track the thresholds: with Vtn up, vbn rises with it and the series
+devices no longer weaken the pair, so the odd part grows (slow np -2.1 to -2.5 %). Levels fixed
+in volts keep 4k's balance: a vdd divider for the N side, and the P series gates simply on vss
+(at 0.40 V, Vsg 0.40 against 0.36, taken back by fewer fins: cpn 20). Speed: Cf off every output
+gives +3 to +5 % (4q); the top-of-window Kvco grows only with the devices' share of the edge (lower Ro,
+4r / 4u, or a weaker pair above ~0.45 V, kn 0.47 / 0.43, 4s / 4v), and each of those moves fast's
+pn (the even part) towards -2 %: no point ran meets Kvco top > 3 GHz/V at slow with the row met.
+4v does not oscillate at tt 0.30 V (p0 gives fewer than 8 rises in 43 ns, bands 0 and 7;
+4q and 4k run there, 1.88 / 1.86 GHz): not usable.
+
+Best point, 4s (`cd build/cellwork2 && NPOOL=3 python3 final.py q4 '{"N":88,"P":96,"XL":"21n",
+"capm":1,"dummies":"p0n0","capv":1,"bias":"div","Ro":"1.25k","XN":40,"cpn":20,"kn":0.47,"cf":0,
+"cfq":0}'`): main N 88 / P 96 at 21 nm, Ro 1.25 k, pair 40 + 40 at 21 nm; N series 40 fins, gates on
+vbn = 140 k x rfac divider of vdd at 0.47 behind a 2-fin PMOS switch (gate enb), 20 fF x cfac on
+vbn; P series 20 fins, gates on vss; Cf 0 on all eight outputs (p0 = p2, p1 = p3 kept).
+f in GHz (band 0 / band 7):
+
+| vring (V) | tt | slow | fast |
+|---|---|---|---|
+| 0.300 | 1.877 / 2.675 | 2.101 / 3.083 | 1.638 / 2.239 |
+| 0.350 | 2.577 / 3.641 | 2.513 / 3.636 | 2.728 / 3.722 |
+| 0.400 | 3.053 / 4.246 | 2.784 / 3.981 | 3.443 / 4.649 |
+| 0.450 | 3.325 / 4.561 | 2.943 / 4.167 | 3.847 / 5.095 |
+| 0.475 | 3.397 / 4.638 | 2.994 / 4.216 | 3.949 / 5.187 |
+| 0.500 | 3.441 / 4.675 | 3.036 / 4.244 | 3.994 / 5.208 |
+| Kvco 0.35 to 0.45 (GHz/V) | 7.5 / 9.2 | 4.3 / 5.3 | 11.2 / 13.7 |
+| Kvco 0.45 to 0.50 (GHz/V) | 2.3 / 2.3 | 1.8 / 1.5 | 2.9 / 2.3 |
+| np / pn at 0.40 V, band 0 (%) | -0.58 / -0.70 | -0.02 / -0.58 | -0.69 / -1.51 |
+| np / pn at 0.40 V, band 7 (%) | -0.92 / -0.67 | -0.75 / -0.29 | -1.01 / -1.80 |
+
+Band 7 at 0.40 V, ss -40 C (vdd 0.665 V): f 3.448 GHz, pn **-2.27 %**, np no result (the
+transient's operating point failed: not a pass); ff 125 C 0.665 V: f 5.064 GHz, np -0.57 / pn
+-0.15 % (`python3 xc.py 'JSON'`); 4k with its ideal levels in the same deck at ss -40 C:
+3.332 GHz, np -1.53 / pn -1.52 %, so the miss there comes with 4s's changes, not the harness. Divider current (op, `python3 divdc.py 0.47`): 4.87 / 3.83 /
+6.42 uA from vdd at tt / slow / fast, 0.011 uA or less with en low; vbn 0.321 / 0.302 / 0.338 V.
+vdd sensitivity (tt, band 7, 0.40 V, vdd 0.735 / 0.665 V): 4.2376 / 4.2554 GHz, df/dvdd
+-0.25 GHz/V (-6 %/V), against Kvco 9.2 GHz/V there (vbn moves 0.47 V/V with vdd).
+Met: the row at tt, slow, fast and ff 125 C (1.80 % worst, fast pn band 7); slow band 7 at 0.50 V
+4.244 GHz (>= 4.2); f rising over 0.30 to 0.50 V in bands 0 and 7 at tt, slow, fast. Not met: the 1.6 % aim
+(fast pn 1.80 %), the row at ss -40 C (-2.27 %), Kvco top > 3 GHz/V (1.5 to 2.9), the ss -40 C np
+run. Not run: the balance and ring benches on a copy, wake with the divider's settling (about
+35 k x rfac against vbn's capacitance), the x5 scale beyond the screen (4t).
