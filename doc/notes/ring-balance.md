@@ -359,7 +359,10 @@ f in GHz (band 0 / band 7):
 Band 7 at 0.40 V, ss -40 C (vdd 0.665 V): f 3.448 GHz, pn **-2.27 %**, np no result (the
 transient's operating point failed: not a pass); ff 125 C 0.665 V: f 5.064 GHz, np -0.57 / pn
 -0.15 % (`python3 xc.py 'JSON'`); 4k with its ideal levels in the same deck at ss -40 C:
-3.332 GHz, np -1.53 / pn -1.52 %, so the miss there comes with 4s's changes, not the harness. Divider current (op, `python3 divdc.py 0.47`): 4.87 / 3.83 /
+3.332 GHz, np -1.53 / pn -1.52 %, so the miss there comes with 4s's changes, not the harness.
+4q (kn 0.514) at ss -40 C: 3.471 GHz, pn -1.80 %, np again no result (operating point failed): the
+lower kn of 4s costs the cold corner 0.5 %, and the np operating point at ss -40 C fails with the divider
+levels in both; that has to be made to converge before any figure there counts. Divider current (op, `python3 divdc.py 0.47`): 4.87 / 3.83 /
 6.42 uA from vdd at tt / slow / fast, 0.011 uA or less with en low; vbn 0.321 / 0.302 / 0.338 V.
 vdd sensitivity (tt, band 7, 0.40 V, vdd 0.735 / 0.665 V): 4.2376 / 4.2554 GHz, df/dvdd
 -0.25 GHz/V (-6 %/V), against Kvco 9.2 GHz/V there (vbn moves 0.47 V/V with vdd).
