@@ -61,3 +61,36 @@ def test_garbled_values_fail(tmp_path):
     q.write_text("a,b\n1,2\n")
     with pytest.raises(ValueError):
         rows.read_values(q)
+
+
+def test_readme_status_met_pending_missed_stretch(tmp_path):
+    spec = [{"name": "a", "max": 2, "unit": "%", "figure": "balance.x"},
+            {"name": "b", "min": 20, "unit": "mV", "figure": "ring.y"},
+            {"name": "c", "max": 3, "unit": "ps", "figure": "model.z", "stretch": True,
+             "corners": ["slow"]},
+            {"name": "d", "max": 0, "unit": "", "figure": "wake.n"}]
+    normal = {("a", "tt"): [1.5], ("a", "slow"): [1.9], ("a", "fast"): [2.5],
+              ("b", "tt"): [21.0], ("b", "slow"): [-39.7], ("b", "fast"): [50.0],
+              ("c", "slow"): [3.2],
+              ("d", "tt"): [0.0], ("d", "slow"): [0.0], ("d", "fast"): [1.0]}
+    lines, missing = rows.readme_table(spec, normal, {"b"})
+    assert missing == []
+    assert lines[2] == "| a | <= 2 | % | 1.5 | 1.9 | 2.5 | schematic | missed |"
+    assert lines[3] == "| b | >= 20 | mV | 21 | -39.7 | 50 | schematic | missed, pending |"
+    assert lines[4] == "| c | <= 3 | ps | n/a | 3.2 | n/a | model | stretch, missed |"
+    assert lines[5].endswith("| missed |")           # a count of 1 against 0
+    ok = {k: [0.0] for k in normal}
+    lines, _ = rows.readme_table(spec[3:], ok, set())
+    assert lines[2].endswith("| met |")
+
+
+def test_readme_row_not_run_is_missed(tmp_path):
+    spec = [{"name": "a", "max": 2, "unit": "%", "figure": "balance.x"}]
+    lines, missing = rows.readme_table(spec, {("a", "tt"): [1.0], ("a", "slow"): [1.0]}, set())
+    assert missing == ["a at fast"] and lines[2].endswith("| not run | schematic | missed |")
+
+
+def test_pending_keys(tmp_path):
+    p = tmp_path / "pending"
+    p.write_text("# comment\nmulvane:spec:balance  unmet\nci_budget  open\n\n")
+    assert rows.pending_keys(p) == {"balance", "ci_budget"}
