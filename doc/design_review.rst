@@ -3,8 +3,8 @@ Mulvane review table
 
 Each finding of the design review of the plan (R1 to R10), each case of the second review of
 the plan (cases 1 to 4), each finding of the review of the first loop (R11 to R19) and of the
-wire-load sweep, the crossings, the reruns after their mends and the later modes (R20 to R32), with its
-failing case, its severity, the fix in the design, and the test or run that shows it closed.
+wire-load sweep, the crossings, the reruns after their mends and the later modes (R20 to R32), and
+each finding of the review of the built specification (R33 to R44), with its failing case, its severity, the fix in the design, and the test or run that shows it closed.
 Figures name their run: ``signoff sim signoff/mulvane.toml BENCH --corner C`` (schematic, or
 model where the row says so) unless stated; "CI" is the whole sign-off run of ``.ci/run``
 named in the README. A finding whose showing run has not passed is open, and its row or part is
@@ -453,3 +453,111 @@ doubled-wire figure and margin.
        (2026-12-22): the frequency at vmid +0.52 to +0.72 / +1.17 to +1.54 / -0.09 to -0.03 %,
        every ring and N = 16 model row met (bandwidth 16.69 / 7.18 / 14.86 MHz). Open
        (signoff/pending quadrature_mismatch)
+
+Review of the built specification (R33 to R44)
+----------------------------------------------
+
+The findings of the review of the third revision of the plan: runs of the project's own benches on
+copies, at corners or in forms that CI does not run, and the review's arithmetic on them.
+"CI" below is the whole sign-off run named in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 22 6 26 36
+
+   * - finding
+     - failing case
+     - severity
+     - fix in the design
+     - shown by, and status
+   * - R33 balance needs both terms cut, not one re-balance
+     - balance bench, every band at 0.40 V, odd = (np - pn)/2, even = (np + pn)/2: slow odd
+       -1.39 to -2.20 %, even -0.81 to -0.99 % (worst 3.18 %); ss at -40 °C odd within ±0.6 %,
+       even -1.74 to -2.31 % (2.87 %); ff at 125 °C and 0.665 V odd -1.21 to -1.88 % (2.84 %)
+     - high
+     - attempt 4 (doc/notes/ring-balance.md): a cross-coupled pair strong at 0.40 V, each of its
+       transistors over a series device at a fixed gate drive, which caps the pair above that
+       drive so the tuning is not pulled down at the top of the window. Not adopted: see status
+     - open (signoff/pending balance): CI on d814354 2.52 / 3.18 / 2.25 % at tt / slow / fast with the cell in the design. Attempt 4 on copies (2026-12-23; doc/notes/ring-balance.md): with ideal gate levels (4k) the balance bench read 1.30 / 1.24 / 1.78 % and 1.61 % at ss -40 °C, 0.86 % at ff 125 °C 0.665 V, but range_high at slow was 3.834 GHz and the tuning nearly flat from 0.45 to 0.50 V; with the levels from circuits (4s) scratch decks read 1.48 / 1.21 / 1.80 % at band 7 and missed ss -40 °C (pn -2.27 %); every point that met the row left 1.5 to 2.9 GHz/V between 0.45 and 0.50 V. Not adopted
+   * - R34 the lock leaves the window as the die heats, band held
+     - ring bench at both temperature ends: +1100 to +1430 ppm/°C at 0.40 V; the lock falls 80 to
+       95 mV from -40 to 125 °C; ff, N = 12: 0.267 V needed at 125 °C
+     - high
+     - vmid on the lock's own temperature slope (R40): two diode-connected NMOS fed from vdd
+       (analog/vmid.sp), 0.430 / 0.374 / 0.469 V at tt / slow / fast, -0.46 / -0.53 mV/°C below
+       / above 25 °C; the row window_margin from the ring bench (the band picked at the
+       corner's temperature and held to the other end, N = 12, 14, 16, at least 20 mV)
+     - ring bench in CI on d814354: window_margin 15.5 / 49.4 / -39.8 mV at tt / slow / fast (15.8 / 46.6 / -39.7 before the vmid change, on 706563f); dv/dT of the lock -0.48 to -0.61 mV/°C. Open in part (signoff/pending window_margin): what is left is the bank's and the search's (R43)
+   * - R35 the fits' deck runs the ring faster than the whole PLL
+     - the loop bench's whole deck at the fits' 4.0 GHz control voltage: -2751 ppm at slow,
+       +432 ppm at tt; the model misses the lock run by 62 ps at slow
+     - medium
+     - not yet: the ring's fitting decks loaded as the top loads the ring, or the whole deck's
+       offset taken once per corner
+     - open (the gain calibration's work: whole_freq_err_ppm within ±500 ppm at every corner)
+   * - R36 the transistor wake with the RTL is proven at tt only, from a held state not a lock's
+     - the cosim bench at slow: the whole deck -2776 ppm off at the held vctrl, error at edge 45
+       20.0 ps and rising (limit 20); at fast 17.5 ps and falling
+     - medium
+     - not yet: the standby state taken from a lock (vctrl and the pump's held nodes), the cosim
+       rows at slow and fast as a recorded make target
+     - open
+   * - R37 the supply reaches the ring around the regulator (the project's R31)
+     - ripple bench, 10 mV peak to peak on vdd: 9.2 / 7.8 / 16.3 ps at tt / slow / fast against
+       2 ps
+     - medium
+     - not yet (doc/notes/ripple-jitter.md); the band-switch gates stay on vdd, the cell being
+       unchanged
+     - open (signoff/pending ripple_jitter)
+   * - R38 CI runs 77 minutes against the 30 it aims at
+     - the whole run on c55438d took 4608 s, 26,718 s of CPU
+     - low
+     - not yet (the benches cut to the runs their rows read); the window decks of the ring bench
+       run 10 cycles and the balance bench's shifted decks are sized from 0.95 f0
+     - open (signoff/pending ci_budget): the ring bench's window decks add about 200 s of CPU over three corners (1278 s against 1077 s), the balance bench's sizing takes 130 s off (1005 s against 1138 s); the whole run on d814354 took 5509 s with other runs on the machine during part of it
+   * - R39 the operating point of every whole deck starts singular
+     - every whole-PLL run logs "singular matrix: check node xpll.xlpf.nby_p#di" during gmin
+       stepping; at slow the wake deck's gmin stepping fails and source stepping finds the point
+     - low
+     - the R bypass gate between nodes of its own, 10 Ω × rfac from vctrl and from c1
+       (analog/lpf.sp): it is a pivot failure of the one device wired across the two nodes that
+       the decks hold by .ic, off at 0 V with 1 mΩ to its internal nodes
+       (doc/notes/lpf-bypass-op.md)
+     - the loop bench's lock deck and the wake bench's parked deck cut to their operating point at
+       tt, slow and fast, six element orders each: singular lines in 27 of 36 decks before, 3 of
+       36 after, none as written; preset bench at three corners on 706563f, every row met
+       (path 603 / 850 / 429 Ω, from 584 / 828 / 414). In CI on d814354 no whole-PLL deck's log holds a 'singular matrix' line. Open in part: every whole
+       deck still starts gmin stepping (its direct Newton fails with every filter gate removed
+       too), and the wake deck's gmin stepping fails at tt and slow, the op then found by source
+       stepping; these come and go with the element order alone and occur with no bypass
+   * - R40 the window margin is in volts; Ro's share does not shrink the lock's drift
+     - a search level flat in temperature needs 230 to 260 mV of the 200 mV window for a ramp
+       either way
+     - high
+     - vmid with the lock's own slope (R34): the lock's place depends on the present
+       temperature only
+     - ring bench at slow searched at 125 °C and at -40 °C (``--at temp=-40``, vmid 0.448 V):
+       the same picks (bands 2 / 5 / 7 for N = 12 / 14 / 16) and the same 50.2 mV margin
+       (46.6 mV with the flat vmid); the lock's place follows the present temperature at slow; at tt and fast the search's pick, not the level, sets it (R43)
+   * - R41 a count of one-edge resolution cannot measure the gain inside the cold-start budget
+     - at slow, N = 16, taps 20 mV apart differ by 2.8 counts in a 64-cycle window (±36 %)
+     - medium
+     - not yet: a count finer than one fb edge, taps placed from the search's count
+     - open (the gain calibration's work)
+   * - R42 the calibration's own errors overflow the bandwidth aim
+     - √2 code step × the pump's 18.3 % mismatch × the ramp with the code held: 1.70 against
+       the aim's 1.41
+     - medium
+     - not yet: codes of 2^(1/4), the calibrated quantity Icp·R·Kvco
+     - open (the gain calibration's work)
+   * - R43 three bits of 8 % steps cannot span every corner and crossing
+     - 3.0 GHz at ff/125 °C and 4.0 GHz at rc_fast need steps of 8.3 % at the fit point
+     - high
+     - not yet: the arithmetic on the ring bench's curves (datasheet, "Window margin"): for the window at fast, N = 12 needs band 1 24 % slower at -40 °C while slow's band 7 keeps 4.0 GHz at or below 0.398 V (8.6 % spare): 8.6 % steps from band 1 to 7, against the band_step row's 8 %; with a search that also tries band 0, 7.5 % steps at slow serve. Neither the fourth search trial nor the refit is built
+     - open (signoff/pending window_margin, crossings): ring bench in CI on d814354: band steps 5.80 / 6.46 / 5.10 % (tt / slow / fast), range 1.61 to 5.87 GHz over the three corners; the crossings in the datasheet
+   * - R44 CI cannot reach 45 minutes with the cosim corners in it
+     - 26,718 s of CPU is 55.7 minutes on 8 perfectly packed cores; the cosim at slow and fast
+       adds 2 × 1425 s
+     - low
+     - not yet: a CPU budget for each bench; the cosim at slow and fast as a make target
+     - open (signoff/pending ci_budget)
