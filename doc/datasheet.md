@@ -227,6 +227,199 @@ range_high 4.001 GHz (3.79 before: met, with no margin) and band_step 6.42 % (8.
 rc_fast's margin, and at cold_slow N = 16 still locks above vmid (band 7 at vmid 3.406 GHz);
 the loop and model benches were not run at any crossing (signoff/pending, crossings).
 
+## The control window over temperature, and the delay cell (design review R33, R34, R39, R40, R43)
+
+Figures of this section from the whole run of .ci/run on d814354 (README) unless a run is named;
+schematic (transistors). What changed in the design for it: vmid follows the lock's own
+temperature slope (analog/vmid.sp), the filter's R bypass sits between nodes of its own
+(analog/lpf.sp, R39), and the ring bench reads the lock's place over the temperature ramp (row
+window_margin). The delay cell is the one of the "ring" section (attempt 1, width-scaled): the
+fourth balance attempt met the row on a copy but was not adopted (below).
+
+### vmid on the lock's slope
+
+In lock f = N x 250 MHz, so with the band held the lock voltage moves as
+dv/dT = -(df/dT)/(df/dv): -0.48 to -0.61 mV/C (the table below), whatever share of the stage
+delay Ro carries. A search level flat in temperature leaves the lock up to a band step below
+vmid at the search's temperature and then moves it 80 to 100 mV over the ramp: a ramp either
+way needs more than the 0.30 to 0.50 V window. vmid is now the drop of two diode-connected NMOS
+in series fed from vdd (analog/vmid.sp: 256 fins each at about 0.25 uA a fin, R1 1.1 kOhm,
+R4 3 kOhm across the pair), -0.46 mV/C below 25 C and -0.53 mV/C above (the lock's own slope
+bends the same way), 0.37 V per V of vdd, a few mV higher at ss than at ff:
+
+| | tt (25 C) | slow (ss, 125 C) | fast (ff, -40 C) |
+|---|---|---|---|
+| vmid (V), flat divider before | 0.4115 | 0.3818 | 0.4395 |
+| vmid (V), now | 0.4298 | 0.3737 | 0.4688 |
+| preset path (Ohm) / settle to 1 mV (ns) | 624 / 447 | 796 / 636 | 460 / 282 |
+
+(preset bench at three corners on a70d9e4's vmid and fe8b252's filter: every preset and
+start-up row met; doc/notes/vmid-diode-op.md for the diode pair's first operating point.)
+With the search at slow run at -40 C instead (`signoff sim signoff/mulvane.toml ring --corner
+slow --at temp=-40`, vmid 0.448 V) the picks are the same bands and the margin the same
+50.2 mV: the lock's place depends on the present temperature only (R40).
+
+### Window margin (row window_margin, at least 20 mV)
+
+The band is the search's pick at the corner's temperature and vmid; the die then goes to the
+other end of -40 to 125 C with the band held (tt: to both ends); the lock voltage at each
+temperature is the root of the band's f(v) there, from decks the ring bench writes at that
+temperature (benches/ring.py). Lock voltages in V:
+
+| corner (search at) | N | band | lock at -40 C | at 25 C | at 125 C | dv/dT (mV/C) | margin (mV) |
+|---|---|---|---|---|---|---|---|
+| tt | 12 | 1 | 0.4065 | 0.3746 | 0.3155 | -0.552 | 15.5 |
+| tt | 14 | 1 | 0.4594 | 0.4283 | 0.3753 | -0.509 | 40.6 |
+| tt | 16 | 4 | 0.4433 | 0.4130 | 0.3599 | -0.506 | 56.7 |
+| tt | all | | | | | | **15.5** (vmid 0.4298 V, 16 window decks, cpu_s 464) |
+| slow | 12 | 2 | 0.4445 | - | 0.3620 | -0.500 | 55.5 |
+| slow | 14 | 5 | 0.4315 | - | 0.3494 | -0.497 | 49.4 |
+| slow | 16 | 7 | 0.4327 | - | 0.3541 | -0.477 | 54.1 |
+| slow | all | | | | | | **49.4** (vmid 0.3737 V, 9 window decks, cpu_s 353) |
+| fast | 12 | 1 | 0.3604 | - | 0.2602 | -0.607 | -39.8 |
+| fast | 14 | 1 | 0.3916 | - | 0.3000 | -0.555 | 0.0 |
+| fast | 16 | 1 | 0.4321 | - | 0.3440 | -0.534 | 44.0 |
+| fast | all | | | | | | **-39.8** (vmid 0.4688 V, 7 window decks, cpu_s 461) |
+
+Met at slow; missed at tt (N = 12) and fast (every N on band 1). The search never tries band 0
+(4, 4 -+ 2, -+ 1); at tt band 0 runs 3.32 GHz at vmid, so N = 12 locks on band 1, 55 mV below
+vmid, and falls to 0.315 V at 125 C. At fast band 1 runs 4.32 GHz at vmid: every N locks on
+it, N = 12 at 0.360 V, falling to 0.260 V at 125 C. Arithmetic (design review R43, from the
+ring bench's three levels a band at fast and slow): at fast the lock at -40 C must sit at or
+above 0.41 V for the fall of about 90 mV to 125 C; band 1 runs 3.73 GHz there (band 0
+3.54 GHz), so N = 12 needs band 1 24 % slower at fast, while slow's band 7 must keep 4.0 GHz at
+or below 0.398 V (4.345 GHz there now: 8.6 % spare). The bank from band 1 to band 7 spans 1.439
+at slow's vmid (6.25 % steps); it would need 1.64, 8.6 % steps, against the band_step row's
+8 %. With a search that also reaches band 0 (a fourth trial), 7.5 % steps at slow serve (band 0
+to 7: 1.531 now, 1.661 needed). Neither is built; signoff/pending carries the row.
+
+### Balance, per band (row balance, at most 2 %)
+
+Balance bench (benches/balance.py), every band at vctrl = 0.40 V; np: Vtn +30 mV with |Vtp|
+-30 mV, pn the reverse; odd = (np - pn)/2, even = (np + pn)/2, in %:
+
+| band | tt np / pn | odd / even | slow np / pn | odd / even | fast np / pn | odd / even |
+|---|---|---|---|---|---|---|
+| 0 | -1.90 / -0.65 | -0.63 / -1.28 | -2.20 / +0.58 | -1.39 / -0.81 | -1.34 / -2.19 | +0.43 / -1.76 |
+| 1 | -1.97 / -0.61 | -0.68 / -1.29 | -2.27 / +0.62 | -1.45 / -0.82 | -1.40 / -2.19 | +0.40 / -1.79 |
+| 2 | -2.04 / -0.58 | -0.73 / -1.31 | -2.36 / +0.68 | -1.52 / -0.84 | -1.48 / -2.19 | +0.36 / -1.84 |
+| 3 | -2.11 / -0.53 | -0.79 / -1.32 | -2.45 / +0.73 | -1.59 / -0.86 | -1.57 / -2.22 | +0.32 / -1.89 |
+| 4 | -2.20 / -0.49 | -0.85 / -1.35 | -2.57 / +0.80 | -1.68 / -0.89 | -1.63 / -2.21 | +0.29 / -1.92 |
+| 5 | -2.30 / -0.45 | -0.92 / -1.37 | -2.75 / +0.92 | -1.84 / -0.92 | -1.72 / -2.24 | +0.26 / -1.98 |
+| 6 | -2.40 / -0.41 | -1.00 / -1.41 | -2.95 / +1.05 | -2.00 / -0.95 | -1.80 / -2.25 | +0.22 / -2.02 |
+| 7 | -2.52 / -0.35 | -1.09 / -1.44 | -3.18 / +1.21 | -2.20 / -0.99 | -1.88 / -2.23 | +0.18 / -2.06 |
+| shift_max_pct | 2.52 | cpu_s 336 | 3.18 | cpu_s 275 | 2.25 | cpu_s 394 |
+
+At the two temperature crossings (balance bench, `signoff sim signoff/mulvane.toml balance --corner slow --at temp=-40` and `--corner fast --at temp=125 --at vdd=0.665`, on d814354's tree):
+
+| band | ss -40 C np / pn | odd / even | ff 125 C 0.665 V np / pn | odd / even |
+|---|---|---|---|---|
+| 0 | -1.59 / -1.88 | +0.15 / -1.74 | -2.03 / +0.39 | -1.21 / -0.82 |
+| 1 | -1.73 / -1.86 | +0.07 / -1.80 | -2.11 / +0.46 | -1.29 / -0.83 |
+| 2 | -1.87 / -1.84 | -0.01 / -1.85 | -2.20 / +0.52 | -1.36 / -0.84 |
+| 3 | -2.03 / -1.83 | -0.10 / -1.93 | -2.30 / +0.60 | -1.45 / -0.85 |
+| 4 | -2.18 / -1.80 | -0.19 / -1.99 | -2.41 / +0.69 | -1.55 / -0.86 |
+| 5 | -2.38 / -1.77 | -0.30 / -2.08 | -2.53 / +0.77 | -1.65 / -0.88 |
+| 6 | -2.60 / -1.76 | -0.42 / -2.18 | -2.69 / +0.84 | -1.76 / -0.93 |
+| 7 | -2.87 / -1.75 | -0.56 / -2.31 | -2.83 / +0.92 | -1.88 / -0.96 |
+| shift_max_pct | 2.87 | cpu_s 477 | 2.83 | cpu_s 368 |
+
+Missed at every corner and crossing but ff hot (signoff/pending). tt and slow carry mostly the
+odd part (-0.6 to -2.2 %), fast and ss cold mostly the even part (-1.8 to -2.3 %): one
+re-balance of the edge shares cannot bring all of them under 2 % (design review R33).
+
+Temperature coefficient at 0.40 V (balance bench's nominal decks at the corner and at its
+temperature crossing, same process, band by band): ss (slow at 125 C against cold_slow at -40 C) +1303 to +1706 ppm/C; ff (hot_fast_low at 125 C, 0.665 V, against fast at -40 C, 0.735 V) +990 to +1381 ppm/C, bands 7 to 0 (the regulated ring sees vctrl, not vdd); tt has no second temperature in these runs. The lock's own dv/dT, from the ring bench's window decks, is in the table above.
+
+The fourth attempt (doc/notes/ring-balance.md, "Attempt 4", scratch decks and the balance and
+ring benches on copies, 2026-12-23): a cross-coupled pair strong at 0.40 V (40 + 40 fins at
+21 nm) sets where each stage switches, and each of its transistors sits over a series device
+at a fixed gate drive, which caps the pair above that drive so that it does not pull the tuning
+down at the top of the window. With the two gate levels from ideal sources (candidate 4k) the
+row was met at tt / slow / fast, 1.30 / 1.24 / 1.78 %, and at ss -40 C and ff 125 C 0.665 V,
+1.61 / 0.86 %; with the levels from circuits inside the ring (4s: a divider of vdd for the N
+side, the P side's gates on vss) 1.48 / 1.21 / 1.80 % at band 7 in scratch decks and 0.57 % at ff
+hot, but ss -40 C missed (pn -2.27 %, np without an operating point). Every point that met the
+row left Kvco at 1.5 to 2.9 GHz/V between 0.45 and 0.50 V, and 4k missed range_high at slow
+(3.834 GHz): the pair's strength against the main path at the crossing sets both the balance
+and the top of the tuning, and no point found keeps both. Not adopted.
+
+### Range at the corners and crossings
+
+| case | vmid (V) | f_low (GHz) | f_high (GHz) | overlap_min (%) | step_max / min (%) | Kvco at vmid (GHz/V) | picks N 12 / 14 / 16 | window margin (mV) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.4298 | 1.8374 | 5.2329 | 79.3 | 5.80 / 5.36 | 7.29 to 9.07 | 1 / 1 / 4 | 15.5 |
+| slow | 0.3737 | 2.1252 | 4.6680 | 33.2 | 6.46 / 6.00 | 6.45 to 8.49 | 2 / 5 / 7 | 49.4 |
+| fast | 0.4688 | 1.6141 | 5.8713 | 141.8 | 5.10 / 4.56 | 7.01 to 7.46 | 1 / 1 / 1 | -39.8 |
+| cold_slow (ss, -40 C) | 0.4480 | 0.9547 | 4.5695 | 183.8 | 6.70 / 6.48 | 8.57 to 10.37 | 2 / 5 / 7 | 49.4 |
+| hot_fast_low (ff, 125 C, 0.665 V) | 0.3611 | 3.3412 | 5.8555 | 20.5 | 4.90 / 4.37 | 8.17 to 9.63 | 1 / 1 / 1 | -37.8 |
+| rc_fast (ff, -40 C, R C +20 %) | 0.4623 | 1.2232 | 4.0384 | 99.4 | 6.25 / 5.85 | 3.18 to 3.43 | 3 / 5 / 7 | 16.9 |
+| rc_slow (ss, 125 C, R C -20 %) | 0.3776 | 2.8408 | 6.4798 | 53.0 | 5.23 / 4.66 | 11.19 to 14.00 | 1 / 1 / 1 | 0.1 |
+
+Ring bench at the three corners in the whole run on d814354 and at the four crossings on its
+tree (`signoff sim signoff/mulvane.toml ring` with make crossings' --at settings, 2026-12-23).
+Range rows (band 0 at 0.30 V at most 3.0 GHz, band 7 at 0.50 V at least 4.0 GHz, overlap at
+least 5 %, steps at most 8 %) are met at every case but one: at hot_fast_low band 0 runs
+3.341 GHz at 0.30 V (range_low missed, design review R34, R43). rc_fast keeps 1 % at the top
+(4.038 GHz) on band 7's flat top (Kvco 3.2 to 3.4 GHz/V at vmid), where N = 16 locks at 0.461 V
+with 2.5 GHz/V (model bench at rc_fast: bandwidth 2.77 MHz, relock 508 ns, both missed at that
+crossing). Arithmetic: reaching 3.0 GHz at hot_fast_low asks band 0 11.4 % slower, while band 7
+at rc_fast has 0.95 % to spare: the bank's span from band 0 to band 7 grown by 1.103, from 1.531
+to 1.689 at slow's vmid, that is steps of 7.8 % at slow (6.3 % now) and, by cold_slow's 1.037
+times slow's steps, 8.1 % at cold_slow, past the band_step row's 8 % there. Three bits can
+reach every range row at the three corners and every crossing but one with steps under 8 % at
+the row's corners; cold_slow's steps would then sit just over 8 %. Not refitted: the same refit
+belongs with the window margin's (a fourth search trial and wider steps, "Window margin").
+
+The model bench at the crossings: cold_slow stops in its standby leak deck (below), and at
+hot_fast_low and rc_slow its fit grid (25 mV steps from vmid) asks band 1 at 0.236 V and
+0.2526 V, where the ring does not run (N = 12 locks near or below the window's bottom there),
+so it gives no figure at those three; rc_fast as above (cold start 2.46 us, peaking 1.49 dB,
+bandwidth_n14 6.24 MHz, bandwidth_n12 4.24 MHz missed). The preset bench at cold_slow stops in
+its standby leak deck: its operating point fails at ss -40 C (gmin stepping, source stepping
+and the transient op all fail), which it did not with the flat vmid (met at cold_slow on
+earlier runs, doc/notes/crossings.md): scratch trees of this head with ccf418c's vmid alone, and with ccf418c's filter alone, fail the same way, so each change tips a standby point that is ill-conditioned at -40 C; a pull-down on the diode pair's inner node did not mend it (doc/notes/crossings-cold-standby-op.md); not mended. The pump bench met its rows at every crossing;
+the preset bench met them at hot_fast_low, rc_fast and rc_slow.
+
+### The whole decks' operating point (R39)
+
+The R bypass gate of the filter was the one device wired across the two nodes that every whole
+deck holds by .ic (vctrl and c1), off at 0 V with 1 mOhm to its internal nodes: a pivot failure
+logged as "singular matrix: check node ...nby_p#di". It now sits between nodes of its own, 10 Ohm
+x rfac from vctrl and from c1 (no current in lock, no load on vctrl): in the loop bench's lock
+deck and the wake bench's parked deck cut to their operating point, at tt, slow and fast, each
+in six element orders, singular lines in 27 of 36 decks before and 3 of 36 after, none as
+written (doc/notes/lpf-bypass-op.md). In the whole run on d814354 no log of a whole-PLL deck (loop, loop14, wake, start-up, cosim and ripple benches) holds a "singular matrix" line; the only such line left in that run is the pump bench's ramp deck at tt (node nld_lup#di of the bench's own load device, a block deck), in every bench that runs that deck. Source stepping still found the operating point of the loop14 bench's lock deck and the wake bench's second standby deck at tt. Still open: every whole deck starts gmin stepping
+(its direct Newton fails even with every filter gate removed), and the wake deck's gmin stepping
+fails at tt and slow, the point then found by source stepping.
+
+### What the vmid moved in the loop (model and loop benches, whole run)
+
+| | tt | slow | fast |
+|---|---|---|---|
+| vmid (V) | 0.4298 | 0.3737 | 0.4688 |
+| N = 16: search's pick at vmid -25 / 0 / +25 mV | 5 / 4 / 3 | 7 / 7 / 6 | 1 / 1 / 1 |
+| N = 16: bandwidth over the reachable lock points (MHz) | 7.65 to 13.65 | 7.35 to 10.13 | 12.07 to 12.10 |
+| N = 14 / 12: pick at vmid, lock (V) | 1, 0.4282 / 1, 0.3745 | 5, 0.3502 / 2, 0.3627 | 1, 0.3916 / 1, 0.3603 |
+| bandwidth N = 14 / N = 12 (MHz) | 12.19 / 18.05 | 14.27 / 7.76 | 20.43 / 31.64 |
+| cold start N = 16 / 14 / 12 (us) | 2.554 / 2.294 / 2.814 | 2.926 / 2.694 / 2.750 | 2.390 / 2.510 / 2.606 |
+| relock N = 16 / 14 / 12 (ns) | 92 / 96 / 80 | 92 / 100 / 92 | 88 / 76 / 72 |
+| loop bench: band, lock vctrl (V), Kvco (GHz/V) | 4, 0.412, 8.99 | 7, 0.3541, 8.92 | 1, 0.4321, 10.15 |
+| loop bench: phase error (ps), lock run (ppm), power (mW) | 10.96, +93.8, 0.983 | 11.00, +265.0, 0.774 | 7.29, +86.7, 1.245 |
+| cpu_s: ring / balance / model / loop | 464 / 336 / 625 / 965 | 353 / 275 / 937 / 983 | 461 / 394 / 581 / 1462 |
+
+With the flat vmid (whole run on c55438d) the N = 16 bandwidth spanned 7.18 to 16.69 MHz over the
+corners; with vmid on the lock's slope it spans 7.35 to 13.65 MHz (1.86 : 1 against 2.32 : 1):
+tt's vmid rose 18 mV and its search now picks a band one lower, locking higher on the curve,
+where Kvco is lower; slow's vmid fell 8 mV (same picks, 7.18 -> 7.35 MHz at the +25 mV offset).
+The N = 14 and 12 rows at fast are unchanged (every N on band 1 there). Jitter at slow (model,
+an estimate): 3.26 ps, by source ring 2.75, filter R 1.31, regulator 1.14, pump 0.16, dividers
+and detector 0.06 ps; the model bench on ccf418c (flat vmid) read 3.06 ps (ring 2.51, R 1.31,
+regulator 1.14) on the same day: the lock point moved 1.1 mV (0.3541 -> 0.3552 V, the model's
+fit grid follows vmid), the free-running ring 3.988 -> 3.999 GHz, and the ring's estimate at
+1 MHz from -81.96 to -81.15 dBc/Hz; what in the estimate moves 0.8 dB for that was not found.
+Row met (4 ps); the stretch row (3 ps) missed before and after.
+
 ## Modes at N = 12 and 14
 
 The later modes (the specification's "later work"; design review R25): the model's rows at N = 14
@@ -470,8 +663,11 @@ Regulator: NMOS-input five-transistor OTA (128-fin pair in weak inversion, 150 �
 1:15 from the bias), 448-fin PMOS pass device (twice the first cut's, for the width-scaled
 ring), 3 pF·cfac from the pass gate to vdd (dominant pole), 50 fF·cfac on vring and 1 kΩ·rfac
 from vring to ground (a fixed load that keeps the loop stable). Bias: Vgs of a 1-fin reference
-device across 40 kΩ·rfac, outputs 1:1 PMOS (4 fins, L 63 nm), ib_ugb removed. vmid: a 440 /
-510 Ω·rfac divider of vdd switched in by preset, reaching vmid through a 512-fin PMOS gate.
+device across 40 kΩ·rfac, outputs 1:1 PMOS (4 fins, L 63 nm), ib_ugb removed. vmid: two
+diode-connected NMOS in series fed from vdd through 1.1 kΩ·rfac with 3 kΩ·rfac across them,
+switched in by preset, reaching vmid through a 512-fin PMOS gate: 0.4298 / 0.3737 / 0.4688 V at
+tt / slow / fast, on the lock's own temperature slope (section "The control window over
+temperature, and the delay cell"; 0.58 vdd from a divider before d814354).
 
 | figure | tt | slow | fast | row / budget |
 |---|---|---|---|---|
@@ -584,9 +780,10 @@ as band 0 within 2 % (C f is near constant across the bank).
 
 ### Balance
 
-Not run on the width-scaled ring with the thermometer bank in the time of this revision. First
-cut (the unscaled ring, binary bank): shift_max_pct 2.59 (tt), 3.33 (slow), 2.43 (fast), worst in
-band 7; doc/notes/ring-balance.md.
+The width-scaled ring with the thermometer bank: 2.52 / 3.18 / 2.25 % at tt / slow / fast (whole
+run on d814354), worst in band 7; per band with its odd and even parts, the crossings and the
+fourth attempt in section "The control window over temperature, and the delay cell"; the
+attempts in doc/notes/ring-balance.md.
 
 ### buf: vdd vss en inp inn outp outn
 
