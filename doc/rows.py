@@ -137,6 +137,21 @@ def limit_text(row):
     return ("<= %s" % fmt(hi)) if hi is not None else (">= %s" % fmt(lo))
 
 
+def corner_worsts(row, values, missing):
+    """[(corner, the worst of ROW's VALUES there)] for tt, slow, fast; 'n/a' where the row is
+    not judged at a corner, 'not run' (added to MISSING) where it is and has no value."""
+    out = []
+    for c in CORNERS:
+        if c not in row.get("corners", CORNERS):
+            out.append((c, "n/a"))
+        elif (row["name"], c) not in values:
+            missing.append("%s at %s" % (row["name"], c))
+            out.append((c, "not run"))
+        else:
+            out.append((c, worst(row, values[row["name"], c])))
+    return out
+
+
 def table(spec, normal, wire2):
     """Markdown lines: one line a row, figures tt / slow / fast, margins, doubled-wire margins."""
     head = ["| Row | Limit | Unit | tt | slow | fast | Least margin % | With wire x2: figure, "
@@ -144,19 +159,12 @@ def table(spec, normal, wire2):
     out, missing = [], []
     for row in spec:
         name = row["name"]
-        corners = row.get("corners", CORNERS)
         figs, ms, w_ms, w_figs = [], [], [], []
-        for c in CORNERS:
-            if c not in corners:
-                figs.append("n/a")
+        for c, v in corner_worsts(row, normal, missing):
+            figs.append(v if isinstance(v, str) else fmt(v))
+            if v == "n/a":
                 continue
-            vals = normal.get((name, c))
-            if vals is None:
-                figs.append("not run")
-                missing.append("%s at %s" % (name, c))
-            else:
-                v = worst(row, vals)
-                figs.append(fmt(v))
+            if not isinstance(v, str):
                 ms.append(margin(row, v))
             wv = wire2.get((name, c))
             if wv is not None:
@@ -202,21 +210,11 @@ def readme_table(spec, normal, pending):
     out, missing = [], []
     for row in spec:
         name = row["name"]
-        corners = row.get("corners", CORNERS)
         figs, ok = [], []
-        for c in CORNERS:
-            if c not in corners:
-                figs.append("n/a")
-                continue
-            vals = normal.get((name, c))
-            if vals is None:
-                figs.append("not run")
-                missing.append("%s at %s" % (name, c))
-                ok.append(False)
-                continue
-            v = worst(row, vals)
-            figs.append(fmt(v))
-            ok.append(passes(row, v))
+        for c, v in corner_worsts(row, normal, missing):
+            figs.append(v if isinstance(v, str) else fmt(v))
+            if v != "n/a":
+                ok.append(not isinstance(v, str) and passes(row, v))
         if all(ok):
             status = "met"
         elif row.get("stretch"):
