@@ -381,6 +381,29 @@ and the transient op all fail), which it did not with the flat vmid (met at cold
 earlier runs, doc/notes/crossings.md): scratch trees of this head with ccf418c's vmid alone, and with ccf418c's filter alone, fail the same way, so each change tips a standby point that is ill-conditioned at -40 C; a pull-down on the diode pair's inner node did not mend it (doc/notes/crossings-cold-standby-op.md); not mended. The pump bench met its rows at every crossing;
 the preset bench met them at hot_fast_low, rc_fast and rc_slow.
 
+### With the wire load doubled (ring, balance and model benches)
+
+`signoff sim signoff/mulvane.toml ring balance model --corner tt,slow,fast --at cwire=0.3e-15`
+on d814354's tree (2026-12-23); tt / slow / fast:
+
+| figure | normal wire (whole run) | wire doubled |
+|---|---|---|
+| range: f_low / f_high (GHz) | 1.837 / 5.233, 2.125 / 4.668, 1.614 / 5.871 | 1.705 / 5.086, 1.975 / 4.529, 1.502 / 5.720 |
+| band_overlap (%), band_step (%) | 79.3, 33.2, 141.8; 5.80, 6.46, 5.10 | 78.7, 32.8, 140.3; 6.26, 6.94, 5.52 |
+| window_margin (mV) | 15.5, 49.4, -39.8 | 36.9, 51.3, -23.3 |
+| balance (%) | 2.52, 3.18, 2.25 | 2.49, 3.14, 2.22 |
+| bandwidth N = 16 (MHz) | 7.65-13.65, 7.35-10.13, 12.07-12.10 | 7.87-14.35, 8.39-8.50, 8.34-11.33 |
+| peaking (dB) | 0.92, 0.74, 0.93 | 0.90, 0.68, 1.21 |
+| bandwidth N = 14 / N = 12 (MHz) | 12.19 / 18.05, 14.27 / 7.76, 20.43 / 31.64 | 15.47 / 14.49, 12.21 / 13.99, 16.55 / 26.64 |
+| cold start (us), relock (ns) | 2.55 / 92, 2.93 / 92, 2.39 / 88 | 2.56 / 92, 2.41 / 100, 2.23 / 100 |
+| jitter at slow (ps, model) | 3.26 | 3.17 (ring 2.73, R 1.21, regulator 1.03) |
+
+The doubled wire slows the ring 3 to 7 %, so at tt N = 12's band-1 lock sits higher and the
+window margin grows; at fast every N stays on band 1 and the margin stays negative. Every row
+met with the normal wire is met with it doubled; balance, window_margin at fast and
+bandwidth_n12 at fast stay missed, and bandwidth_n14 at fast (16.55 MHz) and bandwidth_n12 at tt
+(14.49 MHz) come inside.
+
 ### The whole decks' operating point (R39)
 
 The R bypass gate of the filter was the one device wired across the two nodes that every whole
