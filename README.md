@@ -180,11 +180,10 @@ holds rows, a release cannot end in SIGNOFF PASS; only SIGNOFF PASS is signed of
 Each installs requirements.txt first. `make` runs `signoff sim signoff/mulvane.toml loop
 --corner tt` and exits non-zero when a row of that bench misses or gets no value. The loop bench
 runs the specification's two-run form with up to three simulators at once (doc/loop.md). In a
-fresh clone of c55438d with an empty HOME, on an otherwise idle machine (2026-12-22 19:50 UTC),
-it ran 576 s (9.6 minutes; the bench's CPU 982 s) and exited 0 with every row of the loop at tt
-met (lock 7.87 ps, 98 ppm, model agreement 1.5 %, 0.944 mW), inside the 20-minute aim. `make
-test` in a fresh clone with an empty HOME is the first step of the whole run above (246
-passed). `make signoff` runs every bench at every corner (what CI runs after the tests);
+fresh clone of 4c7be3b with an empty HOME (2026-12-23 04:29 UTC, with other runs on the machine) it
+ran 604 s (the bench's CPU 1036 s) and exited 0 with every row of the loop at tt met (lock
+10.96 ps, 94 ppm, model agreement 2.4 %, 0.983 mW), inside the 20-minute aim. `make test` in
+the same fresh clone with an empty HOME: 267 passed. `make signoff` runs every bench at every corner (what CI runs after the tests);
 `make sim BENCH=ring CORNER=slow` runs one bench at one corner; `make logic` runs the logic
 bench; `make flow` runs the logic through OpenROAD (doc/flow.md). Two longer sweeps stay outside CI: `make wire2` runs every
 corner bench at tt, slow and fast with the wire load doubled, and `make crossings` runs each
