@@ -21,13 +21,28 @@
 * part Cf takes that back and sets the top band.
 *
 * Delay cell (each output): a main inverter on vring (N 72 fins, P 96 fins, L = 21 nm) drives
-* the output through Ro = 1.5 kOhm; a cross-coupled inverter pair (12 + 12 fins, L = 42 nm) ties
-* pk to nk.
-* Balance (doc/notes/ring-balance.md): the fall is set by the NMOS, the rise by the PMOS; the
-* P/N fin ratio 96/72 (= 24/18 of the first cut) makes the frequency's first-order sensitivity to
-* Vtn and to |Vtp| about equal and opposite. Ro carries a fixed, threshold-free part of each stage
-* delay, which lowers both sensitivities and the second-order residue with them, and flattens
-* f(vring). Length: the main devices at minimum length (2x L costs ~40 % of the speed); the
+* the output through Ro = 1.7 kOhm; a cross-coupled inverter pair (12 + 12 fins, L = 42 nm) ties
+* pk to nk. The main inverter's gate g_k is not the previous output itself: it is coupled to it
+* by Cc (40 fF) in parallel with Ra (70 k), and held by Rb (30 k) to the servo level vbias.
+* Balance (doc/notes/ring-balance.md, attempt 5): a threshold shift of the row's kind (Vtn up
+* with |Vtp| down, or the reverse) moves each inverter's switching point Vm by the full 30 mV,
+* whatever the P/N ratio. With the gate straight on the previous rail-to-rail output, that
+* moves where each edge is taken, and the RC-shaped edges through Ro give a delay
+* -ln(x (1 - x)) in x = Vm / vring: the odd part from x away from 1/2 and the even part, about
+* 8 (dx)^2 / 2 / ln 4 ~ 1.6 % for dx = 30 / 400, from any shift (attempts 1 to 4 reached 1.2 to
+* 3.3 %). Here the gate's mean follows Vm: the servo (below) moves vbias so that every gate's
+* mean moves with its own inverter's Vm, so both devices keep their overdrive at every point of
+* the swing and the waveform does not move at all (balance bench: 0.29 / 0.52 / 0.51 % at tt /
+* slow / fast with Ro 1.5 k, every band, against 2.52 / 3.18 / 2.25 % before). Ro is no longer
+* needed for the balance; it sets the band plan and the tuning's slope (stage delay (Ro + Rdev)
+* C: a larger Ro slows every band by the same factor and leaves the ratios of the bank).
+* The DC path Ra keeps each stage an inverter at DC (gain kdc A > 1): with Cc alone the ring of
+* eight single-ended inverters has a slow relaxation mode at the coupling's time constant (p and
+* n together, ~18 ns at tt, seen on scratch decks), and the pair on a stage whose main inverter
+* has no DC drive latches it; the DC path's weight kdc = Rb / (Ra + Rb) = 0.3 is what the servo
+* compensates (vbias moves by dVm / (1 - kdc)). Cost: the gate swings about 0.8 vring around Vm,
+* so at ff, -40 C and 0.30 V the ring takes ~9 ns to start against the pair (0.5 ns at 0.40 V).
+* Length: the main devices at minimum length (2x L costs ~40 % of the speed); the
 * cross-coupled pair, off the edge's main path, at 2x L.
 *
 * Band bank (design review R11: every adjacent step <= 8 % at the corner's vmid). Binary

@@ -371,3 +371,40 @@ Met: the row at tt, slow, fast and ff 125 C (1.80 % worst, fast pn band 7); slow
 (fast pn 1.80 %), the row at ss -40 C (-2.27 %), Kvco top > 3 GHz/V (1.5 to 2.9), the ss -40 C np
 run. Not run: the balance and ring benches on a copy, wake with the divider's settling (about
 35 k x rfac against vbn's capacitance), the x5 scale beyond the screen (4t).
+
+## Attempt 5: the gate's mean on the stage's own switching point (adopted)
+
+Seen (attempts 1 to 4): whatever sets the edges, the residue follows each inverter's switching
+point Vm, and a shift of the row's kind moves Vm by the full 30 mV (DC op of one 18 / 24-fin
+inverter on 0.40 V: 204.3 -> 234.4 / 174.4 mV at tt, 195.1 -> 225.1 / 165.1 mV at ff -40 C).
+Cause: with the gate on the previous rail-to-rail output and RC edges through Ro, the stage
+delay is -ln(x (1 - x)) RC in x = Vm / vring: the first-order part from x away from 1/2, the
+second-order part 4 dx^2 / ln 4 ~ 1.6 % for dx = 30 / 400, from any shift. Fix: couple each
+main inverter's gate to the previous output (Cc 40 fF, and Ra 70 k so that the stage stays an
+inverter at DC) and hold it by Rb 30 k to a level vbias set by a replica inverter whose gate has
+the same network from vring/2: the gate's mean then sits on the stage's own Vm, both devices keep
+their overdrive, and the waveform stays put.
+
+Scratch decks (build/cellwork3: the ring and its four buffers on a plain vring source, band 7,
+every ring transistor shifted, f from p0 after a 12 ns settle; `SETTLE=12e-9 python3 s3.py TAG
+'JSON'`), np / pn in % at 0.40 V:
+
+| id | change | tt | slow | fast | what it showed |
+|---|---|---|---|---|---|
+| a1, a3 | Cc 40 fF, Rb 100 k to a diode replica; pair kept / removed | no run / no run | -0.67 / -0.10 | no run | tt: the pair latches each stage (its main inverter has no DC drive); without the pair, p = n relaxation at ~18 ns |
+| c1, c2 | pair gates on the coupled nodes (AC pair), Rb 30 k | +0.01 / -0.11 | -0.10 / +0.06 | no run | the principle: 0.1 % where it runs; fast and 0.30 V fall into relaxation or stop |
+| f1, f3 | + Ra (DC path) 70 k / 30 k, replica 18 fins, no servo | -0.94 / -0.07 | -0.70 / +0.30 | -1.58 / -2.25 | runs everywhere; with a plain replica the gate tracks Vm only by 1 - kdc |
+| g1 | + servo (replica's gate on the same network from vring/2), replica 18 fins | no run | -0.24 / +0.12 | -1.50 / -2.02 | the replica moved 15 mV of 30: the stages' Ra + Rb currents pull a weak replica |
+| i1 | as g1, replica 72 / 96 fins (the main inverter's) | -0.17 / +0.19 | -0.03 / -0.01 | -0.62 / -0.41 | adopted form |
+| i4 | as i1, AC pair, Ra 170 k | -0.10 / -0.00 | -0.15 / +0.12 | -0.20 / -0.49 | better balance, but no oscillation at ff -40 C 0.30 V (the all-Vm point is stable) |
+
+Start (first two rises of p0 after en, `python3 st.py`): i1 at ff -40 C 0.30 V 9.7 ns (band 0),
+6.0 ns (band 7), 0.6 ns at 0.40 V, 1.2 to 1.6 ns at 0.35 V; the cell before 0.5 to 0.7 ns. A
+kick from enb / en into stage 0's gates (5 and 10 fF) did not shorten it; kdc 0.4 / 0.5 gave
+3.6 / 2.0 ns at the cost of the balance. Kept: the ring bench's frequency decks count the last
+edges of a run and add a slow start to the longer run.
+
+Balance bench on the design with Ro 1.5 k (`signoff sim signoff/mulvane.toml balance --corner C
+--out build/ac/balance_C`), worst over bands 0 to 7: 0.294 / 0.515 / 0.508 % at tt / slow /
+fast (band 7 np / pn: tt -0.11 / +0.29, slow +0.10 / -0.02, fast -0.51 / -0.05). Ro then 1.7 k
+for the band plan (every band 7.5 % slower at the same vring; scratch tuning, tune.py).
