@@ -666,16 +666,20 @@ def coldstart_sched(params, n=N, tail=400):
     c.update(ring_en=1, buf_en=1)
     run(4)
     c.update(div_run=1)
-    band, step, trials = 4, 2, []
-    for _ in range(3):
+    # band 4, then -+ 2, then -+ 1; a fourth trial, band 0, only after band 1 counted 64 or
+    # more as the third (rtl/mulvane_search.sv)
+    band, trials = 4, []
+    for step in (2, 1, 1, None):
         c["band"] = band
         run(4)
         count = sum(len(o["fb"]) for o in run(mm.W_SEARCH))
         if count == 0:
             raise mm.ModelError("cold start: a search window with no fb edge")
         trials.append((band, count))
-        band = band + step if count < mm.W_SEARCH else band - step
-        step = 1 if step == 2 else 0
+        at_or_above = count >= mm.W_SEARCH
+        if step is None or (len(trials) == 3 and not (band == 1 and at_or_above)):
+            break
+        band = band - step if at_or_above else band + step
     band = search_pick(trials)
     for retry in range(3):
         c.update(band=band, preset=0, pfd_rstb=1)

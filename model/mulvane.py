@@ -285,24 +285,25 @@ def band_search_pick(f_of_band, n, f_ref=FREF, w=W_SEARCH):
 
     Counts are floor(W f / (N f_ref)) (fb edges in W reference cycles); the target is W.
     Band 4 first, then 4 -+ 2, then -+ 1: count < W (slow) goes to a higher band, count >= W
-    to a lower one. The pick is the slowest tried band with count >= W (at or above the target at
-    the search's level, so the loop locks at or below it), else the fastest tried band. Band 0
-    is never tried by the search (4 - 2 - 1 = 1); the closed-loop trial reaches it.
+    to a lower one. A fourth trial, band 0, only when the third was band 1 and counted W or
+    more (so 4 and 2 did too); every other path ends after three. The pick is the slowest
+    tried band with count >= W (at or above the target at the search's level, so the loop
+    locks at or below it), else the fastest tried band.
     """
     if n not in NSEL_N:
         raise ModelError("N = %r: the divider gives 12, 14 or 16" % (n,))
     trials = []
-    band, step = 4, 2
-    for _ in range(3):
+    band = 4
+    for step in (2, 1, 1, None):
         f = f_of_band(band)
         if not (isinstance(f, (int, float)) and math.isfinite(f) and f >= 0):
             raise ModelError("band %d: frequency %r" % (band, f))
         count = int(math.floor(w * f / (n * f_ref) + 1e-12))
         trials.append((band, count))
-        band = band + step if count < w else band - step
-        step //= 2
-        if step == 0 and len(trials) == 2:
-            step = 1
+        at_or_above = count >= w
+        if step is None or (len(trials) == 3 and not (band == 1 and at_or_above)):
+            break
+        band = band - step if at_or_above else band + step
     fast = [bc for bc in trials if bc[1] >= w]
     best = min(fast, key=lambda bc: bc[0]) if fast else max(trials, key=lambda bc: bc[0])
     return best[0], trials

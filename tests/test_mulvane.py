@@ -111,14 +111,49 @@ def test_search_rule_ends_and_other_n():
     assert [b for b, _ in trials] == [4, 6, 7] and band == 7      # none fast: the fastest tried
     fast = [6.0 + 0.1 * b for b in range(8)]
     band, trials = m.band_search_pick(bank(fast), 16)
-    assert [b for b, _ in trials] == [4, 2, 1] and band == 1      # all fast: the slowest tried
+    # all fast: 4, 2 and 1 at or above 64, so a fourth trial at band 0, the slowest tried
+    assert [b for b, _ in trials] == [4, 2, 1, 0] and band == 0
     # N = 12: target 3 GHz; a bank falling with band number (reverse order) still follows the
     # rule's direction (fast -> lower band), and the pick is the lowest band number counted fast
     rev = [4.4 - 0.2 * b for b in range(8)]
     band, trials = m.band_search_pick(bank(rev), 12)
-    assert [b for b, _ in trials] == [4, 2, 1] and band == 1
+    assert [b for b, _ in trials] == [4, 2, 1, 0] and band == 0
     with pytest.raises(m.ModelError):
         m.band_search_pick(bank(slow), 15)
+
+
+def test_search_fourth_trial_band0():
+    # N = 16 (4 GHz): bands 4, 2, 1 count 75, 70, 67; band 0 at 4.05 GHz counts 64: at the
+    # target, so the fourth trial's band 0 is the pick
+    f = [4.05, 4.2, 4.4, 4.6, 4.7, 4.8, 4.9, 5.0]
+    band, trials = m.band_search_pick(bank(f), 16)
+    assert trials == [(4, 75), (2, 70), (1, 67), (0, 64)] and band == 0
+    # band 0 at 3.97 GHz counts 63: below the target, so band 1 (67) stays the pick, after four
+    # trials, though band 0's count is nearer 64
+    f[0] = 3.97
+    band, trials = m.band_search_pick(bank(f), 16)
+    assert trials == [(4, 75), (2, 70), (1, 67), (0, 63)] and band == 1
+    # band 1 below the target as the third trial: three trials, band 0 not tried, pick band 2
+    f[1] = 3.98
+    band, trials = m.band_search_pick(bank(f), 16)
+    assert trials == [(4, 75), (2, 70), (1, 63)] and band == 2
+    # band 1 reached as a third trial only through 4 and 2 both fast: 4 fast, 2 slow ends at 3
+    f2 = [3.5, 3.6, 3.97, 4.1, 4.2, 4.3, 4.4, 4.5]
+    band, trials = m.band_search_pick(bank(f2), 16)
+    assert trials == [(4, 67), (2, 63), (3, 65)] and band == 3
+    # band 4 slow: 6, then 5 (6 fast) or 7 (6 slow), three trials either way
+    up = [3.0, 3.1, 3.2, 3.3, 3.9, 4.0, 4.1, 4.2]
+    assert m.band_search_pick(bank(up), 16) == (5, [(4, 62), (6, 65), (5, 64)])
+    up = [3.0, 3.1, 3.2, 3.3, 3.5, 3.6, 3.7, 3.8]
+    assert m.band_search_pick(bank(up), 16) == (7, [(4, 56), (6, 59), (7, 60)])
+
+
+def test_search_fourth_trial_at_n12_and_n14():
+    # the same path at the lower ratios: floor(64 f / (N f_ref)) with N f_ref = 3.0 / 3.5 GHz
+    f = [3.05, 3.2, 3.4, 3.6, 3.8, 4.0, 4.2, 4.4]
+    assert m.band_search_pick(bank(f), 12) == (0, [(4, 81), (2, 72), (1, 68), (0, 65)])
+    f14 = [3.45, 3.62, 3.8, 4.0, 4.2, 4.4, 4.6, 4.8]
+    assert m.band_search_pick(bank(f14), 14) == (1, [(4, 76), (2, 69), (1, 66), (0, 63)])
 
 
 def test_step_response_matches_loop_arithmetic():

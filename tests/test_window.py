@@ -133,7 +133,9 @@ def lock(n, band, t, a_per_c):
     return 0.41 + (n * 250e6 - 3.0e9 * 1.06 ** band * (1 + a_per_c * (t - 25))) / 10e9
 
 
-BANDS = {12: 1, 14: 3, 16: 5}       # the search's picks of 3 GHz x 1.06^band at 0.41 V
+# the search's picks of 3 GHz x 1.06^band at 0.41 V; at N = 12 bands 4, 2 and 1 count above 64
+# and band 0 exactly 64 (3.0 GHz), so the fourth trial picks band 0
+BANDS = {12: 0, 14: 3, 16: 5}
 
 
 def test_window_at_tt_both_ends(monkeypatch, tmp_path, capsys):
