@@ -13,7 +13,10 @@
 //   SETTLE = 4 periods, then a window of W = 64 periods; the fb count reaches the ref domain
 //   2 periods late (mulvane_fbcnt), so the window's samples are taken at b + 6 and b + 70,
 //   which counts the fb edges between b + 4 and b + 68. The decision is made at b + 70 and the
-//   next trial starts on that same edge. Three trials: 4, 4 +- 2, +- 1 (mulvane_search).
+//   next trial starts on that same edge. Three trials: 4, 4 +- 2, +- 1, and a fourth, band 0,
+//   only when the third was band 1 and counted 64 or more (mulvane_search's `last`): the
+//   last decision is at edge 260 + 3 x 70 = 470, or 260 + 4 x 70 = 540 on that path (without
+//   a stopped-ring retry).
 //   A window with no fb edge is a stopped ring (R17): ring_en = buf_en = div_run = 0 at d,
 //   ring_en = buf_en = 1 at d + 4, div_run = 1 at d + 8, and the same trial again; a second
 //   empty window sets ring_dead and parks the ring (terminal state, never a hang).

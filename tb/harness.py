@@ -59,23 +59,32 @@ def settled_index(log, since=0):
     return s
 
 
-def window_counts(log, first_trial):
-    """fb edges the plant gave in the three search windows (fb between edges b+4 and b+68 of
-    a trial starting at edge b; trials start at first_trial, +70, +140). Record k holds the
-    fb edges in (edge k, edge k+1]."""
+def window_counts(log, first_trial, trials=4):
+    """fb edges the plant gave in the first TRIALS search windows (fb between edges b+4 and
+    b+68 of a trial starting at edge b; trials start at first_trial, +70, +140, +210). Record k
+    holds the fb edges in (edge k, edge k+1]. A window past the search's end (the fourth of a
+    three-trial search) counts what the plant gave there; search_rule does not read it."""
     return [sum(r["nfb"] for r in log[b + 4:b + 68]) for b in
-            (first_trial, first_trial + 70, first_trial + 140)]
+            (first_trial + 70 * i for i in range(trials))]
 
 
 def search_rule(counts, target=64):
-    """The search of common timing on three counts: (bands tried, pick). Band 4, then +-2,
-    then +-1 (count < target: up); the pick is the slowest tried band with count >= target,
-    else the fastest tried band."""
-    bands = [4]
-    for i, c in enumerate(counts[:2]):
-        step = 2 if i == 0 else 1
+    """The search of common timing on the counts of its windows: (bands tried, pick). Band 4,
+    then +-2, then +-1 (count < target: up), and a fourth trial, band 0, only when the third
+    was band 1 and counted target or more; the pick is the slowest tried band with count >=
+    target, else the fastest tried band. COUNTS holds a count for each window the rule reads
+    (three, or four on the band-0 path; more are not read); ValueError when one is missing."""
+    bands, used = [4], []
+    for step in (2, 1, 1, None):
+        if len(used) == len(counts):
+            raise ValueError("search_rule: %d counts, the search reads a count at band %d"
+                             % (len(counts), bands[-1]))
+        c = counts[len(used)]
+        used.append(c)
+        if step is None or (len(used) == 3 and not (bands[-1] == 1 and c >= target)):
+            break
         bands.append(bands[-1] + step if c < target else bands[-1] - step)
-    fast = [b for b, c in zip(bands, counts) if c >= target]
+    fast = [b for b, c in zip(bands, used) if c >= target]
     pick = min(fast) if fast else max(bands)
     return bands, pick
 

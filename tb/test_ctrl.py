@@ -84,7 +84,9 @@ async def cold_start(dut, corner, n, params=None, judge=True, seed=1):
 
 def check_cold_timing(loop):
     """The cold-start edges of common timing: reg_en/preset at e0, ring at e0+256, dividers
-    at e0+260, loop closed at the search's end, cp_en two edges after pfd_rstb."""
+    at e0+260, loop closed at the search's end (three trials of 70 periods, or four when the
+    third was band 1 at or above 64), cp_en two edges after pfd_rstb. Returns the counts of
+    the windows the search made and the pick."""
     e0 = loop.first("reg_en", 1)
     assert e0 is not None and loop.log[e0]["preset"] == 1 and loop.log[e0]["band"] == 4, \
         "reg_en, preset and band 4 not together at e0 = %r" % e0
@@ -94,19 +96,21 @@ def check_cold_timing(loop):
         "ring_en at e0+%d, div_run at e0+%d (expected 256, 260)" % (ring - e0, div - e0)
     rstb = loop.first("pfd_rstb", 1)
     cp = loop.first("cp_en", 1)
-    assert rstb - div == 210 and cp - rstb == 2, \
-        "pfd_rstb at div_run+%d (3 trials of 70: 210), cp_en at pfd_rstb+%d (2)" % (
-            rstb - div, cp - rstb)
     during = loop.log[div:rstb]
     assert all(r["preset"] == 1 and r["cp_en"] == 0 and r["pfd_rstb"] == 0 for r in during), \
         "preset, cp_en or pfd_rstb moved during the search"
     bands = [r["band"] for r in during]
     trials = [bands[0]] + [b for a, b in zip(bands, bands[1:]) if a != b]
-    assert len(trials) == 3 and trials[0] == 4 and abs(trials[1] - 4) == 2 and \
-        abs(trials[2] - trials[1]) == 1, "search trials %r are not 4, 4+-2, +-1" % trials
+    assert len(trials) in (3, 4) and trials[0] == 4 and abs(trials[1] - 4) == 2 and \
+        abs(trials[2] - trials[1]) == 1 and (len(trials) == 3 or trials == [4, 2, 1, 0]), \
+        "search trials %r are not 4, 4+-2, +-1 (and 0 after 4, 2, 1)" % trials
+    assert rstb - div == 70 * len(trials) and cp - rstb == 2, \
+        "pfd_rstb at div_run+%d (%d trials of 70: %d), cp_en at pfd_rstb+%d (2)" % (
+            rstb - div, len(trials), 70 * len(trials), cp - rstb)
     # the rule on the fb edges the plant gave in each window (fb edges between b+4 and b+68)
     counts = window_counts(loop.log, div)
     want, pick = search_rule(counts)
+    counts = counts[:len(want)]
     assert trials == want and loop.log[rstb]["band"] == pick, \
         "counts %r: trials %r and pick %d expected, the logic made %r and %d" % (
             counts, want, pick, trials, loop.log[rstb]["band"])
@@ -168,6 +172,41 @@ async def coldstart_n16_tt(dut):
 @cocotb.test()
 async def coldstart_n16_fast(dut):
     await case_cold(dut, "fast", 16)
+
+
+async def case_band0(dut, which, n, want_pick):
+    """Cold start at N on a planted set (tb/plant_sets.py: the tt set's ring scaled) whose
+    bands 4, 2 and 1 all count 64 or more at vmid: the fourth trial, band 0, and the pick
+    WANT_PICK, as the logic made them, as the rule gives them on the plant's fb edges, and as
+    the model's band_search_pick gives them on the plant's frequencies (its floor counts: the
+    logic's are equal or one higher)."""
+    from model.mulvane import band_search_pick
+    import tb.plant_sets as ps
+    params = getattr(ps, which)(params_for("tt"), n)
+    loop, s, t_us = await cold_start(dut, "tt " + which, n, params=params)
+    counts, pick = check_cold_timing(loop)
+    m_pick, m_trials = band_search_pick(loop.plant.f_of_band, n)
+    assert [b for b, _ in m_trials] == [4, 2, 1, 0] and m_pick == pick == want_pick, \
+        "%s N=%d: the logic's pick %d, the model's %d on trials %r (expected four trials, " \
+        "pick %d)" % (which, n, pick, m_pick, m_trials, want_pick)
+    assert all(c - mc in (0, 1) for c, (_, mc) in zip(counts, m_trials)), \
+        "%s N=%d: window counts %r against the model's floor counts %r" % (
+            which, n, counts, m_trials)
+    dut._log.info("%s N=%d: search counts %r, pick %d, final band %d; the model's %r", which,
+                  n, counts, pick, loop.log[-1]["band"], m_trials)
+    record("coldstart", corner="tt " + which, n=n, coldstart_us=t_us, band=loop.log[-1]["band"])
+
+
+@cocotb.test()
+async def coldstart_n12_band0_fast(dut):
+    """Band 0 counts 64 or more at vmid as well: four trials, pick band 0."""
+    await case_band0(dut, "band0_fast", 12, 0)
+
+
+@cocotb.test()
+async def coldstart_n12_band0_slow(dut):
+    """Band 0 counts below 64 at vmid, band 1 64 or more: four trials, pick band 1."""
+    await case_band0(dut, "band0_slow", 12, 1)
 
 
 async def standby_relock(dut, corner, standby_cycles=2500, params=None, judge=True, seed=1,
@@ -392,8 +431,11 @@ async def band_override_never_stepped(dut):
 
 
 async def directed_search(dut, counts):
-    """The search on a source of exact counts per band: (bands tried, pick) as the logic made
-    them, and as the rule gives them."""
+    """The search on a source of exact counts per band: (bands tried, pick, KVCO) as the logic
+    made them. Checked here against the model's band_search_pick on frequencies that give
+    those counts (its floor of 64 f / (N f_ref) is the count), and the search's length
+    against 70 periods a trial."""
+    from model.mulvane import band_search_pick
     from tb.harness import CountingPlant
     loop = Loop(dut, CountingPlant(counts))
     await loop.start()
@@ -403,8 +445,16 @@ async def directed_search(dut, counts):
     assert div is not None and rstb is not None, "the search did not end in 800 periods"
     bands = [r["band"] for r in loop.log[div:rstb]]
     tried = [bands[0]] + [b for a, b in zip(bands, bands[1:]) if a != b]
+    pick = loop.log[rstb]["band"]
+    m_pick, m_trials = band_search_pick(lambda b: (counts[b] + 0.5) * 16 * 250e6 / 64, 16)
+    assert m_trials == [(b, counts[b]) for b in tried] and m_pick == pick, \
+        "counts %r: the logic tried %r and picked %d, the model %r and %d" % (
+            counts, tried, pick, m_trials, m_pick)
+    assert rstb - div == 70 * len(tried), \
+        "search of %d trials ended at div_run+%d (expected %d)" % (
+            len(tried), rstb - div, 70 * len(tried))
     kv = await loop.read(3)
-    return tried, loop.log[rstb]["band"], kv
+    return tried, pick, kv
 
 
 @cocotb.test()
@@ -426,6 +476,37 @@ async def search_count_64_goes_lower(dut):
     tried, pick, kv = await directed_search(dut, counts)
     assert tried == [4, 2, 3] and pick == 4 and kv == 62, \
         "tried %r, pick %d, KVCO %d (expected [4, 2, 3], 4, 62)" % (tried, pick, kv)
+
+
+@cocotb.test()
+async def search_band0_fast(dut):
+    """Counts 72 (band 4), 68 (band 2), 66 (band 1): all three at or above 64, so a fourth
+    trial at band 0, whose 65 is at or above 64 too: the pick is band 0, the slowest tried band
+    at or above the target. KVCO 65, the fourth trial's count."""
+    counts = [65, 66, 68, 70, 72, 75, 78, 80]
+    tried, pick, kv = await directed_search(dut, counts)
+    assert tried == [4, 2, 1, 0] and pick == 0 and kv == 65, \
+        "tried %r, pick %d, KVCO %d (expected [4, 2, 1, 0], 0, 65)" % (tried, pick, kv)
+
+
+@cocotb.test()
+async def search_band0_slow(dut):
+    """Counts 72, 68, 66 at bands 4, 2, 1, then 63 at band 0: below 64, so the pick is band 1,
+    the slowest tried band at or above 64, though band 0's 63 is nearer. KVCO 63."""
+    counts = [63, 66, 68, 70, 72, 75, 78, 80]
+    tried, pick, kv = await directed_search(dut, counts)
+    assert tried == [4, 2, 1, 0] and pick == 1 and kv == 63, \
+        "tried %r, pick %d, KVCO %d (expected [4, 2, 1, 0], 1, 63)" % (tried, pick, kv)
+
+
+@cocotb.test()
+async def search_band1_slow_three_trials(dut):
+    """Counts 72 and 68 at bands 4 and 2, then 63 at band 1: the third trial below 64, so the
+    search ends after three trials (band 0 is not tried) and picks band 2. KVCO 63."""
+    counts = [60, 63, 68, 70, 72, 75, 78, 80]
+    tried, pick, kv = await directed_search(dut, counts)
+    assert tried == [4, 2, 1] and pick == 2 and kv == 63, \
+        "tried %r, pick %d, KVCO %d (expected [4, 2, 1], 2, 63)" % (tried, pick, kv)
 
 
 @cocotb.test()

@@ -45,12 +45,34 @@ def test_search_rule_slow_fast_ties():
     assert search_rule([63, 60, 65]) == ([4, 6, 7], 7)
 
 
+def test_search_rule_fourth_trial():
+    # 4, 2 and 1 at or above 64: a fourth trial at band 0, read from the fourth count
+    assert search_rule([72, 68, 66, 65]) == ([4, 2, 1, 0], 0)   # band 0 fast too: the pick
+    assert search_rule([72, 68, 66, 64]) == ([4, 2, 1, 0], 0)   # 64 counts as fast
+    assert search_rule([72, 68, 66, 63]) == ([4, 2, 1, 0], 1)   # band 0 slow: band 1
+    # band 1 slow as the third: three trials, a fourth count is not read
+    assert search_rule([72, 68, 63, 99]) == ([4, 2, 1], 2)
+    assert search_rule([72, 68, 63]) == ([4, 2, 1], 2)
+    # the other ends stay at three trials whatever the fourth window holds
+    assert search_rule([60, 62, 63, 70]) == ([4, 6, 7], 7)
+    assert search_rule([70, 60, 66, 10]) == ([4, 2, 3], 3)
+    # the band-0 path with only three counts: the rule cannot end, and says so
+    with pytest.raises(ValueError):
+        search_rule([72, 68, 66])
+    with pytest.raises(ValueError):
+        search_rule([70, 60])
+
+
 def test_window_counts_edges():
     log = [{"nfb": 1} for _ in range(400)]
     log[10 + 3]["nfb"] = 5          # before the first window (b + 4)
     log[10 + 4]["nfb"] = 2          # first period of the first window
     log[10 + 68]["nfb"] = 9         # after the first window, in the second's settle
-    assert window_counts(log, 10) == [65, 64, 64]
+    assert window_counts(log, 10) == [65, 64, 64, 64]
+    log[10 + 210 + 67]["nfb"] = 3     # last period of the fourth window (b + 67 < b + 68)
+    log[10 + 210 + 68]["nfb"] = 7     # the period after it
+    assert window_counts(log, 10) == [65, 64, 64, 66]
+    assert window_counts(log, 10, trials=3) == [65, 64, 64]
 
 
 def test_parse_results(tmp_path):
@@ -101,6 +123,29 @@ def test_dead_ring_stops_the_ring():
     assert dead_ring(p)["ring_vstop_v"] == 1.0 and p["ring_vstop_v"] == 0.2
     with pytest.raises(KeyError):
         dead_ring({"vdd_v": 0.7})
+
+
+def test_band0_sets_put_the_search_on_its_fourth_trial():
+    # on the three corner sets at N = 12, 14 and 16: bands 4, 2 and 1 fast at vmid, band 0 at
+    # least two edges above 64 (band0_fast) or below it with band 1 two above (band0_slow),
+    # clear of the window's one extra edge
+    from model.mulvane import Plant, band_search_pick
+    from tb.harness import load_params
+    from tb.plant_sets import band0_fast, band0_slow
+    for corner in ("slow", "tt", "fast"):
+        base = load_params(corner)
+        for n in (12, 14, 16):
+            pick, trials = band_search_pick(Plant(band0_fast(base, n)).f_of_band, n)
+            assert pick == 0 and [b for b, _ in trials] == [4, 2, 1, 0], (corner, n, trials)
+            assert trials[3][1] >= 65, (corner, n, trials)
+            pick, trials = band_search_pick(Plant(band0_slow(base, n)).f_of_band, n)
+            assert pick == 1 and [b for b, _ in trials] == [4, 2, 1, 0], (corner, n, trials)
+            assert trials[2][1] >= 65 and trials[3][1] <= 62, (corner, n, trials)
+    q = band0_fast(base, 12)
+    assert q["ring_curves"]["4"]["f"] != base["ring_curves"]["4"]["f"]
+    assert "band 0 half a band step fast" in q["source"] and "band0" not in base["source"]
+    with pytest.raises(KeyError):
+        band0_slow({"vmid_v": 0.4}, 12)
 
 
 def test_counting_plant_gives_exact_counts():

@@ -163,6 +163,12 @@ def test_search_pick_slowest_at_target_in_both_orders():
     # every band slow: the fastest tried
     assert mb.search_pick([(4, 45), (6, 51), (7, 55)]) == 7
     assert mb.search_pick([(7, 55), (4, 45), (6, 51)]) == 7
+    # four trials (band 0 after 4, 2, 1 at or above 64): band 0 when it counts 64 or more,
+    # band 1 when it does not, in either order
+    assert mb.search_pick([(4, 72), (2, 68), (1, 66), (0, 65)]) == 0
+    assert mb.search_pick([(0, 65), (1, 66), (2, 68), (4, 72)]) == 0
+    assert mb.search_pick([(4, 72), (2, 68), (1, 66), (0, 63)]) == 1
+    assert mb.search_pick([(0, 63), (1, 66), (2, 68), (4, 72)]) == 1
     with pytest.raises(mb.mm.ModelError):
         mb.search_pick([])
 
@@ -176,6 +182,22 @@ def test_coldstart_sched_agrees_with_the_logics_rule():
         t, band, trials = mb.coldstart_sched(p, 16)
         bands, pick = search_rule([c for _, c in trials])
         assert [b for b, _ in trials] == bands and band == pick, corner
+        assert 0 < t < 5e-6
+
+
+def test_coldstart_sched_on_the_four_trial_path():
+    # the tt set with its ring scaled (tb/plant_sets.py) so that 4, 2 and 1 count 64 or more at
+    # N = 12: the fourth trial, band 0; picked when it counts 64 or more, else band 1
+    import json
+    from pathlib import Path
+    from tb.harness import search_rule
+    from tb.plant_sets import band0_fast, band0_slow
+    p = json.loads((Path(__file__).parent / "cases" / "plant_tt.json").read_text())
+    for derive, want in ((band0_fast, 0), (band0_slow, 1)):
+        t, band, trials = mb.coldstart_sched(derive(p, 12), 12)
+        bands, pick = search_rule([c for _, c in trials])
+        assert [b for b, _ in trials] == bands == [4, 2, 1, 0], (derive.__name__, trials)
+        assert band == pick == want, (derive.__name__, trials, band)
         assert 0 < t < 5e-6
 
 
