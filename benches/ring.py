@@ -25,8 +25,9 @@ Prints, each as `name = number`:
                        (band_steps_pct), in per cent of the slower band of each pair
   kvco_b{k}_vmid_ghz_v           Kvco at vmid per band; kvco_vmid_min_ghz_v, _max_ghz_v
   band_n16, band_n12   the band the logic's search picks at vmid for N = 16 and N = 12
-                       (model/mulvane.band_search_pick on the f at vmid; the search never
-                       tries band 0, which only the closed-loop trial reaches)
+                       (model/mulvane.band_search_pick on the f at vmid; the search tries
+                       band 0 only as a fourth trial, after bands 4, 2 and 1 all counted 64
+                       or more)
   vring_err_max_mv     worst |mean vring - vctrl| while running (regulator tracking)
   outp_swing_min_pct   least outp swing over the table, % of vdd
   band_n14             the search's pick for N = 14

@@ -56,9 +56,9 @@ two-run form; each figure names its run. At N = 16, in the band the logic's own 
 
 1. Fits at the corner (regulator + ring + buffer decks of benches/vco.py): vmid from a .op of
    its block with preset high; the band by model.mulvane.band_search_pick over the ring's
-   frequency at vmid in the trial bands only (three decks at vco.freq's 5 ps step, as the
-   model bench takes them); then two decks 10 mV apart at the lock run's 2 ps step near
-   4.0 GHz in that band, and the control voltage of 4.0 GHz on the line through them (a
+   frequency at vmid in the trial bands only (three decks at vco.freq's 5 ps step, four when
+   bands 4, 2 and 1 all count 64 or more and band 0 is tried, as the model bench takes
+   them); then two decks 10 mV apart at the lock run's 2 ps step near 4.0 GHz in that band, and the control voltage of 4.0 GHz on the line through them (a
    third deck when it falls more than 5 mV outside; the behavioural oscillator's table is carried along its end segments to 20 mV either side of the start: doc/notes/loop-osc-table-reach.md). The step matters: 5 ps puts the ring
    0.17 % slower than 2 ps (doc/notes/loop-start-frequency.md).
 2. The model's parameters from the same bench: the band's points, the ring's start and the

@@ -37,10 +37,10 @@ cases:
 - `Plant(params, seed)`: seed 0 is the measured ring start; seeds 1, 2, ... draw it within
   ring_start_spread_s (20 ps): the release phases the Plant offers for relock;
 - `start_locked(band, n)`: every control on, v_ctrl at the lock point, fb on ref edge k;
-- `band_search_pick(f_of_band, n)`: the logic's search rule (band 4, then -+2, then -+1; the
-  pick is the slowest tried band counting 64 or more, so that the loop locks at or below the
-  search's level; if none does, the fastest tried band). Band 0 is never tried
-  by the search; only the closed-loop trial's step reaches it.
+- `band_search_pick(f_of_band, n)`: the logic's search rule (band 4, then -+2, then -+1, and
+  a fourth trial, band 0, only when the third was band 1 and counted 64 or more; the pick is
+  the slowest tried band counting 64 or more, so that the loop locks at or below the search's
+  level; if none does, the fastest tried band). Counts are floor(64 f / (N f_ref)).
 
 phase_err_s is fb minus the nearest ref edge of the period's last fb edge; a period with no fb
 edge reports the comparison at its own ref edge k when that fb came just before it.
