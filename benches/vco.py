@@ -170,8 +170,13 @@ def freq(c, folder, vctrl, band, alters="", name=None, f_guess=None, step=STEP, 
             swing = float(np.max(outp[w]) - np.min(outp[w]))
             return f, float(np.mean(vring[w])), swing
         if len(e) < 3:
-            raise BenchError("%s: ring not running (%d edges of outp after settling)"
-                             % (name, len(e)))
+            if attempt == 2:
+                raise BenchError("%s: ring not running (%d edges of outp after settling, "
+                                 "three runs)" % (name, len(e)))
+            # not started yet (ss, -40 C, 0.30 V: ~60 ns): the next run twice as long
+            late = max(late, 2 * (tstop - T_RUN - SETTLE))
+            name = name + "_long"
+            continue
         # the rate of the last edges (the running ring), and the delay before its first edge
         d = np.diff(e[-min(len(e), 6):])
         guess = 0.8 / float(np.median(d))
