@@ -21,7 +21,7 @@
 * part Cf takes that back and sets the top band.
 *
 * Delay cell (each output): a main inverter on vring (N 72 fins, P 96 fins, L = 21 nm) drives
-* the output through Ro = 1.7 kOhm; a cross-coupled inverter pair (12 + 12 fins, L = 42 nm) ties
+* the output through Ro = 1.6 kOhm; a cross-coupled inverter pair (12 + 12 fins, L = 42 nm) ties
 * pk to nk. The main inverter's gate g_k is not the previous output itself: it is coupled to it
 * by Cc (40 fF) in parallel with Ra (70 k), and held by Rb (30 k) to the servo level vbias.
 * Balance (doc/notes/ring-balance.md, attempt 5): a threshold shift of the row's kind (Vtn up
@@ -186,13 +186,13 @@ Cw_enb enb vss {cwire}
 * ---- stage 0 (crossed inputs): p0 = INV(n3), n0 = INV(p3)
 Nm_n_p0 d_p0 g_p0 vss vss nmos_lvt nfin=72 l=21n    $ fall: 4 x 18, wide, so Ro (not the device) sets most of the edge
 Nm_p_p0 d_p0 g_p0 vring vring pmos_lvt nfin=96 l=21n $ rise: 4 x 24, P/N 96/72 balances Vtn against |Vtp| sensitivity
-Ro_p0 d_p0 p0 {1.7k*rfac}                        $ threshold-free part of the stage delay; 1.7 k (not 1.5 k) puts the coupled-input cell back on the band plan, every band 7.5 % slower
+Ro_p0 d_p0 p0 {1.6k*rfac}                        $ threshold-free part of the stage delay; 1.6 k (not 1.5 k): every band ~4 % slower, the bandwidth at ff inside its row
 Nx_n_p0 p0 n0 vss vss nmos_lvt nfin=12 l=42n      $ cross-coupled pair: 4 x 3, ~1/6 of the main cell,
 Nx_p_p0 p0 n0 vring vring pmos_lvt nfin=12 l=42n  $ holds p0 opposite n0 without slowing the edge
 Cf_p0 p0 vss {0.23f*cfac}                         $ 0.944 less a buffer input, set where fast holds (two buffers here, header)
 Nm_n_n0 d_n0 g_n0 vss vss nmos_lvt nfin=72 l=21n    $ as p0
 Nm_p_n0 d_n0 g_n0 vring vring pmos_lvt nfin=96 l=21n $ as p0
-Ro_n0 d_n0 n0 {1.7k*rfac}                        $ as p0
+Ro_n0 d_n0 n0 {1.6k*rfac}                        $ as p0
 Nx_n_n0 n0 p0 vss vss nmos_lvt nfin=12 l=42n      $ as p0
 Nx_p_n0 n0 p0 vring vring pmos_lvt nfin=12 l=42n  $ as p0
 Cf_n0 n0 vss {0.23f*cfac}                         $ as p0
@@ -210,13 +210,13 @@ Cw_g_n0 g_n0 vss {cwire}
 * ---- stage 1: p1 = INV(p0), n1 = INV(n0)
 Nm_n_p1 d_p1 g_p1 vss vss nmos_lvt nfin=72 l=21n    $ as stage 0
 Nm_p_p1 d_p1 g_p1 vring vring pmos_lvt nfin=96 l=21n $ as stage 0
-Ro_p1 d_p1 p1 {1.7k*rfac}                        $ as stage 0
+Ro_p1 d_p1 p1 {1.6k*rfac}                        $ as stage 0
 Nx_n_p1 p1 n1 vss vss nmos_lvt nfin=12 l=42n      $ as stage 0
 Nx_p_p1 p1 n1 vring vring pmos_lvt nfin=12 l=42n  $ as stage 0
 Cf_p1 p1 vss {0.944f*cfac}                        $ fixed part of the load: sets band 7 (~4.16 GHz at slow, vmid)
 Nm_n_n1 d_n1 g_n1 vss vss nmos_lvt nfin=72 l=21n    $ as stage 0
 Nm_p_n1 d_n1 g_n1 vring vring pmos_lvt nfin=96 l=21n $ as stage 0
-Ro_n1 d_n1 n1 {1.7k*rfac}                        $ as stage 0
+Ro_n1 d_n1 n1 {1.6k*rfac}                        $ as stage 0
 Nx_n_n1 n1 p1 vss vss nmos_lvt nfin=12 l=42n      $ as stage 0
 Nx_p_n1 n1 p1 vring vring pmos_lvt nfin=12 l=42n  $ as stage 0
 Cf_n1 n1 vss {0.944f*cfac}                        $ as p1
@@ -234,13 +234,13 @@ Cw_g_n1 g_n1 vss {cwire}
 * ---- stage 2: p2 = INV(p1), n2 = INV(n1)
 Nm_n_p2 d_p2 g_p2 vss vss nmos_lvt nfin=72 l=21n    $ as stage 0
 Nm_p_p2 d_p2 g_p2 vring vring pmos_lvt nfin=96 l=21n $ as stage 0
-Ro_p2 d_p2 p2 {1.7k*rfac}                        $ as stage 0
+Ro_p2 d_p2 p2 {1.6k*rfac}                        $ as stage 0
 Nx_n_p2 p2 n2 vss vss nmos_lvt nfin=12 l=42n      $ as stage 0
 Nx_p_p2 p2 n2 vring vring pmos_lvt nfin=12 l=42n  $ as stage 0
 Cf_p2 p2 vss {0.23f*cfac}                         $ as p0: divider and Q buffers here
 Nm_n_n2 d_n2 g_n2 vss vss nmos_lvt nfin=72 l=21n    $ as stage 0
 Nm_p_n2 d_n2 g_n2 vring vring pmos_lvt nfin=96 l=21n $ as stage 0
-Ro_n2 d_n2 n2 {1.7k*rfac}                        $ as stage 0
+Ro_n2 d_n2 n2 {1.6k*rfac}                        $ as stage 0
 Nx_n_n2 n2 p2 vss vss nmos_lvt nfin=12 l=42n      $ as stage 0
 Nx_p_n2 n2 p2 vring vring pmos_lvt nfin=12 l=42n  $ as stage 0
 Cf_n2 n2 vss {0.23f*cfac}                         $ as p0
@@ -258,13 +258,13 @@ Cw_g_n2 g_n2 vss {cwire}
 * ---- stage 3: p3 = INV(p2), n3 = INV(n2)
 Nm_n_p3 d_p3 g_p3 vss vss nmos_lvt nfin=72 l=21n    $ as stage 0
 Nm_p_p3 d_p3 g_p3 vring vring pmos_lvt nfin=96 l=21n $ as stage 0
-Ro_p3 d_p3 p3 {1.7k*rfac}                        $ as stage 0
+Ro_p3 d_p3 p3 {1.6k*rfac}                        $ as stage 0
 Nx_n_p3 p3 n3 vss vss nmos_lvt nfin=12 l=42n      $ as stage 0
 Nx_p_p3 p3 n3 vring vring pmos_lvt nfin=12 l=42n  $ as stage 0
 Cf_p3 p3 vss {0.944f*cfac}                        $ as p1
 Nm_n_n3 d_n3 g_n3 vss vss nmos_lvt nfin=72 l=21n    $ as stage 0
 Nm_p_n3 d_n3 g_n3 vring vring pmos_lvt nfin=96 l=21n $ as stage 0
-Ro_n3 d_n3 n3 {1.7k*rfac}                        $ as stage 0
+Ro_n3 d_n3 n3 {1.6k*rfac}                        $ as stage 0
 Nx_n_n3 n3 p3 vss vss nmos_lvt nfin=12 l=42n      $ as stage 0
 Nx_p_n3 n3 p3 vring vring pmos_lvt nfin=12 l=42n  $ as stage 0
 Cf_n3 n3 vss {0.944f*cfac}                        $ as p1
