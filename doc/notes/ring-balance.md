@@ -406,5 +406,7 @@ edges of a run and add a slow start to the longer run.
 
 Balance bench on the design with Ro 1.5 k (`signoff sim signoff/mulvane.toml balance --corner C
 --out build/ac/balance_C`), worst over bands 0 to 7: 0.294 / 0.515 / 0.508 % at tt / slow /
-fast (band 7 np / pn: tt -0.11 / +0.29, slow +0.10 / -0.02, fast -0.51 / -0.05). Ro then 1.7 k
-for the band plan (every band 7.5 % slower at the same vring; scratch tuning, tune.py).
+fast (band 7 np / pn: tt -0.11 / +0.29, slow +0.10 / -0.02, fast -0.51 / -0.05); with Ro 1.7 k
+0.187 / 0.524 / 0.539 % (`... --out build/ac/r17_balance_C`), and at the crossings ss -40 C and
+ff 125 C 0.665 V 1.079 / 0.445 % (`... balance --corner slow --at temp=-40`, `--corner fast --at
+temp=125 --at vdd=0.665`). Ro then 1.6 k for the band plan: doc/notes/ring-ro-band-plan.md.
