@@ -14,5 +14,6 @@ cell before started in 0.5 to 0.7 ns everywhere. Cc 60 / 80 fF did not shorten i
 
 Fix (bench): benches/vco.py counts the last edges of a run and, when a run has no edges yet,
 runs again twice as long; a third run without edges still fails. The slow start itself stays:
-it is at the floor of the window only (the search and the lock run at vmid and above it at
-these corners), and recorded in the datasheet.
+it is at the floor of the window: the search runs at vmid (0.448 / 0.469 V at ss / ff -40 C)
+and the locks sit at 0.36 V or above there (ring bench), where the start takes 0.4 to 1.6 ns;
+recorded in the datasheet.
