@@ -13,4 +13,4 @@ conduct over more of the edge), and Ro is 1.6 k (was 1.5 k). The estimate leaves
 coupling network's own noise (Ra, Rb, vbias; arithmetic in model/jitter.py, under 0.5 % of Ro's
 share) and runs the ISF kicks on p0, d_p0, p1, d_p1 only.
 
-Fix: none yet; open in signoff/pending's jitter note and the datasheet.
+Fix: none yet; open (the stretch row is printed and gates nothing; the datasheet carries the figures).
