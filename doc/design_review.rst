@@ -475,10 +475,13 @@ copies, at corners or in forms that CI does not run, and the review's arithmetic
        -1.39 to -2.20 %, even -0.81 to -0.99 % (worst 3.18 %); ss at -40 °C odd within ±0.6 %,
        even -1.74 to -2.31 % (2.87 %); ff at 125 °C and 0.665 V odd -1.21 to -1.88 % (2.84 %)
      - high
-     - attempt 4 (doc/notes/ring-balance.md): a cross-coupled pair strong at 0.40 V, each of its
-       transistors over a series device at a fixed gate drive, which caps the pair above that
-       drive so the tuning is not pulled down at the top of the window. Not adopted: see status
-     - open (signoff/pending balance): CI on d814354 2.52 / 3.18 / 2.25 % at tt / slow / fast with the cell in the design. Attempt 4 on copies (2026-12-23; doc/notes/ring-balance.md): with ideal gate levels (4k) the balance bench read 1.30 / 1.24 / 1.78 % and 1.61 % at ss -40 °C, 0.86 % at ff 125 °C 0.665 V, but range_high at slow was 3.834 GHz and the tuning nearly flat from 0.45 to 0.50 V; with the levels from circuits (4s) scratch decks read 1.48 / 1.21 / 1.80 % at band 7 and missed ss -40 °C (pn -2.27 %); every point that met the row left 1.5 to 2.9 GHz/V between 0.45 and 0.50 V. Not adopted
+     - attempt 5 (doc/notes/ring-balance.md, analog/ring.sp): each main inverter's gate coupled to
+       the previous output (40 fF in parallel with 70 kOhm) and held by 30 kOhm to a servo level
+       that a replica inverter sets, so that every gate's mean sits on its own inverter's
+       switching point: the row's shift moves Vm by 30 mV and vbias by 30 / (1 - 0.3) mV, every
+       device keeps its overdrive and the waveform stays put; Ro no longer serves the balance
+       and is 1.6 kOhm for the band plan (doc/notes/ring-ro-band-plan.md)
+     - closed: CI_RUN_BALANCE; balance bench on copies with Ro 1.5 / 1.7 kOhm 0.29 / 0.52 / 0.51 % and 0.19 / 0.52 / 0.54 %, at the crossings ss -40 °C and ff 125 °C 0.665 V 1.08 / 0.45 % (Ro 1.7 kOhm; build/cross2). Attempt 4 (not adopted) is kept in the note
    * - R34 the lock leaves the window as the die heats, band held
      - ring bench at both temperature ends: +1100 to +1430 ppm/°C at 0.40 V; the lock falls 80 to
        95 mV from -40 to 125 °C; ff, N = 12: 0.267 V needed at 125 °C

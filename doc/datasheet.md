@@ -714,16 +714,24 @@ wire load on every local net), run by the benches named; nothing here is drawn o
 
 Four pseudo-differential stages on vring (last stage crossed), width-scaled x4 from the first
 cut (design review R13). Each output: main inverter N 72 / P 96 fins, L = 21 nm, through
-Ro = 1.5 kOhm x rfac; cross-coupled pair 12 + 12 fins at L = 42 nm per stage; fixed load
-Cf = 0.944 fF x cfac, 0.44 fF x cfac on p0/n0/p2/n2, which carry two buffer inputs each
-("Quadrature outputs"). Band bank per output: seven thermometer segments (segment j in while
-band < j) of 0.794 / 0.724 / 0.658 / 0.596 / 0.574 / 0.519 / 0.469 fF x cfac behind 3 / 3 / 3 /
-3 / 2 / 2 / 2-fin NMOS switches, decoded from band2..band0 by two-input gates on vdd (band 0
-slowest, all in). The series is fitted at slow with the wire doubled, each segment counted with
-its own node's wire and its switch's junctions, for equal ratios r = 1.067 (design review R20;
+Ro = 1.6 kOhm x rfac; its gate is coupled to the previous output by 40 fF x cfac in parallel with
+70 kOhm x rfac and held by 30 kOhm x rfac to the servo level vbias, which a replica of the main
+inverter (72 / 96 fins, the same network on its gate from vring/2) sets so that every gate's
+mean sits on its own inverter's switching point (balance: section "The control window over
+temperature, and the delay cell"; doc/notes/ring-balance.md, attempt 5); cross-coupled pair
+12 + 12 fins at L = 42 nm per stage on the outputs; fixed load Cf = 0.944 fF x cfac, 0.23 fF x
+cfac on p0/n0/p2/n2, which carry two buffer inputs each ("Quadrature outputs"). Band bank per
+output: seven thermometer segments (segment j in while band < j) of 0.794 / 0.724 / 0.658 /
+0.596 / 0.574 / 0.519 / 0.469 fF x cfac behind 3 / 3 / 3 / 3 / 2 / 2 / 2-fin NMOS switches,
+decoded from band2..band0 by two-input gates on vdd (band 0 slowest, all in). The series was
+fitted at slow with the wire doubled on the cell before, each segment counted with its own
+node's wire and its switch's junctions, for equal ratios r = 1.067 (design review R20;
 doc/notes/wire2-band-step.md). en = 0 holds p0 at vss and n0 at vring (32-fin devices, the same
-devices held off on every other output). Why each size: the comments in analog/ring.sp; the
-bank's design: doc/notes/ring-band-steps.md.
+devices held off on every other output). The replica draws 3 / 12.5 / 41 uA at ff -40 C / tt /
+ss 125 C (DC op, 0.40 V) and the vring/2 divider 2 uA while vring is up. Why each size: the
+comments in analog/ring.sp; the bank's design: doc/notes/ring-band-steps.md; Ro:
+doc/notes/ring-ro-band-plan.md; the start at the window's floor when cold (58 ns at ss -40 C,
+0.30 V): doc/notes/ring-cold-start-low-v.md.
 
 Regulator + ring + both buffers, vctrl through the filter's impedance; each band at 0.30 V, at
 the corner's vmid (the vmid block's own output, .op in the bench) and at 0.50 V. Runs: the ring
