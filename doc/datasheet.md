@@ -504,7 +504,7 @@ Bandwidth is met at tt and slow and missed at fast, at both N: the search's pick
 ring's gain over its frequency is steep; the loop's gain (Kvco / N x Icp, which depends only on
 the level of the lock point, not on N or the band) rises 1.4 and 2.3 times over N = 16's
 (doc/notes/modes-bandwidth-fast.md). R25 asked whether N = 12 at fast, far below vmid, breaks a
-row: the search takes band 1 (it never tries band 0) and the loop locks there at 0.359 V with
+row: the search took band 1 (its three trials then never reached band 0) and the loop locked there at 0.359 V with
 cold start, relock and peaking met; the bandwidth is the row it breaks. The mend is the gain
 calibration of design review R2 (a pump current code set from the gain measured around the lock
 point); the pump has no code in its circuit yet, so the two rows stand missed
@@ -766,10 +766,10 @@ f at vmid per band (GHz) and Kvco at vmid (GHz/V), normal wire:
 | 7 | 4.6544 | 10.75 | 4.1578 | 7.77 | 5.4599 | 11.33 |
 
 Kvco at vmid: the slope at vmid of the parabola through the band's three levels. The search
-tries bands 4, then 4 +- 2, then +- 1 and picks the slowest tried band whose count reaches the
-target (else the fastest tried), so the loop locks at or below the search's level, never on the
-part of a curve that flattens above it (design review R21); band 0 is reached only by the
-closed-loop trial. Tuning curves: plots/ring_tuning.png (benches/plot_tuning.py from each run's
+tries bands 4, then 4 +- 2, then +- 1, and band 0 as a fourth trial when bands 4, 2 and 1 all
+reach the target (doc/logic.md, "The band search"), and picks the slowest tried band whose count
+reaches the target (else the fastest tried), so the loop locks at or below the search's level,
+never on the part of a curve that flattens above it (design review R21). Tuning curves: plots/ring_tuning.png (benches/plot_tuning.py from each run's
 ring_f_table.csv).
 
 Reach (design review R11, R25). N = 16: band 7 at slow's vmid is 4.158 GHz, so N = 16 at slow
