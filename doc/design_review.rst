@@ -481,7 +481,7 @@ copies, at corners or in forms that CI does not run, and the review's arithmetic
        switching point: the row's shift moves Vm by 30 mV and vbias by 30 / (1 - 0.3) mV, every
        device keeps its overdrive and the waveform stays put; Ro no longer serves the balance
        and is 1.6 kOhm for the band plan (doc/notes/ring-ro-band-plan.md)
-     - closed: CI_RUN_BALANCE; balance bench on copies with Ro 1.5 / 1.7 kOhm 0.29 / 0.52 / 0.51 % and 0.19 / 0.52 / 0.54 %, at the crossings ss -40 °C and ff 125 °C 0.665 V 1.08 / 0.45 % (Ro 1.7 kOhm; build/cross2). Attempt 4 (not adopted) is kept in the note
+     - closed: whole run of .ci/run on 952e07c, balance 0.24 / 0.49 / 0.55 % at tt / slow / fast (2.52 / 3.18 / 2.25 % before, d814354); balance bench at the crossings ss -40 °C and ff 125 °C 0.665 V on 8c65c25 (Ro 1.7 kOhm) 1.08 / 0.45 %; datasheet, "Balance, per band". Attempt 4 (not adopted) is kept in the note
    * - R34 the lock leaves the window as the die heats, band held
      - ring bench at both temperature ends: +1100 to +1430 ppm/°C at 0.40 V; the lock falls 80 to
        95 mV from -40 to 125 °C; ff, N = 12: 0.267 V needed at 125 °C

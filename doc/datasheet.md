@@ -229,12 +229,13 @@ the loop and model benches were not run at any crossing (signoff/pending, crossi
 
 ## The control window over temperature, and the delay cell (design review R33, R34, R39, R40, R43)
 
-Figures of this section from the whole run of .ci/run on d814354 (README) unless a run is named;
-schematic (transistors). What changed in the design for it: vmid follows the lock's own
-temperature slope (analog/vmid.sp), the filter's R bypass sits between nodes of its own
-(analog/lpf.sp, R39), and the ring bench reads the lock's place over the temperature ramp (row
-window_margin). The delay cell is the one of the "ring" section (attempt 1, width-scaled): the
-fourth balance attempt met the row on a copy but was not adopted (below).
+Figures of this section from the whole run of .ci/run on 952e07c unless a run is named;
+schematic (transistors). The delay cell is the coupled-input cell of the "ring" section
+(doc/notes/ring-balance.md, attempt 5): each main inverter's gate rides on its own switching
+point through a replica servo. vmid follows the lock's own temperature slope (analog/vmid.sp),
+the filter's R bypass sits between nodes of its own (analog/lpf.sp, R39), the band search
+reaches band 0 (a fourth trial), and the ring bench reads the lock's place over the temperature
+ramp (row window_margin).
 
 ### vmid on the lock's slope
 
@@ -264,85 +265,82 @@ slow --at temp=-40`, vmid 0.448 V) the picks are the same bands and the margin t
 The band is the search's pick at the corner's temperature and vmid; the die then goes to the
 other end of -40 to 125 C with the band held (tt: to both ends); the lock voltage at each
 temperature is the root of the band's f(v) there, from decks the ring bench writes at that
-temperature (benches/ring.py). Lock voltages in V:
+temperature (benches/ring.py). The search now reaches band 0 (a fourth trial when bands 4, 2
+and 1 all reach the target; doc/logic.md). Lock voltages in V, whole run of .ci/run on 952e07c:
 
 | corner (search at) | N | band | lock at -40 C | at 25 C | at 125 C | dv/dT (mV/C) | margin (mV) |
 |---|---|---|---|---|---|---|---|
-| tt | 12 | 1 | 0.4065 | 0.3746 | 0.3155 | -0.552 | 15.5 |
-| tt | 14 | 1 | 0.4594 | 0.4283 | 0.3753 | -0.509 | 40.6 |
-| tt | 16 | 4 | 0.4433 | 0.4130 | 0.3599 | -0.506 | 56.7 |
-| tt | all | | | | | | **15.5** (vmid 0.4298 V, 16 window decks, cpu_s 464) |
-| slow | 12 | 2 | 0.4445 | - | 0.3620 | -0.500 | 55.5 |
-| slow | 14 | 5 | 0.4315 | - | 0.3494 | -0.497 | 49.4 |
-| slow | 16 | 7 | 0.4327 | - | 0.3541 | -0.477 | 54.1 |
-| slow | all | | | | | | **49.4** (vmid 0.3737 V, 9 window decks, cpu_s 353) |
-| fast | 12 | 1 | 0.3604 | - | 0.2602 | -0.607 | -39.8 |
-| fast | 14 | 1 | 0.3916 | - | 0.3000 | -0.555 | 0.0 |
-| fast | 16 | 1 | 0.4321 | - | 0.3440 | -0.534 | 44.0 |
-| fast | all | | | | | | **-39.8** (vmid 0.4688 V, 7 window decks, cpu_s 461) |
+| tt | 12 | 0 | 0.4282 | 0.3936 | 0.3289 | -0.602 | 28.9 |
+| tt | 14 | 1 | 0.4602 | 0.4259 | 0.3648 | -0.579 | 39.8 |
+| tt | 16 | 4 | 0.4443 | 0.4113 | 0.3497 | -0.574 | 49.7 |
+| tt | all | | | | | | **28.9** (vmid 0.4298 V, 14 window decks, cpu_s 452) |
+| slow | 12 | 2 | 0.4499 | - | 0.3588 | -0.552 | 50.1 |
+| slow | 14 | 4 | 0.4583 | - | 0.3700 | -0.535 | 41.7 |
+| slow | 16 | 7 | 0.4387 | - | 0.3508 | -0.533 | 50.8 |
+| slow | all | | | | | | **41.7** (vmid 0.3737 V, 9 window decks, cpu_s 354) |
+| fast | 12 | 0 | 0.3779 | - | 0.2719 | -0.643 | -28.1 |
+| fast | 14 | 0 | 0.4100 | - | 0.3093 | -0.610 | 9.3 |
+| fast | 16 | 0 | 0.4509 | - | 0.3533 | -0.592 | 49.1 |
+| fast | all | | | | | | **-28.1** (vmid 0.4688 V, 8 window decks, cpu_s 701) |
 
-Met at slow; missed at tt (N = 12) and fast (every N on band 1). The search never tries band 0
-(4, 4 -+ 2, -+ 1); at tt band 0 runs 3.32 GHz at vmid, so N = 12 locks on band 1, 55 mV below
-vmid, and falls to 0.315 V at 125 C. At fast band 1 runs 4.32 GHz at vmid: every N locks on
-it, N = 12 at 0.360 V, falling to 0.260 V at 125 C. Arithmetic (design review R43, from the
-ring bench's three levels a band at fast and slow): at fast the lock at -40 C must sit at or
-above 0.41 V for the fall of about 90 mV to 125 C; band 1 runs 3.73 GHz there (band 0
-3.54 GHz), so N = 12 needs band 1 24 % slower at fast, while slow's band 7 must keep 4.0 GHz at
-or below 0.398 V (4.345 GHz there now: 8.6 % spare). The bank from band 1 to band 7 spans 1.439
-at slow's vmid (6.25 % steps); it would need 1.64, 8.6 % steps, against the band_step row's
-8 %. With a search that also reaches band 0 (a fourth trial), 7.5 % steps at slow serve (band 0
-to 7: 1.531 now, 1.661 needed). Neither is built; signoff/pending carries the row.
+Met at tt and slow (15.5 and 49.4 mV with the cell before and a search of three trials, whole
+run on d814354); missed at fast, N = 12 and 14. At fast every N takes band 0, which runs
+4.172 GHz at vmid (-40 C): N = 12 locks at 0.378 V and falls 106 mV (-0.643 mV/C) to 0.272 V at
+125 C. Arithmetic (design review R43): for 20 mV at 125 C the lock at -40 C must sit at or
+above 0.426 V, where band 0 runs 3.80 GHz at fast (4.172 GHz less 8.73 GHz/V over 43 mV); N = 12
+needs it 1.27 times slower, while slow's band 7 may lose only 6 % (4.243 GHz at vmid against
+4.0). The bank from band 0 to band 7 spans 1.541 at slow's vmid (6.2 to 6.5 % steps); it would
+need 1.541 x 1.266 / 1.061 = 1.84, steps of 9.1 %, against the band_step row's 8 % (seven steps
+of 8 % reach 1.71). Three bits cannot; a fourth bit (15 steps of 4.1 %) or a ring whose spread
+over corners is narrower would. The row stays on signoff/pending.
 
 ### Balance, per band (row balance, at most 2 %)
 
-Balance bench (benches/balance.py), every band at vctrl = 0.40 V; np: Vtn +30 mV with |Vtp|
--30 mV, pn the reverse; odd = (np - pn)/2, even = (np + pn)/2, in %:
+Balance bench (benches/balance.py), every band at vctrl = 0.40 V, every transistor of the
+regulator and the ring shifted; np: Vtn +30 mV with |Vtp| -30 mV, pn the reverse;
+odd = (np - pn)/2, even = (np + pn)/2, in %; whole run of .ci/run on 952e07c (the coupled-input
+cell, Ro 1.6 kOhm):
 
 | band | tt np / pn | odd / even | slow np / pn | odd / even | fast np / pn | odd / even |
 |---|---|---|---|---|---|---|
-| 0 | -1.90 / -0.65 | -0.63 / -1.28 | -2.20 / +0.58 | -1.39 / -0.81 | -1.34 / -2.19 | +0.43 / -1.76 |
-| 1 | -1.97 / -0.61 | -0.68 / -1.29 | -2.27 / +0.62 | -1.45 / -0.82 | -1.40 / -2.19 | +0.40 / -1.79 |
-| 2 | -2.04 / -0.58 | -0.73 / -1.31 | -2.36 / +0.68 | -1.52 / -0.84 | -1.48 / -2.19 | +0.36 / -1.84 |
-| 3 | -2.11 / -0.53 | -0.79 / -1.32 | -2.45 / +0.73 | -1.59 / -0.86 | -1.57 / -2.22 | +0.32 / -1.89 |
-| 4 | -2.20 / -0.49 | -0.85 / -1.35 | -2.57 / +0.80 | -1.68 / -0.89 | -1.63 / -2.21 | +0.29 / -1.92 |
-| 5 | -2.30 / -0.45 | -0.92 / -1.37 | -2.75 / +0.92 | -1.84 / -0.92 | -1.72 / -2.24 | +0.26 / -1.98 |
-| 6 | -2.40 / -0.41 | -1.00 / -1.41 | -2.95 / +1.05 | -2.00 / -0.95 | -1.80 / -2.25 | +0.22 / -2.02 |
-| 7 | -2.52 / -0.35 | -1.09 / -1.44 | -3.18 / +1.21 | -2.20 / -0.99 | -1.88 / -2.23 | +0.18 / -2.06 |
-| shift_max_pct | 2.52 | cpu_s 336 | 3.18 | cpu_s 275 | 2.25 | cpu_s 394 |
+| 0 | +0.15 / +0.04 | +0.05 / +0.09 | +0.49 / -0.35 | +0.42 / +0.07 | -0.15 / -0.06 | -0.04 / -0.11 |
+| 1 | +0.09 / +0.04 | +0.02 / +0.06 | +0.45 / -0.35 | +0.40 / +0.05 | -0.20 / -0.05 | -0.08 / -0.13 |
+| 2 | +0.05 / +0.08 | -0.01 / +0.06 | +0.40 / -0.33 | +0.37 / +0.03 | -0.26 / -0.04 | -0.11 / -0.15 |
+| 3 | -0.00 / +0.09 | -0.05 / +0.04 | +0.34 / -0.33 | +0.34 / +0.01 | -0.32 / -0.02 | -0.15 / -0.17 |
+| 4 | -0.07 / +0.10 | -0.09 / +0.02 | +0.29 / -0.32 | +0.31 / -0.02 | -0.39 / -0.01 | -0.19 / -0.20 |
+| 5 | -0.14 / +0.14 | -0.14 / -0.00 | +0.21 / -0.31 | +0.26 / -0.05 | -0.44 / +0.02 | -0.23 / -0.21 |
+| 6 | -0.17 / +0.14 | -0.15 / -0.01 | +0.10 / -0.26 | +0.18 / -0.08 | -0.49 / +0.01 | -0.25 / -0.24 |
+| 7 | -0.24 / +0.13 | -0.19 / -0.06 | -0.03 / -0.23 | +0.10 / -0.13 | -0.55 / +0.02 | -0.29 / -0.27 |
+| shift_max_pct | 0.24 | cpu_s 343 | 0.49 | cpu_s 285 | 0.55 | cpu_s 394 |
 
-At the two temperature crossings (balance bench, `signoff sim signoff/mulvane.toml balance --corner slow --at temp=-40` and `--corner fast --at temp=125 --at vdd=0.665`, on d814354's tree):
+Met at every corner with 72 to 88 % of margin (0.24 / 0.49 / 0.55 % against 2 %; the plan's
+1.6 %), against 2.52 / 3.18 / 2.25 % with the cell before (whole run on d814354). At tt and fast
+the residue grows towards band 7 (fast np -0.15 to -0.55 %), odd and even alike at fast (-0.04
+to -0.29 / -0.11 to -0.27 %); at slow it is largest in band 0 (np +0.49 %) and mostly odd (+0.10
+to +0.42 %). Frequencies per band at 0.40 V: tt 3.071 to 4.603 GHz, slow 2.903 to 4.455, fast
+3.359 to 4.892 (band 0 to 7).
+
+At the two temperature crossings (balance bench, `signoff sim signoff/mulvane.toml balance --corner slow --at temp=-40` and `--corner fast --at temp=125 --at vdd=0.665`, on 8c65c25's tree with Ro 1.7 kOhm, which does not move the balance: doc/notes/ring-ro-band-plan.md):
 
 | band | ss -40 C np / pn | odd / even | ff 125 C 0.665 V np / pn | odd / even |
 |---|---|---|---|---|
-| 0 | -1.59 / -1.88 | +0.15 / -1.74 | -2.03 / +0.39 | -1.21 / -0.82 |
-| 1 | -1.73 / -1.86 | +0.07 / -1.80 | -2.11 / +0.46 | -1.29 / -0.83 |
-| 2 | -1.87 / -1.84 | -0.01 / -1.85 | -2.20 / +0.52 | -1.36 / -0.84 |
-| 3 | -2.03 / -1.83 | -0.10 / -1.93 | -2.30 / +0.60 | -1.45 / -0.85 |
-| 4 | -2.18 / -1.80 | -0.19 / -1.99 | -2.41 / +0.69 | -1.55 / -0.86 |
-| 5 | -2.38 / -1.77 | -0.30 / -2.08 | -2.53 / +0.77 | -1.65 / -0.88 |
-| 6 | -2.60 / -1.76 | -0.42 / -2.18 | -2.69 / +0.84 | -1.76 / -0.93 |
-| 7 | -2.87 / -1.75 | -0.56 / -2.31 | -2.83 / +0.92 | -1.88 / -0.96 |
-| shift_max_pct | 2.87 | cpu_s 477 | 2.83 | cpu_s 368 |
+| 0 | -0.04 / -0.23 | +0.10 / -0.14 | +0.43 / -0.45 | +0.44 / -0.01 |
+| 1 | -0.17 / -0.26 | +0.05 / -0.21 | +0.40 / -0.41 | +0.40 / -0.01 |
+| 2 | +0.29 / +0.31 | -0.01 / +0.30 | +0.34 / -0.38 | +0.36 / -0.02 |
+| 3 | -0.20 / -0.05 | -0.07 / -0.12 | +0.29 / -0.33 | +0.31 / -0.02 |
+| 4 | -0.41 / -0.01 | -0.20 / -0.21 | +0.24 / -0.30 | +0.27 / -0.03 |
+| 5 | -0.70 / -0.14 | -0.28 / -0.42 | +0.18 / -0.26 | +0.22 / -0.04 |
+| 6 | -0.79 / -0.25 | -0.27 / -0.52 | +0.12 / -0.22 | +0.17 / -0.05 |
+| 7 | -1.08 / -0.39 | -0.34 / -0.74 | +0.06 / -0.18 | +0.12 / -0.06 |
+| shift_max_pct | 1.08 | cpu_s 406 | 0.45 | cpu_s 340 |
 
-Missed at every corner and crossing but ff hot (signoff/pending). tt and slow carry mostly the
-odd part (-0.6 to -2.2 %), fast and ss cold mostly the even part (-1.8 to -2.3 %): one
-re-balance of the edge shares cannot bring all of them under 2 % (design review R33).
-
-Temperature coefficient at 0.40 V (balance bench's nominal decks at the corner and at its
-temperature crossing, same process, band by band): ss (slow at 125 C against cold_slow at -40 C) +1303 to +1706 ppm/C; ff (hot_fast_low at 125 C, 0.665 V, against fast at -40 C, 0.735 V) +990 to +1381 ppm/C, bands 7 to 0 (the regulated ring sees vctrl, not vdd); tt has no second temperature in these runs. The lock's own dv/dT, from the ring bench's window decks, is in the table above.
-
-The fourth attempt (doc/notes/ring-balance.md, "Attempt 4", scratch decks and the balance and
-ring benches on copies, 2026-12-23): a cross-coupled pair strong at 0.40 V (40 + 40 fins at
-21 nm) sets where each stage switches, and each of its transistors sits over a series device
-at a fixed gate drive, which caps the pair above that drive so that it does not pull the tuning
-down at the top of the window. With the two gate levels from ideal sources (candidate 4k) the
-row was met at tt / slow / fast, 1.30 / 1.24 / 1.78 %, and at ss -40 C and ff 125 C 0.665 V,
-1.61 / 0.86 %; with the levels from circuits inside the ring (4s: a divider of vdd for the N
-side, the P side's gates on vss) 1.48 / 1.21 / 1.80 % at band 7 in scratch decks and 0.57 % at ff
-hot, but ss -40 C missed (pn -2.27 %, np without an operating point). Every point that met the
-row left Kvco at 1.5 to 2.9 GHz/V between 0.45 and 0.50 V, and 4k missed range_high at slow
-(3.834 GHz): the pair's strength against the main path at the crossing sets both the balance
-and the top of the tuning, and no point found keeps both. Not adopted.
+Met at both (1.08 / 0.45 %, the plan's 2 % at the crossings; 2.87 / 2.83 % with the cell
+before). At ss -40 C the residue is mostly even and grows to band 7 (-0.74 %); band 2 reads
++0.29 / +0.31 %, out of line with its neighbours (not looked into).
+The attempts before (doc/notes/ring-balance.md): the P/N ratio (attempt 1, the cell before), a
+strong short cross-coupled pair (attempts 2 and 3), that pair over series devices at a fixed
+drive (attempt 4: 1.30 / 1.24 / 1.78 % with ideal gate levels, not adopted: the tuning flat at
+the top of the window and range_high missed at slow).
 
 ### Range at the corners and crossings
 
