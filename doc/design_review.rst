@@ -490,7 +490,7 @@ copies, at corners or in forms that CI does not run, and the review's arithmetic
        (analog/vmid.sp), 0.430 / 0.374 / 0.469 V at tt / slow / fast, -0.46 / -0.53 mV/°C below
        / above 25 °C; the row window_margin from the ring bench (the band picked at the
        corner's temperature and held to the other end, N = 12, 14, 16, at least 20 mV)
-     - ring bench in CI on d814354: window_margin 15.5 / 49.4 / -39.8 mV at tt / slow / fast (15.8 / 46.6 / -39.7 before the vmid change, on 706563f); dv/dT of the lock -0.48 to -0.61 mV/°C. Open in part (signoff/pending window_margin): what is left is the bank's and the search's (R43)
+     - ring bench in CI on 952e07c (the coupled-input cell, the search's fourth trial): window_margin 28.9 / 41.7 / -28.1 mV at tt / slow / fast (15.5 / 49.4 / -39.8 on d814354, 15.8 / 46.6 / -39.7 before the vmid change, on 706563f); dv/dT of the lock -0.53 to -0.64 mV/°C. Open in part (signoff/pending window_margin): at fast every N takes band 0, 4.17 GHz at vmid; what is left is the bank's reach (R43)
    * - R35 the fits' deck runs the ring faster than the whole PLL
      - the loop bench's whole deck at the fits' 4.0 GHz control voltage: -2751 ppm at slow,
        +432 ppm at tt; the model misses the lock run by 62 ps at slow
@@ -556,8 +556,8 @@ copies, at corners or in forms that CI does not run, and the review's arithmetic
    * - R43 three bits of 8 % steps cannot span every corner and crossing
      - 3.0 GHz at ff/125 °C and 4.0 GHz at rc_fast need steps of 8.3 % at the fit point
      - high
-     - not yet: the arithmetic on the ring bench's curves (datasheet, "Window margin"): for the window at fast, N = 12 needs band 1 24 % slower at -40 °C while slow's band 7 keeps 4.0 GHz at or below 0.398 V (8.6 % spare): 8.6 % steps from band 1 to 7, against the band_step row's 8 %; with a search that also tries band 0, 7.5 % steps at slow serve. Neither the fourth search trial nor the refit is built
-     - open (signoff/pending window_margin, crossings): ring bench in CI on d814354: band steps 5.80 / 6.46 / 5.10 % (tt / slow / fast), range 1.61 to 5.87 GHz over the three corners; the crossings in the datasheet
+     - the search's fourth trial (band 0; rtl/mulvane_search.sv, the model's band_search_pick) is built; the arithmetic on the ring bench's curves with the coupled-input cell (datasheet, "Window margin"): for 20 mV at fast, N = 12, band 0 must run 1.27 times slower at 0.426 V and -40 °C while slow's band 7 may lose 6 %: a span of 1.84 from band 0 to 7, steps of 9.1 %, against the band_step row's 8 % (seven steps of 8 % reach 1.71): out of three bits' reach; a fourth bit (15 steps of 4.1 %) is not built
+     - open (signoff/pending window_margin, crossings): ring bench in CI on 952e07c: band steps 5.91 / 6.52 / 5.35 % (tt / slow / fast), span band 7 / band 0 at vmid 1.48 / 1.54 / 1.43, range 1.29 to 6.19 GHz over the three corners; the crossings in the datasheet
    * - R44 CI cannot reach 45 minutes with the cosim corners in it
      - 26,718 s of CPU is 55.7 minutes on 8 perfectly packed cores; the cosim at slow and fast
        adds 2 × 1425 s
