@@ -732,51 +732,52 @@ doc/notes/ring-ro-band-plan.md; the start at the window's floor when cold (58 ns
 0.30 V): doc/notes/ring-cold-start-low-v.md.
 
 Regulator + ring + both buffers, vctrl through the filter's impedance; each band at 0.30 V, at
-the corner's vmid (the vmid block's own output, .op in the bench) and at 0.50 V. Runs: the ring
-bench of the whole run of .ci/run on 5c78248 (`signoff sim signoff/mulvane.toml ring --corner C` gives the same decks; the whole run on cfc0595, with the filter's 1.975 kOhm in the deck's vctrl source, gave the same range, overlap and steps to their printed digits); the
-doubled-wire column from `signoff sim signoff/mulvane.toml ring --corner C --at cwire=0.3e-15`
-on dfbd7c8 (the same ring), 2026-12-21.
+the corner's vmid (the vmid block's own output, .op in the bench) and at 0.50 V, and the window
+decks at the other temperature. Run: the ring bench of the whole run of .ci/run on 952e07c
+(`signoff sim signoff/mulvane.toml ring --corner C` gives the same decks), 2026-12-23. The
+doubled-wire figures of the cell before are in "With the wire load doubled, and the crossings".
 
 | figure | tt | slow | fast | row / aim |
 |---|---|---|---|---|
-| vmid_v (vmid / vdd) | 0.4115 (0.588) | 0.3818 (0.574) | 0.4395 (0.598) | |
-| f_low_ghz (b0, 0.30 V); wire x2 | 1.847; 1.721 | 2.104; 1.965 | 1.656; 1.545 | <= 3.0 (range_low) |
-| f_high_ghz (b7, 0.50 V); wire x2 | 5.190; 5.081 | 4.598; 4.497 | 5.866; 5.753 | >= 4.0 (range_high) |
-| overlap_min_pct; wire x2 | 77.3; 76.7 | 33.2; 32.8 | 135.2; 134.0 | >= 5 (band_overlap) |
-| step_max_pct / step_min_pct at vmid; wire x2 | 5.86 / 5.46; 6.41 / 6.24 | 6.37 / 5.92; 6.89 / 6.69 | 5.25 / 4.72; 5.76 / 5.60 | <= 8 (band_step) |
-| kvco_vmid_min / max (GHz/V) | 8.30 / 10.75 | 6.00 / 7.77 | 9.43 / 11.33 | 8 to 12 at the lock point |
-| band_n16 / band_n12 (the search's pick at vmid) | 5 / 1 | 7 / 2 | 1 / 1 | |
-| vring_err_max_mv | 1.28 | 3.86 | 0.80 | |
-| outp_swing_min_pct | 101.3 | 100.3 | 101.2 | |
-| cpu_s | 547.2 | 466.6 | 619.3 | |
+| vmid_v (vmid / vdd) | 0.4298 (0.614) | 0.3737 (0.562) | 0.4688 (0.638) |  |
+| f_low_ghz (b0, 0.30 V) | 1.737 | 2.148 | 1.289 | <= 3.0 (range_low) |
+| f_high_ghz (b7, 0.50 V) | 5.419 | 4.805 | 6.192 | >= 4.0 (range_high) |
+| overlap_min_pct | 97.9 | 36.2 | 220.7 | >= 5 (band_overlap) |
+| step_max_pct / step_min_pct at vmid | 5.91 / 5.61 | 6.52 / 6.20 | 5.35 / 5.01 | <= 8 (band_step) |
+| kvco_vmid_min / max (GHz/V) | 8.04 / 10.67 | 6.57 / 9.26 | 8.73 / 10.92 |  |
+| band_n16 / band_n14 / band_n12 (the search's pick at vmid) | 4 / 1 / 0 | 7 / 4 / 2 | 0 / 0 / 0 |  |
+| window_margin_mv | 28.9 | 41.7 | -28.1 | >= 20 (window_margin) |
+| vring_err_max_mv | 1.12 | 2.08 | 0.81 |  |
+| outp_swing_min_pct | 100.9 | 100.0 | 100.8 |  |
+| cpu_s | 451.9 | 354.3 | 700.7 |  |
 
-f at vmid per band (GHz) and Kvco at vmid (GHz/V), normal wire:
+f at vmid per band (GHz) and Kvco at vmid (GHz/V):
 
 | band | tt f | tt Kvco | slow f | slow Kvco | fast f | fast Kvco |
 |---|---|---|---|---|---|---|
-| 0 | 3.1626 | 8.30 | 2.7325 | 6.00 | 3.8746 | 9.43 |
-| 1 | 3.3481 | 8.66 | 2.9063 | 6.28 | 4.0779 | 9.72 |
-| 2 | 3.5428 | 9.04 | 3.0913 | 6.57 | 4.2909 | 10.02 |
-| 3 | 3.7470 | 9.42 | 3.2867 | 6.86 | 4.5116 | 10.29 |
-| 4 | 3.9620 | 9.80 | 3.4914 | 7.18 | 4.7425 | 10.66 |
-| 5 | 4.1829 | 10.13 | 3.7035 | 7.39 | 4.9729 | 10.85 |
-| 6 | 4.4135 | 10.46 | 3.9256 | 7.57 | 5.2140 | 11.10 |
-| 7 | 4.6544 | 10.75 | 4.1578 | 7.77 | 5.4599 | 11.33 |
+| 0 | 3.3389 | 8.04 | 2.7535 | 6.57 | 4.1722 | 8.73 |
+| 1 | 3.5339 | 8.46 | 2.9299 | 6.99 | 4.3935 | 9.08 |
+| 2 | 3.7428 | 8.85 | 3.1209 | 7.39 | 4.6285 | 9.76 |
+| 3 | 3.9640 | 9.26 | 3.3228 | 7.78 | 4.8750 | 10.07 |
+| 4 | 4.1970 | 9.68 | 3.5370 | 8.20 | 5.1344 | 9.90 |
+| 5 | 4.4359 | 10.03 | 3.7595 | 8.56 | 5.3929 | 10.08 |
+| 6 | 4.6879 | 10.36 | 3.9958 | 8.92 | 5.6632 | 10.78 |
+| 7 | 4.9509 | 10.67 | 4.2434 | 9.26 | 5.9470 | 10.92 |
 
 Kvco at vmid: the slope at vmid of the parabola through the band's three levels. The search
 tries bands 4, then 4 +- 2, then +- 1, and band 0 as a fourth trial when bands 4, 2 and 1 all
 reach the target (doc/logic.md, "The band search"), and picks the slowest tried band whose count
 reaches the target (else the fastest tried), so the loop locks at or below the search's level,
-never on the part of a curve that flattens above it (design review R21). Tuning curves: plots/ring_tuning.png (benches/plot_tuning.py from each run's
-ring_f_table.csv).
+never on the part of a curve that flattens above it (design review R21). Tuning curves:
+plots/ring_tuning.png (benches/plot_tuning.py from the whole run's ring_f_table.csv, three
+levels a band).
 
-Reach (design review R11, R25). N = 16: band 7 at slow's vmid is 4.158 GHz, so N = 16 at slow
-locks below vmid (0.361 V in the loop bench's fit). N = 12: band 0 at fast's vmid is 3.87 GHz, so
-at fast the search (which never tries band 0) takes band 1 for N = 12, which locks 80 mV below
-vmid, and for N = 14, 49 mV below (the model bench at fast on f7010b1; section "Modes at N = 12
-and 14"); the refit's smaller span (1.522 at slow against
-1.673 before) trades that reach for the steps' margin. With R and C +20 % at ff and -40 C the top
-band reaches 4.001 GHz at 0.50 V (crossing rc_fast; doc/notes/crossings.md).
+Reach (design review R11, R25, R43). N = 16: band 7 at slow's vmid is 4.243 GHz, so N = 16 at
+slow locks below vmid. N = 12: band 0 at fast's vmid is 4.172 GHz, so at fast every N takes band
+0 and N = 12 locks 91 mV below vmid at -40 C (window margin above). The bank spans 1.483 / 1.541
+/ 1.425 from band 0 to band 7 at tt / slow / fast's vmid. With R and C +20 % at ff and -40 C the
+top band reaches 4.143 GHz at 0.50 V (crossing rc_fast, `signoff sim signoff/mulvane.toml ring
+--corner fast --at rfac=1.2 --at cfac=1.2` on 952e07c).
 
 ### reg: vdd vss en ib vctrl vring
 
