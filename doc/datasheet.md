@@ -382,7 +382,8 @@ the preset bench met them at hot_fast_low, rc_fast and rc_slow.
 ### With the wire load doubled (ring, balance and model benches)
 
 `signoff sim signoff/mulvane.toml ring balance model --corner tt,slow,fast --at cwire=0.3e-15`
-on d814354's tree (2026-12-23); tt / slow / fast:
+on d814354's tree (2026-12-23), with the cell before the coupled input and the search of three
+trials: not rerun on 952e07c's ring; tt / slow / fast:
 
 | figure | normal wire (whole run) | wire doubled |
 |---|---|---|
