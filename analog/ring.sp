@@ -21,28 +21,13 @@
 * part Cf takes that back and sets the top band.
 *
 * Delay cell (each output): a main inverter on vring (N 72 fins, P 96 fins, L = 21 nm) drives
-* the output through Ro = 1.6 kOhm; a cross-coupled inverter pair (12 + 12 fins, L = 42 nm) ties
-* pk to nk. The main inverter's gate g_k is not the previous output itself: it is coupled to it
-* by Cc (40 fF) in parallel with Ra (70 k), and held by Rb (30 k) to the servo level vbias.
-* Balance (doc/notes/ring-balance.md, attempt 5): a threshold shift of the row's kind (Vtn up
-* with |Vtp| down, or the reverse) moves each inverter's switching point Vm by the full 30 mV,
-* whatever the P/N ratio. With the gate straight on the previous rail-to-rail output, that
-* moves where each edge is taken, and the RC-shaped edges through Ro give a delay
-* -ln(x (1 - x)) in x = Vm / vring: the odd part from x away from 1/2 and the even part, about
-* 8 (dx)^2 / 2 / ln 4 ~ 1.6 % for dx = 30 / 400, from any shift (attempts 1 to 4 reached 1.2 to
-* 3.3 %). Here the gate's mean follows Vm: the servo (below) moves vbias so that every gate's
-* mean moves with its own inverter's Vm, so both devices keep their overdrive at every point of
-* the swing and the waveform does not move at all (balance bench: 0.29 / 0.52 / 0.51 % at tt /
-* slow / fast with Ro 1.5 k, every band, against 2.52 / 3.18 / 2.25 % before). Ro is no longer
-* needed for the balance; it sets the band plan and the tuning's slope (stage delay (Ro + Rdev)
-* C: a larger Ro slows every band by the same factor and leaves the ratios of the bank).
-* The DC path Ra keeps each stage an inverter at DC (gain kdc A > 1): with Cc alone the ring of
-* eight single-ended inverters has a slow relaxation mode at the coupling's time constant (p and
-* n together, ~18 ns at tt, seen on scratch decks), and the pair on a stage whose main inverter
-* has no DC drive latches it; the DC path's weight kdc = Rb / (Ra + Rb) = 0.3 is what the servo
-* compensates (vbias moves by dVm / (1 - kdc)). Cost: the gate swings about 0.8 vring around Vm,
-* so at ff, -40 C and 0.30 V the ring takes ~9 ns to start against the pair (0.5 ns at 0.40 V).
-* Length: the main devices at minimum length (2x L costs ~40 % of the speed); the
+* the output through Ro = 1.5 kOhm; a cross-coupled inverter pair (12 + 12 fins, L = 42 nm) ties
+* pk to nk.
+* Balance (doc/notes/ring-balance.md): the fall is set by the NMOS, the rise by the PMOS; the
+* P/N fin ratio 96/72 (= 24/18 of the first cut) makes the frequency's first-order sensitivity to
+* Vtn and to |Vtp| about equal and opposite. Ro carries a fixed, threshold-free part of each stage
+* delay, which lowers both sensitivities and the second-order residue with them, and flattens
+* f(vring). Length: the main devices at minimum length (2x L costs ~40 % of the speed); the
 * cross-coupled pair, off the edge's main path, at 2x L.
 *
 * Band bank (design review R11: every adjacent step <= 8 % at the corner's vmid). Binary
@@ -184,122 +169,68 @@ Neni_p enb en vdd vdd pmos_lvt nfin=4 l=21n      $ as above
 Cw_enb enb vss {cwire}
 *
 * ---- stage 0 (crossed inputs): p0 = INV(n3), n0 = INV(p3)
-Nm_n_p0 d_p0 g_p0 vss vss nmos_lvt nfin=72 l=21n    $ fall: 4 x 18, wide, so Ro (not the device) sets most of the edge
-Nm_p_p0 d_p0 g_p0 vring vring pmos_lvt nfin=96 l=21n $ rise: 4 x 24, P/N 96/72 balances Vtn against |Vtp| sensitivity
-Ro_p0 d_p0 p0 {1.6k*rfac}                        $ threshold-free part of the stage delay; 1.6 k (not 1.5 k): every band ~4 % slower, the bandwidth at ff inside its row
+Nm_n_p0 d_p0 n3 vss vss nmos_lvt nfin=72 l=21n    $ fall: 4 x 18, wide, so Ro (not the device) sets most of the edge
+Nm_p_p0 d_p0 n3 vring vring pmos_lvt nfin=96 l=21n $ rise: 4 x 24, P/N 96/72 balances Vtn against |Vtp| sensitivity
+Ro_p0 d_p0 p0 {1.5k*rfac}                        $ threshold-free part of the stage delay: 6 k / 4
 Nx_n_p0 p0 n0 vss vss nmos_lvt nfin=12 l=42n      $ cross-coupled pair: 4 x 3, ~1/6 of the main cell,
 Nx_p_p0 p0 n0 vring vring pmos_lvt nfin=12 l=42n  $ holds p0 opposite n0 without slowing the edge
 Cf_p0 p0 vss {0.23f*cfac}                         $ 0.944 less a buffer input, set where fast holds (two buffers here, header)
-Nm_n_n0 d_n0 g_n0 vss vss nmos_lvt nfin=72 l=21n    $ as p0
-Nm_p_n0 d_n0 g_n0 vring vring pmos_lvt nfin=96 l=21n $ as p0
-Ro_n0 d_n0 n0 {1.6k*rfac}                        $ as p0
+Nm_n_n0 d_n0 p3 vss vss nmos_lvt nfin=72 l=21n    $ as p0
+Nm_p_n0 d_n0 p3 vring vring pmos_lvt nfin=96 l=21n $ as p0
+Ro_n0 d_n0 n0 {1.5k*rfac}                        $ as p0
 Nx_n_n0 n0 p0 vss vss nmos_lvt nfin=12 l=42n      $ as p0
 Nx_p_n0 n0 p0 vring vring pmos_lvt nfin=12 l=42n  $ as p0
 Cf_n0 n0 vss {0.23f*cfac}                         $ as p0
 Cw_d_p0 d_p0 vss {cwire}
-Cc_p0 n3 g_p0 {40f*cfac}        $ AC path: 4x the main pair's gate (~10 fF), kac ~ 0.8 of the swing reaches the gate
-Ra_p0 n3 g_p0 {70k*rfac}        $ DC path, kdc = Rb/(Ra+Rb) = 0.3: keeps the stage a latch-free inverter at DC (no relaxation mode)
-Rb_p0 g_p0 vbias {30k*rfac}     $ to the servo level: the gate's mean sits at the stage's own switching point
-Cw_g_p0 g_p0 vss {cwire}
 Cw_d_n0 d_n0 vss {cwire}
-Cc_n0 p3 g_n0 {40f*cfac}        $ as p0
-Ra_n0 p3 g_n0 {70k*rfac}        $ as p0
-Rb_n0 g_n0 vbias {30k*rfac}     $ as p0
-Cw_g_n0 g_n0 vss {cwire}
 *
 * ---- stage 1: p1 = INV(p0), n1 = INV(n0)
-Nm_n_p1 d_p1 g_p1 vss vss nmos_lvt nfin=72 l=21n    $ as stage 0
-Nm_p_p1 d_p1 g_p1 vring vring pmos_lvt nfin=96 l=21n $ as stage 0
-Ro_p1 d_p1 p1 {1.6k*rfac}                        $ as stage 0
+Nm_n_p1 d_p1 p0 vss vss nmos_lvt nfin=72 l=21n    $ as stage 0
+Nm_p_p1 d_p1 p0 vring vring pmos_lvt nfin=96 l=21n $ as stage 0
+Ro_p1 d_p1 p1 {1.5k*rfac}                        $ as stage 0
 Nx_n_p1 p1 n1 vss vss nmos_lvt nfin=12 l=42n      $ as stage 0
 Nx_p_p1 p1 n1 vring vring pmos_lvt nfin=12 l=42n  $ as stage 0
 Cf_p1 p1 vss {0.944f*cfac}                        $ fixed part of the load: sets band 7 (~4.16 GHz at slow, vmid)
-Nm_n_n1 d_n1 g_n1 vss vss nmos_lvt nfin=72 l=21n    $ as stage 0
-Nm_p_n1 d_n1 g_n1 vring vring pmos_lvt nfin=96 l=21n $ as stage 0
-Ro_n1 d_n1 n1 {1.6k*rfac}                        $ as stage 0
+Nm_n_n1 d_n1 n0 vss vss nmos_lvt nfin=72 l=21n    $ as stage 0
+Nm_p_n1 d_n1 n0 vring vring pmos_lvt nfin=96 l=21n $ as stage 0
+Ro_n1 d_n1 n1 {1.5k*rfac}                        $ as stage 0
 Nx_n_n1 n1 p1 vss vss nmos_lvt nfin=12 l=42n      $ as stage 0
 Nx_p_n1 n1 p1 vring vring pmos_lvt nfin=12 l=42n  $ as stage 0
 Cf_n1 n1 vss {0.944f*cfac}                        $ as p1
 Cw_d_p1 d_p1 vss {cwire}
-Cc_p1 p0 g_p1 {40f*cfac}        $ as p0
-Ra_p1 p0 g_p1 {70k*rfac}        $ as p0
-Rb_p1 g_p1 vbias {30k*rfac}     $ as p0
-Cw_g_p1 g_p1 vss {cwire}
 Cw_d_n1 d_n1 vss {cwire}
-Cc_n1 n0 g_n1 {40f*cfac}        $ as p0
-Ra_n1 n0 g_n1 {70k*rfac}        $ as p0
-Rb_n1 g_n1 vbias {30k*rfac}     $ as p0
-Cw_g_n1 g_n1 vss {cwire}
 *
 * ---- stage 2: p2 = INV(p1), n2 = INV(n1)
-Nm_n_p2 d_p2 g_p2 vss vss nmos_lvt nfin=72 l=21n    $ as stage 0
-Nm_p_p2 d_p2 g_p2 vring vring pmos_lvt nfin=96 l=21n $ as stage 0
-Ro_p2 d_p2 p2 {1.6k*rfac}                        $ as stage 0
+Nm_n_p2 d_p2 p1 vss vss nmos_lvt nfin=72 l=21n    $ as stage 0
+Nm_p_p2 d_p2 p1 vring vring pmos_lvt nfin=96 l=21n $ as stage 0
+Ro_p2 d_p2 p2 {1.5k*rfac}                        $ as stage 0
 Nx_n_p2 p2 n2 vss vss nmos_lvt nfin=12 l=42n      $ as stage 0
 Nx_p_p2 p2 n2 vring vring pmos_lvt nfin=12 l=42n  $ as stage 0
 Cf_p2 p2 vss {0.23f*cfac}                         $ as p0: divider and Q buffers here
-Nm_n_n2 d_n2 g_n2 vss vss nmos_lvt nfin=72 l=21n    $ as stage 0
-Nm_p_n2 d_n2 g_n2 vring vring pmos_lvt nfin=96 l=21n $ as stage 0
-Ro_n2 d_n2 n2 {1.6k*rfac}                        $ as stage 0
+Nm_n_n2 d_n2 n1 vss vss nmos_lvt nfin=72 l=21n    $ as stage 0
+Nm_p_n2 d_n2 n1 vring vring pmos_lvt nfin=96 l=21n $ as stage 0
+Ro_n2 d_n2 n2 {1.5k*rfac}                        $ as stage 0
 Nx_n_n2 n2 p2 vss vss nmos_lvt nfin=12 l=42n      $ as stage 0
 Nx_p_n2 n2 p2 vring vring pmos_lvt nfin=12 l=42n  $ as stage 0
 Cf_n2 n2 vss {0.23f*cfac}                         $ as p0
 Cw_d_p2 d_p2 vss {cwire}
-Cc_p2 p1 g_p2 {40f*cfac}        $ as p0
-Ra_p2 p1 g_p2 {70k*rfac}        $ as p0
-Rb_p2 g_p2 vbias {30k*rfac}     $ as p0
-Cw_g_p2 g_p2 vss {cwire}
 Cw_d_n2 d_n2 vss {cwire}
-Cc_n2 n1 g_n2 {40f*cfac}        $ as p0
-Ra_n2 n1 g_n2 {70k*rfac}        $ as p0
-Rb_n2 g_n2 vbias {30k*rfac}     $ as p0
-Cw_g_n2 g_n2 vss {cwire}
 *
 * ---- stage 3: p3 = INV(p2), n3 = INV(n2)
-Nm_n_p3 d_p3 g_p3 vss vss nmos_lvt nfin=72 l=21n    $ as stage 0
-Nm_p_p3 d_p3 g_p3 vring vring pmos_lvt nfin=96 l=21n $ as stage 0
-Ro_p3 d_p3 p3 {1.6k*rfac}                        $ as stage 0
+Nm_n_p3 d_p3 p2 vss vss nmos_lvt nfin=72 l=21n    $ as stage 0
+Nm_p_p3 d_p3 p2 vring vring pmos_lvt nfin=96 l=21n $ as stage 0
+Ro_p3 d_p3 p3 {1.5k*rfac}                        $ as stage 0
 Nx_n_p3 p3 n3 vss vss nmos_lvt nfin=12 l=42n      $ as stage 0
 Nx_p_p3 p3 n3 vring vring pmos_lvt nfin=12 l=42n  $ as stage 0
 Cf_p3 p3 vss {0.944f*cfac}                        $ as p1
-Nm_n_n3 d_n3 g_n3 vss vss nmos_lvt nfin=72 l=21n    $ as stage 0
-Nm_p_n3 d_n3 g_n3 vring vring pmos_lvt nfin=96 l=21n $ as stage 0
-Ro_n3 d_n3 n3 {1.6k*rfac}                        $ as stage 0
+Nm_n_n3 d_n3 n2 vss vss nmos_lvt nfin=72 l=21n    $ as stage 0
+Nm_p_n3 d_n3 n2 vring vring pmos_lvt nfin=96 l=21n $ as stage 0
+Ro_n3 d_n3 n3 {1.5k*rfac}                        $ as stage 0
 Nx_n_n3 n3 p3 vss vss nmos_lvt nfin=12 l=42n      $ as stage 0
 Nx_p_n3 n3 p3 vring vring pmos_lvt nfin=12 l=42n  $ as stage 0
 Cf_n3 n3 vss {0.944f*cfac}                        $ as p1
 Cw_d_p3 d_p3 vss {cwire}
-Cc_p3 p2 g_p3 {40f*cfac}        $ as p0
-Ra_p3 p2 g_p3 {70k*rfac}        $ as p0
-Rb_p3 g_p3 vbias {30k*rfac}     $ as p0
-Cw_g_p3 g_p3 vss {cwire}
 Cw_d_n3 d_n3 vss {cwire}
-Cc_n3 n2 g_n3 {40f*cfac}        $ as p0
-Ra_n3 n2 g_n3 {70k*rfac}        $ as p0
-Rb_n3 g_n3 vbias {30k*rfac}     $ as p0
-Cw_g_n3 g_n3 vss {cwire}
-*
-* ---- servo level vbias (the stages' switching point, threshold-tracking). Each gate is
-* g = kdc p(k-1) + (1 - kdc) vbias at DC (kdc = 0.3) and kac p(k-1) at the ring's frequency,
-* so its mean is kdc <p> + (1 - kdc) vbias with <p> = vring/2 for a 50 % output. The replica
-* inverter (the main inverter's 72 / 96 fins) has the same network on its gate, from vhalf
-* (vring/2) instead of <p>, and its output on vbias closes the loop: its gate settles at its
-* own switching point Vm, so every stage's gate mean does too, whatever Vtn and |Vtp| are.
-* A shift that moves Vm by dVm moves vbias by dVm / (1 - kdc), and with it every gate by dVm,
-* so each device's overdrive, and with it the whole waveform, stays put (balance) while the
-* edges keep the stage's drive (tuning). Loop error: kdc (vring/2 - Vm) / (A (1 - kdc)) with
-* the replica's gain A, about 1 mV for a 30 mV shift; the replica is full size so that the
-* stages' Ra + Rb network (8 x 100 k) moves vbias by under 10 % of a shift.
-Nr_n vbias g_rep vss vss nmos_lvt nfin=72 l=21n     $ replica of the main NMOS: same fins, same switching point
-Nr_p vbias g_rep vring vring pmos_lvt nfin=96 l=21n $ replica of the main PMOS
-Rh1 vring vhalf {100k*rfac}                        $ vring/2 with a 50 k source: 2 uA
-Rh2 vhalf vss {100k*rfac}                          $ as Rh1
-Rra vhalf g_rep {20k*rfac}                         $ 20 k + the divider's 50 k = 70 k: the stages' Ra
-Rrb g_rep vbias {30k*rfac}                         $ the stages' Rb
-Cbias vbias vss {100f*cfac}                        $ holds vbias against the stages' Rb currents at the ring's frequency
-Cw_vbias vbias vss {cwire}
-Cw_g_rep g_rep vss {cwire}
-Cw_vhalf vhalf vss {cwire}
 *
 * ---- enable: en = 0 pulls p0 to vss and n0 to vring. Each forcing device beats the main
 * inverter that fights it (that current is limited by Ro to vring/1.5k); the same pair of devices,
