@@ -475,13 +475,10 @@ copies, at corners or in forms that CI does not run, and the review's arithmetic
        -1.39 to -2.20 %, even -0.81 to -0.99 % (worst 3.18 %); ss at -40 °C odd within ±0.6 %,
        even -1.74 to -2.31 % (2.87 %); ff at 125 °C and 0.665 V odd -1.21 to -1.88 % (2.84 %)
      - high
-     - attempt 5 (doc/notes/ring-balance.md, analog/ring.sp): each main inverter's gate coupled to
-       the previous output (40 fF in parallel with 70 kOhm) and held by 30 kOhm to a servo level
-       that a replica inverter sets, so that every gate's mean sits on its own inverter's
-       switching point: the row's shift moves Vm by 30 mV and vbias by 30 / (1 - 0.3) mV, every
-       device keeps its overdrive and the waveform stays put; Ro no longer serves the balance
-       and is 1.6 kOhm for the band plan (doc/notes/ring-ro-band-plan.md)
-     - closed: whole run of .ci/run on 952e07c, balance 0.24 / 0.49 / 0.55 % at tt / slow / fast (2.52 / 3.18 / 2.25 % before, d814354); balance bench at the crossings ss -40 °C and ff 125 °C 0.665 V on 8c65c25 (Ro 1.7 kOhm) 1.08 / 0.45 %; datasheet, "Balance, per band". Attempt 4 (not adopted) is kept in the note
+     - attempt 4 (doc/notes/ring-balance.md): a cross-coupled pair strong at 0.40 V, each of its
+       transistors over a series device at a fixed gate drive, which caps the pair above that
+       drive so the tuning is not pulled down at the top of the window. Not adopted: see status
+     - open (signoff/pending balance): CI on d814354 2.52 / 3.18 / 2.25 % at tt / slow / fast with the cell in the design. Attempt 4 on copies (2026-12-23; doc/notes/ring-balance.md): with ideal gate levels (4k) the balance bench read 1.30 / 1.24 / 1.78 % and 1.61 % at ss -40 °C, 0.86 % at ff 125 °C 0.665 V, but range_high at slow was 3.834 GHz and the tuning nearly flat from 0.45 to 0.50 V; with the levels from circuits (4s) scratch decks read 1.48 / 1.21 / 1.80 % at band 7 and missed ss -40 °C (pn -2.27 %); every point that met the row left 1.5 to 2.9 GHz/V between 0.45 and 0.50 V. Not adopted
    * - R34 the lock leaves the window as the die heats, band held
      - ring bench at both temperature ends: +1100 to +1430 ppm/°C at 0.40 V; the lock falls 80 to
        95 mV from -40 to 125 °C; ff, N = 12: 0.267 V needed at 125 °C
@@ -490,7 +487,7 @@ copies, at corners or in forms that CI does not run, and the review's arithmetic
        (analog/vmid.sp), 0.430 / 0.374 / 0.469 V at tt / slow / fast, -0.46 / -0.53 mV/°C below
        / above 25 °C; the row window_margin from the ring bench (the band picked at the
        corner's temperature and held to the other end, N = 12, 14, 16, at least 20 mV)
-     - ring bench in CI on 952e07c (the coupled-input cell, the search's fourth trial): window_margin 28.9 / 41.7 / -28.1 mV at tt / slow / fast (15.5 / 49.4 / -39.8 on d814354, 15.8 / 46.6 / -39.7 before the vmid change, on 706563f); dv/dT of the lock -0.53 to -0.64 mV/°C. Open in part (signoff/pending window_margin): at fast every N takes band 0, 4.17 GHz at vmid; what is left is the bank's reach (R43)
+     - ring bench in CI on d814354: window_margin 15.5 / 49.4 / -39.8 mV at tt / slow / fast (15.8 / 46.6 / -39.7 before the vmid change, on 706563f); dv/dT of the lock -0.48 to -0.61 mV/°C. Open in part (signoff/pending window_margin): what is left is the bank's and the search's (R43)
    * - R35 the fits' deck runs the ring faster than the whole PLL
      - the loop bench's whole deck at the fits' 4.0 GHz control voltage: -2751 ppm at slow,
        +432 ppm at tt; the model misses the lock run by 62 ps at slow
@@ -556,8 +553,8 @@ copies, at corners or in forms that CI does not run, and the review's arithmetic
    * - R43 three bits of 8 % steps cannot span every corner and crossing
      - 3.0 GHz at ff/125 °C and 4.0 GHz at rc_fast need steps of 8.3 % at the fit point
      - high
-     - the search's fourth trial (band 0; rtl/mulvane_search.sv, the model's band_search_pick) is built; the arithmetic on the ring bench's curves with the coupled-input cell (datasheet, "Window margin"): for 20 mV at fast, N = 12, band 0 must run 1.27 times slower at 0.426 V and -40 °C while slow's band 7 may lose 6 %: a span of 1.84 from band 0 to 7, steps of 9.1 %, against the band_step row's 8 % (seven steps of 8 % reach 1.71): out of three bits' reach; a fourth bit (15 steps of 4.1 %) is not built
-     - open (signoff/pending window_margin, crossings): ring bench in CI on 952e07c: band steps 5.91 / 6.52 / 5.35 % (tt / slow / fast), span band 7 / band 0 at vmid 1.48 / 1.54 / 1.43, range 1.29 to 6.19 GHz over the three corners; the crossings in the datasheet
+     - not yet: the arithmetic on the ring bench's curves (datasheet, "Window margin"): for the window at fast, N = 12 needs band 1 24 % slower at -40 °C while slow's band 7 keeps 4.0 GHz at or below 0.398 V (8.6 % spare): 8.6 % steps from band 1 to 7, against the band_step row's 8 %; with a search that also tries band 0, 7.5 % steps at slow serve. The fourth search trial is built (rtl/mulvane_search.sv, the model's band_search_pick; doc/notes/logic-search-band0.md); the refit is not
+     - open (signoff/pending window_margin, crossings): ring bench in CI on d814354: band steps 5.80 / 6.46 / 5.10 % (tt / slow / fast), range 1.61 to 5.87 GHz over the three corners; the crossings in the datasheet
    * - R44 CI cannot reach 45 minutes with the cosim corners in it
      - 26,718 s of CPU is 55.7 minutes on 8 perfectly packed cores; the cosim at slow and fast
        adds 2 × 1425 s

@@ -4,10 +4,8 @@ Mulvane is the transmit clock PLL of a forwarded-clock die-to-die link: a 4 GHz 
 supply-regulated ring PLL on a 250 MHz reference, N = 12, 14 or 16 (3.0 to 4.0 GHz), on ASAP7
 low-threshold FinFET models at 0.7 V ±5 % and -40 to 125 °C, with a standby state that holds its
 band and control voltage and relocks fast. The ring's delay cell is balanced against threshold
-shift, a technique from radiation-hard SOS work: the P/N sizing sets the rise's sensitivity to
-|Vtp| against the fall's to Vtn, and each stage's gate is coupled to the previous output and
-held at its own switching point by a replica servo, so that a shift of Vtn against |Vtp| moves
-every gate with its inverter and the waveform stays put; the ring is width-scaled four times for its phase noise and its band
+shift (the rise's sensitivity to |Vtp| against the fall's to Vtn), a technique from
+radiation-hard SOS work; the ring is width-scaled four times for its phase noise and its band
 bank is a seven-segment thermometer with even steps (fitted with the doubled wire load counted). Every analog block is a hand-written
 transistor subcircuit in analog/; the control logic is synthesisable SystemVerilog in rtl/; an
 edge-by-edge Python model (model/mulvane.py) takes its parameters from the block benches at each

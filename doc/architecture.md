@@ -34,7 +34,7 @@ beside it. Figures are in doc/datasheet.md, each with the run that made it.
 | charge pump | cp.sp | vdd vss up upb dn dnb en ib vctrl | none |
 | filter | lpf.sp | vdd vss vctrl preset vmid | presetb is made inside from preset, so the top needs no gate of its own |
 | regulator | reg.sp | vdd vss en ib vctrl vring | none |
-| ring | ring.sp | vdd vring vss en band2 band1 band0 p0 n0 p1 n1 p2 n2 p3 n3 | vdd and en added: en = 0 holds p0 low and n0 high, so the ring can't wake in its latched even-mode state (second review, case 1); each main inverter's gate coupled to the previous output (Cc in parallel with Ra) and held by Rb at a replica servo's level, so that the gate's mean follows the inverter's own switching point (design review R33: the balance) |
+| ring | ring.sp | vdd vring vss en band2 band1 band0 p0 n0 p1 n1 p2 n2 p3 n3 | vdd and en added: en = 0 holds p0 low and n0 high, so the ring can't wake in its latched even-mode state (second review, case 1) |
 | buffer | buf.sp | vdd vss en inp inn outp outn | en added (design review R14): en = 0 opens the bias resistors' switches and parks the inputs at the rails, so the buffer draws leakage only with defined outputs (outp low, outn high) |
 | divide by 2 | div2.sp | vdd vss clk rstb q qb | none |
 | counter | div678.sp | vdd vss clk rstb nsel1 nsel0 fb | reset state set so that the first fb rise comes about N ring periods after release (second review, case 4) |

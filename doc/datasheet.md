@@ -229,13 +229,12 @@ the loop and model benches were not run at any crossing (signoff/pending, crossi
 
 ## The control window over temperature, and the delay cell (design review R33, R34, R39, R40, R43)
 
-Figures of this section from the whole run of .ci/run on 952e07c unless a run is named;
-schematic (transistors). The delay cell is the coupled-input cell of the "ring" section
-(doc/notes/ring-balance.md, attempt 5): each main inverter's gate rides on its own switching
-point through a replica servo. vmid follows the lock's own temperature slope (analog/vmid.sp),
-the filter's R bypass sits between nodes of its own (analog/lpf.sp, R39), the band search
-reaches band 0 (a fourth trial), and the ring bench reads the lock's place over the temperature
-ramp (row window_margin).
+Figures of this section from the whole run of .ci/run on d814354 (README) unless a run is named;
+schematic (transistors). What changed in the design for it: vmid follows the lock's own
+temperature slope (analog/vmid.sp), the filter's R bypass sits between nodes of its own
+(analog/lpf.sp, R39), and the ring bench reads the lock's place over the temperature ramp (row
+window_margin). The delay cell is the one of the "ring" section (attempt 1, width-scaled): the
+fourth balance attempt met the row on a copy but was not adopted (below).
 
 ### vmid on the lock's slope
 
@@ -265,82 +264,86 @@ slow --at temp=-40`, vmid 0.448 V) the picks are the same bands and the margin t
 The band is the search's pick at the corner's temperature and vmid; the die then goes to the
 other end of -40 to 125 C with the band held (tt: to both ends); the lock voltage at each
 temperature is the root of the band's f(v) there, from decks the ring bench writes at that
-temperature (benches/ring.py). The search now reaches band 0 (a fourth trial when bands 4, 2
-and 1 all reach the target; doc/logic.md). Lock voltages in V, whole run of .ci/run on 952e07c:
+temperature (benches/ring.py). Lock voltages in V:
 
 | corner (search at) | N | band | lock at -40 C | at 25 C | at 125 C | dv/dT (mV/C) | margin (mV) |
 |---|---|---|---|---|---|---|---|
-| tt | 12 | 0 | 0.4282 | 0.3936 | 0.3289 | -0.602 | 28.9 |
-| tt | 14 | 1 | 0.4602 | 0.4259 | 0.3648 | -0.579 | 39.8 |
-| tt | 16 | 4 | 0.4443 | 0.4113 | 0.3497 | -0.574 | 49.7 |
-| tt | all | | | | | | **28.9** (vmid 0.4298 V, 14 window decks, cpu_s 452) |
-| slow | 12 | 2 | 0.4499 | - | 0.3588 | -0.552 | 50.1 |
-| slow | 14 | 4 | 0.4583 | - | 0.3700 | -0.535 | 41.7 |
-| slow | 16 | 7 | 0.4387 | - | 0.3508 | -0.533 | 50.8 |
-| slow | all | | | | | | **41.7** (vmid 0.3737 V, 9 window decks, cpu_s 354) |
-| fast | 12 | 0 | 0.3779 | - | 0.2719 | -0.643 | -28.1 |
-| fast | 14 | 0 | 0.4100 | - | 0.3093 | -0.610 | 9.3 |
-| fast | 16 | 0 | 0.4509 | - | 0.3533 | -0.592 | 49.1 |
-| fast | all | | | | | | **-28.1** (vmid 0.4688 V, 8 window decks, cpu_s 701) |
+| tt | 12 | 1 | 0.4065 | 0.3746 | 0.3155 | -0.552 | 15.5 |
+| tt | 14 | 1 | 0.4594 | 0.4283 | 0.3753 | -0.509 | 40.6 |
+| tt | 16 | 4 | 0.4433 | 0.4130 | 0.3599 | -0.506 | 56.7 |
+| tt | all | | | | | | **15.5** (vmid 0.4298 V, 16 window decks, cpu_s 464) |
+| slow | 12 | 2 | 0.4445 | - | 0.3620 | -0.500 | 55.5 |
+| slow | 14 | 5 | 0.4315 | - | 0.3494 | -0.497 | 49.4 |
+| slow | 16 | 7 | 0.4327 | - | 0.3541 | -0.477 | 54.1 |
+| slow | all | | | | | | **49.4** (vmid 0.3737 V, 9 window decks, cpu_s 353) |
+| fast | 12 | 1 | 0.3604 | - | 0.2602 | -0.607 | -39.8 |
+| fast | 14 | 1 | 0.3916 | - | 0.3000 | -0.555 | 0.0 |
+| fast | 16 | 1 | 0.4321 | - | 0.3440 | -0.534 | 44.0 |
+| fast | all | | | | | | **-39.8** (vmid 0.4688 V, 7 window decks, cpu_s 461) |
 
-Met at tt and slow (15.5 and 49.4 mV with the cell before and a search of three trials, whole
-run on d814354); missed at fast, N = 12 and 14. At fast every N takes band 0, which runs
-4.172 GHz at vmid (-40 C): N = 12 locks at 0.378 V and falls 106 mV (-0.643 mV/C) to 0.272 V at
-125 C. Arithmetic (design review R43): for 20 mV at 125 C the lock at -40 C must sit at or
-above 0.426 V, where band 0 runs 3.80 GHz at fast (4.172 GHz less 8.73 GHz/V over 43 mV); N = 12
-needs it 1.27 times slower, while slow's band 7 may lose only 6 % (4.243 GHz at vmid against
-4.0). The bank from band 0 to band 7 spans 1.541 at slow's vmid (6.2 to 6.5 % steps); it would
-need 1.541 x 1.266 / 1.061 = 1.84, steps of 9.1 %, against the band_step row's 8 % (seven steps
-of 8 % reach 1.71). Three bits cannot; a fourth bit (15 steps of 4.1 %) or a ring whose spread
-over corners is narrower would. The row stays on signoff/pending.
+Met at slow; missed at tt (N = 12) and fast (every N on band 1). The search of that run never
+tried band 0 (4, 4 -+ 2, -+ 1; it now makes a fourth trial, band 0, when bands 4, 2 and 1 all
+reach the target: doc/logic.md, "The band search"; this table is not rerun with it); at tt band 0 runs 3.32 GHz at vmid, so N = 12 locks on band 1, 55 mV below
+vmid, and falls to 0.315 V at 125 C. At fast band 1 runs 4.32 GHz at vmid: every N locks on
+it, N = 12 at 0.360 V, falling to 0.260 V at 125 C. Arithmetic (design review R43, from the
+ring bench's three levels a band at fast and slow): at fast the lock at -40 C must sit at or
+above 0.41 V for the fall of about 90 mV to 125 C; band 1 runs 3.73 GHz there (band 0
+3.54 GHz), so N = 12 needs band 1 24 % slower at fast, while slow's band 7 must keep 4.0 GHz at
+or below 0.398 V (4.345 GHz there now: 8.6 % spare). The bank from band 1 to band 7 spans 1.439
+at slow's vmid (6.25 % steps); it would need 1.64, 8.6 % steps, against the band_step row's
+8 %. With a search that also reaches band 0 (a fourth trial), 7.5 % steps at slow serve (band 0
+to 7: 1.531 now, 1.661 needed). The fourth trial is now built; the refit is not; signoff/pending carries the row.
 
 ### Balance, per band (row balance, at most 2 %)
 
-Balance bench (benches/balance.py), every band at vctrl = 0.40 V, every transistor of the
-regulator and the ring shifted; np: Vtn +30 mV with |Vtp| -30 mV, pn the reverse;
-odd = (np - pn)/2, even = (np + pn)/2, in %; whole run of .ci/run on 952e07c (the coupled-input
-cell, Ro 1.6 kOhm):
+Balance bench (benches/balance.py), every band at vctrl = 0.40 V; np: Vtn +30 mV with |Vtp|
+-30 mV, pn the reverse; odd = (np - pn)/2, even = (np + pn)/2, in %:
 
 | band | tt np / pn | odd / even | slow np / pn | odd / even | fast np / pn | odd / even |
 |---|---|---|---|---|---|---|
-| 0 | +0.15 / +0.04 | +0.05 / +0.09 | +0.49 / -0.35 | +0.42 / +0.07 | -0.15 / -0.06 | -0.04 / -0.11 |
-| 1 | +0.09 / +0.04 | +0.02 / +0.06 | +0.45 / -0.35 | +0.40 / +0.05 | -0.20 / -0.05 | -0.08 / -0.13 |
-| 2 | +0.05 / +0.08 | -0.01 / +0.06 | +0.40 / -0.33 | +0.37 / +0.03 | -0.26 / -0.04 | -0.11 / -0.15 |
-| 3 | -0.00 / +0.09 | -0.05 / +0.04 | +0.34 / -0.33 | +0.34 / +0.01 | -0.32 / -0.02 | -0.15 / -0.17 |
-| 4 | -0.07 / +0.10 | -0.09 / +0.02 | +0.29 / -0.32 | +0.31 / -0.02 | -0.39 / -0.01 | -0.19 / -0.20 |
-| 5 | -0.14 / +0.14 | -0.14 / -0.00 | +0.21 / -0.31 | +0.26 / -0.05 | -0.44 / +0.02 | -0.23 / -0.21 |
-| 6 | -0.17 / +0.14 | -0.15 / -0.01 | +0.10 / -0.26 | +0.18 / -0.08 | -0.49 / +0.01 | -0.25 / -0.24 |
-| 7 | -0.24 / +0.13 | -0.19 / -0.06 | -0.03 / -0.23 | +0.10 / -0.13 | -0.55 / +0.02 | -0.29 / -0.27 |
-| shift_max_pct | 0.24 | cpu_s 343 | 0.49 | cpu_s 285 | 0.55 | cpu_s 394 |
+| 0 | -1.90 / -0.65 | -0.63 / -1.28 | -2.20 / +0.58 | -1.39 / -0.81 | -1.34 / -2.19 | +0.43 / -1.76 |
+| 1 | -1.97 / -0.61 | -0.68 / -1.29 | -2.27 / +0.62 | -1.45 / -0.82 | -1.40 / -2.19 | +0.40 / -1.79 |
+| 2 | -2.04 / -0.58 | -0.73 / -1.31 | -2.36 / +0.68 | -1.52 / -0.84 | -1.48 / -2.19 | +0.36 / -1.84 |
+| 3 | -2.11 / -0.53 | -0.79 / -1.32 | -2.45 / +0.73 | -1.59 / -0.86 | -1.57 / -2.22 | +0.32 / -1.89 |
+| 4 | -2.20 / -0.49 | -0.85 / -1.35 | -2.57 / +0.80 | -1.68 / -0.89 | -1.63 / -2.21 | +0.29 / -1.92 |
+| 5 | -2.30 / -0.45 | -0.92 / -1.37 | -2.75 / +0.92 | -1.84 / -0.92 | -1.72 / -2.24 | +0.26 / -1.98 |
+| 6 | -2.40 / -0.41 | -1.00 / -1.41 | -2.95 / +1.05 | -2.00 / -0.95 | -1.80 / -2.25 | +0.22 / -2.02 |
+| 7 | -2.52 / -0.35 | -1.09 / -1.44 | -3.18 / +1.21 | -2.20 / -0.99 | -1.88 / -2.23 | +0.18 / -2.06 |
+| shift_max_pct | 2.52 | cpu_s 336 | 3.18 | cpu_s 275 | 2.25 | cpu_s 394 |
 
-Met at every corner with 72 to 88 % of margin (0.24 / 0.49 / 0.55 % against 2 %; the plan's
-1.6 %), against 2.52 / 3.18 / 2.25 % with the cell before (whole run on d814354). At tt and fast
-the residue grows towards band 7 (fast np -0.15 to -0.55 %), odd and even alike at fast (-0.04
-to -0.29 / -0.11 to -0.27 %); at slow it is largest in band 0 (np +0.49 %) and mostly odd (+0.10
-to +0.42 %). Frequencies per band at 0.40 V: tt 3.071 to 4.603 GHz, slow 2.903 to 4.455, fast
-3.359 to 4.892 (band 0 to 7).
-
-At the two temperature crossings (balance bench, `signoff sim signoff/mulvane.toml balance --corner slow --at temp=-40` and `--corner fast --at temp=125 --at vdd=0.665`, on 8c65c25's tree with Ro 1.7 kOhm, which does not move the balance: doc/notes/ring-ro-band-plan.md):
+At the two temperature crossings (balance bench, `signoff sim signoff/mulvane.toml balance --corner slow --at temp=-40` and `--corner fast --at temp=125 --at vdd=0.665`, on d814354's tree):
 
 | band | ss -40 C np / pn | odd / even | ff 125 C 0.665 V np / pn | odd / even |
 |---|---|---|---|---|
-| 0 | -0.04 / -0.23 | +0.10 / -0.14 | +0.43 / -0.45 | +0.44 / -0.01 |
-| 1 | -0.17 / -0.26 | +0.05 / -0.21 | +0.40 / -0.41 | +0.40 / -0.01 |
-| 2 | +0.29 / +0.31 | -0.01 / +0.30 | +0.34 / -0.38 | +0.36 / -0.02 |
-| 3 | -0.20 / -0.05 | -0.07 / -0.12 | +0.29 / -0.33 | +0.31 / -0.02 |
-| 4 | -0.41 / -0.01 | -0.20 / -0.21 | +0.24 / -0.30 | +0.27 / -0.03 |
-| 5 | -0.70 / -0.14 | -0.28 / -0.42 | +0.18 / -0.26 | +0.22 / -0.04 |
-| 6 | -0.79 / -0.25 | -0.27 / -0.52 | +0.12 / -0.22 | +0.17 / -0.05 |
-| 7 | -1.08 / -0.39 | -0.34 / -0.74 | +0.06 / -0.18 | +0.12 / -0.06 |
-| shift_max_pct | 1.08 | cpu_s 406 | 0.45 | cpu_s 340 |
+| 0 | -1.59 / -1.88 | +0.15 / -1.74 | -2.03 / +0.39 | -1.21 / -0.82 |
+| 1 | -1.73 / -1.86 | +0.07 / -1.80 | -2.11 / +0.46 | -1.29 / -0.83 |
+| 2 | -1.87 / -1.84 | -0.01 / -1.85 | -2.20 / +0.52 | -1.36 / -0.84 |
+| 3 | -2.03 / -1.83 | -0.10 / -1.93 | -2.30 / +0.60 | -1.45 / -0.85 |
+| 4 | -2.18 / -1.80 | -0.19 / -1.99 | -2.41 / +0.69 | -1.55 / -0.86 |
+| 5 | -2.38 / -1.77 | -0.30 / -2.08 | -2.53 / +0.77 | -1.65 / -0.88 |
+| 6 | -2.60 / -1.76 | -0.42 / -2.18 | -2.69 / +0.84 | -1.76 / -0.93 |
+| 7 | -2.87 / -1.75 | -0.56 / -2.31 | -2.83 / +0.92 | -1.88 / -0.96 |
+| shift_max_pct | 2.87 | cpu_s 477 | 2.83 | cpu_s 368 |
 
-Met at both (1.08 / 0.45 %, the plan's 2 % at the crossings; 2.87 / 2.83 % with the cell
-before). At ss -40 C the residue is mostly even and grows to band 7 (-0.74 %); band 2 reads
-+0.29 / +0.31 %, out of line with its neighbours (not looked into).
-The attempts before (doc/notes/ring-balance.md): the P/N ratio (attempt 1, the cell before), a
-strong short cross-coupled pair (attempts 2 and 3), that pair over series devices at a fixed
-drive (attempt 4: 1.30 / 1.24 / 1.78 % with ideal gate levels, not adopted: the tuning flat at
-the top of the window and range_high missed at slow).
+Missed at every corner and crossing but ff hot (signoff/pending). tt and slow carry mostly the
+odd part (-0.6 to -2.2 %), fast and ss cold mostly the even part (-1.8 to -2.3 %): one
+re-balance of the edge shares cannot bring all of them under 2 % (design review R33).
+
+Temperature coefficient at 0.40 V (balance bench's nominal decks at the corner and at its
+temperature crossing, same process, band by band): ss (slow at 125 C against cold_slow at -40 C) +1303 to +1706 ppm/C; ff (hot_fast_low at 125 C, 0.665 V, against fast at -40 C, 0.735 V) +990 to +1381 ppm/C, bands 7 to 0 (the regulated ring sees vctrl, not vdd); tt has no second temperature in these runs. The lock's own dv/dT, from the ring bench's window decks, is in the table above.
+
+The fourth attempt (doc/notes/ring-balance.md, "Attempt 4", scratch decks and the balance and
+ring benches on copies, 2026-12-23): a cross-coupled pair strong at 0.40 V (40 + 40 fins at
+21 nm) sets where each stage switches, and each of its transistors sits over a series device
+at a fixed gate drive, which caps the pair above that drive so that it does not pull the tuning
+down at the top of the window. With the two gate levels from ideal sources (candidate 4k) the
+row was met at tt / slow / fast, 1.30 / 1.24 / 1.78 %, and at ss -40 C and ff 125 C 0.665 V,
+1.61 / 0.86 %; with the levels from circuits inside the ring (4s: a divider of vdd for the N
+side, the P side's gates on vss) 1.48 / 1.21 / 1.80 % at band 7 in scratch decks and 0.57 % at ff
+hot, but ss -40 C missed (pn -2.27 %, np without an operating point). Every point that met the
+row left Kvco at 1.5 to 2.9 GHz/V between 0.45 and 0.50 V, and 4k missed range_high at slow
+(3.834 GHz): the pair's strength against the main path at the crossing sets both the balance
+and the top of the tuning, and no point found keeps both. Not adopted.
 
 ### Range at the corners and crossings
 
@@ -382,8 +385,7 @@ the preset bench met them at hot_fast_low, rc_fast and rc_slow.
 ### With the wire load doubled (ring, balance and model benches)
 
 `signoff sim signoff/mulvane.toml ring balance model --corner tt,slow,fast --at cwire=0.3e-15`
-on d814354's tree (2026-12-23), with the cell before the coupled input and the search of three
-trials: not rerun on 952e07c's ring; tt / slow / fast:
+on d814354's tree (2026-12-23); tt / slow / fast:
 
 | figure | normal wire (whole run) | wire doubled |
 |---|---|---|
@@ -713,72 +715,63 @@ wire load on every local net), run by the benches named; nothing here is drawn o
 
 Four pseudo-differential stages on vring (last stage crossed), width-scaled x4 from the first
 cut (design review R13). Each output: main inverter N 72 / P 96 fins, L = 21 nm, through
-Ro = 1.6 kOhm x rfac; its gate is coupled to the previous output by 40 fF x cfac in parallel with
-70 kOhm x rfac and held by 30 kOhm x rfac to the servo level vbias, which a replica of the main
-inverter (72 / 96 fins, the same network on its gate from vring/2) sets so that every gate's
-mean sits on its own inverter's switching point (balance: section "The control window over
-temperature, and the delay cell"; doc/notes/ring-balance.md, attempt 5); cross-coupled pair
-12 + 12 fins at L = 42 nm per stage on the outputs; fixed load Cf = 0.944 fF x cfac, 0.23 fF x
-cfac on p0/n0/p2/n2, which carry two buffer inputs each ("Quadrature outputs"). Band bank per
-output: seven thermometer segments (segment j in while band < j) of 0.794 / 0.724 / 0.658 /
-0.596 / 0.574 / 0.519 / 0.469 fF x cfac behind 3 / 3 / 3 / 3 / 2 / 2 / 2-fin NMOS switches,
-decoded from band2..band0 by two-input gates on vdd (band 0 slowest, all in). The series was
-fitted at slow with the wire doubled on the cell before, each segment counted with its own
-node's wire and its switch's junctions, for equal ratios r = 1.067 (design review R20;
+Ro = 1.5 kOhm x rfac; cross-coupled pair 12 + 12 fins at L = 42 nm per stage; fixed load
+Cf = 0.944 fF x cfac, 0.44 fF x cfac on p0/n0/p2/n2, which carry two buffer inputs each
+("Quadrature outputs"). Band bank per output: seven thermometer segments (segment j in while
+band < j) of 0.794 / 0.724 / 0.658 / 0.596 / 0.574 / 0.519 / 0.469 fF x cfac behind 3 / 3 / 3 /
+3 / 2 / 2 / 2-fin NMOS switches, decoded from band2..band0 by two-input gates on vdd (band 0
+slowest, all in). The series is fitted at slow with the wire doubled, each segment counted with
+its own node's wire and its switch's junctions, for equal ratios r = 1.067 (design review R20;
 doc/notes/wire2-band-step.md). en = 0 holds p0 at vss and n0 at vring (32-fin devices, the same
-devices held off on every other output). The replica draws 3 / 12.5 / 41 uA at ff -40 C / tt /
-ss 125 C (DC op, 0.40 V) and the vring/2 divider 2 uA while vring is up. Why each size: the
-comments in analog/ring.sp; the bank's design: doc/notes/ring-band-steps.md; Ro:
-doc/notes/ring-ro-band-plan.md; the start at the window's floor when cold (58 ns at ss -40 C,
-0.30 V): doc/notes/ring-cold-start-low-v.md.
+devices held off on every other output). Why each size: the comments in analog/ring.sp; the
+bank's design: doc/notes/ring-band-steps.md.
 
 Regulator + ring + both buffers, vctrl through the filter's impedance; each band at 0.30 V, at
-the corner's vmid (the vmid block's own output, .op in the bench) and at 0.50 V, and the window
-decks at the other temperature. Run: the ring bench of the whole run of .ci/run on 952e07c
-(`signoff sim signoff/mulvane.toml ring --corner C` gives the same decks), 2026-12-23. The
-doubled-wire figures of the cell before are in "With the wire load doubled, and the crossings".
+the corner's vmid (the vmid block's own output, .op in the bench) and at 0.50 V. Runs: the ring
+bench of the whole run of .ci/run on 5c78248 (`signoff sim signoff/mulvane.toml ring --corner C` gives the same decks; the whole run on cfc0595, with the filter's 1.975 kOhm in the deck's vctrl source, gave the same range, overlap and steps to their printed digits); the
+doubled-wire column from `signoff sim signoff/mulvane.toml ring --corner C --at cwire=0.3e-15`
+on dfbd7c8 (the same ring), 2026-12-21.
 
 | figure | tt | slow | fast | row / aim |
 |---|---|---|---|---|
-| vmid_v (vmid / vdd) | 0.4298 (0.614) | 0.3737 (0.562) | 0.4688 (0.638) |  |
-| f_low_ghz (b0, 0.30 V) | 1.737 | 2.148 | 1.289 | <= 3.0 (range_low) |
-| f_high_ghz (b7, 0.50 V) | 5.419 | 4.805 | 6.192 | >= 4.0 (range_high) |
-| overlap_min_pct | 97.9 | 36.2 | 220.7 | >= 5 (band_overlap) |
-| step_max_pct / step_min_pct at vmid | 5.91 / 5.61 | 6.52 / 6.20 | 5.35 / 5.01 | <= 8 (band_step) |
-| kvco_vmid_min / max (GHz/V) | 8.04 / 10.67 | 6.57 / 9.26 | 8.73 / 10.92 |  |
-| band_n16 / band_n14 / band_n12 (the search's pick at vmid) | 4 / 1 / 0 | 7 / 4 / 2 | 0 / 0 / 0 |  |
-| window_margin_mv | 28.9 | 41.7 | -28.1 | >= 20 (window_margin) |
-| vring_err_max_mv | 1.12 | 2.08 | 0.81 |  |
-| outp_swing_min_pct | 100.9 | 100.0 | 100.8 |  |
-| cpu_s | 451.9 | 354.3 | 700.7 |  |
+| vmid_v (vmid / vdd) | 0.4115 (0.588) | 0.3818 (0.574) | 0.4395 (0.598) | |
+| f_low_ghz (b0, 0.30 V); wire x2 | 1.847; 1.721 | 2.104; 1.965 | 1.656; 1.545 | <= 3.0 (range_low) |
+| f_high_ghz (b7, 0.50 V); wire x2 | 5.190; 5.081 | 4.598; 4.497 | 5.866; 5.753 | >= 4.0 (range_high) |
+| overlap_min_pct; wire x2 | 77.3; 76.7 | 33.2; 32.8 | 135.2; 134.0 | >= 5 (band_overlap) |
+| step_max_pct / step_min_pct at vmid; wire x2 | 5.86 / 5.46; 6.41 / 6.24 | 6.37 / 5.92; 6.89 / 6.69 | 5.25 / 4.72; 5.76 / 5.60 | <= 8 (band_step) |
+| kvco_vmid_min / max (GHz/V) | 8.30 / 10.75 | 6.00 / 7.77 | 9.43 / 11.33 | 8 to 12 at the lock point |
+| band_n16 / band_n12 (the search's pick at vmid) | 5 / 1 | 7 / 2 | 1 / 1 | |
+| vring_err_max_mv | 1.28 | 3.86 | 0.80 | |
+| outp_swing_min_pct | 101.3 | 100.3 | 101.2 | |
+| cpu_s | 547.2 | 466.6 | 619.3 | |
 
-f at vmid per band (GHz) and Kvco at vmid (GHz/V):
+f at vmid per band (GHz) and Kvco at vmid (GHz/V), normal wire:
 
 | band | tt f | tt Kvco | slow f | slow Kvco | fast f | fast Kvco |
 |---|---|---|---|---|---|---|
-| 0 | 3.3389 | 8.04 | 2.7535 | 6.57 | 4.1722 | 8.73 |
-| 1 | 3.5339 | 8.46 | 2.9299 | 6.99 | 4.3935 | 9.08 |
-| 2 | 3.7428 | 8.85 | 3.1209 | 7.39 | 4.6285 | 9.76 |
-| 3 | 3.9640 | 9.26 | 3.3228 | 7.78 | 4.8750 | 10.07 |
-| 4 | 4.1970 | 9.68 | 3.5370 | 8.20 | 5.1344 | 9.90 |
-| 5 | 4.4359 | 10.03 | 3.7595 | 8.56 | 5.3929 | 10.08 |
-| 6 | 4.6879 | 10.36 | 3.9958 | 8.92 | 5.6632 | 10.78 |
-| 7 | 4.9509 | 10.67 | 4.2434 | 9.26 | 5.9470 | 10.92 |
+| 0 | 3.1626 | 8.30 | 2.7325 | 6.00 | 3.8746 | 9.43 |
+| 1 | 3.3481 | 8.66 | 2.9063 | 6.28 | 4.0779 | 9.72 |
+| 2 | 3.5428 | 9.04 | 3.0913 | 6.57 | 4.2909 | 10.02 |
+| 3 | 3.7470 | 9.42 | 3.2867 | 6.86 | 4.5116 | 10.29 |
+| 4 | 3.9620 | 9.80 | 3.4914 | 7.18 | 4.7425 | 10.66 |
+| 5 | 4.1829 | 10.13 | 3.7035 | 7.39 | 4.9729 | 10.85 |
+| 6 | 4.4135 | 10.46 | 3.9256 | 7.57 | 5.2140 | 11.10 |
+| 7 | 4.6544 | 10.75 | 4.1578 | 7.77 | 5.4599 | 11.33 |
 
 Kvco at vmid: the slope at vmid of the parabola through the band's three levels. The search
 tries bands 4, then 4 +- 2, then +- 1, and band 0 as a fourth trial when bands 4, 2 and 1 all
 reach the target (doc/logic.md, "The band search"), and picks the slowest tried band whose count
 reaches the target (else the fastest tried), so the loop locks at or below the search's level,
-never on the part of a curve that flattens above it (design review R21). Tuning curves:
-plots/ring_tuning.png (benches/plot_tuning.py from the whole run's ring_f_table.csv, three
-levels a band).
+never on the part of a curve that flattens above it (design review R21). Tuning curves: plots/ring_tuning.png (benches/plot_tuning.py from each run's
+ring_f_table.csv).
 
-Reach (design review R11, R25, R43). N = 16: band 7 at slow's vmid is 4.243 GHz, so N = 16 at
-slow locks below vmid. N = 12: band 0 at fast's vmid is 4.172 GHz, so at fast every N takes band
-0 and N = 12 locks 91 mV below vmid at -40 C (window margin above). The bank spans 1.483 / 1.541
-/ 1.425 from band 0 to band 7 at tt / slow / fast's vmid. With R and C +20 % at ff and -40 C the
-top band reaches 4.143 GHz at 0.50 V (crossing rc_fast, `signoff sim signoff/mulvane.toml ring
---corner fast --at rfac=1.2 --at cfac=1.2` on 952e07c).
+Reach (design review R11, R25). N = 16: band 7 at slow's vmid is 4.158 GHz, so N = 16 at slow
+locks below vmid (0.361 V in the loop bench's fit). N = 12: band 0 at fast's vmid is 3.87 GHz, so
+at fast the search of three trials (then) took band 1 for N = 12, which locks 80 mV below
+vmid, and for N = 14, 49 mV below (the model bench at fast on f7010b1; section "Modes at N = 12
+and 14"); the refit's smaller span (1.522 at slow against
+1.673 before) trades that reach for the steps' margin. With R and C +20 % at ff and -40 C the top
+band reaches 4.001 GHz at 0.50 V (crossing rc_fast; doc/notes/crossings.md).
 
 ### reg: vdd vss en ib vctrl vring
 

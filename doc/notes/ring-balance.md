@@ -372,41 +372,46 @@ Met: the row at tt, slow, fast and ff 125 C (1.80 % worst, fast pn band 7); slow
 run. Not run: the balance and ring benches on a copy, wake with the divider's settling (about
 35 k x rfac against vbn's capacitance), the x5 scale beyond the screen (4t).
 
-## Attempt 5: the gate's mean on the stage's own switching point (adopted)
+## Attempt 5: the gate's mean on the stage's own switching point (row met; not adopted: a second oscillation mode)
 
 Seen (attempts 1 to 4): whatever sets the edges, the residue follows each inverter's switching
 point Vm, and a shift of the row's kind moves Vm by the full 30 mV (DC op of one 18 / 24-fin
 inverter on 0.40 V: 204.3 -> 234.4 / 174.4 mV at tt, 195.1 -> 225.1 / 165.1 mV at ff -40 C).
-Cause: with the gate on the previous rail-to-rail output and RC edges through Ro, the stage
-delay is -ln(x (1 - x)) RC in x = Vm / vring: the first-order part from x away from 1/2, the
-second-order part 4 dx^2 / ln 4 ~ 1.6 % for dx = 30 / 400, from any shift. Fix: couple each
-main inverter's gate to the previous output (Cc 40 fF, and Ra 70 k so that the stage stays an
-inverter at DC) and hold it by Rb 30 k to a level vbias set by a replica inverter whose gate has
-the same network from vring/2: the gate's mean then sits on the stage's own Vm, both devices keep
-their overdrive, and the waveform stays put.
+With the gate on the previous rail-to-rail output and RC edges through Ro the stage delay is
+-ln(x (1 - x)) RC in x = Vm / vring: the odd part from x away from 1/2, the even part
+4 dx^2 / ln 4 ~ 1.6 % for dx = 30 / 400, from any shift. Change tried: each main inverter's gate
+coupled to the previous output (Cc 40 fF in parallel with Ra 70 k, so that the stage stays an
+inverter at DC) and held by Rb 30 k to a level vbias from a replica inverter (72 / 96 fins)
+whose gate has the same network from vring/2: the gate's mean sits on the stage's own Vm, both
+devices keep their overdrive, the waveform stays put.
 
-Scratch decks (build/cellwork3: the ring and its four buffers on a plain vring source, band 7,
-every ring transistor shifted, f from p0 after a 12 ns settle; `SETTLE=12e-9 python3 s3.py TAG
-'JSON'`), np / pn in % at 0.40 V:
+Scratch decks (build/cellwork3: ring and four buffers on a plain vring source, band 7, every
+ring transistor shifted, f after a 12 ns settle), np / pn in % at 0.40 V:
 
 | id | change | tt | slow | fast | what it showed |
 |---|---|---|---|---|---|
-| a1, a3 | Cc 40 fF, Rb 100 k to a diode replica; pair kept / removed | no run / no run | -0.67 / -0.10 | no run | tt: the pair latches each stage (its main inverter has no DC drive); without the pair, p = n relaxation at ~18 ns |
-| c1, c2 | pair gates on the coupled nodes (AC pair), Rb 30 k | +0.01 / -0.11 | -0.10 / +0.06 | no run | the principle: 0.1 % where it runs; fast and 0.30 V fall into relaxation or stop |
-| f1, f3 | + Ra (DC path) 70 k / 30 k, replica 18 fins, no servo | -0.94 / -0.07 | -0.70 / +0.30 | -1.58 / -2.25 | runs everywhere; with a plain replica the gate tracks Vm only by 1 - kdc |
-| g1 | + servo (replica's gate on the same network from vring/2), replica 18 fins | no run | -0.24 / +0.12 | -1.50 / -2.02 | the replica moved 15 mV of 30: the stages' Ra + Rb currents pull a weak replica |
-| i1 | as g1, replica 72 / 96 fins (the main inverter's) | -0.17 / +0.19 | -0.03 / -0.01 | -0.62 / -0.41 | adopted form |
-| i4 | as i1, AC pair, Ra 170 k | -0.10 / -0.00 | -0.15 / +0.12 | -0.20 / -0.49 | better balance, but no oscillation at ff -40 C 0.30 V (the all-Vm point is stable) |
+| a1, a3 | Cc 40 fF, Rb 100 k to a diode replica; pair kept / removed | no run / no run | -0.67 / -0.10 | no run | the pair latches a stage whose main inverter has no DC drive; without the pair, p = n relaxation at ~18 ns |
+| c1, c2 | pair gates on the coupled nodes, Rb 30 k | +0.01 / -0.11 | -0.10 / +0.06 | no run | the principle; ff and 0.30 V fall into relaxation or stop |
+| f1, f3 | + Ra 70 k / 30 k (DC path), replica 18 fins, no servo | -0.94 / -0.07 | -0.70 / +0.30 | -1.58 / -2.25 | runs everywhere; a plain replica tracks Vm by 1 - kdc only |
+| g1 | + servo, replica 18 fins | no run | -0.24 / +0.12 | -1.50 / -2.02 | the replica moved 15 of 30 mV: the stages' Ra + Rb pull a weak replica |
+| i1 | replica 72 / 96 fins | -0.17 / +0.19 | -0.03 / -0.01 | -0.62 / -0.41 | the form run in the design |
 
-Start (first two rises of p0 after en, `python3 st.py`): i1 at ff -40 C 0.30 V 9.7 ns (band 0),
-6.0 ns (band 7), 0.6 ns at 0.40 V, 1.2 to 1.6 ns at 0.35 V; the cell before 0.5 to 0.7 ns. A
-kick from enb / en into stage 0's gates (5 and 10 fF) did not shorten it; kdc 0.4 / 0.5 gave
-3.6 / 2.0 ns at the cost of the balance. Kept: the ring bench's frequency decks count the last
-edges of a run and add a slow start to the longer run.
+In the design (Ro 1.6 k for the band plan; Ro 1.5 k gave 18.06 MHz bandwidth at fast, 1.7 k no
+N = 16 lock at rc_fast and 6.38 MHz at slow), whole run of .ci/run on 952e07c (2026-12-23):
+balance 0.24 / 0.49 / 0.55 % at tt / slow / fast (worst band 7 at fast, np -0.55 / pn +0.02);
+1.08 / 0.45 % at ss -40 C and ff 125 C 0.665 V on 8c65c25 (Ro 1.7 k); window_margin 28.9 / 41.7
+/ -28.1 mV with the search's fourth trial; bandwidth N = 16 9.63-16.00 / 8.66-11.62 /
+11.96-15.09 MHz; jitter at slow 3.60 ps (ring 3.07, R 1.40, regulator 1.24), worse than 3.26.
 
-Balance bench on the design with Ro 1.5 k (`signoff sim signoff/mulvane.toml balance --corner C
---out build/ac/balance_C`), worst over bands 0 to 7: 0.294 / 0.515 / 0.508 % at tt / slow /
-fast (band 7 np / pn: tt -0.11 / +0.29, slow +0.10 / -0.02, fast -0.51 / -0.05); with Ro 1.7 k
-0.187 / 0.524 / 0.539 % (`... --out build/ac/r17_balance_C`), and at the crossings ss -40 C and
-ff 125 C 0.665 V 1.079 / 0.445 % (`... balance --corner slow --at temp=-40`, `--corner fast --at
-temp=125 --at vdd=0.665`). Ro then 1.6 k for the band plan: doc/notes/ring-ro-band-plan.md.
+Why not adopted: the same run's buffer bench at fast stopped: "recover_after_v300_b0: outp never
+gives 3 clean cycles in a row". With buf_en 5 ns after the ring's en at ff -40 C and 0.30 V the
+ring ran periods alternating 1.0 / 1.2 ns (mean ~1.1 ns) to the end of the 29 ns run, where the
+case with buf_en at the ring's en ran a clean 0.776 ns: at the window's floor the ring has a
+second stable mode, entered from a disturbance during its slow start (the coupled gates swing
+about 0.8 vring around Vm, so at 0.30 V and -40 C each stage first has to beat its pair: start
+9.7 ns at ff, 58 ns at ss, against 0.5 to 0.7 ns for attempt 1). Also seen: Cc 60 / 80 fF did not
+shorten the start; kdc 0.4 / 0.5 (Ra 45 / 30 k) gave 3.6 / 2.0 ns at ff and a worse balance on a
+weak replica (not rerun on the full-size one). Next: a pair and a DC path that keep one mode at
+the floor (kdc 0.4 to 0.5 with the full-size replica, a pair scaled with the main inverter), shown
+by a start and mode check at every corner and crossing at 0.30 V before the benches. The cell in
+the design is attempt 1 again.
