@@ -553,7 +553,7 @@ copies, at corners or in forms that CI does not run, and the review's arithmetic
    * - R43 three bits of 8 % steps cannot span every corner and crossing
      - 3.0 GHz at ff/125 °C and 4.0 GHz at rc_fast need steps of 8.3 % at the fit point
      - high
-     - not yet: the arithmetic on the ring bench's curves (datasheet, "Window margin"): for the window at fast, N = 12 needs band 1 24 % slower at -40 °C while slow's band 7 keeps 4.0 GHz at or below 0.398 V (8.6 % spare): 8.6 % steps from band 1 to 7, against the band_step row's 8 %; with a search that also tries band 0, 7.5 % steps at slow serve. The fourth search trial is built (rtl/mulvane_search.sv, the model's band_search_pick; doc/notes/logic-search-band0.md); the refit is not
+     - not yet: the arithmetic on the ring bench's curves (datasheet, "Window margin"): for the window at fast, N = 12 needs band 1 24 % slower at -40 °C while slow's band 7 keeps 4.0 GHz at or below 0.398 V (8.6 % spare): 8.6 % steps from band 1 to 7, against the band_step row's 8 %; with a search that also tries band 0, 7.5 % steps at slow serve. The fourth search trial is built (rtl/mulvane_search.sv, the model's band_search_pick; doc/notes/logic-search-band0.md); the refit was run and not adopted (doc/notes/window-bank-regrade.md: ring and model benches on worktrees of bc2674d: fast +5.1 mV with Cf +1.0 fF and r 1.080, but the N = 16 bandwidth 5.52 / 5.89 MHz at slow / fast against 6; the gain calibration of R2 comes first)
      - open (signoff/pending window_margin, crossings): ring bench in CI on d814354: band steps 5.80 / 6.46 / 5.10 % (tt / slow / fast), range 1.61 to 5.87 GHz over the three corners; the crossings in the datasheet
    * - R44 CI cannot reach 45 minutes with the cosim corners in it
      - 26,718 s of CPU is 55.7 minutes on 8 perfectly packed cores; the cosim at slow and fast

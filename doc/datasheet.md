@@ -292,7 +292,7 @@ above 0.41 V for the fall of about 90 mV to 125 C; band 1 runs 3.73 GHz there (b
 or below 0.398 V (4.345 GHz there now: 8.6 % spare). The bank from band 1 to band 7 spans 1.439
 at slow's vmid (6.25 % steps); it would need 1.64, 8.6 % steps, against the band_step row's
 8 %. With a search that also reaches band 0 (a fourth trial), 7.5 % steps at slow serve (band 0
-to 7: 1.531 now, 1.661 needed). The fourth trial is now built; the refit is not; signoff/pending carries the row.
+to 7: 1.531 now, 1.661 needed). The fourth trial is now built. The refit was run on worktrees of bc2674d (ring and model benches, 2026-12-23; doc/notes/window-bank-regrade.md) and is not adopted: with Cf +1.0 fF and the segments at r = 1.080 the margin reads 39.5 / 26.7 / +5.1 mV (tt / slow / fast; steps 7.04 / 7.85 / 6.16 %), but band 7 at slow then runs 3.81 GHz at vmid, N = 16 locks above vmid where Kvco / N is low, and the model bench's N = 16 bandwidth falls to 5.52 / 5.89 MHz at slow / fast (row 6 to 18); with Cf held (segments alone at r = 1.080) fast reads -11.3 mV with 5.98 MHz at fast. The window at fast and the bandwidth's low end are tied by the fixed pump current: the gain calibration (design review R2) comes first. signoff/pending carries the row.
 
 ### Balance, per band (row balance, at most 2 %)
 
