@@ -15,23 +15,41 @@
 * cross-coupled pair of each stage and the en forcing keep the ring out of it.
 *
 * Width scale (design review R13): every device of the first cut x 4 in fins, Ro / 4, band
-* capacitance x 4: the same delays, 4x the current, 1/4 the noise power. Then x 1.25 more (x 5 in
-* all: main N 90 / P 120, Ro 1.2 k, pair 15 + 15, forcing devices 40, bank and Cf x 1.25) for the
-* jitter at slow: the ring's share fell from 2.75 to 2.52 ps, the estimate from 3.26 to 3.06 ps
-* (doc/notes/jitter-ring-scale.md); the band switches and the decoder are kept. The loads outside the
+* capacitance x 4: the same delays, 4x the current, 1/4 the noise power. The loads outside the
 * ring (buffer inputs, 0.15 fF wire on each net) did not scale, so the x4 ring ran 11 to 13 %
 * faster than the first cut at the same band (doc/notes/ring-width-scale.md); the bank's fixed
 * part Cf takes that back and sets the top band.
 *
-* Delay cell (each output): a main inverter on vring (N 90 fins, P 120 fins, L = 21 nm) drives
-* the output through Ro = 1.2 kOhm; a cross-coupled inverter pair (15 + 15 fins, L = 42 nm) ties
-* pk to nk.
-* Balance (doc/notes/ring-balance.md): the fall is set by the NMOS, the rise by the PMOS; the
-* P/N fin ratio 120/90 (= 24/18 of the first cut) makes the frequency's first-order sensitivity to
-* Vtn and to |Vtp| about equal and opposite. Ro carries a fixed, threshold-free part of each stage
-* delay, which lowers both sensitivities and the second-order residue with them, and flattens
-* f(vring). Length: the main devices at minimum length (2x L costs ~40 % of the speed); the
-* cross-coupled pair, off the edge's main path, at 2x L.
+* Delay cell (each output): a main inverter on vring (N 72 fins, P 96 fins, L = 21 nm) drives
+* the output through Ro = 1.6 kOhm; a cross-coupled inverter pair (12 + 12 fins, L = 21 nm) ties
+* pk to nk. The main inverter's gate g_k is not the previous output itself: it is coupled to it
+* by Cc (40 fF) in parallel with Ra (30 k), and held by Rb (30 k) to the servo level vbias.
+* Balance (doc/notes/ring-balance.md, attempt 5): a threshold shift of the row's kind (Vtn up
+* with |Vtp| down, or the reverse) moves each inverter's switching point Vm by the full 30 mV,
+* whatever the P/N ratio. With the gate straight on the previous rail-to-rail output, that
+* moves where each edge is taken, and the RC-shaped edges through Ro give a delay
+* -ln(x (1 - x)) in x = Vm / vring: the odd part from x away from 1/2 and the even part, about
+* 8 (dx)^2 / 2 / ln 4 ~ 1.6 % for dx = 30 / 400, from any shift (attempts 1 to 4 reached 1.2 to
+* 3.3 %). Here the gate's mean follows Vm: the servo (below) moves vbias so that every gate's
+* mean moves with its own inverter's Vm, so both devices keep their overdrive at every point of
+* the swing and the waveform does not move at all (balance bench: 0.29 / 0.52 / 0.51 % at tt /
+* slow / fast with Ro 1.5 k, every band, against 2.52 / 3.18 / 2.25 % before). Ro is no longer
+* needed for the balance; it sets the band plan and the tuning's slope (stage delay (Ro + Rdev)
+* C: a larger Ro slows every band by the same factor and leaves the ratios of the bank).
+* The DC path Ra keeps each stage an inverter at DC (gain kdc A > 1): with Cc alone the ring of
+* eight single-ended inverters has a slow relaxation mode at the coupling's time constant (p and
+* n together, ~18 ns at tt, seen on scratch decks), and the pair on a stage whose main inverter
+* has no DC drive latches it; the DC path's weight kdc = Rb / (Ra + Rb) = 0.5 is what the servo
+* compensates (vbias moves by dVm / (1 - kdc)). Start (attempt 6): after en the ring sits near
+* its centre (every node at Vm) and must grow out of it on small-signal gain alone; with
+* kdc 0.3 and a 42 nm pair that growth was slow or absent at the window's floor (9.9 ns at ff
+* -40 C 0.30 V; at ss -40 C the centre decayed and stayed), and a disturbance during the slow
+* start left a second mode (periods 1.0 / 1.2 ns). kdc 0.5 (Ra 30 k) and the pair at 21 nm
+* (twice the negative conductance for the same fins and gate load) start it in 1.4 ns at ff
+* -40 C and ~4 ns at ss -40 C, one mode. The pair at 24 fins / 21 nm latches the stages
+* (no oscillation at ff 0.30 V); 24 fins / 42 nm starts too but is 15 % slower.
+* Length: the main devices at minimum length (2x L costs ~40 % of the speed); the
+* cross-coupled pair also at minimum length (start at the floor, above).
 *
 * Band bank (design review R11: every adjacent step <= 8 % at the corner's vmid). Binary
 * weights on a fixed capacitance give steps that shrink with the band (the same 1-unit increment
@@ -55,15 +73,13 @@
 * (segment 5 is sized for its 2-fin switch, hence the uneven 4 -> 5 ratio of the capacitors
 * alone). The off switch's junction on the output is part of the fixed load. A 1-fin NMOS
 * grounds each plate while its segment is out, so no plate floats.
-* Per output: Cf 1.370 fF fixed (the x 4 ring's 0.944 fF x 1.25, and 0.19 fF for the loads outside
-* the ring that did not scale: band 7 at 4.13 GHz at slow's vmid, so that N = 16 locks at or
-* below vmid), segments 1..7: 1.069, 0.982, 0.899, 0.821, 0.787, 0.718, 0.655 fF (x cfac): each the x 4
-* ring's segment with its switch's junctions and wire, x 1.25, less those (switches kept).
-
+* Per output: Cf 0.944 fF fixed (band 7 at ~4.16 GHz at slow's vmid, ~4.06 GHz with the wire
+* doubled, so that N = 16 locks at or below vmid), segments 1..7: 0.794, 0.724, 0.658, 0.596,
+* 0.574, 0.519, 0.469 fF (x cfac), 4.33 fF in all.
 * Quadrature outputs: p0/n0 and p2/n2 each carry two buffer inputs (output + dummy, divider + Q),
 * p1/n1 and p3/n3 none, so I to Q (stages 1 and 2) and Q to I-bar (stages 3 and 0) each span
 * one loaded and one bare stage. The second input's load is taken off Cf on those four outputs:
-* Cf 0.656 fF there, 1.370 fF on the others (0.23 and 0.944 in the x 4 ring) (doc/notes/quad-cf-corners.md,
+* Cf 0.23 fF there, 0.944 fF on the others (doc/notes/quad-cf-corners.md,
 * doc/notes/quad-cf-fast-pick.md). Arithmetic:
 *   buffer input, charge per swing over the swing (the buffer bench's cin deck, a 4 GHz sine
 *   0..0.40 V on inp and inn, p / n side): tt 0.609 / 0.611 fF, slow 0.561 / 0.564 fF, fast
@@ -169,317 +185,371 @@ Cw_out6 out6 vss {cwire}
 Cw_out7 out7 vss {cwire}
 *
 * ---- enable inverter on vdd: enb drives the one forcing NMOS (32 fins)
-Neni_n enb en vss vss nmos_lvt nfin=5 l=21n      $ 5x the first cut's 1 fin: the forcing gate is 5x
-Neni_p enb en vdd vdd pmos_lvt nfin=5 l=21n      $ as above
+Neni_n enb en vss vss nmos_lvt nfin=4 l=21n      $ 4x the first cut's 1 fin: the forcing gate is 4x
+Neni_p enb en vdd vdd pmos_lvt nfin=4 l=21n      $ as above
 Cw_enb enb vss {cwire}
 *
 * ---- stage 0 (crossed inputs): p0 = INV(n3), n0 = INV(p3)
-Nm_n_p0 d_p0 n3 vss vss nmos_lvt nfin=90 l=21n    $ fall: 5 x 18, wide, so Ro (not the device) sets most of the edge
-Nm_p_p0 d_p0 n3 vring vring pmos_lvt nfin=120 l=21n $ rise: 5 x 24, P/N 120/90 balances Vtn against |Vtp| sensitivity
-Ro_p0 d_p0 p0 {1.2k*rfac}                        $ threshold-free part of the stage delay: 6 k / 5
-Nx_n_p0 p0 n0 vss vss nmos_lvt nfin=15 l=42n      $ cross-coupled pair: 5 x 3, ~1/6 of the main cell,
-Nx_p_p0 p0 n0 vring vring pmos_lvt nfin=15 l=42n  $ holds p0 opposite n0 without slowing the edge
-Cf_p0 p0 vss {0.656f*cfac}                         $ 1.370 less a buffer input, set where fast holds (two buffers here, header)
-Nm_n_n0 d_n0 p3 vss vss nmos_lvt nfin=90 l=21n    $ as p0
-Nm_p_n0 d_n0 p3 vring vring pmos_lvt nfin=120 l=21n $ as p0
-Ro_n0 d_n0 n0 {1.2k*rfac}                        $ as p0
-Nx_n_n0 n0 p0 vss vss nmos_lvt nfin=15 l=42n      $ as p0
-Nx_p_n0 n0 p0 vring vring pmos_lvt nfin=15 l=42n  $ as p0
-Cf_n0 n0 vss {0.656f*cfac}                         $ as p0
+Nm_n_p0 d_p0 g_p0 vss vss nmos_lvt nfin=72 l=21n    $ fall: 4 x 18, wide, so Ro (not the device) sets most of the edge
+Nm_p_p0 d_p0 g_p0 vring vring pmos_lvt nfin=96 l=21n $ rise: 4 x 24, P/N 96/72 balances Vtn against |Vtp| sensitivity
+Ro_p0 d_p0 p0 {1.6k*rfac}                        $ threshold-free part of the stage delay; 1.6 k (not 1.5 k): every band ~4 % slower, the bandwidth at ff inside its row
+Nx_n_p0 p0 n0 vss vss nmos_lvt nfin=12 l=21n      $ cross-coupled pair: 12 fins at 21 nm, ~1/7 of the main cell,
+Nx_p_p0 p0 n0 vring vring pmos_lvt nfin=12 l=21n  $ holds p0 opposite n0; its gain starts the ring at 0.30 V cold
+Cf_p0 p0 vss {0.23f*cfac}                         $ 0.944 less a buffer input, set where fast holds (two buffers here, header)
+Nm_n_n0 d_n0 g_n0 vss vss nmos_lvt nfin=72 l=21n    $ as p0
+Nm_p_n0 d_n0 g_n0 vring vring pmos_lvt nfin=96 l=21n $ as p0
+Ro_n0 d_n0 n0 {1.6k*rfac}                        $ as p0
+Nx_n_n0 n0 p0 vss vss nmos_lvt nfin=12 l=21n      $ as p0
+Nx_p_n0 n0 p0 vring vring pmos_lvt nfin=12 l=21n  $ as p0
+Cf_n0 n0 vss {0.23f*cfac}                         $ as p0
 Cw_d_p0 d_p0 vss {cwire}
+Cc_p0 n3 g_p0 {40f*cfac}        $ AC path: 4x the main pair's gate (~10 fF), kac ~ 0.8 of the swing reaches the gate
+Ra_p0 n3 g_p0 {30k*rfac}        $ DC path, kdc = Rb/(Ra+Rb) = 0.5: an inverter at DC, and the start at 0.30 V cold (0.3: 9.9 ns at ff, none at ss -40 C)
+Rb_p0 g_p0 vbias {30k*rfac}     $ to the servo level: the gate's mean sits at the stage's own switching point
+Cw_g_p0 g_p0 vss {cwire}
 Cw_d_n0 d_n0 vss {cwire}
+Cc_n0 p3 g_n0 {40f*cfac}        $ as p0
+Ra_n0 p3 g_n0 {30k*rfac}        $ as p0
+Rb_n0 g_n0 vbias {30k*rfac}     $ as p0
+Cw_g_n0 g_n0 vss {cwire}
 *
 * ---- stage 1: p1 = INV(p0), n1 = INV(n0)
-Nm_n_p1 d_p1 p0 vss vss nmos_lvt nfin=90 l=21n    $ as stage 0
-Nm_p_p1 d_p1 p0 vring vring pmos_lvt nfin=120 l=21n $ as stage 0
-Ro_p1 d_p1 p1 {1.2k*rfac}                        $ as stage 0
-Nx_n_p1 p1 n1 vss vss nmos_lvt nfin=15 l=42n      $ as stage 0
-Nx_p_p1 p1 n1 vring vring pmos_lvt nfin=15 l=42n  $ as stage 0
-Cf_p1 p1 vss {1.370f*cfac}                        $ fixed part of the load: sets band 7 (4.13 GHz at slow, vmid)
-Nm_n_n1 d_n1 n0 vss vss nmos_lvt nfin=90 l=21n    $ as stage 0
-Nm_p_n1 d_n1 n0 vring vring pmos_lvt nfin=120 l=21n $ as stage 0
-Ro_n1 d_n1 n1 {1.2k*rfac}                        $ as stage 0
-Nx_n_n1 n1 p1 vss vss nmos_lvt nfin=15 l=42n      $ as stage 0
-Nx_p_n1 n1 p1 vring vring pmos_lvt nfin=15 l=42n  $ as stage 0
-Cf_n1 n1 vss {1.370f*cfac}                        $ as p1
+Nm_n_p1 d_p1 g_p1 vss vss nmos_lvt nfin=72 l=21n    $ as stage 0
+Nm_p_p1 d_p1 g_p1 vring vring pmos_lvt nfin=96 l=21n $ as stage 0
+Ro_p1 d_p1 p1 {1.6k*rfac}                        $ as stage 0
+Nx_n_p1 p1 n1 vss vss nmos_lvt nfin=12 l=21n      $ as stage 0
+Nx_p_p1 p1 n1 vring vring pmos_lvt nfin=12 l=21n  $ as stage 0
+Cf_p1 p1 vss {0.944f*cfac}                        $ fixed part of the load: sets band 7 (~4.16 GHz at slow, vmid)
+Nm_n_n1 d_n1 g_n1 vss vss nmos_lvt nfin=72 l=21n    $ as stage 0
+Nm_p_n1 d_n1 g_n1 vring vring pmos_lvt nfin=96 l=21n $ as stage 0
+Ro_n1 d_n1 n1 {1.6k*rfac}                        $ as stage 0
+Nx_n_n1 n1 p1 vss vss nmos_lvt nfin=12 l=21n      $ as stage 0
+Nx_p_n1 n1 p1 vring vring pmos_lvt nfin=12 l=21n  $ as stage 0
+Cf_n1 n1 vss {0.944f*cfac}                        $ as p1
 Cw_d_p1 d_p1 vss {cwire}
+Cc_p1 p0 g_p1 {40f*cfac}        $ as p0
+Ra_p1 p0 g_p1 {30k*rfac}        $ as p0
+Rb_p1 g_p1 vbias {30k*rfac}     $ as p0
+Cw_g_p1 g_p1 vss {cwire}
 Cw_d_n1 d_n1 vss {cwire}
+Cc_n1 n0 g_n1 {40f*cfac}        $ as p0
+Ra_n1 n0 g_n1 {30k*rfac}        $ as p0
+Rb_n1 g_n1 vbias {30k*rfac}     $ as p0
+Cw_g_n1 g_n1 vss {cwire}
 *
 * ---- stage 2: p2 = INV(p1), n2 = INV(n1)
-Nm_n_p2 d_p2 p1 vss vss nmos_lvt nfin=90 l=21n    $ as stage 0
-Nm_p_p2 d_p2 p1 vring vring pmos_lvt nfin=120 l=21n $ as stage 0
-Ro_p2 d_p2 p2 {1.2k*rfac}                        $ as stage 0
-Nx_n_p2 p2 n2 vss vss nmos_lvt nfin=15 l=42n      $ as stage 0
-Nx_p_p2 p2 n2 vring vring pmos_lvt nfin=15 l=42n  $ as stage 0
-Cf_p2 p2 vss {0.656f*cfac}                         $ as p0: divider and Q buffers here
-Nm_n_n2 d_n2 n1 vss vss nmos_lvt nfin=90 l=21n    $ as stage 0
-Nm_p_n2 d_n2 n1 vring vring pmos_lvt nfin=120 l=21n $ as stage 0
-Ro_n2 d_n2 n2 {1.2k*rfac}                        $ as stage 0
-Nx_n_n2 n2 p2 vss vss nmos_lvt nfin=15 l=42n      $ as stage 0
-Nx_p_n2 n2 p2 vring vring pmos_lvt nfin=15 l=42n  $ as stage 0
-Cf_n2 n2 vss {0.656f*cfac}                         $ as p0
+Nm_n_p2 d_p2 g_p2 vss vss nmos_lvt nfin=72 l=21n    $ as stage 0
+Nm_p_p2 d_p2 g_p2 vring vring pmos_lvt nfin=96 l=21n $ as stage 0
+Ro_p2 d_p2 p2 {1.6k*rfac}                        $ as stage 0
+Nx_n_p2 p2 n2 vss vss nmos_lvt nfin=12 l=21n      $ as stage 0
+Nx_p_p2 p2 n2 vring vring pmos_lvt nfin=12 l=21n  $ as stage 0
+Cf_p2 p2 vss {0.23f*cfac}                         $ as p0: divider and Q buffers here
+Nm_n_n2 d_n2 g_n2 vss vss nmos_lvt nfin=72 l=21n    $ as stage 0
+Nm_p_n2 d_n2 g_n2 vring vring pmos_lvt nfin=96 l=21n $ as stage 0
+Ro_n2 d_n2 n2 {1.6k*rfac}                        $ as stage 0
+Nx_n_n2 n2 p2 vss vss nmos_lvt nfin=12 l=21n      $ as stage 0
+Nx_p_n2 n2 p2 vring vring pmos_lvt nfin=12 l=21n  $ as stage 0
+Cf_n2 n2 vss {0.23f*cfac}                         $ as p0
 Cw_d_p2 d_p2 vss {cwire}
+Cc_p2 p1 g_p2 {40f*cfac}        $ as p0
+Ra_p2 p1 g_p2 {30k*rfac}        $ as p0
+Rb_p2 g_p2 vbias {30k*rfac}     $ as p0
+Cw_g_p2 g_p2 vss {cwire}
 Cw_d_n2 d_n2 vss {cwire}
+Cc_n2 n1 g_n2 {40f*cfac}        $ as p0
+Ra_n2 n1 g_n2 {30k*rfac}        $ as p0
+Rb_n2 g_n2 vbias {30k*rfac}     $ as p0
+Cw_g_n2 g_n2 vss {cwire}
 *
 * ---- stage 3: p3 = INV(p2), n3 = INV(n2)
-Nm_n_p3 d_p3 p2 vss vss nmos_lvt nfin=90 l=21n    $ as stage 0
-Nm_p_p3 d_p3 p2 vring vring pmos_lvt nfin=120 l=21n $ as stage 0
-Ro_p3 d_p3 p3 {1.2k*rfac}                        $ as stage 0
-Nx_n_p3 p3 n3 vss vss nmos_lvt nfin=15 l=42n      $ as stage 0
-Nx_p_p3 p3 n3 vring vring pmos_lvt nfin=15 l=42n  $ as stage 0
-Cf_p3 p3 vss {1.370f*cfac}                        $ as p1
-Nm_n_n3 d_n3 n2 vss vss nmos_lvt nfin=90 l=21n    $ as stage 0
-Nm_p_n3 d_n3 n2 vring vring pmos_lvt nfin=120 l=21n $ as stage 0
-Ro_n3 d_n3 n3 {1.2k*rfac}                        $ as stage 0
-Nx_n_n3 n3 p3 vss vss nmos_lvt nfin=15 l=42n      $ as stage 0
-Nx_p_n3 n3 p3 vring vring pmos_lvt nfin=15 l=42n  $ as stage 0
-Cf_n3 n3 vss {1.370f*cfac}                        $ as p1
+Nm_n_p3 d_p3 g_p3 vss vss nmos_lvt nfin=72 l=21n    $ as stage 0
+Nm_p_p3 d_p3 g_p3 vring vring pmos_lvt nfin=96 l=21n $ as stage 0
+Ro_p3 d_p3 p3 {1.6k*rfac}                        $ as stage 0
+Nx_n_p3 p3 n3 vss vss nmos_lvt nfin=12 l=21n      $ as stage 0
+Nx_p_p3 p3 n3 vring vring pmos_lvt nfin=12 l=21n  $ as stage 0
+Cf_p3 p3 vss {0.944f*cfac}                        $ as p1
+Nm_n_n3 d_n3 g_n3 vss vss nmos_lvt nfin=72 l=21n    $ as stage 0
+Nm_p_n3 d_n3 g_n3 vring vring pmos_lvt nfin=96 l=21n $ as stage 0
+Ro_n3 d_n3 n3 {1.6k*rfac}                        $ as stage 0
+Nx_n_n3 n3 p3 vss vss nmos_lvt nfin=12 l=21n      $ as stage 0
+Nx_p_n3 n3 p3 vring vring pmos_lvt nfin=12 l=21n  $ as stage 0
+Cf_n3 n3 vss {0.944f*cfac}                        $ as p1
 Cw_d_p3 d_p3 vss {cwire}
+Cc_p3 p2 g_p3 {40f*cfac}        $ as p0
+Ra_p3 p2 g_p3 {30k*rfac}        $ as p0
+Rb_p3 g_p3 vbias {30k*rfac}     $ as p0
+Cw_g_p3 g_p3 vss {cwire}
 Cw_d_n3 d_n3 vss {cwire}
+Cc_n3 n2 g_n3 {40f*cfac}        $ as p0
+Ra_n3 n2 g_n3 {30k*rfac}        $ as p0
+Rb_n3 g_n3 vbias {30k*rfac}     $ as p0
+Cw_g_n3 g_n3 vss {cwire}
+*
+* ---- servo level vbias (the stages' switching point, threshold-tracking). Each gate is
+* g = kdc p(k-1) + (1 - kdc) vbias at DC (kdc = 0.5) and kac p(k-1) at the ring's frequency,
+* so its mean is kdc <p> + (1 - kdc) vbias with <p> = vring/2 for a 50 % output. The replica
+* inverter (the main inverter's 72 / 96 fins) has the same network on its gate, from vhalf
+* (vring/2) instead of <p>, and its output on vbias closes the loop: its gate settles at its
+* own switching point Vm, so every stage's gate mean does too, whatever Vtn and |Vtp| are.
+* A shift that moves Vm by dVm moves vbias by dVm / (1 - kdc), and with it every gate by dVm,
+* so each device's overdrive, and with it the whole waveform, stays put (balance) while the
+* edges keep the stage's drive (tuning). Loop error: kdc (vring/2 - Vm) / (A (1 - kdc)) with
+* the replica's gain A, about 1 mV for a 30 mV shift; the replica is full size so that the
+* stages' Ra + Rb network (8 x 60 k) moves vbias by under 10 % of a shift.
+Nr_n vbias g_rep vss vss nmos_lvt nfin=72 l=21n     $ replica of the main NMOS: same fins, same switching point
+Nr_p vbias g_rep vring vring pmos_lvt nfin=96 l=21n $ replica of the main PMOS
+Rh1 vring vhalf {40k*rfac}                        $ vring/2 with a 20 k source: 5 uA at 0.40 V
+Rh2 vhalf vss {40k*rfac}                          $ as Rh1
+Rra vhalf g_rep {10k*rfac}                         $ 10 k + the divider's 20 k = 30 k: the stages' Ra
+Rrb g_rep vbias {30k*rfac}                         $ the stages' Rb
+Cbias vbias vss {100f*cfac}                        $ holds vbias against the stages' Rb currents at the ring's frequency
+Cw_vbias vbias vss {cwire}
+Cw_g_rep g_rep vss {cwire}
+Cw_vhalf vhalf vss {cwire}
 *
 * ---- enable: en = 0 pulls p0 to vss and n0 to vring. Each forcing device beats the main
 * inverter that fights it (that current is limited by Ro to vring/1.5k); the same pair of devices,
 * held off, sits on every other output so that all eight outputs see the same load.
-Nf_n_p0 p0 enb vss vss nmos_lvt nfin=40 l=21n      $ force p0 low: 5 x 8, gate at vdd, > 4x the Ro-limited current
-Nf_p_p0 p0 vdd vring vring pmos_lvt nfin=40 l=21n  $ dummy (off): load matches n0's forcing PMOS
-Nf_n_n0 n0 vss vss vss nmos_lvt nfin=40 l=21n      $ dummy (off): load matches p0's forcing NMOS
-Nf_p_n0 n0 en vring vring pmos_lvt nfin=40 l=21n   $ force n0 to vring: Vsg = vring, beats the Ro-limited pull-down
-Nf_p_p1 p1 vdd vring vring pmos_lvt nfin=40 l=21n  $ dummy (off)
-Nf_n_p1 p1 vss vss vss nmos_lvt nfin=40 l=21n      $ dummy (off)
-Nf_p_n1 n1 vdd vring vring pmos_lvt nfin=40 l=21n  $ dummy (off)
-Nf_n_n1 n1 vss vss vss nmos_lvt nfin=40 l=21n      $ dummy (off)
-Nf_p_p2 p2 vdd vring vring pmos_lvt nfin=40 l=21n  $ dummy (off)
-Nf_n_p2 p2 vss vss vss nmos_lvt nfin=40 l=21n      $ dummy (off)
-Nf_p_n2 n2 vdd vring vring pmos_lvt nfin=40 l=21n  $ dummy (off)
-Nf_n_n2 n2 vss vss vss nmos_lvt nfin=40 l=21n      $ dummy (off)
-Nf_p_p3 p3 vdd vring vring pmos_lvt nfin=40 l=21n  $ dummy (off)
-Nf_n_p3 p3 vss vss vss nmos_lvt nfin=40 l=21n      $ dummy (off)
-Nf_p_n3 n3 vdd vring vring pmos_lvt nfin=40 l=21n  $ dummy (off)
-Nf_n_n3 n3 vss vss vss nmos_lvt nfin=40 l=21n      $ dummy (off)
+Nf_n_p0 p0 enb vss vss nmos_lvt nfin=32 l=21n      $ force p0 low: 4 x 8, gate at vdd, > 4x the Ro-limited current
+Nf_p_p0 p0 vdd vring vring pmos_lvt nfin=32 l=21n  $ dummy (off): load matches n0's forcing PMOS
+Nf_n_n0 n0 vss vss vss nmos_lvt nfin=32 l=21n      $ dummy (off): load matches p0's forcing NMOS
+Nf_p_n0 n0 en vring vring pmos_lvt nfin=32 l=21n   $ force n0 to vring: Vsg = vring, beats the Ro-limited pull-down
+Nf_p_p1 p1 vdd vring vring pmos_lvt nfin=32 l=21n  $ dummy (off)
+Nf_n_p1 p1 vss vss vss nmos_lvt nfin=32 l=21n      $ dummy (off)
+Nf_p_n1 n1 vdd vring vring pmos_lvt nfin=32 l=21n  $ dummy (off)
+Nf_n_n1 n1 vss vss vss nmos_lvt nfin=32 l=21n      $ dummy (off)
+Nf_p_p2 p2 vdd vring vring pmos_lvt nfin=32 l=21n  $ dummy (off)
+Nf_n_p2 p2 vss vss vss nmos_lvt nfin=32 l=21n      $ dummy (off)
+Nf_p_n2 n2 vdd vring vring pmos_lvt nfin=32 l=21n  $ dummy (off)
+Nf_n_n2 n2 vss vss vss nmos_lvt nfin=32 l=21n      $ dummy (off)
+Nf_p_p3 p3 vdd vring vring pmos_lvt nfin=32 l=21n  $ dummy (off)
+Nf_n_p3 p3 vss vss vss nmos_lvt nfin=32 l=21n      $ dummy (off)
+Nf_p_n3 n3 vdd vring vring pmos_lvt nfin=32 l=21n  $ dummy (off)
+Nf_n_n3 n3 vss vss vss nmos_lvt nfin=32 l=21n      $ dummy (off)
 *
 * ---- band bank: output -> switch (gate in_j) -> segment capacitor; plate ground (gate out_j)
 Ns_p0_1 p0 in1 s_p0_1 vss nmos_lvt nfin=3 l=21n $ switch, ~4 fins per fF: on-R x C ~1.5 ps; junctions counted in the segment
-Cb_p0_1 s_p0_1 vss {1.069f*cfac}               $ segment 1: with its switch's junctions and its wire, (r - 1) r^6 x the top band's load, r = 1.067
+Cb_p0_1 s_p0_1 vss {0.794f*cfac}               $ segment 1: with its switch's junctions and its wire, (r - 1) r^6 x the top band's load, r = 1.067
 Ng_p0_1 s_p0_1 out1 vss vss nmos_lvt nfin=1 l=21n $ minimum: grounds the plate while the segment is out
 Cw_s_p0_1 s_p0_1 vss {cwire}
 Ns_p0_2 p0 in2 s_p0_2 vss nmos_lvt nfin=3 l=21n $ switch, ~4 fins per fF: on-R x C ~1.5 ps; junctions counted in the segment
-Cb_p0_2 s_p0_2 vss {0.982f*cfac}               $ segment 2: with its switch's junctions and its wire, (r - 1) r^5 x the top band's load, r = 1.067
+Cb_p0_2 s_p0_2 vss {0.724f*cfac}               $ segment 2: with its switch's junctions and its wire, (r - 1) r^5 x the top band's load, r = 1.067
 Ng_p0_2 s_p0_2 out2 vss vss nmos_lvt nfin=1 l=21n $ minimum: grounds the plate while the segment is out
 Cw_s_p0_2 s_p0_2 vss {cwire}
 Ns_p0_3 p0 in3 s_p0_3 vss nmos_lvt nfin=3 l=21n $ switch, ~4 fins per fF: on-R x C ~1.5 ps; junctions counted in the segment
-Cb_p0_3 s_p0_3 vss {0.899f*cfac}               $ segment 3: with its switch's junctions and its wire, (r - 1) r^4 x the top band's load, r = 1.067
+Cb_p0_3 s_p0_3 vss {0.658f*cfac}               $ segment 3: with its switch's junctions and its wire, (r - 1) r^4 x the top band's load, r = 1.067
 Ng_p0_3 s_p0_3 out3 vss vss nmos_lvt nfin=1 l=21n $ minimum: grounds the plate while the segment is out
 Cw_s_p0_3 s_p0_3 vss {cwire}
 Ns_p0_4 p0 in4 s_p0_4 vss nmos_lvt nfin=3 l=21n $ switch, ~4 fins per fF: on-R x C ~1.5 ps; junctions counted in the segment
-Cb_p0_4 s_p0_4 vss {0.821f*cfac}               $ segment 4: with its switch's junctions and its wire, (r - 1) r^3 x the top band's load, r = 1.067
+Cb_p0_4 s_p0_4 vss {0.596f*cfac}               $ segment 4: with its switch's junctions and its wire, (r - 1) r^3 x the top band's load, r = 1.067
 Ng_p0_4 s_p0_4 out4 vss vss nmos_lvt nfin=1 l=21n $ minimum: grounds the plate while the segment is out
 Cw_s_p0_4 s_p0_4 vss {cwire}
 Ns_p0_5 p0 in5 s_p0_5 vss nmos_lvt nfin=2 l=21n $ switch, ~4 fins per fF: on-R x C ~1.5 ps; junctions counted in the segment
-Cb_p0_5 s_p0_5 vss {0.787f*cfac}               $ segment 5: with its switch's junctions and its wire, (r - 1) r^2 x the top band's load, r = 1.067
+Cb_p0_5 s_p0_5 vss {0.574f*cfac}               $ segment 5: with its switch's junctions and its wire, (r - 1) r^2 x the top band's load, r = 1.067
 Ng_p0_5 s_p0_5 out5 vss vss nmos_lvt nfin=1 l=21n $ minimum: grounds the plate while the segment is out
 Cw_s_p0_5 s_p0_5 vss {cwire}
 Ns_p0_6 p0 in6 s_p0_6 vss nmos_lvt nfin=2 l=21n $ switch, ~4 fins per fF: on-R x C ~1.5 ps; junctions counted in the segment
-Cb_p0_6 s_p0_6 vss {0.718f*cfac}               $ segment 6: with its switch's junctions and its wire, (r - 1) r^1 x the top band's load, r = 1.067
+Cb_p0_6 s_p0_6 vss {0.519f*cfac}               $ segment 6: with its switch's junctions and its wire, (r - 1) r^1 x the top band's load, r = 1.067
 Ng_p0_6 s_p0_6 out6 vss vss nmos_lvt nfin=1 l=21n $ minimum: grounds the plate while the segment is out
 Cw_s_p0_6 s_p0_6 vss {cwire}
 Ns_p0_7 p0 in7 s_p0_7 vss nmos_lvt nfin=2 l=21n $ switch, ~4 fins per fF: on-R x C ~1.5 ps; junctions counted in the segment
-Cb_p0_7 s_p0_7 vss {0.655f*cfac}               $ segment 7: with its switch's junctions and its wire, (r - 1) r^0 x the top band's load, r = 1.067
+Cb_p0_7 s_p0_7 vss {0.469f*cfac}               $ segment 7: with its switch's junctions and its wire, (r - 1) r^0 x the top band's load, r = 1.067
 Ng_p0_7 s_p0_7 out7 vss vss nmos_lvt nfin=1 l=21n $ minimum: grounds the plate while the segment is out
 Cw_s_p0_7 s_p0_7 vss {cwire}
 Ns_n0_1 n0 in1 s_n0_1 vss nmos_lvt nfin=3 l=21n $ as p0
-Cb_n0_1 s_n0_1 vss {1.069f*cfac}               $ as p0
+Cb_n0_1 s_n0_1 vss {0.794f*cfac}               $ as p0
 Ng_n0_1 s_n0_1 out1 vss vss nmos_lvt nfin=1 l=21n $ as p0
 Cw_s_n0_1 s_n0_1 vss {cwire}
 Ns_n0_2 n0 in2 s_n0_2 vss nmos_lvt nfin=3 l=21n $ as p0
-Cb_n0_2 s_n0_2 vss {0.982f*cfac}               $ as p0
+Cb_n0_2 s_n0_2 vss {0.724f*cfac}               $ as p0
 Ng_n0_2 s_n0_2 out2 vss vss nmos_lvt nfin=1 l=21n $ as p0
 Cw_s_n0_2 s_n0_2 vss {cwire}
 Ns_n0_3 n0 in3 s_n0_3 vss nmos_lvt nfin=3 l=21n $ as p0
-Cb_n0_3 s_n0_3 vss {0.899f*cfac}               $ as p0
+Cb_n0_3 s_n0_3 vss {0.658f*cfac}               $ as p0
 Ng_n0_3 s_n0_3 out3 vss vss nmos_lvt nfin=1 l=21n $ as p0
 Cw_s_n0_3 s_n0_3 vss {cwire}
 Ns_n0_4 n0 in4 s_n0_4 vss nmos_lvt nfin=3 l=21n $ as p0
-Cb_n0_4 s_n0_4 vss {0.821f*cfac}               $ as p0
+Cb_n0_4 s_n0_4 vss {0.596f*cfac}               $ as p0
 Ng_n0_4 s_n0_4 out4 vss vss nmos_lvt nfin=1 l=21n $ as p0
 Cw_s_n0_4 s_n0_4 vss {cwire}
 Ns_n0_5 n0 in5 s_n0_5 vss nmos_lvt nfin=2 l=21n $ as p0
-Cb_n0_5 s_n0_5 vss {0.787f*cfac}               $ as p0
+Cb_n0_5 s_n0_5 vss {0.574f*cfac}               $ as p0
 Ng_n0_5 s_n0_5 out5 vss vss nmos_lvt nfin=1 l=21n $ as p0
 Cw_s_n0_5 s_n0_5 vss {cwire}
 Ns_n0_6 n0 in6 s_n0_6 vss nmos_lvt nfin=2 l=21n $ as p0
-Cb_n0_6 s_n0_6 vss {0.718f*cfac}               $ as p0
+Cb_n0_6 s_n0_6 vss {0.519f*cfac}               $ as p0
 Ng_n0_6 s_n0_6 out6 vss vss nmos_lvt nfin=1 l=21n $ as p0
 Cw_s_n0_6 s_n0_6 vss {cwire}
 Ns_n0_7 n0 in7 s_n0_7 vss nmos_lvt nfin=2 l=21n $ as p0
-Cb_n0_7 s_n0_7 vss {0.655f*cfac}               $ as p0
+Cb_n0_7 s_n0_7 vss {0.469f*cfac}               $ as p0
 Ng_n0_7 s_n0_7 out7 vss vss nmos_lvt nfin=1 l=21n $ as p0
 Cw_s_n0_7 s_n0_7 vss {cwire}
 Ns_p1_1 p1 in1 s_p1_1 vss nmos_lvt nfin=3 l=21n $ as p0
-Cb_p1_1 s_p1_1 vss {1.069f*cfac}               $ as p0
+Cb_p1_1 s_p1_1 vss {0.794f*cfac}               $ as p0
 Ng_p1_1 s_p1_1 out1 vss vss nmos_lvt nfin=1 l=21n $ as p0
 Cw_s_p1_1 s_p1_1 vss {cwire}
 Ns_p1_2 p1 in2 s_p1_2 vss nmos_lvt nfin=3 l=21n $ as p0
-Cb_p1_2 s_p1_2 vss {0.982f*cfac}               $ as p0
+Cb_p1_2 s_p1_2 vss {0.724f*cfac}               $ as p0
 Ng_p1_2 s_p1_2 out2 vss vss nmos_lvt nfin=1 l=21n $ as p0
 Cw_s_p1_2 s_p1_2 vss {cwire}
 Ns_p1_3 p1 in3 s_p1_3 vss nmos_lvt nfin=3 l=21n $ as p0
-Cb_p1_3 s_p1_3 vss {0.899f*cfac}               $ as p0
+Cb_p1_3 s_p1_3 vss {0.658f*cfac}               $ as p0
 Ng_p1_3 s_p1_3 out3 vss vss nmos_lvt nfin=1 l=21n $ as p0
 Cw_s_p1_3 s_p1_3 vss {cwire}
 Ns_p1_4 p1 in4 s_p1_4 vss nmos_lvt nfin=3 l=21n $ as p0
-Cb_p1_4 s_p1_4 vss {0.821f*cfac}               $ as p0
+Cb_p1_4 s_p1_4 vss {0.596f*cfac}               $ as p0
 Ng_p1_4 s_p1_4 out4 vss vss nmos_lvt nfin=1 l=21n $ as p0
 Cw_s_p1_4 s_p1_4 vss {cwire}
 Ns_p1_5 p1 in5 s_p1_5 vss nmos_lvt nfin=2 l=21n $ as p0
-Cb_p1_5 s_p1_5 vss {0.787f*cfac}               $ as p0
+Cb_p1_5 s_p1_5 vss {0.574f*cfac}               $ as p0
 Ng_p1_5 s_p1_5 out5 vss vss nmos_lvt nfin=1 l=21n $ as p0
 Cw_s_p1_5 s_p1_5 vss {cwire}
 Ns_p1_6 p1 in6 s_p1_6 vss nmos_lvt nfin=2 l=21n $ as p0
-Cb_p1_6 s_p1_6 vss {0.718f*cfac}               $ as p0
+Cb_p1_6 s_p1_6 vss {0.519f*cfac}               $ as p0
 Ng_p1_6 s_p1_6 out6 vss vss nmos_lvt nfin=1 l=21n $ as p0
 Cw_s_p1_6 s_p1_6 vss {cwire}
 Ns_p1_7 p1 in7 s_p1_7 vss nmos_lvt nfin=2 l=21n $ as p0
-Cb_p1_7 s_p1_7 vss {0.655f*cfac}               $ as p0
+Cb_p1_7 s_p1_7 vss {0.469f*cfac}               $ as p0
 Ng_p1_7 s_p1_7 out7 vss vss nmos_lvt nfin=1 l=21n $ as p0
 Cw_s_p1_7 s_p1_7 vss {cwire}
 Ns_n1_1 n1 in1 s_n1_1 vss nmos_lvt nfin=3 l=21n $ as p0
-Cb_n1_1 s_n1_1 vss {1.069f*cfac}               $ as p0
+Cb_n1_1 s_n1_1 vss {0.794f*cfac}               $ as p0
 Ng_n1_1 s_n1_1 out1 vss vss nmos_lvt nfin=1 l=21n $ as p0
 Cw_s_n1_1 s_n1_1 vss {cwire}
 Ns_n1_2 n1 in2 s_n1_2 vss nmos_lvt nfin=3 l=21n $ as p0
-Cb_n1_2 s_n1_2 vss {0.982f*cfac}               $ as p0
+Cb_n1_2 s_n1_2 vss {0.724f*cfac}               $ as p0
 Ng_n1_2 s_n1_2 out2 vss vss nmos_lvt nfin=1 l=21n $ as p0
 Cw_s_n1_2 s_n1_2 vss {cwire}
 Ns_n1_3 n1 in3 s_n1_3 vss nmos_lvt nfin=3 l=21n $ as p0
-Cb_n1_3 s_n1_3 vss {0.899f*cfac}               $ as p0
+Cb_n1_3 s_n1_3 vss {0.658f*cfac}               $ as p0
 Ng_n1_3 s_n1_3 out3 vss vss nmos_lvt nfin=1 l=21n $ as p0
 Cw_s_n1_3 s_n1_3 vss {cwire}
 Ns_n1_4 n1 in4 s_n1_4 vss nmos_lvt nfin=3 l=21n $ as p0
-Cb_n1_4 s_n1_4 vss {0.821f*cfac}               $ as p0
+Cb_n1_4 s_n1_4 vss {0.596f*cfac}               $ as p0
 Ng_n1_4 s_n1_4 out4 vss vss nmos_lvt nfin=1 l=21n $ as p0
 Cw_s_n1_4 s_n1_4 vss {cwire}
 Ns_n1_5 n1 in5 s_n1_5 vss nmos_lvt nfin=2 l=21n $ as p0
-Cb_n1_5 s_n1_5 vss {0.787f*cfac}               $ as p0
+Cb_n1_5 s_n1_5 vss {0.574f*cfac}               $ as p0
 Ng_n1_5 s_n1_5 out5 vss vss nmos_lvt nfin=1 l=21n $ as p0
 Cw_s_n1_5 s_n1_5 vss {cwire}
 Ns_n1_6 n1 in6 s_n1_6 vss nmos_lvt nfin=2 l=21n $ as p0
-Cb_n1_6 s_n1_6 vss {0.718f*cfac}               $ as p0
+Cb_n1_6 s_n1_6 vss {0.519f*cfac}               $ as p0
 Ng_n1_6 s_n1_6 out6 vss vss nmos_lvt nfin=1 l=21n $ as p0
 Cw_s_n1_6 s_n1_6 vss {cwire}
 Ns_n1_7 n1 in7 s_n1_7 vss nmos_lvt nfin=2 l=21n $ as p0
-Cb_n1_7 s_n1_7 vss {0.655f*cfac}               $ as p0
+Cb_n1_7 s_n1_7 vss {0.469f*cfac}               $ as p0
 Ng_n1_7 s_n1_7 out7 vss vss nmos_lvt nfin=1 l=21n $ as p0
 Cw_s_n1_7 s_n1_7 vss {cwire}
 Ns_p2_1 p2 in1 s_p2_1 vss nmos_lvt nfin=3 l=21n $ as p0
-Cb_p2_1 s_p2_1 vss {1.069f*cfac}               $ as p0
+Cb_p2_1 s_p2_1 vss {0.794f*cfac}               $ as p0
 Ng_p2_1 s_p2_1 out1 vss vss nmos_lvt nfin=1 l=21n $ as p0
 Cw_s_p2_1 s_p2_1 vss {cwire}
 Ns_p2_2 p2 in2 s_p2_2 vss nmos_lvt nfin=3 l=21n $ as p0
-Cb_p2_2 s_p2_2 vss {0.982f*cfac}               $ as p0
+Cb_p2_2 s_p2_2 vss {0.724f*cfac}               $ as p0
 Ng_p2_2 s_p2_2 out2 vss vss nmos_lvt nfin=1 l=21n $ as p0
 Cw_s_p2_2 s_p2_2 vss {cwire}
 Ns_p2_3 p2 in3 s_p2_3 vss nmos_lvt nfin=3 l=21n $ as p0
-Cb_p2_3 s_p2_3 vss {0.899f*cfac}               $ as p0
+Cb_p2_3 s_p2_3 vss {0.658f*cfac}               $ as p0
 Ng_p2_3 s_p2_3 out3 vss vss nmos_lvt nfin=1 l=21n $ as p0
 Cw_s_p2_3 s_p2_3 vss {cwire}
 Ns_p2_4 p2 in4 s_p2_4 vss nmos_lvt nfin=3 l=21n $ as p0
-Cb_p2_4 s_p2_4 vss {0.821f*cfac}               $ as p0
+Cb_p2_4 s_p2_4 vss {0.596f*cfac}               $ as p0
 Ng_p2_4 s_p2_4 out4 vss vss nmos_lvt nfin=1 l=21n $ as p0
 Cw_s_p2_4 s_p2_4 vss {cwire}
 Ns_p2_5 p2 in5 s_p2_5 vss nmos_lvt nfin=2 l=21n $ as p0
-Cb_p2_5 s_p2_5 vss {0.787f*cfac}               $ as p0
+Cb_p2_5 s_p2_5 vss {0.574f*cfac}               $ as p0
 Ng_p2_5 s_p2_5 out5 vss vss nmos_lvt nfin=1 l=21n $ as p0
 Cw_s_p2_5 s_p2_5 vss {cwire}
 Ns_p2_6 p2 in6 s_p2_6 vss nmos_lvt nfin=2 l=21n $ as p0
-Cb_p2_6 s_p2_6 vss {0.718f*cfac}               $ as p0
+Cb_p2_6 s_p2_6 vss {0.519f*cfac}               $ as p0
 Ng_p2_6 s_p2_6 out6 vss vss nmos_lvt nfin=1 l=21n $ as p0
 Cw_s_p2_6 s_p2_6 vss {cwire}
 Ns_p2_7 p2 in7 s_p2_7 vss nmos_lvt nfin=2 l=21n $ as p0
-Cb_p2_7 s_p2_7 vss {0.655f*cfac}               $ as p0
+Cb_p2_7 s_p2_7 vss {0.469f*cfac}               $ as p0
 Ng_p2_7 s_p2_7 out7 vss vss nmos_lvt nfin=1 l=21n $ as p0
 Cw_s_p2_7 s_p2_7 vss {cwire}
 Ns_n2_1 n2 in1 s_n2_1 vss nmos_lvt nfin=3 l=21n $ as p0
-Cb_n2_1 s_n2_1 vss {1.069f*cfac}               $ as p0
+Cb_n2_1 s_n2_1 vss {0.794f*cfac}               $ as p0
 Ng_n2_1 s_n2_1 out1 vss vss nmos_lvt nfin=1 l=21n $ as p0
 Cw_s_n2_1 s_n2_1 vss {cwire}
 Ns_n2_2 n2 in2 s_n2_2 vss nmos_lvt nfin=3 l=21n $ as p0
-Cb_n2_2 s_n2_2 vss {0.982f*cfac}               $ as p0
+Cb_n2_2 s_n2_2 vss {0.724f*cfac}               $ as p0
 Ng_n2_2 s_n2_2 out2 vss vss nmos_lvt nfin=1 l=21n $ as p0
 Cw_s_n2_2 s_n2_2 vss {cwire}
 Ns_n2_3 n2 in3 s_n2_3 vss nmos_lvt nfin=3 l=21n $ as p0
-Cb_n2_3 s_n2_3 vss {0.899f*cfac}               $ as p0
+Cb_n2_3 s_n2_3 vss {0.658f*cfac}               $ as p0
 Ng_n2_3 s_n2_3 out3 vss vss nmos_lvt nfin=1 l=21n $ as p0
 Cw_s_n2_3 s_n2_3 vss {cwire}
 Ns_n2_4 n2 in4 s_n2_4 vss nmos_lvt nfin=3 l=21n $ as p0
-Cb_n2_4 s_n2_4 vss {0.821f*cfac}               $ as p0
+Cb_n2_4 s_n2_4 vss {0.596f*cfac}               $ as p0
 Ng_n2_4 s_n2_4 out4 vss vss nmos_lvt nfin=1 l=21n $ as p0
 Cw_s_n2_4 s_n2_4 vss {cwire}
 Ns_n2_5 n2 in5 s_n2_5 vss nmos_lvt nfin=2 l=21n $ as p0
-Cb_n2_5 s_n2_5 vss {0.787f*cfac}               $ as p0
+Cb_n2_5 s_n2_5 vss {0.574f*cfac}               $ as p0
 Ng_n2_5 s_n2_5 out5 vss vss nmos_lvt nfin=1 l=21n $ as p0
 Cw_s_n2_5 s_n2_5 vss {cwire}
 Ns_n2_6 n2 in6 s_n2_6 vss nmos_lvt nfin=2 l=21n $ as p0
-Cb_n2_6 s_n2_6 vss {0.718f*cfac}               $ as p0
+Cb_n2_6 s_n2_6 vss {0.519f*cfac}               $ as p0
 Ng_n2_6 s_n2_6 out6 vss vss nmos_lvt nfin=1 l=21n $ as p0
 Cw_s_n2_6 s_n2_6 vss {cwire}
 Ns_n2_7 n2 in7 s_n2_7 vss nmos_lvt nfin=2 l=21n $ as p0
-Cb_n2_7 s_n2_7 vss {0.655f*cfac}               $ as p0
+Cb_n2_7 s_n2_7 vss {0.469f*cfac}               $ as p0
 Ng_n2_7 s_n2_7 out7 vss vss nmos_lvt nfin=1 l=21n $ as p0
 Cw_s_n2_7 s_n2_7 vss {cwire}
 Ns_p3_1 p3 in1 s_p3_1 vss nmos_lvt nfin=3 l=21n $ as p0
-Cb_p3_1 s_p3_1 vss {1.069f*cfac}               $ as p0
+Cb_p3_1 s_p3_1 vss {0.794f*cfac}               $ as p0
 Ng_p3_1 s_p3_1 out1 vss vss nmos_lvt nfin=1 l=21n $ as p0
 Cw_s_p3_1 s_p3_1 vss {cwire}
 Ns_p3_2 p3 in2 s_p3_2 vss nmos_lvt nfin=3 l=21n $ as p0
-Cb_p3_2 s_p3_2 vss {0.982f*cfac}               $ as p0
+Cb_p3_2 s_p3_2 vss {0.724f*cfac}               $ as p0
 Ng_p3_2 s_p3_2 out2 vss vss nmos_lvt nfin=1 l=21n $ as p0
 Cw_s_p3_2 s_p3_2 vss {cwire}
 Ns_p3_3 p3 in3 s_p3_3 vss nmos_lvt nfin=3 l=21n $ as p0
-Cb_p3_3 s_p3_3 vss {0.899f*cfac}               $ as p0
+Cb_p3_3 s_p3_3 vss {0.658f*cfac}               $ as p0
 Ng_p3_3 s_p3_3 out3 vss vss nmos_lvt nfin=1 l=21n $ as p0
 Cw_s_p3_3 s_p3_3 vss {cwire}
 Ns_p3_4 p3 in4 s_p3_4 vss nmos_lvt nfin=3 l=21n $ as p0
-Cb_p3_4 s_p3_4 vss {0.821f*cfac}               $ as p0
+Cb_p3_4 s_p3_4 vss {0.596f*cfac}               $ as p0
 Ng_p3_4 s_p3_4 out4 vss vss nmos_lvt nfin=1 l=21n $ as p0
 Cw_s_p3_4 s_p3_4 vss {cwire}
 Ns_p3_5 p3 in5 s_p3_5 vss nmos_lvt nfin=2 l=21n $ as p0
-Cb_p3_5 s_p3_5 vss {0.787f*cfac}               $ as p0
+Cb_p3_5 s_p3_5 vss {0.574f*cfac}               $ as p0
 Ng_p3_5 s_p3_5 out5 vss vss nmos_lvt nfin=1 l=21n $ as p0
 Cw_s_p3_5 s_p3_5 vss {cwire}
 Ns_p3_6 p3 in6 s_p3_6 vss nmos_lvt nfin=2 l=21n $ as p0
-Cb_p3_6 s_p3_6 vss {0.718f*cfac}               $ as p0
+Cb_p3_6 s_p3_6 vss {0.519f*cfac}               $ as p0
 Ng_p3_6 s_p3_6 out6 vss vss nmos_lvt nfin=1 l=21n $ as p0
 Cw_s_p3_6 s_p3_6 vss {cwire}
 Ns_p3_7 p3 in7 s_p3_7 vss nmos_lvt nfin=2 l=21n $ as p0
-Cb_p3_7 s_p3_7 vss {0.655f*cfac}               $ as p0
+Cb_p3_7 s_p3_7 vss {0.469f*cfac}               $ as p0
 Ng_p3_7 s_p3_7 out7 vss vss nmos_lvt nfin=1 l=21n $ as p0
 Cw_s_p3_7 s_p3_7 vss {cwire}
 Ns_n3_1 n3 in1 s_n3_1 vss nmos_lvt nfin=3 l=21n $ as p0
-Cb_n3_1 s_n3_1 vss {1.069f*cfac}               $ as p0
+Cb_n3_1 s_n3_1 vss {0.794f*cfac}               $ as p0
 Ng_n3_1 s_n3_1 out1 vss vss nmos_lvt nfin=1 l=21n $ as p0
 Cw_s_n3_1 s_n3_1 vss {cwire}
 Ns_n3_2 n3 in2 s_n3_2 vss nmos_lvt nfin=3 l=21n $ as p0
-Cb_n3_2 s_n3_2 vss {0.982f*cfac}               $ as p0
+Cb_n3_2 s_n3_2 vss {0.724f*cfac}               $ as p0
 Ng_n3_2 s_n3_2 out2 vss vss nmos_lvt nfin=1 l=21n $ as p0
 Cw_s_n3_2 s_n3_2 vss {cwire}
 Ns_n3_3 n3 in3 s_n3_3 vss nmos_lvt nfin=3 l=21n $ as p0
-Cb_n3_3 s_n3_3 vss {0.899f*cfac}               $ as p0
+Cb_n3_3 s_n3_3 vss {0.658f*cfac}               $ as p0
 Ng_n3_3 s_n3_3 out3 vss vss nmos_lvt nfin=1 l=21n $ as p0
 Cw_s_n3_3 s_n3_3 vss {cwire}
 Ns_n3_4 n3 in4 s_n3_4 vss nmos_lvt nfin=3 l=21n $ as p0
-Cb_n3_4 s_n3_4 vss {0.821f*cfac}               $ as p0
+Cb_n3_4 s_n3_4 vss {0.596f*cfac}               $ as p0
 Ng_n3_4 s_n3_4 out4 vss vss nmos_lvt nfin=1 l=21n $ as p0
 Cw_s_n3_4 s_n3_4 vss {cwire}
 Ns_n3_5 n3 in5 s_n3_5 vss nmos_lvt nfin=2 l=21n $ as p0
-Cb_n3_5 s_n3_5 vss {0.787f*cfac}               $ as p0
+Cb_n3_5 s_n3_5 vss {0.574f*cfac}               $ as p0
 Ng_n3_5 s_n3_5 out5 vss vss nmos_lvt nfin=1 l=21n $ as p0
 Cw_s_n3_5 s_n3_5 vss {cwire}
 Ns_n3_6 n3 in6 s_n3_6 vss nmos_lvt nfin=2 l=21n $ as p0
-Cb_n3_6 s_n3_6 vss {0.718f*cfac}               $ as p0
+Cb_n3_6 s_n3_6 vss {0.519f*cfac}               $ as p0
 Ng_n3_6 s_n3_6 out6 vss vss nmos_lvt nfin=1 l=21n $ as p0
 Cw_s_n3_6 s_n3_6 vss {cwire}
 Ns_n3_7 n3 in7 s_n3_7 vss nmos_lvt nfin=2 l=21n $ as p0
-Cb_n3_7 s_n3_7 vss {0.655f*cfac}               $ as p0
+Cb_n3_7 s_n3_7 vss {0.469f*cfac}               $ as p0
 Ng_n3_7 s_n3_7 out7 vss vss nmos_lvt nfin=1 l=21n $ as p0
 Cw_s_n3_7 s_n3_7 vss {cwire}
 .ends ring

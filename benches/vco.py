@@ -152,8 +152,9 @@ def freq(c, folder, vctrl, band, alters="", name=None, f_guess=None, step=STEP, 
     """
     name = name or "f_v%03d_b%d" % (round(vctrl * 1000), band)
     guess = f_guess or max(0.8e9, 1.0e9 + 15e9 * (vctrl - 0.30))
+    late = 0.0      # a ring that starts slowly (ff, -40 C, 0.30 V: ~9 ns) gets its start added
     for attempt in range(3):
-        tstop = T_RUN + SETTLE + (cycles + 2.5) / guess
+        tstop = T_RUN + SETTLE + late + (cycles + 2.5) / guess
         sub = Path(folder) / name
         spice.run(deck(c, vctrl, band, tstop, alters, probes=("outp", "vring", "p0"), step=step,
                        options=options), sub, name)
@@ -163,14 +164,22 @@ def freq(c, folder, vctrl, band, alters="", name=None, f_guess=None, step=STEP, 
         e = measure.edges(t, outp, c["vdd"] / 2, True)
         e = e[e >= T_RUN + SETTLE]
         if len(e) >= cycles + 1:
-            e = e[:cycles + 1]
+            e = e[-(cycles + 1):]       # the last edges: the running ring, past any slow start
             f = cycles / (e[-1] - e[0])
             w = (t >= e[0]) & (t <= e[-1])
             swing = float(np.max(outp[w]) - np.min(outp[w]))
             return f, float(np.mean(vring[w])), swing
         if len(e) < 3:
-            raise BenchError("%s: ring not running (%d edges of outp after settling)"
-                             % (name, len(e)))
-        guess = 0.8 * (len(e) - 1) / (e[-1] - e[0])
+            if attempt == 2:
+                raise BenchError("%s: ring not running (%d edges of outp after settling, "
+                                 "three runs)" % (name, len(e)))
+            # not started yet (ss, -40 C, 0.30 V: ~60 ns): the next run twice as long
+            late = max(late, 2 * (tstop - T_RUN - SETTLE))
+            name = name + "_long"
+            continue
+        # the rate of the last edges (the running ring), and the delay before its first edge
+        d = np.diff(e[-min(len(e), 6):])
+        guess = 0.8 / float(np.median(d))
+        late = max(late, float(e[0] - (T_RUN + SETTLE)))
         name = name + "_long"
     raise BenchError("%s: too few cycles after three runs" % name)

@@ -349,7 +349,15 @@ def kick_plan(period):
     return plan, t + period
 
 
-PROBES = ("p0", "n0", "p1", "n1", "p2", "n2", "p3", "n3", "d_p0", "d_p1", "vring")
+# the main inverters' gates of the two classes (each stage's coupled input, not a ring port):
+# probed for the devices' gate levels at the bias points, never kicked. Their own noise (Ra, Rb
+# and the servo level vbias) is not in the estimate: Ra || Rb (15 k) puts a current noise 4kT/15k
+# on a 50 fF node, 11 % of Ro's 4kT/1.6k in power, and a charge there moves the gate by q / 50 fF
+# against q / ~8 fF on the output, about a fifth of the output's ISF at a similar slope, so
+# about 0.5 % of Ro's share (arithmetic, not a run); vbias is common to every gate and moves each rise and fall in
+# opposite directions (duty, not the period) to first order
+GATE_NODES = ("g_p0", "g_p1")
+PROBES = ("p0", "n0", "p1", "n1", "p2", "n2", "p3", "n3", "d_p0", "d_p1") + GATE_NODES + ("vring",)
 EDGE_NODES = ("p0", "n0", "p1", "n1", "p2", "n2", "p3", "n3")
 
 
@@ -357,7 +365,7 @@ def isf_deck(c, band, vctrl, period):
     """The regulator-and-ring deck of benches/vco.py with the ring's drains brought out and
     the kick sources added; the ring's supply current through a 0 V source (Vsr)."""
     from benches import vco
-    sub, inner = ring_isf_subckt(c, ISF_NODES)
+    sub, inner = ring_isf_subckt(c, ISF_NODES + GATE_NODES)
     plan, tstop = kick_plan(period)
     step = period / STEPS
     text = vco.deck(c, vctrl, band, tstop, probes=PROBES, step=step,

@@ -1,4 +1,4 @@
-# Jitter at slow: the ring scaled x 1.25 in width
+# Jitter at slow: the ring scaled x 1.25 in width (on attempt 1's cell; not in the design)
 
 Seen: rj_ps 3.26 at slow (ring 2.752, R 1.311, regulator 1.144, pump 0.162 ps; model bench at
 slow on bc2674d, 2026-12-23) against 3.06 ps on c55438d: vmid on the lock's slope put the slow
@@ -28,5 +28,8 @@ within one period"): the ring's first periods after en run 220 ps rising to 251 
 3 ns at every scale tried (x 5: 220.5, 229.8, 234.8, ...; x 6: 219.2, 228.9, 233.7, ...), and
 the fit's line through the last 20 edges, rounded back to the first, takes the accumulated lead
 as a skipped period at x 6; not mended (the start fit's reach, not the ring), so x 6 has no
-jitter figure. Kept: x 5, which meets 3.06 ps by 5 fs; what is left is R's and the regulator's
-share at the slow lock (the gain calibration, design review R2).
+jitter figure. x 5 met 3.06 ps by 5 fs on attempt 1's cell; it was not kept, because the cell
+itself changed (doc/notes/ring-balance.md, attempt 6: 3.24 ps at slow, ring 2.81). The same
+x 1.25 on attempt 6 would take its ring share to about 2.58 ps (the x 5 ratio, 2.524 / 2.752)
+and the estimate to about 3.04 ps: arithmetic, not run. What is left after that is R's and the
+regulator's share at the slow lock (the gain calibration, design review R2).

@@ -415,3 +415,132 @@ weak replica (not rerun on the full-size one). Next: a pair and a DC path that k
 the floor (kdc 0.4 to 0.5 with the full-size replica, a pair scaled with the main inverter), shown
 by a start and mode check at every corner and crossing at 0.30 V before the benches. The cell in
 the design is attempt 1 again.
+
+## Attempt 6: kdc 0.5 and the pair at 21 nm (one mode and a quick start at the floor; row met)
+
+Seen first: attempt 5's failure reproduced. This was the buffer bench's recover deck (vco.deck +
+own_buffers) at ff, -40 C, vctrl 0.30 V, band 0, with buf_en 5 ns after the ring's en. p0 - n0 ran
+a mean period of 1131.8 ps, with max/min 1.24 over the last 10 cycles, and outp never gave 3 clean
+cycles. With buf_en at the ring's en it ran a clean 775.5 ps but took 9.88 ns to start. At
+ss -40 C (0.30 V, band 0, buf_en with en) the same deck gave 3 edges in 80 ns. Cause, from a
+probe deck (every output, g_p0, g_n0, vbias; kdc 0.5, pair at 42 nm, ss -40 C, 0.30 V): after
+en the ring falls to its centre, with every node at Vm (0.151 V), and stays there. The
+coupled gates see no DC fight; the centre is simply stable there. Start needs the centre's
+small-signal loop gain above one, and attempt 5 sits at that edge at the window's floor when
+cold. In a slow start a disturbance (buf_en's load step) can leave the second mode. How the
+second mode itself works was not analysed: it did not occur in any candidate that started
+within ~4 ns.
+
+Change from attempt 5 (952e07c): Ra 70 k -> 30 k (kdc = Rb/(Ra+Rb) 0.3 -> 0.5; the replica's
+matching network is Rh1 = Rh2 40 k, a 20 k source, + Rra 10 k = 30 k). The cross-coupled pair
+goes from 12 + 12 fins at 42 nm to 12 + 12 fins at 21 nm: about twice the pair's gm for the same
+fins, so more negative conductance on each output. The main inverter (72 / 96 fins), Ro 1.6 k,
+Cc 40 fF, Rb 30 k, the servo and the band bank are as in attempt 5.
+
+Screen (a scratch harness, not committed: screen.py, multi.py, bal.py, mkvar.py). The screen deck is
+the buffer bench's recover deck: bias, regulator, ring and four buffers on their own supplies,
+with buf_en at 0 or 5 ns after the ring's en and vctrl as the bench sets it (vring within 2 mV
+of it). Start is ring en to the first of 3 cycles of p0 - n0 whose p0 swing is >= 0.8 vring and
+whose period is within 2 % of the last cycles' median. One mode means max/min of the last 10
+periods <= 1.02. recover is the bench's own recovery_time on outp from buf_en. With buf_en at
+5 ns, start reads 5 to 7 ns in every case: the buffers' load step moves the period by more than
+2 %. So only the buf_en-at-0 start is quoted. bal is balance.py's three decks at 0.40 V on the
+same harness, band 7 only. Candidates, each a change from attempt 5; ff = fast (ff -40 C), ss-40
+= ss -40 C 0.665 V; all at 0.30 V, band 0 unless named:
+
+| id | change | ff start, buf_en 0 (ns) | ff buf_en 5 ns: one mode / recover | ff b7 buf_en 5: one mode / recover | ss-40 start | bal b7 np / pn, tt / slow / fast (%) | kept? |
+|---|---|---|---|---|---|---|---|
+| a5 | none (reproduction) | 9.88 (775.5 ps) | **no** (1.24) / never | not run | no start (3 edges in 80 ns) | (attempt 5 figures) | failure reproduced |
+| k4 | Ra 45 k (kdc 0.4) | 4.59 | yes / 1.18 | yes / 1.47 | runs, not settled in 60 ns (1988 ps, 1.058) | -0.13/+0.30, +0.14/-0.07, -0.73/-0.22 | dropped: ss-40 |
+| k5 | Ra 30 k (kdc 0.5) | 1.55 | yes / 1.49 | yes / 1.63 | no start in 60 ns (1 edge; probe: all nodes at Vm) | -0.21/+0.33, +0.12/-0.03, -0.99/-0.62 | dropped: ss-40 |
+| x24 | pair 24 + 24, 42 nm | 9.30 | yes / 8.90 | yes / 5.68 | no start (2 edges) | not run | dropped |
+| x24s | pair 24 + 24, 21 nm | no oscillation (0 edges) | no oscillation | no oscillation | 0 edges | not run | dropped: stages latch |
+| k4x24 | kdc 0.4, pair 24 / 42 nm | 3.55 | yes / 1.49 | yes / 1.33 | not run | not run | superseded |
+| pg | pair's gates on the next stage's coupled nodes | no start (1 edge) | no start | not run | 0 edges | not run | dropped |
+| pgk4 | pg + kdc 0.4 | no start (2 edges) | no start | not run | 1 edge | not run | dropped |
+| pgk5 | pg + kdc 0.5 | no start (2 edges) | no start (3 edges) | not run | 5 edges in 60 ns | not run | dropped |
+| k5x6 | kdc 0.5, pair 6 + 6 / 42 nm | no start (2 edges) | yes (826.7 ps) / 1.73: started by buf_en | not run | 1 edge | not run | dropped |
+| k5cc80 | kdc 0.5, Cc 80 fF | not run | not run | not run | runs, not settled in 40 ns (1488 ps, **1.77**) | not run | dropped |
+| k4cc80 | kdc 0.4, Cc 80 fF | not run | not run | not run | 1 edge in 40 ns | not run | dropped |
+| k4x12s | kdc 0.4, pair 12 / 21 nm | not run | not run | not run | 8.43, one mode, recover 7.20 | not run | dropped: 8.4 ns |
+| k5x24 | kdc 0.5, pair 24 / 42 nm | 1.52 | yes / 1.58 | yes / 1.33 | 4.30, one mode | -0.16/+0.25, +0.31/-0.57, -0.91/+0.00 | dropped: band 7 at 0.40 V 3.91 / 3.68 / 4.22 GHz, 15-17 % slower |
+| **k5x12s** | **kdc 0.5, pair 12 / 21 nm** | **1.37** | **yes / 1.22** | **yes / 1.38** | **4.10, one mode** | -0.08/+0.28, +0.33/-0.30, -0.87/-0.37 (4.695 / 4.469 / 5.061 GHz) | **best** |
+
+Neither the pair nor kdc alone is enough. The pair at 21 nm without kdc 0.5 starts at
+ss -40 C in 8.4 ns, and kdc 0.5 without it does not start there. Too strong a pair (24 at
+21 nm) latches each stage. A weaker pair (6) does not start at ff. The pair on the coupled
+nodes does not run at all at 0.30 V.
+
+k5x12s, the full screen (the same deck; every case single-mode; start with buf_en at the ring's
+en; recover with buf_en 5 ns after):
+
+| corner | vring | band | start (ns) | period (ps) | one mode, buf_en 0 / 5 ns (max/min) | recover (ns) |
+|---|---|---|---|---|---|---|
+| tt | 0.30 | 0 / 7 | 1.33 / 1.30 | 568.6 / 371.5 | yes (1.0001 / 1.0001), yes (1.0000 / 1.0000) | 1.82 / 2.39 |
+| slow | 0.30 | 0 / 7 | 0.99 / 0.06 | 465.7 / 292.2 | yes (1.0003 / 1.0002), yes (1.0003 / 1.0003) | 3.63 / 3.27 |
+| fast | 0.30 | 0 / 7 | 1.37 / 1.41 | 776.4 / 526.0 | yes (1.0000 / 1.0000), yes (1.0000 / 1.0000) | 1.22 / 1.38 |
+| ss -40 C | 0.30 | 0 / 7 | 4.10 / 3.17 | 1206.9 / 763.3 | yes (1.0000 / 1.0000), yes (1.0000 / 1.0000) | 3.23 / 3.53 |
+| ff 125 C 0.665 V | 0.30 | 0 / 7 | 0.91 / 0.64 | 294.6 / 203.6 | yes, yes (all 1.0000) | 1.48 / 1.53 |
+| tt | 0.50 | 0 / 7 | 0.59 / 0.05 | 274.8 / 185.6 | yes (1.0004 / 1.0004), yes (1.0000 / 1.0000) | 2.93 / 2.62 |
+| slow | 0.50 | 0 / 7 | 0.70 / 0.06 | 321.7 / 211.7 | yes (1.0000 / 1.0000), yes (1.0002 / 1.0002) | 3.69 / 3.83 |
+| fast | 0.50 | 0 / 7 | 0.27 / 0.20 | 229.9 / 159.8 | yes (1.0012 / 1.0013), yes (1.0003 / 1.0000) | 2.01 / 1.47 |
+| ss -40 C | 0.50 | 0 / 7 | 1.01 / 0.47 | 332.2 / 217.0 | yes (1.0006 / 1.0004), yes (1.0000 / 1.0000) | 4.24 / 3.90 |
+| ff 125 C 0.665 V | 0.50 | 0 / 7 | 0.27 / 0.05 | 221.9 / 159.9 | yes, yes (all 1.0000) | 1.60 / 1.87 |
+
+
+Benches on a worktree (bc2674d + `git revert --no-commit 590efff`,
+so that benches/vco.py and model/jitter.py equal 952e07c's; analog/ring.sp as run differs from the one in the design in comments only). Each was run
+as `signoff sim signoff/mulvane.toml BENCH --corner C [--at ...]
+--out DIR`. Balance, np / pn in %:
+
+| band | f tt (GHz) | tt | slow | fast | ss -40 C | ff 125 C 0.665 V |
+|---|---|---|---|---|---|---|
+| 0 | 3.081 | +0.22 / +0.05 | +0.74 / -0.56 | -0.42 / -0.37 | -0.31 / -0.39 | +0.71 / -0.66 |
+| 1 | 3.274 | +0.17 / +0.07 | +0.71 / -0.53 | -0.47 / -0.36 | -0.35 / -0.32 | +0.66 / -0.62 |
+| 2 | 3.479 | +0.12 / +0.10 | +0.69 / -0.51 | -0.55 / -0.35 | -0.46 / -0.30 | +0.61 / -0.57 |
+| 3 | 3.698 | +0.08 / +0.13 | +0.66 / -0.48 | -0.61 / -0.36 | -0.60 / -0.30 | +0.55 / -0.54 |
+| 4 | 3.929 | +0.03 / +0.17 | +0.63 / -0.45 | -0.70 / -0.38 | -0.73 / -0.28 | +0.50 / -0.48 |
+| 5 | 4.170 | -0.03 / +0.19 | +0.56 / -0.41 | -0.76 / -0.37 | -0.90 / -0.29 | +0.43 / -0.45 |
+| 6 | 4.424 | -0.07 / +0.21 | +0.47 / -0.35 | -0.83 / -0.37 | -1.08 / -0.28 | +0.37 / -0.43 |
+| 7 | 4.695 | -0.13 / +0.23 | +0.35 / -0.29 | -0.89 / -0.38 | -1.28 / -0.30 | +0.29 / -0.38 |
+| shift_max_pct | | 0.23 | 0.74 | 0.89 | 1.28 | 0.71 |
+
+(out_bal_tt / _slow / _fast / _ssm40 `--corner slow --at temp=-40` / _ff125 `--corner fast
+--at temp=125 --at vdd=0.665`; cpu_s 345.7 / 285.3 / 405.9 / 368.5 / 326.4.) The row (2 %) and
+the 1.6 % aim hold everywhere. The figures for attempt 5 were 0.24 / 0.49 / 0.55 / 1.08 (Ro 1.7 k) /
+0.45 %: slow and fast are now 0.2 to 0.3 % worse.
+
+Buffer bench at fast (out_buf_fast): swing_pct 100.76, duty_nom_pct 50.05, quad_err_deg 0.262,
+cin_p / cin_n / cin_cal 0.695 / 0.695 / 1.000 fF, standby_na 0.483, standby_out_mv 6.1e-5,
+recover_ns 1.343 (recover.txt: with 0.30 V b0 1.343, with 0.40 V b3 1.271, with 0.50 V b7
+1.310, **after 0.30 V b0 1.219 ns**, the case attempt 5 failed). At fast the bench prints
+no duty_min/max or quad_mc figures: those are typical-only runs. So `signoff sim` reported
+duty_low/high_stretch and quadrature_mismatch "not measured" and exited non-zero. This is not
+a failure of the cell, but the tt buffer bench (mismatch seeds) was not run.
+
+Ring bench (out_ring_tt / _slow / _fast, cpu_s 480 / 350 / 503): f_low 1.759 / 2.147 / 1.288
+GHz, f_high 5.384 / 4.719 / 6.257 GHz, overlap_min 89.9 / 30.7 / 213.1 %, step_max 6.17 / 6.75 /
+5.63 %, Kvco at vmid 7.13-9.66 / 6.09-8.65 / 7.47-8.97 GHz/V, window_margin 28.96 / 45.45 /
+**-28.71** mV (tt / slow / fast). Attempt 5 in its whole run gave 28.9 / 41.7 / -28.1 mV. Fast's
+window_margin is the open row on the pending list and is no worse here. Every other ring row
+is met.
+
+Model bench at slow (out_model_slow, cpu_s 940.9): rj_ps 3.236 (ring_ps 2.81, r_ps 1.212,
+reg_ps 1.037, pump_ps 0.153). Attempt 5 gave 3.60 (ring 3.07) and attempt 1 gave 3.26 (ring
+2.75). The jitter row (4 ps) is met; the 3.06 ps aim and the 3.0 ps stretch row are not.
+Bandwidth N = 16 / 14 / 12 is 8.47 / 12.74 / 7.34 MHz, with peaking 0.68 / 0.64 / 0.75 dB, all
+met. The estimate still leaves out Ra, Rb and vbias (model/jitter.py). Its comment's arithmetic
+uses Ra || Rb = 21 k, and the value is now 15 k (4kT/15k against Ro's 4kT/1.6k is ~11 % in
+power, against 8 % with 21 k; by that argument its share is still under ~1 % of ring_ps). The arithmetic has not
+been redone.
+
+What was not run: the balance bench per band on the other seven bands in the screen (only the
+bench itself), the buffer bench at tt and slow, the ring bench at the crossings, the model bench
+at tt / fast, the pump / wake / loop / cosim benches, and the doubled-wire margins. Attempt 5's
+start at tt, slow and ff 125 C was not rerun on this screen. The faster ring at fast (band 7 at
+0.40 V 5.061 GHz in the screen, against k5's 4.861) was not checked against the bandwidth row at
+fast, which Ro 1.6 k was chosen for (attempt 5: 11.96-15.09 MHz against 18).
+
+Next: the model bench at fast (bandwidth_n16 with the faster ring), the buffer bench at tt
+(duty and quadrature under mismatch), and the whole run; then the jitter aim, which this cell
+does not reach (3.24 ps).
