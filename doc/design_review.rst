@@ -475,10 +475,17 @@ copies, at corners or in forms that CI does not run, and the review's arithmetic
        -1.39 to -2.20 %, even -0.81 to -0.99 % (worst 3.18 %); ss at -40 °C odd within ±0.6 %,
        even -1.74 to -2.31 % (2.87 %); ff at 125 °C and 0.665 V odd -1.21 to -1.88 % (2.84 %)
      - high
-     - attempt 4 (doc/notes/ring-balance.md): a cross-coupled pair strong at 0.40 V, each of its
-       transistors over a series device at a fixed gate drive, which caps the pair above that
-       drive so the tuning is not pulled down at the top of the window. Not adopted: see status
-     - open (signoff/pending balance): CI on d814354 2.52 / 3.18 / 2.25 % at tt / slow / fast with the cell in the design. Attempt 4 on copies (2026-12-23; doc/notes/ring-balance.md): with ideal gate levels (4k) the balance bench read 1.30 / 1.24 / 1.78 % and 1.61 % at ss -40 °C, 0.86 % at ff 125 °C 0.665 V, but range_high at slow was 3.834 GHz and the tuning nearly flat from 0.45 to 0.50 V; with the levels from circuits (4s) scratch decks read 1.48 / 1.21 / 1.80 % at band 7 and missed ss -40 °C (pn -2.27 %); every point that met the row left 1.5 to 2.9 GHz/V between 0.45 and 0.50 V. Not adopted
+     - attempt 6 (doc/notes/ring-balance.md; analog/ring.sp): each main inverter's gate coupled to
+       the previous output (40 fF in parallel with 30 k) and held by 30 k at the level of a
+       full-size replica inverter's servo, so every gate's mean follows its own inverter's
+       switching point and a threshold shift moves no edge; the cross pair at 21 nm and the DC
+       weight 0.5 give one mode and a start within 4.1 ns at the window's floor (attempt 5's
+       second mode at ff, 0.30 V, gone: buffer bench at fast, recover_after_v300_b0 1.22 ns)
+     - closed: whole run of .ci/run on a1256b6: 0.23 / 0.74 / 0.89 % at tt / slow / fast (odd
+       -0.25 to +0.65 %, even -0.64 to +0.13 %); 1.28 / 0.71 % at ss -40 °C and ff 125 °C
+       0.665 V (balance bench on a worktree of bc2674d with the same circuit, 2026-12-23); with
+       attempt 1's cell 2.52 / 3.18 / 2.25 % (CI on d814354). Cost: bandwidth_n14 at fast 20.2 MHz
+       (ring 2 to 4 % faster there; signoff/pending, the gain calibration of R2)
    * - R34 the lock leaves the window as the die heats, band held
      - ring bench at both temperature ends: +1100 to +1430 ppm/°C at 0.40 V; the lock falls 80 to
        95 mV from -40 to 125 °C; ff, N = 12: 0.267 V needed at 125 °C
@@ -487,7 +494,7 @@ copies, at corners or in forms that CI does not run, and the review's arithmetic
        (analog/vmid.sp), 0.430 / 0.374 / 0.469 V at tt / slow / fast, -0.46 / -0.53 mV/°C below
        / above 25 °C; the row window_margin from the ring bench (the band picked at the
        corner's temperature and held to the other end, N = 12, 14, 16, at least 20 mV)
-     - ring bench in CI on d814354: window_margin 15.5 / 49.4 / -39.8 mV at tt / slow / fast (15.8 / 46.6 / -39.7 before the vmid change, on 706563f); dv/dT of the lock -0.48 to -0.61 mV/°C. Open in part (signoff/pending window_margin): what is left is the bank's and the search's (R43)
+     - ring bench in CI on a1256b6 (attempt 6's cell, the search's fourth trial): window_margin 29.0 / 45.5 / -28.7 mV at tt / slow / fast, dv/dT of the lock -0.51 to -0.63 mV/°C; on d814354 (attempt 1's cell, three trials) 15.5 / 49.4 / -39.8 mV (15.8 / 46.6 / -39.7 before the vmid change, on 706563f). Open in part (signoff/pending window_margin): what is left is the bank's and the search's (R43)
    * - R35 the fits' deck runs the ring faster than the whole PLL
      - the loop bench's whole deck at the fits' 4.0 GHz control voltage: -2751 ppm at slow,
        +432 ppm at tt; the model misses the lock run by 62 ps at slow
@@ -554,7 +561,7 @@ copies, at corners or in forms that CI does not run, and the review's arithmetic
      - 3.0 GHz at ff/125 °C and 4.0 GHz at rc_fast need steps of 8.3 % at the fit point
      - high
      - not yet: the arithmetic on the ring bench's curves (datasheet, "Window margin"): for the window at fast, N = 12 needs band 1 24 % slower at -40 °C while slow's band 7 keeps 4.0 GHz at or below 0.398 V (8.6 % spare): 8.6 % steps from band 1 to 7, against the band_step row's 8 %; with a search that also tries band 0, 7.5 % steps at slow serve. The fourth search trial is built (rtl/mulvane_search.sv, the model's band_search_pick; doc/notes/logic-search-band0.md); the refit was run and not adopted (doc/notes/window-bank-regrade.md: ring and model benches on worktrees of bc2674d: fast +5.1 mV with Cf +1.0 fF and r 1.080, but the N = 16 bandwidth 5.52 / 5.89 MHz at slow / fast against 6; the gain calibration of R2 comes first)
-     - open (signoff/pending window_margin, crossings): ring bench in CI on d814354: band steps 5.80 / 6.46 / 5.10 % (tt / slow / fast), range 1.61 to 5.87 GHz over the three corners; the crossings in the datasheet
+     - open (signoff/pending window_margin, crossings): ring bench in CI on a1256b6: band steps 6.17 / 6.75 / 5.63 % (tt / slow / fast), range 1.29 to 6.26 GHz over the three corners (d814354: 5.80 / 6.46 / 5.10 %, 1.61 to 5.87 GHz); the crossings in the datasheet, on d814354's tree (not rerun with attempt 6's cell)
    * - R44 CI cannot reach 45 minutes with the cosim corners in it
      - 26,718 s of CPU is 55.7 minutes on 8 perfectly packed cores; the cosim at slow and fast
        adds 2 × 1425 s

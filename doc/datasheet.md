@@ -229,12 +229,12 @@ the loop and model benches were not run at any crossing (signoff/pending, crossi
 
 ## The control window over temperature, and the delay cell (design review R33, R34, R39, R40, R43)
 
-Figures of this section from the whole run of .ci/run on d814354 (README) unless a run is named;
+Figures of this section from the whole run of .ci/run on a1256b6 (README) unless a run is named;
 schematic (transistors). What changed in the design for it: vmid follows the lock's own
 temperature slope (analog/vmid.sp), the filter's R bypass sits between nodes of its own
 (analog/lpf.sp, R39), and the ring bench reads the lock's place over the temperature ramp (row
-window_margin). The delay cell is the one of the "ring" section (attempt 1, width-scaled): the
-fourth balance attempt met the row on a copy but was not adopted (below).
+window_margin). The delay cell is attempt 6 of doc/notes/ring-balance.md (each main inverter's
+gate coupled to the previous output and held at a replica servo's level; "ring" section).
 
 ### vmid on the lock's slope
 
@@ -268,24 +268,24 @@ temperature (benches/ring.py). Lock voltages in V:
 
 | corner (search at) | N | band | lock at -40 C | at 25 C | at 125 C | dv/dT (mV/C) | margin (mV) |
 |---|---|---|---|---|---|---|---|
-| tt | 12 | 1 | 0.4065 | 0.3746 | 0.3155 | -0.552 | 15.5 |
-| tt | 14 | 1 | 0.4594 | 0.4283 | 0.3753 | -0.509 | 40.6 |
-| tt | 16 | 4 | 0.4433 | 0.4130 | 0.3599 | -0.506 | 56.7 |
-| tt | all | | | | | | **15.5** (vmid 0.4298 V, 16 window decks, cpu_s 464) |
-| slow | 12 | 2 | 0.4445 | - | 0.3620 | -0.500 | 55.5 |
-| slow | 14 | 5 | 0.4315 | - | 0.3494 | -0.497 | 49.4 |
-| slow | 16 | 7 | 0.4327 | - | 0.3541 | -0.477 | 54.1 |
-| slow | all | | | | | | **49.4** (vmid 0.3737 V, 9 window decks, cpu_s 353) |
-| fast | 12 | 1 | 0.3604 | - | 0.2602 | -0.607 | -39.8 |
-| fast | 14 | 1 | 0.3916 | - | 0.3000 | -0.555 | 0.0 |
-| fast | 16 | 1 | 0.4321 | - | 0.3440 | -0.534 | 44.0 |
-| fast | all | | | | | | **-39.8** (vmid 0.4688 V, 7 window decks, cpu_s 461) |
+| tt | 12 | 0 | 0.4258 | 0.3919 | 0.3290 | -0.587 | 29.0 |
+| tt | 14 | 1 | 0.4597 | 0.4260 | 0.3668 | -0.563 | 40.3 |
+| tt | 16 | 4 | 0.4390 | 0.4067 | 0.3473 | -0.556 | 47.3 |
+| tt | all | | | | | | **29.0** (vmid 0.4298 V, cpu_s 596) |
+| slow | 12 | 2 | 0.4471 | - | 0.3575 | -0.543 | 52.9 |
+| slow | 14 | 4 | 0.4539 | - | 0.3674 | -0.524 | 46.1 |
+| slow | 16 | 6 | 0.4546 | - | 0.3708 | -0.507 | 45.5 |
+| slow | all | | | | | | **45.5** (vmid 0.3737 V, cpu_s 483) |
+| fast | 12 | 0 | 0.3748 | - | 0.2713 | -0.627 | -28.7 |
+| fast | 14 | 0 | 0.4064 | - | 0.3090 | -0.590 | 9.0 |
+| fast | 16 | 0 | 0.4487 | - | 0.3545 | -0.570 | 51.3 |
+| fast | all | | | | | | **-28.7** (vmid 0.4688 V, cpu_s 629) |
 
-Met at slow; missed at tt (N = 12) and fast (every N on band 1). The search of that run never
-tried band 0 (4, 4 -+ 2, -+ 1; it now makes a fourth trial, band 0, when bands 4, 2 and 1 all
-reach the target: doc/logic.md, "The band search"; this table is not rerun with it); at tt band 0 runs 3.32 GHz at vmid, so N = 12 locks on band 1, 55 mV below
-vmid, and falls to 0.315 V at 125 C. At fast band 1 runs 4.32 GHz at vmid: every N locks on
-it, N = 12 at 0.360 V, falling to 0.260 V at 125 C. Arithmetic (design review R43, from the
+Met at tt and slow; missed at fast, where the search's fourth trial puts every N on band 0
+(4.17 GHz at vmid in the ring bench): N = 12 locks at 0.375 V at -40 C and falls to 0.271 V at
+125 C. Before the fourth trial and with attempt 1's cell (whole run on d814354) the margin read
+15.5 / 49.4 / -39.8 mV, every N at fast on band 1. The arithmetic and the refit below were made
+on attempt 1's cell, whose bank is the same. Arithmetic (design review R43, from the
 ring bench's three levels a band at fast and slow): at fast the lock at -40 C must sit at or
 above 0.41 V for the fall of about 90 mV to 125 C; band 1 runs 3.73 GHz there (band 0
 3.54 GHz), so N = 12 needs band 1 24 % slower at fast, while slow's band 7 must keep 4.0 GHz at
@@ -297,40 +297,47 @@ to 7: 1.531 now, 1.661 needed). The fourth trial is now built. The refit was run
 ### Balance, per band (row balance, at most 2 %)
 
 Balance bench (benches/balance.py), every band at vctrl = 0.40 V; np: Vtn +30 mV with |Vtp|
--30 mV, pn the reverse; odd = (np - pn)/2, even = (np + pn)/2, in %:
+-30 mV, pn the reverse; odd = (np - pn)/2, even = (np + pn)/2, in %; whole run of .ci/run on
+a1256b6:
 
 | band | tt np / pn | odd / even | slow np / pn | odd / even | fast np / pn | odd / even |
 |---|---|---|---|---|---|---|
-| 0 | -1.90 / -0.65 | -0.63 / -1.28 | -2.20 / +0.58 | -1.39 / -0.81 | -1.34 / -2.19 | +0.43 / -1.76 |
-| 1 | -1.97 / -0.61 | -0.68 / -1.29 | -2.27 / +0.62 | -1.45 / -0.82 | -1.40 / -2.19 | +0.40 / -1.79 |
-| 2 | -2.04 / -0.58 | -0.73 / -1.31 | -2.36 / +0.68 | -1.52 / -0.84 | -1.48 / -2.19 | +0.36 / -1.84 |
-| 3 | -2.11 / -0.53 | -0.79 / -1.32 | -2.45 / +0.73 | -1.59 / -0.86 | -1.57 / -2.22 | +0.32 / -1.89 |
-| 4 | -2.20 / -0.49 | -0.85 / -1.35 | -2.57 / +0.80 | -1.68 / -0.89 | -1.63 / -2.21 | +0.29 / -1.92 |
-| 5 | -2.30 / -0.45 | -0.92 / -1.37 | -2.75 / +0.92 | -1.84 / -0.92 | -1.72 / -2.24 | +0.26 / -1.98 |
-| 6 | -2.40 / -0.41 | -1.00 / -1.41 | -2.95 / +1.05 | -2.00 / -0.95 | -1.80 / -2.25 | +0.22 / -2.02 |
-| 7 | -2.52 / -0.35 | -1.09 / -1.44 | -3.18 / +1.21 | -2.20 / -0.99 | -1.88 / -2.23 | +0.18 / -2.06 |
-| shift_max_pct | 2.52 | cpu_s 336 | 3.18 | cpu_s 275 | 2.25 | cpu_s 394 |
+| 0 | +0.22 / +0.05 | +0.08 / +0.13 | +0.74 / -0.56 | +0.65 / +0.09 | -0.42 / -0.37 | -0.03 / -0.40 |
+| 1 | +0.17 / +0.07 | +0.05 / +0.12 | +0.71 / -0.53 | +0.62 / +0.09 | -0.47 / -0.36 | -0.06 / -0.41 |
+| 2 | +0.12 / +0.10 | +0.01 / +0.11 | +0.69 / -0.51 | +0.60 / +0.09 | -0.55 / -0.35 | -0.10 / -0.45 |
+| 3 | +0.08 / +0.13 | -0.03 / +0.11 | +0.66 / -0.48 | +0.57 / +0.09 | -0.61 / -0.36 | -0.13 / -0.49 |
+| 4 | +0.03 / +0.17 | -0.07 / +0.10 | +0.63 / -0.45 | +0.54 / +0.09 | -0.70 / -0.38 | -0.16 / -0.54 |
+| 5 | -0.03 / +0.19 | -0.11 / +0.08 | +0.56 / -0.41 | +0.48 / +0.07 | -0.76 / -0.37 | -0.19 / -0.56 |
+| 6 | -0.07 / +0.21 | -0.14 / +0.07 | +0.47 / -0.35 | +0.41 / +0.06 | -0.83 / -0.37 | -0.23 / -0.60 |
+| 7 | -0.13 / +0.23 | -0.18 / +0.05 | +0.35 / -0.29 | +0.32 / +0.03 | -0.89 / -0.38 | -0.25 / -0.64 |
+| shift_max_pct | 0.23 | cpu_s 439 | 0.74 | cpu_s 362 | 0.89 | cpu_s 514 |
 
-At the two temperature crossings (balance bench, `signoff sim signoff/mulvane.toml balance --corner slow --at temp=-40` and `--corner fast --at temp=125 --at vdd=0.665`, on d814354's tree):
+At the two temperature crossings (balance bench, `signoff sim signoff/mulvane.toml balance
+--corner slow --at temp=-40` and `--corner fast --at temp=125 --at vdd=0.665`, on a worktree of
+bc2674d with attempt 6's ring and its benches/vco.py, the same circuit as a1256b6, 2026-12-23):
 
 | band | ss -40 C np / pn | odd / even | ff 125 C 0.665 V np / pn | odd / even |
 |---|---|---|---|---|
-| 0 | -1.59 / -1.88 | +0.15 / -1.74 | -2.03 / +0.39 | -1.21 / -0.82 |
-| 1 | -1.73 / -1.86 | +0.07 / -1.80 | -2.11 / +0.46 | -1.29 / -0.83 |
-| 2 | -1.87 / -1.84 | -0.01 / -1.85 | -2.20 / +0.52 | -1.36 / -0.84 |
-| 3 | -2.03 / -1.83 | -0.10 / -1.93 | -2.30 / +0.60 | -1.45 / -0.85 |
-| 4 | -2.18 / -1.80 | -0.19 / -1.99 | -2.41 / +0.69 | -1.55 / -0.86 |
-| 5 | -2.38 / -1.77 | -0.30 / -2.08 | -2.53 / +0.77 | -1.65 / -0.88 |
-| 6 | -2.60 / -1.76 | -0.42 / -2.18 | -2.69 / +0.84 | -1.76 / -0.93 |
-| 7 | -2.87 / -1.75 | -0.56 / -2.31 | -2.83 / +0.92 | -1.88 / -0.96 |
-| shift_max_pct | 2.87 | cpu_s 477 | 2.83 | cpu_s 368 |
+| 0 | -0.31 / -0.39 | +0.04 / -0.35 | +0.71 / -0.66 | +0.69 / +0.02 |
+| 1 | -0.35 / -0.32 | -0.02 / -0.33 | +0.66 / -0.62 | +0.64 / +0.02 |
+| 2 | -0.46 / -0.30 | -0.08 / -0.38 | +0.61 / -0.57 | +0.59 / +0.02 |
+| 3 | -0.60 / -0.30 | -0.15 / -0.45 | +0.55 / -0.54 | +0.55 / +0.01 |
+| 4 | -0.73 / -0.28 | -0.23 / -0.51 | +0.50 / -0.48 | +0.49 / +0.01 |
+| 5 | -0.90 / -0.29 | -0.31 / -0.59 | +0.43 / -0.45 | +0.44 / -0.01 |
+| 6 | -1.08 / -0.28 | -0.40 / -0.68 | +0.37 / -0.43 | +0.40 / -0.03 |
+| 7 | -1.28 / -0.30 | -0.49 / -0.79 | +0.29 / -0.38 | +0.33 / -0.04 |
+| shift_max_pct | 1.28 | cpu_s 368 | 0.71 | cpu_s 326 |
 
-Missed at every corner and crossing but ff hot (signoff/pending). tt and slow carry mostly the
-odd part (-0.6 to -2.2 %), fast and ss cold mostly the even part (-1.8 to -2.3 %): one
-re-balance of the edge shares cannot bring all of them under 2 % (design review R33).
+Met at every corner and both crossings, under the 1.6 % aim too (worst 1.28 % at ss -40 C,
+band 7). The cell: a threshold shift of the row's kind moves each inverter's switching point by
+the full 30 mV; with each main inverter's gate coupled to the previous output (40 fF in
+parallel with 30 k) and held by 30 k at a level from a full-size replica inverter, every gate's
+mean follows its own inverter's switching point, so both devices keep their overdrive and the
+edges do not move (analog/ring.sp, header). With attempt 1's cell the row read 2.52 / 3.18 /
+2.25 % (whole run on d814354), 2.87 / 2.83 % at the crossings: the odd part at tt and slow,
+the even part at fast and ss cold (design review R33).
 
-Temperature coefficient at 0.40 V (balance bench's nominal decks at the corner and at its
-temperature crossing, same process, band by band): ss (slow at 125 C against cold_slow at -40 C) +1303 to +1706 ppm/C; ff (hot_fast_low at 125 C, 0.665 V, against fast at -40 C, 0.735 V) +990 to +1381 ppm/C, bands 7 to 0 (the regulated ring sees vctrl, not vdd); tt has no second temperature in these runs. The lock's own dv/dT, from the ring bench's window decks, is in the table above.
+Temperature coefficient at 0.40 V (balance bench's nominal decks at the corner and at its temperature crossing, same process, band by band, (f_hot / f_cold - 1) / 165 C): ss (slow at 125 C on a1256b6 against ss -40 C on the worktree above) +1845 to +1511 ppm/C, bands 0 to 7; ff (ff 125 C 0.665 V on the worktree against fast at -40 C, 0.735 V, on a1256b6) +1648 to +1293 ppm/C (the regulated ring sees vctrl, not vdd); tt has no second temperature in these runs. With attempt 1's cell: +1303 to +1706 and +990 to +1381 ppm/C. The lock's own dv/dT, from the ring bench's window decks, is in the table above.
 
 The fourth attempt (doc/notes/ring-balance.md, "Attempt 4", scratch decks and the balance and
 ring benches on copies, 2026-12-23): a cross-coupled pair strong at 0.40 V (40 + 40 fins at
@@ -715,48 +722,49 @@ wire load on every local net), run by the benches named; nothing here is drawn o
 
 Four pseudo-differential stages on vring (last stage crossed), width-scaled x4 from the first
 cut (design review R13). Each output: main inverter N 72 / P 96 fins, L = 21 nm, through
-Ro = 1.5 kOhm x rfac; cross-coupled pair 12 + 12 fins at L = 42 nm per stage; fixed load
-Cf = 0.944 fF x cfac, 0.44 fF x cfac on p0/n0/p2/n2, which carry two buffer inputs each
-("Quadrature outputs"). Band bank per output: seven thermometer segments (segment j in while
-band < j) of 0.794 / 0.724 / 0.658 / 0.596 / 0.574 / 0.519 / 0.469 fF x cfac behind 3 / 3 / 3 /
-3 / 2 / 2 / 2-fin NMOS switches, decoded from band2..band0 by two-input gates on vdd (band 0
-slowest, all in). The series is fitted at slow with the wire doubled, each segment counted with
-its own node's wire and its switch's junctions, for equal ratios r = 1.067 (design review R20;
-doc/notes/wire2-band-step.md). en = 0 holds p0 at vss and n0 at vring (32-fin devices, the same
-devices held off on every other output). Why each size: the comments in analog/ring.sp; the
-bank's design: doc/notes/ring-band-steps.md.
+Ro = 1.6 kOhm x rfac, its gate coupled to the previous output by 40 fF x cfac in parallel with
+30 kOhm x rfac and held by 30 kOhm x rfac at vbias, the level of a servo whose replica inverter
+(72 / 96 fins) sees the same network from vring / 2 (attempt 6, design review R33); cross-coupled
+pair 12 + 12 fins at L = 21 nm per stage; fixed load Cf = 0.944 fF x cfac, 0.23 fF x cfac on
+p0/n0/p2/n2, which carry two buffer inputs each ("Quadrature outputs"). Band bank per output:
+seven thermometer segments (segment j in while band < j) of 0.794 / 0.724 / 0.658 / 0.596 /
+0.574 / 0.519 / 0.469 fF x cfac behind 3 / 3 / 3 / 3 / 2 / 2 / 2-fin NMOS switches, decoded from
+band2..band0 by two-input gates on vdd (band 0 slowest, all in). The series is fitted at slow
+with the wire doubled, each segment counted with its own node's wire and its switch's junctions,
+for equal ratios r = 1.067 (design review R20; doc/notes/wire2-band-step.md). en = 0 holds p0 at
+vss and n0 at vring (32-fin devices, the same devices held off on every other output). Why each
+size: the comments in analog/ring.sp; the bank's design: doc/notes/ring-band-steps.md.
 
 Regulator + ring + both buffers, vctrl through the filter's impedance; each band at 0.30 V, at
 the corner's vmid (the vmid block's own output, .op in the bench) and at 0.50 V. Runs: the ring
-bench of the whole run of .ci/run on 5c78248 (`signoff sim signoff/mulvane.toml ring --corner C` gives the same decks; the whole run on cfc0595, with the filter's 1.975 kOhm in the deck's vctrl source, gave the same range, overlap and steps to their printed digits); the
-doubled-wire column from `signoff sim signoff/mulvane.toml ring --corner C --at cwire=0.3e-15`
-on dfbd7c8 (the same ring), 2026-12-21.
+bench of the whole run of .ci/run on a1256b6. The doubled-wire sweep was not rerun with this
+cell (section "With the wire load doubled" holds attempt 1's).
 
 | figure | tt | slow | fast | row / aim |
 |---|---|---|---|---|
-| vmid_v (vmid / vdd) | 0.4115 (0.588) | 0.3818 (0.574) | 0.4395 (0.598) | |
-| f_low_ghz (b0, 0.30 V); wire x2 | 1.847; 1.721 | 2.104; 1.965 | 1.656; 1.545 | <= 3.0 (range_low) |
-| f_high_ghz (b7, 0.50 V); wire x2 | 5.190; 5.081 | 4.598; 4.497 | 5.866; 5.753 | >= 4.0 (range_high) |
-| overlap_min_pct; wire x2 | 77.3; 76.7 | 33.2; 32.8 | 135.2; 134.0 | >= 5 (band_overlap) |
-| step_max_pct / step_min_pct at vmid; wire x2 | 5.86 / 5.46; 6.41 / 6.24 | 6.37 / 5.92; 6.89 / 6.69 | 5.25 / 4.72; 5.76 / 5.60 | <= 8 (band_step) |
-| kvco_vmid_min / max (GHz/V) | 8.30 / 10.75 | 6.00 / 7.77 | 9.43 / 11.33 | 8 to 12 at the lock point |
-| band_n16 / band_n12 (the search's pick at vmid) | 5 / 1 | 7 / 2 | 1 / 1 | |
-| vring_err_max_mv | 1.28 | 3.86 | 0.80 | |
-| outp_swing_min_pct | 101.3 | 100.3 | 101.2 | |
-| cpu_s | 547.2 | 466.6 | 619.3 | |
+| vmid_v (vmid / vdd) | 0.4298 (0.614) | 0.3737 (0.562) | 0.4688 (0.638) | |
+| f_low_ghz (b0, 0.30 V) | 1.759 | 2.147 | 1.288 | <= 3.0 (range_low) |
+| f_high_ghz (b7, 0.50 V) | 5.384 | 4.719 | 6.257 | >= 4.0 (range_high) |
+| overlap_min_pct | 89.9 | 30.7 | 213.1 | >= 5 (band_overlap) |
+| step_max_pct / step_min_pct at vmid | 6.17 / 5.93 | 6.75 / 6.50 | 5.63 / 5.29 | <= 8 (band_step) |
+| kvco_vmid_min / max (GHz/V) | 7.13 / 9.66 | 6.09 / 8.65 | 7.47 / 8.97 | |
+| band_n16 / band_n14 / band_n12 (the search's pick at vmid) | 4 / 1 / 0 | 6 / 4 / 2 | 0 / 0 / 0 | |
+| vring_err_max_mv | 1.11 | 2.19 | 0.79 | |
+| outp_swing_min_pct | 101.3 | 100.1 | 100.8 | |
+| cpu_s | 595.9 | 483.0 | 629.3 | |
 
 f at vmid per band (GHz) and Kvco at vmid (GHz/V), normal wire:
 
 | band | tt f | tt Kvco | slow f | slow Kvco | fast f | fast Kvco |
 |---|---|---|---|---|---|---|
-| 0 | 3.1626 | 8.30 | 2.7325 | 6.00 | 3.8746 | 9.43 |
-| 1 | 3.3481 | 8.66 | 2.9063 | 6.28 | 4.0779 | 9.72 |
-| 2 | 3.5428 | 9.04 | 3.0913 | 6.57 | 4.2909 | 10.02 |
-| 3 | 3.7470 | 9.42 | 3.2867 | 6.86 | 4.5116 | 10.29 |
-| 4 | 3.9620 | 9.80 | 3.4914 | 7.18 | 4.7425 | 10.66 |
-| 5 | 4.1829 | 10.13 | 3.7035 | 7.39 | 4.9729 | 10.85 |
-| 6 | 4.4135 | 10.46 | 3.9256 | 7.57 | 5.2140 | 11.10 |
-| 7 | 4.6544 | 10.75 | 4.1578 | 7.77 | 5.4599 | 11.33 |
+| 0 | 3.3248 | 7.13 | 2.7292 | 6.09 | 4.1716 | 7.47 |
+| 1 | 3.5289 | 7.51 | 2.9135 | 6.45 | 4.4061 | 7.75 |
+| 2 | 3.7466 | 7.90 | 3.1102 | 6.84 | 4.6544 | 8.02 |
+| 3 | 3.9775 | 8.32 | 3.3201 | 7.24 | 4.9162 | 8.32 |
+| 4 | 4.2229 | 8.72 | 3.5435 | 7.66 | 5.1930 | 8.53 |
+| 5 | 4.4745 | 9.06 | 3.7769 | 8.01 | 5.4679 | 8.79 |
+| 6 | 4.7396 | 9.39 | 4.0242 | 8.34 | 5.7598 | 8.87 |
+| 7 | 5.0209 | 9.66 | 4.2857 | 8.65 | 6.0675 | 8.97 |
 
 Kvco at vmid: the slope at vmid of the parabola through the band's three levels. The search
 tries bands 4, then 4 +- 2, then +- 1, and band 0 as a fourth trial when bands 4, 2 and 1 all
@@ -765,13 +773,11 @@ reaches the target (else the fastest tried), so the loop locks at or below the s
 never on the part of a curve that flattens above it (design review R21). Tuning curves: plots/ring_tuning.png (benches/plot_tuning.py from each run's
 ring_f_table.csv).
 
-Reach (design review R11, R25). N = 16: band 7 at slow's vmid is 4.158 GHz, so N = 16 at slow
-locks below vmid (0.361 V in the loop bench's fit). N = 12: band 0 at fast's vmid is 3.87 GHz, so
-at fast the search of three trials (then) took band 1 for N = 12, which locks 80 mV below
-vmid, and for N = 14, 49 mV below (the model bench at fast on f7010b1; section "Modes at N = 12
-and 14"); the refit's smaller span (1.522 at slow against
-1.673 before) trades that reach for the steps' margin. With R and C +20 % at ff and -40 C the top
-band reaches 4.001 GHz at 0.50 V (crossing rc_fast; doc/notes/crossings.md).
+Reach (design review R11, R25), whole run on a1256b6: N = 16 at slow takes band 6 (4.024 GHz
+at vmid) and locks at 0.371 V at 125 C; at fast every N takes band 0 (4.17 GHz at vmid), N = 12
+80 mV below vmid at -40 C ("Window margin"). With attempt 1's cell band 7 at slow's vmid ran
+4.158 GHz and fast's band 0 3.87 GHz (whole run on d814354). The crossings (rc_fast's top band,
+hot_fast_low's bottom) were run on attempt 1's cell only ("Range at the corners and crossings").
 
 ### reg: vdd vss en ib vctrl vring
 
@@ -804,10 +810,9 @@ as band 0 within 2 % (C f is near constant across the bank).
 
 ### Balance
 
-The width-scaled ring with the thermometer bank: 2.52 / 3.18 / 2.25 % at tt / slow / fast (whole
-run on d814354), worst in band 7; per band with its odd and even parts, the crossings and the
-fourth attempt in section "The control window over temperature, and the delay cell"; the
-attempts in doc/notes/ring-balance.md.
+Attempt 6's cell: 0.23 / 0.74 / 0.89 % at tt / slow / fast (whole run on a1256b6), 1.28 / 0.71 %
+at ss -40 C and ff 125 C 0.665 V; per band with its odd and even parts in section "The control
+window over temperature, and the delay cell"; the attempts in doc/notes/ring-balance.md.
 
 ### buf: vdd vss en inp inn outp outn
 
