@@ -24,7 +24,7 @@
 * the output through Ro = 1.6 kOhm; a cross-coupled inverter pair (12 + 12 fins, L = 21 nm) ties
 * pk to nk. The main inverter's gate g_k is not the previous output itself: it is coupled to it
 * by Cc (40 fF) in parallel with Ra (30 k), and held by Rb (30 k) to the servo level vbias.
-* Balance (doc/notes/ring-balance.md, attempt 5): a threshold shift of the row's kind (Vtn up
+* Balance (doc/notes/ring-balance.md, attempts 5 and 6): a threshold shift of the row's kind (Vtn up
 * with |Vtp| down, or the reverse) moves each inverter's switching point Vm by the full 30 mV,
 * whatever the P/N ratio. With the gate straight on the previous rail-to-rail output, that
 * moves where each edge is taken, and the RC-shaped edges through Ro give a delay
@@ -32,8 +32,8 @@
 * 8 (dx)^2 / 2 / ln 4 ~ 1.6 % for dx = 30 / 400, from any shift (attempts 1 to 4 reached 1.2 to
 * 3.3 %). Here the gate's mean follows Vm: the servo (below) moves vbias so that every gate's
 * mean moves with its own inverter's Vm, so both devices keep their overdrive at every point of
-* the swing and the waveform does not move at all (balance bench: 0.29 / 0.52 / 0.51 % at tt /
-* slow / fast with Ro 1.5 k, every band, against 2.52 / 3.18 / 2.25 % before). Ro is no longer
+* the swing and the waveform does not move at all (balance bench: 0.23 / 0.74 / 0.89 % at tt /
+* slow / fast, every band, whole run on a1256b6, against 2.52 / 3.18 / 2.25 % for attempt 1). Ro is no longer
 * needed for the balance; it sets the band plan and the tuning's slope (stage delay (Ro + Rdev)
 * C: a larger Ro slows every band by the same factor and leaves the ratios of the bank).
 * The DC path Ra keeps each stage an inverter at DC (gain kdc A > 1): with Cc alone the ring of
