@@ -568,3 +568,103 @@ copies, at corners or in forms that CI does not run, and the review's arithmetic
      - low
      - not yet: a CPU budget for each bench; the cosim at slow and fast as a make target
      - open (signoff/pending ci_budget)
+
+Review of the delay cell (R45 to R55)
+-------------------------------------
+
+The findings of the review of the fourth revision of the plan: runs of the project's benches on
+copies of a1256b6 at corners, crossings and cases that CI does not run (R45 to R49, R55), and
+one reading of the revised plan checked against the figures it cites (R50 to R54). "CI" below
+is the whole sign-off run named in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 22 6 26 36
+
+   * - finding
+     - failing case
+     - severity
+     - fix in the design
+     - shown by, and status
+   * - R45 the bank cannot span the window at fast: the drift in volts is the term to cut
+     - window_margin -28.7 mV at fast (every N on band 0, N = 12 from 0.375 V at -40 °C to
+       0.271 V at 125 °C); -27.8 mV and range_low 3.394 GHz at ff, 125 °C, 0.665 V; a span of
+       1.75 needed against 1.71 for seven 8 % steps
+     - high
+     - not yet: a lever on the lock's drift in volts (86 to 104 mV over the ramp), measured on
+       the ring bench at both temperature ends before it is chosen; the bank and vmid inside
+       what is left
+     - open (signoff/pending window_margin, crossings): the lock's window over temperature
+       comes after the gain calibration
+   * - R46 the crossings were not rerun with the new cell
+     - hot_fast_low: range_low 3.394 GHz, window_margin -27.8 mV, bandwidth_n12 24.8 MHz;
+       rc_fast: the ring bench stops (band 7 folds at 4.062 GHz, 4.032 GHz at 0.50 V);
+       cold_slow: the model bench stops (the pump-noise fixture's operating point is not a
+       number at -40 °C); rc_slow: window_margin 7.5 mV, bandwidth_n12 22.0 MHz
+     - high
+     - not yet: the crossings rerun with every change of the ring, vmid or the bank; the model's
+       fit grid kept where the ring runs
+     - open (signoff/pending crossings): the datasheet's crossings table is still attempt 1's
+   * - R47 the replica servo cancels a shift that the replica shares, and only that
+     - 30 mV on the replica alone -3.02 % at slow, on the stages alone -3.75 % at fast; 4.93 %
+       spread over 8 seeds (tt); the replica draws 13.3 to 76.9 µA; the cell's comments claimed
+       a waveform that does not move and a servo error of about 1 mV
+     - medium
+     - the comments measured (analog/ring.sp); the mismatch spread in the range budget and a
+       servo that shares the stages' mismatch not yet
+     - open in part: the comments' measurement is in analog/ring.sp with its run; the spread and
+       the servo come with the window's work
+   * - R48 the jitter estimate leaves out the new cell's own sources
+     - model bench at slow: 3.236 ps; Ra and Rb add about 0.62 ps, vbias (817 MHz/V, 31 to 34
+       nV/√Hz from the servo's divider) about 0.61 ps: 3.35 ps
+     - medium
+     - not yet: every source of the cell counted by a run in the estimate
+     - open: jitter stays met (4 ps) at 3.24 ps without them; the stretch row (3 ps) is missed
+   * - R49 the documents describe other runs than their tables
+     - the README's prose under "Results" named the whole run on d814354 over a table from
+       a1256b6; the tuning, lock and phase-noise plots named the run on 5c78248
+     - low
+     - one run named once for the README's prose and table (doc/rows.py --readme writes both);
+       the plots redrawn from the whole run, the tuning curves from every point the ring bench
+       runs (its tuning.csv)
+     - shown by the README and doc/plots naming the same whole run
+   * - R50 more overdrive does not shrink the drift in volts as the plan assumed
+     - fast, band 0: N = 12 near 0.32 V falls 103.5 mV over the ramp, N = 16 near 0.40 V 94.2 mV
+     - medium
+     - not yet: a lever chosen from the ring bench's drift in volts at both temperature ends
+     - open (the window's work)
+   * - R51 a higher window needs headroom that the pump and the regulator lack at 0.665 V
+     - at slow the up source keeps about 0.13 V under a 0.50 V top; the regulator's dm node 85
+       mV above its tail; no regulator run at cold_slow
+     - medium
+     - not yet: the pump and regulator run at cold_slow with vctrl at the candidate top and the
+       largest pump code before any higher window
+     - open (the window's work)
+   * - R52 a calibration of Kvco alone cannot hold the bandwidth
+     - the worst seed's Icp (0.817), the code set at the other temperature end (0.823) and half a
+       2^(1/4) step: 6.28 MHz, 5.65 MHz with a 10 % count, against 6
+     - high
+     - not yet: the calibration on Icp·R·Kvco with the pump's own current in the count
+     - open (signoff/pending bandwidth_n12, bandwidth_n14, match_icp_spread): the gain
+       calibration's work
+   * - R53 the window budget leaves out vmid's supply share and the size of a band step
+     - ss, 125 °C, 0.735 V: window_margin 17.6 mV; 8 % steps are 38 to 43 mV, 200 to 213 mV of
+       a 200 mV window
+     - medium
+     - not yet: vmid's supply share taken out or budgeted; the crossings ff -40 °C 0.665 V and
+       ss 125 °C 0.735 V added
+     - open (signoff/pending window_margin, crossings)
+   * - R54 CI cut first, then the circuits change under the cuts
+     - the next changes (pump codes, ring, vmid, regulator) add runs that the budget had no line
+       for; a step proven on today's circuits must be proven again
+     - low
+     - structural cuts first, each bench's budget from its deck count for the finished plan
+       (datasheet, "CI budget"), and ``make steps``, which reruns each bench's step proof
+     - see R38 and R44
+   * - R55 a supply step in lock takes the phase error past the lock row
+     - loop bench's lock deck at tt, N = 16, vdd ±35 mV in 100 ps: the phase error leaves 20 ps
+       for more than 100 ns either way (no slip)
+     - high
+     - not yet: the supply-rejection paths (the ring's vdd-referenced parts, the buffers'
+       inputs, the regulator's rejection) and a supply-step row at every corner
+     - open (not built: signoff/pending supply_step)
