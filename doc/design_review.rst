@@ -4,7 +4,9 @@ Mulvane review table
 Each finding of the design review of the plan (R1 to R10), each case of the second review of
 the plan (cases 1 to 4), each finding of the review of the first loop (R11 to R19) and of the
 wire-load sweep, the crossings, the reruns after their mends and the later modes (R20 to R32), and
-each finding of the review of the built specification (R33 to R44), with its failing case, its severity, the fix in the design, and the test or run that shows it closed.
+each finding of the review of the built specification (R33 to R44) and of the review of the
+delay cell (R45 to R55), with its failing case, its severity, the fix in the design, and the test
+or run that shows it closed.
 Figures name their run: ``signoff sim signoff/mulvane.toml BENCH --corner C`` (schematic, or
 model where the row says so) unless stated; "CI" is the whole sign-off run of ``.ci/run``
 named in the README. A finding whose showing run has not passed is open, and its row or part is
