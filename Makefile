@@ -17,6 +17,11 @@
 #                  process hot at the low supply, and the
 #                  passives against the devices (R and C +20 % with fast, -20 % with slow), each
 #                  in build/cross/NAME
+#   make steps     each bench's step proof at tt: with MULVANE_STEPS=1 a bench runs, instead of its
+#                  rows, its representative decks at the time step it runs and at the finer step
+#                  it was cut from, printing both figures (steps_*_new, steps_*_old); rerun after
+#                  a circuit change, so the cut is proven again rather than redone; STEPS_JOBS
+#                  benches at once, each log in build/steps/BENCH
 #   make rows NORMAL=.../spec/values.csv NORMAL_RUN="..." WIRE2_RUN="..."
 #                  the datasheet's table of rows (doc/rows.py) from a whole run and the sweep
 # Both main commands install the Python packages they import (requirements.txt) first.
@@ -26,7 +31,7 @@ CORNER ?= tt
 PYTHON ?= python3
 SETUP = build/.setup-done
 
-.PHONY: all loop test signoff sim logic flow setup clean wire2 rows crossings
+.PHONY: all loop test signoff sim logic flow setup clean wire2 rows crossings steps
 # each block's shortest bench: ring (and regulator) -> ring, regulator and bias -> reg, detector,
 # pump and filter -> pump, buffer -> buffer, dividers -> divider, vmid and the preset -> preset;
 # and the model bench, for the loop's rows where the crossings move the lock against vmid (at
@@ -52,6 +57,9 @@ WIRE2_TT_BENCHES = match buffer
 WIRE2_SLOW_BENCHES = model
 WIRE2_VALUES = build/wire2/spec/values.csv build/wire2_tt/spec/values.csv \
   build/wire2_slow/spec/values.csv
+# the benches whose time steps were cut, each with its MULVANE_STEPS=1 proof
+STEP_BENCHES =
+STEPS_JOBS ?= 4
 all: loop
 
 $(SETUP): requirements.txt
@@ -97,6 +105,16 @@ cross_%: $(SETUP)
 	mkdir -p build/cross
 	signoff sim $(CONFIG) $(CROSS_BENCHES) $($*_EXTRA) $($*_AT) -j $(CROSS_JOBS) --out build/cross/$* \
 	  > build/cross/$*.log 2>&1; echo "crossing $*: exit $$?"
+
+# a bench in its proof mode prints no row's figure, so signoff sim exits non-zero: its exit is not
+# the verdict; each bench must print its steps_ lines, and the target fails where one did not
+steps: $(SETUP)
+	mkdir -p build/steps
+	printf '%s\n' $(STEP_BENCHES) | xargs -P $(STEPS_JOBS) -I{} sh -c \
+	  'MULVANE_STEPS=1 signoff sim $(CONFIG) {} --corner tt --out build/steps/{} > build/steps/{}.log 2>&1; true'
+	@fail=0; for b in $(STEP_BENCHES); do f=build/steps/$$b/spec/$$b/tt/command.log; \
+	  if grep -q '^steps_' $$f 2>/dev/null; then grep '^steps_' $$f | sed "s/^/$$b: /"; \
+	  else echo "$$b: no step proof printed (see build/steps/$$b.log)"; fail=1; fi; done; exit $$fail
 
 rows:
 	$(PYTHON) doc/rows.py $(NORMAL) $(WIRE2_VALUES) --normal-run "$(NORMAL_RUN)" --wire2-run "$(WIRE2_RUN)"

@@ -35,16 +35,8 @@ simulation (ngspice's d_cosim with Icarus, benches/cosim.py). signoff/pending li
 
 ## Results
 
-Figures per corner from the whole sign-off run of `.ci/run` in a fresh clone of commit d814354
-(empty HOME, CI=true, the specification's shared folder copied beside it, started 2026-12-23
-02:13 UTC): SIGNOFF FAIL after 5509 s, on the faults check alone: lock PASS; spec OPEN, 67 of 74
-items, every failure on signoff/pending (4157 s); faults ERROR, 3 of 4 caught, because the planted
-bypass-gate patch no longer applied to the filter changed for design review R39. The patch was
-written again (f5bda7d), and its patched copy's preset bench then failed preset_bypass_open at
-every corner (4.57 to 5.45 % against 99 to 101 %; doc/notes/fault-patch-stale.md); the whole
-run was not repeated after that. `make test`: 264 passed in that run. Commits after d814354
-change that patch, documents, notes, signoff/pending and doc/rows.py (its README mode, tested)
-only; no bench, netlist, model, RTL or sign-off configuration.
+Figures per corner from one whole sign-off run of `.ci/run`, named once, with its verdict line and
+its time, in the generated line that opens the table below.
 
 Source: schematic is transistors, pre-layout; model is the edge-by-edge model fitted at that
 corner (relock, cold start, bandwidth, peaking, jitter and their N = 12 and 14 rows; jitter is an
