@@ -17,11 +17,15 @@ $SIGNOFF_HEADER, up to WORKERS simulators at once (one thread each):
     benches/vco.py (bias, regulator, ring, output buffer into 20 fF, divider buffer into the
     div2 pin, vctrl from a DC source through the filter's R into C2) at that band and control
     voltage, with the corner's vdd plus RIPPLE_PK sin(2 pi fm (t - T_RIP)) on the one supply of
-    every block and of the control drivers. For each fm of FREQS a transient at 5 ps (50 steps
-    a cycle); over whole ripple periods from T_FIT, the period sequences of outp and dclk
-    (rising, vdd/2) and of the ring itself (p0 crossing n0) give the frequency modulation at fm
-    (model/ripple.fm_from_periods) and from it the time error of each. vring / vdd at fm (a DFT
-    of the same run) is the regulator's rejection.
+    every block and of the control drivers. Three transients at 5 ps (50 steps a cycle), DECKS:
+    10 MHz alone (one period fitted), 30 MHz alone (one period), 100 and 250 MHz together
+    (each its own SIN source in series with vdd; 20 ns fitted, 2 and 5 periods). Over whole
+    ripple periods from T_FIT, the period sequences of outp and dclk (rising, vdd/2) and of the
+    ring itself (p0 crossing n0) give the frequency modulation at fm
+    (model/ripple.fm_from_periods, the deck's other tone fitted with it) and from it the time
+    error of each. vring / vdd at fm (a DFT of the same run, whole periods of every tone) is
+    the regulator's rejection. The step stays at 5 ps: at 10 ps the 10 MHz deck stopped on
+    "timestep too small" at tt, and 2.5 ps moved the 30 MHz figure by 7 % (doc/notes).
     1 MHz: a transient holds 4000 ring cycles a ripple period (about 50 minutes of CPU), so the
     point is quasi-static: two decks at vdd -+ DC_DV, the same window, give dF/dvdd of dclk and
     the static shift of outp against dclk per volt; at 1 MHz they stand for the ripple's
@@ -29,8 +33,9 @@ $SIGNOFF_HEADER, up to WORKERS simulators at once (one thread each):
     3 pF and its pole is 130 to 650 MHz; the AC run (step 6) gives vring/vdd at 1 MHz against
     100 kHz (ripple_ac_1mhz_over_100khz) to show the point is quasi-static.
  3. The fb path, quasi-static: the dividers' delay (the model bench's N = 16 chain, fit_divider)
-    and the detector-and-pump's static phase offset (the pump bench's lock_run: net charge a
-    cycle over Icp, fb in phase, vctrl 0.40 V), each at vdd -+ DC_DV: d/dvdd of each (s/V).
+    and the detector-and-pump's static phase offset (the pump bench's lock_run cut to
+    LOCK_CYCLES reference cycles: net charge a cycle over the last 8 over Icp, fb in phase,
+    vctrl 0.40 V), each at vdd -+ DC_DV: d/dvdd of each (s/V).
     fb is sampled once a reference period, so their ripple lands at the alias of fm
     (|fm - k 250 MHz|) and reaches the output through H there. Their sum of magnitudes times
     the ripple's peak, D_fb, bounds them (their signs are not combined).
@@ -98,11 +103,18 @@ RIPPLE_PP = 10e-3                 # the stated ripple, peak to peak
 RIPPLE_PK = RIPPLE_PP / 2
 FREQS = (10e6, 30e6, 100e6, 250e6)     # transients, Hz
 F_QS = 1e6                        # the quasi-static point
-PERIODS = {10e6: 1, 30e6: 1, 100e6: 2, 250e6: 4}   # ripple periods in each fit window
+# the ripple transients: the tones of each on vdd at once, and its fit window (whole periods
+# of each tone). 10 and 30 MHz, the row's worst (at 10 MHz, 1 MHz or near it), keep a deck of
+# their own: a sum of four tones in one 100 ns deck moved the 10 MHz figure by -3 % (outp) to
+# -5 % (ring) at tt and the 30 MHz one by -7 % (doc/notes/ripple-cpu.md). 100 and 250 MHz share
+# one: 2 periods of 100 MHz (as its own deck had) hold 5 of 250 MHz (its own deck had 4).
+DECKS = (((10e6,), 100e-9), ((30e6,), 1 / 30e6), ((100e6, 250e6), 20e-9))
 T_RIP = 5e-9                      # the ripple's start (the ring is released at 0.1 ns)
 T_FIT = 7e-9                      # the fit window's start
 DC_DV = 5e-3                      # quasi-static pair: vdd -+ this
 DC_FROM, DC_TO = 6e-9, 16e-9      # its counted window (40 cycles at 4 GHz)
+LOCK_CYCLES = 10                  # the pump's lock decks: reference cycles (the offset from the
+                                  # last 8, ending at the 10th edge: settled, doc/notes/ripple-cpu.md)
 STEP = vco.STEP                   # 5 ps: 50 steps a 4 GHz cycle
 PROBES = ("outp", "dclk", "vring", "vdd", "p0", "n0")
 WORKERS = int(os.environ.get("MULVANE_RIPPLE_WORKERS", "2"))
@@ -117,45 +129,65 @@ def tag(f):
 
 
 def ripple_deck(c, vctrl, band, tstop, supply):
-    """vco.deck at VCTRL, BAND with its vdd source replaced by SUPPLY (the source's value)."""
+    """vco.deck at VCTRL, BAND with its vdd source replaced by SUPPLY: the source's value, or a
+    list of values of sources in series from vdd to ground (the first carries {vdd})."""
     d = vco.deck(c, vctrl, band, tstop, probes=PROBES, step=STEP,
                  title="regulator and ring under supply ripple")
     old = "Vdd vdd 0 {vdd}\n"
     if d.count(old) != 1:
         raise RippleBenchError("vco deck changed: %r not found once" % old)
-    return d.replace(old, "Vdd vdd 0 %s\n" % supply)
+    if isinstance(supply, str):
+        supply = [supply]
+    nodes = ["vdd"] + ["vdd_s%d" % k for k in range(1, len(supply))] + ["0"]
+    new = "".join("V%s %s %s %s\n" % ("dd" if k == 0 else "dd_s%d" % k, nodes[k], nodes[k + 1], v)
+                  for k, v in enumerate(supply))
+    return d.replace(old, new)
 
 
-def run_ripple(c, folder, vctrl, band, fm):
-    """One ripple transient: dict(f0, F_out, F_div, X_out, X_div, vring_ratio)."""
-    t_end = T_FIT + PERIODS[fm] / fm
+def tone_figures(t, outp, dclk, vring, vdd, p0, n0, vdd_dc, fm, others, t_end, name):
+    """One tone's figures from a ripple record: dict(f0_*, F_*, X_* of out, div and ring,
+    vring_ratio, pv); OTHERS: the record's other tones (fitted together, model/ripple.py)."""
+    h = vdd_dc / 2
+    out = {}
+    # the ring itself: p0 crossing n0 (a level that moves with neither supply)
+    for key, v, lvl in (("out", outp, h), ("div", dclk, h), ("ring", p0 - n0, 0.0)):
+        e = measure.edges(t, v, lvl, True)
+        f0, big_f = mr.fm_from_periods(e, fm, T_FIT, t_end, min_periods=(t_end - T_FIT) * fm,
+                                       others=others)
+        out["f0_" + key] = f0
+        out["F_" + key] = big_f
+        out["X_" + key] = mr.tie_from_fm(big_f, fm, f0)
+    # the supply as simulated, and vring, at fm over the same window (whole periods of every
+    # tone: the others' bins are orthogonal to this one)
+    w = (t >= T_FIT) & (t <= t_end)
+    pv_sim = mr.dft(t[w], vdd[w], fm)
+    if abs(abs(pv_sim) / RIPPLE_PK - 1) > 0.02:
+        raise RippleBenchError("%s: vdd's ripple at %g MHz reads %.4g V peak, not %.4g"
+                               % (name, fm / 1e6, abs(pv_sim), RIPPLE_PK))
+    out["vring_ratio"] = abs(mr.dft(t[w], vring[w], fm)) / abs(pv_sim)
+    out["pv"] = mr.ripple_phasor(RIPPLE_PK, fm, T_RIP)
+    return out
+
+
+def run_ripple(c, folder, vctrl, band, freqs, t_win):
+    """One ripple transient with every tone of FREQS on vdd at once (each RIPPLE_PK, from
+    T_RIP), fitted over T_WIN from T_FIT, whole periods of each: {fm: tone_figures}."""
+    t_end = T_FIT + t_win
+    for fm in freqs:
+        if abs(fm * t_win - round(fm * t_win)) > 1e-6 or round(fm * t_win) < 1:
+            raise RippleBenchError("%g MHz: not a whole number of periods in %g s"
+                                   % (fm / 1e6, t_win))
     tstop = t_end + 0.2e-9
-    supply = "SIN({vdd} %g %g %g 0 0)" % (RIPPLE_PK, fm, T_RIP)
-    name = "rip_" + tag(fm)
+    supply = ["SIN(%s %g %g %g 0 0)" % ("{vdd}" if k == 0 else "0", RIPPLE_PK, fm, T_RIP)
+              for k, fm in enumerate(freqs)]
+    name = "rip_" + "_".join(tag(fm) for fm in freqs)
     sub = Path(folder) / name
     spice.run(ripple_deck(c, vctrl, band, tstop, supply), sub, name)
     t, outp, dclk, vring, vdd, p0, n0 = spice.read_wrdata(sub / "wave.dat", len(PROBES))
     if t[-1] < tstop * (1 - 1e-6) - STEP:
         raise RippleBenchError("%s: run stopped at %g s of %g s" % (name, t[-1], tstop))
-    h = c["vdd"] / 2
-    pv = mr.ripple_phasor(RIPPLE_PK, fm, T_RIP)
-    out = {}
-    # the ring itself: p0 crossing n0 (a level that moves with neither supply)
-    for key, v, lvl in (("out", outp, h), ("div", dclk, h), ("ring", p0 - n0, 0.0)):
-        e = measure.edges(t, v, lvl, True)
-        f0, big_f = mr.fm_from_periods(e, fm, T_FIT, t_end, min_periods=PERIODS[fm])
-        out["f0_" + key] = f0
-        out["F_" + key] = big_f
-        out["X_" + key] = mr.tie_from_fm(big_f, fm, f0)
-    # the supply as simulated, and vring, at fm over the same window (whole periods)
-    w = (t >= T_FIT) & (t <= t_end)
-    pv_sim = mr.dft(t[w], vdd[w], fm)
-    if abs(abs(pv_sim) / RIPPLE_PK - 1) > 0.02:
-        raise RippleBenchError("%s: vdd's ripple reads %.4g V peak, not %.4g"
-                               % (name, abs(pv_sim), RIPPLE_PK))
-    out["vring_ratio"] = abs(mr.dft(t[w], vring[w], fm)) / abs(pv_sim)
-    out["pv"] = pv
-    return out
+    return {fm: tone_figures(t, outp, dclk, vring, vdd, p0, n0, c["vdd"], fm,
+                             [f for f in freqs if f != fm], t_end, name) for fm in freqs}
 
 
 def run_static(c, folder, vctrl, band, dv):
@@ -258,7 +290,7 @@ def pump_spo(c, icp):
     for dv in (-DC_DV, DC_DV):
         alters = "alter @vdd[dc] = %.6g" % (c["vdd"] + dv)
         name = "rip_lock_%s%dmv" % ("p" if dv >= 0 else "m", round(abs(dv) * 1e3))
-        q.append(pump.lock_run(c, name, 0.0, alters=alters)[0])
+        q.append(pump.lock_run(c, name, 0.0, cycles=LOCK_CYCLES, alters=alters)[0])
     # net charge up (into the filter) is answered by fb moving early: offset -q / Icp
     return -(q[1] - q[0]) / icp / (2 * DC_DV)
 
@@ -306,15 +338,18 @@ def main():
             raise RippleBenchError("fits: two decks with the same vring")
         kvring = (fb - fa) / (vrb - vra)
         # every run at the lock point, longest first
-        jobs = {fm: pool.submit(run_ripple, c, folder, v0, band, fm)
-                for fm in sorted(FREQS)}
+        jobs = [pool.submit(run_ripple, c, folder, v0, band, fs, tw) for fs, tw in DECKS]
         j_dc = [pool.submit(run_static, c, folder, v0, band, s * DC_DV) for s in (-1, 1)]
         j_reg = pool.submit(reg_run, c, folder, v0, band)
         j_pump = pool.submit(pump_icp, c, v0)
         j_divs = pool.submit(divider_delay_slope, c)
         icp = j_pump.result()
         j_spo = pool.submit(pump_spo, c, icp)
-        rip = {fm: j.result() for fm, j in jobs.items()}
+        rip = {}
+        for j in jobs:
+            rip.update(j.result())
+        if sorted(rip) != sorted(FREQS):
+            raise RippleBenchError("the decks give %s MHz, not FREQS" % sorted(f / 1e6 for f in rip))
         (f_m, lag_m, vr_m), (f_p, lag_p, vr_p) = (j.result() for j in j_dc)
         r = j_reg.result()
         s_div = j_divs.result()

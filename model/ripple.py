@@ -42,13 +42,15 @@ def ripple_phasor(amp, fm, t0):
     return -1j * amp * np.exp(-2j * math.pi * fm * t0)
 
 
-def fm_from_periods(edges, fm, t_from, t_to, min_periods=1.0):
+def fm_from_periods(edges, fm, t_from, t_to, min_periods=1.0, others=()):
     """(f0, F) from rising EDGES (s): mean frequency and the phasor F (Hz) of its modulation at
     FM over the periods whose both edges lie in [T_FROM, T_TO], a window of whole ripple
     periods that the edges must cover (within two and a half clock periods).
 
     Least squares of 1/p_k at the mid-times on 1, t, t^2, cos(w t), sin(w t); F = (a - j b) /
-    sinc(fm p0). Raises RippleError for fewer than MIN_PERIODS ripple periods in the window, fewer
+    sinc(fm p0). OTHERS: the frequencies of further tones in the same record (a sum of tones on
+    one supply), fitted together with FM by a cosine and a sine each, so that none is read as
+    another's. Raises RippleError for fewer than MIN_PERIODS ripple periods in the window, fewer
     than 16 clock periods, or edges that don't rise.
     """
     e = np.asarray(edges, float)
@@ -75,7 +77,13 @@ def fm_from_periods(edges, fm, t_from, t_to, min_periods=1.0):
     fi = 1.0 / p
     w = 2 * math.pi * fm
     u = (tm - tm.mean()) / span                 # scaled time for the drift terms
-    a = np.vstack([np.ones_like(u), u, u * u, np.cos(w * tm), np.sin(w * tm)]).T
+    cols = [np.ones_like(u), u, u * u, np.cos(w * tm), np.sin(w * tm)]
+    for fo in others:
+        if not (np.isfinite(fo) and fo > 0 and abs(fo - fm) > 1e-9 * fm):
+            raise RippleError("another tone must be positive and differ from fm, not %r" % (fo,))
+        wo = 2 * math.pi * fo
+        cols += [np.cos(wo * tm), np.sin(wo * tm)]
+    a = np.vstack(cols).T
     coef, *_ = np.linalg.lstsq(a, fi, rcond=None)
     f0 = float(np.mean(fi))
     big_f = (coef[3] - 1j * coef[4]) / sinc(fm * p0)
