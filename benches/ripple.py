@@ -77,6 +77,10 @@ Figures (`name = number`):
   ripple_jitter_ps            the worst ripple_tie_pp_ps (row ripple_jitter); ripple_worst_mhz
   cpu_s
 Writes ripple.csv (one row a ripple frequency) in $SIGNOFF_DIR.
+
+MULVANE_STEPS=1 (`make steps`): instead of the rows, the lock point and the 100 and 250 MHz
+tones in their shared deck and in decks of their own (steps_proof), so that a circuit change
+reruns the check that let them share. The step is not cut (5 ps in both).
 """
 import math
 import os
@@ -320,6 +324,39 @@ def divider_delay_slope(c):
     return (d[1] - d[0]) / (2 * DC_DV)
 
 
+# MULVANE_STEPS=1: the shared deck against the own decks it replaced (doc/notes/ripple-cpu.md)
+OWN_DECKS = (((100e6,), 2 / 100e6), ((250e6,), 4 / 250e6))
+
+
+def steps_proof(c, folder):
+    """The lock point (step 1), then 100 and 250 MHz in their shared deck (DECKS, new) and each
+    in a deck of its own (OWN_DECKS, old): the loop-open figures of each, `steps_<figure>_new`
+    and `_old` (the step is 5 ps in both). About 4 minutes of CPU at tt."""
+    from benches import loop as lb
+    emit = spice.emit
+    sub = Path(folder) / "steps"
+    with ThreadPoolExecutor(WORKERS) as pool:
+        vmid, band, _, f_vmid = lb.search(c, sub)
+        v0 = lb.line_fits(c, sub, vmid, band, f_vmid, pool)["v0"]
+    shared = [d for d in DECKS if len(d[0]) > 1]
+    if len(shared) != 1 or sorted(shared[0][0]) != sorted(fs[0] for fs, _ in OWN_DECKS):
+        raise RippleBenchError("MULVANE_STEPS: DECKS and OWN_DECKS do not hold the same tones")
+    new = run_ripple(c, sub, v0, band, *shared[0])
+    old = {}
+    for fs, t_win in OWN_DECKS:
+        old.update(run_ripple(c, sub, v0, band, fs, t_win))
+    emit("steps_rip_new_ps", STEP * 1e12)
+    emit("steps_rip_old_ps", STEP * 1e12)
+    for fm in sorted(old):
+        for key in ("out", "div", "ring"):
+            for which, r in (("new", new), ("old", old)):
+                emit("steps_ripple_%s_pp_ps_%s_%s" % (key, tag(fm), which),
+                     mr.tie_pp(r[fm]["X_" + key]) * 1e12)
+        for which, r in (("new", new), ("old", old)):
+            emit("steps_ripple_vring_pct_%s_%s" % (tag(fm), which), r[fm]["vring_ratio"] * 100)
+    spice.emit_cpu()
+
+
 def main():
     from benches import loop as lb
     from benches import model as mb
@@ -327,6 +364,9 @@ def main():
     folder = Path(c["dir"])
     emit = spice.emit
     lb.TSTEP = STEP             # the loop bench's line fits at vco.freq's own step (module text)
+    if os.environ.get("MULVANE_STEPS") == "1":
+        steps_proof(c, folder)
+        return
     with ThreadPoolExecutor(WORKERS) as pool:
         j_pump = None
         vmid, band, trials, f_vmid = lb.search(c, folder)

@@ -67,6 +67,39 @@ def test_drift_is_not_modulation():
     assert abs(big_f) < 1e3
 
 
+def two_tone_clock(tones, t_stop):
+    """Rising edges of a clock at F0 whose frequency is F0 + sum of DF sin(2 pi fm (t - T0))
+    over TONES [(fm, df)] (the bench's 100 and 250 MHz deck)."""
+    def cycles(t):
+        return F0 * t - sum(df / (2 * math.pi * fm) * np.cos(2 * math.pi * fm * (t - T0))
+                            for fm, df in tones)
+
+    def freq(t):
+        return F0 + sum(df * np.sin(2 * math.pi * fm * (t - T0)) for fm, df in tones)
+
+    k = np.arange(1, int(cycles(t_stop)))
+    e = k / F0
+    for _ in range(30):
+        e = e - (cycles(e) - k) / freq(e)
+    return e
+
+
+def test_two_tones_in_one_record_read_apart():
+    """100 MHz at 2 MHz peak and 250 MHz at 3 MHz peak on one clock, 20 ns from 7 ns: each
+    tone, fitted with the other, reads its own amplitude and phase (in phase with vdd)."""
+    tones = [(100e6, 2e6), (250e6, 3e6)]
+    e = two_tone_clock(tones, 30e-9)
+    for fm, df in tones:
+        others = [f for f, _ in tones if f != fm]
+        _, big_f = mr.fm_from_periods(e, fm, 7e-9, 27e-9, min_periods=20e-9 * fm, others=others)
+        k = big_f / mr.ripple_phasor(A, fm, T0)
+        assert abs(k.real * A / df - 1) < 0.003, (fm, k)
+        assert abs(k.imag * A / df) < 0.003, (fm, k)
+    # a tone given as its own other is refused
+    with pytest.raises(mr.RippleError):
+        mr.fm_from_periods(e, 100e6, 7e-9, 27e-9, min_periods=2, others=[100e6])
+
+
 def test_half_and_double_modulation_tell_apart():
     fm = 100e6
     a = clock(fm, 1e6, 40e-9)
@@ -135,3 +168,15 @@ def test_alias_of_a_tone_sampled_at_the_reference():
     assert mr.alias(250e6, 250e6) == pytest.approx(0.0, abs=1e-3)
     with pytest.raises(mr.RippleError):
         mr.alias(10e6, 0.0)
+
+
+def test_bench_decks_hold_every_tone_in_whole_periods():
+    """The bench's ripple transients (benches/ripple.py DECKS): every judged tone in exactly one
+    deck, each fitted over whole periods of every tone of its deck."""
+    from benches import ripple as rb
+    tones = [fm for fs, _ in rb.DECKS for fm in fs]
+    assert sorted(tones) == sorted(rb.FREQS)
+    for fs, t_win in rb.DECKS:
+        for fm in fs:
+            n = fm * t_win
+            assert n >= 1 - 1e-9 and abs(n - round(n)) < 1e-6, (fm, t_win)
