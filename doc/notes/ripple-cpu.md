@@ -52,8 +52,9 @@ do not have today, or fewer decks by a change of method (a no-ripple reference d
 from each tone's period sequence would take the start's drift out of the one-period fit and let
 tones share a deck; it changes every figure and is not made here).
 
-Re-proof: `MULVANE_STEPS=1` runs the lock point and the 100 and 250 MHz tones in the shared
-deck and in their own decks (loop-open figures, steps_ripple_*_new / _old); at tt on fc47592
-(the rows' path as 47fb109) it took 198.4 s of CPU and gave the two runs' figures to the last digit (outp 2.406
-against 2.464 ps pp at 100 MHz, 2.147 against 2.164 at 250 MHz). Rerun it when the regulator, the
-ring or the buffers change: the shared deck stands while both tones stay far under the worst.
+Re-proof: `MULVANE_STEPS=1` runs the lock point and the 100 and 250 MHz tones in the shared deck
+and in their own decks (loop-open figures, steps_ripple_*_new / _old); at tt on fc47592 (the
+rows' path as 47fb109) it took 198.4 s of CPU and gave the two runs' figures to the last digit
+(outp 2.406 against 2.464 ps pp at 100 MHz, 2.147 against 2.164 at 250 MHz). Rerun it when the
+regulator, the ring or the buffers change: the shared deck stands while both tones stay far
+under the worst.
