@@ -4,7 +4,9 @@ Run by signoff from the repo root (env PYTHONPATH=. python3 benches/ring.py) at 
 Each point is a deck of benches/vco.py (bias, regulator, ring, both buffers under load; vctrl
 through the filter's impedance), run one after another in $SIGNOFF_DIR: every band at three
 levels, 0.30 V, the corner's vmid and 0.50 V (24 decks), plus one operating point of the vmid
-block for the level.
+block for the level. Each table deck counts TABLE_CYCLES = 10 cycles (the window's decks count
+as many), sized from the band below at the same level (band 0 from the level below), so that
+it stops 12.5 cycles after the 1.5 ns settling (see TABLE_CYCLES for what that moves).
 
 vmid: the vmid block's own output at this corner (.op of analog/vmid.sp with preset = 1,
 unloaded: the filter draws no DC current from it), so the steps are taken where the band search
@@ -37,7 +39,9 @@ Prints, each as `name = number`:
   window_margin_n{N}_mv, lock_n{N}_v_t{T} (T = m40 for -40), dvdt_n{N}_mv_c   per N: its least
                        margin, the lock voltage at each temperature, and the lock's dv/dT
   cpu_s                CPU time of the bench and its simulators (last)
-Writes ring_f_table.csv (band, vctrl, vring, f) in $SIGNOFF_DIR.
+Writes ring_f_table.csv (band, vctrl, vring, f: the table at the corner's temperature) and
+tuning.csv (every point the bench ran, the window's decks too: band, temperature, vctrl, vring,
+f, which part of the bench ran it) in $SIGNOFF_DIR; benches/plot_tuning.py draws tuning.csv.
 
 Window margin (design review R34, R40): the band is the search's pick at this corner's
 temperature and vmid; the die then goes to the other end of -40 to 125 C (slow: 125 to -40,
@@ -73,9 +77,16 @@ DVDT_GUESS = -0.55e-3        # V/C: where the first deck at the other temperatur
 TOL_V = 0.004                # a lock is taken when a deck lies this near the root read through it
 EDGE_DV = 0.02               # second deck inside the edge, for the slope at an edge
 MAX_DECKS = 5                # decks for one lock at one temperature, beyond the samples it shares
-WINDOW_CYCLES = 10           # counted cycles of a window deck (the table's decks count 20): half
-                             # the run after the same settling, for a lock level that moves
+WINDOW_CYCLES = 10           # counted cycles of a window deck, for a lock level that moves
                              # about 0.4 mV per 0.1 % of frequency
+TABLE_CYCLES = 10            # counted cycles of a table deck (20 before 2026-12-24): the last 10
+                             # of 12.5 after the 1.5 ns settling. On the 24 decks of the whole
+                             # run on a1256b6 at tt, recounted over the cycles a 10-cycle run
+                             # holds: -0.04 to -0.09 % on every f (the ring still settles by
+                             # ~0.04 % over the first ~5 ns; the 20-cycle figure sat -0.03 to
+                             # -0.07 % from the settled one), the steps +0.02 / -0.00 points, the
+                             # overlap +0.001 points; 232 ns of simulated time to 135
+                             # (doc/notes/ring-cpu.md)
 
 
 def vmid_level(c):
@@ -143,6 +154,7 @@ class Curve:
         self.c, self.folder, self.band, self.temp, self.own = c, folder, band, temp, own
         self.pts = dict(samples or {})
         self.decks = 0
+        self.ran = []           # (vctrl, vring, f) of the decks this curve ran
 
     def has(self, v):
         return any(abs(x - v) < 5e-5 for x in self.pts)
@@ -152,8 +164,10 @@ class Curve:
         if not self.has(v):
             name = "b%d_%s_v%04d" % (self.band, tname(self.temp), round(v * 1e4))
             opts = vco.OPTIONS if self.own else vco.OPTIONS + "\n.temp %g" % self.temp
-            self.pts[v] = vco.freq(self.c, self.folder, v, self.band, name=name,
-                                   f_guess=f_guess, options=opts, cycles=WINDOW_CYCLES)[0]
+            f, vr, _ = vco.freq(self.c, self.folder, v, self.band, name=name, f_guess=f_guess,
+                                options=opts, cycles=WINDOW_CYCLES)
+            self.pts[v] = f
+            self.ran.append((v, vr, f))
             temp_checked(self.folder, name, self.temp)
             self.decks += 1
 
@@ -241,6 +255,7 @@ def window(c, folder, vmid, table, f_mid):
         spice.emit("window_margin_n%d_mv" % n, m * 1e3)
     spice.emit("window_decks", sum(cv.decks for cv in curves.values()), "%d")
     spice.emit("window_margin_mv", min(worst) * 1e3)
+    return [(cv.band, cv.temp) + p for cv in curves.values() for p in cv.ran]
 
 
 def main():
@@ -252,12 +267,18 @@ def main():
     levels = (LO, vmid, HI)
     table = {}
     rows = ["band,vctrl_v,vring_v,f_ghz"]
-    # f rises with the band and with vctrl: band 0 at the level below, or the band below at
-    # this level, sizes each run (a low guess only lengthens it; the figure is the same)
+    # f rises with the band and with vctrl: the band below at this level sizes each run (a low
+    # guess only lengthens it, a high one runs it again), band 0 at 0.50 V the level below,
+    # band 0 at vmid 0.9 of the level's default guess, under band 0 at every corner
     for i, v in enumerate(levels):
         for band in BANDS:
-            guess = table[band - 1, v][0] if band else (table[0, levels[i - 1]][0] if i else None)
-            table[band, v] = vco.freq(c, folder, v, band, f_guess=guess)
+            if band:
+                guess = table[band - 1, v][0]
+            elif i == 1:
+                guess = 0.9 * (1.0e9 + 15e9 * (v - LO))
+            else:
+                guess = table[0, levels[i - 1]][0] if i else None
+            table[band, v] = vco.freq(c, folder, v, band, f_guess=guess, cycles=TABLE_CYCLES)
     for band in BANDS:
         for v in levels:
             f, vr, swing = table[band, v]
@@ -289,7 +310,12 @@ def main():
         spice.emit("band_n%d" % n, mulvane.band_search_pick(lambda b: float(f_mid[b]), n)[0])
     spice.emit("vring_err_max_mv", max(abs(vr - v) for (b, v), (f, vr, s) in table.items()) * 1e3)
     spice.emit("outp_swing_min_pct", min(s for (f, vr, s) in table.values()) / c["vdd"] * 100)
-    window(c, folder / "window", vmid, table, f_mid)
+    ran = window(c, folder / "window", vmid, table, f_mid)
+    pts = ["band,temp_c,vctrl_v,vring_v,f_ghz,deck"]
+    pts += ["%d,%g,%.4f,%.5f,%.6f,table" % (b, c["temp"], v, vr, f / 1e9)
+            for (b, v), (f, vr, _) in sorted(table.items())]
+    pts += ["%d,%g,%.4f,%.5f,%.6f,window" % (b, t, v, vr, f / 1e9) for b, t, v, vr, f in sorted(ran)]
+    (c["dir"] / "tuning.csv").write_text("\n".join(pts) + "\n")
     spice.emit_cpu()
 
 

@@ -56,4 +56,11 @@ def test_bench_figures_end_to_end_on_stand_in_decks(monkeypatch, tmp_path, capsy
     assert float(out["vring_err_max_mv"]) == pytest.approx(2.0, rel=1e-6)
     assert int(out["band_n16"]) == 5            # 3 x 1.06^5 = 4.01 GHz, nearest of 4, 6, 5
     assert (tmp_path / "ring_f_table.csv").is_file()
+    # tuning.csv: every point run, the 24 of the table and each window deck, at its temperature
+    rows = (tmp_path / "tuning.csv").read_text().strip().splitlines()
+    assert rows[0] == "band,temp_c,vctrl_v,vring_v,f_ghz,deck"
+    decks = [r.split(",")[-1] for r in rows[1:]]
+    assert decks.count("table") == 24
+    assert decks.count("window") == int(out["window_decks"])
+    assert {float(r.split(",")[1]) for r in rows[1:] if r.endswith("window")} <= {-40.0, 25.0, 125.0}
     assert list(out)[-1] == "cpu_s"
