@@ -50,6 +50,12 @@
 * (no oscillation at ff 0.30 V); 24 fins / 42 nm starts too but is 15 % slower.
 * Length: the main devices at minimum length (2x L costs ~40 % of the speed); the
 * cross-coupled pair also at minimum length (start at the floor, above).
+* Temperature coefficient at vctrl = 0.40 V (doc/datasheet.md, "Balance", attempt 6): +1293 to
+* +1845 ppm/C over ff and ss, bands 0 to 7, (f_hot / f_cold - 1) / 165 C from the balance
+* bench's nominal decks at both temperature ends: ss +1845 to +1511 ppm/C (slow at 125 C, whole
+* run on a1256b6, against ss -40 C), ff +1648 to +1293 ppm/C (ff 125 C 0.665 V against fast at
+* -40 C 0.735 V, whole run on a1256b6); the -40 C ss and 125 C ff decks are the crossings'
+* balance runs on bc2674d with this cell (2026-12-23). tt has no second temperature there.
 *
 * Band bank (design review R11: every adjacent step <= 8 % at the corner's vmid). Binary
 * weights on a fixed capacitance give steps that shrink with the band (the same 1-unit increment
