@@ -31,9 +31,16 @@
 * -ln(x (1 - x)) in x = Vm / vring: the odd part from x away from 1/2 and the even part, about
 * 8 (dx)^2 / 2 / ln 4 ~ 1.6 % for dx = 30 / 400, from any shift (attempts 1 to 4 reached 1.2 to
 * 3.3 %). Here the gate's mean follows Vm: the servo (below) moves vbias so that every gate's
-* mean moves with its own inverter's Vm, so both devices keep their overdrive at every point of
-* the swing and the waveform does not move at all (balance bench: 0.23 / 0.74 / 0.89 % at tt /
-* slow / fast, every band, whole run on a1256b6, against 2.52 / 3.18 / 2.25 % for attempt 1). Ro is no longer
+* mean moves with its own inverter's Vm, so both devices keep most of their overdrive over the
+* swing and the edges move little (balance bench: 0.23 / 0.74 / 0.89 % at tt / slow / fast,
+* every band, whole run on a1256b6, against 2.52 / 3.18 / 2.25 % for attempt 1). The waveform
+* still moves: at tt, 0.40 V, band 3, for a Vm shift of -30 / 0 / +30 mV (the row's two shifts;
+* Vm of the main inverter alone -29.1 / +29.2 mV), stage 1's duty at vring/2 reads 48.64 /
+* 49.50 / 50.39 %, its low level 0.3 / 0.8 / 1.5 mV and high 398.8 / 399.7 / 400.4 mV, and the
+* gate's level at the output's edges, less Vm, 122.9 / 124.6 / 125.1 mV (falling output) and
+* -136.1 / -135.2 / -132.1 mV (rising): each edge is taken within 3.1 mV of where the nominal
+* takes it against Vm's 29 mV (scratch decks of benches/vco.py, circuit of a1256b6 run on
+* 383fb2a, 2026-12-24; doc/notes/ring-cpu.md). Ro is no longer
 * needed for the balance; it sets the band plan and the tuning's slope (stage delay (Ro + Rdev)
 * C: a larger Ro slows every band by the same factor and leaves the ratios of the bank).
 * The DC path Ra keeps each stage an inverter at DC (gain kdc A > 1): with Cc alone the ring of
@@ -298,10 +305,13 @@ Cw_g_n3 g_n3 vss {cwire}
 * (vring/2) instead of <p>, and its output on vbias closes the loop: its gate settles at its
 * own switching point Vm, so every stage's gate mean does too, whatever Vtn and |Vtp| are.
 * A shift that moves Vm by dVm moves vbias by dVm / (1 - kdc), and with it every gate by dVm,
-* so each device's overdrive, and with it the whole waveform, stays put (balance) while the
-* edges keep the stage's drive (tuning). Loop error: kdc (vring/2 - Vm) / (A (1 - kdc)) with
-* the replica's gain A, about 1 mV for a 30 mV shift; the replica is full size so that the
-* stages' Ra + Rb network (8 x 60 k) moves vbias by under 10 % of a shift.
+* so each device's overdrive stays near put (balance) while the edges keep the stage's drive
+* (tuning). Loop error: kdc (vring/2 - Vm) / (A (1 - kdc)) with the replica's gain A. Measured
+* (same decks as the header's: tt, 0.40 V, band 3, Vm shift -30 / 0 / +30 mV): the replica's
+* gate less Vm +5.8 / -1.4 / -8.7 mV, a stage gate's mean less Vm +3.9 / -0.7 / -5.6 mV, so
+* about 7 mV (replica) and 5 mV (stage gate) of error per 30 mV of shift, not 1 mV; vbias
+* moved -44.0 / +43.8 mV against the 60 mV of dVm / (1 - kdc). The replica is full size so that
+* the stages' Ra + Rb network (8 x 60 k) moves vbias by under 10 % of a shift.
 Nr_n vbias g_rep vss vss nmos_lvt nfin=72 l=21n     $ replica of the main NMOS: same fins, same switching point
 Nr_p vbias g_rep vring vring pmos_lvt nfin=96 l=21n $ replica of the main PMOS
 Rh1 vring vhalf {40k*rfac}                        $ vring/2 with a 20 k source: 5 uA at 0.40 V
