@@ -2,7 +2,9 @@
 
 Run by signoff from the repo root (env PYTHONPATH=. python3 benches/balance.py). At the
 band-centre control voltage (0.40 V) and in every band, three decks of benches/vco.py:
-nominal; Vtn +30 mV with |Vtp| -30 mV; Vtn -30 mV with |Vtp| +30 mV.
+nominal; Vtn +30 mV with |Vtp| -30 mV; Vtn -30 mV with |Vtp| +30 mV. Each deck counts CYCLES
+= 10 cycles (the last 10 of about 12.5 after the 1.5 ns settling), sized from the band below's
+nominal frequency (the shifted decks from their own band's nominal).
 
 The shift is applied from the bench with ngspice `alter` on the instance parameter delvtrand of
 every transistor of the regulator (xreg) and the ring (xring), read from the corner's netlist.
@@ -27,6 +29,9 @@ from benches import vco
 VCTRL = 0.40
 SHIFT = 0.030
 BLOCKS = ("reg", "ring")                  # instances xreg, xring of the deck
+CYCLES = 10             # counted cycles a deck (20 before 2026-12-24): the three decks of a band
+                        # settle alike from the same start, so the shift is taken from the same
+                        # cycles of each; doc/notes/ring-cpu.md has what it moved
 
 
 def shifts(c, dvt_n, dvt_p):
@@ -64,12 +69,19 @@ def main():
     np_up = vco.alter_lines(shifts(c, -SHIFT, +SHIFT))
     pn_up = vco.alter_lines(shifts(c, +SHIFT, -SHIFT))
     worst = 0.0
+    # band 0's guess: 0.9 of vco.freq's default at 0.40 V (2.5 GHz), under band 0 at every
+    # corner; each band above from the band below (f rises with the band)
+    guess = 0.9 * 2.5e9
     for band in range(8):
-        f0, _, _ = vco.freq(c, folder, VCTRL, band, name="b%d_nom" % band)
-        # the shifted decks run within a few per cent of f0: a guess 5 % low sizes their run
-        # (a run that holds too few cycles is run again, longer)
-        f1, _, _ = vco.freq(c, folder, VCTRL, band, np_up, name="b%d_np" % band, f_guess=0.95 * f0)
-        f2, _, _ = vco.freq(c, folder, VCTRL, band, pn_up, name="b%d_pn" % band, f_guess=0.95 * f0)
+        f0, _, _ = vco.freq(c, folder, VCTRL, band, name="b%d_nom" % band, f_guess=guess,
+                            cycles=CYCLES)
+        guess = f0
+        # the shifted decks run within 1.3 % of f0 (0.7 to 1.3 % at the corners and crossings):
+        # a guess 3 % low sizes their run (a run that holds too few cycles is run again, longer)
+        f1, _, _ = vco.freq(c, folder, VCTRL, band, np_up, name="b%d_np" % band,
+                            f_guess=0.97 * f0, cycles=CYCLES)
+        f2, _, _ = vco.freq(c, folder, VCTRL, band, pn_up, name="b%d_pn" % band,
+                            f_guess=0.97 * f0, cycles=CYCLES)
         s1 = (f1 / f0 - 1) * 100
         s2 = (f2 / f0 - 1) * 100
         spice.emit("f_b%d_ghz" % band, f0 / 1e9)
