@@ -96,14 +96,22 @@ Q_SETTLE = 6e-9        # after T_RUN, before the first I/Q cycle
 Q_CYCLES = 12          # I/Q cycles
 
 
-def run_point(c, folder, vctrl, band, alters="", name=None):
+def run_point(c, folder, vctrl, band, alters="", name=None, f_q=None, duty=True):
     """(swing V, duty %, f Hz, phase of outq behind outp in degrees) of outp at one point.
     Swing and duty over the cycles from SETTLE to the run's old end (CYCLES + 2.5 cycles of
-    the guess), the phase over Q_CYCLES cycles from Q_SETTLE; the run lasts for both."""
+    the guess), the phase over Q_CYCLES cycles from Q_SETTLE; the run lasts for both. F_Q: a
+    frequency under the point's (the mismatch seeds: 0.8 of the nominal deck's), which sizes
+    the phase's cycles in place of the guess. DUTY False (a point whose duty no figure reads):
+    the swing over the cycles up to the phase's end where that comes first (0.30 V: 19.6 ns
+    in place of 24.1; the least swing comes in the first cycles, the same figure on the whole
+    run of a1256b6, doc/notes/ring-cpu.md)."""
     name = name or "buf_v%03d_b%d" % (round(vctrl * 1000), band)
     guess = max(0.8e9, 1.0e9 + 15e9 * (vctrl - 0.30))
+    t_q_end = vco.T_RUN + Q_SETTLE + (Q_CYCLES + 1.5) / (f_q or guess)
     t_duty = vco.T_RUN + vco.SETTLE + (vco.CYCLES + 2.5) / guess
-    tstop = max(t_duty, vco.T_RUN + Q_SETTLE + (Q_CYCLES + 1.5) / guess)
+    if not duty:
+        t_duty = min(t_duty, t_q_end)
+    tstop = max(t_duty, t_q_end)
     sub = folder / name
     spice.run(vco.deck(c, vctrl, band, tstop, alters, probes=("outp", "outn", "outq")), sub, name)
     t, outp, outn, outq = spice.read_wrdata(sub / "wave.dat", 3)
@@ -231,7 +239,10 @@ def mismatch(c, seed):
 
 RECOVER_CASES = (("with", 0.30, 0), ("with", 0.40, 3), ("with", 0.50, 7), ("after", 0.30, 0))
 T_BUF_AFTER = 5e-9            # "after": buf_en rises this long after ring en (ring running)
-RECOVER_RUN = 24e-9           # run length after buf_en's source edge
+RECOVER_RUN = 12e-9           # run length after buf_en's source edge (24 ns before 2026-12-24:
+                              # recounted on the whole run of a1256b6 at tt, records cut at 12
+                              # and at 10 ns give the same recovery in every case and the steady
+                              # duty within 0.005 %, doc/notes/ring-cpu.md)
 RECOVER_TAIL = 5e-9           # steady duty: mean over the cycles of this last stretch
 FULL_SWING = 0.90             # share of vdd, as the swing row
 DUTY_TOL = 0.02               # relative to the steady duty
@@ -340,13 +351,14 @@ def main():
     folder = c["dir"] / "buffer"
     swing, quad = [], []
     duty_nom = None
+    f_mc = None
     for v, band in POINTS:
-        s, d, f, q = run_point(c, folder, v, band)
+        s, d, f, q = run_point(c, folder, v, band, duty=(v, band) == MC_POINT)
         swing.append(s)
         quad.append(q)
         spice.emit("quad_b%d_deg" % band, q)
         if (v, band) == MC_POINT:
-            duty_nom = d
+            duty_nom, f_mc = d, f
     spice.emit("swing_pct", min(swing) / c["vdd"] * 100)
     spice.emit("duty_nom_pct", duty_nom)
     spice.emit("quad_err_deg", max(abs(q - 90.0) for q in quad))
@@ -365,8 +377,9 @@ def main():
     if c["corner"] == "tt":
         duties, quads = [], []
         for seed in range(1, SEEDS + 1):
+            # the seeds run 0.89 to 1.11 of the nominal frequency (whole run on a1256b6)
             _, d, _, q = run_point(c, folder, *MC_POINT, alters=mismatch(c, seed),
-                                   name="mc_seed%02d" % seed)
+                                   name="mc_seed%02d" % seed, f_q=0.8 * f_mc)
             duties.append(d)
             quads.append(q)
         (folder / "mc.txt").write_text("".join(
