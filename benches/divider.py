@@ -73,7 +73,9 @@ STEPS = (0.9, 1.0, 1.1, 1.25, 1.5, 2.0, 2.5)
 STEP_PERIODS = 24            # input periods at each step: two count cycles of N = 12
 TMAX = (2.5e-12, 1.25e-12)   # maximum time step (trap), first try and retry: at 8 ps ngspice
                              # stops ("timestep too small") on the first full-swing edges, and
-                             # at 2.5 ps it still can at fast (doc/notes/div-timestep.md)
+                             # at 2.5 ps it still can at fast (doc/notes/div-timestep.md); at
+                             # 4 ps it stopped at tt at 0.70 ns, reordered too (2026-12-24,
+                             # doc/notes/ring-cpu.md)
 
 
 def chain_deck(c, f_top, name, tmax):
@@ -254,11 +256,17 @@ def release_sample(rel, run, clk_rise, clk_fall):
     return (float(np.min(np.abs(f - rel))), float(lag), float(np.min(np.abs(r - run))))
 
 
+TOP_CYCLES = 10      # counted cycles of ring_top (20 before 2026-12-24): the headroom is the
+                     # highest step over f_top, and the steps are multiples of f_top, so the row
+                     # does not read f_top's last digits; f_ring_top_ghz moved -0.06 % at tt
+                     # (recounted on a run of the bench before this cut)
+
+
 def ring_top(c):
     """Frequency of the ring at the top band with vctrl at the pump's upper limit."""
     from benches import vco
     f, _, _ = vco.freq(c, c["dir"], c["vdd"] - PUMP_TOP, BAND_TOP, name="ring_top",
-                       f_guess=4e9)
+                       f_guess=4e9, cycles=TOP_CYCLES)
     return f
 
 
