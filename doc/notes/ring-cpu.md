@@ -63,8 +63,8 @@ done. Divider at fast: the 2.5 ps chains stop at 0.70 ns (reordered too) and the
 takes 204 of its 223 s. The buffer at tt read 551.7 s for 307 ns where 2a87193's run read
 576.1 s for 377 ns: the machine was loaded (seeds 12 to 16 ran 25 to 30 s against 17 to 19).
 Ring: what is left in a deck is the 1.6 ns start and ~12 cycles; a further cut needs the ring
-to start settled (a deck change that every bench shares) or fewer window decks (two a lock at each other temperature is the least
-the root-reading takes).
+to start settled (a deck change that every bench shares) or fewer window decks (two a lock at
+each other temperature is the least the root-reading takes).
 
 Servo (analog/ring.sp comments): a scratch bench, not kept: three benches/vco.py decks at tt,
 0.40 V, band 3, Vm shift -30 / 0 / +30 mV on xreg and xring as the balance bench shifts them,
