@@ -2,8 +2,8 @@
 
 Seen: bench CPU summed over tt / slow / fast, whole run on a1256b6: ring 596 / 483 / 629 s
 (budget 700), balance 439 / 362 / 515 (700), buffer 767 / 194 / 287 (700), divider 178 / 181 /
-269 (400). Runs of the benches as they were (2a87193, same benches as a1256b6) on this loaded
-machine at tt: ring 564.1 s, buffer 576.1 s, divider 146.4 s.
+269 (400). Runs of the benches as they were (ring on 2a87193, buffer and divider on a1256b6: the
+same benches) on this loaded machine at tt: ring 564.1 s, buffer 576.1 s, divider 146.4 s.
 
 Where it went (ring, tt, 2a87193): 24 table decks, 232 ns of simulated time, 455 s; 14 window
 decks, 73 ns, ~130 s. A regulator-and-ring deck costs ~1 s of operating point and ~1.9 s a
@@ -58,7 +58,7 @@ last digit at every corner (f_ring_top_ghz -0.06 %, f_div_max_ghz with it).
 Still over budget: ring (887 against 700), buffer (848 against 700) and divider (524 against
 400). Buffer: the 20 seeds are 213 of its 307 simulated ns at tt (the duty is read over
 [1.6, 10.6] ns); reading it over the phase's settled cycles would save ~12 % of them and move
-duty_min / duty_max by -0.39 / -0.45 points (tt run of 2a87193, recounted), so it was not
+duty_min / duty_max by -0.39 / -0.45 points (tt run of a1256b6, recounted), so it was not
 done. Divider at fast: the 2.5 ps chains stop at 0.70 ns (reordered too) and the 1.25 ps run
 takes 204 of its 223 s. The buffer at tt read 551.7 s for 307 ns where 2a87193's run read
 576.1 s for 377 ns: the machine was loaded (seeds 12 to 16 ran 25 to 30 s against 17 to 19).
