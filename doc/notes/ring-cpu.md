@@ -60,7 +60,7 @@ Still over budget: ring (887 against 700), buffer (848 against 700) and divider 
 [1.6, 10.6] ns); reading it over the phase's settled cycles would save ~12 % of them and move
 duty_min / duty_max by -0.39 / -0.45 points (tt run of a1256b6, recounted), so it was not
 done. Divider at fast: the 2.5 ps chains stop at 0.70 ns (reordered too) and the 1.25 ps run
-takes 204 of its 223 s. The buffer at tt read 551.7 s for 307 ns where 2a87193's run read
+takes 204 of its 223 s. The buffer at tt read 551.7 s for 307 ns where a1256b6's run read
 576.1 s for 377 ns: the machine was loaded (seeds 12 to 16 ran 25 to 30 s against 17 to 19).
 Ring: what is left in a deck is the 1.6 ns start and ~12 cycles; a further cut needs the ring
 to start settled (a deck change that every bench shares) or fewer window decks (two a lock at
