@@ -56,13 +56,20 @@ PRESET_WAIT = 256
 RING_EDGE = PRESET_WAIT - 4
 BAND = 4
 T_SPLIT = wake.edge_time(RING_EDGE - 1) + 3e-9   # ref low, 1 ns before edge 252
-STEP_PRESET = 100e-12    # largest step while nothing oscillates (RC of 1 kOhm x 100 pF: 100 ns)
+STEP_PRESET = 5e-9       # largest step of the held run, where nothing oscillates: the filter
+                         # settles on RC of 1 kOhm x 100 pF (100 ns); the truncation error sets
+                         # the step through the regulator's wake (doc/notes/startup-cpu.md)
+STEP_PRESET_OLD = 100e-12   # the held run's step before, for the proof (MULVANE_STEPS=1)
 STEPS_FF = (1e-12,)      # the second run's largest step with fast devices: at 2 ps it stopped
                          # ("timestep too small") in 5 of the 7 fast runs seen (the two with the
                          # wire doubled ran through), once in both orders, and 1 ps ran through in
                          # both runs of it that went to their end (doc/notes/startup-fast-timestep.md)
 NFB = 3                  # fb periods counted after the release
-F_LOW = 2.5e9            # a low bound of the ring in band 4 at vmid, to size run 2
+F_LOW = 3.3e9            # run 2 is sized for a ring of F_LOW or faster in band 4 at vmid
+                         # (3.49 GHz at slow on a1256b6); fb's NFB + 1 edges come within it down
+                         # to about 2.95 GHz, and a slower ring runs again sized for itself
+PROBES = ("ring_en", "div_run", "fb", "outp", "xpll.p0", "xpll.vring", "xpll.vctrl",
+          "xpll.vmid")
 FB_TOL = 1.0             # per cent
 
 
@@ -78,51 +85,100 @@ def controls():
     return w
 
 
-def main():
-    c = spice.corner()
-    folder = c["dir"] / "startup"
-    half = c["vdd"] / 2
+def stop_time(f_low):
+    """Stop of run 2: NFB + 1.5 fb periods after the dividers' release at a ring of F_LOW."""
+    return wake.ctrl_at(PRESET_WAIT) + (NFB + 1.5) * wake.N / f_low
+
+
+def run(c, folder, name, tstop, step1=STEP_PRESET):
+    """The two runs to TSTOP (held run at a largest step STEP1): the columns of PROBES."""
     steps = controls()
-    tstop = wake.ctrl_at(PRESET_WAIT) + (NFB + 1.5) * wake.N / F_LOW
-    probes = ("ring_en", "div_run", "fb", "outp", "xpll.p0", "xpll.vring", "xpll.vctrl",
-              "xpll.vmid")
-    t, ren, rel, fb, outp, p0, vring, vctrl, vmid = wake.two_runs(
-        c, folder, "startup", lambda sh: wake.shifted(steps, sh), T_SPLIT, tstop, probes,
-        uic=True, step1=STEP_PRESET, ref_held=True, rshunt=wake.WAKE_RSHUNT,
+    return wake.two_runs(
+        c, folder, name, lambda sh: wake.shifted(steps, sh), T_SPLIT, tstop, PROBES,
+        uic=True, step1=step1, ref_held=True, rshunt=wake.WAKE_RSHUNT,
         steps=STEPS_FF if c.get("process") == "ff" else wake.WAKE_STEPS)
-    t_ren = measure.edges(t, ren, half, True)
+
+
+def release(c, t, ren):
+    """The ring_en pin's one crossing of vdd/2 (s)."""
+    e = measure.edges(t, ren, c["vdd"] / 2, True)
+    if len(e) != 1:
+        raise vco.BenchError("ring_en rose %d times" % len(e))
+    return e[0]
+
+
+def figures(c, cols):
+    """The bench's figures from run 2's columns: {name: value}; 'longer' is a stop time (s)
+    for a run again when fb has too few edges only because the ring runs below F_LOW, else
+    None."""
+    t, ren, rel, fb, outp, p0, vring, vctrl, vmid = cols
+    half = c["vdd"] / 2
+    t_ren = release(c, t, ren)
     t_rel = measure.edges(t, rel, half, True)
-    if len(t_ren) != 1 or len(t_rel) != 1:
-        raise vco.BenchError("ring_en rose %d times, div_run %d" % (len(t_ren), len(t_rel)))
-    t_ren, t_rel = t_ren[0], t_rel[0]
+    if len(t_rel) != 1:
+        raise vco.BenchError("div_run rose %d times" % len(t_rel))
+    t_rel = t_rel[0]
     i = np.searchsorted(t, t_ren)
-    err = vctrl[i] - vmid[i]
+    out = {"vctrl_err_mv": (vctrl[i] - vmid[i]) * 1e3, "vmid_v": vmid[i], "vring_v": vring[i],
+           "longer": None}
     vr = float(np.mean(vring[t > t_ren]))
     end = wake.full_swing_end(t, p0, t_ren, wake.CYCLES, vr)
     failed = 0
     if end is None or end > t_rel:
         failed = 1
+    if end is not None:
+        out["start_ns"] = (end - t_ren) * 1e9
     fb_e = measure.edges(t, fb, half, True)
     fb_e = fb_e[fb_e > t_rel]
-    f_ring = fb_err = None
     if len(fb_e) >= NFB + 1:
         fb_e = fb_e[:NFB + 1]
         f_fb = NFB / (fb_e[-1] - fb_e[0])
         f_ring = measure.frequency(t, outp, half, fb_e[0], fb_e[-1])
-        fb_err = (f_fb * wake.N / f_ring - 1) * 100
-        if abs(fb_err) > FB_TOL:
+        out["fb_err_pct"] = (f_fb * wake.N / f_ring - 1) * 100
+        out["f_ring_ghz"] = f_ring / 1e9
+        if abs(out["fb_err_pct"]) > FB_TOL:
             failed = 1
     else:
         failed = 1
-    spice.emit("vctrl_err_mv", err * 1e3)
-    spice.emit("vmid_v", vmid[i])
-    spice.emit("vring_v", vring[i])
-    if end is not None:
-        spice.emit("start_ns", (end - t_ren) * 1e9)
-    if fb_err is not None:
-        spice.emit("fb_err_pct", fb_err)
-        spice.emit("f_ring_ghz", f_ring / 1e9)
-    spice.emit("failed", failed, "%d")
+        # the stop was sized for a ring of F_LOW or faster: a slower ring that ran full swing
+        # from its start to the dividers' release gets a run sized for it
+        if end is not None and end < t_rel:
+            f_free = measure.frequency(t, p0, vr / 2, end, t_rel)
+            if f_free < F_LOW and t[-1] < stop_time(0.9 * f_free):
+                out["longer"] = stop_time(0.9 * f_free)
+    out["failed"] = failed
+    return out
+
+
+def steps_proof(c, folder):
+    """MULVANE_STEPS=1: the held run at STEP_PRESET and at STEP_PRESET_OLD, each followed by
+    run 2 up to just past the ring's release: vctrl less vmid, vmid and vring there."""
+    tstop = wake.ctrl_at(RING_EDGE) + 0.5e-9
+    for tag, step in (("new", STEP_PRESET), ("old", STEP_PRESET_OLD)):
+        t, ren, _, _, _, _, vring, vctrl, vmid = run(c, folder, "steps_" + tag, tstop, step)
+        i = np.searchsorted(t, release(c, t, ren))
+        spice.emit("steps_startup_held_%s_ps" % tag, step * 1e12, "%g")
+        spice.emit("steps_vctrl_err_mv_%s" % tag, (vctrl[i] - vmid[i]) * 1e3)
+        spice.emit("steps_vmid_v_%s" % tag, vmid[i])
+        spice.emit("steps_vring_v_%s" % tag, vring[i])
+    spice.emit_cpu()
+
+
+def main():
+    c = spice.corner()
+    folder = c["dir"] / "startup"
+    if os.environ.get("MULVANE_STEPS") == "1":
+        steps_proof(c, folder)
+        return
+    fig = figures(c, run(c, folder, "startup", stop_time(F_LOW)))
+    if fig["longer"] is not None:
+        print("# the ring ran below %.3g GHz: run again to %.4g s" % (F_LOW / 1e9, fig["longer"]),
+              flush=True)
+        fig = figures(c, run(c, folder, "startup_longer", fig["longer"]))
+    for name in ("vctrl_err_mv", "vmid_v", "vring_v", "start_ns", "fb_err_pct", "f_ring_ghz"):
+        if name in fig:
+            spice.emit(name, fig[name])
+    spice.emit("failed", fig["failed"], "%d")
     spice.emit_cpu()
 
 
