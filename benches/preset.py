@@ -44,8 +44,11 @@ from benches import drive
 I_TEST = 10e-6                  # test current into c1 for the path resistance
 I_OPEN = 1e-6                   # test current into c1 for the filter's R in operation
 T_PRESET = 10e-9                # preset and reg_en source edge (settle run)
-T_SETTLE_END = 5.0e-6           # preset falls here: room for a slow path to show its figure
-T_SETTLE_STOP = 5.1e-6
+T_SETTLE_END = 2.0e-6           # preset falls here: room for a path up to twice the row's
+                                # 900 ns to show its figure (the bench fails, printing no
+                                # figure, when vctrl is not within FINAL_TOL here); 5 us before,
+                                # the same figures (doc/notes/startup-cpu.md)
+T_SETTLE_STOP = 2.1e-6
 V_LEAK = 0.40                   # vctrl of the standby runs
 T_DROOP = 10e-6
 SETTLE_TOL = 1e-3
