@@ -56,18 +56,23 @@ PRESET_WAIT = 256
 RING_EDGE = PRESET_WAIT - 4
 BAND = 4
 T_SPLIT = wake.edge_time(RING_EDGE - 1) + 3e-9   # ref low, 1 ns before edge 252
-STEP_PRESET = 5e-9       # largest step of the held run, where nothing oscillates: the filter
-                         # settles on RC of 1 kOhm x 100 pF (100 ns); the truncation error sets
-                         # the step through the regulator's wake (doc/notes/startup-cpu.md)
+STEP_PRESET = 0.5e-9     # largest step of the held run, where nothing oscillates: the filter
+                         # settles on RC of 1 kOhm x 100 pF (100 ns); at fast 2 and 5 ns stopped
+                         # ("timestep too small") 125 ns in, where the disabled pump's amplifier
+                         # nodes snap as vctrl rises, and 1 ns ran through (doc/notes/startup-cpu.md)
 STEP_PRESET_OLD = 100e-12   # the held run's step before, for the proof (MULVANE_STEPS=1)
 STEPS_FF = (1e-12,)      # the second run's largest step with fast devices: at 2 ps it stopped
                          # ("timestep too small") in 5 of the 7 fast runs seen (the two with the
                          # wire doubled ran through), once in both orders, and 1 ps ran through in
                          # both runs of it that went to their end (doc/notes/startup-fast-timestep.md)
 NFB = 3                  # fb periods counted after the release
-F_LOW = 3.3e9            # run 2 is sized for a ring of F_LOW or faster in band 4 at vmid
-                         # (3.49 GHz at slow on a1256b6); fb's NFB + 1 edges come within it down
-                         # to about 2.95 GHz, and a slower ring runs again sized for itself
+F_LOW = {"tt": 3.8e9, "ss": 3.15e9, "ff": 4.7e9}   # run 2 is sized for a ring this fast or
+                         # faster in band 4 at vmid: 10 % under the ring's 4.23 / 3.49 / 5.21 GHz
+                         # at tt / slow / fast (doc/notes/startup-cpu.md); a slower ring (a
+                         # crossing, the wire doubled) runs again sized for itself
+F_LOW_OTHER = 3.0e9      # a process not in F_LOW
+RING_MARGIN = 4          # ring periods past the NFB + 1 fb edges' N (NFB + 1): div2's synchroniser
+                         # takes half a period, the dividers' delay a fraction of one
 PROBES = ("ring_en", "div_run", "fb", "outp", "xpll.p0", "xpll.vring", "xpll.vctrl",
           "xpll.vmid")
 FB_TOL = 1.0             # per cent
@@ -85,9 +90,14 @@ def controls():
     return w
 
 
-def stop_time(f_low):
-    """Stop of run 2: NFB + 1.5 fb periods after the dividers' release at a ring of F_LOW."""
-    return wake.ctrl_at(PRESET_WAIT) + (NFB + 1.5) * wake.N / f_low
+def stop_time(f_ring):
+    """Stop of run 2: N (NFB + 1) + RING_MARGIN periods of a ring of F_RING after the dividers'
+    release, time for fb's first NFB + 1 edges."""
+    return wake.ctrl_at(PRESET_WAIT) + (wake.N * (NFB + 1) + RING_MARGIN) / f_ring
+
+
+def f_low(c):
+    return F_LOW.get(c.get("process"), F_LOW_OTHER)
 
 
 def run(c, folder, name, tstop, step1=STEP_PRESET):
@@ -109,8 +119,8 @@ def release(c, t, ren):
 
 def figures(c, cols):
     """The bench's figures from run 2's columns: {name: value}; 'longer' is a stop time (s)
-    for a run again when fb has too few edges only because the ring runs below F_LOW, else
-    None."""
+    for a run again when fb has too few edges and the run was shorter than stop_time() of the
+    ring as it ran (from its 10th full-swing cycle to the dividers' release), else None."""
     t, ren, rel, fb, outp, p0, vring, vctrl, vmid = cols
     half = c["vdd"] / 2
     t_ren = release(c, t, ren)
@@ -144,8 +154,8 @@ def figures(c, cols):
         # from its start to the dividers' release gets a run sized for it
         if end is not None and end < t_rel:
             f_free = measure.frequency(t, p0, vr / 2, end, t_rel)
-            if f_free < F_LOW and t[-1] < stop_time(0.9 * f_free):
-                out["longer"] = stop_time(0.9 * f_free)
+            if t[-1] < stop_time(f_free):
+                out["longer"] = stop_time(0.95 * f_free)
     out["failed"] = failed
     return out
 
@@ -170,10 +180,10 @@ def main():
     if os.environ.get("MULVANE_STEPS") == "1":
         steps_proof(c, folder)
         return
-    fig = figures(c, run(c, folder, "startup", stop_time(F_LOW)))
+    fig = figures(c, run(c, folder, "startup", stop_time(f_low(c))))
     if fig["longer"] is not None:
-        print("# the ring ran below %.3g GHz: run again to %.4g s" % (F_LOW / 1e9, fig["longer"]),
-              flush=True)
+        print("# the ring ran below %.3g GHz: run again to %.4g s" % (f_low(c) / 1e9,
+                                                                   fig["longer"]), flush=True)
         fig = figures(c, run(c, folder, "startup_longer", fig["longer"]))
     for name in ("vctrl_err_mv", "vmid_v", "vring_v", "start_ns", "fb_err_pct", "f_ring_ghz"):
         if name in fig:
