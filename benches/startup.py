@@ -13,15 +13,23 @@ flip-flops), N = 16. Timing (design review R17, the logic's cold start), in ref 
 Two runs (benches/wake.py's two_runs), so that the microsecond of preset, in which nothing
 oscillates, is cheap:
   1. from every node at 0 V (`uic`) to T_SPLIT, 1 ns before edge 252 (ref low), at a largest
-     step of STEP_PRESET, trap with reltol 1e-4 (doc/notes/startup-timestep.md); ref is held
+     step of STEP_PRESET (0.5 ns; nothing oscillates, the filter settles over some 100 ns),
+     trap with reltol 1e-4 (doc/notes/startup-timestep.md); ref is held
      low through this run: it reaches only the detector, held in reset by pfd_rstb = 0, and its
      edges would set the step (about 4 s of CPU a cycle). Only the last 0.1 ns is kept, and
      every node voltage at its end is written out;
   2. from those node voltages (.ic on every node, operating point with them held), with every
      source shifted by T_SPLIT and ref running from edge 252, at the top deck's largest step
      (2 ps, once more at 1 ps if ngspice stops with "timestep too small", as the wake bench
-     does; with fast devices 1 ps from the start, the step that holds there), to NFB fb
-     periods after the release.
+     does; with fast devices 1 ps from the start, the step that holds there), to the time of
+     N (NFB + 1) + RING_MARGIN periods after the dividers' release of a ring at F_LOW, 10 %
+     under the corner's ring (stop_time): fb's first NFB + 1 edges fall inside it. When fb has
+     fewer and the run was shorter than that time at the ring's own frequency (from its 10th
+     full-swing cycle to the dividers' release), both runs go again, sized for that ring.
+  MULVANE_STEPS=1 runs instead the proof of the held run's step: both runs to just past the
+  ring's release, with the held run at STEP_PRESET and at STEP_PRESET_OLD (100 ps), printing
+  steps_vctrl_err_mv_new / _old, steps_vmid_v_*, steps_vring_v_* and
+  steps_startup_held_new_ps / _old_ps.
   Both runs carry the wake bench's shunt on every node (WAKE_RSHUNT, 100 pA/V), as the wake
   bench's runs of the same deck do; vctrl is held by the preset, so the shunt moves it by far
   less than the row. The stops at fast are numerical: they come and go with the order of the
@@ -120,7 +128,8 @@ def release(c, t, ren):
 def figures(c, cols):
     """The bench's figures from run 2's columns: {name: value}; 'longer' is a stop time (s)
     for a run again when fb has too few edges and the run was shorter than stop_time() of the
-    ring as it ran (from its 10th full-swing cycle to the dividers' release), else None."""
+    ring as it ran (from its 10th full-swing cycle to the dividers' release) less 2 %, else
+    None."""
     t, ren, rel, fb, outp, p0, vring, vctrl, vmid = cols
     half = c["vdd"] / 2
     t_ren = release(c, t, ren)
@@ -154,7 +163,8 @@ def figures(c, cols):
         # from its start to the dividers' release gets a run sized for it
         if end is not None and end < t_rel:
             f_free = measure.frequency(t, p0, vr / 2, end, t_rel)
-            if t[-1] < stop_time(f_free):
+            # (2 % of slack: a ring at the bound, measured a hair slower, is not run again)
+            if t[-1] < stop_time(1.02 * f_free):
                 out["longer"] = stop_time(0.95 * f_free)
     out["failed"] = failed
     return out
