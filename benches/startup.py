@@ -67,7 +67,8 @@ T_SPLIT = wake.edge_time(RING_EDGE - 1) + 3e-9   # ref low, 1 ns before edge 252
 STEP_PRESET = 0.5e-9     # largest step of the held run, where nothing oscillates: the filter
                          # settles on RC of 1 kOhm x 100 pF (100 ns); at fast 2 and 5 ns stopped
                          # ("timestep too small") 125 ns in, where the disabled pump's amplifier
-                         # nodes snap as vctrl rises, and 1 ns ran through (doc/notes/startup-cpu.md)
+                         # nodes snap as vctrl rises, and 1 ns ran through
+                         # (doc/notes/startup-cpu.md)
 STEP_PRESET_OLD = 100e-12   # the held run's step before, for the proof (MULVANE_STEPS=1)
 STEPS_FF = (1e-12,)      # the second run's largest step with fast devices: at 2 ps it stopped
                          # ("timestep too small") in 5 of the 7 fast runs seen (the two with the
