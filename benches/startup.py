@@ -76,8 +76,8 @@ STEPS_FF = (1e-12,)      # the second run's largest step with fast devices: at 2
                          # both runs of it that went to their end (doc/notes/startup-fast-timestep.md)
 NFB = 3                  # fb periods counted after the release
 F_LOW = {"tt": 3.8e9, "ss": 3.15e9, "ff": 4.7e9}   # run 2 is sized for a ring this fast or
-                         # faster in band 4 at vmid: 10 % under the ring's 4.23 / 3.49 / 5.21 GHz
-                         # at tt / slow / fast (doc/notes/startup-cpu.md); a slower ring (a
+                         # faster in band 4 at vmid: 10 % under the ring's 4.23 / 3.55 / 5.21 GHz
+                         # at tt / slow / fast here (doc/notes/startup-cpu.md); a slower ring (a
                          # crossing, the wire doubled) runs again sized for itself
 F_LOW_OTHER = 3.0e9      # a process not in F_LOW
 RING_MARGIN = 4          # ring periods past the NFB + 1 fb edges' N (NFB + 1): div2's synchroniser
