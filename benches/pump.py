@@ -4,44 +4,61 @@ Every block is the transistor subcircuit of analog/ (through $SIGNOFF_NETLIST); 
 every control reach the pins through two kit inverters from sources with real edges
 (benches/drive.py). The bias block feeds the pump (ib_cp); its other two outputs are loaded by
 4-fin NMOS diodes as their consumers are. vctrl also carries a stand-in for the regulator's
-input device (128 fins, gate only). Runs, one after another, at the corner of $SIGNOFF_HEADER:
+input device (128 fins, gate only). Runs, one after another, at the corner of $SIGNOFF_HEADER,
+the decks that the rows spur and pfd_flags read:
 
- ramp_up / ramp_dn  ref (fb) gives one edge and the other stays low: up (dn) is held and the
-                    pump charges (discharges) the real filter through the control window.
-                    Icp(vctrl) = the filter's capacitor currents, averaged over 10 mV bins;
-                    Icp*R = v(vctrl) - v(c1), the drop across the filter's R.
- standby            from the running state, cp_en = 0, then pfd_rstb = 0, then the bias off
-                    (its enable is reg_en at the top level); vctrl floats on the filter for
-                    10 us (5 ns largest step: nothing switches after 20 ns). Leakage = mean
-                    capacitor current over the last 9 us; droop = vctrl at 50 ns less at the
-                    end.
- wake_trim          detector in reset (up = dn = 0): cp_en = 0, the bias off for 10 us, the
-                    bias on and cp_en 56 ns later (the logic's wake order); the up source
-                    (Nup_cs + the servo's trim Nut) and the down sink read as device currents,
-                    averaged over a reference period. wake_up_settle_ns / wake_dn_settle_ns:
-                    from the bias's enable until each stays within 5 % of its value before
-                    standby (design review R23).
+ trim               the pump servo's trim (tg) at vctrl = 0.40 V, detector in reset: the
+                    operating point of a 0.2 ns deck; found once, passed to the ramps.
+ lock_ramp_up / _dn ref (fb) gives one edge and the other stays low: up (dn) is held and the
+                    pump charges (discharges) the real filter through 0.40 V only, from 0.13 V
+                    below (above), 0.3 us x rfac x cfac. Icp = the filter's capacitor currents
+                    averaged over the 10 mV bin at 0.40 V (the whole window's ramp gave the
+                    same to 0.02 % at tt: doc/notes/pump-cpu.md); the lock's offset uses it.
  flags              ref and fb with set edges, four reference cycles a case: fb lagging and
                     leading by 300 ps (wide, > tw) and 60 ps (narrow, < tw), dn stuck (ref
                     dead), up stuck (fb dead), rstb low, and a wake (rstb released just after a
                     ref edge, pump enabled, fb in phase). The flags are read at the nominal ref
                     edges 2..4 of each case, where the logic samples them (the decisions of
                     cycles 1..3); each wrong value is a flag error, and so is an up or dn
-                    pulse while rstb is low or before the wake edge.
- lock0 / lock       ref and fb at 250 MHz, vctrl at 0.40 V: lock0 with fb in phase gives the
-                    net charge a cycle, lock with fb moved by the offset that cancels it (the
-                    static phase offset of the closed loop). The spur comes from lock.
+                    pulse while rstb is low or before the wake edge. 20 ps largest step.
+ lock0 / lock       ref and fb at 250 MHz, vctrl at 0.40 V, nine cycles at a 5 ps largest
+                    step: lock0 with fb in phase gives the net charge a cycle, lock with fb
+                    moved by the offset that cancels it (the static phase offset of the closed
+                    loop), both over the last four cycles (the first four settle: the 16-cycle
+                    run's last eight gave the same ripple to 0.1 %). The spur comes from lock.
+ kvco               ring decks (benches/vco.py), below.
 
-Spur: the 250 MHz Fourier component A of vctrl over the last 8 cycles of lock (linear trend
+Spur: the 250 MHz Fourier component A of vctrl over the last 4 cycles of lock (linear trend
 removed), spur_dbc = 20 log10(Kvco A / (2 fref)) (narrow-band FM: sideband/carrier = beta/2,
 beta = Kvco A / fref). Kvco: with the regulator, ring and buffer cells in this bench's netlist,
-the largest slope near the lock point from the ring bench's decks (benches/vco.py), and
-kvco_measured = 1; without them KVCO_GHZ_V, the top of the 10-25 GHz/V span budgeted for the
-ring (architecture, R7), and kvco_measured = 0.
+the largest slope over 0.35..0.45 V in the band nearest 16 x fref at 0.40 V and its
+neighbours, from the ring bench's decks (the band found by bisection, each deck counting 10
+cycles), and kvco_measured = 1; without them KVCO_GHZ_V, the top of the 10-25 GHz/V span
+budgeted for the ring (architecture, R7), and kvco_measured = 0.
 
-Prints: spur_dbc, ripple_uv, spo_ps, icp_up_ua, icp_dn_ua, icp_r_mv, mismatch_pct,
-vctrl_top_v, leak_na, droop_mv, tau_w_ps, reset_delay_ps, flag_errors, flag_checks,
-wake_dv_mv, wake_up_settle_ns, wake_dn_settle_ns, kvco_ghz_v, kvco_measured.
+Prints: spur_dbc, ripple_uv, spo_ps, residual_fc, icp_up_ua, icp_dn_ua, tau_w_ps,
+reset_delay_ps, flag_errors, flag_checks, wake_dv_mv, kvco_ghz_v, kvco_measured, cpu_s.
+
+With MULVANE_PUMP_ALL=1 (make pump-all) it goes on to the datasheet's decks that no row
+reads, and prints their figures too:
+
+ ramp_up / ramp_dn  held up (dn) through the whole control window: Icp(vctrl) averaged over
+                    10 mV bins; Icp*R = v(vctrl) - v(c1), the drop across the filter's R:
+                    icp_r_mv, mismatch_pct, vctrl_top_v.
+ standby            from the running state, cp_en = 0, then pfd_rstb = 0, then the bias off
+                    (its enable is reg_en at the top level); vctrl floats on the filter for
+                    10 us (5 ns largest step: nothing switches after 20 ns). Leakage = mean
+                    capacitor current over the last 9 us; droop = vctrl at 50 ns less at the
+                    end: leak_na, droop_mv.
+ wake_trim          detector in reset (up = dn = 0): cp_en = 0, the bias off for 10 us, the
+                    bias on and cp_en 56 ns later (the logic's wake order); the up source
+                    (Nup_cs + the servo's trim Nut) and the down sink read as device currents,
+                    averaged over a reference period. wake_up_settle_ns / wake_dn_settle_ns:
+                    from the bias's enable until each stays within 5 % of its value before
+                    standby (design review R23).
+
+With MULVANE_STEPS=1 it runs instead the step proof (steps_proof): the flag deck at 20 ps and
+at 10 ps, printing steps_* lines.
 """
 import re
 import os
@@ -64,6 +81,15 @@ V_LOCK = 0.40                # control voltage of the lock runs
 WINDOW = (0.30, 0.50)        # control window, for the mismatch
 WIDE, NARROW = 300e-12, 60e-12   # phase errors of the flag cases: > tw and < tw at every corner
 CASE_CYCLES = 4
+# The bench's steps and lengths (MULVANE_STEPS=1 reruns the step proof: steps_proof):
+FLAG_STEP = 20e-12           # largest step of the flag deck (10 ps before: same decisions, tw)
+# largest step of lock0 / lock, as before: the ripple in lock is what a net charge of a few
+# 0.001 fC a cycle leaves, and moves by up to 40 % between offsets 0.02 ps apart (the fb
+# source's delay is written to 0.01 ps), at 5 ps as at 20 ps; at 20 ps lock0's charge moved
+# the offset by 1 % (0.012 ps), two quanta, and the spur by 1.8 dB at tt (doc/notes/pump-cpu.md)
+LOCK_STEP = 5e-12
+LOCK_CYCLES = 9              # reference cycles of lock0 / lock: four to settle, then
+LOCK_WINDOW = 4              # the last four whole cycles, over which charge and ripple are taken
 
 
 def deck(c, name, waves, ic, tstop, maxstep, vectors, clocks="", alters="", more_ic="",
@@ -186,24 +212,31 @@ def trim_at(c, v):
     return float(tg[0])
 
 
-def ramp(c, sign):
-    """Held up (sign +1) or dn (-1) through the window: (vctrl bins, I in A, I*R in V, top)."""
+def ramp(c, sign, v0=None, tstop=None, trim=None, name=None):
+    """Held up (sign +1) or dn (-1) through the window: (vctrl bins, I in A, I*R in V, top).
+
+    V0 (the .ic of vctrl and c1) and TSTOP (before the corner's rfac x cfac) default to the
+    whole window's ramp; TRIM, the servo's trim at the lock point (trim_at), is found here
+    when not given; NAME, the deck's, defaults to ramp_up or ramp_dn."""
     scale = c["rfac"] * c["cfac"]
     if sign > 0:
         waves = {"ref": [(1e-9, 1)], "fb": 0}
-        v0, tstop, name = 0.19, 1.2e-6 * scale, "ramp_up"
+        v0d, tstopd, named = 0.19, 1.2e-6, "ramp_up"
     else:
         waves = {"ref": 0, "fb": [(1e-9, 1)]}
         # starts near the top: the held dn pulls vctrl down by Icp*R at once (79 mV at slow
         # with R = 2.0 kOhm, before its 1.975 kOhm trim), and the ramp must still cover the window's top
-        v0, tstop, name = c["vdd"] - 0.03, 1.1e-6 * scale, "ramp_dn"
+        v0d, tstopd, named = c["vdd"] - 0.03, 1.1e-6, "ramp_dn"
+    v0 = v0d if v0 is None else v0
+    name = name or named
+    tstop = (tstopd if tstop is None else tstop) * scale
     waves.update(rstb=[(0.3e-9, 1)], cp_en=1, preset=0, bias_en=1)
     # the pump's servo holds its trim (tg, the up source's trimmed half) through a held pulse;
     # started at the ramp's own .ic it would be set where one side has no headroom (0.19 V, or
     # vdd - 30 mV), not where the loop leaves it. Both ramps start it at its value at the lock
     # point (trim_at), as the preset leaves it (the servo runs through the preset with the
     # currents into dm).
-    more = "v(xcp.tg)=%.5f" % trim_at(c, V_LOCK)
+    more = "v(xcp.tg)=%.5f" % (trim_at(c, V_LOCK) if trim is None else trim)
     t, vc, c1, i1, i2 = run(c, name, waves, v0, tstop, 0.2e-9,
                             ("v(vctrl)", "v(xlpf.c1)") + CAPS, more_ic=more)
     cur = sign * (i1 + i2)                  # current into the filter, positive for up
@@ -224,9 +257,30 @@ def ramp(c, sign):
     return bins, np.array(icp), np.array(ir), (vc, cur)
 
 
-def pump_figures(c):
-    bu, iu, iru, (vcu, curu) = ramp(c, +1)
-    bd, idn, ird, _ = ramp(c, -1)
+LOCK_RAMP_DV = 0.13          # the lock point's ramps start this far from V_LOCK (c1 and vctrl)
+LOCK_RAMP_T = 0.3e-6         # and run this long (times rfac x cfac)
+
+
+def icp_lock(c, trim):
+    """Icp up and down at V_LOCK (A): held ramps through V_LOCK's 10 mV bin only, each started
+    LOCK_RAMP_DV away (the held pulse moves vctrl by Icp*R, 73 to 83 mV, at once), the servo's
+    trim TRIM. Raises MeasureError when a ramp does not pass the whole bin after its first 20 ns."""
+    out = []
+    for sign in (+1, -1):
+        bins, icp, _, (vc, _) = ramp(c, sign, V_LOCK - sign * LOCK_RAMP_DV, LOCK_RAMP_T,
+                                     trim, "lock_ramp_" + ("up" if sign > 0 else "dn"))
+        k = int(np.argmin(np.abs(bins - V_LOCK)))
+        if not (np.min(vc) < V_LOCK - 0.006 and np.max(vc) > V_LOCK + 0.006):
+            raise measure.MeasureError("lock ramp (%+d) from %.3f V to %.3f V: does not pass %.3f V"
+                                       " +-5 mV" % (sign, vc[0], vc[-1], V_LOCK))
+        out.append(icp[k])
+    return out[0], out[1]
+
+
+def pump_figures(c, trim=None):
+    """The whole window's held ramps (TRIM as ramp's): Icp, Icp*R at V_LOCK, mismatch, top."""
+    bu, iu, iru, (vcu, curu) = ramp(c, +1, trim=trim)
+    bd, idn, ird, _ = ramp(c, -1, trim=trim)
     if len(bu) != len(bd):
         raise measure.MeasureError("ramp bins differ")
     win = (bu >= WINDOW[0] - 1e-9) & (bu <= WINDOW[1] + 1e-9)
@@ -318,8 +372,8 @@ def wake_trim(c):
     return settle_time(tu, mu, up0, t_w), settle_time(td, md, dn0, t_w)
 
 
-def flag_sequence(c, alters=""):
-    """The flag cases: returns (errors, checks, tau_w, wake_dv)."""
+def flag_sequence(c, alters="", maxstep=10e-12):
+    """The flag cases at largest step MAXSTEP: returns (errors, checks, tau_w, wake_dv)."""
     t0 = 2e-9
     # After a stuck dn the detector holds dn high, so ref's return must come with fb leading
     # (a lagging fb would read as fb leading by a period less the lag: a correct wide dn);
@@ -355,7 +409,7 @@ def flag_sequence(c, alters=""):
              "cp_en": 1, "preset": 0, "bias_en": 1}
     vec = ("v(ref)", "v(fb)", "v(up)", "v(dn)", "v(lup)", "v(ldn)", "v(xpfd.refd)",
            "v(vctrl)")
-    t, vr, vf, vu, vd, vlu, vld, vrd, vc = run(c, "flags", waves, V_LOCK, tstop, 10e-12, vec,
+    t, vr, vf, vu, vd, vlu, vld, vrd, vc = run(c, "flags", waves, V_LOCK, tstop, maxstep, vec,
                                                    alters=alters)
     h = c["vdd"] / 2
     errors = checks = 0
@@ -390,28 +444,32 @@ def flag_sequence(c, alters=""):
     return errors, checks, float(np.median(taus)), (v_after - v_before)
 
 
-def lock_run(c, name, offset, cycles=16, alters=""):
+def lock_run(c, name, offset, cycles=16, alters="", maxstep=5e-12, window=8):
+    """ref and fb at 250 MHz from vctrl at V_LOCK, fb OFFSET late, CYCLES reference cycles at
+    largest step MAXSTEP: (net charge into the filter a cycle, 250 MHz amplitude of vctrl,
+    median up/dn overlap or None), the first two over the last WINDOW whole cycles."""
     t0 = 1e-9
     clocks = drive.clock("ref", TREF, t0) + drive.clock("fb", TREF, t0 + offset)
     waves = {"rstb": [(0.3e-9, 1)], "cp_en": 1, "preset": 0, "bias_en": 1}
     tstop = t0 + cycles * TREF + 0.2e-9
     vec = ("v(ref)", "v(up)", "v(dn)", "v(vctrl)") + CAPS
-    t, vr, vu, vd, vc, i1, i2 = run(c, name, waves, V_LOCK, tstop, 5e-12, vec, clocks, alters)
+    t, vr, vu, vd, vc, i1, i2 = run(c, name, waves, V_LOCK, tstop, maxstep, vec, clocks,
+                                    alters)
     h = c["vdd"] / 2
-    # the last 8 whole cycles, from a point between pulses (half a period after a ref edge)
+    # the last WINDOW whole cycles, from a point between pulses (half a period after a ref edge)
     er = measure.edges(t, vr, h, True)
-    if len(er) < cycles - 1:
+    if len(er) < cycles - 1 or len(er) < window + 2:
         raise measure.MeasureError("%s: %d ref edges of %d" % (name, len(er), cycles))
-    a, b = er[-9] + TREF / 2, er[-1] + TREF / 2
+    a, b = er[-(window + 1)] + TREF / 2, er[-1] + TREF / 2
     if b > t[-1]:
-        a, b = er[-10] + TREF / 2, er[-2] + TREF / 2
+        a, b = er[-(window + 2)] + TREF / 2, er[-2] + TREF / 2
     q = mean_over(t, i1 + i2, a, b) * TREF        # net charge into the filter a cycle
     amp = tone(t, vc, FREF, a, b)
     # up/dn overlap of the in-phase pulses (reset delay): later rise to earlier fall
     ov = []
     eur, edr = measure.edges(t, vu, h, True), measure.edges(t, vd, h, True)
     euf, edf = measure.edges(t, vu, h, False), measure.edges(t, vd, h, False)
-    for e in er[-8:]:
+    for e in er[-window:]:
         r1 = eur[(eur > e - 0.5e-9) & (eur < e + 0.5e-9)]
         r2 = edr[(edr > e - 0.5e-9) & (edr < e + 0.5e-9)]
         if len(r1) and len(r2):
@@ -422,53 +480,112 @@ def lock_run(c, name, offset, cycles=16, alters=""):
     return q, amp, (float(np.median(ov)) if ov else None)
 
 
+KV_CYCLES = 10               # counted cycles of each ring deck (after its 1.6 ns start)
+KV_BANDS = 8
+
+
 def kvco(c):
     """Oscillator gain (Hz/V) for the spur, and whether it was measured at this corner.
 
-    With the regulator and ring cells in this bench's netlist: f(vctrl, band) from the ring
-    bench's decks (benches/vco.py) at 0.40 V in every band; in the band nearest 16 x fref and
-    its neighbours, the slope over 0.35..0.45 V; the largest is used. Without those cells,
+    With the regulator and ring cells in this bench's netlist: the band nearest 16 x fref at
+    0.40 V, found by bisection over the bands (f rises with the band: checked on the bands
+    run; the ring bench's step rows judge every band), then in that band and its neighbours the slope
+    over 0.35..0.45 V from the ring bench's decks (benches/vco.py); the largest is used. Each
+    deck counts KV_CYCLES cycles and is sized from the bands already run. Without those cells,
     KVCO_GHZ_V (the top of the budgeted span) and 0.
     """
     if not re.search(r"^\.subckt\s+ring\b", vco._netlist_text(c), re.M | re.I):
         return KVCO_GHZ_V * 1e9, 0
     folder = c["dir"] / "pump" / "kvco"
-    f40 = [vco.freq(c, folder, V_LOCK, b)[0] for b in range(8)]
-    near = int(np.argmin(np.abs(np.array(f40) - 16 * FREF)))
+    target = 16 * FREF
+    f40 = {}
+
+    def f_est(b):
+        # from the nearest band run (a band step is 6 to 7 %), or None before the first
+        if not f40:
+            return None
+        b0 = min(f40, key=lambda k: (abs(k - b), k))
+        return f40[b0] * 1.07 ** (b - b0)
+
+    def f_at(b):
+        if b not in f40:
+            est = f_est(b)
+            f40[b] = vco.freq(c, folder, V_LOCK, b, f_guess=est and 0.9 * est,
+                              cycles=KV_CYCLES)[0]
+            run_b = sorted(f40)
+            if any(f40[x] >= f40[y] for x, y in zip(run_b, run_b[1:])):
+                raise measure.MeasureError("kvco: f at %.2f V does not rise with the band: %s"
+                                           % (V_LOCK, ", ".join("band %d %.4f GHz" % (k, f40[k] / 1e9)
+                                                                for k in run_b)))
+        return f40[b]
+
+    lo, hi = 0, KV_BANDS            # the first band at or above the target (KV_BANDS: none)
+    while lo < hi:
+        mid = (lo + hi) // 2
+        if f_at(mid) >= target:
+            hi = mid
+        else:
+            lo = mid + 1
+    near = min((b for b in (lo - 1, lo) if 0 <= b < KV_BANDS),
+               key=lambda b: abs(f_at(b) - target))
     best = 0.0
-    for b in sorted({max(near - 1, 0), near, min(near + 1, 7)}):
-        lo = vco.freq(c, folder, V_LOCK - 0.05, b)[0]
-        hi = vco.freq(c, folder, V_LOCK + 0.05, b)[0]
-        best = max(best, (hi - lo) / 0.10)
+    for b in sorted({max(near - 1, 0), near, min(near + 1, KV_BANDS - 1)}):
+        est = f_est(b)
+        lo_f = vco.freq(c, folder, V_LOCK - 0.05, b, f_guess=0.7 * est, cycles=KV_CYCLES)[0]
+        hi_f = vco.freq(c, folder, V_LOCK + 0.05, b, f_guess=0.9 * est, cycles=KV_CYCLES)[0]
+        best = max(best, (hi_f - lo_f) / 0.10)
     if not best > 0:
         raise measure.MeasureError("oscillator gain not positive near the lock point")
     return best, 1
 
 
+def steps_proof(c):
+    """MULVANE_STEPS=1: the flag deck at the bench's step and at the step before the cut
+    (10 ps), every other setting the bench's; prints steps_* lines. (The lock pair keeps its
+    5 ps; its cut is in length: LOCK_CYCLES, LOCK_WINDOW.)"""
+    e = spice.emit
+    for tag, fstep in (("new", FLAG_STEP), ("old", 10e-12)):
+        cs = dict(c, dir=c["dir"] / ("steps_" + tag))
+        errors, checks, tau_w, wake_dv = flag_sequence(cs, maxstep=fstep)
+        e("steps_flags_%s_ps" % tag, fstep * 1e12)
+        e("steps_flag_errors_%s" % tag, errors, "%d")
+        e("steps_flag_checks_%s" % tag, checks, "%d")
+        e("steps_tau_w_ps_%s" % tag, tau_w * 1e12)
+        e("steps_wake_dv_mv_%s" % tag, wake_dv * 1e3)
+    spice.emit_cpu()
+
+
 def main():
     c = spice.corner()
-    figs = {}
-    p = pump_figures(c)
-    icp = (p["icp_up"] + p["icp_dn"]) / 2
-    leak, droop = standby(c)
-    wake_up, wake_dn = wake_trim(c)
-    errors, checks, tau_w, wake_dv = flag_sequence(c)
-    q0, _, _ = lock_run(c, "lock0", 0.0)
+    if os.environ.get("MULVANE_STEPS") == "1":
+        steps_proof(c)
+        return
+    tg = trim_at(c, V_LOCK)
+    icp_up, icp_dn = icp_lock(c, tg)
+    icp = (icp_up + icp_dn) / 2
+    errors, checks, tau_w, wake_dv = flag_sequence(c, maxstep=FLAG_STEP)
+    lk = dict(cycles=LOCK_CYCLES, maxstep=LOCK_STEP, window=LOCK_WINDOW)
+    q0, _, _ = lock_run(c, "lock0", 0.0, **lk)
     spo = -q0 / icp
-    q1, amp, overlap = lock_run(c, "lock", spo)
+    q1, amp, overlap = lock_run(c, "lock", spo, **lk)
     if overlap is None:
         raise measure.MeasureError("no overlapping up/dn pulses in lock")
     kv, kv_measured = kvco(c)
     spur = spur_dbc(kv, amp, FREF)
     figs = [("spur_dbc", spur), ("ripple_uv", amp * 1e6), ("spo_ps", spo * 1e12),
             ("residual_fc", q1 * 1e15),
-            ("icp_up_ua", p["icp_up"] * 1e6), ("icp_dn_ua", p["icp_dn"] * 1e6),
-            ("icp_r_mv", p["icp_r"] * 1e3), ("mismatch_pct", p["mismatch"]),
-            ("vctrl_top_v", p["top"]), ("leak_na", leak * 1e9), ("droop_mv", droop * 1e3),
+            ("icp_up_ua", icp_up * 1e6), ("icp_dn_ua", icp_dn * 1e6),
             ("tau_w_ps", tau_w * 1e12), ("reset_delay_ps", overlap * 1e12),
             ("flag_errors", errors), ("flag_checks", checks), ("wake_dv_mv", wake_dv * 1e3),
-            ("wake_up_settle_ns", wake_up * 1e9), ("wake_dn_settle_ns", wake_dn * 1e9),
             ("kvco_ghz_v", kv / 1e9), ("kvco_measured", kv_measured)]
+    if os.environ.get("MULVANE_PUMP_ALL") == "1":
+        # the datasheet's figures that no row reads (make pump-all)
+        p = pump_figures(c, tg)
+        leak, droop = standby(c)
+        wake_up, wake_dn = wake_trim(c)
+        figs += [("icp_r_mv", p["icp_r"] * 1e3), ("mismatch_pct", p["mismatch"]),
+                 ("vctrl_top_v", p["top"]), ("leak_na", leak * 1e9), ("droop_mv", droop * 1e3),
+                 ("wake_up_settle_ns", wake_up * 1e9), ("wake_dn_settle_ns", wake_dn * 1e9)]
     for name, v in figs:
         if not np.isfinite(v):
             raise measure.MeasureError("%s is not finite" % name)
@@ -480,6 +597,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SpiceError, measure.MeasureError, OSError) as e:
+    except (spice.SpiceError, measure.MeasureError, vco.BenchError, OSError) as e:
         print("pump bench failed: %s" % e, file=sys.stderr)
         sys.exit(1)

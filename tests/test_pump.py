@@ -83,3 +83,37 @@ def test_moving_mean_known_answers():
     x[100] = 1.0
     tm, m = moving_mean(t, x, 4e-9)
     assert m.max() == pytest.approx(0.1e-9 / 4e-9, rel=0.05)
+
+
+def _fake_ring(monkeypatch, f40, kv=12e9):
+    """kvco() on a stand-in ring: f(v, band) = f40[band] + kv (v - 0.40); records the runs."""
+    runs = []
+
+    def freq(c, folder, v, band, f_guess=None, cycles=None, **kw):
+        runs.append((round(v, 3), band))
+        return f40[band] + kv * (v - pump.V_LOCK), 0.0, 0.0
+    monkeypatch.setattr(pump.vco, "_netlist_text", lambda c: ".subckt ring a b\n.ends\n")
+    monkeypatch.setattr(pump.vco, "freq", freq)
+    return runs
+
+
+@pytest.mark.parametrize("first", [3.0e9, 3.3e9, 3.62e9, 3.9e9, 4.3e9])
+def test_kvco_band_search_finds_the_scan_band(monkeypatch, tmp_path, first):
+    # bands 6.5 % apart: the bisection takes the band that the scan of all eight took, and
+    # runs the slope decks in it and its neighbours only
+    f40 = [first * 1.065 ** b for b in range(8)]
+    runs = _fake_ring(monkeypatch, f40)
+    kv, measured = pump.kvco({"dir": tmp_path})
+    assert measured == 1 and kv == pytest.approx(12e9)
+    near = int(np.argmin(np.abs(np.array(f40) - 16 * F)))
+    slope_bands = sorted({b for v, b in runs if v != pump.V_LOCK})
+    assert slope_bands == sorted({max(near - 1, 0), near, min(near + 1, 7)})
+    assert len([r for r in runs if r[0] == pump.V_LOCK]) <= 4
+
+
+def test_kvco_fails_when_the_bands_run_do_not_rise(monkeypatch, tmp_path):
+    # the search runs bands 4, 6 and 5: band 6 below band 5
+    f40 = [3.0e9, 3.2e9, 3.4e9, 3.6e9, 3.8e9, 4.3e9, 4.1e9, 4.6e9]
+    _fake_ring(monkeypatch, f40)
+    with pytest.raises(MeasureError):
+        pump.kvco({"dir": tmp_path})
