@@ -60,6 +60,7 @@ KVCO_GHZ_V = pump.KVCO_GHZ_V
 # a residual charge's, and holds at 20 ps (seed 1: -77.28 / -77.42 dBc at 20 / 5 ps, tt)
 LOCK_STEP = 20e-12
 LOCK = dict(cycles=pump.LOCK_CYCLES, maxstep=LOCK_STEP, window=pump.LOCK_WINDOW)
+# (nine cycles for lock0 too: its offsets held within 0.03 ps of the 16-cycle runs' at tt)
 
 
 def mismatch(c, seed):

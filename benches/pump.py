@@ -21,11 +21,14 @@ the decks that the rows spur and pfd_flags read:
                     edges 2..4 of each case, where the logic samples them (the decisions of
                     cycles 1..3); each wrong value is a flag error, and so is an up or dn
                     pulse while rstb is low or before the wake edge. 20 ps largest step.
- lock0 / lock       ref and fb at 250 MHz, vctrl at 0.40 V, nine cycles at a 5 ps largest
-                    step: lock0 with fb in phase gives the net charge a cycle, lock with fb
-                    moved by the offset that cancels it (the static phase offset of the closed
-                    loop), both over the last four cycles (the first four settle: the 16-cycle
-                    run's last eight gave the same ripple to 0.1 %). The spur comes from lock.
+ lock0 / lock       ref and fb at 250 MHz, vctrl at 0.40 V, at a 5 ps largest step: lock0
+                    (twelve cycles) with fb in phase gives the net charge a cycle, lock (nine)
+                    with fb moved by the offset that cancels it (the static phase offset of the
+                    closed loop), both over the last four cycles (the 16-cycle runs' last eight
+                    gave the same charge to 0.16 % and ripple to 0.6 % at slow, 0.1 % at tt).
+                    The spur comes from lock: the ripple a net charge of a few 0.001 fC leaves,
+                    it moves by up to 40 % with a 0.01 ps step of the offset (the resolution of
+                    the fb source's delay), so lock0 runs long enough to place it.
  kvco               ring decks (benches/vco.py), below.
 
 Spur: the 250 MHz Fourier component A of vctrl over the last 4 cycles of lock (linear trend
@@ -88,7 +91,9 @@ FLAG_STEP = 20e-12           # largest step of the flag deck (10 ps before: same
 # source's delay is written to 0.01 ps), at 5 ps as at 20 ps; at 20 ps lock0's charge moved
 # the offset by 1 % (0.012 ps), two quanta, and the spur by 1.8 dB at tt (doc/notes/pump-cpu.md)
 LOCK_STEP = 5e-12
-LOCK_CYCLES = 9              # reference cycles of lock0 / lock: four to settle, then
+LOCK0_CYCLES = 12            # reference cycles of lock0 (its charge sets the offset: at slow
+                             # nine cycles left it 0.5 % short of the 16-cycle run's, twelve 0.16 %)
+LOCK_CYCLES = 9              # and of lock (the ripple: 0.6 % at slow with nine)
 LOCK_WINDOW = 4              # the last four whole cycles, over which charge and ripple are taken
 
 
@@ -564,10 +569,10 @@ def main():
     icp_up, icp_dn = icp_lock(c, tg)
     icp = (icp_up + icp_dn) / 2
     errors, checks, tau_w, wake_dv = flag_sequence(c, maxstep=FLAG_STEP)
-    lk = dict(cycles=LOCK_CYCLES, maxstep=LOCK_STEP, window=LOCK_WINDOW)
-    q0, _, _ = lock_run(c, "lock0", 0.0, **lk)
+    q0, _, _ = lock_run(c, "lock0", 0.0, LOCK0_CYCLES, maxstep=LOCK_STEP, window=LOCK_WINDOW)
     spo = -q0 / icp
-    q1, amp, overlap = lock_run(c, "lock", spo, **lk)
+    q1, amp, overlap = lock_run(c, "lock", spo, LOCK_CYCLES, maxstep=LOCK_STEP,
+                                window=LOCK_WINDOW)
     if overlap is None:
         raise measure.MeasureError("no overlapping up/dn pulses in lock")
     kv, kv_measured = kvco(c)
