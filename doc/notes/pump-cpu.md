@@ -32,11 +32,20 @@ Runs (signoff sim, one core):
 | bench, corner | commit | cpu_s | rows |
 |---|---|---|---|
 | pump tt (before) | 2a87193 | 674 | spur -94.771, flags 0 |
+| pump tt | 2f98001 | 216.3 | spur -94.771, flags 0 |
 | pump slow | 2f98001 | 195.0 | spur -103.201, flags 0 |
-| pump tt | 2f98001 | see below | |
-| pump fast | 2f98001 | see below | |
+| pump fast | 2f98001 | 239.8 | spur -86.956, flags 0 |
 | match tt | 2c9d223 | 451.6 | spo -8.758 ps, spur -77.28 dBc, flags 0, spread 18.41 % |
 
-Step proofs (MULVANE_STEPS=1, tt): match on 2c9d223, seed 1, lock 20 / 5 ps and flags 20 / 10
+Pump at the three corners: 651 s of CPU (2,163 s in the whole run on a1256b6). Per deck on
+2f98001 (wall seconds, tt / slow / fast): trim 1 / 1 / 2, lock ramps 11 / 12 / 9, flags
+68 / 57 / 73, lock0 30 / 29 / 34, lock 24 / 24 / 26, Kvco (9 ring decks) 82 / 70 / 97.
+
+make pump-all's mode (MULVANE_PUMP_ALL=1, tt, 239d1ff, 388.9 s): icp_r 79.079 mV, mismatch
+4.4136 %, vctrl_top 0.64381 V, leak 0.58753 nA, droop 0.057622 mV, wake settle 20.1 / 12.7 ns,
+as on 2a87193.
+
+Step proofs (MULVANE_STEPS=1, tt): pump on 239d1ff, flags 20 / 10 ps: 0 of 64 both, tw
+149.362 / 149.348 ps, wake_dv -0.12224 / -0.12216 mV (163.4 s of CPU); match on 2c9d223, seed 1, lock 20 / 5 ps and flags 20 / 10
 ps: spo -8.758 / -8.759 ps, loop Icp 44.88 / 44.85 uA, spur -77.28 / -77.42 dBc, flags 0 of
 64 both (256.1 s of CPU).
