@@ -122,9 +122,9 @@ NFB = 2                  # fb periods counted after the first fb edge
 TOP_STEP = 2e-12         # largest step of the top deck: 2.5 ps stopped at fast on the divider
                          # buffer's first edges after buf_en, as in the loop bench (doc/notes/loop-timestep.md)
 WAKE_SEEDS = (11, 12)
-WORKERS = 3              # simulators at once (one thread each): the three wake cases, then the
-                         # latched wakes; the bench's wall time was 44 to 57 minutes run one deck
-                         # at a time (whole run on 6bd750b)
+WORKERS = 2              # simulators at once (one thread each): the three wake cases, then the
+                         # latched wakes; signoff runs benches side by side, so the bench takes
+                         # two cores (MULVANE_WAKE_WORKERS sets another count, at least 1)
 WAKE_RSHUNT = 1e10       # the wake transients start parked, as the standby point: at fast their
                          # operating point fails without a shunt on every node ("timestep too
                          # small" at the initial time point, doc/notes/wake-standby-op.md); 100
@@ -648,7 +648,21 @@ def standby(c, folder, band, vctrl):
     return i0, l0, max(e_i, e_l)
 
 
+def worker_count():
+    """Simulators at once: MULVANE_WAKE_WORKERS, else WORKERS; fails below 1."""
+    text = os.environ.get("MULVANE_WAKE_WORKERS", "").strip()
+    try:
+        n = int(text) if text else WORKERS
+    except ValueError:
+        n = 0
+    if n < 1:
+        raise vco.BenchError("MULVANE_WAKE_WORKERS must be a whole number of at least 1, "
+                             "not %r" % text)
+    return n
+
+
 def main():
+    workers = worker_count()
     c = spice.corner()
     folder = c["dir"] / "wake"
     vmid = vmid_of(c, folder)
@@ -683,7 +697,7 @@ def main():
                  r["vring"], r["vctrl_rel"]), flush=True)
         return r
 
-    with ThreadPoolExecutor(WORKERS) as pool:
+    with ThreadPoolExecutor(workers) as pool:
         wakes = {seed: pool.submit(wake_of, seed) for seed in (0,) + WAKE_SEEDS}
         latch = [pool.submit(case, c, folder, b, s) for b, s in cases]
         res = {seed: f.result() for seed, f in wakes.items()}
