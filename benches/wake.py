@@ -3,24 +3,31 @@ PLL's standby current, at one corner.
 
 Run from the repo root (env PYTHONPATH=. python3 benches/wake.py) by signoff at a corner. The
 lock point and the standby point come first, one deck at a time; then the three cases of part 2
-and the cases of part 1 run WORKERS simulators at once (one thread each).
+and the cases of part 1 run WORKERS simulators at once (one thread each; MULVANE_WAKE_WORKERS
+sets another count). With MULVANE_STEPS=1 the bench runs, instead of its rows, the proof of its
+step choice (steps_proof()).
 
 1. Latched wakes (row wake_unlatched). Each case is a deck of benches/vco.py started with
    every node at 0 V (`uic`) and every enable low; the bias and the regulator are enabled at
    T_EN, the ring's en is released at T_RING, when the control logic would (vring within 50 mV
    of vctrl = 0.40 V, the regulator's offset under mismatch, and settled to 5 mV over the last
-   5 ns, both at the release's source edge T_RING; checked here, else the bench fails). Cases: every band nominal, and bands 0 and 7 with
-   each of SEEDS fixed mismatch seeds (delvtrand per transistor of ring, regulator, bias and
-   buffers, normal with 15 mV sigma, applied with ngspice `alter`). A cycle of p0 counts as
-   full swing when p0 goes above 80 % and below 20 % of vring within it (between rising
-   crossings of vring/2). A case is latched when fewer than 10 full-swing cycles follow the
-   release within the run.
+   5 ns, both at the release's source edge T_RING; checked here, else the bench fails). Cases:
+   every band nominal, and bands 0 and 7 with each of SEEDS fixed mismatch seeds (delvtrand
+   per transistor of ring, regulator, bias and buffers, normal with 15 mV sigma, applied with
+   ngspice `alter`). A cycle of p0 counts as full swing when p0 goes above 80 % and below 20 %
+   of vring within it (between rising crossings of vring/2). A case is latched when fewer than
+   10 full-swing cycles follow the release within T_AFTER. Each case runs in two runs: the held
+   40 ns (ring held, nothing oscillates) at a 50 ps largest step in gear, then from every node
+   voltage at its end through the release at the vco deck's 5 ps in trap, to LATCH_FIRST after
+   the release, and on to T_AFTER only when the ring has not made its 10 cycles by then.
 
 2. Phase-aligned wake (design review R16). The top deck (analog/mulvane_pll.sp, every block)
    with the pump off and the filter's C1 and C2 charged to the lock point: vctrl is held by
    the filter itself, so the regulator's wake kicks it through the filter's own impedance, as
    it will on the chip. The deck starts in standby (operating point: bias and regulator off,
-   ring held, buffers parked, dividers and detector held, pump off, preset off, band held). A
+   ring held, buffers parked, dividers and detector held, pump off, preset off, band held),
+   and runs in two_runs(): the held run to 0.5 ns before ring_en with ref held low (it reaches
+   only the detector, held in reset until edge k), then the edges at TOP_STEP. A
    250 MHz reference through kit inverters clocks the sequence; every control is a source
    edge CTRL_LAG after the reference's source edge, through kit inverters (benches/drive.py),
    as the logic's flip-flops drive them: reg_en = 1 at edge w; ring_en = buf_en = 1 at edge
@@ -282,7 +289,8 @@ def parse_raw(path):
 
 
 def two_runs(c, folder, name, waves_of, t_split, tstop, probes, alters="", ics=None,
-             uic=False, step1=100e-12, ref_held=False, rshunt=None, steps=(TOP_STEP,)):
+             uic=False, step1=100e-12, ref_held=False, rshunt=None, steps=(TOP_STEP,),
+             held_options=None):
     """Run the top deck to T_SPLIT at a largest step STEP1 (from the operating point with ICS,
     or from every node at 0 V with UIC), then from every node voltage at its end, with every
     source shifted by T_SPLIT, to TSTOP at the largest step STEPS[0] (and, if ngspice stops
@@ -290,12 +298,17 @@ def two_runs(c, folder, name, waves_of, t_split, tstop, probes, alters="", ics=N
     gives the controls with times less SHIFT. T_SPLIT must fall in the low half of a ref
     cycle. Returns the columns of the second run's PROBES, times in the first run's time base.
     REF_HELD keeps ref low through the first run (it reaches only the detector: for a first
-    run with the detector in reset). RSHUNT: a shunt on every node in both runs (None: none)."""
+    run with the detector in reset). RSHUNT: a shunt on every node in both runs (None: none).
+    HELD_OPTIONS: the held run's .option texts, each tried when the one before stopped with
+    "timestep too small" (default: trap, then gear)."""
     ph = (t_split - T0) % TREF
     if t_split <= T0 or not (TREF / 2 + 2 * drive.EDGE < ph < TREF - 0.1e-9):
         raise vco.BenchError("%s: split at %g s is not in a low half of ref" % (name, t_split))
-    for k, opts in enumerate((OPT_UIC if uic else OPT_TOP, OPT_HELD_GEAR)):
-        sub1 = Path(folder) / (name + ("_held" if k == 0 else "_held_gear"))
+    held = held_options or (OPT_UIC if uic else OPT_TOP, OPT_HELD_GEAR)
+    for k, opts in enumerate(held):
+        sub1 = Path(folder) / (name + ("_held" if k == 0 else
+                                       "_held_gear" if opts == OPT_HELD_GEAR else
+                                       "_held_%d" % k))
         try:
             spice.run(top_deck(c, waves_of(0.0), t_split, ics=ics, alters=alters, rshunt=rshunt,
                                ref_delay=t_split + TREF if ref_held else T0, options=opts,
@@ -307,10 +320,14 @@ def two_runs(c, folder, name, waves_of, t_split, tstop, probes, alters="", ics=N
         except spice.SpiceError:
             # trap's numerical stop in the held run (nothing oscillates in it): once more in gear
             log = (sub1 / (name + "_held.log")).read_text(errors="replace").lower()
-            if "timestep too small" not in log or k == 1:
+            if "timestep too small" not in log or k == len(held) - 1:
                 raise
-            print("# %s: the held run stopped in trap (timestep too small); again in gear"
-                  % name, flush=True)
+            if held[k + 1] == OPT_HELD_GEAR:
+                print("# %s: the held run stopped in trap (timestep too small); again in gear"
+                      % name, flush=True)
+            else:
+                print("# %s: the held run stopped (timestep too small); again with %s"
+                      % (name, held[k + 1]), flush=True)
     state = parse_raw(sub1 / "end.raw")
     for n in ("xpll.vctrl", "xpll.vring", "xpll.p0"):
         if n not in state:
@@ -414,15 +431,31 @@ def full_swing_end(t, v, t0, ncyc, vtop):
 
 # ---- part 1: latched wakes on the regulator-and-ring deck
 
-def case(c, folder, band, seed):
-    name = "wake_b%d_s%d" % (band, seed)
-    alters = buffer.mismatch(c, seed) if seed else ""
-    tstop = T_RING + T_AFTER
-    sub = folder / name
-    text = vco.deck(c, VCTRL, band, tstop, alters, probes=("p0", "n0", "vring", "ring_en"),
-                    ring_en=[(0, 0), (T_RING, 1)], en=[(0, 0), (T_EN, 1)], start_ops=False)
+# The case in two runs: the held run from 0 V (uic) to LATCH_SPLIT at LATCH_HELD_STEP, in gear
+# (the ring is held all through it: nothing oscillates, the bias and the regulator wake and
+# settle), then from every node voltage at its end (.ic, operating point with them held)
+# through the ring's release to T_RING + T_AFTER at the vco deck's step, in trap. The held
+# 39.5 ns were 8000 of the one-run case's 9800 steps (tt, band 0). In trap the held run stopped
+# ("timestep too small") at 25, 50 and 100 ps on the en driver's first edge (tt, band 0, 3, 7);
+# in gear at 100 ps it stopped at 11.7 ns (tt, band 7, seed 2), at 50 ps none stopped. The held
+# run keeps its data from LATCH_KEEP on, for vring 5 ns before the release.
+LATCH_SPLIT = T_RING - 0.5e-9
+LATCH_HELD_STEP = 50e-12
+LATCH_KEEP = T_RING - 6e-9
+LATCH_HELD_OPT = ".option method=gear reltol=1e-4"
+# The run after the release stops at LATCH_FIRST after the ring en source edge when the ring has
+# made its CYCLES full-swing cycles by then (3.24 ns at the most at tt on a1256b6), and goes on
+# to T_AFTER from its end state when it has not: the count within T_AFTER is the row's.
+LATCH_FIRST = 5e-9
+
+
+def _latch_run(text, folder, name):
+    """Run a part-1 deck; trap's numerical stop ("timestep too small", after spice.run's own
+    reordered try) once more in gear. Returns the folder that holds the run."""
+    sub = Path(folder) / name
     try:
         spice.run(text, sub, name)
+        return sub
     except spice.SpiceError:
         # At fast, trap stopped 2.35 ps into a run from 0 V (uic) on the en driver's first
         # inverter output (band 3, nominal): a numerical stop, once more in gear. Gear damps a
@@ -433,9 +466,122 @@ def case(c, folder, band, seed):
         if "timestep too small" not in log or text.count(trap) != 1:
             raise
         print("# %s: trap stopped (timestep too small); again in gear" % name, flush=True)
-        sub = folder / (name + "_gear")
+        sub = Path(folder) / (name + "_gear")
         spice.run(text.replace(trap, ".option method=gear reltol=1e-4"), sub, name)
-    t, p0, n0, vring, pin = spice.read_wrdata(sub / "wave.dat", 4)
+        return sub
+
+
+def latch_held_deck(c, band, alters, step):
+    """Text of a part-1 case's held run: from 0 V to LATCH_SPLIT at a largest step STEP, in
+    gear, vring kept from LATCH_KEEP on, every node voltage at its end in end.raw."""
+    text = vco.deck(c, VCTRL, band, LATCH_SPLIT, alters, probes=("vring",),
+                    ring_en=[(0, 0), (T_RING, 1)], en=[(0, 0), (T_EN, 1)], start_ops=False,
+                    step=step, options=LATCH_HELD_OPT)
+    tran = "tran %g %g 0 %g uic" % (step, LATCH_SPLIT, step)
+    if text.count(tran) != 1 or text.count("wrdata wave.dat v(vring)") != 1:
+        raise vco.BenchError("the vco deck's transient line is not as expected")
+    # the first step as the vco deck's (a tenth of tstep): from 0 V a first step of 5 ps
+    # stopped gear at 7 ps (tt, band 7)
+    text = text.replace(tran, "tran %g %g %g %g uic" % (vco.STEP, LATCH_SPLIT, LATCH_KEEP,
+                                                         step))
+    return text.replace("wrdata wave.dat v(vring)",
+                        "wrdata wave.dat v(vring)\nset filetype=ascii\nwrite end.raw")
+
+
+def latch_held(c, folder, name, band, alters, step=None):
+    """The held run of a part-1 case (latch_held_deck(), STEP default LATCH_HELD_STEP).
+    Returns ({node: volts} at its end, (t, vring) from LATCH_KEEP on)."""
+    step = step or LATCH_HELD_STEP
+    sub = Path(folder) / (name + "_held")
+    try:
+        spice.run(latch_held_deck(c, band, alters, step), sub, name + "_held")
+    except spice.SpiceError:
+        # a numerical stop at the large step: once more at the vco deck's step, as the one
+        # run from 0 V was (it ran in gear where trap stopped)
+        log = (sub / (name + "_held.log")).read_text(errors="replace").lower()
+        if "timestep too small" not in log or step <= vco.STEP:
+            raise
+        print("# %s_held: stopped at a %.3g s largest step (timestep too small); again at "
+              "%.3g s" % (name, step, vco.STEP), flush=True)
+        step = vco.STEP
+        sub = Path(folder) / (name + "_held_step")
+        spice.run(latch_held_deck(c, band, alters, step), sub, name + "_held")
+    t, vring = spice.read_wrdata(sub / "wave.dat", 1)
+    if t[-1] < LATCH_SPLIT * (1 - 1e-6) - step or t[0] > T_RING - 5e-9:
+        raise vco.BenchError("%s: held run covers %g to %g s" % (name, t[0], t[-1]))
+    state = parse_raw(sub / "end.raw")
+    if "vring" not in state or "p0" not in state:
+        raise vco.BenchError("%s: the held run's end state lacks vring or p0" % name)
+    return state, (t, vring)
+
+
+def latch_from_deck(c, band, alters, state, span, ring_en, probes, hand_on=False):
+    """Text of a part-1 run of SPAN from every node voltage of STATE (.ic; en high; RING_EN:
+    the ring en wave in this run's time), at the vco deck's step, trap. HAND_ON: every node
+    voltage at its end written to end.raw."""
+    ics = {n: v for n, v in state.items() if n not in ("vdd", "vcs") and not n.endswith("_src")}
+    text = vco.deck(c, VCTRL, band, span, alters, probes=probes, ring_en=ring_en, en=1,
+                    start_ops=True)
+    wr = "wrdata wave.dat %s" % " ".join("v(%s)" % p for p in probes)
+    tran = "tran %g %g 0 %g" % (vco.STEP, span, vco.STEP)
+    if text.count("\n.control\n") != 1 or text.count(wr) != 1 or text.count(tran) != 1:
+        raise vco.BenchError("the vco deck's control block is not as expected")
+    text = text.replace("\n.control\n", "\n.ic %s\n.control\n" % " ".join(
+        "v(%s)=%.6f" % (n, v) for n, v in sorted(ics.items())))
+    if hand_on:
+        # every vector at the run's end alone: linearize on one tstep that is the whole run
+        text = text.replace(tran, "tran %g %g 0 %g" % (span, span, vco.STEP))
+        text = text.replace(wr, wr + "\nlinearize\nset filetype=ascii\nwrite end.raw")
+    return text
+
+
+def latch_from(c, folder, name, band, alters, state, t_from, t_to, ring_en, probes,
+               hand_on=False):
+    """A part-1 run (latch_from_deck()) from T_FROM to T_TO, gear if trap stops. Returns the
+    columns of PROBES, times from the start of the case, and the run's folder."""
+    span = t_to - t_from
+    sub = _latch_run(latch_from_deck(c, band, alters, state, span, ring_en, probes, hand_on),
+                     folder, name)
+    cols = spice.read_wrdata(sub / "wave.dat", len(probes))
+    if cols[0][-1] < span * (1 - 1e-6) - vco.STEP:
+        raise vco.BenchError("%s: run stopped at %g s" % (name, cols[0][-1] + t_from))
+    cols[0] = cols[0] + t_from
+    return cols, sub
+
+
+def case(c, folder, band, seed, one_run=False):
+    """Time (s) from the ring en pin to the end of the CYCLES-th full-swing cycle of p0, or
+    None when the case latched. ONE_RUN: the whole case as one run from 0 V at the vco deck's
+    step (the proof of the two runs' held step, MULVANE_STEPS)."""
+    name = "wake_b%d_s%d" % (band, seed)
+    alters = buffer.mismatch(c, seed) if seed else ""
+    tstop = T_RING + T_AFTER
+    probes = ("p0", "n0", "vring", "ring_en")
+    if one_run:
+        name += "_one"
+        text = vco.deck(c, VCTRL, band, tstop, alters, probes=probes,
+                        ring_en=[(0, 0), (T_RING, 1)], en=[(0, 0), (T_EN, 1)],
+                        start_ops=False)
+        sub = _latch_run(text, folder, name)
+        t, p0, n0, vring, pin = spice.read_wrdata(sub / "wave.dat", 4)
+        vring_5 = float(vring[np.searchsorted(t, T_RING - 5e-9)])
+    else:
+        state, (th, vh) = latch_held(c, folder, name, band, alters)
+        vring_5 = float(np.interp(T_RING - 5e-9, th, vh))
+        t_first = min(T_RING + LATCH_FIRST, tstop)
+        (t, p0, n0, vring, pin), sub = latch_from(
+            c, folder, name, band, alters, state, LATCH_SPLIT, t_first,
+            [(0, 0), (T_RING - LATCH_SPLIT, 1)], probes, hand_on=t_first < tstop)
+        rel = measure.edges(t, pin, c["vdd"] / 2, True)
+        if len(rel) == 1 and t_first < tstop and full_swing_end(
+                t, p0, rel[0], CYCLES, float(np.mean(vring[t > rel[0]]))) is None:
+            # not yet CYCLES full-swing cycles: the run goes on from where it stopped
+            more, _ = latch_from(c, folder, name + "_more", band, alters,
+                                 parse_raw(sub / "end.raw"), t_first, tstop, 1, probes)
+            t, p0, n0, vring, pin = [np.concatenate([a, b[1:]]) for a, b in
+                                     zip((t, p0, n0, vring, pin), more)]
+        else:
+            tstop = t_first
     if t[-1] < tstop * (1 - 1e-6) - vco.STEP:
         raise vco.BenchError("%s: run stopped at %g s" % (name, t[-1]))
     rel = measure.edges(t, pin, c["vdd"] / 2, True)
@@ -450,10 +596,9 @@ def case(c, folder, band, seed):
         raise vco.BenchError("%s: ring en pin crossed %.4g s, not just after its source edge"
                              % (name, t0))
     k = np.searchsorted(t, T_RING)
-    k5 = np.searchsorted(t, T_RING - 5e-9)
-    if abs(vring[k] - vring[k5]) > VRING_SETTLE or abs(vring[k] - VCTRL) > VRING_TOL:
+    if abs(vring[k] - vring_5) > VRING_SETTLE or abs(vring[k] - VCTRL) > VRING_TOL:
         raise vco.BenchError("%s: vring %.3f V at release (%.3f V 5 ns before): not up"
-                             % (name, vring[k], vring[k5]))
+                             % (name, vring[k], vring_5))
     vr = float(np.mean(vring[t > t0]))
     end = full_swing_end(t, p0, t0, CYCLES, vr)
     return None if end is None else end - t0
@@ -548,7 +693,7 @@ def wake_case(c, folder, band, vctrl, seed):
     t, ref, fb, rel, dclk, ren, vring, vc, p0, rstc = two_runs(
         c, folder, name, lambda sh: shifted(steps, sh), t_split, tstop, probes, alters=alters,
         ics={"xpll.vctrl": vctrl, "xpll.xlpf.c1": vctrl}, rshunt=WAKE_RSHUNT,
-        steps=WAKE_STEPS)
+        steps=WAKE_STEPS, ref_held=True, held_options=(OPT_HELD_GEAR,))
     half = c["vdd"] / 2
     r_ref = measure.edges(t, ref, half, True)
     t_rel = measure.edges(t, rel, half, True)
@@ -628,12 +773,33 @@ def standby(c, folder, band, vctrl):
     an = ("op\nlet idd = -i(Vdd)\nlet ileak = -i(Vhold)\necho standby_idd = $&idd\n"
           "echo vctrl_leak = $&ileak")
     g, idd, leak = [], [], []
+    nodeset = ""
     for k, r in enumerate(STANDBY_RSHUNT):
-        deck = top_deck(c, waves, 0, analysis=an,
-                        extra="* vctrl held at the lock point: the source's current is the "
-                              "leakage\nVhold xpll.vctrl 0 %.6f" % vctrl, rshunt=r)
-        got = spice.run(deck, Path(folder) / ("standby_%d" % k), "standby",
-                        ["standby_idd", "vctrl_leak"])
+        extra = ("* vctrl held at the lock point: the source's current is the leakage\n"
+                 "Vhold xpll.vctrl 0 %.6f" % vctrl)
+        sub = Path(folder) / ("standby_%d" % k)
+        got = None
+        if nodeset:
+            # the next shunts start from the first point's node voltages (.nodeset): at tt
+            # each point then took 0.1 s of CPU against 3.3 s by gmin stepping, within 0.06 %
+            # of it (doc/notes/wake-cpu.md); should that Newton fail, the point is found anew
+            try:
+                got = spice.run(top_deck(c, waves, 0, analysis=an, rshunt=r,
+                                         extra=extra + "\n" + nodeset),
+                                sub, "standby", ["standby_idd", "vctrl_leak"])
+            except spice.SpiceError:
+                print("# standby at rshunt %.3g Ohm: no operating point from the first one's "
+                      "nodes; found anew" % r, flush=True)
+                sub = Path(folder) / ("standby_%d_anew" % k)
+        if got is None:
+            got = spice.run(top_deck(c, waves, 0, rshunt=r, extra=extra,
+                                     analysis=an + "\nset filetype=ascii\nwrite op.raw"),
+                            sub, "standby", ["standby_idd", "vctrl_leak"])
+            if not nodeset:
+                state = parse_raw(sub / "op.raw")
+                nodeset = ".nodeset " + " ".join(
+                    "v(%s)=%.9g" % (n, v) for n, v in sorted(state.items())
+                    if n not in ("vdd", "vdrv", "xpll.vctrl") and not n.endswith("_src"))
         g.append(1.0 / r)
         idd.append(got["standby_idd"])
         leak.append(got["vctrl_leak"])
@@ -661,10 +827,28 @@ def worker_count():
     return n
 
 
+def steps_proof(c, folder):
+    """MULVANE_STEPS=1: the latched-wake case of band 0, nominal (the slowest wake), in the two
+    runs (held run at LATCH_HELD_STEP in gear) and as the one run from 0 V at the vco deck's
+    step that the two runs replace; prints each figure of both as steps_ lines."""
+    new = case(c, folder, 0, 0)
+    old = case(c, folder, 0, 0, one_run=True)
+    for tag, tw in (("new", new), ("old", old)):
+        if tw is None:
+            raise vco.BenchError("steps proof: band 0 latched in the %s run" % tag)
+        spice.emit("steps_wake_time_ns_%s" % tag, tw * 1e9)
+    spice.emit("steps_latch_held_new_ps", LATCH_HELD_STEP * 1e12)
+    spice.emit("steps_latch_held_old_ps", vco.STEP * 1e12)
+
+
 def main():
     workers = worker_count()
     c = spice.corner()
     folder = c["dir"] / "wake"
+    if os.environ.get("MULVANE_STEPS") == "1":
+        steps_proof(c, folder / "steps")
+        spice.emit_cpu()
+        return
     vmid = vmid_of(c, folder)
     band, rule, vctrl, f, kvco = lock_point(c, folder, vmid)
     spice.emit("vmid_v", vmid)

@@ -178,3 +178,48 @@ def test_no_shunt_needs_three_distinct_points():
         no_shunt([1e-10, 2e-10], [1e-9, 2e-9])
     with pytest.raises(MeasureError):
         no_shunt([1e-10, 1e-10, 2e-10], [1e-9, 1e-9, 2e-9])
+
+
+def test_worker_count_from_the_environment(monkeypatch):
+    from benches import wake
+    from benches.vco import BenchError
+    monkeypatch.delenv("MULVANE_WAKE_WORKERS", raising=False)
+    assert wake.worker_count() == wake.WORKERS
+    monkeypatch.setenv("MULVANE_WAKE_WORKERS", "1")
+    assert wake.worker_count() == 1
+    for bad in ("0", "-2", "two"):
+        monkeypatch.setenv("MULVANE_WAKE_WORKERS", bad)
+        with pytest.raises(BenchError):
+            wake.worker_count()
+
+
+def corner_stub(tmp_path):
+    return {"corner": "tt", "header": str(tmp_path / "h.spice"),
+            "netlist": str(tmp_path / "n.spice")}
+
+
+def test_latch_held_deck_stores_the_end_state_only(tmp_path):
+    from benches import wake
+    text = wake.latch_held_deck(corner_stub(tmp_path), 3, "", 50e-12)
+    lines = text.splitlines()
+    tran = [l for l in lines if l.startswith("tran ")]
+    assert tran == ["tran 5e-12 %g %g 5e-11 uic" % (wake.LATCH_SPLIT, wake.LATCH_KEEP)]
+    assert ".option method=gear reltol=1e-4" in lines
+    assert lines.index("write end.raw") > lines.index(tran[0])
+
+
+def test_latch_from_deck_starts_from_the_state_and_hands_it_on(tmp_path):
+    from benches import wake
+    state = {"vring": 0.4, "p0": 0.0, "vdd": 0.7, "vcs": 0.4, "en_src": 0.7}
+    probes = ("p0", "n0", "vring", "ring_en")
+    text = wake.latch_from_deck(corner_stub(tmp_path), 0, "", state, 5.5e-9,
+                                [(0, 0), (0.5e-9, 1)], probes, hand_on=True)
+    lines = text.splitlines()
+    ic = [l for l in lines if l.startswith(".ic ")]
+    # sources' nodes are not held
+    assert ic == [".ic v(p0)=0.000000 v(vring)=0.400000"]
+    assert "tran 5.5e-09 5.5e-09 0 5e-12" in lines
+    assert "linearize" in lines and "write end.raw" in lines
+    plain = wake.latch_from_deck(corner_stub(tmp_path), 0, "", state, 3e-9, 1, probes)
+    assert "tran 5e-12 3e-09 0 5e-12" in plain.splitlines()
+    assert "write end.raw" not in plain
