@@ -690,6 +690,10 @@ def wake_case(c, folder, band, vctrl, seed):
     alters = top_mismatch(c, seed)[0] if seed else ""
     probes = ("ref", "fb", "div_run", "xpll.dclk", "ring_en", "xpll.vring", "xpll.vctrl",
               "xpll.p0", "xpll.xd2.rstc")
+    # the held run (to 0.5 ns before ring_en) in gear from the start, with ref held low: trap
+    # stopped in it at fast, and at tt for seed 12 once ref was held (7.5 ns, the regulator
+    # waking), and ran again in gear (see OPT_HELD_GEAR); ref reaches only the detector, held in
+    # reset until edge k, so its edges in the held run only set the step there
     t, ref, fb, rel, dclk, ren, vring, vc, p0, rstc = two_runs(
         c, folder, name, lambda sh: shifted(steps, sh), t_split, tstop, probes, alters=alters,
         ics={"xpll.vctrl": vctrl, "xpll.xlpf.c1": vctrl}, rshunt=WAKE_RSHUNT,
