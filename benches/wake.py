@@ -437,10 +437,13 @@ def full_swing_end(t, v, t0, ncyc, vtop):
 # through the ring's release to T_RING + T_AFTER at the vco deck's step, in trap. The held
 # 39.5 ns were 8000 of the one-run case's 9800 steps (tt, band 0). In trap the held run stopped
 # ("timestep too small") at 25, 50 and 100 ps on the en driver's first edge (tt, band 0, 3, 7);
-# in gear at 100 ps it stopped at 11.7 ns (tt, band 7, seed 2), at 50 ps none stopped. The held
-# run keeps its data from LATCH_KEEP on, for vring 5 ns before the release.
+# in gear at 100 ps it stopped at 11.7 ns (tt, band 7, seed 2); at 50 ps none stopped at tt but
+# 9 of 12 did at fast (8.7 ns, en_b / n3), and at 10 ps band 4 at fast did; at 20 ps bands 1
+# and 4 and band 7 seed 2 at fast ran through. A held run that stops runs again at the vco
+# deck's 5 ps. The held run keeps its data from LATCH_KEEP on, for vring 5 ns before the
+# release.
 LATCH_SPLIT = T_RING - 0.5e-9
-LATCH_HELD_STEP = 50e-12
+LATCH_HELD_STEP = 20e-12
 LATCH_KEEP = T_RING - 6e-9
 LATCH_HELD_OPT = ".option method=gear reltol=1e-4"
 # The run after the release stops at LATCH_FIRST after the ring en source edge when the ring has
