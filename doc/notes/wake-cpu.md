@@ -1,0 +1,60 @@
+# Wake bench: CPU
+
+Seen: the wake bench was the largest in CI: cpu_s 1710 / 1530 / 1990 s at tt / slow / fast in
+the whole run on a1256b6 (5,230 s, budget 1,400 s). `signoff sim signoff/mulvane.toml wake
+--corner tt` on 27cf53c (the bench as on a1256b6, two simulators at once) took 1545.6 s. Per
+deck at tt (CPU of each ngspice run, machine shared with other runs):
+
+| deck | runs | CPU each | where it went |
+|---|---|---|---|
+| lock point: vmid, band search, secant (vco decks) | 7 | 14 to 16 s | ~90 s |
+| seeds' Newton steps (vco decks) | 5 | 15 to 17 s | ~80 s |
+| standby operating points (top deck, gmin stepping) | 3 | 3.1 to 3.6 s | ~10 s |
+| wake: held run (top deck, ref running, to ring_en) | 3 | not measured alone | |
+| wake: edges (top deck, 29 ns at 2 ps) | 3 | 184 to 200 s | ~575 s |
+| latched wakes: one run from 0 V, 48 ns at 5 ps | 12 | ~35 s (wall 37 to 45 s) | ~450 s |
+
+Causes and fixes (benches/wake.py):
+- Latched wakes: 39.5 of the 48 ns are the held ring (8000 of 9800 steps at tt, band 0), at the
+  ring's 5 ps. Now two runs: the held run from 0 V at a 20 ps largest step in gear (the ring is
+  held, nothing oscillates; trap stopped at 25 to 100 ps, gear at 50 ps stopped for 9 of 12
+  cases at fast, 20 ps ran), then from its end state through the release at 5 ps in trap, to
+  5 ns after the release, and on to the 8 ns of the row only for a ring that has not made its
+  10 full-swing cycles by then (the row's count is unchanged). About 3 + 7 s a case at tt.
+  Every case at tt matched the one run within 0.1 ps (time_ns 3.2340 / 3.0434 / 2.8642 /
+  2.6955 / 2.5370 / 2.3917 / 2.2551 / 2.1265 ns, bands 0 to 7; band 3's one run had gone to
+  gear after trap stopped: 2.7067 ns).
+- Wake held runs: ref held low (it reaches only the detector, held in reset until edge k) and
+  gear from the start: 7 to 11 s each. With ref held, trap stopped in seed 12's held run at tt
+  (7.5 ns, ref_b), as it did at fast before.
+- Standby: the 5 and 3.3 GOhm points start from the 10 GOhm point's node voltages (.nodeset):
+  0.1 s each against 3.3 s; 237.5 / 284.4 nA against 237.6 / 284.5 nA at tt.
+- Not cut: the three wake transients on the top deck. A run split into stages from its end
+  state matched the one run within 0.1 ps (offset 152.07 against 152.1 ps, nominal, tt), but
+  a larger step bought nothing: at 4 ps on the 12 ns before the release the stage took 76 s
+  against 74 s at 2 ps (4919 against 6525 steps, more iterations each) and moved the first fb
+  offset by +10 ps; at 5 ps with the default chgtol it stopped at once ("timestep too small"),
+  and at 2 ps with the default chgtol it saved 11 % and moved the offset by 1.7 ps. KLU and
+  saving only the probes changed a 3 ns stage by under 5 %. The secant, the seeds' Newton steps
+  and the frequency decks' lengths set the lock point, and so the ring's phase at the release:
+  left as they were.
+
+Runs (`signoff sim signoff/mulvane.toml wake --corner C`, two simulators at once):
+
+| run | commit | cpu_s | rows (unlatched, count, release margin ps, offset spread ps, standby uA, vctrl leak nA) |
+|---|---|---|---|
+| tt, before | 27cf53c | 1545.6 | 0, 0, 99.483, 22.106, 0.143621, 0.564233 |
+| tt | 5d6fafc (held at 50 ps) | 1170.3 | 0, 0, 99.475, 22.324, 0.143669, 0.56401 |
+| fast | 3b491ce (held at 50 ps: 9 of 12 ran again at 5 ps) | 1543.5 | 0, 0, 106.19, 8.195, 0.0084965, 1.0957 |
+| slow | 0494562 (held at 20 ps) | 947.7 | 0, 0, 89.794, 53.57, 4.52534, 0.51241 |
+
+3,661 s over the three corners against 5,230 s on a1256b6; the budget of 1,400 s is not met.
+The three wake transients took 731 / 804 / 370 s of it (tt / fast / slow) and the vco decks of
+the lock point and the seeds 200 / 211 / 181 s. The same decks' CPU moved by up to 30 % with
+the machine's load (top_s0 at tt: 184 s in one run, 243 s in the next): the tt run above ran
+at a load of 9.5 on 8 cores. The spread at tt moved by +0.2 ps with ref held in the held runs
+(nominal offset 152.13 to 152.02 ps); standby at fast by -1 % (0.008584 to 0.008497 uA), the
+next points' operating points converging 0.06 % from gmin stepping's.
+
+Proof of the held step: `MULVANE_STEPS=1 signoff sim signoff/mulvane.toml wake --corner tt`
+prints steps_wake_time_ns_new / _old (band 0, nominal: two runs against the one run).
