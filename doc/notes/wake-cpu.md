@@ -12,7 +12,7 @@ deck at tt (CPU of each ngspice run, machine shared with other runs):
 | standby operating points (top deck, gmin stepping) | 3 | 3.1 to 3.6 s | ~10 s |
 | wake: held run (top deck, ref running, to ring_en) | 3 | not measured alone | |
 | wake: edges (top deck, 29 ns at 2 ps) | 3 | 184 to 200 s | ~575 s |
-| latched wakes: one run from 0 V, 48 ns at 5 ps | 12 | ~35 s (wall 37 to 45 s) | ~450 s |
+| latched wakes: one run from 0 V, 48 ns at 5 ps | 12 | 34.8 s (band 0, steps proof run) | ~420 s |
 
 Causes and fixes (benches/wake.py):
 - Latched wakes: 39.5 of the 48 ns are the held ring (8000 of 9800 steps at tt, band 0), at the
@@ -20,10 +20,12 @@ Causes and fixes (benches/wake.py):
   held, nothing oscillates; trap stopped at 25 to 100 ps, gear at 50 ps stopped for 9 of 12
   cases at fast, 20 ps ran), then from its end state through the release at 5 ps in trap, to
   5 ns after the release, and on to the 8 ns of the row only for a ring that has not made its
-  10 full-swing cycles by then (the row's count is unchanged). About 3 + 7 s a case at tt.
-  Every case at tt matched the one run within 0.1 ps (time_ns 3.2340 / 3.0434 / 2.8642 /
-  2.6955 / 2.5370 / 2.3917 / 2.2551 / 2.1265 ns, bands 0 to 7; band 3's one run had gone to
-  gear after trap stopped: 2.7067 ns).
+  10 full-swing cycles by then (the row's count is unchanged). 9.6 + 10.7 s for band 0 at tt
+  against 34.8 s for the one run (the steps proof run on 0494562: 3.23401 against 3.23396 ns).
+  Every case at tt matched the one run of 27cf53c within 0.1 ps (time_ns 3.2340 / 3.0434 /
+  2.8642 / 2.6955 / 2.5370 / 2.3917 / 2.2551 / 2.1265 ns, bands 0 to 7; band 3's one run had
+  gone to gear after trap stopped: 2.7067 ns); at fast all twelve woke at 20 ps (band 5 ran
+  again at 5 ps), the latest 2.9432 ns as in the fast run below.
 - Wake held runs: ref held low (it reaches only the detector, held in reset until edge k) and
   gear from the start: 7 to 11 s each. With ref held, trap stopped in seed 12's held run at tt
   (7.5 ns, ref_b), as it did at fast before.
