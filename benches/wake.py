@@ -17,7 +17,7 @@ step choice (steps_proof()).
    ngspice `alter`). A cycle of p0 counts as full swing when p0 goes above 80 % and below 20 %
    of vring within it (between rising crossings of vring/2). A case is latched when fewer than
    10 full-swing cycles follow the release within T_AFTER. Each case runs in two runs: the held
-   40 ns (ring held, nothing oscillates) at a 50 ps largest step in gear, then from every node
+   40 ns (ring held, nothing oscillates) at a 20 ps largest step in gear, then from every node
    voltage at its end through the release at the vco deck's 5 ps in trap, to LATCH_FIRST after
    the release, and on to T_AFTER only when the ring has not made its 10 cycles by then.
 
@@ -447,8 +447,9 @@ LATCH_HELD_STEP = 20e-12
 LATCH_KEEP = T_RING - 6e-9
 LATCH_HELD_OPT = ".option method=gear reltol=1e-4"
 # The run after the release stops at LATCH_FIRST after the ring en source edge when the ring has
-# made its CYCLES full-swing cycles by then (3.24 ns at the most at tt on a1256b6), and goes on
-# to T_AFTER from its end state when it has not: the count within T_AFTER is the row's.
+# made its CYCLES full-swing cycles by then (3.24 / 3.50 / 2.94 ns at the most at tt / slow /
+# fast, doc/notes/wake-cpu.md), and goes on to T_AFTER from its end state when it has not: the
+# count within T_AFTER is the row's.
 LATCH_FIRST = 5e-9
 
 
