@@ -6,7 +6,9 @@ builders (no cache, no file shared with another bench):
 
   vmid      v_ctrl in preset and the preset path's resistance into C1's node (benches/preset.py
             .op decks: vmid's source, both vmid gates, the R bypass)
-  search    regulator + ring + buffers (benches/vco.py freq) in the bands the logic's search
+  search    regulator + ring + buffers (benches/vco.py freq, RING_CYCLES = 10 counted cycles
+            after its 1.5 ns settling, each run sized from the points already measured) in
+            the bands the logic's search
             tries (model.mulvane.band_search_pick) at vmid and at vmid -+ 25 mV (the
             regulator's offset under mismatch): the bands it can pick (design review R18: fit
             only the bands the search can reach)
@@ -18,7 +20,8 @@ builders (no cache, no file shared with another bench):
             settled dclk edges) and the buffers' recovery (buf_recover_s: first dclk edge on
             that line within 2 ps)
   pump      Icp(v_ctrl) held up and held down, the reset delay in lock (benches/pump.py's
-            decks); tau_w and the detector's delay from five cycles of fb lagging 300 ps;
+            decks); tau_w and the detector's delay from three cycles of fb lagging 300 ps, the
+            reset delay from the last two of three cycles in phase after them;
             standby leakage out of v_ctrl into every block on it (benches/preset.py .op)
   reg       the regulator's -3 dB pole with the ring running at the lock point (its tone run,
             shortened: REG_SHORT), and its wake
@@ -47,8 +50,9 @@ The parameter set goes to $SIGNOFF_DIR/plant.json. Then the model:
                        within 20 ps, worst over release phases a few ps around the measured one
   *_n14, *_n12         the later modes, N = 14 and 12 (fit_mode, mode_rows): the same search
                        at vmid and vmid -+ 25 mV for that N, curves of its reachable bands (the
-                       ring's points shared with every N), the ring's start and the dividers'
-                       delay measured again at N's lock point, and the same figures with the
+                       ring's points shared with every N), the ring's start measured again
+                       at N's lock point (the dividers' delay is N = 16's: the same last
+                       stages at every N), and the same figures with the
                        suffix: bw_n14_mhz, peaking_n14_db, coldstart_n14_us, relock_n14_ns, ...;
                        plant_n14.json and plant_n12.json beside plant.json
   rj_ps and sources    at slow only: model/jitter.py estimate() at the lock point of the band
@@ -90,14 +94,17 @@ RING_VSTOP = 0.20                       # below this v_ring the model's ring sto
 BW_LIMITS = (6.0, 18.0)
 
 
-RING_CYCLES = 10        # counted cycles of each ring deck (vco.freq's CYCLES is 20): against 20,
-                        # the first 10 read 0.015 to 0.034 % low at tt (three decks of a model
-                        # bench run), the regulator still settling; 35 % less CPU a deck
+RING_CYCLES = 10        # counted cycles of each ring deck (vco.freq's default is 20), passed to
+                        # vco.freq as its cycles argument: against the last 20 of a 22.5-cycle
+                        # run, the last 10 of a 12.5-cycle run read 0.06 to 0.11 % low at tt and
+                        # 0.05 to 0.30 % high at slow (the ring's bias and the regulator still
+                        # settle over the first 5 ns: doc/notes/model-cpu.md); half the CPU a deck
 
 
 KVCO_MAX = 25e9          # Hz/V: above every ring slope measured near 4 GHz (6 to 14 GHz/V)
 BAND_STEP_MAX = 0.15     # one band's frequency step, at most (design review R11 holds it <= 8 %)
 FLOOR_MARGIN = 0.05      # below the bound: a ring run sized from it still holds its cycles
+GUESS_MARGIN = 0.03      # below an estimate from the points' own slopes and band steps
 
 
 class Fits:
@@ -112,17 +119,51 @@ class Fits:
     def freq(self, vctrl, band):
         key = (int(round(vctrl * 1e4)), band)
         if key not in self.f:
-            saved, vco.CYCLES = vco.CYCLES, RING_CYCLES
-            try:
-                f, vr, _ = vco.freq(self.c, self.folder / "ring", key[0] / 1e4, band,
-                                    name="f_v%04d_b%d" % key,
-                                    f_guess=self.f_floor(key[0] / 1e4, band))
-            finally:
-                vco.CYCLES = saved
+            f, vr, _ = vco.freq(self.c, self.folder / "ring", key[0] / 1e4, band,
+                                name="f_v%04d_b%d" % key,
+                                f_guess=self.f_guess(key[0] / 1e4, band), cycles=RING_CYCLES)
             self.f[key] = (f, vr)
             self.log.append("ring band %d at %.4f V: %.5f GHz, vring %.4f V"
                             % (band, key[0] / 1e4, f / 1e9, vr))
         return self.f[key]
+
+    def f_guess(self, vctrl, band):
+        """The frequency a ring run at VCTRL, BAND is sized from: an estimate from the points
+        measured so far less GUESS_MARGIN, never below f_floor's bound; None (vco.freq's
+        default) when nothing is measured yet. Same band, two or more points: the line through
+        the two nearest levels. Otherwise the nearest measured band at the same level, times
+        the band step measured between two bands at one level (else BAND_STEP_MAX's bound).
+        A run too short for its cycles is run again, longer, by vco.freq; the figure counts
+        the last RING_CYCLES cycles of the run either way."""
+        floor = self.f_floor(vctrl, band)
+        est = self.f_estimate(vctrl, band)
+        if est is None:
+            return floor
+        return max(est * (1 - GUESS_MARGIN), floor or 0.0)
+
+    def f_estimate(self, vctrl, band):
+        """An estimate (not a bound) of the frequency at VCTRL, BAND; None when no point gives
+        one (see f_guess)."""
+        pts = {}
+        for (mv, b), (f, _) in self.f.items():
+            pts.setdefault(b, []).append((mv / 1e4, f))
+        same = sorted(pts.get(band, []), key=lambda p: abs(p[0] - vctrl))
+        if len(same) >= 2:
+            (v0, f0), (v1, f1) = same[:2]
+            if abs(v1 - v0) > 1e-6:
+                return f0 + (f1 - f0) * (vctrl - v0) / (v1 - v0)
+        at = {b: f for b, p in pts.items() for v, f in p if abs(v - vctrl) < 1e-6}
+        if not at:
+            return None
+        ratios = []
+        for v in {v for p in pts.values() for v, _ in p}:
+            lv = sorted((b, f) for b, p in pts.items() for vv, f in p if abs(vv - v) < 1e-6)
+            ratios += [(f1 / f0) ** (1.0 / (b1 - b0)) for (b0, f0), (b1, f1) in zip(lv, lv[1:])]
+        step = float(np.median(ratios)) if ratios else None
+        b_near = min(at, key=lambda b: (abs(b - band), b))
+        if step is None:
+            return at[b_near] if b_near < band else at[b_near] * (1 - BAND_STEP_MAX) ** (b_near - band)
+        return at[b_near] * step ** (band - b_near)
 
     def f_floor(self, vctrl, band):
         """A lower bound of the ring's frequency at VCTRL, BAND from the points measured so far,
@@ -361,6 +402,10 @@ def delays(a, b, within):
     return float(np.median(d))
 
 
+PFD_CYCLES = 3          # cycles of fb lagging for tau_w and the detector's delay (3 medians)
+PFD_LOCK_CYCLES = 3     # cycles in phase; the last two give the reset delay
+
+
 def fit_pump(c, folder):
     bu, iu, iru, _ = pump.ramp(c, +1)
     bd, idn, ird, _ = pump.ramp(c, -1)
@@ -368,8 +413,10 @@ def fit_pump(c, folder):
     if np.count_nonzero(ok) < 5:
         raise measure.MeasureError("pump ramps cover fewer than 5 bins in both directions")
     leak = standby_leak(c, folder)
-    # the detector's delays and, after them in the same deck, its reset delay in lock
-    tau_w, t_pfd, t_rst = pfd_lock_timing(c)
+    # the detector's delays and, after them in the same deck, its reset delay in lock: three
+    # cycles of each (medians; every cycle of the five and four that the defaults run read
+    # within 0.3 ps of the others at tt and slow on a1256b6)
+    tau_w, t_pfd, t_rst = pfd_lock_timing(c, cycles=PFD_CYCLES, lock_cycles=PFD_LOCK_CYCLES)
     return {"icp_v": [float(x) for x in bu[ok]], "icp_up_a": [float(x) for x in iu[ok]],
             "icp_dn_a": [float(x) for x in idn[ok]], "i_leak_a": float(leak),
             "tau_w_s": tau_w, "t_pfd_s": t_pfd, "t_rst_s": t_rst}
@@ -505,11 +552,14 @@ def fit(c, folder, log=print):
 def fit_mode(c, folder, params, pl0, picks, reach, n, v_lock16, wake16, cpu):
     """The parameter set at divide ratio N (14 or 12): N = 16's, with what differs at N
     measured at its own lock point. The ring's curves, the pump, the detector, the filter,
-    vmid and the leakage are the same circuits at the same levels and are taken as fitted.
-    Measured again at N: the ring's start and the buffers' recovery at the lock point of the
-    band the search picks at vmid (the ring's phase at a wake depends on its level and band),
-    the dividers' delay (the chain of N at N x 250 MHz), and the regulator's wake when the reg
-    bench's level nearest the lock point is another than N = 16's. The regulator's pole with
+    vmid and the leakage are the same circuits at the same levels and are taken as fitted, and
+    so is the dividers' delay (the N-th clock edge at div2's pin to fb: the same last stages
+    at every N; the divider bench reads N = 12, 14 and 16 within 0.1 ps of each other at every
+    corner, and this bench's chains of 14 and 12 at N x 250 MHz read within 0.07 ps of N = 16's
+    at tt and slow on a1256b6: doc/notes/model-cpu.md). Measured again at N: the ring's start
+    and the buffers' recovery at the lock point of the band the search picks at vmid (the
+    ring's phase at a wake depends on its level and band), and the regulator's wake when the
+    reg bench's level nearest the lock point is another than N = 16's. The regulator's pole with
     the ring running is taken from N = 16's lock point: it sits at 160 to 900 MHz, and -+30 %
     of it moves the bandwidth by under 1 % (doc/notes/model-bench-time.md)."""
     band = picks[0.0][0]
@@ -517,16 +567,12 @@ def fit_mode(c, folder, params, pl0, picks, reach, n, v_lock16, wake16, cpu):
     sub = Path(folder) / ("n%d" % n)
     start, recover, f_start = fit_start(c, sub, v_lock, band)
     cpu.mark("start_n%d" % n)
-    d_div, excess = fit_divider(c, n)
-    cpu.mark("divider_n%d" % n)
     lv, lv16 = (min(reg.LEVELS, key=lambda x: abs(x - v)) for v in (v_lock, v_lock16))
     wake = wake16 if lv == lv16 else reg.wake_run(c, lv, sub / "reg")
     cpu.mark("reg_n%d" % n)
-    p = dict(params, ring_start_s=start, buf_recover_s=recover, div_delay_s=d_div,
-             reg_wake_s=wake)
+    p = dict(params, ring_start_s=start, buf_recover_s=recover, reg_wake_s=wake)
     return {"params": p, "picks": {str(k): v for k, v in picks.items()}, "reach": reach,
-            "v_lock0": v_lock, "band0": band, "first_fb_excess_s": excess,
-            "f_start": f_start, "wake_level_v": lv}
+            "v_lock0": v_lock, "band0": band, "f_start": f_start, "wake_level_v": lv}
 
 
 class StageCpu:
@@ -860,7 +906,6 @@ def mode_rows(mode, n, folder, failures):
     e("reach_bands%s" % sfx, int("".join(str(b) for b in mode["reach"])), "%d")
     e("lock_vctrl%s_v" % sfx, mode["v_lock0"], "%.4f")
     e("div_delay%s_ps" % sfx, params["div_delay_s"] * 1e12, "%.2f")
-    e("first_fb_excess%s_ps" % sfx, mode["first_fb_excess_s"] * 1e12, "%.2f")
     e("ring_start%s_ps" % sfx, params["ring_start_s"] * 1e12, "%.1f")
     e("buf_recover%s_ns" % sfx, params["buf_recover_s"] * 1e9, "%.3f")
     e("reg_wake%s_ns" % sfx, params["reg_wake_s"] * 1e9, "%.2f")

@@ -120,6 +120,25 @@ def test_ring_run_floor_is_below_the_points():
     assert f.f_floor(0.425, 7) == pytest.approx(4.5e9 * 0.95)
 
 
+def test_ring_run_guess_from_slopes_and_band_steps():
+    f = mb.Fits({"corner": "tt"}, "/tmp")
+    assert f.f_guess(0.40, 5) is None
+    # one point: another band at the same level with no measured band step: the floor's bound
+    f.f[(4000, 5)] = (4.0e9, 0.40)
+    assert f.f_estimate(0.40, 6) == pytest.approx(4.0e9)
+    assert f.f_guess(0.40, 4) == pytest.approx(max(4.0e9 * 0.85 * 0.97, f.f_floor(0.40, 4)))
+    # a measured band step (6 %) at one level carries to the others
+    f.f[(4000, 6)] = (4.24e9, 0.40)
+    f.f[(4250, 5)] = (4.25e9, 0.425)
+    assert f.f_estimate(0.425, 7) == pytest.approx(4.25e9 * 1.06 ** 2)
+    assert f.f_estimate(0.425, 4) == pytest.approx(4.25e9 / 1.06)
+    # two points of the band: the line through the nearest two, also beyond them
+    assert f.f_estimate(0.45, 5) == pytest.approx(4.5e9)
+    assert f.f_guess(0.45, 5) == pytest.approx(4.5e9 * (1 - mb.GUESS_MARGIN))
+    # never below the floor's bound
+    assert f.f_guess(0.30, 5) >= f.f_floor(0.30, 5)
+
+
 def test_lock_estimate_at_the_later_modes_targets():
     # a straight band, 3.0 GHz at 0.30 V rising 10 GHz/V: 3.5 GHz (N = 14) at 0.35 V and
     # 3.0 GHz (N = 12) at 0.30 V, between the points or beyond them
