@@ -19,10 +19,11 @@ builders (no cache, no file shared with another bench):
             the ring's first edge after the pin (ring_start_s, from the line through the
             settled dclk edges) and the buffers' recovery (buf_recover_s: first dclk edge on
             that line within 2 ps)
-  pump      Icp(v_ctrl) held up and held down, the reset delay in lock (benches/pump.py's
-            decks); tau_w and the detector's delay from three cycles of fb lagging 300 ps, the
-            reset delay from the last two of three cycles in phase after them;
-            standby leakage out of v_ctrl into every block on it (benches/preset.py .op)
+  pump      Icp(v_ctrl) held up and held down (benches/pump.py's ramp decks at a 1 ns
+            largest step, RAMP_STEP, the servo's trim found once for both), the reset delay
+            in lock (benches/pump.py's decks); tau_w and the detector's delay from three
+            cycles of fb lagging 300 ps, the reset delay from the last two of three cycles in
+            phase after them; standby leakage out of v_ctrl into every block on it (benches/preset.py .op)
   reg       the regulator's -3 dB pole with the ring running at the lock point (its tone run,
             shortened: REG_SHORT), and its wake
             from rest with the ring held at the reg bench's level (0.30, 0.40, 0.50 V) nearest
@@ -59,6 +60,9 @@ The parameter set goes to $SIGNOFF_DIR/plant.json. Then the model:
                        picked at vmid, with the model's measured transfer as the loop's H/N
                        (an estimate: .noise and impulse sensitivity, see model/jitter.py)
   cpu_s                last
+
+With MULVANE_STEPS=1 the bench prints, in place of the rows, its step proof (steps_proof): the
+ramps at RAMP_STEP and at the pump bench's 0.2 ns, as steps_<figure>_new / _old lines.
 """
 import json
 import math
@@ -406,9 +410,42 @@ PFD_CYCLES = 3          # cycles of fb lagging for tau_w and the detector's dela
 PFD_LOCK_CYCLES = 3     # cycles in phase; the last two give the reset delay
 
 
+RAMP_STEP = 1e-9        # largest time step of the model's pump ramps (benches/pump.py's ramp
+                        # takes 0.2 ns): the held pulse charges the filter with no switching
+                        # after the first 20 ns, which no bin reads; MULVANE_STEPS=1 proves it
+
+
+def ramp(c, sign, trim, maxstep=RAMP_STEP):
+    """benches/pump.py's ramp (held up, sign +1, or held dn, -1, through the window: the same
+    deck, start, stop and bins) with the servo's trim TRIM (pump.trim_at at the lock level,
+    found once for both ramps) and a largest time step MAXSTEP: (vctrl bins, I in A)."""
+    scale = c["rfac"] * c["cfac"]
+    if sign > 0:
+        waves = {"ref": [(1e-9, 1)], "fb": 0}
+        v0, tstop, name = 0.19, 1.2e-6 * scale, "ramp_up"
+    else:
+        waves = {"ref": 0, "fb": [(1e-9, 1)]}
+        v0, tstop, name = c["vdd"] - 0.03, 1.1e-6 * scale, "ramp_dn"
+    waves.update(rstb=[(0.3e-9, 1)], cp_en=1, preset=0, bias_en=1)
+    t, vc, i1, i2 = pump.run(c, name, waves, v0, tstop, maxstep, ("v(vctrl)",) + pump.CAPS,
+                             more_ic="v(xcp.tg)=%.5f" % trim)
+    cur = sign * (i1 + i2)
+    keep = t > 20e-9
+    t, vc, cur = t[keep], vc[keep], cur[keep]
+    if np.any(np.diff(vc) * sign < -2e-4):
+        raise measure.MeasureError("%s: vctrl not monotonic" % name)
+    bins = np.arange(0.28, min(0.56, c["vdd"] - 0.09), 0.01)
+    icp = []
+    for b in bins:
+        w = np.nonzero(np.abs(vc - b) <= 0.005)[0]
+        icp.append(pump.mean_over(t, cur, t[w[0]], t[w[-1]]) if len(w) >= 3 else np.nan)
+    return bins, np.array(icp)
+
+
 def fit_pump(c, folder):
-    bu, iu, iru, _ = pump.ramp(c, +1)
-    bd, idn, ird, _ = pump.ramp(c, -1)
+    trim = pump.trim_at(c, pump.V_LOCK)
+    bu, iu = ramp(c, +1, trim)
+    bd, idn = ramp(c, -1, trim)
     ok = ~np.isnan(iu) & ~np.isnan(idn)
     if np.count_nonzero(ok) < 5:
         raise measure.MeasureError("pump ramps cover fewer than 5 bins in both directions")
@@ -763,8 +800,36 @@ def coldstart_sched(params, n=N, tail=400):
     return (bad[-1] + 1) * params["tref_s"] if bad else 0.0, band, trials
 
 
+def steps_proof(c):
+    """MULVANE_STEPS=1: in place of the rows, the step choices of this bench at their new and
+    old steps, as `steps_<figure>_new = ...` and `steps_<figure>_old = ...` lines: the pump's
+    ramps (Icp up and down at the pump bench's lock level, and the largest difference over the
+    bins in %) at RAMP_STEP and at benches/pump.py's 0.2 ns."""
+    e = spice.emit
+    trim = pump.trim_at(c, pump.V_LOCK)
+    out = {}
+    for tag, step in (("new", RAMP_STEP), ("old", 0.2e-9)):
+        bu, iu = ramp(c, +1, trim, step)
+        bd, idn = ramp(c, -1, trim, step)
+        ok = ~np.isnan(iu) & ~np.isnan(idn)
+        out[tag] = (bu[ok], iu[ok], idn[ok])
+        e("steps_ramp_%s_ps" % tag, step * 1e12, "%.0f")
+        e("steps_icp_up_ua_%s" % tag, float(np.interp(pump.V_LOCK, bu[ok], iu[ok])) * 1e6, "%.4f")
+        e("steps_icp_dn_ua_%s" % tag, float(np.interp(pump.V_LOCK, bu[ok], idn[ok])) * 1e6, "%.4f")
+    (bn, un, dn), (bo, uo, do) = out["new"], out["old"]
+    if len(bn) != len(bo) or np.any(np.abs(bn - bo) > 1e-9):
+        raise measure.MeasureError("steps: the ramps' bins differ between the steps")
+    e("steps_icp_bins", len(bn), "%d")
+    e("steps_icp_maxdiff_pct", float(np.max(np.abs(np.concatenate([un / uo, dn / do]) - 1)))
+      * 100, "%.4f")
+    spice.emit_cpu()
+    return 0
+
+
 def main():
     c = spice.corner()
+    if os.environ.get("MULVANE_STEPS") == "1":
+        return steps_proof(c)
     folder = c["dir"]
     failures = []
     params, extra = fit(c, folder)
