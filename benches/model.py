@@ -25,7 +25,7 @@ builders (no cache, no file shared with another bench):
             cycles of fb lagging 300 ps, the reset delay from the last two of three cycles in
             phase after them; standby leakage out of v_ctrl into every block on it (benches/preset.py .op)
   reg       the regulator's -3 dB pole with the ring running at the lock point (its tone run,
-            shortened: REG_SHORT), and its wake
+            shortened: REG_SHORT, at a 10 ps largest step: REG_STEP), and its wake
             from rest with the ring held at the reg bench's level (0.30, 0.40, 0.50 V) nearest
             the lock point (benches/reg.py)
   divider   the dividers' delay (N-th clock edge to fb) and first-edge excess at 4 GHz
@@ -62,7 +62,8 @@ The parameter set goes to $SIGNOFF_DIR/plant.json. Then the model:
   cpu_s                last
 
 With MULVANE_STEPS=1 the bench prints, in place of the rows, its step proof (steps_proof): the
-ramps at RAMP_STEP and at the pump bench's 0.2 ns, as steps_<figure>_new / _old lines.
+ramps at RAMP_STEP and at the pump bench's 0.2 ns, and the regulator's tone run at REG_STEP and
+at the reg bench's 5 ps, as steps_<figure>_new / _old lines.
 """
 import json
 import math
@@ -467,15 +468,27 @@ REG_SHORT = {"TONES_MHZ": (80, 160, 240, 400, 560, 800, 1040, 1200, 1600, 2000, 
              "T_RING": 5e-9, "T_TONE": 7e-9, "T_W0": 15e-9, "T_W1": 27.5e-9}
 
 
-def fit_reg(c, folder, vctrl, band):
-    saved = {k: getattr(reg, k) for k in REG_SHORT}
-    for k, v in REG_SHORT.items():
+REG_STEP = 10e-12       # largest time step of this bench's tone run (the reg bench's STEP is
+                        # 5 ps; REG_SHORT, which the loop and ripple benches also take, keeps
+                        # it): f_reg 1145.7 against 1139.8 MHz at fast at a1256b6's lock point
+                        # (doc/notes/model-cpu.md); MULVANE_STEPS=1 proves it
+
+
+def reg_tone_run(c, folder, vctrl, band, step=REG_STEP, name="reg"):
+    """reg.ring_run cut to REG_SHORT at a largest step STEP, in FOLDER/NAME."""
+    cut = dict(REG_SHORT, STEP=step)
+    saved = {k: getattr(reg, k) for k in cut}
+    for k, v in cut.items():
         setattr(reg, k, v)
     try:
-        r = reg.ring_run(c, round(vctrl, 4), band, Path(folder) / "reg")
+        return reg.ring_run(c, round(vctrl, 4), band, Path(folder) / name)
     finally:
         for k, v in saved.items():
             setattr(reg, k, v)
+
+
+def fit_reg(c, folder, vctrl, band):
+    r = reg_tone_run(c, folder, vctrl, band)
     # the wake at the reg bench's own level nearest the lock point: at fast, a wake deck at
     # 0.446 V stopped on 'timestep too small' at a bench driver's node
     # (doc/notes/model-fast-wake-level.md)
@@ -804,7 +817,8 @@ def steps_proof(c):
     """MULVANE_STEPS=1: in place of the rows, the step choices of this bench at their new and
     old steps, as `steps_<figure>_new = ...` and `steps_<figure>_old = ...` lines: the pump's
     ramps (Icp up and down at the pump bench's lock level, and the largest difference over the
-    bins in %) at RAMP_STEP and at benches/pump.py's 0.2 ns."""
+    bins in %) at RAMP_STEP and at benches/pump.py's 0.2 ns; the regulator's tone run (its pole
+    and tracking, band 4 at 0.40 V) at REG_STEP and at benches/reg.py's 5 ps."""
     e = spice.emit
     trim = pump.trim_at(c, pump.V_LOCK)
     out = {}
@@ -816,6 +830,12 @@ def steps_proof(c):
         e("steps_ramp_%s_ps" % tag, step * 1e12, "%.0f")
         e("steps_icp_up_ua_%s" % tag, float(np.interp(pump.V_LOCK, bu[ok], iu[ok])) * 1e6, "%.4f")
         e("steps_icp_dn_ua_%s" % tag, float(np.interp(pump.V_LOCK, bu[ok], idn[ok])) * 1e6, "%.4f")
+    # the regulator's tone run at the pump bench's lock level, band 4
+    for tag, step in (("new", REG_STEP), ("old", reg.STEP)):
+        r = reg_tone_run(c, c["dir"], pump.V_LOCK, 4, step, "steps_reg_" + tag)
+        e("steps_reg_%s_ps" % tag, step * 1e12, "%.0f")
+        e("steps_f_reg_mhz_%s" % tag, r["bw"] / 1e6, "%.1f")
+        e("steps_reg_track_mv_%s" % tag, r["track"] * 1e3, "%.3f")
     (bn, un, dn), (bo, uo, do) = out["new"], out["old"]
     if len(bn) != len(bo) or np.any(np.abs(bn - bo) > 1e-9):
         raise measure.MeasureError("steps: the ramps' bins differ between the steps")

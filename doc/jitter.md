@@ -14,8 +14,9 @@ ring, both buffers into their loads, vctrl through the filter's R into C2):
 
 - Ring. One transient, trap at 200 steps a cycle: the ring settles for 6 ns, 4 unkicked
   cycles follow, then 16 kicks of 0.1 fC (triangles of 4 ps base) on each of four nodes, one
-  every 4 cycles, at phases spread over the cycle; on p1, at every other phase, a 0.2 fC kick
-  and one more 0.1 fC kick follow at the same phase (87 ns in all). Every edge of the eight
+  every 4 cycles, at phases spread over the cycle; on p1, at every other phase of the first
+  eight, a 0.2 fC kick and one more 0.1 fC kick follow at the same phase (79 ns in all; 87 ns
+  with the eight such pairs run before the model bench's CPU cut, doc/notes/model-cpu.md). Every edge of the eight
   outputs (both directions) from 1.2 cycles after a kick to the next kick is read; one
   least-squares fit (an offset per edge kind, a common period with a cubic drift, a step per
   kick) gives the lasting shift of each kick, h(phase) q. The two kick sizes must agree within
