@@ -1,0 +1,59 @@
+# Model bench: CPU cut for CI (design review R38, R44, R54)
+
+Seen: `signoff sim signoff/mulvane.toml model --corner C` on 2a87193 (the bench as on a1256b6),
+one core: cpu_s 762.8 at tt, 910.8 at slow (the whole run on a1256b6: 798 / 1192 / 760 s at
+tt / slow / fast). By stage at tt / slow: ring decks 472.3 / 366.0 (27 / 31 points), jitter
+estimate - / 303.9 (its ISF transient 302.7, the .noise runs about 1 s), pump and detector
+61.0 / 74.6, regulator 73.0 / 46.9, ring starts at N = 16, 14, 12 64.8 / 44.7, divider chains
+at N = 16, 14, 12 50.4 / 45.6, RTL cases and model 34 / 25.
+
+Causes:
+
+- Ring decks: vco.freq gained a `cycles` argument whose default (20) is bound when the
+  function is defined, so the bench's RING_CYCLES = 10 (set on vco.CYCLES) no longer reached
+  it: every point ran 22.5 cycles and counted 20. The runs were sized from f_floor's bound
+  (25 GHz/V, 15 % a band), 10 to 40 % longer than the cycles need.
+- Divider chains: N = 14 and 12 ran a chain deck each for the same last stages: 26.74 / 26.74 /
+  26.72 ps at tt, 34.65 / 34.65 / 34.58 ps at slow (N = 16 / 14 / 12, runs above); the divider
+  bench's own three chains read within 0.1 ps at every corner (doc/datasheet.md).
+- Pump ramps at the pump bench's 0.2 ns step (no switching after the first 20 ns, which no bin
+  reads), the servo's trim solved twice; the detector deck ran five and four cycles where every
+  cycle read within 0.3 ps of the others (tau_w, detector delay, reset delay; tt and slow).
+- The regulator's tone run at 5 ps, its step limited by the truncation error at fast.
+
+Fix (benches/model.py, model/jitter.py):
+
+- Ring decks count RING_CYCLES = 10 (passed as vco.freq's cycles), each run sized from an
+  estimate (the band's own line through its two nearest points, or a measured band step) less
+  3 %, never below f_floor's bound. No run was too short in any corner's run below.
+- N = 14 and 12 take N = 16's divider delay (div_delay_n14/n12_ps print it); their chain decks
+  are gone, and first_fb_excess_n14/n12_ps (read by no row and not by the model) with them.
+- pfd_lock_timing with three cycles each way (the defaults, which the loop bench calls, are
+  unchanged); the ramps in this bench (ramp(): the pump bench's deck, start, stop and bins) at
+  a 1 ns step with the trim found once; the tone run at 10 ps (reg_tone_run; REG_SHORT, which
+  the loop and ripple benches read, is unchanged).
+- Jitter: KICKS2 8 -> 4 (four linearity pairs; 72 slots of 4 cycles in place of 80).
+
+Steps (`MULVANE_STEPS=1 signoff sim signoff/mulvane.toml model --corner tt`, and scratch runs
+of the same functions on a1256b6's files): the ramps' Icp at 1 ns read within 0.005 uA
+(0.02 %) of 0.2 ns in every bin at slow (2 ns within 0.03 %), CPU 11.4 against 67 s; the tone
+run at 10 ps gave f_reg 1145.7 against 1139.8 MHz at fast (85.8 against 114.3 s).
+
+Tried and not taken (scratch runs at slow on a1256b6's lock point, band 6, 0.3707 V; rj_ps
+3.2357 with the plan then): the ISF at 100 steps a cycle gave 3.204 ps (193 against 303 s of
+CPU), at 150 steps 3.201, a 3-cycle slot 3.168 (232 s), 8 kicks a node (every other one of the
+run's) 3.158: the cycle mean of the ISF, which carries the flicker term, moves by 10 to 30 % with
+any of these; 200 steps, 4-cycle slots and 16 kicks stay. Shorter ring settling (1.0 ns) read
++0.3 to +0.65 % at slow and moved bandwidth_n14 there by 2.5 %; it stays 1.5 ns.
+
+Runs after (cpu_s; tt and fast on commit c2e7a5a... see below):
+
+RUNS_TABLE
+
+The ring decks now read the first 10 cycles after vco.freq's 1.5 ns settling: against the last
+20 of a 22.5-cycle run, 0.06 to 0.11 % low at tt and 0.05 to 0.30 % high at slow (the ring's
+bias and the regulator still settle over the first 5 ns), which moves Kvco at the lock points
+by about 1 % and the bandwidth figures with it. Cold start and relock sit on count boundaries:
+at tt the search's band 3 counts 64 or 63 in its window with a 0.07 % change of the ring curve
+(2.304 us against 2.596 us under the fixed timing, the same a1256b6 files with the curve
+re-read from the same waves), so they move by a search trial or a retry under any change.
