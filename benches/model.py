@@ -23,7 +23,8 @@ builders (no cache, no file shared with another bench):
             largest step, RAMP_STEP, the servo's trim found once for both), the reset delay
             in lock (benches/pump.py's decks); tau_w and the detector's delay from three
             cycles of fb lagging 300 ps, the reset delay from the last two of three cycles in
-            phase after them; standby leakage out of v_ctrl into every block on it (benches/preset.py .op)
+            phase after them; standby leakage out of v_ctrl into every block on it
+            (benches/preset.py .op)
   reg       the regulator's -3 dB pole with the ring running at the lock point (its tone run,
             shortened: REG_SHORT, at a 10 ps largest step: REG_STEP), and its wake
             from rest with the ring held at the reg bench's level (0.30, 0.40, 0.50 V) nearest
@@ -167,7 +168,9 @@ class Fits:
         step = float(np.median(ratios)) if ratios else None
         b_near = min(at, key=lambda b: (abs(b - band), b))
         if step is None:
-            return at[b_near] if b_near < band else at[b_near] * (1 - BAND_STEP_MAX) ** (b_near - band)
+            if b_near < band:
+                return at[b_near]
+            return at[b_near] * (1 - BAND_STEP_MAX) ** (b_near - band)
         return at[b_near] * step ** (band - b_near)
 
     def f_floor(self, vctrl, band):
@@ -453,7 +456,7 @@ def fit_pump(c, folder):
     leak = standby_leak(c, folder)
     # the detector's delays and, after them in the same deck, its reset delay in lock: three
     # cycles of each (medians; every cycle of the five and four that the defaults run read
-    # within 0.3 ps of the others at tt and slow on a1256b6)
+    # within 0.3 ps of the others at tt and slow on 2a87193)
     tau_w, t_pfd, t_rst = pfd_lock_timing(c, cycles=PFD_CYCLES, lock_cycles=PFD_LOCK_CYCLES)
     return {"icp_v": [float(x) for x in bu[ok]], "icp_up_a": [float(x) for x in iu[ok]],
             "icp_dn_a": [float(x) for x in idn[ok]], "i_leak_a": float(leak),
@@ -470,7 +473,7 @@ REG_SHORT = {"TONES_MHZ": (80, 160, 240, 400, 560, 800, 1040, 1200, 1600, 2000, 
 
 REG_STEP = 10e-12       # largest time step of this bench's tone run (the reg bench's STEP is
                         # 5 ps; REG_SHORT, which the loop and ripple benches also take, keeps
-                        # it): f_reg 1145.7 against 1139.8 MHz at fast at a1256b6's lock point
+                        # it): f_reg 1145.7 against 1139.8 MHz at fast on 2a87193
                         # (doc/notes/model-cpu.md); MULVANE_STEPS=1 proves it
 
 
@@ -606,7 +609,7 @@ def fit_mode(c, folder, params, pl0, picks, reach, n, v_lock16, wake16, cpu):
     so is the dividers' delay (the N-th clock edge at div2's pin to fb: the same last stages
     at every N; the divider bench reads N = 12, 14 and 16 within 0.1 ps of each other at every
     corner, and this bench's chains of 14 and 12 at N x 250 MHz read within 0.07 ps of N = 16's
-    at tt and slow on a1256b6: doc/notes/model-cpu.md). Measured again at N: the ring's start
+    at tt and slow on 2a87193: doc/notes/model-cpu.md). Measured again at N: the ring's start
     and the buffers' recovery at the lock point of the band the search picks at vmid (the
     ring's phase at a wake depends on its level and band), and the regulator's wake when the
     reg bench's level nearest the lock point is another than N = 16's. The regulator's pole with

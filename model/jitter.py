@@ -63,7 +63,7 @@ KICKS2 = 4                           # kicks of the second size, at every other 
                                      # first eight, on LIN_NODE: against 8, the check keeps
                                      # four pairs and the run 72 of 80 slots; dropping the four
                                      # extra first-size kicks from 8's ISF moves rj_ps at slow
-                                     # by +0.13 % (a1256b6's run, doc/notes/model-cpu.md)
+                                     # by +0.13 % (2a87193's run at slow, doc/notes/model-cpu.md)
 KICK_W = 2e-12                       # half base of a kick's triangle (s)
 SLOT = 4                             # cycles a kick: kick in the first, edges read from 1.2
                                      # cycles after it (1.8 to 2.8 cycles: every edge kind

@@ -34,26 +34,53 @@ Fix (benches/model.py, model/jitter.py):
   the loop and ripple benches read, is unchanged).
 - Jitter: KICKS2 8 -> 4 (four linearity pairs; 72 slots of 4 cycles in place of 80).
 
-Steps (`MULVANE_STEPS=1 signoff sim signoff/mulvane.toml model --corner tt`, and scratch runs
-of the same functions on a1256b6's files): the ramps' Icp at 1 ns read within 0.005 uA
-(0.02 %) of 0.2 ns in every bin at slow (2 ns within 0.03 %), CPU 11.4 against 67 s; the tone
-run at 10 ps gave f_reg 1145.7 against 1139.8 MHz at fast (85.8 against 114.3 s).
+Steps: `MULVANE_STEPS=1 signoff sim signoff/mulvane.toml model --corner tt` on 096ff1b (173.8 s
+of CPU): Icp at 0.40 V up 40.9910 / 40.9910 uA, down 41.0679 / 41.0674 uA (1 ns / 0.2 ns), the
+largest difference over the 29 bins 0.011 %; the tone run (band 4, 0.40 V) f_reg 454.8 /
+461.5 MHz, tracking 1.008 / 0.999 mV (10 ps / 5 ps). Scratch runs of the same functions on
+2a87193's slow and fast files: the ramps at 1 ns within 0.02 % of 0.2 ns in every bin at slow
+(2 ns within 0.03 %), 11.4 against 67 s of CPU; the tone run at fast's lock point f_reg 1145.7
+against 1139.8 MHz (85.8 against 114.3 s). f_reg moves the bandwidth by under 1 % for -+30 %
+(doc/notes/model-bench-time.md).
 
-Tried and not taken (scratch runs at slow on a1256b6's lock point, band 6, 0.3707 V; rj_ps
+Tried and not taken (scratch runs at slow on 2a87193's run and lock point, band 6, 0.3707 V; rj_ps
 3.2357 with the plan then): the ISF at 100 steps a cycle gave 3.204 ps (193 against 303 s of
 CPU), at 150 steps 3.201, a 3-cycle slot 3.168 (232 s), 8 kicks a node (every other one of the
 run's) 3.158: the cycle mean of the ISF, which carries the flicker term, moves by 10 to 30 % with
 any of these; 200 steps, 4-cycle slots and 16 kicks stay. Shorter ring settling (1.0 ns) read
 +0.3 to +0.65 % at slow and moved bandwidth_n14 there by 2.5 %; it stays 1.5 ns.
 
-Runs after (cpu_s; tt and fast on commit c2e7a5a... see below):
+Runs after, `signoff sim signoff/mulvane.toml model --corner C`, one at a time on one core:
+tt and slow on 096ff1b, fast on 15e9642 (a note more). cpu_s 441.3 / 694.6 / 479.1 at tt /
+slow / fast, 1615 s in all (before: 762.8 and 910.8 at tt and slow on 2a87193, and the whole
+run's 798 / 1192 / 760 on a1256b6). By stage at tt / slow / fast: ring decks 244.3 / 219.8 /
+196.8, jitter - / 313.3 / -, regulator 66.1 / 42.5 / 99.2, ring starts 60.5 / 46.0 / 82.1,
+pump and detector 26.7 / 27.8 / 33.1, divider 14.2 / 14.4 / 32.2 (a retry at the finer step at
+fast), RTL cases and model 25.6 / 27.1 / 31.5. The 1100 s budget is not reached: the ring's 18
+to 31 points (four a reachable band, at three N) and the ISF transient are what is left.
 
-RUNS_TABLE
+| row | tt before / after | slow before / after | fast before / after |
+|---|---|---|---|
+| bandwidth (MHz) | 16.04 / 16.000 | 8.466 / 8.604 | 14.75 / 14.694 |
+| peaking (dB) | 0.86 / 0.863 | 0.68 / 0.673 | 0.992 / 0.993 |
+| cold_start (us) | 2.342 / 2.646 | 2.094 / 2.194 | 2.57 / 2.578 |
+| relock (ns) | 100 / 88 | 100 / 100 | 88 / 88 |
+| jitter, jitter_stretch (ps) | | 3.236 / 3.207 | |
+| bandwidth_n14 (MHz) | 13.4 / 13.318 | 12.74 / 12.844 | 20.19 / 20.185 |
+| peaking_n14 (dB) | 0.786 / 0.787 | 0.642 / 0.638 | 0.672 / 0.672 |
+| cold_start_n14 (us) | 2.35 / 2.290 | 2.462 / 2.406 | 2.754 / 2.758 |
+| relock_n14 (ns) | 96 / 96 | 100 / 100 | 76 / 76 |
+| bandwidth_n12 (MHz) | 15.87 / 15.819 | 7.338 / 7.323 | 31.4 / 31.390 |
+| peaking_n12 (dB) | 0.575 / 0.576 | 0.745 / 0.745 | 0.525 / 0.525 |
+| cold_start_n12 (us) | 3.03 / 3.002 | 2.898 / 2.894 | 2.846 / 2.846 |
+| relock_n12 (ns) | 84 / 84 | 92 / 92 | 72 / 72 |
+
+Before: README's table (the whole run on a1256b6; the runs on 2a87193 printed the same).
 
 The ring decks now read the first 10 cycles after vco.freq's 1.5 ns settling: against the last
 20 of a 22.5-cycle run, 0.06 to 0.11 % low at tt and 0.05 to 0.30 % high at slow (the ring's
 bias and the regulator still settle over the first 5 ns), which moves Kvco at the lock points
 by about 1 % and the bandwidth figures with it. Cold start and relock sit on count boundaries:
 at tt the search's band 3 counts 64 or 63 in its window with a 0.07 % change of the ring curve
-(2.304 us against 2.596 us under the fixed timing, the same a1256b6 files with the curve
+(2.304 us against 2.596 us under the fixed timing, the same 2a87193 files with the curve
 re-read from the same waves), so they move by a search trial or a retry under any change.
