@@ -6,7 +6,9 @@ builders (no cache, no file shared with another bench):
 
   vmid      v_ctrl in preset and the preset path's resistance into C1's node (benches/preset.py
             .op decks: vmid's source, both vmid gates, the R bypass)
-  search    regulator + ring + buffers (benches/vco.py freq) in the bands the logic's search
+  search    regulator + ring + buffers (benches/vco.py freq, RING_CYCLES = 10 counted cycles
+            after its 1.5 ns settling, each run sized from the points already measured) in
+            the bands the logic's search
             tries (model.mulvane.band_search_pick) at vmid and at vmid -+ 25 mV (the
             regulator's offset under mismatch): the bands it can pick (design review R18: fit
             only the bands the search can reach)
@@ -17,11 +19,14 @@ builders (no cache, no file shared with another bench):
             the ring's first edge after the pin (ring_start_s, from the line through the
             settled dclk edges) and the buffers' recovery (buf_recover_s: first dclk edge on
             that line within 2 ps)
-  pump      Icp(v_ctrl) held up and held down, the reset delay in lock (benches/pump.py's
-            decks); tau_w and the detector's delay from five cycles of fb lagging 300 ps;
-            standby leakage out of v_ctrl into every block on it (benches/preset.py .op)
+  pump      Icp(v_ctrl) held up and held down (benches/pump.py's ramp decks at a 1 ns
+            largest step, RAMP_STEP, the servo's trim found once for both), the reset delay
+            in lock (benches/pump.py's decks); tau_w and the detector's delay from three
+            cycles of fb lagging 300 ps, the reset delay from the last two of three cycles in
+            phase after them; standby leakage out of v_ctrl into every block on it
+            (benches/preset.py .op)
   reg       the regulator's -3 dB pole with the ring running at the lock point (its tone run,
-            shortened: REG_SHORT), and its wake
+            shortened: REG_SHORT, at a 10 ps largest step: REG_STEP), and its wake
             from rest with the ring held at the reg bench's level (0.30, 0.40, 0.50 V) nearest
             the lock point (benches/reg.py)
   divider   the dividers' delay (N-th clock edge to fb) and first-edge excess at 4 GHz
@@ -47,14 +52,19 @@ The parameter set goes to $SIGNOFF_DIR/plant.json. Then the model:
                        within 20 ps, worst over release phases a few ps around the measured one
   *_n14, *_n12         the later modes, N = 14 and 12 (fit_mode, mode_rows): the same search
                        at vmid and vmid -+ 25 mV for that N, curves of its reachable bands (the
-                       ring's points shared with every N), the ring's start and the dividers'
-                       delay measured again at N's lock point, and the same figures with the
+                       ring's points shared with every N), the ring's start measured again
+                       at N's lock point (the dividers' delay is N = 16's: the same last
+                       stages at every N), and the same figures with the
                        suffix: bw_n14_mhz, peaking_n14_db, coldstart_n14_us, relock_n14_ns, ...;
                        plant_n14.json and plant_n12.json beside plant.json
   rj_ps and sources    at slow only: model/jitter.py estimate() at the lock point of the band
                        picked at vmid, with the model's measured transfer as the loop's H/N
                        (an estimate: .noise and impulse sensitivity, see model/jitter.py)
   cpu_s                last
+
+With MULVANE_STEPS=1 the bench prints, in place of the rows, its step proof (steps_proof): the
+ramps at RAMP_STEP and at the pump bench's 0.2 ns, and the regulator's tone run at REG_STEP and
+at the reg bench's 5 ps, as steps_<figure>_new / _old lines.
 """
 import json
 import math
@@ -90,14 +100,17 @@ RING_VSTOP = 0.20                       # below this v_ring the model's ring sto
 BW_LIMITS = (6.0, 18.0)
 
 
-RING_CYCLES = 10        # counted cycles of each ring deck (vco.freq's CYCLES is 20): against 20,
-                        # the first 10 read 0.015 to 0.034 % low at tt (three decks of a model
-                        # bench run), the regulator still settling; 35 % less CPU a deck
+RING_CYCLES = 10        # counted cycles of each ring deck (vco.freq's default is 20), passed to
+                        # vco.freq as its cycles argument: against the last 20 of a 22.5-cycle
+                        # run, the last 10 of a 12.5-cycle run read 0.06 to 0.11 % low at tt and
+                        # 0.05 to 0.30 % high at slow (the ring's bias and the regulator still
+                        # settle over the first 5 ns: doc/notes/model-cpu.md); half the CPU a deck
 
 
 KVCO_MAX = 25e9          # Hz/V: above every ring slope measured near 4 GHz (6 to 14 GHz/V)
 BAND_STEP_MAX = 0.15     # one band's frequency step, at most (design review R11 holds it <= 8 %)
 FLOOR_MARGIN = 0.05      # below the bound: a ring run sized from it still holds its cycles
+GUESS_MARGIN = 0.03      # below an estimate from the points' own slopes and band steps
 
 
 class Fits:
@@ -112,17 +125,53 @@ class Fits:
     def freq(self, vctrl, band):
         key = (int(round(vctrl * 1e4)), band)
         if key not in self.f:
-            saved, vco.CYCLES = vco.CYCLES, RING_CYCLES
-            try:
-                f, vr, _ = vco.freq(self.c, self.folder / "ring", key[0] / 1e4, band,
-                                    name="f_v%04d_b%d" % key,
-                                    f_guess=self.f_floor(key[0] / 1e4, band))
-            finally:
-                vco.CYCLES = saved
+            f, vr, _ = vco.freq(self.c, self.folder / "ring", key[0] / 1e4, band,
+                                name="f_v%04d_b%d" % key,
+                                f_guess=self.f_guess(key[0] / 1e4, band), cycles=RING_CYCLES)
             self.f[key] = (f, vr)
             self.log.append("ring band %d at %.4f V: %.5f GHz, vring %.4f V"
                             % (band, key[0] / 1e4, f / 1e9, vr))
         return self.f[key]
+
+    def f_guess(self, vctrl, band):
+        """The frequency a ring run at VCTRL, BAND is sized from: an estimate from the points
+        measured so far less GUESS_MARGIN, never below f_floor's bound; None (vco.freq's
+        default) when nothing is measured yet. Same band, two or more points: the line through
+        the two nearest levels. Otherwise the nearest measured band at the same level, times
+        the band step measured between two bands at one level (else BAND_STEP_MAX's bound).
+        A run too short for its cycles is run again, longer, by vco.freq; the figure counts
+        the last RING_CYCLES cycles of the run either way."""
+        floor = self.f_floor(vctrl, band)
+        est = self.f_estimate(vctrl, band)
+        if est is None:
+            return floor
+        return max(est * (1 - GUESS_MARGIN), floor or 0.0)
+
+    def f_estimate(self, vctrl, band):
+        """An estimate (not a bound) of the frequency at VCTRL, BAND; None when no point gives
+        one (see f_guess)."""
+        pts = {}
+        for (mv, b), (f, _) in self.f.items():
+            pts.setdefault(b, []).append((mv / 1e4, f))
+        same = sorted(pts.get(band, []), key=lambda p: abs(p[0] - vctrl))
+        if len(same) >= 2:
+            (v0, f0), (v1, f1) = same[:2]
+            if abs(v1 - v0) > 1e-6:
+                return f0 + (f1 - f0) * (vctrl - v0) / (v1 - v0)
+        at = {b: f for b, p in pts.items() for v, f in p if abs(v - vctrl) < 1e-6}
+        if not at:
+            return None
+        ratios = []
+        for v in {v for p in pts.values() for v, _ in p}:
+            lv = sorted((b, f) for b, p in pts.items() for vv, f in p if abs(vv - v) < 1e-6)
+            ratios += [(f1 / f0) ** (1.0 / (b1 - b0)) for (b0, f0), (b1, f1) in zip(lv, lv[1:])]
+        step = float(np.median(ratios)) if ratios else None
+        b_near = min(at, key=lambda b: (abs(b - band), b))
+        if step is None:
+            if b_near < band:
+                return at[b_near]
+            return at[b_near] * (1 - BAND_STEP_MAX) ** (b_near - band)
+        return at[b_near] * step ** (band - b_near)
 
     def f_floor(self, vctrl, band):
         """A lower bound of the ring's frequency at VCTRL, BAND from the points measured so far,
@@ -361,15 +410,54 @@ def delays(a, b, within):
     return float(np.median(d))
 
 
+PFD_CYCLES = 3          # cycles of fb lagging for tau_w and the detector's delay (3 medians)
+PFD_LOCK_CYCLES = 3     # cycles in phase; the last two give the reset delay
+
+
+RAMP_STEP = 1e-9        # largest time step of the model's pump ramps (benches/pump.py's ramp
+                        # takes 0.2 ns): the held pulse charges the filter with no switching
+                        # after the first 20 ns, which no bin reads; MULVANE_STEPS=1 proves it
+
+
+def ramp(c, sign, trim, maxstep=RAMP_STEP):
+    """benches/pump.py's ramp (held up, sign +1, or held dn, -1, through the window: the same
+    deck, start, stop and bins) with the servo's trim TRIM (pump.trim_at at the lock level,
+    found once for both ramps) and a largest time step MAXSTEP: (vctrl bins, I in A)."""
+    scale = c["rfac"] * c["cfac"]
+    if sign > 0:
+        waves = {"ref": [(1e-9, 1)], "fb": 0}
+        v0, tstop, name = 0.19, 1.2e-6 * scale, "ramp_up"
+    else:
+        waves = {"ref": 0, "fb": [(1e-9, 1)]}
+        v0, tstop, name = c["vdd"] - 0.03, 1.1e-6 * scale, "ramp_dn"
+    waves.update(rstb=[(0.3e-9, 1)], cp_en=1, preset=0, bias_en=1)
+    t, vc, i1, i2 = pump.run(c, name, waves, v0, tstop, maxstep, ("v(vctrl)",) + pump.CAPS,
+                             more_ic="v(xcp.tg)=%.5f" % trim)
+    cur = sign * (i1 + i2)
+    keep = t > 20e-9
+    t, vc, cur = t[keep], vc[keep], cur[keep]
+    if np.any(np.diff(vc) * sign < -2e-4):
+        raise measure.MeasureError("%s: vctrl not monotonic" % name)
+    bins = np.arange(0.28, min(0.56, c["vdd"] - 0.09), 0.01)
+    icp = []
+    for b in bins:
+        w = np.nonzero(np.abs(vc - b) <= 0.005)[0]
+        icp.append(pump.mean_over(t, cur, t[w[0]], t[w[-1]]) if len(w) >= 3 else np.nan)
+    return bins, np.array(icp)
+
+
 def fit_pump(c, folder):
-    bu, iu, iru, _ = pump.ramp(c, +1)
-    bd, idn, ird, _ = pump.ramp(c, -1)
+    trim = pump.trim_at(c, pump.V_LOCK)
+    bu, iu = ramp(c, +1, trim)
+    bd, idn = ramp(c, -1, trim)
     ok = ~np.isnan(iu) & ~np.isnan(idn)
     if np.count_nonzero(ok) < 5:
         raise measure.MeasureError("pump ramps cover fewer than 5 bins in both directions")
     leak = standby_leak(c, folder)
-    # the detector's delays and, after them in the same deck, its reset delay in lock
-    tau_w, t_pfd, t_rst = pfd_lock_timing(c)
+    # the detector's delays and, after them in the same deck, its reset delay in lock: three
+    # cycles of each (medians; every cycle of the five and four that the defaults run read
+    # within 0.3 ps of the others at tt and slow on 2a87193)
+    tau_w, t_pfd, t_rst = pfd_lock_timing(c, cycles=PFD_CYCLES, lock_cycles=PFD_LOCK_CYCLES)
     return {"icp_v": [float(x) for x in bu[ok]], "icp_up_a": [float(x) for x in iu[ok]],
             "icp_dn_a": [float(x) for x in idn[ok]], "i_leak_a": float(leak),
             "tau_w_s": tau_w, "t_pfd_s": t_pfd, "t_rst_s": t_rst}
@@ -383,15 +471,27 @@ REG_SHORT = {"TONES_MHZ": (80, 160, 240, 400, 560, 800, 1040, 1200, 1600, 2000, 
              "T_RING": 5e-9, "T_TONE": 7e-9, "T_W0": 15e-9, "T_W1": 27.5e-9}
 
 
-def fit_reg(c, folder, vctrl, band):
-    saved = {k: getattr(reg, k) for k in REG_SHORT}
-    for k, v in REG_SHORT.items():
+REG_STEP = 10e-12       # largest time step of this bench's tone run (the reg bench's STEP is
+                        # 5 ps; REG_SHORT, which the loop and ripple benches also take, keeps
+                        # it): f_reg 1145.7 against 1139.8 MHz at fast on 2a87193
+                        # (doc/notes/model-cpu.md); MULVANE_STEPS=1 proves it
+
+
+def reg_tone_run(c, folder, vctrl, band, step=REG_STEP, name="reg"):
+    """reg.ring_run cut to REG_SHORT at a largest step STEP, in FOLDER/NAME."""
+    cut = dict(REG_SHORT, STEP=step)
+    saved = {k: getattr(reg, k) for k in cut}
+    for k, v in cut.items():
         setattr(reg, k, v)
     try:
-        r = reg.ring_run(c, round(vctrl, 4), band, Path(folder) / "reg")
+        return reg.ring_run(c, round(vctrl, 4), band, Path(folder) / name)
     finally:
         for k, v in saved.items():
             setattr(reg, k, v)
+
+
+def fit_reg(c, folder, vctrl, band):
+    r = reg_tone_run(c, folder, vctrl, band)
     # the wake at the reg bench's own level nearest the lock point: at fast, a wake deck at
     # 0.446 V stopped on 'timestep too small' at a bench driver's node
     # (doc/notes/model-fast-wake-level.md)
@@ -505,11 +605,14 @@ def fit(c, folder, log=print):
 def fit_mode(c, folder, params, pl0, picks, reach, n, v_lock16, wake16, cpu):
     """The parameter set at divide ratio N (14 or 12): N = 16's, with what differs at N
     measured at its own lock point. The ring's curves, the pump, the detector, the filter,
-    vmid and the leakage are the same circuits at the same levels and are taken as fitted.
-    Measured again at N: the ring's start and the buffers' recovery at the lock point of the
-    band the search picks at vmid (the ring's phase at a wake depends on its level and band),
-    the dividers' delay (the chain of N at N x 250 MHz), and the regulator's wake when the reg
-    bench's level nearest the lock point is another than N = 16's. The regulator's pole with
+    vmid and the leakage are the same circuits at the same levels and are taken as fitted, and
+    so is the dividers' delay (the N-th clock edge at div2's pin to fb: the same last stages
+    at every N; the divider bench reads N = 12, 14 and 16 within 0.1 ps of each other at every
+    corner, and this bench's chains of 14 and 12 at N x 250 MHz read within 0.07 ps of N = 16's
+    at tt and slow on 2a87193: doc/notes/model-cpu.md). Measured again at N: the ring's start
+    and the buffers' recovery at the lock point of the band the search picks at vmid (the
+    ring's phase at a wake depends on its level and band), and the regulator's wake when the
+    reg bench's level nearest the lock point is another than N = 16's. The regulator's pole with
     the ring running is taken from N = 16's lock point: it sits at 160 to 900 MHz, and -+30 %
     of it moves the bandwidth by under 1 % (doc/notes/model-bench-time.md)."""
     band = picks[0.0][0]
@@ -517,16 +620,12 @@ def fit_mode(c, folder, params, pl0, picks, reach, n, v_lock16, wake16, cpu):
     sub = Path(folder) / ("n%d" % n)
     start, recover, f_start = fit_start(c, sub, v_lock, band)
     cpu.mark("start_n%d" % n)
-    d_div, excess = fit_divider(c, n)
-    cpu.mark("divider_n%d" % n)
     lv, lv16 = (min(reg.LEVELS, key=lambda x: abs(x - v)) for v in (v_lock, v_lock16))
     wake = wake16 if lv == lv16 else reg.wake_run(c, lv, sub / "reg")
     cpu.mark("reg_n%d" % n)
-    p = dict(params, ring_start_s=start, buf_recover_s=recover, div_delay_s=d_div,
-             reg_wake_s=wake)
+    p = dict(params, ring_start_s=start, buf_recover_s=recover, reg_wake_s=wake)
     return {"params": p, "picks": {str(k): v for k, v in picks.items()}, "reach": reach,
-            "v_lock0": v_lock, "band0": band, "first_fb_excess_s": excess,
-            "f_start": f_start, "wake_level_v": lv}
+            "v_lock0": v_lock, "band0": band, "f_start": f_start, "wake_level_v": lv}
 
 
 class StageCpu:
@@ -717,8 +816,43 @@ def coldstart_sched(params, n=N, tail=400):
     return (bad[-1] + 1) * params["tref_s"] if bad else 0.0, band, trials
 
 
+def steps_proof(c):
+    """MULVANE_STEPS=1: in place of the rows, the step choices of this bench at their new and
+    old steps, as `steps_<figure>_new = ...` and `steps_<figure>_old = ...` lines: the pump's
+    ramps (Icp up and down at the pump bench's lock level, and the largest difference over the
+    bins in %) at RAMP_STEP and at benches/pump.py's 0.2 ns; the regulator's tone run (its pole
+    and tracking, band 4 at 0.40 V) at REG_STEP and at benches/reg.py's 5 ps."""
+    e = spice.emit
+    trim = pump.trim_at(c, pump.V_LOCK)
+    out = {}
+    for tag, step in (("new", RAMP_STEP), ("old", 0.2e-9)):
+        bu, iu = ramp(c, +1, trim, step)
+        bd, idn = ramp(c, -1, trim, step)
+        ok = ~np.isnan(iu) & ~np.isnan(idn)
+        out[tag] = (bu[ok], iu[ok], idn[ok])
+        e("steps_ramp_%s_ps" % tag, step * 1e12, "%.0f")
+        e("steps_icp_up_ua_%s" % tag, float(np.interp(pump.V_LOCK, bu[ok], iu[ok])) * 1e6, "%.4f")
+        e("steps_icp_dn_ua_%s" % tag, float(np.interp(pump.V_LOCK, bu[ok], idn[ok])) * 1e6, "%.4f")
+    # the regulator's tone run at the pump bench's lock level, band 4
+    for tag, step in (("new", REG_STEP), ("old", reg.STEP)):
+        r = reg_tone_run(c, c["dir"], pump.V_LOCK, 4, step, "steps_reg_" + tag)
+        e("steps_reg_%s_ps" % tag, step * 1e12, "%.0f")
+        e("steps_f_reg_mhz_%s" % tag, r["bw"] / 1e6, "%.1f")
+        e("steps_reg_track_mv_%s" % tag, r["track"] * 1e3, "%.3f")
+    (bn, un, dn), (bo, uo, do) = out["new"], out["old"]
+    if len(bn) != len(bo) or np.any(np.abs(bn - bo) > 1e-9):
+        raise measure.MeasureError("steps: the ramps' bins differ between the steps")
+    e("steps_icp_bins", len(bn), "%d")
+    e("steps_icp_maxdiff_pct", float(np.max(np.abs(np.concatenate([un / uo, dn / do]) - 1)))
+      * 100, "%.4f")
+    spice.emit_cpu()
+    return 0
+
+
 def main():
     c = spice.corner()
+    if os.environ.get("MULVANE_STEPS") == "1":
+        return steps_proof(c)
     folder = c["dir"]
     failures = []
     params, extra = fit(c, folder)
@@ -860,7 +994,6 @@ def mode_rows(mode, n, folder, failures):
     e("reach_bands%s" % sfx, int("".join(str(b) for b in mode["reach"])), "%d")
     e("lock_vctrl%s_v" % sfx, mode["v_lock0"], "%.4f")
     e("div_delay%s_ps" % sfx, params["div_delay_s"] * 1e12, "%.2f")
-    e("first_fb_excess%s_ps" % sfx, mode["first_fb_excess_s"] * 1e12, "%.2f")
     e("ring_start%s_ps" % sfx, params["ring_start_s"] * 1e12, "%.1f")
     e("buf_recover%s_ns" % sfx, params["buf_recover_s"] * 1e9, "%.3f")
     e("reg_wake%s_ns" % sfx, params["reg_wake_s"] * 1e9, "%.2f")
