@@ -142,8 +142,6 @@ GATE_OPEN = 3e-9              # behavioural divider: fb gated off this long afte
 T_CQ_B = 50e-12               # settling run: the modelled clock-to-Q of the behavioural parts'
                               # releases (the model bench's T_CQ)
 CORR_MIN = 1e-12              # correction_sign: errors below this are too small to tell
-WORKERS = int(os.environ.get("MULVANE_LOOP_WORKERS", "3"))   # simulator runs at a time (one
-                              # thread each); fewer on a machine with fewer cores
 F_SETTLE = 8e-9               # first fb run: outp's frequency counted from this long after the
                               # ring's release, over F_WINDOW: at slow the ring's frequency
                               # overshoots for about 7 ns after its start (+2000, -500, -800,
@@ -154,6 +152,54 @@ FB_MARGIN = 0.6e-9            # a compared reference edge's fb edge lies this fa
 
 class LoopError(RuntimeError):
     """The loop bench could not give a trustworthy figure."""
+
+
+def simulator_workers(env=os.environ):
+    """Simulator runs at a time (one thread each) from $MULVANE_LOOP_WORKERS, 3 when unset:
+    the bench's own thread and WORKERS - 1 in its pool; 1 runs the decks one after another.
+    LoopError for a value below 1 or not a whole number."""
+    text = env.get("MULVANE_LOOP_WORKERS", "3").strip()
+    try:
+        n = int(text)
+    except ValueError:
+        n = None
+    if n is None or n < 1:
+        raise LoopError("MULVANE_LOOP_WORKERS = %r: give the simulator runs at a time as a whole "
+                        "number, 1 or more (1 runs the decks one after another)" % text)
+    return n
+
+
+class SerialPool:
+    """An executor with no threads: submit() runs the call at once, in the caller's thread,
+    and returns its finished future (the call's exception is raised by result(), as a pool's
+    would be)."""
+
+    def submit(self, fn, *args, **kwargs):
+        from concurrent.futures import Future
+        f = Future()
+        try:
+            f.set_result(fn(*args, **kwargs))
+        except Exception as e:
+            f.set_exception(e)
+        return f
+
+    def shutdown(self, wait=True):
+        pass
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exc):
+        return False
+
+
+def make_pool(threads):
+    """An executor of THREADS threads beside the caller's; with 0, the calls run one after
+    another in the caller's thread (SerialPool)."""
+    from concurrent.futures import ThreadPoolExecutor
+    if threads < 0:
+        raise LoopError("a pool of %d threads" % threads)
+    return ThreadPoolExecutor(threads) if threads else SerialPool()
 
 
 # ---------------------------------------------------------------------------------------------
@@ -656,11 +702,11 @@ def agreement_pct(e_model, e_tr, step=STEP):
 
 
 def main():
-    from concurrent.futures import ThreadPoolExecutor
     from benches import model as mb
+    workers = simulator_workers()
     c = spice.corner()
     folder = c["dir"]
-    with ThreadPoolExecutor(WORKERS - 1) as pool:
+    with make_pool(workers - 1) as pool:
         # the runs that need no control voltage, beside the search
         j_div = pool.submit(mb.fit_divider, c, N)
         j_pump = pool.submit(pump_fits, c)

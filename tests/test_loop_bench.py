@@ -193,3 +193,32 @@ def test_divide_ratio_from_the_environment():
     for bad in ("13", "8", "", "sixteen", "16.0"):
         with pytest.raises(ValueError):
             loop.divide_ratio({"MULVANE_N": bad})
+
+
+def test_simulator_workers_from_the_environment():
+    assert loop.simulator_workers({}) == 3
+    assert loop.simulator_workers({"MULVANE_LOOP_WORKERS": "1"}) == 1
+    assert loop.simulator_workers({"MULVANE_LOOP_WORKERS": " 2 "}) == 2
+    for bad in ("0", "-1", "", "two", "1.5"):
+        with pytest.raises(loop.LoopError, match="MULVANE_LOOP_WORKERS"):
+            loop.simulator_workers({"MULVANE_LOOP_WORKERS": bad})
+
+
+def test_one_worker_runs_the_calls_one_after_another_in_order():
+    # one worker: the bench's pool has no thread of its own (workers - 1 = 0)
+    seen = []
+    with loop.make_pool(loop.simulator_workers({"MULVANE_LOOP_WORKERS": "1"}) - 1) as pool:
+        a = pool.submit(seen.append, "a")
+        assert seen == ["a"] and a.done()          # ran at submit, before the next line
+        b = pool.submit(lambda x, y=0: x + y, 2, y=3)
+        seen.append("main")
+        assert b.result() == 5
+        bad = pool.submit(lambda: 1 / 0)
+        with pytest.raises(ZeroDivisionError):
+            bad.result()
+    assert seen == ["a", "main"]
+    # two workers: a thread beside the caller's
+    with loop.make_pool(loop.simulator_workers({"MULVANE_LOOP_WORKERS": "2"}) - 1) as pool:
+        assert pool.submit(sum, [1, 2]).result() == 3
+    with pytest.raises(loop.LoopError):
+        loop.make_pool(-1)
