@@ -311,10 +311,11 @@ def analyse(c, path, tstop, band):
 
 
 def main():
-    from concurrent.futures import ThreadPoolExecutor
+    workers = loop.simulator_workers()
     c = spice.corner()
     folder = c["dir"]
-    with ThreadPoolExecutor(2) as pool:
+    # the line's two decks at once (its only parallel work) when the workers allow
+    with loop.make_pool(min(workers, 2)) as pool:
         vmid, band, trials, f_vmid = loop.search(c, folder)
         fit = loop.line_fits(c, folder, vmid, band, f_vmid, pool)
     v0 = fit["v0"]

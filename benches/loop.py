@@ -12,7 +12,8 @@ specification's check allows, two runs stand in for it, each at the corner of th
                 controlled oscillator whose f(vctrl) is the band's fitted points (XSPICE d_osc,
                 straight lines between and beyond them), counted by a divide-by-16 from the
                 dividers' release with the dividers' measured delay. Started as after a wake,
-                with a 150 ps step of the reference's phase, and run SETTLE_STOP (320 ns).
+                with a 150 ps step of the reference's phase, and run SETTLE_STOP (320 ns) at a
+                SETTLE_STEP (20 ps) largest step with ngspice's own truncation tolerance.
   lock run      every analog block as transistors (analog/mulvane_pll.sp), started in lock:
                 vctrl where the whole deck's ring runs at 4.0 GHz (the fits' point moved along
                 the line's slope by the frequency that a short run of the same deck measures:
@@ -37,10 +38,16 @@ Steps, all at the bench's corner:
     voltage giving 4.0 GHz from the line through them (a third deck when it falls more than
     5 mV outside them). The fits run at the lock run's step because the step moves the
     ring's frequency: 0.17 % between 5 ps and 2 ps at tt (doc/notes/loop-start-frequency.md).
- 2. The model's parameters at this corner from this bench's own block runs (plant_params).
- 3. The settling run; the model on its sequence.
- 4. The lock run (after its short first-edge run), beside the settling run; the model on its
-    sequence.
+ 2. The short first-edge run of the lock run's deck at the fits' point (first_fb_run): the
+    reference's place and the whole deck's frequency for the lock run, and the ring's start
+    and the buffers' recovery for the model (read from its dclk as the model bench's
+    fit_start reads its own deck; one run for both). Beside it, the regulator's pole.
+ 3. The model's parameters at this corner from this bench's own block runs (plant_params).
+ 4. The settling run; the model on its sequence.
+ 5. The lock run, beside the settling run; the model on its sequence.
+Each point is found once and passed on. MULVANE_LOOP_WORKERS (3 when unset) sets the simulators
+at a time; 1 runs the decks one after another. MULVANE_STEPS=1 runs, instead of the rows, the
+proof of the settling run's step (steps_proof: steps_* figures).
 
 Figures (`name = number`), each naming its run:
   band, vctrl_v, kvco_ghz_v      fits: the band the search picks at vmid, the control voltage
@@ -48,6 +55,8 @@ Figures (`name = number`), each naming its run:
   vmid_v, start_freq_err_pct     fits: the corner's vmid; the line's frequency at vctrl_v
                                  against 4.0 GHz when a deck was run there, else 0 by
                                  construction of the line (printed as fit_decks_at_v0 = 0)
+  ring_start_ps, buf_recover_ps  first fb run: the ring's start and the buffers' recovery
+                                 (the model's ring_start_s and buf_recover_s)
   first_err_ps                   settling run: first comparison, fb edge less ref edge K+1
   phase_err_ps                   settling run: worst |fb - ref| over its last ten reference
                                  edges (rows lock_typical, lock)
@@ -126,9 +135,19 @@ SETTLE_STOP = 320e-9          # settling run: stop time (the model's step respon
                               # whole run on 560b5ec: 9 ps at 128 ns, falling 40 % in 24 ns; with
                               # the retimed release the first error at tt is 283 ps, and 200 ns
                               # left 18.5 ps: whole run on de63a9d)
-SETTLE_STEP = 10e-12          # settling run: largest step (the pulses of the pump and detector
-                              # set it; doc/notes/loop-two-run.md gives the 5 ps check)
-OPTIONS = ".option method=trap chgtol=1e-17 itl1=500 rshunt=1e10"
+SETTLE_STEP = 20e-12          # settling run: largest step, with ngspice's own truncation
+SETTLE_XTRTOL = 7             # tolerance (xtrtol: the deck's XSPICE parts would cut trtol to 1,
+                              # as in the cosim deck). Against the former 10 ps at trtol 1 the
+                              # steps fell from 65697 to 29802 and phase_err_ps moved 9.737 ->
+                              # 9.809 at tt (doc/notes/loop-cpu.md); MULVANE_STEPS=1 reruns the
+                              # proof (steps_proof)
+SETTLE_STEP_OLD = 10e-12      # the proof's old step (at trtol 1)
+PROOF_STOP = 120e-9           # the proof's settling decks: the step's whole swing (303 ps at
+                              # 20 ns to -26 ps at 100 ns at tt), not the slow tail
+OPTIONS = ".option method=trap chgtol=1e-17 itl1=500 rshunt=1e10 klu"
+                              # klu: the KLU solver (transient only here) took 12 % less CPU
+                              # than ngspice's default Sparse on the first fb run at tt, the
+                              # same figures within the solvers' rounding (doc/notes/loop-cpu.md)
 CLOAD = 20e-15                # the link's load on each output
 KVCO_GUESS = 10e9             # first step toward 4.0 GHz, Hz/V (the design review's 9 to 11)
 FIT_DV = 0.010                # the two decks of the line, V apart
@@ -329,9 +348,13 @@ def _drivers(c, band, shift, tstop, k, ring=True, pump=True):
     return out
 
 
-def lock_deck(c, band, v0, tstop, shift, k=K_LOCK, out="lock.data", pump=True):
+LOCK_VECTORS = "v(ref) v(fb) v(outp) i(Vdd) v(xpll.xlpf.c1) v(ref_src) v(ring_en)"
+
+
+def lock_deck(c, band, v0, tstop, shift, k=K_LOCK, out="lock.data", pump=True,
+              vectors=LOCK_VECTORS):
     """The whole-PLL deck, every block as transistors, the reference's edges k+1 on moved by
-    SHIFT (module text, the lock run)."""
+    SHIFT (module text, the lock run); VECTORS written to OUT."""
     root = Path.cwd()
     lines = ["* Mulvane loop bench, lock run (every block as transistors), corner %s" % c["corner"],
              spice.preamble(c).rstrip(),
@@ -351,7 +374,7 @@ def lock_deck(c, band, v0, tstop, shift, k=K_LOCK, out="lock.data", pump=True):
               "* an operating point (the OSDI devices add no gmin); 40 pA at vctrl, against 40 uA.",
               "* chgtol, itl1: doc/notes/loop-timestep.md",
               OPTIONS]
-    lines += _run(TSTEP, tstop, out, "v(ref) v(fb) v(outp) i(Vdd) v(xpll.xlpf.c1) v(ref_src) v(ring_en)")
+    lines += _run(TSTEP, tstop, out, vectors)
     return "\n".join(lines)
 
 
@@ -368,15 +391,19 @@ def _run(step, tstop, out, vectors):
 def first_fb_run(c, folder, band, v0, k=K_LOCK):
     """The lock run's deck with the reference unmoved and the pump off, past its first fb edge.
 
-    Returns (first, f_whole, t_run): the first fb edge less the reference pin's edge k+1 (s),
-    the whole deck's outp frequency at V0 (Hz, over F_WINDOW from F_SETTLE after ring_en's pin:
-    the ring settled after its start), and the time from ring_en's pin to that first fb edge
-    (s)."""
+    Returns (first, f_whole, t_run, start): the first fb edge less the reference pin's edge k+1
+    (s), the whole deck's outp frequency at V0 (Hz, over F_WINDOW from F_SETTLE after ring_en's
+    pin: the ring settled after its start), the time from ring_en's pin to that first fb edge
+    (s), and (ring_start_s, buf_recover_s): the ring's start and the buffers' recovery from the
+    same run's dclk, ring and buffers released together at V0 and TSTEP (the model bench's
+    start_from_edges, as its fit_start reads its own deck: the model's parameters; this run
+    stands for that deck, which held the same blocks with a 2 fF stand-in for div2)."""
     tstop = max(T0 + (k + 1) * TREF + 0.6e-9, ctl_time(0) + F_SETTLE + F_WINDOW + 0.1e-9)
     sub = Path(folder) / "lock_first"
     # the pump stays off: its first correction would move the ring inside the counted window
-    spice.run(lock_deck(c, band, v0, tstop, 0.0, k, out="first.data", pump=False), sub, "first")
-    t, vref, vfb, vout, _, _, _, ren = spice.read_wrdata(sub / "first.data", 7)
+    spice.run(lock_deck(c, band, v0, tstop, 0.0, k, out="first.data", pump=False,
+                        vectors=LOCK_VECTORS + " v(xpll.dclk)"), sub, "first")
+    t, vref, vfb, vout, _, _, _, ren, dclk = spice.read_wrdata(sub / "first.data", 8)
     if t[-1] < tstop * 0.999:
         raise LoopError("first fb run stopped at %.4g s of %.4g s" % (t[-1], tstop))
     half = c["vdd"] / 2
@@ -393,7 +420,10 @@ def first_fb_run(c, folder, band, v0, k=K_LOCK):
     o = o[(o > en[0] + F_SETTLE) & (o < en[0] + F_SETTLE + F_WINDOW)]
     if len(o) < 12:
         raise LoopError("first fb run: %d outp edges after the ring's start" % len(o))
-    return float(f[0] - r[k + 1]), (len(o) - 1) / (o[-1] - o[0]), float(f[0] - en[0])
+    from benches import model as mb
+    start, recover, _ = mb.start_from_edges(en[0], measure.edges(t, dclk, half))
+    return (float(f[0] - r[k + 1]), (len(o) - 1) / (o[-1] - o[0]), float(f[0] - en[0]),
+            (start, recover))
 
 
 def osc_table(points, v0=None, span=OSC_SPAN):
@@ -439,10 +469,13 @@ def first_fb(params, f0, t_cq=T_CQ_B, k=K, drv=DRV_DELAY):
     return t_go + (n1 + N - 1) / f0
 
 
-def settle_deck(c, band, v0, points, params, tstop, out="settle.data"):
+def settle_deck(c, band, v0, points, params, tstop, out="settle.data", step=SETTLE_STEP,
+                xtrtol=SETTLE_XTRTOL):
     """Detector, pump, filter, vmid and bias as transistors; the oscillator and the dividers
     behavioural (module text, the settling run), placed by the Plant's parameters PARAMS as the
-    model places them (t_cq = T_CQ_B from the ref pin's nominal time).
+    model places them (t_cq = T_CQ_B from the ref pin's nominal time). A largest step STEP, and
+    ngspice's truncation tolerance XTRTOL (None: the 1 that ngspice sets for a deck with XSPICE
+    parts).
 
     The behavioural oscillator runs at f(vctrl) / N: a 4 GHz one would put a breakpoint at
     every ring edge and hold the run's step near 2 ps. Its phase is set so that its first
@@ -504,7 +537,10 @@ def settle_deck(c, band, v0, points, params, tstop, out="settle.data"):
         "Cw_fb fb 0 {cwire}",
         ".ic v(vctrl)=%.6f v(xlpf.c1)=%.6f v(bo_v)=%.6f" % (v0, v0, v0),
         OPTIONS]
-    lines += _run(SETTLE_STEP, tstop, out, "v(ref) v(fb) v(vctrl) v(ref_src) v(pfd_rstb) v(xlpf.c1)")
+    run = _run(step, tstop, out, "v(ref) v(fb) v(vctrl) v(ref_src) v(pfd_rstb) v(xlpf.c1)")
+    if xtrtol is not None:
+        run.insert(1, "set xtrtol=%g" % xtrtol)
+    lines += run
     return "\n".join(lines)
 
 
@@ -642,7 +678,8 @@ def plant_params(c, fit, pm, f_reg, start, d_div):
     Ring curve: the fits' points in the band (vctrl, vring, f) at TSTEP, in v_ring = v_ctrl +
     the mean regulator offset, as the model bench writes it. Through the model bench's fit
     functions, at this corner: the ring's start and the buffers' recovery at the start's
-    control voltage (fit_start at TSTEP), the pump (pump_fits), the regulator's pole at the
+    control voltage (START: first_fb_run's, from the whole deck at TSTEP, read as fit_start
+    reads its deck), the pump (pump_fits), the regulator's pole at the
     start's control voltage (reg_pole), the dividers' delay (fit_divider), the filter's values
     from the netlist. Not fitted, because the runs do not use them: the standby leakage (0: the
     pump is never parked during the runs), the regulator's wake (reg_en is high throughout),
@@ -701,11 +738,53 @@ def agreement_pct(e_model, e_tr, step=STEP):
     return float(np.max(np.abs(e_model - e_tr)) / abs(step) * 100)
 
 
+def steps_proof(c, folder, pool):
+    """MULVANE_STEPS=1: the settling deck at this corner at the bench's step and truncation
+    tolerance (SETTLE_STEP, SETTLE_XTRTOL) and at the former ones (SETTLE_STEP_OLD, trtol 1),
+    each PROOF_STOP long, from the bench's own fits (search, line, the regulator's pole, the
+    dividers' delay, and the ring's start from the model bench's fit_start at TSTEP, 0.5 ps
+    from the first fb run's at tt); prints steps_* figures, no row's."""
+    from benches import model as mb
+    j_div = pool.submit(mb.fit_divider, c, N)
+    vmid, band, _, f_vmid = search(c, folder)
+    fit = line_fits(c, folder, vmid, band, f_vmid, pool)
+    v0 = fit["v0"]
+    j_start = pool.submit(mb.fit_start, c, folder, v0, band, step=TSTEP)
+    f_reg = reg_pole(c, folder, v0, band)
+    start, recover, _ = j_start.result()
+    params = plant_params(c, fit, None, f_reg, (start, recover), j_div.result()[0])
+    spice.emit("steps_band", band)
+    spice.emit("steps_vctrl_v", v0)
+    out = {}
+    for key, step, xtrtol in (("new", SETTLE_STEP, SETTLE_XTRTOL), ("old", SETTLE_STEP_OLD, None)):
+        sub = Path(folder) / ("steps_settle_" + key)
+        cpu = spice.cpu_seconds()
+        spice.run(settle_deck(c, band, v0, fit["points"], params, PROOF_STOP, step=step,
+                              xtrtol=xtrtol), sub, "settle")
+        cpu = spice.cpu_seconds() - cpu
+        out[key] = analyse_settle(c, sub, PROOF_STOP)
+        e = out[key]
+        spice.emit("steps_settle_%s_ps" % key, step * 1e12)
+        spice.emit("steps_settle_trtol_%s" % key, xtrtol or 1)
+        spice.emit("steps_first_err_ps_%s" % key, e["err"][0] * 1e12)
+        spice.emit("steps_phase_err_ps_%s" % key, np.max(np.abs(e["last"])) * 1e12)
+        spice.emit("steps_phase_mean_ps_%s" % key, np.mean(e["last"]) * 1e12)
+        spice.emit("steps_settle_cpu_s_%s" % key, cpu, "%.1f")
+    n = min(len(out["new"]["err"]), len(out["old"]["err"]))
+    spice.emit("steps_err_diff_ps",
+               np.max(np.abs(out["new"]["err"][:n] - out["old"]["err"][:n])) * 1e12)
+    spice.emit_cpu()
+
+
 def main():
     from benches import model as mb
     workers = simulator_workers()
     c = spice.corner()
     folder = c["dir"]
+    if os.environ.get("MULVANE_STEPS", "").strip() == "1":
+        with make_pool(workers - 1) as pool:
+            steps_proof(c, folder, pool)
+        return
     with make_pool(workers - 1) as pool:
         # the runs that need no control voltage, beside the search
         j_div = pool.submit(mb.fit_divider, c, N)
@@ -722,15 +801,15 @@ def main():
                    0.0 if fit["f0"] is None else (fit["f0"] / FTARGET - 1) * 100)
         # the lock run, started in lock: the same deck up to its first fb edge gives the
         # reference's place from edge k+1 on (before that edge the reference's phase moves
-        # nothing: the pump is off and the dividers count the ring)
+        # nothing: the pump is off and the dividers count the ring), and the ring's start and
+        # the buffers' recovery that the model and the settling run take
         j_first = pool.submit(first_fb_run, c, folder, band, v0)   # the lock run waits on it
-        j_reg = pool.submit(reg_pole, c, folder, v0, band)
-        start, recover, _ = mb.fit_start(c, folder, v0, band, step=TSTEP)
+        f_reg = reg_pole(c, folder, v0, band)
         d_div, _ = j_div.result()
         # the whole deck's ring need not run at the fits' frequency (its dividers, pump and
         # bias load it otherwise): the lock run takes vctrl from the line's slope and the whole
         # deck's own frequency, and its first fb edge moves with the period
-        first, f_whole, t_run = j_first.result()
+        first, f_whole, t_run, (start, recover) = j_first.result()
         v_lock = round(v0 + (FTARGET - f_whole) / fit["kvco"], 5)
         shift = first + t_run * (f_whole / FTARGET - 1) - LOCK_OFFSET
         tstop = T0 + (K_LOCK + 1 + LOCK_CYCLES) * TREF + shift + FB_MARGIN + 0.1e-9
@@ -738,7 +817,9 @@ def main():
         j_lock = pool.submit(spice.run, lock_deck(c, band, v_lock, tstop, shift), lock_dir,
                              "lock")
 
-        params = plant_params(c, fit, j_pump.result(), j_reg.result(), (start, recover), d_div)
+        params = plant_params(c, fit, j_pump.result(), f_reg, (start, recover), d_div)
+        spice.emit("ring_start_ps", start * 1e12)
+        spice.emit("buf_recover_ps", recover * 1e12)
         spice.emit("fits_cpu_s", spice.cpu_seconds(), "%.1f")
 
         # settling run

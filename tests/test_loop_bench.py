@@ -222,3 +222,47 @@ def test_one_worker_runs_the_calls_one_after_another_in_order():
         assert pool.submit(sum, [1, 2]).result() == 3
     with pytest.raises(loop.LoopError):
         loop.make_pool(-1)
+
+
+def _square(t, rises, high):
+    """0/0.7 V square wave: high for HIGH seconds from each time in RISES (linear 2 ps edges)."""
+    v = np.zeros_like(t)
+    for r in rises:
+        v = np.maximum(v, np.clip((t - r) / 2e-12, 0, 1) * np.clip((r + high - t) / 2e-12, 0, 1))
+    return 0.7 * v
+
+
+def test_first_fb_run_passes_on_the_ring_start_that_fit_start_reads(tmp_path, monkeypatch):
+    from benches import model as mb
+    t = np.arange(0, 16.8e-9, 0.5e-12)
+    en = 0.5e-9 + loop.DRV_DELAY + loop.CTL_LAG + 5e-12
+    per = 1 / loop.FTARGET
+    ref_r = [loop.T0 + 20e-12 + j * loop.TREF for j in range(5)]
+    fb_first = ref_r[loop.K_LOCK + 1] + 178e-12
+    # a ring that starts 75 ps after its release, its first edges late and settling onto the
+    # line (the buffers' recovery), then on the line at N x 250 MHz
+    d_rises = [en + 75e-12 + m * per + 40e-12 * 0.5 ** m for m in range(70)]
+    cols = [_square(t, ref_r, loop.TREF / 2), _square(t, [fb_first], loop.TREF / 2),
+            _square(t, [x + 10e-12 for x in d_rises], per / 2), np.zeros_like(t),
+            np.full_like(t, 0.4), _square(t, [x - 20e-12 for x in ref_r], loop.TREF / 2),
+            _square(t, [en], 1.0), _square(t, d_rises, per / 2)]
+
+    def fake_run(deck, folder, name, *a, **k):
+        assert "v(xpll.dclk)" in deck.splitlines()[-5]        # the run writes dclk
+        Path(folder).mkdir(parents=True, exist_ok=True)
+        np.savetxt(Path(folder) / "first.data", np.column_stack(
+            [x for col in cols for x in (t, col)]))
+        return {}
+
+    monkeypatch.setattr(loop.spice, "run", fake_run)
+    monkeypatch.setattr(loop, "lock_deck", lambda *a, **k: "\n".join(
+        ["* deck"] * 4 + ["wrdata first.data %s" % k["vectors"]] + ["x"] * 4))
+    c = {"vdd": 0.7, "corner": "tt"}
+    first, f_whole, t_run, start = loop.first_fb_run(c, tmp_path, 4, 0.4057)
+    assert first == pytest.approx(178e-12, abs=0.5e-12)
+    assert f_whole == pytest.approx(loop.FTARGET, rel=1e-4)
+    assert t_run == pytest.approx(fb_first - en, abs=0.5e-12)
+    want = mb.start_from_edges(en + 1e-12, np.array(d_rises) + 1e-12)   # mid-rail crossings
+    assert start[0] == pytest.approx(want[0], abs=0.2e-12)
+    assert start[1] == pytest.approx(want[1], abs=0.2e-12)
+    assert start[0] == pytest.approx(75e-12, abs=1e-12)

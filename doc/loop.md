@@ -62,7 +62,8 @@ two-run form; each figure names its run. At N = 16, in the band the logic's own 
    third deck when it falls more than 5 mV outside; the behavioural oscillator's table is carried along its end segments to 20 mV either side of the start: doc/notes/loop-osc-table-reach.md). The step matters: 5 ps puts the ring
    0.17 % slower than 2 ps (doc/notes/loop-start-frequency.md).
 2. The model's parameters from the same bench: the band's points, the ring's start and the
-   buffers' recovery (the model bench's fit_start at 2 ps), the pump and detector, the
+   buffers' recovery (read from the dclk of the lock run's short first-edge run, step 4, as the
+   model bench's fit_start reads its own deck at 2 ps), the pump and detector, the
    regulator's pole, the dividers' delay, the filter from the netlist.
 3. Settling run: the IP's detector, pump, filter, vmid and bias as transistors; the oscillator
    and the dividers behavioural: vctrl through the regulator's measured pole into an XSPICE
@@ -72,8 +73,9 @@ two-run form; each figure names its run. At N = 16, in the band the logic's own 
    a wake: vctrl and C1 at the 4.0 GHz point by .ic, the ring released on reference edge 0
    (K-4), the dividers and detector on edge K = 4, the pump on K+2, every control's source
    edge 50 ps after the reference pin's rising crossing through two kit INVx1 cells, and the
-   reference's edges from K+1 on 150 ps early (a step of its phase). 320 ns at a 10 ps
-   largest step.
+   reference's edges from K+1 on 150 ps early (a step of its phase). 320 ns at a 20 ps
+   largest step with ngspice's own truncation tolerance (xtrtol = 7; doc/notes/loop-cpu.md,
+   whose proof `MULVANE_STEPS=1` reruns).
 4. Lock run, beside the settling run: every block of analog/mulvane_pll.sp as transistors,
    vctrl where the whole deck runs at 4.0 GHz (the fits' point moved along the line's slope by
    the whole deck's own frequency, measured in the short run below: its dividers, pump and
