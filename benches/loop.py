@@ -813,14 +813,15 @@ def main():
         v_lock = round(v0 + (FTARGET - f_whole) / fit["kvco"], 5)
         shift = first + t_run * (f_whole / FTARGET - 1) - LOCK_OFFSET
         tstop = T0 + (K_LOCK + 1 + LOCK_CYCLES) * TREF + shift + FB_MARGIN + 0.1e-9
-        lock_dir = Path(folder) / "lock"
-        j_lock = pool.submit(spice.run, lock_deck(c, band, v_lock, tstop, shift), lock_dir,
-                             "lock")
-
         params = plant_params(c, fit, j_pump.result(), f_reg, (start, recover), d_div)
         spice.emit("ring_start_ps", start * 1e12)
         spice.emit("buf_recover_ps", recover * 1e12)
         spice.emit("fits_cpu_s", spice.cpu_seconds(), "%.1f")
+        # the lock run beside the settling run (with one worker SerialPool runs it here, before
+        # the settling run)
+        lock_dir = Path(folder) / "lock"
+        j_lock = pool.submit(spice.run, lock_deck(c, band, v_lock, tstop, shift), lock_dir,
+                             "lock")
 
         # settling run
         spice.run(settle_deck(c, band, v0, fit["points"], params, SETTLE_STOP),
