@@ -62,7 +62,8 @@ two-run form; each figure names its run. At N = 16, in the band the logic's own 
    third deck when it falls more than 5 mV outside; the behavioural oscillator's table is carried along its end segments to 20 mV either side of the start: doc/notes/loop-osc-table-reach.md). The step matters: 5 ps puts the ring
    0.17 % slower than 2 ps (doc/notes/loop-start-frequency.md).
 2. The model's parameters from the same bench: the band's points, the ring's start and the
-   buffers' recovery (the model bench's fit_start at 2 ps), the pump and detector, the
+   buffers' recovery (read from the dclk of the lock run's short first-edge run, step 4, as the
+   model bench's fit_start reads its own deck at 2 ps), the pump and detector, the
    regulator's pole, the dividers' delay, the filter from the netlist.
 3. Settling run: the IP's detector, pump, filter, vmid and bias as transistors; the oscillator
    and the dividers behavioural: vctrl through the regulator's measured pole into an XSPICE
@@ -72,8 +73,9 @@ two-run form; each figure names its run. At N = 16, in the band the logic's own 
    a wake: vctrl and C1 at the 4.0 GHz point by .ic, the ring released on reference edge 0
    (K-4), the dividers and detector on edge K = 4, the pump on K+2, every control's source
    edge 50 ps after the reference pin's rising crossing through two kit INVx1 cells, and the
-   reference's edges from K+1 on 150 ps early (a step of its phase). 320 ns at a 10 ps
-   largest step.
+   reference's edges from K+1 on 150 ps early (a step of its phase). 320 ns at a 20 ps
+   largest step with ngspice's own truncation tolerance (xtrtol = 7; doc/notes/loop-cpu.md,
+   whose proof `MULVANE_STEPS=1` reruns).
 4. Lock run, beside the settling run: every block of analog/mulvane_pll.sp as transistors,
    vctrl where the whole deck runs at 4.0 GHz (the fits' point moved along the line's slope by
    the whole deck's own frequency, measured in the short run below: its dividers, pump and
@@ -162,6 +164,10 @@ Runs (each `signoff sim signoff/mulvane.toml cosim --corner tt`, 2026-12-22):
 | rtl_flagged_last10 / rtl_clean_cycles | 0 / 26 | 1 / 9 | 6 / 4 | 0 / 10 | |
 | ctl_checks / ctl_errors | 17 / 0 | 17 / 0 | 17 / 0 | 17 / 3 (0 with 3cf12b3's checks) | cosim_sequence: 0, met |
 | CPU: fits / run / bench | 120.7 / 1302.7 / 1425.2 s | 113.7 / 1421.6 / 1537.7 s | 118.2 / 1520.7 / 1640.7 s | 105.0 / 1948.1 / 2056.7 s (over budget) | |
+
+With the KLU solver in the loop bench's options (doc/notes/loop-cpu.md) the bench's run on
+17cd842 (tt, one simulator at a time) took 111.4 s of fits and 1275.5 s for the run, 1388.7 s
+in all: lock_err_ps 10.95 (cosim_lock), ctl_errors 0, first_err_ps +180.16, fout_err_ppm -86.9.
 
 Two scratch runs of the same bench with xtrtol (d5481e3 with the stop moved): after edge 42,
 lock_err_ps 18.38 (edge 33), cpu_s 1429.4; after edge 50, 13.00 ps (edge 41), cpu_s 1648.4.
