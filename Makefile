@@ -22,6 +22,9 @@
 #                  it was cut from, printing both figures (steps_*_new, steps_*_old); rerun after
 #                  a circuit change, so the cut is proven again rather than redone; STEPS_JOBS
 #                  benches at once, each log in build/steps/BENCH
+#   make pump-all  the pump bench's decks that no row reads (the whole-window ramps: Icp·R,
+#                  mismatch, the top of vctrl; standby leak and droop; the wake's settling), at
+#                  tt, slow and fast, for the datasheet (MULVANE_PUMP_ALL=1), in build/pump_all
 #   make rows NORMAL=.../spec/values.csv NORMAL_RUN="..." WIRE2_RUN="..."
 #                  the datasheet's table of rows (doc/rows.py) from a whole run and the sweep
 # Both main commands install the Python packages they import (requirements.txt) first.
@@ -31,7 +34,7 @@ CORNER ?= tt
 PYTHON ?= python3
 SETUP = build/.setup-done
 
-.PHONY: all loop test signoff sim logic flow setup clean wire2 rows crossings steps
+.PHONY: all loop test signoff sim logic flow setup clean wire2 rows crossings steps pump-all
 # each block's shortest bench: ring (and regulator) -> ring, regulator and bias -> reg, detector,
 # pump and filter -> pump, buffer -> buffer, dividers -> divider, vmid and the preset -> preset;
 # and the model bench, for the loop's rows where the crossings move the lock against vmid (at
@@ -89,7 +92,7 @@ flow: $(SETUP)
 
 wire2: $(SETUP)
 	mkdir -p build
-	signoff sim $(CONFIG) $(WIRE2_BENCHES) --corner tt,slow,fast --at cwire=$(WIRE2_CWIRE) \
+	MULVANE_PUMP_ALL=1 signoff sim $(CONFIG) $(WIRE2_BENCHES) --corner tt,slow,fast --at cwire=$(WIRE2_CWIRE) \
 	  -j $(WIRE2_JOBS) --out build/wire2 > build/wire2.log 2>&1; rc=$$?; \
 	  grep '^row' build/wire2.log; echo "wire2: signoff exit $$rc (1 when a row misses)"
 	signoff sim $(CONFIG) $(WIRE2_TT_BENCHES) --corner tt --at cwire=$(WIRE2_CWIRE) \
@@ -103,7 +106,7 @@ crossings: $(addprefix cross_,$(CROSSINGS))
 
 cross_%: $(SETUP)
 	mkdir -p build/cross
-	signoff sim $(CONFIG) $(CROSS_BENCHES) $($*_EXTRA) $($*_AT) -j $(CROSS_JOBS) --out build/cross/$* \
+	MULVANE_PUMP_ALL=1 signoff sim $(CONFIG) $(CROSS_BENCHES) $($*_EXTRA) $($*_AT) -j $(CROSS_JOBS) --out build/cross/$* \
 	  > build/cross/$*.log 2>&1; echo "crossing $*: exit $$?"
 
 # a bench in its proof mode prints no row's figure, so signoff sim exits non-zero: its exit is not
@@ -115,6 +118,9 @@ steps: $(SETUP)
 	@fail=0; for b in $(STEP_BENCHES); do f=build/steps/$$b/spec/$$b/tt/command.log; \
 	  if grep -q '^steps_' $$f 2>/dev/null; then grep '^steps_' $$f | sed "s/^/$$b: /"; \
 	  else echo "$$b: no step proof printed (see build/steps/$$b.log)"; fail=1; fi; done; exit $$fail
+
+pump-all: $(SETUP)
+	MULVANE_PUMP_ALL=1 signoff sim $(CONFIG) pump --corner tt,slow,fast -j 3 --out build/pump_all
 
 rows:
 	$(PYTHON) doc/rows.py $(NORMAL) $(WIRE2_VALUES) --normal-run "$(NORMAL_RUN)" --wire2-run "$(WIRE2_RUN)"

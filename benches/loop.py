@@ -144,10 +144,12 @@ SETTLE_XTRTOL = 7             # tolerance (xtrtol: the deck's XSPICE parts would
 SETTLE_STEP_OLD = 10e-12      # the proof's old step (at trtol 1)
 PROOF_STOP = 120e-9           # the proof's settling decks: the step's whole swing (303 ps at
                               # 20 ns to -26 ps at 100 ns at tt), not the slow tail
-OPTIONS = ".option method=trap chgtol=1e-17 itl1=500 rshunt=1e10 klu"
-                              # klu: the KLU solver (transient only here) took 12 % less CPU
-                              # than ngspice's default Sparse on the first fb run at tt, the
-                              # same figures within the solvers' rounding (doc/notes/loop-cpu.md)
+OPTIONS = ".option method=trap chgtol=1e-17 itl1=500 rshunt=1e10"
+                              # ngspice's default Sparse solver: KLU took 12 % less CPU on the
+                              # first fb run at tt, but wrote 'singular matrix' warnings into
+                              # every whole-PLL deck's log (design review R39 holds such a line
+                              # a fault) and the bench with it took more CPU at tt, not less
+                              # (913 against 821 s, doc/notes/loop-cpu.md)
 CLOAD = 20e-15                # the link's load on each output
 KVCO_GUESS = 10e9             # first step toward 4.0 GHz, Hz/V (the design review's 9 to 11)
 FIT_DV = 0.010                # the two decks of the line, V apart

@@ -165,8 +165,8 @@ Runs (each `signoff sim signoff/mulvane.toml cosim --corner tt`, 2026-12-22):
 | ctl_checks / ctl_errors | 17 / 0 | 17 / 0 | 17 / 0 | 17 / 3 (0 with 3cf12b3's checks) | cosim_sequence: 0, met |
 | CPU: fits / run / bench | 120.7 / 1302.7 / 1425.2 s | 113.7 / 1421.6 / 1537.7 s | 118.2 / 1520.7 / 1640.7 s | 105.0 / 1948.1 / 2056.7 s (over budget) | |
 
-With the KLU solver in the loop bench's options (doc/notes/loop-cpu.md) the bench's run on
-17cd842 (tt, one simulator at a time) took 111.4 s of fits and 1275.5 s for the run, 1388.7 s
+With the KLU solver in the loop bench's options (on 17cd842; taken out again, doc/notes/loop-cpu.md)
+the bench's run on 17cd842 (tt, one simulator at a time) took 111.4 s of fits and 1275.5 s for the run, 1388.7 s
 in all: lock_err_ps 10.95 (cosim_lock), ctl_errors 0, first_err_ps +180.16, fout_err_ppm -86.9.
 
 Two scratch runs of the same bench with xtrtol (d5481e3 with the stop moved): after edge 42,

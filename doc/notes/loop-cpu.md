@@ -35,7 +35,10 @@ Causes and fixes:
    the first fb deck at tt, run side by side with the default Sparse solver, 121.0 against
    138.1 s of CPU (factor and solve 8.1 against 18.3 s of ngspice's own count); outp 88.50
    against 88.70 ppm below 4 GHz over the 8 ns window, the first fb edge 0.09 ps apart. KLU is
-   not used for .noise here (known-here.md).
+   not used for .noise here (known-here.md). Taken out again: with KLU every whole-PLL deck's
+   log holds 'singular matrix' warnings (lock, first fb, settling and cosim logs of the runs
+   below; none in the lock log of 2a87193's run), which design review R39 holds a fault, and
+   the bench at tt took 913.3 s with it against 820.6 s without: the decks run Sparse.
 4. Kept: the 8 ns frequency window of the first fb run. A 4 ns window (one fb period, stop
    4 ns earlier) read 10.8 ppm above the 8 ns one with Sparse and 1.0 ppm with KLU: the edge
    interpolation's noise is about 0.1 ps an edge, 25 ppm over 4 ns, so the window stays 8 ns.
