@@ -1,20 +1,24 @@
-"""Regulator bench: bias currents, regulator loaded by the running ring, vmid reference.
+"""Regulator bench: the regulator loaded by the running ring; bias currents, wake, noise, vmid.
 
 Run by signoff from the repo root (env PYTHONPATH=. python3 benches/reg.py) at one corner.
 Prints, each as `name = number`:
+  bw_mhz                 -3 dB bandwidth vctrl -> vring, worst over the runs RUNS: vctrl 0.30,
+                         0.40, 0.50 V at the lowest band, 0.30 and 0.50 V at the highest (ring
+                         running, transient multi-tone)          row regulator_bandwidth
+  pm_deg                 phase margin of the regulator's own loop, worst, same runs
+                                                                 row regulator_margin
+  track_err_mv           worst static |vring - vctrl| (ring running), same runs
+  cpu_s
+With MULVANE_REG_EXTRA=1 (make reg-extra; no row reads these) it goes on to:
   ib_ua, ib_rfac_ua      bias current into the regulator's tail diode, and that times rfac
   ib_spread_pct          largest over smallest of the three outputs, less one (into their loads)
   bias_off_na            the bias block's supply current with en = 0 (.op)
-  bw_mhz                 -3 dB bandwidth vctrl -> vring, worst over the runs RUNS: vctrl 0.30,
-                         0.40, 0.50 V at the lowest band, 0.30 and 0.50 V at the highest (ring
-                         running, transient multi-tone)
-  pm_deg                 phase margin of the regulator's own loop, worst, same runs
-  track_err_mv           worst static |vring - vctrl| (ring running), same runs
   wake_ns                en rising (pin at vdd/2) to vring within 5 mV of vctrl for good,
                          ring held by ring_en = 0 as the control logic holds it; worst of
                          vctrl 0.30, 0.40, 0.50 V
   noise_nv_rthz          regulator output noise at 10 MHz (.noise on the ring's measured
-                         small-signal load), worst level and band
+                         small-signal load), worst level and band; the same linear deck's .ac
+                         bandwidth and margin go to reg_runs.txt beside the transient ones
   vmid_v, vmid_rout_ohm  vmid reference with preset = 1: voltage, and output resistance from an
                          unloaded copy and one into 5 kOhm (.op)
   vmid_settle_ns         preset pin rising to vctrl within 1 mV of vmid's DC value for good, from
@@ -22,6 +26,7 @@ Prints, each as `name = number`:
                          (102.5 pF * cfac): the filter (lpf) is a cell of this bench
   vmid_settle_plain_ns   the same into a plain 102.5 pF * cfac on vmid: the vmid block's share
   vmid_off_na            vmid's supply current with preset = 0
+With MULVANE_STEPS=1 it prints instead the step proof (steps_proof()).
 
 Method (doc/notes/reg-method.md). The ring's supply current is a train of edge pulses, not a
 DC load, so the regulator is measured in transient with the ring running: fourteen small tones
@@ -30,7 +35,14 @@ window (whole periods of every tone) a DFT at each tone gives H(f) = vring/vctrl
 ring's small-signal admittance Y(f) = i_ring/vring. The regulator is a unity-gain follower,
 so H = T/(1 + T) and its own loop gain is T = H/(1 - H): the phase margin is 180 deg plus the
 phase of T where |T| = 1. The noise run replaces the ring by its measured average load: a
-noiseless current I0 + g (v - V0) with g = Re Y at the low tones and C from Im Y / w.
+noiseless current I0 + g (v - V0) with g = Re Y at the low tones and C from Im Y / w. The .ac
+of that linear deck is no stand-in for the transient: it needs the transient's load, and its
+bandwidth sits 1 to 6 MHz off (doc/notes/reg-cpu.md).
+
+This bench's own ring runs (BENCH_RUN, doc/notes/reg-cpu.md): en high from the operating
+point, the ring released at 1 ns, the tones from 1 ns, the window 12 to 37 ns, gear at a 5 ps
+largest step with chgtol 3e-16. The other benches' calls of ring_run keep the module's times
+(T_RING ... T_W1, STEP, RING_OPTIONS), cut or not by the model bench's REG_SHORT.
 """
 import math
 import os
@@ -63,6 +75,22 @@ T_W1 = 65e-9
 STEP = 5e-12                         # 50 steps a cycle at 4 GHz
 WAKE_TOL = 5e-3
 SEED = 7
+RING_OPTIONS = "method=gear chgtol=1e-16"    # doc/notes/reg-trap-timestep.md
+# The times above are the ring runs' defaults (the model, loop and ripple benches call ring_run
+# with them, some cut by the model bench's REG_SHORT). This bench's own ring runs (BENCH_RUN)
+# start with en high at the operating point, the regulator already settled on the held ring
+# (as 24 ns after its wake in the default run: the same figures, doc/notes/reg-cpu.md); the
+# ring is released at 1 ns with the tones (the last starts by 4 ns), and the 25 ns window opens
+# at 12 ns, 8 ns after the last tone's start: at slow (0.30 V, band 0) the figures move by
+# 0.05 MHz and 0.02 deg for windows opening at 12 to 20 ns. 37 ns a run instead of 65.
+# chgtol 3e-16 (1e-16 before): fewer, longer steps under the same 5 ps cap; 1e-15 stopped on
+# "timestep too small" at fast at the ring's release (MULVANE_STEPS=1 proves the cut).
+BENCH_RUN = {"en_at_op": True, "T_RING": 1e-9, "T_TONE": 1e-9, "T_W0": 12e-9, "T_W1": 37e-9,
+             "STEP": 5e-12, "OPTIONS": "method=gear chgtol=3e-16"}
+# the step proof (MULVANE_STEPS=1): these ring runs at BENCH_RUN and at the options before the
+# cut; (0.30 V, band 7) sets the bandwidth row at tt, (0.50 V, band 0) runs the fastest ring
+STEPS_RUNS = ((0.30, 7), (0.50, 0))
+STEPS_OLD = {"OPTIONS": RING_OPTIONS, "STEP": STEP}
 
 
 class BenchError(RuntimeError):
@@ -107,29 +135,49 @@ echo mulvane_run_complete
     return m["ib_reg"], m["ib_cp"], m["ib_off"]
 
 
-def tone_sources(node_from, node_to):
-    """Series SIN sources, one per tone; each starts from zero at its own delay after T_TONE,
-    spread over a period or T_STAGGER (fixed seed), so the tones do not all peak together."""
+def run_timing(run=None):
+    """A ring run's times and step: the module's T_RING, T_TONE, T_W0, T_W1 and STEP as they
+    are at the call, en rising at T_EN, overridden by the keys of RUN (e.g. BENCH_RUN)."""
+    tm = {"en_at_op": False, "T_RING": T_RING, "T_TONE": T_TONE, "T_W0": T_W0, "T_W1": T_W1,
+          "STEP": STEP, "OPTIONS": RING_OPTIONS}
+    for k, v in (run or {}).items():
+        if k not in tm:
+            raise BenchError("unknown ring-run setting %r" % k)
+        tm[k] = v
+    return tm
+
+
+def tone_sources(node_from, node_to, t_tone=None):
+    """Series SIN sources, one per tone; each starts from zero at its own delay after T_TONE
+    (or T_TONE given), spread over a period or T_STAGGER (fixed seed), so the tones do not all
+    peak together."""
     rng = np.random.default_rng(SEED)
+    t_tone = T_TONE if t_tone is None else t_tone
     lines, prev = [], node_from
     for k, f in enumerate(TONES_MHZ):
         f = f * 1e6
-        td = T_TONE + rng.uniform(0, min(1.0 / f, T_STAGGER))
+        td = t_tone + rng.uniform(0, min(1.0 / f, T_STAGGER))
         nxt = node_to if k == len(TONES_MHZ) - 1 else "tn%d" % k
         lines.append("Vt%d %s %s SIN(0 %g %g %g)" % (k, nxt, prev, TONE_MV * 1e-3, f, td))
         prev = nxt
     return "\n".join(lines)
 
 
-def ring_deck(c, level, band, wake=False):
+def ring_deck(c, level, band, wake=False, run=None):
     """Bias, regulator, ring and its buffers. WAKE: the ring stays held (ring_en = 0) and no
-    tones ride on vctrl, up to T_WAKE_END; else ring_en rises at T_RING and the tones follow."""
+    tones ride on vctrl, up to T_WAKE_END; else ring_en rises at T_RING and the tones follow.
+    RUN: the ring run's times and step (run_timing()); with en_at_op, en is high from the
+    operating point on."""
     bits = [(band >> 2) & 1, (band >> 1) & 1, band & 1]
+    tm = run_timing(run)
+    en = drive.ctrl("en", [(0, 0), (T_EN, 1)])
     if wake:
         ring_en, tones, stop, step = drive.ctrl("ring_en", 0), "Vt0 vcs vc0 0", T_WAKE_END, WAKE_STEP
     else:
-        ring_en = drive.ctrl("ring_en", [(0, 0), (T_RING, 1)])
-        tones, stop, step = tone_sources("vc0", "vcs"), T_W1, STEP
+        if tm["en_at_op"]:
+            en = drive.ctrl("en", 1)
+        ring_en = drive.ctrl("ring_en", [(0, 0), (tm["T_RING"], 1)])
+        tones, stop, step = tone_sources("vc0", "vcs", tm["T_TONE"]), tm["T_W1"], tm["STEP"]
     return header(c) + """
 Vdd vdd 0 {vdd}
 %s%s%s%s%s
@@ -159,7 +207,7 @@ Coq outq 0 {20f*cfac}
 Coqn outqn 0 {20f*cfac}
 Cdmp dmp 0 {20f*cfac}
 Cdmn dmn 0 {20f*cfac}
-.option method=gear chgtol=1e-16
+.option %s
 .control
 tran %g %g 0 %g
 linearize v(en) v(vring) v(vctrl) i(vam)
@@ -167,9 +215,9 @@ wrdata ring.dat v(en) v(vring) v(vctrl) i(vam)
 echo mulvane_run_complete
 .endc
 .end
-""" % (drive.ctrl("en", [(0, 0), (T_EN, 1)]), ring_en,
+""" % (en, ring_en,
        drive.ctrl("band2", bits[0]), drive.ctrl("band1", bits[1]), drive.ctrl("band0", bits[2]),
-       level, tones, step, stop, step)
+       level, tones, RING_OPTIONS if wake else tm["OPTIONS"], step, stop, step)
 
 
 def dft(t, x, f):
@@ -256,24 +304,31 @@ def wake_run(c, level, folder):
         raise BenchError("%s: %s" % (name, e))
 
 
-def ring_run(c, level, band, folder):
-    """Ring running, tones on vctrl: bandwidth, margin, tracking and the ring's load."""
+def ring_run(c, level, band, folder, run=None):
+    """Ring running, tones on vctrl: bandwidth, margin, tracking and the ring's load. RUN: the
+    run's times and step (run_timing(); None: the module's, as the other benches use them)."""
     name = "ring_v%03d_b%d" % (round(level * 1000), band)
     sub = folder / name
-    spice.run(ring_deck(c, level, band), sub, name)
-    return ring_figures(sub / "ring.dat", name, level, band)
+    spice.run(ring_deck(c, level, band, run=run), sub, name)
+    return ring_figures(sub / "ring.dat", name, level, band, run=run)
 
 
-def ring_figures(path, name, level, band):
-    """Bandwidth, margin, tracking and the ring's average load from a ring run's waveforms."""
+def ring_figures(path, name, level, band, run=None):
+    """Bandwidth, margin, tracking and the ring's average load from a ring run's waveforms.
+
+    The window's samples are picked on the grid (half a step either side of its ends): a
+    window one sample long or short is not whole periods of the tones, and vctrl's DC level
+    (0.3 to 0.5 V, 0.12 mV a sample at 5 ps) then leaks into every tone."""
+    tm = run_timing(run)
+    t_w0, t_w1, step = tm["T_W0"], tm["T_W1"], tm["STEP"]
     t, _, v_ring, v_ctrl, i_ring = spice.read_wrdata(path, 4)
-    if t[-1] < T_W1 - 2 * STEP:
+    if t[-1] < t_w1 - 2 * step:
         raise BenchError("%s: run stopped at %g s" % (name, t[-1]))
-    w = (t >= T_W0) & (t < T_W1)
+    w = (t >= t_w0 - step / 2) & (t < t_w1 - step / 2)
     tw, vr, vc, ir = t[w], v_ring[w], v_ctrl[w], i_ring[w]
-    if abs(len(tw) * STEP - (T_W1 - T_W0)) > 2 * STEP:
+    if len(tw) != round((t_w1 - t_w0) / step):
         raise BenchError("%s: window holds %d samples, not a uniform %g s grid"
-                         % (name, len(tw), STEP))
+                         % (name, len(tw), step))
     track = np.mean(vr) - np.mean(vc)
     f = np.array(TONES_MHZ) * 1e6
     xc = np.array([dft(tw, vc, fk) for fk in f])
@@ -417,39 +472,64 @@ echo mulvane_run_complete
     return settle, float(np.mean(np.abs(i_m[off])))
 
 
+def steps_proof(c, folder):
+    """MULVANE_STEPS=1: the step proof instead of the rows. Each of STEPS_RUNS at BENCH_RUN
+    (new) and at BENCH_RUN with the step and options before the cut (STEPS_OLD, old); prints
+    steps_<figure>_<run>_new / _old and the steps (ps) and chgtol of each."""
+    for level, band in STEPS_RUNS:
+        tag = "v%03d_b%d" % (round(level * 1000), band)
+        for which, run in (("new", BENCH_RUN), ("old", dict(BENCH_RUN, **STEPS_OLD))):
+            r = ring_run(c, level, band, folder / ("steps_" + which), run=run)
+            spice.emit("steps_bw_mhz_%s_%s" % (tag, which), r["bw"] / 1e6)
+            spice.emit("steps_pm_deg_%s_%s" % (tag, which), r["pm"])
+            spice.emit("steps_track_err_mv_%s_%s" % (tag, which), abs(r["track"]) * 1e3)
+            spice.emit("steps_ring_%s_%s_ps" % (tag, which), run["STEP"] * 1e12)
+            spice.emit("steps_ring_%s_%s_chgtol" % (tag, which),
+                       float(run["OPTIONS"].split("chgtol=")[1].split()[0]))
+    spice.emit_cpu()
+
+
+def run_line(r):
+    return ("%s: track %+.2f mV, bw %.0f MHz, pm %.1f deg (|T|=1 at %.0f MHz), ring %.4f mA at"
+            " %.4f V, g %.3f mS, C %.3f pF"
+            % (r["name"], r["track"] * 1e3, r["bw"] / 1e6, r["pm"], r["fx"] / 1e6,
+               r["i0"] * 1e3, r["v0"], r["g"] * 1e3, r["c"] * 1e12))
+
+
 def main():
     c = spice.corner()
     folder = c["dir"]
-    i_reg, i_cp, i_off = bias_run(c, folder / "bias")
-    if not (i_reg > 0 and i_cp > 0):
-        raise BenchError("bias currents not all flowing: %g %g" % (i_reg, i_cp))
-    spice.emit("ib_ua", i_reg * 1e6)
-    spice.emit("ib_rfac_ua", i_reg * 1e6 * c["rfac"])
-    spice.emit("ib_spread_pct", (max(i_reg, i_cp) / min(i_reg, i_cp) - 1) * 100)
-    spice.emit("bias_off_na", i_off * 1e9)
-    wakes = [wake_run(c, level, folder) for level in LEVELS]
-    runs = [ring_run(c, level, band, folder) for level, band in RUNS]
-    noise = []
-    log = ["wake at vctrl %.2f V: %.2f ns" % (lv, w * 1e9) for lv, w in zip(LEVELS, wakes)]
-    for r in runs:
-        n10, bw_ac, pm_ac = noise_run(c, r, folder)
-        noise.append(n10)
-        log.append("%s: track %+.2f mV, bw %.0f MHz, pm %.1f deg (|T|=1 at %.0f MHz),"
-                   " ring %.4f mA at %.4f V, g %.3f mS, C %.3f pF; ac bw %.0f MHz, pm %.1f deg,"
-                   " noise %.2f nV/rtHz"
-                   % (r["name"], r["track"] * 1e3, r["bw"] / 1e6, r["pm"],
-                      r["fx"] / 1e6, r["i0"] * 1e3, r["v0"], r["g"] * 1e3, r["c"] * 1e12,
-                      bw_ac / 1e6, pm_ac, n10))
-    (folder / "reg_runs.txt").write_text("\n".join(log) + "\n")
+    if os.environ.get("MULVANE_STEPS") == "1":
+        steps_proof(c, folder)
+        return
+    extra = os.environ.get("MULVANE_REG_EXTRA") == "1"
+    runs = [ring_run(c, level, band, folder, run=BENCH_RUN) for level, band in RUNS]
+    log = [run_line(r) for r in runs]
     spice.emit("bw_mhz", min(r["bw"] for r in runs) / 1e6)
     spice.emit("pm_deg", min(r["pm"] for r in runs))
     spice.emit("track_err_mv", max(abs(r["track"]) for r in runs) * 1e3)
-    spice.emit("wake_ns", max(wakes) * 1e9)
-    spice.emit("noise_nv_rthz", max(noise))
-    vm = vmid_runs(c, folder)
-    if vm is not None:
-        for k, v in vm.items():
+    if extra:
+        # the figures no row reads (make reg-extra): bias, wake, noise and vmid
+        i_reg, i_cp, i_off = bias_run(c, folder / "bias")
+        if not (i_reg > 0 and i_cp > 0):
+            raise BenchError("bias currents not all flowing: %g %g" % (i_reg, i_cp))
+        spice.emit("ib_ua", i_reg * 1e6)
+        spice.emit("ib_rfac_ua", i_reg * 1e6 * c["rfac"])
+        spice.emit("ib_spread_pct", (max(i_reg, i_cp) / min(i_reg, i_cp) - 1) * 100)
+        spice.emit("bias_off_na", i_off * 1e9)
+        wakes = [wake_run(c, level, folder) for level in LEVELS]
+        log += ["wake at vctrl %.2f V: %.2f ns" % (lv, w * 1e9) for lv, w in zip(LEVELS, wakes)]
+        noise = []
+        for r in runs:
+            n10, bw_ac, pm_ac = noise_run(c, r, folder)
+            noise.append(n10)
+            log.append("noise_%s: ac bw %.0f MHz, pm %.1f deg, noise %.2f nV/rtHz"
+                       % (r["name"], bw_ac / 1e6, pm_ac, n10))
+        spice.emit("wake_ns", max(wakes) * 1e9)
+        spice.emit("noise_nv_rthz", max(noise))
+        for k, v in vmid_runs(c, folder).items():
             spice.emit(k, v)
+    (folder / "reg_runs.txt").write_text("\n".join(log) + "\n")
     spice.emit_cpu()
 
 

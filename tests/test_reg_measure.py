@@ -128,3 +128,72 @@ def test_settle_time_fails_when_not_settled():
     err = -0.4 * np.exp(-t / 300e-9)                             # 14 mV left at 1 us
     with pytest.raises(BenchError):
         settle_time(t, err, 1e-3, 0.0, 1e-6)
+
+
+def write_ring_dat(path, t, v_ring, v_ctrl, i_ring):
+    """A ring run's wrdata file (time and value pairs: en, vring, vctrl, i(vam))."""
+    cols = [t, np.ones_like(t), t, v_ring, t, v_ctrl, t, i_ring]
+    np.savetxt(path, np.column_stack(cols), fmt="%.10e")
+
+
+def follower_record(run):
+    """vctrl = 0.3 V + the tones; vring = vctrl through a one-pole follower at 300 MHz (each
+    tone's amplitude and phase), over the run's times on its grid, the grid's times written
+    to 11 digits as ngspice writes them."""
+    from benches import reg
+    tm = reg.run_timing(run)
+    t = np.arange(0, tm["T_W1"] + tm["STEP"] / 2, tm["STEP"])
+    vc = np.full_like(t, 0.3)
+    vr = np.full_like(t, 0.3)
+    for f in np.array(TONES_MHZ) * 1e6:
+        h = 1 / (1 + 1j * f / 300e6)
+        vc += 1e-3 * np.cos(2 * math.pi * f * t)
+        vr += 1e-3 * abs(h) * np.cos(2 * math.pi * f * t + np.angle(h))
+    return t, vr, vc, 1e-3 * (vr - 0.2)
+
+
+def test_bench_run_and_default_run_read_the_same_figures(tmp_path):
+    # the bench's own ring run (BENCH_RUN) and the default one (the other benches' runs)
+    # read the same figures from the same record, each in its own window
+    from benches import reg
+    for run in (None, reg.BENCH_RUN):
+        t, vr, vc, ir = follower_record(run)
+        write_ring_dat(tmp_path / "ring.dat", t, vr, vc, ir)
+        r = reg.ring_figures(tmp_path / "ring.dat", "x", 0.3, 0, run=run)
+        assert r["bw"] == pytest.approx(300e6, rel=0.03)
+        assert abs(r["track"]) < 1e-6
+
+
+def test_run_timing_follows_the_module_at_the_call_and_refuses_unknown_keys(monkeypatch):
+    from benches import reg
+    monkeypatch.setattr(reg, "T_W0", 15e-9)                      # as the model bench's REG_SHORT
+    monkeypatch.setattr(reg, "T_W1", 27.5e-9)
+    tm = reg.run_timing()
+    assert (tm["T_W0"], tm["T_W1"], tm["STEP"], tm["en_at_op"]) == (15e-9, 27.5e-9, 5e-12, False)
+    assert reg.run_timing(reg.BENCH_RUN)["T_W1"] == reg.BENCH_RUN["T_W1"]
+    with pytest.raises(BenchError):
+        reg.run_timing({"T_W2": 1e-9})
+
+
+def test_window_is_whole_periods_on_the_grid():
+    # every run's window is whole periods of every tone and a whole number of steps
+    from benches import reg
+    for run in (None, reg.BENCH_RUN):
+        tm = reg.run_timing(run)
+        span = tm["T_W1"] - tm["T_W0"]
+        n = span / tm["STEP"]
+        assert abs(n - round(n)) < 1e-6
+        for f in np.array(TONES_MHZ) * 1e6:
+            assert abs(span * f - round(span * f)) < 1e-6
+        # the window opens after the last tone has started, and inside the run
+        assert tm["T_W0"] > tm["T_TONE"] + reg.T_STAGGER
+
+
+def test_default_ring_deck_is_unchanged_by_the_bench_run():
+    # the other benches' deck: en rising at T_EN, no operating-point start
+    from benches import reg
+    c = {"corner": "tt", "header": "h.spice", "netlist": "n.spice"}
+    d = reg.ring_deck(c, 0.3, 0)
+    b = reg.ring_deck(c, 0.3, 0, run=reg.BENCH_RUN)
+    assert "Ven_src en_src 0 PWL(" in d and "Ven_src en_src 0 {1*vdd}" in b
+    assert "tran %g %g 0 %g" % (reg.STEP, reg.T_W1, reg.STEP) in d
