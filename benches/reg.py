@@ -26,7 +26,7 @@ With MULVANE_REG_EXTRA=1 (make reg-extra; no row reads these) it goes on to:
                          (102.5 pF * cfac): the filter (lpf) is a cell of this bench
   vmid_settle_plain_ns   the same into a plain 102.5 pF * cfac on vmid: the vmid block's share
   vmid_off_na            vmid's supply current with preset = 0
-With MULVANE_STEPS=1 it prints instead the step proof (steps_proof()).
+With MULVANE_STEPS=1 it prints instead the proof of its shortened ring runs (steps_proof()).
 
 Method (doc/notes/reg-method.md). The ring's supply current is a train of edge pulses, not a
 DC load, so the regulator is measured in transient with the ring running: fourteen small tones
@@ -41,7 +41,7 @@ bandwidth sits 1 to 6 MHz off (doc/notes/reg-cpu.md).
 
 This bench's own ring runs (BENCH_RUN, doc/notes/reg-cpu.md): en high from the operating
 point, the ring released at 1 ns, the tones from 1 ns, the window 12 to 37 ns, gear at a 5 ps
-largest step with chgtol 3e-16. The other benches' calls of ring_run keep the module's times
+largest step with chgtol 1e-16 as before. The other benches' calls of ring_run keep the module's times
 (T_RING ... T_W1, STEP, RING_OPTIONS), cut or not by the model bench's REG_SHORT.
 """
 import math
@@ -82,15 +82,13 @@ RING_OPTIONS = "method=gear chgtol=1e-16"    # doc/notes/reg-trap-timestep.md
 # (as 24 ns after its wake in the default run: the same figures, doc/notes/reg-cpu.md); the
 # ring is released at 1 ns with the tones (the last starts by 4 ns), and the 25 ns window opens
 # at 12 ns, 8 ns after the last tone's start: at slow (0.30 V, band 0) the figures move by
-# 0.05 MHz and 0.02 deg for windows opening at 12 to 20 ns. 37 ns a run instead of 65.
-# chgtol 3e-16 (1e-16 before): fewer, longer steps under the same 5 ps cap; 1e-15 stopped on
-# "timestep too small" at fast at the ring's release (MULVANE_STEPS=1 proves the cut).
-BENCH_RUN = {"en_at_op": True, "T_RING": 1e-9, "T_TONE": 1e-9, "T_W0": 12e-9, "T_W1": 37e-9,
-             "STEP": 5e-12, "OPTIONS": "method=gear chgtol=3e-16"}
-# the step proof (MULVANE_STEPS=1): these ring runs at BENCH_RUN and at the options before the
-# cut; (0.30 V, band 7) sets the bandwidth row at tt, (0.50 V, band 0) runs the fastest ring
-STEPS_RUNS = ((0.30, 7), (0.50, 0))
-STEPS_OLD = {"OPTIONS": RING_OPTIONS, "STEP": STEP}
+# 0.05 MHz and 0.02 deg for windows opening at 12 to 20 ns. 37 ns a run instead of 65, at the
+# same 5 ps largest step and options (RING_OPTIONS): chgtol 3e-16 moved the 0.50 V run's
+# bandwidth by 5.5 MHz at tt, and 1e-15 stopped on "timestep too small" at fast.
+BENCH_RUN = {"en_at_op": True, "T_RING": 1e-9, "T_TONE": 1e-9, "T_W0": 12e-9, "T_W1": 37e-9}
+# the proof (MULVANE_STEPS=1): this ring run (it sets the bandwidth row at tt) at BENCH_RUN and
+# as the default run (65 ns, en rising at 1 ns, ring held to 25 ns), both at the 5 ps step
+STEPS_RUN = (0.30, 7)
 
 
 class BenchError(RuntimeError):
@@ -473,19 +471,18 @@ echo mulvane_run_complete
 
 
 def steps_proof(c, folder):
-    """MULVANE_STEPS=1: the step proof instead of the rows. Each of STEPS_RUNS at BENCH_RUN
-    (new) and at BENCH_RUN with the step and options before the cut (STEPS_OLD, old); prints
-    steps_<figure>_<run>_new / _old and the steps (ps) and chgtol of each."""
-    for level, band in STEPS_RUNS:
-        tag = "v%03d_b%d" % (round(level * 1000), band)
-        for which, run in (("new", BENCH_RUN), ("old", dict(BENCH_RUN, **STEPS_OLD))):
-            r = ring_run(c, level, band, folder / ("steps_" + which), run=run)
-            spice.emit("steps_bw_mhz_%s_%s" % (tag, which), r["bw"] / 1e6)
-            spice.emit("steps_pm_deg_%s_%s" % (tag, which), r["pm"])
-            spice.emit("steps_track_err_mv_%s_%s" % (tag, which), abs(r["track"]) * 1e3)
-            spice.emit("steps_ring_%s_%s_ps" % (tag, which), run["STEP"] * 1e12)
-            spice.emit("steps_ring_%s_%s_chgtol" % (tag, which),
-                       float(run["OPTIONS"].split("chgtol=")[1].split()[0]))
+    """MULVANE_STEPS=1: the proof instead of the rows. STEPS_RUN's ring run as this bench runs it
+    (BENCH_RUN: from the operating point, 37 ns; new) and as the default run (65 ns; old), at
+    the same step and options; prints steps_<figure>_new / _old and steps_ring_new_ps / _old_ps."""
+    level, band = STEPS_RUN
+    for which, run in (("new", BENCH_RUN), ("old", None)):
+        r = ring_run(c, level, band, folder / ("steps_" + which), run=run)
+        tm = run_timing(run)
+        spice.emit("steps_bw_mhz_" + which, r["bw"] / 1e6)
+        spice.emit("steps_pm_deg_" + which, r["pm"])
+        spice.emit("steps_track_err_mv_" + which, abs(r["track"]) * 1e3)
+        spice.emit("steps_ring_%s_ps" % which, tm["STEP"] * 1e12)
+        spice.emit("steps_ring_%s_stop_ns" % which, tm["T_W1"] * 1e9)
     spice.emit_cpu()
 
 
