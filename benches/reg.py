@@ -40,7 +40,7 @@ of that linear deck is no stand-in for the transient: it needs the transient's l
 bandwidth sits 1 to 6 MHz off (doc/notes/reg-cpu.md).
 
 This bench's own ring runs (BENCH_RUN, doc/notes/reg-cpu.md): en high from the operating
-point, the ring released at 1 ns, the tones from 1 ns, the window 12 to 37 ns, gear at a 5 ps
+point, the ring released at 1 ns, the tones from 3 ns, the window 16 to 41 ns, gear at a 5 ps
 largest step with chgtol 1e-16 as before. The other benches' calls of ring_run keep the module's times
 (T_RING ... T_W1, STEP, RING_OPTIONS), cut or not by the model bench's REG_SHORT.
 """
@@ -79,13 +79,15 @@ RING_OPTIONS = "method=gear chgtol=1e-16"    # doc/notes/reg-trap-timestep.md
 # The times above are the ring runs' defaults (the model, loop and ripple benches call ring_run
 # with them, some cut by the model bench's REG_SHORT). This bench's own ring runs (BENCH_RUN)
 # start with en high at the operating point, the regulator already settled on the held ring
-# (as 24 ns after its wake in the default run: the same figures, doc/notes/reg-cpu.md); the
-# ring is released at 1 ns with the tones (the last starts by 4 ns), and the 25 ns window opens
-# at 12 ns, 8 ns after the last tone's start: at slow (0.30 V, band 0) the figures move by
-# 0.05 MHz and 0.02 deg for windows opening at 12 to 20 ns. 37 ns a run instead of 65, at the
-# same 5 ps largest step and options (RING_OPTIONS): chgtol 3e-16 moved the 0.50 V run's
+# as it is 24 ns after its wake in the default run; the ring's release, the tones and the
+# window then come 24 ns earlier than in the default run, each at the same time after the
+# release and with the same phases: 41 ns a run instead of 65 (doc/notes/reg-cpu.md). The
+# phases are kept because at fast the bandwidth read moves by up to 8 MHz with the window's
+# place against them (609 to 621 MHz at 0.30 V band 0); settled: at slow (0.30 V, band 0) the
+# figures move by 0.05 MHz and 0.02 deg for windows opening 11 to 19 ns after the release.
+# Same 5 ps largest step and options (RING_OPTIONS): chgtol 3e-16 moved the 0.50 V run's
 # bandwidth by 5.5 MHz at tt, and 1e-15 stopped on "timestep too small" at fast.
-BENCH_RUN = {"en_at_op": True, "T_RING": 1e-9, "T_TONE": 1e-9, "T_W0": 12e-9, "T_W1": 37e-9}
+BENCH_RUN = {"en_at_op": True, "T_RING": 1e-9, "T_TONE": 3e-9, "T_W0": 16e-9, "T_W1": 41e-9}
 # the proof (MULVANE_STEPS=1): this ring run (it sets the bandwidth row at tt) at BENCH_RUN and
 # as the default run (65 ns, en rising at 1 ns, ring held to 25 ns), both at the 5 ps step
 STEPS_RUN = (0.30, 7)
@@ -472,7 +474,7 @@ echo mulvane_run_complete
 
 def steps_proof(c, folder):
     """MULVANE_STEPS=1: the proof instead of the rows. STEPS_RUN's ring run as this bench runs it
-    (BENCH_RUN: from the operating point, 37 ns; new) and as the default run (65 ns; old), at
+    (BENCH_RUN: from the operating point, 41 ns; new) and as the default run (65 ns; old), at
     the same step and options; prints steps_<figure>_new / _old and steps_ring_new_ps / _old_ps."""
     level, band = STEPS_RUN
     for which, run in (("new", BENCH_RUN), ("old", None)):
