@@ -25,6 +25,9 @@
 #   make pump-all  the pump bench's decks that no row reads (the whole-window ramps: Icp·R,
 #                  mismatch, the top of vctrl; standby leak and droop; the wake's settling), at
 #                  tt, slow and fast, for the datasheet (MULVANE_PUMP_ALL=1), in build/pump_all
+#   make reg-extra the regulator bench's figures that no row reads (bias currents, the wake,
+#                  .noise with its .ac cross-check, vmid) at tt, slow and fast
+#                  (MULVANE_REG_EXTRA=1), in build/reg_extra
 #   make rows NORMAL=.../spec/values.csv NORMAL_RUN="..." WIRE2_RUN="..."
 #                  the datasheet's table of rows (doc/rows.py) from a whole run and the sweep
 # Both main commands install the Python packages they import (requirements.txt) first.
@@ -34,7 +37,7 @@ CORNER ?= tt
 PYTHON ?= python3
 SETUP = build/.setup-done
 
-.PHONY: all loop test signoff sim logic flow setup clean wire2 rows crossings steps pump-all
+.PHONY: all loop test signoff sim logic flow setup clean wire2 rows crossings steps pump-all reg-extra
 # each block's shortest bench: ring (and regulator) -> ring, regulator and bias -> reg, detector,
 # pump and filter -> pump, buffer -> buffer, dividers -> divider, vmid and the preset -> preset;
 # and the model bench, for the loop's rows where the crossings move the lock against vmid (at
@@ -61,7 +64,7 @@ WIRE2_SLOW_BENCHES = model
 WIRE2_VALUES = build/wire2/spec/values.csv build/wire2_tt/spec/values.csv \
   build/wire2_slow/spec/values.csv
 # the benches whose time steps were cut, each with its MULVANE_STEPS=1 proof
-STEP_BENCHES =
+STEP_BENCHES = wake startup loop model reg ripple pump match
 STEPS_JOBS ?= 4
 all: loop
 
@@ -92,7 +95,7 @@ flow: $(SETUP)
 
 wire2: $(SETUP)
 	mkdir -p build
-	MULVANE_PUMP_ALL=1 signoff sim $(CONFIG) $(WIRE2_BENCHES) --corner tt,slow,fast --at cwire=$(WIRE2_CWIRE) \
+	MULVANE_PUMP_ALL=1 MULVANE_REG_EXTRA=1 signoff sim $(CONFIG) $(WIRE2_BENCHES) --corner tt,slow,fast --at cwire=$(WIRE2_CWIRE) \
 	  -j $(WIRE2_JOBS) --out build/wire2 > build/wire2.log 2>&1; rc=$$?; \
 	  grep '^row' build/wire2.log; echo "wire2: signoff exit $$rc (1 when a row misses)"
 	signoff sim $(CONFIG) $(WIRE2_TT_BENCHES) --corner tt --at cwire=$(WIRE2_CWIRE) \
@@ -106,7 +109,7 @@ crossings: $(addprefix cross_,$(CROSSINGS))
 
 cross_%: $(SETUP)
 	mkdir -p build/cross
-	MULVANE_PUMP_ALL=1 signoff sim $(CONFIG) $(CROSS_BENCHES) $($*_EXTRA) $($*_AT) -j $(CROSS_JOBS) --out build/cross/$* \
+	MULVANE_PUMP_ALL=1 MULVANE_REG_EXTRA=1 signoff sim $(CONFIG) $(CROSS_BENCHES) $($*_EXTRA) $($*_AT) -j $(CROSS_JOBS) --out build/cross/$* \
 	  > build/cross/$*.log 2>&1; echo "crossing $*: exit $$?"
 
 # a bench in its proof mode prints no row's figure, so signoff sim exits non-zero: its exit is not
@@ -121,6 +124,11 @@ steps: $(SETUP)
 
 pump-all: $(SETUP)
 	MULVANE_PUMP_ALL=1 signoff sim $(CONFIG) pump --corner tt,slow,fast -j 3 --out build/pump_all
+
+reg-extra: $(SETUP)
+	for c in tt slow fast; do \
+	  MULVANE_REG_EXTRA=1 signoff sim $(CONFIG) reg --corner $$c --out build/reg_extra/$$c || exit 1; \
+	done
 
 rows:
 	$(PYTHON) doc/rows.py $(NORMAL) $(WIRE2_VALUES) --normal-run "$(NORMAL_RUN)" --wire2-run "$(WIRE2_RUN)"
