@@ -74,6 +74,10 @@ STEPS_FF = (1e-12,)      # the second run's largest step with fast devices: at 2
                          # ("timestep too small") in 5 of the 7 fast runs seen (the two with the
                          # wire doubled ran through), once in both orders, and 1 ps ran through in
                          # both runs of it that went to their end (doc/notes/startup-fast-timestep.md)
+RUN_OPT = wake.OPT_EDGE  # run 2 at chgtol 1e-16, as the wake bench's edge runs: at 1e-17 (OPT_TOP,
+                         # before) trap rejected 468 of 8913 time points over 8 ns at fast, at 1e-16
+                         # none (doc/notes/startup-cpu.md)
+RUN_OPT_OLD = wake.OPT_TOP   # run 2's options before, for the proof (MULVANE_STEPS=1)
 NFB = 3                  # fb periods counted after the release
 F_LOW = {"tt": 3.8e9, "ss": 3.15e9, "ff": 4.7e9}   # run 2 is sized for a ring this fast or
                          # faster in band 4 at vmid: 10 % under the ring's 4.23 / 3.55 / 5.21 GHz
@@ -82,6 +86,7 @@ F_LOW = {"tt": 3.8e9, "ss": 3.15e9, "ff": 4.7e9}   # run 2 is sized for a ring t
 F_LOW_OTHER = 3.0e9      # a process not in F_LOW
 RING_MARGIN = 4          # ring periods past the NFB + 1 fb edges' N (NFB + 1): div2's synchroniser
                          # takes half a period, the dividers' delay a fraction of one
+PROOF_AFTER = 5e-9       # the proof's runs stop this long after the ring's release
 PROBES = ("ring_en", "div_run", "fb", "outp", "xpll.p0", "xpll.vring", "xpll.vctrl",
           "xpll.vmid")
 FB_TOL = 1.0             # per cent
@@ -109,13 +114,15 @@ def f_low(c):
     return F_LOW.get(c.get("process"), F_LOW_OTHER)
 
 
-def run(c, folder, name, tstop, step1=STEP_PRESET):
-    """The two runs to TSTOP (held run at a largest step STEP1): the columns of PROBES."""
+def run(c, folder, name, tstop, step1=STEP_PRESET, run_options=RUN_OPT):
+    """The two runs to TSTOP (held run at a largest step STEP1, run 2 with the .option text
+    RUN_OPTIONS): the columns of PROBES."""
     steps = controls()
     return wake.two_runs(
         c, folder, name, lambda sh: wake.shifted(steps, sh), T_SPLIT, tstop, PROBES,
         uic=True, step1=step1, ref_held=True, rshunt=wake.WAKE_RSHUNT,
-        steps=STEPS_FF if c.get("process") == "ff" else wake.WAKE_STEPS)
+        steps=STEPS_FF if c.get("process") == "ff" else wake.WAKE_STEPS,
+        run_options=run_options)
 
 
 def release(c, t, ren):
@@ -172,16 +179,35 @@ def figures(c, cols):
 
 
 def steps_proof(c, folder):
-    """MULVANE_STEPS=1: the held run at STEP_PRESET and at STEP_PRESET_OLD, each followed by
-    run 2 up to just past the ring's release: vctrl less vmid, vmid and vring there."""
-    tstop = wake.ctrl_at(RING_EDGE) + 0.5e-9
-    for tag, step in (("new", STEP_PRESET), ("old", STEP_PRESET_OLD)):
-        t, ren, _, _, _, _, vring, vctrl, vmid = run(c, folder, "steps_" + tag, tstop, step)
-        i = np.searchsorted(t, release(c, t, ren))
+    """MULVANE_STEPS=1: the held run at STEP_PRESET and run 2 with RUN_OPT (new), and the held
+    run at STEP_PRESET_OLD and run 2 with RUN_OPT_OLD (old), each to PROOF_AFTER past the
+    ring's release: vctrl less vmid, vmid and vring at the release, the ring's start time and
+    its frequency over its last cycles."""
+    tstop = wake.ctrl_at(RING_EDGE) + PROOF_AFTER
+    for tag, step, opts in (("new", STEP_PRESET, RUN_OPT), ("old", STEP_PRESET_OLD,
+                                                             RUN_OPT_OLD)):
+        t, ren, _, _, outp, p0, vring, vctrl, vmid = run(c, folder, "steps_" + tag, tstop,
+                                                         step, opts)
+        t_ren = release(c, t, ren)
+        i = np.searchsorted(t, t_ren)
+        vr = float(np.mean(vring[t > t_ren]))
+        end = wake.full_swing_end(t, p0, t_ren, wake.CYCLES, vr)
+        if end is None:
+            raise vco.BenchError("steps proof: no %d full-swing cycles in the %s run"
+                                 % (wake.CYCLES, tag))
+        e = measure.edges(t, outp, c["vdd"] / 2, True)
+        e = e[e > end]
+        if len(e) < 2:
+            raise vco.BenchError("steps proof: outp has no cycles after the start")
         spice.emit("steps_startup_held_%s_ps" % tag, step * 1e12, "%g")
+        spice.emit("steps_startup_chgtol_%s" % tag, float(opts.split("chgtol=")[1].split()[0]),
+                   "%g")
         spice.emit("steps_vctrl_err_mv_%s" % tag, (vctrl[i] - vmid[i]) * 1e3)
         spice.emit("steps_vmid_v_%s" % tag, vmid[i])
         spice.emit("steps_vring_v_%s" % tag, vring[i])
+        spice.emit("steps_start_ns_%s" % tag, (end - t_ren) * 1e9)
+        spice.emit("steps_outp_last_edge_ns_%s" % tag, e[-1] * 1e9)
+        spice.emit("steps_f_ring_ghz_%s" % tag, (len(e) - 1) / (e[-1] - e[0]) / 1e9)
     spice.emit_cpu()
 
 

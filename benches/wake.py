@@ -237,6 +237,11 @@ OPT_UIC = "method=trap reltol=1e-4 chgtol=1e-17 itl1=500"
 # a static node of the reference driver's first kit inverter; from an operating point it would
 # lose the operating point, so runs from one keep the default (doc/notes/startup-timestep.md)
 OPT_TOP = "method=trap chgtol=1e-17 itl1=500"
+# The edge runs (wake, and the start-up bench's run after the release) at chgtol 1e-16: with
+# the ring running, 1e-17 rejected some 5 % of the time points (468 rejected against 8445
+# accepted over 8 ns of the start-up run at fast, 1 ps), 1e-16 none, the step at its largest
+# throughout; the ring's edges moved 0.3 ps over those 36 cycles (doc/notes/wake-cpu.md)
+OPT_EDGE = "method=trap chgtol=1e-16 itl1=500"
 # The held run once more in gear when trap stops in it: at fast (-40 C) trap stopped at 6.7 ns
 # of the parked top deck's held run ("timestep too small", trouble at the reference driver's
 # first inverter output ref_b, static with ref low), while the regulator woke, as the loop
@@ -290,7 +295,7 @@ def parse_raw(path):
 
 def two_runs(c, folder, name, waves_of, t_split, tstop, probes, alters="", ics=None,
              uic=False, step1=100e-12, ref_held=False, rshunt=None, steps=(TOP_STEP,),
-             held_options=None):
+             held_options=None, run_options=None):
     """Run the top deck to T_SPLIT at a largest step STEP1 (from the operating point with ICS,
     or from every node at 0 V with UIC), then from every node voltage at its end, with every
     source shifted by T_SPLIT, to TSTOP at the largest step STEPS[0] (and, if ngspice stops
@@ -300,7 +305,8 @@ def two_runs(c, folder, name, waves_of, t_split, tstop, probes, alters="", ics=N
     REF_HELD keeps ref low through the first run (it reaches only the detector: for a first
     run with the detector in reset). RSHUNT: a shunt on every node in both runs (None: none).
     HELD_OPTIONS: the held run's .option texts, each tried when the one before stopped with
-    "timestep too small" (default: trap, then gear)."""
+    "timestep too small" (default: trap, then gear). RUN_OPTIONS: the second run's .option
+    text (default OPT_TOP)."""
     ph = (t_split - T0) % TREF
     if t_split <= T0 or not (TREF / 2 + 2 * drive.EDGE < ph < TREF - 0.1e-9):
         raise vco.BenchError("%s: split at %g s is not in a low half of ref" % (name, t_split))
@@ -340,7 +346,7 @@ def two_runs(c, folder, name, waves_of, t_split, tstop, probes, alters="", ics=N
         try:
             spice.run(top_deck(c, waves_of(t_split), tstop - t_split, step=step, probes=probes,
                                ics=ics2, alters=alters, rshunt=rshunt,
-                               ref_delay=T0 + k_next * TREF - t_split),
+                               ref_delay=T0 + k_next * TREF - t_split, options=run_options),
                       sub2, name)
             break
         except spice.SpiceError:
@@ -686,8 +692,10 @@ def wake_waves(band):
     return waves, k
 
 
-def wake_case(c, folder, band, vctrl, seed):
-    name = "top_s%d" % seed
+def wake_case(c, folder, band, vctrl, seed, run_options=OPT_EDGE, name=None):
+    """One case of part 2 (SEED 0: nominal) at control voltage VCTRL in BAND, the edge run
+    with RUN_OPTIONS (the steps proof runs it at OPT_TOP too): its figures as a dict."""
+    name = name or "top_s%d" % seed
     steps, k = wake_waves(band)
     tstop = edge_time(k + 1 + NFB) + 0.6e-9
     t_split = edge_time(k - BUF_LEAD) - 0.5e-9
@@ -701,7 +709,8 @@ def wake_case(c, folder, band, vctrl, seed):
     t, ref, fb, rel, dclk, ren, vring, vc, p0, rstc = two_runs(
         c, folder, name, lambda sh: shifted(steps, sh), t_split, tstop, probes, alters=alters,
         ics={"xpll.vctrl": vctrl, "xpll.xlpf.c1": vctrl}, rshunt=WAKE_RSHUNT,
-        steps=WAKE_STEPS, ref_held=True, held_options=(OPT_HELD_GEAR,))
+        steps=WAKE_STEPS, ref_held=True, held_options=(OPT_HELD_GEAR,),
+        run_options=run_options)
     half = c["vdd"] / 2
     r_ref = measure.edges(t, ref, half, True)
     t_rel = measure.edges(t, rel, half, True)
@@ -835,10 +844,15 @@ def worker_count():
     return n
 
 
+PROOF_BAND = 4            # the steps proof's phase-aligned wake: band 4 at vmid, no search
+
+
 def steps_proof(c, folder):
     """MULVANE_STEPS=1: the latched-wake case of band 0, nominal (the slowest wake), in the two
     runs (held run at LATCH_HELD_STEP in gear) and as the one run from 0 V at the vco deck's
-    step that the two runs replace; prints each figure of both as steps_ lines."""
+    step that the two runs replace; then the phase-aligned wake, nominal, in PROOF_BAND at
+    vmid (no lock point search), its edge run at OPT_EDGE (new) and at OPT_TOP (old); prints
+    each figure of both as steps_ lines."""
     new = case(c, folder, 0, 0)
     old = case(c, folder, 0, 0, one_run=True)
     for tag, tw in (("new", new), ("old", old)):
@@ -847,6 +861,17 @@ def steps_proof(c, folder):
         spice.emit("steps_wake_time_ns_%s" % tag, tw * 1e9)
     spice.emit("steps_latch_held_new_ps", LATCH_HELD_STEP * 1e12)
     spice.emit("steps_latch_held_old_ps", vco.STEP * 1e12)
+    vmid = vmid_of(c, folder)
+    for tag, opts in (("new", OPT_EDGE), ("old", OPT_TOP)):
+        r = wake_case(c, folder, PROOF_BAND, vmid, 0, run_options=opts,
+                      name="top_proof_%s" % tag)
+        spice.emit("steps_wake_edge_chgtol_%s" % tag,
+                   float(opts.split("chgtol=")[1].split()[0]), "%g")
+        spice.emit("steps_wake_edge_%s_ps" % tag, TOP_STEP * 1e12)
+        spice.emit("steps_wake_offset_ps_%s" % tag, r["offset"] * 1e12)
+        spice.emit("steps_wake_release_margin_ps_%s" % tag, r["m_rise"] * 1e12)
+        spice.emit("steps_wake_sample_margin_ps_%s" % tag, r["m_sample"] * 1e12)
+        spice.emit("steps_wake_count_errors_%s" % tag, r["errors"], "%d")
 
 
 def main():

@@ -223,3 +223,40 @@ def test_latch_from_deck_starts_from_the_state_and_hands_it_on(tmp_path):
     plain = wake.latch_from_deck(corner_stub(tmp_path), 0, "", state, 3e-9, 1, probes)
     assert "tran 5e-12 3e-09 0 5e-12" in plain.splitlines()
     assert "write end.raw" not in plain
+
+
+def fake_runs(monkeypatch, probes):
+    """spice.run stood in for: each deck's text kept, end.raw and wave.dat written."""
+    from benches import wake
+    decks = []
+    raw = ("Title: x\nPlotname: t\nFlags: real\nNo. Variables: 4\nNo. Points: 1\n"
+           "Variables:\n\t0\ttime\ttime\n\t1\txpll.vctrl\tvoltage\n\t2\txpll.vring\tvoltage\n"
+           "\t3\txpll.p0\tvoltage\nValues:\n 0\t1e-09\n\t0.40\n\t0.41\n\t0.0\n")
+
+    def run(text, folder, name, *args, **kwargs):
+        decks.append(text)
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "end.raw").write_text(raw)
+        tstop = float([l for l in text.splitlines() if l.startswith("tran ")][0].split()[2])
+        (folder / "wave.dat").write_text("".join(
+            " ".join("%g %g" % (t, 0.0) for _ in probes) + "\n" for t in (0.0, tstop)))
+        return {}
+
+    monkeypatch.setattr(wake.spice, "run", run)
+    return decks
+
+
+def test_two_runs_gives_the_second_run_its_own_options(monkeypatch, tmp_path):
+    from benches import wake
+    probes = ("ref", "fb")
+    decks = fake_runs(monkeypatch, probes)
+    waves = wake.band_waves(4)
+    waves.update({n: 0 for n in wake.CONTROLS if n not in waves})
+    t_split = wake.edge_time(2) - 0.5e-9
+    args = (corner_stub(tmp_path), tmp_path / "a", "x", lambda sh: waves, t_split,
+            t_split + 1e-9, probes)
+    wake.two_runs(*args)
+    wake.two_runs(*args[:1] + (tmp_path / "b",) + args[2:], run_options=wake.OPT_EDGE)
+    opts = [[l for l in d.splitlines() if l.startswith(".option ")] for d in decks]
+    # held run, then the second run: OPT_TOP by default, RUN_OPTIONS when given
+    assert opts == [[".option %s" % wake.OPT_TOP]] * 3 + [[".option %s" % wake.OPT_EDGE]]
