@@ -19,17 +19,20 @@ oscillates, is cheap:
      edges would set the step (about 4 s of CPU a cycle). Only the last 0.1 ns is kept, and
      every node voltage at its end is written out;
   2. from those node voltages (.ic on every node, operating point with them held), with every
-     source shifted by T_SPLIT and ref running from edge 252, at the top deck's largest step
+     source shifted by T_SPLIT and ref running from edge 252, with chgtol 1e-16 (RUN_OPT, the
+     wake bench's edge runs' options), at the top deck's largest step
      (2 ps, once more at 1 ps if ngspice stops with "timestep too small", as the wake bench
      does; with fast devices 1 ps from the start, the step that holds there), to the time of
      N (NFB + 1) + RING_MARGIN periods after the dividers' release of a ring at F_LOW, 10 %
      under the corner's ring (stop_time): fb's first NFB + 1 edges fall inside it. When fb has
      fewer and the run was shorter than that time at the ring's own frequency (from its 10th
      full-swing cycle to the dividers' release), both runs go again, sized for that ring.
-  MULVANE_STEPS=1 runs instead the proof of the held run's step: both runs to just past the
-  ring's release, with the held run at STEP_PRESET and at STEP_PRESET_OLD (100 ps), printing
-  steps_vctrl_err_mv_new / _old, steps_vmid_v_*, steps_vring_v_* and
-  steps_startup_held_new_ps / _old_ps.
+  MULVANE_STEPS=1 runs instead the proof of the held run's step and run 2's chgtol: both runs
+  to PROOF_AFTER (5 ns) past the ring's release, new (held run at STEP_PRESET, run 2 with
+  RUN_OPT) and old (STEP_PRESET_OLD, 100 ps; chgtol 1e-17), printing steps_vctrl_err_mv_new /
+  _old, steps_vmid_v_*, steps_vring_v_*, steps_start_ns_*, steps_outp_last_edge_ps_* (the
+  ring's last edge after the release), steps_f_ring_ghz_*, steps_startup_held_*_ps and
+  steps_startup_chgtol_*.
   Both runs carry the wake bench's shunt on every node (WAKE_RSHUNT, 100 pA/V), as the wake
   bench's runs of the same deck do; vctrl is held by the preset, so the shunt moves it by far
   less than the row. The stops at fast are numerical: they come and go with the order of the
@@ -206,7 +209,7 @@ def steps_proof(c, folder):
         spice.emit("steps_vmid_v_%s" % tag, vmid[i])
         spice.emit("steps_vring_v_%s" % tag, vring[i])
         spice.emit("steps_start_ns_%s" % tag, (end - t_ren) * 1e9)
-        spice.emit("steps_outp_last_edge_ns_%s" % tag, e[-1] * 1e9)
+        spice.emit("steps_outp_last_edge_ps_%s" % tag, (e[-1] - t_ren) * 1e12)
         spice.emit("steps_f_ring_ghz_%s" % tag, (len(e) - 1) / (e[-1] - e[0]) / 1e9)
     spice.emit_cpu()
 

@@ -5,7 +5,7 @@ Run from the repo root (env PYTHONPATH=. python3 benches/wake.py) by signoff at 
 lock point and the standby point come first, one deck at a time; then the three cases of part 2
 and the cases of part 1 run WORKERS simulators at once (one thread each; MULVANE_WAKE_WORKERS
 sets another count). With MULVANE_STEPS=1 the bench runs, instead of its rows, the proof of its
-step choice (steps_proof()).
+step and tolerance choices (steps_proof(): the latched wakes' held step, the edge run's chgtol).
 
 1. Latched wakes (row wake_unlatched). Each case is a deck of benches/vco.py started with
    every node at 0 V (`uic`) and every enable low; the bias and the regulator are enabled at
@@ -27,7 +27,8 @@ step choice (steps_proof()).
    it will on the chip. The deck starts in standby (operating point: bias and regulator off,
    ring held, buffers parked, dividers and detector held, pump off, preset off, band held),
    and runs in two_runs(): the held run to 0.5 ns before ring_en with ref held low (it reaches
-   only the detector, held in reset until edge k), then the edges at TOP_STEP. A
+   only the detector, held in reset until edge k), then the edges at TOP_STEP with chgtol
+   1e-16 (OPT_EDGE; the steps proof runs them at 1e-17 as well). A
    250 MHz reference through kit inverters clocks the sequence; every control is a source
    edge CTRL_LAG after the reference's source edge, through kit inverters (benches/drive.py),
    as the logic's flip-flops drive them: reg_en = 1 at edge w; ring_en = buf_en = 1 at edge
@@ -240,7 +241,9 @@ OPT_TOP = "method=trap chgtol=1e-17 itl1=500"
 # The edge runs (wake, and the start-up bench's run after the release) at chgtol 1e-16: with
 # the ring running, 1e-17 rejected some 5 % of the time points (468 rejected against 8445
 # accepted over 8 ns of the start-up run at fast, 1 ps), 1e-16 none, the step at its largest
-# throughout; the ring's edges moved 0.3 ps over those 36 cycles (doc/notes/wake-cpu.md)
+# throughout; the ring's edges moved 0.3 ps over those 36 cycles. The wake's edge runs at tt:
+# 14,710 time points against 16,054 to 16,537, each case's first fb offset +2.8 to +3.4 ps,
+# the spread +0.2 ps (doc/notes/wake-cpu.md)
 OPT_EDGE = "method=trap chgtol=1e-16 itl1=500"
 # The held run once more in gear when trap stops in it: at fast (-40 C) trap stopped at 6.7 ns
 # of the parked top deck's held run ("timestep too small", trouble at the reference driver's

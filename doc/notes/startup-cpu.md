@@ -51,3 +51,34 @@ to twice the row's 900 ns still shows its figure. The planted bypass slip
 Proof of the held run's step (`MULVANE_STEPS=1 signoff sim signoff/mulvane.toml startup
 --corner tt` on 1019cce, 136 s): vctrl less vmid at the ring's release 0.00072746 mV at 500 ps,
 0.00072745 mV at 100 ps; vmid 0.429807 V and vring 0.439028 V at both.
+
+## Second round: run 2 at chgtol 1e-16
+
+Run 2 now takes its options from two_runs' run_options: chgtol 1e-16 (wake.OPT_EDGE; 1e-17
+before). Over 8 ns of run 2 at fast (1 ps) 1e-17 had 468 rejected and 8,445 accepted time
+points, 1e-16 none rejected and 8,038, the ring's edges 0.3 ps apart after 36 cycles (scratch
+copies, first round). Whole run 2 (`signoff sim signoff/mulvane.toml startup --corner C` on
+7f0d8c1, one core each, beside one other run):
+
+| corner | points before (v3 runs) | points after | cpu_s before | cpu_s after |
+|---|---|---|---|---|
+| tt | 19,350 | 17,711 | 270.1 | 255.1 |
+| slow | 20,312 | 19,468 | 312.8 | 239.1 |
+| fast | 33,460 | 31,664 (1 ps, no stop) | 429.7 | 445.1 |
+
+939 s over the three corners (1013 s before); the budget of 800 s is not met. The points
+fell 4 to 8 %; the CPU moved with the machine's load as much (fast: more CPU on fewer points).
+Figures after (tt / slow / fast): vctrl_err_mv 0.00075662 / -0.0027933 / 0.0015518 (before
+0.000727 / -0.002801 / 0.001545: run 2 starts 1 ns before ring_en, its chgtol moves vctrl
+less vmid by 3e-5 mV), failed 0 at each, start_ns 2.3541 / 2.8051 / 1.9183, f_ring 4.2343 /
+3.5500 / 5.2076 GHz.
+
+Proof (`MULVANE_STEPS=1 signoff sim signoff/mulvane.toml startup --corner tt`, 260 s; new:
+0.5 ns held, chgtol 1e-16; old: 100 ps held, chgtol 1e-17): vctrl_err_mv 0.00075662 /
+0.00072745, start_ns 2.35419 / 2.35404, the ring's 20th edge after ring_en 4749.38 / 4748.93
+ps, f_ring 4.23455 / 4.23502 GHz.
+
+Not tried: run 2 in stages. From the ring's 10th full-swing cycle (2 to 3 ns after ring_en)
+to the dividers' release (16 ns after it) no figure reads run 2 (fb_err_pct is a ratio over
+fb's own span): some 8 ns of it, from the first low half of ref after ring_en + 6 ns to 1.5
+ns before the release, could run from its start state at a looser tolerance.

@@ -60,3 +60,54 @@ next points' operating points converging 0.06 % from gmin stepping's.
 
 Proof of the held step: `MULVANE_STEPS=1 signoff sim signoff/mulvane.toml wake --corner tt`
 prints steps_wake_time_ns_new / _old (band 0, nominal: two runs against the one run).
+
+## Second round: the edge runs' chgtol, what each row reads of them
+
+The wake's three edge runs (36.5 to 65.6 ns, 29.1 ns at 2 ps) hold every row but the standby's:
+vring at ring_en (37.1 ns, no row); the release margin (dclk edges within 1 ns of div2's
+internal release, 53.3 ns: half a ring period less the synchroniser's delay, 101.49 / 101.50 ps
+at a 2 / 4 ps step in the first round, blind to the ring's phase); the first fb offset (57.2
+ns, the ring's phase at the release after 16 ns of running from ring_en: 10 ps at 4 ps, first
+round); the counts (to the third fb edge, 65.2 ns; 0.45 ns after it to the stop). The
+regulator's wake is in the held run already (to 0.5 ns before ring_en, gear, 100 ps).
+
+- Cut: the edge runs at chgtol 1e-16 (OPT_EDGE; 1e-17 before): the step at its largest
+  throughout, 14,706 to 14,710 time points per case at tt against 16,054 to 16,537 (tt2 of
+  the first round); at fast 15,167 against 17,836 (top_s0). The ring runs 2.2e-4 slower in
+  the top deck at tt (dclk 4.0056 against 4.0065 GHz, nominal), so each case's first fb
+  offset moves +2.8 to +3.4 ps, alike: the spread +0.2 ps. CPU per edge run moved less than
+  the points (top_s0 at fast 264.7 s against 267.3 s; the machine's load moves a deck's CPU
+  by up to 30 %).
+- Not cut: the lock point and the seeds' Newton steps. Today's points sit 0.5e-4 (nominal)
+  and 2.4e-4 / 2.6e-4 (seeds 11, 12) from 4 GHz, within the 1e-3 tolerance, found in 3 + 3
+  / 2 decks (tt2). The offsets move 16 ps per 1e-3 of the ring's frequency (16 ns from
+  ring_en to the release); a spread within 2.5 ps (2 % of its limit) needs each point within
+  about 1.5e-4 of today's: any other path (fewer steps, the seeds from another slope) lands
+  elsewhere within the tolerance. Shorter frequency decks move the point too: the ring is
+  still settling, the first 20 cycles after SETTLE read 4.8e-4 to 1.0e-3 under the last 20
+  (every vco deck of tt2).
+- Not tried: the count stage (from 2.5 ns after the first fb edge, some 6 ns, a fifth of the
+  run) reads only whole counts and could run from its start state at a looser tolerance; a
+  4 ps largest step there bought nothing in the first round (the error sets the step).
+
+Runs (`MULVANE_WAKE_WORKERS=1 signoff sim signoff/mulvane.toml wake --corner C`, one at a
+time beside one other run; tt on 7f0d8c1, fast and slow on 7f0d8c1 with the docstrings of the
+next commit):
+
+| run | cpu_s | rows (unlatched, count, release margin ps, offset spread ps, standby uA, vctrl leak nA) |
+|---|---|---|
+| tt | 1121.7 | 0, 0, 99.332, 22.539, 0.143669, 0.56401 |
+| fast | 1390.4 | 0, 0, 106.159, 7.727, 0.0084965, 1.09566 |
+| slow | 1108.7 | 0, 0, 89.752, 53.621, 4.52534, 0.51241 |
+
+3,621 s over the three corners (3,661 s in the first round); the budget of 1,400 s is not met.
+Against the first round's runs: release margin -0.14 / -0.03 / -0.04 ps, spread +0.22 / -0.47
+/ +0.05 ps (tt / fast / slow), every case's offset at fast +1.2 to +1.7 ps, at slow -0.1 ps;
+time_ns, standby and leak as before. By deck (ngspice CPU): edge runs 751 s at fast, 614 s at
+slow (557 s in the first round); the unchanged vco decks took 242 / 222 s (211 / 181 s in the
+first round), the machine's load, not the decks. Ran beside each other, one worker each.
+
+Proof (`MULVANE_STEPS=1 signoff sim signoff/mulvane.toml wake --corner tt` on 7f0d8c1, 628 s):
+the phase-aligned wake in band 4 at vmid, edge run at chgtol 1e-16 / 1e-17: offset -212.03 /
+-214.12 ps, release margin 94.164 / 94.115 ps, sample margin 18.08 / 16.35 ps, count errors 0
+/ 0; the latched wake 3.23401 / 3.23396 ns as before.
