@@ -111,3 +111,7 @@ Proof (`MULVANE_STEPS=1 signoff sim signoff/mulvane.toml wake --corner tt` on 7f
 the phase-aligned wake in band 4 at vmid, edge run at chgtol 1e-16 / 1e-17: offset -212.03 /
 -214.12 ps, release margin 94.164 / 94.115 ps, sample margin 18.08 / 16.35 ps, count errors 0
 / 0; the latched wake 3.23401 / 3.23396 ns as before.
+
+Side by side on one deck (the slow run's top_s0 edge deck cut to its first 6 ns, one after the
+other on an idle core): chgtol 1e-16 41.3 s, 3,032 points, 0 rejected, 9,370 iterations;
+1e-17 50.1 s, 3,383 points, 212 rejected, 10,409 iterations (-17 % CPU).
