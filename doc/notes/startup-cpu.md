@@ -73,7 +73,8 @@ Figures after (tt / slow / fast): vctrl_err_mv 0.00075662 / -0.0027933 / 0.00155
 less vmid by 3e-5 mV), failed 0 at each, start_ns 2.3541 / 2.8051 / 1.9183, f_ring 4.2343 /
 3.5500 / 5.2076 GHz.
 
-Proof (`MULVANE_STEPS=1 signoff sim signoff/mulvane.toml startup --corner tt`, 260 s; new:
+Proof (`MULVANE_STEPS=1 signoff sim signoff/mulvane.toml startup --corner tt` on 1b4b931, 324
+s beside another run; 260 s on 7f0d8c1; new:
 0.5 ns held, chgtol 1e-16; old: 100 ps held, chgtol 1e-17): vctrl_err_mv 0.00075662 /
 0.00072745, start_ns 2.35419 / 2.35404, the ring's 20th edge after ring_en 4749.38 / 4748.93
 ps, f_ring 4.23455 / 4.23502 GHz.
