@@ -173,16 +173,19 @@ holds rows, a release cannot end in SIGNOFF PASS; only SIGNOFF PASS is signed of
 
 Each installs requirements.txt first. `make` runs `signoff sim signoff/mulvane.toml loop
 --corner tt` and exits non-zero when a row of that bench misses or gets no value. The loop bench
-runs the specification's two-run form with up to three simulators at once (doc/loop.md). In a
-fresh clone of 4c7be3b with an empty HOME (2026-12-23 04:29 UTC, with other runs on the machine) it
-ran 604 s (the bench's CPU 1036 s) and exited 0 with every row of the loop at tt met (lock
-10.96 ps, 94 ppm, model agreement 2.4 %, 0.983 mW), inside the 20-minute aim. `make test` in
-the same fresh clone with an empty HOME: 267 passed. `make signoff` runs every bench at every corner (what CI runs after the tests);
+runs the specification's two-run form with MULVANE_LOOP_WORKERS simulators at once (3 when
+unset, 1 runs its decks one after another; doc/loop.md). In a fresh clone of b46c246 with an
+empty HOME (2026-12-24, other runs on the machine) it ran 788 s (the bench's CPU 1094 s) and
+exited 0 with every row of the loop at tt met (lock 9.81 ps, 97 ppm, model agreement 2.3 %,
+0.988 mW). `make test` in the same fresh clone with an empty HOME: 299 passed. `make signoff` runs every bench at every corner (what CI runs after the tests);
 `make sim BENCH=ring CORNER=slow` runs one bench at one corner; `make logic` runs the logic
 bench; `make flow` runs the logic through OpenROAD (doc/flow.md). Two longer sweeps stay outside CI: `make wire2` runs every
 corner bench at tt, slow and fast with the wire load doubled, and `make crossings` runs each
 block's shortest bench at the crossed corners; `make rows NORMAL=... NORMAL_RUN=...
-WIRE2_RUN=...` writes the datasheet's table of rows from a whole run and the wire-load sweep.
+WIRE2_RUN=...` writes the datasheet's table of rows from a whole run and the wire-load sweep. `make steps` reruns each bench's proof of the time step or tolerance it
+runs at (its decks at that step and at the finer one it was cut from, at tt, in minutes), and
+`make pump-all` and `make reg-extra` run the pump's and the regulator's decks that no row reads
+(the datasheet's figures), at three corners.
 
 ## Where things are
 

@@ -770,8 +770,8 @@ Kvco at vmid: the slope at vmid of the parabola through the band's three levels.
 tries bands 4, then 4 +- 2, then +- 1, and band 0 as a fourth trial when bands 4, 2 and 1 all
 reach the target (doc/logic.md, "The band search"), and picks the slowest tried band whose count
 reaches the target (else the fastest tried), so the loop locks at or below the search's level,
-never on the part of a curve that flattens above it (design review R21). Tuning curves: plots/ring_tuning.png (benches/plot_tuning.py from each run's
-ring_f_table.csv).
+never on the part of a curve that flattens above it (design review R21). Tuning curves: plots/ring_tuning.png (benches/plot_tuning.py from each corner's
+tuning.csv, which the ring bench writes in its run folder: every point it runs).
 
 Reach (design review R11, R25), whole run on a1256b6: N = 16 at slow takes band 6 (4.024 GHz
 at vmid) and locks at 0.371 V at 125 C; at fast every N takes band 0 (4.17 GHz at vmid), N = 12
