@@ -577,8 +577,8 @@ block as transistors, started in lock (vctrl at the whole deck's own 4.0 GHz poi
 reference placed 4 ps ahead of the first fb edge of a short run of the same deck), ten
 reference cycles at a 2 ps largest step. Runs: the whole run of .ci/run on cfc0595 (R at
 1.975 kOhm; each figure from build/signoff/mulvane/spec/loop/CORNER/command.log). Plots:
-doc/plots/lock_tt.png, lock_slow.png, lock_fast.png (settling run and model, made on 5c78248's
-run, R at 2.0 kOhm).
+doc/plots/lock_tt.png, lock_slow.png, lock_fast.png (settling run and model, drawn from the
+whole run of .ci/run on 82e2d4a, 2026-12-24, by benches/plot_loop.py).
 
 | figure | tt | slow | fast | run, row |
 |---|---|---|---|---|
@@ -771,7 +771,8 @@ tries bands 4, then 4 +- 2, then +- 1, and band 0 as a fourth trial when bands 4
 reach the target (doc/logic.md, "The band search"), and picks the slowest tried band whose count
 reaches the target (else the fastest tried), so the loop locks at or below the search's level,
 never on the part of a curve that flattens above it (design review R21). Tuning curves: plots/ring_tuning.png (benches/plot_tuning.py from each corner's
-tuning.csv, which the ring bench writes in its run folder: every point it runs).
+tuning.csv, which the ring bench writes in its run folder: every point it runs; drawn from the
+whole run of .ci/run on 82e2d4a, 2026-12-24).
 
 Reach (design review R11, R25), whole run on a1256b6: N = 16 at slow takes band 6 (4.024 GHz
 at vmid) and locks at 0.371 V at 125 C; at fast every N takes band 0 (4.17 GHz at vmid), N = 12

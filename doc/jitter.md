@@ -94,7 +94,8 @@ stretch (3 ps) is not. With 20 kicks a node the CPU time was over the 15 minutes
 107 ns ISF transient of the x4 deck, on a machine loaded by other runs); 16 kicks a node move
 rj_ps by 0.15 % and bring it to 856 s. The model
 bench's own run at slow (`signoff sim signoff/mulvane.toml model --corner slow`) has not
-been run again since the mend reached the main line. Plot: doc/plots/phase_noise_slow.png, from the 16-kick run.
+been run again since the mend reached the main line. Plot: doc/plots/phase_noise_slow.png, drawn from the model bench at slow in the whole run of
+.ci/run on 82e2d4a (2026-12-24).
 
 ### Earlier: the ring before its scaling, and a preview of the scaled ring
 

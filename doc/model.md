@@ -139,7 +139,7 @@ most is tt's band 6 at -25 mV. R went from 2.0 to 1.975 kOhm so that the doubled
 slow does (doc/notes/wire2-bandwidth-margin.md). The gain calibration that would narrow the
 spread itself is not built (design review R2). rj_ps is 3.199 ps at slow (3.19 with 2.0 kOhm,
 3.03 before the refit, when band 7 locked at a flatter 6.02 GHz/V; sources referred to v_ctrl:
-doc/plots/phase_noise_slow.png, made on 5c78248's run).
+doc/plots/phase_noise_slow.png, drawn from the whole run of .ci/run on 82e2d4a, 2026-12-24).
 
 The tables below are the earlier runs (on dce0ac9, before the refit), kept for the parameters'
 and CPU's history.
