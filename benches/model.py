@@ -417,6 +417,10 @@ PFD_LOCK_CYCLES = 3     # cycles in phase; the last two give the reset delay
 RAMP_STEP = 1e-9        # largest time step of the model's pump ramps (benches/pump.py's ramp
                         # takes 0.2 ns): the held pulse charges the filter with no switching
                         # after the first 20 ns, which no bin reads; MULVANE_STEPS=1 proves it
+RAMP_STEP_FINE = 0.2e-9 # benches/pump.py's own step: the ramps run again at it when a bin holds
+                        # fewer than 3 samples at RAMP_STEP (a filter whose C1 is far smaller
+                        # than the design's sweeps a 10 mV bin in under 3 ns: C1 at 10p read
+                        # 2 samples a bin at fast, in the planted fault fault_circuit_model)
 
 
 def ramp(c, sign, trim, maxstep=RAMP_STEP):
@@ -451,6 +455,10 @@ def fit_pump(c, folder):
     bu, iu = ramp(c, +1, trim)
     bd, idn = ramp(c, -1, trim)
     ok = ~np.isnan(iu) & ~np.isnan(idn)
+    if np.count_nonzero(ok) < 5:
+        bu, iu = ramp(c, +1, trim, maxstep=RAMP_STEP_FINE)
+        bd, idn = ramp(c, -1, trim, maxstep=RAMP_STEP_FINE)
+        ok = ~np.isnan(iu) & ~np.isnan(idn)
     if np.count_nonzero(ok) < 5:
         raise measure.MeasureError("pump ramps cover fewer than 5 bins in both directions")
     leak = standby_leak(c, folder)
