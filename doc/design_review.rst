@@ -521,9 +521,14 @@ copies, at corners or in forms that CI does not run, and the review's arithmetic
    * - R38 CI runs 77 minutes against the 30 it aims at
      - the whole run on c55438d took 4608 s, 26,718 s of CPU
      - low
-     - not yet (the benches cut to the runs their rows read); the window decks of the ring bench
-       run 10 cycles and the balance bench's shifted decks are sized from 0.95 f0
-     - open (signoff/pending ci_budget): the ring bench's window decks add about 200 s of CPU over three corners (1278 s against 1077 s), the balance bench's sizing takes 130 s off (1005 s against 1138 s); the whole run on d814354 took 5509 s with other runs on the machine during part of it
+     - the benches cut to the runs their rows read: runs no row reads to make targets (pump-all,
+       reg-extra), points found once passed on, runs cut to what their figure reads, steps
+       and tolerances with their proofs in ``make steps`` (datasheet, "CI budget"; a note a
+       bench in doc/notes/*-cpu.md)
+     - open (signoff/pending ci_budget): whole run of .ci/run on 82e2d4a (2026-12-24): SIGNOFF FAIL (the cosim bench stopped by its 45-minute guard; every other failure on signoff/pending), CI wall time 5463 s; 26,893 s of
+       CPU by the benches' cpu_s without the cosim (30,129 s on a1256b6 counted the same way),
+       faults about 2,430 s of CPU (fault_circuit_model uncaught: its model run stopped at fast);
+       the budgets and each bench's figure in the datasheet, "CI budget"
    * - R39 the operating point of every whole deck starts singular
      - every whole-PLL run logs "singular matrix: check node xpll.xlpf.nby_p#di" during gmin
        stepping; at slow the wake deck's gmin stepping fails and source stepping finds the point
@@ -568,8 +573,10 @@ copies, at corners or in forms that CI does not run, and the review's arithmetic
      - 26,718 s of CPU is 55.7 minutes on 8 perfectly packed cores; the cosim at slow and fast
        adds 2 × 1425 s
      - low
-     - not yet: a CPU budget for each bench; the cosim at slow and fast as a make target
-     - open (signoff/pending ci_budget)
+     - a CPU budget for each bench, summing to 14,000 s with the faults' reruns within
+       1,500 s (datasheet, "CI budget"); .ci/run prints each bench run's CPU beside its wall
+       time (.ci/times.py); the cosim at slow and fast stays out of CI
+     - open (signoff/pending ci_budget): whole run of .ci/run on 82e2d4a (2026-12-24): CI wall time 5463 s against 45 minutes
 
 Review of the delay cell (R45 to R55)
 -------------------------------------
@@ -662,7 +669,8 @@ is the whole sign-off run named in the README.
      - low
      - structural cuts first, each bench's budget from its deck count for the finished plan
        (datasheet, "CI budget"), and ``make steps``, which reruns each bench's step proof
-     - see R38 and R44
+     - in part: ``make steps`` runs eight benches' proofs at tt in about 10 minutes (datasheet,
+       "CI budget"); the budgets are not met (R38, R44)
    * - R55 a supply step in lock takes the phase error past the lock row
      - loop bench's lock deck at tt, N = 16, vdd ±35 mV in 100 ps: the phase error leaves 20 ps
        for more than 100 ns either way (no slip)

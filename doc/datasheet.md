@@ -1240,3 +1240,83 @@ parasitics (doc/flow.md). Run: `signoff sim signoff/mulvane.toml flow` on commit
 
 Clocks: ref 4000 ps on clk, fb 2000 ps on fb; the fb count's Gray crossing bounded at 1000 ps
 (data path, no hold check), the reset into the fb domain at 2000 ps.
+
+## CI budget (design review R38, R44, R54)
+
+Each bench's CPU (its own `cpu_s`, summed over the corners it runs) in the whole run of .ci/run on 82e2d4a (2026-12-24, a fresh clone, empty HOME, the machine otherwise idle), beside the whole
+run on a1256b6 and the bench's budget. The budgets are the plan's guide (architecture,
+"Budgets"), the cosim's 1500 s taken to 1400, 13,900 s in all; the faults' reruns
+have 1,500 s. `longest wall` is the bench's slowest corner from its start to its last line,
+which sets the run's tail (benches with a pool: wake 2, loop and loop14 3, match 3, ripple 2
+simulators at once).
+
+| bench | budget, s | a1256b6, s (tt / slow / fast) | this run, s (tt / slow / fast) | sum | longest wall, s |
+|---|---|---|---|---|---|
+| wake | 1400 | 1710 / 1530 / 1990 (5230) | 1515 / 1414 / 1826 | 4754 | 1496 |
+| loop | 2100 | 1338 / 1118 / 1438 (3894) | 1416 / 1235 / 1649 | 4301 | 1317 |
+| model | 1100 | 798 / 1192 / 760 (2750) | 711 / 1108 / 670 | 2488 | 1255 |
+| reg | 900 | 764 / 661 / 911 (2336) | 888 / 757 / 1027 | 2672 | 1225 |
+| pump | 900 | 715 / 647 / 801 (2163) | 361 / 316 / 384 | 1062 | 445 |
+| ripple | 1000 | 875 / 717 / 1020 (2612) | 984 / 795 / 1150 | 2928 | 922 |
+| startup | 800 | 522 / 437 / 744 (1703) | 401 / 395 / 521 | 1317 | 559 |
+| cosim | 1400 | 1640 (1640) | stopped by signoff after 45 minutes of wall time, no cpu_s | - | 2700 |
+| balance | 700 | 439 / 362 / 515 (1316) | 322 / 267 / 359 | 949 | 391 |
+| buffer | 700 | 767 / 194 / 287 (1248) | 808 / 214 / 292 | 1314 | 969 |
+| ring | 700 | 596 / 483 / 629 (1708) | 587 / 387 / 544 | 1519 | 640 |
+| loop14 | 700 | 1079 (1079) | 1324 | 1324 | 1380 |
+| match | 500 | 1230 (1230) | 769 | 769 | 572 |
+| divider | 400 | 178 / 181 / 269 (628) | 229 / 256 / 435 | 920 | 459 |
+| flow | 400 | 397 (397) | 425 | 425 | 388 |
+| preset | 200 | 62 / 69 / 51 (182) | 51 / 46 / 39 | 136 | 62 |
+| logic | 0 | 13 (13) | 17 | 17 | 23 |
+| all | 13900 | 30129 | | 26893 without the cosim | |
+
+Faults, in the same run: FAIL, 3 of 4 caught, 1040 s of the run's wall time (spec 4412 s, the
+whole .ci/run 5463 s). CPU of the reruns: fault_circuit's preset bench 46.7 / 44.1 / 53.9 s,
+fault_logic's logic bench 15.9 s, fault_layout's flow 595.0 s, fault_circuit_model's model bench
+635.8 / 1036.4 s at tt / slow (peaking 6.398 / 5.652 dB against 2: caught there) and a stop at
+fast: the patched C1 (10p) sweeps a 10 mV bin of the model's pump ramps in about 2 ns, two
+samples at the ramps' 1 ns step, and the bench stopped ("pump ramps cover fewer than 5 bins"),
+so the row gave no value and signoff counted no catch. The bench now runs the ramps again at the
+pump bench's 0.2 ns when a bin holds fewer than three samples (benches/model.py, RAMP_STEP_FINE).
+The reruns' CPU, about 2,430 s with fast's model run not counted, is over their 1,500 s.
+
+What was cut, bench by bench (each note gives the decks, the runs and what was tried and not
+taken): runs that no row reads moved to make targets (`make pump-all`: the pump's whole-window
+ramps, standby and wake decks; `make reg-extra`: the regulator's bias, wake, .noise and vmid
+decks); points found once and passed on (the loop bench's ring start and buffer recovery read
+from its first fb run, not a deck of their own; the regulator's runs started at its operating
+point with en high, not woken for 25 ns each; the pump's servo trim solved once; the model
+bench's N = 14 and 12 with N = 16's divider delay; the wake bench's standby points started from
+the first point's nodes); runs cut to what their figure reads, each shown settled (ring,
+balance and divider decks of 10 cycles sized from the band below; the buffer's recovery decks
+12 ns; the pump's lock runs 9 and 12 cycles; the start-up run to fb's fourth edge; the latched
+wakes in two runs, the held ring at 20 ps in gear); steps and tolerances with their proofs in
+`make steps` (the loop's settling run at 20 ps with xtrtol 7, the pump's and match's flag and
+lock decks at 20 ps, the model's ramps at 1 ns and its tone run at 10 ps, the start-up's held
+microsecond at 0.5 ns, the wake's and start-up's edge runs at chgtol 1e-16). Notes:
+doc/notes/wake-cpu.md, loop-cpu.md, model-cpu.md, reg-cpu.md, ripple-cpu.md, pump-cpu.md,
+startup-cpu.md, ring-cpu.md.
+
+Tried and not taken (each in its note, with its run): larger steps or looser tolerances on the
+ring decks (7.5 and 10 ps, reltol 1e-3, gear), the regulator's ring runs (chgtol 3e-16 moved the
+0.50 V run 5.5 MHz; 1e-15 stops at fast), the ripple's tones in one deck (10 MHz moved 3 %), the
+ISF's steps, slots and kicks (the flicker term moved 10 to 30 %), the wake's edge runs at 4 or
+5 ps (the first fb offset moved 10 ps, or the run stopped), fewer decks for the wake's lock
+points (the offsets move 16 ps per 1e-3 of ring frequency), and the KLU solver (it writes
+'singular matrix' warnings into every whole-PLL deck's log, R39, and cut nothing at tt).
+
+The CPU a bench reads depends on the machine's load: the same benches run one at a time on the
+partly loaded machine read 0.6 of their CPU in the whole run, where eight corners run at once
+(ring at tt 344.7 s on its own run, 587.2 s in the whole run; model at slow 694.6 s
+and 1107.6 s). Budgets are held against the whole run's figures.
+
+What the finished plan adds to these benches, by deck count (estimates from the decks' CPU in
+the runs above): the pump's Icp at each of 16 current codes at every corner (16 short held
+ramps of about 11 s: pump), the model's Icp per code and the gain count (its own pump decks at
+the codes the search can pick; the count is arithmetic: model), the cell's noise sources in the
+jitter estimate (the gates' kicks at slow: model), a supply step in lock (one whole-PLL lock
+deck a corner: ripple or its own bench), the regulator's rejection from 10 to 250 MHz (ring runs
+with a tone on vdd: reg), and the cosim started from a lock's standby (the same run length).
+None of these fits under today's figures; ci_budget on signoff/pending carries each bench still
+over its budget.
