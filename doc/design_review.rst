@@ -1,12 +1,12 @@
 Mulvane review table
 ====================
 
-Each finding of the design review of the plan (R1 to R10), each case of the second review of
-the plan (cases 1 to 4), each finding of the review of the first loop (R11 to R19) and of the
+Each finding of the design review of the plan (R1 to R10), each case of the second review of the
+plan (cases 1 to 4), each finding of the review of the first loop (R11 to R19) and of the
 wire-load sweep, the crossings, the reruns after their mends and the later modes (R20 to R32), and
 each finding of the review of the built specification (R33 to R44) and of the review of the
-delay cell (R45 to R55), with its failing case, its severity, the fix in the design, and the test
-or run that shows it closed.
+delay cell (R45 to R55), and the project's own (P1), with its failing case, its severity, the
+fix in the design, and the test or run that shows it closed.
 Figures name their run: ``signoff sim signoff/mulvane.toml BENCH --corner C`` (schematic, or
 model where the row says so) unless stated; "CI" is the whole sign-off run of ``.ci/run``
 named in the README. A finding whose showing run has not passed is open, and its row or part is
@@ -583,8 +583,8 @@ Review of the delay cell (R45 to R55)
 
 The findings of the review of the fourth revision of the plan: runs of the project's benches on
 copies of a1256b6 at corners, crossings and cases that CI does not run (R45 to R49, R55), and
-one reading of the revised plan checked against the figures it cites (R50 to R54). "CI" below
-is the whole sign-off run named in the README.
+one reading of the revised plan checked against the figures it cites (R50 to R54); P1 is the
+project's own. "CI" below is the whole sign-off run named in the README.
 
 .. list-table::
    :header-rows: 1
@@ -678,3 +678,8 @@ is the whole sign-off run named in the README.
      - not yet: the supply-rejection paths (the ring's vdd-referenced parts, the buffers'
        inputs, the regulator's rejection) and a supply-step row at every corner
      - open (not built: signoff/pending supply_step)
+   * - P1 range_low's miss at ff, 125 °C listed at 0.665 V only, for attempt 1's cell
+     - ff, 125 °C, 0.665 V and 0.735 V, present cell: range_low missed
+     - high
+     - not yet (R34, R45)
+     - open (signoff/pending crossings)

@@ -138,8 +138,10 @@ Not met, each on signoff/pending with its attempts: window_margin (-28.7 mV at f
 reach and the loop gain, design review R43, R2), bandwidth at N = 14 and N = 12 at fast (20.2 and
 31.4 MHz: the gain calibration, not built), the pump current's spread under mismatch (18.3 %),
 supply ripple, the quadrature phase under mismatch and the jitter stretch (3.24 ps against 3);
-also the crossings' open items and CI's time. The balance row is met with the coupled-input
-delay cell (0.23 / 0.74 / 0.89 %; doc/notes/ring-balance.md, attempt 6).
+also range_low at ff, 125 °C, missed at both supply ends (0.665 V and 0.735 V) with the
+present delay cell, beside the crossings' other open items, and CI's time. The balance row is
+met with the coupled-input delay cell (0.23 / 0.74 / 0.89 %; doc/notes/ring-balance.md,
+attempt 6).
 
 The wire-load sweep (`make wire2`) was last run in whole on c625e6f, before the quadrature
 outputs; the ring, balance and model benches ran again with the wire doubled on d814354, with

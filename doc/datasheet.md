@@ -365,19 +365,24 @@ and the top of the tuning, and no point found keeps both. Not adopted.
 | rc_slow (ss, 125 C, R C -20 %) | 0.3776 | 2.8408 | 6.4798 | 53.0 | 5.23 / 4.66 | 11.19 to 14.00 | 1 / 1 / 1 | 0.1 |
 
 Ring bench at the three corners in the whole run on d814354 and at the four crossings on its
-tree (`signoff sim signoff/mulvane.toml ring` with make crossings' --at settings, 2026-12-23).
-Range rows (band 0 at 0.30 V at most 3.0 GHz, band 7 at 0.50 V at least 4.0 GHz, overlap at
-least 5 %, steps at most 8 %) are met at every case but one: at hot_fast_low band 0 runs
-3.341 GHz at 0.30 V (range_low missed, design review R34, R43). rc_fast keeps 1 % at the top
-(4.038 GHz) on band 7's flat top (Kvco 3.2 to 3.4 GHz/V at vmid), where N = 16 locks at 0.461 V
-with 2.5 GHz/V (model bench at rc_fast: bandwidth 2.77 MHz, relock 508 ns, both missed at that
-crossing). Arithmetic: reaching 3.0 GHz at hot_fast_low asks band 0 11.4 % slower, while band 7
-at rc_fast has 0.95 % to spare: the bank's span from band 0 to band 7 grown by 1.103, from 1.531
-to 1.689 at slow's vmid, that is steps of 7.8 % at slow (6.3 % now) and, by cold_slow's 1.037
-times slow's steps, 8.1 % at cold_slow, past the band_step row's 8 % there. Three bits can
-reach every range row at the three corners and every crossing but one with steps under 8 % at
-the row's corners; cold_slow's steps would then sit just over 8 %. Not refitted: the same refit
-belongs with the window margin's (a fourth search trial and wider steps, "Window margin").
+tree (`signoff sim signoff/mulvane.toml ring` with make crossings' --at settings, 2026-12-23),
+all with attempt 1's cell. With the present delay cell (attempt 6) range_low is missed at ff,
+125 C, at 0.665 V and at 0.735 V (design review R45 and R46 give band 0's frequency at 0.30 V
+there at 0.665 V). The ring's positive temperature coefficient (design review R34) makes ff hot
+the fastest case; ff, 125 C, 0.735 V is neither one of the three corners (fast is ff at -40 C)
+nor a case of `make crossings`. With attempt 1's cell the range rows (band 0 at 0.30 V at most
+3.0 GHz, band 7 at 0.50 V at least 4.0 GHz, overlap at least 5 %, steps at most 8 %) were met at
+every case of the table but hot_fast_low, where band 0 ran 3.341 GHz at 0.30 V (design review
+R34, R43). rc_fast keeps 1 % at the top (4.038 GHz) on band 7's flat top (Kvco 3.2 to 3.4 GHz/V
+at vmid), where N = 16 locks at 0.461 V with 2.5 GHz/V (model bench at rc_fast: bandwidth 2.77
+MHz, relock 508 ns, both missed at that crossing). Arithmetic: reaching 3.0 GHz at hot_fast_low
+asks band 0 11.4 % slower, while band 7 at rc_fast has 0.95 % to spare: the bank's span from
+band 0 to band 7 grown by 1.103, from 1.531 to 1.689 at slow's vmid, that is steps of 7.8 % at
+slow (6.3 % now) and, by cold_slow's 1.037 times slow's steps, 8.1 % at cold_slow, past the
+band_step row's 8 % there. Three bits can reach every range row at the three corners and every
+crossing but one with steps under 8 % at the row's corners; cold_slow's steps would then sit
+just over 8 %. Not refitted: the same refit belongs with the window margin's (a fourth search
+trial and wider steps, "Window margin").
 
 The model bench at the crossings: cold_slow stops in its standby leak deck (below), and at
 hot_fast_low and rc_slow its fit grid (25 mV steps from vmid) asks band 1 at 0.236 V and
