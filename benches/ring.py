@@ -4,9 +4,10 @@ Run by signoff from the repo root (env PYTHONPATH=. python3 benches/ring.py) at 
 Each point is a deck of benches/vco.py (bias, regulator, ring, both buffers under load; vctrl
 through the filter's impedance), run one after another in $SIGNOFF_DIR: every band at three
 levels, 0.30 V, the corner's vmid and 0.50 V (24 decks), plus one operating point of the vmid
-block for the level. Each table deck counts TABLE_CYCLES = 10 cycles (the window's decks count
+block for the level. Each table deck counts TABLE_CYCLES = 5 cycles (the window's decks count
 as many), sized from the band below at the same level (band 0 from the level below), so that
-it stops 12.5 cycles after the 1.5 ns settling (see TABLE_CYCLES for what that moves).
+it stops CYCLES + HELD = 9 cycles after the 1.5 ns settling and counts the last 5 (see HELD
+for what that moves). Every deck's operating point goes straight to gmin stepping (OPTIONS).
 
 vmid: the vmid block's own output at this corner (.op of analog/vmid.sp with preset = 1,
 unloaded: the filter draws no DC current from it), so the steps are taken where the band search
@@ -77,16 +78,28 @@ DVDT_GUESS = -0.55e-3        # V/C: where the first deck at the other temperatur
 TOL_V = 0.004                # a lock is taken when a deck lies this near the root read through it
 EDGE_DV = 0.02               # second deck inside the edge, for the slope at an edge
 MAX_DECKS = 5                # decks for one lock at one temperature, beyond the samples it shares
-WINDOW_CYCLES = 10           # counted cycles of a window deck, for a lock level that moves
-                             # about 0.4 mV per 0.1 % of frequency
-TABLE_CYCLES = 10            # counted cycles of a table deck (20 before 2026-12-24): the last 10
-                             # of 12.5 after the 1.5 ns settling. On the 24 decks of the whole
-                             # run on a1256b6 at tt, recounted over the cycles a 10-cycle run
-                             # holds: -0.04 to -0.09 % on every f (the ring still settles by
-                             # ~0.04 % over the first ~5 ns; the 20-cycle figure sat -0.03 to
-                             # -0.07 % from the settled one), the steps +0.02 / -0.00 points, the
-                             # overlap +0.001 points; 232 ns of simulated time to 135
-                             # (doc/notes/ring-cpu.md)
+WINDOW_CYCLES = 5            # counted cycles of a window deck (10 before 2026-12-25), for a
+                             # lock level that moves about 0.4 mV per 0.1 % of frequency
+TABLE_CYCLES = 5             # counted cycles of a table deck (20 before 2026-12-24, 10 before
+                             # 2026-12-25)
+HELD = 4.0                   # a deck runs CYCLES + HELD cycles (at its guess) after the 1.5 ns
+                             # settling and counts its last CYCLES: the first ~3 periods after
+                             # the settling still carry the start's droop (0.3 to 0.8 % a period
+                             # at 0.30 V), and 5 cycles from the 4th read as the 10 of 12.5 did.
+                             # The decks of the whole run on 10ffef7, recounted: every row
+                             # figure within 0.41 of its acceptance, 20 to 21 % less simulated
+                             # time (doc/notes/ring-cpu.md)
+OPTIONS = vco.OPTIONS + " noopiter"
+                             # noopiter: every deck's operating point failed its direct Newton
+                             # try (100 iterations) and was found by gmin stepping; it now goes
+                             # to gmin stepping at once (the same point within 6 uV, half the
+                             # operating point's CPU)
+
+
+def sized(cycles, f_guess):
+    """The guess that vco.freq takes for a run of CYCLES + HELD cycles at F_GUESS (it runs
+    CYCLES + 2.5 at its guess)."""
+    return f_guess * (cycles + 2.5) / (cycles + HELD)
 
 
 def vmid_level(c):
@@ -163,9 +176,10 @@ class Curve:
         v = round(v, 4)
         if not self.has(v):
             name = "b%d_%s_v%04d" % (self.band, tname(self.temp), round(v * 1e4))
-            opts = vco.OPTIONS if self.own else vco.OPTIONS + "\n.temp %g" % self.temp
-            f, vr, _ = vco.freq(self.c, self.folder, v, self.band, name=name, f_guess=f_guess,
-                                options=opts, cycles=WINDOW_CYCLES)
+            opts = OPTIONS if self.own else OPTIONS + "\n.temp %g" % self.temp
+            f, vr, _ = vco.freq(self.c, self.folder, v, self.band, name=name,
+                                f_guess=sized(WINDOW_CYCLES, f_guess), options=opts,
+                                cycles=WINDOW_CYCLES)
             self.pts[v] = f
             self.ran.append((v, vr, f))
             temp_checked(self.folder, name, self.temp)
@@ -269,7 +283,8 @@ def main():
     rows = ["band,vctrl_v,vring_v,f_ghz"]
     # f rises with the band and with vctrl: the band below at this level sizes each run (a low
     # guess only lengthens it, a high one runs it again), band 0 at 0.50 V the level below,
-    # band 0 at vmid 0.9 of the level's default guess, under band 0 at every corner
+    # band 0 at vmid 0.9 of the level's default guess, under band 0 at every corner, band 0 at
+    # 0.30 V vco.freq's own default there (1 GHz, a low bound)
     for i, v in enumerate(levels):
         for band in BANDS:
             if band:
@@ -277,8 +292,9 @@ def main():
             elif i == 1:
                 guess = 0.9 * (1.0e9 + 15e9 * (v - LO))
             else:
-                guess = table[0, levels[i - 1]][0] if i else None
-            table[band, v] = vco.freq(c, folder, v, band, f_guess=guess, cycles=TABLE_CYCLES)
+                guess = table[0, levels[i - 1]][0] if i else max(0.8e9, 1.0e9 + 15e9 * (v - LO))
+            table[band, v] = vco.freq(c, folder, v, band, f_guess=sized(TABLE_CYCLES, guess),
+                                      options=OPTIONS, cycles=TABLE_CYCLES)
     for band in BANDS:
         for v in levels:
             f, vr, swing = table[band, v]
