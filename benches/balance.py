@@ -3,7 +3,7 @@
 Run by signoff from the repo root (env PYTHONPATH=. python3 benches/balance.py). At the
 band-centre control voltage (0.40 V) and in every band, three decks of benches/vco.py:
 nominal; Vtn +30 mV with |Vtp| -30 mV; Vtn -30 mV with |Vtp| +30 mV. Each deck counts CYCLES
-= 10 cycles (the last 10 of about 12.5 after the 1.5 ns settling), sized from the band below's
+= 5 cycles (the last 5 of about 9.5 after the 1.5 ns settling), sized from the band below's
 nominal frequency (the shifted decks from their own band's nominal).
 
 The shift is applied from the bench with ngspice `alter` on the instance parameter delvtrand of
@@ -29,9 +29,23 @@ from benches import vco
 VCTRL = 0.40
 SHIFT = 0.030
 BLOCKS = ("reg", "ring")                  # instances xreg, xring of the deck
-CYCLES = 10             # counted cycles a deck (20 before 2026-12-24): the three decks of a band
-                        # settle alike from the same start, so the shift is taken from the same
-                        # cycles of each; doc/notes/ring-cpu.md has what it moved
+CYCLES = 5              # counted cycles a deck (20 before 2026-12-24, 10 before 2026-12-25): the
+                        # three decks of a band settle alike from the same start, so the shift
+                        # is taken from the same cycles of each
+HELD = 4.5              # a deck runs CYCLES + HELD cycles (at its guess) after the 1.5 ns
+                        # settling and counts its last CYCLES (vco.freq runs CYCLES + 2.5): the
+                        # decks of the whole run on 10ffef7, recounted, move no shift by more
+                        # than 0.026 points, 16 to 17 % less simulated time
+                        # (doc/notes/ring-cpu.md)
+OPTIONS = vco.OPTIONS + " noopiter"
+                        # every deck's operating point failed its direct Newton try and was
+                        # found by gmin stepping: it goes there at once (the same point within
+                        # 6 uV, half the operating point's CPU)
+
+
+def sized(f_guess):
+    """The guess that vco.freq takes for a run of CYCLES + HELD cycles at F_GUESS."""
+    return f_guess * (CYCLES + 2.5) / (CYCLES + HELD)
 
 
 def shifts(c, dvt_n, dvt_p):
@@ -73,15 +87,15 @@ def main():
     # corner; each band above from the band below (f rises with the band)
     guess = 0.9 * 2.5e9
     for band in range(8):
-        f0, _, _ = vco.freq(c, folder, VCTRL, band, name="b%d_nom" % band, f_guess=guess,
-                            cycles=CYCLES)
+        f0, _, _ = vco.freq(c, folder, VCTRL, band, name="b%d_nom" % band,
+                            f_guess=sized(guess), options=OPTIONS, cycles=CYCLES)
         guess = f0
         # the shifted decks run within 1.3 % of f0 (0.7 to 1.3 % at the corners and crossings):
         # a guess 3 % low sizes their run (a run that holds too few cycles is run again, longer)
         f1, _, _ = vco.freq(c, folder, VCTRL, band, np_up, name="b%d_np" % band,
-                            f_guess=0.97 * f0, cycles=CYCLES)
+                            f_guess=sized(0.97 * f0), options=OPTIONS, cycles=CYCLES)
         f2, _, _ = vco.freq(c, folder, VCTRL, band, pn_up, name="b%d_pn" % band,
-                            f_guess=0.97 * f0, cycles=CYCLES)
+                            f_guess=sized(0.97 * f0), options=OPTIONS, cycles=CYCLES)
         s1 = (f1 / f0 - 1) * 100
         s2 = (f2 / f0 - 1) * 100
         spice.emit("f_b%d_ghz" % band, f0 / 1e9)
