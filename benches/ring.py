@@ -4,10 +4,10 @@ Run by signoff from the repo root (env PYTHONPATH=. python3 benches/ring.py) at 
 Each point is a deck of benches/vco.py (bias, regulator, ring, both buffers under load; vctrl
 through the filter's impedance), run one after another in $SIGNOFF_DIR: every band at three
 levels, 0.30 V, the corner's vmid and 0.50 V (24 decks), plus one operating point of the vmid
-block for the level. Each table deck counts TABLE_CYCLES = 5 cycles (the window's decks count
-as many), sized from the band below at the same level (band 0 from the level below), so that
-it stops CYCLES + HELD = 9 cycles after the 1.5 ns settling and counts the last 5 (see HELD
-for what that moves). Every deck's operating point goes straight to gmin stepping (OPTIONS).
+block for the level. Each table deck counts TABLE_CYCLES = 4 cycles (the window's decks count
+5), sized from the band below at the same level (band 0 from the level below), so that it stops
+9 cycles after the 1.5 ns settling and counts the last 4 (see TABLE_HELD for what that
+moves). Every deck's operating point goes straight to gmin stepping (OPTIONS).
 
 vmid: the vmid block's own output at this corner (.op of analog/vmid.sp with preset = 1,
 unloaded: the filter draws no DC current from it), so the steps are taken where the band search
@@ -80,15 +80,19 @@ EDGE_DV = 0.02               # second deck inside the edge, for the slope at an 
 MAX_DECKS = 5                # decks for one lock at one temperature, beyond the samples it shares
 WINDOW_CYCLES = 5            # counted cycles of a window deck (10 before 2026-12-25), for a
                              # lock level that moves about 0.4 mV per 0.1 % of frequency
-TABLE_CYCLES = 5             # counted cycles of a table deck (20 before 2026-12-24, 10 before
+TABLE_CYCLES = 4             # counted cycles of a table deck (20 before 2026-12-24, 10 before
                              # 2026-12-25)
-HELD = 4.0                   # a deck runs CYCLES + HELD cycles (at its guess) after the 1.5 ns
-                             # settling and counts its last CYCLES: the first ~3 periods after
-                             # the settling still carry the start's droop (0.3 to 0.8 % a period
-                             # at 0.30 V), and 5 cycles from the 4th read as the 10 of 12.5 did.
-                             # The decks of the whole run on 10ffef7, recounted: every row
-                             # figure within 0.41 of its acceptance, 20 to 21 % less simulated
-                             # time (doc/notes/ring-cpu.md)
+TABLE_HELD, WINDOW_HELD = 5.0, 4.0
+                             # a deck runs CYCLES + HELD cycles (at its guess) after the 1.5 ns
+                             # settling and counts its last CYCLES: 9 cycles, where vco.freq's own
+                             # sizing holds CYCLES + 2.5. The first ~3 periods after the settling
+                             # still carry the start's droop (0.3 to 0.8 % a period at 0.30 V) and
+                             # vring still settles at slow (5.4 mV over vctrl in the first period
+                             # at vmid, band 7, 1.9 mV in the 12th), so the counted cycles end
+                             # where the old 10 of 12.5 read the same. The decks of the whole run
+                             # on 10ffef7, recounted: every figure within 0.86 of its acceptance
+                             # (vring_err_max_mv at slow, 2.617 -> 2.662 mV), about 20 % less
+                             # simulated time (doc/notes/ring-cpu.md)
 OPTIONS = vco.OPTIONS + " noopiter"
                              # noopiter: every deck's operating point failed its direct Newton
                              # try (100 iterations) and was found by gmin stepping; it now goes
@@ -96,10 +100,10 @@ OPTIONS = vco.OPTIONS + " noopiter"
                              # operating point's CPU)
 
 
-def sized(cycles, f_guess):
+def sized(cycles, held, f_guess):
     """The guess that vco.freq takes for a run of CYCLES + HELD cycles at F_GUESS (it runs
     CYCLES + 2.5 at its guess)."""
-    return f_guess * (cycles + 2.5) / (cycles + HELD)
+    return f_guess * (cycles + 2.5) / (cycles + held)
 
 
 def vmid_level(c):
@@ -178,7 +182,7 @@ class Curve:
             name = "b%d_%s_v%04d" % (self.band, tname(self.temp), round(v * 1e4))
             opts = OPTIONS if self.own else OPTIONS + "\n.temp %g" % self.temp
             f, vr, _ = vco.freq(self.c, self.folder, v, self.band, name=name,
-                                f_guess=sized(WINDOW_CYCLES, f_guess), options=opts,
+                                f_guess=sized(WINDOW_CYCLES, WINDOW_HELD, f_guess), options=opts,
                                 cycles=WINDOW_CYCLES)
             self.pts[v] = f
             self.ran.append((v, vr, f))
@@ -293,7 +297,8 @@ def main():
                 guess = 0.9 * (1.0e9 + 15e9 * (v - LO))
             else:
                 guess = table[0, levels[i - 1]][0] if i else max(0.8e9, 1.0e9 + 15e9 * (v - LO))
-            table[band, v] = vco.freq(c, folder, v, band, f_guess=sized(TABLE_CYCLES, guess),
+            table[band, v] = vco.freq(c, folder, v, band,
+                                      f_guess=sized(TABLE_CYCLES, TABLE_HELD, guess),
                                       options=OPTIONS, cycles=TABLE_CYCLES)
     for band in BANDS:
         for v in levels:
