@@ -72,3 +72,77 @@ probing p1, g_p1, g_rep, vbias, vhalf, vring over the last 10 cycles of a 10.3 n
 .op of the main inverter alone (72 / 96 fins, in = out, at the deck's mean vring, same shift)
 for Vm; circuit of a1256b6, run on 383fb2a. Balance settling: three 45-cycle decks a band
 (bands 7 and 0, tt, 0.40 V), the shift over 10-cycle windows ending at different times.
+
+## Second cut (2026-12-25): counted cycles after the start, operating points
+
+Seen (whole run on 10ffef7, 8 benches at once): ring cpu_s 744.0 / 583.9 / 745.3 at tt / slow /
+fast for 38 / 32 / 32 decks, 216.8 / 188.1 / 192.5 ns of simulated time; balance 465.1 / 416.1 /
+531.0 for 24 decks, 122.5 / 127.5 / 115.7 ns. Per deck (tt, vmid, band 3, alone on the machine):
+4.94 ns as run then, 20.7 s of CPU, of which the operating point 1.13 s (384 iterations: the
+direct Newton try fails in every deck of both benches, then dynamic gmin stepping); the same
+deck stopped at 1.6 / 2.8 / 4.0 ns, 6.9 / 11.2 / 14.8 s. The 1.6 ns start is ~40 % of a deck.
+The same 4.0 ns deck read 10.3 to 15.9 s of CPU within minutes under the other runs' load.
+
+What each row reads: all 24 table points (range_low, range_high, band_overlap over f at 0.30
+and 0.50 V, band_step over vmid), every window deck (two samples a lock at the other
+temperature, one near the root at the corner's), every balance deck (shift_max over the 16
+shifts). No point is run twice. What the reads lean on is the start: the periods after the
+1.5 ns settling still fall by 0.3 to 0.8 % a period at 0.30 V (tt, slow) and 3 % at fast, and
+at slow vring still settles (vmid, band 7: 5.4 mV over vctrl in the first counted period,
+1.9 mV in the 12th). Fewer cycles from the same start move the figures; fewer counted cycles
+that end where the old window's mean sat do not.
+
+Cuts (each deck sized as CYCLES + HELD cycles at its guess, vco.freq counting its last CYCLES;
+its own sizing holds CYCLES + 2.5, so the bench scales the guess):
+- ring table: 4 counted of 9 held (10 of 12.5 before); window: 5 of 9 (10 of 12.5).
+- balance: 5 of 9.5 (10 of 12.5).
+- `.option noopiter` on every deck of both benches: straight to gmin stepping, 283 iterations
+  and 0.58 s against 384 and 1.13 s, the same operating point within 6 uV (dclkb).
+Chosen by recounting the decks of the 10ffef7 run (each deck's edges up to the shorter stop,
+the window's search rerun on them): the runs below read the recount's figures to the 4th digit.
+
+Tried and not taken:
+- ring table 5 of 9 (run at tt and slow on 724be54): vring_err_max_mv at slow 2.617 -> 2.822
+  (+7.8 %); 6 of 10: 2.715; 5 of 10: overlap at tt -0.093 points.
+- ring 5 or 6 of 7.5 (vco.freq's own sizing): band_overlap at slow -0.16 to -0.20 points.
+- balance 4 of 8.5: shift_b4_pn at slow +0.034 points; 5 of 8: 0.034; 3 of 5: 0.085 at slow
+  (tt and fast 0.03 at -40 %: the slow shift itself moves with the window, ~0.01 a cycle).
+- balance with the three decks of a band stopped at the same time: b0 shifts at tt +0.049.
+- one-deck locks at the other temperature, Newton with the corner's slope from the deck at the
+  -0.55 mV/C guess: 0.6 to 0.84 mV from the two-deck lock (tt 125 C, slow -40 C); the corner's
+  lock from the table's parabola alone: up to 1.9 mV off (fast, N = 12). Two samples a lock at
+  the other temperature and one at the corner's stay.
+- .nodeset of the band below's operating point: gmin stepping all the same (499 iterations).
+- KLU: 20.5 s against 20.7 s, the same iterations (the devices' evaluation is the cost).
+- .save of the three probed vectors only: no change within the load's spread.
+
+What is left: the 1.6 ns start of each deck (vco.freq's SETTLE and T_RUN) is ~40 % of its CPU;
+a deck that starts with the ring running (a shared deck change) or fewer decks is what remains.
+
+Runs (signoff sim on this worktree, one at a time, MULVANE_WORKERS=1; cpu_s; the machine
+carried 6 to 9 other runs throughout: the same 173.1 ns at tt read 718.1 s on 724be54 and
+589.7 s on 0f1d683):
+
+| bench | commit | corner | decks | sim. ns | cpu_s | before (10ffef7) | change |
+|---|---|---|---|---|---|---|---|
+| ring | 0f1d683 | tt | 38 | 173.1 | 589.7 | 744.0 | -20.7 % |
+| ring | 0f1d683 | slow | 32 | 149.8 | 442.2 | 583.9 | -24.3 % |
+| ring | 0f1d683 | fast | 32 | 152.9 | 581.5 | 745.3 | -22.0 % |
+| balance | 0f1d683 | tt | 24 | 102.3 | 345.0 | 465.1 | -25.8 % |
+| balance | 0f1d683 | slow | 24 | 106.1 | 311.5 | 416.1 | -25.1 % |
+| balance | 0f1d683 | fast | 24 | 97.2 | 380.0 | 531.0 | -28.4 % |
+
+Figures against the whole run on 10ffef7 (command: `signoff sim signoff/mulvane.toml BENCH
+--corner C`; every row keeps its pass or miss, band picks and window decks the same):
+
+| corner | range_low GHz | range_high GHz | band_overlap % | band_step % | window_margin mV | balance % |
+|---|---|---|---|---|---|---|
+| tt | 1.75872 -> 1.75868 | 5.38143 -> 5.38162 | 89.886 -> 89.812 | 6.1758 -> 6.1883 | 28.960 -> 29.028 | 0.2796 -> 0.2843 |
+| slow | 2.14728 -> 2.14725 | 4.71694 -> 4.71679 | 30.538 -> 30.531 | 6.7939 -> 6.7808 | 45.451 -> 45.356 | 0.7600 -> 0.7467 |
+| fast | 1.28798 -> 1.28797 | 6.25646 -> 6.25643 | 212.985 -> 212.974 | 5.6358 -> 5.6668 | -28.708 -> -28.704 | 0.8727 -> 0.8702 |
+
+Largest other moves: overlap at tt -0.074 points (1.5 % of its limit); lock levels within
+0.17 mV (slow, N = 12 at 125 C), per-N margins within 0.10 mV; vring_err_max_mv at slow 2.617
+-> 2.662 (+1.7 %); Kvco within 0.9 % (fast, band 5); balance shifts within 0.026 points
+(slow, band 2, Vtn +30 mV: 0.716 -> 0.690), its nominal f within 0.03 %. window_margin at fast
+is missed as before (-28.7 mV).
