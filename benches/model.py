@@ -498,13 +498,29 @@ def reg_tone_run(c, folder, vctrl, band, step=REG_STEP, name="reg"):
             setattr(reg, k, v)
 
 
+WAKE_END = 25e-9        # end of this bench's wake runs (the reg bench's T_WAKE_END is 40 ns):
+                        # from en at 1 ns, vring - vctrl stays within 5 mV after 11.1 / 15.5 /
+                        # 7.6 ns at tt / slow / fast and reads the same (to 1 uV) at 25 and 40 ns;
+                        # a wake not settled by 25 ns fails the run (reg.settle_time)
+
+
+def wake_run(c, level, folder):
+    """reg.wake_run ending at WAKE_END: the wake's settling time (s) at LEVEL, in FOLDER."""
+    saved = reg.T_WAKE_END
+    reg.T_WAKE_END = WAKE_END
+    try:
+        return reg.wake_run(c, level, Path(folder))
+    finally:
+        reg.T_WAKE_END = saved
+
+
 def fit_reg(c, folder, vctrl, band):
     r = reg_tone_run(c, folder, vctrl, band)
     # the wake at the reg bench's own level nearest the lock point: at fast, a wake deck at
     # 0.446 V stopped on 'timestep too small' at a bench driver's node
     # (doc/notes/model-fast-wake-level.md)
     level = min(reg.LEVELS, key=lambda x: abs(x - vctrl))
-    w = reg.wake_run(c, level, Path(folder) / "reg")
+    w = wake_run(c, level, Path(folder) / "reg")
     return r["bw"], r["track"], w
 
 
@@ -629,7 +645,7 @@ def fit_mode(c, folder, params, pl0, picks, reach, n, v_lock16, wake16, cpu):
     start, recover, f_start = fit_start(c, sub, v_lock, band)
     cpu.mark("start_n%d" % n)
     lv, lv16 = (min(reg.LEVELS, key=lambda x: abs(x - v)) for v in (v_lock, v_lock16))
-    wake = wake16 if lv == lv16 else reg.wake_run(c, lv, sub / "reg")
+    wake = wake16 if lv == lv16 else wake_run(c, lv, sub / "reg")
     cpu.mark("reg_n%d" % n)
     p = dict(params, ring_start_s=start, buf_recover_s=recover, reg_wake_s=wake)
     return {"params": p, "picks": {str(k): v for k, v in picks.items()}, "reach": reach,
