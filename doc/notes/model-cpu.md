@@ -84,3 +84,93 @@ by about 1 % and the bandwidth figures with it. Cold start and relock sit on cou
 at tt the search's band 3 counts 64 or 63 in its window with a 0.07 % change of the ring curve
 (2.304 us against 2.596 us under the fixed timing, the same 2a87193 files with the curve
 re-read from the same waves), so they move by a search trial or a retry under any change.
+
+## CPU cut for CI, second pass (the whole run on 10ffef7)
+
+Seen: the whole run on 10ffef7 (eight benches at once): cpu_s 841.8 / 1447.5 / 820.3 at tt /
+slow / fast. By stage (cpu_*_s) at tt / slow / fast: ring decks 476.2 / 530.6 / 356.2 (27 / 31 /
+18 points), jitter - / 597.7 / -, regulator 126.5 / 99.3 / 181.0, ring starts at N = 16, 14, 12
+105.1 / 89.0 / 122.8, pump and detector 58.7 / 48.0 / 58.1, divider 20.6 / 26.5 / 44.1, RTL
+cases and model 48.5 / 47.1 / 52.1, vmid 5.8 / 9.0 / 5.7. Slow is 1447 s against ~830 s at the
+others by the jitter estimate alone: its ISF transient (79 ns at 1.25 ps, 64,103 time points)
+took 723.7 s of wall time in that run, every other deck of the estimate under 1 s. Decks by wall
+time in that run (s, tt / slow / fast): regulator tone run 129.5 / 93.4 / 208.0, wake 15.1 /
+20.3 / 15.1, ring starts 47.2 + 39.6 + 40.3 / 37.3 + 38.7 + 29.6 / 54.1 + 52.1 + 53.6, detector
+45.9 / 27.6 / 35.1, ramps 12.4 + 11.5 / 11.0 + 13.4 / 10.2 + 9.3, divider 22.8 / 27.2 / 50.5
+(at fast the 2.5 ps chain stopped twice, then ran at 1.25 ps), ring points 12 to 46 each. One
+ring deck (slow, band 6, 0.3737 V, 4.8 ns) profiled with ngspice's rusage: 980 accepted and 25
+rejected steps, 3886 transient and 379 operating-point iterations, 14.4 of 16.0 s in device
+load (BSIM-CMG through OSDI); KLU in place of the default solver: 15.9 against 15.2 s.
+
+The ring curve holds the rows: the cold start and relock figures move by a search window or a
+reference cycle with any change of the ring's points. The model alone and the RTL on the run's
+own plant sets, every ring frequency scaled by 1 + e (scratch runs of the bench's functions, no
+circuit simulator): at tt, e = +0.01 % takes cold_start from 2.646 to 2.298 us and relock from
+88 to 100 ns (RTL), e = -0.01 % cold_start_n14 from 2.290 to 2.322 us; coldstart_sched at tt
+reads 2.256 / 2.596 / 2.264 us at e = 0 / -0.01 / +0.01 %, and coldstart_sched_n14 at slow
+1.940 / 2.016 / 1.932 us. At fast, e from -0.05 to +0.05 % moves the model-alone cold starts by
+at most 0.016 us and no relock. The other plant parameters do not hold the rows so: f_reg
+-+5 %, ring_start, buf_recover +3 %, Icp +0.3 %, tau_w +1 %, t_rst, reg_wake and div_delay
++2 % move no relock figure and no cold start figure by more than 0.004 us at any corner (model
+alone). So a ring deck can change only where its frequency stays the same to about 1e-5, and no
+ring point can be left out (each enters its band's curve and the regulator offset, the mean over
+all points): the ring decks (57 % of the bench's CPU at tt in the whole run) stay as they are, and so does the
+ISF transient (model/jitter.py, not this bench's).
+
+Cut (benches/model.py): the regulator's wake runs end at 25 ns (WAKE_END; the reg bench's
+T_WAKE_END, 40 ns, is unchanged for the other benches). From en at 1 ns, vring - vctrl is
+within 5 mV for good after about 11.1 / 15.5 / 7.6 ns at tt / slow / fast, and reads the same to
+1 uV at 25 and 40 ns in every corner's run on 10ffef7; the settling time read from a 25 ns run
+is that of the 40 ns run to the last digit (1.0076865980025203e-08 s at tt, both). A wake that is
+not settled by 25 ns fails the run (reg.settle_time). The wake deck: 13.3 against 23.2 s of
+wall time at tt on this machine.
+
+Tried and not taken:
+
+- The tone run with en high from the operating point (the reg bench's own way, BENCH_RUN):
+  ring released at 1 ns, tones from 3 ns, window 11 to 23.5 ns, 23.5 ns in place of 27.5: at
+  slow (band 6, 0.3703 V) f_reg 195.3 against 184.3 MHz, tracking 1.656 against 1.160 mV (the
+  shortened run releases the ring while the regulator still wakes). Opening the window earlier
+  in the present run (read from the run's own waves): f_reg within 0.4 % at tt and 1.1 % at fast
+  from 12 ns, but at slow every window from 14 ns or earlier fails reg.loop_figures (loop gain
+  below 1 at 80 MHz).
+- Ramps stopped once vctrl is past the last bin (ngspice `stop when`): the samples before the
+  stop are those of the whole run, bit for bit (977 of 1336 rows at tt), but ngspice then logs
+  "doAnalyses: pause requested", which model/spice.py refuses as an error word.
+- Ring starts cut from 12 to 10 ns after the release (read from the runs' own waves): at tt and
+  fast ring_start within 0.3 ps and buf_recover the same; at slow buf_recover 3.460 -> 3.210 ns
+  (N = 16), 3.372 -> 3.087 (14), 3.262 -> 2.930 (12): the ring is still settling at 12 ns.
+- The divider deck at one count cycle: the duty read needs the second fb rise before the
+  nominal segment ends, which it reaches within about 50 ps; not run.
+
+Runs after, `signoff sim signoff/mulvane.toml model --corner C --out ...` on e020f56 (the cut;
+the note only after it), one at a time, on a machine carrying seven to eight other runs (load 6
+to 8 on 8 cores; the bench on 0c4a69a read cpu_s 1102.0 at tt there, against 841.8 in the whole
+run): cpu_s 949.8 / 1475.0 / 936.1 at tt / slow / fast (whole run on 10ffef7: 841.8 / 1447.5 /
+820.3). Under that load the CPU figures are not comparable to the whole run's; the cut is the
+wake deck's 15 of 40 ns: its wall time 13.3 / 9.8 / 12.1 s at tt / slow / fast against 23.2 s
+(tt, 0c4a69a on this machine) and 15.1 / 20.3 / 15.1 s (whole run), about 10 s a corner and as
+much again in fault_circuit_model's reruns. Every figure the bench prints (126 / 133 / 126 at
+tt / slow / fast) is the whole run's to the last digit; the rows:
+
+| row | tt before / after | slow before / after | fast before / after |
+|---|---|---|---|
+| jitter, jitter_stretch (ps) | | 3.207 / 3.207 | |
+| bandwidth (MHz) | 16.000 / 16.000 | 8.604 / 8.604 | 14.694 / 14.694 |
+| peaking (dB) | 0.863 / 0.863 | 0.673 / 0.673 | 0.993 / 0.993 |
+| cold_start (us) | 2.646 / 2.646 | 2.194 / 2.194 | 2.578 / 2.578 |
+| relock (ns) | 88 / 88 | 100 / 100 | 88 / 88 |
+| bandwidth_n14 (MHz) | 13.318 / 13.318 | 12.844 / 12.844 | 20.185 / 20.185 |
+| peaking_n14 (dB) | 0.787 / 0.787 | 0.638 / 0.638 | 0.672 / 0.672 |
+| cold_start_n14 (us) | 2.290 / 2.290 | 2.406 / 2.406 | 2.758 / 2.758 |
+| relock_n14 (ns) | 96 / 96 | 100 / 100 | 76 / 76 |
+| bandwidth_n12 (MHz) | 15.819 / 15.819 | 7.323 / 7.323 | 31.390 / 31.390 |
+| peaking_n12 (dB) | 0.576 / 0.576 | 0.745 / 0.745 | 0.525 / 0.525 |
+| cold_start_n12 (us) | 3.002 / 3.002 | 2.894 / 2.894 | 2.846 / 2.846 |
+| relock_n12 (ns) | 84 / 84 | 92 / 92 | 72 / 72 |
+
+What is left, and where: the ring decks (27 / 31 / 18 points) cannot change while the cold start
+and relock figures answer a 1e-4 change of the ring curve by a search window or a reference
+cycle (see above); the ISF transient at slow is model/jitter.py's (its steps, slots and kicks
+recorded above as tried); the ramps' stop past the last bin needs model/spice.py to take
+ngspice's "pause requested" after a `stop when`.
