@@ -120,6 +120,12 @@ DC_FROM, DC_TO = 6e-9, 16e-9      # its counted window (40 cycles at 4 GHz)
 LOCK_CYCLES = 10                  # the pump's lock decks: reference cycles (the offset from the
                                   # last 8, ending at the 10th edge: settled, doc/notes/ripple-cpu.md)
 STEP = vco.STEP                   # 5 ps: 50 steps a 4 GHz cycle
+RAMP_FROM = 0.12                  # the pump's ramps: started this far before the lock point (V)
+RAMP_STOP = 0.25e-6               # and run this long (times rfac x cfac): the held pulse lifts vctrl
+                                  # by Icp R (75 to 85 mV) in its first 20 ns, which no bin reads,
+                                  # then ramps 0.26 to 0.66 mV/ns through v0 -+ 25 mV or more
+RAMP_STEP = 1e-9                  # their largest step (the model bench's, benches/model.py)
+DIV_CYCLES = 1                    # the divider deck's count cycles after its first fb rise
 PROBES = ("outp", "dclk", "vring", "vdd", "p0", "n0")
 WORKERS = int(os.environ.get("MULVANE_RIPPLE_WORKERS", "2"))
 
@@ -270,11 +276,37 @@ echo mulvane_run_complete
     return f, hr + 1j * hi
 
 
-def pump_icp(c, v0):
-    """Icp (A) at V0: the mean of the pump's held-up and held-down ramps there."""
+def pump_ramp(c, sign, v0, trim):
+    """benches/pump.py's ramp deck (held up, SIGN +1, or held dn, -1) cut to the lock point V0:
+    started RAMP_FROM before it (after it, held dn), RAMP_STOP long (times rfac x cfac), at a
+    largest step RAMP_STEP, the servo's trim TRIM: (vctrl bins, I in A) on the pump's bins."""
     from benches import pump
-    bu, iu, _, _ = pump.ramp(c, +1)
-    bd, idn, _, _ = pump.ramp(c, -1)
+    waves = {"ref": [(1e-9, 1)], "fb": 0} if sign > 0 else {"ref": 0, "fb": [(1e-9, 1)]}
+    waves.update(rstb=[(0.3e-9, 1)], cp_en=1, preset=0, bias_en=1)
+    name = "ramp_up" if sign > 0 else "ramp_dn"
+    t, vc, i1, i2 = pump.run(c, name, waves, round(v0 - sign * RAMP_FROM, 4),
+                             RAMP_STOP * c["rfac"] * c["cfac"], RAMP_STEP,
+                             ("v(vctrl)",) + pump.CAPS, more_ic="v(xcp.tg)=%.5f" % trim)
+    cur = sign * (i1 + i2)                  # current into the filter, positive for up
+    keep = t > 20e-9                        # after the pump's first edge has settled
+    t, vc, cur = t[keep], vc[keep], cur[keep]
+    if np.any(np.diff(vc) * sign < -2e-4):
+        raise RippleBenchError("%s: vctrl not monotonic" % name)
+    bins = np.arange(0.28, min(0.56, c["vdd"] - 0.09), 0.01)
+    icp = []
+    for b in bins:
+        w = np.nonzero(np.abs(vc - b) <= 0.005)[0]
+        icp.append(pump.mean_over(t, cur, t[w[0]], t[w[-1]]) if len(w) >= 3 else np.nan)
+    return bins, np.array(icp)
+
+
+def pump_icp(c, v0):
+    """Icp (A) at V0: the mean of the pump's held-up and held-down ramps there (pump_ramp, the
+    servo's trim at the pump's lock level found once for both)."""
+    from benches import pump
+    trim = pump.trim_at(c, pump.V_LOCK)
+    bu, iu = pump_ramp(c, +1, v0, trim)
+    bd, idn = pump_ramp(c, -1, v0, trim)
     ok = ~np.isnan(iu) & ~np.isnan(idn)
     if np.count_nonzero(ok) < 5:
         raise RippleBenchError("pump ramps cover fewer than 5 bins in both directions")
@@ -299,6 +331,30 @@ def pump_spo(c, icp):
     return -(q[1] - q[0]) / icp / (2 * DC_DV)
 
 
+def divider_delay(c):
+    """The dividers' delay (s): the model bench's fit_divider at N = 16 (its DIV_SHORT chain
+    deck, 4 GHz) with DIV_CYCLES count cycles after the first fb rise, the fewest that the
+    divider bench's count check reads (two fb rises, one whole fb cycle at 4 GHz): the delay is
+    the first fb rise less the N-th clock edge, before any cycle that the cut leaves out."""
+    from benches import divider
+    from benches import model as mb
+    f = N * FREF
+    cut = dict(mb.DIV_SHORT, NS=(N,), F_NOM=f, NOM_CYCLES=DIV_CYCLES,
+               T_REL=math.ceil(divider.T_REL * f - 1e-6) / f)
+    saved = {k: getattr(divider, k) for k in cut}
+    for k, v in cut.items():
+        setattr(divider, k, v)
+    try:
+        res, _, _, _ = divider.run_chains(c, f, name="div_chains")
+    finally:
+        for k, v in saved.items():
+            setattr(divider, k, v)
+    errors, _, d_ref = res[N][:3]
+    if int(np.sum(errors)):
+        raise RippleBenchError("divider miscounts at %.1f GHz, N = %d" % (f / 1e9, N))
+    return float(d_ref)
+
+
 def divider_delay_slope(c):
     """d(dividers' delay)/d(vdd), s/V: the N = 16 chain as the model bench cuts it
     (fit_divider: the N-th clock edge at div2's pin to fb, 4 GHz) with its supplies at
@@ -318,7 +374,7 @@ def divider_delay_slope(c):
                 return deck, rises, segs, t_end
             divider.chain_deck = patched
             sub = Path(c["dir"]) / ("div_%s%dmv" % ("p" if dv >= 0 else "m", round(abs(dv) * 1e3)))
-            d.append(mb.fit_divider(dict(c, dir=sub), N)[0])
+            d.append(divider_delay(dict(c, dir=sub)))
     finally:
         divider.chain_deck = orig
     return (d[1] - d[0]) / (2 * DC_DV)
