@@ -32,18 +32,20 @@ $SIGNOFF_HEADER, up to WORKERS simulators at once (one thread each):
     phasors (real, in phase with vdd). The regulator's compensation node follows vdd through
     3 pF and its pole is 130 to 650 MHz; the AC run (step 6) gives vring/vdd at 1 MHz against
     100 kHz (ripple_ac_1mhz_over_100khz) to show the point is quasi-static.
- 3. The fb path, quasi-static: the dividers' delay (the model bench's N = 16 chain, fit_divider)
-    and the detector-and-pump's static phase offset (the pump bench's lock_run cut to
-    LOCK_CYCLES reference cycles: net charge a cycle over the last 8 over Icp, fb in phase,
-    vctrl 0.40 V), each at vdd -+ DC_DV: d/dvdd of each (s/V).
+ 3. The fb path, quasi-static: the dividers' delay (the model bench's N = 16 chain, fit_divider,
+    with one count cycle after the first fb rise: divider_delay) and the detector-and-pump's
+    static phase offset (the pump bench's lock_run cut to LOCK_CYCLES reference cycles: net
+    charge a cycle over the last 8 over Icp, fb in phase, vctrl 0.40 V), each at vdd -+ DC_DV:
+    d/dvdd of each (s/V).
     fb is sampled once a reference period, so their ripple lands at the alias of fm
     (|fm - k 250 MHz|) and reaches the output through H there. Their sum of magnitudes times
     the ripple's peak, D_fb, bounds them (their signs are not combined).
  4. Loop transfer: model/loop.py's H/N (the continuous-time loop of the model bench's loop_*
     figures: Icp, R, C1, C2, Kvco, N = 16, the regulator's pole and the sampling delay), with
     every value measured here at this corner: Icp the mean of the pump's up and down ramps
-    (benches/pump.py) at the lock point, R, C1, C2 from the netlist times rfac / cfac, Kvco
-    from step 1, the regulator's pole from the model bench's shortened tone run (step 5).
+    (benches/pump.py's ramp deck, cut to the lock point: pump_ramp) at the lock point, R, C1,
+    C2 from the netlist times rfac / cfac, Kvco from step 1, the regulator's pole from the
+    model bench's shortened tone run (step 5).
     The output's error Y = X_out - H X_div (model/ripple.py): in band the loop takes out the
     ring's error as fb sees it through the divider's buffer; the output buffer's own share
     passes. ripple_tie_pp_ps = 2 (|Y| + |H(alias of fm)| D_fb) at each fm: the fb path's tone
