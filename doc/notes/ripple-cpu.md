@@ -58,3 +58,74 @@ rows' path as 47fb109) it took 198.4 s of CPU and gave the two runs' figures to 
 (outp 2.406 against 2.464 ps pp at 100 MHz, 2.147 against 2.164 at 250 MHz). Rerun it when the
 regulator, the ring or the buffers change: the shared deck stands while both tones stay far
 under the worst.
+
+## Second round (34f3f31): per-deck CPU, the pump's ramps and the divider deck
+
+Seen: the whole run on 10ffef7 (the bench as on 0c4a69a) took 1249.8 / 1083.1 / 1491.1 s of CPU
+at tt / slow / fast with eight benches at once. Per deck, one simulator at a time
+(MULVANE_RIPPLE_WORKERS=1, user + sys of each ngspice run, 34f3f31, load average 6 to 9 on the
+8 cores; tt / slow / fast, s):
+
+| decks                                          | tt  | slow | fast |
+|------------------------------------------------|-----|------|------|
+| 10 MHz tone (107.2 ns)                         | 406 | 316  | 439  |
+| 30 MHz tone (40.5 ns)                          | 137 | 105  | 137  |
+| 100 and 250 MHz tones (27.2 ns)                | 109 | 63   | 126  |
+| quasi-static pair (2 x 16.3 ns)                | 111 | 75   | 150  |
+| regulator's tone run (REG_SHORT, 27.5 ns)      | 124 | 99   | 192  |
+| vmid and the band search (3 or 4 decks)        | 98  | 116  | 133  |
+| line fits (2 decks)                            | 63  | 72   | 67   |
+| pump's lock decks (2 x 41.2 ns)                | 106 | 94   | 117  |
+| divider decks (2)                              | 48  | 51   | 77   |
+| pump's trim and ramps                          | 15  | 17   | 14   |
+| all                                            | 1217| 1008 | 1451 |
+
+The same functions at tt on 0c4a69a's code and on 34f3f31's, back to back (scratch): the
+pump's trim and ramps 52.1 / 12.9 s, the divider pair 60.2 / 47.6 s.
+
+Cuts (34f3f31):
+- The pump's ramps (pump_ramp): the row reads Icp at the lock point only, interpolated between
+  the two bins around it; the ramps ran the whole window (0.19 V to the top, 2.3 us x rfac x
+  cfac at 0.2 ns). Now each starts 0.12 V before the lock point (after it, held dn) and runs
+  0.25 us x rfac x cfac at the model bench's 1 ns step (its MULVANE_STEPS proof: 0.011 % over
+  the 29 bins), the servo's trim found once for both (it was solved twice). Five bins or more
+  stay in both ramps (the bench's check); the first 20 ns (the jump of Icp R) is dropped as before. Icp:
+  41.0257 -> 41.0350 uA (+0.023 %) at tt, 31.5658 -> 31.5898 (+0.076 %) at slow, 53.7453 ->
+  53.7568 (+0.021 %) at fast.
+- The divider decks (divider_delay): the delay is the first fb rise less the N-th clock edge;
+  the model bench's DIV_SHORT ran two more count cycles after it. One (the fewest that the
+  divider bench's count check takes: two fb rises, a whole fb cycle) gives the same delay to
+  the last digit at every corner (-51.3073 / -66.4013 / -32.7604 ps/V).
+
+Tried, not taken (tt, scratch, one simulator at a time):
+- The regulator's tone run at 10 ps (the model bench's REG_STEP): 158.9 s against 159.9 s at
+  5 ps; its steps are set by the truncation error of the vctrl tones, not by the largest step.
+  f_reg 458.0 -> 454.4 MHz. No gain.
+- ngspice's default reltol (1e-3 for the decks' 1e-4) on the tone decks: about half the CPU
+  (10 MHz deck 249.7 s, 100 and 250 MHz 61.7 s), figures moved: 10 MHz outp +1.03 %, dclk
+  +3.61 %, ring +1.24 %; 100 MHz ring +4.83 %; 250 MHz dclk -2.30 %. The row allows 0.04 ps
+  (0.32 % of 12.46 at tt).
+- `save` of the six probes only: the same waveforms to the bit, 86.4 against 87.2 s on 20 ns
+  of the 10 MHz deck. Nothing.
+- Not run: the tones against a no-ripple reference deck. The tone and quasi-static decks hold
+  63 % of the bench's CPU at tt and are read as they stand: the one-period fit takes the ring's
+  start drift out by its quadratic, so another tone in the deck, another window or another
+  drift removal moves the 10 MHz figure by 1 to 7 % (first round and the reltol runs above);
+  the quasi-static pair reads 1.47 MHz in 4 GHz at slow (the row there) as the difference of
+  two decks with the same start. A reference deck adds 100 ns of its own to share the tones.
+
+The aim of 40 % less is not reached: 4 % of the bench's CPU at tt is cut (the same decks back
+to back above, 51.7 s of about 1270).
+
+Runs (34f3f31, `MULVANE_RIPPLE_WORKERS=1 signoff sim signoff/mulvane.toml ripple --corner C`,
+one at a time; before: the whole run on 10ffef7, eight benches at once):
+
+| corner | cpu_s before | cpu_s after | ripple_jitter_ps before / after | worst MHz | largest other move |
+|--------|--------------|-------------|---------------------------------|-----------|--------------------|
+| tt     | 1249.8       | 1220.6      | 12.4586 / 12.4579               | 10 / 10   | loop_bw_mhz +0.029 %  |
+| slow   | 1083.1       | 1011.1      | 10.4938 / 10.4857               | 1 / 1     | loop_bw_mhz +0.092 %  |
+| fast   | 1491.1       | 1455.7      | 19.3891 / 19.3883               | 10 / 10   | ripple_h_30mhz 0.025 % |
+
+The row stays missed at every corner; band and the worst frequency are the same; the row's
+figure moved -0.0007 / -0.0081 / -0.0008 ps (0.04 / 0.41 / 0.04 % of its 2 ps limit), every
+other figure by 0.092 % or less.
