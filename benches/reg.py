@@ -41,7 +41,7 @@ bandwidth sits 1 to 6 MHz off (doc/notes/reg-cpu.md).
 
 This bench's own ring runs (BENCH_RUN, doc/notes/reg-cpu.md): en high from the operating
 point, the ring released at 1 ns, the tones from 3 ns, the window 14 to 39 ns, gear at a 5 ps
-largest step with chgtol 3e-16 and trtol 10. The other benches' calls of ring_run keep the module's times
+largest step with chgtol 1e-16 and trtol 10. The other benches' calls of ring_run keep the module's times
 (T_RING ... T_W1, STEP, RING_OPTIONS), cut or not by the model bench's REG_SHORT.
 """
 import math
@@ -87,12 +87,12 @@ RING_OPTIONS = "method=gear chgtol=1e-16"    # doc/notes/reg-trap-timestep.md
 # figures move by 0.05 MHz and 0.02 deg for windows opening 11 to 19 ns after the release.
 # The window opens 13 ns after the release (14 to 39 ns): at slow, 0.50 V, the bandwidth read
 # is settled from 13 ns (116.7 / 118.7 / 120.0 / 120.5 / 120.3 / 120.0 MHz for windows opening
-# 11 / 12 / 13 / 14 / 15 / 16 ns, one record). Same 5 ps largest step; the error control at
-# chgtol 3e-16 and trtol 10 (RING_OPTIONS: 1e-16 and 7): 11 % and 8 % fewer Newton iterations
-# at fast, 0.30 V band 0, bandwidth +0.38 and +0.09 MHz; chgtol 1e-15, trtol 20 or reltol 2e-3
-# stop on "timestep too small" at fast (doc/notes/reg-cpu.md).
+# 11 / 12 / 13 / 14 / 15 / 16 ns, one record). Same 5 ps largest step and chgtol 1e-16; the
+# error control at trtol 10 (RING_OPTIONS: the default 7): 8 % fewer Newton iterations at fast,
+# 0.30 V band 0, bandwidth +0.09 MHz. chgtol 3e-16 with trtol 10, chgtol 1e-15, trtol 20 or
+# reltol 2e-3 stop on "timestep too small" at fast (doc/notes/reg-cpu.md).
 BENCH_RUN = {"en_at_op": True, "T_RING": 1e-9, "T_TONE": 3e-9, "T_W0": 14e-9, "T_W1": 39e-9,
-             "OPTIONS": "method=gear chgtol=3e-16 trtol=10"}
+             "OPTIONS": "method=gear chgtol=1e-16 trtol=10"}
 # the proof (MULVANE_STEPS=1): this ring run (it sets the bandwidth row at tt) at BENCH_RUN and
 # as the default run (65 ns, en rising at 1 ns, ring held to 25 ns), both at the 5 ps step
 STEPS_RUN = (0.30, 7)
