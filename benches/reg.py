@@ -90,7 +90,7 @@ RING_OPTIONS = "method=gear chgtol=1e-16"    # doc/notes/reg-trap-timestep.md
 # 11 / 12 / 13 / 14 / 15 / 16 ns, one record). Same 5 ps largest step and chgtol 1e-16; the
 # error control at trtol 10 (RING_OPTIONS: the default 7): 8 % fewer Newton iterations at fast,
 # 0.30 V band 0, bandwidth +0.09 MHz. chgtol 3e-16 with trtol 10, chgtol 1e-15, trtol 20 or
-# reltol 2e-3 stop on "timestep too small" at fast (doc/notes/reg-cpu.md).
+# reltol 2e-3 stop on "timestep too small" at fast ("Regulator bench: CPU", second cut).
 BENCH_RUN = {"en_at_op": True, "T_RING": 1e-9, "T_TONE": 3e-9, "T_W0": 14e-9, "T_W1": 39e-9,
              "OPTIONS": "method=gear chgtol=1e-16 trtol=10"}
 # the proof (MULVANE_STEPS=1): this ring run (it sets the bandwidth row at tt) at BENCH_RUN and
