@@ -62,3 +62,85 @@ decks are those of 2a87193, run by its tt run above).
 Proof (`MULVANE_STEPS=1 signoff sim signoff/mulvane.toml reg --corner tt` on 9ae0c56, 223.5 s):
 0.30 V band 7, the 41 ns run 311.699 MHz / 84.613 deg / 1.11113 mV against the 65 ns run
 311.725 MHz / 84.593 deg / 1.1112 mV, both at 5 ps.
+
+## Second cut (window 14 to 39 ns, trtol 10), on 0c4a69a
+
+Seen: whole CI run on 10ffef7 (bench code as 0c4a69a): 1023.4 / 882.0 / 1276.9 s at tt / slow /
+fast (900 s budget over the three). `signoff sim ... reg --corner tt` on 0c4a69a with the
+machine loaded (load average 7 on 8 cores): 1316.8 s, figures equal to the CI run's to the last
+digit (311.699 MHz, 83.7601 deg, 1.1127 mV). Accepted time points a ring run (CI run, 41 ns):
+
+| corner | 0.30 V b0 | 0.40 V b0 | 0.50 V b0 | 0.30 V b7 | 0.50 V b7 |
+|---|---|---|---|---|---|
+| tt | 10956 | 13345 | 14876 | 12500 | 19662 |
+| slow | 10621 | 11494 | 11861 | 12092 | 16890 |
+| fast | 11228 | 17019 | 19252 | 12675 | 24432 |
+
+Where a ring run's CPU goes (fast, 0.30 V band 0, scratch copy of the bench's deck, `rusage
+all`): 142.7 s of transient, of which device load 128.2 s, factor 6.0 s, solve 1.6 s,
+truncation 3.6 s; 42,980 Newton iterations over 13,510 time points (11,228 accepted, 2,282
+rejected). A profile of the same run: 53 % in the BSIM-CMG model's evaluation, 18 % in its
+pow / log / exp, 6 % loading its Jacobian. The cost is iterations times devices (bias, regulator,
+ring 224 devices, four buffers 96, pin drivers 20); the matrix solver does not count (KLU
+was tried before).
+
+What the rows read: regulator_bandwidth the least bw of the five runs, regulator_margin the
+least pm; track_err_mv has no row. The run that sets each figure, and the next one (CI run):
+bw tt 0.30 V b7 311.7 (0.30 V b0 320.4), slow 0.50 V b0 120.0 (0.50 V b7 120.9), fast
+0.30 V b0 613.3 (0.30 V b7 623.0); pm tt 0.40 V b0 83.76 (0.30 V b0 83.84), slow 0.30 V b0
+86.55 (0.30 V b7 86.91), fast 0.40 V b0 80.12 (0.30 V b0 80.55). Every run sets or nearly sets
+a figure at some corner: none is dropped.
+
+Linearised run at the ring's averaged load (the noise deck's .ac): not taken. Its load (I0, V0,
+g from Re Y at 40 and 80 MHz, C from Im Y) comes from the ring run's own DFT, so the transient
+stays whole; its bandwidth sits 1 to 6 MHz off the transient's per run at tt (first section).
+
+Read spread within one record (bench's records, CI run; window opening 11 to 16 ns, 25 ns
+long): fast 0.30 V b0 611.5 to 616.9 MHz (611.5 / 614.3 / 613.3 at 15.90 / 15.95 / 16.00 ns):
+the ring's supply ripple leaking into the tones' bins, with the ring's phase against the
+window. Any change of the ring's trajectory at fast draws from that spread, ±1.8 MHz of
+which the acceptance allows. tt within 1 MHz (0.50 V b7 377.6 to 381.8), slow settled from
+13 ns (0.50 V b0 116.7 / 118.7 / 120.0 / 120.5 / 120.3 / 120.0 MHz at 11 to 16 ns).
+
+Cuts (benches/reg.py, BENCH_RUN; the module's times and RING_OPTIONS, which the model, loop and
+ripple benches take, are as they were):
+- Window 14 to 39 ns (was 16 to 41): it opens 13 ns after the release, where slow's 0.50 V
+  runs are settled; the run ends 2 ns earlier. The same records read at 14 ns: tt 311.437 /
+  83.7927 / 1.1132, slow 120.466 / 86.5638 / 2.0417, fast 612.701 / 80.1575 / 0.8078.
+- trtol 10 (default 7), chgtol 1e-16 and the 5 ps largest step kept. Scratch, fast, 0.30 V
+  b0, 41 ns: 39,580 iterations, 12,406 time points (42,980 / 13,510 at trtol 7), 613.367
+  against 613.273 MHz. With both cuts the bench's accepted points a run fall by 10 to 26 %
+  (sum of the five: tt 60,037 against 71,339, slow 53,356 against 62,958, fast 69,847
+  against 84,606).
+
+Tried and not taken (scratch, fast, 0.30 V b0, the bench's deck at 41 ns):
+- chgtol 3e-16 at trtol 7: 38,346 iterations, 11,935 points, 613.651 MHz; with trtol 10
+  it stops on "timestep too small" at 4.81 ns (en_b, then dmn in the reordered deck).
+- trtol 20: stops at 6.67 ns (en_b) and 4.44 ns (dmn). reltol 2e-3: stops. chgtol 1e-15:
+  stops at 2.55 ns (en_b) and 4.81 ns (dmn), as the first section found.
+- A shorter settle: windows opening 11 or 12 ns read 116.7 / 118.7 MHz at slow, 0.50 V b0,
+  against 120.0.
+
+Runs (`MULVANE_WORKERS=1 signoff sim signoff/mulvane.toml reg --corner C`; fast on a63446a,
+tt and slow on e14db32, whose bench differs from a63446a by one comment line; the machine
+loaded by other runs, load average 7 to 8 on 8 cores, so cpu_s reads high against a quiet run):
+
+| run | corner | cpu_s | bw_mhz | pm_deg | track_err_mv |
+|---|---|---|---|---|---|
+| CI run on 10ffef7 | tt | 1023.4 | 311.699 | 83.7601 | 1.11271 |
+| CI run on 10ffef7 | slow | 882.0 | 119.957 | 86.5456 | 2.04162 |
+| CI run on 10ffef7 | fast | 1276.9 | 613.273 | 80.1165 | 0.808174 |
+| 0c4a69a, loaded | tt | 1316.8 | 311.699 | 83.7601 | 1.1127 |
+| e14db32 | tt | 933.8 | 311.543 | 83.5941 | 1.1129 |
+| e14db32 | slow | 848.9 | 119.325 | 86.5685 | 2.0415 |
+| a63446a | fast | 1209.1 | 612.857 | 80.1076 | 0.80764 |
+
+Moves against the CI run: bw -0.16 / -0.63 / -0.42 MHz (limit 90 MHz: 0.2 / 0.7 / 0.5 %), pm
+-0.17 / +0.02 / -0.01 deg (limit 45 deg: 0.4 / 0.05 / 0.02 %), track +0.02 / -0.005 / -0.07 %.
+At slow the least bandwidth is now the 0.50 V b7 run's (119.3 MHz; 0.50 V b0 120 MHz). Against
+the same machine's run of 0c4a69a at tt the CPU fell 29 %; against the CI run 9 / 4 / 5 %,
+which ran eight benches at once and reads differently. The cut in accepted points is 15 to
+17 % at each corner: the 40 % aimed at is not reached, and the 900 s budget is not met.
+What is left is the five transients themselves: the 25 ns window set by the 40 MHz tone and
+its 40 MHz spacing, 13 ns to settle at slow, and the error control's steps, which at fast
+cannot be loosened further without "timestep too small".
