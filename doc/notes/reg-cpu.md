@@ -144,3 +144,7 @@ which ran eight benches at once and reads differently. The cut in accepted point
 What is left is the five transients themselves: the 25 ns window set by the 40 MHz tone and
 its 40 MHz spacing, 13 ns to settle at slow, and the error control's steps, which at fast
 cannot be loosened further without "timestep too small".
+
+Proof (`MULVANE_STEPS=1 signoff sim signoff/mulvane.toml reg --corner tt` on c1838ba, 367.7 s,
+loaded): 0.30 V band 7, the 39 ns run at trtol 10 311.543 MHz / 84.672 deg / 1.11196 mV against
+the 65 ns run at the module's options 311.725 MHz / 84.593 deg / 1.1112 mV, both at 5 ps.
