@@ -9,15 +9,19 @@ p0/n0 likewise, divider buffer into the div2 clock stand-in), one after another 
   the smallest ring swing and the highest frequency. Per cycle, max - min of outp; the least.
 - Duty: outp's high time over its period at vdd/2, mean over the counted cycles.
 - I/Q phase: at the same three points, outq's rising crossing of vdd/2 behind outp's, over
-  each cycle's period, in degrees; the mean over Q_CYCLES cycles from Q_SETTLE after the ring's
-  en, once the buffers' self-bias has settled from the held start.
+  each cycle's period, in degrees; the mean over Q_CYCLES cycles (Q_CYCLES_FF with fast
+  devices) from Q_SETTLE after the ring's en, once the buffers' self-bias has settled from the
+  held start. Each point's run is sized for a ring at F_Q_SHARE of the one its recovery deck
+  (below, run first) ran at the same point.
+- The running-ring decks run trap at reltol 1e-3 (OPT_RUN) with typical devices, else 1e-4.
 - Input capacitance (cin_deck): one buffer's inputs on complementary 4 GHz sines 0..0.40 V; the
   charge drawn over each rise over the rise; a 1 fF capacitor on the same drive reads it back.
   It sets the ring's Cf on the outputs that carry two buffers (analog/ring.sp).
 - Mismatch (typical corner only): SEEDS fixed seeds; each draws delvtrand for every transistor
   of the ring, the regulator, the bias and the four buffers from a normal distribution of 15 mV
   sigma (the specification's threshold offset; the kit has no mismatch models), applied with
-  ngspice `alter`, at vctrl = 0.40 V, band 3.
+  ngspice `alter`, at vctrl = 0.40 V, band 3. Each seed's operating point starts from the
+  nominal deck's (.nodeset).
 
 - Standby (.op through a short transient of a static deck): each of the four buffers on a
   supply of its own, its en (buf_en) low, in two states of the ring: held (bias and regulator
@@ -43,7 +47,7 @@ Prints, each as `name = number`:
   quad_mc_min_deg, quad_mc_max_deg, quad_mc_err_deg   I/Q phase over the same seeds, and the
                     worst |phase - 90| (typical corner only; each seed in mc.txt)
   mc_seeds          seeds run
-  cpu_s             CPU time of the bench (last)
+  cpu_s             CPU time of the bench (last); each deck's in cpu.txt
 """
 import os
 import sys
@@ -65,6 +69,79 @@ SIGMA = 0.015
 # the Q buffer and the dummy are drawn last, so each seed keeps its draws for the other blocks
 MC_BLOCKS = (("xring", "ring"), ("xreg", "reg"), ("xbias", "bias"), ("xbout", "buf"),
              ("xbdiv", "buf"), ("xbq", "buf"), ("xbdum", "buf"))
+
+
+_CPU_LOG = []
+
+
+def run_deck(deck_text, sub, name):
+    """spice.run, with the deck's CPU (this process's children, s) kept for cpu.txt."""
+    t0 = spice.cpu_seconds()
+    try:
+        spice.run(deck_text, sub, name)
+    finally:
+        _CPU_LOG.append((name, spice.cpu_seconds() - t0))
+
+
+# The running-ring decks (the points, the seeds, the recoveries) at reltol 1e-3 with typical
+# devices: the step stays at the deck's 5 ps nearly throughout, and the tighter tolerance only
+# adds Newton iterations. At tt (scratch copies of the whole run on 10ffef7, back to back): the
+# 0.40 V band 3 point 25.4 s of CPU against 32.8 and 38.8 s, I to Q 90.0275 against 90.0205
+# degrees, duty 50.2590 against 50.2586 %; seed 15 37.8 s against 54.5 s, 96.3921 against
+# 96.3936 degrees. At slow it saves nothing (33.3 against 32.0 s, the same point) and moves I
+# to Q by 0.079 degrees (90.1663 against 90.0873); with fast devices (-40 C) 1e-3 stops trap
+# ("timestep too small" on the en driver's static node, doc/notes/ring-fast-timestep.md; the
+# same point at 6.6 ns). slow and fast keep the vco deck's 1e-4, and so does a deck that stops
+# at 1e-3.
+OPT_RUN = ".option method=trap reltol=1e-3"
+
+
+def run_ring(c, text, sub, name):
+    """run_deck of a vco deck with the ring running: at OPT_RUN with typical devices; a deck
+    that stops there with "timestep too small" runs again at the vco deck's options (as
+    NAME_tight). Returns the folder that holds the run."""
+    if text.count(vco.OPTIONS) != 1:
+        raise vco.BenchError("%s: the vco deck's .option line changed" % name)
+    if c.get("process") != "tt":
+        run_deck(text, sub, name)
+        return sub
+    try:
+        run_deck(text.replace(vco.OPTIONS, OPT_RUN), sub, name)
+        return sub
+    except spice.SpiceError:
+        log = sub / (name + ".log")
+        if not log.is_file() or "timestep too small" not in log.read_text(
+                errors="replace").lower():
+            raise
+    print("# %s: stopped at reltol 1e-3; again at the vco deck's options" % name, flush=True)
+    sub = sub.parent / (sub.name + "_tight")
+    run_deck(text, sub, name)
+    return sub
+
+
+def with_nodeset(text, state):
+    """A deck with .nodeset on every node of STATE (an operating point of the same deck
+    without mismatch): its own operating point, found from there."""
+    if not state:
+        return text
+    ns = ".nodeset " + " ".join("v(%s)=%.9g" % (n, v) for n, v in sorted(state.items())
+                                if n != "vdd" and not n.endswith("_src"))
+    if text.count("\n.control\n") != 1:
+        raise vco.BenchError("the vco deck's control block is not as expected")
+    return text.replace("\n.control\n", "\n%s\n.control\n" % ns, 1)
+
+
+def with_op_written(text):
+    """A deck that writes its operating point (op.raw, every node) before its transient."""
+    if text.count("\ntran ") != 1:
+        raise vco.BenchError("the vco deck's transient line is not as expected")
+    return text.replace("\ntran ", "\nop\nset filetype=ascii\nwrite op.raw\ntran ", 1)
+
+
+def write_cpu(folder):
+    """Each deck's CPU, s, one a line, in the bench's folder (cpu.txt)."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "cpu.txt").write_text("".join("%-26s %8.1f\n" % r for r in _CPU_LOG))
 
 
 def quadrature_deg(t, i, q, level, t_from):
@@ -94,30 +171,57 @@ def quadrature_deg(t, i, q, level, t_from):
 # (doc/notes/quad-bias-settle.md).
 Q_SETTLE = 6e-9        # after T_RUN, before the first I/Q cycle
 Q_CYCLES = 12          # I/Q cycles
+Q_CYCLES_FF = 6        # with fast devices, where the bias has settled by Q_SETTLE: on the whole
+                       # run of 10ffef7 the phase over 6 cycles reads the phase over 12 within
+                       # 0.002 degrees at the three points (at tt within 0.034, at slow 0.08)
+F_Q_SHARE = 0.9        # the phase's cycles are sized for a ring this share of the recovery
+                       # deck's at the same point (the same ring and buffers, buffers enabled
+                       # with the ring): its last cycles run within 1 % of the point's
 
 
-def run_point(c, folder, vctrl, band, alters="", name=None, f_q=None, duty=True):
-    """(swing V, duty %, f Hz, phase of outq behind outp in degrees) of outp at one point.
-    Swing and duty over the cycles from SETTLE to the run's old end (CYCLES + 2.5 cycles of
-    the guess), the phase over Q_CYCLES cycles from Q_SETTLE; the run lasts for both. F_Q: a
-    frequency under the point's (the mismatch seeds: 0.8 of the nominal deck's), which sizes
-    the phase's cycles in place of the guess. DUTY False (a point whose duty no figure reads):
-    the swing over the cycles up to the phase's end where that comes first (0.30 V: 19.6 ns
-    in place of 24.1; the least swing comes in the first cycles, the same figure on the whole
-    run of a1256b6, doc/notes/ring-cpu.md)."""
+def q_cycles(c):
+    return Q_CYCLES_FF if c.get("process") == "ff" else Q_CYCLES
+
+
+def run_point(c, folder, vctrl, band, alters="", name=None, f_q=None, duty=True, state=None,
+              write_op=False):
+    """(swing V, duty %, f Hz, phase of outq behind outp in degrees, run folder) of outp at
+    one point. Swing and duty over the cycles from SETTLE to the run's old end (CYCLES + 2.5
+    cycles of the guess), the phase over q_cycles() cycles from Q_SETTLE; the run lasts for
+    both. F_Q: a frequency under the point's (the mismatch seeds: 0.8 of the nominal deck's;
+    the nominal points: F_Q_SHARE of the recovery deck's), which sizes the phase's cycles in
+    place of the guess; a run that then holds too few cycles runs again sized by the guess.
+    DUTY False (a point whose duty no figure reads): the swing over the cycles up to the
+    phase's end where that comes first (0.30 V: 19.6 ns in place of 24.1; the least swing
+    comes in the first cycles, the same figure on the whole run of a1256b6,
+    doc/notes/ring-cpu.md). STATE: an operating point of the same deck without mismatch
+    (.nodeset); WRITE_OP: the deck writes its operating point to op.raw."""
     name = name or "buf_v%03d_b%d" % (round(vctrl * 1000), band)
     guess = max(0.8e9, 1.0e9 + 15e9 * (vctrl - 0.30))
-    t_q_end = vco.T_RUN + Q_SETTLE + (Q_CYCLES + 1.5) / (f_q or guess)
-    t_duty = vco.T_RUN + vco.SETTLE + (vco.CYCLES + 2.5) / guess
-    if not duty:
-        t_duty = min(t_duty, t_q_end)
-    tstop = max(t_duty, t_q_end)
-    sub = folder / name
-    spice.run(vco.deck(c, vctrl, band, tstop, alters, probes=("outp", "outn", "outq")), sub, name)
-    t, outp, outn, outq = spice.read_wrdata(sub / "wave.dat", 3)
-    if t[-1] < tstop * (1 - 1e-6) - vco.STEP:
-        raise vco.BenchError("%s: run stopped at %g s" % (name, t[-1]))
+    n_q = q_cycles(c)
     half = c["vdd"] / 2
+    for f_size in ((f_q, guess) if f_q else (guess,)):
+        t_q_end = vco.T_RUN + Q_SETTLE + (n_q + 1.5) / f_size
+        t_duty = vco.T_RUN + vco.SETTLE + (vco.CYCLES + 2.5) / guess
+        if not duty:
+            t_duty = min(t_duty, t_q_end)
+        tstop = max(t_duty, t_q_end)
+        text = vco.deck(c, vctrl, band, tstop, alters, probes=("outp", "outn", "outq"))
+        if write_op:
+            text = with_op_written(text)
+        sub = run_ring(c, with_nodeset(text, state), folder / name, name)
+        t, outp, outn, outq = spice.read_wrdata(sub / "wave.dat", 3)
+        if t[-1] < tstop * (1 - 1e-6) - vco.STEP:
+            raise vco.BenchError("%s: run stopped at %g s" % (name, t[-1]))
+        t_q = vco.T_RUN + Q_SETTLE
+        ri = measure.edges(t, outp, half, True)
+        ri = ri[ri >= t_q]
+        if len(ri) >= n_q + 1:
+            break
+        if f_size != guess:
+            print("# %s: %d rising edges of outp after %g s; again sized by the guess"
+                  % (name, len(ri), t_q), flush=True)
+            name = name + "_long"
     w = t <= t_duty
     r = measure.edges(t[w], outp[w], half, True)
     f_ = measure.edges(t[w], outp[w], half, False)
@@ -134,16 +238,13 @@ def run_point(c, folder, vctrl, band, alters="", name=None, f_q=None, duty=True)
         duties.append((fall[0] - a) / (b - a))
     f = (len(r) - 1) / (r[-1] - r[0])
     try:
-        t_q = vco.T_RUN + Q_SETTLE
-        ri = measure.edges(t, outp, half, True)
-        ri = ri[ri >= t_q]
-        if len(ri) < Q_CYCLES + 1:
+        if len(ri) < n_q + 1:
             raise measure.MeasureError("%d rising edges of outp after %g s" % (len(ri), t_q))
-        wq = t <= ri[Q_CYCLES] + 1e-12
+        wq = t <= ri[n_q] + 1e-12
         quad = quadrature_deg(t[wq], outp[wq], outq[wq], half, t_q)
     except measure.MeasureError as e:
         raise vco.BenchError("%s: quadrature: %s" % (name, e))
-    return float(min(swings)), float(np.mean(duties)) * 100, f, quad
+    return float(min(swings)), float(np.mean(duties)) * 100, f, quad, sub
 
 
 # ---- input capacitance of one buffer as the ring sees it (sets the ring's Cf, analog/ring.sp)
@@ -217,7 +318,7 @@ def input_cap(c, folder):
     """(input capacitance of inp, of inn, calibration capacitor read back), F, from cin_deck."""
     name = "cin"
     sub = folder / name
-    spice.run(cin_deck(c), sub, name)
+    run_deck(cin_deck(c), sub, name)
     t, vp, vn, ip, in_, ik, outp = spice.read_wrdata(sub / "wave.dat", 6)
     tstop = CIN_CYCLES / CIN_F
     if t[-1] < tstop * (1 - 1e-6) - 1.0 / CIN_F / CIN_STEPS:
@@ -239,11 +340,12 @@ def mismatch(c, seed):
 
 RECOVER_CASES = (("with", 0.30, 0), ("with", 0.40, 3), ("with", 0.50, 7), ("after", 0.30, 0))
 T_BUF_AFTER = 5e-9            # "after": buf_en rises this long after ring en (ring running)
-RECOVER_RUN = 12e-9           # run length after buf_en's source edge (24 ns before 2026-12-24:
-                              # recounted on the whole run of a1256b6 at tt, records cut at 12
-                              # and at 10 ns give the same recovery in every case and the steady
-                              # duty within 0.005 %, doc/notes/ring-cpu.md)
-RECOVER_TAIL = 5e-9           # steady duty: mean over the cycles of this last stretch
+RECOVER_RUN = 8e-9            # run length after buf_en's source edge (24 ns before 2026-12-24,
+                              # 12 ns to 2026-12-25: the records of the whole run of 10ffef7 cut
+                              # at 8 ns with a 4 ns tail give the same recovery in every case at
+                              # the three corners, the steady duty within 0.17 %; at 7 ns slow's
+                              # "after" case moves, doc/notes/buffer-cpu.md)
+RECOVER_TAIL = 4e-9           # steady duty: mean over the cycles of this last stretch
 FULL_SWING = 0.90             # share of vdd, as the swing row
 DUTY_TOL = 0.02               # relative to the steady duty
 GOOD_CYCLES = 3
@@ -278,7 +380,7 @@ def standby(c, folder):
         tstop = 2e-9
         text = vco.deck(c, 0.40, 3, tstop, probes=outs + currents, ring_en=0, en=en, step=20e-12)
         sub = folder / name
-        spice.run(own_buffers(text, 0), sub, name)
+        run_deck(own_buffers(text, 0), sub, name)
         cols = spice.read_wrdata(sub / "wave.dat", len(outs) + len(currents))
         t = cols[0]
         v = dict(zip(outs, cols[1:1 + len(outs)]))
@@ -327,13 +429,13 @@ def recovery_time(t, out, t_en, vdd, tail, full=FULL_SWING, tol=DUTY_TOL, good=G
 
 
 def recover(c, folder, case, vctrl, band):
-    """recovery_time of outp for one case; the en pin is the buf_en net."""
+    """(recovery_time of outp for one case, the ring's frequency over the steady tail, Hz);
+    the en pin is the buf_en net."""
     name = "recover_%s_v%03d_b%d" % (case, round(vctrl * 1000), band)
     t_buf = vco.T_RUN + (T_BUF_AFTER if case == "after" else 0.0)
     tstop = t_buf + RECOVER_RUN
     text = vco.deck(c, vctrl, band, tstop, probes=("outp", "buf_en"))
-    sub = folder / name
-    spice.run(own_buffers(text, [(0, 0), (t_buf, 1)]), sub, name)
+    sub = run_ring(c, own_buffers(text, [(0, 0), (t_buf, 1)]), folder / name, name)
     t, outp, en = spice.read_wrdata(sub / "wave.dat", 2)
     if t[-1] < tstop * (1 - 1e-6) - vco.STEP:
         raise vco.BenchError("%s: run stopped at %g s" % (name, t[-1]))
@@ -341,24 +443,39 @@ def recover(c, folder, case, vctrl, band):
     if len(t_en) != 1:
         raise vco.BenchError("%s: buf_en crosses vdd/2 upward %d times" % (name, len(t_en)))
     try:
-        return recovery_time(t, outp, t_en[0], c["vdd"], RECOVER_TAIL)
+        rec = recovery_time(t, outp, t_en[0], c["vdd"], RECOVER_TAIL)
     except measure.MeasureError as e:
         raise vco.BenchError("%s: %s" % (name, e))
+    r = measure.edges(t, outp, c["vdd"] / 2, True)
+    r = r[r >= t[-1] - RECOVER_TAIL]
+    return rec + ((len(r) - 1) / (r[-1] - r[0]),)
 
 
 def main():
     c = spice.corner()
     folder = c["dir"] / "buffer"
+    # the recoveries first: their steady tails give the ring's frequency at each point, which
+    # sizes the points' phase cycles (F_Q_SHARE)
+    rec = [recover(c, folder, *k) for k in RECOVER_CASES]
+    f_rec = {(v, band): r[2] for (case, v, band), r in zip(RECOVER_CASES, rec) if case == "with"}
     swing, quad = [], []
     duty_nom = None
     f_mc = None
+    state = None
     for v, band in POINTS:
-        s, d, f, q = run_point(c, folder, v, band, duty=(v, band) == MC_POINT)
+        mc = (v, band) == MC_POINT
+        s, d, f, q, sub = run_point(c, folder, v, band, duty=mc, f_q=F_Q_SHARE * f_rec[(v, band)],
+                                    write_op=mc and c["corner"] == "tt")
         swing.append(s)
         quad.append(q)
         spice.emit("quad_b%d_deg" % band, q)
-        if (v, band) == MC_POINT:
+        if mc:
             duty_nom, f_mc = d, f
+            if c["corner"] == "tt":
+                # the seeds' operating points start from the nominal one (.nodeset): at tt
+                # 2.9 s of CPU against 7.8 s by gmin stepping, within 1.4 uV of it (seed 15)
+                from benches import wake        # wake imports this module: not at the top
+                state = wake.parse_raw(sub / "op.raw")
     spice.emit("swing_pct", min(swing) / c["vdd"] * 100)
     spice.emit("duty_nom_pct", duty_nom)
     spice.emit("quad_err_deg", max(abs(q - 90.0) for q in quad))
@@ -369,17 +486,16 @@ def main():
     i_sb, v_sb = standby(c, folder)
     spice.emit("standby_na", i_sb * 1e9)
     spice.emit("standby_out_mv", v_sb * 1e3)
-    rec = [recover(c, folder, *k) for k in RECOVER_CASES]
     (folder / "recover.txt").write_text("".join(
-        "%s %.2f V band %d: %.3f ns, steady duty %.2f %%\n" % (k + (r[0] * 1e9, r[1] * 100))
-        for k, r in zip(RECOVER_CASES, rec)))
+        "%s %.2f V band %d: %.3f ns, steady duty %.2f %%, ring %.4g GHz\n"
+        % (k + (r[0] * 1e9, r[1] * 100, r[2] / 1e9)) for k, r in zip(RECOVER_CASES, rec)))
     spice.emit("recover_ns", max(r[0] for r in rec) * 1e9)
     if c["corner"] == "tt":
         duties, quads = [], []
         for seed in range(1, SEEDS + 1):
             # the seeds run 0.89 to 1.11 of the nominal frequency (whole run on a1256b6)
-            _, d, _, q = run_point(c, folder, *MC_POINT, alters=mismatch(c, seed),
-                                   name="mc_seed%02d" % seed, f_q=0.8 * f_mc)
+            _, d, _, q, _ = run_point(c, folder, *MC_POINT, alters=mismatch(c, seed),
+                                      name="mc_seed%02d" % seed, f_q=0.8 * f_mc, state=state)
             duties.append(d)
             quads.append(q)
         (folder / "mc.txt").write_text("".join(
@@ -391,6 +507,7 @@ def main():
         spice.emit("quad_mc_max_deg", max(quads))
         spice.emit("quad_mc_err_deg", max(abs(q - 90.0) for q in quads))
         spice.emit("mc_seeds", len(duties), "%d")
+    write_cpu(folder)
     spice.emit_cpu()
 
 
