@@ -13,7 +13,8 @@ p0/n0 likewise, divider buffer into the div2 clock stand-in), one after another 
   devices) from Q_SETTLE after the ring's en, once the buffers' self-bias has settled from the
   held start. Each point's run is sized for a ring at F_Q_SHARE of the one its recovery deck
   (below, run first) ran at the same point.
-- The running-ring decks run trap at reltol 1e-3 (OPT_RUN) with typical devices, else 1e-4.
+- The running-ring decks run trap at reltol 1e-3 (OPT_RUN) with typical devices, else 1e-4;
+  the phase run at 0.50 V band 7 at 1e-4 throughout.
 - Input capacitance (cin_deck): one buffer's inputs on complementary 4 GHz sines 0..0.40 V; the
   charge drawn over each rise over the rise; a 1 fF capacitor on the same drive reads it back.
   It sets the ring's Cf on the outputs that carry two buffers (analog/ring.sp).
@@ -92,17 +93,20 @@ def run_deck(deck_text, sub, name):
 # to Q by 0.079 degrees (90.1663 against 90.0873); with fast devices (-40 C) 1e-3 stops trap
 # ("timestep too small" on the en driver's static node, doc/notes/ring-fast-timestep.md; the
 # same point at 6.6 ns). slow and fast keep the vco deck's 1e-4, and so does a deck that stops
-# at 1e-3.
+# at 1e-3. The phase run at 0.50 V band 7 keeps 1e-4 at tt too: its 5.4 GHz ring has 37 steps
+# a cycle, and 1e-3 moved its phase by 0.035 degrees (90.0447 against 90.0797); the 0.30 V
+# point moved 0.002, the recoveries 0.001 to 0.003 ns.
+LOOSE_POINTS = ((0.30, 0), (0.40, 3))
 OPT_RUN = ".option method=trap reltol=1e-3"
 
 
-def run_ring(c, text, sub, name):
-    """run_deck of a vco deck with the ring running: at OPT_RUN with typical devices; a deck
-    that stops there with "timestep too small" runs again at the vco deck's options (as
-    NAME_tight). Returns the folder that holds the run."""
+def run_ring(c, text, sub, name, loose=True):
+    """run_deck of a vco deck with the ring running: at OPT_RUN with typical devices (LOOSE
+    False: at the vco deck's options); a deck that stops there with "timestep too small" runs
+    again at the vco deck's options (as NAME_tight). Returns the folder that holds the run."""
     if text.count(vco.OPTIONS) != 1:
         raise vco.BenchError("%s: the vco deck's .option line changed" % name)
-    if c.get("process") != "tt":
+    if c.get("process") != "tt" or not loose:
         run_deck(text, sub, name)
         return sub
     try:
@@ -184,7 +188,7 @@ def q_cycles(c):
 
 
 def run_point(c, folder, vctrl, band, alters="", name=None, f_q=None, duty=True, state=None,
-              write_op=False):
+              write_op=False, loose=True):
     """(swing V, duty %, f Hz, phase of outq behind outp in degrees, run folder) of outp at
     one point. Swing and duty over the cycles from SETTLE to the run's old end (CYCLES + 2.5
     cycles of the guess), the phase over q_cycles() cycles from Q_SETTLE; the run lasts for
@@ -195,7 +199,7 @@ def run_point(c, folder, vctrl, band, alters="", name=None, f_q=None, duty=True,
     phase's end where that comes first (0.30 V: 19.6 ns in place of 24.1; the least swing
     comes in the first cycles, the same figure on the whole run of a1256b6,
     doc/notes/ring-cpu.md). STATE: an operating point of the same deck without mismatch
-    (.nodeset); WRITE_OP: the deck writes its operating point to op.raw."""
+    (.nodeset); WRITE_OP: the deck writes its operating point to op.raw; LOOSE: run_ring's."""
     name = name or "buf_v%03d_b%d" % (round(vctrl * 1000), band)
     guess = max(0.8e9, 1.0e9 + 15e9 * (vctrl - 0.30))
     n_q = q_cycles(c)
@@ -209,7 +213,7 @@ def run_point(c, folder, vctrl, band, alters="", name=None, f_q=None, duty=True,
         text = vco.deck(c, vctrl, band, tstop, alters, probes=("outp", "outn", "outq"))
         if write_op:
             text = with_op_written(text)
-        sub = run_ring(c, with_nodeset(text, state), folder / name, name)
+        sub = run_ring(c, with_nodeset(text, state), folder / name, name, loose)
         t, outp, outn, outq = spice.read_wrdata(sub / "wave.dat", 3)
         if t[-1] < tstop * (1 - 1e-6) - vco.STEP:
             raise vco.BenchError("%s: run stopped at %g s" % (name, t[-1]))
@@ -465,7 +469,8 @@ def main():
     for v, band in POINTS:
         mc = (v, band) == MC_POINT
         s, d, f, q, sub = run_point(c, folder, v, band, duty=mc, f_q=F_Q_SHARE * f_rec[(v, band)],
-                                    write_op=mc and c["corner"] == "tt")
+                                    write_op=mc and c["corner"] == "tt",
+                                    loose=(v, band) in LOOSE_POINTS)
         swing.append(s)
         quad.append(q)
         spice.emit("quad_b%d_deg" % band, q)
