@@ -12,8 +12,9 @@ flip-flops), N = 16. Timing (design review R17, the logic's cold start), in ref 
              open-loop, vctrl held at vmid by the preset)
 Two runs (benches/wake.py's two_runs), so that the microsecond of preset, in which nothing
 oscillates, is cheap:
-  1. from every node at 0 V (`uic`) to T_SPLIT, 1 ns before edge 252 (ref low), at a largest
-     step of STEP_PRESET (0.5 ns; nothing oscillates, the filter settles over some 100 ns),
+  1. from every node at 0 V (`uic`) to T_SPLIT, 0.15 ns before edge 252 (ref low), at a largest
+     step of STEP_PRESET_TS (2 ns; STEP_PRESET, 0.5 ns, with fast devices or where 2 ns stops;
+     nothing oscillates, the filter settles over some 100 ns),
      trap with reltol 1e-4 (doc/notes/startup-timestep.md); ref is held
      low through this run: it reaches only the detector, held in reset by pfd_rstb = 0, and its
      edges would set the step (about 4 s of CPU a cycle). Only the last 0.1 ns is kept, and
@@ -28,7 +29,7 @@ oscillates, is cheap:
      fewer and the run was shorter than that time at the ring's own frequency (from its 10th
      full-swing cycle to the dividers' release), both runs go again, sized for that ring.
   MULVANE_STEPS=1 runs instead the proof of the held run's step and run 2's chgtol: both runs
-  to PROOF_AFTER (5 ns) past the ring's release, new (held run at STEP_PRESET, run 2 with
+  to PROOF_AFTER (5 ns) past the ring's release, new (held run at the corner's step, run 2 with
   RUN_OPT) and old (STEP_PRESET_OLD, 100 ps; chgtol 1e-17), printing steps_vctrl_err_mv_new /
   _old, steps_vmid_v_*, steps_vring_v_*, steps_start_ns_*, steps_outp_last_edge_ps_* (the
   ring's last edge after the release), steps_f_ring_ghz_*, steps_startup_held_*_ps and
@@ -66,12 +67,18 @@ from benches import vco, wake
 PRESET_WAIT = 256
 RING_EDGE = PRESET_WAIT - 4
 BAND = 4
-T_SPLIT = wake.edge_time(RING_EDGE - 1) + 3e-9   # ref low, 1 ns before edge 252
+T_SPLIT = wake.edge_time(RING_EDGE - 1) + 3.85e-9   # ref low, 0.15 ns before edge 252 (1 ns
+                         # before to 2026-12-25: run 2 ran 0.85 ns more of the held state at
+                         # its 1 to 2 ps step; doc/notes/startup-cpu.md)
 STEP_PRESET = 0.5e-9     # largest step of the held run, where nothing oscillates: the filter
                          # settles on RC of 1 kOhm x 100 pF (100 ns); at fast 2 and 5 ns stopped
                          # ("timestep too small") 125 ns in, where the disabled pump's amplifier
                          # nodes snap as vctrl rises, and 1 ns ran through
                          # (doc/notes/startup-cpu.md)
+STEP_PRESET_TS = 2e-9    # the held run's largest step with typical and slow devices: at tt 5 ns
+                         # ran through with every node at its end within 0.2 mV of the 100 ps
+                         # run (doc/notes/startup-cpu.md); a held run that stops at it runs again
+                         # at STEP_PRESET
 STEP_PRESET_OLD = 100e-12   # the held run's step before, for the proof (MULVANE_STEPS=1)
 STEPS_FF = (1e-12,)      # the second run's largest step with fast devices: at 2 ps it stopped
                          # ("timestep too small") in 5 of the 7 fast runs seen (the two with the
@@ -81,7 +88,9 @@ RUN_OPT = wake.OPT_EDGE  # run 2 at chgtol 1e-16, as the wake bench's edge runs:
                          # before) trap rejected 468 of 8913 time points over 8 ns at fast, at 1e-16
                          # none (doc/notes/startup-cpu.md)
 RUN_OPT_OLD = wake.OPT_TOP   # run 2's options before, for the proof (MULVANE_STEPS=1)
-NFB = 3                  # fb periods counted after the release
+NFB = 1                  # fb periods counted after the release: one whole count of N from fb's
+                         # first edge (3 to 2026-12-25; a miscount by one is 6.25 %, six times
+                         # FB_TOL, and a period of 16 ring cycles reads the ratio to 0.03 %)
 F_LOW = {"tt": 3.8e9, "ss": 3.15e9, "ff": 4.7e9}   # run 2 is sized for a ring this fast or
                          # faster in band 4 at vmid: 10 % under the ring's 4.23 / 3.55 / 5.21 GHz
                          # at tt / slow / fast here (doc/notes/startup-cpu.md); a slower ring (a
@@ -117,15 +126,33 @@ def f_low(c):
     return F_LOW.get(c.get("process"), F_LOW_OTHER)
 
 
-def run(c, folder, name, tstop, step1=STEP_PRESET, run_options=RUN_OPT):
-    """The two runs to TSTOP (held run at a largest step STEP1, run 2 with the .option text
-    RUN_OPTIONS): the columns of PROBES."""
+def step_preset(c):
+    """The held run's largest step at the corner."""
+    return STEP_PRESET if c.get("process") == "ff" else STEP_PRESET_TS
+
+
+def run(c, folder, name, tstop, step1=None, run_options=RUN_OPT):
+    """The two runs to TSTOP (held run at a largest step STEP1, default step_preset(); run 2
+    with the .option text RUN_OPTIONS): the columns of PROBES. A held run that stops at a
+    step over STEP_PRESET runs again at STEP_PRESET."""
     steps = controls()
-    return wake.two_runs(
-        c, folder, name, lambda sh: wake.shifted(steps, sh), T_SPLIT, tstop, PROBES,
-        uic=True, step1=step1, ref_held=True, rshunt=wake.WAKE_RSHUNT,
-        steps=STEPS_FF if c.get("process") == "ff" else wake.WAKE_STEPS,
-        run_options=run_options)
+    step1 = step1 or step_preset(c)
+
+    def two(nm, st):
+        return wake.two_runs(
+            c, folder, nm, lambda sh: wake.shifted(steps, sh), T_SPLIT, tstop, PROBES,
+            uic=True, step1=st, ref_held=True, rshunt=wake.WAKE_RSHUNT,
+            steps=STEPS_FF if c.get("process") == "ff" else wake.WAKE_STEPS,
+            run_options=run_options)
+    try:
+        return two(name, step1)
+    except spice.SpiceError as e:
+        held = list(Path(folder).glob(name + "_held*/end.raw"))
+        if step1 <= STEP_PRESET or held or "timestep too small" not in str(e).lower():
+            raise
+    print("# %s: the held run stopped at a %.3g s largest step; again at %.3g s"
+          % (name, step1, STEP_PRESET), flush=True)
+    return two(name + "_p5", STEP_PRESET)
 
 
 def release(c, t, ren):
@@ -182,12 +209,12 @@ def figures(c, cols):
 
 
 def steps_proof(c, folder):
-    """MULVANE_STEPS=1: the held run at STEP_PRESET and run 2 with RUN_OPT (new), and the held
+    """MULVANE_STEPS=1: the held run at step_preset() and run 2 with RUN_OPT (new), and the held
     run at STEP_PRESET_OLD and run 2 with RUN_OPT_OLD (old), each to PROOF_AFTER past the
     ring's release: vctrl less vmid, vmid and vring at the release, the ring's start time and
     its frequency over its last cycles."""
     tstop = wake.ctrl_at(RING_EDGE) + PROOF_AFTER
-    for tag, step, opts in (("new", STEP_PRESET, RUN_OPT), ("old", STEP_PRESET_OLD,
+    for tag, step, opts in (("new", step_preset(c), RUN_OPT), ("old", STEP_PRESET_OLD,
                                                              RUN_OPT_OLD)):
         t, ren, _, _, outp, p0, vring, vctrl, vmid = run(c, folder, "steps_" + tag, tstop,
                                                          step, opts)
