@@ -14,7 +14,8 @@ p0/n0 likewise, divider buffer into the div2 clock stand-in), one after another 
   held start. Each point's run is sized for a ring at F_Q_SHARE of the one its recovery deck
   (below, run first) ran at the same point.
 - The running-ring decks run trap at reltol 1e-3 (OPT_RUN) with typical devices, else 1e-4;
-  the phase run at 0.50 V band 7 at 1e-4 throughout.
+  the phase run at 0.50 V band 7 at 1e-4 throughout. With slow devices the 0.30 V decks run at
+  an 8 ps largest step (STEP_LOW_SS), else 5 ps.
 - Input capacitance (cin_deck): one buffer's inputs on complementary 4 GHz sines 0..0.40 V; the
   charge drawn over each rise over the rise; a 1 fF capacitor on the same drive reads it back.
   It sets the ring's Cf on the outputs that carry two buffers (analog/ring.sp).
@@ -100,26 +101,52 @@ LOOSE_POINTS = ((0.30, 0), (0.40, 3))
 OPT_RUN = ".option method=trap reltol=1e-3"
 
 
-def run_ring(c, text, sub, name, loose=True):
-    """run_deck of a vco deck with the ring running: at OPT_RUN with typical devices (LOOSE
-    False: at the vco deck's options); a deck that stops there with "timestep too small" runs
-    again at the vco deck's options (as NAME_tight). Returns the folder that holds the run."""
+# With slow devices the 0.30 V band 0 decks (the ring at 2.15 GHz) run at an 8 ps largest step,
+# 58 steps a cycle (the vco deck's 5 ps elsewhere). Scratch copies of this bench's decks at slow:
+# 24.2 / 19.8 / 22.4 s of CPU against 37.8 / 24.5 / 37.4 s (the point, the recoveries with and
+# after ring en), I to Q 90.0944 against 90.1057 degrees, recoveries 2.852 and 3.635 ns against
+# 2.850 and 3.629. At fast 8 ps stops ("timestep too small"); at tt it is not needed.
+STEP_LOW_SS = 8e-12
+LOW_POINT = (0.30, 0)
+
+
+def ring_step(c, vctrl, band):
+    """The largest step of a running-ring deck at VCTRL, BAND."""
+    return STEP_LOW_SS if c.get("process") == "ss" and (vctrl, band) == LOW_POINT else vco.STEP
+
+
+def run_ring(c, text, sub, name, loose=True, step=vco.STEP):
+    """run_deck of a vco deck with the ring running (its transient at a largest step STEP): at
+    OPT_RUN with typical devices (LOOSE False: at the vco deck's options); a deck that stops
+    with "timestep too small" at OPT_RUN or at a STEP over the vco deck's runs again at the vco
+    deck's options and step (as NAME_tight). Returns the folder that holds the run."""
     if text.count(vco.OPTIONS) != 1:
         raise vco.BenchError("%s: the vco deck's .option line changed" % name)
-    if c.get("process") != "tt" or not loose:
-        run_deck(text, sub, name)
+    tight = text
+    if step != vco.STEP:
+        lines = [ln for ln in text.splitlines() if ln.startswith("tran ")]
+        if len(lines) != 1 or not lines[0].startswith("tran %g " % step):
+            raise vco.BenchError("%s: the vco deck's transient line is not as expected" % name)
+        f = lines[0].split()
+        tight = text.replace(lines[0], "tran %g %s 0 %g" % (vco.STEP, f[2], vco.STEP), 1)
+    first = text
+    if c.get("process") == "tt" and loose:
+        first = text.replace(vco.OPTIONS, OPT_RUN)
+    if first == tight:
+        run_deck(first, sub, name)
         return sub
     try:
-        run_deck(text.replace(vco.OPTIONS, OPT_RUN), sub, name)
+        run_deck(first, sub, name)
         return sub
     except spice.SpiceError:
         log = sub / (name + ".log")
         if not log.is_file() or "timestep too small" not in log.read_text(
                 errors="replace").lower():
             raise
-    print("# %s: stopped at reltol 1e-3; again at the vco deck's options" % name, flush=True)
+    print("# %s: stopped (timestep too small); again at the vco deck's options and step"
+          % name, flush=True)
     sub = sub.parent / (sub.name + "_tight")
-    run_deck(text, sub, name)
+    run_deck(tight, sub, name)
     return sub
 
 
@@ -210,10 +237,12 @@ def run_point(c, folder, vctrl, band, alters="", name=None, f_q=None, duty=True,
         if not duty:
             t_duty = min(t_duty, t_q_end)
         tstop = max(t_duty, t_q_end)
-        text = vco.deck(c, vctrl, band, tstop, alters, probes=("outp", "outn", "outq"))
+        step = ring_step(c, vctrl, band)
+        text = vco.deck(c, vctrl, band, tstop, alters, probes=("outp", "outn", "outq"),
+                        step=step)
         if write_op:
             text = with_op_written(text)
-        sub = run_ring(c, with_nodeset(text, state), folder / name, name, loose)
+        sub = run_ring(c, with_nodeset(text, state), folder / name, name, loose, step)
         t, outp, outn, outq = spice.read_wrdata(sub / "wave.dat", 3)
         if t[-1] < tstop * (1 - 1e-6) - vco.STEP:
             raise vco.BenchError("%s: run stopped at %g s" % (name, t[-1]))
@@ -438,8 +467,9 @@ def recover(c, folder, case, vctrl, band):
     name = "recover_%s_v%03d_b%d" % (case, round(vctrl * 1000), band)
     t_buf = vco.T_RUN + (T_BUF_AFTER if case == "after" else 0.0)
     tstop = t_buf + RECOVER_RUN
-    text = vco.deck(c, vctrl, band, tstop, probes=("outp", "buf_en"))
-    sub = run_ring(c, own_buffers(text, [(0, 0), (t_buf, 1)]), folder / name, name)
+    step = ring_step(c, vctrl, band)
+    text = vco.deck(c, vctrl, band, tstop, probes=("outp", "buf_en"), step=step)
+    sub = run_ring(c, own_buffers(text, [(0, 0), (t_buf, 1)]), folder / name, name, step=step)
     t, outp, en = spice.read_wrdata(sub / "wave.dat", 2)
     if t[-1] < tstop * (1 - 1e-6) - vco.STEP:
         raise vco.BenchError("%s: run stopped at %g s" % (name, t[-1]))
