@@ -83,3 +83,52 @@ Not tried: run 2 in stages. From the ring's 10th full-swing cycle (2 to 3 ns aft
 to the dividers' release (16 ns after it) no figure reads run 2 (fb_err_pct is a ratio over
 fb's own span): some 8 ns of it, from the first low half of ref after ring_en + 6 ns to 1.5
 ns before the release, could run from its start state at a looser tolerance.
+
+## Third round: run 2 shorter at both ends, the held run at 2 ns
+
+What was seen (the whole run of .ci/run on 10ffef7, 8 benches at once): cpu_s 489.3 / 471.0 /
+802.8 at tt / slow / fast, the held run 105 / 66 / 67 s of wall time, run 2 512 / 499 / 779 s
+over 35.0 / 38.7 / 31.5 ns, 17,711 / 19,468 / 31,664 time points at its 2 / 2 / 1 ps largest
+step (the step at its largest throughout). Run 2 by stretch (tt, its waves): 572 points before
+the ring's release (1.1 ns), 2,023 over the ring's first 4 ns, 5,561 from there to 1 ns before
+the dividers' release, 9,554 after it (fb's four edges at 3.7, 7.5, 11.3 and 15.0 ns after the
+release, the run's end at 17.9).
+
+Cuts (benches/startup.py):
+- One fb period counted after the release (NFB 1, 3 before): fb_err_pct is the ratio of fb's
+  period to 16 of the ring's over the same span; a miscount by one is 6.25 %, six times the
+  1 % tolerance, and one period reads the ratio to 0.03 %. Run 2 stops N (NFB + 1) + 4 ring
+  periods after the release as before: 9.5 / 11.4 / 7.7 ns in place of 17.9 / 21.6 / 14.5.
+- Run 2 from 0.15 ns before edge 252 (1 ns before): the held run carries the 0.85 ns of held
+  state at its own step; T_SPLIT stays in ref's low half, as two_runs requires.
+- The held run at 2 ns with typical and slow devices (0.5 ns with fast ones, where 2 ns stopped
+  125 ns in; a held run that stops at 2 ns runs again at 0.5 ns): tt 23 s, slow 26 s of wall
+  time. At tt 5 ns had run through with every node at its end within 0.2 mV of the 100 ps run
+  (first round).
+
+Not taken: run 2's middle (from the ring's 10th cycle to 1 ns before the dividers' release, 31 %
+of its points at tt) at a coarser step or looser tolerance, handed on by .ic on every node of an
+oscillating deck: at 4 ps the error already sets the step (first round), and at fast 2 ps stops;
+not tried in this round.
+
+Runs (`signoff sim signoff/mulvane.toml startup --corner C` on 5d2b368, one at a time on a
+machine at a load of 6 to 9; before: the whole run on 10ffef7):
+
+| corner | cpu_s before | cpu_s after | run 2 ns | run 2 points before / after | held run s (wall) |
+|---|---|---|---|---|---|
+| tt | 489.3 | 357.6 | 35.0 -> 25.7 | 17,711 / 13,025 | 105 -> 23 |
+| slow | 471.0 | 393.3 | 38.7 -> 27.7 | 19,468 / 13,933 | 66 -> 26 |
+| fast | 802.8 | 600.4 | 31.5 -> 23.9 | 31,664 / 23,982 | 67 -> 54 |
+
+1351.4 s over the three corners (1763.1 before; the budget of 800 s is not met). Figures
+(before -> after, tt / slow / fast): vctrl_err_mv 0.00075662 -> 0.00075454 / -0.0027933 ->
+-0.0027222 / 0.00155176 -> 0.00155209; vmid_v, vring_v, start_ns and f_ring_ghz as before to
+the printed digits (start_ns 2.35409 / 2.80514 (2.80513) / 1.91832, f_ring_ghz 4.23428
+(4.23429) / 3.55004 / 5.20757 (5.20756)); fb_err_pct 0.00066 -> 0.00063 / 0.00023 -> -0.00043 /
+0.00004 -> 0.00041 (tolerance 1 %); failed 0 at each.
+
+Proof (`MULVANE_STEPS=1 signoff sim signoff/mulvane.toml startup --corner tt` on 5d2b368, 360 s;
+new: held run at 2 ns, run 2 at chgtol 1e-16; old: 100 ps, 1e-17): vctrl_err_mv 0.00075454 /
+0.00072538, vmid_v 0.42981 at both, start_ns 2.3542 / 2.3540, the ring's last edge 5 ns after
+ring_en 4749.4 / 4749.0 ps, f_ring 4.2345 / 4.2350 GHz; vring_v 0.43984 / 0.43903 (0.43984 in the
+bench at 0.5 ns, 10ffef7: run 2's chgtol, not the held step).
