@@ -92,8 +92,8 @@ def run_deck(deck_text, sub, name):
 # degrees, duty 50.2590 against 50.2586 %; seed 15 37.8 s against 54.5 s, 96.3921 against
 # 96.3936 degrees. At slow it saves nothing (33.3 against 32.0 s, the same point) and moves I
 # to Q by 0.079 degrees (90.1663 against 90.0873); with fast devices (-40 C) 1e-3 stops trap
-# ("timestep too small" on the en driver's static node, doc/notes/ring-fast-timestep.md; the
-# same point at 6.6 ns). slow and fast keep the vco deck's 1e-4, and so does a deck that stops
+# ("timestep too small" on the en driver's static node, note "ring benches: Timestep too small
+# at fast"; the same point at 6.6 ns). slow and fast keep the vco deck's 1e-4, and so does a deck that stops
 # at 1e-3. The phase run at 0.50 V band 7 keeps 1e-4 at tt too: its 5.4 GHz ring has 37 steps
 # a cycle, and 1e-3 moved its phase by 0.035 degrees (90.0447 against 90.0797); the 0.30 V
 # point moved 0.002, the recoveries 0.001 to 0.003 ns.
@@ -377,7 +377,7 @@ RECOVER_RUN = 8e-9            # run length after buf_en's source edge (24 ns bef
                               # 12 ns to 2026-12-25: the records of the whole run of 10ffef7 cut
                               # at 8 ns with a 4 ns tail give the same recovery in every case at
                               # the three corners, the steady duty within 0.17 %; at 7 ns slow's
-                              # "after" case moves, doc/notes/buffer-cpu.md)
+                              # "after" case moves; note "buffer bench: CPU")
 RECOVER_TAIL = 4e-9           # steady duty: mean over the cycles of this last stretch
 FULL_SWING = 0.90             # share of vdd, as the swing row
 DUTY_TOL = 0.02               # relative to the steady duty

@@ -69,7 +69,8 @@ RING_EDGE = PRESET_WAIT - 4
 BAND = 4
 T_SPLIT = wake.edge_time(RING_EDGE - 1) + 3.85e-9   # ref low, 0.15 ns before edge 252 (1 ns
                          # before to 2026-12-25: run 2 ran 0.85 ns more of the held state at
-                         # its 1 to 2 ps step; doc/notes/startup-cpu.md)
+                         # its 1 to 2 ps step; note "start-up and preset benches: CPU",
+                         # third round)
 STEP_PRESET = 0.5e-9     # largest step of the held run, where nothing oscillates: the filter
                          # settles on RC of 1 kOhm x 100 pF (100 ns); at fast 2 and 5 ns stopped
                          # ("timestep too small") 125 ns in, where the disabled pump's amplifier
@@ -77,8 +78,8 @@ STEP_PRESET = 0.5e-9     # largest step of the held run, where nothing oscillate
                          # (doc/notes/startup-cpu.md)
 STEP_PRESET_TS = 2e-9    # the held run's largest step with typical and slow devices: at tt 5 ns
                          # ran through with every node at its end within 0.2 mV of the 100 ps
-                         # run (doc/notes/startup-cpu.md); a held run that stops at it runs again
-                         # at STEP_PRESET
+                         # run (note "start-up and preset benches: CPU"); a held run that stops
+                         # at it runs again at STEP_PRESET
 STEP_PRESET_OLD = 100e-12   # the held run's step before, for the proof (MULVANE_STEPS=1)
 STEPS_FF = (1e-12,)      # the second run's largest step with fast devices: at 2 ps it stopped
                          # ("timestep too small") in 5 of the 7 fast runs seen (the two with the

@@ -35,7 +35,7 @@ with the same settling: from 1.6 to 7.4 ns it reads up to +0.26 % over the prese
 6.1 to 9.6 ns up to -0.45 %. So a seed holds no run that no figure reads; its cost is the time
 points of a 5 ps step at reltol 1e-4 and its operating point.
 
-## Cuts (benches/buffer.py)
+## Cuts (the buffer bench)
 
 - Recoveries 8 ns after buf_en's source edge with a 4 ns steady tail (12 and 5 ns before): the
   records of the whole run cut at 8 / 4 ns give the same recovery in all 12 cases (four cases,
@@ -68,7 +68,7 @@ points of a 5 ps step at reltol 1e-4 and its operating point.
 - reltol 1e-3 at slow: no saving (the 0.40 V point 33.3 s against 32.0 s at 1e-4, back to back)
   and the phase at 0.40 V +0.079 degrees (90.1663 against 90.0873), over the 0.04 that 2 % of
   the quadrature row allows. At fast 1e-3 stops ("timestep too small" on en_b at 6.6 ns, the
-  0.40 V point; doc/notes/ring-fast-timestep.md).
+  0.40 V point; note "ring benches: Timestep too small at fast").
 - reltol 1e-3 for the 0.50 V band 7 phase run at tt: the phase moved 0.035 degrees (90.0447
   against 90.0797), quad_err_deg with it; it keeps 1e-4.
 - A shorter bias settle before the phase, or fewer phase cycles, at tt and slow: see above (up

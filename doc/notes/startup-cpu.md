@@ -94,7 +94,7 @@ the ring's release (1.1 ns), 2,023 over the ring's first 4 ns, 5,561 from there 
 the dividers' release, 9,554 after it (fb's four edges at 3.7, 7.5, 11.3 and 15.0 ns after the
 release, the run's end at 17.9).
 
-Cuts (benches/startup.py):
+Cuts (the start-up bench):
 - One fb period counted after the release (NFB 1, 3 before): fb_err_pct is the ratio of fb's
   period to 16 of the ring's over the same span; a miscount by one is 6.25 %, six times the
   1 % tolerance, and one period reads the ratio to 0.03 %. Run 2 stops N (NFB + 1) + 4 ring
