@@ -89,9 +89,7 @@ RUN_OPT = wake.OPT_EDGE  # run 2 at chgtol 1e-16, as the wake bench's edge runs:
                          # before) trap rejected 468 of 8913 time points over 8 ns at fast, at 1e-16
                          # none (doc/notes/startup-cpu.md)
 RUN_OPT_OLD = wake.OPT_TOP   # run 2's options before, for the proof (MULVANE_STEPS=1)
-NFB = 1                  # fb periods counted after the release: one whole count of N from fb's
-                         # first edge (3 to 2026-12-25; a miscount by one is 6.25 %, six times
-                         # FB_TOL, and a period of 16 ring cycles reads the ratio to 0.03 %)
+NFB = 3                  # fb periods counted after the release
 F_LOW = {"tt": 3.8e9, "ss": 3.15e9, "ff": 4.7e9}   # run 2 is sized for a ring this fast or
                          # faster in band 4 at vmid: 10 % under the ring's 4.23 / 3.55 / 5.21 GHz
                          # at tt / slow / fast here (doc/notes/startup-cpu.md); a slower ring (a

@@ -95,10 +95,11 @@ the dividers' release, 9,554 after it (fb's four edges at 3.7, 7.5, 11.3 and 15.
 release, the run's end at 17.9).
 
 Cuts (the start-up bench):
-- One fb period counted after the release (NFB 1, 3 before): fb_err_pct is the ratio of fb's
-  period to 16 of the ring's over the same span; a miscount by one is 6.25 %, six times the
-  1 % tolerance, and one period reads the ratio to 0.03 %. Run 2 stops N (NFB + 1) + 4 ring
-  periods after the release as before: 9.5 / 11.4 / 7.7 ns in place of 17.9 / 21.6 / 14.5.
+- Tried and not kept: one fb period counted after the release (NFB 1 in place of 3): run 2
+  would stop 9.5 / 11.4 / 7.7 ns after the release in place of 17.9 / 21.6 / 14.5, about a quarter
+  of the bench's points, but the row would then read one count of N where it read three: the
+  count stays at three periods (NFB 3), and the runs below, made with NFB 1, are the cuts'
+  proof for everything else; the whole run after this change is the proof with NFB 3.
 - Run 2 from 0.15 ns before edge 252 (1 ns before): the held run carries the 0.85 ns of held
   state at its own step; T_SPLIT stays in ref's low half, as two_runs requires.
 - The held run at 2 ns with typical and slow devices (0.5 ns with fast ones, where 2 ns stopped
