@@ -17,9 +17,10 @@ step and tolerance choices (steps_proof(): the latched wakes' held step, the edg
    ngspice `alter`). A cycle of p0 counts as full swing when p0 goes above 80 % and below 20 %
    of vring within it (between rising crossings of vring/2). A case is latched when fewer than
    10 full-swing cycles follow the release within T_AFTER. Each case runs in two runs: the held
-   40 ns (ring held, nothing oscillates) at a 20 ps largest step in gear, then from every node
-   voltage at its end through the release at the vco deck's 5 ps in trap, to LATCH_FIRST after
-   the release, and on to T_AFTER only when the ring has not made its 10 cycles by then.
+   39.5 ns (ring held, nothing oscillates) in gear, its wake to LATCH_WAKE at a 20 ps largest
+   step and its tail from there at LATCH_TAIL_STEP, then from every node voltage at its end
+   through the release at the vco deck's 5 ps in trap, to LATCH_FIRST after the release, and
+   on to T_AFTER only when the ring has not made its 10 cycles by then.
 
 2. Phase-aligned wake (design review R16). The top deck (analog/mulvane_pll.sp, every block)
    with the pump off and the filter's C1 and C2 charged to the lock point: vctrl is held by
@@ -451,15 +452,23 @@ def full_swing_end(t, v, t0, ncyc, vtop):
 # and 4 and band 7 seed 2 at fast ran through. A held run that stops runs again at the vco
 # deck's 5 ps. The held run keeps its data from LATCH_KEEP on, for vring 5 ns before the
 # release.
+# The held run is itself two runs: the wake (en's edge, the bias and the regulator waking, vring
+# rising through 8 to 15 ns at tt, band 0) to LATCH_WAKE at LATCH_HELD_STEP, then from every
+# node voltage at its end to LATCH_SPLIT at a largest step LATCH_TAIL_STEP, in gear as before:
+# vring's tail (393 mV at 20 ns, 400.6 mV at 39.5 ns, tt, band 0) sets the step there, nothing
+# fast is left; the 20 ps largest step held some 1000 of the held run's 2000 points on it. A
+# tail that stops runs again at the held run's step.
 LATCH_SPLIT = T_RING - 0.5e-9
 LATCH_HELD_STEP = 20e-12
 LATCH_KEEP = T_RING - 6e-9
+LATCH_WAKE = 20e-9
+LATCH_TAIL_STEP = 200e-12
 LATCH_HELD_OPT = ".option method=gear reltol=1e-4"
 # The run after the release stops at LATCH_FIRST after the ring en source edge when the ring has
 # made its CYCLES full-swing cycles by then (3.24 / 3.50 / 2.94 ns at the most at tt / slow /
-# fast, doc/notes/wake-cpu.md), and goes on to T_AFTER from its end state when it has not: the
-# count within T_AFTER is the row's.
-LATCH_FIRST = 5e-9
+# fast, doc/notes/wake-cpu.md; 5 ns before), and goes on to T_AFTER from its end state when it
+# has not: the count within T_AFTER is the row's.
+LATCH_FIRST = 3.75e-9
 
 
 def _latch_run(text, folder, name):
@@ -484,26 +493,47 @@ def _latch_run(text, folder, name):
         return sub
 
 
-def latch_held_deck(c, band, alters, step):
-    """Text of a part-1 case's held run: from 0 V to LATCH_SPLIT at a largest step STEP, in
-    gear, vring kept from LATCH_KEEP on, every node voltage at its end in end.raw."""
-    text = vco.deck(c, VCTRL, band, LATCH_SPLIT, alters, probes=("vring",),
+def latch_held_deck(c, band, alters, step, t_end=LATCH_WAKE):
+    """Text of the wake of a part-1 case's held run: from 0 V to T_END at a largest step STEP,
+    in gear, the last 0.1 ns kept (vring from LATCH_KEEP on when T_END is past it), every node
+    voltage at its end in end.raw."""
+    text = vco.deck(c, VCTRL, band, t_end, alters, probes=("vring",),
                     ring_en=[(0, 0), (T_RING, 1)], en=[(0, 0), (T_EN, 1)], start_ops=False,
                     step=step, options=LATCH_HELD_OPT)
-    tran = "tran %g %g 0 %g uic" % (step, LATCH_SPLIT, step)
+    tran = "tran %g %g 0 %g uic" % (step, t_end, step)
     if text.count(tran) != 1 or text.count("wrdata wave.dat v(vring)") != 1:
         raise vco.BenchError("the vco deck's transient line is not as expected")
     # the first step as the vco deck's (a tenth of tstep): from 0 V a first step of 5 ps
     # stopped gear at 7 ps (tt, band 7)
-    text = text.replace(tran, "tran %g %g %g %g uic" % (vco.STEP, LATCH_SPLIT, LATCH_KEEP,
-                                                         step))
+    text = text.replace(tran, "tran %g %g %g %g uic" % (vco.STEP, t_end,
+                                                         min(LATCH_KEEP, t_end - KEEP), step))
     return text.replace("wrdata wave.dat v(vring)",
                         "wrdata wave.dat v(vring)\nset filetype=ascii\nwrite end.raw")
 
 
+def latch_tail_deck(c, band, alters, state, step):
+    """Text of the tail of a part-1 case's held run: from every node voltage of STATE (.ic, the
+    held run's wake at LATCH_WAKE) to LATCH_SPLIT at a largest step STEP, in gear, en high and
+    the ring held; vring kept from LATCH_KEEP on, every node voltage at its end in end.raw."""
+    ics = {n: v for n, v in state.items() if n not in ("vdd", "vcs") and not n.endswith("_src")}
+    span = LATCH_SPLIT - LATCH_WAKE
+    text = vco.deck(c, VCTRL, band, span, alters, probes=("vring",), ring_en=0, en=1,
+                    start_ops=True, step=step, options=LATCH_HELD_OPT)
+    tran = "tran %g %g 0 %g" % (step, span, step)
+    wr = "wrdata wave.dat v(vring)"
+    if text.count("\n.control\n") != 1 or text.count(wr) != 1 or text.count(tran) != 1:
+        raise vco.BenchError("the vco deck's control block is not as expected")
+    text = text.replace("\n.control\n", "\n.ic %s\n.control\n" % " ".join(
+        "v(%s)=%.6f" % (n, v) for n, v in sorted(ics.items())))
+    text = text.replace(tran, "tran %g %g %g %g" % (vco.STEP, span, LATCH_KEEP - LATCH_WAKE,
+                                                     step))
+    return text.replace(wr, wr + "\nset filetype=ascii\nwrite end.raw")
+
+
 def latch_held(c, folder, name, band, alters, step=None):
-    """The held run of a part-1 case (latch_held_deck(), STEP default LATCH_HELD_STEP).
-    Returns ({node: volts} at its end, (t, vring) from LATCH_KEEP on)."""
+    """The held run of a part-1 case: its wake (latch_held_deck(), STEP default
+    LATCH_HELD_STEP) to LATCH_WAKE, then its tail (latch_tail_deck()) to LATCH_SPLIT. Returns
+    ({node: volts} at its end, (t, vring) from LATCH_KEEP on)."""
     step = step or LATCH_HELD_STEP
     sub = Path(folder) / (name + "_held")
     try:
@@ -519,8 +549,25 @@ def latch_held(c, folder, name, band, alters, step=None):
         step = vco.STEP
         sub = Path(folder) / (name + "_held_step")
         spice.run(latch_held_deck(c, band, alters, step), sub, name + "_held")
+    state = parse_raw(sub / "end.raw")
+    if "vring" not in state or "p0" not in state:
+        raise vco.BenchError("%s: the held run's wake lacks vring or p0 at its end" % name)
+    tail_step = LATCH_TAIL_STEP
+    sub = Path(folder) / (name + "_tail")
+    try:
+        spice.run(latch_tail_deck(c, band, alters, state, tail_step), sub, name + "_tail")
+    except spice.SpiceError:
+        log = (sub / (name + "_tail.log")).read_text(errors="replace").lower()
+        if "timestep too small" not in log:
+            raise
+        print("# %s_tail: stopped at a %.3g s largest step (timestep too small); again at "
+              "%.3g s" % (name, tail_step, step), flush=True)
+        tail_step = step
+        sub = Path(folder) / (name + "_tail_step")
+        spice.run(latch_tail_deck(c, band, alters, state, tail_step), sub, name + "_tail")
     t, vring = spice.read_wrdata(sub / "wave.dat", 1)
-    if t[-1] < LATCH_SPLIT * (1 - 1e-6) - step or t[0] > T_RING - 5e-9:
+    t = t + LATCH_WAKE
+    if t[-1] < LATCH_SPLIT * (1 - 1e-6) - tail_step or t[0] > T_RING - 5e-9:
         raise vco.BenchError("%s: held run covers %g to %g s" % (name, t[0], t[-1]))
     state = parse_raw(sub / "end.raw")
     if "vring" not in state or "p0" not in state:

@@ -203,9 +203,31 @@ def test_latch_held_deck_stores_the_end_state_only(tmp_path):
     text = wake.latch_held_deck(corner_stub(tmp_path), 3, "", 50e-12)
     lines = text.splitlines()
     tran = [l for l in lines if l.startswith("tran ")]
-    assert tran == ["tran 5e-12 %g %g 5e-11 uic" % (wake.LATCH_SPLIT, wake.LATCH_KEEP)]
+    # the wake alone, to LATCH_WAKE; its last 0.1 ns kept
+    assert tran == ["tran 5e-12 %g %g 5e-11 uic" % (wake.LATCH_WAKE, wake.LATCH_WAKE - wake.KEEP)]
     assert ".option method=gear reltol=1e-4" in lines
     assert lines.index("write end.raw") > lines.index(tran[0])
+    whole = wake.latch_held_deck(corner_stub(tmp_path), 3, "", 50e-12, t_end=wake.LATCH_SPLIT)
+    assert ("tran 5e-12 %g %g 5e-11 uic" % (wake.LATCH_SPLIT, wake.LATCH_KEEP)
+            in whole.splitlines())
+
+
+def test_latch_tail_deck_starts_from_the_wake_and_keeps_vring(tmp_path):
+    from benches import wake
+    state = {"vring": 0.39, "p0": 0.0, "vdd": 0.7, "vcs": 0.4, "en_src": 0.7}
+    text = wake.latch_tail_deck(corner_stub(tmp_path), 0, "", state, wake.LATCH_TAIL_STEP)
+    lines = text.splitlines()
+    assert [l for l in lines if l.startswith(".ic ")] == [".ic v(p0)=0.000000 v(vring)=0.390000"]
+    tran = [l for l in lines if l.startswith("tran ")]
+    assert tran == ["tran 5e-12 %g %g %g" % (wake.LATCH_SPLIT - wake.LATCH_WAKE,
+                                             wake.LATCH_KEEP - wake.LATCH_WAKE,
+                                             wake.LATCH_TAIL_STEP)]
+    assert " uic" not in tran[0]
+    assert ".option method=gear reltol=1e-4" in lines
+    assert lines.index("write end.raw") > lines.index("wrdata wave.dat v(vring)")
+    # the ring stays held, en is high
+    assert not any(l.startswith("Vring_en_src") and "PWL" in l for l in lines)
+    assert wake.LATCH_WAKE < wake.LATCH_KEEP < wake.LATCH_SPLIT < wake.T_RING
 
 
 def test_latch_from_deck_starts_from_the_state_and_hands_it_on(tmp_path):
