@@ -115,3 +115,79 @@ the phase-aligned wake in band 4 at vmid, edge run at chgtol 1e-16 / 1e-17: offs
 Side by side on one deck (the slow run's top_s0 edge deck cut to its first 6 ns, one after the
 other on an idle core): chgtol 1e-16 41.3 s, 3,032 points, 0 rejected, 9,370 iterations;
 1e-17 50.1 s, 3,383 points, 212 rejected, 10,409 iterations (-17 % CPU).
+
+## Third round: the latched wakes' held tail, and what the acceptance leaves of the rest
+
+Seen: the whole run on 10ffef7 took 1927.5 / 1802.1 / 2255.6 s of CPU at tt / slow / fast.
+Its decks by group (wall time of each ngspice run from its deck's and log's times, two
+simulators a bench beside seven other benches, tt / slow / fast, s; share of the sum at tt):
+
+| decks | runs | 10ffef7 | share (tt) |
+|---|---|---|---|
+| edge runs (top deck, 29.1 ns at 2 ps) | 3 | 1828 / 1733 / 2010 | 60 % |
+| vco decks: lock point and seeds' Newton steps | 11 to 12 | 450 / 480 / 640 | 15 % |
+| latched wakes: held run, 0 to 39.5 ns at 20 ps, gear | 12 | 336 / 343 / 369 | 11 % |
+| latched wakes: after the release, 5.5 ns at 5 ps, trap | 12 | 372 / 308 / 431 | 12 % |
+| top held runs (to 36.5 ns, 100 ps, gear) | 3 | 79 / 87 / 117 | 3 % |
+| standby operating points, vmid | 4 | 7 / 13 / 16 | <1 % |
+
+One deck at a time on a machine at a load of 6 to 9 on 8 cores (CPU): the first 21.25 ns
+of top_s0's edge run at tt 287 s (13.5 s per ns); the latched wake of band 0 at tt, held run
+17.2 s, run after the release 21.3 s (1204 points).
+
+What the acceptance leaves: sample_margin_ps (46.9 ps at tt, no row) and
+release_margin_any_ps (23.1 ps) follow the ring's phase at the release one to one, so 2 % of
+them is 0.94 / 0.46 ps; the phase comes from 16 ns of ring after ring_en (16 ps per 1e-3 of
+frequency, second round). Every change seen to the edge runs' numerics up to the first fb
+edge moved the offsets by 3 to 10 ps (step, chgtol: rounds one and two), and the lock point
+and the seeds' Newton steps set the frequency: those runs stay as they are. What is left is
+the count stage after the first fb edge and the latched wakes (time_ns has no row: 2 % of it
+is 65 ps; latched_cases must not move).
+
+Cut (benches/wake.py):
+- Latched wakes, held run: two runs, its wake to LATCH_WAKE = 20 ns at 20 ps as before, then
+  from every node voltage there to 39.5 ns at a 200 ps largest step (LATCH_TAIL_STEP), gear,
+  vring kept from 34 ns. vring at tt, band 0: 381 mV at 15 ns, 393 mV at 20 ns, 400.6 mV at
+  39.5 ns, a tail that sets the step alone; the 20 ps cap held some 1000 points on it. Held run
+  12 + 1 s against 17.2 s (tt, band 0). time_ns against the whole run's cases: tt band 0
+  3.23406 / 3.23401 ns, band 7 seed 2 2.13409 / 2.13395 ns; fast band 7 seed 2 1.99615 /
+  1.99615 ns, band 5 2.22048 / 2.22047 ns (its wake stopped at 20 ps and ran at 5 ps, as on
+  10ffef7). A tail that stops runs again at the held run's step.
+- Latched wakes, the run after the release: LATCH_FIRST 3.75 ns after the ring's release
+  (5 ns before; 3.24 / 3.50 / 2.94 ns the latest at tt / slow / fast), on to T_AFTER from its
+  end state as before when the ring has not made its 10 cycles: 4.25 ns of run against 5.5.
+
+Tried, not taken:
+- The count stage from its start state (57.75 ns, after every first fb edge; its end state
+  from a binary raw file's last point; ref a clock of negative delay, as the stage may start
+  in ref's high half), tt, nominal, against the edge run's 13.5 s per ns (about 106 s for
+  the stage's 7.85 ns): trap at 5 ps stopped at 0.39 ns (band2_b), trap at 4 ps with chgtol
+  1e-15 at 0.15 ns (ref_b); gear at 5 ps ran, 143 s (3065 points, the ring 23 ps late over
+  31 cycles); trap at 2 ps with reltol 1e-2 116 s (3957 points, edges within 0.16 ps). The
+  step is at its largest already and the iterations at their fewest: no gain.
+- The run after the release at a 10 ps largest step: tt band 0 27.0 against 29.1 s a case,
+  time +4.4 ps; band 7 seed 2 stopped in trap and ran in gear (63.9 s, +18.4 ps).
+- The held run's wake to 12 ns and the split 0.1 ns before the ring's release: at fast, band
+  7 seed 2's run after the release stopped in trap at 40.9 ns and ran in gear (60.6 s against
+  35.2 s, +6.2 ps). The split stays 0.5 ns before the release, the wake 20 ns.
+- Not tried: the top held runs as wake and tail (3 % of the bench; their end state is the
+  ring's start); KLU and saving only the probes in the edge runs (under 5 % on a 3 ns stage,
+  first round).
+
+Runs (`MULVANE_WAKE_WORKERS=1 signoff sim signoff/mulvane.toml wake --corner C` on 0fb7d0c,
+one after the other, the machine at a load of 6 to 9 on 8 cores):
+
+| corner | cpu_s 10ffef7 | cpu_s 0fb7d0c | rows (unlatched, count, release margin ps, offset spread ps, standby uA, vctrl leak nA) | time_ns |
+|---|---|---|---|---|
+| tt | 1927.5 | 1862.1 | 0, 0, 99.332, 22.5391, 0.143669, 0.56401 | 3.24086 / 3.2409 |
+| slow | 1802.1 | 1729.1 | 0, 0, 89.7524, 53.6208, 4.52534, 0.51241 | 3.50184 / 3.50194 |
+
+Every figure but time_ns as on 10ffef7 to the last digit printed (the edge runs, the vco
+decks and the standby points are the same decks); time_ns +0.04 / +0.10 ps at tt / slow. The
+latched wakes' decks at slow: held wakes 102 s, tails 11 s, runs after the release 136 s, 249 s
+for the 12 cases (20.7 s a case; 651 s of wall on 10ffef7, two simulators beside seven
+benches). The bench's cpu_s moved by -3.4 / -4.1 % only: the unchanged decks moved with the
+machine's load (vco decks 406 s at slow, one simulator, against 480 s of wall on 10ffef7).
+The budget of 1,400 s over the corners is not met, nor 40 % less: 84 to 89 % of the bench is
+the edge runs, the vco decks and the top held runs, held where they are by the figures that
+follow the ring's phase.
