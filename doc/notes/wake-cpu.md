@@ -181,13 +181,16 @@ one after the other, the machine at a load of 6 to 9 on 8 cores):
 |---|---|---|---|---|
 | tt | 1927.5 | 1862.1 | 0, 0, 99.332, 22.5391, 0.143669, 0.56401 | 3.24086 / 3.2409 |
 | slow | 1802.1 | 1729.1 | 0, 0, 89.7524, 53.6208, 4.52534, 0.51241 | 3.50184 / 3.50194 |
+| fast | 2255.6 | 2185.3 | 0, 0, 106.159, 7.72655, 0.00849653, 1.09566 | 2.9432 / 2.94303 |
 
 Every figure but time_ns as on 10ffef7 to the last digit printed (the edge runs, the vco
-decks and the standby points are the same decks); time_ns +0.04 / +0.10 ps at tt / slow. The
-latched wakes' decks at slow: held wakes 102 s, tails 11 s, runs after the release 136 s, 249 s
-for the 12 cases (20.7 s a case; 651 s of wall on 10ffef7, two simulators beside seven
-benches). The bench's cpu_s moved by -3.4 / -4.1 % only: the unchanged decks moved with the
-machine's load (vco decks 406 s at slow, one simulator, against 480 s of wall on 10ffef7).
-The budget of 1,400 s over the corners is not met, nor 40 % less: 84 to 89 % of the bench is
-the edge runs, the vco decks and the top held runs, held where they are by the figures that
-follow the ring's phase.
+decks and the standby points are the same decks); time_ns +0.04 / +0.10 / -0.17 ps at tt /
+slow / fast. The latched wakes' decks: held wakes 102 / 169 s, tails 11 / 12 s, runs after
+the release 136 / 226 s at slow / fast, 249 / 407 s for the 12 cases (651 / 800 s of wall on
+10ffef7, two simulators beside seven benches; at fast band 5's held wake stopped at 20 ps and
+ran at 5 ps, as on 10ffef7). The bench's cpu_s moved by -3.4 / -4.1 / -3.1 % only: the
+unchanged decks moved with the machine's load (vco decks 406 / 466 s at slow / fast, one
+simulator, against 480 / 640 s of wall on 10ffef7). 5,777 s over the three corners against
+5,985 s; the budget of 1,400 s is not met, nor 40 % less: 85 / 81 % of the bench at slow /
+fast is the edge runs, the vco decks and the top held runs, held where they are by the
+figures that follow the ring's phase.
