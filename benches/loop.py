@@ -169,6 +169,10 @@ F_SETTLE = 8e-9               # first fb run: outp's frequency counted from this
                               # -600 ppm in 2 ns windows from 3 ns: the bench's run on b5d841c)
 F_WINDOW = 8e-9
 FB_MARGIN = 0.6e-9            # a compared reference edge's fb edge lies this far inside the run
+LOCK_MARGIN = 0.1e-9          # the lock run's: its last compared edge (K_LOCK + 1 + LOCK_CYCLES)
+                              # is its last, and its fb edge lies within the errors (4 ps) after
+                              # it; the run stops LOCK_MARGIN + 0.1 ns after that edge's source
+                              # (0.5 ns less than FB_MARGIN, 1 % of the run, same compared edges)
 
 
 class LoopError(RuntimeError):
@@ -550,9 +554,9 @@ def settle_deck(c, band, v0, points, params, tstop, out="settle.data", step=SETT
 # 3. Measures
 
 
-def _ref_and_fb(c, t, vref, vsrc, vfb, tstop, k):
-    """Reference pin edges K+1 on (each with its fb edge inside the run), the driver's delay,
-    all ref pin edges, and the per-edge errors fb - ref."""
+def _ref_and_fb(c, t, vref, vsrc, vfb, tstop, k, margin=FB_MARGIN):
+    """Reference pin edges K+1 on (each with its fb edge inside the run: MARGIN before its end),
+    the driver's delay, all ref pin edges, and the per-edge errors fb - ref."""
     if t[-1] < tstop * 0.999:
         raise LoopError("run stopped at %.4g s of %.4g s" % (t[-1], tstop))
     half = c["vdd"] / 2
@@ -565,7 +569,7 @@ def _ref_and_fb(c, t, vref, vsrc, vfb, tstop, k):
     f_e = measure.edges(t, vfb, half)
     f_e = f_e[f_e > ctl_time(k)]
     r_e = r_all[k + 1:]
-    r_e = r_e[r_e < t[-1] - FB_MARGIN]
+    r_e = r_e[r_e < t[-1] - margin]
     if len(f_e) < 1:
         raise LoopError("no fb edge after the dividers' release")
     err = measure.phase_errors(r_e, f_e)
@@ -600,7 +604,7 @@ def correction_sign(err, dv, min_err=CORR_MIN):
 
 def analyse_lock(c, folder, tstop, k=K_LOCK, out="lock.data"):
     t, vref, vfb, vout, idd, vc1, vsrc, ren = spice.read_wrdata(Path(folder) / out, 7)
-    r_e, err, drv, r_all, f_e = _ref_and_fb(c, t, vref, vsrc, vfb, tstop, k)
+    r_e, err, drv, r_all, f_e = _ref_and_fb(c, t, vref, vsrc, vfb, tstop, k, LOCK_MARGIN)
     if len(err) < LOCK_CYCLES + 1:
         raise LoopError("lock run: only %d compared cycles" % len(err))
     half = c["vdd"] / 2
@@ -642,16 +646,25 @@ R_PRESET_UNUSED = 1e3         # preset is low through the run: r_preset_ohm is n
 
 
 def pump_fits(c):
-    """The pump's Icp(v_ctrl) up and down (benches/pump.py's ramps), the detector's delays and
-    reset overlap (the model bench's pfd_lock_timing), as the model bench takes them."""
+    """The pump's Icp(v_ctrl) up and down and the detector's delays and reset overlap, as the
+    model bench's fit_pump takes them (less the standby leak, which no run here reads): the
+    servo's trim found once for both ramps, the ramps at the model bench's 1 ns largest step
+    (again at the pump bench's 0.2 ns when fewer than 5 bins hold 3 samples), three cycles of
+    each of the detector's cases (doc/notes/model-cpu.md, and the loop's note)."""
     from benches import model as mb
     from benches import pump
-    bu, iu, _, _ = pump.ramp(c, +1)
-    bd, idn, _, _ = pump.ramp(c, -1)
+    trim = pump.trim_at(c, pump.V_LOCK)
+    bu, iu = mb.ramp(c, +1, trim)
+    bd, idn = mb.ramp(c, -1, trim)
     ok = ~np.isnan(iu) & ~np.isnan(idn)
     if np.count_nonzero(ok) < 5:
+        bu, iu = mb.ramp(c, +1, trim, maxstep=mb.RAMP_STEP_FINE)
+        bd, idn = mb.ramp(c, -1, trim, maxstep=mb.RAMP_STEP_FINE)
+        ok = ~np.isnan(iu) & ~np.isnan(idn)
+    if np.count_nonzero(ok) < 5:
         raise LoopError("pump ramps cover fewer than 5 bins in both directions")
-    tau_w, t_pfd, overlap = mb.pfd_lock_timing(c)
+    tau_w, t_pfd, overlap = mb.pfd_lock_timing(c, cycles=mb.PFD_CYCLES,
+                                               lock_cycles=mb.PFD_LOCK_CYCLES)
     if overlap is None:
         raise LoopError("no overlapping up/dn pulses in the detector's cycles in phase")
     return {"icp_v": [float(x) for x in bu[ok]], "icp_up_a": [float(x) for x in iu[ok]],
@@ -661,17 +674,9 @@ def pump_fits(c):
 
 def reg_pole(c, folder, v0, band):
     """The regulator's -3 dB pole with the ring running at V0: the model bench's shortened tone
-    run (fit_reg without its wake run)."""
+    run at its largest step (reg_tone_run: REG_SHORT at REG_STEP, 10 ps)."""
     from benches import model as mb
-    from benches import reg
-    saved = {k: getattr(reg, k) for k in mb.REG_SHORT}
-    try:
-        for k, v in mb.REG_SHORT.items():
-            setattr(reg, k, v)
-        return reg.ring_run(c, round(v0, 4), band, Path(folder) / "reg")["bw"]
-    finally:
-        for k, v in saved.items():
-            setattr(reg, k, v)
+    return mb.reg_tone_run(c, folder, v0, band)["bw"]
 
 
 def plant_params(c, fit, pm, f_reg, start, d_div):
@@ -814,7 +819,7 @@ def main():
         first, f_whole, t_run, (start, recover) = j_first.result()
         v_lock = round(v0 + (FTARGET - f_whole) / fit["kvco"], 5)
         shift = first + t_run * (f_whole / FTARGET - 1) - LOCK_OFFSET
-        tstop = T0 + (K_LOCK + 1 + LOCK_CYCLES) * TREF + shift + FB_MARGIN + 0.1e-9
+        tstop = T0 + (K_LOCK + 1 + LOCK_CYCLES) * TREF + shift + LOCK_MARGIN + 0.1e-9
         params = plant_params(c, fit, j_pump.result(), f_reg, (start, recover), d_div)
         spice.emit("ring_start_ps", start * 1e12)
         spice.emit("buf_recover_ps", recover * 1e12)
