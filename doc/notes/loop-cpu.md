@@ -72,3 +72,89 @@ The loop bench sums to 2753.8 s over the three corners on 17cd842 (3894 s on a12
 2100 s; loop14 919.8 s against 700 s; cosim 1388.7 s, under its 1500 s.
 Not taken here, and left for the budget: the lock run is 350 to 450 s a corner (ten cycles,
 every block as transistors, 2 ps) and the first fb run 110 to 160 s, over half of what is left.
+
+## Second cut (CI run over its limit): per-deck CPU, and what the lock runs leave
+
+What was seen: in the whole run on 10ffef7 (eight benches at once) the loop bench took
+1820.4 / 1539.1 / 2018.2 s of CPU at tt / slow / fast and loop14 1725.1 s at tt, against
+2100 s for the three corners and 700 s. Per deck, the bench on 0c4a69a at tt (`signoff sim
+signoff/mulvane.toml loop --corner tt`, MULVANE_LOOP_WORKERS=1, machine at a load of 6 to 8 on
+8 cores; each ngspice run's CPU from os.wait4 in a wrapper outside the tree), cpu_s 1970.5:
+
+| deck | CPU s | read by |
+|---|---|---|
+| lock run (49.4 ns, 27660 steps) | 878.2 | lock_count, power (loop14: its count and sign rows) |
+| first fb run (16.7 ns, 9301 steps) | 327.5 | the lock run's vctrl and reference; the model's start |
+| settling run (320 ns) | 209.6 | lock, lock_typical, model_agreement |
+| regulator tone run (5 ps) | 167.7 | settling run's pole, model |
+| line decks, 2 at 2 ps | 123.8 | vctrl_v (both runs), the settling run's table, model |
+| search decks, 3 at 5 ps | 115.6 | band, the line decks' voltages |
+| pump ramps at 0.2 ns, trim twice | 68.4 | model only |
+| detector deck, 5 + 4 cycles | 49.5 | model only |
+| divider chain | 25.2 | settling run, model |
+
+The two whole-PLL runs are 61 % of the bench, at 32 to 35 ms a step (747 BSIM-CMG devices,
+Sparse), the step held at 2 ps nearly throughout.
+
+Cuts taken (a662d2e):
+
+1. Pump and detector fits as the model bench takes them (fit_pump, doc/notes/model-cpu.md):
+   the servo's trim found once for both ramps (it was found inside each), the ramps at 1 ns
+   (the bins within 0.02 % of 0.2 ns there), three cycles of each detector case. They feed the
+   model alone. 117.9 -> 53.9 s at tt.
+2. The regulator's tone run at the model bench's 10 ps (reg_tone_run; f_reg 454.8 against
+   461.5 MHz at tt in that note), a pole 50 times the loop's bandwidth. 167.7 -> 125.9 s.
+3. The lock run stops 0.1 ns after its last compared reference edge's source (LOCK_MARGIN)
+   instead of 0.6 ns: the same eleven compared edges. The run on 0c4a69a's lock data cut at
+   the new stop gives every lock figure to the digit (11 edges, 3.9457 / 4.0330 ps, 97.383 ppm,
+   count 1, sign 1, 0.98804 mW). 1 % of the lock run.
+
+Tried or weighed, not taken:
+
+- The search decks and the line decks, shorter: the line's first deck sits at
+  vmid + (4 GHz - f_search) / 10 GHz/V rounded to 0.1 mV, 8.4 uV from the rounding at tt
+  (18 and 28 uV at slow and fast), so a search deck that reads 20 ppm otherwise moves both line
+  decks; and vctrl_v (rounded to 0.1 mV) lies 40 / 21 / 19 uV from its rounding at tt / slow /
+  fast, about 40 ppm of frequency at slow and fast. A line deck counting its 20 cycles from
+  2.4 ns instead of 5.2 ns (sized from the search's frequency) reads hundreds of ppm otherwise
+  (the search decks' first 10 cycles against their last 20: -1080 to +2500 ppm). Both stay.
+- The first fb run's settling before its count (F_SETTLE 8 ns): from its outp edges at
+  tt / slow / fast, counting from 5 ns reads -6.7 / +0.5 / +3.2 ppm against 8 ns, from 6 ns
+  -4.9 / -8.1 / -0.7 ppm; 2 ns windows still swing +-35 ppm at tt with the fb period. 2 ns of
+  the 16.7 ns run, with the lock run's vctrl moved by up to 8 ppm: not run.
+- The first fb run as the lock run's start: the lock run needs its vctrl (from the first fb
+  run's frequency) at time 0, so its 8.5 ns before the first comparison cannot be the first fb
+  run's; a lock run continued from the first fb run (vctrl moved by a charge, the reference
+  moved after the count) would save under 10 % of the two runs and start its ten cycles from
+  a ring 16 ns old, not 8.
+- The lock run's step above 2 ps: the whole deck stopped at 2.5 to 5 ps at fast
+  (doc/notes/loop-timestep.md); not run.
+- loop14 repeats at tt, to the deck, the loop bench's vmid, pump ramps, detector deck and the
+  search decks of bands 4 and 2 (130 s after this cut); benches share no results, so that is
+  for the sign-off configuration, not this bench.
+
+Runs (`signoff sim signoff/mulvane.toml loop --corner C`, MULVANE_LOOP_WORKERS=1, one bench at
+a time, machine at a load of 6 to 8):
+
+| corner | commit | cpu_s | phase_err_ps | model_err_pct | fout_err_ppm | power_mw | fb_count_ok, sign |
+|---|---|---|---|---|---|---|---|
+| tt, before | 0c4a69a | 1970.5 | 9.80945 | 2.34509 | 97.3828 | 0.988045 | 1, 1 |
+| tt | a662d2e | 1818.0 | 9.81056 | 2.34529 | 97.3828 | 0.988045 | 1, 1 |
+| tt, CI (8 at once) | 10ffef7 | 1820.4 | 9.80945 | 2.34509 | 97.3828 | 0.988045 | 1, 1 |
+| fast | a662d2e | 2110.1 | 8.82364 | 6.6304 | 96.3455 | 1.29966 | 1, 1 |
+| fast, CI (8 at once) | 10ffef7 | 2018.2 | 8.71826 | 6.69781 | 96.3455 | 1.29966 | 1, 1 |
+
+Per deck on a662d2e, tt / fast: pump ramps and trim 24.8 / 19.2 s, detector 29.1 / 30.0,
+tone run 125.9 / 201.6, search 107.2 / 166.2 (4 decks at fast), line 127.4 / 84.2, divider
+35.3 / 58.9 (reordered once at fast, as in CI), first fb run 281.7 / 356.8, lock run 857.1 /
+953.0, settling run 224.4 / 235.1. The same decks read 10 to 20 % apart between runs at this
+load (the divider chain 25.2 / 35.3 s at tt), so cpu_s before and after are within that noise
+of each other: the cut is 110 to 120 s of CPU a corner, 6 %.
+Every other figure as before to the printed digit at both corners (band, vctrl_v, kvco,
+ring_start_ps, whole_freq_err_ppm, lock_vctrl_v, lock_shift_ps, lock_first_err_ps,
+lock_err_ps, model_lock_err_ps) but those the tone run's pole reaches: phase_err_ps +0.0011 ps
+at tt and +0.105 ps at fast (0.53 % of the row's 20 ps), phase_mean_ps -8.8808 -> -8.8822 and
+-7.2955 -> -7.3132, model_err_pct +0.0002 and -0.067 (0.34 % of its 20 %).
+Not run on a662d2e before the deadline: loop at slow and loop14 at tt. The lock rows' CPU
+stays where it was: the two whole-PLL runs (61 % of the bench) are what a larger cut has to
+take, and each way to them weighed above moves the lock run's start or its step.
