@@ -437,6 +437,15 @@ def ramp(c, sign, trim, maxstep=RAMP_STEP):
     waves.update(rstb=[(0.3e-9, 1)], cp_en=1, preset=0, bias_en=1)
     t, vc, i1, i2 = pump.run(c, name, waves, v0, tstop, maxstep, ("v(vctrl)",) + pump.CAPS,
                              more_ic="v(xcp.tg)=%.5f" % trim)
+    return ramp_bins(c, t, vc, i1, i2, sign, name)
+
+
+def ramp_bins(c, t, vc, i1, i2, sign, name):
+    """A held ramp's columns (time, vctrl, the pump's two branch currents) as (vctrl bins, I in
+    A) on the pump bench's 10 mV bins: the current into the filter (positive for up) after the
+    pump's first edge has settled (20 ns), its mean over each bin that holds 3 samples or more,
+    NaN elsewhere."""
+    from benches import pump
     cur = sign * (i1 + i2)
     keep = t > 20e-9
     t, vc, cur = t[keep], vc[keep], cur[keep]

@@ -281,7 +281,9 @@ echo mulvane_run_complete
 def pump_ramp(c, sign, v0, trim):
     """benches/pump.py's ramp deck (held up, SIGN +1, or held dn, -1) cut to the lock point V0:
     started RAMP_FROM before it (after it, held dn), RAMP_STOP long (times rfac x cfac), at a
-    largest step RAMP_STEP, the servo's trim TRIM: (vctrl bins, I in A) on the pump's bins."""
+    largest step RAMP_STEP, the servo's trim TRIM: (vctrl bins, I in A) on the pump's bins
+    (the model bench's ramp_bins)."""
+    from benches import model as mb
     from benches import pump
     waves = {"ref": [(1e-9, 1)], "fb": 0} if sign > 0 else {"ref": 0, "fb": [(1e-9, 1)]}
     waves.update(rstb=[(0.3e-9, 1)], cp_en=1, preset=0, bias_en=1)
@@ -289,17 +291,7 @@ def pump_ramp(c, sign, v0, trim):
     t, vc, i1, i2 = pump.run(c, name, waves, round(v0 - sign * RAMP_FROM, 4),
                              RAMP_STOP * c["rfac"] * c["cfac"], RAMP_STEP,
                              ("v(vctrl)",) + pump.CAPS, more_ic="v(xcp.tg)=%.5f" % trim)
-    cur = sign * (i1 + i2)                  # current into the filter, positive for up
-    keep = t > 20e-9                        # after the pump's first edge has settled
-    t, vc, cur = t[keep], vc[keep], cur[keep]
-    if np.any(np.diff(vc) * sign < -2e-4):
-        raise RippleBenchError("%s: vctrl not monotonic" % name)
-    bins = np.arange(0.28, min(0.56, c["vdd"] - 0.09), 0.01)
-    icp = []
-    for b in bins:
-        w = np.nonzero(np.abs(vc - b) <= 0.005)[0]
-        icp.append(pump.mean_over(t, cur, t[w[0]], t[w[-1]]) if len(w) >= 3 else np.nan)
-    return bins, np.array(icp)
+    return mb.ramp_bins(c, t, vc, i1, i2, sign, name)
 
 
 def pump_icp(c, v0):
