@@ -525,10 +525,10 @@ copies, at corners or in forms that CI does not run, and the review's arithmetic
        reg-extra), points found once passed on, runs cut to what their figure reads, steps
        and tolerances with their proofs in ``make steps`` (datasheet, "CI budget"; a note a
        bench in doc/notes/*-cpu.md)
-     - open (signoff/pending ci_budget): whole run of .ci/run on 82e2d4a (2026-12-24): SIGNOFF FAIL (the cosim bench stopped by its 45-minute guard; every other failure on signoff/pending), CI wall time 5463 s; 26,893 s of
-       CPU by the benches' cpu_s without the cosim (30,129 s on a1256b6 counted the same way),
-       faults about 2,430 s of CPU (fault_circuit_model uncaught: its model run stopped at fast);
-       the budgets and each bench's figure in the datasheet, "CI budget"
+     - open (signoff/pending ci_budget): whole run of .ci/run on b86a2cd (2026-12-25): SIGNOFF
+       OPEN, spec 6026 s, faults 1727 s, CI wall time 7768 s (7448 s on 10ffef7); 39,091 s of
+       CPU by the benches' cpu_s (36,932 s on 10ffef7, on a machine 5 to 36 % faster by the
+       benches left unchanged); the budgets and each bench's figure in the datasheet, "CI budget"
    * - R39 the operating point of every whole deck starts singular
      - every whole-PLL run logs "singular matrix: check node xpll.xlpf.nby_p#di" during gmin
        stepping; at slow the wake deck's gmin stepping fails and source stepping finds the point
@@ -576,7 +576,8 @@ copies, at corners or in forms that CI does not run, and the review's arithmetic
      - a CPU budget for each bench, summing to 14,000 s with the faults' reruns within
        1,500 s (datasheet, "CI budget"); .ci/run prints each bench run's CPU beside its wall
        time (.ci/times.py); the cosim at slow and fast stays out of CI
-     - open (signoff/pending ci_budget): whole run of .ci/run on 82e2d4a (2026-12-24): CI wall time 5463 s against 45 minutes
+     - open (signoff/pending ci_budget): whole run of .ci/run on b86a2cd (2026-12-25): CI wall
+       time 7768 s against 45 minutes; the cosim's single run sets the end (datasheet, "CI budget")
 
 Review of the delay cell (R45 to R55)
 -------------------------------------

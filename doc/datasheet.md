@@ -1248,43 +1248,64 @@ Clocks: ref 4000 ps on clk, fb 2000 ps on fb; the fb count's Gray crossing bound
 
 ## CI budget (design review R38, R44, R54)
 
-Each bench's CPU (its own `cpu_s`, summed over the corners it runs) in the whole run of .ci/run on 82e2d4a (2026-12-24, a fresh clone, empty HOME, the machine otherwise idle), beside the whole
-run on a1256b6 and the bench's budget. The budgets are the plan's guide (architecture,
-"Budgets"), the cosim's 1500 s taken to 1400, 13,900 s in all; the faults' reruns
-have 1,500 s. `longest wall` is the bench's slowest corner from its start to its last line,
-which sets the run's tail (benches with a pool: wake 2, loop and loop14 3, match 3, ripple 2
-simulators at once).
+Each bench's CPU (its own `cpu_s`, summed over the corners it runs) in the whole run of .ci/run
+on b86a2cd (2026-12-25 02:11 UTC, a fresh clone, empty HOME, the machine otherwise idle),
+beside the whole run on 10ffef7 (2026-12-24, the same benches as 82e2d4a's), and the bench's
+budget. The budgets are the plan's guide (architecture, "Budgets"), the cosim's 1500 s taken to
+1400, 13,900 s in all; the faults' reruns have 1,500 s. `longest wall` is the bench's slowest
+corner from its start to its last line (benches with a pool: wake 2, loop and loop14 3, match
+3, ripple 2 simulators at once). Figures from each run's bench logs (the `cpu_s` lines .ci/times.py prints);
+`change` is this run's sum against 10ffef7's.
 
-| bench | budget, s | a1256b6, s (tt / slow / fast) | this run, s (tt / slow / fast) | sum | longest wall, s |
-|---|---|---|---|---|---|
-| wake | 1400 | 1710 / 1530 / 1990 (5230) | 1515 / 1414 / 1826 | 4754 | 1496 |
-| loop | 2100 | 1338 / 1118 / 1438 (3894) | 1416 / 1235 / 1649 | 4301 | 1317 |
-| model | 1100 | 798 / 1192 / 760 (2750) | 711 / 1108 / 670 | 2488 | 1255 |
-| reg | 900 | 764 / 661 / 911 (2336) | 888 / 757 / 1027 | 2672 | 1225 |
-| pump | 900 | 715 / 647 / 801 (2163) | 361 / 316 / 384 | 1062 | 445 |
-| ripple | 1000 | 875 / 717 / 1020 (2612) | 984 / 795 / 1150 | 2928 | 922 |
-| startup | 800 | 522 / 437 / 744 (1703) | 401 / 395 / 521 | 1317 | 559 |
-| cosim | 1400 | 1640 (1640) | stopped by signoff after 45 minutes of wall time, no cpu_s | - | 2700 |
-| balance | 700 | 439 / 362 / 515 (1316) | 322 / 267 / 359 | 949 | 391 |
-| buffer | 700 | 767 / 194 / 287 (1248) | 808 / 214 / 292 | 1314 | 969 |
-| ring | 700 | 596 / 483 / 629 (1708) | 587 / 387 / 544 | 1519 | 640 |
-| loop14 | 700 | 1079 (1079) | 1324 | 1324 | 1380 |
-| match | 500 | 1230 (1230) | 769 | 769 | 572 |
-| divider | 400 | 178 / 181 / 269 (628) | 229 / 256 / 435 | 920 | 459 |
-| flow | 400 | 397 (397) | 425 | 425 | 388 |
-| preset | 200 | 62 / 69 / 51 (182) | 51 / 46 / 39 | 136 | 62 |
-| logic | 0 | 13 (13) | 17 | 17 | 23 |
-| all | 13900 | 30129 | | 26893 without the cosim | |
+| bench | budget, s | 10ffef7, s (tt / slow / fast) | b86a2cd, s (tt / slow / fast) | sum | change | longest wall, s |
+|---|---|---|---|---|---|---|
+| wake | 1400 | 1928 / 1802 / 2256 (5985) | 2145 / 2045 / 2520 | 6710 | +12 % | 2175 |
+| loop | 2100 | 1820 / 1539 / 2018 (5378) | 1836 / 1631 / 2192 | 5659 | +5 % | 1776 |
+| model | 1100 | 842 / 1448 / 820 (3110) | 945 / 1508 / 912 | 3365 | +8 % | 1790 |
+| reg | 900 | 1023 / 882 / 1277 (3182) | 1065 / 863 / 1194 | 3122 | -2 % | 1403 |
+| pump | 900 | 438 / 397 / 470 (1306) | 450 / 397 / 544 | 1391 | +7 % | 658 |
+| ripple | 1000 | 1250 / 1083 / 1491 (3824) | 1472 / 1271 / 1551 | 4294 | +12 % | 1394 |
+| startup | 800 | 489 / 471 / 803 (1763) | 513 / 492 / 841 | 1846 | +5 % | 909 |
+| cosim | 1400 | 2807 (2807) | 3008 | 3008 | +7 % | 3760 |
+| balance | 700 | 465 / 416 / 531 (1412) | 412 / 342 / 466 | 1219 | -14 % | 518 |
+| buffer | 700 | 1009 / 218 / 302 (1529) | 860 / 213 / 268 | 1340 | -12 % | 1025 |
+| ring | 700 | 744 / 584 / 745 (2073) | 624 / 470 / 599 | 1692 | -18 % | 700 |
+| loop14 | 700 | 1725 (1725) | 1931 | 1931 | +12 % | 2119 |
+| match | 500 | 941 (941) | 1278 | 1278 | +36 % | 1105 |
+| divider | 400 | 287 / 318 / 454 (1059) | 304 / 398 / 586 | 1288 | +22 % | 642 |
+| flow | 400 | 634 (634) | 737 | 737 | +16 % | 643 |
+| preset | 200 | 52 / 61 / 63 (176) | 65 / 61 / 64 | 190 | +8 % | 86 |
+| logic | 0 | 28 (28) | 21 | 21 | -24 % | 23 |
+| all | 13900 | 36932 | | 39091 | +6 % | |
 
-Faults, in the same run: FAIL, 3 of 4 caught, 1040 s of the run's wall time (spec 4412 s, the
-whole .ci/run 5463 s). CPU of the reruns: fault_circuit's preset bench 46.7 / 44.1 / 53.9 s,
-fault_logic's logic bench 15.9 s, fault_layout's flow 595.0 s, fault_circuit_model's model bench
-635.8 / 1036.4 s at tt / slow (peaking 6.398 / 5.652 dB against 2: caught there) and a stop at
-fast: the patched C1 (10p) sweeps a 10 mV bin of the model's pump ramps in about 2 ns, two
-samples at the ramps' 1 ns step, and the bench stopped ("pump ramps cover fewer than 5 bins"),
-so the row gave no value and signoff counted no catch. The bench now runs the ramps again at the
-pump bench's 0.2 ns when a bin holds fewer than three samples (benches/model.py, RAMP_STEP_FINE).
-The reruns' CPU, about 2,430 s with fast's model run not counted, is over their 1,500 s.
+The two runs: 10ffef7 SIGNOFF OPEN, spec 5718 s, faults 1711 s, the whole .ci/run 7448 s;
+b86a2cd SIGNOFF OPEN, spec 6026 s, faults 1727 s, the whole .ci/run 7768 s. The benches
+that b86a2cd left as they were read 5 to 36 % more CPU than on 10ffef7 (match +36 %, divider
++22 %, flow +16 %, loop14 +12 %, preset +8 %, pump +7 %, cosim +7 %): the machine, not the
+benches. Against that, the cut benches read ring -18 %, balance -14 %, buffer -12 %, reg -2 %,
+startup +5 %, loop +5 %, model +8 %, wake +12 % and ripple +12 %: set against the unchanged
+benches' rise, an estimate of 5 to 30 % a cut bench on a machine of the same speed, and the run
+as a whole is no shorter. Counted in simulated time points, which the load does not move (each
+note), the cuts are: ring decks 173 of 217 ns at tt, balance 102 of 123 ns, the regulator's
+ring runs 60,037 of 71,339 points at tt, the buffer's 60,295 of 71,434 at tt (each seed also
+at reltol 1e-3) and 14,657 of 21,662 at slow, the start-up's held run at 2 ns (0.5 ns with
+fast devices), the wake's latched wakes in a held run and a tail, the ripple's pump ramps cut to
+the lock point, the loop's pump, detector and regulator fits as the model bench takes them and
+its lock run 0.5 ns shorter, and the model's regulator wake runs 25 ns long (40 before). Every
+row's figure in b86a2cd's run is within 2 % of its limit of the whole run on 82e2d4a (the same
+benches as 10ffef7; the README's table before this run), the largest moves band_overlap at tt
+89.89 to 89.81 % (1.6 % of its limit), regulator_bandwidth at slow 120.0 to 119.3 MHz (0.8 %),
+balance at slow 0.760 to 0.747 % (0.7 %) and lock at fast 8.718 to 8.824 ps (0.5 %); every
+row keeps its pass or fail.
+
+What sets the run's end is the cosim's single run: it started 2266 s into the spec stage, when
+the rows before it (every locked row) had started theirs, and took 3760 s of wall time, alone
+on the machine for its last 900 s or so; the faults then run 2 corners at a time
+(fault_circuit_model's model bench at tt and slow, then fast). The next structural cut is the
+cosim's and loop14's runs started at the stage's start: run inside the loop bench's tt run
+(the row lock_typical's, started first), from the loop bench's own fits (the search, the line
+and the pump's, which the cosim and loop14 benches find again: about 190 and 130 s), with their
+rows reading the loop bench's figures. Not built: it needs a whole run to prove.
 
 What was cut, bench by bench (each note gives the decks, the runs and what was tried and not
 taken): runs that no row reads moved to make targets (`make pump-all`: the pump's whole-window

@@ -155,6 +155,10 @@ ring_start_ps, whole_freq_err_ppm, lock_vctrl_v, lock_shift_ps, lock_first_err_p
 lock_err_ps, model_lock_err_ps) but those the tone run's pole reaches: phase_err_ps +0.0011 ps
 at tt and +0.105 ps at fast (0.53 % of the row's 20 ps), phase_mean_ps -8.8808 -> -8.8822 and
 -7.2955 -> -7.3132, model_err_pct +0.0002 and -0.067 (0.34 % of its 20 %).
-Not run on a662d2e before the deadline: loop at slow and loop14 at tt. The lock rows' CPU
+Loop at slow and loop14 at tt were not run on a662d2e alone; the whole run of .ci/run on
+b86a2cd (2026-12-25), which holds this cut, ran them: loop at slow phase_err_ps 13.4776
+(13.48 in the whole run on 82e2d4a), fout_err_ppm 140.875 (140.9), model_err_pct 6.0035
+(6.001), cpu_s 1630.9; loop14 at tt phase_err_ps 13.1736 (13.17), fout_err_ppm 101.366
+(101.4), model_err_pct 3.6315 (3.719), fb_count_ok 1, correction_sign 1, cpu_s 1930.8. The lock rows' CPU
 stays where it was: the two whole-PLL runs (61 % of the bench) are what a larger cut has to
 take, and each way to them weighed above moves the lock run's start or its step.

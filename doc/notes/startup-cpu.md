@@ -99,7 +99,7 @@ Cuts (the start-up bench):
   would stop 9.5 / 11.4 / 7.7 ns after the release in place of 17.9 / 21.6 / 14.5, about a quarter
   of the bench's points, but the row would then read one count of N where it read three: the
   count stays at three periods (NFB 3), and the runs below, made with NFB 1, are the cuts'
-  proof for everything else; the whole run after this change is the proof with NFB 3.
+  proof for everything else; the whole run of .ci/run on b86a2cd is the proof with NFB 3 (below).
 - Run 2 from 0.15 ns before edge 252 (1 ns before): the held run carries the 0.85 ns of held
   state at its own step; T_SPLIT stays in ref's low half, as two_runs requires.
 - The held run at 2 ns with typical and slow devices (0.5 ns with fast ones, where 2 ns stopped
@@ -133,3 +133,8 @@ new: held run at 2 ns, run 2 at chgtol 1e-16; old: 100 ps, 1e-17): vctrl_err_mv 
 0.00072538, vmid_v 0.42981 at both, start_ns 2.3542 / 2.3540, the ring's last edge 5 ns after
 ring_en 4749.4 / 4749.0 ps, f_ring 4.2345 / 4.2350 GHz; vring_v 0.43984 / 0.43903 (0.43984 in the
 bench at 0.5 ns, 10ffef7: run 2's chgtol, not the held step).
+
+With NFB 3, the whole run of .ci/run on b86a2cd (2026-12-25, eight runs at once; the benches left
+unchanged read 5 to 36 % more CPU there than in the whole run on 10ffef7): cpu_s 513.4 / 491.7 /
+840.8 at tt / slow / fast; vctrl_err_mv 0.00075454 / -0.00272223 / 0.00155209, fb_err_pct
+0.00066 / 0.00019 / 0.00004, failed 0 at each.
