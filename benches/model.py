@@ -515,12 +515,7 @@ WAKE_END = 25e-9        # end of this bench's wake runs (the reg bench's T_WAKE_
 
 def wake_run(c, level, folder):
     """reg.wake_run ending at WAKE_END: the wake's settling time (s) at LEVEL, in FOLDER."""
-    saved = reg.T_WAKE_END
-    reg.T_WAKE_END = WAKE_END
-    try:
-        return reg.wake_run(c, level, Path(folder))
-    finally:
-        reg.T_WAKE_END = saved
+    return reg.wake_run(c, level, Path(folder), t_end=WAKE_END)
 
 
 def fit_reg(c, folder, vctrl, band):

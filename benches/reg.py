@@ -168,16 +168,18 @@ def tone_sources(node_from, node_to, t_tone=None):
     return "\n".join(lines)
 
 
-def ring_deck(c, level, band, wake=False, run=None):
+def ring_deck(c, level, band, wake=False, run=None, wake_end=None):
     """Bias, regulator, ring and its buffers. WAKE: the ring stays held (ring_en = 0) and no
-    tones ride on vctrl, up to T_WAKE_END; else ring_en rises at T_RING and the tones follow.
+    tones ride on vctrl, up to WAKE_END (default T_WAKE_END); else ring_en rises at T_RING and
+    the tones follow.
     RUN: the ring run's times and step (run_timing()); with en_at_op, en is high from the
     operating point on."""
     bits = [(band >> 2) & 1, (band >> 1) & 1, band & 1]
     tm = run_timing(run)
     en = drive.ctrl("en", [(0, 0), (T_EN, 1)])
     if wake:
-        ring_en, tones, stop, step = drive.ctrl("ring_en", 0), "Vt0 vcs vc0 0", T_WAKE_END, WAKE_STEP
+        ring_en, tones = drive.ctrl("ring_en", 0), "Vt0 vcs vc0 0"
+        stop, step = wake_end or T_WAKE_END, WAKE_STEP
     else:
         if tm["en_at_op"]:
             en = drive.ctrl("en", 1)
@@ -294,17 +296,19 @@ def loop_figures(f, h):
     return bw, pm, fx
 
 
-def wake_run(c, level, folder):
-    """en pin rising through vdd/2 to |vring - vctrl| <= 5 mV for good, ring held."""
+def wake_run(c, level, folder, t_end=None):
+    """en pin rising through vdd/2 to |vring - vctrl| <= 5 mV for good, ring held, in a run to
+    T_END (default T_WAKE_END)."""
+    t_end = t_end or T_WAKE_END
     name = "wake_v%03d" % round(level * 1000)
     sub = folder / name
-    spice.run(ring_deck(c, level, 0, wake=True), sub, name)
+    spice.run(ring_deck(c, level, 0, wake=True, wake_end=t_end), sub, name)
     t, v_en, v_ring, v_ctrl, _ = spice.read_wrdata(sub / "ring.dat", 4)
-    if t[-1] < T_WAKE_END - 2 * WAKE_STEP:
+    if t[-1] < t_end - 2 * WAKE_STEP:
         raise BenchError("%s: run stopped at %g s" % (name, t[-1]))
     try:
         t_en = rising_edge(t, v_en, c["vdd"] / 2)
-        return settle_time(t, v_ring - v_ctrl, WAKE_TOL, t_en, T_WAKE_END)
+        return settle_time(t, v_ring - v_ctrl, WAKE_TOL, t_en, t_end)
     except BenchError as e:
         raise BenchError("%s: %s" % (name, e))
 
