@@ -8,7 +8,10 @@ abort with exit code 0), or leaves a requested measure unset. Nothing here passe
 import os
 import re
 import subprocess
+import time
 from pathlib import Path
+
+from model import simcache
 
 DONE = "mulvane_run_complete"
 # Words that void a run; matched case-insensitively on ngspice's log.
@@ -121,15 +124,34 @@ def _run(deck, folder, name, measures, timeout):
     sp = folder / (name + ".sp")
     log = folder / (name + ".log")
     sp.write_text(deck)
+    k = simcache.key(deck, folder, (folder / ".spiceinit").read_text())
+    with simcache.entry(k) as e:
+        if e is not None and simcache.restore(e, folder, name):
+            return _read_log(log, name, measures)
+        before = simcache.snapshot(folder)
+        t0 = time.time()
+        rc = _ngspice(sp, log, name, timeout)
+        if rc != 0:
+            raise SpiceError("%s: ngspice exited %d (log %s)" % (name, rc, log))
+        found = _read_log(log, name, measures)
+        if e is not None:
+            simcache.store(e, folder, name, before, time.time() - t0)
+        return found
+
+
+def _ngspice(sp, log, name, timeout):
+    """Run ngspice on SP in its folder, its output in LOG; its exit code."""
     with open(log, "w") as f:
         try:
-            rc = subprocess.run(["ngspice", "-b", sp.name], cwd=folder, stdout=f,
-                                stderr=subprocess.STDOUT, timeout=timeout).returncode
+            return subprocess.run(["ngspice", "-b", sp.name], cwd=sp.parent, stdout=f,
+                                  stderr=subprocess.STDOUT, timeout=timeout).returncode
         except subprocess.TimeoutExpired:
             raise SpiceError("%s: ngspice did not finish (guard %s s)" % (name, timeout))
+
+
+def _read_log(log, name, measures):
+    """The measures of a finished run's LOG; SpiceError for any sign of a failed run."""
     text = log.read_text(errors="replace")
-    if rc != 0:
-        raise SpiceError("%s: ngspice exited %d (log %s)" % (name, rc, log))
     for line in text.splitlines():
         low = line.lower()
         if any(w in low for w in ERROR_WORDS) and "warning" not in low:
@@ -200,5 +222,10 @@ def cpu_seconds():
 
 
 def emit_cpu():
-    """Print the bench's CPU time so far as `cpu_s = number` (every bench ends with it)."""
+    """Print the bench's CPU time so far as `cpu_s = number` (every bench ends with it), and
+    the runs that this process took from the store of finished runs (model/simcache.py) with
+    the wall seconds that their first runs took."""
+    h = simcache.hits()
+    emit("sim_store_runs", h["runs"], "%d")
+    emit("sim_store_first_wall_s", h["wall_s"], "%.1f")
     emit("cpu_s", cpu_seconds(), "%.1f")
