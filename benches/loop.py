@@ -87,6 +87,8 @@ Figures (`name = number`), each naming its run:
 import json
 import math
 import os
+import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -783,6 +785,54 @@ def steps_proof(c, folder, pool):
     spice.emit_cpu()
 
 
+# The loop with the RTL in the run (benches/cosim.py: one whole-PLL run of 45 reference cycles,
+# the CI's longest) runs at this bench's start at tt, N = 16, beside the bench's own decks: a
+# bench of its own started behind every other bench's runs, and that run, alone at the end,
+# set the whole sign-off run's length (datasheet, "CI budget"). Its figures are printed here
+# with "cosim_" before each name (rows cosim_lock, cosim_sequence); the decks it shares with
+# this bench's fits (the search, the line) are simulated once (model/simcache.py).
+COSIM_CORNER = "tt"
+COSIM_DIR = "cosim_bench"
+_FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
+
+
+def start_cosim(c):
+    """The cosim bench as a process of its own in FOLDER/cosim_bench, or None (not this corner
+    or N)."""
+    if c["corner"] != COSIM_CORNER or N != 16:
+        return None
+    sub = Path(c["dir"]) / COSIM_DIR
+    sub.mkdir(parents=True, exist_ok=True)
+    out = open(sub / "cosim.out", "w")
+    env = dict(os.environ, SIGNOFF_DIR=str(sub))
+    env.pop("MULVANE_N", None)
+    root = Path(__file__).resolve().parent.parent
+    return subprocess.Popen([sys.executable, "-m", "benches.cosim"], cwd=root, env=env,
+                            stdout=out, stderr=subprocess.STDOUT), out, sub
+
+
+def finish_cosim(job):
+    """Wait for the cosim's process; print its figures as cosim_NAME. LoopError when it fails
+    or prints no figure."""
+    proc, out, sub = job
+    rc = proc.wait()
+    out.close()
+    text = (sub / "cosim.out").read_text(errors="replace")
+    if rc != 0:
+        tail = " | ".join(text.strip().splitlines()[-3:])
+        raise LoopError("the cosim run failed (exit %d): %s" % (rc, tail))
+    found = 0
+    for line in text.splitlines():
+        m = _FIGURE.match(line)
+        if m:
+            print("cosim_%s = %s" % (m.group(1), m.group(2)), flush=True)
+            found += 1
+        elif line.startswith("#"):
+            print("# cosim: " + line.lstrip("# "), flush=True)
+    if not found:
+        raise LoopError("the cosim run printed no figure (%s)" % (sub / "cosim.out"))
+
+
 def main():
     from benches import model as mb
     workers = simulator_workers()
@@ -792,6 +842,19 @@ def main():
         with make_pool(workers - 1) as pool:
             steps_proof(c, folder, pool)
         return
+    cosim_job = start_cosim(c)
+    try:
+        _main(c, folder, workers, mb)
+    except BaseException:
+        if cosim_job is not None:
+            cosim_job[0].kill()
+        raise
+    if cosim_job is not None:
+        finish_cosim(cosim_job)
+    spice.emit_cpu()
+
+
+def _main(c, folder, workers, mb):
     with make_pool(workers - 1) as pool:
         # the runs that need no control voltage, beside the search
         j_div = pool.submit(mb.fit_divider, c, N)
@@ -868,7 +931,6 @@ def main():
                np.column_stack([a["t_ref"], a["err"], a["vc1"], e_ml]), delimiter=",",
                header="lock run: t_ref_s,phase_err_s (fb lags positive),v_c1_v,model_err_s")
     (Path(folder) / "plant.json").write_text(json.dumps(params, indent=1, sort_keys=True))
-    spice.emit_cpu()
 
 
 if __name__ == "__main__":

@@ -266,3 +266,32 @@ def test_first_fb_run_passes_on_the_ring_start_that_fit_start_reads(tmp_path, mo
     assert start[0] == pytest.approx(want[0], abs=0.2e-12)
     assert start[1] == pytest.approx(want[1], abs=0.2e-12)
     assert start[0] == pytest.approx(75e-12, abs=1e-12)
+
+
+def _job(tmp_path, code):
+    """A process in the place of the cosim bench's, printing what CODE prints."""
+    import subprocess
+    import sys
+    sub = tmp_path / "cosim_bench"
+    sub.mkdir()
+    out = open(sub / "cosim.out", "w")
+    proc = subprocess.Popen([sys.executable, "-c", code], stdout=out, stderr=subprocess.STDOUT)
+    return proc, out, sub
+
+
+def test_the_cosim_figures_are_printed_under_its_name(tmp_path, capsys):
+    from benches import loop
+    loop.finish_cosim(_job(tmp_path, "print('# a comment'); print('lock_err_ps = 3.5');"
+                                     "print('ctl_errors = 0'); print('cpu_s = 12.5')"))
+    out = capsys.readouterr().out.splitlines()
+    assert "cosim_lock_err_ps = 3.5" in out and "cosim_ctl_errors = 0" in out
+    assert "cosim_cpu_s = 12.5" in out and "cpu_s = 12.5" not in out
+
+
+def test_a_failed_or_silent_cosim_run_fails_the_bench(tmp_path):
+    from benches import loop
+    with pytest.raises(loop.LoopError, match="exit 1"):
+        loop.finish_cosim(_job(tmp_path, "import sys; print('lock_err_ps = 3'); sys.exit(1)"))
+    (tmp_path / "silent").mkdir()
+    with pytest.raises(loop.LoopError, match="no figure"):
+        loop.finish_cosim(_job(tmp_path / "silent", "print('nothing')"))
