@@ -30,7 +30,14 @@ reference pin, it reads the deck's fb, lup and ldn, and its outputs drive the de
           logic's lock detector, to the stop time.
   stop    STOP_EDGE reference edges after edge 0, plus FB_MARGIN (the CPU budget: see STOP_EDGE).
 
-Figures (`name = number`; the bench is named cosim, so signoff reads cosim.NAME):
+Run: by the loop bench at tt, N = 16, as a process of its own from that bench's start
+(benches/loop.py, start_cosim), in the loop run's folder cosim_bench/; the loop bench prints
+each figure below with cosim_ before its name, so signoff reads loop.cosim_NAME (rows
+cosim_lock, cosim_sequence). The decks of the fits are the loop bench's own, simulated once
+(model/simcache.py). It runs alone as `env PYTHONPATH=. python3 -m benches.cosim` with the
+SIGNOFF_* variables of a signoff run set.
+
+Figures (`name = number`):
   band, vctrl_v, kvco_ghz_v   fits: the band held over standby, the control voltage held, and
                               Kvco there (the loop bench's search and line, at this corner)
   ref_cycles, stop_ns         the run's length

@@ -5,7 +5,8 @@ drove, against time.
 Generator of doc/plots/cosim_tt.png (a generated file: rerun this script to remake it).
 Usage:
   python3 benches/plot_cosim.py OUT.png RUN_DIR "title naming the run"
-RUN_DIR is the cosim bench's run folder: cosim_err.csv (benches/cosim.py) and cosim/cosim.data.
+RUN_DIR is the cosim's run folder (cosim_bench/ in the loop bench's run at tt): cosim_err.csv
+(benches/cosim.py) and cosim/cosim.data.
 """
 import sys
 from pathlib import Path

@@ -525,10 +525,11 @@ copies, at corners or in forms that CI does not run, and the review's arithmetic
        reg-extra), points found once passed on, runs cut to what their figure reads, steps
        and tolerances with their proofs in ``make steps`` (datasheet, "CI budget"; a note a
        bench in doc/notes/*-cpu.md)
-     - open (signoff/pending ci_budget): whole run of .ci/run on b86a2cd (2026-12-25): SIGNOFF
-       OPEN, spec 6026 s, faults 1727 s, CI wall time 7768 s (7448 s on 10ffef7); 39,091 s of
-       CPU by the benches' cpu_s (36,932 s on 10ffef7, on a machine 5 to 36 % faster by the
-       benches left unchanged); the budgets and each bench's figure in the datasheet, "CI budget"
+     - open (signoff/pending ci_budget): whole run of .ci/run on 4c8ea54 (2026-12-25): SIGNOFF
+       OPEN, spec 4636 s, faults 519 s, CI wall time 5174 s (7768 s on b86a2cd); 33,999 s of
+       CPU by the benches' cpu_s (39,091 s on b86a2cd), with the cosim's run inside the loop
+       bench's tt run and the store of finished runs (doc/notes/ci-store-and-cosim.md); the
+       budgets and each bench's figure in the datasheet, "CI budget"
    * - R39 the operating point of every whole deck starts singular
      - every whole-PLL run logs "singular matrix: check node xpll.xlpf.nby_p#di" during gmin
        stepping; at slow the wake deck's gmin stepping fails and source stepping finds the point
@@ -576,8 +577,11 @@ copies, at corners or in forms that CI does not run, and the review's arithmetic
      - a CPU budget for each bench, summing to 14,000 s with the faults' reruns within
        1,500 s (datasheet, "CI budget"); .ci/run prints each bench run's CPU beside its wall
        time (.ci/times.py); the cosim at slow and fast stays out of CI
-     - open (signoff/pending ci_budget): whole run of .ci/run on b86a2cd (2026-12-25): CI wall
-       time 7768 s against 45 minutes; the cosim's single run sets the end (datasheet, "CI budget")
+     - open (signoff/pending ci_budget): whole run of .ci/run on 4c8ea54 (2026-12-25): CI wall
+       time 5174 s against 45 minutes (7768 s on b86a2cd, where the cosim's single run, started
+       behind every locked row's, set the end; it now runs from the start inside the loop
+       bench's tt run); the spec stage is bound by the machine's throughput (datasheet, "CI
+       budget")
 
 Review of the delay cell (R45 to R55)
 -------------------------------------

@@ -622,7 +622,9 @@ The whole PLL as transistors at tt, N = 16, with the control logic's RTL (rtl/mu
 unchanged) in ngspice's d_cosim through Icarus making every control from the deck's own
 reference, fb and late flags: the wake from standby with band 5 and vctrl held, then the
 relock, to reference edge 45, 30 cycles after cp_en (doc/loop.md, "The loop with the RTL in the
-run"). Run: `signoff sim signoff/mulvane.toml cosim --corner tt` on b79eec9, 2026-12-22.
+run"). Run: `signoff sim signoff/mulvane.toml cosim --corner tt` on b79eec9, 2026-12-22, when the
+cosim was a bench of its own; it now runs inside the loop bench's run at tt (`make`), whose
+cosim_* figures the rows read (the whole run's figures are in "Every row").
 
 | figure | tt | row |
 |---|---|---|
@@ -1249,63 +1251,61 @@ Clocks: ref 4000 ps on clk, fb 2000 ps on fb; the fb count's Gray crossing bound
 ## CI budget (design review R38, R44, R54)
 
 Each bench's CPU (its own `cpu_s`, summed over the corners it runs) in the whole run of .ci/run
-on b86a2cd (2026-12-25 02:11 UTC, a fresh clone, empty HOME, the machine otherwise idle),
-beside the whole run on 10ffef7 (2026-12-24, the same benches as 82e2d4a's), and the bench's
-budget. The budgets are the plan's guide (architecture, "Budgets"), the cosim's 1500 s taken to
-1400, 13,900 s in all; the faults' reruns have 1,500 s. `longest wall` is the bench's slowest
-corner from its start to its last line (benches with a pool: wake 2, loop and loop14 3, match
-3, ripple 2 simulators at once). Figures from each run's bench logs (the `cpu_s` lines .ci/times.py prints);
-`change` is this run's sum against 10ffef7's.
+on 4c8ea54 (2026-12-25 06:48 UTC, a fresh clone, empty HOME, the machine otherwise idle),
+beside the whole run on b86a2cd (2026-12-25 02:11 UTC, the same benches and decks), and the
+bench's budget. The budgets are the plan's guide (architecture, "Budgets"), the cosim's 1500 s
+taken to 1400, 13,900 s in all; the faults' reruns have 1,500 s. On 4c8ea54 the cosim runs
+inside the loop bench's run at tt (its row: the cosim's own `cpu_s`, printed by the loop bench
+as cosim_cpu_s; the loop's row at tt is the loop bench's `cpu_s` less it). `runs from the
+store`: the bench's sim_store_runs, decks whose run another bench (or the same one) had
+simulated already (model/simcache.py). `longest wall` is the bench's slowest corner from its
+start to its last line, on 4c8ea54 (the loop's and the cosim's: the loop bench at tt, which
+waits for the cosim). Figures from each run's bench logs (the `cpu_s` lines .ci/times.py
+prints); `change` is 4c8ea54's sum against b86a2cd's.
 
-| bench | budget, s | 10ffef7, s (tt / slow / fast) | b86a2cd, s (tt / slow / fast) | sum | change | longest wall, s |
-|---|---|---|---|---|---|---|
-| wake | 1400 | 1928 / 1802 / 2256 (5985) | 2145 / 2045 / 2520 | 6710 | +12 % | 2175 |
-| loop | 2100 | 1820 / 1539 / 2018 (5378) | 1836 / 1631 / 2192 | 5659 | +5 % | 1776 |
-| model | 1100 | 842 / 1448 / 820 (3110) | 945 / 1508 / 912 | 3365 | +8 % | 1790 |
-| reg | 900 | 1023 / 882 / 1277 (3182) | 1065 / 863 / 1194 | 3122 | -2 % | 1403 |
-| pump | 900 | 438 / 397 / 470 (1306) | 450 / 397 / 544 | 1391 | +7 % | 658 |
-| ripple | 1000 | 1250 / 1083 / 1491 (3824) | 1472 / 1271 / 1551 | 4294 | +12 % | 1394 |
-| startup | 800 | 489 / 471 / 803 (1763) | 513 / 492 / 841 | 1846 | +5 % | 909 |
-| cosim | 1400 | 2807 (2807) | 3008 | 3008 | +7 % | 3760 |
-| balance | 700 | 465 / 416 / 531 (1412) | 412 / 342 / 466 | 1219 | -14 % | 518 |
-| buffer | 700 | 1009 / 218 / 302 (1529) | 860 / 213 / 268 | 1340 | -12 % | 1025 |
-| ring | 700 | 744 / 584 / 745 (2073) | 624 / 470 / 599 | 1692 | -18 % | 700 |
-| loop14 | 700 | 1725 (1725) | 1931 | 1931 | +12 % | 2119 |
-| match | 500 | 941 (941) | 1278 | 1278 | +36 % | 1105 |
-| divider | 400 | 287 / 318 / 454 (1059) | 304 / 398 / 586 | 1288 | +22 % | 642 |
-| flow | 400 | 634 (634) | 737 | 737 | +16 % | 643 |
-| preset | 200 | 52 / 61 / 63 (176) | 65 / 61 / 64 | 190 | +8 % | 86 |
-| logic | 0 | 28 (28) | 21 | 21 | -24 % | 23 |
-| all | 13900 | 36932 | | 39091 | +6 % | |
+| bench | budget, s | b86a2cd, s (tt / slow / fast) | sum | 4c8ea54, s (tt / slow / fast) | sum | change | runs from the store | longest wall, s |
+|---|---|---|---|---|---|---|---|---|
+| wake | 1400 | 2145 / 2045 / 2520 | 6710 | 1831 / 1619 / 2077 | 5527 | -18 % | 0 / 3 / 0 | 1800 |
+| loop | 2100 | 1836 / 1631 / 2192 | 5659 | 1560 / 1403 / 2070 | 5033 | -11 % | 5 / 4 / 4 | 3519 |
+| model | 1100 | 945 / 1508 / 912 | 3365 | 772 / 1344 / 771 | 2887 | -14 % | 5 / 2 / 2 | 1675 |
+| reg | 900 | 1065 / 863 / 1194 | 3122 | 1025 / 863 / 1254 | 3141 | +1 % | 0 / 0 / 0 | 1423 |
+| pump | 900 | 450 / 397 / 544 | 1391 | 448 / 416 / 498 | 1362 | -2 % | 1 / 0 / 0 | 641 |
+| ripple | 1000 | 1472 / 1271 / 1551 | 4294 | 1069 / 848 / 1248 | 3164 | -26 % | 5 / 5 / 6 | 1021 |
+| startup | 800 | 513 / 492 / 841 | 1846 | 453 / 433 / 653 | 1539 | -17 % | 0 / 0 / 0 | 687 |
+| cosim | 1400 | 3008 | 3008 | 2742 | 2742 | -9 % | 1 | 3519 |
+| balance | 700 | 412 / 342 / 466 | 1220 | 374 / 328 / 420 | 1121 | -8 % | 0 / 0 / 0 | 498 |
+| buffer | 700 | 860 / 213 / 268 | 1341 | 865 / 212 / 294 | 1370 | +2 % | 0 / 0 / 0 | 1086 |
+| ring | 700 | 624 / 470 / 599 | 1693 | 573 / 435 / 551 | 1559 | -8 % | 0 / 0 / 0 | 697 |
+| loop14 | 700 | 1931 | 1931 | 1526 | 1526 | -21 % | 7 | 1676 |
+| match | 500 | 1278 | 1278 | 944 | 944 | -26 % | 0 | 791 |
+| divider | 400 | 304 / 398 / 586 | 1288 | 359 / 401 / 564 | 1323 | +3 % | 0 / 0 / 0 | 584 |
+| flow | 400 | 737 | 737 | 602 | 602 | -18 % | 0 | 574 |
+| preset | 200 | 65 / 61 / 64 | 190 | 40 / 43 / 44 | 127 | -33 % | 2 / 2 / 2 | 57 |
+| logic | 0 | 21 | 21 | 27 | 27 | +29 % | 0 | 36 |
+| all | 13900 | | 39094 | | 33999 | -13 % | | |
 
-The two runs: 10ffef7 SIGNOFF OPEN, spec 5718 s, faults 1711 s, the whole .ci/run 7448 s;
-b86a2cd SIGNOFF OPEN, spec 6026 s, faults 1727 s, the whole .ci/run 7768 s. The benches
-that b86a2cd left as they were read 5 to 36 % more CPU than on 10ffef7 (match +36 %, divider
-+22 %, flow +16 %, loop14 +12 %, preset +8 %, pump +7 %, cosim +7 %): the machine, not the
-benches. Against that, the cut benches read ring -18 %, balance -14 %, buffer -12 %, reg -2 %,
-startup +5 %, loop +5 %, model +8 %, wake +12 % and ripple +12 %: set against the unchanged
-benches' rise, an estimate of 5 to 30 % a cut bench on a machine of the same speed, and the run
-as a whole is no shorter. Counted in simulated time points, which the load does not move (each
-note), the cuts are: ring decks 173 of 217 ns at tt, balance 102 of 123 ns, the regulator's
-ring runs 60,037 of 71,339 points at tt, the buffer's 60,295 of 71,434 at tt (each seed also
-at reltol 1e-3) and 14,657 of 21,662 at slow, the start-up's held run at 2 ns (0.5 ns with
-fast devices), the wake's latched wakes in a held run and a tail, the ripple's pump ramps cut to
-the lock point, the loop's pump, detector and regulator fits as the model bench takes them and
-its lock run 0.5 ns shorter, and the model's regulator wake runs 25 ns long (40 before). Every
-row's figure in b86a2cd's run is within 2 % of its limit of the whole run on 82e2d4a (the same
-benches as 10ffef7; the README's table before this run), the largest moves band_overlap at tt
-89.89 to 89.81 % (1.6 % of its limit), regulator_bandwidth at slow 120.0 to 119.3 MHz (0.8 %),
-balance at slow 0.760 to 0.747 % (0.7 %) and lock at fast 8.718 to 8.824 ps (0.5 %); every
-row keeps its pass or fail.
+The two runs: b86a2cd SIGNOFF OPEN, spec 6026 s, faults 1727 s, the whole .ci/run 7768 s;
+4c8ea54 SIGNOFF OPEN, spec 4636 s, faults 519 s, the whole .ci/run 5174 s, against 45 minutes
+(2700 s): not met (signoff/pending ci_budget). Every row's figure on 4c8ea54 equals b86a2cd's:
+the decks are the same, and a deck from the store is the same run (the README's table,
+regenerated from 4c8ea54's values, differs only in the line naming its run).
 
-What sets the run's end is the cosim's single run: it started 2266 s into the spec stage, when
-the rows before it (every locked row) had started theirs, and took 3760 s of wall time, alone
-on the machine for its last 900 s or so; the faults then run 2 corners at a time
-(fault_circuit_model's model bench at tt and slow, then fast). The next structural cut is the
-cosim's and loop14's runs started at the stage's start: run inside the loop bench's tt run
-(the row lock_typical's, started first), from the loop bench's own fits (the search, the line
-and the pump's, which the cosim and loop14 benches find again: about 190 and 130 s), with their
-rows reading the loop bench's figures. Not built: it needs a whole run to prove.
+What changed between the two (doc/notes/ci-store-and-cosim.md):
+- the cosim's run starts at the spec stage's start, inside the loop bench's run at tt (the
+  row power's, among the first eight runs), not 2266 s in, behind every locked row's run; it
+  ran 3519 s and no longer runs alone at the end: the stage now ends on the start-up bench at
+  fast, started 3948 s in, when a slot freed;
+- the store of finished runs: the search, line, pump and divider decks that the loop, cosim,
+  loop14, ripple, wake and model benches share run once a corner (57 of b86a2cd's 756 decks,
+  1638 s of their wall time), and a fault's copy of the project holds the store, so the model
+  fault (the filter's C1) reruns only the model bench's decks that reach the filter: 300 s of
+  CPU over its three corners (the whole bench before: 635.8 / 1036.4 s of CPU at tt / slow on
+  82e2d4a). The faults' stage now ends on the flow fault's layout run (511 s).
+The benches that neither change touches moved by -26 to +29 % between the two runs (match
+-26 %, flow -18 %, startup -17 %, ring and balance -8 %, divider +3 %, buffer +2 %, reg +1 %,
+logic +29 % of 27 s):
+the machine's load, not the benches; so the CPU change of a bench with store runs is the
+store's part and the machine's together.
 
 What was cut, bench by bench (each note gives the decks, the runs and what was tried and not
 taken): runs that no row reads moved to make targets (`make pump-all`: the pump's whole-window
