@@ -82,7 +82,12 @@ Figures (`name = number`), each naming its run:
                                  and 20 fF loads in (row power)
   model_lock_err_ps              lock run against the model: max |e_model - e_run| (a figure,
                                  no row)
-  cpu_s and *_cpu_s              CPU time of the bench and its simulators, and of each run
+  cosim_*                        at tt, N = 16 only: the cosim bench's figures (benches/cosim.py,
+                                 run from this bench's start; rows cosim_lock and
+                                 cosim_sequence read cosim_lock_err_ps and cosim_ctl_errors)
+  sim_store_runs                 decks read from the store of finished runs (model/simcache.py)
+  cpu_s and *_cpu_s              CPU time of the bench and its simulators (the cosim's among
+                                 them at tt), and of each run
 """
 import json
 import math
