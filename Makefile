@@ -1,8 +1,8 @@
 # Mulvane: 4 GHz integer-N supply-regulated ring PLL.
 #   make           the whole transistor loop at the typical corner (fits, the loop, the model's
 #                  agreement, and beside them the loop with the logic's RTL in the run, the
-#                  cosim_* figures: about an hour); prints its figures and exits non-zero on a
-#                  bad run
+#                  cosim_* figures: 37 minutes on an idle machine); prints its figures and exits
+#                  non-zero on a bad run
 #   make test      the measurement, model and logic tests (pytest); what .ci/run calls
 #   make signoff   every bench at every corner through signoff (what CI runs after the tests)
 #   make sim BENCH=ring CORNER=slow   one bench at one corner, while designing

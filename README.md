@@ -179,13 +179,13 @@ Each installs requirements.txt first. `make` runs `signoff sim signoff/mulvane.t
 runs the specification's two-run form with MULVANE_LOOP_WORKERS simulators at once (3 when
 unset, 1 runs its decks one after another; doc/loop.md); at tt it also runs the cosim
 (benches/cosim.py) from its start, whose figures it prints as cosim_* (rows cosim_lock and
-cosim_sequence), and waits for it. In a fresh clone of b46c246 with an empty HOME (2026-12-24,
-other runs on the machine), before the cosim ran inside it, it ran 788 s (the bench's CPU
-1094 s) and exited 0 with every row of the loop at tt met (lock 9.81 ps, 97 ppm, model
-agreement 2.3 %, 0.988 mW). Every simulator run is kept in build/simcache
+cosim_sequence), and waits for it. In a fresh clone of dc827fe with an empty HOME (2026-12-25,
+the machine otherwise idle) it ran 2200 s (3524 s of CPU) and exited 0 with every row of the
+loop at tt met (lock 9.81 ps, 97 ppm, model agreement 2.3 %, 0.988 mW, cosim_lock 10.99 ps,
+cosim_sequence 0); `make test` there: 308 passed. Every simulator run is kept in build/simcache
 (model/simcache.py): a deck run again with the same inputs (the deck, the files it includes,
 the subcircuits it places, the kit's models and the simulator) is read from there, not run;
-`make clean` empties it, and MULVANE_SIM_CACHE=off runs every deck. `make test` in the same fresh clone with an empty HOME: 299 passed. `make signoff` runs every bench at every corner (what CI runs after the tests);
+`make clean` empties it, and MULVANE_SIM_CACHE=off runs every deck. `make signoff` runs every bench at every corner (what CI runs after the tests);
 `make sim BENCH=ring CORNER=slow` runs one bench at one corner; `make logic` runs the logic
 bench; `make flow` runs the logic through OpenROAD (doc/flow.md). Two longer sweeps stay outside CI: `make wire2` runs every
 corner bench at tt, slow and fast with the wire load doubled, and `make crossings` runs each
